@@ -7,8 +7,9 @@ PDK_ROOT    ?= /opt/pdk
 export PDK_ROOT
 export PDK  := ihp-sg13g2
 
-SOURCES     := $(wildcard blocks/src/*.cir)
-NETLISTS    := $(patsubst blocks/src/%.cir,blocks/%.spice,$(SOURCES))
+SCHEMATICS  := $(wildcard blocks/*.sch)
+SYMBOLS     := $(wildcard blocks/*.sym)
+NETLISTS    := $(patsubst blocks/%.sch,blocks/%.spice,$(SCHEMATICS))
 VA          := $(wildcard model/*.va)
 OSDI        := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
 
@@ -25,7 +26,7 @@ deps:
 # ----------------------------------------------------------------------
 netlists: $(NETLISTS)
 
-$(NETLISTS) &: $(SOURCES) blocks/spice2sch.py blocks/netlist.sh
+$(NETLISTS) &: $(SCHEMATICS) $(SYMBOLS) blocks/netlist.sh
 	bash blocks/netlist.sh
 
 osdi: $(OSDI)

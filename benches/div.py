@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 REPO = Path(__file__).resolve().parent.parent
-DIVIDER_SOURCE = REPO / "blocks" / "src" / "divider.cir"
+DIVIDER_SOURCE = REPO / "blocks" / "divider.spice"
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")

@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 REPO           = Path(__file__).resolve().parent.parent
-COIL_SOURCE    = REPO / "blocks" / "src" / "coil_pi.cir"
+COIL_SOURCE    = REPO / "blocks" / "coil_pi.spice"
 PDK            = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STANDARD_CELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 

@@ -21,7 +21,7 @@ import osc  # noqa: E402
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-COIL_SOURCE = REPO / "blocks" / "src" / "coil_pi.cir"
+COIL_SOURCE = REPO / "blocks" / "coil_pi.spice"
 
 # ------------------------------------------------------------------
 # Loop constants
