@@ -2,10 +2,10 @@
 # ----------------------------------------------------------------------
 # logic.py  Self-checking logic benches in Icarus
 # ----------------------------------------------------------------------
-# The loop is a Verilog transcription of the behavioural model inside
-# tests/rtl/tb_loop.sv. The ngspice loop with d_cosim was not used, because
-# one start-up to lock (about 36 us at 4 GHz) takes far longer than the few
-# minutes a case may take on one core.
+# The loop around the logic is the behavioural model written out in Verilog
+# (tests/rtl/loop_standin.sv). The ngspice loop with d_cosim was not used,
+# because one start-up to lock (about 36 us at 4 GHz) takes far longer than
+# the few minutes a case may take on one core.
 import os
 import re
 import shutil
@@ -18,24 +18,39 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 BENCHES = ROOT / "tests" / "rtl"
 
-# case, gain, seed, trim tolerance
+# The two near_band words put the target 15 MHz above and below the
+# midpoint between bands 4 and 3 (4.0325 and 4.0025 GHz).
+# case, gain, seed, trim tolerance, frequency word
 CASES = [
-    ("latency",   1.0, 0, 0),
-    ("nominal",   1.0, 0, 0),
-    ("nominal",   1.0, 1, 0),
-    ("nominal",   1.0, 2, 0),
-    ("gain",      0.7, 3, 1),
-    ("gain",      1.6, 4, 1),
-    ("cal_limit", 0.4, 0, 0),
-    ("retune",    1.0, 0, 1),
-    ("ref_loss",  1.0, 0, 1),
-    ("lock_loss", 1.0, 0, 1),
+    ("latency",   1.0, 0, 0, None),
+    ("nominal",   1.0, 0, 0, None),
+    ("nominal",   1.0, 1, 0, None),
+    ("nominal",   1.0, 2, 0, None),
+    ("gain",      0.7, 3, 1, None),
+    ("gain",      1.6, 4, 1, None),
+    ("cal_limit", 0.4, 0, 0, None),
+    ("retune",    1.0, 0, 1, None),
+    ("ref_loss",  1.0, 0, 1, None),
+    ("lock_loss", 1.0, 0, 1, None),
+    ("near_band", 1.0, 0, 1, "01AE2222"),
+    ("near_band", 1.0, 0, 1, "01AAEEEF"),
+    ("dead_pump", 1.0, 0, 0, None),
 ]
 
 
 def fail(message):
     print(f"logic bench cannot run: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+def table_loop(path=RTL / "bw_cal_table.svh"):
+    """Kv and control-port pole of the loop the calibration table was made for."""
+    header = Path(path).read_text()
+    kv = re.search(r"Kv ([0-9.]+) MHz/V", header)
+    port = re.search(r"control-port pole ([0-9.]+) MHz", header)
+    if not kv or not port:
+        fail("the calibration table does not name its Kv and port pole")
+    return float(kv.group(1)) * 1e6, float(port.group(1)) * 1e6
 
 
 def compile_bench(top, sources, image):
@@ -61,16 +76,23 @@ def main():
 
     # closed loop
     loop_image = folder / "tb_loop.vvp"
-    compile_bench("tb_loop", [BENCHES / "tb_loop.sv"] + logic, loop_image)
+    compile_bench("tb_loop", [BENCHES / "tb_loop.sv", BENCHES / "loop_standin.sv"] + logic,
+                  loop_image)
     failures = 0
     checks = 0
-    for name, gain, seed, tolerance in CASES:
-        output = simulate(loop_image, [f"+case={name}", f"+gain={gain}", f"+seed={seed}",
-                                       f"+tolerance={tolerance}"], folder)
-        (folder / f"loop_{name}_{gain}_{seed}.log").write_text(output)
+    kv, port = table_loop()
+    for name, gain, seed, tolerance, word in CASES:
+        arguments = [f"+case={name}", f"+gain={gain}", f"+seed={seed}", f"+tolerance={tolerance}",
+                     f"+kv={kv}", f"+port={port}"]
+        label = f"{name} gain {gain} seed {seed}"
+        if word:
+            arguments.append(f"+word={word}")
+            label += f" word {word}"
+        output = simulate(loop_image, arguments, folder)
+        (folder / f"loop_{label.replace(' ', '_')}.log").write_text(output)
         for line in output.splitlines():
             if line.startswith("result") or line.startswith("check FAIL"):
-                print(f"{name} gain {gain} seed {seed}: {line}")
+                print(f"{label}: {line}")
         summary = re.search(r"tb_loop checks = (\d+)\s+tb_loop failures = (\d+)", output)
         if not summary or int(summary.group(1)) == 0:
             fail(f"no summary from case {name}")
@@ -90,6 +112,8 @@ def main():
     print(f"checks = {checks}", file=sys.stderr)
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown.group(1)}")
+    if failures or int(unknown.group(1)):
+        sys.exit(1)
 
 
 if __name__ == "__main__":

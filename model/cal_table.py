@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-# cal_table.py  Loop model and table for bandwidth calibration
+# cal_table.py  Calibration table, bit-exact search model, draws
 # ----------------------------------------------------------------------
-"""Discrete-time model of the nominal loop's response to the calibration
-pulse, the generator of rtl/bw_cal_table.svh and a golden model of bw_cal.
-
-Run as a script to print the figures and rewrite the table.
-"""
+"""Bandwidth calibration model. Run as a script to print the figures and
+rewrite rtl/bw_cal_table.svh."""
 
 import argparse
 import math
@@ -21,9 +18,15 @@ import numpy as np
 # ----------------------------------------------------------------------
 F_REF        = 150e6
 N_NOMINAL    = 80.0 / 3.0          # middle of 26.0 to 27.33
-ICP_NOMINAL  = 160e-6              # trim code 16
+N_LOW        = 26.0
+N_HIGH       = 27.0 + 1.0 / 3.0
+ICP_UNIT     = 5e-6                # pump unit current, 160 uA at code 16
 KV_LOW       = 150e6               # Hz/V, lowest Kv of the window
 BW_TARGET    = 1.5e6
+
+# Design value of the oscillator's control-port pole (Vtune to the
+# varactor). Replace it by the oscillator bench's figure once measured.
+PORT_POLE_HZ = 15e6
 
 # The pulse area (STEP * M_CYCLES = 3 VCO periods) is set by the Vtune
 # budget, 0.083 V at 150 MHz/V with the train's mean offset included. The
@@ -34,16 +37,36 @@ STEP         = 0.125               # fraction added at the modulator input
 M_CYCLES     = 24                  # REF cycles the step is held
 
 # Pulses overlap, so the table holds the periodic steady state with the
-# tails of earlier pulses. 128 cycles gave the most evidence per cycle.
+# tails of earlier pulses.
 PERIOD       = 128                 # REF cycles from one pulse to the next
-WINDOW       = 15                  # reads either side of t_zc
+WINDOW       = 15                  # reads either side of the centre
+
+# The window is centred READ_OFFSET cycles after the zero crossing. There
+# the loop with R and C both 10 % off balances close to the gain that gives
+# BW_TARGET, while the crossing itself balances about 5 % of bandwidth away.
+READ_OFFSET  = 10
 WARMUP       = 3                   # pulses before the first read
-TRIALS_HIGH  = 2                   # trials for trim bits 4 and 3
-TRIALS_LOW   = 2                   # trials for trim bits 2 and 1
-TRIALS_FINE  = 6                   # trials for bit 0 and the neighbour
 FRAC_BITS    = 20
 ERR_BITS     = 16                  # fractional bits of mash_err and table
 TRIM_MID     = 16
+TRIM_MAX     = 31
+
+# The search keeps a trim estimate with EST_BITS fractional bits and moves
+# it against each trial's score, (score << EST_BITS) >> shift. A shift of 0
+# moves one code per unit of score, close to a Newton step. The shift grows
+# by one each time the score changes sign, up to SHIFT_MAX, so the search
+# keeps its pace while the scores agree and averages once it hovers. It
+# never falls below SCHEDULE, a floor by trial, so the last trials average
+# even when the scores never alternate.
+EST_BITS     = 4
+SHIFT_MAX    = 3
+SCHEDULE     = (0,) * 10 + (1,) * 4 + (2,) * 6
+TRIALS       = len(SCHEDULE)
+
+# Last read plus the four-stage read pipeline of bw_cal must end before the
+# trial's update, which starts UPDATE_LEAD cycles before the period ends.
+PIPELINE     = 4
+UPDATE_LEAD  = 7
 
 # The plant below moves the edge that closes a step's own REF period and
 # is read at the next edge. The hardware is three REF cycles later: the
@@ -57,40 +80,72 @@ READ_LATENCY = 3
 # through the sign it biases the comparison towards low trim codes. The
 # table therefore holds, for each read, the level whose predicted sign is
 # as often 1 as the noisy loop's sign at nominal gain.
-FOLD_FRACTIONS = np.linspace(0.03, 0.47, 8)
+FOLD_FRACTIONS = np.linspace(0.03, 0.97, 16)
 FOLD_PULSES    = 300
 FOLD_SEED      = 11
 
 VTUNE_BUDGET = 0.1                 # V, lock offset 0.2 V inside 0.3 to 0.9 V
+SETTLE_CYCLES = 200                # MASH running before the first pulse
+CYCLE_LIMIT  = 20000
 
 
+def design_pump(unit=ICP_UNIT):
+    """Pump current by trim code for the design law Iu*(16 + t<3:0>)*(1 + t<4>)."""
+    return tuple(unit * (16 + (code & 15)) * (1 + (code >> 4)) for code in range(32))
+
+
+DESIGN_PUMP = design_pump()
+
+
+def trim_gain(code):
+    """Design pump current relative to code 16."""
+    return DESIGN_PUMP[code] / DESIGN_PUMP[TRIM_MID]
+
+
+# ----------------------------------------------------------------------
+# Linear loop
+# ----------------------------------------------------------------------
 @dataclass(frozen=True)
 class Loop:
-    """Drawn third-order passive filter with the pump at code 16."""
-    r:   float = 3.9e3
-    c1:  float = 220e-12
-    c2:  float = 10.5e-12
-    r3:  float = 4.5e3
-    c3:  float = 5.0e-12
-    icp: float = ICP_NOMINAL
-    n:   float = N_NOMINAL
-    kv:  float = 255e6             # replaced by the value giving BW_TARGET
+    """Drawn third-order passive filter, pump by code, port pole."""
+    r:         float = 3.9e3
+    c1:        float = 220e-12
+    c2:        float = 10.5e-12
+    r3:        float = 4.5e3
+    c3:        float = 5.0e-12
+    n:         float = N_NOMINAL
+    kv:        float = 250e6       # replaced by the value giving BW_TARGET
+    port_pole: float = PORT_POLE_HZ
+    pump:      tuple = DESIGN_PUMP
 
-    def open_loop(self, f, gain=1.0):
+    @property
+    def icp(self):
+        return self.pump[TRIM_MID]
+
+    def open_loop(self, f, gain=1.0, code=TRIM_MID):
         s = 2j * np.pi * np.asarray(f, dtype=float)
         y_in = 1 / (self.r + 1 / (s * self.c1)) + s * self.c2 \
             + 1 / (self.r3 + 1 / (s * self.c3))
         h3 = 1 / (1 + s * self.r3 * self.c3)
-        return gain * self.icp * self.kv * h3 / (y_in * s * self.n)
+        port = 1 / (1 + s / (2 * np.pi * self.port_pole))
+        return gain * self.pump[code] * self.kv * h3 * port / (y_in * s * self.n)
 
-    def closed_loop(self, gain=1.0):
-        f = np.logspace(4, 8, 6000)
-        ol = self.open_loop(f, gain)
+    def closed_loop(self, gain=1.0, code=TRIM_MID):
+        """Bandwidth, peaking in dB, crossover and phase margin."""
+        f = np.logspace(4, 8.5, 4000)
+        ol = self.open_loop(f, gain, code)
         h = np.abs(ol / (1 + ol))
-        bandwidth = f[np.argmax(h < 10 ** (-3 / 20))]
-        crossover = f[np.argmax(np.abs(ol) < 1)]
-        margin = 180 + np.degrees(np.angle(self.open_loop(crossover, gain)))
-        return bandwidth, 20 * np.log10(h.max()), crossover, margin
+        level = 10 ** (-3 / 20)
+        below = np.nonzero((h[:-1] >= level) & (h[1:] < level))[0]
+        if below.size == 0 or not np.all(np.isfinite(h)):
+            raise ValueError("closed loop never falls through -3 dB")
+        k = below[-1]
+        x0, x1 = math.log(f[k]), math.log(f[k + 1])
+        bandwidth = math.exp(x0 + (level - h[k]) * (x1 - x0) / (h[k + 1] - h[k]))
+        crossing = int(np.argmax(np.abs(ol) < 1))
+        crossover = f[crossing]
+        margin = 180 + np.degrees(np.angle(ol[crossing]))
+        return bandwidth, float(20 * np.log10(h.max())), crossover, float(margin)
 
 
 def tuned_loop(**changes):
@@ -104,11 +159,6 @@ def tuned_loop(**changes):
         else:
             low = mid
     return replace(loop, kv=math.sqrt(low * high))
-
-
-def trim_gain(code):
-    """Pump current relative to code 16."""
-    return (16 + (code & 15)) * (1 + (code >> 4)) / 32.0
 
 
 # ----------------------------------------------------------------------
@@ -129,17 +179,18 @@ def _expm(a):
 
 
 class Plant:
-    """Filter, VCO and divider sampled at each REF edge.
+    """Filter, port pole, VCO and divider sampled at each REF edge.
 
-    The state is [v_c1, v_in, v_tune, theta] with theta the VCO's excess
-    phase in VCO periods. Each pump pulse is short against the REF period,
-    so it is applied as a charge impulse on C2 at the edge.
+    The state is [v_c1, v_in, v_tune, v_var, theta] with theta the VCO's
+    excess phase in VCO periods. Each pump pulse is short against the REF
+    period, so it is applied as a charge impulse on C2 at the edge.
     """
 
     def __init__(self, loop, gain=1.0):
         self.loop = loop
         self.kv = loop.kv * gain
-        a = np.zeros((4, 4))
+        pole = 2 * math.pi * loop.port_pole
+        a = np.zeros((5, 5))
         a[0, 0] = -1 / (loop.r * loop.c1)
         a[0, 1] = 1 / (loop.r * loop.c1)
         a[1, 0] = 1 / (loop.r * loop.c2)
@@ -147,22 +198,24 @@ class Plant:
         a[1, 2] = 1 / (loop.r3 * loop.c2)
         a[2, 1] = 1 / (loop.r3 * loop.c3)
         a[2, 2] = -1 / (loop.r3 * loop.c3)
-        a[3, 2] = self.kv
+        a[3, 2] = pole
+        a[3, 3] = -pole
+        a[4, 3] = self.kv
         self.ad = _expm(a / F_REF)
-        self.state = np.zeros(4)
+        self.state = np.zeros(5)
         self.divided = 0.0          # sum of modulus minus nominal N
-        self.f_vco = loop.n * F_REF
+        self.charge = 1 / (loop.n * F_REF * loop.c2)
 
     def phase_error(self):
         """VCO periods, positive when FB leads REF."""
-        return self.state[3] - self.divided
+        return self.state[4] - self.divided
 
     def vtune(self):
         return self.state[2]
 
-    def cycle(self, modulus_offset, icp_scale):
-        error = self.phase_error()
-        self.state[1] -= self.loop.icp * icp_scale * error / self.f_vco / self.loop.c2
+    def cycle(self, modulus_offset, code=TRIM_MID):
+        error = self.state[4] - self.divided
+        self.state[1] -= self.loop.pump[code] * error * self.charge
         self.state = self.ad @ self.state
         self.divided += modulus_offset
         return error
@@ -195,7 +248,7 @@ class Mash21:
 # Nominal pulse response
 # ----------------------------------------------------------------------
 def pulse_train(loop, gain=1.0, step=STEP, m_cycles=M_CYCLES, period=PERIOD,
-                pulses=30, icp_scale=1.0):
+                pulses=30, code=TRIM_MID):
     """Phase error and Vtune after each REF period, indexed [pulse, cycle].
 
     Entry [p, c] is the phase error at the edge that closes period c of
@@ -206,7 +259,7 @@ def pulse_train(loop, gain=1.0, step=STEP, m_cycles=M_CYCLES, period=PERIOD,
     vtune = np.zeros((pulses, period))
     for p in range(pulses):
         for c in range(period):
-            plant.cycle(step if c < m_cycles else 0.0, icp_scale)
+            plant.cycle(step if c < m_cycles else 0.0, code)
             error[p, c] = plant.phase_error()
             vtune[p, c] = plant.vtune()
     return error, vtune
@@ -230,18 +283,24 @@ def steady_response(loop, gain=1.0, **kwargs):
     return error[-1]
 
 
-def table_entries(loop, step=STEP, m_cycles=M_CYCLES, period=PERIOD, window=WINDOW, fold=True):
+def table_entries(loop, step=STEP, m_cycles=M_CYCLES, period=PERIOD, window=WINDOW, fold=True,
+                  offset=None):
+    """Logic counter of the window centre and the table around it."""
     response = steady_response(loop, step=step, m_cycles=m_cycles, period=period)
-    tzc = int(round(zero_crossing(response)))
-    values = response[tzc - window: tzc + window + 1]
+    centre = int(round(zero_crossing(response))) + (READ_OFFSET if offset is None else offset)
+    values = response[centre - window: centre + window + 1]
     if fold:
-        values = folded_levels(loop, tzc - window, len(values))
-    return tzc + READ_LATENCY, [int(round(v * (1 << ERR_BITS))) for v in values]
+        values = folded_levels(loop, centre - window, len(values))
+    return centre + READ_LATENCY, [int(round(v * (1 << ERR_BITS))) for v in values]
 
 
 @lru_cache(maxsize=4)
 def folded_levels(loop, first, count):
-    """Levels whose predicted sign matches the noisy loop's sign rate."""
+    """Levels whose predicted sign matches the noisy loop's sign rate.
+
+    Channels above half a fraction step down, so their phase error and
+    MASH error are mirrored onto the positive step before pooling.
+    """
     errors = [[] for _ in range(count)]
     signs = [[] for _ in range(count)]
     step = int(STEP * (1 << FRAC_BITS))
@@ -249,17 +308,25 @@ def folded_levels(loop, first, count):
         plant = Plant(loop)
         mash = Mash21(FOLD_SEED)
         word = int(fraction * (1 << FRAC_BITS))
+        mirror = -1 if word >> (FRAC_BITS - 1) else 1
         quantisation = 0.0
         for pulse in range(FOLD_PULSES):
             for c in range(PERIOD):
-                stepped = word + (step if c < M_CYCLES else 0)
+                stepped = word + (mirror * step if c < M_CYCLES else 0)
                 y = mash.next(stepped)
                 quantisation += y - stepped / (1 << FRAC_BITS)
-                plant.cycle(y - word / (1 << FRAC_BITS), 1.0)
+                plant.cycle(y - word / (1 << FRAC_BITS))
                 if pulse >= WARMUP and first <= c < first + count:
-                    errors[c - first].append(round(quantisation * (1 << ERR_BITS)) / (1 << ERR_BITS))
-                    signs[c - first].append(plant.phase_error() > 0)
+                    level = round(quantisation * (1 << ERR_BITS)) / (1 << ERR_BITS)
+                    errors[c - first].append(mirror * level)
+                    signs[c - first].append(mirror * plant.phase_error() > 0)
     return [float(np.quantile(e, np.mean(s))) for e, s in zip(errors, signs)]
+
+
+@lru_cache(maxsize=1)
+def design_table():
+    """Window centre and entries of the table held in bw_cal, from the drawn filter."""
+    return table_entries(tuned_loop())
 
 
 # ----------------------------------------------------------------------
@@ -284,13 +351,10 @@ def expected_evidence(errors, table, phase_sorted):
 def overlap_bias(loop, phase_sorted=None):
     """Worst bias of a read trial from its steady state, in trim steps.
 
-    Returns the worst over moves of one code (the last bit and the
-    neighbour) and the worst over every case.
-
-    Covers the first read trial after the warm-up pulses and the first
-    trial after each jump of the search (8, 4, 2 and 1 codes, both ways)
-    onto a code that balances the loop, where the tails of earlier pulses
-    at the old trim are still decaying.
+    Returns the worst over moves of one code and the worst over every case:
+    the first read trial after the warm-up pulses and the first trial after
+    a move of 8, 4, 2 or 1 codes either way onto a code that balances the
+    loop, where the tails of earlier pulses at the old trim still decay.
     """
     phase_sorted = mash_phase_sorted() if phase_sorted is None else phase_sorted
     tzc, table = table_entries(loop, fold=False)
@@ -301,7 +365,7 @@ def overlap_bias(loop, phase_sorted=None):
     def trial(plant, code):
         error = np.zeros(PERIOD)
         for c in range(PERIOD):
-            plant.cycle(STEP if c < M_CYCLES else 0.0, trim_gain(code))
+            plant.cycle(STEP if c < M_CYCLES else 0.0, code)
             error[c] = plant.phase_error()
         return expected_evidence(error[window], table, phase_sorted)
 
@@ -311,7 +375,7 @@ def overlap_bias(loop, phase_sorted=None):
     fine = 0.0
     worst = 0.0
     for old, new, before in cases:
-        plant = Plant(loop, 1 / trim_gain(new))
+        plant = Plant(loop, loop.icp / loop.pump[new])
         for _ in range(before):
             trial(plant, old)
         bias = abs(trial(plant, new)) / per_step
@@ -319,6 +383,11 @@ def overlap_bias(loop, phase_sorted=None):
         if abs(new - old) <= 1:
             fine = max(fine, bias)
     return fine, worst
+
+
+def calibration_cycles():
+    """REF cycles from the start edge to done."""
+    return PERIOD * (WARMUP + TRIALS)
 
 
 def figures(loop):
@@ -339,10 +408,12 @@ def figures(loop):
 
     # phase-error change per trim step over the read window
     index = int(round(tzc))
-    window = slice(index - WINDOW, index + WINDOW + 1)
+    window = slice(index + READ_OFFSET - WINDOW, index + READ_OFFSET + WINDOW + 1)
     per_step = steady_response(loop, gain=1.0625)[window] - train[-1][window]
+    fine, worst = overlap_bias(loop)
     return {
         "kv_nominal_mhz_per_v": loop.kv / 1e6,
+        "port_pole_mhz": loop.port_pole / 1e6,
         "bandwidth_mhz": bandwidth / 1e6,
         "peaking_db": peaking,
         "crossover_mhz": crossover / 1e6,
@@ -357,13 +428,10 @@ def figures(loop):
         "vtune_excursion_single_v": float(np.abs(vt_single).max() * scale),
         "vtune_excursion_v": float(vt_peak),
         "calibration_cycles": calibration_cycles(),
-        "overlap_bias_fine_steps": overlap_bias(loop)[0],
-        "overlap_bias_worst_steps": overlap_bias(loop)[1],
+        "calibration_us": calibration_cycles() / F_REF * 1e6,
+        "overlap_bias_fine_steps": fine,
+        "overlap_bias_worst_steps": worst,
     }
-
-
-def calibration_cycles():
-    return PERIOD * (WARMUP + 2 * TRIALS_HIGH + 2 * TRIALS_LOW + 2 * TRIALS_FINE)
 
 
 # ----------------------------------------------------------------------
@@ -371,32 +439,41 @@ def calibration_cycles():
 # ----------------------------------------------------------------------
 def write_table(path, loop=None):
     loop = loop or tuned_loop()
-    tzc, entries = table_entries(loop)
+    centre, entries = table_entries(loop)
 
-    # register widths in bw_cal
-    assert WARMUP <= 3 and max(TRIALS_HIGH, TRIALS_LOW, TRIALS_FINE) <= 15
+    # register widths and read timing in bw_cal
+    assert WARMUP <= 3 and 2 <= TRIALS <= 31 and max(SCHEDULE) <= SHIFT_MAX <= EST_BITS
     assert M_CYCLES <= 63 and WINDOW <= 15 and PERIOD <= 256
-    assert tzc - WINDOW > M_CYCLES and tzc + WINDOW < PERIOD
+    assert centre - WINDOW > M_CYCLES
+    assert centre + WINDOW + PIPELINE < PERIOD - UPDATE_LEAD
     assert all(abs(value) < 1 << 23 for value in entries)
 
+    schedule = "".join(f"{shift:x}" for shift in reversed(SCHEDULE))
     lines = [
         "// ----------------------------------------------------------------------",
-        "// bw_cal_table.svh  Nominal phase error around t_zc (generated)",
+        "// bw_cal_table.svh  Calibration table and search settings (generated)",
         "// ----------------------------------------------------------------------",
         "// Generated by model/cal_table.py, do not edit.",
         "// Sign threshold on mash_err in VCO periods with 16 fractional bits for a",
         "// positive step (the nominal phase error with the loop's noise folded in),",
         "// indexed by read offset from -CAL_WINDOW to +CAL_WINDOW around CAL_TZC.",
+        f"// CAL_TZC is the window centre, {READ_OFFSET} cycles after the zero crossing.",
+        f"// Loop of the table: drawn filter, pump law at code 16, Kv {loop.kv / 1e6:.1f} MHz/V,",
+        f"// control-port pole {loop.port_pole / 1e6:.1f} MHz.",
         "",
         f"localparam int CAL_STEP_FRAC      = {int(STEP * (1 << FRAC_BITS))};",
         f"localparam int CAL_M_CYCLES       = {M_CYCLES};",
-        f"localparam int CAL_TZC            = {tzc};",
+        f"localparam int CAL_TZC            = {centre};",
         f"localparam int CAL_WINDOW         = {WINDOW};",
         f"localparam int CAL_PERIOD         = {PERIOD};",
         f"localparam int CAL_WARMUP         = {WARMUP};",
-        f"localparam int CAL_TRIALS_HIGH    = {TRIALS_HIGH};",
-        f"localparam int CAL_TRIALS_LOW     = {TRIALS_LOW};",
-        f"localparam int CAL_TRIALS_FINE    = {TRIALS_FINE};",
+        f"localparam int CAL_TRIALS         = {TRIALS};",
+        f"localparam int CAL_EST_BITS       = {EST_BITS};",
+        f"localparam int CAL_SHIFT_MAX      = {SHIFT_MAX};",
+        f"localparam int CAL_UPDATE_LEAD    = {UPDATE_LEAD};",
+        "",
+        "// lowest shift of the estimate's move, one hex digit a trial, trial 0 lowest",
+        f"localparam logic [{4 * TRIALS - 1}:0] CAL_SCHEDULE = {4 * TRIALS}'h{schedule};",
         "",
         "function automatic logic signed [23:0] cal_predicted(input logic [4:0] offset);",
         "  case (offset)",
@@ -410,31 +487,28 @@ def write_table(path, loop=None):
         "",
     ]
     Path(path).write_text("\n".join(lines))
-    return tzc, entries
+    return centre, entries
 
 
 # ----------------------------------------------------------------------
-# Golden model of bw_cal
+# Bit-exact model of bw_cal
 # ----------------------------------------------------------------------
 class BwCalModel:
-    """Cycle-level copy of the successive approximation in bw_cal."""
+    """Cycle-level copy of bw_cal's search, as seen at its ports."""
 
     def __init__(self, table, tzc):
         self.table = table
         self.tzc = tzc
         self.window = WINDOW
         self.m_cycles = M_CYCLES
-        self.plan = [TRIALS_HIGH] * 2 + [TRIALS_LOW] * 2 + [TRIALS_FINE] * 2
-        self.code = 1 << 4
-        self.bit = 4
-        self.phase = 0
+        self.estimate = TRIM_MID << EST_BITS
+        self.code = TRIM_MID
         self.trial = -WARMUP
         self.cycle = 0
         self.score = 0
-        self.score_low = 0
-        self.score_high = 0
-        self.candidate = 0
-        self.tie_toggle = False
+        self.scores = []
+        self.gain_shift = 0
+        self.last_sign = 0
         self.done = False
         self.at_limit = False
 
@@ -460,81 +534,54 @@ class BwCalModel:
         if self.cycle < PERIOD:
             return
         self.cycle = 0
+        if self.trial >= 0:
+            self._update()
         self.trial += 1
-        if self.trial < self.plan[self.phase]:
-            return
-        self.trial = 0
-        self._decide()
-
-    def _decide(self):
-        # ties alternate so that neither end of the trim is favoured
-        high_gain = self.score > 0
-        if self.score == 0 and self.phase < 5:
-            high_gain = not self.tie_toggle
-            self.tie_toggle = not self.tie_toggle
-        if self.phase < 4:
-            if high_gain:
-                self.code &= ~(1 << self.bit)
-            self.bit -= 1
-            self.code |= 1 << self.bit
-        elif self.phase == 4:
-            if high_gain:
-                self.code &= ~1
-                self.score_high = self.score
-                self.candidate = self.code
-            else:
-                self.score_low = self.score
-                self.candidate = self.code
-                if self.code == 31:
-                    self._finish(31)
-                    return
-                self.code += 1
-        else:
-            if self.code == self.candidate:
-                self.score_low = self.score
-            else:
-                self.score_high = self.score
-            # keep the code whose score is nearer zero
-            if self.score_low + self.score_high >= 0:
-                self._finish(self.candidate)
-            else:
-                self._finish(self.candidate + 1)
-            return
-        self.phase += 1
         self.score = 0
 
-    def _finish(self, code):
-        self.code = code
-        self.done = True
-        self.at_limit = code in (0, 31)
+    def _update(self):
+        # positive score: loop gain too high
+        score = self.score
+        if score != 0:
+            if self.last_sign != 0 and (score > 0) != (self.last_sign > 0):
+                self.gain_shift = min(self.gain_shift + 1, SHIFT_MAX)
+            self.last_sign = 1 if score > 0 else -1
+        shift = max(self.gain_shift, SCHEDULE[self.trial])
+        move = (score << EST_BITS) >> shift
+        self.estimate = min(max(self.estimate - move, 0), TRIM_MAX << EST_BITS)
+        self.code = (self.estimate + (1 << (EST_BITS - 1))) >> EST_BITS
+        self.scores.append(score)
+        if self.trial == TRIALS - 1:
+            self.done = True
+            self.at_limit = self.code in (0, TRIM_MAX)
 
 
 def simulate_calibration(gain_error, seed, frac=0.37, loop=None, table=None, tzc=None,
-                         settle_cycles=200, record=False):
-    """Run bw_cal's algorithm on the loop with MASH 2-1 noise.
+                         settle_cycles=SETTLE_CYCLES, record=False):
+    """Run bw_cal's search on the loop with MASH 2-1 noise.
 
-    gain_error multiplies Icp*Kv*R/N of the nominal loop at trim code 16.
-    Returns the final code, at_limit, the bandwidth and its error, and the
-    cycles used. With record set it also returns, per REF cycle, Vtune and
-    the trace that tests replay into the RTL (step, trim, sign, mash_err).
+    gain_error multiplies Kv of the loop (the nominal tuned loop unless
+    given), so at code 16 it multiplies Icp*Kv*R/N. Returns the final code,
+    at_limit, the bandwidth and its error, and the cycles used. With record
+    set it also returns, per REF cycle, Vtune and the trace that tests
+    replay into the RTL (step, trim, sign, mash_err).
     """
     loop = loop or tuned_loop()
-    nominal = tuned_loop()
     if table is None:
-        tzc, table = table_entries(nominal)
+        tzc, table = design_table()
     plant = Plant(loop, gain_error)
     mash = Mash21(seed)
     word = int(round(frac * (1 << FRAC_BITS))) & ((1 << FRAC_BITS) - 1)
     model = BwCalModel(table, tzc)
+    mean = word / (1 << FRAC_BITS)
     quantisation = 0.0
     vtune = []
     trace = []
 
-    # settle with the MASH running before the first pulse
     for _ in range(settle_cycles):
         y = mash.next(word)
-        quantisation += y - word / (1 << FRAC_BITS)
-        plant.cycle(y - word / (1 << FRAC_BITS), trim_gain(model.code))
+        quantisation += y - mean
+        plant.cycle(y - mean, model.code)
 
     # The plant takes the trim the logic held one cycle earlier and the
     # step two cycles earlier, the second cycle being the divider's own
@@ -543,12 +590,13 @@ def simulate_calibration(gain_error, seed, frac=0.37, loop=None, table=None, tzc
     sign = 1 if plant.phase_error() > 0 else 0
     mash_err = int(round(quantisation * (1 << ERR_BITS)))
     cycles = 0
-    while not model.done and cycles < 20000:
+    while not model.done and cycles < CYCLE_LIMIT:
         step = model.step_frac(word)
         code = model.code
-        y = mash.next(word + plant_step)
-        quantisation += y - (word + plant_step) / (1 << FRAC_BITS)
-        plant.cycle(y - word / (1 << FRAC_BITS), trim_gain(plant_code))
+        stepped = word + plant_step
+        y = mash.next(stepped)
+        quantisation += y - stepped / (1 << FRAC_BITS)
+        plant.cycle(y - mean, plant_code)
         model.clock(sign, mash_err, word)
         cycles += 1
         if record:
@@ -557,9 +605,11 @@ def simulate_calibration(gain_error, seed, frac=0.37, loop=None, table=None, tzc
         sign = 1 if plant.phase_error() > 0 else 0
         mash_err = int(round(quantisation * (1 << ERR_BITS)))
         plant_step, held_step, plant_code = held_step, step, code
+    if not model.done:
+        raise RuntimeError(f"calibration did not finish in {CYCLE_LIMIT} cycles")
 
-    bandwidth = loop.closed_loop(gain_error * trim_gain(model.code))[0]
-    ideal = min(range(32), key=lambda c: abs(gain_error * trim_gain(c) - 1))
+    bandwidth = loop.closed_loop(gain_error, model.code)[0]
+    ideal = min(range(32), key=lambda c: abs(gain_error * loop.pump[c] / loop.icp - 1))
     result = {
         "code": model.code,
         "ideal": ideal,
@@ -567,6 +617,7 @@ def simulate_calibration(gain_error, seed, frac=0.37, loop=None, table=None, tzc
         "bandwidth_mhz": bandwidth / 1e6,
         "bandwidth_error": bandwidth / BW_TARGET - 1,
         "cycles": cycles,
+        "scores": list(model.scores),
     }
     if record:
         result["vtune"] = np.array(vtune)
@@ -578,6 +629,106 @@ def simulate_calibration(gain_error, seed, frac=0.37, loop=None, table=None, tzc
 def balance_gain(code, fraction):
     """Gain error whose balance lies a fraction of the way from code to code + 1."""
     return 1 / (trim_gain(code) + fraction * (trim_gain(code + 1) - trim_gain(code)))
+
+
+# ----------------------------------------------------------------------
+# Calibration draws for the model bench
+# ----------------------------------------------------------------------
+PLANT_KEYS = ("r", "c1", "c2", "r3", "c3", "icp_a", "kv_hz_v", "port_pole_hz")
+
+
+def _plant_loop(plant, n):
+    """Loop of a corner's fitted plant at divide ratio n."""
+    if not isinstance(plant, dict):
+        raise TypeError("plant must be a dict")
+    missing = [key for key in PLANT_KEYS if key not in plant]
+    if missing:
+        raise KeyError(f"plant lacks {', '.join(missing)}")
+    values = {}
+    for key in ("r", "c1", "c2", "r3", "c3", "port_pole_hz"):
+        value = float(plant[key])
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"plant {key} must be positive and finite, got {plant[key]!r}")
+        values[key] = value
+    pump = tuple(float(i) for i in plant["icp_a"])
+    if len(pump) != 32 or not all(math.isfinite(i) and i > 0 for i in pump):
+        raise ValueError("plant icp_a must hold 32 positive currents")
+    kv = plant["kv_hz_v"]
+    kv = float(kv(n * F_REF)) if callable(kv) else float(kv)
+    if not math.isfinite(kv) or kv <= 0:
+        raise ValueError(f"plant Kv must be positive and finite, got {kv!r}")
+    return Loop(r=values["r"], c1=values["c1"], c2=values["c2"], r3=values["r3"],
+                c3=values["c3"], n=n, kv=kv, port_pole=values["port_pole_hz"], pump=pump)
+
+
+def calibration_draws(plant, count, seed):
+    """Calibrations of the bit-exact search on a corner's plant.
+
+    Each draw takes a channel uniform over N = 26.0 to 27.333, the step
+    sign that bw_cal picks for its fraction, and its own dither seed. The
+    bandwidth and peaking are those of the linear loop with the port pole
+    at the code the draw lands on; ideal_code is the code whose bandwidth
+    lies nearest BW_TARGET.
+    """
+    count = int(count)
+    if count <= 0:
+        raise ValueError("count must be positive")
+    _plant_loop(plant, N_NOMINAL)
+    rng = np.random.default_rng(seed)
+    tzc, table = design_table()
+    draws = []
+    for _ in range(count):
+        n = float(rng.uniform(N_LOW, N_HIGH))
+        dither_seed = int(rng.integers(0, 1 << 31))
+        word = int((n - math.floor(n)) * (1 << FRAC_BITS))
+        n = math.floor(n) + word / (1 << FRAC_BITS)
+        loop = _plant_loop(plant, n)
+        run = simulate_calibration(1.0, dither_seed, frac=word / (1 << FRAC_BITS), loop=loop,
+                                   table=table, tzc=tzc)
+        bandwidths = [loop.closed_loop(code=code)[0] for code in range(32)]
+        bandwidth, peaking, _, _ = loop.closed_loop(code=run["code"])
+        draws.append({
+            "n": n,
+            "frac": word / (1 << FRAC_BITS),
+            "step_sign": -1 if word >> (FRAC_BITS - 1) else 1,
+            "dither_seed": dither_seed,
+            "code": run["code"],
+            "ideal_code": int(np.argmin(np.abs(np.array(bandwidths) - BW_TARGET))),
+            "at_limit": run["at_limit"],
+            "bw_hz": bandwidth,
+            "peaking_db": peaking,
+            "cycles": run["cycles"],
+        })
+    return draws
+
+
+def draw_summary(draws):
+    """Worst bandwidth, highest peaking and counts outside 5 % and 10 %."""
+    draws = list(draws)
+    if not draws:
+        raise ValueError("no draws to summarise")
+    for draw in draws:
+        for key in ("n", "step_sign", "dither_seed", "bw_hz", "peaking_db"):
+            value = draw[key]
+            if value is None or not math.isfinite(float(value)):
+                raise ValueError(f"draw has no finite {key}")
+    errors = [draw["bw_hz"] / BW_TARGET - 1 for draw in draws]
+    worst = max(range(len(draws)), key=lambda k: abs(errors[k]))
+    peak = max(range(len(draws)), key=lambda k: draws[k]["peaking_db"])
+    return {
+        "count": len(draws),
+        "worst_bw_hz": draws[worst]["bw_hz"],
+        "worst_error_pct": 100 * errors[worst],
+        "worst_n": draws[worst]["n"],
+        "worst_step_sign": draws[worst]["step_sign"],
+        "worst_dither_seed": draws[worst]["dither_seed"],
+        "min_bw_hz": min(draw["bw_hz"] for draw in draws),
+        "max_bw_hz": max(draw["bw_hz"] for draw in draws),
+        "max_peaking_db": draws[peak]["peaking_db"],
+        "max_peaking_n": draws[peak]["n"],
+        "outside_5pct": sum(abs(e) > 0.05 for e in errors),
+        "outside_10pct": sum(abs(e) > 0.10 for e in errors),
+    }
 
 
 # ----------------------------------------------------------------------

@@ -22,7 +22,7 @@ module band_search #(
     output logic        done
 );
 
-    localparam int TIMER_BITS = $clog2(COUNT_CYCLES + SETTLE_CYCLES + 1);
+    localparam int TIMER_BITS = $clog2(COUNT_CYCLES + SETTLE_CYCLES + 8);
 
     typedef enum logic [1:0] {
         IDLE,
@@ -34,18 +34,20 @@ module band_search #(
     phase_t                 phase;
     logic [TIMER_BITS-1:0]  timer;
     logic [11:0]            count_start;
-    logic [11:0]            count_end;
     logic [2:0]             rank;
     logic [2:0]             trial_bit;
     logic                   neighbour;
     logic [2:0]             last_rank;
-    logic signed [39:0]     last_error;
 
     // ---------------------------------------------------------------
     // Count error against the target
     // ---------------------------------------------------------------
     // error = count * N_int - COUNT_CYCLES * (N_int + frac), in 2^-20 of
     // an FB period times N_int. Negative means the band is below target.
+    // The arithmetic is registered in two steps after the count, and DECIDE
+    // waits for it.
+    localparam int DECIDE_WAIT = 2;
+
     logic [11:0]        count;
     logic signed [39:0] measured;
     logic signed [39:0] target;
@@ -53,12 +55,15 @@ module band_search #(
     logic [39:0]        error_abs;
     logic [39:0]        last_error_abs;
 
-    assign count          = count_end - count_start;
-    assign measured       = $signed((40'(count) * 40'(integer_part)) << 20);
-    assign target         = $signed(40'(COUNT_CYCLES) * 40'({integer_part, frac}));
-    assign error          = measured - target;
-    assign error_abs      = error[39] ? 40'(-error) : 40'(error);
-    assign last_error_abs = last_error[39] ? 40'(-last_error) : 40'(last_error);
+    // Plain datapath flops without reset, which keeps the reset tree small.
+    // DECIDE reads them only after a full count has passed through.
+    always_ff @(posedge clk) begin
+        measured <= $signed((40'(count) * 40'(integer_part)) << 20);
+        target   <= $signed(40'(COUNT_CYCLES) * 40'({integer_part, frac}));
+        error    <= measured - target;
+    end
+
+    assign error_abs = error[39] ? 40'(-error) : 40'(error);
 
     // ---------------------------------------------------------------
     // Search
@@ -68,12 +73,12 @@ module band_search #(
             phase       <= IDLE;
             timer       <= '0;
             count_start <= '0;
-            count_end   <= '0;
+            count       <= '0;
             rank        <= 3'd4;
             trial_bit   <= 3'b100;
             neighbour   <= 1'b0;
             last_rank   <= 3'd0;
-            last_error  <= '0;
+            last_error_abs <= '0;
             done        <= 1'b0;
         end else begin
             done <= 1'b0;
@@ -101,41 +106,44 @@ module band_search #(
                     COUNT: begin
                         timer <= timer + 1'b1;
                         if (timer == TIMER_BITS'(COUNT_CYCLES - 1)) begin
-                            count_end <= fb_count;
+                            count     <= fb_count - count_start;
                             phase     <= DECIDE;
                         end
                     end
 
                     DECIDE: begin
-                        timer <= '0;
-                        phase <= SETTLE;
-                        if (!neighbour) begin
-                            // successive approximation step
-                            last_rank  <= rank;
-                            last_error <= error;
-                            if (trial_bit == 3'b001) begin
-                                neighbour <= 1'b1;
-                                if (!error[39]) begin
-                                    rank <= rank - 3'd1;
-                                end else if (rank == 3'd7) begin
-                                    phase <= IDLE;
-                                    done  <= 1'b1;
+                        timer <= timer + 1'b1;
+                        if (timer == TIMER_BITS'(COUNT_CYCLES + DECIDE_WAIT)) begin
+                            timer <= '0;
+                            if (!neighbour) begin
+                                // successive approximation step
+                                phase          <= SETTLE;
+                                last_rank      <= rank;
+                                last_error_abs <= error_abs;
+                                if (trial_bit == 3'b001) begin
+                                    neighbour <= 1'b1;
+                                    if (!error[39]) begin
+                                        rank <= rank - 3'd1;
+                                    end else if (rank == 3'd7) begin
+                                        phase <= IDLE;
+                                        done  <= 1'b1;
+                                    end else begin
+                                        rank <= rank + 3'd1;
+                                    end
                                 end else begin
-                                    rank <= rank + 3'd1;
+                                    trial_bit <= trial_bit >> 1;
+                                    rank      <= (error[39] ? rank : rank & ~trial_bit)
+                                               | (trial_bit >> 1);
                                 end
                             end else begin
-                                trial_bit <= trial_bit >> 1;
-                                rank      <= (error[39] ? rank : rank & ~trial_bit)
-                                           | (trial_bit >> 1);
+                                // nearer of the two neighbours, lower on a tie
+                                phase <= IDLE;
+                                done  <= 1'b1;
+                                if (rank > last_rank)
+                                    rank <= (error_abs < last_error_abs) ? rank : last_rank;
+                                else
+                                    rank <= (error_abs <= last_error_abs) ? rank : last_rank;
                             end
-                        end else begin
-                            // nearer of the two neighbours, lower on a tie
-                            phase <= IDLE;
-                            done  <= 1'b1;
-                            if (rank > last_rank)
-                                rank <= (error_abs < last_error_abs) ? rank : last_rank;
-                            else
-                                rank <= (error_abs <= last_error_abs) ? rank : last_rank;
                         end
                     end
 

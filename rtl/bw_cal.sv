@@ -30,95 +30,126 @@ module bw_cal #(
   // ----------------------------------------------------------------------
   // Constants
   // ----------------------------------------------------------------------
-  localparam logic [TRIM_BITS-1:0] CODE_MID  = 1 << (TRIM_BITS - 1);
-  localparam logic [TRIM_BITS-1:0] CODE_MAX  = '1;
-  localparam int                   LAST_BIT  = TRIM_BITS - 1;
+  localparam int EST_WIDTH = TRIM_BITS + CAL_EST_BITS;
+
+  localparam logic [TRIM_BITS-1:0] CODE_MID    = 1 << (TRIM_BITS - 1);
+  localparam logic [TRIM_BITS-1:0] CODE_MAX    = '1;
+  localparam logic [EST_WIDTH-1:0] EST_MID     = EST_WIDTH'(CODE_MID) << CAL_EST_BITS;
+  localparam logic [EST_WIDTH-1:0] EST_MAX     = EST_WIDTH'(CODE_MAX) << CAL_EST_BITS;
+  localparam logic [EST_WIDTH-1:0] EST_TOP     = EST_MAX - EST_WIDTH'(1 << (CAL_EST_BITS - 1));
+  localparam logic [EST_WIDTH-1:0] EST_BOTTOM  = EST_WIDTH'(1 << (CAL_EST_BITS - 1));
+
+  localparam logic [7:0] CYCLE_TURN   = 8'(CAL_PERIOD - CAL_UPDATE_LEAD);
+  localparam logic [7:0] CYCLE_GAIN   = 8'(CAL_PERIOD - CAL_UPDATE_LEAD + 1);
+  localparam logic [7:0] CYCLE_SHIFT  = 8'(CAL_PERIOD - CAL_UPDATE_LEAD + 2);
+  localparam logic [7:0] CYCLE_MOVE   = 8'(CAL_PERIOD - CAL_UPDATE_LEAD + 3);
+  localparam logic [7:0] CYCLE_SUM    = 8'(CAL_PERIOD - CAL_UPDATE_LEAD + 4);
+  localparam logic [7:0] CYCLE_CLAMP  = 8'(CAL_PERIOD - CAL_UPDATE_LEAD + 5);
+  localparam logic [7:0] CYCLE_LAST   = 8'(CAL_PERIOD - 1);
+
+  localparam logic signed [20:0] STEP_UP   = 21'(CAL_STEP_FRAC);
+  localparam logic signed [20:0] STEP_DOWN = -21'(CAL_STEP_FRAC);
 
   // ----------------------------------------------------------------------
-  // State
+  // Run state
   // ----------------------------------------------------------------------
   logic                  running;
   logic                  negative;
   logic [7:0]            cycle;
   logic [1:0]            warmup;
-  logic [3:0]            trial;
-  logic [2:0]            phase;
-  logic [TRIM_BITS-1:0]  code;
-  logic [TRIM_BITS-1:0]  candidate;
-  logic signed [9:0]     score;
-  logic signed [9:0]     score_low;
-  logic signed [9:0]     score_high;
-  logic signed [7:0]     trial_score;
-  logic                  tie_toggle;
-
-  // ----------------------------------------------------------------------
-  // Read window and predicted sign
-  // ----------------------------------------------------------------------
-  logic signed [9:0]     distance;
-  logic signed [9:0]     table_index;
-  logic                  in_window;
-  logic signed [23:0]    nominal;
-  logic signed [24:0]    predicted;
-  logic                  expected;
-  logic                  disagree;
-  logic signed [1:0]     evidence;
-
-  assign distance    = $signed({2'b00, cycle}) - $signed({2'b00, tzc_cycles});
-  assign table_index = distance + 10'(CAL_WINDOW);
-  assign in_window   = running && (warmup == 2'd0)
-                       && (distance >= -$signed({6'd0, window}))
-                       && (distance <= $signed({6'd0, window}));
-
-  // The table is centred on CAL_WINDOW, so a narrower window reads its middle.
-  assign nominal   = cal_predicted(table_index[4:0]);
-  assign predicted = negative ? -$signed({nominal[23], nominal}) : $signed({nominal[23], nominal});
-  assign expected  = (predicted - $signed({mash_err[23], mash_err})) > 25'sd0;
-  assign disagree  = in_window && (sign != expected);
-
-  // Positive evidence means the phase error crossed zero early, so the loop gain is too high.
-  always_comb begin
-    evidence = 2'sd0;
-    if (disagree)
-      evidence = (sign ^ negative) ? 2'sd1 : -2'sd1;
-  end
-
-  // ----------------------------------------------------------------------
-  // Trial bookkeeping
-  // ----------------------------------------------------------------------
+  logic [4:0]            trial;
+  logic                  last_trial;
   logic                  trial_end;
-  logic                  phase_end;
-  logic [3:0]            trials_needed;
-  logic signed [9:0]     score_next;
-  logic signed [7:0]     trial_score_next;
-  logic signed [10:0]    score_sum;
-  logic [7:0]            cycle_next;
-  logic [LAST_BIT:0]     bit_mask;
-  logic                  tie;
-  logic                  high_gain;
 
-  assign score_next       = score + evidence;
-  assign trial_score_next = trial_score + evidence;
-  assign trial_end        = running && (cycle == 8'(CAL_PERIOD - 1));
-  assign trials_needed    = (phase >= 3'(LAST_BIT))     ? 4'(CAL_TRIALS_FINE)
-                          : (phase >= 3'(LAST_BIT - 2)) ? 4'(CAL_TRIALS_LOW)
-                          : 4'(CAL_TRIALS_HIGH);
-  assign phase_end        = trial_end && (warmup == 2'd0) && (trial + 4'd1 == trials_needed);
-  assign cycle_next       = trial_end ? 8'd0 : cycle + 8'd1;
-  assign bit_mask         = 1 << (LAST_BIT - phase);
+  // settings latched at start
+  logic signed [9:0]     index_start;
+  logic signed [9:0]     index_low;
+  logic signed [9:0]     index_high;
+  logic [7:0]            step_last;
+  logic                  step_used;
+  logic signed [20:0]    step_value;
 
-  // Ties alternate, so neither end of the trim is favoured.
-  assign tie              = (score_next == 10'sd0);
-  assign high_gain        = tie ? !tie_toggle : (score_next > 10'sd0);
+  assign trial_end = running && (cycle == CYCLE_LAST);
 
-  always_comb begin
-    if (code == candidate)
-      score_sum = score_next + score_high;
-    else
-      score_sum = score_next + score_low;
+  // ----------------------------------------------------------------------
+  // Read pipeline
+  // ----------------------------------------------------------------------
+  // Each read carries its own table entry down the pipeline, so the reads
+  // line up with the table exactly as in one cycle and only the score
+  // arrives four cycles later.
+  logic signed [9:0]     index;
+  logic                  in_window;
+
+  logic                  read_valid;
+  logic                  read_sign;
+  logic signed [23:0]    read_error;
+  logic signed [23:0]    read_nominal;
+
+  logic                  margin_valid;
+  logic                  margin_sign;
+  logic signed [24:0]    margin;
+
+  logic                  evidence_valid;
+  logic                  evidence_up;
+
+  logic signed [7:0]     score;
+
+  assign in_window = running && (warmup == 2'd0) && (index >= index_low) && (index <= index_high);
+
+  // A positive step predicts table - mash_err > 0. A negative step predicts
+  // -table - mash_err > 0, which is table + mash_err < 0.
+  logic expected;
+  assign expected = negative ? margin[24] : (!margin[24] && (margin != 25'sd0));
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      read_valid     <= 1'b0;
+      read_sign      <= 1'b0;
+      read_error     <= 24'sd0;
+      read_nominal   <= 24'sd0;
+      margin_valid   <= 1'b0;
+      margin_sign    <= 1'b0;
+      margin         <= 25'sd0;
+      evidence_valid <= 1'b0;
+      evidence_up    <= 1'b0;
+    end else begin
+      // sample and table
+      read_valid   <= in_window;
+      read_sign    <= sign;
+      read_error   <= mash_err;
+      read_nominal <= cal_predicted(index[4:0]);
+
+      // threshold
+      margin_valid <= read_valid;
+      margin_sign  <= read_sign;
+      margin       <= negative ? $signed({read_nominal[23], read_nominal}) + $signed({read_error[23], read_error})
+                               : $signed({read_nominal[23], read_nominal}) - $signed({read_error[23], read_error});
+
+      // disagreement, up when the loop gain is high
+      evidence_valid <= margin_valid && (margin_sign != expected);
+      evidence_up    <= margin_sign ^ negative;
+    end
   end
 
   // ----------------------------------------------------------------------
-  // Search
+  // Estimate update
+  // ----------------------------------------------------------------------
+  logic [3:0]                   floor_shift;
+  logic [3:0]                   gain_shift;
+  logic [3:0]                   shift;
+  logic                         turned;
+  logic                         last_valid;
+  logic                         last_positive;
+  logic signed [EST_WIDTH+3:0]  move;
+  logic signed [EST_WIDTH+3:0]  sum;
+  logic [EST_WIDTH-1:0]         estimate;
+  logic [EST_WIDTH-1:0]         clamped;
+  logic [TRIM_BITS-1:0]         code;
+
+  assign floor_shift = CAL_SCHEDULE[4 * trial +: 4];
+
+  // ----------------------------------------------------------------------
+  // Sequence
   // ----------------------------------------------------------------------
   // The sequencer switches the pump bleed off and lets the loop settle
   // before start, because the bleed's static phase offset of about 2.7 VCO
@@ -129,15 +160,26 @@ module bw_cal #(
       negative         <= 1'b0;
       cycle            <= 8'd0;
       warmup           <= 2'd0;
-      trial            <= 4'd0;
-      phase            <= 3'd0;
+      trial            <= 5'd0;
+      last_trial       <= 1'b0;
+      index            <= 10'sd0;
+      index_start      <= 10'sd0;
+      index_low        <= 10'sd0;
+      index_high       <= 10'sd0;
+      step_last        <= 8'd0;
+      step_used        <= 1'b0;
+      step_value       <= 21'sd0;
+      score            <= 8'sd0;
+      turned           <= 1'b0;
+      last_valid       <= 1'b0;
+      last_positive    <= 1'b0;
+      gain_shift       <= 4'd0;
+      shift            <= 4'd0;
+      move             <= '0;
+      sum              <= '0;
+      estimate         <= EST_MID;
+      clamped          <= EST_MID;
       code             <= CODE_MID;
-      candidate        <= CODE_MID;
-      score            <= 10'sd0;
-      score_low        <= 10'sd0;
-      score_high       <= 10'sd0;
-      trial_score      <= 8'sd0;
-      tie_toggle       <= 1'b0;
       done             <= 1'b0;
       at_limit         <= 1'b0;
       step_on          <= 1'b0;
@@ -155,89 +197,92 @@ module bw_cal #(
           negative       <= frac[19];
           cycle          <= 8'd0;
           warmup         <= 2'(CAL_WARMUP);
-          trial          <= 4'd0;
-          phase          <= 3'd0;
+          trial          <= 5'd0;
+          last_trial     <= 1'b0;
+          index          <= 10'(CAL_WINDOW) - $signed({2'b00, tzc_cycles});
+          index_start    <= 10'(CAL_WINDOW) - $signed({2'b00, tzc_cycles});
+          index_low      <= 10'(CAL_WINDOW) - $signed({6'd0, window});
+          index_high     <= 10'(CAL_WINDOW) + $signed({6'd0, window});
+          step_last      <= {2'b00, m_cycles} - 8'd1;
+          step_used      <= (m_cycles != 6'd0);
+          step_value     <= frac[19] ? STEP_DOWN : STEP_UP;
+          score          <= 8'sd0;
+          last_valid     <= 1'b0;
+          gain_shift     <= 4'd0;
+          estimate       <= EST_MID;
+          clamped        <= EST_MID;
           code           <= CODE_MID;
-          candidate      <= CODE_MID;
-          score          <= 10'sd0;
-          trial_score    <= 8'sd0;
-          tie_toggle     <= 1'b0;
           done           <= 1'b0;
           at_limit       <= 1'b0;
           disagree_count <= 8'd0;
           step_on        <= (m_cycles != 6'd0);
-          step_frac      <= (m_cycles == 6'd0) ? 21'sd0
-                            : frac[19] ? -21'(CAL_STEP_FRAC) : 21'(CAL_STEP_FRAC);
+          step_frac      <= (m_cycles == 6'd0) ? 21'sd0 : frac[19] ? STEP_DOWN : STEP_UP;
         end
       end else begin
-        // accumulate
-        score       <= score_next;
-        trial_score <= trial_score_next;
-        if (disagree && disagree_count != 8'hff)
-          disagree_count <= disagree_count + 8'd1;
+        // counters
+        cycle <= trial_end ? 8'd0 : cycle + 8'd1;
+        index <= trial_end ? index_start : index + 10'sd1;
 
-        // next period
-        cycle     <= cycle_next;
-        step_on   <= (cycle_next < {2'b00, m_cycles});
-        step_frac <= (cycle_next >= {2'b00, m_cycles}) ? 21'sd0
-                     : negative ? -21'(CAL_STEP_FRAC) : 21'(CAL_STEP_FRAC);
+        // pulse
+        if (trial_end) begin
+          step_on   <= step_used;
+          step_frac <= step_used ? step_value : 21'sd0;
+        end else if (cycle == step_last) begin
+          step_on   <= 1'b0;
+          step_frac <= 21'sd0;
+        end
+
+        // score
+        if (evidence_valid) begin
+          score <= evidence_up ? score + 8'sd1 : score - 8'sd1;
+          if (disagree_count != 8'hff)
+            disagree_count <= disagree_count + 8'd1;
+        end
+
+        // The update takes one operation a cycle in the idle tail of the
+        // period, so no path holds more than one adder or comparator.
+        if (cycle == CYCLE_TURN)
+          turned <= (score != 8'sd0) && last_valid && (score[7] == last_positive);
+        if (cycle == CYCLE_GAIN) begin
+          if (turned && gain_shift != 4'(CAL_SHIFT_MAX))
+            gain_shift <= gain_shift + 4'd1;
+          if (score != 8'sd0) begin
+            last_valid    <= 1'b1;
+            last_positive <= !score[7];
+          end
+        end
+        if (cycle == CYCLE_SHIFT)
+          shift <= (gain_shift > floor_shift) ? gain_shift : floor_shift;
+        if (cycle == CYCLE_MOVE)
+          move <= $signed({{4{score[7]}}, score, CAL_EST_BITS'(0)}) >>> shift;
+        if (cycle == CYCLE_SUM)
+          sum <= $signed({4'd0, estimate}) - move;
+        if (cycle == CYCLE_CLAMP) begin
+          if (sum[EST_WIDTH+3])
+            clamped <= '0;
+          else if (sum > $signed({4'd0, EST_MAX}))
+            clamped <= EST_MAX;
+          else
+            clamped <= sum[EST_WIDTH-1:0];
+        end
 
         if (trial_end) begin
-          trial_score <= 8'sd0;
+          score <= 8'sd0;
           if (warmup != 2'd0) begin
             warmup <= warmup - 2'd1;
           end else begin
             trial_sign_valid <= 1'b1;
-            trial_sign       <= (trial_score_next > 8'sd0);
-            trial            <= trial + 4'd1;
-          end
-        end
-
-        if (phase_end) begin
-          trial <= 4'd0;
-          score <= 10'sd0;
-          phase <= phase + 3'd1;
-
-          if (phase <= 3'(LAST_BIT) && tie)
-            tie_toggle <= !tie_toggle;
-
-          if (phase < 3'(LAST_BIT)) begin
-            // coarse bits
-            if (high_gain)
-              code <= (code & ~bit_mask) | (bit_mask >> 1);
-            else
-              code <= code | (bit_mask >> 1);
-          end else if (phase == 3'(LAST_BIT)) begin
-            // bit 0, then measure the untested neighbour
-            if (high_gain) begin
-              candidate  <= code & ~TRIM_BITS'(1);
-              code       <= code & ~TRIM_BITS'(1);
-              score_high <= score_next;
-            end else begin
-              candidate  <= code;
-              score_low  <= score_next;
-              if (code == CODE_MAX) begin
-                running   <= 1'b0;
-                done      <= 1'b1;
-                at_limit  <= 1'b1;
-                step_on   <= 1'b0;
-                step_frac <= 21'sd0;
-              end else begin
-                code <= code + 1'b1;
-              end
-            end
-          end else begin
-            // keep the neighbour whose score lies nearer zero
-            running   <= 1'b0;
-            done      <= 1'b1;
-            step_on   <= 1'b0;
-            step_frac <= 21'sd0;
-            if (score_sum >= 11'sd0) begin
-              code     <= candidate;
-              at_limit <= (candidate == '0) || (candidate == CODE_MAX);
-            end else begin
-              code     <= candidate + 1'b1;
-              at_limit <= (candidate + 1'b1 == CODE_MAX);
+            trial_sign       <= (score > 8'sd0);
+            estimate         <= clamped;
+            code             <= clamped[EST_WIDTH-1:CAL_EST_BITS] + TRIM_BITS'(clamped[CAL_EST_BITS-1]);
+            trial            <= trial + 5'd1;
+            last_trial       <= (trial == 5'(CAL_TRIALS - 2));
+            if (last_trial) begin
+              running   <= 1'b0;
+              done      <= 1'b1;
+              at_limit  <= (clamped < EST_BOTTOM) || (clamped >= EST_TOP);
+              step_on   <= 1'b0;
+              step_frac <= 21'sd0;
             end
           end
         end

@@ -7,7 +7,7 @@ module pll_ctrl #(
     parameter logic [4:0]  RESET_INTEGER      = 5'd26,
     parameter logic [19:0] RESET_FRAC         = 20'hAAAAB,
     parameter logic [5:0]  RESET_M            = 6'd24,
-    parameter logic [7:0]  RESET_TZC          = 8'd55,
+    parameter logic [7:0]  RESET_TZC          = 8'd67,
     parameter logic [3:0]  RESET_WINDOW       = 4'd15,
     parameter logic        RESET_HALF         = 1'b0,
     parameter int          START_CYCLES       = 300,
@@ -17,10 +17,13 @@ module pll_ctrl #(
     parameter int          ACQUIRE_CYCLES     = 750,
     parameter int          BLEED_CYCLES       = 16,
     parameter int          SETTLE_CYCLES      = 600,
-    parameter int          LOCK_WINDOW_CYCLES = 256,
-    parameter int          LOCK_TOLERANCE     = 2,
+    parameter int          LOCK_WINDOW_CYCLES = 512,
+    parameter int          LOCK_TOLERANCE     = 1,
+    parameter int          QUALIFY_LIMIT      = 2048,
+    parameter int          RESTART_LIMIT      = 3,
     parameter int          WATCHDOG_CYCLES    = 16,
-    parameter int          MASH_ERR_DELAY     = 2
+    parameter int          MASH_ERR_DELAY     = 2,
+    parameter logic [22:0] DITHER_SEED        = 23'h5A5A5A
 ) (
     input  logic        ref_clk,
     input  logic        fb,
@@ -52,13 +55,15 @@ module pll_ctrl #(
     output logic        pfd_rstn,
     output logic        lock,
     output logic        half,
-    output logic [4:0]  errors,
+    output logic [5:0]  errors,
 
     // calibration observation
     output logic        step_on,
     output logic        trial_sign_valid,
     output logic        trial_sign
 );
+
+    `include "bw_cal_table.svh"
 
     // ---------------------------------------------------------------
     // Reset synchronisers
@@ -84,6 +89,30 @@ module pll_ctrl #(
 
     assign ref_rst_n = ref_reset_sync[1];
     assign fb_rst_n  = fb_reset_sync[1];
+
+    // Falling-edge flops get their own synchronisers, released on their own
+    // edge, so no reset path is timed over half a cycle.
+    logic [1:0] ref_fall_sync;
+    logic [1:0] fb_fall_sync;
+    logic       ref_fall_rst_n;
+    logic       fb_fall_rst_n;
+
+    always_ff @(negedge ref_clk or negedge rstn) begin
+        if (!rstn)
+            ref_fall_sync <= 2'b00;
+        else
+            ref_fall_sync <= {ref_fall_sync[0], 1'b1};
+    end
+
+    always_ff @(negedge fb or negedge rstn) begin
+        if (!rstn)
+            fb_fall_sync <= 2'b00;
+        else
+            fb_fall_sync <= {fb_fall_sync[0], 1'b1};
+    end
+
+    assign ref_fall_rst_n = ref_fall_sync[1];
+    assign fb_fall_rst_n  = fb_fall_sync[1];
 
     // ---------------------------------------------------------------
     // Registers
@@ -111,6 +140,7 @@ module pll_ctrl #(
     logic        range_event;
     logic        ref_lost;
     logic        lock_lost_event;
+    logic        restart_limit_event;
 
     regs #(
         .RESET_INTEGER (RESET_INTEGER),
@@ -150,8 +180,9 @@ module pll_ctrl #(
         .trim_limit_event (trim_limit_event),
         .range_event      (range_event),
         .ref_lost_event   (ref_lost),
-        .lock_lost_event  (lock_lost_event),
-        .errors           (errors)
+        .lock_lost_event     (lock_lost_event),
+        .restart_limit_event (restart_limit_event),
+        .errors              (errors)
     );
 
     // ---------------------------------------------------------------
@@ -177,7 +208,7 @@ module pll_ctrl #(
     logic [1:0]  acknowledge_sync;
     logic [1:0]  request_sync;
     logic        acknowledge;
-    logic [24:0] word_fb;
+    logic        word_load;
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
@@ -193,17 +224,18 @@ module pll_ctrl #(
         end
     end
 
+    // The modulator takes word_cross in the cycle after request_sync[1]
+    // toggles. The load flag is formed an edge early from the two stages,
+    // so it leaves a flop to drive the modulator's wide selects.
     always_ff @(posedge fb or negedge fb_rst_n) begin
         if (!fb_rst_n) begin
             request_sync <= 2'b00;
             acknowledge  <= 1'b0;
-            word_fb      <= {RESET_INTEGER, RESET_FRAC};
+            word_load    <= 1'b0;
         end else begin
             request_sync <= {request_sync[0], request};
-            if (request_sync[1] != acknowledge) begin
-                word_fb     <= word_cross;
-                acknowledge <= request_sync[1];
-            end
+            acknowledge  <= request_sync[1];
+            word_load    <= request_sync[0] != request_sync[1];
         end
     end
 
@@ -235,18 +267,23 @@ module pll_ctrl #(
 
     assign step_on = cal_step_on & cal_run;
 
-    mash21 modulator (
-        .clk          (fb),
-        .rst_n        (fb_rst_n),
-        .integer_part (word_fb[24:20]),
-        .frac         (word_fb[19:0]),
-        .dither_en    (dither_sync[1]),
-        .hold         (hold_sync[1]),
-        .step_on      (step_on),
-        .step_frac    (step_frac),
-        .p            (p),
-        .range_error  (range_error),
-        .mash_err     (mash_err_fb)
+    mash21 #(
+        .LFSR_SEED  (DITHER_SEED),
+        .RESET_WORD ({RESET_INTEGER, RESET_FRAC}),
+        .STEP_FRAC  (CAL_STEP_FRAC)
+    ) modulator (
+        .clk         (fb),
+        .rst_n       (fb_rst_n),
+        .fall_rst_n  (fb_fall_rst_n),
+        .word_new    (word_cross),
+        .word_load   (word_load),
+        .dither_next (dither_sync[0]),
+        .hold        (hold_sync[1]),
+        .step_on     (step_on),
+        .step_frac   (step_frac),
+        .p           (p),
+        .range_error (range_error),
+        .mash_err    (mash_err_fb)
     );
 
     // The error is taken on the falling edge of REF, because in lock FB
@@ -261,22 +298,19 @@ module pll_ctrl #(
     logic signed [23:0] mash_err_line [LINE_LENGTH];
     logic signed [23:0] mash_err;
 
-    always_ff @(negedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n)
+    always_ff @(negedge ref_clk or negedge ref_fall_rst_n) begin
+        if (!ref_fall_rst_n)
             mash_err_capture <= '0;
         else
             mash_err_capture <= mash_err_fb;
     end
 
-    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n) begin
-            for (int i = 0; i < LINE_LENGTH; i++)
-                mash_err_line[i] <= '0;
-        end else begin
-            mash_err_line[0] <= mash_err_capture;
-            for (int i = 1; i < LINE_LENGTH; i++)
-                mash_err_line[i] <= mash_err_line[i - 1];
-        end
+    // The line carries no reset, which keeps the reset tree small. It is
+    // filled from the reset capture two cycles after reset.
+    always_ff @(posedge ref_clk) begin
+        mash_err_line[0] <= mash_err_capture;
+        for (int i = 1; i < LINE_LENGTH; i++)
+            mash_err_line[i] <= mash_err_line[i - 1];
     end
 
     assign mash_err = (MASH_ERR_DELAY > 0) ? mash_err_line[LINE_LENGTH - 1] : mash_err_capture;
@@ -341,8 +375,19 @@ module pll_ctrl #(
         end
     end
 
+    // The binary count is registered, because the Gray decode is a chain of
+    // eleven gates. Every user takes differences, so the delay cancels.
+    logic [11:0] fb_decoded;
+
     for (genvar i = 0; i < 12; i++) begin : gray_to_binary
-        assign fb_count[i] = ^gray_ref[11:i];
+        assign fb_decoded[i] = ^gray_ref[11:i];
+    end
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            fb_count <= '0;
+        else
+            fb_count <= fb_decoded;
     end
 
     // ---------------------------------------------------------------
@@ -371,20 +416,26 @@ module pll_ctrl #(
     // Lock check and REF watchdog
     // ---------------------------------------------------------------
     logic lock_enable;
-    logic window_good;
-    logic window_bad;
+    logic lock_watch;
+    logic count_fault;
+    logic phase_fault;
+    logic qualified;
 
     lock_det #(
-        .WINDOW_CYCLES   (LOCK_WINDOW_CYCLES),
-        .TOLERANCE       (LOCK_TOLERANCE),
+        .QUALIFY_CYCLES  (LOCK_WINDOW_CYCLES),
+        .COUNT_TOLERANCE (LOCK_TOLERANCE),
         .WATCHDOG_CYCLES (WATCHDOG_CYCLES)
     ) lock_check (
         .ref_clk     (ref_clk),
         .ref_rst_n   (ref_rst_n),
-        .enable      (lock_enable),
+        .watch       (lock_watch),
+        .phase_check (lock_enable),
         .fb_count    (fb_count),
-        .window_good (window_good),
-        .window_bad  (window_bad),
+        .sign        (sign),
+        .mash_err    (mash_err),
+        .count_fault (count_fault),
+        .phase_fault (phase_fault),
+        .qualified   (qualified),
         .fb_clk      (fb),
         .fb_rst_n    (fb_rst_n),
         .ref_missing (ref_missing)
@@ -394,14 +445,20 @@ module pll_ctrl #(
     // Bandwidth calibration
     // ---------------------------------------------------------------
     // The calibration is held in reset outside step 4, so a restart in the
-    // middle of a search also ends its frequency step.
+    // middle of a search also ends its frequency step. Its reset comes
+    // straight from a flop, never through a gate, and is released on REF.
     logic       cal_rst_n;
     logic       cal_start;
     logic       cal_done;
     logic       cal_at_limit;
     logic [4:0] cal_trim;
 
-    assign cal_rst_n = ref_rst_n & cal_run;
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            cal_rst_n <= 1'b0;
+        else
+            cal_rst_n <= cal_run;
+    end
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n)
@@ -442,7 +499,9 @@ module pll_ctrl #(
         .START_CYCLES   (START_CYCLES),
         .ACQUIRE_CYCLES (ACQUIRE_CYCLES),
         .BLEED_CYCLES   (BLEED_CYCLES),
-        .SETTLE_CYCLES  (SETTLE_CYCLES)
+        .SETTLE_CYCLES  (SETTLE_CYCLES),
+        .QUALIFY_LIMIT  (QUALIFY_LIMIT),
+        .RESTART_LIMIT  (RESTART_LIMIT)
     ) sequence_control (
         .clk              (ref_clk),
         .rst_n            (ref_rst_n),
@@ -463,8 +522,10 @@ module pll_ctrl #(
         .cal_at_limit     (cal_at_limit),
         .cal_trim         (cal_trim),
         .lock_enable      (lock_enable),
-        .window_good      (window_good),
-        .window_bad       (window_bad),
+        .lock_watch       (lock_watch),
+        .count_fault      (count_fault),
+        .phase_fault      (phase_fault),
+        .qualified        (qualified),
         .ref_lost         (ref_lost),
         .step             (step),
         .band             (band),
@@ -479,7 +540,8 @@ module pll_ctrl #(
         .lock             (lock_ref),
         .cal_valid        (cal_valid),
         .trim_limit_event (trim_limit_event),
-        .lock_lost_event  (lock_lost_event)
+        .lock_lost_event  (lock_lost_event),
+        .restart_limit_event (restart_limit_event)
     );
 
     // ---------------------------------------------------------------

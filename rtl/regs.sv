@@ -8,7 +8,7 @@ module regs #(
     parameter logic [19:0] RESET_FRAC    = 20'hAAAAB,
     parameter logic [19:0] FRAC_MAX_27   = 20'h55556,
     parameter logic [5:0]  RESET_M       = 6'd24,
-    parameter logic [7:0]  RESET_TZC     = 8'd55,
+    parameter logic [7:0]  RESET_TZC     = 8'd67,
     parameter logic [3:0]  RESET_WINDOW  = 4'd15,
     parameter logic        RESET_ENABLE  = 1'b1,
     parameter logic        RESET_HALF    = 1'b0
@@ -52,7 +52,8 @@ module regs #(
     input  logic        range_event,
     input  logic        ref_lost_event,
     input  logic        lock_lost_event,
-    output logic [4:0]  errors
+    input  logic        restart_limit_event,
+    output logic [5:0]  errors
 );
 
     // ---------------------------------------------------------------
@@ -70,6 +71,7 @@ module regs #(
     localparam int ERR_REF_LOST   = 2;
     localparam int ERR_LOCK_LOST  = 3;
     localparam int ERR_REFUSED    = 4;
+    localparam int ERR_RESTARTS   = 5;
 
     // ---------------------------------------------------------------
     // Write checks
@@ -154,8 +156,8 @@ module regs #(
     // Sticky error bits
     // ---------------------------------------------------------------
     // A write of one clears a bit. An event in the same cycle wins.
-    logic [4:0] events;
-    logic [4:0] clear;
+    logic [5:0] events;
+    logic [5:0] clear;
 
     always_comb begin
         events                 = '0;
@@ -164,9 +166,10 @@ module regs #(
         events[ERR_REF_LOST]   = ref_lost_event;
         events[ERR_LOCK_LOST]  = lock_lost_event;
         events[ERR_REFUSED]    = refused;
+        events[ERR_RESTARTS]   = restart_limit_event;
     end
 
-    assign clear = (we && addr == ADDR_ERROR) ? wdata[4:0] : 5'd0;
+    assign clear = (we && addr == ADDR_ERROR) ? wdata[5:0] : 6'd0;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -188,7 +191,7 @@ module regs #(
             ADDR_CAL:    rdata = {14'd0, window, tzc_cycles, m_cycles};
             ADDR_STATUS: rdata = {11'd0, disagree_count, cal_done, trim, band,
                                   step, lock};
-            ADDR_ERROR:  rdata = {27'd0, errors};
+            ADDR_ERROR:  rdata = {26'd0, errors};
             default:     rdata = '0;
         endcase
     end

@@ -7,7 +7,9 @@ module sequencer #(
     parameter int START_CYCLES   = 300,
     parameter int ACQUIRE_CYCLES = 750,
     parameter int BLEED_CYCLES   = 16,
-    parameter int SETTLE_CYCLES  = 600
+    parameter int SETTLE_CYCLES  = 600,
+    parameter int QUALIFY_LIMIT  = 2048,
+    parameter int RESTART_LIMIT  = 3
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -36,8 +38,10 @@ module sequencer #(
 
     // lock check
     output logic       lock_enable,
-    input  logic       window_good,
-    input  logic       window_bad,
+    output logic       lock_watch,
+    input  logic       count_fault,
+    input  logic       phase_fault,
+    input  logic       qualified,
     input  logic       ref_lost,
 
     // loop controls
@@ -54,7 +58,8 @@ module sequencer #(
     output logic       lock,
     output logic       cal_valid,
     output logic       trim_limit_event,
-    output logic       lock_lost_event
+    output logic       lock_lost_event,
+    output logic       restart_limit_event
 );
 
     // ---------------------------------------------------------------
@@ -71,7 +76,9 @@ module sequencer #(
         UNLOCKED  = 3'd7
     } state_t;
 
-    localparam int TIMER_BITS = $clog2(ACQUIRE_CYCLES + START_CYCLES + SETTLE_CYCLES + 1);
+    localparam int TIMER_BITS = $clog2(ACQUIRE_CYCLES + START_CYCLES + SETTLE_CYCLES
+                                       + QUALIFY_LIMIT + 1);
+    localparam int TRY_BITS   = $clog2(RESTART_LIMIT + 1);
 
     state_t                state;
     logic [TIMER_BITS-1:0] timer;
@@ -79,54 +86,80 @@ module sequencer #(
     logic [4:0]            trim_q;
     logic                  cal_started;
     logic                  settled;
-    logic                  window_seen;
+    logic                  settle_expired;
+    logic [TRY_BITS-1:0]   failures;
 
-    assign settled = (timer == TIMER_BITS'(SETTLE_CYCLES - 1));
+    assign settled        = (timer >= TIMER_BITS'(SETTLE_CYCLES - 1));
+    assign settle_expired = (timer == TIMER_BITS'(SETTLE_CYCLES + QUALIFY_LIMIT - 1));
 
     // ---------------------------------------------------------------
     // Sequence
     // ---------------------------------------------------------------
-    // A new frequency word, a window that fails the count or a lost REF
-    // sends every running state back to the band search (step 2).
+    // A new frequency word or a lost REF sends every running state back to
+    // the band search (step 2). So does a failed attempt: a count fault
+    // during calibration or settling, or no qualified lock within
+    // QUALIFY_LIMIT cycles after the settle time. After RESTART_LIMIT
+    // failed attempts in a row the sequence stops in UNLOCKED with its
+    // error bit raised, until a new word or enable starts it again.
+    logic lost;
+    logic failed;
     logic restart;
 
-    assign restart = freq_write || ref_lost || (window_bad
-                  && (state == SETTLE || (state == LOCKED && restart_on_loss)));
+    assign lost    = (state == LOCKED) && (count_fault || phase_fault);
+    assign failed  = ((state == CALIBRATE || state == SETTLE) && count_fault)
+                  || (state == SETTLE && settle_expired && !qualified)
+                  || (lost && restart_on_loss);
+    assign restart = freq_write || ref_lost || failed;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state            <= OFF;
-            timer            <= '0;
-            band_q           <= 3'd0;
-            trim_q           <= 5'd16;
-            band_start       <= 1'b0;
-            cal_run          <= 1'b0;
-            cal_start        <= 1'b0;
-            cal_started      <= 1'b0;
-            cal_valid        <= 1'b0;
-            window_seen      <= 1'b0;
-            trim_limit_event <= 1'b0;
-            lock_lost_event  <= 1'b0;
+            state               <= OFF;
+            timer               <= '0;
+            band_q              <= 3'd0;
+            trim_q              <= 5'd16;
+            band_start          <= 1'b0;
+            cal_run             <= 1'b0;
+            cal_start           <= 1'b0;
+            cal_started         <= 1'b0;
+            cal_valid           <= 1'b0;
+            failures            <= '0;
+            trim_limit_event    <= 1'b0;
+            lock_lost_event     <= 1'b0;
+            restart_limit_event <= 1'b0;
         end else begin
-            band_start       <= 1'b0;
-            cal_start        <= 1'b0;
-            trim_limit_event <= 1'b0;
-            lock_lost_event  <= 1'b0;
-            timer            <= timer + 1'b1;
+            band_start          <= 1'b0;
+            cal_start           <= 1'b0;
+            trim_limit_event    <= 1'b0;
+            lock_lost_event     <= 1'b0;
+            restart_limit_event <= 1'b0;
+            timer               <= timer + 1'b1;
 
             if (!enable) begin
                 state     <= OFF;
                 timer     <= '0;
                 cal_run   <= 1'b0;
                 cal_valid <= 1'b0;
-            end else if (restart && state != OFF && state != START) begin
-                state           <= BAND;
+                failures  <= '0;
+            end else if (restart && state != OFF && state != START
+                         && !(state == UNLOCKED && !freq_write)) begin
                 timer           <= '0;
-                band_start      <= !skip_band;
                 trim_q          <= 5'd16;
                 cal_run         <= 1'b0;
                 cal_valid       <= 1'b0;
-                lock_lost_event <= (state == LOCKED) && (window_bad || ref_lost);
+                lock_lost_event <= (state == LOCKED) && (lost || ref_lost);
+                if (freq_write)
+                    failures <= '0;
+                else if (failed && !ref_lost)
+                    failures <= failures + 1'b1;
+
+                if (failed && !freq_write && !ref_lost
+                    && failures == TRY_BITS'(RESTART_LIMIT)) begin
+                    state               <= UNLOCKED;
+                    restart_limit_event <= 1'b1;
+                end else begin
+                    state      <= BAND;
+                    band_start <= !skip_band;
+                end
             end else begin
                 case (state)
                     OFF: begin
@@ -191,18 +224,15 @@ module sequencer #(
                     end
 
                     SETTLE: begin
-                        if (window_good)
-                            window_seen <= 1'b1;
-                        if (settled) begin
-                            timer <= timer;
-                            if (window_seen || window_good)
-                                state <= LOCKED;
+                        if (settled && qualified) begin
+                            state    <= LOCKED;
+                            failures <= '0;
                         end
                     end
 
                     LOCKED: begin
                         timer <= '0;
-                        if (window_bad) begin
+                        if (lost) begin
                             state           <= UNLOCKED;
                             lock_lost_event <= 1'b1;
                         end
@@ -212,9 +242,6 @@ module sequencer #(
 
                     default: state <= OFF;
                 endcase
-
-                if (state != SETTLE)
-                    window_seen <= 1'b0;
             end
 
         end
@@ -237,5 +264,9 @@ module sequencer #(
         lock        = (state == LOCKED);
         lock_enable = (state == SETTLE || state == LOCKED);
     end
+
+    // The count is watched from the calibration on, the phase only once the
+    // bleed is back on.
+    assign lock_watch = (state == CALIBRATE || state == SETTLE || state == LOCKED);
 
 endmodule

@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,11 @@ sys.path.insert(0, str(ROOT / "model"))
 import cal_table  # noqa: E402
 
 SEEDS = (1, 2, 3)
+
+# Draw of the first review that landed on code 22 where 25 is ideal
+REVIEW_GAIN = 0.6304168890654351
+REVIEW_SEED = 223
+REVIEW_FRACTION = 0.45298913162546145
 
 
 @pytest.fixture(scope="module")
@@ -35,12 +41,35 @@ def test_nominal_loop_shape(loop):
     bandwidth, peaking, crossover, margin = loop.closed_loop()
     assert bandwidth == pytest.approx(1.5e6, rel=0.01)
     assert peaking <= 2.0
-    assert crossover == pytest.approx(0.88e6, rel=0.05)
     assert 150e6 <= loop.kv <= 350e6
 
 
-@pytest.mark.xfail(reason="listed miss: the drawn filter gives about 54.5 degrees of margin against the plan's 57 to 60",
-                   strict=False)
+# The plan's crossover leaves out the oscillator's control port.
+def test_planned_crossover_without_port_pole():
+    crossover = cal_table.tuned_loop(port_pole=1e12).closed_loop()[2]
+    assert crossover == pytest.approx(0.88e6, rel=0.05)
+
+
+def test_port_pole_phase(loop):
+    bare = replace(loop, port_pole=1e12)
+    lost = np.angle(bare.open_loop(1.5e6), deg=True) - np.angle(loop.open_loop(1.5e6), deg=True)
+    assert lost == pytest.approx(np.degrees(np.arctan(1.5e6 / cal_table.PORT_POLE_HZ)), abs=0.01)
+    assert cal_table.PORT_POLE_HZ == 15e6
+
+
+def test_pump_currents_by_code(loop):
+    pump = cal_table.design_pump(5e-6)
+    assert pump[0] == pytest.approx(80e-6)
+    assert pump[15] == pytest.approx(155e-6)
+    assert pump[16] == pytest.approx(160e-6)
+    assert pump[31] == pytest.approx(310e-6)
+    halved = replace(loop, pump=tuple(current / 2 for current in loop.pump))
+    ratio = halved.open_loop(1e6, code=31) / loop.open_loop(1e6, code=16)
+    assert abs(ratio) == pytest.approx(310 / 320)
+
+
+@pytest.mark.xfail(reason="listed miss: the drawn filter gives about 54.5 degrees of margin without the port pole "
+                          "and 51.4 with it, against the plan's 57 to 60", strict=False)
 def test_nominal_loop_margin(loop):
     margin = loop.closed_loop()[3]
     assert 55 <= margin <= 61
@@ -126,9 +155,9 @@ def test_table_is_current(tmp_path):
 
 def test_table_rises_through_zero(table):
     tzc, entries = table
-    middle = cal_table.WINDOW
+    crossing = cal_table.WINDOW - cal_table.READ_OFFSET
     assert entries[0] < 0 < entries[-1]
-    assert entries[middle - 1] <= 0 <= entries[middle + 1]
+    assert entries[crossing - 1] <= 0 <= entries[crossing + 1]
     assert all(b > a for a, b in zip(entries, entries[1:]))
 
 
@@ -136,7 +165,16 @@ def test_table_rises_through_zero(table):
 # Golden model of the search
 # ----------------------------------------------------------------------
 def test_calibration_time():
-    assert cal_table.calibration_cycles() <= 3000
+    assert cal_table.calibration_cycles() == 2944
+    assert cal_table.calibration_cycles() / cal_table.F_REF <= 20e-6
+
+
+def test_review_draw_lands_inside_ten_percent(table):
+    tzc, entries = table
+    result = cal_table.simulate_calibration(REVIEW_GAIN, REVIEW_SEED, frac=REVIEW_FRACTION,
+                                            table=entries, tzc=tzc)
+    assert abs(result["bandwidth_error"]) <= 0.10
+    assert abs(result["code"] - result["ideal"]) <= 1
 
 
 @pytest.mark.parametrize("gain", [0.5, 0.7, 1.0, 1.4, 2.0])
@@ -186,10 +224,130 @@ def test_negative_step_converges(table):
 
 
 # ----------------------------------------------------------------------
+# Calibration draws
+# ----------------------------------------------------------------------
+def nominal_plant(loop, **changes):
+    plant = {"r": loop.r, "c1": loop.c1, "c2": loop.c2, "r3": loop.r3, "c3": loop.c3,
+             "icp_a": list(loop.pump), "kv_hz_v": loop.kv, "port_pole_hz": loop.port_pole}
+    plant.update(changes)
+    return plant
+
+
+@pytest.fixture(scope="module")
+def draws(loop):
+    return cal_table.calibration_draws(nominal_plant(loop), 12, seed=4)
+
+
+def test_draws_cover_channels_and_signs(draws):
+    keys = {"n", "frac", "step_sign", "dither_seed", "code", "ideal_code", "bw_hz", "peaking_db"}
+    assert all(keys <= set(draw) for draw in draws)
+    assert len(draws) == 12
+    assert all(26.0 <= draw["n"] <= 27.0 + 1 / 3 for draw in draws)
+    assert {draw["step_sign"] for draw in draws} == {-1, 1}
+    assert all(draw["step_sign"] == (-1 if draw["frac"] >= 0.5 else 1) for draw in draws)
+    assert len({draw["dither_seed"] for draw in draws}) == 12
+
+
+def test_draws_land_near_target(draws, loop):
+    for draw in draws:
+        assert abs(draw["bw_hz"] / 1.5e6 - 1) <= 0.10
+        assert abs(draw["code"] - draw["ideal_code"]) <= 1
+        at_code = replace(loop, n=draw["n"]).closed_loop(code=draw["code"])
+        assert draw["bw_hz"] == pytest.approx(at_code[0], rel=1e-9)
+        assert draw["peaking_db"] == pytest.approx(at_code[1], rel=1e-9)
+
+
+@pytest.mark.parametrize("scale", [0.9, 1.1])
+def test_draws_hold_bandwidth_with_filter_corners(scale, loop):
+    changes = {key: getattr(loop, key) * scale for key in ("r", "c1", "c2", "r3", "c3")}
+    for draw in cal_table.calibration_draws(nominal_plant(loop, **changes), 8, seed=6):
+        assert abs(draw["bw_hz"] / 1.5e6 - 1) <= 0.10
+
+
+def test_draws_repeat_with_seed(loop):
+    first = cal_table.calibration_draws(nominal_plant(loop), 2, seed=9)
+    second = cal_table.calibration_draws(nominal_plant(loop), 2, seed=9)
+    assert first == second
+
+
+def test_draws_take_kv_at_the_channel(loop):
+    asked = []
+
+    def kv_at(frequency):
+        asked.append(frequency)
+        return loop.kv
+
+    draw = cal_table.calibration_draws(nominal_plant(loop, kv_hz_v=kv_at), 1, seed=2)[0]
+    assert asked[-1] == pytest.approx(draw["n"] * 150e6)
+    assert all(3.9e9 <= frequency <= 4.1e9 for frequency in asked)
+
+
+@pytest.mark.parametrize("change", [
+    {"r": float("nan")},
+    {"c1": -1e-12},
+    {"icp_a": [160e-6] * 31},
+    {"icp_a": [160e-6] * 31 + [0.0]},
+    {"kv_hz_v": "fast"},
+    {"port_pole_hz": 0.0},
+])
+def test_draws_reject_garbled_plant(change, loop):
+    with pytest.raises((ValueError, TypeError)):
+        cal_table.calibration_draws(nominal_plant(loop, **change), 1, seed=1)
+
+
+def test_draws_reject_missing_key(loop):
+    plant = nominal_plant(loop)
+    del plant["port_pole_hz"]
+    with pytest.raises(KeyError):
+        cal_table.calibration_draws(plant, 1, seed=1)
+
+
+def summary_draw(bw_hz, peaking_db, n, sign, seed):
+    return {"n": n, "frac": n % 1, "step_sign": sign, "dither_seed": seed, "code": 16,
+            "ideal_code": 16, "bw_hz": bw_hz, "peaking_db": peaking_db}
+
+
+SUMMARY_HIGH = [summary_draw(1.40e6, 1.2, 26.1, 1, 5), summary_draw(1.62e6, 2.4, 26.7, -1, 6),
+                summary_draw(1.55e6, 1.9, 27.2, 1, 7)]
+SUMMARY_LOW = [summary_draw(1.34e6, 2.6, 26.2, 1, 8), summary_draw(1.60e6, 1.5, 26.9, -1, 9)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_picks_worst_above(order):
+    summary = cal_table.draw_summary(SUMMARY_HIGH[::order])
+    assert summary["worst_bw_hz"] == 1.62e6
+    assert summary["worst_error_pct"] == pytest.approx(8.0)
+    assert (summary["worst_n"], summary["worst_step_sign"], summary["worst_dither_seed"]) == (26.7, -1, 6)
+    assert summary["max_peaking_db"] == 2.4
+    assert (summary["outside_5pct"], summary["outside_10pct"], summary["count"]) == (2, 0, 3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_picks_worst_below(order):
+    summary = cal_table.draw_summary(SUMMARY_LOW[::order])
+    assert summary["worst_bw_hz"] == 1.34e6
+    assert summary["worst_error_pct"] == pytest.approx(-10.6667, abs=1e-3)
+    assert (summary["worst_n"], summary["worst_step_sign"], summary["worst_dither_seed"]) == (26.2, 1, 8)
+    assert summary["max_peaking_db"] == 2.6
+    assert (summary["outside_5pct"], summary["outside_10pct"]) == (2, 1)
+
+
+@pytest.mark.parametrize("garbled", [
+    [],
+    [summary_draw(float("nan"), 1.0, 26.5, 1, 1)],
+    [summary_draw(1.5e6, None, 26.5, 1, 1)],
+    [{"n": 26.5, "bw_hz": 1.5e6}],
+])
+def test_summary_rejects_garbled_draws(garbled):
+    with pytest.raises((ValueError, KeyError, TypeError)):
+        cal_table.draw_summary(garbled)
+
+
+# ----------------------------------------------------------------------
 # Icarus bench
 # ----------------------------------------------------------------------
 
-def test_icarus_bench(tmp_path, loop):
+def run_icarus_bench(tmp_path, loop, group):
     iverilog = shutil.which("iverilog")
     vvp = shutil.which("vvp")
     assert iverilog and vvp, "Icarus Verilog is required for the bw_cal bench"
@@ -197,20 +355,33 @@ def test_icarus_bench(tmp_path, loop):
     subprocess.run([iverilog, "-g2012", "-s", "bw_cal_tb", "-I", str(ROOT / "rtl"), "-o", str(image),
                     str(ROOT / "rtl" / "bw_cal.sv"), str(ROOT / "tests" / "rtl" / "bw_cal_tb.sv")],
                    check=True, cwd=tmp_path)
-    run = subprocess.run([vvp, "-n", str(image), f"+kv={loop.kv:.6e}"], capture_output=True,
-                         text=True, cwd=tmp_path, timeout=600)
+    run = subprocess.run([vvp, "-n", str(image), f"+kv={loop.kv:.6e}", f"+group={group}"],
+                         capture_output=True, text=True, cwd=tmp_path, timeout=600)
     print(run.stdout)
     failures = re.search(r"bw_cal_tb failures = (\d+)", run.stdout)
     unknown = re.search(r"bw_cal_tb unknown_outputs = (\d+)", run.stdout)
     checks = re.search(r"bw_cal_tb checks = (\d+)", run.stdout)
     assert failures and unknown and checks, "bench summary missing"
-    assert int(checks.group(1)) >= 50
     assert int(unknown.group(1)) == 0
     failed = re.findall(r"(?m)^FAIL (.*)$", run.stdout)
     assert int(failures.group(1)) == 0, f"bw_cal bench failures: {failed}"
+    return int(checks.group(1))
 
 
-@pytest.mark.parametrize("gain, seed, fraction", [(0.7, 11, 0.37), (1.3, 12, 0.81), (0.45, 13, 0.2)])
+def test_icarus_bench(tmp_path, loop):
+    assert run_icarus_bench(tmp_path, loop, "main") == 41
+
+
+@pytest.mark.xfail(reason="listed miss: at fraction 0.37 the bench's LFSR-dithered modulator balances the "
+                          "search about 0.8 % of loop gain high, so a quarter step above code 20 lands on 21 "
+                          "in 3 of 6 seeds; over 30 fractions the nearer code wins in 25 "
+                          "(test_balance_between_codes_lands_on_nearer)", strict=False)
+def test_icarus_bench_balance(tmp_path, loop):
+    assert run_icarus_bench(tmp_path, loop, "balance") == 79
+
+
+@pytest.mark.parametrize("gain, seed, fraction", [(0.7, 11, 0.37), (1.3, 12, 0.81), (0.45, 13, 0.2),
+                                                  (REVIEW_GAIN, REVIEW_SEED, REVIEW_FRACTION)])
 def test_rtl_matches_golden_model(tmp_path, gain, seed, fraction, table):
     iverilog = shutil.which("iverilog")
     vvp = shutil.which("vvp")

@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------
 # test_rtl.py  Icarus testbenches, Yosys lint and the d_cosim demo
 # ------------------------------------------------------------------
+import importlib.util
+import os
 import re
 import shutil
 import subprocess
@@ -13,6 +15,14 @@ RTL = REPO / "rtl"
 BENCHES = REPO / "tests" / "rtl"
 
 NGSPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def logic_bench():
+    spec = importlib.util.spec_from_file_location("logic_bench", REPO / "benches" / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def rtl_sources():
@@ -30,7 +40,7 @@ def require(tool):
     return path
 
 
-def run_bench(name, sources, tmp_path):
+def run_bench(name, sources, tmp_path, arguments=()):
     require("iverilog")
     require("vvp")
     for path in sources:
@@ -41,8 +51,8 @@ def run_bench(name, sources, tmp_path):
         + [str(p) for p in sources],
         capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
-    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=600)
+    result = subprocess.run(["vvp", "-n", str(image)] + list(arguments), capture_output=True,
+                            text=True, cwd=tmp_path, timeout=600)
     print(result.stdout)
     passed = result.returncode == 0 and f"PASS {name}" in result.stdout
     print(f"{'PASS' if passed else 'FAIL'} {name}")
@@ -57,9 +67,10 @@ def test_mash21(tmp_path):
 
 
 def test_sequencer(tmp_path):
+    kv, port = logic_bench().table_loop()
     run_bench("tb_sequencer",
               [BENCHES / "tb_sequencer.sv", BENCHES / "loop_standin.sv"] + logic_sources(),
-              tmp_path)
+              tmp_path, [f"+kv={kv}", f"+port={port}"])
 
 
 def test_reset(tmp_path):
@@ -77,16 +88,33 @@ def test_closed_loop(tmp_path, case):
     image = tmp_path / "tb_loop.vvp"
     compiled = subprocess.run(
         ["iverilog", "-g2012", "-I", str(RTL), "-s", "tb_loop", "-o", str(image),
-         str(BENCHES / "tb_loop.sv")] + [str(p) for p in logic_sources()],
+         str(BENCHES / "tb_loop.sv"), str(BENCHES / "loop_standin.sv")]
+        + [str(p) for p in logic_sources()],
         capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
-    result = subprocess.run(["vvp", "-n", str(image), f"+case={case}", "+tolerance=0"],
+    kv, port = logic_bench().table_loop()
+    result = subprocess.run(["vvp", "-n", str(image), f"+case={case}", "+tolerance=0",
+                             f"+kv={kv}", f"+port={port}"],
                             capture_output=True, text=True, cwd=tmp_path, timeout=300)
     print(result.stdout)
     failures = re.search(r"tb_loop failures = (\d+)", result.stdout)
     checks = re.search(r"tb_loop checks = (\d+)", result.stdout)
     assert failures and checks and int(checks.group(1)) > 0, result.stdout[-4000:]
     assert int(failures.group(1)) == 0, result.stdout[-4000:]
+
+
+# ---------------------------------------------------------------
+# Loop of the calibration table
+# ---------------------------------------------------------------
+def test_table_loop_reads_header():
+    kv, port = logic_bench().table_loop(CASES / "rtl_table_header.svh")
+    assert kv == pytest.approx(248.2e6)
+    assert port == pytest.approx(15.0e6)
+
+
+def test_table_loop_fails_without_kv():
+    with pytest.raises(SystemExit):
+        logic_bench().table_loop(CASES / "rtl_table_garbled.svh")
 
 
 def test_reset_tzc_matches_table():
@@ -140,3 +168,18 @@ def test_cosim_demo(tmp_path, integer_part, frac):
     print(f"mean_p = {mean_p:.5f}, expected {expected:.5f}")
     print(f"{'PASS' if passed else 'FAIL'} cosim_demo")
     assert passed
+
+
+# ---------------------------------------------------------------
+# Timing script
+# ---------------------------------------------------------------
+# Only the failure paths are run here. The script itself needs minutes.
+@pytest.mark.parametrize("pdk_root", [None, "/nonexistent"])
+def test_sta_fails_without_pdk(tmp_path, pdk_root):
+    environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    if pdk_root:
+        environment["PDK_ROOT"] = pdk_root
+    result = subprocess.run(["bash", str(REPO / "flow" / "sta.sh"), str(tmp_path / "sta")],
+                            capture_output=True, text=True, env=environment, timeout=60)
+    assert result.returncode != 0
+    assert "slack_ns" not in result.stdout

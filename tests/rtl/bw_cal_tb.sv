@@ -18,6 +18,7 @@ module bw_cal_tb;
   localparam real C2     = 10.5e-12;
   localparam real R3     = 4.5e3;
   localparam real C3     = 5.0e-12;
+  localparam real POLE   = 15.0e6;
   localparam real PI     = 3.14159265358979;
   localparam int  TIMEOUT = 4000;
   localparam int  BALANCE_SEEDS = 6;
@@ -54,10 +55,11 @@ module bw_cal_tb;
   // ----------------------------------------------------------------------
   // Discrete-time loop
   // ----------------------------------------------------------------------
-  real kv_nominal = 260.2e6;
+  real kv_nominal = 248.2e6;
+  real port_pole = POLE;
   real gain = 1.0;
-  real ad [0:15];
-  real state [0:3];
+  real ad [0:24];
+  real state [0:4];
   real divided;
   real phase_error;
   logic signed [20:0] step_held;
@@ -71,51 +73,53 @@ module bw_cal_tb;
   logic [22:0] lfsr;
 
   function automatic void make_ad(input real kv);
-    real a [0:15];
-    real term [0:15];
-    real next [0:15];
-    real result [0:15];
+    real a [0:24];
+    real term [0:24];
+    real next [0:24];
+    real result [0:24];
     real scale;
     int squarings;
-    for (int i = 0; i < 16; i++) a[i] = 0.0;
+    for (int i = 0; i < 25; i++) a[i] = 0.0;
     a[0]  = -1.0 / (R1 * C1);
     a[1]  =  1.0 / (R1 * C1);
-    a[4]  =  1.0 / (R1 * C2);
-    a[5]  = -1.0 / (R1 * C2) - 1.0 / (R3 * C2);
-    a[6]  =  1.0 / (R3 * C2);
-    a[9]  =  1.0 / (R3 * C3);
-    a[10] = -1.0 / (R3 * C3);
-    a[14] =  kv;
+    a[5]  =  1.0 / (R1 * C2);
+    a[6]  = -1.0 / (R1 * C2) - 1.0 / (R3 * C2);
+    a[7]  =  1.0 / (R3 * C2);
+    a[11] =  1.0 / (R3 * C3);
+    a[12] = -1.0 / (R3 * C3);
+    a[17] =  2.0 * PI * port_pole;
+    a[18] = -2.0 * PI * port_pole;
+    a[23] =  kv;
     squarings = 12;
     scale = 1.0 / (F_REF * 4096.0);
-    for (int i = 0; i < 16; i++) begin
+    for (int i = 0; i < 25; i++) begin
       a[i] = a[i] * scale;
-      term[i] = (i % 5 == 0) ? 1.0 : 0.0;
+      term[i] = (i % 6 == 0) ? 1.0 : 0.0;
       result[i] = term[i];
     end
 
     // Taylor series, then square back
     for (int k = 1; k < 12; k++) begin
-      for (int r = 0; r < 4; r++)
-        for (int c = 0; c < 4; c++) begin
-          next[4*r+c] = 0.0;
-          for (int j = 0; j < 4; j++) next[4*r+c] += term[4*r+j] * a[4*j+c];
-          next[4*r+c] = next[4*r+c] / k;
+      for (int r = 0; r < 5; r++)
+        for (int c = 0; c < 5; c++) begin
+          next[5*r+c] = 0.0;
+          for (int j = 0; j < 5; j++) next[5*r+c] += term[5*r+j] * a[5*j+c];
+          next[5*r+c] = next[5*r+c] / k;
         end
-      for (int i = 0; i < 16; i++) begin
+      for (int i = 0; i < 25; i++) begin
         term[i] = next[i];
         result[i] += term[i];
       end
     end
     for (int s = 0; s < squarings; s++) begin
-      for (int r = 0; r < 4; r++)
-        for (int c = 0; c < 4; c++) begin
-          next[4*r+c] = 0.0;
-          for (int j = 0; j < 4; j++) next[4*r+c] += result[4*r+j] * result[4*j+c];
+      for (int r = 0; r < 5; r++)
+        for (int c = 0; c < 5; c++) begin
+          next[5*r+c] = 0.0;
+          for (int j = 0; j < 5; j++) next[5*r+c] += result[5*r+j] * result[5*j+c];
         end
-      for (int i = 0; i < 16; i++) result[i] = next[i];
+      for (int i = 0; i < 25; i++) result[i] = next[i];
     end
-    for (int i = 0; i < 16; i++) ad[i] = result[i];
+    for (int i = 0; i < 25; i++) ad[i] = result[i];
   endfunction
 
   function automatic real trim_gain(input logic [4:0] code);
@@ -139,7 +143,7 @@ module bw_cal_tb;
   endfunction
 
   task automatic plant_reset(input int seed);
-    for (int i = 0; i < 4; i++) state[i] = 0.0;
+    for (int i = 0; i < 5; i++) state[i] = 0.0;
     divided = 0.0;
     phase_error = 0.0;
     e1_now = 0; e1_old = 0; acc2 = 0; y2_now = 0; y2_old = 0; quantisation = 0;
@@ -159,7 +163,7 @@ module bw_cal_tb;
   // logic reads it at r+4.
   always @(negedge clk) begin
     longint word, y;
-    real next [0:3];
+    real next [0:4];
     sign     = sign_next;
     mash_err = mash_err_next;
     word = longint'(frac) + longint'(step_divider);
@@ -167,14 +171,14 @@ module bw_cal_tb;
     quantisation = quantisation + (y <<< 20) - word;
 
     state[1] = state[1] - ICP * trim_gain(trim_held) * phase_error / (N_DIV * F_REF) / C2;
-    for (int r = 0; r < 4; r++) begin
+    for (int r = 0; r < 5; r++) begin
       next[r] = 0.0;
-      for (int c = 0; c < 4; c++) next[r] += ad[4*r+c] * state[c];
+      for (int c = 0; c < 5; c++) next[r] += ad[5*r+c] * state[c];
     end
-    for (int r = 0; r < 4; r++) state[r] = next[r];
+    for (int r = 0; r < 5; r++) state[r] = next[r];
     divided = divided + real'(y) - real'(frac) / 1048576.0;
 
-    phase_error   = state[3] - divided;
+    phase_error   = state[4] - divided;
     sign_next     = (phase_error > 0.0);
     mash_err_next = 24'(quantisation >>> 4);
     step_divider  = step_held;
@@ -280,6 +284,9 @@ module bw_cal_tb;
     int ideal;
     int nearer;
     real balance_low, balance_high;
+    string group;
+    if (!$value$plusargs("group=%s", group))
+      group = "all";
     if ($value$plusargs("kv=%f", kv_nominal))
       $display("kv_nominal %0.4e", kv_nominal);
     plant_reset(1);
@@ -295,35 +302,39 @@ module bw_cal_tb;
     repeat (3) @(posedge clk);
     check_known("after release");
 
-    // convergence from low and high gain
-    ideal = ideal_code(0.7);
-    calibrate("low_gain", 0.7, 0.37, 1, ideal - 1, ideal + 1, 1'b0);
-    ideal = ideal_code(1.6);
-    calibrate("high_gain", 1.6, 0.37, 2, ideal - 1, ideal + 1, 1'b0);
-    ideal = ideal_code(1.0);
-    calibrate("nominal", 1.0, 0.61, 3, ideal - 1, ideal + 1, 1'b0);
-    ideal = ideal_code(1.25);
-    calibrate("negative_step", 1.25, 0.93, 4, ideal - 1, ideal + 1, 1'b0);
+    if (group != "balance") begin
+      // convergence from low and high gain
+      ideal = ideal_code(0.7);
+      calibrate("low_gain", 0.7, 0.37, 1, ideal - 1, ideal + 1, 1'b0);
+      ideal = ideal_code(1.6);
+      calibrate("high_gain", 1.6, 0.37, 2, ideal - 1, ideal + 1, 1'b0);
+      ideal = ideal_code(1.0);
+      calibrate("nominal", 1.0, 0.61, 3, ideal - 1, ideal + 1, 1'b0);
+      ideal = ideal_code(1.25);
+      calibrate("negative_step", 1.25, 0.93, 4, ideal - 1, ideal + 1, 1'b0);
 
-    // balance a quarter step from codes 20 and 21
-    balance_low  = 1.0 / (trim_gain(5'd20) + 0.25 * (trim_gain(5'd21) - trim_gain(5'd20)));
-    balance_high = 1.0 / (trim_gain(5'd20) + 0.75 * (trim_gain(5'd21) - trim_gain(5'd20)));
-    nearer = 0;
-    for (int seed = 10; seed < 10 + BALANCE_SEEDS; seed++) begin
-      calibrate($sformatf("quarter_above_20_seed%0d", seed), balance_low, 0.37, seed, 20, 21, 1'b0);
-      if (trim == 5'd20) nearer++;
+      // trim saturates
+      calibrate("limit_low_gain", 0.4, 0.37, 7, 31, 31, 1'b1);
+      calibrate("limit_high_gain", 2.6, 0.37, 8, 0, 0, 1'b1);
     end
-    check(nearer >= BALANCE_SEEDS - 1, $sformatf("balance above 20 lands on 20 in %0d of %0d", nearer, BALANCE_SEEDS));
-    nearer = 0;
-    for (int seed = 20; seed < 20 + BALANCE_SEEDS; seed++) begin
-      calibrate($sformatf("quarter_below_21_seed%0d", seed), balance_high, 0.37, seed, 20, 21, 1'b0);
-      if (trim == 5'd21) nearer++;
-    end
-    check(nearer >= BALANCE_SEEDS - 1, $sformatf("balance below 21 lands on 21 in %0d of %0d", nearer, BALANCE_SEEDS));
 
-    // trim saturates
-    calibrate("limit_low_gain", 0.4, 0.37, 7, 31, 31, 1'b1);
-    calibrate("limit_high_gain", 2.6, 0.37, 8, 0, 0, 1'b1);
+    if (group != "main") begin
+      // balance a quarter step from codes 20 and 21
+      balance_low  = 1.0 / (trim_gain(5'd20) + 0.25 * (trim_gain(5'd21) - trim_gain(5'd20)));
+      balance_high = 1.0 / (trim_gain(5'd20) + 0.75 * (trim_gain(5'd21) - trim_gain(5'd20)));
+      nearer = 0;
+      for (int seed = 10; seed < 10 + BALANCE_SEEDS; seed++) begin
+        calibrate($sformatf("quarter_above_20_seed%0d", seed), balance_low, 0.37, seed, 20, 21, 1'b0);
+        if (trim == 5'd20) nearer++;
+      end
+      check(nearer >= BALANCE_SEEDS - 1, $sformatf("balance above 20 lands on 20 in %0d of %0d", nearer, BALANCE_SEEDS));
+      nearer = 0;
+      for (int seed = 20; seed < 20 + BALANCE_SEEDS; seed++) begin
+        calibrate($sformatf("quarter_below_21_seed%0d", seed), balance_high, 0.37, seed, 20, 21, 1'b0);
+        if (trim == 5'd21) nearer++;
+      end
+      check(nearer >= BALANCE_SEEDS - 1, $sformatf("balance below 21 lands on 21 in %0d of %0d", nearer, BALANCE_SEEDS));
+    end
 
     // reset in the middle of a calibration
     start = 1'b1;

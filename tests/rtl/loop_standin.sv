@@ -1,22 +1,17 @@
 // ------------------------------------------------------------------
-// loop_standin.sv  Behavioural oscillator, divider and loop for testbenches
+// loop_standin.sv  Behavioural oscillator, divider, pump and filter
 // ------------------------------------------------------------------
-`timescale 1ns/1ps
+`timescale 1ns/1fs
 
-// The phase detector pairs the k-th REF and FB edges after the pump is
-// enabled, so it never slips a cycle. Vtune follows a sampled PI law whose
-// gains scale with the pump current of the trim code. The gains are set so
-// that bw_cal, reading at the hardware's latency, lands near code 16. This
-// second-order law only stands in for the filter, so the calibration's
-// accuracy is checked in tb_loop and not here.
+// The model's equations in steps of T_REF/32: the drawn third-order filter,
+// each pump pulse applied as a charge on C2, the bleed as a steady current,
+// and the oscillator's control port as a first-order pole. Kv and the port
+// pole default to the parameters and are taken from +kv and +port when
+// given, so the loop can match the one the calibration table was made for.
 
 module loop_standin #(
-    parameter real BAND_BASE_HZ = 3.72e9,
-    parameter real BAND_STEP_HZ = 85.0e6,
-    parameter real KV_HZ_PER_V  = 250.0e6,
-    parameter real KP_V_PER_NS  = 0.096,
-    parameter real KI_V_PER_NS  = 0.00146,
-    parameter real BLEED_NS     = 0.05
+    parameter real KV_HZ_PER_V = 248.2e6,
+    parameter real PORT_HZ     = 15.0e6
 ) (
     input  logic       ref_clk,
     input  logic [3:0] p,
@@ -26,100 +21,153 @@ module loop_standin #(
     input  logic       cp_en,
     input  logic       bleed,
     input  logic       vco_en,
+    input  logic       pfd_rstn,
     output logic       fb,
     output logic       sign
 );
 
-    real offset_hz  = 0.0;
+    // ---------------------------------------------------------------
+    // Loop constants
+    // ---------------------------------------------------------------
+    localparam real T_REF     = 6.666667;
+    localparam real STEP_NS   = T_REF / 32.0;
+    localparam real IU        = 5.0e-6;
+    localparam real R1        = 3.9e3;
+    localparam real C1        = 220.0e-12;
+    localparam real C2        = 10.5e-12;
+    localparam real R3        = 4.5e3;
+    localparam real C3        = 5.0e-12;
+    localparam real VMID      = 0.6;
+    localparam real BAND_BASE = 3.72e9;
+    localparam real BAND_STEP = 85.0e6;
+    localparam real BLEED     = 0.1;
+    localparam real FB_HIGH   = 2.0;
+
+    // ---------------------------------------------------------------
+    // Controls for the testbench
+    // ---------------------------------------------------------------
+    real kv         = KV_HZ_PER_V;
+    real port_hz    = PORT_HZ;
+    real kv_scale   = 1.0;
     real gain_scale = 1.0;
+    real offset_hz  = 0.0;
+    real fixed_hz   = 0.0;
     bit  broken     = 1'b0;
-    real vtune     = 0.6;
-    real integral  = 0.6;
 
-    // ---------------------------------------------------------------
-    // Oscillator and divider
-    // ---------------------------------------------------------------
-    function automatic real vco_hz();
-        real rank;
-        rank = 7.0 - real'(band);
-        return BAND_BASE_HZ + BAND_STEP_HZ * rank + KV_HZ_PER_V * (vtune - 0.6) + offset_hz;
-    endfunction
-
-    // P is registered as FB rises, before the modulator moves it, so a word
-    // set just after one FB edge sets the cycle that starts at the next.
     initial begin
-        real period_ns;
-        logic [3:0] modulus;
-        fb = 1'b0;
-        forever begin
-            if (!vco_en) begin
-                fb = 1'b0;
-                @(posedge vco_en);
-            end
-            modulus = p;
-            fb = 1'b1;
-            #0.2;
-            period_ns = (real'(modulus) + 16.0) / vco_hz() * 1.0e9;
-            #(period_ns / 2.0 - 0.2);
-            fb = 1'b0;
-            #(period_ns / 2.0);
-        end
+        real value;
+        if ($value$plusargs("kv=%f", value))
+            kv = value;
+        if ($value$plusargs("port=%f", value))
+            port_hz = value;
     end
 
     // ---------------------------------------------------------------
-    // Phase detector and filter
+    // Oscillator, divider and filter
     // ---------------------------------------------------------------
-    real ref_times [$];
-    real fb_times [$];
-    bit  active;
+    real vc1 = VMID, vin = VMID, vt = VMID, vport = VMID;
+    real phase       = 0.0;
+    real target      = 26.0;
+    real edge_target = 0.0;
 
-    assign active = cp_en && !force_vmid;
+    function automatic real icp();
+        return gain_scale * IU * real'(16 + trim[3:0]) * real'(1 + trim[4]);
+    endfunction
 
+    function automatic real vco_hz();
+        if (fixed_hz > 0.0)
+            return fixed_hz;
+        return BAND_BASE + BAND_STEP * real'(7 - band) + kv * kv_scale * (vport - VMID)
+             + offset_hz;
+    endfunction
+
+    // The step is taken from $realtime, because STEP_NS is rounded to the
+    // time precision and the error would move the oscillator by 1.6 ppm.
+    // FB rises one step after the crossing it marks, which stands for the
+    // divider's delay.
+    initial begin
+        real f, dvc1, dvin, dvt, dt, last;
+        fb   = 1'b0;
+        last = 0.0;
+        forever begin
+            #(STEP_NS);
+            dt = ($realtime - last) * 1.0e-9;
+            last = $realtime;
+            vport = vport + (vt - vport) * 6.2831853 * port_hz * dt;
+            if (force_vmid) begin
+                vc1   = VMID;
+                vin   = VMID;
+                vt    = VMID;
+                vport = VMID;
+            end else begin
+                dvc1 = (vin - vc1) / (R1 * C1);
+                dvin = ((vc1 - vin) / R1 + (vt - vin) / R3) / C2;
+                if (bleed && cp_en && !broken)
+                    dvin = dvin - BLEED * icp() / C2;
+                dvt  = (vin - vt) / (R3 * C3);
+                vc1  = vc1 + dvc1 * dt;
+                vin  = vin + dvin * dt;
+                vt   = vt + dvt * dt;
+            end
+            if (vco_en) begin
+                f = vco_hz();
+                if (phase + f * dt >= target)
+                    fb <= #((target - phase) / f * 1.0e9) 1'b1;
+                phase = phase + f * dt;
+            end
+        end
+    end
+
+    // P is registered on the rising edge, before the modulator moves it, as
+    // in the transistor chain. A word set just after FB edge k therefore
+    // sets the cycle from edge k+1 to edge k+2.
+    always @(posedge fb) begin
+        edge_target = target;
+        target = target + 16.0 + real'(p);
+        #(FB_HIGH);
+        fb = 1'b0;
+    end
+
+    // ---------------------------------------------------------------
+    // Phase detector and pump
+    // ---------------------------------------------------------------
+    bit  up_pending   = 1'b0;
+    bit  down_pending = 1'b0;
+    real up_time, down_time;
+
+    task automatic pump(input real width_ns);
+        if (cp_en && !broken)
+            vin = vin + icp() * width_ns * 1.0e-9 / C2;
+    endtask
+
+    initial sign = 1'b0;
+
+    // sign samples the DN state on the REF rising edge, as in the pfd
     always @(posedge ref_clk) begin
-        if (active) begin
-            ref_times.push_back($realtime);
-            pair();
+        sign <= #0.05 (pfd_rstn && down_pending);
+        if (!pfd_rstn) begin
+            up_pending   = 1'b0;
+            down_pending = 1'b0;
+        end else if (down_pending) begin
+            pump(down_time - $realtime);
+            down_pending = 1'b0;
+        end else begin
+            up_pending = 1'b1;
+            up_time    = $realtime;
         end
     end
 
     always @(posedge fb) begin
-        if (active) begin
-            fb_times.push_back($realtime);
-            pair();
+        if (!pfd_rstn) begin
+            up_pending   = 1'b0;
+            down_pending = 1'b0;
+        end else if (up_pending) begin
+            pump($realtime - up_time);
+            up_pending = 1'b0;
+        end else if (!down_pending) begin
+            down_pending = 1'b1;
+            down_time    = $realtime;
         end
     end
-
-    always @(force_vmid or active) begin
-        if (force_vmid) begin
-            vtune    = 0.6;
-            integral = 0.6;
-        end
-        if (!active) begin
-            ref_times.delete();
-            fb_times.delete();
-        end
-    end
-
-    function automatic real pump_scale();
-        return gain_scale * (16.0 + real'(trim[3:0])) * (1.0 + real'(trim[4])) / 32.0;
-    endfunction
-
-    task automatic pair();
-        real error_ns;
-        real controlled_ns;
-        while (ref_times.size() > 0 && fb_times.size() > 0) begin
-            error_ns      = fb_times.pop_front() - ref_times.pop_front();
-            sign         <= #0.1 (error_ns < 0.0);
-            controlled_ns = error_ns - (bleed ? BLEED_NS : 0.0);
-            if (!broken) begin
-                integral = integral + pump_scale() * KI_V_PER_NS * controlled_ns;
-                vtune    = integral + pump_scale() * KP_V_PER_NS * controlled_ns;
-                if (vtune < 0.0) vtune = 0.0;
-                if (vtune > 1.2) vtune = 1.2;
-            end
-        end
-    endtask
-
-    initial sign = 1'b0;
 
 endmodule

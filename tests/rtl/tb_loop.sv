@@ -9,19 +9,8 @@ module tb_loop;
     // Loop constants
     // ---------------------------------------------------------------
     localparam real T_REF     = 6.666667;
-    localparam real STEP_NS   = T_REF / 32.0;
-    localparam real IU        = 5.0e-6;
-    localparam real R1        = 3.9e3;
-    localparam real C1        = 220.0e-12;
-    localparam real C2        = 10.5e-12;
-    localparam real R3        = 4.5e3;
-    localparam real C3        = 5.0e-12;
-    localparam real VMID      = 0.6;
     localparam real BAND_BASE = 3.72e9;
     localparam real BAND_STEP = 85.0e6;
-    localparam real KV_NOM    = 260.2e6;
-    localparam real BLEED     = 0.1;
-    localparam real FB_HIGH   = 2.0;
 
     localparam logic [3:0] ADDR_FREQ  = 4'h0;
     localparam logic [3:0] ADDR_ERROR = 4'h5;
@@ -40,10 +29,10 @@ module tb_loop;
     logic [4:0]  trim;
     logic [2:0]  band;
     logic        force_vmid, fast, bleed, cp_en, vco_en, pfd_rstn, lock, half;
-    logic [4:0]  errors;
+    logic [5:0]  errors;
     logic        step_on, trial_sign_valid, trial_sign;
-    logic        fb = 1'b0;
-    logic        sign = 1'b0;
+    logic        fb;
+    logic        sign;
 
     pll_ctrl dut (
         .ref_clk       (ref_clk),
@@ -64,114 +53,7 @@ module tb_loop;
 
     always #(T_REF / 2.0) ref_clk = ref_run ? ~ref_clk : 1'b0;
 
-    // ---------------------------------------------------------------
-    // Oscillator, divider and filter
-    // ---------------------------------------------------------------
-    // The model's equations in steps of T_REF/32, with each pump pulse
-    // applied as a charge on C2.
-    real kv       = KV_NOM;
-    real offset   = 0.0;
-    bit  pump_cut = 1'b0;
-    real vc1 = VMID, vin = VMID, vt = VMID;
-    real phase = 0.0;
-    real target = 26.0;
-    real edge_target = 0.0;
-
-    function automatic real icp();
-        return IU * real'(16 + trim[3:0]) * real'(1 + trim[4]);
-    endfunction
-
-    real fixed_hz = 0.0;
-
-    function automatic real vco_hz();
-        if (fixed_hz > 0.0)
-            return fixed_hz;
-        return BAND_BASE + BAND_STEP * real'(7 - band) + kv * (vt - VMID) + offset;
-    endfunction
-
-    // The step is taken from $realtime, because STEP_NS is rounded to the
-    // time precision and the error would move the oscillator by 1.6 ppm.
-    // FB rises one step after the crossing it marks, which stands for the
-    // divider's delay.
-    initial begin
-        real f, dvc1, dvin, dvt, dt, last;
-        last = 0.0;
-        forever begin
-            #(STEP_NS);
-            dt = ($realtime - last) * 1.0e-9;
-            last = $realtime;
-            if (force_vmid) begin
-                vc1 = VMID;
-                vin = VMID;
-                vt  = VMID;
-            end else begin
-                dvc1 = (vin - vc1) / (R1 * C1);
-                dvin = ((vc1 - vin) / R1 + (vt - vin) / R3) / C2;
-                if (bleed && cp_en && !pump_cut)
-                    dvin = dvin - BLEED * icp() / C2;
-                dvt  = (vin - vt) / (R3 * C3);
-                vc1  = vc1 + dvc1 * dt;
-                vin  = vin + dvin * dt;
-                vt   = vt + dvt * dt;
-            end
-            if (vco_en) begin
-                f = vco_hz();
-                if (phase + f * dt >= target)
-                    fb <= #((target - phase) / f * 1.0e9) 1'b1;
-                phase = phase + f * dt;
-            end
-        end
-    end
-
-    // P is registered on the rising edge, before the modulator moves it, as
-    // in the transistor chain. A word set just after FB edge k therefore
-    // sets the cycle from edge k+1 to edge k+2.
-    always @(posedge fb) begin
-        edge_target = target;
-        target = target + 16.0 + real'(p);
-        #(FB_HIGH);
-        fb = 1'b0;
-    end
-
-    // ---------------------------------------------------------------
-    // Phase detector and pump
-    // ---------------------------------------------------------------
-    bit  up_pending = 1'b0;
-    bit  down_pending = 1'b0;
-    real up_time, down_time;
-
-    task automatic pump(input real width_ns);
-        if (cp_en && !pump_cut)
-            vin = vin + icp() * width_ns * 1.0e-9 / C2;
-    endtask
-
-    // sign samples the DN state on the REF rising edge, as in the pfd
-    always @(posedge ref_clk) begin
-        sign <= #0.05 (pfd_rstn && down_pending);
-        if (!pfd_rstn) begin
-            up_pending   = 1'b0;
-            down_pending = 1'b0;
-        end else if (down_pending) begin
-            pump(down_time - $realtime);
-            down_pending = 1'b0;
-        end else begin
-            up_pending = 1'b1;
-            up_time    = $realtime;
-        end
-    end
-
-    always @(posedge fb) begin
-        if (!pfd_rstn) begin
-            up_pending   = 1'b0;
-            down_pending = 1'b0;
-        end else if (up_pending) begin
-            pump($realtime - up_time);
-            up_pending = 1'b0;
-        end else if (!down_pending) begin
-            down_pending = 1'b1;
-            down_time    = $realtime;
-        end
-    end
+    loop_standin loop (.*);
 
     // ---------------------------------------------------------------
     // Checks
@@ -262,21 +144,21 @@ module tb_loop;
         @(posedge fb);
         start_time = $realtime;
         #0.1;
-        start_phase = edge_target;
+        start_phase = loop.edge_target;
         repeat (cycles) @(posedge fb);
         end_time = $realtime;
         #0.1;
-        ppm = ((edge_target - start_phase) / ((end_time - start_time) * 0.15)
+        ppm = ((loop.edge_target - start_phase) / ((end_time - start_time) * 0.15)
                / ratio() - 1.0) * 1.0e6;
     endtask
 
     task automatic check_locked(input string name, input real gain, input int trim_tolerance);
         real ppm;
         int  ideal;
-        frequency_ppm(3000, ppm);
+        frequency_ppm(1500, ppm);
         ideal = ideal_code(gain * (80.0 / 3.0) / ratio());
         $display("result %s ratio %0.6f band %0d nearest %0d vtune %0.3f trim %0d ideal %0d ppm %0.3f errors %b disagreements %0d",
-                 name, ratio(), band, nearest_band(ratio() * 150.0e6), vt, trim, ideal, ppm, errors,
+                 name, ratio(), band, nearest_band(ratio() * 150.0e6), loop.vt, trim, ideal, ppm, errors,
                  dut.disagree_last);
         check(lock === 1'b1, {name, " lock held"});
         check(ppm < 10.0 && ppm > -10.0, $sformatf("%s frequency error %0.3f ppm within 10", name, ppm));
@@ -319,7 +201,7 @@ module tb_loop;
         if (recording && ref_index > 0) begin
             r = $rtoi(($realtime - ref_start) / T_REF + 0.5);
             if (r < LATENCY_CYCLES) begin
-                lateness[r] = ($realtime - ref_start - real'(r) * T_REF) * fixed_hz * 1.0e-9;
+                lateness[r] = ($realtime - ref_start - real'(r) * T_REF) * loop.fixed_hz * 1.0e-9;
                 #0.5;
                 fb_error[r] = real'(dut.mash_err_fb) / 65536.0;
             end
@@ -330,7 +212,7 @@ module tb_loop;
     // a trial delay, over the record. Only the true delay leaves a constant.
     function automatic real spread(input int delay, input int error_shift, input bit from_logic);
         real applied, low, high, value, drift;
-        drift = fixed_hz / 150.0e6 - ratio();
+        drift = loop.fixed_hz / 150.0e6 - ratio();
         applied = 0.0;
         low = 1.0e9;
         high = -1.0e9;
@@ -385,11 +267,26 @@ module tb_loop;
     endtask
 
     // ---------------------------------------------------------------
+    // Sequence record
+    // ---------------------------------------------------------------
+    int       band_entries = 0;
+    bit       lock_seen    = 1'b0;
+    logic [2:0] last_step  = 3'd0;
+
+    always @(posedge ref_clk) begin
+        if (dut.step == 3'd2 && last_step != 3'd2)
+            band_entries++;
+        if (lock === 1'b1)
+            lock_seen = 1'b1;
+        last_step = dut.step;
+    end
+
+    // ---------------------------------------------------------------
     // Cases
     // ---------------------------------------------------------------
     initial begin
         string name;
-        real   gain, taken;
+        real   gain, taken, kv, port;
         int    seed, phase_seed, tolerance;
         logic [31:0] word;
 
@@ -397,10 +294,19 @@ module tb_loop;
         if (!$value$plusargs("gain=%f", gain)) gain = 1.0;
         if (!$value$plusargs("seed=%d", seed)) seed = 0;
         if (!$value$plusargs("tolerance=%d", tolerance)) tolerance = 1;
-        kv = KV_NOM * gain;
+
+        // The loop must be the one the calibration table was made for.
+        if (!$value$plusargs("kv=%f", kv) || !$value$plusargs("port=%f", port)) begin
+            $display("check FAIL no +kv or +port for the loop");
+            $display("tb_loop checks = 1");
+            $display("tb_loop failures = 1");
+            $finish;
+        end
+        loop.kv_scale = gain;
+        loop.broken   = (name == "dead_pump");
         // $urandom updates its argument, so it gets a copy of the seed
         phase_seed = seed;
-        phase = real'($urandom(phase_seed) % 1000) / 1000.0;
+        loop.phase = real'($urandom(phase_seed) % 1000) / 1000.0;
 
         // reset edge, then the sequence starts from the register reset word
         #1 rstn = 1'b0;
@@ -415,12 +321,37 @@ module tb_loop;
         // so the FB timing shows the modulator and the step alone.
         if (name == "latency") begin
             wait (dut.step == 3'd4);
-            pump_cut = 1'b1;
-            fixed_hz = (ratio() - real'(dut.frac[19] ? 3 : -3) / 128.0) * 150.0e6;
+            loop.broken   = 1'b1;
+            loop.fixed_hz = (ratio() - real'(dut.frac[19] ? 3 : -3) / 128.0) * 150.0e6;
             recording = 1'b1;
             repeat (LATENCY_CYCLES) @(posedge ref_clk);
             recording = 1'b0;
             check_latency();
+            $display("tb_loop checks = %0d", checks);
+            $display("tb_loop failures = %0d", failures);
+            $finish;
+        end
+
+        // Every attempt fails its count during calibration. After the last
+        // one the sequence must stop and stay stopped.
+        if (name == "dead_pump") begin
+            fork
+                wait (errors[5] === 1'b1);
+                #90000;
+            join_any
+            disable fork;
+            $display("result dead_pump attempts %0d step %0d errors %b", band_entries,
+                     dut.step, errors);
+            check(!lock_seen, "dead_pump lock never asserted");
+            check(errors[5] === 1'b1, "dead_pump restart-limit error bit");
+            check(dut.step == 3'd7, "dead_pump sequence stopped");
+            check(band_entries == dut.RESTART_LIMIT + 1,
+                  $sformatf("dead_pump %0d attempts, expected %0d", band_entries,
+                            dut.RESTART_LIMIT + 1));
+            #5000;
+            check(band_entries == dut.RESTART_LIMIT + 1 && dut.step == 3'd7,
+                  "dead_pump no restart after the limit");
+            check(!lock_seen, "dead_pump lock still never asserted");
             $display("tb_loop checks = %0d", checks);
             $display("tb_loop failures = %0d", failures);
             $finish;
@@ -432,7 +363,17 @@ module tb_loop;
 
         if (name == "nominal" || name == "gain") begin
                 check_locked(name, gain, tolerance);
-                check(errors == 5'd0, {name, " no error bits"});
+                check(errors == 6'd0, {name, " no error bits"});
+        end
+
+        // The word lies 15 MHz to one side of the midpoint between two
+        // bands, so only the neighbour count picks the right one.
+        else if (name == "near_band") begin
+                check_locked(name, gain, tolerance);
+                check(band == 3'(nearest_band(ratio() * 150.0e6)),
+                      $sformatf("near_band band %0d, nearest %0d", band,
+                                nearest_band(ratio() * 150.0e6)));
+                check(errors == 6'd0, "near_band no error bits");
         end
 
         // the trim cannot reach the loop gain
@@ -453,7 +394,7 @@ module tb_loop;
                 $display("result retune relock_time_us %0.3f", taken);
                 check(taken > 0.0, "retune relocks");
                 check_locked("retune_after", gain, 1);
-                check(errors == 5'd0, "retune no error bits");
+                check(errors == 6'd0, "retune no error bits");
         end
 
         // REF stops for 2 us and comes back
@@ -471,23 +412,24 @@ module tb_loop;
                 check_locked("ref_loss_after", gain, 1);
         end
 
-        // the pump is cut and the oscillator drifts away
+        // The pump is cut and the oscillator jumps 30 MHz (7500 ppm). The
+        // count rule must see it within 270 REF cycles.
         else if (name == "lock_loss") begin
                 check_locked("lock_loss_before", gain, 1);
-                pump_cut = 1'b1;
-                offset = 150.0e6;
-                #10000;
-                check(lock === 1'b0, "lock_loss lock dropped");
+                loop.broken    = 1'b1;
+                loop.offset_hz = 30.0e6;
+                #2500;
+                check(lock === 1'b0, "lock_loss lock dropped within 2.5 us");
                 check(errors[3] === 1'b1, "lock_loss sticky bit");
-                pump_cut = 1'b0;
-                offset = 0.0;
+                loop.broken    = 1'b0;
+                loop.offset_hz = 0.0;
                 wait_lock(40.0, taken);
                 $display("result lock_loss relock_time_us %0.3f", taken);
                 check(taken > 0.0, "lock_loss relocks");
                 check(errors[3] === 1'b1, "lock_loss bit stays until cleared");
-                write_register(ADDR_ERROR, 32'h1f);
+                write_register(ADDR_ERROR, 32'h3f);
                 @(posedge ref_clk);
-                check(errors == 5'd0, "lock_loss bit clears");
+                check(errors == 6'd0, "lock_loss bit clears");
         end
 
         else

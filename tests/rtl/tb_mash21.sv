@@ -7,11 +7,14 @@ module tb_mash21;
 
     localparam real PERIOD = 6.6667;
 
+    localparam int STEP = 131072;
+
     logic               clk = 1'b0;
     logic               rst_n = 1'b0;
     logic [4:0]         integer_part = 5'd26;
     logic [19:0]        frac = 20'd0;
     logic               dither_en = 1'b1;
+    logic               word_load = 1'b1;
     logic               hold = 1'b0;
     logic               step_on = 1'b0;
     logic signed [20:0] step_frac = '0;
@@ -21,7 +24,24 @@ module tb_mash21;
 
     int failures = 0;
 
-    mash21 dut (.*);
+    // The word is loaded on every edge, so it reaches the sums one cycle
+    // after it is set, as from the handshake.
+    mash21 #(
+        .STEP_FRAC (STEP)
+    ) dut (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .fall_rst_n  (rst_n),
+        .word_new    ({integer_part, frac}),
+        .word_load   (word_load),
+        .dither_next (dither_en),
+        .hold        (hold),
+        .step_on     (step_on),
+        .step_frac   (step_frac),
+        .p           (p),
+        .range_error (range_error),
+        .mash_err    (mash_err)
+    );
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -35,16 +55,20 @@ module tb_mash21;
         end
     endtask
 
+    // One held cycle after reset loads the new word, as the modulator's
+    // own input registers start from the reset word.
     task automatic restart(input logic [4:0] new_integer, input logic [19:0] new_frac);
         @(negedge clk);
         rst_n        = 1'b0;
         integer_part = new_integer;
         frac         = new_frac;
         step_on      = 1'b0;
-        hold         = 1'b0;
+        hold         = 1'b1;
         #(PERIOD);
         @(negedge clk);
         rst_n = 1'b1;
+        @(negedge clk);
+        hold = 1'b0;
     endtask
 
     // Runs a case and returns the mean modulus. The accumulated error
@@ -87,7 +111,7 @@ module tb_mash21;
     logic [4:0]  case_integer [5] = '{5'd26, 5'd26, 5'd27, 5'd27, 5'd26};
     logic [19:0] case_frac    [5] = '{20'h00000, 20'h028F6, 20'h00000, 20'h55555, 20'hAAAAB};
 
-    logic signed [20:0] step_frac_cases [2] = '{21'sd262144, -21'sd262144};
+    logic signed [20:0] step_frac_cases [2] = '{21'(STEP), -21'(STEP)};
 
     int golden_modulus [16] = '{26, 27, 25, 28, 24, 29, 24, 27,
                                 26, 27, 25, 28, 24, 29, 24, 27};
@@ -144,14 +168,21 @@ module tb_mash21;
             check(flags == 0 && low >= 23 && high <= 31, "stepped moduli out of range");
         end
 
-        // forced overflow, 27.9 + 0.8
-        restart(5'd27, 20'hE6666);
-        step_frac = 21'sd838861;
-        step_on   = 1'b1;
+        // forced overflow, 28.7
+        restart(5'd28, 20'hB3333);
         run_case(4096, 28.7, mean, low, high, flags, worst);
         $display("forced 28.7  moduli %0d..%0d  flags %0d", low, high, flags);
         check(flags > 0, "no range flag at N = 28.7");
         check(high <= 31, "modulus above 31 reached the divider");
+
+        // a step of a size the modulator cannot apply is flagged
+        restart(5'd26, 20'h80000);
+        step_frac = 21'sd838861;
+        step_on   = 1'b1;
+        run_case(64, 26.5, mean, low, high, flags, worst);
+        $display("step of 0.8  flags %0d", flags);
+        check(flags > 0, "no range flag for a step other than STEP_FRAC");
+        step_on   = 1'b0;
 
         // held at an integer below range
         restart(5'd22, 20'h0);

@@ -17,7 +17,7 @@ module tb_reset;
     logic [4:0]  trim;
     logic [2:0]  band;
     logic        force_vmid, fast, bleed, cp_en, vco_en, pfd_rstn, lock, half;
-    logic [4:0]  errors;
+    logic [5:0]  errors;
     logic        step_on, trial_sign_valid, trial_sign;
     logic        fb, sign;
 
@@ -48,16 +48,16 @@ module tb_reset;
     // ---------------------------------------------------------------
     // Output check
     // ---------------------------------------------------------------
-    logic [62:0] outputs;
+    logic [60:0] outputs;
 
     assign outputs = {rdata, p, trim, band, force_vmid, fast, bleed, cp_en, vco_en,
                       pfd_rstn, lock, half, errors, step_on, trial_sign_valid, trial_sign};
 
-    logic [62:0] unknown_bits = '0;
+    logic [60:0] unknown_bits = '0;
 
     task automatic check_known(input string where);
         checks++;
-        for (int i = 0; i < 63; i++)
+        for (int i = 0; i < 61; i++)
             if ($isunknown(outputs[i]))
                 unknown_bits[i] = 1'b1;
         if ($isunknown(outputs)) begin

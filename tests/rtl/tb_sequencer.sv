@@ -18,7 +18,7 @@ module tb_sequencer;
 
     logic        ref_clk = 1'b0;
     logic        ref_run = 1'b1;
-    logic        rstn = 1'b0;
+    logic        rstn = 1'b1;
     logic [3:0]  addr = 4'h0;
     logic [31:0] wdata = '0;
     logic        we = 1'b0;
@@ -27,7 +27,7 @@ module tb_sequencer;
     logic [4:0]  trim;
     logic [2:0]  band;
     logic        force_vmid, fast, bleed, cp_en, vco_en, pfd_rstn, lock, half;
-    logic [4:0]  errors;
+    logic [5:0]  errors;
     logic        step_on, trial_sign_valid, trial_sign;
     logic        fb, sign;
 
@@ -129,6 +129,9 @@ module tb_sequencer;
 
     initial begin
         $timeformat(-9, 1, " ns", 10);
+        // The reset needs an edge, because the flops' resets are edge triggered
+        // in simulation and FB does not run before vco_en.
+        #1 rstn = 1'b0;
         #(3 * PERIOD);
         rstn = 1'b1;
         @(posedge vco_en);
@@ -159,8 +162,8 @@ module tb_sequencer;
         check(!bleed, "bleed still on in step 4");
 
         // step 4, calibration
-        // The stand-in crosses zero near cycle 49 at code 16, so the
-        // calibration must end close to 16. A sign or alignment fault
+        // The stand-in is the loop the calibration table was made for, so the
+        // calibration must end close to code 16. A sign or alignment fault
         // drives it to a limit.
         wait_step(5, 3000, cycles);
         $display("step 4  %0d cycles, trim %0d", cycles, trim);

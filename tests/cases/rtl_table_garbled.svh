@@ -1,0 +1,3 @@
+// Loop of the table: drawn filter, pump law at code 16, Kv MHz/V,
+// control-port pole 15.0 MHz.
+localparam int CAL_TZC = 67;
