@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# osc.py  Oscillator band, tuning and overlap testbench
+# osc.py  Oscillator band, tuning, port and oxide testbench
 # ------------------------------------------------------------------
 
 import argparse
@@ -24,21 +24,50 @@ BANDS          = tuple(range(8))
 VTUNE_LOW      = 0.3
 VTUNE_HIGH     = 0.9
 PLOT_VTUNES    = tuple(np.round(np.arange(0.2, 1.0001, 0.1), 3))
-REQUIRED_CELLS = ("vco", "div23_cml", "obuf", "bias")
+REQUIRED_CELLS = ("vco", "div23_cml", "obuf", "bias", "lf")
 OSDI_MODELS    = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 # ------------------------------------------------------------------
 # Transient settings
 # ------------------------------------------------------------------
-# Edges are taken after 6 ns, once the amplitude has settled. The
-# AC-coupled varactor nodes still relax through their 200 kOhm bias
-# resistors then (time constant near 170 ns), so a reading lies 3 to 10 MHz
-# above the final frequency, the most at Vtune 0.3 V.
+# Edges are taken from 6 ns. The varactor nodes and the filter then
+# still settle with a time constant near 10 ns, so a reading lies about
+# 2 to 4 MHz (500 to 1000 ppm) above the settled frequency.
 STEP_S      = 4.5e-12
 STOP_S      = 10e-9
 SETTLE_S    = 6e-9
 KICK_A      = 200e-6
 MIN_SWING_V = 0.1
+
+# ------------------------------------------------------------------
+# Control port
+# ------------------------------------------------------------------
+# The port is swept from vtune to the channel-to-gate voltage of one
+# varactor, about the operating point, with the filter on vtune.
+PORT_BANDS    = (0, 4, 7)
+PORT_VTUNES   = (VTUNE_LOW, 0.6, VTUNE_HIGH)
+PORT_START_HZ = 100e3
+PORT_STOP_HZ  = 1e9
+PORT_POINTS   = 40
+PORT_FLAT_DB  = 0.5
+
+# Thin-oxide terminals as (gate, other) probe pairs: varactors, the
+# cross-coupled pair and the bank switches.
+OXIDE_PAIRS = (
+    ("v(xvco.gatep)", "v(xvco.chann)"),
+    ("v(xvco.gaten)", "v(xvco.chanp)"),
+    ("v(tankn)",      "v(xvco.tail)"),
+    ("v(tankp)",      "v(xvco.tail)"),
+    ("v(tankn)",      "v(tankp)"),
+    ("v(b0)",         "v(xvco.s0p)"),
+    ("v(b0)",         "v(xvco.s0n)"),
+    ("v(b1)",         "v(xvco.s1p)"),
+    ("v(b1)",         "v(xvco.s1n)"),
+    ("v(b2)",         "v(xvco.s2p)"),
+    ("v(b2)",         "v(xvco.s2n)"),
+)
+PROBES = ("v(tankp)", "v(tankn)", "i(Vvco)") + tuple(sorted({name for pair in OXIDE_PAIRS
+                                                             for name in pair} - {"v(tankp)", "v(tankn)"}))
 
 
 class BenchFailure(Exception):
@@ -111,29 +140,28 @@ def band_bits(band):
     return [(band >> bit) & 1 for bit in range(3)]
 
 
-def oscillator_deck(band, vtune, header, netlist, data_file, vdd_offset=0.0, stop_s=STOP_S,
-                    ripple_v=0.0, ripple_hz=10e6):
+def oscillator_circuit(band, vtune, header, netlist, supply, port_ac=False):
+    """Oscillator loaded as in the loop: filter on vtune, divider cell and buffer on the tank."""
     bit_sources = "\n".join(
         f"Rb{bit} {'vsup' if value else '0'} b{bit} 1k"
         for bit, value in enumerate(band_bits(band)))
-    ripple = f"sin({{vsupply}} {ripple_v} {ripple_hz})" if ripple_v else ""
-    return f"""* oscillator band {band} vtune {vtune}
-{includes(header, netlist)}
+    pump = "ac 1" if port_ac else ""
+    return f"""{includes(header, netlist)}
 .option method=trap
 
 * supplies and controls
-.param vsupply={{vdd+{vdd_offset}}}
-Vsup vsup 0 dc {{vsupply}} {ripple}
+.param vsupply={{vdd+{supply['offset']}}}
+Vsup vsup 0 dc {{vsupply}} {supply['ripple']}
 Vvco vsup vvco 0
 Ren vsup en 1k
 {bit_sources}
 
-* loop filter output impedance
+* loop filter, held at vtune through a pump-like high impedance
 Vtn vtunes 0 {vtune}
-Rz vtunes filter 3.9k
-Cf filter 0 10.5p
-Rp filter vtune 4.5k
-Cp vtune 0 5p
+Rtn vtunes in 1meg
+Ipump 0 in dc 0 {pump}
+Xlf vsup 0 in vtune 0 vsup vmid lf
+Cwt vtune 0 10f
 
 * bias and unused mirror output
 Xbias vsup 0 en 0 icp ivco idiv iobuf vmid vvar bias
@@ -153,6 +181,15 @@ Con outn 0 150f
 Cwp tankp 0 10f
 Cwn tankn 0 10f
 
+"""
+
+
+def oscillator_deck(band, vtune, header, netlist, data_file, vdd_offset=0.0, stop_s=STOP_S,
+                    ripple_v=0.0, ripple_hz=10e6):
+    ripple = f"sin({{vsupply}} {ripple_v} {ripple_hz})" if ripple_v else ""
+    circuit = oscillator_circuit(band, vtune, header, netlist, {"offset": vdd_offset, "ripple": ripple})
+    return f"""* oscillator band {band} vtune {vtune}
+{circuit}
 * start-up kick
 Ikick 0 tankp pulse(0 {KICK_A} 0 20p 20p 200p 1)
 
@@ -161,7 +198,24 @@ Ikick 0 tankp pulse(0 {KICK_A} 0 20p 20p 200p 1)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {data_file} v(tankp) v(tankn) i(Vvco)
+wrdata {data_file} {' '.join(PROBES)}
+quit
+.endc
+.end
+"""
+
+
+def port_deck(band, vtune, header, netlist, data_file):
+    circuit = oscillator_circuit(band, vtune, header, netlist, {"offset": 0.0, "ripple": ""},
+                                 port_ac=True)
+    return f"""* control port band {band} vtune {vtune}
+{circuit}
+.control
+ac dec {PORT_POINTS} {PORT_START_HZ} {PORT_STOP_HZ}
+let control = v(xvco.chann) - v(xvco.gatep)
+set wr_singlescale
+set wr_vecnames
+wrdata {data_file} v(vtune) control
 quit
 .endc
 .end
@@ -184,9 +238,42 @@ def simulate(deck, workdir, name):
     return log_file
 
 
+def oxide_voltage(vectors, late):
+    """Largest magnitude across any thin-oxide pair in OXIDE_PAIRS over the samples in late."""
+    worst = 0.0
+    for gate, other in OXIDE_PAIRS:
+        if gate not in vectors or other not in vectors:
+            raise BenchFailure(f"oxide probe {gate if gate not in vectors else other} missing")
+        across = np.abs(np.asarray(vectors[gate])[late] - np.asarray(vectors[other])[late])
+        if across.size == 0 or not np.all(np.isfinite(across)):
+            raise BenchFailure(f"oxide probe {gate} to {other} holds no finite sample")
+        worst = max(worst, float(across.max()))
+    return worst
+
+
+def port_pole_hz(freq_hz, vtune, control):
+    """-3 dB frequency of control/vtune, referred to its value at the lowest frequency."""
+    freq = np.asarray(freq_hz, dtype=float)
+    vtune = np.asarray(vtune, dtype=complex)
+    control = np.asarray(control, dtype=complex)
+    if freq.size < 5 or vtune.shape != freq.shape or control.shape != freq.shape:
+        raise BenchFailure("control port sweep needs five or more matching points")
+    if not (np.all(np.isfinite(vtune)) and np.all(np.isfinite(control))) or np.any(vtune == 0):
+        raise BenchFailure("control port sweep holds a zero or non-finite value")
+    transfer = np.abs(control / vtune)
+    flat_db = 20 * np.log10(transfer[0])
+    if abs(flat_db) > PORT_FLAT_DB:
+        raise BenchFailure(f"control port gain {flat_db:+.2f} dB at {freq[0]:.3g} Hz, "
+                           "the varactor does not follow vtune at low frequency")
+    try:
+        return measure.closed_loop_bandwidth(freq, transfer)
+    except ValueError as exc:
+        raise BenchFailure(f"control port: {exc}") from None
+
+
 def oscillation(data_file, vdd, settle_s=SETTLE_S):
     try:
-        time, vectors = measure.read_wrdata(data_file, ["v(tankp)", "v(tankn)", "i(Vvco)"])
+        time, vectors = measure.read_wrdata(data_file, list(PROBES))
     except ValueError as exc:
         raise BenchFailure(str(exc)) from None
     late = time >= settle_s
@@ -203,7 +290,9 @@ def oscillation(data_file, vdd, settle_s=SETTLE_S):
     frequency = measure.frequency(edges)
     window = (time >= edges[0]) & (time <= edges[-1])
     current = np.trapezoid(vectors["i(Vvco)"][window], time[window]) / (edges[-1] - edges[0])
-    return {"frequency_hz": frequency, "swing_v": swing, "power_w": current * vdd}
+    tank_peak = max(vectors["v(tankp)"][late].max(), vectors["v(tankn)"][late].max())
+    return {"frequency_hz": frequency, "swing_v": swing, "power_w": current * vdd,
+            "tank_peak_v": float(tank_peak), "oxide_v": oxide_voltage(vectors, late)}
 
 
 def run_point(band, vtune, header, netlist, workdir, settle_s=SETTLE_S, **deck_options):
@@ -230,6 +319,23 @@ def measure_tuning(vtunes, bands=BANDS, header=None, netlist=None, workdir=None)
             curve[(band, float(vtune))] = run_point(band, float(vtune), header, netlist,
                                                     workdir)["frequency_hz"]
     return curve
+
+
+def control_port(header, netlist, workdir):
+    """Lowest -3 dB frequency in Hz of the varactor control port over PORT_BANDS and PORT_VTUNES."""
+    header, netlist, workdir = environment(header, netlist, workdir)
+    poles = []
+    for band in PORT_BANDS:
+        for vtune in PORT_VTUNES:
+            name = f"port_b{band}_v{int(round(vtune * 1000)):04d}"
+            data_file = Path(workdir) / f"{name}.dat"
+            simulate(port_deck(band, vtune, header, netlist, data_file.name), workdir, name)
+            try:
+                freq, vectors = measure.read_wrdata(data_file, ["v(vtune)", "control"])
+            except ValueError as exc:
+                raise BenchFailure(str(exc)) from None
+            poles.append(port_pole_hz(freq, vectors["v(vtune)"], vectors["control"]))
+    return min(poles)
 
 
 # ------------------------------------------------------------------
@@ -262,6 +368,9 @@ def band_figures(header, netlist, workdir):
         "kv_max_mhz_per_v": max(gains) / 1e6,
         "power_mw": max(point["power_w"] for point in points.values()) * 1e3,
         "swing_v": min(point["swing_v"] for point in points.values()),
+        "swing_max_v": max(point["swing_v"] for point in points.values()),
+        "tank_peak_v": max(point["tank_peak_v"] for point in points.values()),
+        "oxide_v": max(point["oxide_v"] for point in points.values()),
     }, points
 
 
@@ -303,6 +412,7 @@ def main():
             plot_tuning(arguments.plot, header, netlist, workdir)
             return 0
         figures, _ = band_figures(header, netlist, workdir)
+        figures["port_pole_mhz"] = control_port(header, netlist, workdir) / 1e6
     except BenchFailure as exc:
         print(f"osc bench failed: {exc}", file=sys.stderr)
         return 1

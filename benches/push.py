@@ -1,84 +1,216 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# push.py  Oscillator supply pushing and ripple spur testbench
+# push.py  Oscillator supply ripple spur testbench
 # ------------------------------------------------------------------
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop_model  # noqa: E402
 import measure  # noqa: E402
 import osc  # noqa: E402
 
-BAND      = 4
-VTUNE     = 0.6
-STEP_V    = 0.01
-RIPPLE_V  = 0.01
-RIPPLE_HZ = 10e6
+RIPPLE_V       = 0.01
+RIPPLE_HZ      = 10e6
+TARGETS_HZ     = (3.9e9, 4.1e9)
+VTUNE_ENDS     = (osc.VTUNE_LOW, osc.VTUNE_HIGH)
+REF_HZ         = 150e6
+BW_TARGET_HZ   = 1.5e6
+TRIM_CODES     = range(32)
+LOOP_GRID_HZ   = np.logspace(4, 8, 801)
 
-# Loop transfer |1/(1+L)| at 10 MHz, where the loop no longer suppresses
-# the oscillator's own disturbance.
-LOOP_FACTOR = 1.02
+# The model fits each band as a polynomial in (vtune - FIT_CENTER_V).
+# Its end frequencies are checked against the ripple runs, so a change
+# of centre or form in the model fails here instead of picking a wrong band.
+FIT_CENTER_V   = 0.6
+FIT_MATCH      = 0.01
 
-# Static steps run longer than the band sweep, because the two
-# frequencies differ by a few parts in 1e5 and the edge fit needs many
-# cycles.
-STEP_STOP_S   = 18e-9
-STEP_SETTLE_S = 6e-9
-
-# The ripple run spans one whole ripple period after start-up. A run
-# without ripple is subtracted cycle by cycle, which removes the slow
-# relaxation of the AC-coupled varactor nodes from the fit.
+# ------------------------------------------------------------------
+# Ripple run
+# ------------------------------------------------------------------
+# One ripple period is fitted after start-up. A run without ripple is
+# subtracted cycle by cycle, because the AC-coupled varactor nodes and
+# the filter still drift by a few MHz then, and no smooth baseline
+# separates that drift from a 10 MHz tone.
 RIPPLE_SETTLE_S = 10e-9
 RIPPLE_STOP_S   = RIPPLE_SETTLE_S + 1.0 / RIPPLE_HZ + 2e-9
+MIN_FIT_CYCLES  = 100
+
+# Each point costs two runs of 112 ns, about 4 minutes each on one core,
+# so the points run two at a time as in the model's corner measurement.
+WORKERS = 2
+
+
+class PushFailure(osc.BenchFailure):
+    pass
 
 
 # ------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------
 
-def static_pushing(header, netlist, workdir):
-    frequencies = {}
-    for sign in (-1, 1):
-        point = osc.run_point(BAND, VTUNE, header, netlist, workdir, settle_s=STEP_SETTLE_S,
-                              vdd_offset=sign * STEP_V, stop_s=STEP_STOP_S)
-        frequencies[sign] = point["frequency_hz"]
-    return (frequencies[1] - frequencies[-1]) / (2 * STEP_V)
-
-
 def cycle_frequency(data_file):
     try:
         time, vectors = measure.read_wrdata(data_file, ["v(tankp)", "v(tankn)"])
         edges = measure.crossing_times(time, vectors["v(tankp)"] - vectors["v(tankn)"], 0.0, "rise")
     except ValueError as exc:
-        raise osc.BenchFailure(f"{data_file}: {exc}") from None
+        raise PushFailure(f"{data_file}: {exc}") from None
+    if edges.size < 3:
+        raise PushFailure(f"{data_file}: {edges.size} rising crossings")
     return 0.5 * (edges[1:] + edges[:-1]), 1.0 / np.diff(edges)
 
 
-def ripple_pushing(header, netlist, workdir):
-    runs = {}
-    for ripple in (0.0, RIPPLE_V):
-        point = osc.run_point(BAND, VTUNE, header, netlist, workdir, settle_s=RIPPLE_SETTLE_S,
-                              ripple_v=ripple, ripple_hz=RIPPLE_HZ, stop_s=RIPPLE_STOP_S)
-        runs[ripple] = cycle_frequency(point["data_file"])
+def ripple_tone(rippled, reference, start_s=RIPPLE_SETTLE_S, ripple_hz=RIPPLE_HZ):
+    """Mean frequency and signed tone in Hz of one ripple period, from (times, frequencies) pairs.
 
-    times, rippled = runs[RIPPLE_V]
-    reference_times, reference = runs[0.0]
-    window = (times >= RIPPLE_SETTLE_S) & (times <= RIPPLE_SETTLE_S + 1.0 / RIPPLE_HZ)
-    if np.count_nonzero(window) < 100:
-        raise osc.BenchFailure(f"ripple run: {np.count_nonzero(window)} cycles in the fit window")
+    The reference run is subtracted first. The sign follows the in-phase
+    part, so a frequency that rises with the supply gives a positive tone.
+    """
+    times, frequencies = (np.asarray(values, dtype=float) for values in rippled)
+    reference_times, reference_frequencies = (np.asarray(values, dtype=float) for values in reference)
+    for label, (t, f) in (("ripple", (times, frequencies)),
+                          ("reference", (reference_times, reference_frequencies))):
+        if t.shape != f.shape or t.size < 2 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(f))):
+            raise PushFailure(f"{label} run: cycle frequencies are garbled")
+        if np.any(np.diff(t) <= 0):
+            raise PushFailure(f"{label} run: cycle times do not increase")
+    stop_s = start_s + 1.0 / ripple_hz
+    if times[-1] < stop_s - 0.05 / ripple_hz or reference_times[-1] < stop_s - 0.05 / ripple_hz:
+        raise PushFailure("a run ends before one whole ripple period after settling")
+    window = (times >= start_s) & (times <= stop_s)
+    if np.count_nonzero(window) < MIN_FIT_CYCLES:
+        raise PushFailure(f"{np.count_nonzero(window)} cycles in the ripple fit window")
     times = times[window]
-    deviation = rippled[window] - np.interp(times, reference_times, reference)
+    deviation = frequencies[window] - np.interp(times, reference_times, reference_frequencies)
 
     # Offset, slope and the ripple tone, fitted together
-    phase = 2 * np.pi * RIPPLE_HZ * times
-    basis = np.column_stack([np.ones_like(times), times - times.mean(), np.sin(phase), np.cos(phase)])
+    phase = 2 * np.pi * ripple_hz * times
+    basis = np.column_stack([np.ones_like(times), (times - times.mean()) * ripple_hz,
+                             np.sin(phase), np.cos(phase)])
     coefficients, *_ = np.linalg.lstsq(basis, deviation, rcond=None)
     in_phase, quadrature = coefficients[2], coefficients[3]
-    return math.copysign(math.hypot(in_phase, quadrature), in_phase) / RIPPLE_V
+    return float(np.mean(frequencies[window])), math.copysign(math.hypot(in_phase, quadrature), in_phase)
+
+
+def ripple_point(band, vtune, header, netlist, workdir):
+    runs = {}
+    for ripple in (0.0, RIPPLE_V):
+        point = osc.run_point(band, vtune, header, netlist, workdir, settle_s=RIPPLE_SETTLE_S,
+                              ripple_v=ripple, ripple_hz=RIPPLE_HZ, stop_s=RIPPLE_STOP_S)
+        runs[ripple] = cycle_frequency(point["data_file"])
+    mean_hz, tone_hz = ripple_tone(runs[RIPPLE_V], runs[0.0])
+    return {"frequency_hz": mean_hz, "pushing_hz_per_v": tone_hz / RIPPLE_V}
+
+
+# ------------------------------------------------------------------
+# Loop
+# ------------------------------------------------------------------
+
+def band_polynomial(fit, vtune):
+    x = vtune - FIT_CENTER_V
+    try:
+        frequency = fit["fc"] + fit["kv"] * x + fit["kq"] * x**2 + fit["kc"] * x**3
+        gain = fit["kv"] + 2 * fit["kq"] * x + 3 * fit["kc"] * x**2
+    except (KeyError, TypeError):
+        raise PushFailure(f"band fit {fit!r} lacks fc, kv, kq or kc") from None
+    return float(frequency), float(gain)
+
+
+def covering_band(bands, target_hz):
+    """Band whose fitted span over VTUNE_ENDS holds target_hz, nearest its centre."""
+    best = None
+    for band, fit in bands.items():
+        low, _ = band_polynomial(fit, VTUNE_ENDS[0])
+        high, _ = band_polynomial(fit, VTUNE_ENDS[1])
+        if not min(low, high) <= target_hz <= max(low, high):
+            continue
+        distance = abs(target_hz - 0.5 * (low + high))
+        if best is None or distance < best[1]:
+            best = (band, distance)
+    if best is None:
+        raise PushFailure(f"no band covers {target_hz / 1e9:.3f} GHz between {VTUNE_ENDS} V")
+    return best[0]
+
+
+def pump_current(pump, code):
+    try:
+        return float(pump["icp_a"][code])
+    except (KeyError, IndexError, TypeError, ValueError):
+        raise PushFailure(f"pump has no measured current for trim {code} (icp_a)") from None
+
+
+def port_factor(freq_hz, port_pole_hz):
+    return 1.0 / (1.0 + 1j * np.asarray(freq_hz, dtype=float) / port_pole_hz)
+
+
+def loop_factor(corner, kv, n, port_pole_hz, freq_hz=RIPPLE_HZ):
+    """|1/(1+L)| at freq_hz with the trim whose linear bandwidth lies nearest BW_TARGET_HZ."""
+    best = None
+    for code in TRIM_CODES:
+        icp = pump_current(corner["pump"], code)
+        loop = loop_model.open_loop(LOOP_GRID_HZ, icp, kv, n, corner["filter"])
+        loop = loop * port_factor(LOOP_GRID_HZ, port_pole_hz)
+        try:
+            bandwidth = measure.closed_loop_bandwidth(LOOP_GRID_HZ, np.abs(loop / (1 + loop)))
+        except ValueError as exc:
+            raise PushFailure(f"trim {code}: {exc}") from None
+        if best is None or abs(bandwidth - BW_TARGET_HZ) < abs(best[1] - BW_TARGET_HZ):
+            best = (code, bandwidth, icp)
+    code, bandwidth, icp = best
+    loop = loop_model.open_loop(np.array([freq_hz]), icp, kv, n, corner["filter"])
+    loop = loop * port_factor(freq_hz, port_pole_hz)
+    return float(np.abs(1.0 / (1.0 + loop[0]))), code, bandwidth
+
+
+def spur_dbc(pushing_hz_per_v, factor):
+    return measure.spur_dbc_from_ripple(RIPPLE_V, pushing_hz_per_v * factor, RIPPLE_HZ)
+
+
+# ------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------
+
+def push_figures(header, netlist, workdir):
+    workdir = Path(workdir)
+    try:
+        corner = loop_model.corner_parameters(header, netlist, workdir)
+    except loop_model.ModelFailure as exc:
+        raise PushFailure(f"loop model at this corner: {exc}") from None
+    port_pole_hz = osc.control_port(header, netlist, workdir / "port")
+
+    points = []
+    for target in TARGETS_HZ:
+        band = covering_band(corner["bands"], target)
+        points += [(band, vtune) for vtune in VTUNE_ENDS if (band, vtune) not in points]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {key: pool.submit(ripple_point, *key, header, netlist, workdir) for key in points}
+        runs = {key: job.result() for key, job in jobs.items()}
+
+    spurs = {}
+    for (band, vtune), point in runs.items():
+        fitted_hz, kv = band_polynomial(corner["bands"][band], vtune)
+        if abs(point["frequency_hz"] / fitted_hz - 1) > FIT_MATCH:
+            raise PushFailure(f"band {band} at {vtune} V runs at {point['frequency_hz'] / 1e9:.4f} GHz "
+                              f"where the model fit gives {fitted_hz / 1e9:.4f} GHz")
+        factor, code, bandwidth = loop_factor(corner, kv, point["frequency_hz"] / REF_HZ, port_pole_hz)
+        spurs[(band, vtune)] = {**point, "loop_factor": factor, "trim": code, "bandwidth_hz": bandwidth,
+                                "spur_dbc": spur_dbc(point["pushing_hz_per_v"], factor)}
+
+    worst_key, _ = measure.worst({key: value["spur_dbc"] for key, value in spurs.items()}, "max")
+    worst = spurs[worst_key]
+    return {
+        "ripple_spur_dbc": worst["spur_dbc"],
+        "pushing_mhz_per_v": worst["pushing_hz_per_v"] / 1e6,
+        "worst_band": worst_key[0],
+        "worst_vtune_v": worst_key[1],
+        "loop_factor": worst["loop_factor"],
+        "port_pole_mhz": port_pole_hz / 1e6,
+    }, spurs
 
 
 # ------------------------------------------------------------------
@@ -88,19 +220,17 @@ def ripple_pushing(header, netlist, workdir):
 def main():
     try:
         header, netlist, workdir = osc.environment()
-        static = static_pushing(header, netlist, workdir)
-        ripple = ripple_pushing(header, netlist, workdir)
+        figures, spurs = push_figures(header, netlist, workdir)
     except osc.BenchFailure as exc:
         print(f"push bench failed: {exc}", file=sys.stderr)
         return 1
-    if ripple == 0.0:
-        print("push bench failed: no frequency tone at the ripple frequency", file=sys.stderr)
-        return 1
-
-    spur = measure.spur_dbc_from_ripple(RIPPLE_V, ripple, RIPPLE_HZ) + 20 * math.log10(LOOP_FACTOR)
-    print(f"pushing_mhz_per_v = {ripple / 1e6:.6g}")
-    print(f"ripple_spur_dbc = {spur:.6g}")
-    print(f"pushing_static_mhz_per_v = {static / 1e6:.6g}")
+    for (band, vtune), point in sorted(spurs.items()):
+        print(f"# band {band} vtune {vtune:.2f} V: {point['frequency_hz'] / 1e9:.4f} GHz, "
+              f"{point['pushing_hz_per_v'] / 1e6:+.2f} MHz/V, trim {point['trim']} "
+              f"({point['bandwidth_hz'] / 1e6:.3f} MHz), |1/(1+L)| {point['loop_factor']:.4f}, "
+              f"{point['spur_dbc']:.2f} dBc")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -312,3 +312,64 @@ C {lab_pin.sym} 1280 3290 0 1 {name=l200 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 1240 3260 0 0 {name=l201 sig_type=std_logic lab=fastb}
 C {lab_pin.sym} 1280 3230 0 1 {name=l202 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 1280 3260 0 1 {name=l203 sig_type=std_logic lab=vdd}
+T {wire loads} -100 3520 0 0 0.35 0.35 {}
+C {capa.sym} 0 3620 0 0 {name=Ccw_enb value=1.9f m=1}
+C {lab_pin.sym} 0 3590 0 0 {name=l204 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 0 3650 0 0 {name=l205 sig_type=std_logic lab=vss}
+C {capa.sym} 420 3620 0 0 {name=Ccw_fastb value=1.9f m=1}
+C {lab_pin.sym} 420 3590 0 0 {name=l206 sig_type=std_logic lab=fastb}
+C {lab_pin.sym} 420 3650 0 0 {name=l207 sig_type=std_logic lab=vss}
+C {capa.sym} 840 3620 0 0 {name=Ccw_ng value=1.6f m=1}
+C {lab_pin.sym} 840 3590 0 0 {name=l208 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 840 3650 0 0 {name=l209 sig_type=std_logic lab=vss}
+C {capa.sym} 1260 3620 0 0 {name=Ccw_pg value=2.8f m=1}
+C {lab_pin.sym} 1260 3590 0 0 {name=l210 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1260 3650 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {capa.sym} 1680 3620 0 0 {name=Ccw_sr value=1f m=1}
+C {lab_pin.sym} 1680 3590 0 0 {name=l212 sig_type=std_logic lab=sr}
+C {lab_pin.sym} 1680 3650 0 0 {name=l213 sig_type=std_logic lab=vss}
+C {capa.sym} 2100 3620 0 0 {name=Ccw_su value=1.3f m=1}
+C {lab_pin.sym} 2100 3590 0 0 {name=l214 sig_type=std_logic lab=su}
+C {lab_pin.sym} 2100 3650 0 0 {name=l215 sig_type=std_logic lab=vss}
+C {capa.sym} 0 3880 0 0 {name=Ccw_sd value=1f m=1}
+C {lab_pin.sym} 0 3850 0 0 {name=l216 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 0 3910 0 0 {name=l217 sig_type=std_logic lab=vss}
+C {capa.sym} 420 3880 0 0 {name=Ccw_e value=1f m=1}
+C {lab_pin.sym} 420 3850 0 0 {name=l218 sig_type=std_logic lab=e}
+C {lab_pin.sym} 420 3910 0 0 {name=l219 sig_type=std_logic lab=vss}
+C {capa.sym} 840 3880 0 0 {name=Ccw_vref value=1.3f m=1}
+C {lab_pin.sym} 840 3850 0 0 {name=l220 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 840 3910 0 0 {name=l221 sig_type=std_logic lab=vss}
+C {capa.sym} 1260 3880 0 0 {name=Ccw_ot value=1f m=1}
+C {lab_pin.sym} 1260 3850 0 0 {name=l222 sig_type=std_logic lab=ot}
+C {lab_pin.sym} 1260 3910 0 0 {name=l223 sig_type=std_logic lab=vss}
+C {capa.sym} 1680 3880 0 0 {name=Ccw_oa value=1.6f m=1}
+C {lab_pin.sym} 1680 3850 0 0 {name=l224 sig_type=std_logic lab=oa}
+C {lab_pin.sym} 1680 3910 0 0 {name=l225 sig_type=std_logic lab=vss}
+C {capa.sym} 2100 3880 0 0 {name=Ccw_oo value=1.3f m=1}
+C {lab_pin.sym} 2100 3850 0 0 {name=l226 sig_type=std_logic lab=oo}
+C {lab_pin.sym} 2100 3910 0 0 {name=l227 sig_type=std_logic lab=vss}
+C {capa.sym} 0 4140 0 0 {name=Ccw_fb value=1.3f m=1}
+C {lab_pin.sym} 0 4110 0 0 {name=l228 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 0 4170 0 0 {name=l229 sig_type=std_logic lab=vss}
+C {capa.sym} 420 4140 0 0 {name=Ccw_pm value=4f m=1}
+C {lab_pin.sym} 420 4110 0 0 {name=l230 sig_type=std_logic lab=pm}
+C {lab_pin.sym} 420 4170 0 0 {name=l231 sig_type=std_logic lab=vss}
+C {capa.sym} 840 4140 0 0 {name=Ccw_va value=1f m=1}
+C {lab_pin.sym} 840 4110 0 0 {name=l232 sig_type=std_logic lab=va}
+C {lab_pin.sym} 840 4170 0 0 {name=l233 sig_type=std_logic lab=vss}
+C {capa.sym} 1260 4140 0 0 {name=Ccw_vb value=1.6f m=1}
+C {lab_pin.sym} 1260 4110 0 0 {name=l234 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1260 4170 0 0 {name=l235 sig_type=std_logic lab=vss}
+C {capa.sym} 1680 4140 0 0 {name=Ccw_nn value=1.9f m=1}
+C {lab_pin.sym} 1680 4110 0 0 {name=l236 sig_type=std_logic lab=nn}
+C {lab_pin.sym} 1680 4170 0 0 {name=l237 sig_type=std_logic lab=vss}
+C {capa.sym} 2100 4140 0 0 {name=Ccw_xb value=1f m=1}
+C {lab_pin.sym} 2100 4110 0 0 {name=l238 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 2100 4170 0 0 {name=l239 sig_type=std_logic lab=vss}
+C {capa.sym} 0 4400 0 0 {name=Ccw_xa value=1f m=1}
+C {lab_pin.sym} 0 4370 0 0 {name=l240 sig_type=std_logic lab=xa}
+C {lab_pin.sym} 0 4430 0 0 {name=l241 sig_type=std_logic lab=vss}
+C {capa.sym} 420 4400 0 0 {name=Ccw_xn value=1f m=1}
+C {lab_pin.sym} 420 4370 0 0 {name=l242 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 420 4430 0 0 {name=l243 sig_type=std_logic lab=vss}

@@ -424,3 +424,118 @@ C {lab_pin.sym} 440 4680 0 1 {name=l297 sig_type=std_logic lab=vpg}
 C {lab_pin.sym} 400 4710 0 0 {name=l298 sig_type=std_logic lab=a2e}
 C {lab_pin.sym} 440 4740 0 1 {name=l299 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 4710 0 1 {name=l300 sig_type=std_logic lab=vss}
+T {wire loads} -100 4970 0 0 0.35 0.35 {}
+C {capa.sym} 0 5070 0 0 {name=Ccw_enb value=1.9f m=1}
+C {lab_pin.sym} 0 5040 0 0 {name=l301 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 0 5100 0 0 {name=l302 sig_type=std_logic lab=vss}
+C {capa.sym} 420 5070 0 0 {name=Ccw_bleedb value=1.3f m=1}
+C {lab_pin.sym} 420 5040 0 0 {name=l303 sig_type=std_logic lab=bleedb}
+C {lab_pin.sym} 420 5100 0 0 {name=l304 sig_type=std_logic lab=vss}
+C {capa.sym} 840 5070 0 0 {name=Ccw_nb16 value=1f m=1}
+C {lab_pin.sym} 840 5040 0 0 {name=l305 sig_type=std_logic lab=nb16}
+C {lab_pin.sym} 840 5100 0 0 {name=l306 sig_type=std_logic lab=vss}
+C {capa.sym} 1260 5070 0 0 {name=Ccw_nbank value=1.6f m=1}
+C {lab_pin.sym} 1260 5040 0 0 {name=l307 sig_type=std_logic lab=nbank}
+C {lab_pin.sym} 1260 5100 0 0 {name=l308 sig_type=std_logic lab=vss}
+C {capa.sym} 1680 5070 0 0 {name=Ccw_nb0 value=1f m=1}
+C {lab_pin.sym} 1680 5040 0 0 {name=l309 sig_type=std_logic lab=nb0}
+C {lab_pin.sym} 1680 5100 0 0 {name=l310 sig_type=std_logic lab=vss}
+C {capa.sym} 2100 5070 0 0 {name=Ccw_nb1 value=1f m=1}
+C {lab_pin.sym} 2100 5040 0 0 {name=l311 sig_type=std_logic lab=nb1}
+C {lab_pin.sym} 2100 5100 0 0 {name=l312 sig_type=std_logic lab=vss}
+C {capa.sym} 0 5330 0 0 {name=Ccw_nb2 value=1f m=1}
+C {lab_pin.sym} 0 5300 0 0 {name=l313 sig_type=std_logic lab=nb2}
+C {lab_pin.sym} 0 5360 0 0 {name=l314 sig_type=std_logic lab=vss}
+C {capa.sym} 420 5330 0 0 {name=Ccw_nb3 value=1f m=1}
+C {lab_pin.sym} 420 5300 0 0 {name=l315 sig_type=std_logic lab=nb3}
+C {lab_pin.sym} 420 5360 0 0 {name=l316 sig_type=std_logic lab=vss}
+C {capa.sym} 840 5330 0 0 {name=Ccw_nd16 value=1f m=1}
+C {lab_pin.sym} 840 5300 0 0 {name=l317 sig_type=std_logic lab=nd16}
+C {lab_pin.sym} 840 5360 0 0 {name=l318 sig_type=std_logic lab=vss}
+C {capa.sym} 1260 5330 0 0 {name=Ccw_nd0 value=1f m=1}
+C {lab_pin.sym} 1260 5300 0 0 {name=l319 sig_type=std_logic lab=nd0}
+C {lab_pin.sym} 1260 5360 0 0 {name=l320 sig_type=std_logic lab=vss}
+C {capa.sym} 1680 5330 0 0 {name=Ccw_nd0s value=1f m=1}
+C {lab_pin.sym} 1680 5300 0 0 {name=l321 sig_type=std_logic lab=nd0s}
+C {lab_pin.sym} 1680 5360 0 0 {name=l322 sig_type=std_logic lab=vss}
+C {capa.sym} 2100 5330 0 0 {name=Ccw_nd1 value=1f m=1}
+C {lab_pin.sym} 2100 5300 0 0 {name=l323 sig_type=std_logic lab=nd1}
+C {lab_pin.sym} 2100 5360 0 0 {name=l324 sig_type=std_logic lab=vss}
+C {capa.sym} 0 5590 0 0 {name=Ccw_nd1s value=1f m=1}
+C {lab_pin.sym} 0 5560 0 0 {name=l325 sig_type=std_logic lab=nd1s}
+C {lab_pin.sym} 0 5620 0 0 {name=l326 sig_type=std_logic lab=vss}
+C {capa.sym} 420 5590 0 0 {name=Ccw_nd2 value=1f m=1}
+C {lab_pin.sym} 420 5560 0 0 {name=l327 sig_type=std_logic lab=nd2}
+C {lab_pin.sym} 420 5620 0 0 {name=l328 sig_type=std_logic lab=vss}
+C {capa.sym} 840 5590 0 0 {name=Ccw_nd2s value=1f m=1}
+C {lab_pin.sym} 840 5560 0 0 {name=l329 sig_type=std_logic lab=nd2s}
+C {lab_pin.sym} 840 5620 0 0 {name=l330 sig_type=std_logic lab=vss}
+C {capa.sym} 1260 5590 0 0 {name=Ccw_nd3 value=1f m=1}
+C {lab_pin.sym} 1260 5560 0 0 {name=l331 sig_type=std_logic lab=nd3}
+C {lab_pin.sym} 1260 5620 0 0 {name=l332 sig_type=std_logic lab=vss}
+C {capa.sym} 1680 5590 0 0 {name=Ccw_nd3s value=1f m=1}
+C {lab_pin.sym} 1680 5560 0 0 {name=l333 sig_type=std_logic lab=nd3s}
+C {lab_pin.sym} 1680 5620 0 0 {name=l334 sig_type=std_logic lab=vss}
+C {capa.sym} 2100 5590 0 0 {name=Ccw_vbn value=1.9f m=1}
+C {lab_pin.sym} 2100 5560 0 0 {name=l335 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2100 5620 0 0 {name=l336 sig_type=std_logic lab=vss}
+C {capa.sym} 0 5850 0 0 {name=Ccw_sn value=1f m=1}
+C {lab_pin.sym} 0 5820 0 0 {name=l337 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 0 5880 0 0 {name=l338 sig_type=std_logic lab=vss}
+C {capa.sym} 420 5850 0 0 {name=Ccw_dump value=1.6f m=1}
+C {lab_pin.sym} 420 5820 0 0 {name=l339 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 420 5880 0 0 {name=l340 sig_type=std_logic lab=vss}
+C {capa.sym} 840 5850 0 0 {name=Ccw_sp value=1f m=1}
+C {lab_pin.sym} 840 5820 0 0 {name=l341 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 840 5880 0 0 {name=l342 sig_type=std_logic lab=vss}
+C {capa.sym} 1260 5850 0 0 {name=Ccw_vpg value=1.6f m=1}
+C {lab_pin.sym} 1260 5820 0 0 {name=l343 sig_type=std_logic lab=vpg}
+C {lab_pin.sym} 1260 5880 0 0 {name=l344 sig_type=std_logic lab=vss}
+C {capa.sym} 1680 5850 0 0 {name=Ccw_rp value=1f m=1}
+C {lab_pin.sym} 1680 5820 0 0 {name=l345 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 1680 5880 0 0 {name=l346 sig_type=std_logic lab=vss}
+C {capa.sym} 2100 5850 0 0 {name=Ccw_rx value=1.6f m=1}
+C {lab_pin.sym} 2100 5820 0 0 {name=l347 sig_type=std_logic lab=rx}
+C {lab_pin.sym} 2100 5880 0 0 {name=l348 sig_type=std_logic lab=vss}
+C {capa.sym} 0 6110 0 0 {name=Ccw_rn value=1f m=1}
+C {lab_pin.sym} 0 6080 0 0 {name=l349 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 0 6140 0 0 {name=l350 sig_type=std_logic lab=vss}
+C {capa.sym} 420 6110 0 0 {name=Ccw_gbl value=1.3f m=1}
+C {lab_pin.sym} 420 6080 0 0 {name=l351 sig_type=std_logic lab=gbl}
+C {lab_pin.sym} 420 6140 0 0 {name=l352 sig_type=std_logic lab=vss}
+C {capa.sym} 840 6110 0 0 {name=Ccw_sbl value=1f m=1}
+C {lab_pin.sym} 840 6080 0 0 {name=l353 sig_type=std_logic lab=sbl}
+C {lab_pin.sym} 840 6140 0 0 {name=l354 sig_type=std_logic lab=vss}
+C {capa.sym} 1260 6110 0 0 {name=Ccw_vbp value=1.9f m=1}
+C {lab_pin.sym} 1260 6080 0 0 {name=l355 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1260 6140 0 0 {name=l356 sig_type=std_logic lab=vss}
+C {capa.sym} 1680 6110 0 0 {name=Ccw_a1n value=1.6f m=1}
+C {lab_pin.sym} 1680 6080 0 0 {name=l357 sig_type=std_logic lab=a1n}
+C {lab_pin.sym} 1680 6140 0 0 {name=l358 sig_type=std_logic lab=vss}
+C {capa.sym} 2100 6110 0 0 {name=Ccw_a1tn value=1f m=1}
+C {lab_pin.sym} 2100 6080 0 0 {name=l359 sig_type=std_logic lab=a1tn}
+C {lab_pin.sym} 2100 6140 0 0 {name=l360 sig_type=std_logic lab=vss}
+C {capa.sym} 0 6370 0 0 {name=Ccw_a1p value=1.6f m=1}
+C {lab_pin.sym} 0 6340 0 0 {name=l361 sig_type=std_logic lab=a1p}
+C {lab_pin.sym} 0 6400 0 0 {name=l362 sig_type=std_logic lab=vss}
+C {capa.sym} 420 6370 0 0 {name=Ccw_a1tp value=1f m=1}
+C {lab_pin.sym} 420 6340 0 0 {name=l363 sig_type=std_logic lab=a1tp}
+C {lab_pin.sym} 420 6400 0 0 {name=l364 sig_type=std_logic lab=vss}
+C {capa.sym} 840 6370 0 0 {name=Ccw_a2u value=1.6f m=1}
+C {lab_pin.sym} 840 6340 0 0 {name=l365 sig_type=std_logic lab=a2u}
+C {lab_pin.sym} 840 6400 0 0 {name=l366 sig_type=std_logic lab=vss}
+C {capa.sym} 1260 6370 0 0 {name=Ccw_a2tn value=1f m=1}
+C {lab_pin.sym} 1260 6340 0 0 {name=l367 sig_type=std_logic lab=a2tn}
+C {lab_pin.sym} 1260 6400 0 0 {name=l368 sig_type=std_logic lab=vss}
+C {capa.sym} 1680 6370 0 0 {name=Ccw_a2d value=1.6f m=1}
+C {lab_pin.sym} 1680 6340 0 0 {name=l369 sig_type=std_logic lab=a2d}
+C {lab_pin.sym} 1680 6400 0 0 {name=l370 sig_type=std_logic lab=vss}
+C {capa.sym} 2100 6370 0 0 {name=Ccw_a2e value=1.6f m=1}
+C {lab_pin.sym} 2100 6340 0 0 {name=l371 sig_type=std_logic lab=a2e}
+C {lab_pin.sym} 2100 6400 0 0 {name=l372 sig_type=std_logic lab=vss}
+C {capa.sym} 0 6630 0 0 {name=Ccw_a2tp value=1f m=1}
+C {lab_pin.sym} 0 6600 0 0 {name=l373 sig_type=std_logic lab=a2tp}
+C {lab_pin.sym} 0 6660 0 0 {name=l374 sig_type=std_logic lab=vss}
+C {capa.sym} 420 6630 0 0 {name=Ccw_a2f value=1.6f m=1}
+C {lab_pin.sym} 420 6600 0 0 {name=l375 sig_type=std_logic lab=a2f}
+C {lab_pin.sym} 420 6660 0 0 {name=l376 sig_type=std_logic lab=vss}

@@ -67,3 +67,7 @@ C {lab_pin.sym} 2120 690 0 1 {name=l31 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 2080 660 0 0 {name=l32 sig_type=std_logic lab=forceb}
 C {lab_pin.sym} 2120 630 0 1 {name=l33 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 2120 660 0 1 {name=l34 sig_type=std_logic lab=vdd}
+T {wire loads} -100 920 0 0 0.35 0.35 {}
+C {capa.sym} 0 1020 0 0 {name=Ccw_zero value=1f m=1}
+C {lab_pin.sym} 0 990 0 0 {name=l35 sig_type=std_logic lab=zero}
+C {lab_pin.sym} 0 1050 0 0 {name=l36 sig_type=std_logic lab=vss}

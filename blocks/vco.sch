@@ -133,21 +133,50 @@ C {lab_pin.sym} 2120 1700 0 1 {name=l65 sig_type=std_logic lab=chanp}
 C {lab_pin.sym} 2080 1730 0 0 {name=l66 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 2120 1760 0 1 {name=l67 sig_type=std_logic lab=chanp}
 C {lab_pin.sym} 2120 1730 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {Above 1 MHz both varactor nodes follow the tank common mode, which is vdd,} -100 1890 0 0 0.35 0.35 {}
-T {and the body effect turns that into 12 to 19 MHz/V of ripple pushing.} -100 1920 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 1990 0 0 {name=RGP w=0.5u l=380u b=0 m=1 model=rppd body=vss spiceprefix=X}
+T {varactor bias} -100 1890 0 0 0.35 0.35 {}
+T {Gates and channels use equal resistors, so both see the tank common mode through equal paths.} -100 1920 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 1990 0 0 {name=RGP w=1u l=30.4u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 0 1960 0 0 {name=l69 sig_type=std_logic lab=gatep}
-C {lab_pin.sym} 0 2020 0 0 {name=l70 sig_type=std_logic lab=vvarf}
-T {200 kOhm, so little supply ripple is pushed into vvar or vtune} -60 2040 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 420 1990 0 0 {name=RGN w=0.5u l=380u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {lab_pin.sym} 0 2020 0 0 {name=l70 sig_type=std_logic lab=vvarg}
+T {8 kOhm, port pole 20 MHz or more at ss 125 C} -60 2040 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 420 1990 0 0 {name=RGN w=1u l=30.4u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 420 1960 0 0 {name=l71 sig_type=std_logic lab=gaten}
-C {lab_pin.sym} 420 2020 0 0 {name=l72 sig_type=std_logic lab=vvarf}
-C {sg13g2_pr/rppd.sym} 840 1990 0 0 {name=RCP w=0.5u l=380u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {lab_pin.sym} 420 2020 0 0 {name=l72 sig_type=std_logic lab=vvarg}
+C {sg13g2_pr/rppd.sym} 840 1990 0 0 {name=RCP w=1u l=30.4u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 840 1960 0 0 {name=l73 sig_type=std_logic lab=chanp}
 C {lab_pin.sym} 840 2020 0 0 {name=l74 sig_type=std_logic lab=vtune}
-C {sg13g2_pr/rppd.sym} 1260 1990 0 0 {name=RCN w=0.5u l=380u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1260 1990 0 0 {name=RCN w=1u l=30.4u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 1260 1960 0 0 {name=l75 sig_type=std_logic lab=chann}
 C {lab_pin.sym} 1260 2020 0 0 {name=l76 sig_type=std_logic lab=vtune}
+T {gate bias replica} 2500 1630 0 0 0.35 0.35 {}
+T {The gates see the same source impedance at 10 MHz as the channels see in the filter, so tank} 2500 1660 0 0 0.25 0.25 {}
+T {common-mode ripple moves both varactor terminals alike and leaves the control voltage still.} 2500 1682 0 0 0.25 0.25 {}
+T {Any change to R, C2, R3 or C3 of the loop filter must be copied here.} 2500 1704 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2600 1790 0 0 {name=RGF w=0.5u l=190u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {lab_pin.sym} 2600 1760 0 0 {name=l219 sig_type=std_logic lab=vvarf}
+C {lab_pin.sym} 2600 1820 0 0 {name=l220 sig_type=std_logic lab=vvarg}
+T {100 kOhm, DC feed only} 2540 1840 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 3020 1790 0 0 {name=CRT w=58u l=58u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 3020 1760 0 0 {name=l221 sig_type=std_logic lab=vvarg}
+C {lab_pin.sym} 3020 1820 0 0 {name=l222 sig_type=std_logic lab=vss}
+T {copy of C3, 5 pF} 2960 1840 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 3440 1790 0 0 {name=RRT w=2u l=34.5u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {lab_pin.sym} 3440 1760 0 0 {name=l223 sig_type=std_logic lab=vvarg}
+C {lab_pin.sym} 3440 1820 0 0 {name=l224 sig_type=std_logic lab=rept}
+T {copy of R3, 4.5 kOhm} 3380 1840 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 3860 1790 0 0 {name=CRS w=59u l=59u m=2 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 3860 1760 0 0 {name=l225 sig_type=std_logic lab=rept}
+C {lab_pin.sym} 3860 1820 0 0 {name=l226 sig_type=std_logic lab=vss}
+T {copy of C2, 10.4 pF} 3800 1840 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 4280 1790 0 0 {name=RRZ w=2u l=30u b=0 m=1 model=rppd body=vss spiceprefix=X}
+C {lab_pin.sym} 4280 1760 0 0 {name=l227 sig_type=std_logic lab=rept}
+C {lab_pin.sym} 4280 1820 0 0 {name=l228 sig_type=std_logic lab=repz}
+T {copy of R, 3.9 kOhm} 4220 1840 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 4700 1790 0 0 {name=CRZ w=58u l=58u m=4 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 4700 1760 0 0 {name=l229 sig_type=std_logic lab=repz}
+C {lab_pin.sym} 4700 1820 0 0 {name=l230 sig_type=std_logic lab=vss}
+T {20 pF in place of 220 pF} 4640 1840 0 0 0.18 0.18 {}
+T {CRZ stands in for the 220 pF of C1 and keeps the replica within 4 % of the filter from 10 to 40 MHz.} 2500 1900 0 0 0.25 0.25 {}
 T {vvar local filter} -100 2150 0 0 0.35 0.35 {}
 C {sg13g2_pr/rppd.sym} 0 2250 0 0 {name=RVV w=0.5u l=38u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 0 2220 0 0 {name=l77 sig_type=std_logic lab=vvar}
@@ -358,3 +387,12 @@ C {lab_pin.sym} 420 5140 0 0 {name=l216 sig_type=std_logic lab=vss}
 C {capa.sym} 840 5110 0 0 {name=Ccw_b2n value=1.3f m=1}
 C {lab_pin.sym} 840 5080 0 0 {name=l217 sig_type=std_logic lab=b2n}
 C {lab_pin.sym} 840 5140 0 0 {name=l218 sig_type=std_logic lab=vss}
+C {capa.sym} 1260 5110 0 0 {name=Ccw_vvarg value=1f m=1}
+C {lab_pin.sym} 1260 5080 0 0 {name=l231 sig_type=std_logic lab=vvarg}
+C {lab_pin.sym} 1260 5140 0 0 {name=l232 sig_type=std_logic lab=vss}
+C {capa.sym} 1680 5110 0 0 {name=Ccw_rept value=1f m=1}
+C {lab_pin.sym} 1680 5080 0 0 {name=l233 sig_type=std_logic lab=rept}
+C {lab_pin.sym} 1680 5140 0 0 {name=l234 sig_type=std_logic lab=vss}
+C {capa.sym} 2100 5110 0 0 {name=Ccw_repz value=1f m=1}
+C {lab_pin.sym} 2100 5080 0 0 {name=l235 sig_type=std_logic lab=repz}
+C {lab_pin.sym} 2100 5140 0 0 {name=l236 sig_type=std_logic lab=vss}
