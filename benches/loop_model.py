@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------
 
 import argparse
+import json
 import multiprocessing
 import os
 import subprocess
@@ -24,46 +25,59 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 # ------------------------------------------------------------------
 # Loop constants
 # ------------------------------------------------------------------
-F_REF_HZ = 150e6
-FRAC_WORD = 0xAAAAB
-N_TARGET = 26 + FRAC_WORD / 2**20
+F_REF_HZ     = 150e6
+FRAC_BITS    = 20
+INTEGER_PART = 26
+FRAC_WORD    = 0xAAAAB
+N_TARGET     = INTEGER_PART + FRAC_WORD / 2**FRAC_BITS
 BW_TARGET_HZ = 1.5e6
-VFIT_V = 0.6
-VLOW_V = 0.1
-VHIGH_V = 1.1
-VMID_V = 0.6
-FIT_VTUNES = (0.3, 0.6, 0.9)
-PUMP_CODES = (0, 8, 15, 16, 24, 31)
-TRIM_STARTS = (0, 31)
+VFIT_V       = 0.6
+VLOW_V       = 0.1
+VHIGH_V      = 1.1
+VMID_V       = 0.6
+FIT_VTUNES   = (0.3, 0.6, 0.9)
+TRIM_CODES   = tuple(range(32))
+
+# Design values of the drawn filter. They only start the fit.
+FILTER_START = {"r": 3.9e3, "c1": 220e-12, "c2": 10.5e-12, "r3": 4.5e3, "c3": 5.0e-12}
+
+# Behavioural PFD reset and force switch, not measured at the corner
+PFD_RESET_S      = 200e-12
+FORCE_SWITCH_OHM = 500.0
+
+# ------------------------------------------------------------------
+# Calibration draws
+# ------------------------------------------------------------------
+DRAW_COUNT = 200
+DRAW_SEED  = 2024
 
 # ------------------------------------------------------------------
 # Transient settings
 # ------------------------------------------------------------------
 # The oscillator phase is integrated exactly, so the step only sets how
-# late the divider sees a VCO edge. 20 ps adds about 6 ps rms of white
-# timing noise at the PFD, far below the MASH error, and keeps a 50 us
-# run near four minutes.
-MAX_STEP_S = 20e-12
-SAVE_STEP_S = 1e-9
-STOP_S = 50e-6
-RESET_END_S = 21e-9
+# late the divider sees a VCO edge. 40 ps adds about 12 ps rms of white
+# timing noise at the PFD, far below the MASH error. The run time is set
+# by the digital events of the divider and the logic, not by this step.
+MAX_STEP_S    = 40e-12
+SAVE_STEP_S   = 1e-9
+STOP_S        = 50e-6
+RESET_END_S   = 21e-9
 RUN_TIMEOUT_S = 1200
 
-# lock is judged on the mean frequency over a sliding window
-LOCK_PPM = 10.0
-LOCK_WINDOW_S = 2e-6
-LOCK_HOLD_S = 4e-6
+# The reference moves by PHASE_STEP_S at STEP_AT_S, after the lock window
+# closes, so one run gives both the lock time and the phase step. REF is
+# advanced, not delayed, so FB only falls further behind and the lock
+# detector's phase rule never sees FB early. The step is four VCO periods,
+# so the MASH noise and the loop's last settling stay small beside it.
+# STEP_AT_S is a whole number of REF periods, so the switch falls while
+# both copies of REF are low.
+PHASE_STEP_S = -1e-9
+STEP_AT_S    = 44e-6
 
-# ------------------------------------------------------------------
-# Nominal blocks, used only while a block bench is missing
-# ------------------------------------------------------------------
-NOMINAL_FILTER = {"r": 3.9e3, "c1": 220e-12, "c2": 10.5e-12, "r3": 4.5e3, "c3": 5.0e-12}
-NOMINAL_PUMP = {"iu": 5e-6, "base": 16.0, "gain4": 2.0, "mismatch": 0.0, "bleedfrac": 0.1}
-NOMINAL_BAND_STEP_HZ = 75e6
-NOMINAL_TOP_HZ = 4.26e9
-NOMINAL_KV_HZ_V = 250e6
-PFD_RESET_S = 200e-12
-FORCE_SWITCH_OHM = 500.0
+# lock is judged on the mean frequency over a sliding window
+LOCK_PPM      = 10.0
+LOCK_WINDOW_S = 2e-6
+LOCK_HOLD_S   = 4e-6
 
 
 class ModelFailure(Exception):
@@ -98,7 +112,15 @@ def filter_polynomials(r, c1, c2, r3, c3):
     return zero, np.trim_zeros(denominator, "f")
 
 
-def loop_polynomials(icp, kv, n, filt):
+def port_polynomial(port_pole_hz=None):
+    """Denominator 1 + s/wp of the oscillator's control port, or 1 without a port."""
+    if port_pole_hz is None:
+        return np.array([1.0])
+    pole = _positive("port_pole_hz", port_pole_hz)
+    return np.array([1.0 / (2 * np.pi * pole), 1.0])
+
+
+def loop_polynomials(icp, kv, n, filt, port_pole_hz=None):
     """Closed-loop phase transfer theta_fb/theta_ref = L/(1+L) as (numerator, denominator)."""
     icp = _positive("icp", icp)
     n = _positive("n", n)
@@ -109,26 +131,26 @@ def loop_polynomials(icp, kv, n, filt):
     if not np.isfinite(kv) or kv == 0:
         raise ModelFailure(f"kv must be finite and non-zero, got {kv!r}")
     numerator, denominator = filter_polynomials(**filt)
-    gain = icp * kv / n
-    forward = gain * numerator
-    closed = np.polyadd(np.polymul(denominator, [1.0, 0.0]), forward)
-    return forward, closed
+    forward = icp * kv / n * numerator
+    lagging = np.polymul(np.polymul(denominator, [1.0, 0.0]), port_polynomial(port_pole_hz))
+    return forward, np.polyadd(lagging, forward)
 
 
-def open_loop(freq_hz, icp, kv, n, filt):
+def open_loop(freq_hz, icp, kv, n, filt, port_pole_hz=None):
     numerator, denominator = filter_polynomials(**filt)
     s = 2j * np.pi * np.asarray(freq_hz, dtype=float)
-    return icp * kv / n * np.polyval(numerator, s) / (s * np.polyval(denominator, s))
+    port = np.polyval(port_polynomial(port_pole_hz), s)
+    return icp * kv / n * np.polyval(numerator, s) / (s * np.polyval(denominator, s) * port)
 
 
-def closed_loop(freq_hz, icp, kv, n, filt):
-    forward, closed = loop_polynomials(icp, kv, n, filt)
+def closed_loop(freq_hz, icp, kv, n, filt, port_pole_hz=None):
+    forward, closed = loop_polynomials(icp, kv, n, filt, port_pole_hz)
     s = 2j * np.pi * np.asarray(freq_hz, dtype=float)
     return np.polyval(forward, s) / np.polyval(closed, s)
 
 
-def check_stable(icp, kv, n, filt):
-    _, closed = loop_polynomials(icp, kv, n, filt)
+def check_stable(icp, kv, n, filt, port_pole_hz=None):
+    _, closed = loop_polynomials(icp, kv, n, filt, port_pole_hz)
     poles = np.roots(closed)
     if np.any(poles.real >= 0):
         raise ModelFailure(f"closed loop is unstable (pole at {poles[np.argmax(poles.real)]:.4g} rad/s); "
@@ -167,12 +189,12 @@ def peaking_db(transfer):
     return float(max(0.0, 20 * np.log10(magnitude.max())))
 
 
-def loop_figures(icp, kv, n, filt, freq_hz=None):
-    check_stable(icp, kv, n, filt)
+def loop_figures(icp, kv, n, filt, freq_hz=None, port_pole_hz=None):
+    check_stable(icp, kv, n, filt, port_pole_hz)
     if freq_hz is None:
         freq_hz = np.logspace(3, 9, 6001)
-    transfer = closed_loop(freq_hz, icp, kv, n, filt)
-    loop = open_loop(freq_hz, icp, kv, n, filt)
+    transfer = closed_loop(freq_hz, icp, kv, n, filt, port_pole_hz)
+    loop = open_loop(freq_hz, icp, kv, n, filt, port_pole_hz)
     crossing = np.nonzero(np.abs(loop) < 1.0)[0]
     margin = np.nan
     if crossing.size:
@@ -182,25 +204,25 @@ def loop_figures(icp, kv, n, filt, freq_hz=None):
             "margin_deg": margin}
 
 
-def phase_step_response(times_s, icp, kv, n, filt):
+def phase_step_response(times_s, icp, kv, n, filt, port_pole_hz=None):
     """Feedback phase after a unit step of reference phase at t = 0."""
     from scipy import signal
 
     times = np.asarray(times_s, dtype=float)
     if times.ndim != 1 or times.size < 2 or np.any(np.diff(times) <= 0) or times[0] < 0:
         raise ModelFailure("step response needs increasing, non-negative times")
-    check_stable(icp, kv, n, filt)
-    forward, closed = loop_polynomials(icp, kv, n, filt)
+    check_stable(icp, kv, n, filt, port_pole_hz)
+    forward, closed = loop_polynomials(icp, kv, n, filt, port_pole_hz)
     _, response = signal.step(signal.lti(forward, closed), T=times)
     return response
 
 
-def model_error_pct(times_s, measured, icp, kv, n, filt):
+def model_error_pct(times_s, measured, icp, kv, n, filt, port_pole_hz=None):
     """Largest gap between a measured unit phase-step response and the model, in % of the step."""
     measured = np.asarray(measured, dtype=float)
     if measured.shape != np.shape(times_s) or not np.all(np.isfinite(measured)):
         raise ModelFailure("measured step response must be finite and match the times")
-    modelled = phase_step_response(times_s, icp, kv, n, filt)
+    modelled = phase_step_response(times_s, icp, kv, n, filt, port_pole_hz)
     return float(100.0 * np.max(np.abs(measured - modelled)))
 
 
@@ -260,66 +282,65 @@ def band_frequency(fit, vtune):
     return polynomial + band_gain(fit, vtune) * (x - inside)
 
 
-def fit_pump(points):
-    """Unit current, MSB gain and mismatch from {code: (i_up, i_dn)} in A."""
-    if not points:
-        raise ModelFailure("empty pump measurement")
-    rows = []
-    for code, currents in points.items():
-        try:
-            code = int(code)
-            i_up, i_dn = (float(value) for value in currents)
-        except (TypeError, ValueError):
-            raise ModelFailure(f"garbled pump point {code!r}: {currents!r}") from None
-        if not (0 <= code <= 31 and np.isfinite(i_up) and np.isfinite(i_dn) and i_up > 0 and i_dn > 0):
-            raise ModelFailure(f"garbled pump point {code!r}: {currents!r}")
-        rows.append((code, i_up, i_dn))
-    low = [(16 + c, 0.5 * (u + d)) for c, u, d in rows if c < 16]
-    high = [(16 + c - 16, 0.5 * (u + d)) for c, u, d in rows if c >= 16]
-    if not low:
-        raise ModelFailure("pump measurement needs a code below 16")
-    weights = np.array([w for w, _ in low])
-    currents = np.array([i for _, i in low])
-    iu = float(np.dot(weights, currents) / np.dot(weights, weights))
-    gain4 = 2.0
-    if high:
-        gain4 = float(np.mean([i / (iu * w) for w, i in high]))
-    mismatch = float(np.mean([d / u - 1.0 for _, u, d in rows]))
-    return {"iu": iu, "base": 16.0, "gain4": gain4, "mismatch": mismatch,
-            "bleedfrac": NOMINAL_PUMP["bleedfrac"]}
+def pump_table(figures, codes=TRIM_CODES):
+    """Per-code Icp, bleed and the worst up/down mismatch from charge_pump.static_figures."""
+    try:
+        icp_ua = figures["icp_ua"]
+        bleed_ua = figures["bleed_ua"]
+        mismatch_pct = figures["mismatch_pct"]
+        icp = np.array([float(icp_ua[code]) for code in codes]) * 1e-6
+        bleed_codes = sorted(int(code) for code in bleed_ua)
+        bleed = np.array([-float(bleed_ua[code]) for code in bleed_codes]) * 1e-6
+        spread = [float(value) for value in mismatch_pct.values()]
+    except (KeyError, TypeError, ValueError) as exc:
+        raise ModelFailure(f"garbled pump measurement: {type(exc).__name__}: {exc}") from None
+    if len(codes) != 32 or list(codes) != list(range(32)):
+        raise ModelFailure("the pump table needs all 32 trim codes")
+    if not (np.all(np.isfinite(icp)) and np.all(icp > 0)):
+        raise ModelFailure(f"pump currents must be positive and finite: {icp}")
+    if not bleed_codes or not (np.all(np.isfinite(bleed)) and np.all(bleed > 0)):
+        raise ModelFailure(f"bleed must sink a finite current at every measured code: {bleed_ua}")
+    if not spread or not np.all(np.isfinite(spread)):
+        raise ModelFailure(f"garbled pump mismatch: {mismatch_pct}")
+
+    # Mismatch is (up - dn)/mean in the pump bench and Idn/Iup - 1 in cp_behav
+    worst = max(spread, key=abs) / 100.0
+    fractions = bleed / icp[bleed_codes]
+    return {"icp_a": [float(value) for value in icp],
+            "bleed_a": [float(value) for value in np.interp(codes, bleed_codes, fractions) * icp],
+            "mismatch_updn": worst, "mismatch": (2 - worst) / (2 + worst) - 1,
+            "bleedfrac": float(fractions[len(fractions) // 2])}
 
 
 def pump_current(pump, code):
     code = int(code)
     if not 0 <= code <= 31:
         raise ModelFailure(f"trim code {code} outside 0 to 31")
-    factor = pump["gain4"] if code >= 16 else 1.0
-    return pump["iu"] * (pump["base"] + (code % 16)) * factor
+    try:
+        return float(pump["icp_a"][code])
+    except (KeyError, IndexError, TypeError):
+        raise ModelFailure("the pump has no measured current table") from None
 
 
 def lock_point(bands, target_hz):
-    """Band whose Vtune for target_hz lies nearest VMID_V, and that Vtune."""
+    """Band that the band search picks for target_hz, and the Vtune there.
+
+    The search counts with Vtune forced to VMID_V, so it takes the band
+    whose frequency at VMID_V lies nearest the target, among the bands that
+    reach the target inside the fit window.
+    """
     grid = np.linspace(VLOW_V, VHIGH_V, 1001)
     best = None
     for band, fit in bands.items():
         freq = band_frequency(fit, grid)
         if np.any(np.diff(freq) <= 0) or not freq[0] <= target_hz <= freq[-1]:
             continue
-        vtune = float(np.interp(target_hz, freq, grid))
-        if best is None or abs(vtune - VMID_V) < abs(best[1] - VMID_V):
-            best = (band, vtune)
+        distance = abs(float(band_frequency(fit, VMID_V)) - target_hz)
+        if best is None or distance < best[2]:
+            best = (band, float(np.interp(target_hz, freq, grid)), distance)
     if best is None:
         raise ModelFailure(f"no band reaches {target_hz / 1e9:.4f} GHz between {VLOW_V} and {VHIGH_V} V")
-    return best
-
-
-def nominal_tuning():
-    curve = {}
-    for band in range(8):
-        for vtune in FIT_VTUNES:
-            curve[(band, vtune)] = (NOMINAL_TOP_HZ - band * NOMINAL_BAND_STEP_HZ
-                                    + NOMINAL_KV_HZ_V * (vtune - VFIT_V))
-    return curve
+    return best[0], best[1]
 
 
 # ------------------------------------------------------------------
@@ -345,42 +366,38 @@ def environment():
     return header.resolve(), netlist.resolve(), workdir
 
 
-def measure_oscillator(header, netlist, workdir):
-    try:
-        import osc
-        measure = osc.measure_tuning
-    except (ImportError, AttributeError):
-        return nominal_tuning(), "nominal (benches/osc.py has no measure_tuning)"
-    folder = workdir / "osc"
+def measure_oscillator(header, netlist, workdir, bands=tuple(range(8)), name="osc"):
+    import osc
+
+    folder = workdir / name
     folder.mkdir(exist_ok=True)
     try:
-        curve = measure(FIT_VTUNES, header=header, netlist=netlist, workdir=folder)
+        return osc.measure_tuning(FIT_VTUNES, bands=bands, header=header, netlist=netlist, workdir=folder)
     except osc.BenchFailure as exc:
         raise ModelFailure(f"oscillator bench failed: {exc}") from None
-    return curve, "osc bench at this corner"
+
+
+def control_port(header, netlist, workdir):
+    """-3 dB frequency of the oscillator's control port from the osc bench, in Hz."""
+    import osc
+
+    folder = workdir / "port"
+    folder.mkdir(exist_ok=True)
+    try:
+        pole = osc.control_port(header, netlist, folder)
+    except osc.BenchFailure as exc:
+        raise ModelFailure(f"control port measurement failed: {exc}") from None
+    return _positive("control port pole", pole)
 
 
 def measure_pump(header, netlist, workdir):
-    """Pump fit from the pump bench's static currents; the mismatch is its worst over out."""
+    import charge_pump
+
     try:
-        import charge_pump
-        measure = charge_pump.static_figures
-    except (ImportError, AttributeError):
-        return dict(NOMINAL_PUMP), "nominal (benches/charge_pump.py has no static_figures)"
-    try:
-        figures = measure(header, netlist, workdir / "pump", codes=PUMP_CODES)
-    except (RuntimeError, ValueError, OSError) as exc:
+        figures = charge_pump.static_figures(header, netlist, workdir / "pump", codes=TRIM_CODES)
+    except (RuntimeError, ValueError, OSError, KeyError) as exc:
         raise ModelFailure(f"pump bench failed: {exc}") from None
-    worst = max(figures["mismatch_pct"].values(), key=abs) / 100.0
-    points = {}
-    for code in PUMP_CODES:
-        mean = figures["icp_ua"][code] * 1e-6
-        points[code] = (mean * (1 + worst / 2), mean * (1 - worst / 2))
-    pump = fit_pump(points)
-    bleed = figures["bleed_ua"].get(16)
-    if bleed is not None:
-        pump["bleedfrac"] = -bleed * 1e-6 / pump_current(pump, 16)
-    return pump, "pump bench at this corner"
+    return pump_table(figures)
 
 
 def filter_response(freq_hz, r, c1, c2, r3, c3):
@@ -404,7 +421,7 @@ def fit_filter(freq_hz, z_in, z_tune):
     if np.any(np.abs(z_in) == 0) or np.any(np.abs(z_tune) == 0):
         raise ModelFailure("filter response holds a zero")
     names = ("r", "c1", "c2", "r3", "c3")
-    start = np.log([NOMINAL_FILTER[name] for name in names])
+    start = np.log([FILTER_START[name] for name in names])
 
     def residual(logs):
         model_in, model_tune = filter_response(freq, *np.exp(logs))
@@ -421,7 +438,7 @@ def measure_filter(header, netlist, workdir):
     """AC response of the lf block at the corner with the force switch open."""
     text = Path(netlist).read_text().lower()
     if ".subckt lf " not in text:
-        return dict(NOMINAL_FILTER), "nominal (no lf subcircuit in the netlist)"
+        raise ModelFailure(f"no lf subcircuit in {netlist}")
     folder = workdir / "filter"
     folder.mkdir(exist_ok=True)
     spice_init(folder)
@@ -442,25 +459,38 @@ wrdata filter.txt v(in) v(vtune)
 .end
 """
     (folder / "filter.cir").write_text(deck)
+    (folder / "filter.txt").unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", "filter.cir"], cwd=folder, capture_output=True, text=True)
     (folder / "filter.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not (folder / "filter.txt").is_file():
         raise ModelFailure(f"filter simulation failed, see {folder / 'filter.log'}")
-    data = np.loadtxt(folder / "filter.txt", ndmin=2)
-    if data.ndim != 2 or data.shape[1] != 6:
+    try:
+        data = np.loadtxt(folder / "filter.txt", ndmin=2)
+    except ValueError as exc:
+        raise ModelFailure(f"filter result is garbled: {exc}") from None
+    if data.shape[1] != 6:
         raise ModelFailure(f"filter result has shape {data.shape}, expected 6 columns")
-    freq = data[:, 0]
-    return fit_filter(freq, data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]), \
-        "lf block AC at this corner"
+    return fit_filter(data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5])
 
 
 def corner_parameters(header, netlist, workdir):
-    """Fitted oscillator, pump and filter for the corner, with the source of each."""
-    curve, vco_source = measure_oscillator(header, netlist, workdir)
-    pump, pump_source = measure_pump(header, netlist, workdir)
-    filt, filter_source = measure_filter(header, netlist, workdir)
-    return {"bands": fit_tuning(curve), "pump": pump, "filter": filt,
-            "sources": {"vco": vco_source, "pump": pump_source, "filter": filter_source}}
+    """Fitted oscillator, control port, pump and filter for the corner, two simulations at a time."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pump = pool.submit(measure_pump, header, netlist, workdir)
+        bands = [pool.submit(measure_oscillator, header, netlist, workdir, (band,), f"osc_band{band}")
+                 for band in range(8)]
+        port = pool.submit(control_port, header, netlist, workdir)
+        filt = pool.submit(measure_filter, header, netlist, workdir)
+        curve = {}
+        for job in bands:
+            curve.update(job.result())
+        corner = {"bands": fit_tuning(curve), "port_pole_hz": port.result(), "pump": pump.result(),
+                  "filter": filt.result()}
+    corner["sources"] = {"vco": "osc bench at this corner (schematic)",
+                         "port": "osc bench control-port AC at this corner (schematic)",
+                         "pump": "pump bench, all 32 codes, at this corner (schematic)",
+                         "filter": "lf block AC at this corner (schematic)"}
+    return corner
 
 
 def verilog_a_parameters(corner):
@@ -472,9 +502,95 @@ def verilog_a_parameters(corner):
     vco["vfit"] = VFIT_V
     vco["vlow"] = VLOW_V
     vco["vhigh"] = VHIGH_V
+    vco["fport"] = _positive("port_pole_hz", corner["port_pole_hz"])
     lf = dict(corner["filter"])
     lf["rsw"] = FORCE_SWITCH_OHM
     return {"vco_behav": vco, "lf_behav": lf}
+
+
+# ------------------------------------------------------------------
+# Calibration draws
+# ------------------------------------------------------------------
+
+def gain_at(bands):
+    """Kv at the lock point as a function of the output frequency."""
+    def kv_hz_v(freq_hz):
+        band, vtune = lock_point(bands, float(freq_hz))
+        return float(band_gain(bands[band], vtune))
+    return kv_hz_v
+
+
+def draw_plant(corner):
+    filt = corner["filter"]
+    return {"r": filt["r"], "c1": filt["c1"], "c2": filt["c2"], "r3": filt["r3"], "c3": filt["c3"],
+            "icp_a": list(corner["pump"]["icp_a"]), "kv_hz_v": gain_at(corner["bands"]),
+            "port_pole_hz": corner["port_pole_hz"]}
+
+
+def channel_of(draw):
+    """Integer part and 20-bit fraction word of a draw's channel."""
+    try:
+        n = float(draw["n"])
+        frac = draw["frac"]
+    except (KeyError, TypeError, ValueError):
+        raise ModelFailure(f"draw without a channel: {draw!r}") from None
+    integer = int(np.floor(n + 1e-12))
+    if isinstance(frac, (int, np.integer)) and not isinstance(frac, bool):
+        word = int(frac)
+    elif 0 <= float(frac) < 1:
+        word = int(round(float(frac) * 2**FRAC_BITS))
+    else:
+        raise ModelFailure(f"draw fraction {frac!r} is neither a word nor below 1")
+    if not (0 <= word < 2**FRAC_BITS and 23 <= integer <= 31):
+        raise ModelFailure(f"draw channel N {n!r}, fraction {frac!r} is out of range")
+    if abs(integer + word / 2**FRAC_BITS - n) > 1e-6 and abs(n - integer) > 1e-9:
+        raise ModelFailure(f"draw N {n!r} and fraction {frac!r} disagree")
+    return integer, word
+
+
+def calibration_draws(corner, count=DRAW_COUNT, seed=DRAW_SEED):
+    """Draws of the bit-exact calibration model on the corner's plant, and their summary."""
+    sys.path.insert(0, str(MODEL))
+    try:
+        import cal_table
+
+        draws = cal_table.calibration_draws(draw_plant(corner), count, seed)
+        summary = cal_table.draw_summary(draws)
+    except ModelFailure:
+        raise
+    except Exception as exc:
+        raise ModelFailure(f"calibration draws failed: {type(exc).__name__}: {exc}") from None
+    if len(draws) != count:
+        raise ModelFailure(f"{len(draws)} calibration draws, {count} asked for")
+    for draw in draws:
+        channel_of(draw)
+        _positive("bw_hz", draw["bw_hz"])
+        _positive("peaking_db", draw["peaking_db"], allow_zero=True)
+    return draws, summary
+
+
+def rtl_seed(dither_seed):
+    """LFSR seed of the RTL for a draw's dither seed, never zero."""
+    return int(dither_seed) % (2**23 - 1) + 1
+
+
+def pick_runs(draws, count):
+    """Draws for the behavioural runs: the worst bandwidth first, then the spread of channels and signs."""
+    if not draws:
+        return []
+    order = [max(range(len(draws)), key=lambda k: abs(draws[k]["bw_hz"] - BW_TARGET_HZ)),
+             max(range(len(draws)), key=lambda k: draws[k]["peaking_db"]),
+             min(range(len(draws)), key=lambda k: draws[k]["n"]),
+             max(range(len(draws)), key=lambda k: draws[k]["n"])]
+    order += [k for k in range(len(draws)) if draws[k].get("step_sign") != draws[order[0]].get("step_sign")]
+    order += list(range(len(draws)))
+    chosen = []
+    for k in order:
+        if k not in chosen:
+            chosen.append(k)
+        if len(chosen) == count:
+            break
+    return [draws[k] for k in chosen]
 
 
 # ------------------------------------------------------------------
@@ -490,6 +606,18 @@ def compile_models(folder):
             raise ModelFailure(f"openvaf failed on {name}.va: {result.stdout[-500:]}{result.stderr[-500:]}")
 
 
+def control_parameters(integer=INTEGER_PART, frac=FRAC_WORD, dither_seed=None, preset_from_pins=False):
+    """Icarus parameter overrides for cosim_top."""
+    words = [f"-Pcosim_top.INTEGER_PART={int(integer)}", f"-Pcosim_top.FRAC={int(frac)}",
+             f"-Pcosim_top.PRESET_FROM_PINS={int(bool(preset_from_pins))}"]
+    if dither_seed is not None:
+        seed = int(dither_seed)
+        if not 0 < seed < 2**23:
+            raise ModelFailure(f"dither seed {seed} does not fit the 23-bit LFSR or is zero")
+        words.append(f"-Pcosim_top.DITHER_SEED={seed}")
+    return " ".join(words)
+
+
 def build_control(folder, parameters="-Pcosim_top.PRESET_FROM_PINS=1"):
     folder.mkdir(parents=True, exist_ok=True)
     result = subprocess.run(["make", "-s", "-B", "-C", str(RTL), "cosim", f"OUT={folder}",
@@ -501,8 +629,9 @@ def build_control(folder, parameters="-Pcosim_top.PRESET_FROM_PINS=1"):
 
 
 def model_card(name, kind, values):
+    # ngspice drops the first parameter when the type touches the bracket
     fields = " ".join(f"{key}={value:.10g}" for key, value in values.items())
-    return f".model {name} {kind}({fields})"
+    return f".model {name} {kind} ({fields})"
 
 
 def reference_source(step_at_s=None, step_s=0.0):
@@ -516,7 +645,17 @@ def reference_source(step_at_s=None, step_s=0.0):
         f"bref   refa   0 v = time < {step_at_s:.6g} ? v(early) : v(late)"])
 
 
-def write_deck(folder, corner, start_trim, image, osdi_folder, result_file, preset_band=0,
+def stepped_source(name, values, indent=7):
+    """B-source lines giving values[code] on node v(code), as steps at each code."""
+    terms = [f"{values[0]:.6g}"]
+    terms += [f"{values[code] - values[code - 1]:+.6g}*u(v(code)-{code - 0.5:g})" for code in range(1, len(values))]
+    lines = [f"b{name:<5} {name:<6} 0 v = {' '.join(terms[:4])}"]
+    for start in range(4, len(terms), 4):
+        lines.append("+" + " " * indent + " ".join(terms[start:start + 4]))
+    return "\n".join(lines)
+
+
+def write_deck(folder, corner, image, osdi_folder, result_file, name, preset_band=0, preset_trim=16,
                skip_band=False, skip_cal=False, stop_s=STOP_S, ref_source=None):
     template = Template((MODEL / "loop_behav.cir").read_text())
     params = verilog_a_parameters(corner)
@@ -527,8 +666,8 @@ def write_deck(folder, corner, start_trim, image, osdi_folder, result_file, pres
         "skip_band": "strap1" if skip_band else "strap0", "skip_cal": "strap1" if skip_cal else "strap0",
         "reset_time": "20n", "reset_end": f"{RESET_END_S:.6g}", "vmid": VMID_V,
         "treset": f"{PFD_RESET_S:.6g}", "rsw": FORCE_SWITCH_OHM,
-        "iu": f"{pump['iu']:.6g}", "base": pump["base"], "gain4": f"{pump['gain4']:.6g}",
-        "mismatch": f"{pump['mismatch']:.6g}", "bleedfrac": pump["bleedfrac"],
+        "mismatch": f"{pump['mismatch']:.6g}",
+        "pump_table": stepped_source("icp", pump["icp_a"]) + "\n" + stepped_source("ibleed", pump["bleed_a"]),
         "vco_model": model_card("oscillator", "vco_behav", params["vco_behav"]),
         "save_step": f"{SAVE_STEP_S:.6g}", "stop_time": f"{stop_s:.6g}", "max_step": f"{MAX_STEP_S:.6g}",
         "result_file": result_file,
@@ -538,8 +677,8 @@ def write_deck(folder, corner, start_trim, image, osdi_folder, result_file, pres
     for bit in range(3):
         values[f"preset_band{bit}"] = "strap1" if (preset_band >> bit) & 1 else "strap0"
     for bit in range(5):
-        values[f"preset_trim{bit}"] = "strap1" if (start_trim >> bit) & 1 else "strap0"
-    deck = folder / f"loop_trim{start_trim:02d}.cir"
+        values[f"preset_trim{bit}"] = "strap1" if (preset_trim >> bit) & 1 else "strap0"
+    deck = folder / f"{name}.cir"
     deck.write_text(template.substitute(values))
     return deck
 
@@ -568,9 +707,14 @@ def read_run(path):
     return run
 
 
-def code_at_end(run, names):
-    bits = [run[name][-1] > 0.5 for name in names]
+def code_at(run, names, before_s=None):
+    index = -1 if before_s is None else int(np.searchsorted(run["time"], before_s)) - 1
+    bits = [run[name][index] > 0.5 for name in names]
     return sum(int(bit) << (len(bits) - 1 - k) for k, bit in enumerate(bits))
+
+
+def code_at_end(run, names):
+    return code_at(run, names)
 
 
 def frequency_error_ppm(time_s, phase_cycles, target_hz, window_s=LOCK_WINDOW_S):
@@ -598,11 +742,22 @@ def lock_time_s(time_s, phase_cycles, target_hz, start_s=0.0, tolerance_ppm=LOCK
     return float(ends[first] - start_s)
 
 
-def simulate_start(folder, corner, start_trim, image, osdi_folder, name=None, **deck_options):
-    name = name or f"loop_trim{start_trim:02d}"
+def step_response(time_s, phase_cycles, step_at_s, step_s, f_vco_hz, fit_s=1e-6):
+    """Unit response of the VCO phase to a REF delay of step_s at step_at_s, drift removed."""
+    time_s = np.asarray(time_s, dtype=float)
+    phase_cycles = np.asarray(phase_cycles, dtype=float)
+    before = (time_s > step_at_s - fit_s) & (time_s <= step_at_s)
+    after = time_s >= step_at_s
+    if np.count_nonzero(before) < 10 or np.count_nonzero(after) < 10:
+        raise ModelFailure("run does not cover the phase step and the second before it")
+    drift = np.polyfit(time_s[before], phase_cycles[before], 1)
+    response = (phase_cycles[after] - np.polyval(drift, time_s[after])) / (-step_s * f_vco_hz)
+    return time_s[after] - step_at_s, response
+
+
+def simulate(folder, corner, image, osdi_folder, name, **deck_options):
     result_file = f"{name}.txt"
-    deck = write_deck(folder, corner, start_trim, image, osdi_folder, result_file, **deck_options)
-    deck = deck.rename(folder / f"{name}.cir")
+    deck = write_deck(folder, corner, image, osdi_folder, result_file, name, **deck_options)
     log = folder / f"{name}.log"
     (folder / result_file).unlink(missing_ok=True)
     began = time.monotonic()
@@ -619,82 +774,96 @@ def simulate_start(folder, corner, start_trim, image, osdi_folder, name=None, **
     return run
 
 
-def assess_start(run, corner):
-    trim = code_at_end(run, ("t4", "t3", "t2", "t1", "t0"))
-    band = code_at_end(run, ("b2", "b1", "b0"))
-    late = run["time"] >= run["time"][-1] - LOCK_WINDOW_S
-    vtune = float(np.mean(run["vtune"][late]))
+def step_check(run, corner, band, trim, n_value, step_at_s, step_s):
+    """Linear loop at the run's band, trim and Vtune against its phase step."""
+    settled = (run["time"] > step_at_s - LOCK_WINDOW_S) & (run["time"] <= step_at_s)
+    vtune = float(np.mean(run["vtune"][settled]))
     kv = float(band_gain(corner["bands"][band], vtune))
     icp = pump_current(corner["pump"], trim)
-    figures = loop_figures(icp, kv, N_TARGET, corner["filter"])
-    target = N_TARGET * F_REF_HZ
-    lock = lock_time_s(run["time"], run["phase"], target, start_s=RESET_END_S)
-    flag = np.nonzero(run["lock"] > 0.5)[0]
-    return {"trim": trim, "band": band, "vtune": vtune, "kv": kv, "icp": icp, "lock_s": lock,
-            "flag_s": float(run["time"][flag[0]] - RESET_END_S) if flag.size else None, **figures}
+    port = corner["port_pole_hz"]
+    times, response = step_response(run["time"], run["phase"], step_at_s, step_s, n_value * F_REF_HZ)
+    error = model_error_pct(times, response, icp, kv, n_value, corner["filter"], port)
+    return {"times": times, "response": response, "error_pct": error, "kv": kv, "icp": icp,
+            "vtune": vtune, **loop_figures(icp, kv, n_value, corner["filter"], port_pole_hz=port)}
+
+
+def run_channel(corner, workdir, name, integer=INTEGER_PART, frac=FRAC_WORD, dither_seed=None,
+                step_at_s=STEP_AT_S, step_s=PHASE_STEP_S, stop_s=STOP_S):
+    """Start-up from reset with band search and calibration, then a REF phase step."""
+    folder = workdir / name
+    osdi_folder = folder / "osdi"
+    compile_models(osdi_folder)
+    spice_init(folder)
+    image = build_control(folder, control_parameters(integer, frac, dither_seed))
+    step_at_s = round(step_at_s * F_REF_HZ) / F_REF_HZ
+    run = simulate(folder, corner, image, osdi_folder, name, stop_s=stop_s,
+                   ref_source=reference_source(step_at_s, step_s))
+    n_value = integer + frac / 2**FRAC_BITS
+    trim = code_at(run, ("t4", "t3", "t2", "t1", "t0"), step_at_s)
+    band = code_at(run, ("b2", "b1", "b0"), step_at_s)
+    before = run["time"] <= step_at_s
+    lock = lock_time_s(run["time"][before], run["phase"][before], n_value * F_REF_HZ, start_s=RESET_END_S)
+    flag = np.nonzero(run["lock"][before] > 0.5)[0]
+    check = step_check(run, corner, band, trim, n_value, step_at_s, step_s)
+    return {"name": name, "integer": integer, "frac": frac, "n": n_value, "dither_seed": dither_seed,
+            "trim": trim, "band": band, "lock_s": lock, "cpu_s": run["cpu_s"],
+            "flag_s": float(run["time"][flag[0]] - RESET_END_S) if flag.size else None,
+            **{key: value for key, value in check.items() if key not in ("times", "response")}}
 
 
 def behavioural_phase_step(corner, workdir, band, trim, n_integer=26, step_s=200e-12,
-                           step_at_s=15e-6, stop_s=21e-6):
+                           step_at_s=15e-6, stop_s=21e-6, frac=0, dither_seed=None):
     """Unit phase-step response of the behavioural loop at a fixed band and trim, and the model's gap.
 
-    The logic runs with band search and calibration skipped at an integer N, so
-    no MASH error hides the response.
+    Band search and calibration are skipped. At a fractional channel the
+    MASH runs with its dither, and its noise stays in the response.
     """
     folder = workdir / "step"
     osdi_folder = folder / "osdi"
     compile_models(osdi_folder)
     spice_init(folder)
-    image = build_control(folder, f"-Pcosim_top.INTEGER_PART={n_integer} -Pcosim_top.FRAC=0 "
-                                  "-Pcosim_top.PRESET_FROM_PINS=1")
-    run = simulate_start(folder, corner, trim, image, osdi_folder, name="step", preset_band=band,
-                         skip_band=True, skip_cal=True, stop_s=stop_s,
-                         ref_source=reference_source(step_at_s, step_s))
-    f_vco = n_integer * F_REF_HZ
-    before = (run["time"] > step_at_s - 1e-6) & (run["time"] <= step_at_s)
-    drift = np.polyfit(run["time"][before], run["phase"][before], 1)
-    after = run["time"] >= step_at_s
-    times = run["time"][after] - step_at_s
-    response = (run["phase"][after] - np.polyval(drift, run["time"][after])) / (-step_s * f_vco)
-    late = run["time"] >= stop_s - 2e-6
-    vtune = float(np.mean(run["vtune"][late]))
-    kv = float(band_gain(corner["bands"][band], vtune))
-    icp = pump_current(corner["pump"], trim)
-    error = model_error_pct(times, response, icp, kv, n_integer, corner["filter"])
-    return {"times": times, "response": response, "error_pct": error, "kv": kv, "icp": icp,
-            "vtune": vtune, **loop_figures(icp, kv, n_integer, corner["filter"])}
+    image = build_control(folder, control_parameters(n_integer, frac, dither_seed, preset_from_pins=True))
+    step_at_s = round(step_at_s * F_REF_HZ) / F_REF_HZ
+    run = simulate(folder, corner, image, osdi_folder, "step", preset_band=band, preset_trim=trim,
+                   skip_band=True, skip_cal=True, stop_s=stop_s,
+                   ref_source=reference_source(step_at_s, step_s))
+    n_value = n_integer + frac / 2**FRAC_BITS
+    return step_check(run, corner, band, trim, n_value, step_at_s, step_s)
 
 
 # ------------------------------------------------------------------
 # Noise budget
 # ------------------------------------------------------------------
 
-def noise_budget(header, netlist, workdir):
-    """Jitter from budget/noise_budget.py at the corner, in its own folder."""
+def noise_budget(header, netlist, workdir, band, trim, vtune, mismatch, port_pole_hz):
+    """Jitter from budget/noise_budget.py at the calibrated lock point, in its own folder."""
     sys.path.insert(0, str(BUDGET))
-    import noise_budget as budget_module
-
     folder = Path(workdir) / "noise"
     folder.mkdir(parents=True, exist_ok=True)
     spice_init(folder)
     try:
-        return budget_module.budget(str(header), str(netlist), str(folder))
+        import noise_budget as budget_module
+
+        return budget_module.budget(str(header), str(netlist), str(folder), band=int(band), trim=int(trim),
+                                    vtune=float(vtune), mismatch=float(mismatch),
+                                    port_pole_hz=float(port_pole_hz))
     except Exception as exc:
         raise ModelFailure(f"noise budget failed: {type(exc).__name__}: {exc}") from None
 
 
 # ------------------------------------------------------------------
-# Main
+# Report
 # ------------------------------------------------------------------
 
 def describe(corner, corner_name):
     for block, source in corner["sources"].items():
         print(f"# {block}: {source}")
-        if source.startswith("nominal"):
-            print(f"# WARNING: {block} uses nominal numbers, not a simulation at corner {corner_name}")
+    print(f"# control port pole {corner['port_pole_hz'] / 1e6:.3f} MHz")
     pump = corner["pump"]
-    print(f"# pump iu {pump['iu'] * 1e6:.3f} uA, msb gain {pump['gain4']:.3f}, "
-          f"mismatch {pump['mismatch'] * 100:+.2f} %, bleed {pump['bleedfrac'] * 100:.1f} %")
+    icp = pump["icp_a"]
+    print(f"# pump Icp {icp[0] * 1e6:.1f} uA at code 0, {icp[15] * 1e6:.1f} at 15, {icp[16] * 1e6:.1f} at 16, "
+          f"{icp[31] * 1e6:.1f} at 31 (ratio {icp[31] / icp[0]:.3f}), worst up/down mismatch "
+          f"{pump['mismatch_updn'] * 100:+.2f} %, bleed {pump['bleedfrac'] * 100:.1f} % at code 16")
     filt = corner["filter"]
     print(f"# filter R {filt['r'] / 1e3:.3f} kOhm, C1 {filt['c1'] * 1e12:.1f} pF, "
           f"C2 {filt['c2'] * 1e12:.2f} pF, R3 {filt['r3'] / 1e3:.3f} kOhm, C3 {filt['c3'] * 1e12:.2f} pF")
@@ -702,28 +871,48 @@ def describe(corner, corner_name):
         print(f"# band {band}: {fit['fc'] / 1e9:.4f} GHz at {VFIT_V} V, Kv {fit['kv'] / 1e6:.1f} MHz/V")
 
 
-def run_starts(workdir, corner, corner_name):
-    """Start-up from each preset trim in parallel, one line per start."""
-    osdi_folder = workdir / "osdi"
-    compile_models(osdi_folder)
-    image = build_control(workdir)
-    with ThreadPoolExecutor(max_workers=len(TRIM_STARTS)) as pool:
-        runs = [pool.submit(simulate_start, workdir, corner, start, image, osdi_folder)
-                for start in TRIM_STARTS]
-        runs = [job.result() for job in runs]
-    results = []
-    for start, run in zip(TRIM_STARTS, runs):
-        result = assess_start(run, corner)
-        results.append(result)
-        lock = "none" if result["lock_s"] is None else f"{result['lock_s'] * 1e6:.2f} us"
-        flag = "none" if result["flag_s"] is None else f"{result['flag_s'] * 1e6:.2f} us"
-        print(f"# model, corner {corner_name}, preset trim {start}: band {result['band']}, "
-              f"trim {result['trim']}, Vtune {result['vtune']:.3f} V, Kv {result['kv'] / 1e6:.1f} MHz/V, "
-              f"Icp {result['icp'] * 1e6:.1f} uA, bandwidth {result['bw_hz'] / 1e6:.3f} MHz, "
-              f"peaking {result['peaking_db']:.2f} dB, margin {result['margin_deg']:.1f} deg, "
-              f"10 ppm at {lock}, lock flag at {flag}, {run['cpu_s']:.0f} s")
-    return results
+def describe_draws(summary, corner_name):
+    print(f"# model, corner {corner_name}: {summary['count']} calibration draws (seed {DRAW_SEED}) of the "
+          "bit-exact calibration on the linear loop with the port pole")
+    print(f"# draws outside 5 %: {summary['outside_5pct']}, outside 10 %: {summary['outside_10pct']}, "
+          f"bandwidth {summary['min_bw_hz'] / 1e6:.4f} to {summary['max_bw_hz'] / 1e6:.4f} MHz")
+    print(f"# worst draw: N {summary['worst_n']:.6f}, step sign {summary['worst_step_sign']:+d}, "
+          f"dither seed {summary['worst_dither_seed']}, bandwidth {summary['worst_bw_hz'] / 1e6:.4f} MHz "
+          f"({summary['worst_error_pct']:+.1f} %)")
+    print(f"# highest peaking {summary['max_peaking_db']:.2f} dB at N {summary['max_peaking_n']:.6f}")
 
+
+def describe_run(result, corner_name, draw):
+    lock = "none" if result["lock_s"] is None else f"{result['lock_s'] * 1e6:.2f} us"
+    flag = "none" if result["flag_s"] is None else f"{result['flag_s'] * 1e6:.2f} us"
+    gap = result["trim"] - int(draw["code"])
+    print(f"# model, corner {corner_name}, behavioural run {result['name']}: N {result['integer']} + "
+          f"0x{result['frac']:05X}/2^20, step sign {draw['step_sign']:+d}, draw seed {draw['dither_seed']} "
+          f"(LFSR seed {result['dither_seed']})")
+    print(f"#   band {result['band']}, trim {result['trim']} against the model's {draw['code']} ({gap:+d}), "
+          f"Vtune {result['vtune']:.3f} V, Kv {result['kv'] / 1e6:.1f} MHz/V, Icp {result['icp'] * 1e6:.1f} uA")
+    print(f"#   linear loop at that trim: bandwidth {result['bw_hz'] / 1e6:.4f} MHz, peaking "
+          f"{result['peaking_db']:.2f} dB, margin {result['margin_deg']:.1f} deg")
+    print(f"#   10 ppm at {lock}, lock flag at {flag}, phase step against the linear loop "
+          f"{result['error_pct']:.1f} % of the step, {result['cpu_s']:.0f} s")
+
+
+def record(path, corner_name, corner, results, draws_used):
+    rows = []
+    for result, draw in zip(results, draws_used):
+        rows.append({key: result[key] for key in ("name", "integer", "frac", "n", "dither_seed", "trim",
+                                                  "band", "lock_s", "flag_s", "vtune", "kv", "icp",
+                                                  "bw_hz", "peaking_db", "margin_deg", "error_pct", "cpu_s")}
+                    | {"model_code": int(draw["code"]), "draw_seed": int(draw["dither_seed"]),
+                       "step_sign": int(draw["step_sign"])})
+    Path(path).write_text(json.dumps({"corner": corner_name, "sources": corner["sources"],
+                                      "port_pole_hz": corner["port_pole_hz"], "runs": rows},
+                                     indent=1, default=lambda value: value.item()))
+
+
+# ------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------
 
 def main():
     parser = argparse.ArgumentParser(description="behavioural loop fitted at the corner")
@@ -731,61 +920,84 @@ def main():
     parser.add_argument("--trim", type=int, default=16, help="trim code for --linear-only")
     parser.add_argument("--step-check", metavar="BAND,TRIM",
                         help="compare the behavioural phase step with the linear model instead")
+    parser.add_argument("--extra-runs", type=int, default=int(os.environ.get("MODEL_EXTRA_RUNS", "0")),
+                        help="behavioural runs beyond the first, at other draws (make model-runs)")
     arguments = parser.parse_args()
     corner_name = os.environ.get("SIGNOFF_CORNER", "unknown")
     began = time.monotonic()
     try:
         header, netlist, workdir = environment()
-        if arguments.linear_only or arguments.step_check:
-            corner = corner_parameters(header, netlist, workdir)
-            describe(corner, corner_name)
-            filt = corner["filter"]
-            if arguments.linear_only:
-                band, vtune = lock_point(corner["bands"], N_TARGET * F_REF_HZ)
-                kv = float(band_gain(corner["bands"][band], vtune))
-                figures = loop_figures(pump_current(corner["pump"], arguments.trim), kv, N_TARGET, filt)
-                print(f"# model, corner {corner_name}, linear loop at trim {arguments.trim}, band {band}, "
-                      f"Vtune {vtune:.3f} V, Kv {kv / 1e6:.1f} MHz/V: bandwidth {figures['bw_hz'] / 1e6:.3f} MHz, "
-                      f"peaking {figures['peaking_db']:.2f} dB, margin {figures['margin_deg']:.1f} deg")
-            else:
-                band, trim = (int(value) for value in arguments.step_check.split(","))
-                check = behavioural_phase_step(corner, workdir, band, trim)
-                print(f"# model, corner {corner_name}, band {band}, trim {trim}: Vtune {check['vtune']:.3f} V, "
-                      f"Kv {check['kv'] / 1e6:.1f} MHz/V, linear bandwidth {check['bw_hz'] / 1e6:.3f} MHz, "
-                      f"behavioural step against linear model {check['error_pct']:.1f} % of the step")
+        corner = corner_parameters(header, netlist, workdir)
+        describe(corner, corner_name)
+        port = corner["port_pole_hz"]
+        if arguments.linear_only:
+            band, vtune = lock_point(corner["bands"], N_TARGET * F_REF_HZ)
+            kv = float(band_gain(corner["bands"][band], vtune))
+            figures = loop_figures(pump_current(corner["pump"], arguments.trim), kv, N_TARGET,
+                                   corner["filter"], port_pole_hz=port)
+            print(f"# model, corner {corner_name}, linear loop at trim {arguments.trim}, band {band}, "
+                  f"Vtune {vtune:.3f} V, Kv {kv / 1e6:.1f} MHz/V: bandwidth {figures['bw_hz'] / 1e6:.3f} MHz, "
+                  f"peaking {figures['peaking_db']:.2f} dB, margin {figures['margin_deg']:.1f} deg")
+            return 0
+        if arguments.step_check:
+            band, trim = (int(value) for value in arguments.step_check.split(","))
+            check = behavioural_phase_step(corner, workdir, band, trim, INTEGER_PART, frac=FRAC_WORD)
+            print(f"# model, corner {corner_name}, band {band}, trim {trim}: Vtune {check['vtune']:.3f} V, "
+                  f"Kv {check['kv'] / 1e6:.1f} MHz/V, linear bandwidth {check['bw_hz'] / 1e6:.3f} MHz, "
+                  f"behavioural step against linear model {check['error_pct']:.1f} % of the step")
             return 0
 
-        # The noise budget runs beside the block fits and the two starts,
-        # so the bench holds three processes at most.
+        draws, summary = calibration_draws(corner)
+        describe_draws(summary, corner_name)
+        chosen = pick_runs(draws, 1 + arguments.extra_runs)
+        channels = [(*channel_of(draw), rtl_seed(draw["dither_seed"])) for draw in chosen]
+
+        # The noise budget holds the loop at the nominal channel, so it runs
+        # at that channel's lock point with the trim of the nearest draw,
+        # beside the first behavioural run.
+        nominal = min(draws, key=lambda draw: abs(draw["n"] - N_TARGET))
+        band, vtune = lock_point(corner["bands"], N_TARGET * F_REF_HZ)
+        trim = int(nominal["code"])
         context = multiprocessing.get_context("fork")
         with ProcessPoolExecutor(max_workers=1, mp_context=context) as pool:
-            noise = pool.submit(noise_budget, header, netlist, workdir)
-            corner = corner_parameters(header, netlist, workdir)
-            describe(corner, corner_name)
-            results = run_starts(workdir, corner, corner_name)
+            noise = pool.submit(noise_budget, header, netlist, workdir, band, trim, vtune,
+                                corner["pump"]["mismatch_updn"], port)
+            results = [run_channel(corner, workdir, "run0", *channels[0])]
             jitter = noise.result()
+        if len(channels) > 1:
+            with ThreadPoolExecutor(max_workers=2) as pool:
+                jobs = [pool.submit(run_channel, corner, workdir, f"run{k}", *channel)
+                        for k, channel in enumerate(channels[1:], start=1)]
+                results += [job.result() for job in jobs]
+        for result, draw in zip(results, chosen):
+            describe_run(result, corner_name, draw)
+        record(workdir / "runs.json", corner_name, corner, results, chosen)
     except ModelFailure as exc:
         print(f"loop model failed: {exc}", file=sys.stderr)
         return 1
 
-    print(f"bw_mhz = {worst_bandwidth([r['bw_hz'] for r in results]) / 1e6:.4f}")
-    print(f"peaking_db = {max(r['peaking_db'] for r in results):.3f}")
+    print("# bw_mhz and peaking_db: worst of the calibration draws and of the behavioural runs' linear "
+          "loop at their calibrated codes (model fitted to schematic blocks at this corner)")
+    print(f"bw_mhz = {worst_bandwidth([r['bw_hz'] for r in draws + results]) / 1e6:.4f}")
+    print(f"peaking_db = {max(r['peaking_db'] for r in draws + results):.3f}")
     print("# jitter_ps is the noise budget's estimate from device .noise and simulated "
           "sensitivities at this corner, not from the behavioural runs")
     print("# jitter shares (ps): " + ", ".join(
         f"{key[len('jitter_'):-len('_ps')]} {value:.3f}" for key, value in jitter.items()
-        if key.startswith("jitter_") and key != "jitter_ps"))
-    print(f"# noise budget at band {jitter['band']}, trim {jitter['trim']}, "
-          f"bandwidth {jitter['bandwidth_hz'] / 1e6:.3f} MHz, {jitter['run_time_s']:.0f} s")
+        if key.startswith("jitter_") and key.endswith("_ps") and key != "jitter_ps"))
+    print(f"# noise budget at N {N_TARGET:.6f}: band {band}, Vtune {vtune:.3f} V and trim {trim} from the draw "
+          f"at N {nominal['n']:.6f}, bandwidth {jitter['bandwidth_hz'] / 1e6:.3f} MHz, {jitter['run_time_s']:.0f} s")
     print(f"jitter_ps = {jitter['jitter_ps']:.4f}")
-    locks = [r["lock_s"] for r in results]
-    if all(value is not None for value in locks):
-        print(f"lock_us = {max(locks) * 1e6:.3f}")
-    else:
+    print("# lock_us: enable to 10 ppm, worst of the behavioural runs with band search and calibration (model)")
+    locks = [result["lock_s"] for result in results]
+    failed = any(lock is None for lock in locks)
+    if failed:
         print(f"# no lock_us: a run did not hold {LOCK_PPM:g} ppm for {LOCK_HOLD_S * 1e6:g} us "
-              f"before {STOP_S * 1e6:g} us")
+              f"before the phase step at {STEP_AT_S * 1e6:g} us")
+    else:
+        print(f"lock_us = {max(locks) * 1e6:.3f}")
     print(f"# bench run time {time.monotonic() - began:.0f} s")
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

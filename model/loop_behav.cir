@@ -48,11 +48,19 @@ acontrol [ref fb sign rstn low skipb skipc pb2 pb1 pb0 pt4 pt3 pt2 pt1 pt0]
 + lock stepon trialvalid trialsign] control
 .model control d_cosim simulation="ivlng" sim_args=["${control_vvp}"]
 
+* ------------------------------------------------------------------ pump table
+* Icp and bleed current of each trim code, stepped on the code.
+bcode  code   0 v = u(v(t0a)-0.5) + 2*u(v(t1a)-0.5) + 4*u(v(t2a)-0.5) + 8*u(v(t3a)-0.5)
++ + 16*u(v(t4a)-0.5)
+${pump_table}
+rcode  code   0 1g
+ricp   icp    0 1g
+rbleed ibleed 0 1g
+
 * ------------------------------------------------------------------ loop
 xdiv  vclk p0 p1 p2 p3 fb div_behav
 xpfd  ref fb pfdrstn up dn sign pfd_behav treset=${treset}
-xcp   upa dna t0a t1a t2a t3a t4a cpena bleeda in cp_behav
-+ iu=${iu} base=${base} gain4=${gain4} mismatch=${mismatch} bleedfrac=${bleedfrac}
+xcp   upa dna icp ibleed cpena bleeda in cp_behav mismatch=${mismatch}
 nlf   in vtune forcea vmid filter
 nvco  vtune b0a b1a b2a out phase oscillator
 .model filter lf_behav r=${r} c1=${c1} c2=${c2} r3=${r3} c3=${c3} rsw=${rsw}

@@ -70,16 +70,10 @@ an4 [c0 c1 c2 c3 c4 q0 q1 q2 q3] d4 count4
 .ends div_behav
 
 * ------------------------------------------------------------------ charge pump
-* Icp = iu*(base + t<3:0>)*(1 + (gain4 - 1)*t4), sourced on up and sunk
-* on dn while en is high. mismatch is Idn/Iup - 1. The bleed sinks
-* bleedfrac*Icp while bleed is high. Inputs are analog 0/1 from bridges.
-.subckt cp_behav up dn t0 t1 t2 t3 t4 en bleed out
-+ iu=5u base=16 gain4=2 mismatch=0 bleedfrac=0.1
-bcode code 0 v = u(v(t0)-0.5) + 2*u(v(t1)-0.5) + 4*u(v(t2)-0.5) + 8*u(v(t3)-0.5)
-+ + 16*u(v(t4)-0.5)
-bicp  icp  0 v = {iu}*({base} + v(code) - 16*u(v(code)-15.5))*(1 + ({gain4} - 1)*u(v(code)-15.5))
-rcode code 0 1g
-ricp  icp  0 1g
-bpump 0 out i = v(icp)*v(en)*(v(up)*(1 - 0.5*{mismatch}) - v(dn)*(1 + 0.5*{mismatch})
-+ - {bleedfrac}*v(bleed))
+* The pump sources v(icp) amperes on up and sinks it on dn while en is
+* high, and sinks v(ibleed) while bleed is high. Both levels come from the
+* pump bench's per-code table in the deck. mismatch is Idn/Iup - 1.
+.subckt cp_behav up dn icp ibleed en bleed out mismatch=0
+bpump 0 out i = v(en)*(v(icp)*(v(up)*(1 - 0.5*{mismatch}) - v(dn)*(1 + 0.5*{mismatch}))
++ - v(ibleed)*v(bleed))
 .ends cp_behav

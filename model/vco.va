@@ -9,6 +9,7 @@ module vco_behav(vtune, b0, b1, b2, out, phase);
     input vtune, b0, b1, b2;
     output out, phase;
     electrical vtune, b0, b1, b2, out, phase;
+    electrical port;
 
     // tuning curve per band, f = fc + kv*x + kq*x^2 + kc*x^3 with x = vtune - vfit
     parameter real fc0 = 4.260e9;  parameter real kv0 = 250e6;  parameter real kq0 = 0;  parameter real kc0 = 0;
@@ -20,15 +21,24 @@ module vco_behav(vtune, b0, b1, b2, out, phase);
     parameter real fc6 = 3.810e9;  parameter real kv6 = 250e6;  parameter real kq6 = 0;  parameter real kc6 = 0;
     parameter real fc7 = 3.735e9;  parameter real kv7 = 250e6;  parameter real kq7 = 0;  parameter real kc7 = 0;
 
-    // fit window and bit threshold
+    // fit window, bit threshold and control-port pole
     parameter real vfit  = 0.6;
     parameter real vlow  = 0.1;
     parameter real vhigh = 1.1;
     parameter real vth   = 0.5;
+    parameter real fport = 1e12 from (0:inf);
 
     real code, x, xc, fc, kv, kq, kc, freq, slope;
 
     analog begin
+        // The varactor sees Vtune through its bias resistors and coupling
+        // capacitors. The pole is built from a unit conductance and a
+        // capacitor on an internal node, because OpenVAF has no laplace
+        // filter. The default fport leaves it far out of band, so every
+        // deck must set it from the osc bench.
+        I(port) <+ V(port) - V(vtune);
+        I(port) <+ ddt(V(port))/(`M_TWO_PI*fport);
+
         code = 0;
         if (V(b0) > vth) code = code + 1;
         if (V(b1) > vth) code = code + 2;
@@ -46,7 +56,7 @@ module vco_behav(vtune, b0, b1, b2, out, phase);
 
         // Outside the fit window the curve continues along its end slope, so a cubic
         // term cannot fold the frequency back while the loop is slewing.
-        x = V(vtune) - vfit;
+        x = V(port) - vfit;
         xc = min(max(x, vlow - vfit), vhigh - vfit);
         slope = kv + 2*kq*xc + 3*kc*xc*xc;
         freq = fc + kv*xc + kq*xc*xc + kc*xc*xc*xc + slope*(x - xc);

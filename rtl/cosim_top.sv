@@ -10,7 +10,7 @@ module cosim_top #(
     parameter logic [4:0]  INTEGER_PART       = 5'd26,
     parameter logic [19:0] FRAC               = 20'hAAAAB,
     parameter logic [5:0]  M_CYCLES           = 6'd24,
-    parameter logic [7:0]  TZC_CYCLES         = 8'd55,
+    parameter logic [7:0]  TZC_CYCLES         = 8'd67,
     parameter logic [3:0]  WINDOW             = 4'd15,
     parameter int          START_CYCLES       = 300,
     parameter int          BAND_COUNT_CYCLES  = 176,
@@ -18,8 +18,8 @@ module cosim_top #(
     parameter int          ACQUIRE_CYCLES     = 750,
     parameter int          BLEED_CYCLES       = 16,
     parameter int          SETTLE_CYCLES      = 600,
-    parameter int          LOCK_WINDOW_CYCLES = 256,
-    parameter logic        PRESET_FROM_PINS   = 1'b0
+    parameter logic        PRESET_FROM_PINS   = 1'b0,
+    parameter logic [22:0] DITHER_SEED        = 23'h5A5A5A
 ) (
     input  logic [14:0] din,
     output logic [21:0] dout
@@ -78,7 +78,7 @@ module cosim_top #(
     logic        pfd_rstn;
     logic        lock;
     logic        half;
-    logic [4:0]  errors;
+    logic [5:0]  errors;
     logic        step_on;
     logic        trial_sign_valid;
     logic        trial_sign;
@@ -96,7 +96,7 @@ module cosim_top #(
         .ACQUIRE_CYCLES     (ACQUIRE_CYCLES),
         .BLEED_CYCLES       (BLEED_CYCLES),
         .SETTLE_CYCLES      (SETTLE_CYCLES),
-        .LOCK_WINDOW_CYCLES (LOCK_WINDOW_CYCLES)
+        .DITHER_SEED        (DITHER_SEED)
     ) control (
         .ref_clk          (ref_clk),
         .fb               (fb),

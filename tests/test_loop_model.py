@@ -2,14 +2,19 @@
 # test_loop_model.py  Known answers for the loop model measurements
 # ------------------------------------------------------------------
 
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+REPO = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(REPO / "benches"))
+sys.path.insert(0, str(REPO / "model"))
 import loop_model as model  # noqa: E402
+import model_runs  # noqa: E402
 
 # ------------------------------------------------------------------
 # Textbook type-II loop
@@ -148,20 +153,56 @@ def test_tuning_fit_rejects_missing_and_garbled():
         model.fit_tuning(curve)
 
 
-def test_pump_fit_recovers_law():
-    points = {}
-    for code in (0, 8, 15, 16, 31):
-        icp = 5e-6 * (16 + code % 16) * (2.1 if code >= 16 else 1.0)
-        points[code] = (icp * 0.99, icp * 1.01)
-    pump = model.fit_pump(points)
-    assert pump["iu"] == pytest.approx(5e-6, rel=1e-6)
-    assert pump["gain4"] == pytest.approx(2.1, rel=1e-6)
-    assert pump["mismatch"] == pytest.approx(1.01 / 0.99 - 1, rel=1e-6)
-    assert model.pump_current(pump, 20) == pytest.approx(5e-6 * 20 * 2.1, rel=1e-6)
+def static_figures(scale=1.0, mismatch_pct=None):
+    """Pump bench output for a law with an MSB gain of 1.9 and a 10 % bleed."""
+    icp = {code: scale * 5.0 * (16 + code % 16) * (1.9 if code >= 16 else 1.0) for code in range(32)}
+    return {"icp_ua": icp,
+            "bleed_ua": {code: -0.1 * icp[code] for code in (0, 16, 31)},
+            "mismatch_pct": mismatch_pct or {0.3: 1.2, 0.6: -0.4, 0.9: -2.0}}
+
+
+def test_pump_table_keeps_every_code():
+    pump = model.pump_table(static_figures())
+    assert model.pump_current(pump, 0) == pytest.approx(80e-6, rel=1e-9)
+    assert model.pump_current(pump, 15) == pytest.approx(155e-6, rel=1e-9)
+    assert model.pump_current(pump, 16) == pytest.approx(152e-6, rel=1e-9)
+    assert model.pump_current(pump, 31) == pytest.approx(294.5e-6, rel=1e-9)
+    assert pump["bleed_a"][20] == pytest.approx(0.1 * pump["icp_a"][20], rel=1e-9)
+    assert pump["bleedfrac"] == pytest.approx(0.1, rel=1e-9)
     with pytest.raises(model.ModelFailure):
-        model.fit_pump({})
+        model.pump_current(pump, 32)
+
+
+def test_pump_mismatch_is_the_worst_with_its_sign():
+    # (up - dn)/mean of -2 % means Idn/Iup = 1.01/0.99
+    pump = model.pump_table(static_figures())
+    assert pump["mismatch_updn"] == pytest.approx(-0.02)
+    assert pump["mismatch"] == pytest.approx(1.01 / 0.99 - 1, rel=1e-9)
+    swapped = model.pump_table(static_figures(mismatch_pct={0.3: -2.0, 0.6: -0.4, 0.9: 1.2}))
+    assert swapped["mismatch_updn"] == pytest.approx(-0.02)
+    positive = model.pump_table(static_figures(mismatch_pct={0.3: 1.5, 0.9: -1.0}))
+    assert positive["mismatch"] == pytest.approx(0.9925 / 1.0075 - 1, rel=1e-9)
+
+
+def test_pump_table_rejects_missing_and_garbled():
+    figures = static_figures()
+    del figures["icp_ua"][7]
     with pytest.raises(model.ModelFailure):
-        model.fit_pump({3: (1e-4, -1e-4)})
+        model.pump_table(figures)
+    figures = static_figures()
+    figures["icp_ua"][3] = float("nan")
+    with pytest.raises(model.ModelFailure):
+        model.pump_table(figures)
+    figures = static_figures()
+    figures["bleed_ua"][16] = 2.0
+    with pytest.raises(model.ModelFailure):
+        model.pump_table(figures)
+    figures = static_figures()
+    del figures["mismatch_pct"]
+    with pytest.raises(model.ModelFailure):
+        model.pump_table(figures)
+    with pytest.raises(model.ModelFailure):
+        model.pump_current({"iu": 5e-6, "base": 16, "gain4": 2}, 3)
 
 
 def test_worst_bandwidth_in_both_orders():
@@ -262,3 +303,250 @@ def test_lock_point_picks_band_nearest_vmid():
     assert abs(vtune - model.VMID_V) <= 0.2 + 1e-3
     with pytest.raises(model.ModelFailure):
         model.lock_point(bands, 5.0e9)
+
+
+# ------------------------------------------------------------------
+# Control-port pole
+# ------------------------------------------------------------------
+# With C2 = C3 = 0, a pole at wp = 3a, R = 3/(a C1) and Icp Kv/N = a^2 C1/3
+# the closed loop is (3a^2 s + a^3)/(s + a)^3, whose unit step response is
+# 1 - exp(-at) (1 + at - a^2 t^2).
+TRIPLE_A = 2 * np.pi * 1e6
+
+
+def triple_pole_loop():
+    gain = TRIPLE_A**2 * C1 / 3
+    filt = {"r": 3 / (TRIPLE_A * C1), "c1": C1, "c2": 0.0, "r3": 0.0, "c3": 0.0}
+    return gain * N / KV, filt, 3 * TRIPLE_A / (2 * np.pi)
+
+
+def test_port_pole_in_open_loop():
+    filt, _ = textbook_filter(0.707)
+    pole = 2e6
+    bare = model.open_loop(pole, ICP, KV, N, filt)
+    ported = model.open_loop(pole, ICP, KV, N, filt, port_pole_hz=pole)
+    assert abs(ported / bare) == pytest.approx(1 / np.sqrt(2), rel=1e-9)
+    assert np.degrees(np.angle(ported / bare)) == pytest.approx(-45.0, abs=1e-6)
+
+
+def test_port_pole_step_matches_triple_pole():
+    icp, filt, pole = triple_pole_loop()
+    poles = model.check_stable(icp, KV, N, filt, port_pole_hz=pole)
+    assert np.allclose(poles.real, -TRIPLE_A, rtol=1e-3)
+    times = np.linspace(0, 8 / TRIPLE_A, 400)
+    a_t = TRIPLE_A * times
+    expected = 1 - np.exp(-a_t) * (1 + a_t - a_t**2)
+    response = model.phase_step_response(times, icp, KV, N, filt, port_pole_hz=pole)
+    assert np.max(np.abs(response - expected)) < 1e-3
+    without = model.phase_step_response(times, icp, KV, N, filt)
+    assert np.max(np.abs(without - expected)) > 0.05
+
+
+def test_port_pole_bandwidth_matches_triple_pole():
+    from scipy import optimize
+
+    icp, filt, pole = triple_pole_loop()
+    a = TRIPLE_A
+
+    def excess(w):
+        return (9 * a**4 * w**2 + a**6) / (w**2 + a**2) ** 3 - 0.5
+
+    expected = optimize.brentq(excess, 0.1 * a, 10 * a) / (2 * np.pi)
+    figures = model.loop_figures(icp, KV, N, filt, port_pole_hz=pole)
+    assert figures["bw_hz"] == pytest.approx(expected, rel=0.002)
+    with pytest.raises(model.ModelFailure):
+        model.loop_figures(icp, KV, N, filt, port_pole_hz=-pole)
+
+
+def require(tool):
+    path = shutil.which(tool)
+    assert path, f"{tool} is not installed, so the check cannot run"
+    return path
+
+
+def test_vco_port_pole_in_verilog_a(tmp_path):
+    # A Vtune step of dv through a pole at fport gives an excess phase of
+    # kv dv (t - tau (1 - exp(-t/tau))) cycles, with tau = 1/(2 pi fport).
+    require("openvaf")
+    require("ngspice")
+    subprocess.run(["openvaf", str(model.MODEL / "vco.va"), "-o", str(tmp_path / "vco.osdi")],
+                   check=True, capture_output=True)
+    fport, kv, dv, stop = 1e6, 200e6, 0.1, 1e-6
+    deck = f"""* vco port pole
+.control
+pre_osdi {tmp_path / 'vco.osdi'}
+.endc
+vtune vtune 0 pwl(0 0.6 1p {0.6 + dv})
+vb b0 0 0
+nvco vtune b0 b0 b0 out phase oscillator
+{model.model_card("oscillator", "vco_behav", {"fc0": 4e9, "kv0": kv, "fport": fport})}
+rout out 0 1k
+.ic v(phase)=0
+.tran 1n {stop} 0 1n
+.control
+run
+let excess = v(phase) - 4e9*time
+meas tran phase_end find excess at={stop}
+echo phase_end = $&phase_end
+.endc
+.end
+"""
+    (tmp_path / "port.cir").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "port.cir"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    line = [text for text in result.stdout.splitlines() if text.startswith("phase_end = ")]
+    assert line, result.stdout[-2000:] + result.stderr[-2000:]
+    tau = 1 / (2 * np.pi * fport)
+    expected = kv * dv * (stop - tau * (1 - np.exp(-stop / tau)))
+    assert float(line[0].split("=")[1]) == pytest.approx(expected, rel=0.01)
+
+
+def test_stepped_source_gives_each_code(tmp_path):
+    require("ngspice")
+    values = [1e-6 * (80 + 5 * code + (code >> 4) * 70) for code in range(32)]
+    deck = f"""* stepped table
+vcode code 0 0
+{model.stepped_source("icp", values)}
+ricp icp 0 1g
+.control
+dc vcode 0 31 1
+wrdata table.txt v(icp)
+.endc
+.end
+"""
+    (tmp_path / "table.cir").write_text(deck)
+    subprocess.run(["ngspice", "-b", "table.cir"], cwd=tmp_path, capture_output=True, timeout=60)
+    data = np.loadtxt(tmp_path / "table.txt")
+    assert data.shape == (32, 2)
+    assert np.allclose(data[:, 1], values, rtol=1e-5)
+
+
+def test_verilog_a_parameters_need_the_port():
+    filt, _ = textbook_filter(0.707)
+    bands = {band: {"fc": 4e9, "kv": 2e8, "kq": 0.0, "kc": 0.0} for band in range(8)}
+    corner = {"bands": bands, "filter": filt, "port_pole_hz": 12e6}
+    assert model.verilog_a_parameters(corner)["vco_behav"]["fport"] == 12e6
+    with pytest.raises(model.ModelFailure):
+        model.verilog_a_parameters(dict(corner, port_pole_hz=None))
+    with pytest.raises(KeyError):
+        model.verilog_a_parameters({"bands": bands, "filter": filt})
+
+
+# ------------------------------------------------------------------
+# Draws and behavioural runs
+# ------------------------------------------------------------------
+
+def test_channel_of_draw():
+    assert model.channel_of({"n": 26 + 0xAAAAB / 2**20, "frac": 0xAAAAB / 2**20}) == (26, 0xAAAAB)
+    assert model.channel_of({"n": 27.0, "frac": 0.0}) == (27, 0)
+    assert model.channel_of({"n": 26.25, "frac": 0x40000}) == (26, 0x40000)
+    with pytest.raises(model.ModelFailure):
+        model.channel_of({"n": 26.5})
+    with pytest.raises(model.ModelFailure):
+        model.channel_of({"n": 26.5, "frac": 1.5})
+    with pytest.raises(model.ModelFailure):
+        model.channel_of({"n": 26.5, "frac": 0.25})
+    with pytest.raises(model.ModelFailure):
+        model.channel_of({"n": "x", "frac": 0.25})
+
+
+def draw(n, bw_mhz, peaking, sign=1, code=16):
+    return {"n": n, "frac": n - int(n), "bw_hz": bw_mhz * 1e6, "peaking_db": peaking,
+            "step_sign": sign, "dither_seed": int(n * 1000), "code": code}
+
+
+def test_pick_runs_puts_the_worst_first_in_both_orders():
+    low = draw(26.2, 1.38, 1.1)
+    high = draw(26.9, 1.58, 1.9)
+    assert model.pick_runs([low, high], 1) == [low]
+    assert model.pick_runs([high, low], 1) == [low]
+    peaked = draw(27.1, 1.52, 2.4, sign=-1)
+    picked = model.pick_runs([peaked, high, low], 2)
+    assert picked == [low, peaked]
+    assert model.pick_runs([high, low, peaked], 3) == [low, peaked, high]
+
+
+def test_rtl_seed_fits_the_lfsr():
+    assert model.rtl_seed(0) == 1
+    assert model.rtl_seed(2**23 - 1) == 1
+    assert model.rtl_seed(12345) == 12346
+    assert all(0 < model.rtl_seed(seed) < 2**23 for seed in (2**31 - 1, 2**23, 987654321))
+
+
+def test_step_response_sign_and_scale():
+    f_vco = 4e9
+    step = 200e-12
+    at = 10e-6
+    tau = 0.3e-6
+    time_s = np.arange(0, 14e-6, 1e-9)
+    settle = np.where(time_s >= at, 1 - np.exp(-(time_s - at) / tau), 0.0)
+    phase = f_vco * time_s - step * f_vco * settle
+    times, response = model.step_response(time_s, phase, at, step, f_vco)
+    assert times[0] == pytest.approx(0.0, abs=1e-9)
+    assert np.allclose(response, 1 - np.exp(-times / tau), atol=1e-6)
+    _, reversed_response = model.step_response(time_s, 2 * f_vco * time_s - phase, at, step, f_vco)
+    assert reversed_response[-1] == pytest.approx(-1.0, abs=1e-3)
+    with pytest.raises(model.ModelFailure):
+        model.step_response(time_s[:9000], phase[:9000], at, step, f_vco)
+
+
+def test_code_before_a_time(tmp_path):
+    run = {"time": np.array([0.0, 1.0, 2.0, 3.0]), "t1": np.array([0, 1, 1, 0.0]),
+           "t0": np.array([0, 0, 1, 1.0])}
+    assert model.code_at(run, ("t1", "t0")) == 1
+    assert model.code_at(run, ("t1", "t0"), before_s=2.5) == 3
+    assert model.code_at(run, ("t1", "t0"), before_s=1.5) == 2
+
+
+# ------------------------------------------------------------------
+# Table of make model-runs
+# ------------------------------------------------------------------
+RUNS_CASE = Path(__file__).resolve().parent / "cases" / "model_runs"
+
+
+def test_runs_table_from_case():
+    corners = [model_runs.load_corner(RUNS_CASE, name) for name in ("tt", "ss")]
+    text = model_runs.document(corners)
+    assert "| tt | run0 | 26.666667 | -1 | 4241 | 4242 | 3 | 17 | 18 | 21.50 | 1.5120 | 1.61 | 3.4 |" in text
+    assert "| tt | 12.500 | 1 | 0 | none |" in text
+    assert "| ss | not measured | 0 | 1 | loop model failed: ngspice failed on run0.cir" in text
+
+
+def test_runs_table_names_the_missed_rows():
+    text = model_runs.document([model_runs.load_corner(RUNS_CASE, "ff")])
+    assert "| ff | run0 | 26.666667 | -1 | 4241 | 4242 | 3 | 17 | 18 | none |" in text
+    assert "| ff | 12.500 | 1 | 1 | rows missed: bandwidth, lock_time |" in text
+
+
+def test_runs_table_lists_a_corner_not_run(tmp_path):
+    text = model_runs.document([model_runs.load_corner(tmp_path, "ff")])
+    assert "| ff | not measured | 0 | not run | the corner was not run |" in text
+
+
+def test_runs_table_rejects_missing_and_garbled(tmp_path):
+    (tmp_path / "ff.status").write_text("0\n")
+    with pytest.raises(model_runs.RunsFailure):
+        model_runs.load_corner(tmp_path, "ff")
+    record = tmp_path / "ff" / "spec" / "model" / "ff"
+    record.mkdir(parents=True)
+    (record / "runs.json").write_text('{"corner": "ff", "runs": [')
+    with pytest.raises(model_runs.RunsFailure):
+        model_runs.load_corner(tmp_path, "ff")
+    (record / "runs.json").write_text('{"corner": "ff", "port_pole_hz": 1e7, "runs": []}')
+    with pytest.raises(model_runs.RunsFailure):
+        model_runs.load_corner(tmp_path, "ff")
+    (tmp_path / "ff.status").write_text("done\n")
+    with pytest.raises(model_runs.RunsFailure):
+        model_runs.load_corner(tmp_path, "ff")
+
+
+def test_lock_point_follows_the_band_search_in_both_orders():
+    # Band 2 sits 30 MHz below the target at 0.6 V but needs 0.3 V more,
+    # band 3 sits 35 MHz above and needs 0.12 V less. The search counts at
+    # 0.6 V and so takes band 2.
+    slow = {"fc": 4.0e9 - 30e6, "kv": 100e6, "kq": 0.0, "kc": 0.0}
+    fast = {"fc": 4.0e9 + 35e6, "kv": 300e6, "kq": 0.0, "kc": 0.0}
+    for bands in ({2: slow, 3: fast}, {3: fast, 2: slow}):
+        band, vtune = model.lock_point(bands, 4.0e9)
+        assert band == 2
+        assert vtune == pytest.approx(0.9, abs=1e-3)
