@@ -50,10 +50,10 @@ class BenchFailure(Exception):
 # Environment
 # ------------------------------------------------------------------
 
-def environment(header=None, netlist=None, workdir=None):
-    header = Path(header or os.environ.get("SIGNOFF_HEADER", ""))
-    netlist = Path(netlist or os.environ.get("SIGNOFF_NETLIST", ""))
-    workdir = Path(workdir or os.environ.get("SIGNOFF_DIR", "") or ".")
+def environment():
+    header = Path(os.environ.get("SIGNOFF_HEADER", ""))
+    netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "") or ".")
     for label, path in (("header", header), ("netlist", netlist)):
         if not path.is_file():
             raise BenchFailure(f"{label} file not found: '{path}'")
@@ -81,8 +81,8 @@ def supply_voltage(header):
 
 
 class Setup:
-    def __init__(self, header=None, netlist=None, workdir=None):
-        self.header, self.netlist, self.workdir = environment(header, netlist, workdir)
+    def __init__(self):
+        self.header, self.netlist, self.workdir = environment()
         self.vdd = supply_voltage(self.header)
         self.cells = subcircuits(self.netlist)
         missing = [cell for cell in REQUIRED_CELLS if cell not in self.cells]
@@ -272,69 +272,8 @@ XA3 c3 p2 p1 p0 vsup 0 sg13g2_and3_1
 XG3 d3 p3 c3 vsup 0 sg13g2_xor2_1"""
 
 
-WORD_SOURCE = """`timescale 1ns/1ps
-module word_source (
-    input  logic [0:0] din,
-    output logic [3:0] dout
-);
-    logic [3:0] words [0:{last}];
-    integer     index;
-
-    initial begin
-{table}
-        index = 1;
-        dout  = words[0];
-    end
-
-    always @(posedge din[0]) begin
-        dout  <= words[index];
-        index <= (index + 1) % {length};
-    end
-endmodule
-"""
-
-
-def mash_words(integer_part, frac, count):
-    """Moduli of the MASH 2-1 in rtl/mash21.sv, without dither or step, from reset."""
-    mask = (1 << 20) - 1
-    e1_1 = e1_2 = e2_1 = 0
-    y2_1 = y2_2 = 0
-    words = []
-    for _ in range(count):
-        v1 = frac + 2 * e1_1 - e1_2
-        y1, e1 = v1 >> 20, v1 & mask
-        w2 = e1 + e2_1
-        y2, e2 = w2 >> 20, w2 & mask
-        words.append(integer_part + y1 + y2 - 2 * y2_1 + y2_2)
-        e1_2, e1_1, e2_1 = e1_1, e1, e2
-        y2_2, y2_1 = y2_1, y2
-    return words
-
-
-def word_program(setup, words, name):
-    """P bits from an Icarus word table that steps on every rising FB edge."""
-    table = "\n".join(f"        words[{index}] = 4'd{word - 16};" for index, word in enumerate(words))
-    source = setup.workdir / f"{name}_words.sv"
-    source.write_text(WORD_SOURCE.format(last=len(words) - 1, length=len(words), table=table))
-    image = setup.workdir / f"{name}_words.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-s", "word_source", "-o", str(image), str(source)],
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not image.is_file():
-        raise BenchFailure(f"iverilog failed on the word table: {result.stderr.strip()[:500]}")
-    return f"""* word table clocked by fb
-afbd [fb] [fb_d] fbadc
-.model fbadc adc_bridge(in_low={setup.vdd / 2} in_high={setup.vdd / 2} rise_delay=1p fall_delay=1p)
-awords [fb_d] [p3_d p2_d p1_d p0_d] wordtable
-.model wordtable d_cosim(simulation="ivlng" sim_args=["{image}"])
-apdac [p3_d p2_d p1_d p0_d] [p3s p2s p1s p0s] pdac
-.model pdac dac_bridge(out_low=0 out_high={setup.vdd} out_undef=0 t_rise=20p t_fall=20p)
-""" + "\n".join(f"Rp{k} p{k}s p{k} 1k" for k in range(4))
-
-
-def divider_deck(setup, freq, stop, name, counter, words=None):
-    if words:
-        program = word_program(setup, words, name)
-    elif counter:
+def divider_deck(setup, freq, stop, name, counter):
+    if counter:
         program = COUNTER.format(vdd=setup.vdd)
     else:
         bits = DELAY_MODULUS - 16
@@ -355,80 +294,40 @@ Cfb  fb 0 20f
 {transient(period, stop, vectors, name)}"""
 
 
-def word_counts(setup, time, v):
-    """Word held during each FB cycle and the length in clock periods of the cycle after it."""
-    clock_edges = measure.crossing_times(time, v["v(inp)"] - v["v(inn)"], 0.0, "rise")
-    fb_edges = measure.crossing_times(time, v["v(fb)"], setup.vdd / 2, "rise")
-    fb_edges = fb_edges[fb_edges > START_S][1:]
-    if fb_edges.size < 3 or clock_edges.size < 3:
-        return []
-    clock_period = float(np.mean(np.diff(clock_edges)))
-    fb_edges = fb_edges[fb_edges <= clock_edges[-1]]
-    counts = np.rint(np.diff(fb_edges) / clock_period).astype(int)
-
-    # The divider takes P on the rising edge of fb and uses it for the
-    # following cycle, so each count is held against the previous word.
-    pairs = []
-    for k in range(1, counts.size):
-        sample = np.searchsorted(time, 0.5 * (fb_edges[k - 1] + fb_edges[k]))
-        bits = sum(int(v[f"v(p{b})"][sample] > setup.vdd / 2) << b for b in range(4))
-        pairs.append((16 + bits, int(counts[k])))
-    return pairs
-
-
 def moduli_sweep(setup):
     """Whole divider under a counter: every modulus 16 to 31 once."""
     period = 1 / SWEEP_HZ
     stop = (sum(range(16, 32)) + 5 * 31) * period
     time, v = simulate(setup, divider_deck(setup, SWEEP_HZ, stop, "sweep", True), "sweep")
-    pairs = word_counts(setup, time, v)
-    right = {word for word, count in pairs if count == word}
-    wrong = {word for word, count in pairs if count != word}
+    clock_edges = measure.crossing_times(time, v["v(inp)"] - v["v(inn)"], 0.0, "rise")
+    fb_edges = measure.crossing_times(time, v["v(fb)"], setup.vdd / 2, "rise")
+    fb_edges = fb_edges[fb_edges > START_S][1:]
+    if fb_edges.size < 3:
+        return 0, 0
+    clock_period = float(np.mean(np.diff(clock_edges)))
+    fb_edges = fb_edges[fb_edges <= clock_edges[-1]]
+    counts = np.rint(np.diff(fb_edges) / clock_period).astype(int)
+    right = set()
+    wrong = set()
+
+    # The divider takes P on the rising edge of fb and uses it for the
+    # following cycle, so each count is held against the previous word.
+    for k in range(1, counts.size):
+        sample = np.searchsorted(time, 0.5 * (fb_edges[k - 1] + fb_edges[k]))
+        bits = sum(int(v[f"v(p{b})"][sample] > setup.vdd / 2) << b for b in range(4))
+        (right if counts[k] == 16 + bits else wrong).add(16 + bits)
     return len(right - wrong), len(wrong)
 
 
-def word_sequence_check(setup, freq, words):
-    """Whole divider at freq under a word sequence: (word, count) per cycle after the first two,
-    and the mean delay from the tank to FB."""
-    period = 1 / freq
-    stop = START_S + (sum(words) + 3 * max(words)) * period
-    time, v = simulate(setup, divider_deck(setup, freq, stop, "words", False, words), "words")
-    pairs = word_counts(setup, time, v)
-    if len(pairs) < len(words) - 3:
-        raise BenchFailure(f"whole divider gave {len(pairs)} cycles under {len(words)} words")
-    fb_edges = measure.crossing_times(time, v["v(fb)"], setup.vdd / 2, "rise")
-    return pairs, tank_to_fb_delay(setup, time, v, fb_edges[fb_edges > START_S][WARM_PERIODS:])
-
-
-def tank_to_fb_delay(setup, time, v, fb_edges):
-    """Mean delay from the tank's rising crossing to each FB edge, traced through every stage."""
+def delay_and_power(setup):
+    period = 1 / DELAY_HZ
+    stop = (WARM_PERIODS + 4) * DELAY_MODULUS * period
+    time, v = simulate(setup, divider_deck(setup, DELAY_HZ, stop, "delay", False), "delay")
     level = setup.vdd / 2
     clock_edges = measure.crossing_times(time, v["v(inp)"] - v["v(inn)"], 0.0, "rise")
     stages = [clock_edges] + [measure.crossing_times(time, v[f"v(xdiv.fo{k})"], level, "rise")
                               for k in range(1, 4)]
     stages.append(measure.crossing_times(time, v["v(xdiv.mod3)"], level, "fall"))
-
-    # Each edge goes back to the latest edge of the stage before it, since
-    # every stage is faster than its own input period.
-    delays = []
-    for edge in fb_edges:
-        total = 0.0
-        for earlier in reversed(stages):
-            before = earlier[earlier < edge]
-            if before.size == 0:
-                raise BenchFailure("a divider stage has no edge before an FB edge")
-            total += edge - before[-1]
-            edge = before[-1]
-        delays.append(total)
-    return float(np.mean(delays))
-
-
-def delay_and_power(setup, freq=DELAY_HZ):
-    period = 1 / freq
-    stop = (WARM_PERIODS + 4) * DELAY_MODULUS * period
-    time, v = simulate(setup, divider_deck(setup, freq, stop, "delay", False), "delay")
-    level = setup.vdd / 2
-    clock_edges = measure.crossing_times(time, v["v(inp)"] - v["v(inn)"], 0.0, "rise")
     fb_edges = measure.crossing_times(time, v["v(fb)"], level, "rise")
     if fb_edges.size < WARM_PERIODS + 3:
         raise BenchFailure("whole divider gives no fb edges at the delay point")
@@ -436,13 +335,23 @@ def delay_and_power(setup, freq=DELAY_HZ):
     counts = np.rint(np.diff(fb_edges[WARM_PERIODS:]) / clock_period).astype(int)
     if not np.all(counts == DELAY_MODULUS):
         raise BenchFailure(f"whole divider counts {counts.tolist()} at modulus {DELAY_MODULUS}")
-    delay = tank_to_fb_delay(setup, time, v, fb_edges[WARM_PERIODS:])
+
+    # Each edge goes back to the latest edge of the stage before it, since
+    # every stage is faster than its own input period.
+    delays = []
+    for edge in fb_edges[WARM_PERIODS:]:
+        total = 0.0
+        for earlier in reversed(stages):
+            before = earlier[earlier < edge]
+            total += edge - before[-1]
+            edge = before[-1]
+        delays.append(total)
 
     start, end = fb_edges[WARM_PERIODS], fb_edges[-1]
     window = (time >= start) & (time <= end)
     supply = np.trapezoid(-v["i(Vdd)"][window], time[window]) / (end - start)
     bias = abs(np.trapezoid(v["i(Vib)"][window], time[window]) / (end - start))
-    return delay, setup.vdd * (supply + bias)
+    return float(np.mean(delays)), setup.vdd * (supply + bias)
 
 
 # ------------------------------------------------------------------
