@@ -62,3 +62,9 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------
+# sweeps outside CI, with recorded results
+# ----------------------------------------------------------------------
+include model/runs.mk
+include benches/crossings.mk

@@ -846,7 +846,7 @@ def noise_budget(header, netlist, workdir, band, trim, vtune, mismatch, port_pol
 
         return budget_module.budget(str(header), str(netlist), str(folder), band=int(band), trim=int(trim),
                                     vtune=float(vtune), mismatch=float(mismatch),
-                                    port_pole_hz=float(port_pole_hz))
+                                    port_pole_hz=float(port_pole_hz), n_divide=N_TARGET)
     except Exception as exc:
         raise ModelFailure(f"noise budget failed: {type(exc).__name__}: {exc}") from None
 

@@ -30,7 +30,6 @@ F_REF_HZ = 150e6
 FRAC_WORD = 0xAAAAB
 N_DIVIDE = 26 + FRAC_WORD / 2**20
 F_OUT_HZ = N_DIVIDE * F_REF_HZ
-BW_TARGET_HZ = 1.5e6
 F_LOW_HZ = 10e3
 F_HIGH_HZ = 75e6
 UNIT_A = 5e-6
@@ -44,31 +43,42 @@ BOLTZMANN = 1.380649e-23
 # phase-noise floor referred to the 150 MHz reference and raised by N
 # squared at the output.
 REF_FLOOR_DBC = -150.0
-PUMP_MISMATCH = 0.02
-PFD_RESET_S = 200e-12
 MASH_ORDER = 3
 
 # ------------------------------------------------------------------
 # Oscillator runs
 # ------------------------------------------------------------------
-# Kicks of 10 fC (about 1 % of the tank charge) on tankp, six cycles
+KV_SPAN_V = 0.1
+VTUNE_RANGE = (0.2, 1.0)
+N_RANGE = (26.0, 27.34)
+LOCK_TOLERANCE = 0.01
+
+# Kicks of 10 fC (about 1 % of the tank charge) on tankp, 5.55 cycles
 # apart so the amplitude disturbance has mostly decayed (tau near three
-# cycles at Q = 10) before the next one.
-BAND_VTUNE = 0.6
-KV_VTUNES = (0.45, 0.6, 0.75)
+# cycles at Q = 10) before the next one. The odd half cycle and the
+# 1/20 step place the 20 kicks on 20 distinct phases.
 KICK_C = 10e-15
 KICK_WIDTH_S = 10e-12
-KICK_COUNT = 24
-KICK_SPACING = 6
-KICK_START_S = 10e-9
-ISF_STEP_S = 2.5e-12
+KICK_COUNT = 20
+KICK_SPACING = 5.5
+KICK_START_S = 7e-9
+ISF_STEP_S = 3e-12
 TAIL_STEP_A = 10e-6
-SHORT_STOP_S = 14e-9
+SHORT_STOP_S = 10e-9
 SETTLE_S = 6e-9
 HARMONICS = 5
 PHASE_GRID = 64
 
 NOISE_SWEEP = "dec 10 1e3 3e10"
+
+# ------------------------------------------------------------------
+# PFD run
+# ------------------------------------------------------------------
+PFD_CYCLES = 3
+PFD_STEP_S = 10e-12
+PFD_SOURCE_OHM = 200
+PFD_EDGE_S = 60e-12
+PFD_START_S = 2e-9
 
 
 class BudgetFailure(Exception):
@@ -155,9 +165,16 @@ def filter_transimpedance(freq_hz, r, c1, c2, r3, c3):
     return shunt / (s * c3 * third_branch)
 
 
-def open_loop(freq_hz, icp, kv, n, filt):
+def port_response(freq_hz, pole_hz):
+    """Vtune to varactor control voltage of the oscillator's control port, one real pole."""
+    if not (isinstance(pole_hz, (int, float)) and math.isfinite(pole_hz) and pole_hz > 0):
+        raise BudgetFailure(f"port pole must be a positive frequency in Hz, got {pole_hz!r}")
+    return 1.0 / (1.0 + 1j * np.asarray(freq_hz, dtype=float) / pole_hz)
+
+
+def open_loop(freq_hz, icp, kv, n, filt, pole_hz):
     s = 2j * np.pi * np.asarray(freq_hz, dtype=float)
-    return icp * kv / n * filter_transimpedance(freq_hz, **filt) / s
+    return icp * kv / n * filter_transimpedance(freq_hz, **filt) * port_response(freq_hz, pole_hz) / s
 
 
 def low_pass(loop_gain):
@@ -168,19 +185,13 @@ def high_pass(loop_gain):
     return 1.0 / (1.0 + loop_gain)
 
 
-def bandwidth_hz(icp, kv, n, filt):
+def bandwidth_hz(icp, kv, n, filt, pole_hz):
     freq = np.logspace(3, 9, 1201)
-    transfer = np.abs(low_pass(open_loop(freq, icp, kv, n, filt)))
+    transfer = np.abs(low_pass(open_loop(freq, icp, kv, n, filt, pole_hz)))
     try:
         return measure.closed_loop_bandwidth(freq, transfer)
     except ValueError as exc:
         raise BudgetFailure(f"closed-loop bandwidth: {exc}") from None
-
-
-def choose_trim(kv, n, filt, unit_a=UNIT_A, target_hz=BW_TARGET_HZ):
-    widths = {code: bandwidth_hz(trim_current(code, unit_a), kv, n, filt) for code in range(32)}
-    code = min(widths, key=lambda key: abs(widths[key] - target_hz))
-    return code, widths[code]
 
 
 def pump_average(off, up, both, up_duty, both_duty, white):
@@ -265,8 +276,8 @@ def folded_current(phase_periods, icp, mismatch, offset_s, t_vco=1 / F_OUT_HZ, f
     noise, counted elsewhere.
     """
     phase_periods = _vector("MASH phase", phase_periods)
-    if not 0 <= mismatch < 1:
-        raise BudgetFailure(f"pump mismatch {mismatch} outside 0 to 1")
+    if not (isinstance(mismatch, (int, float)) and -1 < mismatch < 1):
+        raise BudgetFailure(f"pump mismatch {mismatch!r} outside -1 to 1")
     timing = offset_s + phase_periods * t_vco
     gain = np.where(timing >= 0, 1 + mismatch / 2, 1 - mismatch / 2)
     charge = icp * gain * timing
@@ -539,32 +550,10 @@ def tune_point(corner, band, vtune):
         raise BudgetFailure(str(exc)) from None
 
 
-def lock_point(corner):
-    """Nearest band at the centre of the tuning range, its lock Vtune and Kv there."""
-    centre = {band: tune_point(corner, band, BAND_VTUNE) for band in (0, 7)}
-    step = (centre[7] - centre[0]) / 7
-    if step == 0:
-        raise BudgetFailure("bands 0 and 7 give the same frequency")
-    band = int(np.clip(round((F_OUT_HZ - centre[0]) / step), 0, 7))
-    for _ in range(8):
-        if band not in centre:
-            centre[band] = tune_point(corner, band, BAND_VTUNE)
-        towards = band + (1 if (F_OUT_HZ - centre[band]) / step > 0 else -1)
-        if not 0 <= towards <= 7:
-            break
-        if towards not in centre:
-            centre[towards] = tune_point(corner, towards, BAND_VTUNE)
-        if abs(centre[towards] - F_OUT_HZ) >= abs(centre[band] - F_OUT_HZ):
-            break
-        band = towards
-
-    freqs = [centre[band] if v == BAND_VTUNE else tune_point(corner, band, v) for v in KV_VTUNES]
-    curve = np.polyfit(KV_VTUNES, freqs, 2)
-    roots = [root.real for root in np.roots(np.polysub(curve, [0, 0, F_OUT_HZ]))
-             if abs(root.imag) < 1e-9 and 0.2 <= root.real <= 1.0]
-    vtune = min(roots, key=lambda v: abs(v - BAND_VTUNE)) if roots else BAND_VTUNE
-    kv = np.polyval(np.polyder(curve), vtune)
-    return {"band": band, "vtune": float(vtune), "kv": float(kv), "band_centres": centre}
+def oscillator_gain(corner, band, vtune):
+    """Kv (Hz/V) at the lock Vtune from the band's frequency KV_SPAN_V either side."""
+    below, above = vtune - KV_SPAN_V, vtune + KV_SPAN_V
+    return (tune_point(corner, band, above) - tune_point(corner, band, below)) / (above - below)
 
 
 def _isf_deck(corner, band, vtune, name, stop_s, step_s, extra=""):
@@ -649,7 +638,11 @@ def impulse_sensitivity(corner, band, vtune, period_s):
     return np.array(phases), np.array(isf), points, mean_tank
 
 
-def forced_tank(corner, band, vtune, vvar, tank_p, tank_n, extra=""):
+def forced_tank(corner, band, vtune, vvar, tank_p, tank_n, ac="tank"):
+    """The vco core with both tank nodes held, its AC input on the tank, the tail or vvar."""
+    if ac not in ("tank", "tail", "vvar"):
+        raise BudgetFailure(f"no AC input named {ac!r}")
+    stimulus = {key: " ac 1" if key == ac else "" for key in ("tank", "tail", "vvar")}
     bits = "\n".join(f"Vb{bit} b{bit} 0 {corner.vdd if (band >> bit) & 1 else 0}" for bit in range(3))
     return f"""* vco with forced tank nodes
 {corner.includes()}
@@ -659,16 +652,24 @@ def forced_tank(corner, band, vtune, vvar, tank_p, tank_n, extra=""):
 Vsup vdd 0 {corner.vdd}
 Ven en 0 {corner.vdd}
 Vtn vtune 0 {vtune}
-Vvr vvar 0 {vvar}
+Vvr vvar 0 {vvar}{stimulus['vvar']}
 {bits}
-Iref vdd ibias dc 100u {extra}
+Iref vdd ibias dc 100u{stimulus['tail']}
 
 * core with its tank held
 Xvco vdd 0 tankp tankn vtune b0 b1 b2 ibias vvar en vco
-Vp tankp 0 {tank_p} {'' if extra else 'ac 1'}
+Vp tankp 0 {tank_p}{stimulus['tank']}
 Vn tankn 0 {tank_n}
 Hp hp 0 Vp 1
 Hn hn 0 Vn 1
+"""
+
+
+def _varactor_frequency(kv):
+    return f"""
+* frequency from the varactor control voltages
+Efa fa 0 xvco.chann xvco.gatep {kv / 2:.6e}
+Efm fm fa xvco.chanp xvco.gaten {kv / 2:.6e}
 """
 
 
@@ -686,12 +687,7 @@ def tank_noise(corner, band, vtune, vvar, points):
 
 def varactor_fm(corner, band, vtune, vvar, kv, mean_tank):
     """Frequency noise (Hz^2/Hz) of the varactor bias resistors and the tail transfer shape."""
-    deck = forced_tank(corner, band, vtune, vvar, mean_tank, mean_tank, extra="ac 1")
-    deck += f"""
-* frequency from the varactor control voltages
-Efa fa 0 xvco.chann xvco.gatep {kv / 2:.6e}
-Efm fm fa xvco.chanp xvco.gaten {kv / 2:.6e}
-"""
+    deck = forced_tank(corner, band, vtune, vvar, mean_tank, mean_tank, ac="tail") + _varactor_frequency(kv)
     before = ("ac dec 10 1e3 1e9\nlet tail = mag(v(hp) + v(hn))\n"
               "set wr_singlescale\nwrdata tail_ac.dat tail\n")
     corner.run("varactor", deck + noise_control("v(fm)", "Iref", "varactor.dat", before=before))
@@ -699,6 +695,24 @@ Efm fm fa xvco.chanp xvco.gaten {kv / 2:.6e}
     tail_freq, tail = _spectrum(corner.workdir / "tail_ac.dat")
     shape = np.sqrt(tail / tail[0])
     return fm_freq, fm_psd, tail_freq, shape
+
+
+def vvar_gain(corner, band, vtune, vvar, kv, mean_tank):
+    """Frequency deviation per volt on vvar (Hz/V) through the vco's own gate bias network."""
+    deck = forced_tank(corner, band, vtune, vvar, mean_tank, mean_tank, ac="vvar") + _varactor_frequency(kv)
+    deck += """.control
+ac dec 10 1e3 1e9
+let gain = mag(v(fm))
+set wr_singlescale
+set wr_vecnames
+wrdata vvar_ac.dat gain
+quit
+.endc
+.end
+"""
+    corner.run("vvar_ac", deck)
+    freq, gain = _spectrum(corner.workdir / "vvar_ac.dat")
+    return freq, np.sqrt(gain)
 
 
 # ------------------------------------------------------------------
@@ -807,58 +821,177 @@ Gleak in vmid in vmid 1e-9
 
 
 # ------------------------------------------------------------------
+# PFD reset pulse
+# ------------------------------------------------------------------
+
+def _pulses(time_s, wave, threshold):
+    rises = measure.crossing_times(time_s, wave, threshold, "rise")
+    falls = measure.crossing_times(time_s, wave, threshold, "fall")
+    pairs = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            pairs.append((rise, later[0]))
+    return pairs
+
+
+def both_on_time(time_s, up, down, threshold, after_s=0.0):
+    """Mean time per reference cycle with both pump switches on, and the mean up and down widths."""
+    time_s = _vector("PFD time", time_s)
+    up = _vector("up waveform", up)
+    down = _vector("down waveform", down)
+    if not time_s.size == up.size == down.size:
+        raise BudgetFailure("PFD waveforms differ in length")
+    try:
+        up_pulses = [pair for pair in _pulses(time_s, up, threshold) if pair[0] >= after_s]
+        down_pulses = [pair for pair in _pulses(time_s, down, threshold) if pair[0] >= after_s]
+    except ValueError as exc:
+        raise BudgetFailure(f"PFD pulses: {exc}") from None
+    if len(up_pulses) < 2 or len(down_pulses) < 2:
+        raise BudgetFailure(f"{len(up_pulses)} up and {len(down_pulses)} down pulses after "
+                            f"{after_s:.3g} s, at least two of each are needed")
+    overlaps = []
+    for down_rise, down_fall in down_pulses:
+        shared = [min(down_fall, up_fall) - max(down_rise, up_rise)
+                  for up_rise, up_fall in up_pulses
+                  if up_rise < down_fall and down_rise < up_fall]
+        if not shared:
+            raise BudgetFailure(f"down pulse at {down_rise:.4g} s meets no up pulse")
+        overlaps.append(sum(shared))
+    return (float(np.mean(overlaps)),
+            float(np.mean([fall - rise for rise, fall in up_pulses])),
+            float(np.mean([fall - rise for rise, fall in down_pulses])))
+
+
+def reset_pulse(corner, code, vtune, lag_s):
+    """Both-on time of the pfd driving the pump at the trim code, FB lagging REF by lag_s."""
+    period = 1.0 / F_REF_HZ
+    stop = PFD_START_S + PFD_CYCLES * period
+    bits = "\n".join(f"Vt{bit} t{bit} 0 {corner.vdd if (code >> bit) & 1 else 0}" for bit in range(5))
+    pulse = f"0 {corner.vdd} {{}} {PFD_EDGE_S} {PFD_EDGE_S} {period / 2 - PFD_EDGE_S} {period}"
+    deck = f"""* pfd reset pulse into the pump
+{corner.includes()}
+.option method=trap
+
+* supply, reset release and clocks through kit buffers
+Vsup vdd 0 {corner.vdd}
+Vrstn rstn_s 0 pwl(0 0 1n 0 1.05n {corner.vdd})
+Xrstn rstn rstn_s vdd 0 sg13g2_buf_1
+Vref ref_s 0 pulse({pulse.format(PFD_START_S)})
+Vfb fb_s 0 pulse({pulse.format(PFD_START_S + lag_s)})
+Rref ref_s ref_r {PFD_SOURCE_OHM}
+Rfb fb_s fb_r {PFD_SOURCE_OHM}
+Xref ref ref_r vdd 0 sg13g2_buf_2
+Xfb fb fb_r vdd 0 sg13g2_buf_2
+
+* phase detector with its wire loads
+Xpfd vdd 0 ref fb rstn up upb dn dnb sign pfd
+Xsign sign_in sign vdd 0 sg13g2_buf_1
+Cw_ref ref 0 10f
+Cw_fb fb 0 10f
+Cw_up up 0 10f
+Cw_upb upb 0 10f
+Cw_dn dn 0 10f
+Cw_dnb dnb 0 10f
+Cw_sign sign 0 10f
+
+* pump at the calibrated trim, bleed on, output held at the lock Vtune
+{bits}
+Ven en 0 {corner.vdd}
+Vbl bleed 0 {corner.vdd}
+Iu vdd icp_u dc {UNIT_A}
+Vout out 0 {vtune}
+Xcp vdd 0 up upb dn dnb t0 t1 t2 t3 t4 icp_u en bleed out cp
+
+.tran {PFD_STEP_S} {stop} 0 {PFD_STEP_S}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata pfd_reset.dat v(up) v(dn)
+quit
+.endc
+.end
+"""
+    corner.run("pfd_reset", deck)
+    try:
+        time_s, vectors = measure.read_wrdata(corner.workdir / "pfd_reset.dat", ["v(up)", "v(dn)"])
+    except ValueError as exc:
+        raise BudgetFailure(str(exc)) from None
+    return both_on_time(time_s, vectors["v(up)"], vectors["v(dn)"], corner.vdd / 2,
+                        after_s=PFD_START_S + 0.5 * period)
+
+
+# ------------------------------------------------------------------
 # Budget
 # ------------------------------------------------------------------
 
-def budget(header=None, netlist=None, workdir=None, mismatch=PUMP_MISMATCH,
-           ref_floor_dbc=REF_FLOOR_DBC):
-    """Jitter estimate in ps and each source's share, from simulated sensitivities and noise."""
+def _lock_inputs(band, trim, vtune, mismatch, port_pole_hz, n_divide):
+    checks = (
+        ("n_divide", n_divide, isinstance(n_divide, (int, float)) and N_RANGE[0] <= n_divide <= N_RANGE[1]),
+        ("band", band, isinstance(band, (int, np.integer)) and 0 <= band <= 7),
+        ("trim", trim, isinstance(trim, (int, np.integer)) and 0 <= trim <= 31),
+        ("vtune", vtune, isinstance(vtune, (int, float)) and VTUNE_RANGE[0] <= vtune <= VTUNE_RANGE[1]),
+        ("mismatch", mismatch, isinstance(mismatch, (int, float)) and -1 < mismatch < 1),
+        ("port_pole_hz", port_pole_hz,
+         isinstance(port_pole_hz, (int, float)) and math.isfinite(port_pole_hz) and port_pole_hz > 0),
+    )
+    for name, value, good in checks:
+        if isinstance(value, bool) or not good:
+            raise BudgetFailure(f"{name} {value!r} is missing or out of range")
+    return int(band), int(trim), float(vtune), float(mismatch), float(port_pole_hz), float(n_divide)
+
+
+def budget(header, netlist, workdir, band, trim, vtune, mismatch, port_pole_hz,
+           ref_floor_dbc=REF_FLOOR_DBC, n_divide=N_DIVIDE):
+    """Jitter estimate in ps and each source's share, at the calibrated lock point."""
     started = time.time()
+    band, trim, vtune, mismatch, port_pole_hz, n = _lock_inputs(band, trim, vtune, mismatch,
+                                                                port_pole_hz, n_divide)
+    f_out = n * F_REF_HZ
+    frac = min(int(round((n % 1.0) * 2**20)), 2**20 - 1)
     corner = Corner(header, netlist, workdir)
     kelvin = corner.celsius + 273.15
     offsets = offset_grid()
 
-    # oscillator lock point and gain
-    lock = lock_point(corner)
-    band, vtune, kv = lock["band"], lock["vtune"], lock["kv"]
-    if kv <= 0:
-        raise BudgetFailure(f"Kv at the lock point is {kv:.4g} Hz/V, the loop needs it positive")
+    # oscillator gain at the lock point
     tail_gain, f_run = tail_sensitivity(corner, band, vtune)
+    if abs(f_run / f_out - 1) > LOCK_TOLERANCE:
+        raise BudgetFailure(f"band {band} at Vtune {vtune} V runs at {f_run / 1e9:.4f} GHz, "
+                            f"not within {LOCK_TOLERANCE:.0%} of {f_out / 1e9:.4f} GHz")
+    kv = oscillator_gain(corner, band, vtune)
+    if kv <= 0:
+        raise BudgetFailure(f"Kv at band {band}, Vtune {vtune} V is {kv:.4g} Hz/V, the loop needs it positive")
 
-    # filter, trim and pump
-    # The trim is chosen again from the pump's own current until it holds,
-    # because the mirrors run a few percent off the ideal law.
+    # filter and pump at the calibrated trim
     filt = filter_values(corner, vtune)
-    unit = UNIT_A
-    measured = {}
-    while True:
-        code, _ = choose_trim(kv, N_DIVIDE, filt, unit)
-        if code in measured:
-            break
-        pump = pump_noise(corner, code, vtune)
-        current = {label: value[2] for label, value in pump.items()}
-        icp_up = current["pump_up"] - current["pump_off"]
-        icp_down = current["pump_up"] - current["pump_both"]
-        bleed = -current["pump_off"]
-        if icp_up <= 0 or icp_down <= 0 or bleed <= 0:
-            raise BudgetFailure(f"pump currents make no sense: up {icp_up:.4g} A, "
-                                f"down {icp_down:.4g} A, bleed {bleed:.4g} A")
-        icp = 0.5 * (icp_up + icp_down)
-        measured[code] = (pump, icp_up, icp_down, bleed, icp)
-        unit = icp / trim_current(code, 1.0)
-    pump, icp_up, icp_down, bleed, icp = measured[code]
+    pump = pump_noise(corner, trim, vtune)
+    current = {label: value[2] for label, value in pump.items()}
+    icp_up = current["pump_up"] - current["pump_off"]
+    icp_down = current["pump_up"] - current["pump_both"]
+    bleed = -current["pump_off"]
+    if icp_up <= 0 or icp_down <= 0 or bleed <= 0:
+        raise BudgetFailure(f"pump currents make no sense: up {icp_up:.4g} A, "
+                            f"down {icp_down:.4g} A, bleed {bleed:.4g} A")
+    icp = 0.5 * (icp_up + icp_down)
     bleed_fraction = bleed / icp_up
-    reset_fraction = PFD_RESET_S * F_REF_HZ
+
+    # The loop settles with FB late by the bleed charge, so the reset
+    # pulse is measured at that offset rather than at zero phase error.
+    both_on, up_width, down_width = reset_pulse(corner, trim, vtune, bleed_fraction / F_REF_HZ)
+    reset_fraction = both_on * F_REF_HZ
     states = ("pump_off", "pump_up", "pump_both")
     pump_psd = pump_average(*(log_interp(offsets, pump[label][0], pump[label][1]) for label in states),
                             bleed_fraction, reset_fraction,
                             [white_level(pump[label][0], pump[label][1]) for label in states])
 
-    loop = open_loop(offsets, icp, kv, N_DIVIDE, filt)
+    # loop transfers with the control port
+    port2 = np.abs(port_response(offsets, port_pole_hz)) ** 2
+    loop = open_loop(offsets, icp, kv, n, filt, port_pole_hz)
     lp2 = np.abs(low_pass(loop)) ** 2
     hp2 = np.abs(high_pass(loop)) ** 2
-    bandwidth = bandwidth_hz(icp, kv, N_DIVIDE, filt)
-    pump_to_phase = (2 * np.pi * N_DIVIDE / icp) ** 2 * lp2
+    bandwidth = bandwidth_hz(icp, kv, n, filt, port_pole_hz)
+    pump_to_phase = (2 * np.pi * n / icp) ** 2 * lp2
 
     # bias
     bias_spectra, vvar = bias_noise(corner)
@@ -871,21 +1004,25 @@ def budget(header=None, netlist=None, workdir=None, mismatch=PUMP_MISMATCH,
     coil = coil_noise(coil_elements(corner.coil_text), kelvin)
     isf_grid = uniform(phases, isf)
     psd_grid = np.array([uniform(phases, node_psd[:, column]) for column in range(node_freq.size)]).T
-    vco_tank = tank_phase_psd(offsets, isf_grid, node_freq, psd_grid, F_OUT_HZ, coil)
+    vco_tank = tank_phase_psd(offsets, isf_grid, node_freq, psd_grid, f_out, coil)
     vco_fm = log_interp(offsets, fm_freq, fm_psd) / offsets ** 2
 
     spectra = {}
     spectra["vco"] = (vco_tank + vco_fm) * hp2
 
     # pump and filter
+    # Filter noise reaches the varactor through the control port. The
+    # varactor bias resistors and the gate network sit inside the vco, so
+    # their .noise and .ac runs carry the port's shape already.
     filter_freq, filter_psd = filter_noise(corner, vtune)
     spectra["cp"] = pump_psd * pump_to_phase
-    spectra["filter"] = log_interp(offsets, filter_freq, filter_psd) * (kv / offsets) ** 2 * hp2
+    spectra["filter"] = log_interp(offsets, filter_freq, filter_psd) * port2 * (kv / offsets) ** 2 * hp2
 
     # bias paths
     shape = np.interp(np.log(offsets), np.log(tail_freq), tail_shape)
     tail_fm = log_interp(offsets, *bias_spectra["bias_vco"]) * (tail_gain * shape) ** 2
-    vvar_fm = log_interp(offsets, *bias_spectra["bias_vvar"]) * kv ** 2
+    gain_freq, gain = vvar_gain(corner, band, vtune, vvar, kv, mean_tank)
+    vvar_fm = log_interp(offsets, *bias_spectra["bias_vvar"]) * log_interp(offsets, gain_freq, gain) ** 2
     # Up, down and bleed all mirror icp_u and the loop balances the up
     # charge against the bleed, so unit noise cancels except for the
     # bleed's tracking error, taken equal to the pump mismatch.
@@ -897,30 +1034,34 @@ def budget(header=None, netlist=None, workdir=None, mismatch=PUMP_MISMATCH,
     free_running = float(np.interp(6.0, np.log10(offsets), dbc(vco_tank + vco_fm)))
 
     # reference path, assumed
-    spectra["ref"] = from_dbc(ref_floor_dbc) * N_DIVIDE ** 2 * lp2
+    spectra["ref"] = from_dbc(ref_floor_dbc) * n ** 2 * lp2
 
     # modulator, linear and folded by the pump mismatch
-    sequence = mash21_phase(1 << 17)
-    folded = folded_current(sequence, icp, mismatch, bleed_fraction / F_REF_HZ)
+    sequence = mash21_phase(1 << 17, frac)
+    folded = folded_current(sequence, icp, mismatch, bleed_fraction / F_REF_HZ, t_vco=1 / f_out)
     fold_freq, fold_psd = welch_psd(folded, F_REF_HZ)
     parts["mash_linear"] = mash_phase_psd(offsets) * lp2
     parts["mash_folded"] = log_interp(offsets, fold_freq, fold_psd) * pump_to_phase
     spectra["mash"] = parts["mash_linear"] + parts["mash_folded"]
 
     # shares
-    shares = {name: jitter_s(offsets, psd) * 1e12 for name, psd in spectra.items()}
-    total = jitter_s(offsets, sum(spectra.values())) * 1e12
+    shares = {name: jitter_s(offsets, psd, f_out) * 1e12 for name, psd in spectra.items()}
+    total = jitter_s(offsets, sum(spectra.values()), f_out) * 1e12
     return {
         "jitter_ps": total,
         **{f"jitter_{name}_ps": value for name, value in shares.items()},
-        "band": band, "vtune_v": vtune, "kv_hz_per_v": kv, "tail_hz_per_a": tail_gain,
-        "trim": code, "icp_a": icp, "pump_mismatch_measured": (icp_up - icp_down) / icp,
-        "bleed_fraction": bleed_fraction, "bandwidth_hz": bandwidth, "filter": filt,
+        "band": band, "trim": trim, "vtune_v": vtune, "mismatch": mismatch, "port_pole_hz": port_pole_hz,
+        "n_divide": n, "f_out_hz": f_out,
+        "kv_hz_per_v": kv, "tail_hz_per_a": tail_gain,
+        "icp_a": icp, "pump_mismatch_measured": (icp_up - icp_down) / icp,
+        "bleed_fraction": bleed_fraction, "reset_delay_s": both_on,
+        "up_width_s": up_width, "down_width_s": down_width,
+        "bandwidth_hz": bandwidth, "filter": filt,
         "isf_rms_rad_per_c": float(np.sqrt(np.mean(isf_grid ** 2))),
         "isf_mean_rad_per_c": float(np.mean(isf_grid)),
-        "vvar_v": vvar, "f_run_hz": f_run, "mismatch": mismatch, "ref_floor_dbc": ref_floor_dbc,
+        "vvar_v": vvar, "f_run_hz": f_run, "ref_floor_dbc": ref_floor_dbc,
         "vco_free_running_dbc_1mhz": free_running,
-        "parts_ps": {name: jitter_s(offsets, psd) * 1e12 for name, psd in parts.items()},
+        "parts_ps": {name: jitter_s(offsets, psd, f_out) * 1e12 for name, psd in parts.items()},
         "offsets_hz": offsets, "spectra": spectra, "runs": corner.runs,
         "run_time_s": time.time() - started,
     }
@@ -940,19 +1081,26 @@ def plot(result, path, corner_name=""):
     import matplotlib.pyplot as plt
 
     offsets = result["offsets_hz"]
-    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=90)
+    figure, axes = plt.subplots(figsize=(5.6, 4.1), dpi=90)
     for name, psd in result["spectra"].items():
         axes.semilogx(offsets, dbc(psd), linewidth=1, label=LABELS.get(name, name))
     axes.semilogx(offsets, dbc(sum(result["spectra"].values())), color="k", linewidth=1.6,
-                  label=f"total, {result['jitter_ps']:.3f} ps")
+                  label=f"total, {result['jitter_ps']:.3f} ps rms")
     axes.set_xlim(offsets[0], offsets[-1])
     axes.set_ylim(-180, -80)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.set_title(f"4 GHz output phase noise estimate {corner_name}".strip(), fontsize=9)
+    corner = f", corner {corner_name}" if corner_name else ""
+    axes.set_title(f"Phase noise estimate by source at {result['f_out_hz'] / 1e9:.3f} GHz{corner}, schematic",
+                   fontsize=8.5)
     axes.legend(fontsize=6.5, loc="lower left")
     axes.grid(alpha=0.3, which="both")
-    figure.tight_layout()
+    note = (f"Generated by budget/noise_budget.py. Estimate from device .noise and the ISF, not from a noisy "
+            f"transient.\nBand {result['band']}, trim {result['trim']}, Vtune {result['vtune_v']:.3f} V, "
+            f"mismatch {result['mismatch'] * 100:+.2f} %, port pole {result['port_pole_hz'] / 1e6:.2f} MHz, "
+            f"reset {result['reset_delay_s'] * 1e12:.0f} ps, bandwidth {result['bandwidth_hz'] / 1e6:.3f} MHz.")
+    figure.text(0.01, 0.01, note, fontsize=6.2, va="bottom", ha="left")
+    figure.tight_layout(rect=(0, 0.08, 1, 1))
     figure.savefig(path)
     plt.close(figure)
 
@@ -966,14 +1114,22 @@ def main():
     parser.add_argument("--header", help="corner header (default $SIGNOFF_HEADER)")
     parser.add_argument("--netlist", help="block netlist (default $SIGNOFF_NETLIST)")
     parser.add_argument("--workdir", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--mismatch", type=float, default=PUMP_MISMATCH, help="pump up/down mismatch")
+    parser.add_argument("--band", type=int, required=True, help="calibrated oscillator band")
+    parser.add_argument("--trim", type=int, required=True, help="calibrated pump trim code")
+    parser.add_argument("--vtune", type=float, required=True, help="lock Vtune in V")
+    parser.add_argument("--mismatch", type=float, required=True,
+                        help="measured pump mismatch as a fraction, either sign")
+    parser.add_argument("--port-pole", type=float, required=True,
+                        help="oscillator control-port pole in Hz")
+    parser.add_argument("--n-divide", type=float, default=N_DIVIDE, help="divide ratio of the channel")
     parser.add_argument("--ref-floor", type=float, default=REF_FLOOR_DBC,
                         help="reference-referred white floor in dBc/Hz")
     parser.add_argument("--plot", metavar="PATH", help="draw the phase noise by source to a PNG")
     arguments = parser.parse_args()
     try:
         result = budget(arguments.header, arguments.netlist, arguments.workdir,
-                        arguments.mismatch, arguments.ref_floor)
+                        arguments.band, arguments.trim, arguments.vtune, arguments.mismatch,
+                        arguments.port_pole, arguments.ref_floor, arguments.n_divide)
     except BudgetFailure as exc:
         print(f"noise budget failed: {exc}", file=sys.stderr)
         return 1
@@ -983,13 +1139,18 @@ def main():
     print("# not from a noisy transient; reference path is an assumed floor")
     print(f"# band {result['band']}, vtune {result['vtune_v']:.3f} V, "
           f"Kv {result['kv_hz_per_v'] / 1e6:.1f} MHz/V, trim {result['trim']}, "
-          f"Icp {result['icp_a'] * 1e6:.1f} uA, bandwidth {result['bandwidth_hz'] / 1e6:.3f} MHz")
+          f"Icp {result['icp_a'] * 1e6:.1f} uA, bandwidth {result['bandwidth_hz'] / 1e6:.3f} MHz, "
+          f"port pole {result['port_pole_hz'] / 1e6:.3f} MHz")
     print(f"# R {filt['r']:.4g}, C1 {filt['c1']:.4g}, C2 {filt['c2']:.4g}, "
           f"R3 {filt['r3']:.4g}, C3 {filt['c3']:.4g}, bleed {result['bleed_fraction']:.3f}, "
-          f"measured mismatch {result['pump_mismatch_measured']:.4f}")
+          f"mismatch {result['mismatch']:.4f} (own .op {result['pump_mismatch_measured']:.4f})")
+    print(f"# pfd both-on {result['reset_delay_s'] * 1e12:.1f} ps, up {result['up_width_s'] * 1e12:.1f} ps, "
+          f"down {result['down_width_s'] * 1e12:.1f} ps, oscillator at Vtune "
+          f"{result['f_run_hz'] / 1e9:.4f} GHz")
     print(f"jitter_ps = {result['jitter_ps']:.6g}")
     for name in LABELS:
         print(f"jitter_{name}_ps = {result[f'jitter_{name}_ps']:.6g}")
+    print(f"reset_delay_ps = {result['reset_delay_s'] * 1e12:.6g}")
     print(f"# free-running oscillator {result['vco_free_running_dbc_1mhz']:.1f} dBc/Hz at 1 MHz, "
           f"ISF rms {result['isf_rms_rad_per_c']:.4g} rad/C, mean {result['isf_mean_rad_per_c']:.4g} rad/C")
     print("# parts (ps): " + ", ".join(f"{name} {value:.3g}" for name, value in result["parts_ps"].items()))

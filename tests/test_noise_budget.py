@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "budget"))
 import noise_budget as nb  # noqa: E402
 
 FILTER = {"r": 3.9e3, "c1": 220e-12, "c2": 10.5e-12, "r3": 4.5e3, "c3": 5e-12}
+FAR_POLE_HZ = 1e15
 LF_TEXT = """
 .subckt lf vdd vss in vtune force forceb vmid
 XR   in   zero vss rppd w=2u l=30u m=1 b=0
@@ -98,7 +99,7 @@ def test_filter_rejects_missing_value():
 def test_high_and_low_pass_shapes():
     icp, kv, n = 160e-6, 250e6, nb.N_DIVIDE
     total = FILTER["c1"] + FILTER["c2"] + FILTER["c3"]
-    loop = nb.open_loop(np.array([1e3, 1e6, 1e9]), icp, kv, n, FILTER)
+    loop = nb.open_loop(np.array([1e3, 1e6, 1e9]), icp, kv, n, FILTER, FAR_POLE_HZ)
     low, high = nb.low_pass(loop), nb.high_pass(loop)
     assert np.allclose(low + high, 1.0)
 
@@ -113,13 +114,38 @@ def test_high_and_low_pass_shapes():
 
 
 def test_bandwidth_grows_with_pump_current():
-    low = nb.bandwidth_hz(80e-6, 250e6, nb.N_DIVIDE, FILTER)
-    high = nb.bandwidth_hz(310e-6, 250e6, nb.N_DIVIDE, FILTER)
+    low = nb.bandwidth_hz(80e-6, 250e6, nb.N_DIVIDE, FILTER, FAR_POLE_HZ)
+    high = nb.bandwidth_hz(310e-6, 250e6, nb.N_DIVIDE, FILTER, FAR_POLE_HZ)
     assert 0.5e6 < low < high < 5e6
-    code, width = nb.choose_trim(250e6, nb.N_DIVIDE, FILTER)
-    others = [abs(nb.bandwidth_hz(nb.trim_current(c), 250e6, nb.N_DIVIDE, FILTER) - 1.5e6)
-              for c in range(32)]
-    assert abs(width - 1.5e6) == pytest.approx(min(others))
+
+
+def test_port_pole_is_three_db_and_45_degrees():
+    port = nb.port_response(np.array([1e5, 1.1e6, 1e8]), 1.1e6)
+    assert abs(port[1]) == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+    assert np.angle(port[1], deg=True) == pytest.approx(-45.0, abs=1e-9)
+    assert abs(port[0]) == pytest.approx(1.0, abs=5e-3)
+    assert abs(port[2]) == pytest.approx(1.1e6 / 1e8, rel=1e-3)
+
+
+def test_port_pole_enters_open_loop():
+    freq = np.array([2.2e6])
+    bare = nb.open_loop(freq, 160e-6, 250e6, nb.N_DIVIDE, FILTER, FAR_POLE_HZ)
+    ported = nb.open_loop(freq, 160e-6, 250e6, nb.N_DIVIDE, FILTER, 1.1e6)
+    assert abs(ported[0] / bare[0]) == pytest.approx(1 / math.sqrt(5), rel=1e-6)
+    assert np.angle(ported[0] / bare[0]) == pytest.approx(-math.atan(2.0), rel=1e-6)
+
+
+def test_low_port_pole_peaks_the_loop():
+    freq = np.logspace(4, 8, 801)
+    peaks = [np.max(np.abs(nb.low_pass(nb.open_loop(freq, 160e-6, 250e6, nb.N_DIVIDE, FILTER, pole))))
+             for pole in (FAR_POLE_HZ, 1.1e6)]
+    assert peaks[1] > peaks[0] * 1.2
+
+
+@pytest.mark.parametrize("pole", [0.0, -1e6, float("nan"), "1.1e6", None])
+def test_bad_port_pole_raises(pole):
+    with pytest.raises(nb.BudgetFailure):
+        nb.port_response(1e6, pole)
 
 
 # ------------------------------------------------------------------
@@ -146,6 +172,66 @@ def test_pump_states_must_agree():
 
 
 # ------------------------------------------------------------------
+# PFD reset pulse
+# ------------------------------------------------------------------
+
+def pulse_train(time_s, starts, width, edge=20e-12, level=1.2):
+    wave = np.zeros_like(time_s)
+    for start in starts:
+        rise = np.clip((time_s - start + edge / 2) / edge, 0, 1)
+        fall = np.clip((time_s - start - width + edge / 2) / edge, 0, 1)
+        wave += level * (rise - fall)
+    return wave
+
+
+PERIOD = 1 / 150e6
+TIME = np.arange(0, 4 * PERIOD, 1e-12)
+CYCLES = PERIOD * np.arange(4) + 1e-9
+
+
+def test_both_on_time_is_the_overlap():
+    up = pulse_train(TIME, CYCLES, 900e-12)
+    down = pulse_train(TIME, CYCLES + 670e-12, 250e-12)
+    both, up_width, down_width = nb.both_on_time(TIME, up, down, 0.6)
+    assert both == pytest.approx(230e-12, abs=1e-12)
+    assert up_width == pytest.approx(900e-12, abs=1e-12)
+    assert down_width == pytest.approx(250e-12, abs=1e-12)
+
+
+def test_both_on_time_either_side_leading():
+    up = pulse_train(TIME, CYCLES, 250e-12)
+    down = pulse_train(TIME, CYCLES - 400e-12, 600e-12)
+    both, up_width, down_width = nb.both_on_time(TIME, up, down, 0.6)
+    assert both == pytest.approx(200e-12, abs=1e-12)
+    swapped = nb.both_on_time(TIME, down, up, 0.6)
+    assert swapped[0] == pytest.approx(200e-12, abs=1e-12)
+    assert (swapped[1], swapped[2]) == pytest.approx((down_width, up_width))
+
+
+def test_both_on_time_skips_the_first_cycle():
+    up = pulse_train(TIME, CYCLES, 900e-12)
+    down = pulse_train(TIME, CYCLES + 670e-12, 250e-12)
+    down[TIME < PERIOD] = 1.2
+    both, _, _ = nb.both_on_time(TIME, up, down, 0.6, after_s=PERIOD)
+    assert both == pytest.approx(230e-12, abs=1e-12)
+
+
+def test_missing_or_broken_pulses_raise():
+    up = pulse_train(TIME, CYCLES, 900e-12)
+    with pytest.raises(nb.BudgetFailure):
+        nb.both_on_time(TIME, up, np.zeros_like(TIME), 0.6)
+    apart = pulse_train(TIME, CYCLES + 2e-9, 250e-12)
+    with pytest.raises(nb.BudgetFailure, match="meets no up pulse"):
+        nb.both_on_time(TIME, up, apart, 0.6)
+    garbled = up.copy()
+    garbled[100] = float("nan")
+    with pytest.raises(nb.BudgetFailure):
+        nb.both_on_time(TIME, garbled, up, 0.6)
+    with pytest.raises(nb.BudgetFailure):
+        nb.both_on_time(TIME[:-1], up, up, 0.6)
+
+
+# ------------------------------------------------------------------
 # Modulator
 # ------------------------------------------------------------------
 
@@ -160,6 +246,15 @@ def test_mash_sequence_bounded_and_mean_free():
     assert abs(phase.mean()) < 1e-3
 
 
+def test_folding_power_goes_as_mismatch_squared():
+    phase = nb.mash21_phase(1 << 14)
+    small = np.std(nb.folded_current(phase, 160e-6, 0.02, 0.0))
+    large = np.std(nb.folded_current(phase, 160e-6, 0.04, 0.0))
+    negative = np.std(nb.folded_current(phase, 160e-6, -0.02, 0.0))
+    assert large == pytest.approx(2 * small, rel=1e-6)
+    assert negative == pytest.approx(small, rel=1e-6)
+
+
 def test_folding_needs_mismatch_and_crossings():
     phase = nb.mash21_phase(1 << 14)
     assert np.allclose(nb.folded_current(phase, 160e-6, 0.0, 0.0), 0.0, atol=1e-15)
@@ -168,7 +263,7 @@ def test_folding_needs_mismatch_and_crossings():
     assert np.allclose(far, 0.0, atol=1e-15)
     assert np.std(centred) > 1e-8
     with pytest.raises(nb.BudgetFailure):
-        nb.folded_current(phase, 160e-6, -0.1, 0.0)
+        nb.folded_current(phase, 160e-6, 1.5, 0.0)
 
 
 # ------------------------------------------------------------------
@@ -192,6 +287,26 @@ def test_tank_noise_shape_checked():
         nb.tank_phase_psd([1e6], np.ones(8), [1e3, 1e9], np.ones((7, 2)), 4e9)
 
 
+class StubCorner:
+    vdd = 1.2
+
+    def includes(self):
+        return ".include cells.spice"
+
+
+@pytest.mark.parametrize("source, line", [("tank", "Vp "), ("tail", "Iref "), ("vvar", "Vvr ")])
+def test_forced_tank_drives_one_ac_input(source, line):
+    deck = nb.forced_tank(StubCorner(), 5, 0.6, 0.6, 0.7, 0.5, ac=source)
+    driven = [text for text in deck.splitlines() if text.endswith("ac 1")]
+    assert len(driven) == 1 and driven[0].startswith(line)
+    assert "Vb0 b0 0 1.2" in deck and "Vb1 b1 0 0" in deck and "Vb2 b2 0 1.2" in deck
+
+
+def test_forced_tank_refuses_unknown_input():
+    with pytest.raises(nb.BudgetFailure):
+        nb.forced_tank(StubCorner(), 5, 0.6, 0.6, 0.7, 0.5, ac="vtune")
+
+
 # ------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------
@@ -211,18 +326,39 @@ def test_filter_without_c1_raises():
         nb.filter_devices(LF_TEXT.replace(".ends", ""))
 
 
+LOCK = {"band": 3, "trim": 15, "vtune": 0.61, "mismatch": -0.012, "port_pole_hz": 11e6}
+
+
 def test_missing_or_garbled_inputs_raise(tmp_path):
     header = tmp_path / "corner.sp"
     netlist = tmp_path / "cells.sp"
     with pytest.raises(nb.BudgetFailure):
-        nb.budget(header, netlist, tmp_path)
+        nb.budget(header, netlist, tmp_path, **LOCK)
     header.write_text(".temp 27\n")
     netlist.write_text(LF_TEXT)
     with pytest.raises(nb.BudgetFailure, match="vdd"):
-        nb.budget(header, netlist, tmp_path)
+        nb.budget(header, netlist, tmp_path, **LOCK)
     header.write_text(".temp 27\n.param vdd=1.2\n")
     with pytest.raises(nb.BudgetFailure, match="lacks"):
-        nb.budget(header, netlist, tmp_path)
+        nb.budget(header, netlist, tmp_path, **LOCK)
+
+
+def test_lock_inputs_have_no_defaults(tmp_path):
+    for name in LOCK:
+        partial = {key: value for key, value in LOCK.items() if key != name}
+        with pytest.raises(TypeError):
+            nb.budget(tmp_path / "corner.sp", tmp_path / "cells.sp", tmp_path, **partial)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("band", 8), ("band", None), ("band", 2.5), ("trim", 32), ("trim", -1), ("trim", True),
+    ("vtune", 1.3), ("vtune", 0.15), ("vtune", "0.6"), ("mismatch", 1.0), ("mismatch", None),
+    ("port_pole_hz", 0.0), ("port_pole_hz", float("inf")), ("port_pole_hz", None),
+    ("n_divide", 25.9), ("n_divide", 27.5), ("n_divide", None),
+])
+def test_bad_lock_inputs_raise_before_any_run(tmp_path, name, value):
+    with pytest.raises(nb.BudgetFailure, match=name):
+        nb.budget(tmp_path / "corner.sp", tmp_path / "cells.sp", tmp_path, **{**LOCK, name: value})
 
 
 def test_spice_numbers():

@@ -1,36 +1,59 @@
 # Jitter budget
 
-`noise_budget.py` estimates the integrated rms jitter of the locked 4 GHz output from 10 kHz to
-75 MHz at one corner. ngspice has no periodic noise analysis and its devices are silent in a
+`noise_budget.py` estimates the integrated rms jitter of the locked output from 10 kHz to 75 MHz
+at one corner. ngspice has no periodic noise analysis and its devices are silent in a
 transient, so every figure is an estimate built from simulated sensitivities and `.noise` of the
-blocks, never from a noisy transient. The loop is the linear type-II third-order model with
-N = 26.667 at 150 MHz, and the phase noise of each source is shaped by its own transfer and
-integrated as jitter = sqrt(2 ∫ L(f) df) / (2π f0).
+blocks, never from a noisy transient. The loop is the linear type-II third-order model at the
+caller's divide ratio N and 150 MHz, with the oscillator's control port in front of the varactor.
+The phase noise of each source is shaped by its own transfer and integrated as
+jitter = sqrt(2 ∫ L(f) df) / (2π f0).
 
-## 1. Loop set-up
+## 1. Lock point
 
-The oscillator band nearest 4 GHz at Vtune 0.6 V is found with the oscillator testbench, and the
-lock Vtune and Kv come from a quadratic through 0.45, 0.6 and 0.75 V in that band. R, C1, C2, R3 and
-C3 are the lf devices, found by their connections and simulated alone at the corner. The trim code
-is the one whose closed-loop bandwidth is nearest 1.5 MHz with the pump current measured at that
-code (the choice is repeated until it holds).
+The budget works at the lock point that calibration reached. The caller supplies it, together with
+the two block figures that the loop model already measures at the corner. None of these five has a
+default.
+
+| input | meaning | source in the loop model |
+|---|---|---|
+| `band` | oscillator band, 0 to 7 | band search of the behavioural run |
+| `trim` | pump trim code, 0 to 31 | bandwidth calibration of the behavioural run |
+| `vtune` | lock Vtune in V, 0.2 to 1.0 | end of the behavioural run |
+| `mismatch` | pump up/down mismatch as a fraction, either sign | pump bench |
+| `port_pole_hz` | pole of the control port from Vtune to the varactor, in Hz | oscillator bench |
+| `n_divide` | divide ratio of the channel, 26.0 to 27.34, optional (26.6667, the 4.0 GHz channel) | channel of the run |
+
+Kv is the slope between the oscillator testbench's frequencies 0.1 V either side of Vtune in the
+given band. The oscillator must run within 1 % of N times 150 MHz at Vtune, or the lock inputs are
+refused. The pump currents and bleed come from the `.op` of the pump at the given trim with its
+output at Vtune. R, C1, C2, R3 and C3 are the lf devices, found by their connections and simulated
+alone at the corner.
+
+The PFD reset pulse is measured at the corner by a transient of three reference cycles of the pfd
+block driving the pump at the given trim. REF and FB come through 200 Ω and kit buffers, and FB lags
+REF by the bleed charge (bleed fraction times the reference period) as it does in lock. The both-on
+time is the mean overlap of the up and down pulses after the first reference cycle.
 
 ## 2. Sources
 
 Each source is simulated at the corner and reaches the output through the transfer listed below.
+L is the open loop including the port pole P(f) = 1 / (1 + j f / port_pole_hz).
 
 | share | source | simulation | transfer |
 |---|---|---|---|
-| vco | tank nodes | ISF from 24 charge kicks of 10 fC on tankp, `.noise` of the forced-tank current at the 24 kick phases, coil loss from its pi model | 1/(1+L) |
+| vco | tank nodes | ISF from 20 charge kicks of 10 fC on tankp, `.noise` of the forced-tank current at the 20 kick phases, coil loss from its pi model | 1/(1+L) |
 | vco | varactor bias resistors | `.noise` of the four varactor control voltages, weighted by Kv/2 each | 1/(1+L) |
 | cp | pump devices | `.noise` of the output current in the off, up and both-on states | N·2π/Icp · L/(1+L) |
-| filter | R and R3 | `.noise` of Vtune with the pump input open | Kv/f · 1/(1+L) |
+| filter | R and R3 | `.noise` of Vtune with the pump input open | P · Kv/f · 1/(1+L) |
 | bias | ivco into the tail | `.noise` of ivco, the tail's measured df/dI and its `.ac` shape | 1/(1+L) |
-| bias | vvar into the varactor gates | `.noise` of vvar, weighted by Kv | 1/(1+L) |
+| bias | vvar into the varactor gates | `.noise` of vvar, through the vco's gate network by `.ac` of the forced core | 1/(1+L) |
 | bias | icp_u into the pump | `.noise` of icp_u, through the bleed tracking error | N·2π/Icp · L/(1+L) |
 | ref | reference, pfd and divider | assumed white floor of -150 dBc/Hz at 150 MHz, raised by 20 log N | N · L/(1+L) |
 | mash | MASH 2-1 quantisation | third-order shaped modulus error | L/(1+L) |
-| mash | mismatch folding | bit-true MASH 2-1 phase through a pump whose up and down gains differ by the mismatch (2 % by default), with the measured bleed offset | N·2π/Icp · L/(1+L) |
+| mash | mismatch folding | bit-true MASH 2-1 phase through a pump whose up and down gains differ by the given mismatch, with the measured bleed offset | N·2π/Icp · L/(1+L) |
+
+The varactor bias resistors and the gate network sit inside the vco, so their `.noise` and `.ac`
+runs already carry the port's shape and get no further factor.
 
 ## 3. Approximations
 
@@ -44,38 +67,66 @@ The following simplifications are made, and each can move a share by a few tens 
 3. Noise near DC reaches the phase through the mean of ISF times noise amplitude, and noise near
    the m-th harmonic (m = 1 to 5) through the m-th Fourier coefficient. The coil loss is counted
    only near the harmonics.
-4. The varactor sensitivity to its gate is taken as minus that to its channel, and the sensitivity
-   to vvar as -Kv. The bank switches' bias resistors are left out.
-5. The pump's slow noise averages with the duty as amplitude and its white noise as power. The
-   up-only duty equals the measured bleed fraction, and the both-on duty is a 200 ps reset pulse.
-6. The bias outputs feed ideal 0.6 V loads in their `.noise` runs.
-7. The reference path is not simulated. Its floor is an assumption.
+4. The varactor sensitivity to its gate is taken as minus that to its channel. The bank switches'
+   bias resistors are left out.
+5. The port is one real pole, as the caller measures it. Its zero and any second pole are left out.
+6. The pump's slow noise averages with the duty as amplitude and its white noise as power. The
+   up-only duty equals the measured bleed fraction, and the both-on duty is the measured reset
+   pulse times the reference frequency.
+7. The bias outputs feed ideal 0.6 V loads in their `.noise` runs.
+8. The reference path is not simulated. Its floor is an assumption.
 
 ## 4. Use
 
-The script reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR`, or `--header`, `--netlist`
-and `--workdir`. It prints `jitter_ps` and one `jitter_<share>_ps` line for each share, with
-comment lines giving the loop set-up. `--plot PATH` draws the phase noise by share (as in
-`doc/phase_noise.png`), and `--mismatch` and `--ref-floor` change the two assumptions.
-`budget(header, netlist, workdir)` returns the same figures as a dict. A corner takes about five
-minutes on one core, most of it in the two 45 ns kick transients.
+The call below returns a dict.
+
+```
+budget(header, netlist, workdir, band, trim, vtune, mismatch, port_pole_hz,
+       ref_floor_dbc=-150.0, n_divide=26.6667)
+```
+
+A missing or out-of-range lock input raises `BudgetFailure` before any simulation, and so does every
+failed run or unreadable result. The keys below are the ones that callers use.
+
+| key | unit | meaning |
+|---|---|---|
+| `jitter_ps` | ps rms | total, 10 kHz to 75 MHz |
+| `jitter_vco_ps`, `jitter_cp_ps`, `jitter_filter_ps`, `jitter_bias_ps`, `jitter_ref_ps`, `jitter_mash_ps` | ps rms | share of each source |
+| `band`, `trim`, `vtune_v`, `mismatch`, `port_pole_hz`, `n_divide` | | the lock inputs as used |
+| `kv_hz_per_v`, `icp_a`, `bleed_fraction` | Hz/V, A | oscillator gain and pump at the lock point |
+| `reset_delay_s` | s | measured PFD both-on time |
+| `bandwidth_hz` | Hz | closed-loop -3 dB bandwidth with the port pole |
+| `offsets_hz`, `spectra` | Hz, rad²/Hz | phase noise by share, for plots |
+| `run_time_s` | s | wall time of the call |
+
+From the command line the script reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` (or
+`--header`, `--netlist` and `--workdir`) and takes `--band`, `--trim`, `--vtune`, `--mismatch`,
+`--port-pole` and optionally `--n-divide`. It prints `jitter_ps`, one `jitter_<share>_ps` line for
+each share and `reset_delay_ps`, and `--plot PATH` draws the phase noise by share.
+
+`doc/phase_noise.png` is generated by `signoff sim budget/phase_noise.toml phase_noise --corner tt`,
+whose bench command holds the lock inputs that were used. The plot prints them under the axes.
 
 ## 5. Results
 
-The table below gives the schematic estimates from the first-cut blocks (ps rms, 10 kHz to 75 MHz).
+The estimate below was made at tt by `signoff sim budget/phase_noise.toml phase_noise --corner tt` on
+the block schematics, at the lock point written in that file (band 3, trim 16, Vtune 0.509 V, mismatch
++0.26 %, port pole 24.84 MHz, N = 26.6667). It is an estimate from device noise, and the same run drew
+`doc/phase_noise.png`. The model bench makes the same call at every corner with its own lock points.
 
-| corner | total | vco | cp | filter | bias | ref | mash | Kv (MHz/V) | trim | bandwidth (MHz) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 °C, 1.2 V | 0.853 | 0.378 | 0.443 | 0.161 | 0.587 | 0.066 | 0.114 | 240 | 16 | 1.47 |
-| ss, 125 °C, 1.14 V | 0.953 | 0.443 | 0.453 | 0.187 | 0.677 | 0.067 | 0.088 | 229 | 16 | 1.48 |
-| ff, -40 °C, 1.26 V | 0.749 | 0.291 | 0.408 | 0.122 | 0.517 | 0.067 | 0.151 | 222 | 18 | 1.47 |
+| corner | total | vco | cp | filter | bias | ref | mash |
+|---|---|---|---|---|---|---|---|
+| tt, 27 °C, 1.2 V | 0.609 | 0.255 | 0.443 | 0.167 | 0.257 | 0.068 | 0.101 |
 
-Within the bias share the vvar path dominates (0.57 ps at tt), and within the vco share the
-varactor bias resistors do (0.36 ps at tt, against 0.11 ps from the tank nodes). The mismatch
-folding is zero at every corner because the bleed offset (2.7 VCO periods) exceeds the MASH phase
-swing (-1.8 to +2.0 periods). With the offset removed, the same model gives 0.23 ps at 2 % and
-0.46 ps at 4 % mismatch on the tt loop.
+The shares are in ps rms from 10 kHz to 75 MHz. At this lock point Kv is 246 MHz/V, Icp is 168 µA,
+the bandwidth with the port pole is 1.538 MHz and the PFD both-on time is 206 ps. Within the vco share
+the varactor bias network gives 0.23 ps and the tank nodes 0.11 ps. Within the bias share the tail
+current gives 0.20 ps and vvar 0.16 ps. The mismatch folding is negligible because the bleed offset
+(0.68 ns, 2.7 VCO periods) exceeds the MASH phase swing (-1.8 to +2.0 periods).
 
-Note that the cp share is an upper bound. Most of the pump's slow noise comes from the mirrors
-ahead of vbn, which scale the up source, the down sink and the bleed together and so cancel at lock,
-while approximation 5 treats them as independent.
+Note that the cp share is an upper bound. Most of the pump's slow noise comes from the mirrors ahead of
+vbn, which scale the up source, the down sink and the bleed together and so cancel at lock, while
+approximation 6 treats them as independent.
+
+A call took 380 to 475 s of wall time on one core while the other seven cores of the machine were
+busy, about half of it in the two ISF transients.
