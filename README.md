@@ -100,8 +100,7 @@ The sources are arranged as follows.
 
 | folder | contents |
 |---|---|
-| `blocks/src/` | hand-written block subcircuits, the design source, with the reason for each size beside the device |
-| `blocks/` | xschem schematics, symbols and netlists generated from the sources by `blocks/spice2sch.py` and xschem (`make netlists`) |
+| `blocks/` | xschem schematics and symbols, the design source, with the reason for each size beside the device, and the SPICE netlists that xschem writes from them (`make netlists`) |
 | `benches/` | ngspice benches driven by Python, and the shared measurement code `measure.py` |
 | `rtl/` | synthesisable SystemVerilog of the control logic, one module a file |
 | `model/` | Verilog-A oscillator and filter, XSPICE parts, the behavioural loop and the calibration table generator |
