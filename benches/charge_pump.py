@@ -197,9 +197,10 @@ def static_figures(header, netlist, workdir, codes=range(32)):
         i_up = results[f"mup_{tag}"]
         i_dn = -results[f"mdn_{tag}"]
         mismatch[vout] = (i_up - i_dn) / (0.5 * (i_up + i_dn)) * 100.0
+    # Every point reads the same unit source, so any measured point gives it.
     units = _parse(log, "UNIT")
-    if f"up_{NOMINAL_CODE}" not in units:
-        raise RuntimeError(f"no unit current for code {NOMINAL_CODE} (see charge_pump_dc.log)")
+    if not units:
+        raise RuntimeError("no unit current in the DC run (see charge_pump_dc.log)")
     return {
         "icp_ua": {code: 0.5 * (up[code] + dn[code]) for code in codes},
         "up_ua": up,
@@ -208,7 +209,7 @@ def static_figures(header, netlist, workdir, codes=range(32)):
         "bleed_ua": {code: results[f"bleed_{code}"] * 1e6 for code in (0, NOMINAL_CODE, 31)},
         "leak_na": {vout: results[f"leak_{vout:.1f}"] * 1e9 for vout in OUT_SWEEP},
         "off_na": results["off"] * 1e9,
-        "unit_ua": units[f"up_{NOMINAL_CODE}"] * 1e6,
+        "unit_ua": float(np.median(list(units.values()))) * 1e6,
     }
 
 

@@ -109,3 +109,101 @@ The table below lists each finding with its severity and its present cover.
      - blocks bandwidth
      - The two neighbouring codes are compared at the end and the nearer to balance is kept.
      - Balance midway between codes in ``tests/test_bw_cal.py``. The nearer code wins in most runs, not all, so the case is only partly covered.
+   * - L1
+     - Each varactor terminal is biased through 200 kOhm and coupled to the tank by 0.7 pF, so Vtune
+       reaches the varactor through a pole at 1.1 MHz, inside the loop, and no model carries it.
+     - blocks peaking and bandwidth
+     - 8 kOhm on every varactor terminal, pole 20.5 MHz or more, and a copy of the filter's output impedance on the gate bias node so both terminals follow the tank's common mode alike. The pole is measured at each corner and carried by ``vco.va``, the linear loop and the calibration table.
+     - Row osc_port_pole of bench ``osc`` at every corner and both temperature ends, the model bench's port measurement, and the fault ``varactor_bias_200k`` on row peaking. The ripple spur then misses at ss (-38.9 dBc), which stands in the pending list until the oscillator supply regulator.
+   * - L2
+     - 150 draws of the bit-exact calibration land -13.0 to +4.3 % off 1.5 MHz on the nominal filter
+       and -21.4 to -0.1 % with R and C 10 % low; one case ends on code 22 where 25 is ideal.
+     - blocks bandwidth
+     - The trim is a continuous estimate moved by each trial's score, its step halved at each change of sign, 20 trials, and the read window centred 10 cycles after the zero crossing.
+     - ``tests/test_bw_cal.py`` (draws at nominal, low and high R and C over gain 0.6 to 1.8, and the review's case, which now lands on code 26 where 25 is ideal), and the RTL replaying the bit-exact model's codes in ``tests/rtl/bw_cal_tb.sv``.
+   * - L3
+     - The model bench saw one channel, one step sign and one dither seed a corner, and quoted the
+       linear figure of a three-parameter pump law.
+     - blocks bandwidth evidence
+     - 200 draws of the bit-exact calibration a corner with the corner's measured filter, Kv, port and all 32 pump currents, over N 26.0 to 27.33, both step signs and many dither seeds, plus behavioural runs with the RTL.
+     - Bench ``model`` at every corner (bw_mhz is the worst draw, peaking_db the highest) with one behavioural run in CI and the rest in ``make model-runs``, whose results are not recorded yet.
+   * - L4
+     - The settle run started on target with 0.2 ns of phase error, so a pump that never turns on read
+       about 0 ppm, and its divider was an ideal counter.
+     - blocks lock evidence
+     - A settle run from a real frequency error with the port and a divider that follows its bench was written, but it did not finish a corner in 95 minutes, so the landed settle run stays in the bench.
+     - Not covered yet. The dead-pump run has not been made.
+   * - L5
+     - A count within 2 of 256 passed as lock (7800 ppm), a loop that never locks restarted without
+       end, and lock was not watched during calibration.
+     - degrades safety
+     - Lock needs the count tracked within one edge from the start of calibration and a sign that agrees with the logic's MASH prediction, over 512 clean cycles; three failed restarts raise error bit 5 and stop.
+     - Dead-pump and near-band cases of the logic bench (bench ``logic``), with the existing cases.
+   * - L6
+     - With the 0.41 V clock that the oscillator gives at ss, the first two cells miscount modulus 5 at
+       4.0 GHz and the whole divider gets 4 of 16 moduli wrong at 4.1 GHz.
+     - blocks lock at ss and divider_speed
+     - A latch per cell for its P bit, a faster first cell and converter.
+     - Not covered yet. The divider's own work will cover it with bench ``div`` at every corner.
+   * - L7
+     - At the slow library the MASH adders to p[3:0] take 8.7 ns against 5.35 ns, with band search,
+       the calibration read and cal_start also negative, falling-edge flops released on the rising
+       edge and a gated asynchronous reset.
+     - blocks flow_slack
+     - Carry-save MASH sums with one fast adder, a four-stage calibration read, band search decisions over two more cycles, registered cal_rst_n and falling-edge synchronisers of their own.
+     - ``flow/sta.sh`` after synthesis, slow +0.335 ns and fast +0.091 ns hold, outside CI. Routed slack is covered by the routed-flow work.
+   * - L8
+     - The MASH error taken on REF's falling edge and the step taken on FB's falling edge are cut by the
+       asynchronous clock groups.
+     - degrades margin
+     - Constrain the two captures or move them to a handshake.
+     - Not covered yet. The routed-flow work will cover it.
+   * - L9
+     - Bench ``push`` ran one band at 0.6 V with the loop factor fixed at 1.02.
+     - degrades margin
+     - Bench ``push`` runs the Vtune ends of the bands that cover 3.9 and 4.1 GHz and takes the loop factor at 10 MHz from the model at the corner.
+     - Row ripple_spur of bench ``push`` at every corner.
+   * - L10
+     - Output-buffer swing and duty, pump mismatch and leakage, PFD reset delay, vmid settling and
+       bias start-up were checked only outside CI, and the vmid check drove an ideal switch.
+     - degrades margin, breaks a rule
+     - Benches with rows of the project's own at every corner.
+     - Not covered yet. The routed-flow work will cover it.
+   * - L11
+     - ``bias``, ``cp`` and ``lf`` had no wire loads, and ``osc`` loaded the tank with ideal R and C.
+     - breaks a rule
+     - Wire loads in ``bias``, ``cp`` and ``lf``, and the oscillator benches load the tank with the ``lf`` block.
+     - Benches ``osc`` and ``push``, and the schematics.
+   * - L12
+     - At ff the tank swings 0.66 to 2.1 V, so the varactor oxide sees about 1.6 V against 1.65 V.
+     - degrades reliability
+     - No amplitude control was added. With the port change the largest thin-oxide voltage is 1.545 V (varactor, ff, -40 °C), a 0.1 V margin, now held by a row.
+     - Row osc_oxide of bench ``osc`` at every corner and both temperature ends.
+   * - L13
+     - The noise budget picked its own trim and band and assumed 2 % mismatch and a 200 ps reset
+       delay.
+     - degrades jitter margin
+     - The budget takes the calibrated band, trim and Vtune, the pump's measured mismatch and the port from the model bench, and measures the PFD's reset delay at the corner.
+     - Bench ``model`` (jitter_ps) and ``tests/test_noise_budget.py``.
+   * - L14
+     - The model bench fell back to nominal blocks when a bench import failed and still printed
+       figures, and the trial run read at cycle 53 against the table's 55.
+     - breaks a rule
+     - The model bench's fallbacks are removed. The trial run's read point is not yet tied to the table.
+     - ``tests/test_loop_model.py``. The trial run's read point is not covered yet.
+   * - L15
+     - Every schematic was written from a ``.cir`` file by a script, so none was kept by hand.
+     - breaks the style
+     - The writer and the ``.cir`` files are removed. The xschem schematics are the design source and
+       ``make netlists`` writes the SPICE netlists from them.
+     - ``tests/test_netlists.py`` writes every netlist with xschem and compares it with the committed one.
+   * - L16
+     - The pump bench set its trim from a constant loop gain, not from the calibration.
+     - cosmetic
+     - Take the trim from the calibration at the corner.
+     - Not covered yet. The routed-flow work will cover it.
+   * - L17
+     - CI took 65 to 75 minutes on 8 cores against the 30-minute aim.
+     - slows every landing
+     - Sweeps are make targets (``model-runs``, ``crossings``), bench ``div`` waits outside CI for the divider's work, and the oscillator-port fault waits in the pending list.
+     - Not covered yet. The check run of this release took about 100 minutes on 8 cores, because the model, push and loop benches each take 20 to 45 minutes a corner.

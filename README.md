@@ -30,32 +30,38 @@ worst corner is named, and ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °
 
 | row | limit | result, worst corner | source and run | status |
 |---|---|---|---|---|
-| osc_low | at most 3.9 GHz | 3.805 GHz (ff, -40 °C) | schematic, bench `osc`, 6 runs | met |
-| osc_high | at least 4.1 GHz | 4.173 GHz (ss, -40 °C) | schematic, bench `osc`, 6 runs | met |
-| osc_overlap | at least 25 % | 40.6 % (ss, -40 °C) | schematic, bench `osc`, 6 runs | met |
-| bandwidth | 1.35 to 1.65 MHz | 1.404 (tt) to 1.566 MHz (ss) | model, bench `model`, calibration from trim 0 and 31 | met |
-| peaking | at most 2 dB | 1.87 dB (ff) | model, bench `model` | met |
-| jitter | at most 1.5 ps | 1.00 ps (ss) | model, bench `model`, estimate from device noise | met |
-| lock_time | at most 40 µs | 36.0 µs (ss) | model, bench `model`, enable to 10 ppm | met |
-| ref_spur | at most -45 dBc | -75.4 dBc (ff) | schematic, bench `pump` | met |
-| ref_spur_mismatch | at most -45 dBc | -77.75 dBc (sample 6) | schematic, bench `pump`, 8 samples at tt | met |
-| ripple_spur | at most -40 dBc | -41.2 dBc (ff) | schematic, bench `push`, model transfer 1.02 | met |
+| osc_low | at most 3.9 GHz | 3.818 GHz (ff, 125 °C) | schematic, bench `osc`, 6 runs | met |
+| osc_high | at least 4.1 GHz | 4.207 GHz (ss, -40 °C) | schematic, bench `osc`, 6 runs | met |
+| osc_overlap | at least 25 % | 45.0 % (ss, -40 °C) | schematic, bench `osc`, 6 runs | met |
+| osc_port_pole (own) | at least 8.8 MHz | 20.5 MHz (ss, 125 °C) | schematic, bench `osc`, AC from Vtune to the varactor | met |
+| osc_oxide (own) | at most 1.65 V | 1.545 V (ff, -40 °C) | schematic, bench `osc`, settled transient | met |
+| bandwidth | 1.35 to 1.65 MHz | 1.385 (ff) to 1.577 MHz (ss) | model, bench `model`, worst of 200 calibration draws and the behavioural run | met |
+| peaking | at most 2 dB | 1.994 dB (ff) | model, bench `model`, highest of the same draws | met |
+| jitter | at most 1.5 ps | 0.749 ps (ss) | model, bench `model`, estimate from device noise at the calibrated lock point | met |
+| lock_time | at most 40 µs | 35.96 µs (ss) | model, bench `model`, behavioural run with the RTL, enable to 10 ppm | met |
+| ref_spur | at most -45 dBc | @REFSPUR@ | schematic, bench `pump` | met |
+| ref_spur_mismatch | at most -45 dBc | -77.93 dBc (sample 7) | schematic, bench `pump`, 8 samples at tt | met |
+| ripple_spur | at most -40 dBc | @RIPPLE@ | schematic, bench `push`, Vtune ends of the covering bands, loop factor from the model | pending |
 | divider_speed | at least 4.7 GHz | 3.0 GHz (ss) | schematic, bench `div` | pending |
-| power | at most 90 mW | 14.0 mW (tt), logic not included | schematic, bench `power`, whole loop on transistors started in lock | met |
-| lock_tt | at most 10 ppm | -0.33 ppm over the last 1 µs of 3.5 µs (tt) | settle run of bench `loop` at tt, from preset band 3, trim 16, Vtune 0.6145 V and a phase error | met |
-| lock | at most 10 ppm | 6.68 ppm (ss) | settle runs of bench `loop` at every corner | met |
-| lock_cycles | no error | 0 wrong counts and 0 wrong-sign corrections at tt, ss and ff | cycles runs of bench `loop`, whole loop on transistors for ten reference cycles | met |
-| model_match | at most 20 % | not measured | comparison not built | pending |
-| logic_bench | no failure | 0 of 75 checks | RTL, bench `logic` (Icarus, loop closed around the model's equations) | met |
-| logic_reset | no unknown output | 0 | RTL, bench `logic` (Icarus reset test) | met |
-| flow_slack | at least 0 ns | -3.38 ns (slow) | routed logic, `make flow`, recorded outside CI | pending |
-| flow_violations | none | 0 | routed logic, `make flow`, recorded outside CI | pending |
+| power | at most 90 mW | @POWER@ | schematic, bench `power`, whole loop on transistors started in lock | met |
+| lock_tt | at most 10 ppm | @LOCKTT@ | settle run of bench `loop` at tt, started on target (see below) | met |
+| lock | at most 10 ppm | @LOCK@ | settle runs of bench `loop` at every corner | met |
+| lock_cycles | no error | @CYCLES@ | cycles runs of bench `loop`, whole loop on transistors for ten reference cycles | met |
+| model_match | at most 20 % | not measured | comparison not in the bench | pending |
+| logic_bench | no failure | @LOGIC@ | RTL, bench `logic` (Icarus, loop closed around the model's equations) | met |
+| logic_reset | no unknown output | @RESET@ | RTL, bench `logic` (Icarus reset test) | met |
+| flow_slack | at least 0 ns | -3.38 ns (slow), recorded before the logic was reworked | routed logic, `make flow`, outside CI | pending |
+| flow_violations | none | 0 | routed logic, `make flow`, outside CI | pending |
 
-The stretch rows and design targets are printed by the same run. Jitter (1.00 ps) meets the 1.2 ps
+The stretch rows and design targets are printed by the same run. Jitter (0.75 ps) meets the 1.2 ps
 stretch row and misses the 0.5 ps target. The reference spur meets the -50 dBc stretch row. The
-ripple spur misses the -46 dBc target at tt and ff, because pushing is 13 to 17 MHz/V against the
-10 MHz/V design target. The bandwidth misses the ±5 % target at tt and ff, where the calibration
-lands one trim code low.
+bandwidth misses the ±5 % target at tt (-6.0 %), ss (+5.1 %) and ff (-7.6 %), on 3, 1 and 9 of the
+200 draws. After synthesis, and before routing, the logic meets setup and hold at the slow and fast
+libraries with a 5 % derate (`flow/sta.sh`, slow setup +0.335 ns, fast hold +0.091 ns).
+
+The ripple spur no longer holds at ss. Moving the varactor's control-port pole from 1.1 MHz to above
+20 MHz (the loop would otherwise peak by 8.4 dB) lets the varactor's nodes follow only a third of the
+supply ripple, which exposes its body effect. The oscillator supply regulator is the planned fix.
 
 The whole transistor loop runs at about 2.3 hours per simulated microsecond (650 devices, 1.5 ps mean
 step), so the loop rows use the two runs that the specification allows in its place. The settle run
@@ -63,9 +69,18 @@ keeps bias, PFD, pump, filter and the control buffers on transistors, with the o
 behavioural and the oscillator's curve measured on the transistor oscillator at the same corner. The
 cycles run checks ten reference cycles of the whole loop on transistors, started in lock. At typical a
 third run performs the first calibration step on the transistor PFD and prints the signs that the
-logic read. The plots are `doc/osc_tuning.png` (bench `osc` with `--plot` at tt, schematic),
-`doc/lock_transient.png` (settle run of bench `loop` at tt) and `doc/phase_noise.png` (noise budget at
-tt, an estimate from device noise).
+logic read. The settle run still starts on the oscillator curve's lock point with a small phase
+error, and its oscillator leaves out the varactor port, so a pump that never turned on would also pass
+it. A settle run from a real frequency error with the port was written but did not finish a corner in
+95 minutes, so the lock rows rest on the landed run until a faster oscillator model replaces it.
+
+The plots are `doc/osc_tuning.png` (bench `osc` with `--plot` at tt, schematic, drawn before the port
+change), `doc/lock_transient.png` (settle run of bench `loop` at tt) and `doc/phase_noise.png` (noise
+budget at tt at band 3, trim 16 and Vtune 0.509 V, an estimate from device noise, drawn by
+`signoff sim budget/phase_noise.toml phase_noise --corner tt`). Sweeps that CI leaves out are make
+targets: `make model-runs` (four more behavioural runs a corner, not yet recorded with this release's
+logic) and `make crossings` (each block's shortest bench at the crossings of the specification's
+ranges, recorded in `doc/crossings.md`, 14 of 24 runs made).
 
 ## 2. Commands
 

@@ -12,11 +12,18 @@ modulus over 23 to 31. A tri-state PFD drives a current-steering pump whose unit
 voltage across an rppd resistor of the filter's own kind, so Icp R tracks a voltage. The type-II
 third-order passive filter is built of rppd and cap_cmim.
 
+The varactor's terminals are biased through 8 kΩ, so Vtune reaches the varactor through a pole above
+20 MHz, more than twenty times the loop crossover. The gate side is biased from a node that carries a
+copy of the filter's output impedance, so the tank's common mode moves both terminals alike.
+
 The loop bandwidth is set on chip. The logic applies a fractional step at the modulator input for M
-reference cycles, which is a known phase step, reads the PFD's sign flip-flop in a window around the
-zero-crossing time that the 1.5 MHz target predicts, subtracts its own accumulated MASH error from the
-prediction, and runs a 5-bit successive approximation on the pump trim. The search ends by comparing
-the final code with its neighbour and keeping the one nearer to balance.
+reference cycles, which is a known phase step, and reads the PFD's sign flip-flop in a window centred
+on the cycle that the t_zc register holds (10 cycles after the zero crossing that the 1.5 MHz target
+predicts, where R and C at ±10 % balance at the target loop gain). Each read is compared with the sign
+predicted from the nominal response plus the logic's own accumulated MASH error. The trim is a
+continuous estimate with four fractional bits, moved after each trial by the trial's score. Its step
+is halved at every change of the score's sign, with a floor that rises with the trial count, and the
+code is the rounded estimate after 20 trials.
 
 ## 2. Operating conditions
 
@@ -60,13 +67,18 @@ The sequencer runs these steps from enable. The cycle counts are reset values of
 | step | action | time |
 |---|---|---|
 | 1 | bias and oscillator start, filters shorted (`fast`), Vtune forced to vmid | 300 REF cycles |
-| 2 | band search, 3-bit successive approximation then the neighbouring band, each count over 176 REF cycles with the modulator held | 742 REF cycles |
+| 2 | band search, 3-bit successive approximation then the neighbouring band, each count over 176 REF cycles with the modulator held | 750 REF cycles |
 | 3 | force released, pump on at the start trim, acquisition | 750 REF cycles |
-| 4 | bandwidth calibration with the bleed off | 2944 REF cycles |
-| 5 | bleed on, settle, lock raised after one good 256-cycle window | 600 REF cycles or more |
+| 4 | bandwidth calibration with the bleed off, 3 warm-up pulses and 20 trials of 128 REF cycles | 2944 REF cycles |
+| 5 | bleed on, settle, lock raised after 512 clean cycles | 600 REF cycles or more |
 
-A new frequency word, a failed lock window or a lost reference sends the sequence back to step 2.
-A watchdog clocked by FB drops lock and the pump when REF stops.
+Lock needs two conditions. The FB edges must track the REF cycles within one edge, counted from the
+start of calibration, and the sign must never report FB early while the logic's own MASH error
+predicts FB at least 2.2 VCO periods late. These mean 161 ppm on the fast side and about 240 ppm on
+the slow side at the moment lock is raised, and while lock is held every 200 000-cycle span stays
+within 10 ppm. A new frequency word, a loss of lock or a lost reference sends the sequence back to
+step 2. After three failed restarts the sequence stops and raises error bit 5 until a new word or
+enable. A watchdog clocked by FB drops lock and the pump when REF stops.
 
 ## 5. Registers
 
@@ -77,9 +89,9 @@ The register port is synchronous to REF (4-bit address, 32-bit data).
 | 0 | FREQ | [19:0] fraction, [24:20] integer (26, or 27 with a fraction of at most 0x55556) |
 | 1 | MODE | [0] enable, [1] half rate, [2] dither, [3] restart on loss of lock |
 | 2 | PRESET | [2:0] band, [7:3] trim, [8] skip band search, [9] skip calibration, [10] release force |
-| 3 | CAL | [5:0] M, [13:6] t_zc, [17:14] window |
+| 3 | CAL | [5:0] M (reset 24), [13:6] read-window centre after the step (reset 67), [17:14] window (reset 15) |
 | 4 | STATUS | [0] lock, [3:1] step, [6:4] band, [11:7] trim, [12] calibration done, [20:13] disagreements |
-| 5 | ERROR | [0] trim limit, [1] modulus range, [2] REF lost, [3] loss of lock (sticky), [4] word refused; write 1 to clear |
+| 5 | ERROR | [0] trim limit, [1] modulus range, [2] REF lost, [3] loss of lock (sticky), [4] word refused, [5] restart limit; write 1 to clear |
 
 ## 6. Results
 

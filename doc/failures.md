@@ -13,6 +13,10 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | Static pushing of -32 MHz/V | The plain mirror tail followed vdd by about 1 mA/V | Cascoded tail. The first cascode starved at ss 125 °C (+69 MHz/V), so its gate shift became 1.2 kΩ with 32 µm fingers |
 | Pushing of -73 MHz/V at 10 MHz against -4 MHz/V static | The AC-coupled varactor nodes, biased through 20 kΩ, fed tank common-mode ripple into the soft local vvar node | 200 kΩ bias resistors, giving +13 to +19 MHz/V. The rest is the varactor's body effect and stays open against the 10 MHz/V design target |
 | Bands 35 to 50 MHz low once the real divider and buffer loaded the tank | Their input capacitance was larger than the first estimate | Fixed tank capacitance trimmed from 0.44 to 0.38 pF |
+| Varactor port pole at 1.1 MHz, inside the 1.5 MHz loop (peaking 8.4 dB with the pole in the loop) | 200 kOhm bias resistors into the 0.7 pF coupling capacitors | 8 kOhm on every varactor terminal, pole 20.5 MHz or more at every corner and both temperature ends (bench `osc`) |
+| 7.5 % of the supply ripple on the varactor's control voltage at 10 MHz with 8 kOhm | The gate bias node and Vtune had unequal impedance, so the tank common mode moved gate and channel by different amounts | The gate bias node (vvarg) carries a copy of the filter's output impedance, 0.1 to 0.6 % left |
+| Open: ripple spur -38.9 dBc at ss against -40 dBc (bench `push`), -37.8 dBc at ff, 125 °C and 1.14 V (crossings) | With the fast port the varactor nodes follow only about a third of the supply ripple, which exposes the varactor's body effect and the amplitude's dependence on vdd (+10 to +23 MHz/V at Vtune 0.3 V, -14 to -19 MHz/V at 0.9 V) | An oscillator supply regulator is the planned fix |
+| Osc bench 500 to 1000 ppm above the whole loop's oscillator | Nodes still settle with a time constant near 10 ns after start-up, and the bench's tank was not loaded as in the loop | Tank now loaded by the lf block, divider cell and buffer; the settling is open |
 
 ## 2. Divider (`div23_cml`, `div23_tspc`, `divider`)
 
@@ -64,7 +68,13 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | Band search biased one count high (about 22 MHz) | The count was read one cycle after its window closed | Count latched at the last cycle of the window |
 | Calibration pulled towards low codes | The loop's own response to the MASH noise, seen through the sign, was not in the prediction | Folded into the table |
 | Calibration ended one or two codes high | Two warm-up pulses, ties that kept the bit, and one trial for the coarse bits | Three warm-up pulses, alternating ties, two trials for the coarse bits |
-| Open: slow-corner setup slack of -3.4 ns after routing | Single-cycle paths in mash21, band_search and bw_cal | Pipelining is planned |
+| Calibration 13 to 21 % off 1.5 MHz on some channels and seeds | Trim bits 4 and 3 were decided on two trials each, and the closing neighbour test could not undo a wrong move of 4 or 8 codes | A continuous trim estimate with 4 fractional bits moved by the trial score, its step halved at every change of sign, 20 trials |
+| Search balanced about 1 % of loop gain high | The table's noise correction was built from positive-step channels only | Correction pooled over 16 channels, negative steps mirrored |
+| ±5 % of bandwidth from R and C alone | A read at the zero crossing is sensitive to the filter's RC zero | Read window centred 10 cycles after the crossing (t_zc register 57 to 67), where R and C at ±10 % balance at the target gain |
+| Calibration read -4.5 ns at the slow library | Counter, table, compare, score and decision in one cycle | Four-stage read pipeline and one update operation a cycle |
+| MASH paths -2.5 ns after synthesis | Multi-operand sums mapped to a rippled final adder, and resource sharing moved the load select ahead of the adders | Carry-save sums with one fast adder, select written as gates after both sums, load registered from the synchroniser |
+| Falling-edge reset recovery -2.9 ns | Falling-edge flops released their reset on the rising edge | Falling-edge synchronisers of their own |
+| Lock asserted at 7800 ppm, a dead loop restarted without end | A count within 2 of 256 qualified lock, and no restart limit | Count tracked within one edge from the start of calibration, sign against the logic's own MASH prediction, 512 clean cycles, three restarts then error bit 5 |
 
 ## 6. Loop benches and model
 
@@ -86,3 +96,8 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | OpenVAF refused the filter model | `force` is a Verilog-A keyword | Port renamed |
 | Routing stopped with GRT-0116 in incremental repair | Congestion report in the incremental re-route | Incremental repair skipped |
 | Noise budget overstated pump and bias noise | Slow noise weighted by duty as power, and icp_u noise taken straight through though every pump current mirrors it | Slow and white parts split, icp_u noise counted only through the bleed's tracking error |
+| Model bench printed figures from nominal blocks when a block bench was missing | Fallback values for the oscillator, pump and filter | Fallbacks removed, a failed measurement fails the bench |
+| Model calibration 7 to 10 codes high in the behavioural run | The ngspice wrapper of the logic kept t_zc 57 after the table moved to 67 | One value, checked by a test against the table |
+| Model oscillator band 0 ran at the default 4.26 GHz | ngspice drops the first parameter of an OSDI `.model` card when the type touches "(" | A space after the type, with a test |
+| Model chose another band than the band search | The model took the Vtune nearest vmid, the logic counts at vmid | The model takes the frequency at vmid nearest the target |
+| Open: reworked settle run (frequency error, port, model_match) did not finish a tt corner in 95 minutes | The 4 GHz XSPICE oscillator and counter over 10 µs | The landed settle run stays in the bench; a phase-domain oscillator is the planned fix |
