@@ -114,7 +114,7 @@ The table below lists each finding with its severity and its present cover.
        reaches the varactor through a pole at 1.1 MHz, inside the loop, and no model carries it.
      - blocks peaking and bandwidth
      - 8 kOhm on every varactor terminal, pole 20.5 MHz or more, and a copy of the filter's output impedance on the gate bias node so both terminals follow the tank's common mode alike. The pole is measured at each corner and carried by ``vco.va``, the linear loop and the calibration table.
-     - Row osc_port_pole of bench ``osc`` at every corner and both temperature ends, the model bench's port measurement, and the fault ``varactor_bias_200k`` on row peaking. The ripple spur then misses at ss (-38.9 dBc), which stands in the pending list until the oscillator supply regulator.
+     - Row osc_port_pole of bench ``osc`` at every corner and both temperature ends, the model bench's port measurement, and the fault ``varactor_bias_200k`` (peaking 20.3 dB at tt in the model bench, run outside CI). The ripple spur then misses at ss (-38.9 dBc), which stands in the pending list until the oscillator supply regulator.
    * - L2
      - 150 draws of the bit-exact calibration land -13.0 to +4.3 % off 1.5 MHz on the nominal filter
        and -21.4 to -0.1 % with R and C 10 % low; one case ends on code 22 where 25 is ideal.
@@ -162,7 +162,7 @@ The table below lists each finding with its severity and its present cover.
      - Bench ``push`` ran one band at 0.6 V with the loop factor fixed at 1.02.
      - degrades margin
      - Bench ``push`` runs the Vtune ends of the bands that cover 3.9 and 4.1 GHz and takes the loop factor at 10 MHz from the model at the corner.
-     - Row ripple_spur of bench ``push`` at every corner.
+     - Row ripple_spur of bench ``push`` at every corner, run in the release's check run and kept outside CI until the oscillator supply regulator, because it takes 26 minutes a corner.
    * - L10
      - Output-buffer swing and duty, pump mismatch and leakage, PFD reset delay, vmid settling and
        bias start-up were checked only outside CI, and the vmid check drove an ideal switch.
@@ -205,5 +205,5 @@ The table below lists each finding with its severity and its present cover.
    * - L17
      - CI took 65 to 75 minutes on 8 cores against the 30-minute aim.
      - slows every landing
-     - Sweeps are make targets (``model-runs``, ``crossings``), bench ``div`` waits outside CI for the divider's work, and the oscillator-port fault waits in the pending list.
+     - Sweeps are make targets (``model-runs``, ``crossings``), benches ``div`` and ``push`` wait outside CI for the divider and the oscillator supply regulator, and the oscillator-port fault waits in the pending list.
      - Not covered yet. The check run of this release took about 100 minutes on 8 cores, because the model, push and loop benches each take 20 to 45 minutes a corner.

@@ -23,8 +23,9 @@ and trims the pump current until the signs balance.
 
 ## 1. Results
 
-Every figure below comes from `signoff run signoff/hutch-tone.toml` (the CI run of this release,
-one run per corner or sample), on the blocks' schematics with wire loads. Nothing is extracted yet.
+Every figure below comes from one `signoff run signoff/hutch-tone.toml` on a clean clone of this
+release (one run per corner or sample), on the blocks' schematics with wire loads, made before benches
+`div` and `push` left CI to keep CI inside its time. Nothing is extracted yet.
 "Model" marks a figure of the behavioural loop fitted to the transistor blocks at that corner. The
 worst corner is named, and ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °C.
 
@@ -39,17 +40,17 @@ worst corner is named, and ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °
 | peaking | at most 2 dB | 1.994 dB (ff) | model, bench `model`, highest of the same draws | met |
 | jitter | at most 1.5 ps | 0.749 ps (ss) | model, bench `model`, estimate from device noise at the calibrated lock point | met |
 | lock_time | at most 40 µs | 35.96 µs (ss) | model, bench `model`, behavioural run with the RTL, enable to 10 ppm | met |
-| ref_spur | at most -45 dBc | @REFSPUR@ | schematic, bench `pump` | met |
+| ref_spur | at most -45 dBc | -78.28 dBc (tt); ss -80.94 dBc in a rerun after a fix of the bench's unit-current read; ff not rerun | schematic, bench `pump` | met at tt and ss |
 | ref_spur_mismatch | at most -45 dBc | -77.93 dBc (sample 7) | schematic, bench `pump`, 8 samples at tt | met |
-| ripple_spur | at most -40 dBc | @RIPPLE@ | schematic, bench `push`, Vtune ends of the covering bands, loop factor from the model | pending |
-| divider_speed | at least 4.7 GHz | 3.0 GHz (ss) | schematic, bench `div` | pending |
+| ripple_spur | at most -40 dBc | -38.89 dBc (ss, band 1, Vtune 0.3 V, 22.6 MHz/V) | schematic, bench `push` (outside CI), Vtune ends of the covering bands, loop factor 1.005 from the model | pending |
+| divider_speed | at least 4.7 GHz | 3.0 GHz (ss) | schematic, bench `div` (outside CI) | pending |
 | power | at most 90 mW | @POWER@ | schematic, bench `power`, whole loop on transistors started in lock | met |
 | lock_tt | at most 10 ppm | @LOCKTT@ | settle run of bench `loop` at tt, started on target (see below) | met |
 | lock | at most 10 ppm | @LOCK@ | settle runs of bench `loop` at every corner | met |
 | lock_cycles | no error | @CYCLES@ | cycles runs of bench `loop`, whole loop on transistors for ten reference cycles | met |
 | model_match | at most 20 % | not measured | comparison not in the bench | pending |
-| logic_bench | no failure | @LOGIC@ | RTL, bench `logic` (Icarus, loop closed around the model's equations) | met |
-| logic_reset | no unknown output | @RESET@ | RTL, bench `logic` (Icarus reset test) | met |
+| logic_bench | no failure | 0 of 95 checks | RTL, bench `logic` (Icarus, loop closed around the model's equations) | met |
+| logic_reset | no unknown output | 0 | RTL, bench `logic` (Icarus reset test) | met |
 | flow_slack | at least 0 ns | -3.38 ns (slow), recorded before the logic was reworked | routed logic, `make flow`, outside CI | pending |
 | flow_violations | none | 0 | routed logic, `make flow`, outside CI | pending |
 
