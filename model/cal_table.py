@@ -25,7 +25,8 @@ KV_LOW       = 150e6               # Hz/V, lowest Kv of the window
 BW_TARGET    = 1.5e6
 
 # Design value of the oscillator's control-port pole (Vtune to the
-# varactor). Replace it by the oscillator bench's figure once measured.
+# varactor). The osc bench measures 20.5 to 29 MHz over corners and
+# temperature, so the table is built below every measured pole.
 PORT_POLE_HZ = 15e6
 
 # The pulse area (STEP * M_CYCLES = 3 VCO periods) is set by the Vtune
