@@ -491,7 +491,7 @@ def main():
     parser = argparse.ArgumentParser(description="closed loop from preset codes, and transistor cycles")
     parser.add_argument("--corner", help="run outside the sign-off tool at this corner")
     parser.add_argument("--plot", metavar="PATH", help="draw the lock transient to a PNG")
-    parser.add_argument("--runs", default="settle,cycles,trial", help="comma-separated runs")
+    parser.add_argument("--runs", default="settle,cycles", help="comma-separated runs, of settle, cycles and trial")
     parser.add_argument("--stop", type=float, default=SETTLE_STOP_S, help="settle run length in seconds")
     parser.add_argument("--reuse-curve", action="store_true", help="take the oscillator curve of the last run in this folder")
     arguments = parser.parse_args()

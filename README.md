@@ -68,9 +68,9 @@ The whole transistor loop runs at about 2.3 hours per simulated microsecond (650
 step), so the loop rows use the two runs that the specification allows in its place. The settle run
 keeps bias, PFD, pump, filter and the control buffers on transistors, with the oscillator and divider
 behavioural and the oscillator's curve measured on the transistor oscillator at the same corner. The
-cycles run checks ten reference cycles of the whole loop on transistors, started in lock. At typical a
-third run performs the first calibration step on the transistor PFD and prints the signs that the
-logic read. The settle run still starts on the oscillator curve's lock point with a small phase
+cycles run checks ten reference cycles of the whole loop on transistors, started in lock. A third
+run, outside CI (`python3 benches/loop.py --corner tt --runs trial`), performs the first calibration
+step on the transistor PFD and prints the signs that the logic read. The settle run still starts on the oscillator curve's lock point with a small phase
 error, and its oscillator leaves out the varactor port, so a pump that never turned on would also pass
 it. A settle run from a real frequency error with the port was written but did not finish a corner in
 95 minutes, so the lock rows rest on the landed run until a faster oscillator model replaces it.

@@ -106,9 +106,16 @@ bench uses the two runs that the specification allows in its place. The settle r
 pump, filter and the control buffers on transistors with the oscillator and divider behavioural, the
 oscillator's curve measured on the transistor oscillator at the same corner, and runs from preset codes
 with a phase error. The cycles run puts the whole loop on transistors, started in lock, and checks ten
-reference cycles for the right count and a correction of the right sign. At typical a third run, on
-the settle run's circuit, performs the first calibration trial on the transistor PFD and prints the
-signs that it read.
+reference cycles for the right count and a correction of the right sign. A third run at typical,
+outside CI, performs the first calibration trial on the settle run's circuit and prints the signs that
+the transistor PFD gave.
+
+The model bench measures the oscillator's bands and control port, all 32 pump codes and the filter at
+the corner, then draws 200 calibrations of the bit-exact search over channels (N 26.0 to 27.33), step
+signs and dither seeds on the linear loop with the port. Bandwidth and peaking are the worst of those
+draws and of one behavioural ngspice run of the whole sequence with the RTL, which also gives the lock
+time. The jitter is the noise budget's estimate at that run's calibrated band, trim and Vtune, with
+the pump's measured mismatch and the PFD's reset delay measured at the corner.
 
 Phase noise and jitter are estimates from `.noise` of the blocks and the oscillator's impulse
 sensitivity, integrated through the loop in `budget/noise_budget.py`. ngspice devices are silent in
