@@ -114,8 +114,9 @@ The model bench measures the oscillator's bands and control port, all 32 pump co
 the corner, then draws 200 calibrations of the bit-exact search over channels (N 26.0 to 27.33), step
 signs and dither seeds on the linear loop with the port. Bandwidth and peaking are the worst of those
 draws and of one behavioural ngspice run of the whole sequence with the RTL, which also gives the lock
-time. The jitter is the noise budget's estimate at that run's calibrated band, trim and Vtune, with
-the pump's measured mismatch and the PFD's reset delay measured at the corner.
+time. The jitter is the noise budget's estimate at the 4.0 GHz channel's band and Vtune with the trim
+of the nearest calibration draw, the pump's measured mismatch and the PFD's reset delay measured at the
+corner.
 
 Phase noise and jitter are estimates from `.noise` of the blocks and the oscillator's impulse
 sensitivity, integrated through the loop in `budget/noise_budget.py`. ngspice devices are silent in
