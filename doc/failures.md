@@ -102,4 +102,4 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | Model chose another band than the band search | The model took the Vtune nearest vmid, the logic counts at vmid | The model takes the frequency at vmid nearest the target |
 | Open: reworked settle run (frequency error, port, model_match) did not finish a tt corner in 95 minutes | The 4 GHz XSPICE oscillator and counter over 10 µs | The landed settle run stays in the bench; a phase-domain oscillator is the planned fix |
 | Pump bench printed a 5 µA unit current at ss and ff, then failed once the default was removed | Its trim search measures codes near the calibrated one, which need not include code 16, and the unit current was read at code 16 alone | The unit source is the same at every point, so any measured point gives it; none at all fails the bench |
-| Power bench reached its 30-minute limit in the check run | The whole transistor loop with the added wire loads and the logic's later pump start, on a fully loaded machine | Limit of 60 minutes for that bench; the run itself is unchanged |
+| Power bench reached its 30-minute limit in the check run | The whole-loop transient starts 14 minutes into the bench, after the oscillator curve and the start run, and did not end inside the rest of the 30 minutes on a fully loaded machine | Limit of 60 minutes for that bench; the run itself is unchanged |
