@@ -46,8 +46,8 @@ worst corner is named, and ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °
 | divider_speed | at least 4.7 GHz | 3.0 GHz (ss) | schematic, bench `div` (outside CI) | pending |
 | power | at most 90 mW | not measured: the check run's bench reached its 30-minute limit, now 60 (14.0 mW in the previous release) | schematic, bench `power`, whole loop on transistors started in lock | open in the check run |
 | lock_tt | at most 10 ppm | 0.51 ppm over the last 1 µs of 3.5 µs (tt) | settle run of bench `loop` at tt, started on target (see below) | met |
-| lock | at most 10 ppm | @LOCK@ | settle runs of bench `loop` at every corner | met |
-| lock_cycles | no error | 0 wrong counts and 0 wrong-sign corrections at tt@CYCLESMORE@ | cycles runs of bench `loop`, whole loop on transistors for ten reference cycles | met |
+| lock | at most 10 ppm | 3.11 ppm (ss); tt 0.51, ff 0.07 | settle runs of bench `loop` at every corner | met |
+| lock_cycles | no error | 0 wrong counts and 0 wrong-sign corrections at tt, ss and ff | cycles runs of bench `loop`, whole loop on transistors for ten reference cycles | met |
 | model_match | at most 20 % | not measured | comparison not in the bench | pending |
 | logic_bench | no failure | 0 of 95 checks | RTL, bench `logic` (Icarus, loop closed around the model's equations) | met |
 | logic_reset | no unknown output | 0 | RTL, bench `logic` (Icarus reset test) | met |
