@@ -151,7 +151,7 @@ The table below lists each finding with its severity and its present cover.
        edge and a gated asynchronous reset.
      - blocks flow_slack
      - Carry-save MASH sums with one fast adder, a four-stage calibration read, band search decisions over two more cycles, registered cal_rst_n and falling-edge synchronisers of their own.
-     - ``flow/sta.sh`` after synthesis, slow +0.335 ns and fast +0.091 ns hold, outside CI. Routed slack is covered by the routed-flow work.
+     - ``flow/sta.sh`` after synthesis, slow setup +0.335 ns and fast hold +0.091 ns, outside CI. Routed slack is covered by the routed-flow work.
    * - L8
      - The MASH error taken on REF's falling edge and the step taken on FB's falling edge are cut by the
        asynchronous clock groups.
