@@ -41,9 +41,27 @@ TRIM_CODES   = tuple(range(32))
 # Design values of the drawn filter. They only start the fit.
 FILTER_START = {"r": 3.9e3, "c1": 220e-12, "c2": 10.5e-12, "r3": 4.5e3, "c3": 5.0e-12}
 
-# Behavioural PFD reset and force switch, not measured at the corner
-PFD_RESET_S      = 200e-12
-FORCE_SWITCH_OHM = 500.0
+# ------------------------------------------------------------------
+# PFD reset and force switch runs
+# ------------------------------------------------------------------
+# REF and FB rise together, through kit buffers from 200 Ohm, into the
+# pfd loaded by the pump at code 16. The behavioural PFD is run the same
+# way at PFD_TRIAL_S, and its treset is moved by the gap in both-on time.
+# A 10 ps step gives the both-on time within 0.3 ps of a 5 ps step.
+#
+# lf_behav has one switch resistance for its three force switches, so rsw
+# is set to give the lf block's DC resistance at in. The switch on the C1
+# node is larger than the other two, so the model settles C1 more slowly
+# than the block does while Vtune is forced.
+PFD_STEP_S       = 10e-12
+PFD_EDGE_S       = 60e-12
+PFD_START_S      = 2e-9
+PFD_CYCLES       = 4
+PFD_SOURCE_OHM   = 200
+PFD_TRIAL_S      = 200e-12
+PUMP_UNIT_A      = 5e-6
+PUMP_CODE        = 16
+FORCE_TEST_A     = 10e-6
 
 # ------------------------------------------------------------------
 # Calibration draws
@@ -54,15 +72,21 @@ DRAW_SEED  = 2024
 # ------------------------------------------------------------------
 # Transient settings
 # ------------------------------------------------------------------
-# The oscillator phase is integrated exactly, so the step only sets how
-# late the divider sees a VCO edge. 40 ps adds about 12 ps rms of white
-# timing noise at the PFD, far below the MASH error. The run time is set
-# by the digital events of the divider and the logic, not by this step.
-MAX_STEP_S    = 40e-12
+# The oscillator and divider run as one d_osc at the divided rate, which
+# integrates its control over whole steps, so the step sets the error of
+# an FB edge after a modulus change. 50 ps keeps it under 2 ps. This step,
+# not the edges, sets the number of time points (about 25 000 a µs), so
+# the run costs what the 4 GHz oscillator and counter did. The two agree
+# within the tolerance kept for them (same band and trim, lock within
+# 0.05 µs, phase-step gap within 0.1 % of the step). At tt, run0 gave band
+# 5, trim 19, lock at 34.901 µs against 34.900 µs and a gap of 0.92 % in
+# both. xtrtol leaves the step count unchanged here and is not set.
+MAX_STEP_S    = 50e-12
 SAVE_STEP_S   = 1e-9
 STOP_S        = 50e-6
 RESET_END_S   = 21e-9
 RUN_TIMEOUT_S = 1200
+RUN_SETTINGS  = ()
 
 # The reference moves by PHASE_STEP_S at STEP_AT_S, after the lock window
 # closes, so one run gives both the lock time and the phase step. REF is
@@ -347,9 +371,9 @@ def lock_point(bands, target_hz):
 # Measurements at the corner
 # ------------------------------------------------------------------
 
-def spice_init(folder):
+def spice_init(folder, settings=()):
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", *settings]
     lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
@@ -473,23 +497,225 @@ wrdata filter.txt v(in) v(vtune)
     return fit_filter(data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5])
 
 
+def pulses(time_s, wave, threshold, after_s=0.0):
+    """(rise, fall) times of the pulses of wave above threshold that rise after after_s."""
+    import measure
+
+    rises = measure.crossing_times(time_s, wave, threshold, "rise")
+    falls = measure.crossing_times(time_s, wave, threshold, "fall")
+    found = []
+    for rise in rises[rises >= after_s]:
+        later = falls[falls > rise]
+        if later.size:
+            found.append((float(rise), float(later[0])))
+    return found
+
+
+def both_on_s(time_s, up, down, threshold, after_s=0.0):
+    """Mean time per down pulse with up and down both above threshold."""
+    time_s = np.asarray(time_s, dtype=float)
+    up = np.asarray(up, dtype=float)
+    down = np.asarray(down, dtype=float)
+    if time_s.ndim != 1 or time_s.size < 3 or up.shape != time_s.shape or down.shape != time_s.shape:
+        raise ModelFailure("both-on time needs matching time, up and down arrays")
+    if not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise ModelFailure("PFD waveform holds a non-finite value")
+    up_pulses = pulses(time_s, up, threshold, after_s)
+    down_pulses = pulses(time_s, down, threshold, after_s)
+    if len(up_pulses) < 2 or len(down_pulses) < 2:
+        raise ModelFailure(f"{len(up_pulses)} up and {len(down_pulses)} down pulses after {after_s:.3g} s, "
+                           "two of each are needed")
+    overlaps = []
+    for down_rise, down_fall in down_pulses:
+        shared = [min(down_fall, up_fall) - max(down_rise, up_rise) for up_rise, up_fall in up_pulses
+                  if up_rise < down_fall and down_rise < up_fall]
+        if not shared:
+            raise ModelFailure(f"down pulse at {down_rise:.4g} s meets no up pulse")
+        overlaps.append(sum(shared))
+    return float(np.mean(overlaps))
+
+
+def run_small_deck(folder, name, deck, columns):
+    """Run a short ngspice deck that writes name.txt and return its time and columns."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spice_init(folder)
+    (folder / f"{name}.cir").write_text(deck)
+    (folder / f"{name}.txt").unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, capture_output=True, text=True,
+                            timeout=RUN_TIMEOUT_S)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not (folder / f"{name}.txt").is_file():
+        raise ModelFailure(f"{name} simulation failed, see {folder / (name + '.log')}")
+    try:
+        data = np.loadtxt(folder / f"{name}.txt", ndmin=2)
+    except ValueError as exc:
+        raise ModelFailure(f"{name} result is garbled: {exc}") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise ModelFailure(f"{name} result has shape {data.shape}, expected {2 * columns} columns")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def pfd_clocks(level):
+    period = 1.0 / F_REF_HZ
+    pulse = f"pulse(0 {level} {PFD_START_S:.6g} {PFD_EDGE_S:.6g} {PFD_EDGE_S:.6g} " \
+            f"{period / 2 - PFD_EDGE_S:.6g} {period:.9g})"
+    stop = PFD_START_S + PFD_CYCLES * period
+    return pulse, stop, PFD_START_S + 0.5 * period
+
+
+def measure_pfd_reset(header, netlist, workdir):
+    """treset of pfd_behav that gives the both-on time of the pfd block at the corner, in s."""
+    text = Path(netlist).read_text().lower()
+    for cell in ("pfd", "cp"):
+        if f".subckt {cell} " not in text:
+            raise ModelFailure(f"no {cell} subcircuit in {netlist}")
+    folder = workdir / "pfd_reset"
+    pulse, stop, after = pfd_clocks("{vdd}")
+    bits = "\n".join(f"vt{bit}     t{bit}     0 {{vdd*{(PUMP_CODE >> bit) & 1}}}" for bit in range(5))
+    deck = f"""* pfd both-on time at the corner
+.include {header}
+.include {netlist}
+.option method=trap
+vsupply vdd    0 {{vdd}}
+vrstn   rstns  0 pwl(0 0 1n 0 1.05n {{vdd}})
+xrstn   rstn   rstns vdd 0 sg13g2_buf_1
+vref    refs   0 {pulse}
+vfb     fbs    0 {pulse}
+rref    refs   refr {PFD_SOURCE_OHM}
+rfb     fbs    fbr  {PFD_SOURCE_OHM}
+xref    ref    refr vdd 0 sg13g2_buf_2
+xfb     fb     fbr  vdd 0 sg13g2_buf_2
+xpfd    vdd 0 ref fb rstn up upb dn dnb sign pfd
+cref    ref    0 10f
+cfb     fb     0 10f
+cup     up     0 10f
+cupb    upb    0 10f
+cdn     dn     0 10f
+cdnb    dnb    0 10f
+{bits}
+ven     en     0 {{vdd}}
+vbleed  bleed  0 {{vdd}}
+iunit   vdd    icp_u {PUMP_UNIT_A:.6g}
+vout    out    0 {VMID_V}
+xcp     vdd 0 up upb dn dnb t0 t1 t2 t3 t4 icp_u en bleed out cp
+.tran {PFD_STEP_S:.6g} {stop:.6g} 0 {PFD_STEP_S:.6g}
+.control
+run
+wrdata pfd.txt v(up) v(dn) v(vdd)
+.endc
+.end
+"""
+    time_s, (up, down, supply) = run_small_deck(folder, "pfd", deck, 3)
+    measured = both_on_s(time_s, up, down, 0.5 * float(np.median(supply)), after)
+
+    pulse, stop, after = pfd_clocks(1)
+    deck = f"""* behavioural pfd both-on time
+.include {MODEL / 'pfd_div.cir'}
+vref    refa   0 {pulse}
+vfb     fba    0 {pulse}
+vrstn   rstna  0 pwl(0 0 1n 0 1.05n 1)
+aclock  [refa fba rstna] [ref fb rstn] tobit
+.model tobit adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
+xpfd    ref fb rstn up dn sign pfd_behav treset={PFD_TRIAL_S:.6g}
+aana    [up dn] [upa dna] toana
+.model toana dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)
+.tran {PFD_STEP_S:.6g} {stop:.6g} 0 {PFD_STEP_S:.6g}
+.control
+run
+wrdata behav.txt v(upa) v(dna)
+.endc
+.end
+"""
+    time_s, (up, down) = run_small_deck(folder, "behav", deck, 2)
+    behavioural = both_on_s(time_s, up, down, 0.5, after)
+    treset = PFD_TRIAL_S + measured - behavioural
+    if not np.isfinite(treset) or treset < 1e-12:
+        raise ModelFailure(f"pfd both-on time {measured * 1e12:.1f} ps is below what pfd_behav can give "
+                           f"({(behavioural - PFD_TRIAL_S) * 1e12:.1f} ps with no reset delay)")
+    return {"pfd_reset_s": float(treset), "pfd_both_on_s": measured}
+
+
+def switch_equivalent_ohm(measured_ohm, r, r3):
+    """rsw of lf_behav whose three force switches give measured_ohm from in to vmid."""
+    from scipy import optimize
+
+    measured = _positive("measured force resistance", measured_ohm)
+    r = _positive("r", r)
+    r3 = _positive("r3", r3)
+    if measured >= 1 / (1 / r + 1 / r3):
+        raise ModelFailure(f"force resistance {measured:.4g} Ohm is not below R parallel R3, "
+                           "so the switch does not conduct")
+
+    def gap(rsw):
+        return 1 / (1 / rsw + 1 / (r + rsw) + 1 / (r3 + rsw)) - measured
+
+    return float(optimize.brentq(gap, 1e-6 * measured, 10 * measured + r + r3, xtol=1e-9))
+
+
+def measure_force_switch(header, netlist, workdir, filt):
+    """Force-switch resistance of lf_behav from the lf block's DC resistance at in, in Ohm."""
+    text = Path(netlist).read_text().lower()
+    if ".subckt lf " not in text:
+        raise ModelFailure(f"no lf subcircuit in {netlist}")
+    deck = f"""* force switch of the loop filter at the corner
+.include {header}
+.include {netlist}
+vsupply vdd    0 {{vdd}}
+vforce  force  0 {{vdd}}
+vforceb forceb 0 0
+vmid    vmid   0 {VMID_V}
+iin     0 in   dc 0
+xlf     vdd 0 in vtune force forceb vmid lf
+.control
+dc iin {-FORCE_TEST_A:.6g} {FORCE_TEST_A:.6g} {2 * FORCE_TEST_A:.6g}
+wrdata force.txt v(in)
+.endc
+.end
+"""
+    current, (voltage,) = run_small_deck(workdir / "force", "force", deck, 1)
+    if current.size != 2 or not np.all(np.isfinite(voltage)):
+        raise ModelFailure(f"force run gave {current.size} points, expected 2 finite ones")
+    measured = float((voltage[1] - voltage[0]) / (current[1] - current[0]))
+    return {"force_switch_ohm": switch_equivalent_ohm(measured, filt["r"], filt["r3"]),
+            "force_in_ohm": measured}
+
+
+def timed(times, label, function, *args, **kwargs):
+    """Call function and keep its wall time in times[label], in seconds."""
+    began = time.monotonic()
+    try:
+        return function(*args, **kwargs)
+    finally:
+        times[label] = time.monotonic() - began
+
+
 def corner_parameters(header, netlist, workdir):
     """Fitted oscillator, control port, pump and filter for the corner, two simulations at a time."""
+    times = {}
+    began = time.monotonic()
     with ThreadPoolExecutor(max_workers=2) as pool:
-        pump = pool.submit(measure_pump, header, netlist, workdir)
-        bands = [pool.submit(measure_oscillator, header, netlist, workdir, (band,), f"osc_band{band}")
+        pump = pool.submit(timed, times, "pump", measure_pump, header, netlist, workdir)
+        bands = [pool.submit(timed, times, f"osc band {band}", measure_oscillator, header, netlist, workdir,
+                             (band,), f"osc_band{band}")
                  for band in range(8)]
-        port = pool.submit(control_port, header, netlist, workdir)
-        filt = pool.submit(measure_filter, header, netlist, workdir)
+        port = pool.submit(timed, times, "port", control_port, header, netlist, workdir)
+        filt = pool.submit(timed, times, "filter", measure_filter, header, netlist, workdir)
+        reset = pool.submit(timed, times, "pfd reset", measure_pfd_reset, header, netlist, workdir)
+        force = pool.submit(timed, times, "force switch",
+                            lambda: measure_force_switch(header, netlist, workdir, filt.result()))
         curve = {}
         for job in bands:
             curve.update(job.result())
         corner = {"bands": fit_tuning(curve), "port_pole_hz": port.result(), "pump": pump.result(),
-                  "filter": filt.result()}
+                  "filter": filt.result(), **reset.result(), **force.result()}
+    times["blocks"] = time.monotonic() - began
+    corner["times_s"] = times
     corner["sources"] = {"vco": "osc bench at this corner (schematic)",
                          "port": "osc bench control-port AC at this corner (schematic)",
                          "pump": "pump bench, all 32 codes, at this corner (schematic)",
-                         "filter": "lf block AC at this corner (schematic)"}
+                         "filter": "lf block AC at this corner (schematic)",
+                         "pfd reset": "pfd block both-on time at this corner (schematic)",
+                         "force switch": "lf block DC resistance with force on at this corner (schematic)"}
     return corner
 
 
@@ -504,7 +730,7 @@ def verilog_a_parameters(corner):
     vco["vhigh"] = VHIGH_V
     vco["fport"] = _positive("port_pole_hz", corner["port_pole_hz"])
     lf = dict(corner["filter"])
-    lf["rsw"] = FORCE_SWITCH_OHM
+    lf["rsw"] = _positive("force_switch_ohm", corner["force_switch_ohm"])
     return {"vco_behav": vco, "lf_behav": lf}
 
 
@@ -646,12 +872,14 @@ def reference_source(step_at_s=None, step_s=0.0):
 
 
 def stepped_source(name, values, indent=7):
-    """B-source lines giving values[code] on node v(code), as steps at each code."""
-    terms = [f"{values[0]:.6g}"]
-    terms += [f"{values[code] - values[code - 1]:+.6g}*u(v(code)-{code - 0.5:g})" for code in range(1, len(values))]
-    lines = [f"b{name:<5} {name:<6} 0 v = {' '.join(terms[:4])}"]
-    for start in range(4, len(terms), 4):
-        lines.append("+" + " " * indent + " ".join(terms[start:start + 4]))
+    """B-source lines giving values[code] on node v(code), flat within 0.45 of each code."""
+    # A pwl table costs about a sixth of the run less than a sum of u() steps.
+    points = []
+    for code, value in enumerate(values):
+        points += [f"{code - 0.45:g},{value:.7g}", f"{code + 0.45:g},{value:.7g}"]
+    rows = [", ".join(points[start:start + 4]) for start in range(0, len(points), 4)]
+    lines = [f"b{name:<5} {name:<6} 0 v = pwl(v(code),"]
+    lines += ["+" + " " * indent + row + ("," if k < len(rows) - 1 else ")") for k, row in enumerate(rows)]
     return "\n".join(lines)
 
 
@@ -665,7 +893,8 @@ def write_deck(folder, corner, image, osdi_folder, result_file, name, preset_ban
         "ref_source": ref_source or reference_source(),
         "skip_band": "strap1" if skip_band else "strap0", "skip_cal": "strap1" if skip_cal else "strap0",
         "reset_time": "20n", "reset_end": f"{RESET_END_S:.6g}", "vmid": VMID_V,
-        "treset": f"{PFD_RESET_S:.6g}", "rsw": FORCE_SWITCH_OHM,
+        "treset": f"{_positive('pfd_reset_s', corner['pfd_reset_s']):.6g}",
+        "rsw": f"{_positive('force_switch_ohm', corner['force_switch_ohm']):.6g}",
         "mismatch": f"{pump['mismatch']:.6g}",
         "pump_table": stepped_source("icp", pump["icp_a"]) + "\n" + stepped_source("ibleed", pump["bleed_a"]),
         "vco_model": model_card("oscillator", "vco_behav", params["vco_behav"]),
@@ -793,7 +1022,7 @@ def run_channel(corner, workdir, name, integer=INTEGER_PART, frac=FRAC_WORD, dit
     folder = workdir / name
     osdi_folder = folder / "osdi"
     compile_models(osdi_folder)
-    spice_init(folder)
+    spice_init(folder, RUN_SETTINGS)
     image = build_control(folder, control_parameters(integer, frac, dither_seed))
     step_at_s = round(step_at_s * F_REF_HZ) / F_REF_HZ
     run = simulate(folder, corner, image, osdi_folder, name, stop_s=stop_s,
@@ -821,7 +1050,7 @@ def behavioural_phase_step(corner, workdir, band, trim, n_integer=26, step_s=200
     folder = workdir / "step"
     osdi_folder = folder / "osdi"
     compile_models(osdi_folder)
-    spice_init(folder)
+    spice_init(folder, RUN_SETTINGS)
     image = build_control(folder, control_parameters(n_integer, frac, dither_seed, preset_from_pins=True))
     step_at_s = round(step_at_s * F_REF_HZ) / F_REF_HZ
     run = simulate(folder, corner, image, osdi_folder, "step", preset_band=band, preset_trim=trim,
@@ -859,6 +1088,8 @@ def describe(corner, corner_name):
     for block, source in corner["sources"].items():
         print(f"# {block}: {source}")
     print(f"# control port pole {corner['port_pole_hz'] / 1e6:.3f} MHz")
+    print(f"# pfd both-on time {corner['pfd_both_on_s'] * 1e12:.1f} ps, so treset {corner['pfd_reset_s'] * 1e12:.1f} ps; "
+          f"force switch {corner['force_in_ohm']:.1f} Ohm at in, so rsw {corner['force_switch_ohm']:.1f} Ohm")
     pump = corner["pump"]
     icp = pump["icp_a"]
     print(f"# pump Icp {icp[0] * 1e6:.1f} uA at code 0, {icp[15] * 1e6:.1f} at 15, {icp[16] * 1e6:.1f} at 16, "
@@ -906,7 +1137,10 @@ def record(path, corner_name, corner, results, draws_used):
                     | {"model_code": int(draw["code"]), "draw_seed": int(draw["dither_seed"]),
                        "step_sign": int(draw["step_sign"])})
     Path(path).write_text(json.dumps({"corner": corner_name, "sources": corner["sources"],
-                                      "port_pole_hz": corner["port_pole_hz"], "runs": rows},
+                                      "port_pole_hz": corner["port_pole_hz"],
+                                      **{key: corner[key] for key in ("pfd_reset_s", "pfd_both_on_s",
+                                                                      "force_switch_ohm", "force_in_ohm")},
+                                      "runs": rows},
                                      indent=1, default=lambda value: value.item()))
 
 
@@ -947,28 +1181,32 @@ def main():
                   f"behavioural step against linear model {check['error_pct']:.1f} % of the step")
             return 0
 
-        draws, summary = calibration_draws(corner)
+        times = corner["times_s"]
+        draws, summary = timed(times, "draws", calibration_draws, corner)
         describe_draws(summary, corner_name)
         chosen = pick_runs(draws, 1 + arguments.extra_runs)
         channels = [(*channel_of(draw), rtl_seed(draw["dither_seed"])) for draw in chosen]
 
         # The noise budget holds the loop at the nominal channel, so it runs
-        # at that channel's lock point with the trim of the nearest draw,
-        # beside the first behavioural run.
+        # at that channel's lock point with the trim of the nearest draw.
         nominal = min(draws, key=lambda draw: abs(draw["n"] - N_TARGET))
         band, vtune = lock_point(corner["bands"], N_TARGET * F_REF_HZ)
         trim = int(nominal["code"])
+
+        # Two jobs at a time: the noise budget in its own process, and the
+        # behavioural runs in order beside it, then two at a time. The
+        # process is forked before any thread starts.
         context = multiprocessing.get_context("fork")
-        with ProcessPoolExecutor(max_workers=1, mp_context=context) as pool:
-            noise = pool.submit(noise_budget, header, netlist, workdir, band, trim, vtune,
-                                corner["pump"]["mismatch_updn"], port)
-            results = [run_channel(corner, workdir, "run0", *channels[0])]
-            jitter = noise.result()
-        if len(channels) > 1:
+        with ProcessPoolExecutor(max_workers=1, mp_context=context) as process:
+            noise = process.submit(noise_budget, header, netlist, workdir, band, trim, vtune,
+                                   corner["pump"]["mismatch_updn"], port)
             with ThreadPoolExecutor(max_workers=2) as pool:
-                jobs = [pool.submit(run_channel, corner, workdir, f"run{k}", *channel)
-                        for k, channel in enumerate(channels[1:], start=1)]
-                results += [job.result() for job in jobs]
+                waiting = pool.submit(noise.result)
+                jobs = [pool.submit(timed, times, f"run{k}", run_channel, corner, workdir, f"run{k}", *channel)
+                        for k, channel in enumerate(channels)]
+                results = [job.result() for job in jobs]
+                jitter = waiting.result()
+        times["noise budget"] = jitter["run_time_s"]
         for result, draw in zip(results, chosen):
             describe_run(result, corner_name, draw)
         record(workdir / "runs.json", corner_name, corner, results, chosen)
@@ -996,6 +1234,7 @@ def main():
               f"before the phase step at {STEP_AT_S * 1e6:g} us")
     else:
         print(f"lock_us = {max(locks) * 1e6:.3f}")
+    print("# wall time (s): " + ", ".join(f"{label} {seconds:.0f}" for label, seconds in times.items()))
     print(f"# bench run time {time.monotonic() - began:.0f} s")
     return 1 if failed else 0
 

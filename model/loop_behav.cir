@@ -8,6 +8,7 @@ pre_osdi ${osdi_dir}/vco.osdi
 pre_osdi ${osdi_dir}/lf.osdi
 .endc
 .include ${model_dir}/pfd_div.cir
+.include ${model_dir}/osc_fb.cir
 
 * ------------------------------------------------------------------ sources
 ${ref_source}
@@ -16,11 +17,9 @@ vmid   vmid   0 ${vmid}
 
 * ------------------------------------------------------------------ bridges
 .model tobit  adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
-.model vcobit adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
 .model toana  dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)
 
 adigin [refa rstna] [ref rstn] tobit
-avco [out] [vclk] vcobit
 aana [up dn t4 t3 t2 t1 t0 b2 b1 b0 forcev bleed cpen lock]
 + [upa dna t4a t3a t2a t1a t0a b2a b1a b0a forcea bleeda cpena locka] toana
 
@@ -58,11 +57,14 @@ ricp   icp    0 1g
 rbleed ibleed 0 1g
 
 * ------------------------------------------------------------------ loop
-xdiv  vclk p0 p1 p2 p3 fb div_behav
+* The oscillator gives its frequency on fmhz and integrates its phase on
+* phase. fb_divider counts the same frequency, so the divider edges and
+* the phase in cycles agree.
+xdiv  fmhz p0 p1 p2 p3 fb fb_divider
 xpfd  ref fb pfdrstn up dn sign pfd_behav treset=${treset}
 xcp   upa dna icp ibleed cpena bleeda in cp_behav mismatch=${mismatch}
 nlf   in vtune forcea vmid filter
-nvco  vtune b0a b1a b2a out phase oscillator
+nvco  vtune b0a b1a b2a fmhz phase oscillator
 .model filter lf_behav r=${r} c1=${c1} c2=${c2} r3=${r3} c3=${c3} rsw=${rsw}
 ${vco_model}
 

@@ -1,14 +1,14 @@
 # ----------------------------------------------------------------------
 # runs.mk  Behavioural runs beside the model bench
 # ----------------------------------------------------------------------
-# Each corner runs bench model with four more behavioural runs at other
-# calibration draws, two at a time. A corner takes about 32 minutes on two
-# cores of a busy machine. A corner that fails is recorded in the table,
-# not skipped.
+# Each corner runs bench model with six more behavioural runs at other
+# calibration draws, two at a time. A corner takes 15 to 35 minutes on two
+# cores, depending on the load of the machine. A corner that fails is
+# recorded in the table, not skipped.
 
 MODEL_RUNS_DIR     ?= build/model_runs
 MODEL_RUNS_CORNERS ?= tt ss ff
-MODEL_EXTRA_RUNS   ?= 4
+MODEL_EXTRA_RUNS   ?= 6
 
 .PHONY: model-runs
 

@@ -5,10 +5,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module vco_behav(vtune, b0, b1, b2, out, phase);
+module vco_behav(vtune, b0, b1, b2, fmhz, phase);
     input vtune, b0, b1, b2;
-    output out, phase;
-    electrical vtune, b0, b1, b2, out, phase;
+    output fmhz, phase;
+    electrical vtune, b0, b1, b2, fmhz, phase;
     electrical port;
 
     // tuning curve per band, f = fc + kv*x + kq*x^2 + kc*x^3 with x = vtune - vfit
@@ -65,6 +65,8 @@ module vco_behav(vtune, b0, b1, b2, out, phase);
         // available. A double holds it to about 2e-10 cycles at 1e6 cycles. The 1e-9
         // scale keeps the branch current near unity.
         I(phase) <+ ddt(1e-9*V(phase)) - 1e-9*freq;
-        V(out) <+ sin(`M_TWO_PI*V(phase));
+
+        // frequency in MHz for the divided oscillator of osc_fb.cir
+        V(fmhz) <+ 1e-6*freq;
     end
 endmodule

@@ -2,6 +2,7 @@
 # test_loop_model.py  Known answers for the loop model measurements
 # ------------------------------------------------------------------
 
+import json
 import shutil
 import subprocess
 import sys
@@ -378,27 +379,76 @@ pre_osdi {tmp_path / 'vco.osdi'}
 .endc
 vtune vtune 0 pwl(0 0.6 1p {0.6 + dv})
 vb b0 0 0
-nvco vtune b0 b0 b0 out phase oscillator
+nvco vtune b0 b0 b0 fmhz phase oscillator
 {model.model_card("oscillator", "vco_behav", {"fc0": 4e9, "kv0": kv, "fport": fport})}
-rout out 0 1k
+rout fmhz 0 1k
 .ic v(phase)=0
 .tran 1n {stop} 0 1n
 .control
 run
 let excess = v(phase) - 4e9*time
 meas tran phase_end find excess at={stop}
+meas tran fmhz_end find v(fmhz) at={stop}
 echo phase_end = $&phase_end
+echo fmhz_end = $&fmhz_end
 .endc
 .end
 """
     (tmp_path / "port.cir").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "port.cir"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=120)
-    line = [text for text in result.stdout.splitlines() if text.startswith("phase_end = ")]
-    assert line, result.stdout[-2000:] + result.stderr[-2000:]
+    found = {text.split(" = ")[0]: float(text.split(" = ")[1]) for text in result.stdout.splitlines()
+             if text.startswith(("phase_end = ", "fmhz_end = "))}
+    assert set(found) == {"phase_end", "fmhz_end"}, result.stdout[-2000:] + result.stderr[-2000:]
     tau = 1 / (2 * np.pi * fport)
     expected = kv * dv * (stop - tau * (1 - np.exp(-stop / tau)))
-    assert float(line[0].split("=")[1]) == pytest.approx(expected, rel=0.01)
+    assert found["phase_end"] == pytest.approx(expected, rel=0.01)
+    assert found["fmhz_end"] - 4000 == pytest.approx(kv * dv * (1 - np.exp(-stop / tau)) / 1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("word", [10, 5])
+def test_divided_oscillator_counts_the_phase(tmp_path, word):
+    # With vtune held, FB edge k of fb_divider falls where the oscillator
+    # phase reaches k (16 + P) cycles.
+    require("openvaf")
+    require("ngspice")
+    subprocess.run(["openvaf", str(model.MODEL / "vco.va"), "-o", str(tmp_path / "vco.osdi")],
+                   check=True, capture_output=True)
+    straps = "\n".join(f"ap{bit} p{bit} {'high' if (word >> bit) & 1 else 'low'}" for bit in range(4))
+    deck = f"""* divided oscillator
+.control
+pre_osdi {tmp_path / 'vco.osdi'}
+.endc
+.include {model.MODEL / 'osc_fb.cir'}
+vtune vtune 0 0.7
+vb b0 0 0
+nvco vtune b0 b0 b0 fmhz phase oscillator
+{model.model_card("oscillator", "vco_behav", {"fc0": 4e9, "kv0": 200e6, "fport": 20e6})}
+.model high d_pullup(load=0)
+.model low d_pulldown(load=0)
+{straps}
+xdiv fmhz p0 p1 p2 p3 fb fb_divider
+afb [fb] [fba] tolevel
+.model tolevel dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)
+.ic v(phase)=0
+.tran 1n 1u 0 50p
+.control
+run
+meas tran early_time when v(fba)=0.5 rise=20
+meas tran late_time when v(fba)=0.5 rise=30
+meas tran early_phase find v(phase) at=early_time
+meas tran late_phase find v(phase) at=late_time
+echo cycles = $&early_phase $&late_phase
+.endc
+.end
+"""
+    (tmp_path / "fb.cir").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "fb.cir"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    line = [text for text in result.stdout.splitlines() if text.startswith("cycles = ")]
+    assert line, result.stdout[-2000:] + result.stderr[-2000:]
+    early, late = (float(value) for value in line[0].split("=")[1].split())
+    assert late - early == pytest.approx(10 * (16 + word), abs=0.01)
 
 
 def test_stepped_source_gives_each_code(tmp_path):
@@ -424,10 +474,13 @@ wrdata table.txt v(icp)
 def test_verilog_a_parameters_need_the_port():
     filt, _ = textbook_filter(0.707)
     bands = {band: {"fc": 4e9, "kv": 2e8, "kq": 0.0, "kc": 0.0} for band in range(8)}
-    corner = {"bands": bands, "filter": filt, "port_pole_hz": 12e6}
+    corner = {"bands": bands, "filter": filt, "port_pole_hz": 12e6, "force_switch_ohm": 80.0}
     assert model.verilog_a_parameters(corner)["vco_behav"]["fport"] == 12e6
+    assert model.verilog_a_parameters(corner)["lf_behav"]["rsw"] == 80.0
     with pytest.raises(model.ModelFailure):
         model.verilog_a_parameters(dict(corner, port_pole_hz=None))
+    with pytest.raises(model.ModelFailure):
+        model.verilog_a_parameters(dict(corner, force_switch_ohm=None))
     with pytest.raises(KeyError):
         model.verilog_a_parameters({"bands": bands, "filter": filt})
 
@@ -518,6 +571,21 @@ def test_runs_table_names_the_missed_rows():
     assert "| ff | 12.500 | 1 | 1 | rows missed: bandwidth, lock_time |" in text
 
 
+def test_runs_table_gives_the_pfd_reset_and_force_switch(tmp_path):
+    record = tmp_path / "tt" / "spec" / "model" / "tt"
+    record.mkdir(parents=True)
+    (tmp_path / "tt.status").write_text("0\n")
+    data = json.loads((RUNS_CASE / "tt" / "spec" / "model" / "tt" / "runs.json").read_text())
+    (record / "runs.json").write_text(json.dumps(data | {"pfd_reset_s": 183.4e-12, "force_switch_ohm": 96.25}))
+    text = model_runs.document([model_runs.load_corner(tmp_path, "tt")])
+    assert "| tt | 12.500 | 1 | 0 | none | 183.4 | 96.2 |" in text
+    text = model_runs.document([model_runs.load_corner(RUNS_CASE, "tt")])
+    assert "| tt | 12.500 | 1 | 0 | none | not recorded | not recorded |" in text
+    (record / "runs.json").write_text(json.dumps(data | {"pfd_reset_s": "fast"}))
+    with pytest.raises(model_runs.RunsFailure):
+        model_runs.load_corner(tmp_path, "tt")
+
+
 def test_runs_table_lists_a_corner_not_run(tmp_path):
     text = model_runs.document([model_runs.load_corner(tmp_path, "ff")])
     assert "| ff | not measured | 0 | not run | the corner was not run |" in text
@@ -550,3 +618,57 @@ def test_lock_point_follows_the_band_search_in_both_orders():
         band, vtune = model.lock_point(bands, 4.0e9)
         assert band == 2
         assert vtune == pytest.approx(0.9, abs=1e-3)
+
+
+# ------------------------------------------------------------------
+# PFD reset and force switch
+# ------------------------------------------------------------------
+
+def pulse_train(rises, width, edge=10e-12, stop=30e-9, step=1e-12):
+    time = np.arange(0, stop, step)
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave = np.maximum(wave, np.clip(np.minimum((time - rise) / edge + 0.5, (rise + width - time) / edge + 0.5),
+                                        0, 1))
+    return time, wave
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    ((0.0, 300e-12), (100e-12, 150e-12), 150e-12),
+    ((0.0, 300e-12), (200e-12, 200e-12), 100e-12),
+])
+def test_both_on_time_in_both_orders(first, second, expected):
+    starts = np.array([2e-9, 12e-9, 22e-9])
+    time, up = pulse_train(starts + first[0], first[1])
+    _, down = pulse_train(starts + second[0], second[1])
+    assert model.both_on_s(time, up, down, 0.5) == pytest.approx(expected, abs=1e-12)
+    assert model.both_on_s(time, down, up, 0.5) == pytest.approx(expected, abs=1e-12)
+
+
+def test_both_on_time_rejects_missing_and_garbled():
+    time, up = pulse_train([2e-9, 12e-9], 300e-12)
+    _, down = pulse_train([2e-9], 300e-12)
+    with pytest.raises(model.ModelFailure):
+        model.both_on_s(time, up, down, 0.5)
+    _, apart = pulse_train([5e-9, 15e-9], 300e-12)
+    with pytest.raises(model.ModelFailure):
+        model.both_on_s(time, up, apart, 0.5)
+    garbled = up.copy()
+    garbled[100] = np.nan
+    with pytest.raises(model.ModelFailure):
+        model.both_on_s(time, garbled, up, 0.5)
+    with pytest.raises(model.ModelFailure):
+        model.both_on_s(time[:-1], up, up, 0.5)
+
+
+def test_force_switch_equivalent_recovers_the_switch():
+    r, r3 = 3.9e3, 4.5e3
+    for rsw in (80.0, 500.0):
+        measured = 1 / (1 / rsw + 1 / (r + rsw) + 1 / (r3 + rsw))
+        assert model.switch_equivalent_ohm(measured, r, r3) == pytest.approx(rsw, rel=1e-6)
+
+
+def test_force_switch_rejects_an_open_switch():
+    for measured in (1e9, 2.5e3, -100.0, float("nan"), "none"):
+        with pytest.raises(model.ModelFailure):
+            model.switch_equivalent_ohm(measured, 3.9e3, 4.5e3)
