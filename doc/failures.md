@@ -15,7 +15,8 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | Bands 35 to 50 MHz low once the real divider and buffer loaded the tank | Their input capacitance was larger than the first estimate | Fixed tank capacitance trimmed from 0.44 to 0.38 pF |
 | Varactor port pole at 1.1 MHz, inside the 1.5 MHz loop (peaking 8.4 dB with the pole in the loop) | 200 kOhm bias resistors into the 0.7 pF coupling capacitors | 8 kOhm on every varactor terminal, pole 20.5 MHz or more at every corner and both temperature ends (bench `osc`) |
 | 7.5 % of the supply ripple on the varactor's control voltage at 10 MHz with 8 kOhm | The gate bias node and Vtune had unequal impedance, so the tank common mode moved gate and channel by different amounts | The gate bias node (vvarg) carries a copy of the filter's output impedance, 0.1 to 0.6 % left |
-| Open: ripple spur -38.9 dBc at ss against -40 dBc (bench `push`), -37.8 dBc at ff, 125 °C and 1.14 V (crossings) | With the fast port the varactor nodes follow only about a third of the supply ripple, which exposes the varactor's body effect and the amplitude's dependence on vdd (+10 to +23 MHz/V at Vtune 0.3 V, -14 to -19 MHz/V at 0.9 V) | An oscillator supply regulator is the planned fix |
+| Open: ripple spur -38.9 dBc at ss against -40 dBc (bench `push`), -37.8 dBc at ff, 125 °C and 1.14 V (crossings) | With the fast port the varactor nodes follow only about a third of the supply ripple, which exposes the varactor's body effect and the amplitude's dependence on vdd (+10 to +23 MHz/V at Vtune 0.3 V, -14 to -19 MHz/V at 0.9 V) | Oscillator supply regulator (block `vreg`, 16.1 dB or more of rejection at 10 MHz). With it wired to the tank in a copy, bench `push` gave -49.3 dBc at ss, -50.2 dBc at tt and -45.7 dBc at the ff, 125 °C, 1.14 V crossing. It is not yet wired in the product |
+| Regulator phase margin 34° at ff, -40 °C | With 21.6 pF on the output, the output pole came close to the pass gate's dominant pole | 10.8 pF, giving 50° at ff and 71° at ss (AC loop break in bench `vreg`) |
 | Osc bench 500 to 1000 ppm above the whole loop's oscillator | Nodes still settle with a time constant near 10 ns after start-up, and the bench's tank was not loaded as in the loop | Tank now loaded by the lf block, divider cell and buffer; the settling is open |
 
 ## 2. Divider (`div23_cml`, `div23_tspc`, `divider`)
@@ -102,4 +103,7 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | Model chose another band than the band search | The model took the Vtune nearest vmid, the logic counts at vmid | The model takes the frequency at vmid nearest the target |
 | Open: reworked settle run (frequency error, port, model_match) did not finish a tt corner in 95 minutes | The 4 GHz XSPICE oscillator and counter over 10 µs | The landed settle run stays in the bench; a phase-domain oscillator is the planned fix |
 | Pump bench printed a 5 µA unit current at ss and ff, then failed once the default was removed | Its trim search measures codes near the calibrated one, which need not include code 16, and the unit current was read at code 16 alone | The unit source is the same at every point, so any measured point gives it; none at all fails the bench |
+| Bleed fault not caught in CI | The logic bench exited 1 when a check failed, which the sign-off tool reads as a run with no value, not as a failed row | The bench exits non-zero only when a simulation gives no summary; failed checks are its figure |
+| The model's oscillator and divider at the divider's rate ran no faster than the 4 GHz version | The 50 ps step limit, not the 4 GHz edges, sets the time points of that deck | The pump table became one `pwl` term, and the extra behavioural runs run beside the noise budget (bench `model` 572 s at tt on one core) |
+| Model took the PFD reset delay (200 ps) and force switch (500 Ohm) as design values | No run at the corner gave them | Both measured on the transistor pfd and lf at each corner (216.8 ps both-on time and 605 Ohm at tt) |
 | Power bench reached its 30-minute limit in the check run | The whole-loop transient starts 14 minutes into the bench, after the oscillator curve and the start run, and did not end inside the rest of the 30 minutes on a fully loaded machine | Limit of 60 minutes for that bench; the run itself is unchanged |
