@@ -126,13 +126,13 @@ The table below lists each finding with its severity and its present cover.
        linear figure of a three-parameter pump law.
      - blocks bandwidth evidence
      - 200 draws of the bit-exact calibration a corner with the corner's measured filter, Kv, port and all 32 pump currents, over N 26.0 to 27.33, both step signs and many dither seeds, plus behavioural runs with the RTL.
-     - Bench ``model`` at every corner (bw_mhz is the worst draw, peaking_db the highest) with one behavioural run in CI and the rest in ``make model-runs``, whose results are not recorded yet.
+     - Bench ``model`` at every corner (bw_mhz is the worst draw, peaking_db the highest) with one behavioural run in CI, and ``make model-runs`` with six more a corner, recorded in ``doc/model_runs.md`` (21 runs, lock 34.5 to 36.1 µs, bandwidth 1.389 to 1.612 MHz).
    * - L4
      - The settle run started on target with 0.2 ns of phase error, so a pump that never turns on read
        about 0 ppm, and its divider was an ideal counter.
      - blocks lock evidence
-     - A settle run from a real frequency error with the port and a divider that follows its bench was written, but it did not finish a corner in 95 minutes, so the landed settle run stays in the bench.
-     - Not covered yet. The dead-pump run has not been made.
+     - A settle run from vmid in the band the band search picks, with the port, 1 ns or more of phase error and the oscillator and divider at the divider rate. At tt it reads -9.01 ppm, and +4716 ppm with the pump held off. It takes 64 minutes a corner, and ss and ff have not been run, so it waits on branch ``loop-settle``.
+     - Not covered yet in CI. The dead-pump run at tt is recorded in ``doc/failures.md``.
    * - L5
      - A count within 2 of 256 passed as lock (7800 ppm), a loop that never locks restarted without
        end, and lock was not watched during calibration.
@@ -189,8 +189,8 @@ The table below lists each finding with its severity and its present cover.
      - The model bench fell back to nominal blocks when a bench import failed and still printed
        figures, and the trial run read at cycle 53 against the table's 55.
      - breaks a rule
-     - The model bench's fallbacks are removed. The trial run's read point is not yet tied to the table.
-     - ``tests/test_loop_model.py``. The trial run's read point is not covered yet.
+     - The model bench's fallbacks are removed, and it measures the PFD reset delay and the force switch at the corner. The trial run's read point is tied to the table on branch ``loop-settle`` only.
+     - ``tests/test_loop_model.py``. The trial run's read point is not covered on main yet.
    * - L15
      - Every schematic was written from a ``.cir`` file by a script, so none was kept by hand.
      - breaks the style
@@ -206,4 +206,4 @@ The table below lists each finding with its severity and its present cover.
      - CI took 65 to 75 minutes on 8 cores against the 30-minute aim.
      - slows every landing
      - Sweeps are make targets (``model-runs``, ``crossings``), benches ``div`` and ``push`` wait outside CI for the divider and the oscillator supply regulator, and the oscillator-port fault waits in the pending list.
-     - Not covered yet. The check run of this release took about 100 minutes on 8 cores, because the model, push and loop benches each take 20 to 45 minutes a corner.
+     - Not covered yet. Bench ``model`` now takes about 9.5 minutes a corner on one core. The loop bench still takes 40 to 60 minutes a corner, and CI took 85 minutes in its last run on 8 cores.

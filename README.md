@@ -23,9 +23,10 @@ and trims the pump current until the signs balance.
 
 ## 1. Results
 
-Every figure below comes from one `signoff run signoff/hutch-tone.toml` on a clean clone of this
-release (one run per corner or sample), on the blocks' schematics with wire loads, made before benches
-`div` and `push` left CI to keep CI inside its time. Nothing is extracted yet.
+Every figure below comes from one `signoff run signoff/hutch-tone.toml` on a clean clone of commit
+1b970cd (one run per corner or sample), on the blocks' schematics with wire loads, made before benches
+`div` and `push` left CI to keep CI inside its time. The changes since then are described after the
+table. Nothing is extracted yet.
 "Model" marks a figure of the behavioural loop fitted to the transistor blocks at that corner. The
 worst corner is named, and ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °C.
 
@@ -62,7 +63,18 @@ libraries with a 5 % derate (`flow/sta.sh`, slow setup +0.335 ns, fast hold +0.0
 
 The ripple spur no longer holds at ss. Moving the varactor's control-port pole from 1.1 MHz to above
 20 MHz (the loop would otherwise peak by 8.4 dB) lets the varactor's nodes follow only a third of the
-supply ripple, which exposes its body effect. The oscillator supply regulator is the planned fix.
+supply ripple, which exposes its body effect. The oscillator supply regulator (`blocks/vreg.sch`, bench
+`vreg`) is built and held by rows of its own at every corner and both temperature ends, but is not yet
+wired to the tank. At ss its schematic gives 0.967 to 0.988 V out, 16.3 dB or more of rejection at
+10 MHz, 71° of phase margin and 102 mV of dropout margin (`signoff sim signoff/hutch-tone.toml vreg
+--corner ss`). With it wired to the tank in a copy of the oscillator deck, bench `push` gave -49.3 dBc
+at ss, -50.2 dBc at tt and -45.7 dBc at the ff, 125 °C, 1.14 V crossing (schematic, outside CI).
+
+Bench `model` now measures the PFD's reset delay and the filter's force switch at each corner instead
+of taking design values. At tt it gives 1.410 MHz, 1.805 dB, 0.619 ps and 34.90 µs (model, `signoff
+sim signoff/hutch-tone.toml model --corner tt`), so the table's model rows will move slightly in the
+next check run. `doc/model_runs.md` records 21 behavioural runs with the RTL (`make model-runs`),
+taken before that change.
 
 The whole transistor loop runs at about 2.3 hours per simulated microsecond (650 devices, 1.5 ps mean
 step), so the loop rows use the two runs that the specification allows in its place. The settle run
@@ -72,8 +84,11 @@ cycles run checks ten reference cycles of the whole loop on transistors, started
 run, outside CI (`python3 benches/loop.py --corner tt --runs trial`), performs the first calibration
 step on the transistor PFD and prints the signs that the logic read. The settle run still starts on the oscillator curve's lock point with a small phase
 error, and its oscillator leaves out the varactor port, so a pump that never turned on would also pass
-it. A settle run from a real frequency error with the port was written but did not finish a corner in
-95 minutes, so the lock rows rest on the landed run until a faster oscillator model replaces it.
+it. A reworked settle run (branch `loop-settle`) starts from vmid in the band the band search picks
+(+5335 ppm at tt) with the varactor port and 1.46 ns of phase error. At tt it gives -9.01 ppm over the
+last 2 µs, +4716 ppm with the pump held off, and model_match 4.89 % on a 1 ns reference step
+(schematic core, behavioural oscillator and divider). It takes 64 minutes a corner and has not run at
+ss or ff, so the lock rows rest on the landed run until it does.
 
 The plots are `doc/osc_tuning.png` (bench `osc` with `--plot` at tt, schematic, drawn before the port
 change), `doc/lock_transient.png` (settle run of bench `loop` at tt) and `doc/phase_noise.png` (noise

@@ -101,7 +101,11 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | Model calibration 7 to 10 codes high in the behavioural run | The ngspice wrapper of the logic kept t_zc 57 after the table moved to 67 | One value, checked by a test against the table |
 | Model oscillator band 0 ran at the default 4.26 GHz | ngspice drops the first parameter of an OSDI `.model` card when the type touches "(" | A space after the type, with a test |
 | Model chose another band than the band search | The model took the Vtune nearest vmid, the logic counts at vmid | The model takes the frequency at vmid nearest the target |
-| Open: reworked settle run (frequency error, port, model_match) did not finish a tt corner in 95 minutes | The 4 GHz XSPICE oscillator and counter over 10 µs | The landed settle run stays in the bench; a phase-domain oscillator is the planned fix |
+| Open: reworked settle run (frequency error, port, model_match) did not finish a tt corner in 95 minutes | The transistor core, not the 4 GHz oscillator: about 28 000 time points a simulated µs at about 33 ms each (1579 equations of PSP devices), and ngspice cuts trtol to 1 whenever XSPICE devices are present | Second rework with the oscillator and divider at the divider rate, trtol 7 (FB edges within 7 ps and Vtune within 1 mV of trtol 1 over 300 ns) and KLU. It runs tt in 64 minutes on three processes of a loaded machine, with ss and ff not yet run, so it waits on branch `loop-settle` and the landed settle run stays in the bench |
+| Dead pump read as lock in the landed settle run | It starts on the curve's lock point with 0.2 ns of phase error | In the reworked settle run (branch `loop-settle`) from vmid in band 3 (+5335 ppm) with 1.46 ns of phase error, at tt: -9.01 ppm over the last 2 µs with the pump, and with cp_en tied low in a copy of the deck +4716 ppm with the phase never settling, so freq_err_ppm is not printed and lock_tt fails |
+| Reworked step run 87 % off the model | The run from the lock point was still moving when the step came, so subtracting its phase trend was wrong | Compared against an identical run without the step, with the same time points up to the step (4.89 % at tt) |
+| Settling read as 3.93 µs in the reworked settle run | A 16-cycle running mean keeps about 20 ps of the modulator's pattern | The modulator's whole-cycle pattern is removed from the phase error (under 2 ps of noise in lock), 1.96 µs |
+| Pump never started in the logic-only check of the pump edge | Reset began at 0, so the FB-side reset never took and the REF watchdog held the pump off | Reset goes from unknown to 0, then high at 1.05 ns |
 | Pump bench printed a 5 µA unit current at ss and ff, then failed once the default was removed | Its trim search measures codes near the calibrated one, which need not include code 16, and the unit current was read at code 16 alone | The unit source is the same at every point, so any measured point gives it; none at all fails the bench |
 | Bleed fault not caught in CI | The logic bench exited 1 when a check failed, which the sign-off tool reads as a run with no value, not as a failed row | The bench exits non-zero only when a simulation gives no summary; failed checks are its figure |
 | The model's oscillator and divider at the divider's rate ran no faster than the 4 GHz version | The 50 ps step limit, not the 4 GHz edges, sets the time points of that deck | The pump table became one `pwl` term, and the extra behavioural runs run beside the noise budget (bench `model` 572 s at tt on one core) |
