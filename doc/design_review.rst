@@ -114,7 +114,7 @@ The table below lists each finding with its severity and its present cover.
        reaches the varactor through a pole at 1.1 MHz, inside the loop, and no model carries it.
      - blocks peaking and bandwidth
      - 8 kOhm on every varactor terminal, pole 20.5 MHz or more, and a copy of the filter's output impedance on the gate bias node so both terminals follow the tank's common mode alike. The pole is measured at each corner and carried by ``vco.va``, the linear loop and the calibration table.
-     - Row osc_port_pole of bench ``osc`` at every corner and both temperature ends, the model bench's port measurement, and the fault ``varactor_bias_200k`` (peaking 20.3 dB at tt in the model bench, run outside CI). The ripple spur then misses at ss (-38.9 dBc), which stands in the pending list until the oscillator supply regulator.
+     - Row osc_port_pole of bench ``osc`` at every corner and both temperature ends, the model bench's port measurement, and the fault ``varactor_bias_200k`` (peaking 20.3 dB at tt in the model bench, run outside CI). The ripple spur then misses at ss (-38.9 dBc), which stands in the pending list until the oscillator supply regulator is wired to the tank. The regulator is built and held by rows vreg_rejection, vreg_phase_margin and vreg_dropout of bench ``vreg`` at every corner and both temperature ends.
    * - L2
      - 150 draws of the bit-exact calibration land -13.0 to +4.3 % off 1.5 MHz on the nominal filter
        and -21.4 to -0.1 % with R and C 10 % low; one case ends on code 22 where 25 is ideal.
@@ -190,7 +190,7 @@ The table below lists each finding with its severity and its present cover.
        figures, and the trial run read at cycle 53 against the table's 55.
      - breaks a rule
      - The model bench's fallbacks are removed, and it measures the PFD reset delay and the force switch at the corner. The trial run's read point is tied to the table on branch ``loop-settle`` only.
-     - ``tests/test_loop_model.py``. The trial run's read point is not covered on main yet.
+     - ``tests/test_loop_model.py`` (both-on time in both edge orders, garbled waveforms, the switch solve) and bench ``model`` at every corner. The trial run's read point is not covered on main yet.
    * - L15
      - Every schematic was written from a ``.cir`` file by a script, so none was kept by hand.
      - breaks the style
@@ -206,4 +206,4 @@ The table below lists each finding with its severity and its present cover.
      - CI took 65 to 75 minutes on 8 cores against the 30-minute aim.
      - slows every landing
      - Sweeps are make targets (``model-runs``, ``crossings``), benches ``div`` and ``push`` wait outside CI for the divider and the oscillator supply regulator, and the oscillator-port fault waits in the pending list.
-     - Not covered yet. Bench ``model`` now takes about 9.5 minutes a corner on one core. The loop bench still takes 40 to 60 minutes a corner, and CI took 85 minutes in its last run on 8 cores.
+     - Not covered yet. In the check run of commit 528f291 on a clean clone, ``.ci/run`` took 87.6 minutes on 8 cores. Bench ``model`` took 12 to 16.5 minutes a corner, ``pump`` 8 to 10 minutes a run, ``power`` 29 minutes and ``loop`` 52 to 56 minutes a corner.
