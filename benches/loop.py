@@ -1,74 +1,110 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# loop.py  closed loop from preset codes, and transistor cycles
+# loop.py  Closed-loop settle, step, cycles and trial runs
 # ------------------------------------------------------------------
 """The whole transistor loop runs at about 2.3 hours per simulated microsecond
-here (650 devices, 1.5 ps mean step), far over 30 minutes a corner.  So two
-runs serve in its place, as the specification allows:
-
-  settle   bias, pfd, cp, lf and the control buffers as transistors, with the
-           oscillator and divider behavioural (the oscillator's curve is
-           measured at this corner on the transistor vco), from preset codes
-           with a phase error until settled: freq_err_ppm.
-  cycles   the whole loop on transistors, started at the lock Vtune, for
-           ten reference cycles: cycle_errors (wrong counts and corrections
-           of the wrong sign).
-
-A third run, trial, repeats the settle run with the calibration enabled and
-prints the signs that the logic read from the transistor pfd."""
+here, so lock and the phase step are judged on the transistor core with a
+behavioural oscillator and divider, and the whole loop on transistors runs
+for ten reference cycles only."""
 
 import argparse
 import json
 import os
+import re
 import subprocess
 import sys
+import threading
+import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop_model  # noqa: E402
 import measure  # noqa: E402
 import osc  # noqa: E402
 
-REPO = Path(__file__).resolve().parent.parent
+REPO      = Path(__file__).resolve().parent.parent
+CAL_TABLE = REPO / "rtl" / "bw_cal_table.svh"
+COSIM_TOP = REPO / "rtl" / "cosim_top.sv"
 
 # ------------------------------------------------------------------
-# Frequency plan and run lengths
+# Frequency plan
 # ------------------------------------------------------------------
-REF_HZ = 150e6
-INTEGER_PART = 26
-FRAC_WORD = 699051                      # 4.000 GHz, N = 26.666667
-TARGET_HZ = REF_HZ * (INTEGER_PART + FRAC_WORD / 2**20)
-PRESET_TRIM = 16
-RESET_MODULUS = 26                      # the logic holds P at the integer part until the pump starts
-PHASE_ERROR_S = 0.2e-9                  # settle run: REF this much earlier than in lock when the pump starts
-SETTLE_STOP_S = 3.5e-6
-WINDOW_S = 1.0e-6
-TRIAL_STOP_S = 1.4e-6                   # the first step and its read window end near 1.2 us
-TRIAL_ACQUIRE = 60
-CYCLES = 10
-LOCK_OFFSET_S = 0.8e-9                  # FB behind REF in lock, the bleed's static phase offset
-FIRST_REF_S = 1.1e-9                    # the logic leaves reset at 1 ns
-PUMP_EDGE = 4                           # reference edges before the logic enables the pfd and pump
-START_STOP_S = 40e-9
-STEP_S = 5e-12                          # 50 steps a 4 GHz cycle on the whole transistor loop
-SETTLE_STEP_S = 200e-12                 # no 4 GHz analog node in the settle run
-VMID_V = 0.6
-SEARCH_POINTS = (0.45, 0.75)
-CURVE_POINTS = (0.2, 0.3, 0.45, 0.6, 0.75, 0.9, 1.0)
+REF_HZ             = 150e6
+INTEGER_PART       = 26
+FRAC_WORD          = 699051                 # 4.000 GHz, N = 26.666667
+TARGET_HZ          = REF_HZ * (INTEGER_PART + FRAC_WORD / 2**20)
+PRESET_TRIM        = 16
+RESET_MODULUS      = 26                     # the logic holds P at the integer part until the pump starts
+ACQUIRE_CYCLES     = 4
 
-CORNERS = {
+# ------------------------------------------------------------------
+# Oscillator tuning
+# ------------------------------------------------------------------
+VMID_V             = 0.6
+HIGH_CODE_LOW_FREQ = True                   # band code = 7 - rank, as strapped in cosim_top
+FIRST_RANKS        = (4, 2, 6)              # the first search step and both of its successors
+CURVE_POINTS       = (0.3, 0.45, 0.6, 0.75, 0.9)
+LOCK_WINDOW_V      = (0.25, 0.95)
+
+# ------------------------------------------------------------------
+# Settle and step runs
+# ------------------------------------------------------------------
+LOCK_OFFSET_S      = 0.8e-9                 # FB behind REF in lock, the bleed's static phase offset
+START_ERROR_S      = 1.5e-9                 # FB this much ahead of its lock offset when the pump starts
+MIN_START_ERROR_S  = 1.0e-9
+SETTLE_CYCLES      = 600                    # REF cycles from the pump start to the end of the run
+JUDGE_S            = 2.0e-6
+SETTLED_S          = 20e-12                 # 20 ps of drift over the judged window is 10 ppm
+END_CYCLES         = 30                     # the static offset is the mean of the run's last cycles
+STEP_AFTER_CYCLES  = 100                    # REF cycles from the pump start to the phase step
+STEP_ADVANCE_S     = 1.0e-9
+RESPONSE_S         = 1.5e-6
+FIRST_REF_S        = 1.1e-9                 # the logic leaves reset at 1 ns
+PORT_OHM           = 1e3
+
+# fb_divider's d_osc integrates its control over whole steps, so the step
+# stays at 50 ps (edges within 2 ps).
+BEHAVIOURAL_STEP_S = 50e-12
+
+# ngspice cuts trtol to 1 when XSPICE devices are present. xtrtol 7 restores
+# the usual value and saves a third of the time points. Over the first 300 ns
+# of the settle run at tt, while Vtune slewed by 200 mV, xtrtol 7 and 1 gave
+# the same FB edges within 7 ps and the same Vtune within 1 mV (tolerance
+# 10 ps and 1 mV).
+SPICE_OPTIONS      = ("set xtrtol=7",)
+
+# ------------------------------------------------------------------
+# Transistor runs
+# ------------------------------------------------------------------
+CYCLES             = 10
+START_STOP_S       = 40e-9
+STEP_S             = 5e-12                  # 50 steps a 4 GHz cycle on the whole transistor loop
+
+# ------------------------------------------------------------------
+# Calibration trial
+# ------------------------------------------------------------------
+TRIAL_STOP_S       = 5.0e-6                 # the first trim decision falls near 3.9 us
+TRIAL_ACQUIRE      = 60
+
+CORNERS            = {
     "tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt", 1.2, 27),
     "ss": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", "dio_ss", 1.14, 125),
     "ff": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", "dio_ff", 1.26, -40),
 }
-CELLS = ("bias", "vco", "coil_pi", "div23_cml", "div23_tspc", "pfd", "cp", "lf", "obuf")
-LEVELS_ABOVE = ("divider", "pll_core", "pll")
-SAVED = ["vout", "v(ref)", "v(fb)", "vtune", "v(p3)", "v(p2)", "v(p1)", "v(p0)", "up", "dn",
-         "v(trial_valid)", "v(trial_sign)", "v(lock)", "v(step_on)", "v(sign)", "pfd_ref", "pfd_fb"]
-TZC_CYCLES = 53                         # reset value of the calibration's read time, REF cycles after the step
-WINDOW = 15
+CELLS              = ("bias", "vco", "coil_pi", "div23_cml", "div23_tspc", "pfd", "cp", "lf", "obuf")
+LEVELS_ABOVE       = ("divider", "pll_core", "pll")
+BEHAVIOURAL_SAVED  = {"v(ref)": "v(ref)", "v(fb)": "v(fb)", "vtune": "v(vtune_probe)", "port": "v(port)",
+                      "fmhz": "v(fmhz)", "v(p3)": "v(p3)", "v(p2)": "v(p2)", "v(p1)": "v(p1)", "v(p0)": "v(p0)",
+                      "up": "v(xcore.up)", "dn": "v(xcore.dn)", "v(cp_en)": "v(cp_en)", "v(lock)": "v(lock)",
+                      "v(trial_valid)": "v(trial_valid)", "v(trial_sign)": "v(trial_sign)",
+                      "v(step_on)": "v(step_on)", "v(sign)": "v(sign)"}
+WHOLE_SAVED        = {"vout": "v(outp)-v(outn)", "v(ref)": "v(ref)", "v(fb)": "v(fb)", "vtune": "v(xpll.vtune)",
+                      "v(p3)": "v(p3)", "v(p2)": "v(p2)", "v(p1)": "v(p1)", "v(p0)": "v(p0)",
+                      "up": "v(xpll.xcore.up)", "dn": "v(xpll.xcore.dn)", "v(cp_en)": "v(cp_en)",
+                      "pfd_ref": "v(xpll.xcore.ref_i)", "pfd_fb": "v(xpll.fb_i)"}
 
 
 class BenchFailure(Exception):
@@ -117,42 +153,270 @@ def with_kit_cells(netlist, workdir):
     return combined
 
 
+def behavioural_folder(workdir):
+    """Run folder of the settle, step and trial decks, with their own simulator settings."""
+    folder = Path(workdir) / "behavioural"
+    folder.mkdir(parents=True, exist_ok=True)
+    loop_model.spice_init(folder)
+    init = folder / ".spiceinit"
+    init.write_text(init.read_text() + "\n".join(SPICE_OPTIONS) + "\n")
+    return folder
+
+
+def rtl_files():
+    return [REPO / "rtl" / line.strip() for line in (REPO / "rtl/files.f").read_text().splitlines()
+            if line.strip() and not line.startswith("#")]
+
+
 def compile_logic(workdir, name, **parameters):
     """The control logic as an Icarus image for d_cosim, with its straps as parameters."""
-    files = [REPO / "rtl" / line.strip() for line in (REPO / "rtl/files.f").read_text().splitlines()
-             if line.strip() and not line.startswith("#")]
     image = Path(workdir) / f"{name}.vvp"
     command = ["iverilog", "-g2012", "-s", "cosim_top", "-I", str(REPO / "rtl"), "-o", str(image)]
     command += [f"-Pcosim_top.{key}={value}" for key, value in parameters.items()]
-    result = subprocess.run(command + [str(path) for path in files], capture_output=True, text=True)
+    result = subprocess.run(command + [str(path) for path in rtl_files()], capture_output=True, text=True)
     if result.returncode != 0 or not image.exists():
         raise BenchFailure(f"iverilog failed: {result.stderr.strip()[:2000]}")
     return image
 
 
+def table_constants(path=CAL_TABLE):
+    """Integer localparams of the generated calibration table."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchFailure(f"calibration table {path} is missing")
+    values = {name: int(value) for name, value in
+              re.findall(r"localparam\s+int\s+(\w+)\s*=\s*(-?\d+)\s*;", path.read_text())}
+    for name in ("CAL_TZC", "CAL_WINDOW"):
+        if name not in values:
+            raise BenchFailure(f"calibration table {path} has no {name}")
+    return values
+
+
+def cosim_default(name, path=COSIM_TOP):
+    """Default value of one cosim_top parameter."""
+    match = re.search(rf"parameter\s+[^=;]*\b{name}\s*=\s*(?:\d+'d)?(\d+)\s*[,)]", Path(path).read_text())
+    if not match:
+        raise BenchFailure(f"{path} has no parameter {name}")
+    return int(match.group(1))
+
+
+def run_deck(deck, workdir, name):
+    path = Path(workdir) / f"{name}.cir"
+    path.write_text(deck)
+    began = clock.monotonic()
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
+    (Path(workdir) / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchFailure(f"ngspice failed on {path} (exit {result.returncode}), see {name}.log")
+    return clock.monotonic() - began
+
+
+class Slots:
+    """Simulations at once, taken several at a time by jobs that run more than one."""
+
+    def __init__(self, count):
+        self.free = count
+        self.condition = threading.Condition()
+
+    def run(self, count, function, *args):
+        with self.condition:
+            self.condition.wait_for(lambda: self.free >= count)
+            self.free -= count
+        try:
+            return function(*args)
+        finally:
+            with self.condition:
+                self.free += count
+                self.condition.notify_all()
+
+
 # ------------------------------------------------------------------
-# Oscillator curve at this corner
+# Oscillator tuning at this corner
 # ------------------------------------------------------------------
-def oscillator_curve(header, netlist, workdir):
-    """Band nearest the target at vmid, its preset Vtune and its tuning curve."""
-    coarse = osc.measure_tuning(SEARCH_POINTS, osc.BANDS, header, netlist, workdir)
-    best = None
-    for band in osc.BANDS:
-        low, high = coarse[(band, SEARCH_POINTS[0])], coarse[(band, SEARCH_POINTS[1])]
-        if high <= low:
-            continue
-        vtune = SEARCH_POINTS[0] + (TARGET_HZ - low) * (SEARCH_POINTS[1] - SEARCH_POINTS[0]) / (high - low)
-        if best is None or abs(vtune - VMID_V) < abs(best[1] - VMID_V):
-            best = (band, vtune)
-    if best is None or not 0.25 < best[1] < 0.95:
-        raise BenchFailure(f"no band reaches {TARGET_HZ / 1e9:.4f} GHz inside the Vtune window")
-    band = best[0]
-    fine = osc.measure_tuning(CURVE_POINTS, (band,), header, netlist, workdir)
-    curve = np.array([(vtune, fine[(band, vtune)]) for vtune in CURVE_POINTS])
+def band_of(rank):
+    return 7 - rank if HIGH_CODE_LOW_FREQ else rank
+
+
+def band_search(at_vmid):
+    """Band that the band search picks from the frequencies at vmid, keyed by band.
+
+    Follows band_search.sv: a three-step successive approximation on a rank
+    that rises with frequency, then the neighbour on the target's side, and
+    the nearer of the two (the lower rank on a tie). Raises KeyError with the
+    band that is needed next when at_vmid lacks it."""
+    def error(rank):
+        return at_vmid[band_of(rank)] - TARGET_HZ
+
+    rank, trial_bit = 4, 4
+    while trial_bit > 1:
+        rank = (rank if error(rank) < 0 else rank & ~trial_bit) | (trial_bit >> 1)
+        trial_bit >>= 1
+    if error(rank) >= 0:
+        neighbour = rank - 1
+    elif rank == 7:
+        return band_of(rank)
+    else:
+        neighbour = rank + 1
+    low, high = sorted((rank, neighbour))
+    return band_of(low if abs(error(low)) <= abs(error(high)) else high)
+
+
+def curve_frequency(curve, vtune):
+    """Frequency on the measured curve, continued along the end slopes as ngspice's pwl does."""
+    controls, frequencies = curve[:, 0], curve[:, 1]
+    vtune = np.asarray(vtune, dtype=float)
+    inside = np.interp(vtune, controls, frequencies)
+    low_slope = (frequencies[1] - frequencies[0]) / (controls[1] - controls[0])
+    high_slope = (frequencies[-1] - frequencies[-2]) / (controls[-1] - controls[-2])
+    return np.where(vtune < controls[0], frequencies[0] + low_slope * (vtune - controls[0]),
+                    np.where(vtune > controls[-1], frequencies[-1] + high_slope * (vtune - controls[-1]), inside))
+
+
+def lock_point(curve):
+    """Vtune at which the curve gives the target, and Kv there."""
     if np.any(np.diff(curve[:, 1]) <= 0):
-        raise BenchFailure(f"band {band} tuning curve is not monotonic: {curve[:, 1].tolist()}")
+        raise BenchFailure(f"tuning curve is not monotonic: {curve[:, 1].tolist()}")
+    if not curve[0, 1] <= TARGET_HZ <= curve[-1, 1]:
+        raise BenchFailure(f"the band misses {TARGET_HZ / 1e9:.4f} GHz between {curve[0, 0]:.2f} and "
+                           f"{curve[-1, 0]:.2f} V")
     vtune = float(np.interp(TARGET_HZ, curve[:, 1], curve[:, 0]))
-    return band, vtune, curve
+    segment = min(max(int(np.searchsorted(curve[:, 0], vtune)) - 1, 0), len(curve) - 2)
+    kv = (curve[segment + 1, 1] - curve[segment, 1]) / (curve[segment + 1, 0] - curve[segment, 0])
+    if not LOCK_WINDOW_V[0] <= vtune <= LOCK_WINDOW_V[1]:
+        raise BenchFailure(f"the band locks at {vtune:.3f} V, outside {LOCK_WINDOW_V[0]} to {LOCK_WINDOW_V[1]} V")
+    return vtune, float(kv)
+
+
+def tune(header, netlist, folder, slots, pool, with_port=True):
+    """Searched band, its curve, the frequencies at vmid and the control port pole at this corner.
+
+    The search's first step and both possible second steps run together, then
+    the third step with any neighbour not yet measured, then the curve."""
+    def points(pairs):
+        jobs = {pair: pool.submit(slots.run, 1, osc.measure_tuning, (pair[1],), (pair[0],), header, netlist,
+                                  folder) for pair in pairs}
+        return {pair: job.result()[(pair[0], float(pair[1]))] for pair, job in jobs.items()}
+
+    at_vmid = {}
+    port = None
+    wanted = [band_of(rank) for rank in FIRST_RANKS]
+    while True:
+        at_vmid.update({band: frequency for (band, _), frequency in points([(b, VMID_V) for b in wanted]).items()})
+        try:
+            band = band_search(at_vmid)
+            break
+        except KeyError as missing:
+            rank = 7 - missing.args[0] if HIGH_CODE_LOW_FREQ else missing.args[0]
+            wanted = [band_of(r) for r in (rank, rank - 1, rank + 1) if 0 <= r <= 7 and band_of(r) not in at_vmid]
+
+            # the port's AC runs take the slot that the third step leaves free
+            if with_port and port is None:
+                port = pool.submit(slots.run, 1, control_port, header, netlist, folder.parent / "port")
+
+    if with_port and port is None:
+        port = pool.submit(slots.run, 1, control_port, header, netlist, folder.parent / "port")
+    measured = points([(band, vtune) for vtune in CURVE_POINTS if vtune != VMID_V])
+    measured[(band, VMID_V)] = at_vmid[band]
+    curve = np.array(sorted((vtune, frequency) for (_, vtune), frequency in measured.items()))
+    return band, curve, at_vmid, port.result() if port else None
+
+
+def control_port(header, netlist, folder):
+    try:
+        pole = float(osc.control_port(header, netlist, folder))
+    except osc.BenchFailure as problem:
+        raise BenchFailure(f"control port: {problem}") from None
+    if not np.isfinite(pole) or pole <= 0:
+        raise BenchFailure(f"control port pole {pole!r} Hz")
+    return pole
+
+
+# ------------------------------------------------------------------
+# Pump start from the logic
+# ------------------------------------------------------------------
+def logic_pump_edge(workdir, band, fb_hz, **parameters):
+    """REF edge (counted from 0) that the pfd compares first after the logic enables the pump.
+
+    The logic runs alone in Icarus with the decks' straps and reset, REF
+    from FIRST_REF_S and FB at fb_hz."""
+    period_ns = 1e9 / REF_HZ
+    bench = Path(workdir) / "pump_edge_tb.sv"
+    overrides = ", ".join(f".{key}({value})" for key, value in {"ACQUIRE_CYCLES": ACQUIRE_CYCLES,
+                                                                 **parameters}.items())
+    bench.write_text(f"""`timescale 1ns/1ps
+module pump_edge_tb;
+    logic ref_clk = 1'b0;
+    logic fb = 1'b0;
+    logic rstn;
+    logic [21:0] dout;
+    integer edges = 0;
+
+    cosim_top #({overrides}) dut (
+        .din({{ref_clk, fb, 1'b0, rstn, 1'b1, 1'b1, 1'b1, 3'd{band}, 5'd{PRESET_TRIM}}}),
+        .dout(dout));
+
+    initial begin
+        #0.001 rstn = 1'b0;
+        #1.049 rstn = 1'b1;
+    end
+    initial begin
+        #{FIRST_REF_S * 1e9:.4f};
+        forever begin
+            ref_clk = 1'b1;
+            #{period_ns / 2:.6f} ref_clk = 1'b0;
+            #{period_ns / 2:.6f};
+        end
+    end
+    always #{0.5e9 / fb_hz:.6f} fb = ~fb;
+
+    always @(posedge ref_clk) begin
+        #0.5;
+        if (dout[6]) begin
+            $display("pump edge %0d", edges + 1);
+            $finish;
+        end
+        edges = edges + 1;
+        if (edges > 2000) begin
+            $display("no pump start");
+            $finish;
+        end
+    end
+endmodule
+""")
+    image = Path(workdir) / "pump_edge_tb.vvp"
+    command = ["iverilog", "-g2012", "-s", "pump_edge_tb", "-I", str(REPO / "rtl"), "-o", str(image),
+               str(bench)] + [str(path) for path in rtl_files()]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchFailure(f"iverilog failed on the pump-start bench: {result.stderr.strip()[:2000]}")
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    match = re.search(r"pump edge (\d+)", result.stdout)
+    if result.returncode != 0 or not match:
+        raise BenchFailure(f"the logic did not start the pump: {result.stdout.strip()[-500:]}")
+    return int(match.group(1))
+
+
+def pump_start(time, data, vdd):
+    """Time at which cp_en rises, and the index of the first REF edge after it."""
+    rises = measure.crossing_times(time, data["v(cp_en)"], vdd / 2, "rise")
+    if rises.size == 0:
+        raise BenchFailure("the logic never enabled the pump")
+    ref_edges = measure.crossing_times(time, data["v(ref)"], vdd / 2, "rise")
+    index = int(np.searchsorted(ref_edges, rises[0]))
+    if index >= ref_edges.size:
+        raise BenchFailure("no REF edge after the pump start")
+    return float(rises[0]), index
+
+
+def reference_delay(frequency_hz, pump_edge, phase_s):
+    """First REF edge that puts FB phase_s behind REF at REF edge pump_edge.
+
+    Until the pump starts, fb_divider runs at the reset modulus with its
+    rising edges at (m + 1/2) of its period."""
+    period = RESET_MODULUS / frequency_hz
+    lead = phase_s + pump_edge / REF_HZ
+    m = np.ceil((FIRST_REF_S + lead) / period - 0.5)
+    return float((m + 0.5) * period - lead)
 
 
 # ------------------------------------------------------------------
@@ -185,13 +449,30 @@ def band_straps(band, vdd_name="vdd"):
                      for bit in range(3))
 
 
-def common_lines(header, netlist, ref_delay):
-    above = "\n".join(f".include {REPO / 'blocks' / (name + '.spice')}" for name in LEVELS_ABOVE)
+def reference_lines(ref_delay, step_at_s=None, advance_s=STEP_ADVANCE_S):
+    """REF through its source impedance, advanced by advance_s from step_at_s on when a step is asked for."""
     period = 1 / REF_HZ
+    shape = f"50p 50p {period / 2 - 50e-12:.6e} {period:.6e}"
+    if step_at_s is None:
+        return f"Vref refs 0 pulse(0 {{vdd}} {ref_delay:.6e} {shape})\nRref refs ref 200"
+    return (f"Vlate refl 0 pulse(0 {{vdd}} {ref_delay:.6e} {shape})\n"
+            f"Vearly refe 0 pulse(0 {{vdd}} {ref_delay - advance_s:.6e} {shape})\n"
+            f"Bref refs 0 v = time < {step_at_s:.6e} ? v(refl) : v(refe)\n"
+            "Rref refs ref 200")
+
+
+def step_time(ref_delay, after_s):
+    """A time after after_s at which both REF sources of a step are low."""
+    period = 1 / REF_HZ
+    return ref_delay + (np.ceil((after_s - ref_delay) / period) + 0.75) * period
+
+
+def common_lines(header, netlist, reference):
+    above = "\n".join(f".include {REPO / 'blocks' / (name + '.spice')}" for name in LEVELS_ABOVE)
     return f""".include {header}
 .include {netlist}
 {above}
-.option method=trap
+.option method=trap klu
 
 * supply, enable and straps
 Vdd vdd 0 {{vdd}}
@@ -203,42 +484,33 @@ Rhalf half 0 1k
 Vrstn rstns 0 pwl(0 0 1n 0 1.05n {{vdd}})
 Rrstn rstns rstn_a 1k
 
-* reference through its source impedance
-Vref refs 0 pulse(0 {{vdd}} {ref_delay:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})
-Rref refs ref 200
+* reference
+{reference}
 """
 
 
-def control_lines(stop_s, data_file, vout, vtune, up, dn, step_s, pfd_ref, pfd_fb):
-    return f""".tran {step_s} {stop_s} 0 {step_s}
+def control_lines(stop_s, data_file, saved, step_s):
+    lets = "\n".join(f"let {name} = {expression}" for name, expression in saved.items() if name != expression)
+    return f""".tran {step_s} {stop_s:.6e} 0 {step_s}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-let vout = {vout}
-let vtune = {vtune}
-let up = {up}
-let dn = {dn}
-let pfd_ref = {pfd_ref}
-let pfd_fb = {pfd_fb}
-wrdata {data_file} vout v(ref) v(fb) vtune v(p3) v(p2) v(p1) v(p0) up dn v(trial_valid) v(trial_sign) v(lock) v(step_on) v(sign) pfd_ref pfd_fb
+{lets}
+wrdata {data_file} {' '.join(saved)}
 quit
 .endc
 .end
 """
 
 
-def settle_deck(header, netlist, image, band, vtune, curve, stop_s, data_file, calibrate=False):
-    # the behavioural divider gives its edges at multiples of the reset modulus until the pump starts
-    divider_period = RESET_MODULUS / float(np.interp(vtune, curve[:, 0], curve[:, 1]))
-    lead = LOCK_OFFSET_S + PHASE_ERROR_S + PUMP_EDGE / REF_HZ
-    edge = np.ceil((FIRST_REF_S + lead) / divider_period) * divider_period
-    ref_delay = edge - lead
-    controls = " ".join(f"{point:.4f}" for point in curve[:, 0])
-    frequencies = " ".join(f"{frequency:.6e}" for frequency in curve[:, 1])
-    return f"""* hutch-tone loop with behavioural oscillator and divider, band {band}, preset vtune {vtune:.4f}
-{common_lines(header, netlist, ref_delay)}
-.include {REPO / 'model' / 'pfd_div.cir'}
+def behavioural_deck(header, netlist, image, band, curve, port_hz, start_vtune, ref_delay, stop_s, data_file,
+                     step_at_s=None, calibrate=False):
+    """Transistor core with the oscillator and divider as fb_divider behind the measured port and curve."""
+    law = ", ".join(f"{control:.4f},{frequency / 1e6:.4f}" for control, frequency in curve)
+    return f"""* hutch-tone loop with behavioural oscillator and divider, band {band}, start vtune {start_vtune:.4f}
+{common_lines(header, netlist, reference_lines(ref_delay, step_at_s))}
+.include {REPO / 'model' / 'osc_fb.cir'}
 
 * bias, phase detector, pump, filter and control buffers on transistors
 Xcore vdd 0 ref en fast force bleed cp_en rstn half b0 b1 b2 t0 t1 t2 t3 t4 p0 p1 p2 p3 fb sign
@@ -249,25 +521,31 @@ XMlv ivco ivco 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
 XMld idiv idiv 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 XMlo iobuf iobuf 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
-* oscillator fitted to the transistor vco at this corner, and the divider
-aosc vtune_probe vclk osc_fit
-.model osc_fit d_osc(cntl_array=[{controls}] freq_array=[{frequencies}] duty_cycle=0.5 init_phase=0
-+ rise_delay=1e-13 fall_delay=1e-13)
+* oscillator control port
+* The port belongs to the behavioural oscillator, so a buffer keeps its RC off Vtune.
+Bport port_in 0 v = v(vtune_probe)
+Rport port_in port {PORT_OHM:.0f}
+Cport port 0 {1 / (2 * np.pi * PORT_OHM * port_hz):.6e}
+
+* tuning law of the transistor oscillator at this corner, in MHz
+Bf fmhz 0 v = pwl(v(port), {law})
+
+* oscillator and divider
 apbits [p0_i p1_i p2_i p3_i] [p0_b p1_b p2_b p3_b] adc
-xdivb vclk p0_b p1_b p2_b p3_b fb_b div_behav
+xfb fmhz p0_b p1_b p2_b p3_b fb_b fb_divider
 afb [fb_b] [fb_i] fbdac
 .model fbdac dac_bridge(out_low=0 out_high={{vdd}} out_undef=0 t_rise=40p t_fall=40p)
 
 {logic_lines(image, band, not calibrate, 'sign')}
 {band_straps(band)}
-.ic v(vtune_probe)={vtune:.4f} v(xcore.cpout)={vtune:.4f}
+.ic v(vtune_probe)={start_vtune:.4f} v(xcore.cpout)={start_vtune:.4f} v(port)={start_vtune:.4f}
 
-{control_lines(stop_s, data_file, 'v(fb)', 'v(vtune_probe)', 'v(xcore.up)', 'v(xcore.dn)', SETTLE_STEP_S, 'v(xcore.ref_i)', 'v(fb_i)')}"""
+{control_lines(stop_s, data_file, BEHAVIOURAL_SAVED, BEHAVIOURAL_STEP_S)}"""
 
 
 def cycles_deck(header, netlist, image, band, vtune, stop_s, data_file, vdd, ref_delay):
     return f"""* hutch-tone whole transistor loop, band {band}, vtune {vtune:.4f}
-{common_lines(header, netlist, ref_delay)}
+{common_lines(header, netlist, reference_lines(ref_delay))}
 Xpll vdd 0 ref en fast force bleed cp_en rstn half b0 b1 b2 t0 t1 t2 t3 t4 p0 p1 p2 p3 fb sign outp outn pll
 Rlp outp vdd 1k
 Rln outn vdd 1k
@@ -279,7 +557,7 @@ Cln outn 0 150f
 * started in lock: Vtune where the measured curve gives the target, and a tank imbalance to start the oscillator
 .ic v(xpll.vtune)={vtune:.4f} v(xpll.xcore.cpout)={vtune:.4f} v(xpll.tankp)={vdd + 0.05:.4f} v(xpll.tankn)={vdd - 0.05:.4f}
 
-{control_lines(stop_s, data_file, 'v(outp)-v(outn)', 'v(xpll.vtune)', 'v(xpll.xcore.up)', 'v(xpll.xcore.dn)', STEP_S, 'v(xpll.xcore.ref_i)', 'v(xpll.fb_i)')}"""
+{control_lines(stop_s, data_file, WHOLE_SAVED, STEP_S)}"""
 
 
 def start_deck(header, netlist, band, vtune, data_file, vdd):
@@ -292,7 +570,7 @@ def start_deck(header, netlist, band, vtune, data_file, vdd):
 .include {header}
 .include {netlist}
 {above}
-.option method=trap
+.option method=trap klu
 Vdd vdd 0 {{vdd}}
 Vtn vtune 0 {vtune:.4f}
 {straps}
@@ -320,8 +598,8 @@ quit
 """
 
 
-def aligned_reference(workdir, vdd):
-    """First reference edge, placed so that the edge at which the pump starts leads a divider edge by the lock offset.
+def aligned_reference(workdir, vdd, pump_edge):
+    """First reference edge, placed so that REF edge pump_edge leads a divider edge by the lock offset.
 
     The modulator holds the reset modulus until the pump starts, so the divider edges of the
     start run hold for the whole loop up to that point."""
@@ -330,32 +608,21 @@ def aligned_reference(workdir, vdd):
     except ValueError as problem:
         raise BenchFailure(str(problem)) from None
     fb_edges = measure.crossing_times(time, data["v(fb)"], vdd / 2, "rise")
-    period = 1 / REF_HZ
     for edge in fb_edges[::-1]:
-        delay = edge - LOCK_OFFSET_S - PUMP_EDGE * period
+        delay = edge - LOCK_OFFSET_S - pump_edge / REF_HZ
         if delay >= FIRST_REF_S:
             return delay
     raise BenchFailure("the divider gives no edge late enough in its start run")
 
 
-def run_deck(deck, workdir, name):
-    path = Path(workdir) / f"{name}.cir"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
-    (Path(workdir) / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchFailure(f"ngspice failed on {path} (exit {result.returncode}), see {name}.log")
-
-
 # ------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------
-def load(path, vdd):
+def load(path, names):
     try:
-        time, data = measure.read_wrdata(path, SAVED)
+        return measure.read_wrdata(path, list(names))
     except ValueError as problem:
         raise BenchFailure(str(problem)) from None
-    return time, data
 
 
 def edges(time, data, vdd):
@@ -381,8 +648,21 @@ def phase_errors(ref_edges, fb_edges):
     return np.column_stack([nearest, fb_edges - nearest])
 
 
-def settle_figures(time, data, vdd, stop_s):
-    """Mean oscillator frequency over the last microsecond, from the cycles that the divider counted."""
+def settling_time(phase, tolerance_s=SETTLED_S, end_cycles=END_CYCLES):
+    """First time after which the phase error stays within tolerance of its mean over the last end_cycles."""
+    if phase.shape[0] < end_cycles + 1:
+        raise BenchFailure("too few phase errors to judge settling")
+    final = np.mean(phase[-end_cycles:, 1])
+    outside = np.nonzero(np.abs(phase[:, 1] - final) > tolerance_s)[0]
+    if outside.size == 0:
+        return float(phase[0, 0])
+    if outside[-1] >= phase.shape[0] - end_cycles:
+        return float("inf")
+    return float(phase[outside[-1] + 1, 0])
+
+
+def settle_figures(time, data, vdd, start_s, end_s, pump_at_s):
+    """Frequency and phase over the judged window, phase error at the pump start and settling time."""
     ref_edges, fb_edges = edges(time, data, vdd)
 
     # the word present during one divider cycle sets the length of the next, so the count
@@ -390,20 +670,81 @@ def settle_figures(time, data, vdd, stop_s):
     words = modulus_words(time, data, fb_edges, vdd)
     counted = fb_edges[1:]
     cycles = np.concatenate([[0], np.cumsum(words[:-1])])
-    start = stop_s - min(WINDOW_S, stop_s / 2)
-    window = counted >= start
+    window = (counted >= start_s) & (counted <= end_s)
     if np.count_nonzero(window) < 10:
         raise BenchFailure("too few divider cycles in the measuring window")
     slope, _ = np.polyfit(counted[window], cycles[window], 1)
+
     phase = phase_errors(ref_edges, fb_edges)
-    late = time >= start
+    judged = phase[(phase[:, 0] >= start_s) & (phase[:, 0] <= end_s), 1]
+    if judged.size < 10:
+        raise BenchFailure("too few phase errors in the measuring window")
+    first = int(np.searchsorted(ref_edges, pump_at_s))
+    if first >= ref_edges.size:
+        raise BenchFailure("no REF edge after the pump start")
+    start_error = fb_edges[np.argmin(np.abs(fb_edges - ref_edges[first]))] - ref_edges[first]
+
+    # settling on the oscillator's phase, with the modulator's pattern of whole cycles taken off
+    paired = np.argmin(np.abs(ref_edges[None, :] - counted[:, None]), axis=1)
+    pattern = (cycles - TARGET_HZ / REF_HZ * (paired - paired[0])) / TARGET_HZ
+    oscillator = np.column_stack([ref_edges[paired], counted - ref_edges[paired] - pattern])
+    oscillator = oscillator[oscillator[:, 0] >= ref_edges[first]]
+
+    late = (time >= start_s) & (time <= end_s)
     return {
         "freq_err_ppm": measure.ppm_error(slope, TARGET_HZ),
         "freq_ghz": slope / 1e9,
-        "phase_error_start_ns": phase[0, 1] * 1e9,
-        "phase_error_end_ns": float(np.mean(phase[phase[:, 0] >= start, 1])) * 1e9,
+        "phase_error_start_ns": start_error * 1e9,
+        "phase_error_end_ns": float(np.mean(judged)) * 1e9,
+        "settling_us": (settling_time(oscillator) - ref_edges[first]) * 1e6,
         "vtune_end_v": float(np.mean(data["vtune"][late])),
     }, phase
+
+
+def oscillator_cycles(time, fmhz):
+    """Oscillator cycles run since time[0], from the run's frequency in MHz."""
+    frequency = np.asarray(fmhz, dtype=float) * 1e6
+    return np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))])
+
+
+def step_response(plain, stepped, step_at_s, advance_s, span_s, grid_s=1e-9):
+    """Oscillator phase gained after a REF advance of advance_s at step_at_s, as a fraction of the step.
+
+    plain and stepped are (time, cycles) of two runs that differ only by the step. Their difference
+    drops whatever the loop still does from its start, so the step need not wait for full settling."""
+    records = []
+    for time, cycles in (plain, stepped):
+        time = np.asarray(time, dtype=float)
+        cycles = np.asarray(cycles, dtype=float)
+        if time.shape != cycles.shape or time.ndim != 1 or not np.all(np.isfinite(cycles)):
+            raise BenchFailure("phase record must be finite and match its times")
+        if not np.all(np.diff(time) > 0):
+            raise BenchFailure("phase record needs increasing times")
+        if time[0] > step_at_s or time[-1] < step_at_s + span_s:
+            raise BenchFailure(f"phase record from {time[0] * 1e6:.3f} to {time[-1] * 1e6:.3f} us does not cover "
+                               f"the step response")
+        records.append((time, cycles))
+    if advance_s == 0:
+        raise BenchFailure("step response needs a non-zero step")
+    grid = step_at_s + np.arange(0.0, span_s + 0.5 * grid_s, grid_s)
+    gained = np.interp(grid, *records[1]) - np.interp(grid, *records[0])
+    if abs(gained[0]) > 1e-3 * abs(TARGET_HZ * advance_s):
+        raise BenchFailure(f"the two runs differ by {gained[0]:.4g} cycles before the step")
+    return grid - step_at_s, gained / (TARGET_HZ * advance_s)
+
+
+def model_match(corner, kv, port_hz, times, response):
+    """model_error_pct: the largest gap over the response span between the oscillator phase after a REF
+    advance (trend before the step removed, in units of the step) and the linear loop's unit phase-step
+    response, in % of the step. The linear loop takes the pump current at the preset trim and the filter
+    that loop_model measures at this corner, the run's Kv at its lock point and its control port pole."""
+    try:
+        icp = loop_model.pump_current(corner["pump"], PRESET_TRIM)
+        gap = loop_model.model_error_pct(times, response, icp, kv, TARGET_HZ / REF_HZ, corner["filter"],
+                                         port_pole_hz=port_hz)
+    except (loop_model.ModelFailure, KeyError, TypeError) as problem:
+        raise BenchFailure(f"model step response: {problem}") from None
+    return gap, icp
 
 
 def cycle_figures(time, data, vdd, start_s):
@@ -447,16 +788,16 @@ def level_after(time, signal, edge, vdd, delay=50e-12):
     return int(signal[index] > vdd / 2)
 
 
-def trial_reads(time, data, vdd):
+def trial_reads(time, data, vdd, tzc, window):
     """Trial decisions of the logic, and the pfd sign at each reference edge around t_zc of the first step."""
     valid = measure.crossing_times(time, data["v(trial_valid)"], vdd / 2, "rise")
-    decisions = [level_after(time, data["v(trial_sign)"], edge, vdd) for edge in valid]
+    decisions = [(edge, level_after(time, data["v(trial_sign)"], edge, vdd)) for edge in valid]
     steps = measure.crossing_times(time, data["v(step_on)"], vdd / 2, "rise")
     ref_edges = measure.crossing_times(time, data["v(ref)"], vdd / 2, "rise")
     signs = []
     if steps.size:
         first = np.searchsorted(ref_edges, steps[0])
-        for index in range(first + TZC_CYCLES - WINDOW, first + TZC_CYCLES + WINDOW + 1):
+        for index in range(first + tzc - window, first + tzc + window + 1):
             if index < ref_edges.size:
                 signs.append(level_after(time, data["v(sign)"], ref_edges[index], vdd, -10e-12))
     return decisions, steps, signs
@@ -479,87 +820,251 @@ def plot_lock(path, time, data, phase):
     bottom.set_ylabel("FB - REF (ns)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
-    top.set_title("settle run at typical: transistor pfd, cp, lf, bias; fitted oscillator", fontsize=8)
+    top.set_title("settle run: transistor pfd, cp, lf, bias; oscillator and divider behavioural", fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
 
 
 # ------------------------------------------------------------------
-# Main
+# Runs
 # ------------------------------------------------------------------
-def main():
-    parser = argparse.ArgumentParser(description="closed loop from preset codes, and transistor cycles")
-    parser.add_argument("--corner", help="run outside the sign-off tool at this corner")
-    parser.add_argument("--plot", metavar="PATH", help="draw the lock transient to a PNG")
-    parser.add_argument("--runs", default="settle,cycles", help="comma-separated runs, of settle, cycles and trial")
-    parser.add_argument("--stop", type=float, default=SETTLE_STOP_S, help="settle run length in seconds")
-    parser.add_argument("--reuse-curve", action="store_true", help="take the oscillator curve of the last run in this folder")
-    arguments = parser.parse_args()
-    runs = set(arguments.runs.split(","))
+def settle_run(setup, times, plot=None):
+    """From vmid in the searched band, with FB START_ERROR_S ahead of its lock offset at the pump start."""
+    folder, vdd = setup["folder"], setup["vdd"]
+    start_hz = float(curve_frequency(setup["curve"], VMID_V))
+    ref_delay = reference_delay(start_hz, setup["pump_edge"], LOCK_OFFSET_S - START_ERROR_S)
+    stop = ref_delay + (setup["pump_edge"] + SETTLE_CYCLES) / REF_HZ
+    deck = behavioural_deck(setup["header"], setup["netlist"], setup["image"], setup["band"], setup["curve"],
+                            setup["port_hz"], VMID_V, ref_delay, stop, "settle.dat")
+    times["settle"] = run_deck(deck, folder, "settle")
+    time, data = load(folder / "settle.dat", BEHAVIOURAL_SAVED)
+    pump_at, first = pump_start(time, data, vdd)
+    figures, phase = settle_figures(time, data, vdd, stop - JUDGE_S, stop, pump_at)
+    figures["start_ppm"] = measure.ppm_error(start_hz, TARGET_HZ)
+    figures["pump_edge_run"] = first
+    figures["judged_from_us"] = (stop - JUDGE_S - pump_at) * 1e6
+    if plot:
+        plot_lock(plot, time, data, phase)
+    return figures
+
+
+def step_deck(setup, stepped, name):
+    """From the curve's lock point, REF advanced by STEP_ADVANCE_S once the start has settled.
+
+    The run without the step keeps both REF sources and never switches, so the two runs take the
+    same time points up to the step."""
+    ref_delay = reference_delay(TARGET_HZ, setup["pump_edge"], LOCK_OFFSET_S)
+    step_at = step_time(ref_delay, ref_delay + (setup["pump_edge"] + STEP_AFTER_CYCLES) / REF_HZ)
+    stop = step_at + RESPONSE_S + 10e-9
+    deck = behavioural_deck(setup["header"], setup["netlist"], setup["image"], setup["band"], setup["curve"],
+                            setup["port_hz"], setup["lock_v"], ref_delay, stop, f"{name}.dat",
+                            step_at if stepped else 2 * stop)
+    return deck, step_at
+
+
+def phase_run(setup, times, stepped, name):
+    deck, step_at = step_deck(setup, stepped, name)
+    times[name] = run_deck(deck, setup["folder"], name)
+    time, data = load(setup["folder"] / f"{name}.dat", BEHAVIOURAL_SAVED)
+    return time, oscillator_cycles(time, data["fmhz"]), step_at
+
+
+def step_figures(plain, stepped):
+    time, cycles, step_at = stepped
+    response_times, response = step_response(plain[:2], (time, cycles), step_at, STEP_ADVANCE_S, RESPONSE_S)
+    return {"times": response_times, "response": response, "step_at": step_at}
+
+
+def cycles_run(setup, times):
+    """Start run of the transistor oscillator and divider, then ten transistor cycles."""
+    header, netlist, workdir, vdd = setup["header"], setup["netlist"], setup["workdir"], setup["vdd"]
+    began = clock.monotonic()
+    run_deck(start_deck(header, netlist, setup["band"], setup["lock_v"], "start.dat", vdd), workdir, "start")
+    ref_delay = aligned_reference(workdir, vdd, setup["pump_edge"])
+    start = ref_delay + (setup["pump_edge"] - 0.5) / REF_HZ
+    stop = ref_delay + (setup["pump_edge"] + CYCLES + 1.5) / REF_HZ
+    run_deck(cycles_deck(header, netlist, setup["image"], setup["band"], setup["lock_v"], stop, "cycles.dat", vdd,
+                         ref_delay), workdir, "cycles")
+    times["cycles"] = clock.monotonic() - began
+    time, data = load(workdir / "cycles.dat", WHOLE_SAVED)
+    return cycle_figures(time, data, vdd, start)
+
+
+def model_parameters(setup, times):
+    began = clock.monotonic()
+    folder = setup["workdir"] / "model"
+    folder.mkdir(exist_ok=True)
+    loop_model.spice_init(folder)
     try:
-        if arguments.corner:
-            workdir = REPO / "build" / "loop" / arguments.corner
-            header, netlist = standalone_environment(arguments.corner, workdir)
-            header, netlist, workdir = osc.environment(header, netlist, workdir)
-        else:
-            header, netlist, workdir = osc.environment()
-        vdd = osc.supply_voltage(header)
-        netlist = with_kit_cells(netlist, workdir)
+        corner = loop_model.corner_parameters(setup["header"], setup["plain"], folder)
+    except loop_model.ModelFailure as problem:
+        raise BenchFailure(f"model parameters: {problem}") from None
+    times["model"] = clock.monotonic() - began
+    return corner
 
-        saved = workdir / "tune" / "curve.json"
-        if arguments.reuse_curve and saved.exists():
-            band, vtune, points = json.loads(saved.read_text())
-            curve = np.array(points)
-        else:
-            band, vtune, curve = oscillator_curve(header, netlist, workdir / "tune")
-            saved.write_text(json.dumps([band, vtune, curve.tolist()]))
-        print(f"* preset band {band}, vtune {vtune:.4f} V; fitted curve (V, GHz): "
-              + ", ".join(f"{point:.2f} {frequency / 1e9:.4f}" for point, frequency in curve))
 
-        image = compile_logic(workdir, "settle", INTEGER_PART=INTEGER_PART, FRAC=FRAC_WORD, ACQUIRE_CYCLES=4)
+def trial_run(setup, times):
+    """Settle configuration from the lock point with the calibration on, to past its first trim decisions."""
+    table = table_constants()
+    image = compile_logic(setup["workdir"], "trial", INTEGER_PART=INTEGER_PART, FRAC=FRAC_WORD,
+                          ACQUIRE_CYCLES=TRIAL_ACQUIRE, TZC_CYCLES=table["CAL_TZC"], WINDOW=table["CAL_WINDOW"])
+    edge = logic_pump_edge(setup["workdir"], setup["band"], TARGET_HZ / RESET_MODULUS,
+                           ACQUIRE_CYCLES=TRIAL_ACQUIRE)
+    ref_delay = reference_delay(TARGET_HZ, edge, LOCK_OFFSET_S)
+    deck = behavioural_deck(setup["header"], setup["netlist"], image, setup["band"], setup["curve"],
+                            setup["port_hz"], setup["lock_v"], ref_delay, TRIAL_STOP_S, "trial.dat", calibrate=True)
+    times["trial"] = run_deck(deck, setup["folder"], "trial")
+    time, data = load(setup["folder"] / "trial.dat", BEHAVIOURAL_SAVED)
+    decisions, steps, signs = trial_reads(time, data, setup["vdd"], table["CAL_TZC"], table["CAL_WINDOW"])
+    if not decisions:
+        raise BenchFailure(f"the trial run reached {TRIAL_STOP_S * 1e6:.1f} us without a trim decision")
+    return {"decisions": decisions, "steps": steps, "signs": signs, "tzc": table["CAL_TZC"],
+            "window": table["CAL_WINDOW"]}
+
+
+# ------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------
+def prepare(arguments):
+    """Corner files, tuning, control port and pump edge, shared by the runs."""
+    if arguments.corner:
+        workdir = Path(arguments.out or REPO / "build" / "loop" / arguments.corner).resolve()
+        header, netlist = standalone_environment(arguments.corner, workdir)
+        header, netlist, workdir = osc.environment(header, netlist, workdir)
+    else:
+        header, netlist, workdir = osc.environment()
+    workdir = Path(workdir).resolve()
+    plain = Path(netlist).resolve()
+    return {"header": Path(header).resolve(), "plain": plain, "netlist": with_kit_cells(plain, workdir),
+            "workdir": workdir, "vdd": osc.supply_voltage(header), "folder": behavioural_folder(workdir)}
+
+
+def tuned(setup, arguments, slots, pool, times):
+    saved = setup["workdir"] / "tune.json"
+    began = clock.monotonic()
+    if arguments.reuse_tune and saved.is_file():
+        record = json.loads(saved.read_text())
+        band, curve, port = record["band"], np.array(record["curve"]), record["port_hz"]
+        at_vmid = {int(key): value for key, value in record["at_vmid"].items()}
+    else:
+        folder = setup["workdir"] / "tune"
+        band, curve, at_vmid, port = tune(setup["header"], setup["netlist"], folder, slots, pool)
+        saved.write_text(json.dumps({"band": band, "curve": curve.tolist(), "port_hz": port,
+                                     "at_vmid": {str(key): value for key, value in at_vmid.items()}}))
+    times["tune"] = clock.monotonic() - began
+    lock_v, kv = lock_point(curve)
+    setup.update({"band": band, "curve": curve, "port_hz": port, "lock_v": lock_v, "kv": kv, "at_vmid": at_vmid})
+
+
+def bench(arguments):
+    began = clock.monotonic()
+    runs = set(arguments.runs.split(","))
+    unknown = runs - {"settle", "step", "cycles", "trial"}
+    if unknown:
+        raise BenchFailure(f"unknown runs {sorted(unknown)}")
+    corner_name = os.environ.get("SIGNOFF_CORNER", arguments.corner)
+    setup = prepare(arguments)
+    times, lines, figures = {}, [], {}
+    slots = Slots(arguments.jobs)
+
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        tuned(setup, arguments, slots, pool, times)
+        lines.append(f"* band {setup['band']} as the band search picks it from the frequencies at vmid ("
+                     + ", ".join(f"band {band} {frequency / 1e9:.4f} GHz"
+                                 for band, frequency in sorted(setup["at_vmid"].items())) + ")")
+        lines.append("* osc bench curve (V, GHz): " + ", ".join(f"{point:.2f} {frequency / 1e9:.4f}"
+                                                              for point, frequency in setup["curve"])
+                     + f"; lock {setup['lock_v']:.4f} V, Kv {setup['kv'] / 1e6:.1f} MHz/V; control port pole "
+                     f"{setup['port_hz'] / 1e6:.2f} MHz")
+
+        setup["image"] = compile_logic(setup["workdir"], "settle", INTEGER_PART=INTEGER_PART, FRAC=FRAC_WORD,
+                                       ACQUIRE_CYCLES=ACQUIRE_CYCLES)
+        setup["pump_edge"] = logic_pump_edge(setup["workdir"], setup["band"],
+                                             float(curve_frequency(setup["curve"], VMID_V)) / RESET_MODULUS)
+
         jobs = {}
         if "settle" in runs:
-            jobs["settle"] = settle_deck(header, netlist, image, band, vtune, curve, arguments.stop, "settle.dat")
+            jobs["settle"] = pool.submit(slots.run, 1, settle_run, setup, times, arguments.plot)
+        if "step" in runs:
+            jobs["plain"] = pool.submit(slots.run, 1, phase_run, setup, times, False, "plain")
+            jobs["step"] = pool.submit(slots.run, 1, phase_run, setup, times, True, "step")
         if "cycles" in runs:
-            run_deck(start_deck(header, netlist, band, vtune, "start.dat", vdd), workdir, "start")
-            ref_delay = aligned_reference(workdir, vdd)
-            cycles_start = ref_delay + (PUMP_EDGE - 0.5) / REF_HZ
-            cycles_stop = ref_delay + (PUMP_EDGE + CYCLES + 1.5) / REF_HZ
-            jobs["cycles"] = cycles_deck(header, netlist, image, band, vtune, cycles_stop, "cycles.dat", vdd, ref_delay)
-        if "trial" in runs and os.environ.get("SIGNOFF_CORNER", arguments.corner) == "tt":
-            trial_image = compile_logic(workdir, "trial", INTEGER_PART=INTEGER_PART, FRAC=FRAC_WORD,
-                                        ACQUIRE_CYCLES=TRIAL_ACQUIRE)
-            jobs["trial"] = settle_deck(header, netlist, trial_image, band, vtune, curve, TRIAL_STOP_S, "trial.dat",
-                                        calibrate=True)
-        with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
-            futures = [pool.submit(run_deck, deck, workdir, name) for name, deck in jobs.items()]
-            for future in futures:
-                future.result()
+            jobs["cycles"] = pool.submit(slots.run, 1, cycles_run, setup, times)
+        if "trial" in runs and corner_name == "tt":
+            jobs["trial"] = pool.submit(slots.run, 1, trial_run, setup, times)
+        if "step" in runs:
+            jobs["model"] = pool.submit(slots.run, min(2, arguments.jobs), model_parameters, setup, times)
+        results = {name: job.result() for name, job in jobs.items()}
 
-        figures = {}
-        if "settle" in jobs:
-            time, data = load(workdir / "settle.dat", vdd)
-            settled, phase = settle_figures(time, data, vdd, arguments.stop)
-            figures.update(settled)
-            if arguments.plot:
-                plot_lock(arguments.plot, time, data, phase)
-        if "cycles" in jobs:
-            time, data = load(workdir / "cycles.dat", vdd)
-            figures.update(cycle_figures(time, data, vdd, cycles_start))
-        if "trial" in jobs:
-            time, data = load(workdir / "trial.dat", vdd)
-            decisions, steps, signs = trial_reads(time, data, vdd)
-            figures["trial_steps"] = len(steps)
-            print(f"* calibration on the transistor pfd: {len(steps)} steps; pfd sign at the reference edges around"
-                  f" t_zc of the first step (1 = FB leads): {''.join(map(str, signs)) or 'none'}")
-            print(f"* trial decisions of the logic (1 = loop gain too high): {''.join(map(str, decisions)) or 'none yet'}"
-                  " (the first decision follows three warm-up steps, near 3.9 us)")
+    counts_wrong = results.get("cycles", {}).get("count_errors", 0)
+    if "settle" in results:
+        settled = results["settle"]
+        lines.append(f"* settle run: from vmid ({settled['start_ppm']:+.0f} ppm), pump from REF edge "
+                     f"{settled['pump_edge_run']} (logic alone: {setup['pump_edge']}), phase error "
+                     f"{settled['phase_error_start_ns']:.3f} ns there, judged over the last {JUDGE_S * 1e6:.0f} us "
+                     f"from {settled['judged_from_us']:.2f} us after the pump start")
+        start_error = abs(settled["phase_error_start_ns"] * 1e-9 - LOCK_OFFSET_S)
+        if settled["pump_edge_run"] != setup["pump_edge"] or start_error < MIN_START_ERROR_S:
+            raise BenchFailure(f"the settle run started the pump at REF edge {settled['pump_edge_run']} with "
+                               f"{start_error * 1e9:.3f} ns of phase error, not at edge {setup['pump_edge']} with "
+                               f"{MIN_START_ERROR_S * 1e9:.1f} ns or more")
+        if counts_wrong:
+            lines.append(f"* freq_err_ppm is not printed: the transistor cycles run miscounted {counts_wrong} "
+                         "divider cycles, so the behavioural divider does not stand for it")
+        elif settled["settling_us"] > settled["judged_from_us"]:
+            lines.append(f"* freq_err_ppm is not printed: the phase error came within {SETTLED_S * 1e12:.0f} ps "
+                         f"of its static offset only {settled['settling_us']:.2f} us after the pump start, after "
+                         "the judged window began")
+        else:
+            figures["freq_err_ppm"] = settled["freq_err_ppm"]
+        for name in ("freq_ghz", "phase_error_start_ns", "phase_error_end_ns", "settling_us", "vtune_end_v"):
+            figures[name] = settled[name]
+
+    if "step" in results:
+        step = step_figures(results["plain"], results["step"])
+        gap, icp = model_match(results["model"], setup["kv"], setup["port_hz"], step["times"], step["response"])
+        lines.append(f"* model_error_pct: step run from the lock point, REF advanced by {STEP_ADVANCE_S * 1e9:.1f} ns "
+                     f"at {step['step_at'] * 1e6:.3f} us, against the linear loop with Icp {icp * 1e6:.1f} uA at trim "
+                     f"{PRESET_TRIM} and the filter from loop_model at this corner")
+        figures["model_error_pct"] = gap
+
+    if "cycles" in results:
+        figures.update(results["cycles"])
+
+    if "trial" in results:
+        trial = results["trial"]
+        lines.append(f"* trial run: {len(trial['steps'])} steps; pfd sign at the REF edges within {trial['window']} "
+                     f"of t_zc = {trial['tzc']} cycles after the first step (1 = FB leads): "
+                     f"{''.join(map(str, trial['signs'])) or 'none'}")
+        lines.append("* trial decisions of the logic (1 = loop gain too high): "
+                     + ", ".join(f"{sign} at {edge * 1e6:.2f} us" for edge, sign in trial["decisions"]))
+        figures["trial_decisions"] = len(trial["decisions"])
+
+    lines.append("* freq_err_ppm, model_error_pct and the phase errors come from the settle and step runs (transistor "
+                 "bias, pfd, cp, lf and buffers; behavioural oscillator and divider); cycle_errors from the cycles "
+                 "run (whole loop on transistors); all on schematics")
+    lines.append("* run times (s): " + ", ".join(f"{name} {value:.0f}" for name, value in times.items())
+                 + f"; bench {clock.monotonic() - began:.0f}")
+    return lines, figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="closed-loop settle, step, cycles and trial runs")
+    parser.add_argument("--corner", help="run outside the sign-off tool at this corner")
+    parser.add_argument("--out", help="run folder outside the sign-off tool")
+    parser.add_argument("--plot", metavar="PATH", help="draw the settle run to a PNG")
+    parser.add_argument("--runs", default="settle,step,cycles", help="comma-separated runs, of settle, step, "
+                        "cycles and trial")
+    parser.add_argument("--jobs", type=int, default=3, help="simulations at once")
+    parser.add_argument("--reuse-tune", action="store_true", help="take the tuning of the last run in this folder")
+    arguments = parser.parse_args()
+    try:
+        lines, figures = bench(arguments)
     except (BenchFailure, osc.BenchFailure, ValueError) as problem:
         print(f"loop bench failed: {problem}", file=sys.stderr)
         return 1
-
-    print("* freq_err_ppm and the phase errors come from the settle run (behavioural oscillator and divider);"
-          " cycle_errors from the cycles run (whole loop on transistors)")
+    for line in lines:
+        print(line)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

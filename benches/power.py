@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# power.py  supply power of the locked transistor loop
+# power.py  Supply power of the locked transistor loop
 # ------------------------------------------------------------------
 
 import argparse
 import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,17 +16,16 @@ import loop  # noqa: E402
 import measure  # noqa: E402
 import osc  # noqa: E402
 
-REPO = Path(__file__).resolve().parent.parent
-AVERAGE_CYCLES = 4
+REPO            = Path(__file__).resolve().parent.parent
+AVERAGE_CYCLES  = 4
 
 
 def power_deck(header, netlist, image, band, vtune, stop_s, data_file, vdd, ref_delay):
     """The whole transistor loop started in lock, with the supply current saved."""
     deck = loop.cycles_deck(header, netlist, image, band, vtune, stop_s, data_file, vdd, ref_delay)
-    saved = "wrdata " + data_file
-    lines = [line for line in deck.splitlines()]
+    lines = deck.splitlines()
     for index, line in enumerate(lines):
-        if line.startswith(saved):
+        if line.startswith(f"wrdata {data_file}"):
             lines[index] = f"wrdata {data_file} v(fb) i(Vdd)"
     return "\n".join(lines) + "\n"
 
@@ -43,10 +44,14 @@ def average_power(time, current, fb_edges, vdd):
 def main():
     parser = argparse.ArgumentParser(description="supply power of the locked transistor loop")
     parser.add_argument("--corner", help="run outside the sign-off tool at this corner")
+    parser.add_argument("--out", help="run folder outside the sign-off tool")
+    parser.add_argument("--jobs", type=int, default=3, help="simulations at once")
     arguments = parser.parse_args()
+    began = clock.monotonic()
+    times = {}
     try:
         if arguments.corner:
-            workdir = REPO / "build" / "power" / arguments.corner
+            workdir = Path(arguments.out or REPO / "build" / "power" / arguments.corner).resolve()
             header, netlist = loop.standalone_environment(arguments.corner, workdir)
             header, netlist, workdir = osc.environment(header, netlist, workdir)
         else:
@@ -54,23 +59,37 @@ def main():
         vdd = osc.supply_voltage(header)
         netlist = loop.with_kit_cells(netlist, workdir)
 
-        band, vtune, _ = loop.oscillator_curve(header, netlist, workdir / "tune")
+        # band and lock Vtune
+        mark = clock.monotonic()
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            band, curve, _, _ = loop.tune(header, netlist, Path(workdir) / "tune", loop.Slots(arguments.jobs), pool,
+                                          with_port=False)
+        vtune, _ = loop.lock_point(curve)
+        times["tune"] = clock.monotonic() - mark
+
+        # whole loop from the logic's pump start
+        mark = clock.monotonic()
         image = loop.compile_logic(workdir, "power", INTEGER_PART=loop.INTEGER_PART, FRAC=loop.FRAC_WORD,
-                                   ACQUIRE_CYCLES=4)
+                                   ACQUIRE_CYCLES=loop.ACQUIRE_CYCLES)
+        pump_edge = loop.logic_pump_edge(workdir, band, loop.TARGET_HZ / loop.RESET_MODULUS)
         loop.run_deck(loop.start_deck(header, netlist, band, vtune, "start.dat", vdd), workdir, "start")
-        ref_delay = loop.aligned_reference(workdir, vdd)
-        stop = ref_delay + (loop.PUMP_EDGE + AVERAGE_CYCLES + 0.5) / loop.REF_HZ
+        ref_delay = loop.aligned_reference(workdir, vdd, pump_edge)
+        stop = ref_delay + (pump_edge + AVERAGE_CYCLES + 0.5) / loop.REF_HZ
         loop.run_deck(power_deck(header, netlist, image, band, vtune, stop, "power.dat", vdd, ref_delay),
                       workdir, "power")
+        times["power"] = clock.monotonic() - mark
 
-        time, data = measure.read_wrdata(workdir / "power.dat", ["v(fb)", "i(Vdd)"])
+        time, data = measure.read_wrdata(Path(workdir) / "power.dat", ["v(fb)", "i(Vdd)"])
         fb_edges = measure.crossing_times(time, data["v(fb)"], vdd / 2, "rise")
         power = average_power(time, data["i(Vdd)"], fb_edges, vdd)
     except (loop.BenchFailure, osc.BenchFailure, ValueError) as problem:
         print(f"power bench failed: {problem}", file=sys.stderr)
         return 1
 
-    print("* analog blocks on transistors at 4.0 GHz, full rate, started in lock; logic power not included")
+    print(f"* band {band}, lock Vtune {vtune:.4f} V from the osc bench curve at this corner")
+    print("* analog blocks on transistors (schematics) at 4.0 GHz, full rate, started in lock; logic power not included")
+    print("* run times (s): " + ", ".join(f"{name} {value:.0f}" for name, value in times.items())
+          + f"; bench {clock.monotonic() - began:.0f}")
     print(f"total_mw = {power * 1e3:.6g}")
     return 0
 

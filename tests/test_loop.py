@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
-# test_loop.py  lock and cycle measurements of the loop bench
+# test_loop.py  Measurements of the loop bench
 # ----------------------------------------------------------------------
+import shutil
 import sys
 from pathlib import Path
 
@@ -8,12 +9,16 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
+import loop_model  # noqa: E402
 
 VDD = 1.2
 STEP = 2e-12
 WORDS = [26, 27, 27]
+PERIOD = 1 / loop.REF_HZ
+FILTER = {"r": 3.9e3, "c1": 220e-12, "c2": 10.5e-12, "r3": 4.5e3, "c3": 5.0e-12}
 
 
 # ----------------------------------------------------------------------
@@ -41,7 +46,7 @@ def word_bits(time, edges, words):
     return bits
 
 
-def divided_run(frequency, cycles, lag, flip_sign_at=None, miss_count_at=None):
+def divided_run(frequency, cycles, lag, flip_sign_at=None, miss_count_at=None, lags=None):
     """An oscillator at frequency, a divider whose cycle k+1 lasts word k, REF lag ahead of FB."""
     words = [WORDS[k % len(WORDS)] for k in range(cycles + 2)]
     counts = [WORDS[-1]] + words[:-1]
@@ -50,13 +55,14 @@ def divided_run(frequency, cycles, lag, flip_sign_at=None, miss_count_at=None):
     fb_edges = np.cumsum([0.0] + counts) / frequency + 4e-9
     fb_edges = fb_edges[:cycles + 1]
     ref_period = np.mean(np.diff(fb_edges))
-    ref_edges = fb_edges - lag
+    ref_edges = fb_edges - (lag if lags is None else lags[:fb_edges.size])
     time = np.arange(0, fb_edges[-1] + 3e-9, STEP)
     data = word_bits(time, fb_edges, words)
     data["v(ref)"] = square(time, ref_edges, ref_period / 2)
     data["v(fb)"] = square(time, fb_edges, ref_period / 2)
     data["vout"] = np.sin(2 * np.pi * frequency * (time - fb_edges[0]) - 0.01)
     data["vtune"] = np.full_like(time, 0.6)
+    data["v(cp_en)"] = np.where(time > ref_edges[0] + 1e-9, VDD, 0.0)
     data["pfd_ref"] = data["v(ref)"]
     data["pfd_fb"] = data["v(fb)"]
 
@@ -72,7 +78,116 @@ def divided_run(frequency, cycles, lag, flip_sign_at=None, miss_count_at=None):
     for name, pulses in (("up", up_edges), ("dn", dn_edges)):
         for start, width in pulses:
             data[name][(time >= start) & (time < start + width)] = VDD
-    return time, data, fb_edges
+    return time, data, fb_edges, ref_edges
+
+
+def at_vmid(offsets_mhz):
+    """Frequencies at vmid of bands 0 to 7 as offsets from the target in MHz."""
+    return {band: loop.TARGET_HZ + offset * 1e6 for band, offset in enumerate(offsets_mhz)}
+
+
+# ----------------------------------------------------------------------
+# band search
+# ----------------------------------------------------------------------
+def test_band_search_measured_tt_picks_band_3():
+    # frequencies at vmid from the osc bench at tt
+    frequencies = [4.2317e9, 4.1592e9, 4.0870e9, 4.0213e9, 3.9528e9, 3.8937e9, 3.8345e9, 3.7810e9]
+    assert loop.band_search(dict(enumerate(frequencies))) == 3
+
+
+@pytest.mark.parametrize("offsets, band", [
+    ([210, 140, 70, 30, -20, -80, -140, -200], 4),
+    ([210, 140, 70, 20, -30, -80, -140, -200], 3),
+])
+def test_band_search_takes_the_nearer_neighbour(offsets, band):
+    assert loop.band_search(at_vmid(offsets)) == band
+
+
+def test_band_search_tie_goes_to_the_lower_rank():
+    # band 4 (rank 3) and band 3 (rank 4) lie equally far from the target
+    assert loop.band_search(at_vmid([210, 140, 70, 25, -25, -80, -140, -200])) == 4
+
+
+@pytest.mark.parametrize("offsets, band", [
+    ([-10, -80, -150, -220, -290, -360, -430, -500], 0),
+    ([500, 430, 360, 290, 220, 150, 80, 10], 7),
+])
+def test_band_search_at_the_ends(offsets, band):
+    assert loop.band_search(at_vmid(offsets)) == band
+
+
+def test_band_search_follows_its_steps_not_the_nearest_band():
+    # not monotonic: the nearest band (1) is never visited by the search
+    offsets = [300, 1, 250, 30, -20, -80, -140, -200]
+    assert loop.band_search(at_vmid(offsets)) == 4
+
+
+def test_band_search_names_the_band_it_needs():
+    with pytest.raises(KeyError) as missing:
+        loop.band_search({3: loop.TARGET_HZ + 30e6, 5: loop.TARGET_HZ - 80e6, 1: loop.TARGET_HZ + 140e6})
+    assert missing.value.args[0] == 4
+
+
+# ----------------------------------------------------------------------
+# curve and lock point
+# ----------------------------------------------------------------------
+def test_curve_inside_and_beyond_its_ends():
+    # ngspice's pwl on the same points gave -10 at 0 V and 32.857 at 1.2 V
+    curve = np.array([[0.2, 10.0], [0.3, 20.0], [1.0, 30.0]])
+    values = loop.curve_frequency(curve, [0.0, 0.25, 0.6, 1.2])
+    assert values == pytest.approx([-10.0, 15.0, 20.0 + 10.0 * 3 / 7, 32.857142857], abs=1e-6)
+
+
+def test_lock_point_and_gain():
+    curve = np.array([[0.3, 3.95e9], [0.45, 3.98e9], [0.6, 4.02e9], [0.75, 4.05e9]])
+    vtune, kv = loop.lock_point(curve)
+    assert vtune == pytest.approx(0.45 + 0.15 * (loop.TARGET_HZ - 3.98e9) / 0.04e9)
+    assert kv == pytest.approx(0.04e9 / 0.15)
+
+
+@pytest.mark.parametrize("curve", [
+    [[0.3, 3.95e9], [0.45, 4.03e9], [0.6, 4.02e9]],
+    [[0.3, 4.01e9], [0.45, 4.03e9], [0.6, 4.05e9]],
+    [[0.1, 3.90e9], [0.15, 3.91e9], [0.2, 4.01e9]],
+])
+def test_lock_point_rejects_a_bad_curve(curve):
+    with pytest.raises(loop.BenchFailure):
+        loop.lock_point(np.array(curve))
+
+
+# ----------------------------------------------------------------------
+# pump start and REF placement
+# ----------------------------------------------------------------------
+def test_reference_delay_places_the_pump_edge():
+    frequency = 4.0213e9
+    delay = loop.reference_delay(frequency, 4, -0.7e-9)
+    period = loop.RESET_MODULUS / frequency
+    fb_edge = delay + 4 * PERIOD - 0.7e-9
+    assert delay >= loop.FIRST_REF_S
+    assert (fb_edge / period - 0.5) == pytest.approx(round(fb_edge / period - 0.5), abs=1e-9)
+
+
+def test_pump_start_reads_the_first_edge_after_cp_en():
+    time = np.arange(0, 60e-9, 5e-12)
+    ref_edges = 1.1e-9 + PERIOD * np.arange(8)
+    data = {"v(ref)": square(time, ref_edges, PERIOD / 2),
+            "v(cp_en)": np.where(time > ref_edges[3] + 0.3e-9, VDD, 0.0)}
+    at, index = loop.pump_start(time, data, VDD)
+    assert at == pytest.approx(ref_edges[3] + 0.3e-9, abs=6e-12)
+    assert index == 4
+
+
+def test_pump_start_fails_without_cp_en():
+    time = np.arange(0, 60e-9, 5e-12)
+    data = {"v(ref)": square(time, 1.1e-9 + PERIOD * np.arange(8), PERIOD / 2), "v(cp_en)": np.zeros_like(time)}
+    with pytest.raises(loop.BenchFailure):
+        loop.pump_start(time, data, VDD)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+def test_logic_pump_edge_from_the_rtl(tmp_path):
+    # two REF edges of reset synchroniser, OFF to BAND, BAND to ACQUIRE: the pfd first compares edge 4
+    assert loop.logic_pump_edge(tmp_path, 3, 4.02e9 / 26) == 4
 
 
 # ----------------------------------------------------------------------
@@ -81,21 +196,24 @@ def divided_run(frequency, cycles, lag, flip_sign_at=None, miss_count_at=None):
 @pytest.mark.parametrize("offset_ppm", [25.0, -25.0])
 def test_settle_frequency_known_offset(offset_ppm):
     frequency = loop.TARGET_HZ * (1 + offset_ppm * 1e-6)
-    time, data, _ = divided_run(frequency, 60, 0.8e-9)
-    figures, _ = loop.settle_figures(time, data, VDD, time[-1])
+    time, data, _, refs = divided_run(frequency, 60, 0.8e-9)
+    figures, _ = loop.settle_figures(time, data, VDD, time[-1] / 2, time[-1], refs[0] + 1e-9)
     assert figures["freq_err_ppm"] == pytest.approx(offset_ppm, abs=0.5)
 
 
 def test_settle_counts_the_word_in_the_next_cycle():
-    time, data, _ = divided_run(loop.TARGET_HZ, 60, 0.8e-9)
-    figures, _ = loop.settle_figures(time, data, VDD, time[-1])
+    time, data, _, refs = divided_run(loop.TARGET_HZ, 60, 0.8e-9)
+    figures, _ = loop.settle_figures(time, data, VDD, time[-1] / 2, time[-1], refs[0] + 1e-9)
     assert abs(figures["freq_err_ppm"]) < 0.5
 
 
-def test_settle_phase_error_sign():
-    time, data, _ = divided_run(loop.TARGET_HZ, 30, 0.8e-9)
-    _, phase = loop.settle_figures(time, data, VDD, time[-1])
-    assert np.all(phase[:, 1] == pytest.approx(0.8e-9, abs=5e-12))
+def test_settle_phase_error_sign_and_start():
+    lags = np.concatenate([[2e-9], np.full(20, -0.7e-9), np.full(60, 0.8e-9)])
+    time, data, _, refs = divided_run(loop.TARGET_HZ, 60, 0.8e-9, lags=lags)
+    figures, phase = loop.settle_figures(time, data, VDD, time[-1] / 2, time[-1], refs[0] + 1e-9)
+    assert figures["phase_error_start_ns"] == pytest.approx(-0.7, abs=0.005)
+    assert figures["phase_error_end_ns"] == pytest.approx(0.8, abs=0.005)
+    assert np.all(phase[-10:, 1] == pytest.approx(0.8e-9, abs=5e-12))
 
 
 def test_settle_rejects_missing_edges():
@@ -103,34 +221,153 @@ def test_settle_rejects_missing_edges():
     data = {"v(ref)": np.zeros_like(time), "v(fb)": np.zeros_like(time), "vtune": np.zeros_like(time)}
     data |= {f"v(p{bit})": np.zeros_like(time) for bit in range(4)}
     with pytest.raises(loop.BenchFailure):
-        loop.settle_figures(time, data, VDD, time[-1])
+        loop.settle_figures(time, data, VDD, 0, time[-1], 10e-9)
+
+
+def test_settling_time_of_a_decay():
+    times = np.arange(400) * PERIOD
+    error = 0.8e-9 + 1.5e-9 * np.exp(-times / 0.3e-6)
+    settled = loop.settling_time(np.column_stack([times, error]), 20e-12, 30)
+    assert settled == pytest.approx(0.3e-6 * np.log(1.5e-9 / 20e-12), abs=PERIOD)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_time_never_settled(sign):
+    times = np.arange(100) * PERIOD
+    drift = 0.8e-9 + sign * 1e-12 * np.arange(100)
+    assert loop.settling_time(np.column_stack([times, drift]), 10e-12, 30) == float("inf")
+
+
+def pattern_lags(cycles, extra):
+    """Lags that put REF on an ideal grid while FB follows the 26, 27, 27 pattern, plus extra."""
+    words = [WORDS[k % len(WORDS)] for k in range(cycles + 2)]
+    counts = [WORDS[-1]] + words[:-1]
+    fb_edges = (np.cumsum([0.0] + counts) / loop.TARGET_HZ + 4e-9)[:cycles + 1]
+    ideal = 4e-9 + np.arange(cycles + 1) * PERIOD
+    return fb_edges - ideal + 0.8e-9 + extra(np.arange(cycles + 1))
+
+
+def test_settle_takes_the_modulator_pattern_off():
+    lags = pattern_lags(60, lambda k: 0.0 * k)
+    time, data, _, refs = divided_run(loop.TARGET_HZ, 60, 0.8e-9, lags=lags)
+    figures, phase = loop.settle_figures(time, data, VDD, time[-1] / 2, time[-1], refs[0] + 1e-9)
+    assert np.ptp(phase[5:, 1]) > 0.1e-9
+    assert figures["settling_us"] < PERIOD * 1e6
+
+
+@pytest.mark.parametrize("extra", [0.1e-9, -0.1e-9])
+def test_settle_time_under_the_modulator_pattern(extra):
+    lags = pattern_lags(78, lambda k: np.where(k < 30, extra, 0.0))
+    time, data, _, refs = divided_run(loop.TARGET_HZ, 78, 0.8e-9, lags=lags)
+    figures, _ = loop.settle_figures(time, data, VDD, time[-1] / 2, time[-1], refs[0] + 1e-9)
+    assert figures["settling_us"] == pytest.approx((refs[30] - refs[1]) * 1e6, abs=PERIOD * 1e6)
+
+
+# ----------------------------------------------------------------------
+# phase step
+# ----------------------------------------------------------------------
+def phase_pair(advance=1e-9, tau=0.3e-6, step_at=1e-6, gap=0.0):
+    """Two runs with the same start transient, the second with an exponential step response."""
+    frequency = loop.TARGET_HZ
+    plain_time = np.linspace(0, 3e-6, 30001)
+    stepped_time = np.linspace(0, 3e-6, 21001)
+
+    def transient(time):
+        # a start that is still moving when the step comes
+        return frequency * time + 400e-6 * frequency * 0.8e-6 * (1 - np.exp(-time / 0.8e-6))
+
+    plain = (plain_time, transient(plain_time) + gap)
+    cycles = transient(stepped_time)
+    after = stepped_time >= step_at
+    cycles[after] += frequency * advance * (1 - np.exp(-(stepped_time[after] - step_at) / tau))
+    return plain, (stepped_time, cycles)
+
+
+def test_step_response_known_shape_under_a_start_transient():
+    plain, stepped = phase_pair()
+    times, response = loop.step_response(plain, stepped, 1e-6, 1e-9, 1.5e-6)
+    assert times[-1] == pytest.approx(1.5e-6)
+    assert response == pytest.approx(1 - np.exp(-times / 0.3e-6), abs=2e-3)
+
+
+def test_step_response_sign_follows_the_phase():
+    plain, stepped = phase_pair(advance=-1e-9)
+    _, response = loop.step_response(plain, stepped, 1e-6, 1e-9, 1.5e-6)
+    assert response[-1] == pytest.approx(-1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("step_at, span", [(1e-6, 2.5e-6), (-0.1e-6, 1.5e-6)])
+def test_step_response_needs_both_records_to_cover_it(step_at, span):
+    plain, stepped = phase_pair()
+    with pytest.raises(loop.BenchFailure):
+        loop.step_response(plain, stepped, step_at, 1e-9, span)
+
+
+def test_step_response_rejects_runs_that_differ_before_the_step():
+    plain, stepped = phase_pair(gap=0.5)
+    with pytest.raises(loop.BenchFailure):
+        loop.step_response(plain, stepped, 1e-6, 1e-9, 1.5e-6)
+
+
+def test_oscillator_cycles_from_the_frequency():
+    time = np.linspace(0, 1e-6, 1001)
+    cycles = loop.oscillator_cycles(time, np.full_like(time, 4000.0))
+    assert cycles[-1] == pytest.approx(4000.0)
+
+
+def model_corner():
+    return {"pump": {"icp_a": [170e-6] * 32}, "filter": FILTER}
+
+
+def test_model_match_of_the_model_itself():
+    times = np.linspace(0, 1.5e-6, 1501)
+    response = loop_model.phase_step_response(times, 170e-6, 230e6, loop.TARGET_HZ / loop.REF_HZ, FILTER, 25e6)
+    gap, icp = loop.model_match(model_corner(), 230e6, 25e6, times, response)
+    assert gap < 0.01
+    assert icp == 170e-6
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_model_match_catches_a_factor_of_two_in_the_gain(scale):
+    times = np.linspace(0, 1.5e-6, 1501)
+    response = loop_model.phase_step_response(times, 170e-6 * scale, 230e6, loop.TARGET_HZ / loop.REF_HZ, FILTER,
+                                              25e6)
+    gap, _ = loop.model_match(model_corner(), 230e6, 25e6, times, response)
+    assert gap > 20
+
+
+@pytest.mark.parametrize("corner", [{"filter": FILTER}, {"pump": {"icp_a": [170e-6] * 32}}, {"pump": {}}])
+def test_model_match_rejects_missing_parameters(corner):
+    times = np.linspace(0, 1.5e-6, 101)
+    with pytest.raises(loop.BenchFailure):
+        loop.model_match(corner, 230e6, 25e6, times, np.ones_like(times))
 
 
 # ----------------------------------------------------------------------
 # transistor cycles
 # ----------------------------------------------------------------------
 def test_cycles_clean_run_has_no_error():
-    time, data, fb_edges = divided_run(loop.TARGET_HZ, loop.CYCLES + 3, 0.8e-9)
+    time, data, fb_edges, _ = divided_run(loop.TARGET_HZ, loop.CYCLES + 3, 0.8e-9)
     figures = loop.cycle_figures(time, data, VDD, fb_edges[0] - 1e-9)
     assert figures == {"cycle_errors": 0, "count_errors": 0, "sign_errors": 0}
 
 
 @pytest.mark.parametrize("lag", [0.8e-9, -0.8e-9])
 def test_cycles_wrong_sign_is_caught(lag):
-    time, data, fb_edges = divided_run(loop.TARGET_HZ, loop.CYCLES + 3, lag, flip_sign_at=5)
+    time, data, fb_edges, _ = divided_run(loop.TARGET_HZ, loop.CYCLES + 3, lag, flip_sign_at=5)
     figures = loop.cycle_figures(time, data, VDD, fb_edges[0] - 1e-9)
     assert figures["sign_errors"] == 1
     assert figures["count_errors"] == 0
 
 
 def test_cycles_wrong_count_is_caught():
-    time, data, fb_edges = divided_run(loop.TARGET_HZ, loop.CYCLES + 3, 0.8e-9, miss_count_at=4)
+    time, data, fb_edges, _ = divided_run(loop.TARGET_HZ, loop.CYCLES + 3, 0.8e-9, miss_count_at=4)
     figures = loop.cycle_figures(time, data, VDD, fb_edges[0] - 1e-9)
     assert figures["count_errors"] >= 1
 
 
 def test_cycles_rejects_short_run():
-    time, data, fb_edges = divided_run(loop.TARGET_HZ, 4, 0.8e-9)
+    time, data, fb_edges, _ = divided_run(loop.TARGET_HZ, 4, 0.8e-9)
     with pytest.raises(loop.BenchFailure):
         loop.cycle_figures(time, data, VDD, fb_edges[0] - 1e-9)
 
@@ -139,17 +376,39 @@ def test_cycles_rejects_short_run():
 # calibration trial
 # ----------------------------------------------------------------------
 def test_trial_reads_signs_around_tzc():
-    period = 1 / loop.REF_HZ
-    time = np.arange(0, 120 * period, 10e-12)
-    ref_edges = np.arange(1, 115) * period
+    time = np.arange(0, 120 * PERIOD, 10e-12)
+    ref_edges = np.arange(1, 115) * PERIOD
     step = ref_edges[2]
-    data = {"v(ref)": square(time, ref_edges, period / 2),
-            "v(step_on)": square(time, [step + 0.1e-9], 24 * period),
-            "v(trial_valid)": np.zeros_like(time), "v(trial_sign)": np.zeros_like(time)}
+    tzc, window = 57, 12
+    data = {"v(ref)": square(time, ref_edges, PERIOD / 2),
+            "v(step_on)": square(time, [step + 0.1e-9], 24 * PERIOD),
+            "v(trial_valid)": square(time, [step + 40 * PERIOD], PERIOD),
+            "v(trial_sign)": np.full_like(time, VDD)}
     # the sign is 1 before t_zc and 0 after it
-    data["v(sign)"] = np.where(time < step + loop.TZC_CYCLES * period, VDD, 0.0)
-    _, steps, signs = loop.trial_reads(time, data, VDD)
+    data["v(sign)"] = np.where(time < step + tzc * PERIOD, VDD, 0.0)
+    decisions, steps, signs = loop.trial_reads(time, data, VDD, tzc, window)
     assert steps.size == 1
-    assert len(signs) == 2 * loop.WINDOW + 1
-    assert signs[:loop.WINDOW] == [1] * loop.WINDOW
-    assert signs[loop.WINDOW + 1:] == [0] * loop.WINDOW
+    assert [sign for _, sign in decisions] == [1]
+    assert signs == [1] * window + [0] * (window + 1)
+
+
+def test_table_constants_read_the_header():
+    values = loop.table_constants(CASES / "loop_cal_table.svh")
+    assert (values["CAL_TZC"], values["CAL_WINDOW"]) == (57, 12)
+
+
+@pytest.mark.parametrize("name", ["loop_cal_table_garbled.svh", "no_such_table.svh"])
+def test_table_constants_reject_a_garbled_or_missing_header(name):
+    with pytest.raises(loop.BenchFailure):
+        loop.table_constants(CASES / name)
+
+
+def test_cosim_default_reads_a_sized_parameter():
+    assert loop.cosim_default("TZC_CYCLES", CASES / "loop_cosim_top.sv") == 61
+    with pytest.raises(loop.BenchFailure):
+        loop.cosim_default("NO_SUCH_PARAMETER", CASES / "loop_cosim_top.sv")
+
+
+def test_trial_reads_at_the_table_tzc():
+    # the logic's reset read time and the bench's read window both come from the table
+    assert loop.cosim_default("TZC_CYCLES") == loop.table_constants()["CAL_TZC"]
