@@ -94,7 +94,7 @@ CORNERS            = {
     "ss": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", "dio_ss", 1.14, 125),
     "ff": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", "dio_ff", 1.26, -40),
 }
-CELLS              = ("bias", "vco", "coil_pi", "div23_cml", "div23_tspc", "pfd", "cp", "lf", "obuf")
+CELLS              = ("bias", "vco", "coil_pi", "div23_cml", "div23_tspc", "pfd", "cp", "lf", "obuf", "vreg")
 LEVELS_ABOVE       = ("divider", "pll_core", "pll")
 BEHAVIOURAL_SAVED  = {"v(ref)": "v(ref)", "v(fb)": "v(fb)", "vtune": "v(vtune_probe)", "port": "v(port)",
                       "fmhz": "v(fmhz)", "v(p3)": "v(p3)", "v(p2)": "v(p2)", "v(p1)": "v(p1)", "v(p0)": "v(p0)",

@@ -24,7 +24,7 @@ BANDS          = tuple(range(8))
 VTUNE_LOW      = 0.3
 VTUNE_HIGH     = 0.9
 PLOT_VTUNES    = tuple(np.round(np.arange(0.2, 1.0001, 0.1), 3))
-REQUIRED_CELLS = ("vco", "div23_cml", "obuf", "bias", "lf")
+REQUIRED_CELLS = ("vco", "div23_cml", "obuf", "bias", "lf", "vreg")
 OSDI_MODELS    = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 # ------------------------------------------------------------------
@@ -152,7 +152,8 @@ def oscillator_circuit(band, vtune, header, netlist, supply, port_ac=False):
 * supplies and controls
 .param vsupply={{vdd+{supply['offset']}}}
 Vsup vsup 0 dc {{vsupply}} {supply['ripple']}
-Vvco vsup vvco 0
+Xvreg vsup 0 en vvar vosc vreg
+Vvco vosc vvco 0
 Ren vsup en 1k
 {bit_sources}
 

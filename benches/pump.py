@@ -20,7 +20,7 @@ import osc  # noqa: E402
 
 PDK            = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STANDARD_CELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-REQUIRED_CELLS = ("bias", "pfd", "cp", "lf", "vco", "coil_pi", "div23_cml", "obuf")
+REQUIRED_CELLS = ("bias", "pfd", "cp", "lf", "vco", "coil_pi", "div23_cml", "obuf", "vreg")
 KIT_CELLS      = ("sg13g2_buf_1", "sg13g2_buf_2")
 
 REF_HZ         = 150e6

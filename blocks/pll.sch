@@ -74,7 +74,7 @@ C {lab_pin.sym} 80 920 0 1 {name=l38 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 80 960 0 1 {name=l39 sig_type=std_logic lab=vtune}
 T {oscillator and coil} -100 780 0 0 0.35 0.35 {}
 C {vco.sym} 0 880 0 0 {name=Xvco}
-C {lab_pin.sym} -80 780 0 0 {name=l40 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -80 780 0 0 {name=l40 sig_type=std_logic lab=vosc}
 C {lab_pin.sym} -80 820 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 860 0 0 {name=l42 sig_type=std_logic lab=tankp}
 C {lab_pin.sym} -80 900 0 0 {name=l43 sig_type=std_logic lab=tankn}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 80 940 0 1 {name=l50 sig_type=std_logic lab=en_i}
 C {coil_pi.sym} 420 880 0 0 {name=Xcoil}
 C {lab_pin.sym} 340 860 0 0 {name=l51 sig_type=std_logic lab=tankp}
 C {lab_pin.sym} 340 900 0 0 {name=l52 sig_type=std_logic lab=tankn}
-C {lab_pin.sym} 500 860 0 1 {name=l53 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 860 0 1 {name=l53 sig_type=std_logic lab=vosc}
 C {lab_pin.sym} 500 900 0 1 {name=l54 sig_type=std_logic lab=vss}
 T {feedback divider} -100 1040 0 0 0.35 0.35 {}
 C {divider.sym} 0 1140 0 0 {name=Xdiv}
@@ -113,3 +113,10 @@ C {lab_pin.sym} 80 1320 0 1 {name=l70 sig_type=std_logic lab=en_i}
 C {lab_pin.sym} 80 1360 0 1 {name=l71 sig_type=std_logic lab=iobuf}
 C {lab_pin.sym} 80 1400 0 1 {name=l72 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 80 1440 0 1 {name=l73 sig_type=std_logic lab=outn}
+T {oscillator supply regulator, tank and core from vosc, reference from the filtered varactor bias} -100 1540 0 0 0.35 0.35 {}
+C {vreg.sym} 0 1660 0 0 {name=Xvreg}
+C {lab_pin.sym} -80 1600 0 0 {name=l74 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -80 1640 0 0 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -80 1680 0 0 {name=l76 sig_type=std_logic lab=en_i}
+C {lab_pin.sym} -80 1720 0 0 {name=l77 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 80 1600 0 1 {name=l78 sig_type=std_logic lab=vosc}
