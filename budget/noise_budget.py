@@ -64,12 +64,14 @@ KICK_SPACING = 5.5
 KICK_START_S = 7e-9
 ISF_STEP_S = 3e-12
 TAIL_STEP_A = 10e-6
+SUPPLY_STEP_V = 10e-3
 SHORT_STOP_S = 10e-9
 SETTLE_S = 6e-9
 HARMONICS = 5
 PHASE_GRID = 64
 
 NOISE_SWEEP = "dec 10 1e3 3e10"
+REGULATOR_SWEEP = "dec 10 1e3 1e9"
 
 # ------------------------------------------------------------------
 # PFD run
@@ -461,7 +463,7 @@ def header_values(header):
 # Simulation
 # ------------------------------------------------------------------
 
-REQUIRED_CELLS = ("bias", "vco", "cp", "lf", "div23_cml", "obuf")
+REQUIRED_CELLS = ("bias", "vco", "cp", "lf", "div23_cml", "obuf", "vreg")
 
 
 class Corner:
@@ -574,15 +576,86 @@ def _edges(corner, name):
     return t, vectors, edges[edges >= SETTLE_S]
 
 
-def tail_sensitivity(corner, band, vtune):
+def tail_sensitivity(corner, band, vtune, quiet_hz):
     """Oscillator frequency change per ampere added to the vco's ibias input."""
-    freqs = []
-    for label, current in (("tail0", 0.0), ("tail1", TAIL_STEP_A)):
-        extra = f"Itail 0 ivco dc {current}"
-        corner.run(label, _isf_deck(corner, band, vtune, label, SHORT_STOP_S, osc.STEP_S, extra))
-        _, _, edges = _edges(corner, label)
-        freqs.append(measure.frequency(edges))
-    return (freqs[1] - freqs[0]) / TAIL_STEP_A, freqs[0]
+    extra = f"Itail 0 ivco dc {TAIL_STEP_A}"
+    corner.run("tail1", _isf_deck(corner, band, vtune, "tail1", SHORT_STOP_S, osc.STEP_S, extra))
+    _, _, edges = _edges(corner, "tail1")
+    return (measure.frequency(edges) - quiet_hz) / TAIL_STEP_A
+
+
+# ------------------------------------------------------------------
+# Oscillator supply
+# ------------------------------------------------------------------
+
+SUPPLY_SOURCE = "Vvco vosc vvco 0"
+
+
+def supply_deck(deck, name, step_v):
+    """Oscillator deck with the vco and coil supply raised by step_v over vosc, and vosc recorded."""
+    if deck.count(SUPPLY_SOURCE) != 1 or deck.count(f"wrdata {name}.dat ") != 1:
+        raise BudgetFailure(f"oscillator deck {name} has no single '{SUPPLY_SOURCE}' or wrdata line")
+    # Vvco is written from vosc to vvco, so a higher vvco needs a negative value.
+    deck = deck.replace(SUPPLY_SOURCE, f"Vvco vosc vvco {-step_v:.6g}")
+    return deck.replace(f"wrdata {name}.dat ", f"wrdata {name}.dat v(vosc) ")
+
+
+def supply_point(data_file, step_v=0.0, settle_s=SETTLE_S):
+    """Frequency, mean supply current and mean vvco over the whole cycles after settle_s."""
+    try:
+        t, vectors = measure.read_wrdata(data_file, ["v(tankp)", "v(tankn)", "i(Vvco)", "v(vosc)"])
+    except ValueError as exc:
+        raise BudgetFailure(str(exc)) from None
+    for name, values in vectors.items():
+        _vector(name, values)
+    edges = measure.crossing_times(t, vectors["v(tankp)"] - vectors["v(tankn)"], 0.0, "rise")
+    edges = edges[edges >= settle_s]
+    if edges.size < 5:
+        raise BudgetFailure(f"{data_file}: {edges.size} rising crossings after {settle_s:.3g} s")
+    window = (t >= edges[0]) & (t <= edges[-1])
+    span = edges[-1] - edges[0]
+    current = np.trapezoid(vectors["i(Vvco)"][window], t[window]) / span
+    vosc = np.trapezoid(vectors["v(vosc)"][window], t[window]) / span
+    if current <= 0:
+        raise BudgetFailure(f"{data_file}: oscillator supply current {current:.4g} A is not positive")
+    return {"frequency_hz": measure.frequency(edges), "current_a": float(current),
+            "vvco_v": float(vosc + step_v)}
+
+
+def supply_gain(low, high):
+    """Frequency change per volt of vvco (Hz/V) between two supply points."""
+    change = high["vvco_v"] - low["vvco_v"]
+    if not (math.isfinite(change) and abs(change) >= 0.5 * SUPPLY_STEP_V):
+        raise BudgetFailure(f"vvco moved {change * 1e3:.3g} mV between the supply runs, "
+                            f"expected about {2 * SUPPLY_STEP_V * 1e3:.3g} mV")
+    gain = (high["frequency_hz"] - low["frequency_hz"]) / change
+    if not math.isfinite(gain):
+        raise BudgetFailure("supply sensitivity is not finite")
+    return gain
+
+
+def supply_sensitivity(corner, band, vtune):
+    """Pushing (Hz/V) at the vco and coil supply, and the mean of the two runs SUPPLY_STEP_V either side.
+
+    At tt the pushing bends by a factor of two within 10 mV of vosc, so only
+    the centred difference is used. The mean of the two runs stands in
+    for an undisturbed run, which it matched within 1 ppm at tt.
+    """
+    points = []
+    for label, step in (("supply_low", -SUPPLY_STEP_V), ("supply_high", SUPPLY_STEP_V)):
+        deck = _isf_deck(corner, band, vtune, label, SHORT_STOP_S, osc.STEP_S)
+        corner.run(label, supply_deck(deck, label, step))
+        points.append(supply_point(corner.workdir / f"{label}.dat", step))
+    quiet = {key: 0.5 * (points[0][key] + points[1][key]) for key in points[0]}
+    return supply_gain(*points), quiet
+
+
+def supply_phase_psd(offsets_hz, noise_freq_hz, noise_psd, gain_hz_per_v):
+    """One-sided phase PSD (rad^2/Hz) of supply noise (V^2/Hz) through the pushing gain."""
+    if not (isinstance(gain_hz_per_v, (int, float)) and math.isfinite(gain_hz_per_v)):
+        raise BudgetFailure(f"supply sensitivity {gain_hz_per_v!r} is not a finite number")
+    offsets_hz = _vector("offsets", offsets_hz, minimum=1)
+    return log_interp(offsets_hz, noise_freq_hz, noise_psd) * gain_hz_per_v ** 2 / offsets_hz ** 2
 
 
 def kick_source(times, charge):
@@ -820,6 +893,44 @@ Gleak in vmid in vmid 1e-9
     return _spectrum(corner.workdir / "filter.dat")
 
 
+def regulator_spectrum(path, low=F_LOW_HZ, high=F_HIGH_HZ):
+    """Output noise (V^2/Hz) of the regulator run, which must cover the offset band."""
+    freq, psd = _spectrum(path)
+    freq = _vector("regulator noise frequencies", freq, minimum=3)
+    psd = _vector("regulator noise", psd, minimum=3)
+    if np.any(np.diff(freq) <= 0) or freq[0] > low or freq[-1] < high:
+        raise BudgetFailure(f"{path}: regulator noise does not rise over {low:.3g} to {high:.3g} Hz")
+    if np.any(psd <= 0):
+        raise BudgetFailure(f"{path}: regulator noise holds zero")
+    return freq, psd
+
+
+def regulator_noise(corner, current_a):
+    """Noise (V^2/Hz) at vosc of the bias block and vreg, loaded by the oscillator's mean current."""
+    if not (math.isfinite(current_a) and current_a > 0):
+        raise BudgetFailure(f"regulator load {current_a!r} A is not a positive current")
+    deck = f"""* regulator output noise with its reference from the bias block
+{corner.includes()}
+.options sparse
+Vsup vdd 0 {corner.vdd} ac 1
+Ven en 0 {corner.vdd}
+Vfast fast 0 0
+Xbias vdd 0 en fast icp_u ivco idiv iobuf vmid vvar bias
+Vicp icp_u 0 0.6
+Vvco ivco 0 0.6
+Vdiv idiv 0 0.6
+Vobuf iobuf 0 0.6
+
+* regulator as wired, the oscillator as a dc load
+Xvreg vdd 0 en vvar vosc vreg
+Iosc vosc 0 dc {current_a:.6e}
+"""
+    log = corner.run("regulator", deck + noise_control(
+        "v(vosc)", "Vsup", "regulator.dat", sweep=REGULATOR_SWEEP, before="op\nprint v(vosc)"))
+    freq, psd = regulator_spectrum(corner.workdir / "regulator.dat")
+    return freq, psd, _printed(log, "v(vosc)")
+
+
 # ------------------------------------------------------------------
 # PFD reset pulse
 # ------------------------------------------------------------------
@@ -955,10 +1066,12 @@ def budget(header, netlist, workdir, band, trim, vtune, mismatch, port_pole_hz,
     offsets = offset_grid()
 
     # oscillator gain at the lock point
-    tail_gain, f_run = tail_sensitivity(corner, band, vtune)
+    pushing, quiet = supply_sensitivity(corner, band, vtune)
+    f_run = quiet["frequency_hz"]
     if abs(f_run / f_out - 1) > LOCK_TOLERANCE:
         raise BudgetFailure(f"band {band} at Vtune {vtune} V runs at {f_run / 1e9:.4f} GHz, "
                             f"not within {LOCK_TOLERANCE:.0%} of {f_out / 1e9:.4f} GHz")
+    tail_gain = tail_sensitivity(corner, band, vtune, f_run)
     kv = oscillator_gain(corner, band, vtune)
     if kv <= 0:
         raise BudgetFailure(f"Kv at band {band}, Vtune {vtune} V is {kv:.4g} Hz/V, the loop needs it positive")
@@ -1028,6 +1141,12 @@ def budget(header, netlist, workdir, band, trim, vtune, mismatch, port_pole_hz,
     # bleed's tracking error, taken equal to the pump mismatch.
     unit_pump = log_interp(offsets, *bias_spectra["bias_icp"]) * (mismatch * bleed / UNIT_A) ** 2
     spectra["bias"] = (tail_fm + vvar_fm) / offsets ** 2 * hp2 + unit_pump * pump_to_phase
+
+    # regulator noise on vosc, pushed into frequency like the tail
+    regulator_freq, regulator_psd, vosc = regulator_noise(corner, quiet["current_a"])
+    spectra["regulator"] = supply_phase_psd(offsets, regulator_freq, regulator_psd, pushing) * hp2
+    regulator_1mhz = math.sqrt(float(log_interp(np.array([1e6]), regulator_freq, regulator_psd)[0]))
+
     parts = {"vco_tank": vco_tank * hp2, "vco_varactor": vco_fm * hp2,
              "bias_tail": tail_fm / offsets ** 2 * hp2, "bias_vvar": vvar_fm / offsets ** 2 * hp2,
              "bias_pump": unit_pump * pump_to_phase}
@@ -1053,6 +1172,8 @@ def budget(header, netlist, workdir, band, trim, vtune, mismatch, port_pole_hz,
         "band": band, "trim": trim, "vtune_v": vtune, "mismatch": mismatch, "port_pole_hz": port_pole_hz,
         "n_divide": n, "f_out_hz": f_out,
         "kv_hz_per_v": kv, "tail_hz_per_a": tail_gain,
+        "pushing_hz_per_v": pushing, "regulator_v_1mhz": regulator_1mhz,
+        "regulator_load_a": quiet["current_a"], "vosc_op_v": vosc, "vvco_run_v": quiet["vvco_v"],
         "icp_a": icp, "pump_mismatch_measured": (icp_up - icp_down) / icp,
         "bleed_fraction": bleed_fraction, "reset_delay_s": both_on,
         "up_width_s": up_width, "down_width_s": down_width,
@@ -1072,7 +1193,8 @@ def budget(header, netlist, workdir, band, trim, vtune, mismatch, port_pole_hz,
 # ------------------------------------------------------------------
 
 LABELS = {"vco": "oscillator", "cp": "charge pump", "filter": "filter resistors",
-          "bias": "bias", "ref": "reference (assumed)", "mash": "MASH and mismatch"}
+          "bias": "bias", "regulator": "supply regulator", "ref": "reference (assumed)",
+          "mash": "MASH and mismatch"}
 
 
 def plot(result, path, corner_name=""):
@@ -1151,6 +1273,12 @@ def main():
     for name in LABELS:
         print(f"jitter_{name}_ps = {result[f'jitter_{name}_ps']:.6g}")
     print(f"reset_delay_ps = {result['reset_delay_s'] * 1e12:.6g}")
+    print(f"# regulator at vosc: pushing {result['pushing_hz_per_v'] / 1e6:.2f} MHz/V, "
+          f"noise {result['regulator_v_1mhz'] * 1e9:.1f} nV/rtHz at 1 MHz, load "
+          f"{result['regulator_load_a'] * 1e3:.3f} mA, vosc {result['vosc_op_v']:.4f} V at dc and "
+          f"{result['vvco_run_v']:.4f} V mean in the oscillator run")
+    print(f"pushing_mhz_per_v = {result['pushing_hz_per_v'] / 1e6:.6g}")
+    print(f"regulator_nv_1mhz = {result['regulator_v_1mhz'] * 1e9:.6g}")
     print(f"# free-running oscillator {result['vco_free_running_dbc_1mhz']:.1f} dBc/Hz at 1 MHz, "
           f"ISF rms {result['isf_rms_rad_per_c']:.4g} rad/C, mean {result['isf_mean_rad_per_c']:.4g} rad/C")
     print("# parts (ps): " + ", ".join(f"{name} {value:.3g}" for name, value in result["parts_ps"].items()))

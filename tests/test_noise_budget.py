@@ -367,3 +367,93 @@ def test_spice_numbers():
     assert nb._spice_number("1n") == pytest.approx(1e-9)
     with pytest.raises(nb.BudgetFailure):
         nb._spice_number("abc")
+
+
+# ------------------------------------------------------------------
+# Regulator
+# ------------------------------------------------------------------
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_white_supply_noise_gives_known_phase_noise():
+    freq, psd = nb.regulator_spectrum(CASES / "noise_regulator_white.txt")
+    assert psd == pytest.approx(np.full(7, 4e-14))
+
+    # 200 nV/rtHz at 40 MHz/V is 8 Hz/rtHz, so 64e-12 rad^2/Hz at 1 MHz
+    offsets = np.array([1e4, 1e6])
+    for gain in (40e6, -40e6):
+        phase = nb.supply_phase_psd(offsets, freq, psd, gain)
+        assert phase == pytest.approx([64e-8, 64e-12], rel=1e-9)
+        assert nb.dbc(phase) == pytest.approx([-64.949, -104.949], abs=1e-3)
+
+
+def test_white_supply_noise_gives_known_jitter():
+    freq, psd = nb.regulator_spectrum(CASES / "noise_regulator_white.txt")
+    offsets = nb.offset_grid()
+    phase = nb.supply_phase_psd(offsets, freq, psd, 40e6)
+    expected = math.sqrt(64.0 * (1 / 10e3 - 1 / 75e6)) / (2 * math.pi * 4e9)
+    assert nb.jitter_s(offsets, phase, 4e9) == pytest.approx(expected, rel=1e-2)
+
+
+@pytest.mark.parametrize("case", ["noise_regulator_garbled.txt", "noise_regulator_short.txt",
+                                  "noise_regulator_missing.txt"])
+def test_bad_regulator_noise_raises(case):
+    with pytest.raises(nb.BudgetFailure):
+        nb.regulator_spectrum(CASES / case)
+
+
+@pytest.mark.parametrize("gain", [float("nan"), float("inf"), "40e6", None])
+def test_bad_supply_gain_raises(gain):
+    freq, psd = nb.regulator_spectrum(CASES / "noise_regulator_white.txt")
+    with pytest.raises(nb.BudgetFailure):
+        nb.supply_phase_psd([1e6], freq, psd, gain)
+
+
+def test_supply_gain_is_centred_difference():
+    low = {"frequency_hz": 4e9 - 5e3, "vvco_v": 0.99}
+    high = {"frequency_hz": 4e9 + 6e3, "vvco_v": 1.01}
+    assert nb.supply_gain(low, high) == pytest.approx(0.55e6)
+    assert nb.supply_gain({**low, "frequency_hz": 4e9 + 6e3}, {**high, "frequency_hz": 4e9 - 5e3}) \
+        == pytest.approx(-0.55e6)
+    with pytest.raises(nb.BudgetFailure):
+        nb.supply_gain(low, {**high, "vvco_v": 0.992})
+
+
+def test_supply_deck_raises_vvco():
+    deck = "Xvreg vsup 0 en vvar vosc vreg\nVvco vosc vvco 0\n.control\nwrdata up.dat v(tankp) i(Vvco)\n"
+    edited = nb.supply_deck(deck, "up", 0.01)
+    assert "Vvco vosc vvco -0.01\n" in edited
+    assert "wrdata up.dat v(vosc) v(tankp) i(Vvco)" in edited
+    with pytest.raises(nb.BudgetFailure):
+        nb.supply_deck(deck.replace("Vvco vosc vvco 0", "Vvco vsup vvco 0"), "up", 0.01)
+    with pytest.raises(nb.BudgetFailure):
+        nb.supply_deck(deck, "down", 0.01)
+
+
+def oscillator_file(path, columns):
+    t = np.arange(0, 10e-9, 2.5e-12)
+    waves = {"v(tankp)": 0.5 + 0.3 * np.sin(2 * math.pi * 4e9 * t),
+             "v(tankn)": 0.5 - 0.3 * np.sin(2 * math.pi * 4e9 * t),
+             "i(Vvco)": 4e-3 + 1e-3 * np.sin(2 * math.pi * 8e9 * t),
+             "v(vosc)": 1.0 + 0.02 * np.cos(2 * math.pi * 4e9 * t)}
+    rows = np.column_stack([t] + [waves[name] for name in columns])
+    np.savetxt(path, rows, header=" ".join(["time"] + columns), comments="")
+    return path
+
+
+def test_supply_point_known_wave(tmp_path):
+    path = oscillator_file(tmp_path / "run.dat", ["v(tankp)", "v(tankn)", "i(Vvco)", "v(vosc)"])
+    point = nb.supply_point(path, step_v=-0.01)
+    assert point["frequency_hz"] == pytest.approx(4e9, rel=1e-5)
+    assert point["current_a"] == pytest.approx(4e-3, rel=1e-4)
+    assert point["vvco_v"] == pytest.approx(0.99, abs=1e-5)
+
+
+def test_supply_point_without_current_raises(tmp_path):
+    path = oscillator_file(tmp_path / "run.dat", ["v(tankp)", "v(tankn)", "v(vosc)"])
+    with pytest.raises(nb.BudgetFailure):
+        nb.supply_point(path)
+    path.write_text("time v(tankp)\n0 0.5\n1e-12 garbled\n")
+    with pytest.raises(nb.BudgetFailure):
+        nb.supply_point(path)
