@@ -561,7 +561,7 @@ Cln outn 0 150f
 
 
 def start_deck(header, netlist, band, vtune, data_file, vdd):
-    """Oscillator, divider and output buffer from the same start as the whole loop, P held at the reset modulus."""
+    """Oscillator with its regulator, divider and output buffer from the same start as the whole loop, P held at the reset modulus."""
     word = RESET_MODULUS - 16
     straps = "\n".join(f"Vp{bit} p{bit} 0 {vdd * ((word >> bit) & 1)}" for bit in range(4))
     straps += "\n" + "\n".join(f"Vb{bit} b{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(3))
@@ -576,8 +576,9 @@ Vtn vtune 0 {vtune:.4f}
 {straps}
 Xbias vdd 0 vdd 0 icp ivco idiv iobuf vmid vvar bias
 XMcp icp icp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
-Xvco vdd 0 tankp tankn vtune b0 b1 b2 ivco vvar vdd vco
-Xcoil tankp tankn vdd 0 coil_pi
+Xvreg vdd 0 vdd vvar vosc vreg
+Xvco vosc 0 tankp tankn vtune b0 b1 b2 ivco vvar vdd vco
+Xcoil tankp tankn vosc 0 coil_pi
 Xdiv vdd 0 tankp tankn p0 p1 p2 p3 idiv fb divider
 Xobuf vdd 0 tankp tankn 0 vdd iobuf outp outn obuf
 Rlp outp vdd 1k
