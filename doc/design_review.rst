@@ -114,7 +114,7 @@ The table below lists each finding with its severity and its present cover.
        reaches the varactor through a pole at 1.1 MHz, inside the loop, and no model carries it.
      - blocks peaking and bandwidth
      - 8 kOhm on every varactor terminal, pole 20.5 MHz or more, and a copy of the filter's output impedance on the gate bias node so both terminals follow the tank's common mode alike. The pole is measured at each corner and carried by ``vco.va``, the linear loop and the calibration table.
-     - Row osc_port_pole of bench ``osc`` at every corner and both temperature ends, the model bench's port measurement, and the fault ``varactor_bias_200k`` (peaking 20.3 dB at tt in the model bench, run outside CI). The ripple spur then misses at ss (-38.9 dBc), which stands in the pending list until the oscillator supply regulator is wired to the tank. The regulator is built and held by rows vreg_rejection, vreg_phase_margin and vreg_dropout of bench ``vreg`` at every corner and both temperature ends.
+     - Row osc_port_pole of bench ``osc`` at every corner and both temperature ends, the model bench's port measurement, and the fault ``varactor_bias_200k`` (peaking 20.3 dB at tt in the model bench, run outside CI). The fast port exposed the varactor's body effect to supply ripple (-38.9 dBc at ss), so the oscillator supply regulator now feeds the tank and the vco, held by rows vreg_rejection, vreg_phase_margin and vreg_dropout of bench ``vreg``. Bench ``push`` then gives -49.3 dBc at ss and -50.1 dBc at tt outside CI, and the noise budget carries the regulator's noise.
    * - L2
      - 150 draws of the bit-exact calibration land -13.0 to +4.3 % off 1.5 MHz on the nominal filter
        and -21.4 to -0.1 % with R and C 10 % low; one case ends on code 22 where 25 is ideal.
@@ -131,8 +131,8 @@ The table below lists each finding with its severity and its present cover.
      - The settle run started on target with 0.2 ns of phase error, so a pump that never turns on read
        about 0 ppm, and its divider was an ideal counter.
      - blocks lock evidence
-     - A settle run from vmid in the band the band search picks, with the port, 1 ns or more of phase error and the oscillator and divider at the divider rate. At tt it reads -9.01 ppm, and +4716 ppm with the pump held off. It takes 64 minutes a corner, and ss and ff have not been run, so it waits on branch ``loop-settle``.
-     - Not covered yet in CI. The dead-pump run at tt is recorded in ``doc/failures.md``.
+     - A settle run from vmid in the band the band search picks, with the port, 1 ns or more of phase error at the pump start and the oscillator and divider at the divider rate, judged over its last 2 µs once the phase error has come within 20 ps of its static offset. With the pump held off it reads +4716 ppm at tt.
+     - Rows lock_tt and lock of bench ``loop`` at every corner. The dead-pump run at tt is recorded in ``doc/failures.md``.
    * - L5
      - A count within 2 of 256 passed as lock (7800 ppm), a loop that never locks restarted without
        end, and lock was not watched during calibration.
@@ -162,7 +162,7 @@ The table below lists each finding with its severity and its present cover.
      - Bench ``push`` ran one band at 0.6 V with the loop factor fixed at 1.02.
      - degrades margin
      - Bench ``push`` runs the Vtune ends of the bands that cover 3.9 and 4.1 GHz and takes the loop factor at 10 MHz from the model at the corner.
-     - Row ripple_spur of bench ``push`` at every corner, run in the release's check run and kept outside CI until the oscillator supply regulator, because it takes 26 minutes a corner.
+     - Row ripple_spur of bench ``push`` at every corner, run outside CI because it takes about 28 minutes a corner on two processes.
    * - L10
      - Output-buffer swing and duty, pump mismatch and leakage, PFD reset delay, vmid settling and
        bias start-up were checked only outside CI, and the vmid check drove an ideal switch.
@@ -189,8 +189,8 @@ The table below lists each finding with its severity and its present cover.
      - The model bench fell back to nominal blocks when a bench import failed and still printed
        figures, and the trial run read at cycle 53 against the table's 55.
      - breaks a rule
-     - The model bench's fallbacks are removed, and it measures the PFD reset delay and the force switch at the corner. The trial run's read point is tied to the table on branch ``loop-settle`` only.
-     - ``tests/test_loop_model.py`` (both-on time in both edge orders, garbled waveforms, the switch solve) and bench ``model`` at every corner. The trial run's read point is not covered on main yet.
+     - The model bench's fallbacks are removed, and it measures the PFD reset delay and the force switch at the corner. The trial run reads at the table's t_zc and runs on to the logic's first trim decisions.
+     - ``tests/test_loop_model.py`` (both-on time in both edge orders, garbled waveforms, the switch solve), bench ``model`` at every corner, and ``tests/test_loop.py``, which ties the trial run's read point to the table.
    * - L15
      - Every schematic was written from a ``.cir`` file by a script, so none was kept by hand.
      - breaks the style

@@ -412,3 +412,21 @@ def test_cosim_default_reads_a_sized_parameter():
 def test_trial_reads_at_the_table_tzc():
     # the logic's reset read time and the bench's read window both come from the table
     assert loop.cosim_default("TZC_CYCLES") == loop.table_constants()["CAL_TZC"]
+
+
+# ------------------------------------------------------------------
+# start run against the whole loop
+# ------------------------------------------------------------------
+def instance(text, name):
+    line = next(line for line in text.splitlines() if line.split() and line.split()[0] == name)
+    return line.split()
+
+
+def test_start_run_supplies_the_oscillator_as_the_loop_does():
+    whole = (ROOT / "blocks" / "pll.spice").read_text()
+    start = loop.start_deck(Path("header.spice"), Path("cells.spice"), 3, 0.5, "start.dat", 1.2)
+    for text in (whole, start):
+        regulator = instance(text, "Xvreg")
+        assert regulator[-1] == "vreg"
+        assert instance(text, "Xvco")[1] == regulator[5]
+        assert instance(text, "Xcoil")[3] == regulator[5]

@@ -16,6 +16,12 @@ The varactor's terminals are biased through 8 kΩ, so Vtune reaches the varactor
 20 MHz, more than twenty times the loop crossover. The gate side is biased from a node that carries a
 copy of the filter's output impedance, so the tank's common mode moves both terminals alike.
 
+The oscillator core and the coil's centre tap run from their own regulator (block `vreg`), about 1.0 V
+from the 1.14 to 1.26 V supply. A one-stage error amplifier drives a 400 µm PMOS pass device and copies
+the bias block's filtered varactor bias, with 10.8 pF on its output. It takes at least 16 dB off supply
+ripple at 10 MHz, which keeps the spur from 10 mV of ripple near -50 dBc although the fast varactor
+port lets the varactor's body effect see the supply.
+
 The loop bandwidth is set on chip. The logic applies a fractional step at the modulator input for M
 reference cycles, which is a known phase step, and reads the PFD's sign flip-flop in a window centred
 on the cycle that the t_zc register holds (10 cycles after the zero crossing that the 1.5 MHz target
@@ -102,13 +108,23 @@ figure, is kept in the README. Open items are the rows of `signoff/pending`.
 
 Every figure is produced by `signoff run signoff/hutch-tone.toml` at the typical, slow and fast corners.
 The whole transistor loop runs at about 2.3 hours per simulated microsecond on one core, so the loop
-bench uses the two runs that the specification allows in its place. The settle run keeps bias, PFD,
-pump, filter and the control buffers on transistors with the oscillator and divider behavioural, the
-oscillator's curve measured on the transistor oscillator at the same corner, and runs from preset codes
-with a phase error. The cycles run puts the whole loop on transistors, started in lock, and checks ten
-reference cycles for the right count and a correction of the right sign. A third run at typical,
-outside CI, performs the first calibration trial on the settle run's circuit and prints the signs that
-the transistor PFD gave.
+bench uses the runs that the specification allows in its place. The settle run keeps bias, PFD,
+pump, filter and the control buffers on transistors. The oscillator and divider are one behavioural
+oscillator at the divider's rate, with the curve measured on the transistor oscillator at the same
+corner behind the measured control-port pole. It starts with Vtune at vmid in the band that the band
+search picks and with FB at least 1 ns from its lock offset when the pump starts. The frequency error is
+the slope of the oscillator's cycle count over the last 2 µs, which is printed only when the phase error
+has come within 20 ps of its static offset before that window. The cycles run puts the whole loop on
+transistors, started in lock, and checks ten reference cycles for the right count and a correction of
+the right sign. A run at typical, outside CI, performs the first calibration trials on the settle run's
+circuit, reads at the table's t_zc and prints the logic's first trim decisions.
+
+The model is compared with the transistors on a 1 ns advance of REF, applied to the settle run's
+circuit started at the lock point once the start has settled. The oscillator's phase in the run with
+the step, less its phase in an identical run without it, is the measured response, and model_match is
+its largest gap from the linear loop's unit phase-step response over 1.5 µs, in percent of the step.
+The linear loop takes the filter, the pump current at the run's trim and the port measured at the
+corner, and Kv at the lock point.
 
 The model bench measures the oscillator's bands and control port, all 32 pump codes and the filter at
 the corner, then draws 200 calibrations of the bit-exact search over channels (N 26.0 to 27.33), step
@@ -116,7 +132,8 @@ signs and dither seeds on the linear loop with the port. Bandwidth and peaking a
 draws and of one behavioural ngspice run of the whole sequence with the RTL, which also gives the lock
 time. The jitter is the noise budget's estimate at the 4.0 GHz channel's band and Vtune with the trim
 of the nearest calibration draw, the pump's measured mismatch and the PFD's reset delay measured at the
-corner.
+corner. It holds the regulator's output noise, turned into frequency noise by the oscillator's pushing
+at its regulated supply.
 
 Phase noise and jitter are estimates from `.noise` of the blocks and the oscillator's impulse
 sensitivity, integrated through the loop in `budget/noise_budget.py`. ngspice devices are silent in

@@ -15,7 +15,7 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | Bands 35 to 50 MHz low once the real divider and buffer loaded the tank | Their input capacitance was larger than the first estimate | Fixed tank capacitance trimmed from 0.44 to 0.38 pF |
 | Varactor port pole at 1.1 MHz, inside the 1.5 MHz loop (peaking 8.4 dB with the pole in the loop) | 200 kOhm bias resistors into the 0.7 pF coupling capacitors | 8 kOhm on every varactor terminal, pole 20.5 MHz or more at every corner and both temperature ends (bench `osc`) |
 | 7.5 % of the supply ripple on the varactor's control voltage at 10 MHz with 8 kOhm | The gate bias node and Vtune had unequal impedance, so the tank common mode moved gate and channel by different amounts | The gate bias node (vvarg) carries a copy of the filter's output impedance, 0.1 to 0.6 % left |
-| Open: ripple spur -38.9 dBc at ss against -40 dBc (bench `push`), -37.8 dBc at ff, 125 °C and 1.14 V (crossings) | With the fast port the varactor nodes follow only about a third of the supply ripple, which exposes the varactor's body effect and the amplitude's dependence on vdd (+10 to +23 MHz/V at Vtune 0.3 V, -14 to -19 MHz/V at 0.9 V) | Oscillator supply regulator (block `vreg`, 16.1 dB or more of rejection at 10 MHz). With it wired to the tank in a copy, bench `push` gave -49.3 dBc at ss, -50.2 dBc at tt and -45.7 dBc at the ff, 125 °C, 1.14 V crossing. It is not yet wired in the product |
+| Ripple spur -38.9 dBc at ss against -40 dBc (bench `push`), -37.8 dBc at ff, 125 °C and 1.14 V (crossings) | With the fast port the varactor nodes follow only about a third of the supply ripple, which exposes the varactor's body effect and the amplitude's dependence on vdd (+10 to +23 MHz/V at Vtune 0.3 V, -14 to -19 MHz/V at 0.9 V) | Oscillator supply regulator (block `vreg`, 16.1 dB or more of rejection at 10 MHz) feeding the vco and the coil's centre tap: bench `push` gives -49.33 dBc at ss and -50.15 dBc at tt (outside CI) |
 | Regulator phase margin 34° at ff, -40 °C | With 21.6 pF on the output, the output pole came close to the pass gate's dominant pole | 10.8 pF, giving 50° at ff and 71° at ss (AC loop break in bench `vreg`) |
 | Osc bench 500 to 1000 ppm above the whole loop's oscillator | Nodes still settle with a time constant near 10 ns after start-up, and the bench's tank was not loaded as in the loop | Tank now loaded by the lf block, divider cell and buffer; the settling is open |
 
@@ -101,8 +101,8 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | Model calibration 7 to 10 codes high in the behavioural run | The ngspice wrapper of the logic kept t_zc 57 after the table moved to 67 | One value, checked by a test against the table |
 | Model oscillator band 0 ran at the default 4.26 GHz | ngspice drops the first parameter of an OSDI `.model` card when the type touches "(" | A space after the type, with a test |
 | Model chose another band than the band search | The model took the Vtune nearest vmid, the logic counts at vmid | The model takes the frequency at vmid nearest the target |
-| Open: reworked settle run (frequency error, port, model_match) did not finish a tt corner in 95 minutes | The transistor core, not the 4 GHz oscillator: about 28 000 time points a simulated µs at about 33 ms each (1579 equations of PSP devices), and ngspice cuts trtol to 1 whenever XSPICE devices are present | Second rework with the oscillator and divider at the divider rate, trtol 7 (FB edges within 7 ps and Vtune within 1 mV of trtol 1 over 300 ns) and KLU. It runs tt in 64 minutes on three processes of a loaded machine, with ss and ff not yet run, so it waits on branch `loop-settle` and the landed settle run stays in the bench |
-| Dead pump read as lock in the landed settle run | It starts on the curve's lock point with 0.2 ns of phase error | In the reworked settle run (branch `loop-settle`) from vmid in band 3 (+5335 ppm) with 1.46 ns of phase error, at tt: -9.01 ppm over the last 2 µs with the pump, and with cp_en tied low in a copy of the deck +4716 ppm with the phase never settling, so freq_err_ppm is not printed and lock_tt fails |
+| Reworked settle run (frequency error, port, model_match) did not finish a tt corner in 95 minutes | The transistor core, not the 4 GHz oscillator: about 28 000 time points a simulated µs at about 33 ms each (1579 equations of PSP devices), and ngspice cuts trtol to 1 whenever XSPICE devices are present | Second rework with the oscillator and divider at the divider rate, trtol 7 (FB edges within 7 ps and Vtune within 1 mV of trtol 1 over 300 ns) and KLU. A step limit of 200 ps instead of 50 ps saved only a fifth of the time points over 300 ns, because the pump and PFD edges set most of them |
+| Dead pump read as lock in the first settle run | It started on the curve's lock point with 0.2 ns of phase error | Settle run from vmid in band 3 (+5335 ppm) with 1.46 ns of phase error, at tt: -9.01 ppm over the last 2 µs of 600 cycles with the pump, and with cp_en tied low in a copy of the deck +4716 ppm with the phase never settling, so freq_err_ppm is not printed and lock_tt fails |
 | Reworked step run 87 % off the model | The run from the lock point was still moving when the step came, so subtracting its phase trend was wrong | Compared against an identical run without the step, with the same time points up to the step (4.89 % at tt) |
 | Settling read as 3.93 µs in the reworked settle run | A 16-cycle running mean keeps about 20 ps of the modulator's pattern | The modulator's whole-cycle pattern is removed from the phase error (under 2 ps of noise in lock), 1.96 µs |
 | Pump never started in the logic-only check of the pump edge | Reset began at 0, so the FB-side reset never took and the REF watchdog held the pump off | Reset goes from unknown to 0, then high at 1.05 ns |
@@ -111,3 +111,6 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | The model's oscillator and divider at the divider's rate ran no faster than the 4 GHz version | The 50 ps step limit, not the 4 GHz edges, sets the time points of that deck | The pump table became one `pwl` term, and the extra behavioural runs run beside the noise budget (bench `model` 572 s at tt on one core) |
 | Model took the PFD reset delay (200 ps) and force switch (500 Ohm) as design values | No run at the corner gave them | Both measured on the transistor pfd and lf at each corner (216.8 ps both-on time and 605 Ohm at tt) |
 | Power bench reached its 30-minute limit in the check run | The whole-loop transient starts 14 minutes into the bench, after the oscillator curve and the start run, and did not end inside the rest of the 30 minutes on a fully loaded machine | Limit of 60 minutes for that bench; the run itself is unchanged |
+| Settle run at ss not settled before its judged window (+16.6 ppm over the last 2 µs of 700 cycles) | The filter's zero near 185 kHz (R about 3.9 kOhm, C1 about 220 pF) leaves a tail with a time constant near 0.8 µs, which the 2.1 ns phase excursion of the start excites, so the phase error came within 20 ps of its static offset only 3.08 µs after the pump start | Settle run of 850 reference cycles |
+| 11 of 11 wrong-sign corrections in the cycles run at ff | The start run that places REF ran the oscillator from vdd while the whole loop runs it from the regulator, so REF was placed 4.3 ns off and the nearest-edge pairing of the check took FB as late | The start run powers the oscillator through the regulator as the loop does |
+| Phase-noise bench failed with the netlist lacking vreg | Its configuration did not list the regulator once the regulator fed the oscillator | vreg added to its cell lists |
