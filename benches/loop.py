@@ -1056,7 +1056,7 @@ def main():
     parser.add_argument("--plot", metavar="PATH", help="draw the settle run to a PNG")
     parser.add_argument("--runs", default="settle,step,cycles", help="comma-separated runs, of settle, step, "
                         "cycles and trial")
-    parser.add_argument("--jobs", type=int, default=3, help="simulations at once")
+    parser.add_argument("--jobs", type=int, default=4, help="simulations at once")
     parser.add_argument("--reuse-tune", action="store_true", help="take the tuning of the last run in this folder")
     arguments = parser.parse_args()
     try:
