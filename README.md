@@ -74,7 +74,11 @@ with Vtune at vmid in the band that the band search picks (+5266 ppm at tt, -470
 at ff) and FB about 1.46 ns from its lock offset when the pump starts, and runs 850 reference cycles.
 With the pump held off it reads +4716 ppm at tt. The filter's zero near 185 kHz leaves a slow tail, so
 ss needs 3.2 µs to come within 20 ps of its static offset. The step runs give model_match. The cycles
-run checks ten reference cycles of the whole loop on transistors, started in lock. A run outside CI
+run checks ten reference cycles of the whole loop on transistors, started with Vtune at the lock point
+and REF placed from a start run of the oscillator and divider. The logic forces Vtune to vmid until the
+pump starts, which at ff lies 27 mV below the lock point, so REF lands about 0.4 ns off there and the
+PFD makes one wrong-sign correction in the first cycles. That row stays open until the start run runs
+at vmid as the loop does. A run outside CI
 (`python3 benches/loop.py --corner tt --runs trial`) performs the first calibration trials on the
 settle run's circuit, reading at the table's t_zc.
 
