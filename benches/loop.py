@@ -1054,7 +1054,7 @@ def main():
     parser.add_argument("--corner", help="run outside the sign-off tool at this corner")
     parser.add_argument("--out", help="run folder outside the sign-off tool")
     parser.add_argument("--plot", metavar="PATH", help="draw the settle run to a PNG")
-    parser.add_argument("--runs", default="settle,step,cycles", help="comma-separated runs, of settle, step, "
+    parser.add_argument("--runs", default="settle,cycles", help="comma-separated runs, of settle, step, "
                         "cycles and trial")
     parser.add_argument("--jobs", type=int, default=4, help="simulations at once")
     parser.add_argument("--reuse-tune", action="store_true", help="take the tuning of the last run in this folder")
