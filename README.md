@@ -47,7 +47,7 @@ worst corner is named, and ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °
 | lock_tt | at most 10 ppm | -4.09 ppm (tt) | settle run of bench `loop` at tt, 700 cycles (commit e454e27) | met |
 | lock | at most 10 ppm | +4.38 ppm (ss, 850 cycles); ff +5.73, tt -4.09 (700 cycles) | settle runs of bench `loop` | met |
 | lock_cycles | no error | 1 wrong-sign correction (ff); tt 0 | cycles runs of bench `loop`, whole loop on transistors for ten reference cycles (commit 0de7125) | pending |
-| model_match | at most 20 % | 9.33 % (ss); ff 7.65 %, tt 4.80 % | step runs of bench `loop` against the linear loop at the corner | met |
+| model_match | at most 20 % | 9.33 % (ss); ff 7.65 %, tt 4.80 % | step runs of bench `loop` against the linear loop at the corner (commit e454e27), now `make loop-step` outside CI (`doc/model_match.md`) | pending (outside CI) |
 | logic_bench | no failure | 0 of 95 checks | RTL, bench `logic` (Icarus, loop closed around the model's equations) | met |
 | logic_reset | no unknown output | 0 | RTL, bench `logic` (Icarus reset test) | met |
 | flow_slack | at least 0 ns | -3.38 ns (slow), recorded before the logic was reworked | routed logic, `make flow`, outside CI | pending |
@@ -73,7 +73,9 @@ behavioural oscillator at the divider's rate behind the control port measured at
 with Vtune at vmid in the band that the band search picks (+5266 ppm at tt, -470 ppm at ss, -1519 ppm
 at ff) and FB about 1.46 ns from its lock offset when the pump starts, and runs 850 reference cycles.
 With the pump held off it reads +4716 ppm at tt. The filter's zero near 185 kHz leaves a slow tail, so
-ss needs 3.2 µs to come within 20 ps of its static offset. The step runs give model_match. The cycles
+ss needs 3.2 µs to come within 20 ps of its static offset. The step runs give model_match. They ran in
+the check run of commit 0db4ce2, which came close to CI's 120-minute limit, so they now run as
+`make loop-step` outside CI. The cycles
 run checks ten reference cycles of the whole loop on transistors, started with Vtune at the lock point
 and REF placed from a start run of the oscillator and divider. The logic forces Vtune to vmid until the
 pump starts, which at ff lies 27 mV below the lock point, so REF lands about 0.4 ns off there and the

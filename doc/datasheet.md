@@ -124,7 +124,8 @@ circuit started at the lock point once the start has settled. The oscillator's p
 the step, less its phase in an identical run without it, is the measured response, and model_match is
 its largest gap from the linear loop's unit phase-step response over 1.5 µs, in percent of the step.
 The linear loop takes the filter, the pump current at the run's trim and the port measured at the
-corner, and Kv at the lock point.
+corner, and Kv at the lock point. `make loop-step` runs the comparison at every corner outside CI and
+`doc/model_match.md` records it.
 
 The model bench measures the oscillator's bands and control port, all 32 pump codes and the filter at
 the corner, then draws 200 calibrations of the bit-exact search over channels (N 26.0 to 27.33), step
