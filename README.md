@@ -45,7 +45,7 @@ worst corner is named, and ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °
 | divider_speed | at least 4.7 GHz | 3.0 GHz (ss) | schematic, bench `div` (outside CI, commit 1b970cd) | pending |
 | power | at most 90 mW | 13.75 mW (tt) | schematic, bench `power` at tt (commit e454e27), whole loop on transistors | met |
 | lock_tt | at most 10 ppm | -4.09 ppm (tt) | settle run of bench `loop` at tt, 700 cycles (commit e454e27) | met |
-| lock | at most 10 ppm | +4.38 ppm (ss, 850 cycles); ff +5.73, tt -4.09 (700 cycles) | settle runs of bench `loop` | met |
+| lock | at most 10 ppm | ff +5.73 ppm, tt -4.09 ppm (700 cycles); ss not settled in 700 cycles, +4.38 ppm in 850 | settle runs of bench `loop`; 850 cycles in the check run of commit 0db4ce2 | pending at ss |
 | lock_cycles | no error | 1 wrong-sign correction (ff); tt 0 | cycles runs of bench `loop`, whole loop on transistors for ten reference cycles (commit 0de7125) | pending |
 | model_match | at most 20 % | 9.33 % (ss); ff 7.65 %, tt 4.80 % | step runs of bench `loop` against the linear loop at the corner (commit e454e27), now `make loop-step` outside CI (`doc/model_match.md`) | pending (outside CI) |
 | logic_bench | no failure | 0 of 95 checks | RTL, bench `logic` (Icarus, loop closed around the model's equations) | met |
@@ -71,9 +71,10 @@ step), so the loop rows use the runs that the specification allows in its place.
 bias, PFD, pump, filter and the control buffers on transistors, with the oscillator and divider as one
 behavioural oscillator at the divider's rate behind the control port measured at the corner. It starts
 with Vtune at vmid in the band that the band search picks (+5266 ppm at tt, -470 ppm at ss, -1519 ppm
-at ff) and FB about 1.46 ns from its lock offset when the pump starts, and runs 850 reference cycles.
+at ff) and FB about 1.46 ns from its lock offset when the pump starts, and runs 700 reference cycles.
 With the pump held off it reads +4716 ppm at tt. The filter's zero near 185 kHz leaves a slow tail, so
-ss needs 3.2 µs to come within 20 ps of its static offset. The step runs give model_match. They ran in
+ss needs 3.1 µs to come within 20 ps of its static offset, which 700 cycles leave too little time to
+judge. 850 cycles met the row at ss, but made CI too long. The step runs give model_match. They ran in
 the check run of commit 0db4ce2, which came close to CI's 120-minute limit, so they now run as
 `make loop-step` outside CI. The cycles
 run checks ten reference cycles of the whole loop on transistors, started with Vtune at the lock point
