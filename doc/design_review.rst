@@ -132,7 +132,7 @@ The table below lists each finding with its severity and its present cover.
        about 0 ppm, and its divider was an ideal counter.
      - blocks lock evidence
      - A settle run from vmid in the band the band search picks, with the port, 1 ns or more of phase error at the pump start and the oscillator and divider at the divider rate, judged over its last 2 µs once the phase error has come within 20 ps of its static offset. With the pump held off it reads +4716 ppm at tt.
-     - Rows lock_tt and lock of bench ``loop`` at every corner. The dead-pump run at tt is recorded in ``doc/failures.md``.
+     - Rows lock_tt and lock of bench ``loop`` at every corner, met at tt and ff. At ss the slow tail of the filter's zero needs 850 cycles (+4.38 ppm in the check run of commit 0db4ce2), which CI's time does not allow, so lock stands open there. The dead-pump run at tt is recorded in ``doc/failures.md``.
    * - L5
      - A count within 2 of 256 passed as lock (7800 ppm), a loop that never locks restarted without
        end, and lock was not watched during calibration.
@@ -206,4 +206,4 @@ The table below lists each finding with its severity and its present cover.
      - CI took 65 to 75 minutes on 8 cores against the 30-minute aim.
      - slows every landing
      - Sweeps are make targets (``model-runs``, ``crossings``), benches ``div`` and ``push`` wait outside CI for the divider and the oscillator supply regulator, and the oscillator-port fault waits in the pending list.
-     - Not covered yet. In the check run of commit 528f291 on a clean clone, ``.ci/run`` took 87.6 minutes on 8 cores. Bench ``model`` took 12 to 16.5 minutes a corner, ``pump`` 8 to 10 minutes a run, ``power`` 29 minutes and ``loop`` 52 to 56 minutes a corner.
+     - Not covered yet. In the check run of commit 0db4ce2 on a clean clone, the spec phase alone took 107 minutes on 8 cores with the settle run at 850 cycles and the step runs in CI (bench ``loop`` 73 to 77 minutes a corner on four processes). The step runs then left CI for ``make loop-step`` and the settle run went back to 700 cycles, and that configuration has not had a whole check run.
