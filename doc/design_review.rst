@@ -206,4 +206,4 @@ The table below lists each finding with its severity and its present cover.
      - CI took 65 to 75 minutes on 8 cores against the 30-minute aim.
      - slows every landing
      - Sweeps are make targets (``model-runs``, ``crossings``), benches ``div`` and ``push`` wait outside CI for the divider and the oscillator supply regulator, and the oscillator-port fault waits in the pending list.
-     - Not covered yet. In the check run of commit 0db4ce2 on a clean clone, the spec phase alone took 107 minutes on 8 cores with the settle run at 850 cycles and the step runs in CI (bench ``loop`` 73 to 77 minutes a corner on four processes). The step runs then left CI for ``make loop-step`` and the settle run went back to 700 cycles, and that configuration has not had a whole check run.
+     - Not covered yet. In the check run of commit 0db4ce2 on a clean clone, ``.ci/run`` took 124 minutes on 8 cores with the settle run at 850 cycles and the step runs in CI (spec phase 107 minutes, faults 13 minutes, bench ``loop`` 73 to 77 minutes a corner on four processes). The step runs then left CI for ``make loop-step`` and the settle run went back to 700 cycles, and that configuration has not had a whole check run.

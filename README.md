@@ -75,8 +75,8 @@ at ff) and FB about 1.46 ns from its lock offset when the pump starts, and runs 
 With the pump held off it reads +4716 ppm at tt. The filter's zero near 185 kHz leaves a slow tail, so
 ss needs 3.1 µs to come within 20 ps of its static offset, which 700 cycles leave too little time to
 judge. 850 cycles met the row at ss, but made CI too long. The step runs give model_match. They ran in
-the check run of commit 0db4ce2, which came close to CI's 120-minute limit, so they now run as
-`make loop-step` outside CI. The cycles
+the check run of commit 0db4ce2, which took 124 minutes against CI's 120-minute limit, so they now
+run as `make loop-step` outside CI. The cycles
 run checks ten reference cycles of the whole loop on transistors, started with Vtune at the lock point
 and REF placed from a start run of the oscillator and divider. The logic forces Vtune to vmid until the
 pump starts, which at ff lies 27 mV below the lock point, so REF lands about 0.4 ns off there and the
