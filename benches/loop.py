@@ -1041,9 +1041,10 @@ def bench(arguments):
                      + ", ".join(f"{sign} at {edge * 1e6:.2f} us" for edge, sign in trial["decisions"]))
         figures["trial_decisions"] = len(trial["decisions"])
 
-    lines.append("* freq_err_ppm, model_error_pct and the phase errors come from the settle and step runs (transistor "
-                 "bias, pfd, cp, lf and buffers; behavioural oscillator and divider); cycle_errors from the cycles "
-                 "run (whole loop on transistors); all on schematics")
+    lines.append(f"* runs made: {', '.join(sorted(results))}. freq_err_ppm, model_error_pct and the phase errors "
+                 "come from the settle and step runs (transistor bias, pfd, cp, lf and buffers; behavioural "
+                 "oscillator and divider); cycle_errors from the cycles run (whole loop on transistors); all on "
+                 "schematics")
     lines.append("* run times (s): " + ", ".join(f"{name} {value:.0f}" for name, value in times.items())
                  + f"; bench {clock.monotonic() - began:.0f}")
     return lines, figures
