@@ -55,7 +55,11 @@ LOCK_WINDOW_V      = (0.25, 0.95)
 LOCK_OFFSET_S      = 0.8e-9                 # FB behind REF in lock, the bleed's static phase offset
 START_ERROR_S      = 1.5e-9                 # FB this much ahead of its lock offset when the pump starts
 MIN_START_ERROR_S  = 1.0e-9
-SETTLE_CYCLES      = 700                    # REF cycles from the pump start to the end of the run
+# REF cycles from the pump start to the end of the run. At ss the filter's
+# zero near 185 kHz leaves a phase tail of about 0.8 us, so the phase error
+# reaches its static offset only about 3.1 us after the pump start; 850
+# cycles keep the judged 2 us after that.
+SETTLE_CYCLES      = {"tt": 700, "ss": 850, "ff": 700}
 JUDGE_S            = 2.0e-6
 SETTLED_S          = 20e-12                 # 20 ps of drift over the judged window is 10 ppm
 END_CYCLES         = 30                     # the static offset is the mean of the run's last cycles
@@ -554,25 +558,26 @@ Cln outn 0 150f
 
 {logic_lines(image, band, True, 'sign')}
 {band_straps(band)}
-* started in lock: Vtune where the measured curve gives the target, and a tank imbalance to start the oscillator
+* Vtune from vmid, where the logic's force holds it until the pump starts, and a tank imbalance to start the oscillator
 .ic v(xpll.vtune)={vtune:.4f} v(xpll.xcore.cpout)={vtune:.4f} v(xpll.tankp)={vdd + 0.05:.4f} v(xpll.tankn)={vdd - 0.05:.4f}
 
 {control_lines(stop_s, data_file, WHOLE_SAVED, STEP_S)}"""
 
 
-def start_deck(header, netlist, band, vtune, data_file, vdd):
-    """Oscillator with its regulator, divider and output buffer from the same start as the whole loop, P held at the reset modulus."""
+def start_deck(header, netlist, band, data_file, vdd):
+    """Oscillator with its regulator, divider and output buffer from the same start as the whole loop, P held at the
+    reset modulus. Vtune sits on the bias block's vmid, where the logic's force holds it until the pump starts."""
     word = RESET_MODULUS - 16
     straps = "\n".join(f"Vp{bit} p{bit} 0 {vdd * ((word >> bit) & 1)}" for bit in range(4))
     straps += "\n" + "\n".join(f"Vb{bit} b{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(3))
     above = "\n".join(f".include {REPO / 'blocks' / (name + '.spice')}" for name in LEVELS_ABOVE)
-    return f"""* hutch-tone divider start, band {band}, vtune {vtune:.4f}
+    return f"""* hutch-tone divider start, band {band}, vtune at vmid
 .include {header}
 .include {netlist}
 {above}
 .option method=trap klu
 Vdd vdd 0 {{vdd}}
-Vtn vtune 0 {vtune:.4f}
+Vtn vtune vmid 0
 {straps}
 Xbias vdd 0 vdd 0 icp ivco idiv iobuf vmid vvar bias
 XMcp icp icp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
@@ -834,7 +839,7 @@ def settle_run(setup, times, plot=None):
     folder, vdd = setup["folder"], setup["vdd"]
     start_hz = float(curve_frequency(setup["curve"], VMID_V))
     ref_delay = reference_delay(start_hz, setup["pump_edge"], LOCK_OFFSET_S - START_ERROR_S)
-    stop = ref_delay + (setup["pump_edge"] + SETTLE_CYCLES) / REF_HZ
+    stop = ref_delay + (setup["pump_edge"] + SETTLE_CYCLES[setup["corner"]]) / REF_HZ
     deck = behavioural_deck(setup["header"], setup["netlist"], setup["image"], setup["band"], setup["curve"],
                             setup["port_hz"], VMID_V, ref_delay, stop, "settle.dat")
     times["settle"] = run_deck(deck, folder, "settle")
@@ -880,11 +885,11 @@ def cycles_run(setup, times):
     """Start run of the transistor oscillator and divider, then ten transistor cycles."""
     header, netlist, workdir, vdd = setup["header"], setup["netlist"], setup["workdir"], setup["vdd"]
     began = clock.monotonic()
-    run_deck(start_deck(header, netlist, setup["band"], setup["lock_v"], "start.dat", vdd), workdir, "start")
+    run_deck(start_deck(header, netlist, setup["band"], "start.dat", vdd), workdir, "start")
     ref_delay = aligned_reference(workdir, vdd, setup["pump_edge"])
     start = ref_delay + (setup["pump_edge"] - 0.5) / REF_HZ
     stop = ref_delay + (setup["pump_edge"] + CYCLES + 1.5) / REF_HZ
-    run_deck(cycles_deck(header, netlist, setup["image"], setup["band"], setup["lock_v"], stop, "cycles.dat", vdd,
+    run_deck(cycles_deck(header, netlist, setup["image"], setup["band"], VMID_V, stop, "cycles.dat", vdd,
                          ref_delay), workdir, "cycles")
     times["cycles"] = clock.monotonic() - began
     time, data = load(workdir / "cycles.dat", WHOLE_SAVED)
@@ -964,7 +969,10 @@ def bench(arguments):
     if unknown:
         raise BenchFailure(f"unknown runs {sorted(unknown)}")
     corner_name = os.environ.get("SIGNOFF_CORNER", arguments.corner)
+    if corner_name not in CORNERS:
+        raise BenchFailure(f"unknown corner {corner_name!r}")
     setup = prepare(arguments)
+    setup["corner"] = corner_name
     times, lines, figures = {}, [], {}
     slots = Slots(arguments.jobs)
 

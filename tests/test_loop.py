@@ -424,9 +424,17 @@ def instance(text, name):
 
 def test_start_run_supplies_the_oscillator_as_the_loop_does():
     whole = (ROOT / "blocks" / "pll.spice").read_text()
-    start = loop.start_deck(Path("header.spice"), Path("cells.spice"), 3, 0.5, "start.dat", 1.2)
+    start = loop.start_deck(Path("header.spice"), Path("cells.spice"), 3, "start.dat", 1.2)
     for text in (whole, start):
         regulator = instance(text, "Xvreg")
         assert regulator[-1] == "vreg"
         assert instance(text, "Xvco")[1] == regulator[5]
         assert instance(text, "Xcoil")[3] == regulator[5]
+
+
+def test_start_run_holds_vtune_where_the_logic_forces_it():
+    """Until the pump starts the logic's force holds Vtune on the bias block's vmid, so the start run that places
+    REF runs the oscillator there, and the cycles run starts there too."""
+    start = loop.start_deck(Path("header.spice"), Path("cells.spice"), 3, "start.dat", 1.2)
+    assert instance(start, "Vtn")[1:4] == ["vtune", "vmid", "0"]
+    assert "vmid" in instance(start, "Xbias")[1:-1]
