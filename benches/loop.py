@@ -354,6 +354,7 @@ module pump_edge_tb;
     logic rstn;
     logic [21:0] dout;
     integer edges = 0;
+    realtime pump_on = 1.0e9;
 
     cosim_top #({overrides}) dut (
         .din({{ref_clk, fb, 1'b0, rstn, 1'b1, 1'b1, 1'b1, 3'd{band}, 5'd{PRESET_TRIM}}}),
@@ -373,10 +374,12 @@ module pump_edge_tb;
     end
     always #{0.5e9 / fb_hz:.6f} fb = ~fb;
 
+    always @(posedge dout[6]) pump_on = $realtime;
+
+    // the first REF edge that finds the pump already on
     always @(posedge ref_clk) begin
-        #0.5;
-        if (dout[6]) begin
-            $display("pump edge %0d", edges + 1);
+        if (dout[6] && $realtime > pump_on + 0.001) begin
+            $display("pump edge %0d", edges);
             $finish;
         end
         edges = edges + 1;

@@ -493,6 +493,7 @@ module pll_ctrl #(
     // Sequencer
     // ---------------------------------------------------------------
     logic cp_en_ref;
+    logic pfd_rstn_ref;
     logic vco_en_ref;
 
     sequencer #(
@@ -535,7 +536,7 @@ module pll_ctrl #(
         .fast             (fast),
         .force_vmid       (force_vmid),
         .cp_en            (cp_en_ref),
-        .pfd_rstn         (pfd_rstn),
+        .pfd_rstn         (pfd_rstn_ref),
         .bleed            (bleed),
         .lock             (lock_ref),
         .cal_valid        (cal_valid),
@@ -545,12 +546,35 @@ module pll_ctrl #(
     );
 
     // ---------------------------------------------------------------
+    // Pump and PFD release on REF's falling edge
+    // ---------------------------------------------------------------
+    // Released just after a REF rising edge, the PFD would miss that edge
+    // and, with FB lagging, pair the next FB edge with the REF edge after
+    // it, so the first corrections would have the wrong sign. Half a period
+    // later the next two edges arrive in their true order for any phase
+    // error under half a period.
+    logic cp_en_fall;
+    logic pfd_rstn_fall;
+
+    always_ff @(negedge ref_clk or negedge ref_fall_rst_n) begin
+        if (!ref_fall_rst_n) begin
+            cp_en_fall    <= 1'b0;
+            pfd_rstn_fall <= 1'b0;
+        end else begin
+            cp_en_fall    <= cp_en_ref;
+            pfd_rstn_fall <= pfd_rstn_ref;
+        end
+    end
+
+    assign pfd_rstn = pfd_rstn_fall;
+
+    // ---------------------------------------------------------------
     // Outputs gated by the watchdog
     // ---------------------------------------------------------------
     // The REF domain is frozen while REF is missing, so lock and the pump
     // are dropped from the FB side to keep Vtune from running away.
     assign lock   = lock_ref & ~ref_missing;
-    assign cp_en  = cp_en_ref & ~ref_missing;
+    assign cp_en  = cp_en_fall & ~ref_missing;
     assign vco_en = vco_en_ref;
 
 endmodule
