@@ -132,7 +132,7 @@ The table below lists each finding with its severity and its present cover.
        about 0 ppm, and its divider was an ideal counter.
      - blocks lock evidence
      - A settle run from vmid in the band the band search picks, with the port, 1 ns or more of phase error at the pump start and the oscillator and divider at the divider rate, judged over its last 2 µs once the phase error has come within 20 ps of its static offset. With the pump held off it reads +4716 ppm at tt.
-     - Rows lock_tt and lock of bench ``loop`` at every corner, met at tt and ff. At ss the slow tail of the filter's zero needs 850 cycles (+4.38 ppm in the check run of commit 0db4ce2), which CI's time does not allow, so lock stands open there. The dead-pump run at tt is recorded in ``doc/failures.md``.
+     - Rows lock_tt and lock of bench ``loop`` at every corner. At ss the slow tail of the filter's zero needs 850 cycles, so the settle run there is that long (+4.38 ppm in the check run of commit 0db4ce2), while tt and ff run 700. The dead-pump run at tt is recorded in ``doc/failures.md``.
    * - L5
      - A count within 2 of 256 passed as lock (7800 ppm), a loop that never locks restarted without
        end, and lock was not watched during calibration.
@@ -151,7 +151,7 @@ The table below lists each finding with its severity and its present cover.
        edge and a gated asynchronous reset.
      - blocks flow_slack
      - Carry-save MASH sums with one fast adder, a four-stage calibration read, band search decisions over two more cycles, registered cal_rst_n and falling-edge synchronisers of their own.
-     - ``flow/sta.sh`` after synthesis, slow setup +0.335 ns and fast hold +0.091 ns, outside CI. Routed slack is covered by the routed-flow work.
+     - ``flow/sta.sh`` after synthesis on commit bdc1785, slow setup +0.486 ns and fast hold +0.091 ns, outside CI. Routed slack is covered by the routed-flow work.
    * - L8
      - The MASH error taken on REF's falling edge and the step taken on FB's falling edge are cut by the
        asynchronous clock groups.

@@ -56,7 +56,7 @@ worst corner is named, and ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °
 The stretch rows and design targets are printed by the same runs. Jitter meets the 1.2 ps stretch row
 and misses the 0.5 ps target. The bandwidth misses the ±5 % target at ff (1.395 MHz). After synthesis,
 and before routing, the logic meets setup and hold at the slow and fast libraries with a 5 % derate
-(`flow/sta.sh`, slow setup +0.335 ns, fast hold +0.091 ns).
+(`flow/sta.sh` on commit bdc1785, slow setup +0.486 ns, fast hold +0.091 ns).
 
 The oscillator core and the coil's centre tap now run from the regulator (`blocks/vreg.sch`, about
 1.0 V), with its reference copied from the bias block's filtered varactor bias. The fast varactor port

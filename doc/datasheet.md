@@ -74,7 +74,7 @@ The sequencer runs these steps from enable. The cycle counts are reset values of
 |---|---|---|
 | 1 | bias and oscillator start, filters shorted (`fast`), Vtune forced to vmid | 300 REF cycles |
 | 2 | band search, 3-bit successive approximation then the neighbouring band, each count over 176 REF cycles with the modulator held | 750 REF cycles |
-| 3 | force released, pump on at the start trim, acquisition | 750 REF cycles |
+| 3 | force released, pump and PFD released on the next REF falling edge at the start trim, acquisition | 750 REF cycles |
 | 4 | bandwidth calibration with the bleed off, 3 warm-up pulses and 20 trials of 128 REF cycles | 2944 REF cycles |
 | 5 | bleed on, settle, lock raised after 512 clean cycles | 600 REF cycles or more |
 

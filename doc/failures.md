@@ -111,6 +111,7 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | The model's oscillator and divider at the divider's rate ran no faster than the 4 GHz version | The 50 ps step limit, not the 4 GHz edges, sets the time points of that deck | The pump table became one `pwl` term, and the extra behavioural runs run beside the noise budget (bench `model` 572 s at tt on one core) |
 | Model took the PFD reset delay (200 ps) and force switch (500 Ohm) as design values | No run at the corner gave them | Both measured on the transistor pfd and lf at each corner (216.8 ps both-on time and 605 Ohm at tt) |
 | Power bench reached its 30-minute limit in the check run | The whole-loop transient starts 14 minutes into the bench, after the oscillator curve and the start run, and did not end inside the rest of the 30 minutes on a fully loaded machine | Limit of 60 minutes for that bench; the run itself is unchanged |
-| Settle run at ss not settled before its judged window (+16.6 ppm over the last 2 µs of 700 cycles) | The filter's zero near 185 kHz (R about 3.9 kOhm, C1 about 220 pF) leaves a tail with a time constant near 0.8 µs, which the 2.1 ns phase excursion of the start excites, so the phase error came within 20 ps of its static offset only 3.08 µs after the pump start | A settle run of 850 reference cycles gave +4.38 ppm at ss in a check run, but with it CI came close to its 120-minute limit. Open: CI keeps 700 cycles, and the lock row stays open at ss |
-| 11 of 11 wrong-sign corrections in the cycles run at ff | The start run that places REF ran the oscillator from vdd while the whole loop runs it from the regulator, so REF was placed 4.3 ns off and the nearest-edge pairing of the check took FB as late | The start run powers the oscillator through the regulator as the loop does, which leaves one wrong-sign correction at ff. Open: the logic forces Vtune to vmid before the pump starts, 27 mV below the lock point at ff, while the start run holds it at the lock point, so the start run should run at vmid as the loop does |
+| Settle run at ss not settled before its judged window (+16.6 ppm over the last 2 µs of 700 cycles) | The filter's zero near 185 kHz (R about 3.9 kOhm, C1 about 220 pF) leaves a tail with a time constant near 0.8 µs, which the 2.1 ns phase excursion of the start excites, so the phase error came within 20 ps of its static offset only 3.08 µs after the pump start | The settle run at ss lasts 850 reference cycles (+4.38 ppm in the check run of commit 0db4ce2), and tt and ff keep 700 |
+| 11 of 11 wrong-sign corrections in the cycles run at ff | The start run that places REF ran the oscillator from vdd while the whole loop runs it from the regulator, so REF was placed 4.3 ns off and the nearest-edge pairing of the check took FB as late | The start run powers the oscillator through the regulator as the loop does, which leaves one wrong-sign correction at ff |
 | Phase-noise bench failed with the netlist lacking vreg | Its configuration did not list the regulator once the regulator fed the oscillator | vreg added to its cell lists |
+| One wrong-sign correction at ff in the cycles run, still there with the start run at vmid as the loop runs it | The logic released the PFD's reset just after a REF rising edge, so with FB lagging REF (1.25 ns at ff) the PFD saw FB first and paired it with the next REF edge, giving DN pulses of about 5.6 ns for two cycles. At tt and ss the lag (0.8 ns) was shorter than the 1 ns that d_cosim adds to every logic output by default, so those runs hid it | Pump and PFD are released on REF's falling edge, so the next REF and FB edges reach the PFD in their true order for any phase error under half a period |
