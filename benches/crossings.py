@@ -10,6 +10,7 @@ import subprocess
 import sys
 import time
 import tomllib
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
@@ -30,7 +31,12 @@ SHORTEST = {
     "cp":         "charge_pump",
     "lf":         "pump",
     "obuf":       "obuf_check",
+    "vreg":       "vreg",
 }
+
+# The push bench simulates two oscillator points at once, so a push run
+# takes two of the --jobs cores.
+CORES = {"push": 2}
 
 # The quick benches run at every crossing first. The long ones follow,
 # each block's harshest crossing first, so that a run cut short still
@@ -122,28 +128,53 @@ def run_one(bench, corner, folder):
     command = ["signoff", "sim", str(CONFIG.relative_to(REPO)), bench, "--corner", corner,
                "--out", str(folder), "-j", "1"]
     started = time.monotonic()
-    result = subprocess.run(command, cwd=REPO, capture_output=True, text=True)
+    try:
+        result = subprocess.run(command, cwd=REPO, capture_output=True, text=True)
+        code, output = result.returncode, result.stdout + result.stderr
+    except OSError as exc:
+        code, output = 127, f"signoff sim could not start: {exc}"
     seconds = time.monotonic() - started
-    record = {"bench": bench, "corner": corner, "command": " ".join(command), "exit": result.returncode,
-              "seconds": seconds, "output": result.stdout + result.stderr}
+    record = {"bench": bench, "corner": corner, "command": " ".join(command), "exit": code,
+              "seconds": seconds, "output": output}
     folder.mkdir(parents=True, exist_ok=True)
     (folder.parent / f"{folder.name}.json").write_text(json.dumps(record, indent=1))
     return record
 
 
+def point_logs(folder, bench, corner):
+    """command.log of every point of one run, keyed by its conditions.
+
+    A row with `at` runs the bench once for each condition, in a folder
+    named after the crossing and the condition (ss_cold_temp_-40)."""
+    logs = {}
+    pattern = re.escape(corner) + r"((?:_[A-Za-z]\w*?_[-+\d.e]+)*)"
+    for point in sorted((folder / "spec" / bench).glob(f"{corner}*")):
+        match = re.fullmatch(pattern, point.name)
+        log = point / "command.log"
+        if match and log.is_file():
+            words = re.findall(r"_([A-Za-z]\w*?)_([-+\d.e]+)", match.group(1))
+            logs[", ".join(f"{name} {value}" for name, value in words)] = log
+    return logs
+
+
 def collect(record, folder):
     """Rows and figures of a finished run; a missing file is a failed run, never a pass."""
     table = folder / "spec" / "table.md"
-    log = folder / "spec" / record["bench"] / record["corner"] / "command.log"
+    logs = point_logs(folder, record["bench"], record["corner"])
     record["rows"] = read_table(table) if table.is_file() else []
-    record["figures"] = read_figures(log) if log.is_file() else {}
+    record["figures"] = {}
+    for point, log in logs.items():
+        for name, value in read_figures(log).items():
+            record["figures"][f"{name} ({point})" if point else name] = value
     problems = []
     if not table.is_file():
         problems.append("signoff wrote no table")
-    if not log.is_file():
+    if not logs:
         problems.append("the bench left no output")
-    problems += [line.strip() for line in record["output"].splitlines()
-                 if re.search(r"exited with|timed out", line, re.IGNORECASE)][:1]
+    # Row lines repeat the cause of a stopped point, which the table also marks not measured.
+    problems += [line.strip().replace(f"{folder.parent}/", "") for line in record["output"].splitlines()
+                 if not line.startswith("row ")
+                 and re.search(r"exited with|timed out|had not finished|did not start|printed:", line, re.IGNORECASE)]
     for row in record["rows"]:
         if "not measured" in row["Status"]:
             problems.append(f"{row['Row']}: not measured")
@@ -152,6 +183,60 @@ def collect(record, folder):
         problems.append(f"signoff sim exited with {record['exit']}")
     record["stopped"] = problems
     return record
+
+
+# ------------------------------------------------------------------
+# Running the crossings
+# ------------------------------------------------------------------
+
+def judged(record, folder):
+    """collect(), with an unreadable table or log kept as the run's failure."""
+    try:
+        return collect(record, folder)
+    except (CrossingFailure, OSError, ValueError) as exc:
+        return record | {"rows": [], "figures": {}, "stopped": [str(exc)]}
+
+
+def run_all(order, out, jobs, runner=run_one, on_start=None, on_done=None, cores=CORES):
+    """(bench, crossing) pairs started in the given order on at most `jobs`
+    cores; the records come back in that order."""
+    waiting, running, done = list(order), {}, {}
+
+    def need(pair):
+        return min(cores.get(pair[0], 1), jobs)
+
+    def one(pair):
+        bench, corner = pair
+        folder = out / f"{bench}.{corner}"
+        return judged(runner(bench, corner, folder), folder)
+
+    # Runs are handed out from this thread alone, so they start in order.
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        while waiting or running:
+            while waiting and sum(map(need, running.values())) + need(waiting[0]) <= jobs:
+                pair = waiting.pop(0)
+                print(f"# {pair[0]} at {pair[1]}", flush=True)
+                if on_start:
+                    on_start(pair)
+                running[pool.submit(one, pair)] = pair
+            ready, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in ready:
+                pair = running.pop(future)
+                done[pair] = record = future.result()
+                print(f"# {pair[0]} at {pair[1]}: exit {record['exit']}, {record['seconds']:.0f} s", flush=True)
+                if on_done:
+                    on_done([done[key] for key in order if key in done])
+    return [done[pair] for pair in order]
+
+
+def saved_records(order, out):
+    records = []
+    for bench, corner in order:
+        folder = out / f"{bench}.{corner}"
+        saved = out / f"{folder.name}.json"
+        if saved.is_file():
+            records.append(judged(json.loads(saved.read_text()), folder))
+    return records
 
 
 # ------------------------------------------------------------------
@@ -229,7 +314,9 @@ def render(corners, benches, records, state, config_rows):
     out += ["## 3. Benches", ""]
     out.append("Each block was run on the shortest existing bench that checks it. A bench that only "
                "uses the block as a load does not count, so lf runs on the pump bench and not on the "
-               "oscillator benches. The table gives the wall time of each run on one core.")
+               "oscillator benches. The table gives the wall time of each run, with up to "
+               f"{state.get('jobs', 1)} cores in use at once. Each run has one core, except `push`, "
+               "which simulates two oscillator points at once on two.")
     out.append("")
     rows = []
     for bench in benches:
@@ -242,8 +329,8 @@ def render(corners, benches, records, state, config_rows):
 
     out += ["## 4. Rows", ""]
     out.append("The rows below are judged by signoff, which gives each value with its status. The "
-               "first group holds the specification's own limits, and the second the plan's block "
-               "budgets, which are printed and gate nothing.")
+               "first group holds the specification's own limits. The second holds its stretch limits "
+               "and the plan's block budgets, which are printed and gate nothing.")
     out.append("")
     rows = []
     for stretch in (False, True):
@@ -280,15 +367,16 @@ def render(corners, benches, records, state, config_rows):
         out.append("")
         out += [f"- {line}" for line in absent]
         out.append("")
+    about = {name: text for name, _, text, _, _ in config_rows}
     known = [f"- `{row}` is pending in CI: {reason}." for row, reason in pending.items()
-             if any(row in line for line in missed)]
+             if any(row in line or about.get(row, row) in line for line in missed)]
     if known:
         out.append("The following missed rows are already pending at the sign-off corners.")
         out.append("")
         out += known
         out.append("")
     if budget:
-        out.append("These block budgets of the plan were missed. They gate nothing.")
+        out.append("These stretch limits and block budgets were missed. They gate nothing.")
         out.append("")
         out += [f"- {line}" for line in budget]
         out.append("")
@@ -322,6 +410,9 @@ def config_rows(path=CONFIG):
         bounds = [f"at least {row['min']:g}"] if "min" in row else []
         bounds += [f"at most {row['max']:g}"] if "max" in row else []
         limit = f"{', '.join(bounds)} {row.get('unit', '')}".strip()
+        for name, values in row.get("at", {}).items():
+            values = values if isinstance(values, list) else [values]
+            limit += f" ({name} {' and '.join(f'{value:g}' for value in values)})"
         rows.append((row["name"], row["figure"], row.get("about", row["name"]), bool(row.get("stretch")), limit))
     return rows
 
@@ -338,7 +429,10 @@ def main():
                         help="write the report from the runs already in --out")
     parser.add_argument("--bench", action="append", help="run only this bench (repeatable)")
     parser.add_argument("--crossing", action="append", help="run only at this crossing (repeatable)")
+    parser.add_argument("--jobs", type=int, default=1, help="cores in use at once by signoff sim runs")
     arguments = parser.parse_args()
+    if arguments.jobs < 1:
+        parser.error("--jobs takes 1 or more")
     out = Path(arguments.out).resolve()
 
     try:
@@ -353,24 +447,24 @@ def main():
         if arguments.report_only:
             state = json.loads((out / "state.json").read_text())
         else:
-            state = block_state()
+            state = block_state() | {"jobs": arguments.jobs}
+            earlier = out / "state.json"
+            if earlier.is_file():
+                earlier = json.loads(earlier.read_text())
+                if (earlier.get("commit"), earlier.get("diff")) == (state["commit"], state["diff"]):
+                    state["time"] = earlier["time"]
             out.mkdir(parents=True, exist_ok=True)
             (out / "state.json").write_text(json.dumps(state, indent=1))
-        records = []
-        for bench, corner in run_order(corners, benches):
-            folder = out / f"{bench}.{corner}"
-            if arguments.report_only:
-                saved = folder.parent / f"{folder.name}.json"
-                if not saved.is_file():
-                    continue
-                record = json.loads(saved.read_text())
-            else:
-                print(f"# {bench} at {corner}", flush=True)
-                record = run_one(bench, corner, folder)
-            records.append(collect(record, folder))
-            print(f"# {bench} at {corner}: exit {record['exit']}, {record['seconds']:.0f} s", flush=True)
+        order = run_order(corners, benches)
+
+        def finished(records):
             Path(arguments.doc).write_text(render(corners, benches, records, state, config_rows()))
-        Path(arguments.doc).write_text(render(corners, benches, records, state, config_rows()))
+
+        if arguments.report_only:
+            records = saved_records(order, out)
+        else:
+            records = run_all(order, out, arguments.jobs, on_done=finished)
+        finished(records)
     except (CrossingFailure, OSError, KeyError, ValueError) as exc:
         print(f"crossings failed: {exc}", file=sys.stderr)
         return 1

@@ -15,49 +15,47 @@ The specification's ranges allow the crossings below beyond the three sign-off c
 
 ## 2. Block state
 
-The runs started at 2026-12-20 15:50 UTC on commit 77aa2b0, with the following uncommitted changes under `blocks/` (`git diff --stat blocks/` at the start).
+The runs started at 2026-12-21 08:08 UTC on commit f775e38, with the following uncommitted changes under `blocks/` (`git diff --stat blocks/` at the start).
 
 ```
- blocks/bias.sch   |  61 +++++++++++++++++++++++++++++
- blocks/bias.spice |  20 ++++++++++
- blocks/cp.sch     | 115 ++++++++++++++++++++++++++++++++++++++++++++++++++++++
- blocks/cp.spice   |  38 ++++++++++++++++++
- blocks/lf.sch     |   4 ++
- blocks/lf.spice   |   1 +
- blocks/vco.sch    |  56 +++++++++++++++++++++-----
- blocks/vco.spice  |  17 ++++++--
- 8 files changed, 299 insertions(+), 13 deletions(-)
+(no uncommitted change under blocks/)
 ```
 
 ## 3. Benches
 
-Each block was run on the shortest existing bench that checks it. A bench that only uses the block as a load does not count, so lf runs on the pump bench and not on the oscillator benches. The table gives the wall time of each run on one core.
+Each block was run on the shortest existing bench that checks it. A bench that only uses the block as a load does not count, so lf runs on the pump bench and not on the oscillator benches. The table gives the wall time of each run, with up to 4 cores in use at once. Each run has one core, except `push`, which simulates two oscillator points at once on two.
 
 | bench | blocks | ss_cold | ff_hot_low | tt_wcs | tt_bcs |
 |---|---|---|---|---|---|
-| `bias_check` | `bias` | 6 s | 8 s | 7 s | 6 s |
-| `obuf_check` | `obuf` | 19 s | 19 s | 18 s | 15 s |
-| `charge_pump` | `pfd`, `cp` | 392 s | 355 s | 400 s | 421 s |
-| `push` | `vco`, `coil_pi` | 1360 s | 1258 s | not run | not run |
-| `div` | `div23_cml`, `div23_tspc` | not run | not run | not run | not run |
-| `pump` | `lf` | not run | not run | not run | not run |
+| `bias_check` | `bias` | 8 s | 8 s | 8 s | 7 s |
+| `obuf_check` | `obuf` | 21 s | 20 s | 21 s | 17 s |
+| `vreg` | `vreg` | 120 s | 114 s | 116 s | 122 s |
+| `charge_pump` | `pfd`, `cp` | 426 s | 332 s | 380 s | 419 s |
+| `push` | `vco`, `coil_pi` | 1392 s | 1378 s | 1351 s | 1373 s |
+| `div` | `div23_cml`, `div23_tspc` | 638 s | 1376 s | 1392 s | 1372 s |
+| `pump` | `lf` | 534 s | 513 s | 712 s | 645 s |
 
 ## 4. Rows
 
-The rows below are judged by signoff, which gives each value with its status. The first group holds the specification's own limits, and the second the plan's block budgets, which are printed and gate nothing.
+The rows below are judged by signoff, which gives each value with its status. The first group holds the specification's own limits. The second holds its stretch limits and the plan's block budgets, which are printed and gate nothing.
 
 | row | limit | ss_cold | ff_hot_low | tt_wcs | tt_bcs |
 |---|---|---|---|---|---|
-| ripple_spur | at most -40 dBc | -40.04 met | -37.761 missed | not run | not run |
-| divider_speed | at least 4.7 GHz | not run | not run | not run | not run |
-| ref_spur | at most -45 dBc | not run | not run | not run | not run |
+| ripple_spur | at most -40 dBc | -48.663 met | -45.726 met | -49.36 met | -50.57 met |
+| divider_speed | at least 4.7 GHz | not measured | 4.5 missed | 4 missed | 6 met |
+| ref_spur | at most -45 dBc | -80.427 met | -75.856 met | -80.629 met | -75.787 met |
+| vreg_rejection | at least 12 dB (temp -40 and 125) | 16.299 met | 16.125 met | 19.736 met | 19.062 met |
+| vreg_phase_margin | at least 45 deg (temp -40 and 125) | 71.214 met | 73.723 met | 53.673 met | 62.019 met |
+| vreg_dropout | at least 50 mV (temp -40 and 125) | 102.34 met | 99.797 met | 157.34 met | 140.64 met |
+| ripple_spur_target | at most -46 dBc | -48.663 met | -45.726 missed | -49.36 met | -50.57 met |
+| ref_spur_stretch | at most -50 dBc | -80.427 met | -75.856 met | -80.629 met | -75.787 met |
 | bias_startup | at least 1 flag | 1 met | 1 met | 1 met | 1 met |
 | bias_tracking | at least -20, at most 20 mV | 0.47 met | -0.03 met | 0.4 met | 0.02 met |
 | bias_power | at most 0.8 mW | 0.5424 met | 0.6929 met | 0.5868 met | 0.7192 met |
 | vmid_settle | at most 1 us | 0.747 met | 0.754 met | 0.745 met | 0.703 met |
-| pushing | at least -10, at most 10 MHz/V | 19.791 missed | 25.503 missed | not run | not run |
-| divider_moduli | at most 0 moduli | not run | not run | not run | not run |
-| tspc_slow | at least 1 flag | not run | not run | not run | not run |
+| pushing | at least -10, at most 10 MHz/V | 7.3326 met | 10.197 missed | 6.7712 met | 5.8314 met |
+| divider_moduli | at most 0 moduli | not measured | 0 met | 0 met | 0 met |
+| tspc_slow | at least 1 flag | not measured | 0 missed | 1 met | 1 met |
 | pump_monotonic | at least 1 flag | 1 met | 1 met | 1 met | 1 met |
 | pump_step | at most 6.25 % | 5.981 met | 5.8 met | 5.893 met | 5.894 met |
 | pump_mismatch | at least -2, at most 2 % | 0.245 met | 0.904 met | 0.259 met | 0.254 met |
@@ -71,25 +69,22 @@ The rows below are judged by signoff, which gives each value with its status. Th
 
 These runs stopped or missed a row of the specification. They are recorded here and are not mended by this run.
 
-- `push` at ff_hot_low: spur from 10 mV at 10 MHz on the supply (transistors) is -37.761 dBc against at most -40 dBc (missed on the schematic).
+- `div` at ss_cold did not complete: div ss_cold: the command of bench div exited with 1: div bench failed: ngspice failed on div.ss_cold/spec/div/ss_cold/delay.cir (exit 1), see div.ss_cold/spec/div/ss_cold/delay.log; see div.ss_cold/spec/div/ss_cold/command.log.
+- `div` at ss_cold did not complete: highest input at which the first two divider cells divide correctly (schematic): not measured.
+- `div` at ss_cold did not complete: moduli counted wrong at 4.1 GHz: not measured.
+- `div` at ss_cold did not complete: TSPC cell divides at 150 MHz: not measured.
+- `div` at ff_hot_low: highest input at which the first two divider cells divide correctly (schematic) is 4.5 GHz against at least 4.7 GHz (missed on the schematic).
+- `div` at tt_wcs: highest input at which the first two divider cells divide correctly (schematic) is 4 GHz against at least 4.7 GHz (missed on the schematic).
 
-These runs did not take place, so their blocks are unchecked at those crossings.
+The following missed rows are already pending at the sign-off corners.
 
-- `push` at tt_wcs
-- `push` at tt_bcs
-- `div` at ss_cold
-- `div` at ff_hot_low
-- `div` at tt_wcs
-- `div` at tt_bcs
-- `pump` at ss_cold
-- `pump` at ff_hot_low
-- `pump` at tt_wcs
-- `pump` at tt_bcs
+- `divider_speed` is pending in CI: bench div is out of CI until the divider work, because it takes 28 minutes a corner; the check run of commit 1b970cd gave 3.0 GHz at ss, 4.0 at tt and 5.5 at ff on the schematic.
 
-These block budgets of the plan were missed. They gate nothing.
+These stretch limits and block budgets were missed. They gate nothing.
 
-- `push` at ss_cold: oscillator pushing at 10 MHz is 19.791 MHz/V against at least -10, at most 10 MHz/V (missed on the schematic (stretch)).
-- `push` at ff_hot_low: oscillator pushing at 10 MHz is 25.503 MHz/V against at least -10, at most 10 MHz/V (missed on the schematic (stretch)).
+- `push` at ff_hot_low: supply ripple spur, design target (transistors) is -45.726 dBc against at most -46 dBc (missed on the schematic (stretch)).
+- `push` at ff_hot_low: oscillator pushing at 10 MHz is 10.197 MHz/V against at least -10, at most 10 MHz/V (missed on the schematic (stretch)).
+- `div` at ff_hot_low: TSPC cell divides at 150 MHz is 0 flag against at least 1 flag (missed on the schematic (stretch)).
 
 ## 6. Figures
 
@@ -136,7 +131,32 @@ The bench `obuf_check` printed these figures.
 | duty_pct | 50.100 | 50.370 | 50.216 | 50.401 |
 | power_mw | 6.694 | 9.281 | 8.079 | 9.523 |
 
-### 6.3. `charge_pump`
+### 6.3. `vreg`
+
+The bench `vreg` printed these figures.
+
+| figure | ss_cold | ff_hot_low | tt_wcs | tt_bcs |
+|---|---|---|---|---|
+| vout_v (temp -40) | 0.988282 | 1.00262 | 1.00675 | 1.01281 |
+| headroom_mv (temp -40) | 151.718 | 137.383 | 193.246 | 187.188 |
+| dropout_margin_mv (temp -40) | 102.337 | 99.7975 | 157.338 | 143.108 |
+| rejection_db (temp -40) | 17.0513 | 19.0684 | 22.642 | 22.0346 |
+| phase_margin_deg (temp -40) | 71.2141 | 73.7229 | 53.6728 | 62.0193 |
+| unity_gain_mhz (temp -40) | 59.618 | 80.6588 | 100.297 | 104.171 |
+| load_ma (temp -40) | 3.78387 | 4.62976 | 3.82982 | 4.6547 |
+| quiescent_ua (temp -40) | 48.9857 | 92.4118 | 76.5708 | 88.7591 |
+| power_mw (temp -40) | 4.36946 | 5.38327 | 4.68767 | 5.69215 |
+| vout_v (temp 125) | 0.967347 | 0.987871 | 0.987585 | 0.998317 |
+| headroom_mv (temp 125) | 172.653 | 152.129 | 212.415 | 201.683 |
+| dropout_margin_mv (temp 125) | 104.594 | 100.313 | 160.801 | 140.642 |
+| rejection_db (temp 125) | 16.2986 | 16.1245 | 19.7362 | 19.0623 |
+| phase_margin_deg (temp 125) | 71.3155 | 79.0152 | 60.057 | 68.3869 |
+| unity_gain_mhz (temp 125) | 53.8381 | 56.0064 | 73.0631 | 74.073 |
+| load_ma (temp 125) | 3.66607 | 4.54682 | 3.75147 | 4.5468 |
+| quiescent_ua (temp 125) | 67.6645 | 96.0475 | 81.0449 | 94.924 |
+| power_mw (temp 125) | 4.25645 | 5.29287 | 4.59902 | 5.57007 |
+
+### 6.4. `charge_pump`
 
 The bench `charge_pump` printed these figures.
 
@@ -166,23 +186,49 @@ The bench `charge_pump` printed these figures.
 | sign_lag | 0 | 0 | 0 | 0 |
 | sign_delay_ps | 817.5 | 516.3 | 586.8 | 586.7 |
 
-### 6.4. `push`
+### 6.5. `push`
 
 The bench `push` printed these figures.
 
 | figure | ss_cold | ff_hot_low | tt_wcs | tt_bcs |
 |---|---|---|---|---|
-| ripple_spur_dbc | -40.0401 | -37.7614 | none | none |
-| pushing_mhz_per_v | 19.791 | 25.5034 | none | none |
-| worst_band | 0 | 3 | none | none |
-| worst_vtune_v | 0.3 | 0.3 | none | none |
-| loop_factor | 1.00591 | 1.01476 | none | none |
-| port_pole_mhz | 22.4938 | 26.4803 | none | none |
+| ripple_spur_dbc | -48.6633 | -45.7257 | -49.3599 | -50.5704 |
+| pushing_mhz_per_v | 7.33261 | 10.1965 | 6.77122 | 5.83136 |
+| worst_band | 0 | 3 | 0 | 4 |
+| worst_vtune_v | 0.3 | 0.3 | 0.3 | 0.3 |
+| loop_factor | 1.00602 | 1.0146 | 1.00547 | 1.01564 |
+| port_pole_mhz | 22.4934 | 26.4889 | 20.8775 | 30.056 |
 
-### 6.5. `div`
+### 6.6. `div`
 
-The bench printed no figure at any crossing.
+The bench `div` printed these figures.
 
-### 6.6. `pump`
+| figure | ss_cold | ff_hot_low | tt_wcs | tt_bcs |
+|---|---|---|---|---|
+| fmax_ghz | 4.500 | 4.500 | 4.000 | 6.000 |
+| fmax_tspc_ghz | 3.188 | 4.719 | 4.281 | 4.281 |
+| tspc_slow_ok | 1 | 0 | 1 | 1 |
+| delay_ps | none | 927.8 | 1003.0 | 992.8 |
+| power_mw | none | 2.145 | 1.829 | 2.113 |
+| moduli_ok | none | 16 | 16 | 16 |
+| moduli_wrong | none | 0 | 0 | 0 |
 
-The bench printed no figure at any crossing.
+### 6.7. `pump`
+
+The bench `pump` printed these figures.
+
+| figure | ss_cold | ff_hot_low | tt_wcs | tt_bcs |
+|---|---|---|---|---|
+| ref_spur_dbc | -80.4274 | -75.856 | -80.6293 | -75.7866 |
+| vtune_ripple_uv | 131.907 | 200.32 | 126.367 | 208.01 |
+| trim_code | 21 | 12 | 19 | 13 |
+| kv_mhz_per_v | 216.512 | 241.322 | 220.813 | 234.264 |
+| static_offset_ps | 658.001 | 689.219 | 699.739 | 659.132 |
+| icp_ua | 184.473 | 169.955 | 183.792 | 171.695 |
+| band | 2 | 5 | 2 | 5 |
+| vtune_lock_v | 0.650851 | 0.592767 | 0.722117 | 0.492403 |
+| vmid_v | 0.598782 | 0.588009 | 0.598334 | 0.603294 |
+| icp_unit_ua | 4.4744 | 5.62206 | 4.56513 | 5.59688 |
+| drift_uv_per_cycle | -4.17446 | -8.10477 | -10.3819 | -2.47809 |
+| search_runs | 6 | 6 | 6 | 6 |
+| run_minutes | 8.85943 | 8.50819 | 11.8215 | 10.7101 |
