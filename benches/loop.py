@@ -589,6 +589,8 @@ Xvco vosc 0 tankp tankn vtune b0 b1 b2 ivco vvar vdd vco
 Xcoil tankp tankn vosc 0 coil_pi
 Xdiv vdd 0 tankp tankn p0 p1 p2 p3 idiv fb divider
 Xobuf vdd 0 tankp tankn 0 vdd iobuf outp outn obuf
+Ccw_tankp tankp 0 10f
+Ccw_tankn tankn 0 10f
 Rlp outp vdd 1k
 Rln outn vdd 1k
 Clp outp 0 150f

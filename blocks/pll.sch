@@ -120,3 +120,10 @@ C {lab_pin.sym} -80 1640 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 1680 0 0 {name=l76 sig_type=std_logic lab=en_i}
 C {lab_pin.sym} -80 1720 0 0 {name=l77 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 80 1600 0 1 {name=l78 sig_type=std_logic lab=vosc}
+T {tank wiring from the coil to the divider and output buffer, as the osc bench loads it} -100 1820 0 0 0.35 0.35 {}
+C {capa.sym} 0 1920 0 0 {name=Ccw_tankp value=10f m=1}
+C {lab_pin.sym} 0 1890 0 0 {name=l81 sig_type=std_logic lab=tankp}
+C {lab_pin.sym} 0 1950 0 0 {name=l82 sig_type=std_logic lab=vss}
+C {capa.sym} 420 1920 0 0 {name=Ccw_tankn value=10f m=1}
+C {lab_pin.sym} 420 1890 0 0 {name=l83 sig_type=std_logic lab=tankn}
+C {lab_pin.sym} 420 1950 0 0 {name=l84 sig_type=std_logic lab=vss}

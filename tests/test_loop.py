@@ -438,3 +438,19 @@ def test_start_run_holds_vtune_where_the_logic_forces_it():
     start = loop.start_deck(Path("header.spice"), Path("cells.spice"), 3, "start.dat", 1.2)
     assert instance(start, "Vtn")[1:4] == ["vtune", "vmid", "0"]
     assert "vmid" in instance(start, "Xbias")[1:-1]
+
+
+def test_start_run_loads_the_tank_as_the_loop_does():
+    whole = (ROOT / "blocks" / "pll.spice").read_text()
+    start = loop.start_deck(Path("header.spice"), Path("cells.spice"), 3, "start.dat", 1.2)
+    for name in ("Ccw_tankp", "Ccw_tankn"):
+        assert instance(whole, name)[1:2] == instance(start, name)[1:2]
+        assert instance(whole, name)[3] == instance(start, name)[3]
+
+
+def test_osc_bench_loads_the_tank_as_the_loop_does():
+    whole = (ROOT / "blocks" / "pll.spice").read_text()
+    bench = (ROOT / "benches" / "osc.py").read_text()
+    assert instance(bench, "Cwp")[1:2] == instance(whole, "Ccw_tankp")[1:2]
+    assert instance(bench, "Cwp")[3] == instance(whole, "Ccw_tankp")[3]
+    assert instance(bench, "Cwn")[3] == instance(whole, "Ccw_tankn")[3]
