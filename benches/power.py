@@ -21,7 +21,8 @@ AVERAGE_CYCLES  = 4
 
 
 def power_deck(header, netlist, image, band, vtune, stop_s, data_file, vdd, ref_delay):
-    """The whole transistor loop started in lock, with the supply current saved."""
+    """The whole transistor loop from vmid, where the logic holds Vtune until the pump starts, with the supply
+    current saved."""
     deck = loop.cycles_deck(header, netlist, image, band, vtune, stop_s, data_file, vdd, ref_delay)
     lines = deck.splitlines()
     for index, line in enumerate(lines):
@@ -72,10 +73,10 @@ def main():
         image = loop.compile_logic(workdir, "power", INTEGER_PART=loop.INTEGER_PART, FRAC=loop.FRAC_WORD,
                                    ACQUIRE_CYCLES=loop.ACQUIRE_CYCLES)
         pump_edge = loop.logic_pump_edge(workdir, band, loop.TARGET_HZ / loop.RESET_MODULUS)
-        loop.run_deck(loop.start_deck(header, netlist, band, vtune, "start.dat", vdd), workdir, "start")
+        loop.run_deck(loop.start_deck(header, netlist, band, "start.dat", vdd), workdir, "start")
         ref_delay = loop.aligned_reference(workdir, vdd, pump_edge)
         stop = ref_delay + (pump_edge + AVERAGE_CYCLES + 0.5) / loop.REF_HZ
-        loop.run_deck(power_deck(header, netlist, image, band, vtune, stop, "power.dat", vdd, ref_delay),
+        loop.run_deck(power_deck(header, netlist, image, band, loop.VMID_V, stop, "power.dat", vdd, ref_delay),
                       workdir, "power")
         times["power"] = clock.monotonic() - mark
 
@@ -87,7 +88,7 @@ def main():
         return 1
 
     print(f"* band {band}, lock Vtune {vtune:.4f} V from the osc bench curve at this corner")
-    print("* analog blocks on transistors (schematics) at 4.0 GHz, full rate, started in lock; logic power not included")
+    print("* analog blocks on transistors (schematics) at 4.0 GHz, full rate, from the pump start; logic power not included")
     print("* run times (s): " + ", ".join(f"{name} {value:.0f}" for name, value in times.items())
           + f"; bench {clock.monotonic() - began:.0f}")
     print(f"total_mw = {power * 1e3:.6g}")
