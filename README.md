@@ -71,27 +71,34 @@ step), so the loop rows use the runs that the specification allows in its place.
 bias, PFD, pump, filter and the control buffers on transistors, with the oscillator and divider as one
 behavioural oscillator at the divider's rate behind the control port measured at the corner. It starts
 with Vtune at vmid in the band that the band search picks (+5266 ppm at tt, -470 ppm at ss, -1519 ppm
-at ff) and FB about 1.46 ns from its lock offset when the pump starts, and runs 700 reference cycles.
-With the pump held off it reads +4716 ppm at tt. The filter's zero near 185 kHz leaves a slow tail, so
-ss needs 3.1 µs to come within 20 ps of its static offset, which 700 cycles leave too little time to
-judge. 850 cycles met the row at ss, but made CI too long. The step runs give model_match. They ran in
-the check run of commit 0db4ce2, which took 124 minutes against CI's 120-minute limit, so they now
-run as `make loop-step` outside CI. The cycles
-run checks ten reference cycles of the whole loop on transistors, started with Vtune at the lock point
-and REF placed from a start run of the oscillator and divider. The logic forces Vtune to vmid until the
-pump starts, which at ff lies 27 mV below the lock point, so REF lands about 0.4 ns off there and the
-PFD makes one wrong-sign correction in the first cycles. That row stays open until the start run runs
-at vmid as the loop does. A run outside CI
-(`python3 benches/loop.py --corner tt --runs trial`) performs the first calibration trials on the
-settle run's circuit, reading at the table's t_zc.
+at ff) and FB about 1.46 ns from its lock offset when the pump starts. It runs 700 reference cycles at
+tt and ff and 850 at ss, where the filter's zero near 185 kHz leaves a slow tail and the phase error
+needs about 3.1 µs to come within 20 ps of its static offset. With the pump held off it reads
++4716 ppm at tt. The step runs that give model_match run as `make loop-step` outside CI, because with
+them the check run of commit 0db4ce2 took 124 minutes against CI's 120-minute limit. The cycles run
+checks ten reference cycles of the whole loop on transistors, started from vmid as the logic holds it,
+with REF placed from a start run of the oscillator and divider. It found that the logic released the
+PFD just after a REF edge, so that at ff, where FB lagged REF by 1.25 ns, the PFD paired FB with the
+next REF edge and made a wrong-sign correction. The pump and the PFD are now released on REF's falling
+edge. A run outside CI (`python3 benches/loop.py --corner tt --runs trial`) performs the first
+calibration trials on the settle run's circuit, reading at the table's t_zc.
+
+The osc bench loads the tank with 10 fF of wiring per side, which the top level lacked, so the whole
+loop's oscillator ran about 3000 ppm above the osc bench's curve. The top level now carries the same
+tank wiring (`blocks/pll.sch`), and the start run of the cycles run carries it too. In a 400 ns start
+run at tt at 0.6 V the loop's oscillator then settles 300 ppm above the curve (about 5 mV of Vtune).
 
 The plots are `doc/osc_tuning.png` (bench `osc` with `--plot` at tt, schematic, drawn before the port
-change), `doc/lock_transient.png` (the earlier settle run at tt, which started on target; `make demo` draws it again from the settle run described above) and `doc/phase_noise.png` (noise
+change), `doc/lock_transient.png` (settle run at tt on commit bdc1785, schematic, drawn by
+`python3 benches/loop.py --corner tt --runs settle --plot`) and `doc/phase_noise.png` (noise
 budget at tt at band 3, trim 16 and Vtune 0.509 V with the regulator, an estimate from device noise,
 drawn by `signoff sim budget/phase_noise.toml phase_noise --corner tt`). Sweeps that CI leaves out are
 make targets: `make model-runs` (six more behavioural runs a corner, recorded in `doc/model_runs.md`
-before the measured reset delay and the regulator) and `make crossings` (each block's shortest bench at
-the crossings of the specification's ranges, recorded in `doc/crossings.md`, 14 of 24 runs made).
+before the measured reset delay and the regulator), `make crossings` (each block's shortest bench at
+the crossings of the specification's ranges, all 28 runs made on commit f775e38 and recorded in
+`doc/crossings.md`, where the divider misses divider_speed at three of the four crossings) and
+`make loop-whole-step` (the phase step on the whole transistor loop at tt, recorded in
+`doc/model_match.md`).
 
 ## 2. Commands
 

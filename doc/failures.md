@@ -115,3 +115,4 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | 11 of 11 wrong-sign corrections in the cycles run at ff | The start run that places REF ran the oscillator from vdd while the whole loop runs it from the regulator, so REF was placed 4.3 ns off and the nearest-edge pairing of the check took FB as late | The start run powers the oscillator through the regulator as the loop does, which leaves one wrong-sign correction at ff |
 | Phase-noise bench failed with the netlist lacking vreg | Its configuration did not list the regulator once the regulator fed the oscillator | vreg added to its cell lists |
 | One wrong-sign correction at ff in the cycles run, still there with the start run at vmid as the loop runs it | The logic released the PFD's reset just after a REF rising edge, so with FB lagging REF (1.25 ns at ff) the PFD saw FB first and paired it with the next REF edge, giving DN pulses of about 5.6 ns for two cycles. At tt and ss the lag (0.8 ns) was shorter than the 1 ns that d_cosim adds to every logic output by default, so those runs hid it | Pump and PFD are released on REF's falling edge, so the next REF and FB edges reach the PFD in their true order for any phase error under half a period |
+| Whole loop's oscillator 3040 ppm above the osc bench's curve at tt (4.0121 GHz where the curve gives 4.0000 GHz, after 370 ns of the start run) | The osc bench loads each tank node with 10 fF of wiring, which the top level lacked; on a 0.79 pF differential tank that is about 3200 ppm | The top level carries the same tank wiring, and the start run too. At 0.6 V at tt the start run then settles at 4.0223 GHz after 390 ns, 300 ppm above the curve's 4.0211 GHz (about 5 mV of Vtune); the rest comes from the start run's varactor bias, which is still 6 mV low after 400 ns because the run starts from forced tank voltages |
