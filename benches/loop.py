@@ -907,7 +907,7 @@ def model_parameters(setup, times):
     folder.mkdir(exist_ok=True)
     loop_model.spice_init(folder)
     try:
-        corner = loop_model.corner_parameters(setup["header"], setup["plain"], folder)
+        corner = loop_model.corner_parameters(setup["header"], setup["netlist"], folder)
     except loop_model.ModelFailure as problem:
         raise BenchFailure(f"model parameters: {problem}") from None
     times["model"] = clock.monotonic() - began
