@@ -15,3 +15,68 @@ The step runs are the same in the current bench.
 | tt | 4.80 % | 170.6 µA | 244.7 MHz/V | 24.85 MHz | 1370 s |
 | ss | 9.33 % | 144.1 µA | 217.6 MHz/V | 20.48 MHz | 1607 s |
 | ff | 7.65 % | 203.8 µA | 225.0 MHz/V | 29.36 MHz | 1771 s |
+
+## Whole transistor loop
+
+The phase step is also run on the whole loop on transistors at tt, with the oscillator, regulator,
+divider and output buffer as schematics and the logic through d_cosim, by `make loop-whole-step`. Two
+runs on one core each start from the start run's divider edges with Vtune at vmid, where the logic's
+force holds it until the pump starts. They are identical except for the 1.0 ns REF advance, which falls
+at a REF-low time four reference cycles after the pump start. The oscillator phase is counted from the
+rising zero crossings of v(outp)-v(outn). Each run rewrites its record every 10 ns of simulated time, so
+a run that is stopped leaves the span that it reached, and `LOOP_WHOLE_REPORT=1` reports from those
+records without simulating. The figures are model_error_pct against the linear loop at tt (pump and
+filter from loop_model in the same run folder) and the gap to the behavioural step response of bench
+`loop` at tt over the same span. No figure is given for less than 0.2 µs of response.
+
+The whole loop runs at 2.3 to 5 hours per simulated microsecond on one core, depending on the load of
+the machine, so the 1.5 µs response takes four to eight hours. The run below did not run to the end.
+It was started with the following command on commit bdc1785, with the bench files not yet committed,
+and stopped by a signal after the wall time given.
+
+```
+make loop-whole-step LOOP_WHOLE_DIR=/work/runs/whole/tt \
+    LOOP_WHOLE_TUNE=/work/runs/ci/build/signoff/hutch-tone/spec/loop/tt LOOP_WHOLE_FLAGS=--reuse-model
+make loop-whole-step LOOP_WHOLE_DIR=/work/runs/whole/tt LOOP_WHOLE_REPORT=1 \
+    LOOP_WHOLE_BEHAVIOURAL=/work/runs/lead/loop_tt/spec/loop/tt/behavioural
+```
+
+Its results are listed below (schematic, tt, eight simulations sharing the machine's eight cores).
+
+| item | plain run | step run |
+|---|---|---|
+| wall time | 5428 s | 5428 s |
+| simulated time reached | 0.320 µs | 0.320 µs |
+| response reached after the step | 0.255 µs | 0.255 µs |
+
+Over the 0.254 µs of response that both runs reached, model_error_pct is 46.8 % against the linear
+loop (Icp 170.6 µA at trim 16, Kv 244.7 MHz/V, port pole 24.85 MHz) and the gap to the behavioural step
+response is 43.7 %. The behavioural step runs are those of a schematic run of bench `loop` at tt made
+at 03:01 UTC on the same day, because the check run's copies had been cleared. Both figures cover only
+the first sixth of the response and come from a loop that is still pulling in from vmid, so they are
+not the model_error_pct of the datasheet.
+
+The records also hold UP, DN and the pump output (cpout) of the transistor core. In every reference
+cycle after the step the pump output of the step run falls further than that of the run without it,
+although the step run's pump pulses are net UP and those of the other run net DN. The table gives the
+change of cpout across each pulse, averaged over 0.5 ns on either side.
+
+| REF edge | net UP, no step | cpout, no step | net UP, step | cpout, step |
+|---|---|---|---|---|
+| 66.5 ns | -374 ps | -1.79 mV | +642 ps | -2.99 mV |
+| 73.2 ns | -321 ps | -1.56 mV | +699 ps | -2.44 mV |
+| 79.9 ns | -560 ps | -1.35 mV | +459 ps | -1.81 mV |
+| 86.5 ns | -515 ps | -1.22 mV | +506 ps | -1.67 mV |
+
+In the behavioural step runs at tt the same transistor core raises Vtune by 2.2 mV 4 ns after the
+advanced UP pulse begins and by 6.3 mV after 10 ns. The cycles run at ff (commit bdc1785) shows the same
+in the whole loop. There Vtune falls about 0.75 mV a reference cycle after the pump starts although
+each cycle's pulses are net UP by about 0.87 ns. That is the fall that the bleed alone would give, as
+if the UP pulses delivered no charge. The UP branch does source its current with the transistor
+oscillator running: in a run of the pump into the filter with ideal UP pulses of 1 ns at tt, with the
+bias block loaded by the oscillator, its regulator, the first divider cell and the output buffer (the
+oscillator started by a current kick), the filter's main capacitor rose 6.07 mV over 15 pulses against
+6.23 mV with diode loads. The cause in the whole loop is open. The whole-loop runs start the tank from
+forced node voltages about 0.2 V above its own level, which pulls Vtune down by 81 mV in the first
+5 ns at ff, and whether that start or a coupling of the real oscillator and divider explains the drift
+has not been run yet.
