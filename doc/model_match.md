@@ -74,9 +74,13 @@ in the whole loop. There Vtune falls about 0.75 mV a reference cycle after the p
 each cycle's pulses are net UP by about 0.87 ns. That is the fall that the bleed alone would give, as
 if the UP pulses delivered no charge. The UP branch does source its current with the transistor
 oscillator running: in a run of the pump into the filter with ideal UP pulses of 1 ns at tt, with the
-bias block loaded by the oscillator, its regulator, the first divider cell and the output buffer (the
-oscillator started by a current kick), the filter's main capacitor rose 6.07 mV over 15 pulses against
-6.23 mV with diode loads. The cause in the whole loop is open. The whole-loop runs start the tank from
-forced node voltages about 0.2 V above its own level, which pulls Vtune down by 81 mV in the first
-5 ns at ff, and whether that start or a coupling of the real oscillator and divider explains the drift
-has not been run yet.
+bias block loaded by the oscillator, its regulator, the first divider cell and the output buffer (the pump
+enabled from the start and the oscillator started by a current kick), the filter's main capacitor rose 6.07 mV over 15 pulses against
+6.23 mV with diode loads. The cause lies in the pump's start. While the pump is disabled it shorts its reference icp_u to
+ground, and once cp_en rises the large mirror gates charge from the bias block's current. In a
+whole-loop run at ff with the pump's nodes saved (schematic, commit bdc1785, 70 ns) icp_u was 0.003 V
+before cp_en and only 0.232 V 37 ns after it, against 0.385 V at DC, and the gate of the UP source
+stayed near the supply, so that source gave almost no current. The phase step above falls four
+reference cycles after the pump start, inside this start, so its figures describe a pump that is still
+coming up. The fix, either the pump's reference following the macro's enable with cp_en gating only
+the switches, or a step placed after the pump has settled, is open.
