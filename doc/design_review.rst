@@ -144,7 +144,7 @@ The table below lists each finding with its severity and its present cover.
        4.0 GHz and the whole divider gets 4 of 16 moduli wrong at 4.1 GHz.
      - blocks lock at ss and divider_speed
      - A latch per cell for its P bit, a faster first cell and converter.
-     - Not covered yet. The divider's own work will cover it with bench ``div`` at every corner.
+     - Not covered yet. The divider's own work will cover it with bench ``div`` at every corner. At the crossings (``doc/crossings.md``, commit f775e38) the first two cells reach 4.5 GHz at ff_hot_low and 4.0 GHz at tt_wcs, the TSPC cell stops dividing at 150 MHz at ff_hot_low, and the bench's whole-divider deck finds no operating point at ss_cold (the bias block's PNP at -40 °C).
    * - L7
      - At the slow library the MASH adders to p[3:0] take 8.7 ns against 5.35 ns, with band search,
        the calibration read and cal_start also negative, falling-edge flops released on the rising
@@ -205,5 +205,5 @@ The table below lists each finding with its severity and its present cover.
    * - L17
      - CI took 65 to 75 minutes on 8 cores against the 30-minute aim.
      - slows every landing
-     - Sweeps are make targets (``model-runs``, ``crossings``), benches ``div`` and ``push`` wait outside CI for the divider and the oscillator supply regulator, and the oscillator-port fault waits in the pending list.
-     - Not covered yet. In the check run of commit 0db4ce2 on a clean clone, ``.ci/run`` took 124 minutes on 8 cores with the settle run at 850 cycles and the step runs in CI (spec phase 107 minutes, faults 13 minutes, bench ``loop`` 73 to 77 minutes a corner on four processes). The step runs then left CI for ``make loop-step`` and the settle run went back to 700 cycles, and that configuration has not had a whole check run.
+     - Sweeps and long runs are make targets (``model-runs``, ``crossings``, ``loop-step``, ``loop-whole-step``), benches ``div`` and ``push`` wait outside CI, and the oscillator-port fault waits in the pending list.
+     - Not covered yet. The check run of commit e5a452c on a clean clone took 80.6 minutes on 8 cores (spec phase 66 minutes, faults 12 minutes, pytest 3 minutes), with bench ``loop`` at 39 to 43 minutes a corner on two processes. The settle configuration is the floor: over 0.3 µs at tt on one idle core it took 7623 time points and 31 591 Newton iterations in 195 s, 88 % of it in device evaluation (409 PSP devices, of which the PFD has 190). A 1 ns step limit in place of 50 ps saved only 30 %, because the PFD and pump edges set most time points. Settle and cycles runs at three corners are about five core-hours, so they alone need about 40 minutes on eight cores.

@@ -23,31 +23,31 @@ and trims the pump current until the signs balance.
 
 ## 1. Results
 
-The figures below come from single-bench runs of `signoff sim signoff/hutch-tone.toml BENCH --corner C`
-on the blocks' schematics with wire loads, made on the commits named in the table while the oscillator
-supply regulator was wired in and the settle run reworked. The check run of the whole configuration on
-a clean clone is described after the table. Nothing is extracted yet.
+The figures below come from one check run of `.ci/run` on a clean clone of commit e5a452c (80.6
+minutes on 8 cores, `SIGNOFF OPEN`, every fail on the pending list), except where a row names another
+run. All are from the blocks' schematics with their wire loads, and nothing is extracted yet.
 "Model" marks a figure of the behavioural loop fitted to the transistor blocks at that corner. The
 worst corner is named, and ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °C.
 
 | row | limit | result, worst corner | source and run | status |
 |---|---|---|---|---|
-| osc_low | at most 3.9 GHz | 3.717 GHz (tt, 125 °C); ss 3.628 GHz | schematic, bench `osc` at tt and ss (commit e454e27) | met |
-| osc_high | at least 4.1 GHz | 4.206 GHz (ss, -40 °C) | schematic, bench `osc` at tt and ss | met |
-| osc_overlap | at least 25 % | 44.8 % (ss, -40 °C) | schematic, bench `osc` at tt and ss | met |
+| osc_low | at most 3.9 GHz | 3.815 GHz (ff, 125 °C) | schematic, bench `osc` at every corner and both temperature ends | met |
+| osc_high | at least 4.1 GHz | 4.206 GHz (ss, -40 °C) | schematic, bench `osc` | met |
+| osc_overlap | at least 25 % | 44.8 % (ss, -40 °C) | schematic, bench `osc` | met |
 | osc_port_pole (own) | at least 8.8 MHz | 20.5 MHz (ss, 125 °C) | schematic, bench `osc`, AC from Vtune to the varactor | met |
-| osc_oxide (own) | at most 1.65 V | 1.445 V (tt, -40 °C); ss 1.385 V | schematic, bench `osc`, settled transient | met |
-| bandwidth | 1.35 to 1.65 MHz | 1.395 MHz (ff) | model, bench `model` at ff (commit eeb68d5), worst of 200 calibration draws and the behavioural run | met |
-| peaking | at most 2 dB | 1.987 dB (ff) | model, bench `model` at ff, highest of the same draws | met |
-| jitter | at most 1.5 ps | 0.774 ps (ss); ff 0.597 ps | model, bench `model` at ss (commit 730ec1b) and ff, estimate from device noise including the regulator | met |
-| lock_time | at most 40 µs | 35.11 µs (ff) | model, bench `model` at ff, behavioural run with the RTL, enable to 10 ppm | met |
+| osc_oxide (own) | at most 1.65 V | 1.518 V (ff, -40 °C) | schematic, bench `osc`, settled transient | met |
+| bandwidth | 1.35 to 1.65 MHz | 1.395 MHz (ff) | model, bench `model`, worst of 200 calibration draws and the behavioural run | met |
+| peaking | at most 2 dB | 1.987 dB (ff) | model, bench `model`, highest of the same draws | met |
+| jitter | at most 1.5 ps | 0.774 ps (ss); ff 0.597 ps | model, bench `model`, estimate from device noise including the regulator | met |
+| lock_time | at most 40 µs | 35.11 µs (ff) | model, bench `model`, behavioural run with the RTL, enable to 10 ppm | met |
+| ref_spur | at most -45 dBc | -75.49 dBc (ff); -77.96 dBc worst of 8 mismatch samples at tt | schematic, bench `pump` | met |
 | ripple_spur | at most -40 dBc | -49.33 dBc (ss); tt -50.15, ff -49.58 | schematic, bench `push` at each corner (commit e454e27), outside CI | pending (outside CI) |
 | divider_speed | at least 4.7 GHz | 3.0 GHz (ss) | schematic, bench `div` (outside CI, commit 1b970cd) | pending |
-| power | at most 90 mW | 13.75 mW (tt) | schematic, bench `power` at tt (commit e454e27), whole loop on transistors | met |
-| lock_tt | at most 10 ppm | -4.09 ppm (tt) | settle run of bench `loop` at tt, 700 cycles (commit e454e27) | met |
-| lock | at most 10 ppm | ff +5.73 ppm, tt -4.09 ppm (700 cycles); ss not settled in 700 cycles, +4.38 ppm in 850 | settle runs of bench `loop`; 850 cycles in the check run of commit 0db4ce2 | pending at ss |
-| lock_cycles | no error | 1 wrong-sign correction (ff); tt 0 | cycles runs of bench `loop`, whole loop on transistors for ten reference cycles (commit 0de7125) | pending |
-| model_match | at most 20 % | 9.33 % (ss); ff 7.65 %, tt 4.80 % | step runs of bench `loop` against the linear loop at the corner (commit e454e27), now `make loop-step` outside CI (`doc/model_match.md`) | pending (outside CI) |
+| power | at most 90 mW | 13.75 mW (tt) | schematic, bench `power` at tt, whole loop on transistors, logic not included | met |
+| lock_tt | at most 10 ppm | -3.10 ppm (tt) | schematic core, settle run of bench `loop` at tt, 700 cycles | met |
+| lock | at most 10 ppm | +5.65 ppm (ff); ss +4.40 ppm (850 cycles), tt -3.10 ppm | schematic core, settle runs of bench `loop` | met |
+| lock_cycles | no error | 0 at every corner | schematic, cycles runs of bench `loop`, whole loop on transistors for ten reference cycles from the pump start | met (see the pump's start below) |
+| model_match | at most 20 % | 9.33 % (ss); ff 7.65 %, tt 4.80 % | step runs of bench `loop` against the linear loop at the corner (commit e454e27), `make loop-step` outside CI (`doc/model_match.md`) | pending (outside CI) |
 | logic_bench | no failure | 0 of 95 checks | RTL, bench `logic` (Icarus, loop closed around the model's equations) | met |
 | logic_reset | no unknown output | 0 | RTL, bench `logic` (Icarus reset test) | met |
 | flow_slack | at least 0 ns | -3.38 ns (slow), recorded before the logic was reworked | routed logic, `make flow`, outside CI | pending |
@@ -80,7 +80,11 @@ checks ten reference cycles of the whole loop on transistors, started from vmid 
 with REF placed from a start run of the oscillator and divider. It found that the logic released the
 PFD just after a REF edge, so that at ff, where FB lagged REF by 1.25 ns, the PFD paired FB with the
 next REF edge and made a wrong-sign correction. The pump and the PFD are now released on REF's falling
-edge. A run outside CI (`python3 benches/loop.py --corner tt --runs trial`) performs the first
+edge. The whole-loop runs also showed that the pump's bias comes up slowly once cp_en rises, because
+the disabled pump grounds its reference (icp_u 0.232 V 37 ns after cp_en at ff, against 0.385 V at
+DC). The ten judged cycles therefore see a pump that is still starting, so lock_cycles proves the
+counts and the pulse signs but not the pump's charge. This stands open as `whole_loop_up_charge`.
+A run outside CI (`python3 benches/loop.py --corner tt --runs trial`) performs the first
 calibration trials on the settle run's circuit, reading at the table's t_zc.
 
 The osc bench loads the tank with 10 fF of wiring per side, which the top level lacked, so the whole

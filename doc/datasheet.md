@@ -114,9 +114,11 @@ oscillator at the divider's rate, with the curve measured on the transistor osci
 corner behind the measured control-port pole. It starts with Vtune at vmid in the band that the band
 search picks and with FB at least 1 ns from its lock offset when the pump starts. The frequency error is
 the slope of the oscillator's cycle count over the last 2 µs, which is printed only when the phase error
-has come within 20 ps of its static offset before that window. The cycles run puts the whole loop on
-transistors, started in lock, and checks ten reference cycles for the right count and a correction of
-the right sign. A run at typical, outside CI, performs the first calibration trials on the settle run's
+has come within 20 ps of its static offset before that window. The settle run lasts 700 reference cycles at typical and fast and 850 at
+slow, where the filter's zero leaves a slower tail. The cycles run puts the whole loop on transistors,
+started from vmid as the logic holds it, and checks ten reference cycles from the pump start for the
+right count and a correction of the right sign. Those cycles fall while the pump's bias is still
+coming up after cp_en, which the pending list records. A run at typical, outside CI, performs the first calibration trials on the settle run's
 circuit, reads at the table's t_zc and prints the logic's first trim decisions.
 
 The model is compared with the transistors on a 1 ns advance of REF, applied to the settle run's
