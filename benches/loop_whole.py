@@ -17,7 +17,6 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
-import loop_model  # noqa: E402
 import measure  # noqa: E402
 
 REPO            = loop.REPO
@@ -357,22 +356,14 @@ def json_ready(value):
 
 
 def model_record(setup, arguments, times):
-    """Pump and filter at the corner from loop_model, measured once in the run folder.
-
-    The cell netlist goes in with the kit's standard cells, which the pfd reset bench instantiates
-    and which a netlist written outside the sign-off tool lacks."""
+    """Pump and filter at the corner from loop_model, measured once in the run folder."""
     path = setup["workdir"] / "model.json"
     if arguments.reuse_model and path.is_file():
         return read_json(path, "model parameters")
-    began = clock.monotonic()
-    folder = setup["workdir"] / "model"
-    folder.mkdir(exist_ok=True)
-    loop_model.spice_init(folder)
     try:
-        corner = loop_model.corner_parameters(setup["header"], setup["netlist"], folder)
-    except loop_model.ModelFailure as problem:
-        raise WholeFailure(f"model parameters: {problem}") from None
-    times["model"] = clock.monotonic() - began
+        corner = loop.model_parameters(setup, times)
+    except loop.BenchFailure as problem:
+        raise WholeFailure(str(problem)) from None
     path.write_text(json.dumps(json_ready(corner)))
     return corner
 
