@@ -83,4 +83,4 @@ before cp_en and only 0.232 V 37 ns after it, against 0.385 V at DC, and the gat
 stayed near the supply, so that source gave almost no current. The phase step above falls four
 reference cycles after the pump start, inside this start, so its figures describe a pump that is still
 coming up. The fix, either the pump's reference following the macro's enable with cp_en gating only
-the switches, or a step placed after the pump has settled, is open.
+the switches, or a step placed after the pump has settled, is open. In a copy of pll_core with the pump's enable on the macro's enable (outside CI, ff, 70 ns), icp_u stood at 0.37 V when cp_en rose, the UP source's gate at 0.83 V, and Vtune rose 25 mV over the next 31 ns with net UP pulses.
