@@ -550,9 +550,12 @@ afb [fb_b] [fb_i] fbdac
 {control_lines(stop_s, data_file, BEHAVIOURAL_SAVED, BEHAVIOURAL_STEP_S)}"""
 
 
-def cycles_deck(header, netlist, image, band, vtune, stop_s, data_file, vdd, ref_delay):
+def cycles_deck(header, netlist, image, band, vtune, stop_s, data_file, vdd, ref_delay, step_at_s=None,
+                control=None):
+    """Whole loop on transistors; step_at_s advances REF there, and control replaces the transient and its record."""
+    control = control or control_lines(stop_s, data_file, WHOLE_SAVED, STEP_S)
     return f"""* hutch-tone whole transistor loop, band {band}, vtune {vtune:.4f}
-{common_lines(header, netlist, reference_lines(ref_delay))}
+{common_lines(header, netlist, reference_lines(ref_delay, step_at_s))}
 Xpll vdd 0 ref en fast force bleed cp_en rstn half b0 b1 b2 t0 t1 t2 t3 t4 p0 p1 p2 p3 fb sign outp outn pll
 Rlp outp vdd 1k
 Rln outn vdd 1k
@@ -564,7 +567,7 @@ Cln outn 0 150f
 * Vtune from vmid, where the logic's force holds it until the pump starts, and a tank imbalance to start the oscillator
 .ic v(xpll.vtune)={vtune:.4f} v(xpll.xcore.cpout)={vtune:.4f} v(xpll.tankp)={vdd + 0.05:.4f} v(xpll.tankn)={vdd - 0.05:.4f}
 
-{control_lines(stop_s, data_file, WHOLE_SAVED, STEP_S)}"""
+{control}"""
 
 
 def start_deck(header, netlist, band, data_file, vdd):
@@ -946,7 +949,7 @@ def prepare(arguments):
         header, netlist, workdir = osc.environment()
     workdir = Path(workdir).resolve()
     plain = Path(netlist).resolve()
-    return {"header": Path(header).resolve(), "plain": plain, "netlist": with_kit_cells(plain, workdir),
+    return {"header": Path(header).resolve(), "netlist": with_kit_cells(plain, workdir),
             "workdir": workdir, "vdd": osc.supply_voltage(header), "folder": behavioural_folder(workdir)}
 
 

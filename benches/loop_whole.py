@@ -66,24 +66,12 @@ def record_control(stop_s, data_file, every_s=RECORD_EVERY_S, step_s=loop.STEP_S
 
 
 def whole_deck(setup, ref_delay, step_at, stop_s, data_file):
-    """The cycles run of bench loop with a REF that can advance at step_at, saving only what the step needs."""
-    band, vdd, vtune = setup["band"], setup["vdd"], loop.VMID_V
-    return f"""* hutch-tone whole transistor loop, phase step, band {band}, vtune {vtune:.4f}
-{loop.common_lines(setup["header"], setup["netlist"], loop.reference_lines(ref_delay, step_at))}
-Xpll vdd 0 ref en fast force bleed cp_en rstn half b0 b1 b2 t0 t1 t2 t3 t4 p0 p1 p2 p3 fb sign outp outn pll
-Rlp outp vdd 1k
-Rln outn vdd 1k
-Clp outp 0 150f
-Cln outn 0 150f
+    """The cycles run of bench loop with a REF that can advance at step_at, saving only what the step needs.
 
-{loop.logic_lines(setup["image"], band, True, 'sign')}
-{loop.band_straps(band)}
-* Vtune from vmid, where the logic's force holds it until the pump starts, and a tank imbalance to start the oscillator
-.ic v(xpll.vtune)={vtune:.4f} v(xpll.xcore.cpout)={vtune:.4f} v(xpll.tankp)={vdd + 0.05:.4f} v(xpll.tankn)={vdd - 0.05:.4f}
-
-* Only the record's nodes are kept, because all 2700 unknowns over a microsecond would not fit in memory.
-.save {' '.join(f'v({node})' for node in SAVED_NODES)}
-{record_control(stop_s, data_file)}"""
+    Only the record's nodes are kept, because all 2700 unknowns over a microsecond would not fit in memory."""
+    control = f".save {' '.join(f'v({node})' for node in SAVED_NODES)}\n" + record_control(stop_s, data_file)
+    return loop.cycles_deck(setup["header"], setup["netlist"], setup["image"], setup["band"], loop.VMID_V, stop_s,
+                            data_file, setup["vdd"], ref_delay, step_at_s=step_at, control=control)
 
 
 # ------------------------------------------------------------------
