@@ -68,5 +68,4 @@ clean:
 # ----------------------------------------------------------------------
 include model/runs.mk
 include benches/crossings.mk
-include benches/loop_step.mk
 include benches/loop_whole.mk

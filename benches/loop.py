@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# loop.py  Closed-loop settle, step, cycles and trial runs
+# loop.py  Closed-loop settle, cycles and trial runs
 # ------------------------------------------------------------------
 """The whole transistor loop runs at about 2.3 hours per simulated microsecond
 here, so lock and the phase step are judged on the transistor core with a
 behavioural oscillator and divider, and the whole loop on transistors runs
-for ten reference cycles only."""
+for ten reference cycles only. The phase step closes the settle run, and its
+response is read against the trend of the judged window before it."""
 
 import argparse
 import json
@@ -21,6 +22,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import charge_pump  # noqa: E402
 import loop_model  # noqa: E402
 import measure  # noqa: E402
 import osc  # noqa: E402
@@ -50,7 +52,7 @@ CURVE_POINTS       = (0.3, 0.45, 0.6, 0.75, 0.9)
 LOCK_WINDOW_V      = (0.25, 0.95)
 
 # ------------------------------------------------------------------
-# Settle and step runs
+# Settle run and its closing phase step
 # ------------------------------------------------------------------
 LOCK_OFFSET_S      = 0.8e-9                 # FB behind REF in lock, the bleed's static phase offset
 START_ERROR_S      = 1.5e-9                 # FB this much ahead of its lock offset when the pump starts
@@ -63,9 +65,11 @@ SETTLE_CYCLES      = {"tt": 700, "ss": 850, "ff": 700}
 JUDGE_S            = 2.0e-6
 SETTLED_S          = 20e-12                 # 20 ps of drift over the judged window is 10 ppm
 END_CYCLES         = 30                     # the static offset is the mean of the run's last cycles
-STEP_AFTER_CYCLES  = 100                    # REF cycles from the pump start to the phase step
 STEP_ADVANCE_S     = 1.0e-9
 RESPONSE_S         = 1.5e-6
+RESPONSE_GRID_S    = 1e-9
+RESPONSE_MARGIN_S  = 10e-9
+ON_TREND           = 0.02                   # phase off its trend at the step, in units of the step
 FIRST_REF_S        = 1.1e-9                 # the logic leaves reset at 1 ns
 PORT_OHM           = 1e3
 
@@ -77,7 +81,9 @@ BEHAVIOURAL_STEP_S = 50e-12
 # the usual value and saves a third of the time points. Over the first 300 ns
 # of the settle run at tt, while Vtune slewed by 200 mV, xtrtol 7 and 1 gave
 # the same FB edges within 7 ps and the same Vtune within 1 mV (tolerance
-# 10 ps and 1 mV).
+# 10 ps and 1 mV). On the same 300 ns, reltol 2e-3 moved FB edges by 13 ps
+# and Vtune by 1.4 mV, and vntol 1e-5 with abstol 1e-11 saved no time, so
+# both stay at their defaults.
 SPICE_OPTIONS      = ("set xtrtol=7",)
 
 # ------------------------------------------------------------------
@@ -462,8 +468,12 @@ def reference_lines(ref_delay, step_at_s=None, advance_s=STEP_ADVANCE_S):
     shape = f"50p 50p {period / 2 - 50e-12:.6e} {period:.6e}"
     if step_at_s is None:
         return f"Vref refs 0 pulse(0 {{vdd}} {ref_delay:.6e} {shape})\nRref refs ref 200"
+
+    # The early source starts at its first edge after the step, so it adds no breakpoints before it.
+    early = ref_delay - advance_s
+    early += np.ceil((step_at_s - early) / period) * period
     return (f"Vlate refl 0 pulse(0 {{vdd}} {ref_delay:.6e} {shape})\n"
-            f"Vearly refe 0 pulse(0 {{vdd}} {ref_delay - advance_s:.6e} {shape})\n"
+            f"Vearly refe 0 pulse(0 {{vdd}} {early:.6e} {shape})\n"
             f"Bref refs 0 v = time < {step_at_s:.6e} ? v(refl) : v(refe)\n"
             "Rref refs ref 200")
 
@@ -747,18 +757,76 @@ def step_response(plain, stepped, step_at_s, advance_s, span_s, grid_s=1e-9):
     return grid - step_at_s, gained / (TARGET_HZ * advance_s)
 
 
-def model_match(corner, kv, port_hz, times, response):
+def check_reference_step(time, ref, step_at_s, advance_s, vdd, tolerance_s=20e-12):
+    """The first REF edge after step_at_s comes advance_s early, and none is lost or added."""
+    ref_edges = measure.crossing_times(time, ref, vdd / 2, "rise")
+    before = ref_edges[ref_edges < step_at_s]
+    after = ref_edges[ref_edges > step_at_s]
+    if before.size < 2 or after.size < 2:
+        raise BenchFailure(f"REF has too few edges around the step at {step_at_s * 1e6:.4f} us")
+    shift = before[-1] + 1 / REF_HZ - after[0]
+    if abs(shift - advance_s) > tolerance_s:
+        raise BenchFailure(f"REF moved by {shift * 1e12:.0f} ps at the step, not {advance_s * 1e12:.0f} ps")
+
+
+def settled_step_response(time, cycles, judged_from_s, judged_to_s, step_at_s, advance_s, span_s,
+                          grid_s=RESPONSE_GRID_S):
+    """Oscillator phase after a REF advance of advance_s at step_at_s, less the straight line fitted to it
+    over the judged window, as a fraction of the step."""
+    time = np.asarray(time, dtype=float)
+    cycles = np.asarray(cycles, dtype=float)
+    if time.shape != cycles.shape or time.ndim != 1 or time.size < 2 or not np.all(np.isfinite(cycles)):
+        raise BenchFailure("phase record must be finite and match its times")
+    if not np.all(np.isfinite(time)) or not np.all(np.diff(time) > 0):
+        raise BenchFailure("phase record needs increasing times")
+    if advance_s == 0:
+        raise BenchFailure("step response needs a non-zero step")
+    if not judged_from_s < judged_to_s <= step_at_s:
+        raise BenchFailure("the judged window must end before the step")
+    if time[0] > judged_from_s or time[-1] < step_at_s + span_s:
+        raise BenchFailure(f"phase record from {time[0] * 1e6:.3f} to {time[-1] * 1e6:.3f} us does not cover "
+                           f"the judged window and the step response")
+
+    # trend on an even grid, so the simulator's dense steps at the edges do not weigh more
+    window = np.arange(judged_from_s, judged_to_s + 0.5 * grid_s, grid_s)
+    slope, offset = np.polyfit(window - judged_to_s, np.interp(window, time, cycles), 1)
+
+    grid = step_at_s + np.arange(0.0, span_s + 0.5 * grid_s, grid_s)
+    gained = np.interp(grid, time, cycles) - (offset + slope * (grid - judged_to_s))
+    unit = TARGET_HZ * advance_s
+    if abs(gained[0]) > ON_TREND * abs(unit):
+        raise BenchFailure(f"the phase is {gained[0]:.4g} cycles off its trend at the step")
+    return grid - step_at_s, gained / unit
+
+
+def model_match(model, kv, port_hz, times, response):
     """model_error_pct: the largest gap over the response span between the oscillator phase after a REF
     advance (trend before the step removed, in units of the step) and the linear loop's unit phase-step
     response, in % of the step. The linear loop takes the pump current at the preset trim and the filter
-    that loop_model measures at this corner, the run's Kv at its lock point and its control port pole."""
+    measured at this corner, the run's Kv at its lock point and its control port pole."""
     try:
-        icp = loop_model.pump_current(corner["pump"], PRESET_TRIM)
-        gap = loop_model.model_error_pct(times, response, icp, kv, TARGET_HZ / REF_HZ, corner["filter"],
+        icp = float(model["icp_a"])
+        if not np.isfinite(icp) or icp <= 0:
+            raise loop_model.ModelFailure(f"pump current {icp!r} A")
+        gap = loop_model.model_error_pct(times, response, icp, kv, TARGET_HZ / REF_HZ, model["filter"],
                                          port_pole_hz=port_hz)
-    except (loop_model.ModelFailure, KeyError, TypeError) as problem:
+    except (loop_model.ModelFailure, KeyError, TypeError, ValueError) as problem:
         raise BenchFailure(f"model step response: {problem}") from None
     return gap, icp
+
+
+def model_error_figure(settled, model, kv, port_hz):
+    """Comment line and model_error_pct of the settle run's closing step, None while its trend is unsettled."""
+    if settled["settling_us"] > settled["judged_from_us"]:
+        return (f"* model_error_pct is not printed: the phase error came within {SETTLED_S * 1e12:.0f} ps of its "
+                f"static offset only {settled['settling_us']:.2f} us after the pump start, after the judged window "
+                "began, so the trend under the step is not settled"), None
+    step = settled["step"]
+    gap, icp = model_match(model, kv, port_hz, step["times"], step["response"])
+    return (f"* model_error_pct: settle run, REF advanced by {STEP_ADVANCE_S * 1e9:.1f} ns at "
+            f"{step['step_at'] * 1e6:.3f} us, response over {RESPONSE_S * 1e6:.1f} us less the oscillator phase "
+            f"trend of the judged window, against the linear loop with Icp {icp * 1e6:.1f} uA (pump DC at trim "
+            f"{PRESET_TRIM}), the lf block's AC fit, Kv and the port pole, all at this corner"), gap
 
 
 def cycle_figures(time, data, vdd, start_s):
@@ -843,50 +911,42 @@ def plot_lock(path, time, data, phase):
 # Runs
 # ------------------------------------------------------------------
 def settle_run(setup, times, plot=None):
-    """From vmid in the searched band, with FB START_ERROR_S ahead of its lock offset at the pump start."""
+    """From vmid in the searched band, with FB START_ERROR_S ahead of its lock offset at the pump start,
+    then REF advanced by STEP_ADVANCE_S after the judged window."""
     folder, vdd = setup["folder"], setup["vdd"]
     start_hz = float(curve_frequency(setup["curve"], VMID_V))
     ref_delay = reference_delay(start_hz, setup["pump_edge"], LOCK_OFFSET_S - START_ERROR_S)
-    stop = ref_delay + (setup["pump_edge"] + SETTLE_CYCLES[setup["corner"]]) / REF_HZ
+    judged_to = ref_delay + (setup["pump_edge"] + SETTLE_CYCLES[setup["corner"]]) / REF_HZ
+    judged_from = judged_to - JUDGE_S
+    step_at = float(step_time(ref_delay, judged_to))
+    stop = step_at + RESPONSE_S + RESPONSE_MARGIN_S
     deck = behavioural_deck(setup["header"], setup["netlist"], setup["image"], setup["band"], setup["curve"],
-                            setup["port_hz"], VMID_V, ref_delay, stop, "settle.dat")
+                            setup["port_hz"], VMID_V, ref_delay, stop, "settle.dat", step_at)
     times["settle"] = run_deck(deck, folder, "settle")
     time, data = load(folder / "settle.dat", BEHAVIOURAL_SAVED)
-    pump_at, first = pump_start(time, data, vdd)
-    figures, phase = settle_figures(time, data, vdd, stop - JUDGE_S, stop, pump_at)
+
+    # settle figures on the record up to the end of the judged window, as before the step was added
+    before = time <= judged_to
+    if np.count_nonzero(before) < 2:
+        raise BenchFailure(f"the settle record holds nothing before {judged_to * 1e6:.3f} us")
+    early_time, early_data = time[before], {name: values[before] for name, values in data.items()}
+    pump_at, first = pump_start(early_time, early_data, vdd)
+    figures, phase = settle_figures(early_time, early_data, vdd, judged_from, judged_to, pump_at)
     figures["start_ppm"] = measure.ppm_error(start_hz, TARGET_HZ)
     figures["pump_edge_run"] = first
-    figures["judged_from_us"] = (stop - JUDGE_S - pump_at) * 1e6
+    figures["judged_from_us"] = (judged_from - pump_at) * 1e6
+
+    check_reference_step(time, data["v(ref)"], step_at, STEP_ADVANCE_S, vdd)
+    response_times, response = settled_step_response(time, oscillator_cycles(time, data["fmhz"]), judged_from,
+                                                     judged_to, step_at, STEP_ADVANCE_S, RESPONSE_S)
+    figures["step"] = {"step_at": step_at, "times": response_times, "response": response}
+    (folder / "settle_step.json").write_text(json.dumps({
+        "step_at": step_at, "judged": [judged_from, judged_to],
+        "settled": bool(figures["settling_us"] <= figures["judged_from_us"]),
+        "times": response_times.tolist(), "response": response.tolist()}))
     if plot:
-        plot_lock(plot, time, data, phase)
+        plot_lock(plot, early_time, early_data, phase)
     return figures
-
-
-def step_deck(setup, stepped, name):
-    """From the curve's lock point, REF advanced by STEP_ADVANCE_S once the start has settled.
-
-    The run without the step keeps both REF sources and never switches, so the two runs take the
-    same time points up to the step."""
-    ref_delay = reference_delay(TARGET_HZ, setup["pump_edge"], LOCK_OFFSET_S)
-    step_at = step_time(ref_delay, ref_delay + (setup["pump_edge"] + STEP_AFTER_CYCLES) / REF_HZ)
-    stop = step_at + RESPONSE_S + 10e-9
-    deck = behavioural_deck(setup["header"], setup["netlist"], setup["image"], setup["band"], setup["curve"],
-                            setup["port_hz"], setup["lock_v"], ref_delay, stop, f"{name}.dat",
-                            step_at if stepped else 2 * stop)
-    return deck, step_at
-
-
-def phase_run(setup, times, stepped, name):
-    deck, step_at = step_deck(setup, stepped, name)
-    times[name] = run_deck(deck, setup["folder"], name)
-    time, data = load(setup["folder"] / f"{name}.dat", BEHAVIOURAL_SAVED)
-    return time, oscillator_cycles(time, data["fmhz"]), step_at
-
-
-def step_figures(plain, stepped):
-    time, cycles, step_at = stepped
-    response_times, response = step_response(plain[:2], (time, cycles), step_at, STEP_ADVANCE_S, RESPONSE_S)
-    return {"times": response_times, "response": response, "step_at": step_at}
 
 
 def cycles_run(setup, times):
@@ -905,16 +965,27 @@ def cycles_run(setup, times):
 
 
 def model_parameters(setup, times):
+    """Pump current at PRESET_TRIM and the filter at this corner, in the bench's own run folder."""
     began = clock.monotonic()
     folder = setup["workdir"] / "model"
     folder.mkdir(exist_ok=True)
     loop_model.spice_init(folder)
     try:
-        corner = loop_model.corner_parameters(setup["header"], setup["netlist"], folder)
+        figures = charge_pump.static_figures(setup["header"], setup["netlist"], folder / "pump",
+                                             codes=(PRESET_TRIM,))
+        icp = float(figures["icp_ua"][PRESET_TRIM]) * 1e-6
+    except (RuntimeError, ValueError, OSError, KeyError, TypeError) as problem:
+        raise BenchFailure(f"pump at trim {PRESET_TRIM}: {problem}") from None
+    if not np.isfinite(icp) or icp <= 0:
+        raise BenchFailure(f"pump current {icp!r} A at trim {PRESET_TRIM}")
+    try:
+        filter_values = loop_model.measure_filter(setup["header"], setup["netlist"], folder)
     except loop_model.ModelFailure as problem:
-        raise BenchFailure(f"model parameters: {problem}") from None
+        raise BenchFailure(f"filter: {problem}") from None
     times["model"] = clock.monotonic() - began
-    return corner
+    return {"icp_a": icp, "filter": filter_values,
+            "sources": {"pump": f"pump DC at trim {PRESET_TRIM} at this corner (schematic)",
+                        "filter": "lf block AC at this corner (schematic)"}}
 
 
 def trial_run(setup, times):
@@ -973,7 +1044,7 @@ def tuned(setup, arguments, slots, pool, times):
 def bench(arguments):
     began = clock.monotonic()
     runs = set(arguments.runs.split(","))
-    unknown = runs - {"settle", "step", "cycles", "trial"}
+    unknown = runs - {"settle", "cycles", "trial"}
     if unknown:
         raise BenchFailure(f"unknown runs {sorted(unknown)}")
     corner_name = os.environ.get("SIGNOFF_CORNER", arguments.corner)
@@ -1002,15 +1073,11 @@ def bench(arguments):
         jobs = {}
         if "settle" in runs:
             jobs["settle"] = pool.submit(slots.run, 1, settle_run, setup, times, arguments.plot)
-        if "step" in runs:
-            jobs["plain"] = pool.submit(slots.run, 1, phase_run, setup, times, False, "plain")
-            jobs["step"] = pool.submit(slots.run, 1, phase_run, setup, times, True, "step")
+            jobs["model"] = pool.submit(slots.run, 1, model_parameters, setup, times)
         if "cycles" in runs:
             jobs["cycles"] = pool.submit(slots.run, 1, cycles_run, setup, times)
         if "trial" in runs and corner_name == "tt":
             jobs["trial"] = pool.submit(slots.run, 1, trial_run, setup, times)
-        if "step" in runs:
-            jobs["model"] = pool.submit(slots.run, min(2, arguments.jobs), model_parameters, setup, times)
         results = {name: job.result() for name, job in jobs.items()}
 
     counts_wrong = results.get("cycles", {}).get("count_errors", 0)
@@ -1037,13 +1104,14 @@ def bench(arguments):
         for name in ("freq_ghz", "phase_error_start_ns", "phase_error_end_ns", "settling_us", "vtune_end_v"):
             figures[name] = settled[name]
 
-    if "step" in results:
-        step = step_figures(results["plain"], results["step"])
-        gap, icp = model_match(results["model"], setup["kv"], setup["port_hz"], step["times"], step["response"])
-        lines.append(f"* model_error_pct: step run from the lock point, REF advanced by {STEP_ADVANCE_S * 1e9:.1f} ns "
-                     f"at {step['step_at'] * 1e6:.3f} us, against the linear loop with Icp {icp * 1e6:.1f} uA at trim "
-                     f"{PRESET_TRIM} and the filter from loop_model at this corner")
-        figures["model_error_pct"] = gap
+        if counts_wrong:
+            lines.append(f"* model_error_pct is not printed: the transistor cycles run miscounted {counts_wrong} "
+                         "divider cycles, so the behavioural divider does not stand for it")
+        else:
+            line, gap = model_error_figure(settled, results["model"], setup["kv"], setup["port_hz"])
+            lines.append(line)
+            if gap is not None:
+                figures["model_error_pct"] = gap
 
     if "cycles" in results:
         figures.update(results["cycles"])
@@ -1058,7 +1126,7 @@ def bench(arguments):
         figures["trial_decisions"] = len(trial["decisions"])
 
     lines.append(f"* runs made: {', '.join(sorted(results))}. freq_err_ppm, model_error_pct and the phase errors "
-                 "come from the settle and step runs (transistor bias, pfd, cp, lf and buffers; behavioural "
+                 "come from the settle run (transistor bias, pfd, cp, lf and buffers; behavioural "
                  "oscillator and divider); cycle_errors from the cycles run (whole loop on transistors); all on "
                  "schematics")
     lines.append("* run times (s): " + ", ".join(f"{name} {value:.0f}" for name, value in times.items())
@@ -1067,12 +1135,12 @@ def bench(arguments):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="closed-loop settle, step, cycles and trial runs")
+    parser = argparse.ArgumentParser(description="closed-loop settle, cycles and trial runs")
     parser.add_argument("--corner", help="run outside the sign-off tool at this corner")
     parser.add_argument("--out", help="run folder outside the sign-off tool")
     parser.add_argument("--plot", metavar="PATH", help="draw the settle run to a PNG")
-    parser.add_argument("--runs", default="settle,cycles", help="comma-separated runs, of settle, step, "
-                        "cycles and trial")
+    parser.add_argument("--runs", default="settle,cycles", help="comma-separated runs, of settle, cycles "
+                        "and trial")
     parser.add_argument("--jobs", type=int, default=4, help="simulations at once")
     parser.add_argument("--reuse-tune", action="store_true", help="take the tuning of the last run in this folder")
     arguments = parser.parse_args()

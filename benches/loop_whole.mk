@@ -11,7 +11,7 @@ LOOP_WHOLE_STOP_US      ?=
 LOOP_WHOLE_REPORT       ?=
 LOOP_WHOLE_FLAGS        ?=
 
-# folder holding tune.json, folder holding plain.dat and step.dat of bench loop at tt
+# folder holding tune.json, and the behavioural folder of bench loop's settle run at tt
 LOOP_WHOLE_TUNE         ?=
 LOOP_WHOLE_BEHAVIOURAL  ?=
 

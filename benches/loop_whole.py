@@ -38,7 +38,6 @@ RECORDED        = {"vout": "v(outp)-v(outn)", "v(ref)": "v(ref)", "v(fb)": "v(fb
                    "v(cp_en)": "v(cp_en)", "up": "v(xpll.xcore.up)", "dn": "v(xpll.xcore.dn)",
                    "cpout": "v(xpll.xcore.cpout)"}
 NEEDED          = ("vout", "v(ref)", "v(fb)", "vtune", "v(cp_en)")
-BEHAVIOURAL_USED = ("v(ref)", "fmhz")
 
 
 class WholeFailure(Exception):
@@ -147,29 +146,21 @@ def response_gap_pct(times, response, other_times, other_response):
     return float(100.0 * np.max(gap))
 
 
-def behavioural_step_at(pump_edge):
-    """Step time of bench loop's step run, from the same pump edge."""
-    ref_delay = loop.reference_delay(loop.TARGET_HZ, pump_edge, loop.LOCK_OFFSET_S)
-    return float(loop.step_time(ref_delay, ref_delay + (pump_edge + loop.STEP_AFTER_CYCLES) / loop.REF_HZ))
-
-
-def behavioural_response(folder, pump_edge, span_s, vdd):
-    """Bench loop's behavioural step response at this corner over span_s, from its plain.dat and step.dat."""
-    step_at = behavioural_step_at(pump_edge)
-    records = {}
-    for name in RUNS:
-        try:
-            time, data = loop.load(Path(folder) / f"{name}.dat", BEHAVIOURAL_USED)
-        except loop.BenchFailure as problem:
-            raise WholeFailure(f"behavioural record: {problem}") from None
-        records[name] = (time, data)
-    check_step_edge(*[(records[name][0], records[name][1]["v(ref)"]) for name in RUNS], step_at,
-                    loop.STEP_ADVANCE_S, vdd)
-    phases = [(time, loop.oscillator_cycles(time, data["fmhz"])) for time, data in records.values()]
+def behavioural_response(folder, span_s):
+    """Bench loop's step response at the end of its settle run, over span_s, from its settle_step.json."""
+    record = read_json(Path(folder) / "settle_step.json", "settle run step")
     try:
-        return loop.step_response(*phases, step_at, loop.STEP_ADVANCE_S, span_s)
-    except loop.BenchFailure as problem:
-        raise WholeFailure(f"behavioural step response: {problem}") from None
+        times = np.asarray(record["times"], dtype=float)
+        response = np.asarray(record["response"], dtype=float)
+        settled = record["settled"]
+    except (KeyError, TypeError, ValueError) as problem:
+        raise WholeFailure(f"settle run step in {folder}: {problem}") from None
+    if settled is not True:
+        raise WholeFailure(f"the settle run in {folder} had not settled before its step")
+    if times.shape != response.shape or times.size < 2 or times[-1] < span_s - GRID_S / 2:
+        raise WholeFailure(f"the settle run's step response in {folder} does not cover {span_s * 1e6:.3f} us")
+    kept = times <= span_s + GRID_S / 2
+    return times[kept], response[kept]
 
 
 # ------------------------------------------------------------------
@@ -243,9 +234,10 @@ def report(folder, behavioural=None):
                  f"at trim {loop.PRESET_TRIM}, Kv {manifest['kv'] / 1e6:.1f} MHz/V and port pole "
                  f"{manifest['port_hz'] / 1e6:.2f} MHz at {manifest['corner']}")
     if behavioural:
-        other_times, other = behavioural_response(behavioural, manifest["pump_edge"], span, vdd)
+        other_times, other = behavioural_response(behavioural, span)
         figures["behavioural_gap_pct"] = response_gap_pct(times, response, other_times, other)
-        lines.append(f"* behavioural_gap_pct over the same span against bench loop's step runs in {behavioural}")
+        lines.append(f"* behavioural_gap_pct over the same span against the step that ends bench loop's settle "
+                     f"run in {behavioural}")
     complete = span >= loop.RESPONSE_S - GRID_S / 2
     if not complete:
         lines.append(f"* partial: the runs did not reach the end of the {loop.RESPONSE_S * 1e6:.1f} us response, "
@@ -344,7 +336,7 @@ def json_ready(value):
 
 
 def model_record(setup, arguments, times):
-    """Pump and filter at the corner from loop_model, measured once in the run folder."""
+    """Pump current at the preset trim and the filter at the corner, measured once in the run folder."""
     path = setup["workdir"] / "model.json"
     if arguments.reuse_model and path.is_file():
         return read_json(path, "model parameters")
@@ -411,7 +403,8 @@ def main():
     parser.add_argument("--stop-us", type=float, help="stop this long after the step (us), at most the "
                         "whole response")
     parser.add_argument("--report", action="store_true", help="report from the records in --out, no simulation")
-    parser.add_argument("--behavioural", metavar="FOLDER", help="plain.dat and step.dat of bench loop at tt")
+    parser.add_argument("--behavioural", metavar="FOLDER", help="behavioural folder of bench loop's settle run "
+                        "at tt, holding settle_step.json")
     arguments = parser.parse_args()
 
     runs = Runs()

@@ -316,7 +316,7 @@ def test_oscillator_cycles_from_the_frequency():
 
 
 def model_corner():
-    return {"pump": {"icp_a": [170e-6] * 32}, "filter": FILTER}
+    return {"icp_a": 170e-6, "filter": FILTER}
 
 
 def test_model_match_of_the_model_itself():
@@ -336,11 +336,204 @@ def test_model_match_catches_a_factor_of_two_in_the_gain(scale):
     assert gap > 20
 
 
-@pytest.mark.parametrize("corner", [{"filter": FILTER}, {"pump": {"icp_a": [170e-6] * 32}}, {"pump": {}}])
+@pytest.mark.parametrize("corner", [{"filter": FILTER}, {"icp_a": 170e-6}, {"icp_a": -170e-6, "filter": FILTER},
+                                    {"icp_a": "garbled", "filter": FILTER}, {"pump": {"icp_a": [170e-6] * 32}}])
 def test_model_match_rejects_missing_parameters(corner):
     times = np.linspace(0, 1.5e-6, 101)
     with pytest.raises(loop.BenchFailure):
         loop.model_match(corner, 230e6, 25e6, times, np.ones_like(times))
+
+
+# ----------------------------------------------------------------------
+# step at the end of the settle run
+# ----------------------------------------------------------------------
+KV       = 230e6
+PORT_HZ  = 25e6
+JUDGED   = (1.0e-6, 3.0e-6)
+STEP_AT  = 3.005e-6
+TREND_HZ = loop.TARGET_HZ * (1 + 4.4e-6)
+
+
+def settle_record(scale=1.0, step_at=STEP_AT, curve=0.0, seed=3):
+    """Oscillator phase on an uneven grid: a trend 4.4 ppm off the target with a small ripple, the linear
+    loop's response to scale times the step from step_at, and curve cycles per us squared on top."""
+    rng = np.random.default_rng(seed)
+    time = np.cumsum(rng.uniform(20e-12, 60e-12, 120000))
+    time = time[time < STEP_AT + loop.RESPONSE_S + 10e-9]
+    cycles = 17.0 + TREND_HZ * time + 1e-3 * np.sin(2 * np.pi * loop.REF_HZ * time)
+    cycles += curve * ((time - JUDGED[0]) * 1e6) ** 2
+
+    # the linear loop on an even grid, which its step response needs
+    grid = np.arange(0.0, time[-1] - step_at + 1e-9, 0.1e-9)
+    response = loop_model.phase_step_response(grid, 170e-6, KV, loop.TARGET_HZ / loop.REF_HZ, FILTER, PORT_HZ)
+    after = time > step_at
+    cycles[after] += scale * loop.TARGET_HZ * loop.STEP_ADVANCE_S * np.interp(time[after] - step_at, grid, response)
+    return time, cycles
+
+
+def settled_response(record):
+    return loop.settled_step_response(*record, *JUDGED, STEP_AT, loop.STEP_ADVANCE_S, loop.RESPONSE_S)
+
+
+def test_settled_step_response_of_a_known_step():
+    times, response = settled_response(settle_record())
+    expected = loop_model.phase_step_response(times, 170e-6, KV, loop.TARGET_HZ / loop.REF_HZ, FILTER, PORT_HZ)
+    assert times[0] == 0.0 and times[-1] == pytest.approx(loop.RESPONSE_S)
+    assert np.max(np.abs(response - expected)) < 2e-3
+    gap, _ = loop.model_match(model_corner(), KV, PORT_HZ, times, response)
+    assert gap < 0.3
+
+
+@pytest.mark.parametrize("scale, least", [(2.0, 50.0), (0.5, 30.0), (-1.0, 150.0)])
+def test_settled_step_response_catches_a_wrong_step(scale, least):
+    times, response = settled_response(settle_record(scale))
+    gap, _ = loop.model_match(model_corner(), KV, PORT_HZ, times, response)
+    assert gap > least
+
+
+def test_settled_step_response_removes_the_trend_not_a_fixed_frequency():
+    # the same step on the target frequency itself gives the same response
+    time, cycles = settle_record()
+    level = cycles - (TREND_HZ - loop.TARGET_HZ) * time
+    _, on_target = settled_response((time, level))
+    _, off_target = settled_response((time, cycles))
+    assert np.max(np.abs(on_target - off_target)) < 1e-3
+
+
+def test_settled_step_response_rejects_a_step_before_its_time():
+    with pytest.raises(loop.BenchFailure):
+        settled_response(settle_record(step_at=STEP_AT - 100e-9))
+
+
+def test_unsettled_trend_bends_the_response():
+    # 0.4 cycles (100 ps) of bend over the judged window runs off its fitted line after the step
+    times, response = settled_response(settle_record(curve=0.1))
+    gap, _ = loop.model_match(model_corner(), KV, PORT_HZ, times, response)
+    assert gap > 10
+
+
+@pytest.mark.parametrize("cut", ["short", "window", "nan", "order", "shape"])
+def test_settled_step_response_rejects_a_damaged_record(cut):
+    time, cycles = settle_record()
+    if cut == "short":
+        keep = time < STEP_AT + 1.0e-6
+        time, cycles = time[keep], cycles[keep]
+    elif cut == "window":
+        keep = time > JUDGED[0] + 0.5e-6
+        time, cycles = time[keep], cycles[keep]
+    elif cut == "nan":
+        cycles[5000] = np.nan
+    elif cut == "order":
+        time[[100, 101]] = time[[101, 100]]
+    else:
+        cycles = cycles[:-1]
+    with pytest.raises(loop.BenchFailure):
+        settled_response((time, cycles))
+
+
+def test_settled_step_response_needs_the_window_before_the_step():
+    time, cycles = settle_record()
+    with pytest.raises(loop.BenchFailure):
+        loop.settled_step_response(time, cycles, 2.0e-6, STEP_AT + 1e-9, STEP_AT, loop.STEP_ADVANCE_S,
+                                   loop.RESPONSE_S)
+
+
+def settled_run(settling_us, judged_from_us=3.2):
+    times, response = settled_response(settle_record())
+    return {"settling_us": settling_us, "judged_from_us": judged_from_us,
+            "step": {"step_at": STEP_AT, "times": times, "response": response}}
+
+
+def test_model_error_figure_when_settled():
+    line, gap = loop.model_error_figure(settled_run(2.9), model_corner(), KV, PORT_HZ)
+    assert gap < 0.3
+    assert line.startswith("* model_error_pct: settle run")
+
+
+@pytest.mark.parametrize("settling_us", [3.3, float("inf")])
+def test_model_error_figure_withheld_while_unsettled(settling_us):
+    line, gap = loop.model_error_figure(settled_run(settling_us), model_corner(), KV, PORT_HZ)
+    assert gap is None
+    assert "not printed" in line
+
+
+def test_model_error_figure_without_a_pump_current_fails():
+    with pytest.raises(loop.BenchFailure):
+        loop.model_error_figure(settled_run(2.9), {"filter": FILTER}, KV, PORT_HZ)
+
+
+def stepped_reference(advance, step_at=STEP_AT - 2.9e-6):
+    time = np.arange(0, 200e-9, 5e-12)
+    edges = 1.1e-9 + PERIOD * np.arange(31)
+    edges = np.where(edges > step_at, edges - advance, edges)
+    return time, square(time, edges, PERIOD / 2)
+
+
+def test_reference_step_found():
+    time, ref = stepped_reference(loop.STEP_ADVANCE_S)
+    loop.check_reference_step(time, ref, STEP_AT - 2.9e-6, loop.STEP_ADVANCE_S, VDD)
+
+
+@pytest.mark.parametrize("advance", [0.0, 2e-9, -1e-9])
+def test_reference_step_of_another_size_fails(advance):
+    time, ref = stepped_reference(advance)
+    with pytest.raises(loop.BenchFailure):
+        loop.check_reference_step(time, ref, STEP_AT - 2.9e-6, loop.STEP_ADVANCE_S, VDD)
+
+
+def test_reference_lines_step_at_a_low_instant():
+    ref_delay = 6.7e-9
+    step_at = float(loop.step_time(ref_delay, ref_delay + 800 * PERIOD))
+    late = ref_delay + 800 * PERIOD
+    assert late + PERIOD / 2 < step_at < late + PERIOD - loop.STEP_ADVANCE_S
+    text = loop.reference_lines(ref_delay, step_at)
+    early = float(instance(text, "Vearly")[5])
+    assert early == pytest.approx(late + PERIOD - loop.STEP_ADVANCE_S, abs=1e-14)
+    assert f"time < {step_at:.6e}" in text
+
+
+@pytest.mark.parametrize("case", ["loop_settle_garbled.dat", "loop_settle_no_fmhz.dat", "loop_no_such_record.dat"])
+def test_settle_record_damaged_or_missing_fails(case):
+    with pytest.raises(loop.BenchFailure):
+        loop.load(CASES / case, loop.BEHAVIOURAL_SAVED)
+
+
+def test_model_parameters_fail_on_a_garbled_pump(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop.charge_pump, "static_figures", lambda *args, **kwargs: {"icp_ua": {16: float("nan")}})
+    with pytest.raises(loop.BenchFailure):
+        loop.model_parameters({"header": tmp_path / "h", "netlist": tmp_path / "n", "workdir": tmp_path}, {})
+
+
+def test_model_parameters_fail_without_the_trim_code(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop.charge_pump, "static_figures", lambda *args, **kwargs: {"icp_ua": {0: 80.0}})
+    with pytest.raises(loop.BenchFailure):
+        loop.model_parameters({"header": tmp_path / "h", "netlist": tmp_path / "n", "workdir": tmp_path}, {})
+
+
+def test_model_parameters_fail_on_a_failed_filter(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop.charge_pump, "static_figures", lambda *args, **kwargs: {"icp_ua": {16: 170.0}})
+
+    def failed(*args):
+        raise loop_model.ModelFailure("filter simulation failed")
+
+    monkeypatch.setattr(loop.loop_model, "measure_filter", failed)
+    with pytest.raises(loop.BenchFailure):
+        loop.model_parameters({"header": tmp_path / "h", "netlist": tmp_path / "n", "workdir": tmp_path}, {})
+
+
+def test_model_parameters_read_the_one_code(monkeypatch, tmp_path):
+    asked = {}
+
+    def figures(header, netlist, workdir, codes):
+        asked["codes"] = tuple(codes)
+        return {"icp_ua": {16: 171.5}}
+
+    monkeypatch.setattr(loop.charge_pump, "static_figures", figures)
+    monkeypatch.setattr(loop.loop_model, "measure_filter", lambda *args: FILTER)
+    model = loop.model_parameters({"header": tmp_path / "h", "netlist": tmp_path / "n", "workdir": tmp_path}, {})
+    assert asked["codes"] == (loop.PRESET_TRIM,)
+    assert model["icp_a"] == pytest.approx(171.5e-6)
+    assert model["filter"] == FILTER
 
 
 # ----------------------------------------------------------------------

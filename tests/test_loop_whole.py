@@ -81,7 +81,7 @@ def run_folder(folder, reached_s, scale=1.0):
                 "runs": {"plain": {"started": 0.0, "ended": 100.0, "exit": 0},
                          "step": {"started": 0.0, "ended": 120.0, "exit": 0}}}
     (folder / "whole.json").write_text(json.dumps(manifest))
-    (folder / "model.json").write_text(json.dumps({"pump": {"icp_a": [ICP_A] * 32}, "filter": FILTER}))
+    (folder / "model.json").write_text(json.dumps({"icp_a": ICP_A, "filter": FILTER}))
     for name, stepped in (("plain", False), ("step", True)):
         write_record(folder / f"{name}.dat", *run_record(STEP_AT + reached_s, stepped, scale))
     return folder
@@ -238,6 +238,49 @@ def test_report_without_manifest_fails(tmp_path):
     (folder / "whole.json").write_text("{\"step_at\": ")
     with pytest.raises(loop_whole.WholeFailure):
         loop_whole.report(folder)
+
+
+def settle_step(folder, settled=True, span_s=loop.RESPONSE_S, scale=1.0):
+    """settle_step.json as bench loop's settle run leaves it, holding the linear loop's response."""
+    folder.mkdir(parents=True, exist_ok=True)
+    times = np.arange(0.0, span_s + 0.5e-9, 1e-9)
+    response = scale * loop_model.phase_step_response(times, ICP_A, KV, loop.TARGET_HZ / loop.REF_HZ, FILTER,
+                                                      PORT_HZ)
+    (folder / "settle_step.json").write_text(json.dumps({
+        "step_at": 5.345e-6, "judged": [3.34e-6, 5.34e-6], "settled": settled, "times": times.tolist(),
+        "response": response.tolist()}))
+    return folder
+
+
+def test_report_against_the_settle_run_step(tmp_path):
+    _, figures, _ = loop_whole.report(run_folder(tmp_path / "run", 0.25e-6), settle_step(tmp_path / "settle"))
+    assert figures["behavioural_gap_pct"] < 1.0
+
+
+def test_report_catches_a_doubled_settle_run_step(tmp_path):
+    _, figures, _ = loop_whole.report(run_folder(tmp_path / "run", 0.25e-6),
+                                      settle_step(tmp_path / "settle", scale=2.0))
+    assert figures["behavioural_gap_pct"] > 50.0
+
+
+def test_behavioural_response_is_cut_to_the_span(tmp_path):
+    times, response = loop_whole.behavioural_response(settle_step(tmp_path), 0.25e-6)
+    assert times[-1] == pytest.approx(0.25e-6) and times.shape == response.shape
+
+
+@pytest.mark.parametrize("settled, span", [(False, loop.RESPONSE_S), (True, 0.1e-6)])
+def test_behavioural_response_unsettled_or_short_fails(tmp_path, settled, span):
+    folder = settle_step(tmp_path, settled=settled, span_s=span)
+    with pytest.raises(loop_whole.WholeFailure):
+        loop_whole.behavioural_response(folder, 0.25e-6)
+
+
+def test_behavioural_response_garbled_or_missing_fails(tmp_path):
+    (tmp_path / "settle_step.json").write_text((CASES / "loop_settle_step_garbled.json").read_text())
+    with pytest.raises(loop_whole.WholeFailure):
+        loop_whole.behavioural_response(tmp_path, 0.25e-6)
+    with pytest.raises(loop_whole.WholeFailure):
+        loop_whole.behavioural_response(tmp_path / "none", 0.25e-6)
 
 
 # ----------------------------------------------------------------------
