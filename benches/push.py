@@ -5,7 +5,7 @@
 
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import time
 from pathlib import Path
 
 import numpy as np
@@ -24,11 +24,21 @@ BW_TARGET_HZ   = 1.5e6
 TRIM_CODES     = range(32)
 LOOP_GRID_HZ   = np.logspace(4, 8, 801)
 
-# The model fits each band as a polynomial in (vtune - FIT_CENTER_V).
-# Its end frequencies are checked against the ripple runs, so a change
-# of centre or form in the model fails here instead of picking a wrong band.
+# The scan is fitted per band by the model's own fit, a polynomial in
+# (vtune - FIT_CENTER_V). Its end frequencies are checked against the
+# ripple runs, so a change of centre or form in the model fails here
+# instead of picking a wrong band or Kv.
 FIT_CENTER_V   = 0.6
 FIT_MATCH      = 0.01
+
+# ------------------------------------------------------------------
+# Band scan
+# ------------------------------------------------------------------
+# Short runs only pick the covering bands and give Kv. They read 2 to
+# 4 MHz above the settled frequency, far inside FIT_MATCH.
+SCAN_SETTLE_S = 4e-9
+SCAN_STOP_S   = 7e-9
+KV_VTUNE      = FIT_CENTER_V
 
 # ------------------------------------------------------------------
 # Ripple run
@@ -36,14 +46,12 @@ FIT_MATCH      = 0.01
 # One ripple period is fitted after start-up. A run without ripple is
 # subtracted cycle by cycle, because the AC-coupled varactor nodes and
 # the filter still drift by a few MHz then, and no smooth baseline
-# separates that drift from a 10 MHz tone.
-RIPPLE_SETTLE_S = 10e-9
-RIPPLE_STOP_S   = RIPPLE_SETTLE_S + 1.0 / RIPPLE_HZ + 2e-9
+# separates that drift from a 10 MHz tone. The swing has settled by
+# 4 ns at ss. On band 1 at 0.3 V at ss (schematic) a fit from 4 ns gave
+# 68.6 kHz of tone against 68.0 kHz from 10 ns.
+RIPPLE_SETTLE_S = 4e-9
+RIPPLE_STOP_S   = RIPPLE_SETTLE_S + 1.0 / RIPPLE_HZ + 1e-9
 MIN_FIT_CYCLES  = 100
-
-# Each point costs two runs of 112 ns, about 4 minutes each on one core,
-# so the points run two at a time as in the model's corner measurement.
-WORKERS = 2
 
 
 class PushFailure(osc.BenchFailure):
@@ -98,6 +106,7 @@ def ripple_tone(rippled, reference, start_s=RIPPLE_SETTLE_S, ripple_hz=RIPPLE_HZ
 
 
 def ripple_point(band, vtune, header, netlist, workdir):
+    header, netlist, workdir = osc.environment(header, netlist, workdir)
     runs = {}
     for ripple in (0.0, RIPPLE_V):
         point = osc.run_point(band, vtune, header, netlist, workdir, settle_s=RIPPLE_SETTLE_S,
@@ -135,6 +144,41 @@ def covering_band(bands, target_hz):
     if best is None:
         raise PushFailure(f"no band covers {target_hz / 1e9:.3f} GHz between {VTUNE_ENDS} V")
     return best[0]
+
+
+def scan_point(band, vtune, header, netlist, workdir):
+    return osc.run_point(band, vtune, header, netlist, workdir, settle_s=SCAN_SETTLE_S,
+                         stop_s=SCAN_STOP_S)["frequency_hz"]
+
+
+def scan_bands(header, netlist, workdir, bands=osc.BANDS):
+    """Band fits from the Vtune ends of every band, with KV_VTUNE added for the covering bands."""
+    header, netlist, workdir = osc.environment(header, netlist, workdir)
+    curve = {(band, vtune): scan_point(band, vtune, header, netlist, workdir)
+             for band in bands for vtune in VTUNE_ENDS}
+    fits = tuning_fits(curve)
+    covering = sorted({covering_band(fits, target) for target in TARGETS_HZ})
+    for band in covering:
+        curve[(band, KV_VTUNE)] = scan_point(band, KV_VTUNE, header, netlist, workdir)
+    return tuning_fits(curve), covering
+
+
+def tuning_fits(curve):
+    try:
+        return loop_model.fit_tuning(curve)
+    except loop_model.ModelFailure as exc:
+        raise PushFailure(f"band scan: {exc}") from None
+
+
+def loop_blocks(header, netlist, workdir):
+    """Pump currents per code, the lf network and the control port pole at the corner."""
+    try:
+        pump = loop_model.measure_pump(header, netlist, workdir)
+        filter_values = loop_model.measure_filter(header, netlist, workdir)
+    except loop_model.ModelFailure as exc:
+        raise PushFailure(f"loop blocks at this corner: {exc}") from None
+    port_pole_hz = osc.control_port(header, netlist, Path(workdir) / "port")
+    return {"pump": pump, "filter": filter_values}, port_pole_hz
 
 
 def pump_current(pump, code):
@@ -175,25 +219,27 @@ def spur_dbc(pushing_hz_per_v, factor):
 # Figures
 # ------------------------------------------------------------------
 
-def push_figures(header, netlist, workdir):
+def push_figures(header, netlist, workdir, times=None):
     workdir = Path(workdir)
-    try:
-        corner = loop_model.corner_parameters(header, netlist, workdir)
-    except loop_model.ModelFailure as exc:
-        raise PushFailure(f"loop model at this corner: {exc}") from None
-    port_pole_hz = osc.control_port(header, netlist, workdir / "port")
+    times = {} if times is None else times
 
-    points = []
-    for target in TARGETS_HZ:
-        band = covering_band(corner["bands"], target)
-        points += [(band, vtune) for vtune in VTUNE_ENDS if (band, vtune) not in points]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {key: pool.submit(ripple_point, *key, header, netlist, workdir) for key in points}
-        runs = {key: job.result() for key, job in jobs.items()}
+    began = time.monotonic()
+    corner, port_pole_hz = loop_blocks(header, netlist, workdir)
+    times["blocks"] = time.monotonic() - began
+
+    began = time.monotonic()
+    bands, covering = scan_bands(header, netlist, workdir / "scan")
+    times["scan"] = time.monotonic() - began
+
+    # ripple runs, one process at a time
+    began = time.monotonic()
+    runs = {(band, vtune): ripple_point(band, vtune, header, netlist, workdir / "ripple")
+            for band in covering for vtune in VTUNE_ENDS}
+    times["ripple"] = time.monotonic() - began
 
     spurs = {}
     for (band, vtune), point in runs.items():
-        fitted_hz, kv = band_polynomial(corner["bands"][band], vtune)
+        fitted_hz, kv = band_polynomial(bands[band], vtune)
         if abs(point["frequency_hz"] / fitted_hz - 1) > FIT_MATCH:
             raise PushFailure(f"band {band} at {vtune} V runs at {point['frequency_hz'] / 1e9:.4f} GHz "
                               f"where the model fit gives {fitted_hz / 1e9:.4f} GHz")
@@ -218,12 +264,14 @@ def push_figures(header, netlist, workdir):
 # ------------------------------------------------------------------
 
 def main():
+    times = {}
     try:
         header, netlist, workdir = osc.environment()
-        figures, spurs = push_figures(header, netlist, workdir)
+        figures, spurs = push_figures(header, netlist, workdir, times)
     except osc.BenchFailure as exc:
         print(f"push bench failed: {exc}", file=sys.stderr)
         return 1
+    print("# wall time " + ", ".join(f"{label} {seconds:.0f} s" for label, seconds in times.items()))
     for (band, vtune), point in sorted(spurs.items()):
         print(f"# band {band} vtune {vtune:.2f} V: {point['frequency_hz'] / 1e9:.4f} GHz, "
               f"{point['pushing_hz_per_v'] / 1e6:+.2f} MHz/V, trim {point['trim']} "

@@ -128,15 +128,13 @@ def test_no_covering_band_fails():
 @pytest.mark.parametrize("pushing", [(-11e6, 4e6), (4e6, -11e6)])
 def test_worst_spur_in_either_order(monkeypatch, tmp_path, pushing):
     bands = {0: band(4.02e9, 4.16e9), 1: band(3.86e9, 4.00e9)}
-    corner = {"bands": bands, "pump": PUMP, "filter": FILTER}
     values = {(0, 0.3): pushing[0], (0, 0.9): 1e6, (1, 0.3): pushing[1], (1, 0.9): 2e6}
 
     def fake_point(band_number, vtune, header, netlist, workdir):
         frequency, _ = push.band_polynomial(bands[band_number], vtune)
         return {"frequency_hz": frequency, "pushing_hz_per_v": values[(band_number, vtune)]}
 
-    monkeypatch.setattr(push.loop_model, "corner_parameters", lambda header, netlist, workdir: corner)
-    monkeypatch.setattr(push.osc, "control_port", lambda header, netlist, workdir: 25e6)
+    fake_blocks(monkeypatch, bands)
     monkeypatch.setattr(push, "ripple_point", fake_point)
     figures, spurs = push.push_figures("header", "netlist", tmp_path)
     assert len(spurs) == 4
@@ -146,11 +144,69 @@ def test_worst_spur_in_either_order(monkeypatch, tmp_path, pushing):
 
 
 def test_model_fit_far_from_the_run_fails(monkeypatch, tmp_path):
-    bands = {0: band(4.02e9, 4.16e9), 1: band(3.86e9, 4.00e9)}
-    corner = {"bands": bands, "pump": PUMP, "filter": FILTER}
-    monkeypatch.setattr(push.loop_model, "corner_parameters", lambda header, netlist, workdir: corner)
-    monkeypatch.setattr(push.osc, "control_port", lambda header, netlist, workdir: 25e6)
+    fake_blocks(monkeypatch, {0: band(4.02e9, 4.16e9), 1: band(3.86e9, 4.00e9)})
     monkeypatch.setattr(push, "ripple_point",
                         lambda *args: {"frequency_hz": 4.5e9, "pushing_hz_per_v": 1e6})
     with pytest.raises(push.PushFailure, match="model fit"):
         push.push_figures("header", "netlist", tmp_path)
+
+
+def fake_blocks(monkeypatch, bands):
+    corner = {"pump": PUMP, "filter": FILTER}
+    monkeypatch.setattr(push, "loop_blocks", lambda header, netlist, workdir: (corner, 25e6))
+    monkeypatch.setattr(push, "scan_bands", lambda header, netlist, workdir: (bands, sorted(bands)))
+
+
+# ------------------------------------------------------------------
+# Band scan
+# ------------------------------------------------------------------
+
+def scan_curve(band_number, vtune):
+    """Quadratic bands 70 MHz apart, falling with the band code."""
+    x = vtune - push.FIT_CENTER_V
+    return 4.40e9 - 70e6 * band_number + 250e6 * x - 80e6 * x**2
+
+
+@pytest.fixture
+def scan_files(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    return header, netlist, tmp_path / "scan"
+
+
+def test_scan_finds_the_covering_bands_and_their_gain(monkeypatch, scan_files):
+    runs = []
+
+    def fake_scan(band_number, vtune, header, netlist, workdir):
+        runs.append((band_number, vtune))
+        return scan_curve(band_number, vtune)
+
+    monkeypatch.setattr(push, "scan_point", fake_scan)
+    fits, covering = push.scan_bands(*scan_files)
+
+    # 3.9 GHz lies in bands 6 and 7, and 4.1 GHz in bands 4 and 5
+    assert covering == [4, 7]
+    assert len(runs) == 16 + 2
+    assert sorted(key for key in runs if key[1] == push.KV_VTUNE) == [(4, 0.6), (7, 0.6)]
+    for band_number in covering:
+        for vtune in push.VTUNE_ENDS:
+            frequency, gain = push.band_polynomial(fits[band_number], vtune)
+            assert frequency == pytest.approx(scan_curve(band_number, vtune), rel=1e-9)
+            assert gain == pytest.approx(250e6 - 160e6 * (vtune - 0.6), rel=1e-6)
+
+
+def test_scan_with_a_garbled_frequency_fails(monkeypatch, scan_files):
+    def fake_scan(band_number, vtune, header, netlist, workdir):
+        return float("nan") if (band_number, vtune) == (3, 0.9) else scan_curve(band_number, vtune)
+
+    monkeypatch.setattr(push, "scan_point", fake_scan)
+    with pytest.raises(push.PushFailure, match="band scan"):
+        push.scan_bands(*scan_files)
+
+
+def test_scan_without_its_netlist_fails(scan_files):
+    header, netlist, workdir = scan_files
+    netlist.unlink()
+    with pytest.raises(push.osc.BenchFailure, match="netlist"):
+        push.scan_bands(header, netlist, workdir)
