@@ -46,8 +46,12 @@ RSTN_RELEASE   = 1e-9
 EDGE_TIME      = 50e-12
 SOURCE_OHMS    = 200
 STEP           = 5e-12
-MAX_STEP       = 25e-12
+MAX_STEP       = 50e-12
 SAMPLE_LEAD    = 0.2e-9             # filter read this long before each REF edge
+
+# MAX_STEP must not go above 50 ps. In the 26-cycle run at tt on the
+# schematic, 50 ps kept the ripple within 0.1 % and the drift within 0.5 uV
+# a cycle of a 25 ps run, but 100 ps moved the drift by 25 uV a cycle.
 
 # Nominal filter capacitors. Only their ratios enter the mean voltage, so
 # the corner's common shift of cap_cmim leaves it unchanged.
@@ -59,8 +63,7 @@ C1, C2, C3     = 220e-12, 10.5e-12, 5e-12
 SEARCH_CYCLES  = 5
 OFFSET_LOW     = 0.0
 OFFSET_HIGH    = 2.4e-9
-BISECT_STEPS   = 5
-REFINE_STEPS   = 2
+SEARCH_RUNS    = 7
 REFINE_DRIFT   = 0.02e-3            # V per cycle, aim of the short runs
 DRIFT_LIMIT    = 0.1e-3             # V per cycle, lock condition
 SPUR_CYCLES    = 26
@@ -309,9 +312,19 @@ def bit_sources(prefix, value, width):
                      for bit in range(width))
 
 
-def lock_deck(include_lines, code, band, vtune, offset, cycles, data_file):
+def nodeset_lines(voltages, skip=(), per_line=6):
+    entries = [f"v({node})={value:.6g}" for node, value in voltages.items() if node not in skip]
+    if not entries:
+        return ""
+    rows = [" ".join(entries[index:index + per_line]) for index in range(0, len(entries), per_line)]
+    return "* operating point of an earlier run\n.nodeset " + "\n+ ".join(rows) + "\n\n"
+
+
+def lock_deck(include_lines, code, band, vtune, offset, cycles, data_file, start_point=None):
     stop = FIRST_EDGE + cycles * REF_PERIOD
     high = REF_PERIOD / 2 - EDGE_TIME
+    held = ("xlf.zero", "cpout", "vtune")
+    guess = nodeset_lines(start_point or {}, skip=held)
     return f"""* pump and filter in lock, trim {code}, band {band}, FB {offset * 1e12:.3f} ps after REF
 {include_lines}
 .option method=trap
@@ -373,7 +386,7 @@ Ccw_sign  sign  0 10f
 * filter charged to the lock point
 .ic v(xlf.zero)={vtune:.5f} v(cpout)={vtune:.5f} v(vtune)={vtune:.5f}
 
-.tran {STEP} {stop:.6e} 0 {MAX_STEP}
+{guess}.tran {STEP} {stop:.6e} 0 {MAX_STEP}
 .control
 run
 set wr_singlescale
@@ -401,10 +414,50 @@ def cycle_drift(time_s, zero, node_in, vtune, first=2):
     return float(np.polyfit(cycles, samples, 1)[0])
 
 
-def run_lock(include_lines, workdir, name, code, band, vtune, offset, cycles):
-    data_file = f"{name}.dat"
-    run_deck(lock_deck(include_lines, code, band, vtune, offset, cycles, data_file), workdir, name)
+def initial_solution(log):
+    """Node voltages of the first transient point in an ngspice log, {node: V}."""
+    lines = log.splitlines()
     try:
+        title = next(number for number, line in enumerate(lines)
+                     if line.strip() == "Initial Transient Solution")
+        header = next(number for number in range(title + 1, len(lines))
+                      if lines[number].split()[:2] == ["Node", "Voltage"])
+    except StopIteration:
+        raise ValueError("no initial transient solution in the log") from None
+    voltages = {}
+    for line in lines[header + 2:]:
+        fields = line.split()
+        if not fields:
+            break
+        if len(fields) != 2:
+            raise ValueError(f"initial solution row '{line.strip()}' is not a name and a value")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise ValueError(f"initial solution row '{line.strip()}' holds no number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"initial solution row '{line.strip()}' is not finite")
+        if "#" not in fields[0]:
+            voltages[fields[0]] = value
+    if not voltages:
+        raise ValueError("initial transient solution lists no node")
+    return voltages
+
+
+def run_lock(include_lines, workdir, name, code, band, vtune, offset, cycles, start_point):
+    """Time, Vtune and drift of one lock run.
+
+    Every run starts in the same state, as both edges come after the first
+    time point. An empty start_point is therefore filled from this run's log,
+    and later runs start from it, which spares them the gmin and source
+    stepping of the first operating point.
+    """
+    data_file = f"{name}.dat"
+    deck = lock_deck(include_lines, code, band, vtune, offset, cycles, data_file, start_point)
+    log = run_deck(deck, workdir, name)
+    try:
+        if not start_point:
+            start_point.update(initial_solution(log))
         time_s, waves = measure.read_wrdata(Path(workdir) / data_file,
                                             ["v(xlf.zero)", "v(cpout)", "v(vtune)"])
         drift = cycle_drift(time_s, waves["v(xlf.zero)"], waves["v(cpout)"], waves["v(vtune)"])
@@ -417,43 +470,117 @@ def run_lock(include_lines, workdir, name, code, band, vtune, offset, cycles):
 # Static offset search
 # ------------------------------------------------------------------
 
-def search_offset(drift_of, low=OFFSET_LOW, high=OFFSET_HIGH, steps=BISECT_STEPS,
-                  refine=REFINE_STEPS, aim=REFINE_DRIFT):
-    """Offset where drift_of(offset) crosses zero, drift rising with offset.
+def offset_estimate(code, icp, bleed, period=REF_PERIOD):
+    """Offset at which the UP pulse gives back the charge the bleed takes in a cycle.
 
-    A fixed number of bisection steps brackets the zero, then at most
-    `refine` secant steps inside the bracket bring the drift below aim.
-    Returns (offset, drift at offset or None, number of runs).
+    icp maps codes to the pump current and bleed maps a few codes to the
+    current into the output with the bleed on, in A (negative when it sinks).
+    The bleed follows the bank current, so it is interpolated on the trim law.
     """
-    known = {}
-    runs = 0
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        known[middle] = drift_of(middle)
-        runs += 1
-        if known[middle] > 0.0:
-            high = middle
-        else:
-            low = middle
+    if icp.get(code, 0.0) <= 0.0:
+        raise ValueError(f"no positive Icp for code {code}")
+    if len(bleed) < 2:
+        raise ValueError(f"bleed read at {len(bleed)} code(s), at least 2 needed")
+    units, currents = zip(*sorted((charge_pump.trim_law(known), current)
+                                  for known, current in bleed.items()))
+    if len(set(units)) != len(units):
+        raise ValueError(f"bleed codes {sorted(bleed)} share a trim value")
+    current = float(np.interp(charge_pump.trim_law(code), units, currents))
+    return -current / icp[code] * period
 
-    best = None
-    for _ in range(refine):
-        if low in known and high in known and known[high] != known[low]:
-            guess = low - known[low] * (high - low) / (known[high] - known[low])
+
+def search_offset(drift_of, start=None, slope=None, low=OFFSET_LOW, high=OFFSET_HIGH,
+                  aim=REFINE_DRIFT, limit=SEARCH_RUNS):
+    """Offset where drift_of(offset) crosses zero, the drift rising with the offset.
+
+    The first run is at start (the middle of the range by default). Until
+    drifts of both signs are read, the next run is a secant step through the
+    last two runs, or a step along slope (V a cycle per second of offset)
+    after the first. Regula falsi with the Illinois weighting then runs inside
+    the bracket. A step beyond the range runs at its end.
+    The search stops at the first drift below aim, or after limit runs with the
+    smallest drift read. Returns (offset, drift at offset, number of runs,
+    slope there), and raises ValueError when the drift keeps one sign up to an
+    end of the range. The slope is the secant to the nearest other run, or the
+    estimate when there is none.
+    """
+    if not low < high:
+        raise ValueError(f"offset range {low} to {high} is empty")
+    known = {}
+    below = above = None
+    weight_below = weight_above = 1.0
+    last_side = None
+    offset = 0.5 * (low + high) if start is None else min(max(start, low), high)
+
+    for runs in range(1, limit + 1):
+        drift = float(drift_of(offset))
+        if not math.isfinite(drift):
+            raise ValueError(f"drift at {offset * 1e12:.3f} ps is not finite")
+        known[offset] = drift
+        if abs(drift) < aim:
+            return offset, drift, runs, local_slope(known, offset, slope)
+
+        # bracket update, Illinois weights
+        if drift > 0.0:
+            if offset <= low:
+                raise ValueError(f"drift {drift * 1e6:+.2f} uV a cycle at {low * 1e12:.1f} ps, "
+                                 "the lower end of the range")
+            above, side = offset, "above"
         else:
-            guess = 0.5 * (low + high)
-        known[guess] = drift_of(guess)
-        runs += 1
-        best = guess
-        if abs(known[guess]) < aim:
-            break
-        if known[guess] > 0.0:
-            high = guess
+            if offset >= high:
+                raise ValueError(f"drift {drift * 1e6:+.2f} uV a cycle at {high * 1e12:.1f} ps, "
+                                 "the upper end of the range")
+            below, side = offset, "below"
+        if side == last_side:
+            weight_below, weight_above = ((weight_below * 0.5, 1.0) if side == "above"
+                                          else (1.0, weight_above * 0.5))
         else:
-            low = guess
-    if best is None:
-        best = min(known, key=lambda offset: abs(known[offset]))
-    return best, known.get(best), runs
+            weight_below = weight_above = 1.0
+        last_side = side
+
+        # next offset
+        lower = low if below is None else below
+        upper = high if above is None else above
+        if below is not None and above is not None:
+            drift_below = weight_below * known[below]
+            drift_above = weight_above * known[above]
+            guess = below - drift_below * (above - below) / (drift_above - drift_below)
+        else:
+            history = list(known)
+            step_slope = slope
+            if len(history) >= 2:
+                previous, latest = history[-2], history[-1]
+                secant = (known[latest] - known[previous]) / (latest - previous)
+                if secant > 0.0:
+                    step_slope = secant
+            if step_slope is not None and step_slope > 0.0:
+                guess = offset - drift / step_slope
+            else:
+                guess = 0.5 * (lower + upper)
+        guess = min(max(guess, lower), upper)
+        if guess in known:
+            guess = 0.5 * (lower + upper)
+        offset = guess
+
+    best = min(known, key=lambda point: abs(known[point]))
+    return best, known[best], limit, local_slope(known, best, slope)
+
+
+def slope_step(offset, drift, slope, low=OFFSET_LOW, high=OFFSET_HIGH):
+    """Offset where the line through (offset, drift) with this slope crosses zero, kept in range."""
+    if slope is None or not slope > 0.0:
+        raise ValueError(f"slope {slope} must be positive")
+    return min(max(offset - drift / slope, low), high)
+
+
+def local_slope(known, offset, estimate):
+    others = [point for point in known if point != offset]
+    if others:
+        nearest = min(others, key=lambda point: abs(point - offset))
+        secant = (known[offset] - known[nearest]) / (offset - nearest)
+        if secant > 0.0:
+            return secant
+    return estimate
 
 
 # ------------------------------------------------------------------
@@ -468,19 +595,33 @@ def bench(header, netlist, workdir, seed):
     vmid, unit = bias_point(include_lines, workdir)
     band, vtune, kv = oscillator_gain(header, netlist, workdir, vmid)
 
+    bleed = {}
+
     def icp_of(codes):
         static = charge_pump.static_figures(header, netlist, workdir, codes=codes)
+        bleed.update({code: current * 1e-6 for code, current in static["bleed_ua"].items()})
         return {code: current * 1e-6 for code, current in static["icp_ua"].items()}
 
     code, icp = calibrated_code(icp_of, kv, unit)
 
+    start_point = {}
+
     def drift_of(offset):
         return run_lock(include_lines, workdir, "pump_search", code, band, vtune, offset,
-                        SEARCH_CYCLES)[2]
+                        SEARCH_CYCLES, start_point)[2]
 
-    offset, _, runs = search_offset(drift_of)
+    # The search stops once the drift is below REFINE_DRIFT, which is still
+    # 28 ps from the zero at tt, and the ripple follows the offset. One step
+    # along the local slope takes the long run to the zero instead.
+    try:
+        offset, search_drift, runs, slope = search_offset(
+            drift_of, start=offset_estimate(code, icp, bleed), slope=icp[code] / (C1 + C2 + C3))
+        offset = slope_step(offset, search_drift, slope)
+    except ValueError as exc:
+        raise BenchFailure(f"offset search: {exc}") from None
+
     time_s, vtune_wave, drift = run_lock(include_lines, workdir, "pump_lock", code, band, vtune,
-                                         offset, SPUR_CYCLES)
+                                         offset, SPUR_CYCLES, start_point)
     if abs(drift) >= DRIFT_LIMIT:
         raise BenchFailure(f"no lock: Vtune drifts {drift * 1e3:.3f} mV a cycle with FB "
                            f"{offset * 1e12:.1f} ps after REF after {runs} search runs")

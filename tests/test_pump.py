@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+CASES = Path(__file__).resolve().parent / "cases"
 
 import charge_pump  # noqa: E402
 import pump  # noqa: E402
@@ -97,6 +98,16 @@ def test_nearest_band_rising_code():
 @pytest.mark.parametrize("target, expected", [(5e9, 0), (3e9, 7)])
 def test_nearest_band_beyond_the_range_ends_on_a_limit(target, expected):
     assert pump.nearest_band(falling_bands, target=target)[0] == expected
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_nearest_band_agrees_with_reading_every_band(sign):
+    # uneven steps, as from binary-weighted bank capacitors
+    table = {band: 4.0e9 + sign * (90e6 * band + 8e6 * band ** 2 - 500e6) for band in range(8)}
+    for target in np.linspace(3.2e9, 4.8e9, 41):
+        band, read = pump.nearest_band(table.__getitem__, target=target)
+        assert band == min(table, key=lambda code: abs(table[code] - target))
+        assert len(read) <= 5
 
 
 def test_nearest_band_refuses_flat_and_folded_curves():
@@ -218,22 +229,177 @@ def test_cycle_drift_too_few_cycles():
         pump.cycle_drift(*filter_waves(0.0, cycles=2))
 
 
-@pytest.mark.parametrize("gain", [0.68e-6 / 1e-12, 1.36e-6 / 1e-12])
-def test_search_offset_finds_the_zero(gain):
-    zero = 0.66e-9
+# ------------------------------------------------------------------
+# Offset search
+# ------------------------------------------------------------------
 
+ZERO = 0.66e-9
+SLOPE = 0.70e-6 / 1e-12             # V a cycle per second of offset
+
+
+def counted_drift(drift, calls):
     def drift_of(offset):
-        return gain * (offset - zero)
+        calls.append(offset)
+        return drift(offset)
+    return drift_of
 
-    offset, drift, runs = pump.search_offset(drift_of)
-    assert offset == pytest.approx(zero, abs=0.1e-12)
+
+@pytest.mark.parametrize("gain", [0.68e-6 / 1e-12, 1.36e-6 / 1e-12])
+@pytest.mark.parametrize("start, slope", [(None, None), (None, SLOPE), (2.0e-9, SLOPE), (0.1e-9, SLOPE)])
+def test_search_offset_finds_the_zero_of_a_line(gain, start, slope):
+    calls = []
+    offset, drift, runs, local = pump.search_offset(
+        counted_drift(lambda x: gain * (x - ZERO), calls), start=start, slope=slope)
     assert abs(drift) < pump.REFINE_DRIFT
-    assert runs <= pump.BISECT_STEPS + pump.REFINE_STEPS
+    assert offset == pytest.approx(ZERO, abs=pump.REFINE_DRIFT / gain)
+    assert runs == len(calls) <= 4
+    if runs > 1:
+        assert pump.slope_step(offset, drift, local) == pytest.approx(ZERO, abs=0.01e-12)
 
 
-def test_search_offset_outside_the_range_is_not_a_lock():
-    offset, drift, _ = pump.search_offset(lambda offset: 0.68e6 * (offset - 3e-9))
-    assert abs(drift) > pump.DRIFT_LIMIT
+def test_search_offset_stops_on_a_good_start():
+    calls = []
+    offset, _, runs, _ = pump.search_offset(
+        counted_drift(lambda x: SLOPE * (x - ZERO), calls), start=ZERO + 10e-12, slope=SLOPE)
+    assert runs == 1
+    assert calls == [offset]
+
+
+def test_search_offset_one_step_on_the_right_slope():
+    calls = []
+    offset, _, runs, _ = pump.search_offset(
+        counted_drift(lambda x: SLOPE * (x - ZERO), calls), start=1.5e-9, slope=SLOPE)
+    assert runs == 2
+    assert offset == pytest.approx(ZERO, abs=1e-15)
+
+
+def test_search_offset_reports_the_local_slope():
+    _, _, runs, slope = pump.search_offset(lambda x: 2.0 * SLOPE * (x - ZERO), start=1.5e-9,
+                                           slope=SLOPE)
+    assert runs >= 2
+    assert slope == pytest.approx(2.0 * SLOPE)
+    _, _, runs, slope = pump.search_offset(lambda x: 2.0 * SLOPE * (x - ZERO), start=ZERO,
+                                           slope=SLOPE)
+    assert runs == 1
+    assert slope == SLOPE
+
+
+@pytest.mark.parametrize("drift, expected", [(8.4e-6, 665.8e-12), (-8.4e-6, 689.8e-12)])
+def test_slope_step_moves_against_the_drift(drift, expected):
+    assert pump.slope_step(677.8e-12, drift, 0.7e-6 / 1e-12) == pytest.approx(expected, abs=0.1e-12)
+
+
+def test_slope_step_stays_in_range_and_needs_a_slope():
+    assert pump.slope_step(0.1e-9, 1e-3, SLOPE) == pump.OFFSET_LOW
+    assert pump.slope_step(2.3e-9, -1e-3, SLOPE) == pump.OFFSET_HIGH
+    for slope in (None, 0.0, -SLOPE):
+        with pytest.raises(ValueError):
+            pump.slope_step(0.6e-9, 1e-6, slope)
+
+
+@pytest.mark.parametrize("curve", [0.3, -0.3])
+def test_search_offset_finds_the_zero_of_a_curve(curve):
+    def drift(offset):
+        shift = (offset - ZERO) / 1e-9
+        return SLOPE * 1e-9 * (shift + curve * shift ** 2)
+
+    offset, value, runs, _ = pump.search_offset(drift, start=2.0e-9, slope=SLOPE)
+    assert abs(value) < pump.REFINE_DRIFT
+    assert offset == pytest.approx(ZERO, abs=0.04e-9)
+    assert runs <= pump.SEARCH_RUNS
+
+
+@pytest.mark.parametrize("zero", [3.0e-9, -0.2e-9])
+@pytest.mark.parametrize("slope", [None, SLOPE])
+def test_search_offset_without_a_zero_in_range_fails(zero, slope):
+    with pytest.raises(ValueError, match="end of the range"):
+        pump.search_offset(lambda x: 0.68e6 * (x - zero), slope=slope)
+
+
+def test_search_offset_refuses_a_broken_run():
+    with pytest.raises(ValueError):
+        pump.search_offset(lambda x: float("nan"))
+    with pytest.raises(ValueError):
+        pump.search_offset(lambda x: x, low=1e-9, high=1e-9)
+
+
+@pytest.mark.parametrize("values, expected", [((30e-6, -50e-6), 0), ((50e-6, -30e-6), 1)])
+def test_search_offset_returns_the_smallest_drift_after_its_limit(values, expected):
+    calls = []
+    sequence = iter(values)
+    offset, drift, runs, _ = pump.search_offset(
+        counted_drift(lambda x: next(sequence), calls), slope=SLOPE, aim=1e-6, limit=2)
+    assert runs == 2
+    assert offset == calls[expected]
+    assert drift == values[expected]
+
+
+# ------------------------------------------------------------------
+# Offset estimate
+# ------------------------------------------------------------------
+
+def test_offset_estimate_balances_the_bleed():
+    bleed = {0: -9e-6, 16: -18e-6, 31: -34.875e-6}
+    estimate = pump.offset_estimate(16, {16: 180e-6}, bleed)
+    assert estimate == pytest.approx(0.1 * pump.REF_PERIOD)
+    assert pump.offset_estimate(16, {16: 360e-6}, bleed) == pytest.approx(0.5 * estimate)
+
+
+def test_offset_estimate_interpolates_on_the_trim_law():
+    # codes 15 and 16 sit at 31 and 32 units, and the bleed is 0.5 uA a unit
+    bleed = {0: -8e-6, 16: -16e-6, 31: -31e-6}
+    assert pump.offset_estimate(15, {15: 155e-6}, bleed) == pytest.approx(0.1 * pump.REF_PERIOD)
+    assert pump.offset_estimate(15, {15: 155e-6}, dict(reversed(bleed.items()))) == \
+        pytest.approx(0.1 * pump.REF_PERIOD)
+
+
+def test_offset_estimate_of_a_sourcing_bleed_is_negative():
+    assert pump.offset_estimate(16, {16: 160e-6}, {0: 8e-6, 31: 31e-6}) < 0.0
+
+
+@pytest.mark.parametrize("code, icp, bleed", [
+    (16, {15: 160e-6}, {0: -8e-6, 31: -31e-6}),
+    (16, {16: 0.0}, {0: -8e-6, 31: -31e-6}),
+    (16, {16: 160e-6}, {16: -16e-6}),
+])
+def test_offset_estimate_refuses_bad_input(code, icp, bleed):
+    with pytest.raises(ValueError):
+        pump.offset_estimate(code, icp, bleed)
+
+
+# ------------------------------------------------------------------
+# Starting point of the lock runs
+# ------------------------------------------------------------------
+
+def test_initial_solution_reads_the_nodes():
+    voltages = pump.initial_solution((CASES / "pump_initial_solution.log").read_text())
+    assert voltages["vtune"] == pytest.approx(0.51258)
+    assert voltages["xbias.ng"] == pytest.approx(0.19812)
+    assert voltages["fast"] == 0.0
+    assert not any("#" in node for node in voltages)
+    assert len(voltages) == 12
+
+
+@pytest.mark.parametrize("text", [
+    (CASES / "pump_initial_solution_garbled.log").read_text(),
+    "Doing analysis at TEMP = 27.000000\nNo. of Data Rows : 1564\n",
+    "Initial Transient Solution\n--------------------------\n\nNode   Voltage\n----   -------\n\n",
+])
+def test_initial_solution_refuses_garbled_logs(text):
+    with pytest.raises(ValueError):
+        pump.initial_solution(text)
+
+
+def test_lock_deck_starts_later_runs_from_the_first():
+    voltages = pump.initial_solution((CASES / "pump_initial_solution.log").read_text())
+    first = pump.lock_deck(".include cells", 15, 3, 0.51258, 0.66e-9, 5, "run.dat", {})
+    later = pump.lock_deck(".include cells", 15, 3, 0.51258, 0.66e-9, 5, "run.dat", voltages)
+    assert ".nodeset" not in first
+    nodeset = later[later.index(".nodeset"):later.index(".tran")]
+    assert "v(xbias.ng)=0.19812" in nodeset
+    assert "v(vtune)" not in nodeset and "v(cpout)" not in nodeset
+    assert nodeset.count("\n+ ") == 1
+    assert f" {pump.MAX_STEP}\n" in later
 
 
 # ------------------------------------------------------------------
