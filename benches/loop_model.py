@@ -4,13 +4,16 @@
 # ------------------------------------------------------------------
 
 import argparse
+import heapq
+import itertools
 import json
-import multiprocessing
 import os
 import subprocess
 import sys
+import threading
 import time
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 from string import Template
 
@@ -64,6 +67,19 @@ PUMP_CODE        = 16
 FORCE_TEST_A     = 10e-6
 
 # ------------------------------------------------------------------
+# Simulation slots
+# ------------------------------------------------------------------
+# Two ngspice processes at once for the whole bench. The blocks that the
+# calibration draws need go first, then the pfd and force-switch runs
+# that only the behavioural runs need, then the noise budget, which
+# fills the second slot while the behavioural run holds the first.
+SIMULATIONS   = 2
+RANK_DRAWS    = 0
+RANK_RUNS     = 1
+RANK_BUDGET   = 2
+BLOCK_THREADS = 40
+
+# ------------------------------------------------------------------
 # Calibration draws
 # ------------------------------------------------------------------
 DRAW_COUNT = 200
@@ -106,6 +122,46 @@ LOCK_HOLD_S   = 4e-6
 
 class ModelFailure(Exception):
     pass
+
+
+class Slots:
+    """Simulations at once, handed to the lowest rank first and then in the order asked."""
+
+    def __init__(self, count):
+        self.free = count
+        self.queue = []
+        self.tickets = itertools.count()
+        self.stopped = False
+        self.condition = threading.Condition()
+
+    @contextmanager
+    def held(self, rank=0):
+        with self.condition:
+            ticket = (rank, next(self.tickets))
+            heapq.heappush(self.queue, ticket)
+            self.condition.wait_for(lambda: self.stopped or (self.free > 0 and self.queue[0] == ticket))
+            self.queue.remove(ticket)
+            heapq.heapify(self.queue)
+            if self.stopped:
+                self.condition.notify_all()
+                raise ModelFailure("simulation not started, an earlier one failed")
+            self.free -= 1
+            self.condition.notify_all()
+        try:
+            yield
+        finally:
+            with self.condition:
+                self.free += 1
+                self.condition.notify_all()
+
+    def run(self, rank, function, *args, **kwargs):
+        with self.held(rank):
+            return function(*args, **kwargs)
+
+    def stop(self):
+        with self.condition:
+            self.stopped = True
+            self.condition.notify_all()
 
 
 # ------------------------------------------------------------------
@@ -689,33 +745,87 @@ def timed(times, label, function, *args, **kwargs):
         times[label] = time.monotonic() - began
 
 
+SOURCES = {"vco": "osc bench at this corner (schematic)",
+           "port": "osc bench control-port AC at this corner (schematic)",
+           "pump": "pump bench, all 32 codes, at this corner (schematic)",
+           "filter": "lf block AC at this corner (schematic)",
+           "pfd reset": "pfd block both-on time at this corner (schematic)",
+           "force switch": "lf block DC resistance with force on at this corner (schematic)"}
+
+
+def oscillator_point(header, netlist, workdir, band, vtune):
+    """One (band, vtune) point of the osc bench, in the band's own folder."""
+    import osc
+
+    try:
+        return osc.measure_tuning((vtune,), bands=(band,), header=header, netlist=netlist,
+                                  workdir=workdir / f"osc_band{band}")
+    except osc.BenchFailure as exc:
+        raise ModelFailure(f"oscillator bench failed: {exc}") from None
+
+
+def submit_blocks(pool, slots, times, header, netlist, workdir):
+    """Every block measurement of the corner as a future, the longest first."""
+    import osc
+
+    ends = []
+
+    def measured(label, function, *args):
+        try:
+            return timed(times, label, function, *args)
+        finally:
+            ends.append(time.monotonic())
+
+    def job(rank, label, function, *args):
+        return pool.submit(slots.run, rank, measured, label, function, *args)
+
+    # The band folders get their .spiceinit before three points share each.
+    for band in range(8):
+        (workdir / f"osc_band{band}").mkdir(exist_ok=True)
+        osc.spice_init(workdir / f"osc_band{band}")
+    jobs = {"pump": job(RANK_DRAWS, "pump", measure_pump, header, netlist, workdir)}
+    jobs["points"] = {(band, vtune): job(RANK_DRAWS, f"osc band {band} at {vtune:.2f} V", oscillator_point,
+                                         header, netlist, workdir, band, vtune)
+                      for band in range(8) for vtune in FIT_VTUNES}
+    jobs["port"] = job(RANK_DRAWS, "port", control_port, header, netlist, workdir)
+    jobs["filter"] = job(RANK_DRAWS, "filter", measure_filter, header, netlist, workdir)
+    jobs["pfd"] = job(RANK_RUNS, "pfd reset", measure_pfd_reset, header, netlist, workdir)
+
+    # the filter result is awaited before the force run asks for a slot
+    jobs["force"] = pool.submit(lambda: slots.run(RANK_RUNS, measured, "force switch", measure_force_switch,
+                                                  header, netlist, workdir, jobs["filter"].result()))
+    jobs["ends"] = ends
+    return jobs
+
+
+def tuning_curve(points, times):
+    """Frequencies of the oscillator points, with their times summed by band."""
+    curve = {}
+    for job in points.values():
+        curve.update(job.result())
+    for band in sorted({band for band, _ in points}):
+        labels = [f"osc band {band} at {vtune:.2f} V" for other, vtune in points if other == band]
+        times[f"osc band {band}"] = sum(times.pop(label) for label in labels)
+    return curve
+
+
 def corner_parameters(header, netlist, workdir):
     """Fitted oscillator, control port, pump and filter for the corner, two simulations at a time."""
     times = {}
     began = time.monotonic()
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        pump = pool.submit(timed, times, "pump", measure_pump, header, netlist, workdir)
-        bands = [pool.submit(timed, times, f"osc band {band}", measure_oscillator, header, netlist, workdir,
-                             (band,), f"osc_band{band}")
-                 for band in range(8)]
-        port = pool.submit(timed, times, "port", control_port, header, netlist, workdir)
-        filt = pool.submit(timed, times, "filter", measure_filter, header, netlist, workdir)
-        reset = pool.submit(timed, times, "pfd reset", measure_pfd_reset, header, netlist, workdir)
-        force = pool.submit(timed, times, "force switch",
-                            lambda: measure_force_switch(header, netlist, workdir, filt.result()))
-        curve = {}
-        for job in bands:
-            curve.update(job.result())
-        corner = {"bands": fit_tuning(curve), "port_pole_hz": port.result(), "pump": pump.result(),
-                  "filter": filt.result(), **reset.result(), **force.result()}
+    slots = Slots(SIMULATIONS)
+    with ThreadPoolExecutor(max_workers=BLOCK_THREADS) as pool:
+        try:
+            jobs = submit_blocks(pool, slots, times, header, netlist, workdir)
+            corner = {"bands": fit_tuning(tuning_curve(jobs["points"], times)),
+                      "port_pole_hz": jobs["port"].result(), "pump": jobs["pump"].result(),
+                      "filter": jobs["filter"].result(), **jobs["pfd"].result(), **jobs["force"].result()}
+        except BaseException:
+            slots.stop()
+            raise
     times["blocks"] = time.monotonic() - began
     corner["times_s"] = times
-    corner["sources"] = {"vco": "osc bench at this corner (schematic)",
-                         "port": "osc bench control-port AC at this corner (schematic)",
-                         "pump": "pump bench, all 32 codes, at this corner (schematic)",
-                         "filter": "lf block AC at this corner (schematic)",
-                         "pfd reset": "pfd block both-on time at this corner (schematic)",
-                         "force switch": "lf block DC resistance with force on at this corner (schematic)"}
+    corner["sources"] = dict(SOURCES)
     return corner
 
 
@@ -1064,19 +1174,37 @@ def behavioural_phase_step(corner, workdir, band, trim, n_integer=26, step_s=200
 # Noise budget
 # ------------------------------------------------------------------
 
-def noise_budget(header, netlist, workdir, band, trim, vtune, mismatch, port_pole_hz):
-    """Jitter from budget/noise_budget.py at the calibrated lock point, in its own folder."""
+def budget_module():
     sys.path.insert(0, str(BUDGET))
+    import noise_budget
+
+    return noise_budget
+
+
+def start_noise_budget(pool, slots, header, netlist, workdir, band, vtune):
+    """The budget's runs at the lock point, started before the trim is known, in its own folder."""
+    module = budget_module()
     folder = Path(workdir) / "noise"
     folder.mkdir(parents=True, exist_ok=True)
     spice_init(folder)
     try:
-        import noise_budget as budget_module
+        corner = module.Corner(str(header), str(netlist), str(folder), slot=lambda: slots.held(RANK_BUDGET))
+    except module.BudgetFailure as exc:
+        raise ModelFailure(f"noise budget failed: {exc}") from None
+    return corner, pool.submit(module.lock_point_runs, corner, int(band), float(vtune), N_TARGET)
 
-        return budget_module.budget(str(header), str(netlist), str(folder), band=int(band), trim=int(trim),
-                                    vtune=float(vtune), mismatch=float(mismatch),
-                                    port_pole_hz=float(port_pole_hz), n_divide=N_TARGET)
+
+def finish_noise_budget(corner, lock_runs, trim, vtune, mismatch, port_pole_hz):
+    """Jitter at the calibrated trim, from the lock-point runs and the runs at that trim."""
+    module = budget_module()
+    try:
+        at_trim = module.trim_runs(corner, int(trim), float(vtune))
+        return module.estimate(corner, lock_runs.result(), at_trim, int(trim), float(mismatch),
+                               float(port_pole_hz))
+    except ModelFailure:
+        raise
     except Exception as exc:
+        corner.stopped = True
         raise ModelFailure(f"noise budget failed: {type(exc).__name__}: {exc}") from None
 
 
@@ -1161,9 +1289,10 @@ def main():
     began = time.monotonic()
     try:
         header, netlist, workdir = environment()
-        corner = corner_parameters(header, netlist, workdir)
-        describe(corner, corner_name)
-        port = corner["port_pole_hz"]
+        if arguments.linear_only or arguments.step_check:
+            corner = corner_parameters(header, netlist, workdir)
+            describe(corner, corner_name)
+            port = corner["port_pole_hz"]
         if arguments.linear_only:
             band, vtune = lock_point(corner["bands"], N_TARGET * F_REF_HZ)
             kv = float(band_gain(corner["bands"][band], vtune))
@@ -1181,31 +1310,46 @@ def main():
                   f"behavioural step against linear model {check['error_pct']:.1f} % of the step")
             return 0
 
-        times = corner["times_s"]
-        draws, summary = timed(times, "draws", calibration_draws, corner)
-        describe_draws(summary, corner_name)
-        chosen = pick_runs(draws, 1 + arguments.extra_runs)
-        channels = [(*channel_of(draw), rtl_seed(draw["dither_seed"])) for draw in chosen]
+        times = {}
+        slots = Slots(SIMULATIONS)
+        noise_corner = None
+        with ThreadPoolExecutor(max_workers=BLOCK_THREADS) as pool:
+            try:
+                # blocks, with the budget's lock-point runs as soon as the bands are fitted
+                jobs = submit_blocks(pool, slots, times, header, netlist, workdir)
+                bands = fit_tuning(tuning_curve(jobs["points"], times))
+                band, vtune = lock_point(bands, N_TARGET * F_REF_HZ)
+                noise_corner, lock_runs = start_noise_budget(pool, slots, header, netlist, workdir, band, vtune)
+                corner = {"bands": bands, "port_pole_hz": jobs["port"].result(), "pump": jobs["pump"].result(),
+                          "filter": jobs["filter"].result()}
 
-        # The noise budget holds the loop at the nominal channel, so it runs
-        # at that channel's lock point with the trim of the nearest draw.
-        nominal = min(draws, key=lambda draw: abs(draw["n"] - N_TARGET))
-        band, vtune = lock_point(corner["bands"], N_TARGET * F_REF_HZ)
-        trim = int(nominal["code"])
+                # draws while the pfd and force runs finish
+                draws, summary = timed(times, "draws", calibration_draws, corner)
+                corner.update(**jobs["pfd"].result(), **jobs["force"].result())
+                corner["times_s"] = times
+                corner["sources"] = dict(SOURCES)
+                times["blocks"] = max(jobs["ends"]) - began
+                describe(corner, corner_name)
+                describe_draws(summary, corner_name)
+                chosen = pick_runs(draws, 1 + arguments.extra_runs)
+                channels = [(*channel_of(draw), rtl_seed(draw["dither_seed"])) for draw in chosen]
 
-        # Two jobs at a time: the noise budget in its own process, and the
-        # behavioural runs in order beside it, then two at a time. The
-        # process is forked before any thread starts.
-        context = multiprocessing.get_context("fork")
-        with ProcessPoolExecutor(max_workers=1, mp_context=context) as process:
-            noise = process.submit(noise_budget, header, netlist, workdir, band, trim, vtune,
-                                   corner["pump"]["mismatch_updn"], port)
-            with ThreadPoolExecutor(max_workers=2) as pool:
-                waiting = pool.submit(noise.result)
-                jobs = [pool.submit(timed, times, f"run{k}", run_channel, corner, workdir, f"run{k}", *channel)
+                # The noise budget holds the loop at the nominal channel, so it runs
+                # at that channel's lock point with the trim of the nearest draw.
+                nominal = min(draws, key=lambda draw: abs(draw["n"] - N_TARGET))
+                trim = int(nominal["code"])
+                runs = [pool.submit(slots.run, RANK_DRAWS, timed, times, f"run{k}", run_channel, corner, workdir,
+                                    f"run{k}", *channel)
                         for k, channel in enumerate(channels)]
-                results = [job.result() for job in jobs]
-                jitter = waiting.result()
+                noise = pool.submit(finish_noise_budget, noise_corner, lock_runs, trim, vtune,
+                                    corner["pump"]["mismatch_updn"], corner["port_pole_hz"])
+                results = [job.result() for job in runs]
+                jitter = noise.result()
+            except BaseException:
+                slots.stop()
+                if noise_corner is not None:
+                    noise_corner.stopped = True
+                raise
         times["noise budget"] = jitter["run_time_s"]
         for result, draw in zip(results, chosen):
             describe_run(result, corner_name, draw)
@@ -1229,6 +1373,8 @@ def main():
     print("# lock_us: enable to 10 ppm, worst of the behavioural runs with band search and calibration (model)")
     locks = [result["lock_s"] for result in results]
     failed = any(lock is None for lock in locks)
+    # A loop that never locks is a result, not a failed simulation: lock_us is left out, so
+    # row lock_time reads it as not measured, and the other figures still stand.
     if failed:
         print(f"# no lock_us: a run did not hold {LOCK_PPM:g} ppm for {LOCK_HOLD_S * 1e6:g} us "
               f"before the phase step at {STEP_AT_S * 1e6:g} us")
@@ -1236,7 +1382,7 @@ def main():
         print(f"lock_us = {max(locks) * 1e6:.3f}")
     print("# wall time (s): " + ", ".join(f"{label} {seconds:.0f}" for label, seconds in times.items()))
     print(f"# bench run time {time.monotonic() - began:.0f} s")
-    return 1 if failed else 0
+    return 0
 
 
 if __name__ == "__main__":

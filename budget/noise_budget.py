@@ -9,7 +9,9 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -85,6 +87,13 @@ PFD_START_S = 2e-9
 
 class BudgetFailure(Exception):
     pass
+
+
+def together(*calls):
+    """Results of (function, *args) calls run in threads, in the order given."""
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        jobs = [pool.submit(function, *args) for function, *args in calls]
+        return [job.result() for job in jobs]
 
 
 # ------------------------------------------------------------------
@@ -465,9 +474,13 @@ def header_values(header):
 
 REQUIRED_CELLS = ("bias", "vco", "cp", "lf", "div23_cml", "obuf", "vreg")
 
+# Run alone, the budget takes one simulation at a time. A caller that
+# shares its cores passes its own slot.
+ALONE = threading.BoundedSemaphore(1)
+
 
 class Corner:
-    def __init__(self, header, netlist, workdir):
+    def __init__(self, header, netlist, workdir, slot=None):
         self.header = Path(header or os.environ.get("SIGNOFF_HEADER", "")).resolve()
         self.netlist = Path(netlist or os.environ.get("SIGNOFF_NETLIST", "")).resolve()
         self.workdir = Path(workdir or os.environ.get("SIGNOFF_DIR", "") or ".").resolve()
@@ -485,6 +498,8 @@ class Corner:
         self.workdir.mkdir(parents=True, exist_ok=True)
         osc.spice_init(self.workdir)
         self.runs = []
+        self.slot = slot or (lambda: ALONE)
+        self.stopped = False
 
     def includes(self):
         lines = [f".include {self.header}"]
@@ -498,9 +513,13 @@ class Corner:
         deck_file = self.workdir / f"{name}.cir"
         log_file = self.workdir / f"{name}.log"
         deck_file.write_text(deck)
-        start = time.time()
-        result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=self.workdir,
-                                capture_output=True, text=True)
+        with self.slot():
+            # Runs still queued after another run failed are dropped.
+            if self.stopped:
+                raise BudgetFailure(f"{name} not run, an earlier run failed")
+            start = time.time()
+            result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=self.workdir,
+                                    capture_output=True, text=True)
         log = result.stdout + result.stderr
         log_file.write_text(log)
         self.runs.append((name, time.time() - start))
@@ -546,16 +565,23 @@ quit
 # ------------------------------------------------------------------
 
 def tune_point(corner, band, vtune):
-    try:
-        return osc.run_point(band, vtune, corner.header, corner.netlist, corner.workdir)["frequency_hz"]
-    except osc.BenchFailure as exc:
-        raise BudgetFailure(str(exc)) from None
+    with corner.slot():
+        if corner.stopped:
+            raise BudgetFailure(f"band {band} at {vtune:.3f} V not run, an earlier run failed")
+        start = time.time()
+        try:
+            point = osc.run_point(band, vtune, corner.header, corner.netlist, corner.workdir)
+        except osc.BenchFailure as exc:
+            raise BudgetFailure(str(exc)) from None
+    corner.runs.append((f"osc_b{band}_v{vtune:.3f}", time.time() - start))
+    return point["frequency_hz"]
 
 
 def oscillator_gain(corner, band, vtune):
     """Kv (Hz/V) at the lock Vtune from the band's frequency KV_SPAN_V either side."""
     below, above = vtune - KV_SPAN_V, vtune + KV_SPAN_V
-    return (tune_point(corner, band, above) - tune_point(corner, band, below)) / (above - below)
+    low, high = together((tune_point, corner, band, below), (tune_point, corner, band, above))
+    return (high - low) / (above - below)
 
 
 def _isf_deck(corner, band, vtune, name, stop_s, step_s, extra=""):
@@ -641,11 +667,12 @@ def supply_sensitivity(corner, band, vtune):
     the centred difference is used. The mean of the two runs stands in
     for an undisturbed run, which it matched within 1 ppm at tt.
     """
-    points = []
-    for label, step in (("supply_low", -SUPPLY_STEP_V), ("supply_high", SUPPLY_STEP_V)):
+    def point(label, step):
         deck = _isf_deck(corner, band, vtune, label, SHORT_STOP_S, osc.STEP_S)
         corner.run(label, supply_deck(deck, label, step))
-        points.append(supply_point(corner.workdir / f"{label}.dat", step))
+        return supply_point(corner.workdir / f"{label}.dat", step)
+
+    points = together((point, "supply_low", -SUPPLY_STEP_V), (point, "supply_high", SUPPLY_STEP_V))
     quiet = {key: 0.5 * (points[0][key] + points[1][key]) for key in points[0]}
     return supply_gain(*points), quiet
 
@@ -672,13 +699,12 @@ def impulse_sensitivity(corner, band, vtune, period_s):
     spacing = KICK_SPACING * period_s + period_s / KICK_COUNT
     kicks = KICK_START_S + spacing * np.arange(KICK_COUNT)
     stop = kicks[-1] + (KICK_SPACING + 2) * period_s
-    runs = {}
-    for label, charge in (("isf_quiet", 0.0), ("isf_kicked", KICK_C)):
-        corner.run(label, _isf_deck(corner, band, vtune, label, stop, ISF_STEP_S,
-                                    kick_source(kicks, charge)))
-        runs[label] = _edges(corner, label)
-    t, vectors, quiet = runs["isf_quiet"]
-    kicked = runs["isf_kicked"][2]
+
+    def run(label, charge):
+        corner.run(label, _isf_deck(corner, band, vtune, label, stop, ISF_STEP_S, kick_source(kicks, charge)))
+        return _edges(corner, label)
+
+    (t, vectors, quiet), (_, _, kicked) = together((run, "isf_quiet", 0.0), (run, "isf_kicked", KICK_C))
     if abs(quiet.size - kicked.size) > 1:
         raise BudgetFailure(f"kicked run has {kicked.size} edges, quiet run {quiet.size}")
     count = min(quiet.size, kicked.size)
@@ -747,15 +773,16 @@ Efm fm fa xvco.chanp xvco.gaten {kv / 2:.6e}
 
 
 def tank_noise(corner, band, vtune, vvar, points):
-    rows = []
-    freq = None
-    for index, (tank_p, tank_n) in enumerate(points):
+    def spectrum(index, tank_p, tank_n):
         name = f"tank{index:02d}"
         deck = forced_tank(corner, band, vtune, vvar, tank_p, tank_n)
         corner.run(name, deck + noise_control("v(hp)", "Vp", f"{name}.dat"))
-        freq, psd = _spectrum(corner.workdir / f"{name}.dat")
-        rows.append(psd)
-    return freq, np.array(rows)
+        return _spectrum(corner.workdir / f"{name}.dat")
+
+    spectra = together(*((spectrum, index, *point) for index, point in enumerate(points)))
+    if not spectra:
+        raise BudgetFailure("no bias point for the tank noise")
+    return spectra[-1][0], np.array([psd for _, psd in spectra])
 
 
 def varactor_fm(corner, band, vtune, vvar, kv, mean_tank):
@@ -808,22 +835,22 @@ Vobuf iobuf 0 0.6
 Hc hc 0 Vicp 1
 Hv hv 0 Vvco 1
 """
-    spectra = {}
-    vvar = None
-    for label, output in (("bias_icp", "v(hc)"), ("bias_vco", "v(hv)"), ("bias_vvar", "v(vvar)")):
+    def spectrum(label, output):
         log = corner.run(label, base + noise_control(
             output, "Vicp", f"{label}.dat", before="op\nprint v(vvar)"))
-        spectra[label] = _spectrum(corner.workdir / f"{label}.dat")
-        vvar = _printed(log, "v(vvar)")
-    return spectra, vvar
+        return _spectrum(corner.workdir / f"{label}.dat"), _printed(log, "v(vvar)")
+
+    outputs = (("bias_icp", "v(hc)"), ("bias_vco", "v(hv)"), ("bias_vvar", "v(vvar)"))
+    results = together(*((spectrum, *output) for output in outputs))
+    return {label: result[0] for (label, _), result in zip(outputs, results)}, results[-1][1]
 
 
 def pump_noise(corner, code, vtune):
     """Pump output noise (A^2/Hz) in the off, up and both-on states, with their currents."""
     bits = "\n".join(f"Vt{bit} t{bit} 0 {corner.vdd if (code >> bit) & 1 else 0}" for bit in range(5))
     states = {"pump_off": (0, 0), "pump_up": (1, 0), "pump_both": (1, 1)}
-    result = {}
-    for label, (up, down) in states.items():
+
+    def state(label, up, down):
         level = {1: corner.vdd, 0: 0}
         deck = f"""* pump output noise, up {up} down {down}
 {corner.includes()}
@@ -844,8 +871,10 @@ Hout hout 0 Vout 1
         log = corner.run(label, deck + noise_control(
             "v(hout)", "Vout", f"{label}.dat", before="op\nprint i(vout)"))
         freq, psd = _spectrum(corner.workdir / f"{label}.dat")
-        result[label] = (freq, psd, _printed(log, "i(vout)"))
-    return result
+        return freq, psd, _printed(log, "i(vout)")
+
+    results = together(*((state, label, *levels) for label, levels in states.items()))
+    return dict(zip(states, results))
 
 
 def filter_values(corner, vtune):
@@ -1037,47 +1066,81 @@ quit
 # Budget
 # ------------------------------------------------------------------
 
-def _lock_inputs(band, trim, vtune, mismatch, port_pole_hz, n_divide):
-    checks = (
-        ("n_divide", n_divide, isinstance(n_divide, (int, float)) and N_RANGE[0] <= n_divide <= N_RANGE[1]),
-        ("band", band, isinstance(band, (int, np.integer)) and 0 <= band <= 7),
-        ("trim", trim, isinstance(trim, (int, np.integer)) and 0 <= trim <= 31),
-        ("vtune", vtune, isinstance(vtune, (int, float)) and VTUNE_RANGE[0] <= vtune <= VTUNE_RANGE[1]),
-        ("mismatch", mismatch, isinstance(mismatch, (int, float)) and -1 < mismatch < 1),
-        ("port_pole_hz", port_pole_hz,
-         isinstance(port_pole_hz, (int, float)) and math.isfinite(port_pole_hz) and port_pole_hz > 0),
-    )
+def _checked(checks):
     for name, value, good in checks:
         if isinstance(value, bool) or not good:
             raise BudgetFailure(f"{name} {value!r} is missing or out of range")
-    return int(band), int(trim), float(vtune), float(mismatch), float(port_pole_hz), float(n_divide)
 
 
-def budget(header, netlist, workdir, band, trim, vtune, mismatch, port_pole_hz,
-           ref_floor_dbc=REF_FLOOR_DBC, n_divide=N_DIVIDE):
-    """Jitter estimate in ps and each source's share, at the calibrated lock point."""
+def point_inputs(band, vtune, n_divide):
+    """Band, Vtune and divide ratio of the lock point, checked."""
+    _checked((
+        ("n_divide", n_divide, isinstance(n_divide, (int, float)) and N_RANGE[0] <= n_divide <= N_RANGE[1]),
+        ("band", band, isinstance(band, (int, np.integer)) and 0 <= band <= 7),
+        ("vtune", vtune, isinstance(vtune, (int, float)) and VTUNE_RANGE[0] <= vtune <= VTUNE_RANGE[1]),
+    ))
+    return int(band), float(vtune), float(n_divide)
+
+
+def loop_inputs(trim, mismatch, port_pole_hz):
+    """Trim, pump mismatch and control-port pole of the calibrated loop, checked."""
+    _checked((
+        ("trim", trim, isinstance(trim, (int, np.integer)) and 0 <= trim <= 31),
+        ("mismatch", mismatch, isinstance(mismatch, (int, float)) and -1 < mismatch < 1),
+        ("port_pole_hz", port_pole_hz,
+         isinstance(port_pole_hz, (int, float)) and math.isfinite(port_pole_hz) and port_pole_hz > 0),
+    ))
+    return int(trim), float(mismatch), float(port_pole_hz)
+
+
+def lock_point_runs(corner, band, vtune, n_divide):
+    """Every simulation that needs only the band and Vtune, so it can run before the trim is known."""
     started = time.time()
-    band, trim, vtune, mismatch, port_pole_hz, n = _lock_inputs(band, trim, vtune, mismatch,
-                                                                port_pole_hz, n_divide)
+    band, vtune, n = point_inputs(band, vtune, n_divide)
+    return _lock_point_runs(corner, band, vtune, n, started)
+
+
+def _lock_point_runs(corner, band, vtune, n, started):
     f_out = n * F_REF_HZ
-    frac = min(int(round((n % 1.0) * 2**20)), 2**20 - 1)
-    corner = Corner(header, netlist, workdir)
-    kelvin = corner.celsius + 273.15
-    offsets = offset_grid()
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        # the supply runs first, because the ISF runs need their frequency
+        supply = pool.submit(supply_sensitivity, corner, band, vtune)
+        bias = pool.submit(bias_noise, corner)
+        values = pool.submit(filter_values, corner, vtune)
+        filter_spectrum = pool.submit(filter_noise, corner, vtune)
+        try:
+            pushing, quiet = supply.result()
+            f_run = quiet["frequency_hz"]
+            if abs(f_run / f_out - 1) > LOCK_TOLERANCE:
+                raise BudgetFailure(f"band {band} at Vtune {vtune} V runs at {f_run / 1e9:.4f} GHz, "
+                                    f"not within {LOCK_TOLERANCE:.0%} of {f_out / 1e9:.4f} GHz")
+            impulse = pool.submit(impulse_sensitivity, corner, band, vtune, 1.0 / f_run)
+            tail = pool.submit(tail_sensitivity, corner, band, vtune, f_run)
+            gain = pool.submit(oscillator_gain, corner, band, vtune)
+            regulator = pool.submit(regulator_noise, corner, quiet["current_a"])
 
-    # oscillator gain at the lock point
-    pushing, quiet = supply_sensitivity(corner, band, vtune)
-    f_run = quiet["frequency_hz"]
-    if abs(f_run / f_out - 1) > LOCK_TOLERANCE:
-        raise BudgetFailure(f"band {band} at Vtune {vtune} V runs at {f_run / 1e9:.4f} GHz, "
-                            f"not within {LOCK_TOLERANCE:.0%} of {f_out / 1e9:.4f} GHz")
-    tail_gain = tail_sensitivity(corner, band, vtune, f_run)
-    kv = oscillator_gain(corner, band, vtune)
-    if kv <= 0:
-        raise BudgetFailure(f"Kv at band {band}, Vtune {vtune} V is {kv:.4g} Hz/V, the loop needs it positive")
+            kv = gain.result()
+            if kv <= 0:
+                raise BudgetFailure(f"Kv at band {band}, Vtune {vtune} V is {kv:.4g} Hz/V, "
+                                    "the loop needs it positive")
+            bias_spectra, vvar = bias.result()
+            phases, isf, points, mean_tank = impulse.result()
+            tank = pool.submit(tank_noise, corner, band, vtune, vvar, points)
+            fm = pool.submit(varactor_fm, corner, band, vtune, vvar, kv, mean_tank)
+            vvar_ac = pool.submit(vvar_gain, corner, band, vtune, vvar, kv, mean_tank)
+            return {"band": band, "vtune": vtune, "n": n, "started": started,
+                    "pushing": pushing, "quiet": quiet, "tail_gain": tail.result(), "kv": kv,
+                    "filter": values.result(), "bias": (bias_spectra, vvar),
+                    "impulse": (phases, isf, points, mean_tank), "tank": tank.result(),
+                    "varactor": fm.result(), "vvar_gain": vvar_ac.result(),
+                    "filter_noise": filter_spectrum.result(), "regulator": regulator.result()}
+        except BaseException:
+            corner.stopped = True
+            raise
 
-    # filter and pump at the calibrated trim
-    filt = filter_values(corner, vtune)
+
+def trim_runs(corner, trim, vtune):
+    """Pump noise at the calibrated trim and the pfd reset pulse at the lag that the bleed sets."""
     pump = pump_noise(corner, trim, vtune)
     current = {label: value[2] for label, value in pump.items()}
     icp_up = current["pump_up"] - current["pump_off"]
@@ -1086,12 +1149,44 @@ def budget(header, netlist, workdir, band, trim, vtune, mismatch, port_pole_hz,
     if icp_up <= 0 or icp_down <= 0 or bleed <= 0:
         raise BudgetFailure(f"pump currents make no sense: up {icp_up:.4g} A, "
                             f"down {icp_down:.4g} A, bleed {bleed:.4g} A")
-    icp = 0.5 * (icp_up + icp_down)
     bleed_fraction = bleed / icp_up
 
     # The loop settles with FB late by the bleed charge, so the reset
     # pulse is measured at that offset rather than at zero phase error.
-    both_on, up_width, down_width = reset_pulse(corner, trim, vtune, bleed_fraction / F_REF_HZ)
+    reset = reset_pulse(corner, trim, vtune, bleed_fraction / F_REF_HZ)
+    return {"pump": pump, "icp_up": icp_up, "icp_down": icp_down, "bleed": bleed,
+            "bleed_fraction": bleed_fraction, "reset": reset}
+
+
+def budget(header, netlist, workdir, band, trim, vtune, mismatch, port_pole_hz,
+           ref_floor_dbc=REF_FLOOR_DBC, n_divide=N_DIVIDE, slot=None):
+    """Jitter estimate in ps and each source's share, at the calibrated lock point."""
+    band, vtune, n_divide = point_inputs(band, vtune, n_divide)
+    trim, mismatch, port_pole_hz = loop_inputs(trim, mismatch, port_pole_hz)
+    corner = Corner(header, netlist, workdir, slot)
+    point = lock_point_runs(corner, band, vtune, n_divide)
+    return estimate(corner, point, trim_runs(corner, trim, vtune), trim, mismatch, port_pole_hz,
+                    ref_floor_dbc)
+
+
+def estimate(corner, point, at_trim, trim, mismatch, port_pole_hz, ref_floor_dbc=REF_FLOOR_DBC):
+    """Jitter and its shares from the lock-point runs and the runs at the trim."""
+    trim, mismatch, port_pole_hz = loop_inputs(trim, mismatch, port_pole_hz)
+    band, vtune, n = point["band"], point["vtune"], point["n"]
+    f_out = n * F_REF_HZ
+    frac = min(int(round((n % 1.0) * 2**20)), 2**20 - 1)
+    kelvin = corner.celsius + 273.15
+    offsets = offset_grid()
+    pushing, quiet, kv, filt = point["pushing"], point["quiet"], point["kv"], point["filter"]
+    f_run = quiet["frequency_hz"]
+    tail_gain = point["tail_gain"]
+
+    # pump states at the calibrated trim
+    pump = at_trim["pump"]
+    icp_up, icp_down, bleed = at_trim["icp_up"], at_trim["icp_down"], at_trim["bleed"]
+    icp = 0.5 * (icp_up + icp_down)
+    bleed_fraction = at_trim["bleed_fraction"]
+    both_on, up_width, down_width = at_trim["reset"]
     reset_fraction = both_on * F_REF_HZ
     states = ("pump_off", "pump_up", "pump_both")
     pump_psd = pump_average(*(log_interp(offsets, pump[label][0], pump[label][1]) for label in states),
@@ -1106,14 +1201,11 @@ def budget(header, netlist, workdir, band, trim, vtune, mismatch, port_pole_hz,
     bandwidth = bandwidth_hz(icp, kv, n, filt, port_pole_hz)
     pump_to_phase = (2 * np.pi * n / icp) ** 2 * lp2
 
-    # bias
-    bias_spectra, vvar = bias_noise(corner)
-
     # oscillator
-    period = 1.0 / f_run
-    phases, isf, points, mean_tank = impulse_sensitivity(corner, band, vtune, period)
-    node_freq, node_psd = tank_noise(corner, band, vtune, vvar, points)
-    fm_freq, fm_psd, tail_freq, tail_shape = varactor_fm(corner, band, vtune, vvar, kv, mean_tank)
+    bias_spectra, vvar = point["bias"]
+    phases, isf, points, mean_tank = point["impulse"]
+    node_freq, node_psd = point["tank"]
+    fm_freq, fm_psd, tail_freq, tail_shape = point["varactor"]
     coil = coil_noise(coil_elements(corner.coil_text), kelvin)
     isf_grid = uniform(phases, isf)
     psd_grid = np.array([uniform(phases, node_psd[:, column]) for column in range(node_freq.size)]).T
@@ -1127,14 +1219,14 @@ def budget(header, netlist, workdir, band, trim, vtune, mismatch, port_pole_hz,
     # Filter noise reaches the varactor through the control port. The
     # varactor bias resistors and the gate network sit inside the vco, so
     # their .noise and .ac runs carry the port's shape already.
-    filter_freq, filter_psd = filter_noise(corner, vtune)
+    filter_freq, filter_psd = point["filter_noise"]
     spectra["cp"] = pump_psd * pump_to_phase
     spectra["filter"] = log_interp(offsets, filter_freq, filter_psd) * port2 * (kv / offsets) ** 2 * hp2
 
     # bias paths
     shape = np.interp(np.log(offsets), np.log(tail_freq), tail_shape)
     tail_fm = log_interp(offsets, *bias_spectra["bias_vco"]) * (tail_gain * shape) ** 2
-    gain_freq, gain = vvar_gain(corner, band, vtune, vvar, kv, mean_tank)
+    gain_freq, gain = point["vvar_gain"]
     vvar_fm = log_interp(offsets, *bias_spectra["bias_vvar"]) * log_interp(offsets, gain_freq, gain) ** 2
     # Up, down and bleed all mirror icp_u and the loop balances the up
     # charge against the bleed, so unit noise cancels except for the
@@ -1143,7 +1235,7 @@ def budget(header, netlist, workdir, band, trim, vtune, mismatch, port_pole_hz,
     spectra["bias"] = (tail_fm + vvar_fm) / offsets ** 2 * hp2 + unit_pump * pump_to_phase
 
     # regulator noise on vosc, pushed into frequency like the tail
-    regulator_freq, regulator_psd, vosc = regulator_noise(corner, quiet["current_a"])
+    regulator_freq, regulator_psd, vosc = point["regulator"]
     spectra["regulator"] = supply_phase_psd(offsets, regulator_freq, regulator_psd, pushing) * hp2
     regulator_1mhz = math.sqrt(float(log_interp(np.array([1e6]), regulator_freq, regulator_psd)[0]))
 
@@ -1184,7 +1276,7 @@ def budget(header, netlist, workdir, band, trim, vtune, mismatch, port_pole_hz,
         "vco_free_running_dbc_1mhz": free_running,
         "parts_ps": {name: jitter_s(offsets, psd, f_out) * 1e12 for name, psd in parts.items()},
         "offsets_hz": offsets, "spectra": spectra, "runs": corner.runs,
-        "run_time_s": time.time() - started,
+        "run_time_s": time.time() - point["started"],
     }
 
 

@@ -6,6 +6,8 @@ import json
 import shutil
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -672,3 +674,65 @@ def test_force_switch_rejects_an_open_switch():
     for measured in (1e9, 2.5e3, -100.0, float("nan"), "none"):
         with pytest.raises(model.ModelFailure):
             model.switch_equivalent_ohm(measured, 3.9e3, 4.5e3)
+
+
+# ------------------------------------------------------------------
+# Simulation slots
+# ------------------------------------------------------------------
+
+def crowd(slots, ranks, hold_s=0.05):
+    """Ranks in the order the slots let them start, and the most that ran at once."""
+    started, running, most = [], [0], [0]
+    lock = threading.Lock()
+
+    def task(rank):
+        with lock:
+            started.append(rank)
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(hold_s)
+        with lock:
+            running[0] -= 1
+
+    # every slot is held while the tasks queue up
+    gate = threading.Event()
+    blockers = []
+    while slots.free:
+        left = slots.free - 1
+        blockers.append(threading.Thread(target=slots.run, args=(-1, gate.wait)))
+        blockers[-1].start()
+        while slots.free > left:
+            time.sleep(0.001)
+    threads = []
+    for rank in ranks:
+        threads.append(threading.Thread(target=slots.run, args=(rank, task, rank)))
+        threads[-1].start()
+        while len(slots.queue) < len(threads):
+            time.sleep(0.001)
+    gate.set()
+    for thread in [*blockers, *threads]:
+        thread.join()
+    return started, most[0]
+
+
+@pytest.mark.parametrize("ranks", [(2, 0, 1), (0, 1, 2), (1, 2, 0)])
+def test_slots_start_lowest_rank_first(ranks):
+    started, most = crowd(model.Slots(1), ranks)
+    assert started == [0, 1, 2]
+    assert most == 1
+
+
+def test_slots_keep_to_their_count():
+    _, most = crowd(model.Slots(2), (0, 0, 0, 0, 1, 1))
+    assert most == 2
+
+
+def test_slots_free_a_failed_job_and_stop():
+    slots = model.Slots(1)
+    with pytest.raises(ZeroDivisionError):
+        slots.run(0, lambda: 1 / 0)
+    assert slots.free == 1 and slots.run(0, lambda: 7) == 7
+    slots.stop()
+    with pytest.raises(model.ModelFailure, match="earlier one failed"):
+        slots.run(0, lambda: 7)
+    assert slots.free == 1 and not slots.queue

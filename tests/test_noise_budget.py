@@ -4,6 +4,7 @@
 
 import math
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -457,3 +458,45 @@ def test_supply_point_without_current_raises(tmp_path):
     path.write_text("time v(tankp)\n0 0.5\n1e-12 garbled\n")
     with pytest.raises(nb.BudgetFailure):
         nb.supply_point(path)
+
+
+# ------------------------------------------------------------------
+# Runs in parallel
+# ------------------------------------------------------------------
+
+def test_together_keeps_the_order_and_raises():
+    def late(value, delay):
+        time.sleep(delay)
+        return value
+
+    assert nb.together((late, "first", 0.05), (late, "second", 0.0)) == ["first", "second"]
+    with pytest.raises(nb.BudgetFailure, match="garbled"):
+        nb.together((late, 1, 0.0), (nb._spice_number, "garbled"))
+
+
+def test_run_after_a_failure_is_refused(tmp_path):
+    corner = object.__new__(nb.Corner)
+    corner.workdir, corner.runs, corner.stopped = tmp_path, [], True
+    entered = []
+
+    class Slot:
+        def __enter__(self):
+            entered.append(1)
+
+        def __exit__(self, *error):
+            return False
+
+    corner.slot = Slot
+    with pytest.raises(nb.BudgetFailure, match="earlier run failed"):
+        corner.run("tank00", "* deck\n.end\n")
+    assert entered == [1] and corner.runs == [] and not (tmp_path / "tank00.log").exists()
+
+
+@pytest.mark.parametrize("stage, arguments, name", [
+    (nb.point_inputs, (8, 0.6, 26.5), "band"), (nb.point_inputs, (3, "0.6", 26.5), "vtune"),
+    (nb.point_inputs, (3, 0.6, None), "n_divide"), (nb.loop_inputs, (32, 0.0, 1e7), "trim"),
+    (nb.loop_inputs, (16, None, 1e7), "mismatch"), (nb.loop_inputs, (16, 0.0, float("nan")), "port_pole_hz"),
+])
+def test_stage_inputs_are_checked(stage, arguments, name):
+    with pytest.raises(nb.BudgetFailure, match=name):
+        stage(*arguments)
