@@ -162,7 +162,7 @@ The table below lists each finding with its severity and its present cover.
      - Bench ``push`` ran one band at 0.6 V with the loop factor fixed at 1.02.
      - degrades margin
      - Bench ``push`` runs the Vtune ends of the bands that cover 3.9 and 4.1 GHz and takes the loop factor at 10 MHz from the model at the corner.
-     - Row ripple_spur of bench ``push`` at every corner, run outside CI because it takes about 28 minutes a corner on two processes.
+     - Row ripple_spur of bench ``push`` at every corner, in CI.
    * - L10
      - Output-buffer swing and duty, pump mismatch and leakage, PFD reset delay, vmid settling and
        bias start-up were checked only outside CI, and the vmid check drove an ideal switch.
@@ -205,5 +205,10 @@ The table below lists each finding with its severity and its present cover.
    * - L17
      - CI took 65 to 75 minutes on 8 cores against the 30-minute aim.
      - slows every landing
-     - Sweeps and long runs are make targets (``model-runs``, ``crossings``, ``loop-step``, ``loop-whole-step``), benches ``div`` and ``push`` wait outside CI, and the oscillator-port fault waits in the pending list.
-     - Not covered yet. The check run of commit e5a452c on a clean clone took 80.6 minutes on 8 cores (spec phase 66 minutes, faults 12 minutes, pytest 3 minutes), with bench ``loop`` at 39 to 43 minutes a corner on two processes. The settle configuration is the floor: over 0.3 µs at tt on one idle core it took 7623 time points and 31 591 Newton iterations in 195 s, 88 % of it in device evaluation (409 PSP devices, of which the PFD has 190). A 1 ns step limit in place of 50 ps saved only 30 %, because the PFD and pump edges set most time points. Settle and cycles runs at three corners are about five core-hours, so they alone need about 40 minutes on eight cores.
+     - Sweeps are make targets (``model-runs``, ``crossings``, ``loop-whole-step``), and benches are made faster, never fewer: the phase step closes the settle run instead of two runs of its own, bench ``push`` measures only what it uses on one core, bench ``pump`` finds its static offset by secant steps from an estimate, bench ``model`` runs its noise budget beside its block runs, and the benches start longest first.
+     - Not covered yet. The settle configuration is the floor: over 0.3 µs at tt on one idle core it took 7623 time points and 31 591 Newton iterations in 195 s, 88 % of it in device evaluation (409 PSP devices, of which the PFD has 190). A 1 ns step limit in place of 50 ps saved only 30 %, because the PFD and pump edges set most time points, and reltol 2e-3 or looser vntol and abstol saved nothing. The settle run at ss with its closing step took 1858 s for 7.21 µs. CI time of this release is in the README.
+   * - M8
+     - Three gates met in CI had left it for CI time: ripple_spur with bench ``push``, model_match with the step runs, and the oscillator-port fault that moves a model row.
+     - breaks a rule
+     - The phase step at the end of the settle run against the trend of its judged window (no extra run), bench ``push`` without its second measurement of the corner and on one process, and a faster bench ``model`` for the fault's reruns. All three are back in CI.
+     - Rows ripple_spur and model_match at every corner and fault ``varactor_bias_200k`` (fails peaking) in ``signoff run``; ``tests/test_loop.py`` (the closing step's response on known records) and ``tests/test_push.py``.

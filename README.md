@@ -61,8 +61,8 @@ and before routing, the logic meets setup and hold at the slow and fast librarie
 The oscillator core and the coil's centre tap now run from the regulator (`blocks/vreg.sch`, about
 1.0 V), with its reference copied from the bias block's filtered varactor bias. The fast varactor port
 had let the varactor's body effect see the supply (-38.9 dBc at ss before), and the regulator's 16 dB
-or more of rejection at 10 MHz brings the ripple spur near -50 dBc at every corner. Bench `push` still
-runs outside CI, because it takes about 28 minutes a corner on two processes. The noise budget carries
+or more of rejection at 10 MHz brings the ripple spur near -50 dBc at every corner. Bench `push` runs
+in CI again, one simulation at a time, and measures only the blocks that it uses. The noise budget carries
 the regulator's output noise through the oscillator's pushing at its regulated supply (0.55 MHz/V at
 tt, 11.7 MHz/V at ss, adding under 0.01 ps to the total).
 
@@ -74,8 +74,9 @@ with Vtune at vmid in the band that the band search picks (+5266 ppm at tt, -470
 at ff) and FB about 1.46 ns from its lock offset when the pump starts. It runs 700 reference cycles at
 tt and ff and 850 at ss, where the filter's zero near 185 kHz leaves a slow tail and the phase error
 needs about 3.1 µs to come within 20 ps of its static offset. With the pump held off it reads
-+4716 ppm at tt. The step runs that give model_match run as `make loop-step` outside CI, because with
-them the check run of commit 0db4ce2 took 124 minutes against CI's 120-minute limit. The cycles run
++4716 ppm at tt. The settle run closes with a 1 ns advance of REF after its judged
+window, and model_match compares the next 1.5 µs of the oscillator's phase, less the trend of that
+window, with the linear loop at the corner. The cycles run
 checks ten reference cycles of the whole loop on transistors, started from vmid as the logic holds it,
 with REF placed from a start run of the oscillator and divider. It found that the logic released the
 PFD just after a REF edge, so that at ff, where FB lagged REF by 1.25 ns, the PFD paired FB with the

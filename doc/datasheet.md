@@ -121,13 +121,14 @@ right count and a correction of the right sign. Those cycles fall while the pump
 coming up after cp_en, which the pending list records. A run at typical, outside CI, performs the first calibration trials on the settle run's
 circuit, reads at the table's t_zc and prints the logic's first trim decisions.
 
-The model is compared with the transistors on a 1 ns advance of REF, applied to the settle run's
-circuit started at the lock point once the start has settled. The oscillator's phase in the run with
-the step, less its phase in an identical run without it, is the measured response, and model_match is
-its largest gap from the linear loop's unit phase-step response over 1.5 µs, in percent of the step.
-The linear loop takes the filter, the pump current at the run's trim and the port measured at the
-corner, and Kv at the lock point. `make loop-step` runs the comparison at every corner outside CI and
-`doc/model_match.md` records it.
+The model is compared with the transistors on a 1 ns advance of REF at the end of the settle run,
+at a REF-low instant just after its judged window, so the loop is settled when the step comes. The
+measured response is the oscillator's phase over the next 1.5 µs less the straight line fitted to that
+phase over the judged window, and model_match is its largest gap from the linear loop's unit phase-step
+response over the 1.5 µs, in percent of the step. It is printed only when the settle run's phase error
+settled before the judged window, and a phase more than 2 % of the step off its trend at the step
+fails the bench. The linear loop takes the lf block's AC fit, the pump's DC current at the run's trim
+and the control-port pole measured at the corner in the same bench, and Kv at the lock point.
 
 The model bench measures the oscillator's bands and control port, all 32 pump codes and the filter at
 the corner, then draws 200 calibrations of the bit-exact search over channels (N 26.0 to 27.33), step

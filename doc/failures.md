@@ -118,3 +118,4 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | Whole loop's oscillator 3040 ppm above the osc bench's curve at tt (4.0121 GHz where the curve gives 4.0000 GHz, after 370 ns of the start run) | The osc bench loads each tank node with 10 fF of wiring, which the top level lacked; on a 0.79 pF differential tank that is about 3200 ppm | The top level carries the same tank wiring, and the start run too. At 0.6 V at tt the start run then settles at 4.0223 GHz after 390 ns, 300 ppm above the curve's 4.0211 GHz (about 5 mV of Vtune); the rest comes from the start run's varactor bias, which is still 6 mV low after 400 ns because the run starts from forced tank voltages |
 | UP pulses delivered almost no charge in the whole-loop runs (Vtune falling 0.75 mV a cycle at ff with net UP pulses of 0.87 ns) | The disabled pump shorts its reference icp_u to ground, and after cp_en the mirror gates charge slowly from the bias block's current (icp_u 0.232 V 37 ns after cp_en against 0.385 V at DC), so the UP source stays off for the first tens of nanoseconds while the cycles run is judging | Open: the pump's reference should follow the macro's enable with cp_en gating only the switches, or the cycles run should judge cycles once the pump has settled. In a copy of pll_core with the pump's enable on the macro's enable (outside CI, ff, 70 ns), icp_u stood at 0.37 V when cp_en rose, the UP source's gate at 0.83 V, and Vtune rose 25 mV over the next 31 ns with net UP pulses. |
 | Divider misses at the crossings: first two cells 4.5 GHz at ff_hot_low and 4.0 GHz at tt_wcs, TSPC cell not dividing at 150 MHz at ff_hot_low, no operating point for bench div's whole-divider deck at ss_cold (make crossings, commit f775e38) | The CML cells slow down at 125 °C on 1.14 V and with wcs passives (higher load resistance and capacitance); the TSPC cell's dynamic nodes are read from its flag only, leakage over the 3.3 ns half period is the likely cause; the bias block's PNP does not converge in DC at -40 °C in that deck | Open, for the divider's own work: a faster first cell sized for wcs passives, keepers or static latches in the TSPC cell, and a supply-ramp start for the bias in bench div's deck |
+| Oscillator-port fault (200 kOhm varactor bias) not caught by bench model at tt although it printed peaking 21.2 dB | The bench exited 1 whenever a behavioural run did not lock, which the sign-off tool reads as a run with no value, not as a failed row | The bench exits non-zero only when a simulation or a block measurement fails; a run that does not lock leaves lock_us out, so row lock_time fails as not measured while the other figures stand |

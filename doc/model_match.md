@@ -1,20 +1,25 @@
 # Model against transistors on a phase step
 
-The step runs of bench `loop` compare the loop's response to a 1 ns advance of REF with the linear loop
-at each corner. They take about 25 minutes a corner on two processes, so CI leaves them out and
-`make loop-step` runs them. The measure is defined in the datasheet, section 7 (largest gap between the
-measured and the modelled unit phase-step response over 1.5 µs, in percent of the step). The limit is
-20 %.
+Bench `loop` closes its settle run with a 1 ns advance of REF at a REF-low instant just after the
+judged 2 µs window, and runs on for 1.5 µs. The oscillator's phase after the step, less the straight
+line fitted to it over the judged window, is the measured response, and model_error_pct is its largest
+gap from the linear loop's unit phase-step response over the 1.5 µs, in percent of the step (datasheet,
+section 7). The limit is 20 %. The linear loop takes the pump's DC current at trim 16 and the lf
+block's AC fit, both measured by the same bench at the corner beside the settle run, with Kv at the
+lock point and the control-port pole from the bench's own tune. The comparison costs the settle run
+1.5 µs more and no run of its own, so it runs in CI at every corner.
 
-The runs below are schematic runs of the whole loop bench (settle, step and cycles runs) through
-`signoff sim signoff/hutch-tone.toml loop --corner C` on commit e454e27, before the step runs left CI.
-The step runs are the same in the current bench.
+The table gives the settle run at ss, the slowest corner, run alone outside the sign-off tool
+(`python3 benches/loop.py --corner ss --runs settle`, schematic core, the bench as committed with this
+table except for the wording of its printed lines). The figures of every corner come from the check
+run named in the README.
 
-| corner | model_error_pct | Icp at trim 16 | Kv at the lock point | port pole | step run wall time |
-|---|---|---|---|---|---|
-| tt | 4.80 % | 170.6 µA | 244.7 MHz/V | 24.85 MHz | 1370 s |
-| ss | 9.33 % | 144.1 µA | 217.6 MHz/V | 20.48 MHz | 1607 s |
-| ff | 7.65 % | 203.8 µA | 225.0 MHz/V | 29.36 MHz | 1771 s |
+| corner | model_error_pct | freq_err_ppm | Icp at trim 16 | Kv at the lock point | port pole | settle run wall time |
+|---|---|---|---|---|---|---|
+| ss | 9.49 % | +4.40 ppm | 144.1 µA | 217.6 MHz/V | 20.48 MHz | 1858 s for 7.21 µs |
+
+The two runs that the bench used before (a run from the lock point with the step 100 reference cycles
+after the pump start, and an identical run without it) gave 9.33 % at ss on commit e454e27.
 
 ## Whole transistor loop
 
@@ -27,7 +32,9 @@ rising zero crossings of v(outp)-v(outn). Each run rewrites its record every 10 
 a run that is stopped leaves the span that it reached, and `LOOP_WHOLE_REPORT=1` reports from those
 records without simulating. The figures are model_error_pct against the linear loop at tt (pump and
 filter from loop_model in the same run folder) and the gap to the behavioural step response of bench
-`loop` at tt over the same span. No figure is given for less than 0.2 µs of response.
+`loop` at tt over the same span. No figure is given for less than 0.2 µs of response. The behavioural response is read from
+the closing step of the loop bench's settle run at tt (`settle_step.json` in its behavioural folder).
+The run below predates that and took it from the two step runs that the bench used then.
 
 The whole loop runs at 2.3 to 5 hours per simulated microsecond on one core, depending on the load of
 the machine, so the 1.5 µs response takes four to eight hours. The run below did not run to the end.
