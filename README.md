@@ -23,7 +23,7 @@ and trims the pump current until the signs balance.
 
 ## 1. Results
 
-The figures below come from one check run of `.ci/run` on a clean clone of commit e5a452c (80.6
+The figures below come from one check run of `.ci/run` on a clean clone of commit 5b4a700 (68.9
 minutes on 8 cores, `SIGNOFF OPEN`, every fail on the pending list), except where a row names another
 run. All are from the blocks' schematics with their wire loads, and nothing is extracted yet.
 "Model" marks a figure of the behavioural loop fitted to the transistor blocks at that corner. The
@@ -40,14 +40,14 @@ worst corner is named, and ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °
 | peaking | at most 2 dB | 1.987 dB (ff) | model, bench `model`, highest of the same draws | met |
 | jitter | at most 1.5 ps | 0.774 ps (ss); ff 0.597 ps | model, bench `model`, estimate from device noise including the regulator | met |
 | lock_time | at most 40 µs | 35.11 µs (ff) | model, bench `model`, behavioural run with the RTL, enable to 10 ppm | met |
-| ref_spur | at most -45 dBc | -75.49 dBc (ff); -77.96 dBc worst of 8 mismatch samples at tt | schematic, bench `pump` | met |
-| ripple_spur | at most -40 dBc | -49.33 dBc (ss); tt -50.15, ff -49.58 | schematic, bench `push` at each corner (commit e454e27), outside CI | pending (outside CI) |
+| ref_spur | at most -45 dBc | -75.48 dBc (ff); -77.95 dBc worst of 8 mismatch samples at tt | schematic, bench `pump` | met |
+| ripple_spur | at most -40 dBc | -49.25 dBc (ss); tt -50.10, ff -49.50 | schematic, bench `push` at each corner | met |
 | divider_speed | at least 4.7 GHz | 3.0 GHz (ss) | schematic, bench `div` (outside CI, commit 1b970cd) | pending |
 | power | at most 90 mW | 13.75 mW (tt) | schematic, bench `power` at tt, whole loop on transistors, logic not included | met |
-| lock_tt | at most 10 ppm | -3.10 ppm (tt) | schematic core, settle run of bench `loop` at tt, 700 cycles | met |
-| lock | at most 10 ppm | +5.65 ppm (ff); ss +4.40 ppm (850 cycles), tt -3.10 ppm | schematic core, settle runs of bench `loop` | met |
+| lock_tt | at most 10 ppm | -2.95 ppm (tt) | schematic core, settle run of bench `loop` at tt, 700 cycles | met |
+| lock | at most 10 ppm | +5.79 ppm (ff); ss +4.40 ppm (850 cycles), tt -2.95 ppm | schematic core, settle runs of bench `loop` | met |
 | lock_cycles | no error | 0 at every corner | schematic, cycles runs of bench `loop`, whole loop on transistors for ten reference cycles from the pump start | met (see the pump's start below) |
-| model_match | at most 20 % | 9.33 % (ss); ff 7.65 %, tt 4.80 % | step runs of bench `loop` against the linear loop at the corner (commit e454e27), `make loop-step` outside CI (`doc/model_match.md`) | pending (outside CI) |
+| model_match | at most 20 % | 9.49 % (ss); ff 7.99 %, tt 4.48 % | closing phase step of the settle run of bench `loop` against the linear loop at the corner (`doc/model_match.md`) | met |
 | logic_bench | no failure | 0 of 95 checks | RTL, bench `logic` (Icarus, loop closed around the model's equations) | met |
 | logic_reset | no unknown output | 0 | RTL, bench `logic` (Icarus reset test) | met |
 | flow_slack | at least 0 ns | -3.38 ns (slow), recorded before the logic was reworked | routed logic, `make flow`, outside CI | pending |

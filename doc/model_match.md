@@ -9,17 +9,21 @@ block's AC fit, both measured by the same bench at the corner beside the settle 
 lock point and the control-port pole from the bench's own tune. The comparison costs the settle run
 1.5 µs more and no run of its own, so it runs in CI at every corner.
 
-The table gives the settle run at ss, the slowest corner, run alone outside the sign-off tool
-(`python3 benches/loop.py --corner ss --runs settle`, schematic core, the bench as committed with this
-table except for the wording of its printed lines). The figures of every corner come from the check
-run named in the README.
+The table gives the settle runs of the check run of `.ci/run` on a clean clone of commit 5b4a700
+(schematic core, `signoff run` at every corner on 8 shared cores).
 
-| corner | model_error_pct | freq_err_ppm | Icp at trim 16 | Kv at the lock point | port pole | settle run wall time |
-|---|---|---|---|---|---|---|
-| ss | 9.49 % | +4.40 ppm | 144.1 µA | 217.6 MHz/V | 20.48 MHz | 1858 s for 7.21 µs |
+| corner | model_error_pct | freq_err_ppm | settling after the pump start | settle run wall time |
+|---|---|---|---|---|
+| tt | 4.48 % | -2.95 ppm | 1.95 µs | 2257 s |
+| ss | 9.49 % | +4.40 ppm | 3.21 µs | 2482 s |
+| ff | 7.99 % | +5.79 ppm | 2.37 µs | 2410 s |
+
+A settle run at ss alone outside the sign-off tool, while other simulations shared the machine, gave the same 9.49 % with Icp
+144.1 µA at trim 16, Kv 217.6 MHz/V and a port pole of 20.48 MHz, in 1858 s for 7.21 µs.
 
 The two runs that the bench used before (a run from the lock point with the step 100 reference cycles
-after the pump start, and an identical run without it) gave 9.33 % at ss on commit e454e27.
+after the pump start, and an identical run without it) gave 4.80 % at tt, 9.33 % at ss and 7.65 % at ff
+on commit e454e27.
 
 ## Whole transistor loop
 
