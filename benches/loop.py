@@ -815,12 +815,19 @@ def model_match(model, kv, port_hz, times, response):
     return gap, icp
 
 
-def model_error_figure(settled, model, kv, port_hz):
-    """Comment line and model_error_pct of the settle run's closing step, None while its trend is unsettled."""
+def withheld(settled, count_errors):
+    """Why the settle run's freq_err_ppm and model_error_pct are not printed, or None when both are."""
+    if count_errors:
+        return (f"the transistor cycles run miscounted {count_errors} divider cycles, so the behavioural divider "
+                "does not stand for it")
     if settled["settling_us"] > settled["judged_from_us"]:
-        return (f"* model_error_pct is not printed: the phase error came within {SETTLED_S * 1e12:.0f} ps of its "
-                f"static offset only {settled['settling_us']:.2f} us after the pump start, after the judged window "
-                "began, so the trend under the step is not settled"), None
+        return (f"the phase error came within {SETTLED_S * 1e12:.0f} ps of its static offset only "
+                f"{settled['settling_us']:.2f} us after the pump start, after the judged window began")
+    return None
+
+
+def model_error_figure(settled, model, kv, port_hz):
+    """Comment line and model_error_pct of the settle run's closing step."""
     step = settled["step"]
     gap, icp = model_match(model, kv, port_hz, step["times"], step["response"])
     return (f"* model_error_pct: settle run, REF advanced by {STEP_ADVANCE_S * 1e9:.1f} ns at "
@@ -1092,26 +1099,16 @@ def bench(arguments):
             raise BenchFailure(f"the settle run started the pump at REF edge {settled['pump_edge_run']} with "
                                f"{start_error * 1e9:.3f} ns of phase error, not at edge {setup['pump_edge']} with "
                                f"{MIN_START_ERROR_S * 1e9:.1f} ns or more")
-        if counts_wrong:
-            lines.append(f"* freq_err_ppm is not printed: the transistor cycles run miscounted {counts_wrong} "
-                         "divider cycles, so the behavioural divider does not stand for it")
-        elif settled["settling_us"] > settled["judged_from_us"]:
-            lines.append(f"* freq_err_ppm is not printed: the phase error came within {SETTLED_S * 1e12:.0f} ps "
-                         f"of its static offset only {settled['settling_us']:.2f} us after the pump start, after "
-                         "the judged window began")
+        reason = withheld(settled, counts_wrong)
+        if reason:
+            lines.append(f"* freq_err_ppm and model_error_pct are not printed: {reason}")
         else:
             figures["freq_err_ppm"] = settled["freq_err_ppm"]
+            line, figures["model_error_pct"] = model_error_figure(settled, results["model"], setup["kv"],
+                                                                  setup["port_hz"])
+            lines.append(line)
         for name in ("freq_ghz", "phase_error_start_ns", "phase_error_end_ns", "settling_us", "vtune_end_v"):
             figures[name] = settled[name]
-
-        if counts_wrong:
-            lines.append(f"* model_error_pct is not printed: the transistor cycles run miscounted {counts_wrong} "
-                         "divider cycles, so the behavioural divider does not stand for it")
-        else:
-            line, gap = model_error_figure(settled, results["model"], setup["kv"], setup["port_hz"])
-            lines.append(line)
-            if gap is not None:
-                figures["model_error_pct"] = gap
 
     if "cycles" in results:
         figures.update(results["cycles"])

@@ -450,11 +450,18 @@ def test_model_error_figure_when_settled():
     assert line.startswith("* model_error_pct: settle run")
 
 
+def test_figures_printed_once_settled_with_right_counts():
+    assert loop.withheld(settled_run(2.9), 0) is None
+
+
 @pytest.mark.parametrize("settling_us", [3.3, float("inf")])
-def test_model_error_figure_withheld_while_unsettled(settling_us):
-    line, gap = loop.model_error_figure(settled_run(settling_us), model_corner(), KV, PORT_HZ)
-    assert gap is None
-    assert "not printed" in line
+def test_figures_withheld_while_unsettled(settling_us):
+    assert "judged window" in loop.withheld(settled_run(settling_us), 0)
+
+
+@pytest.mark.parametrize("settling_us", [2.9, 3.3])
+def test_figures_withheld_after_a_miscount(settling_us):
+    assert "miscounted 2 divider cycles" in loop.withheld(settled_run(settling_us), 2)
 
 
 def test_model_error_figure_without_a_pump_current_fails():
