@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -36,6 +37,11 @@ BISECTIONS = 5
 START_S = 4e-9
 WARM_PERIODS = 2
 COUNTED_PERIODS = 4
+CHAIN_MODULI = (4, 5, 6, 7)
+TSPC_MODULI = (2, 3)
+P_EDGE_S = 20e-12
+DONE_MARK = "@@div-done"
+NGSPICE_ERROR = re.compile(r"\berror\b|timestep too small|aborted", re.IGNORECASE)
 DELAY_HZ = 4.0e9
 DELAY_MODULUS = 26
 SWEEP_HZ = 4.1e9
@@ -150,41 +156,159 @@ wrdata {name}.txt {' '.join(vectors)}
 """
 
 
-def counts_correct(time, clock, output, level, modulus, periods):
-    """Every output period spans exactly modulus clock periods.
+def stepped_transient(period, stop):
+    step = period / STEPS_PER_CYCLE
+    return f""".option method=trap
+.tran {step:.4g} {stop:.9g} 0 {step:.4g}
+.end
+"""
 
-    Periods are rounded rather than edges counted between output edges, so a
-    pattern-dependent output delay near a clock edge is not taken for a
-    miscount. The clock edges in the span must add up as well.
+
+def holds(moduli, period):
+    """(start, end) of each modulus in a stepped run, in run order.
+
+    The first hold also covers the start-up time. Each hold has room for the
+    period that straddles its start, its warm-up and counted periods and half
+    an output period to spare. The moduli must rise from hold to hold, so that
+    the straddling period is never longer than the new modulus.
     """
+    if any(later <= earlier for earlier, later in zip(moduli, moduli[1:])):
+        raise ValueError(f"moduli {moduli} do not rise from hold to hold")
+    spans = []
+    start = 0.0
+    for index, modulus in enumerate(moduli):
+        after = START_S if index == 0 else start
+        end = after + (WARM_PERIODS + COUNTED_PERIODS + 1.5) * modulus * period
+        spans.append((after, end))
+        start = end
+    return spans
+
+
+def stepped_source(name, node, moduli, base, bit, spans, vdd):
+    """PWL source for one P bit, stepped at the end of every hold."""
+    levels = [vdd * (((modulus - base) >> bit) & 1) for modulus in moduli]
+    points = [f"0 {levels[0]}"]
+    for (_, end), before, after in zip(spans, levels, levels[1:]):
+        points.append(f"{end:.6g} {before} {end + P_EDGE_S:.6g} {after}")
+    return f"{name} {node} 0 pwl({' '.join(points)})"
+
+
+def stepped_counts_correct(time, clock, output, level, moduli, spans, periods):
+    """Every counted output period of every hold spans exactly its modulus.
+
+    Output edges up to each hold's start are left out, as are the first
+    WARM_PERIODS edges after it, so the period in which P changed and the
+    periods that settle the new modulus are never counted. Periods are
+    rounded rather than edges counted between output edges, so a
+    pattern-dependent output delay near a clock edge is not taken for a
+    miscount. The clock edges in each span must add up as well.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or time[-1] < spans[-1][1] * (1 - 1e-6):
+        last = time[-1] if time.size else float("nan")
+        raise ValueError(f"record ends at {last:.6g} s, before the last hold's end "
+                         f"{spans[-1][1]:.6g} s")
     clock_edges = measure.crossing_times(time, clock, 0.0, "rise")
     output_edges = measure.crossing_times(time, output, level, "rise")
-    output_edges = output_edges[output_edges > START_S]
-    output_edges = output_edges[WARM_PERIODS:]
-    output_edges = output_edges[output_edges <= clock_edges[-1]]
-    if output_edges.size < periods + 1 or clock_edges.size < 3 or clock_edges[0] > output_edges[0]:
+    if clock_edges.size < 3:
         return False
     clock_period = float(np.mean(np.diff(clock_edges)))
-    cycles = np.rint(np.diff(output_edges) / clock_period).astype(int)
-    total = int(np.sum(measure.cycle_counts(clock_edges, output_edges)))
-    return bool(np.all(cycles == modulus)) and total == modulus * cycles.size
+
+    for modulus, (start, end) in zip(moduli, spans):
+        edges = output_edges[(output_edges > start) & (output_edges <= end)]
+        edges = edges[WARM_PERIODS:]
+        edges = edges[edges <= clock_edges[-1]]
+        if edges.size < periods + 1 or clock_edges[0] > edges[0]:
+            return False
+        cycles = np.rint(np.diff(edges) / clock_period).astype(int)
+        total = int(np.sum(measure.cycle_counts(clock_edges, edges)))
+        if not (np.all(cycles == modulus) and total == modulus * cycles.size):
+            return False
+    return True
+
+
+def stepped_run(setup, deck, name, vectors, clock, output, moduli, spans):
+    """Counts of a P-stepped transient, judged at the end of every hold.
+
+    ngspice runs in pipe mode and stops at each hold's end, so a run that has
+    miscounted is ended there rather than simulated to its last modulus.
+    """
+    deck_file = setup.workdir / f"{name}.cir"
+    log_file = setup.workdir / f"{name}.log"
+    data_file = setup.workdir / f"{name}.txt"
+    if data_file.exists():
+        data_file.unlink()
+    deck_file.write_text(deck)
+    with open(log_file, "w") as log:
+        process = subprocess.Popen(["ngspice", "-p", deck_file.name], cwd=setup.workdir,
+                                   stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+        try:
+            send(process, log, ["set wr_singlescale", "set wr_vecnames"], log_file)
+            for count, (_, end) in enumerate(spans, start=1):
+                commands = ["delete all"] if count > 1 else []
+                if count < len(spans):
+                    commands.append(f"stop when time > {end:.9g}")
+                commands.append("resume" if count > 1 else "run")
+                commands.append(f"wrdata {data_file.name} {' '.join(vectors)}")
+                send(process, log, commands, log_file)
+                try:
+                    time, v = measure.read_wrdata(data_file)
+                    correct = stepped_counts_correct(time, clock(v), v[output], setup.vdd / 2,
+                                                     moduli[:count], spans[:count],
+                                                     COUNTED_PERIODS)
+                except (ValueError, KeyError) as exc:
+                    raise BenchFailure(f"{data_file}: {exc}") from None
+                if not correct:
+                    return False
+            return True
+        finally:
+            finish(process)
+
+
+def send(process, log, commands, log_file):
+    process.stdin.write("\n".join(commands) + f"\necho {DONE_MARK}\n")
+    process.stdin.flush()
+    while True:
+        line = process.stdout.readline()
+        if not line:
+            raise BenchFailure(f"ngspice ended during '{commands[-1]}', see {log_file}")
+        if line.strip() == DONE_MARK:
+            return
+        log.write(line)
+        if NGSPICE_ERROR.search(line):
+            raise BenchFailure(f"ngspice: {line.strip()}, see {log_file}")
+
+
+def finish(process):
+    try:
+        process.stdin.write("quit\n")
+        process.stdin.close()
+    except OSError:
+        pass
+    try:
+        process.wait(timeout=30)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.wait()
 
 
 # ------------------------------------------------------------------
 # First two cells
 # ------------------------------------------------------------------
 
-def chain_correct(setup, freq, p0, p1):
-    modulus = 4 + 2 * p1 + p0
+def chain_all_moduli(setup, freq):
+    """First two cells through moduli 4 to 7 in one run, P stepped."""
     period = 1 / freq
-    stop = START_S + (WARM_PERIODS + COUNTED_PERIODS + 1.5) * modulus * period
+    spans = holds(CHAIN_MODULI, period)
     name = "chain"
-    deck = f"""* first two divider cells at {freq / 1e9:.3f} GHz, modulus {modulus}
+    vectors = ["v(inp)", "v(inn)", "v(fo2)"]
+    deck = f"""* first two divider cells at {freq / 1e9:.3f} GHz, moduli {CHAIN_MODULI[0]} to {CHAIN_MODULI[-1]}
 {setup.includes()}
 Vdd  vdd  0 {setup.vdd}
 Vsup vsup 0 {setup.vdd}
-Vp0  p0s  0 {setup.vdd * p0}
-Vp1  p1s  0 {setup.vdd * p1}
+{stepped_source("Vp0", "p0s", CHAIN_MODULI, 4, 0, spans, setup.vdd)}
+{stepped_source("Vp1", "p1s", CHAIN_MODULI, 4, 1, spans, setup.vdd)}
 Rp0  p0s  p0 1k
 Rp1  p1s  p1 1k
 {setup.bias()}
@@ -195,31 +319,27 @@ X3 vdd 0 fo2 vdd 0 fo3 mod2 div23_tspc
 Cw1 fo1  0 3.4f
 Cw2 fo2  0 3.4f
 Cw3 mod1 0 2.2f
-{transient(period, stop, ['v(inp)', 'v(inn)', 'v(fo2)'], name)}"""
-    time, v = simulate(setup, deck, name)
-    return counts_correct(time, v["v(inp)"] - v["v(inn)"], v["v(fo2)"], setup.vdd / 2,
-                          modulus, COUNTED_PERIODS)
-
-
-def chain_all_moduli(setup, freq):
-    return all(chain_correct(setup, freq, p0, p1) for p1 in (0, 1) for p0 in (0, 1))
+{stepped_transient(period, spans[-1][1])}"""
+    return stepped_run(setup, deck, name, vectors, lambda v: v["v(inp)"] - v["v(inn)"], "v(fo2)",
+                       CHAIN_MODULI, spans)
 
 
 # ------------------------------------------------------------------
 # One TSPC cell
 # ------------------------------------------------------------------
 
-def tspc_correct(setup, freq, p):
-    modulus = 2 + p
+def tspc_both_moduli(setup, freq):
+    """One TSPC cell through moduli 2 and 3 in one run, P stepped."""
     period = 1 / freq
-    stop = START_S + (WARM_PERIODS + COUNTED_PERIODS + 1.5) * modulus * period
+    spans = holds(TSPC_MODULI, period)
     name = "tspc"
+    vectors = ["v(fi)", "v(fo)"]
     edge = min(period / 10, 50e-12)
-    deck = f"""* one TSPC cell at {freq / 1e9:.3f} GHz, modulus {modulus}
+    deck = f"""* one TSPC cell at {freq / 1e9:.3f} GHz, moduli {TSPC_MODULI[0]} and {TSPC_MODULI[-1]}
 {setup.includes()}
 Vdd  vdd  0 {setup.vdd}
 Vsup vsup 0 {setup.vdd}
-Vp   ps   0 {setup.vdd * p}
+{stepped_source("Vp", "ps", TSPC_MODULI, 2, 0, spans, setup.vdd)}
 Rp   ps   p 1k
 Vck  ck0  0 pulse(0 {setup.vdd} {period / 2:.6g} {edge:.4g} {edge:.4g} {period / 2 - edge:.6g} {period:.6g})
 Rck  ck0  ck1 200
@@ -229,14 +349,9 @@ X1 vdd 0 fi vdd p fo mod0 div23_tspc
 X2 vdd 0 fo vdd 0 fo2 mod1 div23_tspc
 Cw1 fi 0 3.4f
 Cw2 fo 0 3.4f
-{transient(min(period, 1 / 2e9), stop, ['v(fi)', 'v(fo)'], name)}"""
-    time, v = simulate(setup, deck, name)
-    return counts_correct(time, v["v(fi)"] - setup.vdd / 2, v["v(fo)"], setup.vdd / 2,
-                          modulus, COUNTED_PERIODS)
-
-
-def tspc_both_moduli(setup, freq):
-    return all(tspc_correct(setup, freq, p) for p in (0, 1))
+{stepped_transient(min(period, 1 / 2e9), spans[-1][1])}"""
+    return stepped_run(setup, deck, name, vectors, lambda v: v["v(fi)"] - setup.vdd / 2, "v(fo)",
+                       TSPC_MODULI, spans)
 
 
 def highest_correct(check, low, high):
@@ -360,16 +475,21 @@ def delay_and_power(setup):
 
 def main():
     setup = Setup()
-    fmax = highest_correct(lambda f: chain_all_moduli(setup, f), CHAIN_LOW_HZ, CHAIN_HIGH_HZ)
-    print(f"fmax_ghz = {fmax / 1e9:.3f}", flush=True)
-    fmax_tspc = highest_correct(lambda f: tspc_both_moduli(setup, f), TSPC_LOW_HZ, TSPC_HIGH_HZ)
-    print(f"fmax_tspc_ghz = {fmax_tspc / 1e9:.3f}", flush=True)
-    slow = tspc_both_moduli(setup, TSPC_SLOW_HZ)
-    print(f"tspc_slow_ok = {int(slow)}", flush=True)
-    delay, power = delay_and_power(setup)
-    print(f"delay_ps = {delay * 1e12:.1f}", flush=True)
-    print(f"power_mw = {power * 1e3:.3f}", flush=True)
-    right, wrong = moduli_sweep(setup)
+
+    # The sweep is the longest run, so it takes the second slot while the
+    # cell searches and the delay run go through the first.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        sweep = pool.submit(moduli_sweep, setup)
+        fmax = highest_correct(lambda f: chain_all_moduli(setup, f), CHAIN_LOW_HZ, CHAIN_HIGH_HZ)
+        print(f"fmax_ghz = {fmax / 1e9:.3f}", flush=True)
+        fmax_tspc = highest_correct(lambda f: tspc_both_moduli(setup, f), TSPC_LOW_HZ, TSPC_HIGH_HZ)
+        print(f"fmax_tspc_ghz = {fmax_tspc / 1e9:.3f}", flush=True)
+        slow = tspc_both_moduli(setup, TSPC_SLOW_HZ)
+        print(f"tspc_slow_ok = {int(slow)}", flush=True)
+        delay, power = delay_and_power(setup)
+        print(f"delay_ps = {delay * 1e12:.1f}", flush=True)
+        print(f"power_mw = {power * 1e3:.3f}", flush=True)
+        right, wrong = sweep.result()
     print(f"moduli_ok = {right}", flush=True)
     print(f"moduli_wrong = {wrong}", flush=True)
 
