@@ -206,9 +206,9 @@ The table below lists each finding with its severity and its present cover.
      - CI took 65 to 75 minutes on 8 cores against the 30-minute aim.
      - slows every landing
      - Sweeps are make targets (``model-runs``, ``crossings``, ``loop-whole-step``), and benches are made faster, never fewer: the phase step closes the settle run instead of two runs of its own, bench ``push`` measures only what it uses on one core, bench ``pump`` finds its static offset by secant steps from an estimate, and bench ``model`` runs its noise budget beside its block runs.
-     - Not covered yet. The settle configuration is the floor: over 0.3 µs at tt on one idle core it took 7623 time points and 31 591 Newton iterations in 195 s, 88 % of it in device evaluation (409 PSP devices, of which the PFD has 190). A 1 ns step limit in place of 50 ps saved only 30 %, because the PFD and pump edges set most time points, and reltol 2e-3 or looser vntol and abstol saved nothing. The check run of commit 5b4a700 on a clean clone took 68.9 minutes on 8 cores (spec phase 56.5 minutes, faults 10.5, pytest 1.8), with bench ``loop`` at 39 to 43 minutes a corner, and the loop items start about 14 minutes into the spec phase because the sign-off tool takes the benches in the order of the specification's rows.
+     - Not covered yet. The settle configuration is the floor: over 0.3 µs at tt on one idle core it took 7623 time points and 31 591 Newton iterations in 195 s, 88 % of it in device evaluation (409 PSP devices, of which the PFD has 190). A 1 ns step limit in place of 50 ps saved only 30 %, because the PFD and pump edges set most time points, and reltol 2e-3 or looser vntol and abstol saved nothing. The check run of commit 5b4a700 on a clean clone took 68.9 minutes on 8 cores (spec phase 56.5 minutes, faults 10.5, pytest 1.8), with bench ``loop`` at 39 to 43 minutes a corner, and the loop items start about 14 minutes into the spec phase because the sign-off tool takes the benches in the order of the specification's rows. With bench ``div`` back in CI (9 to 10 minutes a corner), the check run of commit 74218a7 took 78.0 minutes (spec phase 64.5, faults 11.6, pytest 1.9), over the 75-minute limit, because the div items come before the loop items in that order.
    * - M8
      - Three gates met in CI had left it for CI time: ripple_spur with bench ``push``, model_match with the step runs, and the oscillator-port fault that moves a model row.
      - breaks a rule
-     - The phase step at the end of the settle run against the trend of its judged window (no extra run), bench ``push`` without its second measurement of the corner and on one process, and a faster bench ``model`` for the fault's reruns. All three are back in CI.
-     - Rows ripple_spur and model_match at every corner and fault ``varactor_bias_200k`` (fails peaking) in ``signoff run``; ``tests/test_loop.py`` (the closing step's response on known records) and ``tests/test_push.py``.
+     - The phase step at the end of the settle run against the trend of its judged window (no extra run), bench ``push`` without its second measurement of the corner and on one process, and a faster bench ``model`` for the fault's reruns. All three are back in CI. Bench ``div`` (divider_speed, never met) is back in CI too, with every modulus of a frequency in one P-stepped run.
+     - Rows ripple_spur and model_match at every corner and fault ``varactor_bias_200k`` (fails peaking) in ``signoff run``; ``tests/test_loop.py`` (the closing step's response on known records and the gate that withholds it), ``tests/test_push.py`` and ``tests/test_div.py``.

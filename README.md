@@ -23,7 +23,7 @@ and trims the pump current until the signs balance.
 
 ## 1. Results
 
-The figures below come from one check run of `.ci/run` on a clean clone of commit 5b4a700 (68.9
+The figures below come from one check run of `.ci/run` on a clean clone of commit 74218a7 (78.0
 minutes on 8 cores, `SIGNOFF OPEN`, every fail on the pending list), except where a row names another
 run. All are from the blocks' schematics with their wire loads, and nothing is extracted yet.
 "Model" marks a figure of the behavioural loop fitted to the transistor blocks at that corner. The
@@ -42,7 +42,7 @@ worst corner is named, and ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °
 | lock_time | at most 40 µs | 35.11 µs (ff) | model, bench `model`, behavioural run with the RTL, enable to 10 ppm | met |
 | ref_spur | at most -45 dBc | -75.48 dBc (ff); -77.95 dBc worst of 8 mismatch samples at tt | schematic, bench `pump` | met |
 | ripple_spur | at most -40 dBc | -49.25 dBc (ss); tt -50.10, ff -49.50 | schematic, bench `push` at each corner | met |
-| divider_speed | at least 4.7 GHz | 3.0 GHz (ss) | schematic, bench `div` (signoff sim at ss before this check run; in CI from the next run) | pending |
+| divider_speed | at least 4.7 GHz | 3.0 GHz (ss); tt 6.0, ff 5.5 | schematic, bench `div` at each corner, every modulus of the first two cells in one P-stepped run a frequency | pending |
 | power | at most 90 mW | 13.75 mW (tt) | schematic, bench `power` at tt, whole loop on transistors, logic not included | met |
 | lock_tt | at most 10 ppm | -2.95 ppm (tt) | schematic core, settle run of bench `loop` at tt, 700 cycles | met |
 | lock | at most 10 ppm | +5.79 ppm (ff); ss +4.40 ppm (850 cycles), tt -2.95 ppm | schematic core, settle runs of bench `loop` | met |
