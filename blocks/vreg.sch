@@ -101,6 +101,10 @@ C {sg13g2_pr/cap_cmim.sym} 840 1420 0 0 {name=CO w=60u l=60u m=2 model=cap_cmim 
 C {lab_pin.sym} 840 1390 0 0 {name=l51 sig_type=std_logic lab=out}
 C {lab_pin.sym} 840 1450 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {10.8 pF. The output is the second pole, so more C lowers the margin} 780 1470 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 1420 0 0 {name=CFF w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1260 1390 0 0 {name=l69 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1260 1450 0 0 {name=l70 sig_type=std_logic lab=fb}
+T {0.1 pF across R1 cancels the pole of the 12.5 kOhm tap with MA1's gate} 1200 1470 0 0 0.18 0.18 {}
 T {wire loads} -100 1640 0 0 0.35 0.35 {}
 C {capa.sym} 0 1740 0 0 {name=Ccw_bn value=1f m=1}
 C {lab_pin.sym} 0 1710 0 0 {name=l53 sig_type=std_logic lab=bn}

@@ -129,26 +129,161 @@ def test_dropout_sweep_too_short_fails():
 
 
 # ------------------------------------------------------------------
+# Two injections
+# ------------------------------------------------------------------
+# The case files hold a loop of gain 100, one pole at 1 MHz and 1 ns of
+# delay, broken between a 1 kOhm driver and a 1 pF receiver, so a voltage
+# injection alone misreads it.
+GAIN, POLE_HZ, DELAY_S = 100.0, 1e6, 1e-9
+
+
+def delay_loop_margin():
+    unity = POLE_HZ * np.sqrt(GAIN ** 2 - 1)
+    return unity, 180 - np.degrees(np.arctan(unity / POLE_HZ)) - 360 * unity * DELAY_S
+
+
+def injection_files(current="vreg_injection_current.dat"):
+    return CASES / "vreg_injection_voltage.dat", CASES / current
+
+
+def test_two_injections_give_the_closed_form_margin():
+    freq, loop, _ = vreg.injection_loop(*injection_files())
+    unity, margin = vreg.phase_margin(freq, loop)
+    exact_unity, exact = delay_loop_margin()
+    assert exact == pytest.approx(54.6, abs=0.1)
+    assert unity == pytest.approx(exact_unity, rel=0.01)
+    assert margin == pytest.approx(exact, abs=0.3)
+
+
+def test_voltage_injection_alone_misreads_the_margin():
+    freq, vectors = measure.read_wrdata(CASES / "vreg_injection_voltage.dat", ["v(driver)", "v(receiver)"])
+    unity, margin = vreg.phase_margin(freq, -vectors["v(driver)"] / vectors["v(receiver)"])
+    assert abs(margin - delay_loop_margin()[1]) > 10
+
+
+def test_swapped_sides_fail_or_misread():
+    freq, vectors = measure.read_wrdata(CASES / "vreg_injection_voltage.dat", ["v(driver)", "v(receiver)"])
+    _, current = measure.read_wrdata(CASES / "vreg_injection_current.dat", ["wire"])
+    loop = vreg.two_injection_loop_gain(vectors["v(receiver)"], vectors["v(driver)"], current["wire"])
+    with pytest.raises(vreg.RegulatorFailure):
+        vreg.phase_margin(freq, loop)
+
+
+def test_coupling_is_the_largest_ratio_in_the_band():
+    _, _, coupling = vreg.injection_loop(*injection_files())
+    assert coupling == pytest.approx(0.03 * 10 / 11, rel=1e-3)
+
+
+def test_missing_or_garbled_injection_file_fails():
+    with pytest.raises(vreg.RegulatorFailure, match="no such file"):
+        vreg.injection_loop(*injection_files("vreg_injection_absent.dat"))
+    with pytest.raises(vreg.RegulatorFailure):
+        vreg.injection_loop(*injection_files("vreg_injection_garbled.dat"))
+
+
+def test_unequal_sweeps_fail():
+    with pytest.raises(vreg.RegulatorFailure, match="different sweeps"):
+        vreg.injection_loop(*injection_files("vreg_injection_current_short.dat"))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_margin_in_both_orders(order):
+    margins = dict(list({0: (140e6, 41.7), 4: (139e6, 39.2), 7: (138e6, 44.0)}.items())[::order])
+    assert vreg.least_margin(margins) == 4
+
+
+# ------------------------------------------------------------------
+# Load step
+# ------------------------------------------------------------------
+# A step response ringing at 180 MHz that falls by 0.39 a half cycle.
+RING_HZ, RING_RATIO, STEP_S = 180e6, 0.39, 6e-9
+TIME = np.arange(0, 26e-9, 50e-12)
+
+
+def step_response(ratio=RING_RATIO, amplitude=5e-3, sign=1):
+    decay = -np.log(ratio) * 2 * RING_HZ
+    after = np.clip(TIME - STEP_S, 0, None)
+    ring = amplitude * np.exp(-decay * after) * np.sin(2 * np.pi * RING_HZ * after)
+    return 1.0 - sign * ring
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ring_ratio_of_a_damped_sine(sign):
+    ratio, _ = vreg.ringing(TIME, step_response(sign=sign), STEP_S)
+    assert ratio == pytest.approx(RING_RATIO, rel=0.03)
+
+
+def test_growing_ring_reads_above_one():
+    ratio, _ = vreg.ringing(TIME, step_response(ratio=1 / 0.9, amplitude=2e-4), STEP_S, tail_s=0.5e-9)
+    assert ratio == pytest.approx(1 / 0.9, rel=0.03)
+
+
+def test_settling_time_of_a_damped_sine():
+    _, settle = vreg.ringing(TIME, step_response(), STEP_S, band_v=1e-3)
+    decay = -np.log(RING_RATIO) * 2 * RING_HZ
+    envelope = np.log(5e-3 / 1e-3) / decay
+    assert envelope - 0.5 / RING_HZ <= settle <= envelope
+    _, longer = vreg.ringing(TIME, step_response(amplitude=10e-3), STEP_S, band_v=1e-3)
+    assert longer > settle
+
+
+def test_overdamped_step_reads_zero():
+    after = np.clip(TIME - STEP_S, 0, None)
+    overdamped = 1.0 - 5e-3 * (1 - np.exp(-after / 1e-9))
+    ratio, settle = vreg.ringing(TIME, overdamped, STEP_S, band_v=1e-3)
+    assert ratio == 0.0
+    assert settle == pytest.approx(1e-9 * np.log(5), abs=0.05e-9)
+
+
+def test_noise_after_the_ring_is_not_read():
+    response = step_response(ratio=0.05)
+    response[TIME > 12e-9] += 2e-6 * np.sin(2 * np.pi * 1e9 * TIME[TIME > 12e-9])
+    ratio, _ = vreg.ringing(TIME, response, STEP_S)
+    assert ratio == pytest.approx(0.05, rel=0.05)
+
+
+def test_step_that_misses_the_output_fails():
+    with pytest.raises(vreg.RegulatorFailure, match="does not reach"):
+        vreg.ringing(TIME, np.full(TIME.size, 1.0) + 1e-6 * np.sin(1e9 * TIME), STEP_S)
+
+
+def test_unsettled_step_fails():
+    with pytest.raises(vreg.RegulatorFailure, match="not within"):
+        vreg.ringing(TIME, step_response(ratio=0.97), STEP_S)
+
+
+def test_period_average_removes_the_carrier():
+    time = np.arange(0, 5e-9, 1e-12)
+    carrier = 1.0 + 0.05 * np.sin(2 * np.pi * 4e9 * time) + 1e6 * time
+    edges = np.arange(1, 19) / 4e9
+    mid, average = vreg.period_average(time, carrier, edges)
+    assert np.allclose(average, 1.0 + 1e6 * mid, atol=1e-6)
+
+
+# ------------------------------------------------------------------
 # Loop break
 # ------------------------------------------------------------------
 
 NETLIST = """* vreg.spice
 .subckt vreg vdd vss en vref out
-XMA1 d1 fb tail vss sg13_lv_nmos w=10u l=0.5u ng=2 m=1
+XMA4 gate d1 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1
+XMP out gate vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 m=20
 XR1 out fb vss rppd w=0.5u l=40u m=1 b=0
 .ends
 """
 
 
-def test_open_loop_moves_only_the_amplifier_input():
+def test_open_loop_moves_only_the_pass_gate():
     text = vreg.open_loop_subcircuit(NETLIST)
-    assert text.splitlines()[0] == ".subckt vreg_open vdd vss en vref out fb fbi"
-    assert "XMA1 d1 fbi tail vss" in text
-    assert "XR1 out fb vss" in text
+    assert text.splitlines()[0] == ".subckt vreg_open vdd vss en vref out gate gate_in"
+    assert "XMP out gate_in vdd vdd" in text
+    assert "XMA4 gate d1 vdd vdd" in text
 
 
-def test_open_loop_without_the_input_device_fails():
+def test_open_loop_without_the_pass_device_fails():
     with pytest.raises(vreg.RegulatorFailure, match="0 lines"):
-        vreg.open_loop_subcircuit(NETLIST.replace("XMA1", "XMA9"))
-    with pytest.raises(vreg.RegulatorFailure, match="not on fb"):
-        vreg.open_loop_subcircuit(NETLIST.replace("d1 fb tail", "d1 tail fb"))
+        vreg.open_loop_subcircuit(NETLIST.replace("XMP", "XMQ"))
+    with pytest.raises(vreg.RegulatorFailure, match="exactly one terminal"):
+        vreg.open_loop_subcircuit(NETLIST.replace("XMP out gate", "XMP out d1"))
+    with pytest.raises(vreg.RegulatorFailure, match="nothing but"):
+        vreg.open_loop_subcircuit(NETLIST.replace("XMA4 gate d1", "XMA4 d2 d1"))
