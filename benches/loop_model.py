@@ -41,8 +41,33 @@ VMID_V       = 0.6
 FIT_VTUNES   = (0.3, 0.6, 0.9)
 TRIM_CODES   = tuple(range(32))
 
-# Design values of the drawn filter. They only start the fit.
-FILTER_START = {"r": 3.9e3, "c1": 220e-12, "c2": 10.5e-12, "r3": 4.5e3, "c3": 5.0e-12}
+# The filter dictionary of measure_filter holds r, c1, c2, r3 and c3 of the
+# lf block and the varactor port as rl and cl in series from vtune to
+# ground, the varactor's control voltage being the voltage on cl. The
+# linear loop takes the port's pole from rl and cl, so port_pole_hz is
+# never given beside them.
+#
+# Design values of the drawn filter and the port at tt. They only start the fit.
+FILTER_START = {"r": 3.9e3, "c1": 220e-12, "c2": 5.0e-12, "r3": 3.0e3, "c3": 2.0e-12,
+                "rl": 4.0e3, "cl": 1.6e-12}
+
+# ------------------------------------------------------------------
+# Loaded filter run
+# ------------------------------------------------------------------
+# One AC run of lf with the oscillator attached as in the osc bench
+# (bias, vreg, coil, divider cell and buffer). AC is taken about the DC
+# operating point, so the tank is held, not running. The port varies
+# little with band and its load is largest at the low end of the Vtune
+# window (1.71 pF at 0.3 V, 1.62 pF at 0.6 V at ss), so the run takes
+# band 4 at 0.3 V.
+LOAD_BAND       = 4
+LOAD_VTUNE_V    = 0.3
+FILTER_START_HZ = 10e3
+FILTER_STOP_HZ  = 100e6
+FILTER_POINTS   = 10
+FIT_TOLERANCE   = 0.02
+HOLD_OHM        = 1e6
+HOLD_LINE       = "Rtn vtunes in 1meg"
 
 # ------------------------------------------------------------------
 # PFD reset and force switch runs
@@ -82,7 +107,9 @@ BLOCK_THREADS = 40
 # ------------------------------------------------------------------
 # Calibration draws
 # ------------------------------------------------------------------
-DRAW_COUNT = 200
+# A third of the draws at each passive spread, loop gain 0.6 to 1.8 of the
+# design loop gain on the corner's plant (see cal_table), about 12 s in all.
+DRAW_COUNT = 300
 DRAW_SEED  = 2024
 
 # ------------------------------------------------------------------
@@ -178,18 +205,58 @@ def _positive(name, value, allow_zero=False):
     return number
 
 
-def filter_polynomials(r, c1, c2, r3, c3):
-    """Transimpedance Vtune/Icp of the filter as (numerator, denominator) in s, highest power first."""
+FILTER_KEYS = ("r", "c1", "c2", "r3", "c3")
+LOAD_KEYS   = ("rl", "cl")
+
+
+def has_load(filt):
+    present = [key in filt for key in LOAD_KEYS]
+    if any(present) and not all(present):
+        raise ModelFailure("the filter needs both rl and cl of the varactor port, or neither")
+    return all(present)
+
+
+def filter_polynomials(r, c1, c2, r3, c3, rl=None, cl=None):
+    """Transimpedance of the filter as (numerator, denominator) in s, highest power first.
+
+    Without rl and cl it is Vtune/Icp of the lf block alone. With them the
+    varactor port hangs on vtune as rl in series with cl, and the
+    transimpedance is that to the voltage on cl.
+    """
     r = _positive("r", r)
     c1 = _positive("c1", c1)
     c2 = _positive("c2", c2, allow_zero=True)
     r3 = _positive("r3", r3, allow_zero=True)
     c3 = _positive("c3", c3, allow_zero=True)
+    if (rl is None) != (cl is None):
+        raise ModelFailure("the filter needs both rl and cl of the varactor port, or neither")
+
+    # Y(vtune) = shunt / port, with the port's admittance s*cl/(1 + s*rl*cl)
+    if rl is None:
+        shunt, port = np.array([c3, 0.0]), np.array([1.0])
+    else:
+        rl = _positive("rl", rl)
+        cl = _positive("cl", cl)
+        port = np.array([rl * cl, 1.0])
+        shunt = np.polyadd(np.polymul([c3, 0.0], port), [cl, 0.0])
     zero = np.array([r * c1, 1.0])
-    third = np.array([r3 * c3, 1.0])
-    shunt = np.polyadd(np.polymul([c2, 0.0], third), [c3, 0.0])
-    denominator = np.polyadd(np.polymul(zero, shunt), np.polymul([c1, 0.0], third))
+    behind = np.polyadd(port, r3 * shunt)
+    denominator = np.polyadd(np.polymul([c1, 0.0], behind),
+                             np.polyadd(np.polymul(np.polymul([c2, 0.0], zero), behind), np.polymul(shunt, zero)))
     return zero, np.trim_zeros(denominator, "f")
+
+
+def network(filt, port_pole_hz=None):
+    """Filter values for filter_polynomials, checked against a port pole given beside the load."""
+    try:
+        values = {key: filt[key] for key in FILTER_KEYS}
+    except (KeyError, TypeError):
+        raise ModelFailure(f"the filter needs {', '.join(FILTER_KEYS)}, got {filt!r}") from None
+    if has_load(filt):
+        if port_pole_hz is not None:
+            raise ModelFailure("the port pole is given twice: as port_pole_hz and as the filter's rl and cl")
+        values.update({key: filt[key] for key in LOAD_KEYS})
+    return values
 
 
 def port_polynomial(port_pole_hz=None):
@@ -210,14 +277,14 @@ def loop_polynomials(icp, kv, n, filt, port_pole_hz=None):
         raise ModelFailure(f"kv is not a number: {kv!r}") from None
     if not np.isfinite(kv) or kv == 0:
         raise ModelFailure(f"kv must be finite and non-zero, got {kv!r}")
-    numerator, denominator = filter_polynomials(**filt)
+    numerator, denominator = filter_polynomials(**network(filt, port_pole_hz))
     forward = icp * kv / n * numerator
     lagging = np.polymul(np.polymul(denominator, [1.0, 0.0]), port_polynomial(port_pole_hz))
     return forward, np.polyadd(lagging, forward)
 
 
 def open_loop(freq_hz, icp, kv, n, filt, port_pole_hz=None):
-    numerator, denominator = filter_polynomials(**filt)
+    numerator, denominator = filter_polynomials(**network(filt, port_pole_hz))
     s = 2j * np.pi * np.asarray(freq_hz, dtype=float)
     port = np.polyval(port_polynomial(port_pole_hz), s)
     return icp * kv / n * np.polyval(numerator, s) / (s * np.polyval(denominator, s) * port)
@@ -480,77 +547,119 @@ def measure_pump(header, netlist, workdir):
     return pump_table(figures)
 
 
-def filter_response(freq_hz, r, c1, c2, r3, c3):
-    """Input impedance and transimpedance to vtune of the filter."""
+def filter_response(freq_hz, r, c1, c2, r3, c3, rl=None, cl=None):
+    """Input impedance, transimpedance to vtune and, with the port, transimpedance to the varactor."""
     s = 2j * np.pi * np.asarray(freq_hz, dtype=float)
-    admittance = 1 / (r + 1 / (s * c1)) + s * c2 + 1 / (r3 + 1 / (s * c3))
-    return 1 / admittance, 1 / (admittance * (1 + s * r3 * c3))
+    at_tune = s * c3
+    if rl is not None:
+        at_tune = at_tune + 1 / (rl + 1 / (s * cl))
+    behind = 1 + r3 * at_tune
+    admittance = 1 / (r + 1 / (s * c1)) + s * c2 + at_tune / behind
+    z_tune = 1 / (admittance * behind)
+    if rl is None:
+        return 1 / admittance, z_tune
+    return 1 / admittance, z_tune, z_tune / (1 + s * rl * cl)
 
 
-def fit_filter(freq_hz, z_in, z_tune):
-    """R, C1, C2, R3, C3 from the input impedance and transimpedance of the filter."""
+def fit_filter(freq_hz, z_in, z_tune, z_varactor=None, tolerance=FIT_TOLERANCE):
+    """R, C1, C2, R3, C3 and, given the varactor's response, RL and CL of the port."""
     from scipy import optimize
 
     freq = np.asarray(freq_hz, dtype=float)
-    z_in = np.asarray(z_in, dtype=complex)
-    z_tune = np.asarray(z_tune, dtype=complex)
-    if freq.size < 5 or z_in.shape != freq.shape or z_tune.shape != freq.shape:
-        raise ModelFailure("filter fit needs five or more matching points")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(z_in)) and np.all(np.isfinite(z_tune))):
+    responses = [np.asarray(z, dtype=complex) for z in (z_in, z_tune, z_varactor) if z is not None]
+    if freq.ndim != 1 or freq.size < 8 or any(z.shape != freq.shape for z in responses):
+        raise ModelFailure("filter fit needs eight or more matching points")
+    if not (np.all(np.isfinite(freq)) and all(np.all(np.isfinite(z)) for z in responses)):
         raise ModelFailure("filter response holds a non-finite value")
-    if np.any(np.abs(z_in) == 0) or np.any(np.abs(z_tune) == 0):
+    if np.any(freq <= 0) or any(np.any(np.abs(z) == 0) for z in responses):
         raise ModelFailure("filter response holds a zero")
-    names = ("r", "c1", "c2", "r3", "c3")
+    names = FILTER_KEYS + (LOAD_KEYS if z_varactor is not None else ())
     start = np.log([FILTER_START[name] for name in names])
 
     def residual(logs):
-        model_in, model_tune = filter_response(freq, *np.exp(logs))
-        gaps = np.concatenate([np.log(model_in / z_in), np.log(model_tune / z_tune)])
+        modelled = filter_response(freq, *np.exp(logs))
+        gaps = np.concatenate([np.log(model / z) for model, z in zip(modelled, responses)])
         return np.concatenate([gaps.real, gaps.imag])
 
     result = optimize.least_squares(residual, start, x_scale=1.0, xtol=1e-12, ftol=1e-12)
-    if np.max(np.abs(residual(result.x))) > 0.05:
-        raise ModelFailure("filter response does not fit the R, C1, C2, R3, C3 network within 5 %")
-    return dict(zip(names, np.exp(result.x)))
+    error = float(np.max(np.abs(residual(result.x))))
+    network = ", ".join(name.upper() for name in names)
+    if not np.isfinite(error) or error > tolerance:
+        raise ModelFailure(f"filter response does not fit the {network} network within "
+                           f"{tolerance * 100:g} % (worst gap {error * 100:.2f} %)")
+    fitted = dict(zip(names, (float(value) for value in np.exp(result.x))))
+    return fitted, error
 
 
-def measure_filter(header, netlist, workdir):
-    """AC response of the lf block at the corner with the force switch open."""
-    text = Path(netlist).read_text().lower()
-    if ".subckt lf " not in text:
-        raise ModelFailure(f"no lf subcircuit in {netlist}")
-    folder = workdir / "filter"
-    folder.mkdir(exist_ok=True)
-    spice_init(folder)
-    deck = f"""* loop filter impedance at the corner
-.include {header}
-.include {netlist}
-vsupply vdd 0 {{vdd}}
-vforce  force  0 0
-vforceb forceb 0 {{vdd}}
-vmid    vmid   0 {VMID_V}
-iin     0 in dc 0 ac 1
-rbias   in vmid 1g
-xlf     vdd 0 in vtune force forceb vmid lf
+def loaded_filter_deck(header, netlist, data_file):
+    """lf with the oscillator on vtune as the osc bench builds it, driven by an AC current at in."""
+    import osc
+
+    try:
+        circuit = osc.oscillator_circuit(LOAD_BAND, LOAD_VTUNE_V, header, netlist,
+                                         {"offset": 0.0, "ripple": ""}, port_ac=True)
+    except osc.BenchFailure as exc:
+        raise ModelFailure(f"loaded filter deck: {exc}") from None
+
+    # The bench holds in at its DC level through HOLD_OHM, 7 % of C1's
+    # impedance at 10 kHz. The hold is kept, because leakage through a
+    # larger one would move the operating point, and taken out of the
+    # measured admittance instead.
+    if circuit.count(HOLD_LINE) != 1:
+        raise ModelFailure(f"the osc bench's circuit no longer holds in through '{HOLD_LINE}'")
+    return f"""* loop filter with the oscillator's control port at the corner
+{circuit}
 .control
-ac dec 10 10k 100meg
-wrdata filter.txt v(in) v(vtune)
+ac dec {FILTER_POINTS} {FILTER_START_HZ:g} {FILTER_STOP_HZ:g}
+let varactor = v(xvco.chann) - v(xvco.gatep)
+wrdata {data_file} v(in) v(vtune) varactor
+quit
 .endc
 .end
 """
-    (folder / "filter.cir").write_text(deck)
+
+
+def read_filter_data(path):
+    """Frequency and the three responses of the loaded filter run, checked."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelFailure(f"filter result {path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise ModelFailure(f"filter result {path} is garbled: {exc}") from None
+    if data.shape[1] != 9 or data.shape[0] < 8:
+        raise ModelFailure(f"filter result {path} has shape {data.shape}, expected 9 columns")
+    if not (np.array_equal(data[:, 0], data[:, 3]) and np.array_equal(data[:, 0], data[:, 6])):
+        raise ModelFailure(f"filter result {path} has unequal frequency columns")
+    responses = [data[:, column] + 1j * data[:, column + 1] for column in (1, 4, 7)]
+    if not np.all(np.isfinite(data)) or np.any(np.abs(responses[0]) == 0):
+        raise ModelFailure(f"filter result {path} holds a zero or non-finite value")
+
+    # the hold's current is taken out of all three responses alike
+    scale = 1 / (1 - responses[0] / HOLD_OHM)
+    return (data[:, 0], *(response * scale for response in responses))
+
+
+def measure_filter(header, netlist, workdir):
+    """lf block and the varactor port's load on vtune at the corner, fitted from one AC run."""
+    text = Path(netlist).read_text().lower()
+    for cell in ("lf", "vco"):
+        if f".subckt {cell} " not in text:
+            raise ModelFailure(f"no {cell} subcircuit in {netlist}")
+    folder = workdir / "filter"
+    folder.mkdir(exist_ok=True)
+    spice_init(folder)
+    (folder / "filter.cir").write_text(loaded_filter_deck(header, netlist, "filter.txt"))
     (folder / "filter.txt").unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "filter.cir"], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", "filter.cir"], cwd=folder, capture_output=True, text=True,
+                            timeout=RUN_TIMEOUT_S)
     (folder / "filter.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not (folder / "filter.txt").is_file():
         raise ModelFailure(f"filter simulation failed, see {folder / 'filter.log'}")
-    try:
-        data = np.loadtxt(folder / "filter.txt", ndmin=2)
-    except ValueError as exc:
-        raise ModelFailure(f"filter result is garbled: {exc}") from None
-    if data.shape[1] != 6:
-        raise ModelFailure(f"filter result has shape {data.shape}, expected 6 columns")
-    return fit_filter(data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5])
+    fitted, error = fit_filter(*read_filter_data(folder / "filter.txt"))
+    (folder / "fit.json").write_text(json.dumps({**fitted, "worst_gap": error}, indent=1))
+    return fitted
 
 
 def pulses(time_s, wave, threshold, after_s=0.0):
@@ -748,7 +857,7 @@ def timed(times, label, function, *args, **kwargs):
 SOURCES = {"vco": "osc bench at this corner (schematic)",
            "port": "osc bench control-port AC at this corner (schematic)",
            "pump": "pump bench, all 32 codes, at this corner (schematic)",
-           "filter": "lf block AC at this corner (schematic)",
+           "filter": "lf block AC with the oscillator on vtune at this corner (schematic)",
            "pfd reset": "pfd block both-on time at this corner (schematic)",
            "force switch": "lf block DC resistance with force on at this corner (schematic)"}
 
@@ -838,10 +947,19 @@ def verilog_a_parameters(corner):
     vco["vfit"] = VFIT_V
     vco["vlow"] = VLOW_V
     vco["vhigh"] = VHIGH_V
-    vco["fport"] = _positive("port_pole_hz", corner["port_pole_hz"])
-    lf = dict(corner["filter"])
+    # The port's pole sits in lf_behav with its load, so the oscillator's
+    # own pole keeps its default, far out of band, and is not counted twice.
+    if not has_load(corner["filter"]):
+        raise ModelFailure("the behavioural runs need the varactor port's rl and cl in the filter")
+    lf = {key: _positive(key, value, allow_zero=key in ("c2", "r3", "c3"))
+          for key, value in network(corner["filter"]).items()}
     lf["rsw"] = _positive("force_switch_ohm", corner["force_switch_ohm"])
     return {"vco_behav": vco, "lf_behav": lf}
+
+
+def loop_port(corner):
+    """Port pole for the linear loop, or None when the filter carries the port's load."""
+    return None if has_load(corner["filter"]) else corner["port_pole_hz"]
 
 
 # ------------------------------------------------------------------
@@ -857,10 +975,11 @@ def gain_at(bands):
 
 
 def draw_plant(corner):
-    filt = corner["filter"]
-    return {"r": filt["r"], "c1": filt["c1"], "c2": filt["c2"], "r3": filt["r3"], "c3": filt["c3"],
-            "icp_a": list(corner["pump"]["icp_a"]), "kv_hz_v": gain_at(corner["bands"]),
-            "port_pole_hz": corner["port_pole_hz"]}
+    plant = {**network(corner["filter"]), "icp_a": list(corner["pump"]["icp_a"]),
+             "kv_hz_v": gain_at(corner["bands"])}
+    if not has_load(corner["filter"]):
+        plant["port_pole_hz"] = corner["port_pole_hz"]
+    return plant
 
 
 def channel_of(draw):
@@ -885,7 +1004,7 @@ def channel_of(draw):
 
 
 def calibration_draws(corner, count=DRAW_COUNT, seed=DRAW_SEED):
-    """Draws of the bit-exact calibration model on the corner's plant, and their summary."""
+    """Draws of the calibration model over loop gain and passive spread, and their summary."""
     sys.path.insert(0, str(MODEL))
     try:
         import cal_table
@@ -903,6 +1022,20 @@ def calibration_draws(corner, count=DRAW_COUNT, seed=DRAW_SEED):
         _positive("bw_hz", draw["bw_hz"])
         _positive("peaking_db", draw["peaking_db"], allow_zero=True)
     return draws, summary
+
+
+def plant_calibrations(corner, draws):
+    """The search model on the corner's own plant (loop gain 1, its passives) at each draw's channel and seed."""
+    sys.path.insert(0, str(MODEL))
+    try:
+        import cal_table
+
+        plant = draw_plant(corner)
+        return [cal_table.calibrate_at(plant, *channel_of(draw), int(draw["dither_seed"])) for draw in draws]
+    except ModelFailure:
+        raise
+    except Exception as exc:
+        raise ModelFailure(f"calibration on the corner's plant failed: {type(exc).__name__}: {exc}") from None
 
 
 def rtl_seed(dither_seed):
@@ -1011,8 +1144,9 @@ def write_deck(folder, corner, image, osdi_folder, result_file, name, preset_ban
         "save_step": f"{SAVE_STEP_S:.6g}", "stop_time": f"{stop_s:.6g}", "max_step": f"{MAX_STEP_S:.6g}",
         "result_file": result_file,
     }
-    for key in ("r", "c1", "c2", "r3", "c3"):
-        values[key] = f"{corner['filter'][key]:.6g}"
+    for key, value in params["lf_behav"].items():
+        if key != "rsw":
+            values[key] = f"{value:.6g}"
     for bit in range(3):
         values[f"preset_band{bit}"] = "strap1" if (preset_band >> bit) & 1 else "strap0"
     for bit in range(5):
@@ -1119,7 +1253,7 @@ def step_check(run, corner, band, trim, n_value, step_at_s, step_s):
     vtune = float(np.mean(run["vtune"][settled]))
     kv = float(band_gain(corner["bands"][band], vtune))
     icp = pump_current(corner["pump"], trim)
-    port = corner["port_pole_hz"]
+    port = loop_port(corner)
     times, response = step_response(run["time"], run["phase"], step_at_s, step_s, n_value * F_REF_HZ)
     error = model_error_pct(times, response, icp, kv, n_value, corner["filter"], port)
     return {"times": times, "response": response, "error_pct": error, "kv": kv, "icp": icp,
@@ -1194,13 +1328,13 @@ def start_noise_budget(pool, slots, header, netlist, workdir, band, vtune):
     return corner, pool.submit(module.lock_point_runs, corner, int(band), float(vtune), N_TARGET)
 
 
-def finish_noise_budget(corner, lock_runs, trim, vtune, mismatch, port_pole_hz):
+def finish_noise_budget(corner, lock_runs, trim, vtune, mismatch, port_pole_hz, load=None):
     """Jitter at the calibrated trim, from the lock-point runs and the runs at that trim."""
     module = budget_module()
     try:
         at_trim = module.trim_runs(corner, int(trim), float(vtune))
         return module.estimate(corner, lock_runs.result(), at_trim, int(trim), float(mismatch),
-                               float(port_pole_hz))
+                               float(port_pole_hz), load=load)
     except ModelFailure:
         raise
     except Exception as exc:
@@ -1225,20 +1359,40 @@ def describe(corner, corner_name):
           f"{pump['mismatch_updn'] * 100:+.2f} %, bleed {pump['bleedfrac'] * 100:.1f} % at code 16")
     filt = corner["filter"]
     print(f"# filter R {filt['r'] / 1e3:.3f} kOhm, C1 {filt['c1'] * 1e12:.1f} pF, "
-          f"C2 {filt['c2'] * 1e12:.2f} pF, R3 {filt['r3'] / 1e3:.3f} kOhm, C3 {filt['c3'] * 1e12:.2f} pF")
+          f"C2 {filt['c2'] * 1e12:.2f} pF, R3 {filt['r3'] / 1e3:.3f} kOhm, C3 {filt['c3'] * 1e12:.2f} pF, "
+          f"zero {1 / (2 * np.pi * filt['r'] * filt['c1']) / 1e3:.1f} kHz")
+    if has_load(filt):
+        print(f"# varactor port on vtune RL {filt['rl'] / 1e3:.3f} kOhm, CL {filt['cl'] * 1e12:.3f} pF, "
+              f"pole {1 / (2 * np.pi * filt['rl'] * filt['cl']) / 1e6:.2f} MHz (loaded filter AC, band "
+              f"{LOAD_BAND} at {LOAD_VTUNE_V} V)")
     for band, fit in corner["bands"].items():
         print(f"# band {band}: {fit['fc'] / 1e9:.4f} GHz at {VFIT_V} V, Kv {fit['kv'] / 1e6:.1f} MHz/V")
 
 
+def cal_gain_range():
+    sys.path.insert(0, str(MODEL))
+    import cal_table
+
+    return f"{cal_table.GAIN_LOW} to {cal_table.GAIN_HIGH}"
+
+
 def describe_draws(summary, corner_name):
     print(f"# model, corner {corner_name}: {summary['count']} calibration draws (seed {DRAW_SEED}) of the "
-          "bit-exact calibration on the linear loop with the port pole")
+          "calibration search over loop gain and passive spread, on the linear loop with the varactor "
+          "port's load")
+    print(f"# loop gain {cal_gain_range()} of the design loop gain at mid trim, that is "
+          f"{summary['plant_gain_low']:.3f} to {summary['plant_gain_high']:.3f} of this corner's plant")
     print(f"# draws outside 5 %: {summary['outside_5pct']}, outside 10 %: {summary['outside_10pct']}, "
+          f"ending on a trim limit: {summary['at_limit']}, "
           f"bandwidth {summary['min_bw_hz'] / 1e6:.4f} to {summary['max_bw_hz'] / 1e6:.4f} MHz")
-    print(f"# worst draw: N {summary['worst_n']:.6f}, step sign {summary['worst_step_sign']:+d}, "
-          f"dither seed {summary['worst_dither_seed']}, bandwidth {summary['worst_bw_hz'] / 1e6:.4f} MHz "
-          f"({summary['worst_error_pct']:+.1f} %)")
-    print(f"# highest peaking {summary['max_peaking_db']:.2f} dB at N {summary['max_peaking_n']:.6f}")
+    for prefix, label in (("worst", "worst draw"), ("max_peaking", "highest peaking draw")):
+        print(f"# {label}: N {summary[f'{prefix}_n']:.6f}, step sign {summary[f'{prefix}_step_sign']:+d}, "
+              f"dither seed {summary[f'{prefix}_dither_seed']}, loop gain {summary[f'{prefix}_design_gain']:.3f} "
+              f"of the design ({summary[f'{prefix}_gain']:.3f} of the plant), "
+              f"passives {summary[f'{prefix}_passives']}, code {summary[f'{prefix}_code']} against "
+              f"{summary[f'{prefix}_ideal_code']}")
+    print(f"#   worst bandwidth {summary['worst_bw_hz'] / 1e6:.4f} MHz ({summary['worst_error_pct']:+.1f} %), "
+          f"highest peaking {summary['max_peaking_db']:.3f} dB")
 
 
 def describe_run(result, corner_name, draw):
@@ -1265,7 +1419,7 @@ def record(path, corner_name, corner, results, draws_used):
                     | {"model_code": int(draw["code"]), "draw_seed": int(draw["dither_seed"]),
                        "step_sign": int(draw["step_sign"])})
     Path(path).write_text(json.dumps({"corner": corner_name, "sources": corner["sources"],
-                                      "port_pole_hz": corner["port_pole_hz"],
+                                      "port_pole_hz": corner["port_pole_hz"], "filter": corner["filter"],
                                       **{key: corner[key] for key in ("pfd_reset_s", "pfd_both_on_s",
                                                                       "force_switch_ohm", "force_in_ohm")},
                                       "runs": rows},
@@ -1292,7 +1446,7 @@ def main():
         if arguments.linear_only or arguments.step_check:
             corner = corner_parameters(header, netlist, workdir)
             describe(corner, corner_name)
-            port = corner["port_pole_hz"]
+            port = loop_port(corner)
         if arguments.linear_only:
             band, vtune = lock_point(corner["bands"], N_TARGET * F_REF_HZ)
             kv = float(band_gain(corner["bands"][band], vtune))
@@ -1331,18 +1485,21 @@ def main():
                 times["blocks"] = max(jobs["ends"]) - began
                 describe(corner, corner_name)
                 describe_draws(summary, corner_name)
-                chosen = pick_runs(draws, 1 + arguments.extra_runs)
+                # The behavioural runs and the noise budget have the corner's own
+                # plant, so their model codes come from the search at loop gain 1
+                # with the corner's passives, at the picked draws' channels.
+                chosen = timed(times, "plant draws", plant_calibrations, corner,
+                               pick_runs(draws, 1 + arguments.extra_runs))
                 channels = [(*channel_of(draw), rtl_seed(draw["dither_seed"])) for draw in chosen]
-
-                # The noise budget holds the loop at the nominal channel, so it runs
-                # at that channel's lock point with the trim of the nearest draw.
-                nominal = min(draws, key=lambda draw: abs(draw["n"] - N_TARGET))
+                nominal = plant_calibrations(corner, [{"n": N_TARGET, "frac": FRAC_WORD,
+                                                       "dither_seed": DRAW_SEED}])[0]
                 trim = int(nominal["code"])
                 runs = [pool.submit(slots.run, RANK_DRAWS, timed, times, f"run{k}", run_channel, corner, workdir,
                                     f"run{k}", *channel)
                         for k, channel in enumerate(channels)]
+                load = {key: corner["filter"][key] for key in LOAD_KEYS}
                 noise = pool.submit(finish_noise_budget, noise_corner, lock_runs, trim, vtune,
-                                    corner["pump"]["mismatch_updn"], corner["port_pole_hz"])
+                                    corner["pump"]["mismatch_updn"], corner["port_pole_hz"], load)
                 results = [job.result() for job in runs]
                 jitter = noise.result()
             except BaseException:
@@ -1358,17 +1515,19 @@ def main():
         print(f"loop model failed: {exc}", file=sys.stderr)
         return 1
 
-    print("# bw_mhz and peaking_db: worst of the calibration draws and of the behavioural runs' linear "
-          "loop at their calibrated codes (model fitted to schematic blocks at this corner)")
-    print(f"bw_mhz = {worst_bandwidth([r['bw_hz'] for r in draws + results]) / 1e6:.4f}")
-    print(f"peaking_db = {max(r['peaking_db'] for r in draws + results):.3f}")
+    print("# bw_mhz and peaking_db: worst of the calibration draws, the search on the corner's own plant "
+          "and the behavioural runs' linear loop at their calibrated codes (model fitted to schematic blocks "
+          "at this corner)")
+    judged = draws + chosen + [nominal] + results
+    print(f"bw_mhz = {worst_bandwidth([r['bw_hz'] for r in judged]) / 1e6:.4f}")
+    print(f"peaking_db = {max(r['peaking_db'] for r in judged):.3f}")
     print("# jitter_ps is the noise budget's estimate from device .noise and simulated "
           "sensitivities at this corner, not from the behavioural runs")
     print("# jitter shares (ps): " + ", ".join(
         f"{key[len('jitter_'):-len('_ps')]} {value:.3f}" for key, value in jitter.items()
         if key.startswith("jitter_") and key.endswith("_ps") and key != "jitter_ps"))
-    print(f"# noise budget at N {N_TARGET:.6f}: band {band}, Vtune {vtune:.3f} V and trim {trim} from the draw "
-          f"at N {nominal['n']:.6f}, bandwidth {jitter['bandwidth_hz'] / 1e6:.3f} MHz, {jitter['run_time_s']:.0f} s")
+    print(f"# noise budget at N {N_TARGET:.6f}: band {band}, Vtune {vtune:.3f} V and trim {trim} from the search "
+          f"model at loop gain 1 at N {nominal['n']:.6f}, bandwidth {jitter['bandwidth_hz'] / 1e6:.3f} MHz, {jitter['run_time_s']:.0f} s")
     print(f"jitter_ps = {jitter['jitter_ps']:.4f}")
     print("# lock_us: enable to 10 ppm, worst of the behavioural runs with band search and calibration (model)")
     locks = [result["lock_s"] for result in results]

@@ -171,13 +171,16 @@ def tuning_fits(curve):
 
 
 def loop_blocks(header, netlist, workdir):
-    """Pump currents per code, the lf network and the control port pole at the corner."""
+    """Pump currents per code, the lf network with the varactor port, and the port's pole at the corner."""
     try:
         pump = loop_model.measure_pump(header, netlist, workdir)
         filter_values = loop_model.measure_filter(header, netlist, workdir)
     except loop_model.ModelFailure as exc:
         raise PushFailure(f"loop blocks at this corner: {exc}") from None
-    port_pole_hz = osc.control_port(header, netlist, Path(workdir) / "port")
+    if loop_model.has_load(filter_values):
+        port_pole_hz = 1.0 / (2 * math.pi * filter_values["rl"] * filter_values["cl"])
+    else:
+        port_pole_hz = osc.control_port(header, netlist, Path(workdir) / "port")
     return {"pump": pump, "filter": filter_values}, port_pole_hz
 
 
@@ -188,7 +191,10 @@ def pump_current(pump, code):
         raise PushFailure(f"pump has no measured current for trim {code} (icp_a)") from None
 
 
-def port_factor(freq_hz, port_pole_hz):
+def port_factor(freq_hz, port_pole_hz, filt=None):
+    # a filter that carries the port's load has its pole already
+    if filt is not None and loop_model.has_load(filt):
+        return np.ones_like(np.asarray(freq_hz, dtype=float))
     return 1.0 / (1.0 + 1j * np.asarray(freq_hz, dtype=float) / port_pole_hz)
 
 
@@ -198,7 +204,7 @@ def loop_factor(corner, kv, n, port_pole_hz, freq_hz=RIPPLE_HZ):
     for code in TRIM_CODES:
         icp = pump_current(corner["pump"], code)
         loop = loop_model.open_loop(LOOP_GRID_HZ, icp, kv, n, corner["filter"])
-        loop = loop * port_factor(LOOP_GRID_HZ, port_pole_hz)
+        loop = loop * port_factor(LOOP_GRID_HZ, port_pole_hz, corner["filter"])
         try:
             bandwidth = measure.closed_loop_bandwidth(LOOP_GRID_HZ, np.abs(loop / (1 + loop)))
         except ValueError as exc:
@@ -207,7 +213,7 @@ def loop_factor(corner, kv, n, port_pole_hz, freq_hz=RIPPLE_HZ):
             best = (code, bandwidth, icp)
     code, bandwidth, icp = best
     loop = loop_model.open_loop(np.array([freq_hz]), icp, kv, n, corner["filter"])
-    loop = loop * port_factor(freq_hz, port_pole_hz)
+    loop = loop * port_factor(freq_hz, port_pole_hz, corner["filter"])
     return float(np.abs(1.0 / (1.0 + loop[0]))), code, bandwidth
 
 

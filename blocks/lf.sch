@@ -20,20 +20,20 @@ T {3.9 kOhm} -60 190 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 420 140 0 0 {name=C1 w=70u l=70u m=30 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 420 110 0 0 {name=l3 sig_type=std_logic lab=zero}
 C {lab_pin.sym} 420 170 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {220 pF} 360 190 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 840 140 0 0 {name=C2 w=59u l=59u m=2 model=cap_cmim spiceprefix=X}
+T {220 pF, zero at 185 kHz; a lower zero would lengthen the settling tail} 360 190 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 840 140 0 0 {name=C2 w=58u l=58u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 840 110 0 0 {name=l5 sig_type=std_logic lab=in}
 C {lab_pin.sym} 840 170 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {10.5 pF} 780 190 0 0 0.18 0.18 {}
+T {5 pF, pole near 8 MHz with R; smaller C2 buys peaking margin with the vco load on vtune} 780 190 0 0 0.18 0.18 {}
 T {third pole} -100 300 0 0 0.35 0.35 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R3 w=2u l=34.5u m=1 b=0 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R3 w=2u l=23u m=1 b=0 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l7 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 430 0 0 {name=l8 sig_type=std_logic lab=vtune}
-T {4.5 kOhm, 7 MHz with C3} -60 450 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 420 400 0 0 {name=C3 w=58u l=58u m=1 model=cap_cmim spiceprefix=X}
+T {3 kOhm, third pole near 14 MHz with C3 and the varactor port's 1.6 pF through 4 kOhm} -60 450 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 420 400 0 0 {name=C3 w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l9 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 420 430 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {5 pF keeps R3 noise under 0.1 ps} 360 450 0 0 0.18 0.18 {}
+T {2 pF, the port adds 1.6 pF through 4 kOhm; ref_spur -61 dBc at tt against -55 design} 360 450 0 0 0.18 0.18 {}
 T {force switches} -100 560 0 0 0.35 0.35 {}
 T {C1 is forced at its own plate as well, because charging it through R alone would take 4 us.} -100 590 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=Nzero w=30u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -156,18 +156,18 @@ C {sg13g2_pr/rppd.sym} 2600 1790 0 0 {name=RGF w=0.5u l=190u b=0 m=1 model=rppd 
 C {lab_pin.sym} 2600 1760 0 0 {name=l219 sig_type=std_logic lab=vvarf}
 C {lab_pin.sym} 2600 1820 0 0 {name=l220 sig_type=std_logic lab=vvarg}
 T {100 kOhm, DC feed only} 2540 1840 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 3020 1790 0 0 {name=CRT w=58u l=58u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3020 1790 0 0 {name=CRT w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 3020 1760 0 0 {name=l221 sig_type=std_logic lab=vvarg}
 C {lab_pin.sym} 3020 1820 0 0 {name=l222 sig_type=std_logic lab=vss}
-T {copy of C3, 5 pF} 2960 1840 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 3440 1790 0 0 {name=RRT w=2u l=34.5u b=0 m=1 model=rppd body=vss spiceprefix=X}
+T {copy of C3, 2 pF} 2960 1840 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 3440 1790 0 0 {name=RRT w=2u l=23u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 3440 1760 0 0 {name=l223 sig_type=std_logic lab=vvarg}
 C {lab_pin.sym} 3440 1820 0 0 {name=l224 sig_type=std_logic lab=rept}
-T {copy of R3, 4.5 kOhm} 3380 1840 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 3860 1790 0 0 {name=CRS w=59u l=59u m=2 model=cap_cmim spiceprefix=X}
+T {copy of R3, 3 kOhm} 3380 1840 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 3860 1790 0 0 {name=CRS w=58u l=58u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 3860 1760 0 0 {name=l225 sig_type=std_logic lab=rept}
 C {lab_pin.sym} 3860 1820 0 0 {name=l226 sig_type=std_logic lab=vss}
-T {copy of C2, 10.4 pF} 3800 1840 0 0 0.18 0.18 {}
+T {copy of C2, 5 pF} 3800 1840 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 4280 1790 0 0 {name=RRZ w=2u l=30u b=0 m=1 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 4280 1760 0 0 {name=l227 sig_type=std_logic lab=rept}
 C {lab_pin.sym} 4280 1820 0 0 {name=l228 sig_type=std_logic lab=repz}

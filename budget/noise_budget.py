@@ -164,16 +164,47 @@ def trim_current(code, unit_a=UNIT_A):
     return unit_a * (16 + (code & 15)) * (1 + (code >> 4))
 
 
-def filter_transimpedance(freq_hz, r, c1, c2, r3, c3):
-    """Vtune over pump current of the third-order filter."""
-    for name, value in (("r", r), ("c1", c1), ("c2", c2), ("r3", r3), ("c3", c3)):
+def _positive_values(**values):
+    for name, value in values.items():
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise BudgetFailure(f"filter value {name} must be a positive number, got {value!r}")
+
+
+def filter_transimpedance(freq_hz, r, c1, c2, r3, c3, rl=None, cl=None):
+    """Vtune over pump current of the third-order filter.
+
+    With rl and cl the varactor port hangs on vtune as rl in series with cl,
+    and the result is the voltage on cl, the varactor's control voltage.
+    """
+    _positive_values(r=r, c1=c1, c2=c2, r3=r3, c3=c3)
+    if (rl is None) != (cl is None):
+        raise BudgetFailure("the varactor port needs both rl and cl")
     s = 2j * np.pi * np.asarray(freq_hz, dtype=float)
+    at_tune = s * c3
+    if rl is not None:
+        _positive_values(rl=rl, cl=cl)
+        at_tune = at_tune + 1.0 / (rl + 1.0 / (s * cl))
     zero_branch = r + 1.0 / (s * c1)
-    third_branch = r3 + 1.0 / (s * c3)
-    shunt = 1.0 / (1.0 / zero_branch + s * c2 + 1.0 / third_branch)
-    return shunt / (s * c3 * third_branch)
+    shunt = 1.0 / (1.0 / zero_branch + s * c2 + at_tune / (1.0 + r3 * at_tune))
+    z_tune = shunt / (1.0 + r3 * at_tune)
+    return z_tune if rl is None else z_tune / (1.0 + s * rl * cl)
+
+
+def loaded_port(freq_hz, filt):
+    """Open-circuit filter noise at vtune to the varactor, through the port's load.
+
+    The filter's output impedance and the port's rl and cl divide it, and
+    the voltage on cl is what reaches the varactor.
+    """
+    _positive_values(**{key: filt[key] for key in ("r", "c1", "c2", "r3", "c3", "rl", "cl")})
+    s = 2j * np.pi * np.asarray(freq_hz, dtype=float)
+    inside = 1.0 / (1.0 / (filt["r"] + 1.0 / (s * filt["c1"])) + s * filt["c2"])
+    output = 1.0 / (s * filt["c3"] + 1.0 / (filt["r3"] + inside))
+    return 1.0 / (s * filt["cl"] * (output + filt["rl"] + 1.0 / (s * filt["cl"])))
+
+
+def has_load(filt):
+    return "rl" in filt and "cl" in filt
 
 
 def port_response(freq_hz, pole_hz):
@@ -184,8 +215,10 @@ def port_response(freq_hz, pole_hz):
 
 
 def open_loop(freq_hz, icp, kv, n, filt, pole_hz):
+    """Loop gain, with the port's load when filt carries rl and cl and its pole alone otherwise."""
     s = 2j * np.pi * np.asarray(freq_hz, dtype=float)
-    return icp * kv / n * filter_transimpedance(freq_hz, **filt) * port_response(freq_hz, pole_hz) / s
+    port = 1.0 if has_load(filt) else port_response(freq_hz, pole_hz)
+    return icp * kv / n * filter_transimpedance(freq_hz, **filt) * port / s
 
 
 def low_pass(loop_gain):
@@ -1159,18 +1192,23 @@ def trim_runs(corner, trim, vtune):
 
 
 def budget(header, netlist, workdir, band, trim, vtune, mismatch, port_pole_hz,
-           ref_floor_dbc=REF_FLOOR_DBC, n_divide=N_DIVIDE, slot=None):
+           ref_floor_dbc=REF_FLOOR_DBC, n_divide=N_DIVIDE, slot=None, load=None):
     """Jitter estimate in ps and each source's share, at the calibrated lock point."""
     band, vtune, n_divide = point_inputs(band, vtune, n_divide)
     trim, mismatch, port_pole_hz = loop_inputs(trim, mismatch, port_pole_hz)
     corner = Corner(header, netlist, workdir, slot)
     point = lock_point_runs(corner, band, vtune, n_divide)
     return estimate(corner, point, trim_runs(corner, trim, vtune), trim, mismatch, port_pole_hz,
-                    ref_floor_dbc)
+                    ref_floor_dbc, load=load)
 
 
-def estimate(corner, point, at_trim, trim, mismatch, port_pole_hz, ref_floor_dbc=REF_FLOOR_DBC):
-    """Jitter and its shares from the lock-point runs and the runs at the trim."""
+def estimate(corner, point, at_trim, trim, mismatch, port_pole_hz, ref_floor_dbc=REF_FLOOR_DBC, load=None):
+    """Jitter and its shares from the lock-point runs and the runs at the trim.
+
+    load holds the varactor port's rl and cl as the loaded filter fit gives
+    them. The loop then carries the port as that network on vtune, and
+    port_pole_hz is only reported.
+    """
     trim, mismatch, port_pole_hz = loop_inputs(trim, mismatch, port_pole_hz)
     band, vtune, n = point["band"], point["vtune"], point["n"]
     f_out = n * F_REF_HZ
@@ -1178,6 +1216,11 @@ def estimate(corner, point, at_trim, trim, mismatch, port_pole_hz, ref_floor_dbc
     kelvin = corner.celsius + 273.15
     offsets = offset_grid()
     pushing, quiet, kv, filt = point["pushing"], point["quiet"], point["kv"], point["filter"]
+    if load is not None:
+        try:
+            filt = {**filt, "rl": float(load["rl"]), "cl": float(load["cl"])}
+        except (KeyError, TypeError, ValueError):
+            raise BudgetFailure(f"the port's load needs rl and cl, got {load!r}") from None
     f_run = quiet["frequency_hz"]
     tail_gain = point["tail_gain"]
 
@@ -1194,7 +1237,10 @@ def estimate(corner, point, at_trim, trim, mismatch, port_pole_hz, ref_floor_dbc
                             [white_level(pump[label][0], pump[label][1]) for label in states])
 
     # loop transfers with the control port
-    port2 = np.abs(port_response(offsets, port_pole_hz)) ** 2
+    if has_load(filt):
+        port2 = np.abs(loaded_port(offsets, filt)) ** 2
+    else:
+        port2 = np.abs(port_response(offsets, port_pole_hz)) ** 2
     loop = open_loop(offsets, icp, kv, n, filt, port_pole_hz)
     lp2 = np.abs(low_pass(loop)) ** 2
     hp2 = np.abs(high_pass(loop)) ** 2
@@ -1335,6 +1381,8 @@ def main():
                         help="measured pump mismatch as a fraction, either sign")
     parser.add_argument("--port-pole", type=float, required=True,
                         help="oscillator control-port pole in Hz")
+    parser.add_argument("--port-load", type=float, nargs=2, metavar=("RL", "CL"),
+                        help="varactor port on vtune as series RL in Ohm and CL in F")
     parser.add_argument("--n-divide", type=float, default=N_DIVIDE, help="divide ratio of the channel")
     parser.add_argument("--ref-floor", type=float, default=REF_FLOOR_DBC,
                         help="reference-referred white floor in dBc/Hz")
@@ -1343,7 +1391,8 @@ def main():
     try:
         result = budget(arguments.header, arguments.netlist, arguments.workdir,
                         arguments.band, arguments.trim, arguments.vtune, arguments.mismatch,
-                        arguments.port_pole, arguments.ref_floor, arguments.n_divide)
+                        arguments.port_pole, arguments.ref_floor, arguments.n_divide,
+                        load=dict(zip(("rl", "cl"), arguments.port_load)) if arguments.port_load else None)
     except BudgetFailure as exc:
         print(f"noise budget failed: {exc}", file=sys.stderr)
         return 1
@@ -1358,6 +1407,8 @@ def main():
     print(f"# R {filt['r']:.4g}, C1 {filt['c1']:.4g}, C2 {filt['c2']:.4g}, "
           f"R3 {filt['r3']:.4g}, C3 {filt['c3']:.4g}, bleed {result['bleed_fraction']:.3f}, "
           f"mismatch {result['mismatch']:.4f} (own .op {result['pump_mismatch_measured']:.4f})")
+    if "rl" in filt:
+        print(f"# varactor port on vtune RL {filt['rl']:.4g}, CL {filt['cl']:.4g}")
     print(f"# pfd both-on {result['reset_delay_s'] * 1e12:.1f} ps, up {result['up_width_s'] * 1e12:.1f} ps, "
           f"down {result['down_width_s'] * 1e12:.1f} ps, oscillator at Vtune "
           f"{result['f_run_hz'] / 1e9:.4f} GHz")

@@ -24,10 +24,24 @@ ICP_UNIT     = 5e-6                # pump unit current, 160 uA at code 16
 KV_LOW       = 150e6               # Hz/V, lowest Kv of the window
 BW_TARGET    = 1.5e6
 
-# Design value of the oscillator's control-port pole (Vtune to the
-# varactor). The osc bench measures 20.5 to 29 MHz over corners and
-# temperature, so the table is built below every measured pole.
-PORT_POLE_HZ = 15e6
+# The oscillator's varactor port loads vtune as RL in series with CL, and
+# the varactor's control voltage is the voltage on CL. The values are the
+# loaded filter AC of bench model at tt; at ss, 125 C it gives 4.55 kOhm and
+# 1.71 pF, a pole at 20.5 MHz.
+RL_DESIGN    = 4.08e3
+CL_DESIGN    = 1.57e-12
+
+# Calibration draws: loop gain over the spread the trim must absorb, and
+# the filter's R and C taken 10 % low and 10 % high as well as at the
+# corner's own passives, with the corner's transistors throughout.
+# The gain is counted against the design loop gain Icp*Kv*R at mid trim,
+# as in the trim's range (R2), not against the corner's own plant: at ss
+# the plant is already about 0.8 of the design, and 0.6 of that lies
+# beyond the 3.5:1 that the pump's codes give, where the search ends on
+# its limit and raises its error bit.
+GAIN_LOW     = 0.6
+GAIN_HIGH    = 1.8
+PASSIVE_SPREADS = (("corner", None), ("low", 0.9), ("high", 1.1))
 
 # The pulse area (STEP * M_CYCLES = 3 VCO periods) is set by the Vtune
 # budget, 0.083 V at 150 MHz/V with the train's mean offset included. The
@@ -108,28 +122,47 @@ def trim_gain(code):
 # ----------------------------------------------------------------------
 @dataclass(frozen=True)
 class Loop:
-    """Drawn third-order passive filter, pump by code, port pole."""
+    """Drawn third-order passive filter, varactor port, pump by code.
+
+    The port is either its load on vtune (rl and cl) or, with cl at zero, a
+    buffered pole at port_pole.
+    """
     r:         float = 3.9e3
     c1:        float = 220e-12
-    c2:        float = 10.5e-12
-    r3:        float = 4.5e3
-    c3:        float = 5.0e-12
+    c2:        float = 5.0e-12
+    r3:        float = 3.0e3
+    c3:        float = 2.0e-12
     n:         float = N_NOMINAL
     kv:        float = 250e6       # replaced by the value giving BW_TARGET
-    port_pole: float = PORT_POLE_HZ
+    port_pole: float = 0.0
     pump:      tuple = DESIGN_PUMP
+    rl:        float = RL_DESIGN
+    cl:        float = CL_DESIGN
 
     @property
     def icp(self):
         return self.pump[TRIM_MID]
 
+    @property
+    def loaded(self):
+        return self.cl > 0
+
+    def transimpedance(self, f):
+        """Varactor control voltage over pump current."""
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        at_tune = s * self.c3
+        if self.loaded:
+            at_tune = at_tune + 1 / (self.rl + 1 / (s * self.cl))
+            port = 1 / (1 + s * self.rl * self.cl)
+        else:
+            port = 1 / (1 + s / (2 * np.pi * self.port_pole))
+        behind = 1 + self.r3 * at_tune
+        y_in = 1 / (self.r + 1 / (s * self.c1)) + s * self.c2 + at_tune / behind
+        return port / (y_in * behind)
+
     def open_loop(self, f, gain=1.0, code=TRIM_MID):
         s = 2j * np.pi * np.asarray(f, dtype=float)
-        y_in = 1 / (self.r + 1 / (s * self.c1)) + s * self.c2 \
-            + 1 / (self.r3 + 1 / (s * self.c3))
-        h3 = 1 / (1 + s * self.r3 * self.c3)
-        port = 1 / (1 + s / (2 * np.pi * self.port_pole))
-        return gain * self.pump[code] * self.kv * h3 * port / (y_in * s * self.n)
+        return gain * self.pump[code] * self.kv * self.transimpedance(f) / (s * self.n)
 
     def closed_loop(self, gain=1.0, code=TRIM_MID):
         """Bandwidth, peaking in dB, crossover and phase margin."""
@@ -147,6 +180,11 @@ class Loop:
         crossover = f[crossing]
         margin = 180 + np.degrees(np.angle(ol[crossing]))
         return bandwidth, float(20 * np.log10(h.max())), crossover, float(margin)
+
+
+def port_pole(loop):
+    """Varactor port's pole in Hz, from its load or as given."""
+    return 1 / (2 * math.pi * loop.rl * loop.cl) if loop.loaded else loop.port_pole
 
 
 def tuned_loop(**changes):
@@ -180,7 +218,7 @@ def _expm(a):
 
 
 class Plant:
-    """Filter, port pole, VCO and divider sampled at each REF edge.
+    """Filter, varactor port, VCO and divider sampled at each REF edge.
 
     The state is [v_c1, v_in, v_tune, v_var, theta] with theta the VCO's
     excess phase in VCO periods. Each pump pulse is short against the REF
@@ -190,7 +228,10 @@ class Plant:
     def __init__(self, loop, gain=1.0):
         self.loop = loop
         self.kv = loop.kv * gain
-        pole = 2 * math.pi * loop.port_pole
+        if loop.loaded:
+            pole = 1 / (loop.rl * loop.cl)
+        else:
+            pole = 2 * math.pi * loop.port_pole
         a = np.zeros((5, 5))
         a[0, 0] = -1 / (loop.r * loop.c1)
         a[0, 1] = 1 / (loop.r * loop.c1)
@@ -199,6 +240,9 @@ class Plant:
         a[1, 2] = 1 / (loop.r3 * loop.c2)
         a[2, 1] = 1 / (loop.r3 * loop.c3)
         a[2, 2] = -1 / (loop.r3 * loop.c3)
+        if loop.loaded:
+            a[2, 2] -= 1 / (loop.rl * loop.c3)
+            a[2, 3] = 1 / (loop.rl * loop.c3)
         a[3, 2] = pole
         a[3, 3] = -pole
         a[4, 3] = self.kv
@@ -414,7 +458,7 @@ def figures(loop):
     fine, worst = overlap_bias(loop)
     return {
         "kv_nominal_mhz_per_v": loop.kv / 1e6,
-        "port_pole_mhz": loop.port_pole / 1e6,
+        "port_pole_mhz": port_pole(loop) / 1e6,
         "bandwidth_mhz": bandwidth / 1e6,
         "peaking_db": peaking,
         "crossover_mhz": crossover / 1e6,
@@ -460,7 +504,8 @@ def write_table(path, loop=None):
         "// indexed by read offset from -CAL_WINDOW to +CAL_WINDOW around CAL_TZC.",
         f"// CAL_TZC is the window centre, {READ_OFFSET} cycles after the zero crossing.",
         f"// Loop of the table: drawn filter, pump law at code 16, Kv {loop.kv / 1e6:.1f} MHz/V,",
-        f"// control-port pole {loop.port_pole / 1e6:.1f} MHz.",
+        f"// control-port pole {port_pole(loop) / 1e6:.1f} MHz, of the varactor port's",
+        f"// {loop.rl / 1e3:.2f} kOhm and {loop.cl * 1e12:.2f} pF on vtune.",
         "",
         f"localparam int CAL_STEP_FRAC      = {int(STEP * (1 << FRAC_BITS))};",
         f"localparam int CAL_M_CYCLES       = {M_CYCLES};",
@@ -635,18 +680,29 @@ def balance_gain(code, fraction):
 # ----------------------------------------------------------------------
 # Calibration draws for the model bench
 # ----------------------------------------------------------------------
-PLANT_KEYS = ("r", "c1", "c2", "r3", "c3", "icp_a", "kv_hz_v", "port_pole_hz")
+PLANT_KEYS = ("r", "c1", "c2", "r3", "c3", "icp_a", "kv_hz_v")
+RESISTORS  = ("r", "r3", "rl")
+CAPACITORS = ("c1", "c2", "c3", "cl")
 
 
 def _plant_loop(plant, n):
-    """Loop of a corner's fitted plant at divide ratio n."""
+    """Loop of a corner's fitted plant at divide ratio n.
+
+    The plant carries the varactor port as rl and cl, or as port_pole_hz
+    alone.
+    """
     if not isinstance(plant, dict):
         raise TypeError("plant must be a dict")
     missing = [key for key in PLANT_KEYS if key not in plant]
+    loaded = "rl" in plant or "cl" in plant
+    port = ("rl", "cl") if loaded else ("port_pole_hz",)
+    missing += [key for key in port if key not in plant]
     if missing:
         raise KeyError(f"plant lacks {', '.join(missing)}")
+    if loaded and "port_pole_hz" in plant:
+        raise ValueError("plant gives the port both as rl and cl and as port_pole_hz")
     values = {}
-    for key in ("r", "c1", "c2", "r3", "c3", "port_pole_hz"):
+    for key in ("r", "c1", "c2", "r3", "c3") + port:
         value = float(plant[key])
         if not math.isfinite(value) or value <= 0:
             raise ValueError(f"plant {key} must be positive and finite, got {plant[key]!r}")
@@ -658,49 +714,107 @@ def _plant_loop(plant, n):
     kv = float(kv(n * F_REF)) if callable(kv) else float(kv)
     if not math.isfinite(kv) or kv <= 0:
         raise ValueError(f"plant Kv must be positive and finite, got {kv!r}")
+    if loaded:
+        port_values = {"rl": values["rl"], "cl": values["cl"], "port_pole": 0.0}
+    else:
+        port_values = {"rl": 0.0, "cl": 0.0, "port_pole": values["port_pole_hz"]}
     return Loop(r=values["r"], c1=values["c1"], c2=values["c2"], r3=values["r3"],
-                c3=values["c3"], n=n, kv=kv, port_pole=values["port_pole_hz"], pump=pump)
+                c3=values["c3"], n=n, kv=kv, pump=pump, **port_values)
 
 
-def calibration_draws(plant, count, seed):
-    """Calibrations of the bit-exact search on a corner's plant.
+def spread_plant(plant, spread):
+    """The plant with its filter's R and C moved to spread times their design values.
 
-    Each draw takes a channel uniform over N = 26.0 to 27.333, the step
-    sign that bw_cal picks for its fraction, and its own dither seed. The
-    bandwidth and peaking are those of the linear loop with the port pole
-    at the code the draw lands on; ideal_code is the code whose bandwidth
-    lies nearest BW_TARGET.
+    The corner's plant already carries its own passive corner, so R and C
+    are rescaled from the fitted R and C1 against the drawn filter. The
+    port's rl is rppd like R. Its cl is mostly the cap_cmim coupling in
+    series with the larger varactor, so it moves with C. The pump's unit
+    current is a fixed voltage across rppd, so Icp moves against R.
+    """
+    if spread is None:
+        return dict(plant)
+    design = Loop()
+    r_scale = spread * design.r / float(plant["r"])
+    c_scale = spread * design.c1 / float(plant["c1"])
+    moved = dict(plant)
+    for key in RESISTORS:
+        if key in moved:
+            moved[key] = float(moved[key]) * r_scale
+    for key in CAPACITORS:
+        if key in moved:
+            moved[key] = float(moved[key]) * c_scale
+    moved["icp_a"] = [float(current) / r_scale for current in plant["icp_a"]]
+    return moved
+
+
+def calibration_draws(plant, count, seed, gains=(GAIN_LOW, GAIN_HIGH), spreads=PASSIVE_SPREADS):
+    """Calibrations of the search model on a corner's plant.
+
+    Each draw takes a loop gain uniform over gains, counted against the
+    design loop gain (plant_gain) and applied to Kv, one of
+    the passive spreads in turn, a channel uniform over N = 26.0 to 27.333,
+    the step sign that bw_cal picks for its fraction and its own dither
+    seed. The bandwidth and peaking are those of the linear loop with the
+    varactor port at the code the draw lands on; ideal_code is the code
+    whose bandwidth lies nearest BW_TARGET.
     """
     count = int(count)
     if count <= 0:
         raise ValueError("count must be positive")
-    _plant_loop(plant, N_NOMINAL)
+    low, high = (float(g) for g in gains)
+    if not 0 < low <= high:
+        raise ValueError(f"gain range {gains!r} must be positive and ordered")
+    if not spreads:
+        raise ValueError("no passive spread to draw")
+    plants = {label: spread_plant(plant, spread) for label, spread in spreads}
+    for moved in plants.values():
+        _plant_loop(moved, N_NOMINAL)
+    design = tuned_loop()
     rng = np.random.default_rng(seed)
-    tzc, table = design_table()
     draws = []
-    for _ in range(count):
+    for index in range(count):
+        label, _ = spreads[index % len(spreads)]
+        gain = float(rng.uniform(low, high))
         n = float(rng.uniform(N_LOW, N_HIGH))
         dither_seed = int(rng.integers(0, 1 << 31))
         word = int((n - math.floor(n)) * (1 << FRAC_BITS))
-        n = math.floor(n) + word / (1 << FRAC_BITS)
-        loop = _plant_loop(plant, n)
-        run = simulate_calibration(1.0, dither_seed, frac=word / (1 << FRAC_BITS), loop=loop,
-                                   table=table, tzc=tzc)
-        bandwidths = [loop.closed_loop(code=code)[0] for code in range(32)]
-        bandwidth, peaking, _, _ = loop.closed_loop(code=run["code"])
-        draws.append({
-            "n": n,
-            "frac": word / (1 << FRAC_BITS),
-            "step_sign": -1 if word >> (FRAC_BITS - 1) else 1,
-            "dither_seed": dither_seed,
-            "code": run["code"],
-            "ideal_code": int(np.argmin(np.abs(np.array(bandwidths) - BW_TARGET))),
-            "at_limit": run["at_limit"],
-            "bw_hz": bandwidth,
-            "peaking_db": peaking,
-            "cycles": run["cycles"],
-        })
+        on_plant = gain / plant_gain(plant, n, design)
+        draw = calibrate_at(plants[label], math.floor(n), word, dither_seed, on_plant, label)
+        draw["design_gain"] = gain
+        draws.append(draw)
     return draws
+
+
+def plant_gain(plant, n, design=None):
+    """Loop gain Icp*Kv*R of a corner's plant at mid trim over the design loop's."""
+    design = design or tuned_loop()
+    loop = _plant_loop(plant, n)
+    return loop.icp * loop.kv * loop.r / (design.icp * design.kv * design.r)
+
+
+def calibrate_at(plant, integer, word, dither_seed, gain=1.0, passives="corner"):
+    """One calibration of the search model on a plant at channel integer + word/2^20."""
+    n = integer + word / (1 << FRAC_BITS)
+    loop = _plant_loop(plant, n)
+    tzc, table = design_table()
+    run = simulate_calibration(gain, dither_seed, frac=word / (1 << FRAC_BITS), loop=loop,
+                               table=table, tzc=tzc)
+    bandwidths = [loop.closed_loop(gain, code)[0] for code in range(32)]
+    bandwidth, peaking, _, _ = loop.closed_loop(gain, run["code"])
+    return {
+        "n": n,
+        "frac": word / (1 << FRAC_BITS),
+        "step_sign": -1 if word >> (FRAC_BITS - 1) else 1,
+        "dither_seed": dither_seed,
+        "gain": gain,
+        "passives": passives,
+        "code": run["code"],
+        "ideal_code": int(np.argmin(np.abs(np.array(bandwidths) - BW_TARGET))),
+        "at_limit": run["at_limit"],
+        "bw_hz": bandwidth,
+        "peaking_db": peaking,
+        "cycles": run["cycles"],
+    }
 
 
 def draw_summary(draws):
@@ -716,20 +830,25 @@ def draw_summary(draws):
     errors = [draw["bw_hz"] / BW_TARGET - 1 for draw in draws]
     worst = max(range(len(draws)), key=lambda k: abs(errors[k]))
     peak = max(range(len(draws)), key=lambda k: draws[k]["peaking_db"])
-    return {
+    summary = {
         "count": len(draws),
         "worst_bw_hz": draws[worst]["bw_hz"],
         "worst_error_pct": 100 * errors[worst],
-        "worst_n": draws[worst]["n"],
-        "worst_step_sign": draws[worst]["step_sign"],
-        "worst_dither_seed": draws[worst]["dither_seed"],
         "min_bw_hz": min(draw["bw_hz"] for draw in draws),
         "max_bw_hz": max(draw["bw_hz"] for draw in draws),
         "max_peaking_db": draws[peak]["peaking_db"],
-        "max_peaking_n": draws[peak]["n"],
         "outside_5pct": sum(abs(e) > 0.05 for e in errors),
         "outside_10pct": sum(abs(e) > 0.10 for e in errors),
+        "at_limit": sum(bool(draw.get("at_limit")) for draw in draws),
     }
+    gains = [draw["gain"] for draw in draws if "gain" in draw]
+    if gains:
+        summary["plant_gain_low"], summary["plant_gain_high"] = min(gains), max(gains)
+    for prefix, index in (("worst", worst), ("max_peaking", peak)):
+        for key in ("n", "step_sign", "dither_seed", "gain", "design_gain", "passives", "code", "ideal_code"):
+            if key in draws[index]:
+                summary[f"{prefix}_{key}"] = draws[index][key]
+    return summary
 
 
 # ----------------------------------------------------------------------

@@ -63,13 +63,13 @@ rbleed ibleed 0 1g
 xdiv  fmhz p0 p1 p2 p3 fb fb_divider
 xpfd  ref fb pfdrstn up dn sign pfd_behav treset=${treset}
 xcp   upa dna icp ibleed cpena bleeda in cp_behav mismatch=${mismatch}
-nlf   in vtune forcea vmid filter
-nvco  vtune b0a b1a b2a fmhz phase oscillator
-.model filter lf_behav r=${r} c1=${c1} c2=${c2} r3=${r3} c3=${c3} rsw=${rsw}
+nlf   in vtune varactor forcea vmid filter
+nvco  varactor b0a b1a b2a fmhz phase oscillator
+.model filter lf_behav r=${r} c1=${c1} c2=${c2} r3=${r3} c3=${c3} rl=${rl} cl=${cl} rsw=${rsw}
 ${vco_model}
 
 * ------------------------------------------------------------------ run
-.ic v(phase)=0 v(vtune)=${vmid} v(in)=${vmid}
+.ic v(phase)=0 v(vtune)=${vmid} v(in)=${vmid} v(varactor)=${vmid}
 .option method=trap interp
 .save v(phase) v(vtune) v(t4a) v(t3a) v(t2a) v(t1a) v(t0a) v(b2a) v(b1a) v(b0a)
 + v(locka) v(forcea)

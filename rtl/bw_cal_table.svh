@@ -6,12 +6,13 @@
 // positive step (the nominal phase error with the loop's noise folded in),
 // indexed by read offset from -CAL_WINDOW to +CAL_WINDOW around CAL_TZC.
 // CAL_TZC is the window centre, 10 cycles after the zero crossing.
-// Loop of the table: drawn filter, pump law at code 16, Kv 248.2 MHz/V,
-// control-port pole 15.0 MHz.
+// Loop of the table: drawn filter, pump law at code 16, Kv 265.2 MHz/V,
+// control-port pole 24.8 MHz, of the varactor port's
+// 4.08 kOhm and 1.57 pF on vtune.
 
 localparam int CAL_STEP_FRAC      = 131072;
 localparam int CAL_M_CYCLES       = 24;
-localparam int CAL_TZC            = 67;
+localparam int CAL_TZC            = 62;
 localparam int CAL_WINDOW         = 15;
 localparam int CAL_PERIOD         = 128;
 localparam int CAL_WARMUP         = 3;
@@ -25,37 +26,37 @@ localparam logic [79:0] CAL_SCHEDULE = 80'h22222211110000000000;
 
 function automatic logic signed [23:0] cal_predicted(input logic [4:0] offset);
   case (offset)
-    5'd0  : cal_predicted = -24'sd18425;
-    5'd1  : cal_predicted = -24'sd14165;
-    5'd2  : cal_predicted = -24'sd9864;
-    5'd3  : cal_predicted = -24'sd6000;
-    5'd4  : cal_predicted = -24'sd2392;
-    5'd5  : cal_predicted =  24'sd1321;
-    5'd6  : cal_predicted =  24'sd5462;
-    5'd7  : cal_predicted =  24'sd9007;
-    5'd8  : cal_predicted =  24'sd12169;
-    5'd9  : cal_predicted =  24'sd15453;
-    5'd10 : cal_predicted =  24'sd18767;
-    5'd11 : cal_predicted =  24'sd21239;
-    5'd12 : cal_predicted =  24'sd24122;
-    5'd13 : cal_predicted =  24'sd26994;
-    5'd14 : cal_predicted =  24'sd29395;
-    5'd15 : cal_predicted =  24'sd32271;
-    5'd16 : cal_predicted =  24'sd34043;
-    5'd17 : cal_predicted =  24'sd36858;
-    5'd18 : cal_predicted =  24'sd38661;
-    5'd19 : cal_predicted =  24'sd40643;
-    5'd20 : cal_predicted =  24'sd42437;
-    5'd21 : cal_predicted =  24'sd44314;
-    5'd22 : cal_predicted =  24'sd45679;
-    5'd23 : cal_predicted =  24'sd47310;
-    5'd24 : cal_predicted =  24'sd49079;
-    5'd25 : cal_predicted =  24'sd50192;
-    5'd26 : cal_predicted =  24'sd51285;
-    5'd27 : cal_predicted =  24'sd52568;
-    5'd28 : cal_predicted =  24'sd53679;
-    5'd29 : cal_predicted =  24'sd54645;
-    5'd30 : cal_predicted =  24'sd55349;
+    5'd0  : cal_predicted = -24'sd17430;
+    5'd1  : cal_predicted = -24'sd13896;
+    5'd2  : cal_predicted = -24'sd10367;
+    5'd3  : cal_predicted = -24'sd7029;
+    5'd4  : cal_predicted = -24'sd3820;
+    5'd5  : cal_predicted = -24'sd816;
+    5'd6  : cal_predicted =  24'sd2251;
+    5'd7  : cal_predicted =  24'sd5031;
+    5'd8  : cal_predicted =  24'sd7760;
+    5'd9  : cal_predicted =  24'sd10129;
+    5'd10 : cal_predicted =  24'sd12732;
+    5'd11 : cal_predicted =  24'sd14872;
+    5'd12 : cal_predicted =  24'sd17064;
+    5'd13 : cal_predicted =  24'sd18863;
+    5'd14 : cal_predicted =  24'sd20929;
+    5'd15 : cal_predicted =  24'sd22515;
+    5'd16 : cal_predicted =  24'sd24547;
+    5'd17 : cal_predicted =  24'sd25816;
+    5'd18 : cal_predicted =  24'sd27349;
+    5'd19 : cal_predicted =  24'sd28902;
+    5'd20 : cal_predicted =  24'sd30074;
+    5'd21 : cal_predicted =  24'sd31322;
+    5'd22 : cal_predicted =  24'sd32257;
+    5'd23 : cal_predicted =  24'sd33209;
+    5'd24 : cal_predicted =  24'sd34312;
+    5'd25 : cal_predicted =  24'sd35671;
+    5'd26 : cal_predicted =  24'sd36343;
+    5'd27 : cal_predicted =  24'sd36990;
+    5'd28 : cal_predicted =  24'sd37830;
+    5'd29 : cal_predicted =  24'sd38280;
+    5'd30 : cal_predicted =  24'sd39168;
     default: cal_predicted = 24'sd0;
   endcase
 endfunction

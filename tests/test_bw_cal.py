@@ -44,17 +44,33 @@ def test_nominal_loop_shape(loop):
     assert 150e6 <= loop.kv <= 350e6
 
 
-# The plan's crossover leaves out the oscillator's control port.
-def test_planned_crossover_without_port_pole():
-    crossover = cal_table.tuned_loop(port_pole=1e12).closed_loop()[2]
-    assert crossover == pytest.approx(0.88e6, rel=0.05)
+def test_port_load_by_nodal_analysis(loop):
+    freq = 2e6
+    s = 2j * np.pi * freq
+    conductance = np.array([
+        [1 / loop.r + s * loop.c2 + 1 / loop.r3, -1 / loop.r, -1 / loop.r3, 0],
+        [-1 / loop.r, 1 / loop.r + s * loop.c1, 0, 0],
+        [-1 / loop.r3, 0, 1 / loop.r3 + s * loop.c3 + 1 / loop.rl, -1 / loop.rl],
+        [0, 0, -1 / loop.rl, 1 / loop.rl + s * loop.cl]])
+    varactor = np.linalg.solve(conductance, np.array([1, 0, 0, 0], dtype=complex))[3]
+    assert loop.transimpedance(freq) == pytest.approx(varactor, rel=1e-9)
 
 
-def test_port_pole_phase(loop):
-    bare = replace(loop, port_pole=1e12)
-    lost = np.angle(bare.open_loop(1.5e6), deg=True) - np.angle(loop.open_loop(1.5e6), deg=True)
-    assert lost == pytest.approx(np.degrees(np.arctan(1.5e6 / cal_table.PORT_POLE_HZ)), abs=0.01)
-    assert cal_table.PORT_POLE_HZ == 15e6
+def test_port_load_costs_more_than_its_pole(loop):
+    pole = cal_table.port_pole(loop)
+    assert pole == pytest.approx(1 / (2 * np.pi * loop.rl * loop.cl))
+    buffered = replace(loop, cl=0.0, port_pole=pole)
+    assert loop.closed_loop()[1] > buffered.closed_loop()[1] + 0.05
+
+
+def test_plant_shares_charge_with_the_port(loop):
+    # 1 V on C2 with no loop gain ends shared over every capacitor, cl included
+    plant = cal_table.Plant(loop, gain=0.0)
+    plant.state[1] = 1.0
+    for _ in range(3000):
+        plant.state = plant.ad @ plant.state
+    shared = loop.c2 / (loop.c1 + loop.c2 + loop.c3 + loop.cl)
+    assert plant.state[:4] == pytest.approx([shared] * 4, rel=1e-6)
 
 
 def test_pump_currents_by_code(loop):
@@ -68,11 +84,10 @@ def test_pump_currents_by_code(loop):
     assert abs(ratio) == pytest.approx(310 / 320)
 
 
-@pytest.mark.xfail(reason="listed miss: the drawn filter gives about 54.5 degrees of margin without the port pole "
-                          "and 51.4 with it, against the plan's 57 to 60", strict=False)
 def test_nominal_loop_margin(loop):
-    margin = loop.closed_loop()[3]
-    assert 55 <= margin <= 61
+    bandwidth, peaking, _, margin = loop.closed_loop()
+    assert margin >= 57
+    assert peaking <= 1.5
 
 
 def test_held_step_never_crosses_zero(loop):
@@ -228,7 +243,7 @@ def test_negative_step_converges(table):
 # ----------------------------------------------------------------------
 def nominal_plant(loop, **changes):
     plant = {"r": loop.r, "c1": loop.c1, "c2": loop.c2, "r3": loop.r3, "c3": loop.c3,
-             "icp_a": list(loop.pump), "kv_hz_v": loop.kv, "port_pole_hz": loop.port_pole}
+             "icp_a": list(loop.pump), "kv_hz_v": loop.kv, "rl": loop.rl, "cl": loop.cl}
     plant.update(changes)
     return plant
 
@@ -249,12 +264,42 @@ def test_draws_cover_channels_and_signs(draws):
 
 
 def test_draws_land_near_target(draws, loop):
+    spreads = dict(cal_table.PASSIVE_SPREADS)
     for draw in draws:
         assert abs(draw["bw_hz"] / 1.5e6 - 1) <= 0.10
         assert abs(draw["code"] - draw["ideal_code"]) <= 1
-        at_code = replace(loop, n=draw["n"]).closed_loop(code=draw["code"])
+        plant = cal_table.spread_plant(nominal_plant(loop), spreads[draw["passives"]])
+        at_code = cal_table._plant_loop(plant, draw["n"]).closed_loop(draw["gain"], draw["code"])
         assert draw["bw_hz"] == pytest.approx(at_code[0], rel=1e-9)
         assert draw["peaking_db"] == pytest.approx(at_code[1], rel=1e-9)
+
+
+def test_draws_cover_gain_and_passives(draws):
+    assert all(0.6 <= draw["gain"] <= 1.8 for draw in draws)
+    assert max(draw["gain"] for draw in draws) - min(draw["gain"] for draw in draws) > 0.6
+    assert [draw["passives"] for draw in draws[:6]] == ["corner", "low", "high"] * 2
+
+
+def test_draw_gain_counts_against_the_design(loop):
+    # a plant with twice the design Kv draws its Kv at half the design gain
+    fast = cal_table.calibration_draws(nominal_plant(loop, kv_hz_v=2 * loop.kv), 6, seed=4)
+    for draw in fast:
+        assert 0.6 <= draw["design_gain"] <= 1.8
+        assert draw["gain"] == pytest.approx(draw["design_gain"] / 2, rel=1e-6)
+    assert cal_table.plant_gain(nominal_plant(loop, kv_hz_v=0.8 * loop.kv), 26.5) == pytest.approx(0.8, rel=1e-6)
+
+
+def test_spread_is_taken_from_the_design(loop):
+    # a plant already 10 % high goes to 10 % low of the drawn filter, not of itself
+    high = cal_table.spread_plant(nominal_plant(loop), 1.1)
+    low = cal_table.spread_plant(high, 0.9)
+    for key in ("r", "r3", "rl"):
+        assert high[key] == pytest.approx(1.1 * getattr(loop, key))
+        assert low[key] == pytest.approx(0.9 * getattr(loop, key))
+    for key in ("c1", "c2", "c3", "cl"):
+        assert low[key] == pytest.approx(0.9 * getattr(loop, key))
+    assert low["icp_a"][16] == pytest.approx(loop.pump[16] / 0.9)
+    assert cal_table.spread_plant(high, None) == high
 
 
 @pytest.mark.parametrize("scale", [0.9, 1.1])
@@ -262,6 +307,20 @@ def test_draws_hold_bandwidth_with_filter_corners(scale, loop):
     changes = {key: getattr(loop, key) * scale for key in ("r", "c1", "c2", "r3", "c3")}
     for draw in cal_table.calibration_draws(nominal_plant(loop, **changes), 8, seed=6):
         assert abs(draw["bw_hz"] / 1.5e6 - 1) <= 0.10
+
+
+# M2 with the load of M1: R and C 10 % low, loop gain 0.6 to 1.8, the port at
+# its heaviest (ss, 125 C). The filter before the load gave 45 of 200 draws
+# over 2 dB with a buffered 20.5 MHz pole.
+def test_review_case_low_passives_with_the_load(loop):
+    plant = nominal_plant(loop, rl=4.55e3, cl=1.71e-12)
+    plant.update({key: getattr(loop, key) * 0.9 for key in ("r", "c1", "c2", "r3", "c3")})
+    plant["icp_a"] = [current / 0.9 for current in loop.pump]
+    draws = cal_table.calibration_draws(plant, 200, seed=2029, spreads=(("low", None),))
+    peaking = [draw["peaking_db"] for draw in draws]
+    assert sum(value > 2.0 for value in peaking) == 0
+    assert max(peaking) <= 1.7
+    assert all(abs(draw["bw_hz"] / 1.5e6 - 1) <= 0.10 for draw in draws)
 
 
 def test_draws_repeat_with_seed(loop):
@@ -288,7 +347,9 @@ def test_draws_take_kv_at_the_channel(loop):
     {"icp_a": [160e-6] * 31},
     {"icp_a": [160e-6] * 31 + [0.0]},
     {"kv_hz_v": "fast"},
-    {"port_pole_hz": 0.0},
+    {"cl": 0.0},
+    {"rl": -4e3},
+    {"port_pole_hz": 20e6},
 ])
 def test_draws_reject_garbled_plant(change, loop):
     with pytest.raises((ValueError, TypeError)):
@@ -297,7 +358,7 @@ def test_draws_reject_garbled_plant(change, loop):
 
 def test_draws_reject_missing_key(loop):
     plant = nominal_plant(loop)
-    del plant["port_pole_hz"]
+    del plant["rl"]
     with pytest.raises(KeyError):
         cal_table.calibration_draws(plant, 1, seed=1)
 

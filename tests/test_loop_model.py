@@ -14,6 +14,7 @@ import numpy as np
 import pytest
 
 REPO = Path(__file__).resolve().parent.parent
+CASES = REPO / "tests" / "cases"
 sys.path.insert(0, str(REPO / "benches"))
 sys.path.insert(0, str(REPO / "model"))
 import loop_model as model  # noqa: E402
@@ -275,37 +276,145 @@ def test_read_run_and_codes(tmp_path):
 # Filter fit
 # ------------------------------------------------------------------
 
+LOADED = {"r": 4.3e3, "c1": 240e-12, "c2": 5.5e-12, "r3": 3.3e3, "c3": 2.2e-12, "rl": 4.5e3, "cl": 1.7e-12}
+
+
 def test_filter_fit_recovers_network():
-    known = {"r": 4.3e3, "c1": 200e-12, "c2": 11.5e-12, "r3": 4.1e3, "c3": 5.5e-12}
+    known = {key: LOADED[key] for key in model.FILTER_KEYS}
     freq = np.logspace(4, 8, 41)
     z_in, z_tune = model.filter_response(freq, **known)
-    fitted = model.fit_filter(freq, z_in, z_tune)
+    fitted, error = model.fit_filter(freq, z_in, z_tune)
+    assert set(fitted) == set(known)
     for name, value in known.items():
         assert fitted[name] == pytest.approx(value, rel=1e-4)
+    assert error < 1e-6
+
+
+def test_filter_fit_recovers_the_port_load():
+    freq = np.logspace(4, 8, 41)
+    fitted, error = model.fit_filter(freq, *model.filter_response(freq, **LOADED))
+    for name, value in LOADED.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-4)
+    assert error < 1e-6
+
+
+def test_loaded_response_by_nodal_analysis():
+    freq = 3e6
+    s = 2j * np.pi * freq
+    v = LOADED
+    conductance = np.array([
+        [1 / v["r"] + s * v["c2"] + 1 / v["r3"], -1 / v["r"], -1 / v["r3"], 0],
+        [-1 / v["r"], 1 / v["r"] + s * v["c1"], 0, 0],
+        [-1 / v["r3"], 0, 1 / v["r3"] + s * v["c3"] + 1 / v["rl"], -1 / v["rl"]],
+        [0, 0, -1 / v["rl"], 1 / v["rl"] + s * v["cl"]]])
+    nodes = np.linalg.solve(conductance, np.array([1, 0, 0, 0], dtype=complex))
+    z_in, z_tune, z_varactor = model.filter_response(np.array([freq]), **LOADED)
+    assert z_in[0] == pytest.approx(nodes[0], rel=1e-9)
+    assert z_tune[0] == pytest.approx(nodes[2], rel=1e-9)
+    assert z_varactor[0] == pytest.approx(nodes[3], rel=1e-9)
+    numerator, denominator = model.filter_polynomials(**LOADED)
+    assert np.polyval(numerator, s) / np.polyval(denominator, s) == pytest.approx(nodes[3], rel=1e-9)
+
+
+def test_filter_fit_fails_over_tolerance():
+    freq = np.logspace(4, 8, 41)
+    z_in, z_tune, z_varactor = model.filter_response(freq, **LOADED)
+
+    # a second pole in the port that the R-C load cannot follow
+    bent = z_varactor / (1 + 1j * freq / 30e6)
+    with pytest.raises(model.ModelFailure, match="does not fit"):
+        model.fit_filter(freq, z_in, z_tune, bent)
+    assert model.fit_filter(freq, z_in, z_tune, bent, tolerance=1.0)[1] > model.FIT_TOLERANCE
 
 
 def test_filter_fit_rejects_garbled():
-    known = {"r": 4.3e3, "c1": 200e-12, "c2": 11.5e-12, "r3": 4.1e3, "c3": 5.5e-12}
     freq = np.logspace(4, 8, 41)
-    z_in, z_tune = model.filter_response(freq, **known)
+    z_in, z_tune, z_varactor = model.filter_response(freq, **LOADED)
     with pytest.raises(model.ModelFailure):
-        model.fit_filter(freq[:3], z_in[:3], z_tune[:3])
-    broken = z_tune.copy()
+        model.fit_filter(freq[:3], z_in[:3], z_tune[:3], z_varactor[:3])
+    broken = z_varactor.copy()
     broken[5] = np.nan
     with pytest.raises(model.ModelFailure):
-        model.fit_filter(freq, z_in, broken)
+        model.fit_filter(freq, z_in, z_tune, broken)
     with pytest.raises(model.ModelFailure):
-        model.fit_filter(freq, z_in, -z_tune)
+        model.fit_filter(freq, z_in, -z_tune, z_varactor)
+    with pytest.raises(model.ModelFailure):
+        model.fit_filter(freq, z_in, z_tune, z_varactor[:-1])
 
 
-def test_lock_point_picks_band_nearest_vmid():
-    bands = {band: {"fc": 4.2e9 - 80e6 * band, "kv": 200e6, "kq": 0.0, "kc": 0.0} for band in range(8)}
-    band, vtune = model.lock_point(bands, 4.0e9)
-    assert band in (2, 3)
-    assert vtune == pytest.approx(0.6 + (4.0e9 - bands[band]["fc"]) / 200e6, abs=1e-3)
-    assert abs(vtune - model.VMID_V) <= 0.2 + 1e-3
+def filter_rows(freq, responses):
+    rows = []
+    for k, value in enumerate(freq):
+        fields = []
+        for response in responses:
+            fields += [value, response[k].real, response[k].imag]
+        rows.append(" ".join(f"{field:.10e}" for field in fields))
+    return "\n".join(rows) + "\n"
+
+
+def test_filter_data_from_file(tmp_path):
+    freq = np.logspace(4, 8, 41)
+    responses = model.filter_response(freq, **LOADED)
+
+    # the run holds in through HOLD_OHM, so its file carries the hold in parallel
+    held = [response / (1 + responses[0] / model.HOLD_OHM) for response in responses]
+    path = tmp_path / "filter.txt"
+    path.write_text(filter_rows(freq, held))
+    fitted, _ = model.fit_filter(*model.read_filter_data(path))
+    for name, value in LOADED.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-4)
+
+
+def test_filter_data_missing_or_garbled(tmp_path):
+    with pytest.raises(model.ModelFailure, match="missing"):
+        model.read_filter_data(tmp_path / "absent.txt")
     with pytest.raises(model.ModelFailure):
-        model.lock_point(bands, 5.0e9)
+        model.read_filter_data(CASES / "loaded_filter_garbled.txt")
+    with pytest.raises(model.ModelFailure):
+        model.read_filter_data(CASES / "loaded_filter_short.txt")
+
+
+def test_loaded_loop_reduces_to_the_port_pole():
+    bare = {key: LOADED[key] for key in model.FILTER_KEYS}
+    pole_hz = 20e6
+
+    # a port with a vanishing load gives the buffered pole alone
+    light = dict(bare, cl=1e-20, rl=1 / (2 * np.pi * pole_hz * 1e-20))
+    freq = np.logspace(4, 8, 201)
+    args = (160e-6, 250e6, 26.67)
+    assert np.allclose(model.closed_loop(freq, *args, light), model.closed_loop(freq, *args, bare, pole_hz),
+                       rtol=1e-6)
+    loaded = model.loop_figures(*args, LOADED)
+    buffered = model.loop_figures(*args, bare, port_pole_hz=1 / (2 * np.pi * LOADED["rl"] * LOADED["cl"]))
+    assert loaded["peaking_db"] > buffered["peaking_db"] + 0.05
+    assert loaded["margin_deg"] < buffered["margin_deg"]
+
+
+def test_port_given_twice_fails():
+    freq = np.logspace(4, 8, 11)
+    with pytest.raises(model.ModelFailure, match="twice"):
+        model.closed_loop(freq, 160e-6, 250e6, 26.67, LOADED, 20e6)
+    with pytest.raises(model.ModelFailure, match="twice"):
+        model.model_error_pct(np.linspace(0, 1e-6, 11), np.zeros(11), 160e-6, 250e6, 26.67, LOADED,
+                              port_pole_hz=20e6)
+    with pytest.raises(model.ModelFailure):
+        model.closed_loop(freq, 160e-6, 250e6, 26.67, dict(LOADED, cl=None))
+    half = {key: value for key, value in LOADED.items() if key != "rl"}
+    with pytest.raises(model.ModelFailure):
+        model.closed_loop(freq, 160e-6, 250e6, 26.67, half)
+
+
+def test_loaded_filter_deck_keeps_the_bench_circuit(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n"
+                               for cell in ("vco", "div23_cml", "obuf", "bias", "lf", "vreg", "coil_pi")))
+    deck = model.loaded_filter_deck(header, netlist, "filter.txt")
+    assert "Ipump 0 in dc 0 ac 1" in deck
+    assert model.HOLD_LINE in deck
+    assert f"vtunes 0 {model.LOAD_VTUNE_V}" in deck
+    assert "wrdata filter.txt v(in) v(vtune) varactor" in deck
 
 
 # ------------------------------------------------------------------
@@ -475,12 +584,17 @@ wrdata table.txt v(icp)
 
 def test_verilog_a_parameters_need_the_port():
     filt, _ = textbook_filter(0.707)
+    filt = dict(filt, rl=4e3, cl=1.6e-12)
     bands = {band: {"fc": 4e9, "kv": 2e8, "kq": 0.0, "kc": 0.0} for band in range(8)}
     corner = {"bands": bands, "filter": filt, "port_pole_hz": 12e6, "force_switch_ohm": 80.0}
-    assert model.verilog_a_parameters(corner)["vco_behav"]["fport"] == 12e6
-    assert model.verilog_a_parameters(corner)["lf_behav"]["rsw"] == 80.0
+    params = model.verilog_a_parameters(corner)
+    assert "fport" not in params["vco_behav"]
+    assert params["lf_behav"]["rl"] == 4e3 and params["lf_behav"]["cl"] == 1.6e-12
+    assert params["lf_behav"]["rsw"] == 80.0
     with pytest.raises(model.ModelFailure):
-        model.verilog_a_parameters(dict(corner, port_pole_hz=None))
+        model.verilog_a_parameters(dict(corner, filter={key: filt[key] for key in model.FILTER_KEYS}))
+    with pytest.raises(model.ModelFailure):
+        model.verilog_a_parameters(dict(corner, filter=dict(filt, cl=None)))
     with pytest.raises(model.ModelFailure):
         model.verilog_a_parameters(dict(corner, force_switch_ohm=None))
     with pytest.raises(KeyError):
@@ -508,6 +622,25 @@ def test_channel_of_draw():
 def draw(n, bw_mhz, peaking, sign=1, code=16):
     return {"n": n, "frac": n - int(n), "bw_hz": bw_mhz * 1e6, "peaking_db": peaking,
             "step_sign": sign, "dither_seed": int(n * 1000), "code": code}
+
+
+def fake_corner():
+    bands = {band: {"fc": 4.0e9, "kv": 2.5e8, "kq": 0.0, "kc": 0.0} for band in range(8)}
+    pump = {"icp_a": [5e-6 * (16 + (code & 15)) * (1 + (code >> 4)) for code in range(32)]}
+    filt = {"r": 3.9e3, "c1": 220e-12, "c2": 5e-12, "r3": 3e3, "c3": 2e-12, "rl": 4.08e3, "cl": 1.57e-12}
+    return {"bands": bands, "pump": pump, "filter": filt, "port_pole_hz": 24.8e6}
+
+
+def test_plant_calibrations_keep_the_channel_at_gain_one():
+    picked = [{"n": 26.25, "frac": 0.25, "dither_seed": 12, "gain": 0.6, "passives": "low"},
+              {"n": 26 + 0xAAAAB / 2**20, "frac": 0xAAAAB, "dither_seed": 2024}]
+    found = model.plant_calibrations(fake_corner(), picked)
+    assert [draw["n"] for draw in found] == pytest.approx([26.25, 26 + 0xAAAAB / 2**20])
+    assert [draw["step_sign"] for draw in found] == [1, -1]
+    assert all(draw["gain"] == 1.0 and draw["passives"] == "corner" for draw in found)
+    assert all(abs(draw["code"] - draw["ideal_code"]) <= 2 for draw in found)
+    with pytest.raises(model.ModelFailure):
+        model.plant_calibrations(dict(fake_corner(), filter={"r": 3.9e3}), picked)
 
 
 def test_pick_runs_puts_the_worst_first_in_both_orders():

@@ -54,8 +54,8 @@ def test_changed_schematic_changes_netlist(tmp_path):
             (copy / path.name).write_text(path.read_text())
     lf = copy / "lf.sch"
     text = lf.read_text()
-    assert "name=R3 w=2u l=34.5u" in text
-    lf.write_text(text.replace("name=R3 w=2u l=34.5u", "name=R3 w=2u l=17u"))
+    assert "name=R3 w=2u l=23u" in text
+    lf.write_text(text.replace("name=R3 w=2u l=23u", "name=R3 w=2u l=17u"))
     environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PDK="ihp-sg13g2")
     run = subprocess.run(["bash", str(copy / "netlist.sh")], capture_output=True, text=True, env=environment)
     assert run.returncode == 0, run.stderr

@@ -97,6 +97,40 @@ def test_filter_rejects_missing_value():
         nb.filter_transimpedance(1e6, **{**FILTER, "r": "3.9k"})
 
 
+PORT = {"rl": 4.55e3, "cl": 1.71e-12}
+
+
+def test_loaded_filter_by_nodal_analysis():
+    v = {**FILTER, **PORT}
+    s = 2j * math.pi * 3e6
+    conductance = np.array([
+        [1 / v["r"] + s * v["c2"] + 1 / v["r3"], -1 / v["r"], -1 / v["r3"], 0],
+        [-1 / v["r"], 1 / v["r"] + s * v["c1"], 0, 0],
+        [-1 / v["r3"], 0, 1 / v["r3"] + s * v["c3"] + 1 / v["rl"], -1 / v["rl"]],
+        [0, 0, -1 / v["rl"], 1 / v["rl"] + s * v["cl"]]])
+    varactor = np.linalg.solve(conductance, np.array([1, 0, 0, 0], dtype=complex))[3]
+    assert nb.filter_transimpedance(3e6, **v) == pytest.approx(varactor, rel=1e-9)
+
+    # Thevenin: any source inside the filter reaches the varactor through loaded_port
+    freq = np.logspace(3, 9, 13)
+    through = nb.filter_transimpedance(freq, **FILTER) * nb.loaded_port(freq, v)
+    assert np.allclose(through, nb.filter_transimpedance(freq, **v), rtol=1e-9)
+    # at low frequency the port only shares the filter's charge
+    total = FILTER["c1"] + FILTER["c2"] + FILTER["c3"]
+    assert abs(nb.loaded_port(np.array([10.0]), v)[0]) == pytest.approx(total / (total + PORT["cl"]), rel=1e-6)
+    with pytest.raises(nb.BudgetFailure):
+        nb.filter_transimpedance(1e6, **FILTER, rl=4e3)
+
+
+def test_loaded_loop_ignores_the_pole():
+    freq = np.logspace(4, 8, 9)
+    v = {**FILTER, **PORT}
+    loop = nb.open_loop(freq, 160e-6, 250e6, nb.N_DIVIDE, v, 1e6)
+    assert np.allclose(loop, nb.open_loop(freq, 160e-6, 250e6, nb.N_DIVIDE, v, FAR_POLE_HZ))
+    bare = nb.open_loop(freq, 160e-6, 250e6, nb.N_DIVIDE, FILTER, FAR_POLE_HZ)
+    assert np.angle(loop[5]) < np.angle(bare[5]) - 0.05
+
+
 def test_high_and_low_pass_shapes():
     icp, kv, n = 160e-6, 250e6, nb.N_DIVIDE
     total = FILTER["c1"] + FILTER["c2"] + FILTER["c3"]

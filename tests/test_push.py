@@ -101,6 +101,14 @@ def test_loop_factor_carries_the_port_pole():
     assert slow == pytest.approx(abs(1 / (1 + loop)), rel=1e-6)
 
 
+def test_loaded_filter_takes_its_pole_once():
+    loaded = {**FILTER, "rl": 4.0e3, "cl": 1.6e-12}
+    corner = {"pump": PUMP, "filter": loaded}
+    factor, code, _ = push.loop_factor(corner, KV, N, 1.1e6)
+    loop = loop_model.open_loop(np.array([push.RIPPLE_HZ]), PUMP["icp_a"][code], KV, N, loaded)[0]
+    assert factor == pytest.approx(abs(1 / (1 + loop)), rel=1e-6)
+
+
 def test_pump_without_a_current_table_fails():
     with pytest.raises(push.PushFailure, match="icp_a"):
         push.loop_factor({"pump": {"iu": 5e-6}, "filter": FILTER}, KV, N, 20e6)
