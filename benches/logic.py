@@ -6,6 +6,8 @@
 # (tests/rtl/loop_standin.sv). The ngspice loop with d_cosim was not used,
 # because one start-up to lock (about 36 us at 4 GHz) takes far longer than
 # the few minutes a case may take on one core.
+import importlib.util
+import math
 import os
 import re
 import shutil
@@ -17,25 +19,40 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 BENCHES = ROOT / "tests" / "rtl"
+GENERATOR = ROOT / "model" / "cal_table.py"
 
 # The two near_band words put the target 15 MHz above and below the
-# midpoint between bands 4 and 3 (4.0325 and 4.0025 GHz).
-# case, gain, seed, trim tolerance, frequency word
+# midpoint between bands 4 and 3 (4.0325 and 4.0025 GHz). false_lock is the
+# dead pump of M3: as built, with step 5's rules alone, and with the count
+# rule alone, where it locks and the restart limit must still trip (M4).
+# case, gain, seed, trim tolerance, frequency word, further arguments
 CASES = [
-    ("latency",   1.0, 0, 0, None),
-    ("nominal",   1.0, 0, 0, None),
-    ("nominal",   1.0, 1, 0, None),
-    ("nominal",   1.0, 2, 0, None),
-    ("gain",      0.7, 3, 1, None),
-    ("gain",      1.6, 4, 1, None),
-    ("cal_limit", 0.4, 0, 0, None),
-    ("retune",    1.0, 0, 1, None),
-    ("ref_loss",  1.0, 0, 1, None),
-    ("lock_loss", 1.0, 0, 1, None),
-    ("near_band", 1.0, 0, 1, "01AE2222"),
-    ("near_band", 1.0, 0, 1, "01AAEEEF"),
-    ("dead_pump", 1.0, 0, 0, None),
+    ("latency",    1.0, 0, 0, None, ()),
+    ("nominal",    1.0, 0, 0, None, ()),
+    ("nominal",    1.0, 1, 0, None, ()),
+    ("nominal",    1.0, 2, 0, None, ()),
+    ("gain",       0.7, 3, 1, None, ()),
+    ("gain",       1.6, 4, 1, None, ()),
+    ("cal_limit",  0.4, 0, 0, None, ()),
+    ("retune",     1.0, 0, 1, None, ()),
+    ("ref_loss",   1.0, 0, 1, None, ()),
+    ("lock_loss",  1.0, 0, 1, None, ()),
+    ("near_band",  1.0, 0, 1, "01AE2222", ()),
+    ("near_band",  1.0, 0, 1, "01AAEEEF", ()),
+    ("dead_pump",  1.0, 0, 0, None, ()),
+    ("false_lock", 1.0, 0, 0, None, ()),
+    ("false_lock", 1.0, 0, 0, None, ("+step5_only",)),
+    ("false_lock", 1.0, 0, 0, None, ("+count_only",)),
+    ("slip",       1.0, 0, 1, None, ()),
+    ("cal_refuse", 1.0, 0, 0, None, ()),
 ]
+
+# Oscillator offsets in ppm for the two-sided window (pump cut as it starts)
+# and for a held lock (pump cut in lock). The window must refuse the 800 ppm
+# of M3 on both sides.
+WINDOW_OFFSETS = (-800, -400, -200, -100, -70, -50, -25, 0, 25, 50, 100, 200, 400, 800)
+HELD_OFFSETS   = (-200, 200)
+REFUSE_PPM     = 800
 
 
 def fail(message):
@@ -53,11 +70,55 @@ def table_loop(path=RTL / "bw_cal_table.svh"):
     return float(kv.group(1)) * 1e6, float(port.group(1)) * 1e6
 
 
+def table_filter(path=GENERATOR):
+    """Filter and varactor port of the loop the table is made from, as the stand-in's plusargs.
+
+    The values are the generator's own Loop defaults. Without a port load (cl) the stand-in
+    keeps the buffered port pole given by +port."""
+    try:
+        spec = importlib.util.spec_from_file_location("cal_table", path)
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        loop = module.Loop()
+        values = {"r1": loop.r, "c1": loop.c1, "c2": loop.c2, "r3": loop.r3, "c3": loop.c3}
+        if getattr(loop, "cl", 0.0) > 0.0:
+            values.update(rl=loop.rl, cl=loop.cl)
+    except Exception as error:
+        fail(f"the loop of the calibration table cannot be read from {path}: {error}")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+               for value in values.values()):
+        fail(f"the loop of the calibration table has an unusable value: {values}")
+    return [f"+{name}={value:.6g}" for name, value in values.items()]
+
+
 def compile_bench(top, sources, image):
     run = subprocess.run(["iverilog", "-g2012", "-I", str(RTL), "-s", top, "-o", str(image)]
                          + [str(path) for path in sources], capture_output=True, text=True)
     if run.returncode != 0:
         fail(f"{top} does not compile\n{run.stdout}{run.stderr}")
+
+
+def window_figures(results):
+    """Largest offset the two-sided window passes and smallest it refuses, on each side."""
+    figures = {}
+    for side, sign in (("slow", -1), ("fast", 1)):
+        passed = [abs(offset) for offset, refused in results if offset * sign > 0 and not refused]
+        refused = [abs(offset) for offset, refused in results if offset * sign > 0 and refused]
+        figures[f"lock_window_{side}_pass_ppm"] = max(passed, default=0)
+        figures[f"lock_window_{side}_refuse_ppm"] = min(refused, default=None)
+    return figures
+
+
+def parse_window(output):
+    """True when the two-sided window refused the offset, None without a result."""
+    match = re.search(r"result lock_ppm offset \S+ two-sided\s+(passes|refuses) faults", output)
+    return None if not match else match.group(1) == "refuses"
+
+
+def parse_held(output):
+    """Whether a held lock dropped and after how many us, None without a result."""
+    match = re.search(r"result held_ppm offset \S+ lock dropped (\d) after ([0-9.]+) us", output)
+    return None if not match else (int(match.group(1)) == 1, float(match.group(2)))
 
 
 def simulate(image, arguments, folder):
@@ -81,13 +142,21 @@ def main():
     failures = 0
     checks = 0
     kv, port = table_loop()
-    for name, gain, seed, tolerance, word in CASES:
+    loop = table_filter()
+    runs = list(CASES)
+    runs += [("lock_ppm", 1.0, 0, 0, None, (f"+offset={offset}",)) for offset in WINDOW_OFFSETS]
+    runs += [("held_ppm", 1.0, 0, 1, None, (f"+offset={offset}",)) for offset in HELD_OFFSETS]
+    window = []
+    held = {}
+    for name, gain, seed, tolerance, word, extra in runs:
         arguments = [f"+case={name}", f"+gain={gain}", f"+seed={seed}", f"+tolerance={tolerance}",
-                     f"+kv={kv}", f"+port={port}"]
+                     f"+kv={kv}", f"+port={port}"] + loop + list(extra)
         label = f"{name} gain {gain} seed {seed}"
         if word:
             arguments.append(f"+word={word}")
             label += f" word {word}"
+        if extra:
+            label += " " + " ".join(argument.lstrip("+") for argument in extra)
         output = simulate(loop_image, arguments, folder)
         (folder / f"loop_{label.replace(' ', '_')}.log").write_text(output)
         for line in output.splitlines():
@@ -98,6 +167,33 @@ def main():
             fail(f"no summary from case {name}")
         checks += int(summary.group(1))
         failures += int(summary.group(2))
+        # A sweep point without its result is a failed check, and its figure stays unmade.
+        if name in ("lock_ppm", "held_ppm"):
+            offset = float(extra[0].split("=")[1])
+            result = parse_window(output) if name == "lock_ppm" else parse_held(output)
+            checks += 1
+            if result is None:
+                failures += 1
+                print(f"{label}: check FAIL no {name} result")
+            elif name == "lock_ppm":
+                window.append((offset, result))
+            else:
+                held[offset] = result
+
+    # what the lock rules tell, in ppm
+    figures = window_figures(window)
+    if len(window) < len(WINDOW_OFFSETS):
+        figures = {name: None for name in figures}
+    for side in ("slow", "fast"):
+        checks += 1
+        if figures[f"lock_window_{side}_refuse_ppm"] is None \
+                or figures[f"lock_window_{side}_refuse_ppm"] > REFUSE_PPM:
+            failures += 1
+            print(f"check FAIL the two-sided window passes {REFUSE_PPM} ppm {side}")
+    for offset in HELD_OFFSETS:
+        side = "slow" if offset < 0 else "fast"
+        dropped, after_us = held.get(float(offset), (False, 0.0))
+        figures[f"held_drop_{side}_ppm_us"] = round(abs(offset) * after_us) if dropped else None
 
     # reset test
     reset_image = folder / "tb_reset.vvp"
@@ -112,6 +208,9 @@ def main():
     print(f"checks = {checks}", file=sys.stderr)
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown.group(1)}")
+    # A figure that could not be made is printed as none, never as a number.
+    for name, value in figures.items():
+        print(f"{name} = {'none' if value is None else value}")
     # Failed checks are figures that the rows logic_bench and logic_reset judge; the bench exits
     # non-zero only when a simulation could not run or gave no summary (see fail above).
 

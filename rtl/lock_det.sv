@@ -3,47 +3,55 @@
 // ------------------------------------------------------------------
 `timescale 1ns/1ps
 
-// Lock rests on two rules, checked on every REF cycle.
+// Lock rests on a count rule and a phase rule, checked on every REF cycle.
 //
-// Count: from the moment watch rises, the FB edge count must track the
-// REF cycle count within COUNT_TOLERANCE (one edge). The count runs on
-// without a window, so a sustained error of e ppm is caught within
-// (COUNT_TOLERANCE + 1) / e REF cycles: 30 MHz at 4 GHz (7500 ppm) within
-// 270 cycles, 10 ppm within 200 000 cycles (1.33 ms).
+// Count: the FB edge count must track the REF cycle count within
+// COUNT_TOLERANCE (one edge) of a base. The base is taken when watch rises
+// and on rebase, which the sequencer raises as step 5 starts and again once
+// the bleed has moved FB clear of REF. From then on FB always follows
+// REF by 0.7 to 4.7 VCO periods, the captured count is exact, and any
+// change of the drift is reported as a slip.
 //
-// Phase: with the bleed on, FB lags REF by about 2.7 VCO periods plus the
-// modulator's own error (-2 to +2 periods), so the sign flip-flop must
-// report FB late. A cycle where it reports FB early while mash_err says
-// FB should be late by more than 2.2 periods is a phase fault. The rule
-// needs only 0.5 periods of bleed offset, so it holds at any bleed above
-// 2 % of the pump current.
+// Phase, both sides: with the bleed off, FB sits on REF plus the
+// modulator's own error. Wherever mash_err predicts FB late or early by
+// more than BOTH_LIMIT (half a period), the sign must agree. Each
+// disagreement is counted, and the sequencer fails the attempt when the
+// count passes its limit. The rule holds the phase within about a period
+// on both sides over its window, which bounds the frequency error too.
 //
-// What the rules mean in ppm: over QUALIFY_CYCLES = 512 a free-running
-// oscillator passes only within 161 ppm fast (2.2 periods of lead). The
-// slow side is bounded by the count alone (about 22 periods of lag before
-// an edge slips), which is 240 ppm over the 3500 cycles watched from the
-// start of calibration. Neither rule can tell 10 ppm within the 40 us
-// lock budget, because the sign resolves about one VCO period. The 10 ppm
-// at lock therefore rests on the loop being closed, which the phase rule
-// shows, and on the settle time. While lock is held the count keeps every
-// 200 000-cycle span within 10 ppm.
+// Phase, early side: with the bleed on, FB lags REF by about 2.7 VCO
+// periods plus the modulator's error, so the sign must report FB late. A
+// cycle where it reports FB early while mash_err says FB should be late by
+// more than 2.2 periods is a phase fault. A late FB shows here only once
+// it lags by about half a REF period, where the sign pairs it with the
+// next REF edge, and otherwise through the count.
+//
+// Neither rule can tell 10 ppm within the lock budget, because the sign
+// resolves about one VCO period and 10 ppm over step 5 is a sixth of one.
+// The offsets that the windows pass and the time a held lock takes to drop
+// are measured by the logic bench (cases lock_ppm and held_ppm).
 
 module lock_det #(
     parameter int                 QUALIFY_CYCLES  = 512,
     parameter int                 COUNT_TOLERANCE = 1,
     parameter logic signed [23:0] LEAD_LIMIT      = -24'sd32768,
+    parameter logic signed [23:0] BOTH_LIMIT      = 24'sd32768,
     parameter int                 WATCHDOG_CYCLES = 16
 ) (
     // REF domain
     input  logic               ref_clk,
     input  logic               ref_rst_n,
     input  logic               watch,
+    input  logic               rebase,
     input  logic               phase_check,
+    input  logic               both_check,
     input  logic [11:0]        fb_count,
     input  logic               sign,
     input  logic signed [23:0] mash_err,
     output logic               count_fault,
+    output logic               slip,
     output logic               phase_fault,
+    output logic [7:0]         both_faults,
     output logic               qualified,
 
     // FB domain
@@ -63,7 +71,10 @@ module lock_det #(
     logic [11:0]        difference;
     logic [11:0]        difference_base;
     logic signed [11:0] drift;
+    logic signed [11:0] drift_last;
     logic [1:0]         watch_delay;
+    logic [1:0]         rebase_delay;
+    logic [3:0]         steady;
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
@@ -71,18 +82,29 @@ module lock_det #(
             difference      <= '0;
             difference_base <= '0;
             drift           <= '0;
+            drift_last      <= '0;
             watch_delay     <= '0;
+            rebase_delay    <= '0;
+            steady          <= '0;
             count_fault     <= 1'b0;
+            slip            <= 1'b0;
         end else begin
-            ref_count   <= ref_count + 12'd1;
-            difference  <= fb_count - ref_count;
-            watch_delay <= {watch_delay[0], watch};
+            ref_count    <= ref_count + 12'd1;
+            difference   <= fb_count - ref_count;
+            watch_delay  <= {watch_delay[0], watch};
+            rebase_delay <= {rebase_delay[0], rebase};
+            steady       <= {steady[2:0], watch && !rebase};
 
             // base taken once the difference pipeline holds a watched cycle
-            if (!watch_delay[1])
+            if (!watch_delay[1] || rebase_delay[1])
                 difference_base <= difference;
             drift       <= difference - difference_base;
+            drift_last  <= drift;
+
+            // A new base moves the drift once, four cycles on, and steady
+            // holds the slip flag off over that cycle.
             count_fault <= watch && watch_delay[1] && (drift > COUNT_LIMIT || drift < -COUNT_LIMIT);
+            slip        <= watch && steady[3] && (drift != drift_last);
         end
     end
 
@@ -93,17 +115,31 @@ module lock_det #(
 
     logic                early_sign;
     logic                late_predicted;
+    logic                late_certain;
+    logic                early_certain;
     logic [RUN_BITS-1:0] run_length;
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             early_sign     <= 1'b0;
             late_predicted <= 1'b0;
+            late_certain   <= 1'b0;
+            early_certain  <= 1'b0;
             phase_fault    <= 1'b0;
+            both_faults    <= 8'd0;
         end else begin
             early_sign     <= sign;
             late_predicted <= mash_err > LEAD_LIMIT;
+            late_certain   <= mash_err > BOTH_LIMIT;
+            early_certain  <= mash_err < -BOTH_LIMIT;
             phase_fault    <= phase_check && early_sign && late_predicted;
+
+            // two-sided count, cleared outside its window
+            if (!both_check)
+                both_faults <= 8'd0;
+            else if (((early_sign && late_certain) || (!early_sign && early_certain))
+                     && both_faults != 8'hff)
+                both_faults <= both_faults + 8'd1;
         end
     end
 
@@ -112,7 +148,7 @@ module lock_det #(
             run_length <= '0;
             qualified  <= 1'b0;
         end else begin
-            if (!phase_check || phase_fault || count_fault)
+            if (!phase_check || phase_fault || count_fault || slip)
                 run_length <= '0;
             else if (run_length != RUN_BITS'(QUALIFY_CYCLES))
                 run_length <= run_length + 1'b1;

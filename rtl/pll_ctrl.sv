@@ -7,7 +7,7 @@ module pll_ctrl #(
     parameter logic [4:0]  RESET_INTEGER      = 5'd26,
     parameter logic [19:0] RESET_FRAC         = 20'hAAAAB,
     parameter logic [5:0]  RESET_M            = 6'd24,
-    parameter logic [7:0]  RESET_TZC          = 8'd67,
+    parameter logic [7:0]  RESET_TZC          = 8'd62,
     parameter logic [3:0]  RESET_WINDOW       = 4'd15,
     parameter logic        RESET_HALF         = 1'b0,
     parameter int          START_CYCLES       = 300,
@@ -17,10 +17,14 @@ module pll_ctrl #(
     parameter int          ACQUIRE_CYCLES     = 750,
     parameter int          BLEED_CYCLES       = 16,
     parameter int          SETTLE_CYCLES      = 600,
-    parameter int          LOCK_WINDOW_CYCLES = 512,
+    parameter int          LOCK_WINDOW_CYCLES = 256,
     parameter int          LOCK_TOLERANCE     = 1,
     parameter int          QUALIFY_LIMIT      = 2048,
     parameter int          RESTART_LIMIT      = 3,
+    parameter int          BOTH_CYCLES        = 256,
+    parameter int          BOTH_FAULTS        = 4,
+    parameter int          DISAGREE_LIMIT     = 155,
+    parameter int          HELD_CYCLES        = 262144,
     parameter int          WATCHDOG_CYCLES    = 16,
     parameter int          MASH_ERR_DELAY     = 2,
     parameter logic [22:0] DITHER_SEED        = 23'h5A5A5A
@@ -141,6 +145,8 @@ module pll_ctrl #(
     logic        ref_lost;
     logic        lock_lost_event;
     logic        restart_limit_event;
+    logic        slip_event;
+    logic [6:0]  error_bits;
 
     regs #(
         .RESET_INTEGER (RESET_INTEGER),
@@ -182,8 +188,13 @@ module pll_ctrl #(
         .ref_lost_event   (ref_lost),
         .lock_lost_event     (lock_lost_event),
         .restart_limit_event (restart_limit_event),
-        .errors              (errors)
+        .slip_event          (slip_event),
+        .errors              (error_bits)
     );
+
+    // The slip bit is read through the register port only, so the macro
+    // keeps its six error pins.
+    assign errors = error_bits[5:0];
 
     // ---------------------------------------------------------------
     // Presets
@@ -415,11 +426,15 @@ module pll_ctrl #(
     // ---------------------------------------------------------------
     // Lock check and REF watchdog
     // ---------------------------------------------------------------
-    logic lock_enable;
-    logic lock_watch;
-    logic count_fault;
-    logic phase_fault;
-    logic qualified;
+    logic       lock_enable;
+    logic       lock_watch;
+    logic       rebase;
+    logic       both_check;
+    logic       count_fault;
+    logic       slip;
+    logic       phase_fault;
+    logic [7:0] both_faults;
+    logic       qualified;
 
     lock_det #(
         .QUALIFY_CYCLES  (LOCK_WINDOW_CYCLES),
@@ -429,12 +444,16 @@ module pll_ctrl #(
         .ref_clk     (ref_clk),
         .ref_rst_n   (ref_rst_n),
         .watch       (lock_watch),
+        .rebase      (rebase),
         .phase_check (lock_enable),
+        .both_check  (both_check),
         .fb_count    (fb_count),
         .sign        (sign),
         .mash_err    (mash_err),
         .count_fault (count_fault),
+        .slip        (slip),
         .phase_fault (phase_fault),
+        .both_faults (both_faults),
         .qualified   (qualified),
         .fb_clk      (fb),
         .fb_rst_n    (fb_rst_n),
@@ -502,7 +521,11 @@ module pll_ctrl #(
         .BLEED_CYCLES   (BLEED_CYCLES),
         .SETTLE_CYCLES  (SETTLE_CYCLES),
         .QUALIFY_LIMIT  (QUALIFY_LIMIT),
-        .RESTART_LIMIT  (RESTART_LIMIT)
+        .RESTART_LIMIT  (RESTART_LIMIT),
+        .BOTH_CYCLES    (BOTH_CYCLES),
+        .BOTH_FAULTS    (BOTH_FAULTS),
+        .DISAGREE_LIMIT (DISAGREE_LIMIT),
+        .HELD_CYCLES    (HELD_CYCLES)
     ) sequence_control (
         .clk              (ref_clk),
         .rst_n            (ref_rst_n),
@@ -522,9 +545,14 @@ module pll_ctrl #(
         .cal_done         (cal_done),
         .cal_at_limit     (cal_at_limit),
         .cal_trim         (cal_trim),
+        .disagree_count   (disagree_count),
         .lock_enable      (lock_enable),
         .lock_watch       (lock_watch),
+        .rebase           (rebase),
+        .both_check       (both_check),
         .count_fault      (count_fault),
+        .slip             (slip),
+        .both_faults      (both_faults),
         .phase_fault      (phase_fault),
         .qualified        (qualified),
         .ref_lost         (ref_lost),
@@ -542,7 +570,8 @@ module pll_ctrl #(
         .cal_valid        (cal_valid),
         .trim_limit_event (trim_limit_event),
         .lock_lost_event  (lock_lost_event),
-        .restart_limit_event (restart_limit_event)
+        .restart_limit_event (restart_limit_event),
+        .slip_event          (slip_event)
     );
 
     // ---------------------------------------------------------------

@@ -8,7 +8,7 @@ module regs #(
     parameter logic [19:0] RESET_FRAC    = 20'hAAAAB,
     parameter logic [19:0] FRAC_MAX_27   = 20'h55556,
     parameter logic [5:0]  RESET_M       = 6'd24,
-    parameter logic [7:0]  RESET_TZC     = 8'd67,
+    parameter logic [7:0]  RESET_TZC     = 8'd62,
     parameter logic [3:0]  RESET_WINDOW  = 4'd15,
     parameter logic        RESET_ENABLE  = 1'b1,
     parameter logic        RESET_HALF    = 1'b0
@@ -53,8 +53,11 @@ module regs #(
     input  logic        ref_lost_event,
     input  logic        lock_lost_event,
     input  logic        restart_limit_event,
-    output logic [5:0]  errors
+    input  logic        slip_event,
+    output logic [6:0]  errors
 );
+
+    `include "bw_cal_table.svh"
 
     // ---------------------------------------------------------------
     // Address map
@@ -72,20 +75,37 @@ module regs #(
     localparam int ERR_LOCK_LOST  = 3;
     localparam int ERR_REFUSED    = 4;
     localparam int ERR_RESTARTS   = 5;
+    localparam int ERR_SLIP       = 6;
 
     // ---------------------------------------------------------------
     // Write checks
     // ---------------------------------------------------------------
     logic [4:0]  new_integer;
     logic [19:0] new_frac;
+    logic [5:0]  new_m;
+    logic [7:0]  new_tzc;
+    logic [3:0]  new_window;
     logic        freq_ok;
     logic        cal_ok;
 
     assign new_integer = wdata[24:20];
     assign new_frac    = wdata[19:0];
+    assign new_m       = wdata[5:0];
+    assign new_tzc     = wdata[13:6];
+    assign new_window  = wdata[17:14];
     assign freq_ok     = (new_integer == 5'd26)
                       || (new_integer == 5'd27 && new_frac <= FRAC_MAX_27);
-    assign cal_ok      = (wdata[5:0] != 6'd0) && (wdata[13:6] != 8'd0);
+
+    // The table holds one step length and CAL_WINDOW reads either side of
+    // its centre, all after the step ends. A read's score reaches the
+    // estimate four cycles on, so the last read must come four cycles
+    // before the update starts.
+    localparam int READ_LAST = CAL_PERIOD - CAL_UPDATE_LEAD - 4;
+
+    assign cal_ok      = (new_m == 6'(CAL_M_CYCLES))
+                      && ({4'd0, new_window} <= 8'(CAL_WINDOW))
+                      && ({1'b0, new_tzc} > {5'd0, new_window} + 9'(CAL_M_CYCLES))
+                      && ({1'b0, new_tzc} + {5'd0, new_window} <= 9'(READ_LAST));
 
     // ---------------------------------------------------------------
     // Settings
@@ -156,8 +176,8 @@ module regs #(
     // Sticky error bits
     // ---------------------------------------------------------------
     // A write of one clears a bit. An event in the same cycle wins.
-    logic [5:0] events;
-    logic [5:0] clear;
+    logic [6:0] events;
+    logic [6:0] clear;
 
     always_comb begin
         events                 = '0;
@@ -167,9 +187,10 @@ module regs #(
         events[ERR_LOCK_LOST]  = lock_lost_event;
         events[ERR_REFUSED]    = refused;
         events[ERR_RESTARTS]   = restart_limit_event;
+        events[ERR_SLIP]       = slip_event;
     end
 
-    assign clear = (we && addr == ADDR_ERROR) ? wdata[5:0] : 6'd0;
+    assign clear = (we && addr == ADDR_ERROR) ? wdata[6:0] : 7'd0;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -191,7 +212,7 @@ module regs #(
             ADDR_CAL:    rdata = {14'd0, window, tzc_cycles, m_cycles};
             ADDR_STATUS: rdata = {11'd0, disagree_count, cal_done, trim, band,
                                   step, lock};
-            ADDR_ERROR:  rdata = {26'd0, errors};
+            ADDR_ERROR:  rdata = {25'd0, errors};
             default:     rdata = '0;
         endcase
     end

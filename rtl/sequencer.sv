@@ -9,7 +9,13 @@ module sequencer #(
     parameter int BLEED_CYCLES   = 16,
     parameter int SETTLE_CYCLES  = 600,
     parameter int QUALIFY_LIMIT  = 2048,
-    parameter int RESTART_LIMIT  = 3
+    parameter int RESTART_LIMIT  = 3,
+    parameter int BOTH_CYCLES    = 256,
+    parameter int BOTH_WAIT      = 64,
+    parameter int BOTH_FAULTS    = 4,
+    parameter int REBASE_CYCLES  = 128,
+    parameter int DISAGREE_LIMIT = 155,
+    parameter int HELD_CYCLES    = 262144
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -35,11 +41,16 @@ module sequencer #(
     input  logic       cal_done,
     input  logic       cal_at_limit,
     input  logic [4:0] cal_trim,
+    input  logic [7:0] disagree_count,
 
     // lock check
     output logic       lock_enable,
     output logic       lock_watch,
+    output logic       rebase,
+    output logic       both_check,
     input  logic       count_fault,
+    input  logic       slip,
+    input  logic [7:0] both_faults,
     input  logic       phase_fault,
     input  logic       qualified,
     input  logic       ref_lost,
@@ -59,7 +70,8 @@ module sequencer #(
     output logic       cal_valid,
     output logic       trim_limit_event,
     output logic       lock_lost_event,
-    output logic       restart_limit_event
+    output logic       restart_limit_event,
+    output logic       slip_event
 );
 
     // ---------------------------------------------------------------
@@ -77,7 +89,7 @@ module sequencer #(
     } state_t;
 
     localparam int TIMER_BITS = $clog2(ACQUIRE_CYCLES + START_CYCLES + SETTLE_CYCLES
-                                       + QUALIFY_LIMIT + 1);
+                                       + QUALIFY_LIMIT + HELD_CYCLES + 1);
     localparam int TRY_BITS   = $clog2(RESTART_LIMIT + 1);
 
     state_t                state;
@@ -87,6 +99,9 @@ module sequencer #(
     logic                  cal_started;
     logic                  settled;
     logic                  settle_expired;
+    logic                  cal_failed;
+    logic                  both_window;
+    logic                  calibrated;
     logic [TRY_BITS-1:0]   failures;
 
     assign settled        = (timer >= TIMER_BITS'(SETTLE_CYCLES - 1));
@@ -97,16 +112,31 @@ module sequencer #(
     // ---------------------------------------------------------------
     // A new frequency word or a lost REF sends every running state back to
     // the band search (step 2). So does a failed attempt: a count fault
-    // during calibration or settling, or no qualified lock within
+    // during calibration or settling, a calibration with more than
+    // DISAGREE_LIMIT disagreements, more than BOTH_FAULTS two-sided phase
+    // faults in the first BOTH_CYCLES of step 5, or no qualified lock within
     // QUALIFY_LIMIT cycles after the settle time. After RESTART_LIMIT
-    // failed attempts in a row the sequence stops in UNLOCKED with its
-    // error bit raised, until a new word or enable starts it again.
+    // failed attempts the sequence stops in UNLOCKED with its error bit
+    // raised, until a new word or enable starts it again.
+    //
+    // DISAGREE_LIMIT is a quarter of the 620 reads of a calibration. On the
+    // stand-in loop a live pump gave at most 127 disagreements (three times
+    // the gain, trim at its limit) and a dead pump 189 to 255.
+    //
+    // The failure count is cleared only once lock has held for HELD_CYCLES
+    // (1.75 ms). A held lock on a free-running oscillator drops once FB has
+    // drifted about 23 VCO periods late or 2.4 early, which takes under
+    // 1.75 ms for any error above 3.3 ppm, so a false lock never clears it.
     logic lost;
     logic failed;
     logic restart;
 
+    assign cal_failed = (state == CALIBRATE) && cal_started && cal_done && !cal_start
+                     && (disagree_count > 8'(DISAGREE_LIMIT));
     assign lost    = (state == LOCKED) && (count_fault || phase_fault);
     assign failed  = ((state == CALIBRATE || state == SETTLE) && count_fault)
+                  || cal_failed
+                  || (state == SETTLE && both_faults > 8'(BOTH_FAULTS))
                   || (state == SETTLE && settle_expired && !qualified)
                   || (lost && restart_on_loss);
     assign restart = freq_write || ref_lost || failed;
@@ -121,17 +151,20 @@ module sequencer #(
             cal_run             <= 1'b0;
             cal_start           <= 1'b0;
             cal_started         <= 1'b0;
+            calibrated          <= 1'b0;
             cal_valid           <= 1'b0;
             failures            <= '0;
             trim_limit_event    <= 1'b0;
             lock_lost_event     <= 1'b0;
             restart_limit_event <= 1'b0;
+            slip_event          <= 1'b0;
         end else begin
             band_start          <= 1'b0;
             cal_start           <= 1'b0;
             trim_limit_event    <= 1'b0;
             lock_lost_event     <= 1'b0;
             restart_limit_event <= 1'b0;
+            slip_event          <= (state == LOCKED) && slip;
             timer               <= timer + 1'b1;
 
             if (!enable) begin
@@ -193,7 +226,8 @@ module sequencer #(
                         if (timer == TIMER_BITS'(ACQUIRE_CYCLES - 1)) begin
                             timer <= '0;
                             if (skip_cal) begin
-                                state <= SETTLE;
+                                state      <= SETTLE;
+                                calibrated <= 1'b0;
                             end else begin
                                 state       <= CALIBRATE;
                                 cal_run     <= 1'b1;
@@ -215,6 +249,7 @@ module sequencer #(
                             end
                         end else if (cal_done && !cal_start) begin
                             state            <= SETTLE;
+                            calibrated       <= 1'b1;
                             timer            <= '0;
                             trim_q           <= cal_trim;
                             cal_run          <= 1'b0;
@@ -225,13 +260,16 @@ module sequencer #(
 
                     SETTLE: begin
                         if (settled && qualified) begin
-                            state    <= LOCKED;
-                            failures <= '0;
+                            state <= LOCKED;
+                            timer <= '0;
                         end
                     end
 
                     LOCKED: begin
-                        timer <= '0;
+                        if (timer == TIMER_BITS'(HELD_CYCLES))
+                            timer <= timer;
+                        if (timer == TIMER_BITS'(HELD_CYCLES - 1))
+                            failures <= '0;
                         if (lost) begin
                             state           <= UNLOCKED;
                             lock_lost_event <= 1'b1;
@@ -260,13 +298,24 @@ module sequencer #(
         force_vmid  = (state == OFF || state == START || state == BAND) && !release_force;
         cp_en       = (state >= ACQUIRE);
         pfd_rstn    = (state >= ACQUIRE);
-        bleed       = (state >= ACQUIRE) && (state != CALIBRATE);
+        bleed       = (state >= ACQUIRE) && (state != CALIBRATE) && !both_window;
         lock        = (state == LOCKED);
-        lock_enable = (state == SETTLE || state == LOCKED);
+        lock_enable = (state == SETTLE && !both_window) || state == LOCKED;
     end
 
-    // The count is watched from the calibration on, the phase only once the
-    // bleed is back on.
-    assign lock_watch = (state == CALIBRATE || state == SETTLE || state == LOCKED);
+    // The count is watched from the calibration on and takes a new base as
+    // step 5 starts, because a dead pump's drift and the calibration steps
+    // can cancel over the calibration. The bleed stays off for the two-sided
+    // phase check, and the base is taken once more after the bleed has
+    // moved FB clear of REF, where the captured count no longer flickers.
+    // The check skips the first BOTH_WAIT cycles, where the last calibration
+    // step still leaves up to a period of phase error. With the calibration
+    // skipped the bleed is already on, so the check is left out rather than
+    // turning the bleed off and on again.
+    assign both_window = (state == SETTLE) && calibrated && (timer < TIMER_BITS'(BOTH_CYCLES));
+    assign both_check  = both_window && (timer >= TIMER_BITS'(BOTH_WAIT));
+    assign lock_watch  = (state == CALIBRATE || state == SETTLE || state == LOCKED);
+    assign rebase      = (state == SETTLE)
+                      && (timer == '0 || timer == TIMER_BITS'(BOTH_CYCLES + REBASE_CYCLES));
 
 endmodule

@@ -66,11 +66,26 @@ def test_mash21(tmp_path):
     run_bench("tb_mash21", [BENCHES / "tb_mash21.sv", RTL / "mash21.sv"], tmp_path)
 
 
-def test_sequencer(tmp_path):
+def sequencer_run(tmp_path, high_gain):
     kv, port = logic_bench().table_loop()
     run_bench("tb_sequencer",
               [BENCHES / "tb_sequencer.sv", BENCHES / "loop_standin.sv"] + logic_sources(),
-              tmp_path, [f"+kv={kv}", f"+port={port}"])
+              tmp_path, [f"+kv={kv}", f"+port={port}", f"+high_gain={high_gain}"] + logic_bench().table_filter())
+
+
+# 2.4 times nominal lies above the 1.94 that the highest current code
+# leaves room for, so the search must end on code 0 with its error bit.
+def test_sequencer(tmp_path):
+    sequencer_run(tmp_path, 2.4)
+
+
+# Listed miss: with the filter of the corners repairs, at three times the
+# nominal gain the calibration ends on trim 22 with no trim-limit bit
+# (2.0 and 2.4 times end on code 0 with the bit). The case stays in.
+@pytest.mark.xfail(reason="calibration at three times the nominal loop gain ends on trim 22 without "
+                          "its trim-limit bit (listed in signoff/pending as cal_gain_three)", strict=True)
+def test_sequencer_three_times_gain(tmp_path):
+    sequencer_run(tmp_path, 3.0)
 
 
 def test_reset(tmp_path):
@@ -81,8 +96,24 @@ def test_reset(tmp_path):
 
 # The latency case checks, cycle by cycle, the path from the step through
 # the modulator and divider to the sign and mash_err that bw_cal reads.
-@pytest.mark.parametrize("case", ["latency", "nominal"])
-def test_closed_loop(tmp_path, case):
+# false_lock is the dead pump of M3, which used to lock at 35.8 us: it must
+# now end on the restart limit without lock, also with step 5's rules alone.
+# With the count rule alone it locks, and the restart limit must still trip
+# because a false lock no longer clears the failure count (M4).
+# slip drops one FB edge in lock (M5), cal_refuse writes CAL values that
+# break the table (M12), lock_ppm and held_ppm cut the pump at an offset.
+@pytest.mark.parametrize("case, extra", [
+    ("latency", ()),
+    ("nominal", ()),
+    ("false_lock", ()),
+    ("false_lock", ("+step5_only",)),
+    ("false_lock", ("+count_only",)),
+    ("slip", ()),
+    ("cal_refuse", ()),
+    ("lock_ppm", ("+offset=-800",)),
+    ("held_ppm", ("+offset=200",)),
+])
+def test_closed_loop(tmp_path, case, extra):
     require("iverilog")
     require("vvp")
     image = tmp_path / "tb_loop.vvp"
@@ -94,7 +125,7 @@ def test_closed_loop(tmp_path, case):
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
     kv, port = logic_bench().table_loop()
     result = subprocess.run(["vvp", "-n", str(image), f"+case={case}", "+tolerance=0",
-                             f"+kv={kv}", f"+port={port}"],
+                             f"+kv={kv}", f"+port={port}", *logic_bench().table_filter(), *extra],
                             capture_output=True, text=True, cwd=tmp_path, timeout=300)
     print(result.stdout)
     failures = re.search(r"tb_loop failures = (\d+)", result.stdout)
@@ -115,6 +146,57 @@ def test_table_loop_reads_header():
 def test_table_loop_fails_without_kv():
     with pytest.raises(SystemExit):
         logic_bench().table_loop(CASES / "rtl_table_garbled.svh")
+
+
+def test_table_filter_loaded_port():
+    arguments = logic_bench().table_filter(CASES / "rtl_loop_loaded.py")
+    assert arguments == ["+r1=3900", "+c1=2.2e-10", "+c2=5e-12", "+r3=3000", "+c3=2e-12",
+                         "+rl=4080", "+cl=1.57e-12"]
+
+
+def test_table_filter_buffered_port():
+    arguments = logic_bench().table_filter(CASES / "rtl_loop_buffered.py")
+    assert arguments == ["+r1=3900", "+c1=2.2e-10", "+c2=1.05e-11", "+r3=4500", "+c3=5e-12"]
+
+
+@pytest.mark.parametrize("name", ["rtl_loop_garbled.py", "rtl_loop_missing.py"])
+def test_table_filter_fails_on_bad_loop(name):
+    with pytest.raises(SystemExit):
+        logic_bench().table_filter(CASES / name)
+
+
+# ---------------------------------------------------------------
+# Lock figures of the logic bench
+# ---------------------------------------------------------------
+WINDOW_RESULTS = [(-100, True), (-50, False), (50, False), (100, False), (200, True), (400, True)]
+
+
+@pytest.mark.parametrize("results", [WINDOW_RESULTS, WINDOW_RESULTS[::-1]])
+def test_window_figures(results):
+    figures = logic_bench().window_figures(results)
+    assert figures == {"lock_window_slow_pass_ppm": 50, "lock_window_slow_refuse_ppm": 100,
+                       "lock_window_fast_pass_ppm": 100, "lock_window_fast_refuse_ppm": 200}
+
+
+def test_window_figures_without_refusal():
+    figures = logic_bench().window_figures([(-50, False), (50, False)])
+    assert figures["lock_window_slow_refuse_ppm"] is None
+    assert figures["lock_window_fast_refuse_ppm"] is None
+
+
+def test_parse_lock_results():
+    text = (CASES / "rtl_lock_ppm.log").read_text()
+    bench = logic_bench()
+    assert bench.parse_window(text) is True
+    assert bench.parse_held(text) == (True, 28.027)
+
+
+def test_parse_lock_results_garbled():
+    text = (CASES / "rtl_lock_ppm_garbled.log").read_text()
+    bench = logic_bench()
+    assert bench.parse_window(text) is None
+    assert bench.parse_held(text) is None
+    assert bench.parse_window("") is None
 
 
 def test_reset_tzc_matches_table():

@@ -5,9 +5,11 @@
 
 // The model's equations in steps of T_REF/32: the drawn third-order filter,
 // each pump pulse applied as a charge on C2, the bleed as a steady current,
-// and the oscillator's control port as a first-order pole. Kv and the port
-// pole default to the parameters and are taken from +kv and +port when
-// given, so the loop can match the one the calibration table was made for.
+// and the oscillator's control port either as RL and CL loading Vtune or,
+// without CL, as a buffered first-order pole. Kv, the port and the filter
+// are taken from plusargs when given (+kv, +port, +r1, +c1, +c2, +r3, +c3,
+// +rl, +cl), so the loop can match the one the calibration table was made
+// for.
 
 module loop_standin #(
     parameter real KV_HZ_PER_V = 248.2e6,
@@ -32,11 +34,6 @@ module loop_standin #(
     localparam real T_REF     = 6.666667;
     localparam real STEP_NS   = T_REF / 32.0;
     localparam real IU        = 5.0e-6;
-    localparam real R1        = 3.9e3;
-    localparam real C1        = 220.0e-12;
-    localparam real C2        = 10.5e-12;
-    localparam real R3        = 4.5e3;
-    localparam real C3        = 5.0e-12;
     localparam real VMID      = 0.6;
     localparam real BAND_BASE = 3.72e9;
     localparam real BAND_STEP = 85.0e6;
@@ -48,11 +45,19 @@ module loop_standin #(
     // ---------------------------------------------------------------
     real kv         = KV_HZ_PER_V;
     real port_hz    = PORT_HZ;
+    real r1         = 3.9e3;
+    real c1         = 220.0e-12;
+    real c2         = 10.5e-12;
+    real r3         = 4.5e3;
+    real c3         = 5.0e-12;
+    real rl         = 0.0;
+    real cl         = 0.0;
     real kv_scale   = 1.0;
     real gain_scale = 1.0;
     real offset_hz  = 0.0;
     real fixed_hz   = 0.0;
     bit  broken     = 1'b0;
+    int  drop_edges = 0;
 
     initial begin
         real value;
@@ -60,6 +65,13 @@ module loop_standin #(
             kv = value;
         if ($value$plusargs("port=%f", value))
             port_hz = value;
+        if ($value$plusargs("r1=%f", value)) r1 = value;
+        if ($value$plusargs("c1=%f", value)) c1 = value;
+        if ($value$plusargs("c2=%f", value)) c2 = value;
+        if ($value$plusargs("r3=%f", value)) r3 = value;
+        if ($value$plusargs("c3=%f", value)) c3 = value;
+        if ($value$plusargs("rl=%f", value)) rl = value;
+        if ($value$plusargs("cl=%f", value)) cl = value;
     end
 
     // ---------------------------------------------------------------
@@ -93,26 +105,39 @@ module loop_standin #(
             #(STEP_NS);
             dt = ($realtime - last) * 1.0e-9;
             last = $realtime;
-            vport = vport + (vt - vport) * 6.2831853 * port_hz * dt;
+            if (cl > 0.0)
+                vport = vport + (vt - vport) / (rl * cl) * dt;
+            else
+                vport = vport + (vt - vport) * 6.2831853 * port_hz * dt;
             if (force_vmid) begin
                 vc1   = VMID;
                 vin   = VMID;
                 vt    = VMID;
                 vport = VMID;
             end else begin
-                dvc1 = (vin - vc1) / (R1 * C1);
-                dvin = ((vc1 - vin) / R1 + (vt - vin) / R3) / C2;
+                dvc1 = (vin - vc1) / (r1 * c1);
+                dvin = ((vc1 - vin) / r1 + (vt - vin) / r3) / c2;
                 if (bleed && cp_en && !broken)
-                    dvin = dvin - BLEED * icp() / C2;
-                dvt  = (vin - vt) / (R3 * C3);
+                    dvin = dvin - BLEED * icp() / c2;
+                dvt  = (vin - vt) / (r3 * c3);
+                if (cl > 0.0)
+                    dvt = dvt - (vt - vport) / (rl * c3);
                 vc1  = vc1 + dvc1 * dt;
                 vin  = vin + dvin * dt;
                 vt   = vt + dvt * dt;
             end
             if (vco_en) begin
                 f = vco_hz();
-                if (phase + f * dt >= target)
-                    fb <= #((target - phase) / f * 1.0e9) 1'b1;
+                // a dropped edge still advances the divider's count
+                if (phase + f * dt >= target) begin
+                    if (drop_edges > 0) begin
+                        drop_edges--;
+                        edge_target = target;
+                        target = target + 16.0 + real'(p);
+                    end else begin
+                        fb <= #((target - phase) / f * 1.0e9) 1'b1;
+                    end
+                end
                 phase = phase + f * dt;
             end
         end
@@ -137,7 +162,7 @@ module loop_standin #(
 
     task automatic pump(input real width_ns);
         if (cp_en && !broken)
-            vin = vin + icp() * width_ns * 1.0e-9 / C2;
+            vin = vin + icp() * width_ns * 1.0e-9 / c2;
     endtask
 
     initial sign = 1'b0;

@@ -13,6 +13,7 @@ module tb_loop;
     localparam real BAND_STEP = 85.0e6;
 
     localparam logic [3:0] ADDR_FREQ  = 4'h0;
+    localparam logic [3:0] ADDR_CAL   = 4'h3;
     localparam logic [3:0] ADDR_ERROR = 4'h5;
 
     // ---------------------------------------------------------------
@@ -76,6 +77,12 @@ module tb_loop;
         we = 1'b0;
     endtask
 
+    task automatic read_register(input logic [3:0] address, output logic [31:0] value);
+        @(negedge ref_clk);
+        addr = address;
+        #1 value = rdata;
+    endtask
+
     function automatic real ratio();
         return real'(26) + real'(dut.frac) / 1048576.0 + real'(dut.integer_part - 26);
     endfunction
@@ -135,17 +142,25 @@ module tb_loop;
         end
     endtask
 
-    // Mean frequency error in ppm between two FB edges. Both the modulus sum
+    // Mean frequency error in ppm between two FB edges, and over the first
+    // 2 us, the window of the model's lock time. Both the modulus sum
     // and the FB times carry the modulator's error, and it cancels. The
     // phase of an edge is read 0.1 ns after it, because target already
     // holds the next edge once the divider has registered P.
-    task automatic frequency_ppm(input int cycles, output real ppm);
+    localparam int EARLY_CYCLES = 300;
+
+    task automatic frequency_ppm(input int cycles, output real ppm, output real early_ppm);
         real start_phase, start_time, end_time;
         @(posedge fb);
         start_time = $realtime;
         #0.1;
         start_phase = loop.edge_target;
-        repeat (cycles) @(posedge fb);
+        repeat (EARLY_CYCLES) @(posedge fb);
+        end_time = $realtime;
+        #0.1;
+        early_ppm = ((loop.edge_target - start_phase) / ((end_time - start_time) * 0.15)
+                     / ratio() - 1.0) * 1.0e6;
+        repeat (cycles - EARLY_CYCLES) @(posedge fb);
         end_time = $realtime;
         #0.1;
         ppm = ((loop.edge_target - start_phase) / ((end_time - start_time) * 0.15)
@@ -153,12 +168,13 @@ module tb_loop;
     endtask
 
     task automatic check_locked(input string name, input real gain, input int trim_tolerance);
-        real ppm;
+        real ppm, early_ppm;
         int  ideal;
-        frequency_ppm(1500, ppm);
+        frequency_ppm(1500, ppm, early_ppm);
         ideal = ideal_code(gain * (80.0 / 3.0) / ratio());
-        $display("result %s ratio %0.6f band %0d nearest %0d vtune %0.3f trim %0d ideal %0d ppm %0.3f errors %b disagreements %0d",
-                 name, ratio(), band, nearest_band(ratio() * 150.0e6), loop.vt, trim, ideal, ppm, errors,
+        $display("result %s ratio %0.6f band %0d nearest %0d vtune %0.3f trim %0d ideal %0d ppm %0.3f first 2 us %0.3f errors %b disagreements %0d",
+                 name, ratio(), band, nearest_band(ratio() * 150.0e6), loop.vt, trim, ideal, ppm,
+                 early_ppm, errors,
                  dut.disagree_last);
         check(lock === 1'b1, {name, " lock held"});
         check(ppm < 10.0 && ppm > -10.0, $sformatf("%s frequency error %0.3f ppm within 10", name, ppm));
@@ -273,13 +289,60 @@ module tb_loop;
     bit       lock_seen    = 1'b0;
     logic [2:0] last_step  = 3'd0;
 
+    bit trace = 1'b0;
+    int both_peak = 0;
+
     always @(posedge ref_clk) begin
         if (dut.step == 3'd2 && last_step != 3'd2)
             band_entries++;
         if (lock === 1'b1)
             lock_seen = 1'b1;
+        if (dut.both_faults > both_peak)
+            both_peak = dut.both_faults;
+        if (trace && dut.step != last_step) begin
+            $display("result step %0d to %0d at %0.3f us, disagreements %0d, two-sided faults %0d",
+                     last_step, dut.step, $realtime / 1000.0, dut.disagree_count, both_peak);
+            both_peak = 0;
+        end
         last_step = dut.step;
     end
+
+    // ---------------------------------------------------------------
+    // CAL register refusals
+    // ---------------------------------------------------------------
+    // Each refused write must raise error bit 4 and keep the old fields.
+    function automatic logic [31:0] cal_word(input int m, input int tzc, input int window);
+        return {14'd0, 4'(window), 8'(tzc), 6'(m)};
+    endfunction
+
+    task automatic cal_write(input string what, input logic [31:0] word, input bit accepted);
+        logic [31:0] old_value, new_value, error_value;
+        write_register(ADDR_ERROR, 32'h7f);
+        read_register(ADDR_CAL, old_value);
+        write_register(ADDR_CAL, word);
+        read_register(ADDR_CAL, new_value);
+        read_register(ADDR_ERROR, error_value);
+        $display("result cal_refuse %s word %h read %h error bit 4 %0d", what, word, new_value,
+                 error_value[4]);
+        if (accepted)
+            check(new_value == word && !error_value[4], {"cal_refuse accepts ", what});
+        else
+            check(new_value == old_value && error_value[4], {"cal_refuse refuses ", what});
+    endtask
+
+    task automatic cal_refusals();
+        cal_write("M 23",                  cal_word(23, 67, 15), 1'b0);
+        cal_write("M 25",                  cal_word(25, 67, 15), 1'b0);
+        cal_write("M 0",                   cal_word(0, 67, 15), 1'b0);
+        cal_write("t_zc 0",                cal_word(24, 0, 0), 1'b0);
+        cal_write("window past the update", cal_word(24, 110, 8), 1'b0);
+        cal_write("window inside the step", cal_word(24, 30, 12), 1'b0);
+        cal_write("first read at cycle 24", cal_word(24, 39, 15), 1'b0);
+        cal_write("first read at cycle 25", cal_word(24, 40, 15), 1'b1);
+        cal_write("last read at cycle 117", cal_word(24, 102, 15), 1'b1);
+        cal_write("last read at cycle 118", cal_word(24, 103, 15), 1'b0);
+        cal_write("table setting",         cal_word(24, dut.CAL_TZC, dut.CAL_WINDOW), 1'b1);
+    endtask
 
     // ---------------------------------------------------------------
     // Cases
@@ -303,6 +366,7 @@ module tb_loop;
             $finish;
         end
         loop.kv_scale = gain;
+        trace         = $test$plusargs("trace");
         loop.broken   = (name == "dead_pump");
         // $urandom updates its argument, so it gets a copy of the seed
         phase_seed = seed;
@@ -327,6 +391,89 @@ module tb_loop;
             repeat (LATENCY_CYCLES) @(posedge ref_clk);
             recording = 1'b0;
             check_latency();
+            $display("tb_loop checks = %0d", checks);
+            $display("tb_loop failures = %0d", failures);
+            $finish;
+        end
+
+        // CAL writes that break the calibration table are refused
+        if (name == "cal_refuse") begin
+            cal_refusals();
+            $display("tb_loop checks = %0d", checks);
+            $display("tb_loop failures = %0d", failures);
+            $finish;
+        end
+
+        // The pump is cut after band search with the oscillator 800 ppm slow
+        // (M3). No attempt may lock, and the restart limit must trip.
+        if (name == "false_lock") begin
+            trace = 1'b1;
+            // step 5's own rules alone, without the calibration's limit
+            if ($test$plusargs("step5_only"))
+                force dut.sequence_control.cal_failed = 1'b0;
+
+            // The rules of the first loop let this pump lock. The restart
+            // count must still trip, because a false lock no longer clears it.
+            if ($test$plusargs("count_only")) begin
+                force dut.sequence_control.cal_failed = 1'b0;
+                force dut.both_faults = 8'd0;
+            end
+            wait (dut.step == 3'd3);
+            loop.broken   = 1'b1;
+            loop.fixed_hz = ratio() * 150.0e6 * (1.0 - 800.0e-6);
+            fork
+                wait (errors[5] === 1'b1);
+                #180000;
+            join_any
+            disable fork;
+            $display("result false_lock attempts %0d step %0d errors %b", band_entries, dut.step,
+                     errors);
+            if ($test$plusargs("count_only"))
+                check(lock_seen, "false_lock locks on the count rule alone");
+            else
+                check(!lock_seen, "false_lock lock never asserted");
+            check(errors[5] === 1'b1, "false_lock restart-limit error bit");
+            check(dut.step == 3'd7, "false_lock sequence stopped");
+            lock_seen = 1'b0;
+            #5000;
+            check(!lock_seen && dut.step == 3'd7, "false_lock no lock or restart after the limit");
+            $display("tb_loop checks = %0d", checks);
+            $display("tb_loop failures = %0d", failures);
+            $finish;
+        end
+
+        // The pump is cut once the two-sided check starts counting, with the
+        // oscillator fixed at an offset from the target and FB near REF. The
+        // check's count at the end of its window tells whether it passes
+        // that offset, and lock must still not rise on a dead pump.
+        if (name == "lock_ppm") begin
+            real offset;
+            int  faults;
+            if (!$value$plusargs("offset=%f", offset)) offset = 0.0;
+            fork
+                wait (dut.step == 3'd5 && dut.both_check);
+                #60000;
+            join_any
+            disable fork;
+            if (!(dut.step == 3'd5 && dut.both_check)) begin
+                check(1'b0, "lock_ppm step 5 not reached within 60 us");
+                $display("tb_loop checks = %0d", checks);
+                $display("tb_loop failures = %0d", failures);
+                $finish;
+            end
+            loop.broken   = 1'b1;
+            loop.fixed_hz = ratio() * 150.0e6 * (1.0 + offset * 1.0e-6);
+            faults = 0;
+            while (dut.step == 3'd5 && dut.sequence_control.both_window) begin
+                @(posedge ref_clk);
+                if (dut.both_faults > faults) faults = dut.both_faults;
+            end
+            wait (dut.step != 3'd5);
+            #1;
+            $display("result lock_ppm offset %0.1f two-sided %s faults %0d locked %0d",
+                     offset, faults > dut.sequence_control.BOTH_FAULTS ? "refuses" : "passes",
+                     faults, lock_seen);
+            check(!lock_seen, $sformatf("lock_ppm offset %0.1f no lock on a dead pump", offset));
             $display("tb_loop checks = %0d", checks);
             $display("tb_loop failures = %0d", failures);
             $finish;
@@ -363,7 +510,7 @@ module tb_loop;
 
         if (name == "nominal" || name == "gain") begin
                 check_locked(name, gain, tolerance);
-                check(errors == 6'd0, {name, " no error bits"});
+                check(dut.error_bits == 7'd0, {name, " no error bits"});
         end
 
         // The word lies 15 MHz to one side of the midpoint between two
@@ -373,7 +520,7 @@ module tb_loop;
                 check(band == 3'(nearest_band(ratio() * 150.0e6)),
                       $sformatf("near_band band %0d, nearest %0d", band,
                                 nearest_band(ratio() * 150.0e6)));
-                check(errors == 6'd0, "near_band no error bits");
+                check(dut.error_bits == 7'd0, "near_band no error bits");
         end
 
         // the trim cannot reach the loop gain
@@ -394,7 +541,7 @@ module tb_loop;
                 $display("result retune relock_time_us %0.3f", taken);
                 check(taken > 0.0, "retune relocks");
                 check_locked("retune_after", gain, 1);
-                check(errors == 6'd0, "retune no error bits");
+                check(dut.error_bits == 7'd0, "retune no error bits");
         end
 
         // REF stops for 2 us and comes back
@@ -430,6 +577,52 @@ module tb_loop;
                 write_register(ADDR_ERROR, 32'h3f);
                 @(posedge ref_clk);
                 check(errors == 6'd0, "lock_loss bit clears");
+        end
+
+        // The pump is cut in lock with the oscillator fixed at an offset.
+        // The time to drop lock gives what the held rules tell in ppm.
+        else if (name == "held_ppm") begin
+                real offset, start, held_us;
+                if (!$value$plusargs("offset=%f", offset)) offset = 0.0;
+                if (lock === 1'b1) begin
+                    loop.broken   = 1'b1;
+                    loop.fixed_hz = ratio() * 150.0e6 * (1.0 + offset * 1.0e-6);
+                    start = $realtime;
+                    fork
+                        wait (lock === 1'b0);
+                        #150000;
+                    join_any
+                    disable fork;
+                    held_us = ($realtime - start) / 1000.0;
+                    $display("result held_ppm offset %0.1f lock dropped %0d after %0.3f us, slip bit %0d, product %0.0f ppm us",
+                             offset, lock === 1'b0, held_us, dut.error_bits[6],
+                             (offset < 0.0 ? -offset : offset) * held_us);
+                end
+                check(lock === 1'b0, $sformatf("held_ppm offset %0.1f drops lock", offset));
+        end
+
+        // One FB edge is dropped in lock (M5). Lock holds on the count's
+        // tolerance, and the slip bit must rise and stay.
+        else if (name == "slip") begin
+                logic [31:0] value;
+                check(lock === 1'b1, "slip lock before the slip");
+                read_register(ADDR_ERROR, value);
+                check(value[6:0] == 7'd0, "slip no error bits before the slip");
+                loop.drop_edges = 1;
+                repeat (300) @(posedge ref_clk);
+                read_register(ADDR_ERROR, value);
+                $display("result slip errors %b lock %0d drift %0d", value[6:0], lock,
+                         dut.lock_check.drift);
+                check(value[6] === 1'b1, "slip sticky bit 6 set");
+                check(value[5:0] == 6'd0, "slip no other error bits");
+                check(lock === 1'b1, "slip lock held");
+                repeat (2000) @(posedge ref_clk);
+                read_register(ADDR_ERROR, value);
+                check(value[6] === 1'b1, "slip bit stays until cleared");
+                write_register(ADDR_ERROR, 32'h40);
+                repeat (1000) @(posedge ref_clk);
+                read_register(ADDR_ERROR, value);
+                check(value[6] === 1'b0, "slip bit clears and no new slip");
         end
 
         else

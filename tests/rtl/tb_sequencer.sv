@@ -10,6 +10,7 @@ module tb_sequencer;
     localparam int START_CYCLES   = 300;
     localparam int ACQUIRE_CYCLES = 750;
     localparam int SETTLE_CYCLES  = 600;
+    localparam int BOTH_CYCLES    = 256;
 
     localparam logic [3:0] ADDR_FREQ   = 4'h0;
     localparam logic [3:0] ADDR_PRESET = 4'h2;
@@ -125,6 +126,7 @@ module tb_sequencer;
     int          cycles;
     real         entered;
     real         enabled;
+    real         high_gain;
     logic [31:0] value;
 
     initial begin
@@ -168,13 +170,17 @@ module tb_sequencer;
         wait_step(5, 3000, cycles);
         $display("step 4  %0d cycles, trim %0d", cycles, trim);
         #1;
-        check(bleed, "bleed off in step 5");
+        check(!bleed, "bleed on during the two-sided phase check");
+        repeat (BOTH_CYCLES + 1) @(posedge ref_clk);
+        #1;
+        check(bleed, "bleed off in step 5 after the two-sided phase check");
         check(trim >= 5'd12 && trim <= 5'd20, $sformatf("calibrated trim %0d, expected 12 to 20", trim));
         read_register(ADDR_ERROR, value);
         check(!value[0], "trim limit flagged on a loop of nominal gain");
 
         // step 5, settle and lock
         wait_step(6, 2 * SETTLE_CYCLES, cycles);
+        cycles += BOTH_CYCLES + 1;
         $display("step 5  %0d cycles", cycles);
         check(cycles <= SETTLE_CYCLES + 300, "settling longer than 4 us and a window");
         #1;
@@ -234,13 +240,16 @@ module tb_sequencer;
         wait_step(6, 8000, cycles);
         check(lock, "no lock after REF came back");
 
-        // calibration that cannot succeed, loop gain three times nominal
+        // calibration that cannot succeed, loop gain above the trim's range
+        // (three times nominal unless +high_gain gives another factor)
+        if (!$value$plusargs("high_gain=%f", high_gain))
+            high_gain = 3.0;
         write_register(ADDR_ERROR, 32'h1F);
-        loop.gain_scale = 3.0;
+        loop.gain_scale = high_gain;
         write_register(ADDR_FREQ, {7'd0, 5'd26, 20'hAAAAB});
         wait_step(2, 4, cycles);
         wait_step(6, 12000, cycles);
-        $display("gain x3  trim %0d", trim);
+        $display("gain x%0.1f  trim %0d", high_gain, trim);
         read_register(ADDR_ERROR, value);
         check(value[0], "no trim-limit error when the loop gain is out of range");
         check(trim == 5'd0, $sformatf("trim %0d at the limit, expected 0", trim));
