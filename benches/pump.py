@@ -14,6 +14,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import cal_table  # noqa: E402
 import charge_pump  # noqa: E402
 import measure  # noqa: E402
 import osc  # noqa: E402
@@ -21,12 +23,11 @@ import osc  # noqa: E402
 PDK            = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STANDARD_CELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 REQUIRED_CELLS = ("bias", "pfd", "cp", "lf", "vco", "coil_pi", "div23_cml", "obuf", "vreg")
-KIT_CELLS      = ("sg13g2_buf_1", "sg13g2_buf_2")
+KIT_CELLS      = ("sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_and2_1", "sg13g2_inv_1", "sg13g2_inv_2")
 
 REF_HZ         = 150e6
 REF_PERIOD     = 1.0 / REF_HZ
 TARGET_HZ      = 4.0e9
-LOOP_GAIN      = 160e-6 * 254.3e6   # Icp*Kv for a 1.5 MHz closed loop, A*Hz/V
 UNIT_NOMINAL   = 5e-6
 TRIM_SPREAD    = 1.1
 
@@ -53,9 +54,11 @@ SAMPLE_LEAD    = 0.2e-9             # filter read this long before each REF edge
 # schematic, 50 ps kept the ripple within 0.1 % and the drift within 0.5 uV
 # a cycle of a 25 ps run, but 100 ps moved the drift by 25 uV a cycle.
 
-# Nominal filter capacitors. Only their ratios enter the mean voltage, so
-# the corner's common shift of cap_cmim leaves it unchanged.
-C1, C2, C3     = 220e-12, 10.5e-12, 5e-12
+# Nominal filter capacitors, those of the model's drawn filter. Only their
+# ratios enter the mean voltage, so the corner's common shift of cap_cmim
+# leaves it unchanged.
+DRAWN_FILTER   = cal_table.Loop()
+C1, C2, C3     = DRAWN_FILTER.c1, DRAWN_FILTER.c2, DRAWN_FILTER.c3
 
 # ------------------------------------------------------------------
 # Offset search
@@ -68,6 +71,15 @@ REFINE_DRIFT   = 0.02e-3            # V per cycle, aim of the short runs
 DRIFT_LIMIT    = 0.1e-3             # V per cycle, lock condition
 SPUR_CYCLES    = 26
 TONE_PERIODS   = 10
+
+# ------------------------------------------------------------------
+# Start after cp_en
+# ------------------------------------------------------------------
+START_RISE     = 1e-9               # cp_en rises here, the bias already running
+START_READ     = 20e-9              # pump current read this long after cp_en
+START_STOP     = START_RISE + START_READ + 1e-9
+START_STEP     = 10e-12
+START_MAX_STEP = 100e-12
 
 
 class BenchFailure(Exception):
@@ -267,7 +279,18 @@ def oscillator_gain(header, netlist, workdir, vmid):
 # Calibrated trim
 # ------------------------------------------------------------------
 
-def trim_candidates(kv, unit=UNIT_NOMINAL, spread=TRIM_SPREAD, loop_gain=LOOP_GAIN):
+def calibration_loop_gain():
+    """Icp*Kv that the calibration aims for, A*Hz/V.
+
+    It is the model's design pump at mid trim times the Kv that gives the
+    model's target bandwidth with its drawn filter, so the bench's trim is
+    the one the calibration would pick with nominal passives.
+    """
+    loop = cal_table.tuned_loop()
+    return loop.icp * loop.kv
+
+
+def trim_candidates(kv, loop_gain, unit=UNIT_NOMINAL, spread=TRIM_SPREAD):
     """Codes whose nominal Icp lies within a factor spread of the one Kv asks for."""
     units = loop_gain / kv / unit
     codes = {code for code in range(32) if units / spread <= charge_pump.trim_law(code) <= units * spread}
@@ -275,7 +298,7 @@ def trim_candidates(kv, unit=UNIT_NOMINAL, spread=TRIM_SPREAD, loop_gain=LOOP_GA
     return sorted(codes)
 
 
-def calibrated_trim(icp, kv, loop_gain=LOOP_GAIN):
+def calibrated_trim(icp, kv, loop_gain):
     """Code whose Icp*Kv lies nearest the nominal loop gain, by ratio."""
     if not icp:
         raise ValueError("no pump currents")
@@ -288,18 +311,18 @@ def calibrated_trim(icp, kv, loop_gain=LOOP_GAIN):
     return min(sorted(icp), key=lambda code: abs(math.log(icp[code] / target)))
 
 
-def calibrated_code(icp_of, kv, unit=UNIT_NOMINAL):
+def calibrated_code(icp_of, kv, loop_gain, unit=UNIT_NOMINAL):
     """Calibrated code and the currents read, icp_of giving {code: Icp} for a list of codes.
 
     Codes near the answer for the given unit current are measured first,
     because each costs two operating points. An answer on an edge of that
     window is sought again among all 32 codes.
     """
-    icp = icp_of(trim_candidates(kv, unit))
-    code = calibrated_trim(icp, kv)
+    icp = icp_of(trim_candidates(kv, loop_gain, unit))
+    code = calibrated_trim(icp, kv, loop_gain)
     if code not in (0, 31) and code in (min(icp), max(icp)):
         icp = icp_of(list(range(32)))
-        code = calibrated_trim(icp, kv)
+        code = calibrated_trim(icp, kv, loop_gain)
     return code, icp
 
 
@@ -333,7 +356,6 @@ def lock_deck(include_lines, code, band, vtune, offset, cycles, data_file, start
 Vdd   vdd    0 {{vdd}}
 Ven   en     0 {{vdd}}
 Vfast fast   0 0
-Vcpen cp_en  0 {{vdd}}
 Vbl   bleed  0 {{vdd}}
 Vfrc  force  0 0
 Vfrcb forceb 0 {{vdd}}
@@ -354,7 +376,7 @@ Xfb  fb  fb_r  vdd 0 sg13g2_buf_2
 * bias, detector, pump and filter
 Xbias vdd 0 en fast icp_u ivco idiv iobuf vmid vvar bias
 Xpfd  vdd 0 ref fb rstn up upb dn dnb sign pfd
-Xcp   vdd 0 up upb dn dnb t0 t1 t2 t3 t4 icp_u cp_en bleed cpout cp
+Xcp   vdd 0 up upb dn dnb t0 t1 t2 t3 t4 icp_u en bleed cpout cp
 Xlf   vdd 0 cpout vtune force forceb vmid lf
 Xsign sign_o sign vdd 0 sg13g2_buf_1
 
@@ -584,6 +606,158 @@ def local_slope(known, offset, estimate):
 
 
 # ------------------------------------------------------------------
+# Start after cp_en
+# ------------------------------------------------------------------
+
+def start_deck(include_lines, code, vout, up_file, dn_file):
+    """Pump current after cp_en rises, in an UP and then a DN pulse.
+
+    The macro is enabled from the first operating point. cp_en reaches the
+    pump as in pll_core, through the bleed gate, and the switch is driven
+    through inverter stages like the PFD's, from the last REF edge before
+    the read until the run ends. The settled currents are operating points
+    with cp_en and the switch already on.
+    """
+    cycles = math.floor((START_READ - REF_PERIOD / 2) / REF_PERIOD)
+    pulse_edge = START_RISE + REF_PERIOD / 2 + cycles * REF_PERIOD
+    return f"""* pump start after cp_en, trim {code}, output at {vout:.4f} V
+{include_lines}
+.option method=trap
+.param settled=1 upward=1
+
+* supply and controls
+Vdd   vdd   0 {{vdd}}
+Ven   en    0 {{vdd}}
+Vfast fast  0 0
+Vbl   bleed 0 {{vdd}}
+{bit_sources('t', code, 5)}
+Vcpen cp_en 0 pwl(0 {{vdd*settled}} {START_RISE} {{vdd*settled}} {START_RISE + EDGE_TIME} {{vdd}})
+Vup   up_s  0 pwl(0 {{vdd*settled*upward}} {pulse_edge} {{vdd*settled*upward}} {pulse_edge + EDGE_TIME} {{vdd*upward}})
+Vdn   dn_s  0 pwl(0 {{vdd*settled*(1-upward)}} {pulse_edge} {{vdd*settled*(1-upward)}} {pulse_edge + EDGE_TIME} {{vdd*(1-upward)}})
+Vout  out   0 {vout:.5f}
+
+* bleed gate as in pll_core
+Xgate_bleed pump_bleed bleed cp_en vdd 0 sg13g2_and2_1
+
+* switch drivers as in the PFD
+Xup_in gupb up_s vdd 0 sg13g2_inv_1
+Xup_inv gup gupb vdd 0 sg13g2_inv_2
+Xup_drv up gupb vdd 0 sg13g2_inv_2
+Xupb_drv upb gup vdd 0 sg13g2_inv_2
+Xdn_in gdnb dn_s vdd 0 sg13g2_inv_1
+Xdn_inv gdn gdnb vdd 0 sg13g2_inv_2
+Xdn_drv dn gdnb vdd 0 sg13g2_inv_2
+Xdnb_drv dnb gdn vdd 0 sg13g2_inv_2
+
+* bias and pump
+Xbias vdd 0 en fast icp_u ivco idiv iobuf vmid vvar bias
+Xcp   vdd 0 up upb dn dnb t0 t1 t2 t3 t4 icp_u en pump_bleed out cp
+XDvco  ivco  ivco  0 0 sg13_lv_nmos w=10u l=1u ng=2 m=4
+XDdiv  idiv  idiv  0 0 sg13_lv_nmos w=10u l=1u ng=2 m=2
+XDobuf iobuf iobuf 0 0 sg13_lv_nmos w=10u l=1u ng=2 m=2
+
+* wire loads between blocks
+Ccw_up    up    0 10f
+Ccw_upb   upb   0 10f
+Ccw_dn    dn    0 10f
+Ccw_dnb   dnb   0 10f
+Ccw_icp_u icp_u 0 10f
+Ccw_bleed pump_bleed 0 10f
+Ccw_vmid  vmid  0 10f
+Ccw_vvar  vvar  0 10f
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let settled_up = i(vout)
+echo "SETTLED up $&settled_up"
+alterparam upward=0
+reset
+op
+let settled_dn = i(vout)
+echo "SETTLED dn $&settled_dn"
+alterparam settled=0
+reset
+tran {START_STEP} {START_STOP:.6e} 0 {START_MAX_STEP}
+wrdata {dn_file} v(cp_en) i(vout)
+alterparam upward=1
+reset
+tran {START_STEP} {START_STOP:.6e} 0 {START_MAX_STEP}
+wrdata {up_file} v(cp_en) i(vout)
+quit
+.endc
+.end
+"""
+
+
+def settled_currents(log):
+    """Settled UP and DN output currents printed by the start deck, A."""
+    values = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "SETTLED" and fields[1] in ("up", "dn"):
+            try:
+                values[fields[1]] = float(fields[2])
+            except ValueError:
+                raise ValueError(f"settled row '{line.strip()}' holds no number") from None
+    missing = [side for side in ("up", "dn") if side not in values]
+    if missing:
+        raise ValueError(f"no settled {' or '.join(missing)} current in the log")
+    return values["up"], values["dn"]
+
+
+def start_fraction(time_s, enable, current, settled, vdd, delay=START_READ):
+    """Output current delay after the rise of enable, as a fraction of settled.
+
+    The first rise of enable through vdd/2 marks the start. The settled
+    current must be finite and non-zero; a current of the other sign gives
+    a negative fraction.
+    """
+    settled = float(settled)
+    if not math.isfinite(settled) or settled == 0.0:
+        raise ValueError(f"settled current {settled} is not a finite non-zero value")
+    rises = measure.crossing_times(time_s, enable, vdd / 2, "rise")
+    if rises.size == 0:
+        raise ValueError("cp_en never rises")
+    read = rises[0] + delay
+    if read > time_s[-1]:
+        raise ValueError(f"run ends {(read - time_s[-1]) * 1e9:.2f} ns before the read")
+    return float(np.interp(read, time_s, current)) / settled
+
+
+def start_figures(up_file, dn_file, settled_up, settled_dn, vdd, delay=START_READ):
+    """UP and DN start fractions from the two data files of the start deck."""
+    fractions = []
+    for data_file, settled in ((up_file, settled_up), (dn_file, settled_dn)):
+        time_s, waves = measure.read_wrdata(data_file, ["v(cp_en)", "i(vout)"])
+        fractions.append(start_fraction(time_s, waves["v(cp_en)"], waves["i(vout)"], settled, vdd, delay))
+    return tuple(fractions)
+
+
+def run_start(include_lines, workdir, code, vout, vdd):
+    deck = start_deck(include_lines, code, vout, "pump_start_up.dat", "pump_start_dn.dat")
+    log = run_deck(deck, workdir, "pump_start")
+    try:
+        settled_up, settled_dn = settled_currents(log)
+        if settled_up <= 0.0 or settled_dn >= 0.0:
+            raise ValueError(f"settled currents {settled_up:.4g} A up and {settled_dn:.4g} A down "
+                             "have the wrong sign")
+        up, dn = start_figures(Path(workdir) / "pump_start_up.dat", Path(workdir) / "pump_start_dn.dat",
+                               settled_up, settled_dn, vdd)
+    except ValueError as exc:
+        raise BenchFailure(f"pump_start: {exc}") from None
+    return up, dn
+
+
+def supply(header):
+    match = re.search(r"(?im)^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text())
+    if not match:
+        raise BenchFailure(f"no .param vdd in {header}")
+    return float(match.group(1))
+
+
+# ------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------
 
@@ -602,7 +776,9 @@ def bench(header, netlist, workdir, seed):
         bleed.update({code: current * 1e-6 for code, current in static["bleed_ua"].items()})
         return {code: current * 1e-6 for code, current in static["icp_ua"].items()}
 
-    code, icp = calibrated_code(icp_of, kv, unit)
+    loop_gain = calibration_loop_gain()
+    code, icp = calibrated_code(icp_of, kv, loop_gain, unit)
+    start_up, start_dn = run_start(include_lines, workdir, code, vtune, supply(header))
 
     start_point = {}
 
@@ -635,7 +811,11 @@ def bench(header, netlist, workdir, seed):
     return {
         "ref_spur_dbc":       spur,
         "vtune_ripple_uv":    ripple * 1e6,
+        "start_frac":         min(start_up, start_dn),
+        "start_up_frac":      start_up,
+        "start_dn_frac":      start_dn,
         "trim_code":          code,
+        "target_gain_ua_mhz_per_v": loop_gain,
         "kv_mhz_per_v":       kv / 1e6,
         "static_offset_ps":   offset * 1e12,
         "icp_ua":             icp[code] * 1e6,

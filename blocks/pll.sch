@@ -127,3 +127,7 @@ C {lab_pin.sym} 0 1950 0 0 {name=l82 sig_type=std_logic lab=vss}
 C {capa.sym} 420 1920 0 0 {name=Ccw_tankn value=10f m=1}
 C {lab_pin.sym} 420 1890 0 0 {name=l83 sig_type=std_logic lab=tankn}
 C {lab_pin.sym} 420 1950 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {regulator output wiring} -100 2080 0 0 0.35 0.35 {}
+C {capa.sym} 0 2180 0 0 {name=Ccw_vosc value=10f m=1}
+C {lab_pin.sym} 0 2150 0 0 {name=l85 sig_type=std_logic lab=vosc}
+C {lab_pin.sym} 0 2210 0 0 {name=l86 sig_type=std_logic lab=vss}

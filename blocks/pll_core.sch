@@ -129,7 +129,7 @@ C {lab_pin.sym} -80 2230 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 2270 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 2310 0 0 {name=l55 sig_type=std_logic lab=ref_i}
 C {lab_pin.sym} -80 2350 0 0 {name=l56 sig_type=std_logic lab=fb_i}
-C {lab_pin.sym} -80 2390 0 0 {name=l57 sig_type=std_logic lab=rstn_i}
+C {lab_pin.sym} -80 2390 0 0 {name=l57 sig_type=std_logic lab=pfd_rstn}
 C {lab_pin.sym} 80 2230 0 1 {name=l58 sig_type=std_logic lab=up}
 C {lab_pin.sym} 80 2270 0 1 {name=l59 sig_type=std_logic lab=upb}
 C {lab_pin.sym} 80 2310 0 1 {name=l60 sig_type=std_logic lab=dn}
@@ -148,8 +148,8 @@ C {lab_pin.sym} 500 2170 0 1 {name=l71 sig_type=std_logic lab=t2_i}
 C {lab_pin.sym} 500 2210 0 1 {name=l72 sig_type=std_logic lab=t3_i}
 C {lab_pin.sym} 500 2250 0 1 {name=l73 sig_type=std_logic lab=t4_i}
 C {lab_pin.sym} 500 2290 0 1 {name=l74 sig_type=std_logic lab=icp_u}
-C {lab_pin.sym} 500 2330 0 1 {name=l75 sig_type=std_logic lab=cp_en_i}
-C {lab_pin.sym} 500 2370 0 1 {name=l76 sig_type=std_logic lab=bleed_i}
+C {lab_pin.sym} 500 2330 0 1 {name=l75 sig_type=std_logic lab=en_i}
+C {lab_pin.sym} 500 2370 0 1 {name=l76 sig_type=std_logic lab=pump_bleed}
 C {lab_pin.sym} 500 2410 0 1 {name=l77 sig_type=std_logic lab=cpout}
 C {lf.sym} 840 2310 0 0 {name=Xlf}
 C {lab_pin.sym} 760 2250 0 0 {name=l78 sig_type=std_logic lab=vdd}
@@ -159,6 +159,17 @@ C {lab_pin.sym} 760 2370 0 0 {name=l81 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 920 2250 0 1 {name=l82 sig_type=std_logic lab=force_i}
 C {lab_pin.sym} 920 2290 0 1 {name=l83 sig_type=std_logic lab=forceb_i}
 C {lab_pin.sym} 920 2330 0 1 {name=l84 sig_type=std_logic lab=vmid}
+T {pump enable} 1200 2210 0 0 0.35 0.35 {}
+T {cp_en holds the PFD in reset and turns the bleed off, while the pump's bias runs on en.} 1200 2240 0 0 0.25 0.25 {}
+T {The mirrors are then settled when cp_en rises, and a REF loss still stops the pump.} 1200 2262 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 1320 2330 0 0 {name=Xgate_rstn VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1380 2330 0 1 {name=l119 sig_type=std_logic lab=pfd_rstn}
+C {lab_pin.sym} 1260 2310 0 0 {name=l120 sig_type=std_logic lab=rstn_i}
+C {lab_pin.sym} 1260 2350 0 0 {name=l121 sig_type=std_logic lab=cp_en_i}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 1740 2330 0 0 {name=Xgate_bleed VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1800 2330 0 1 {name=l122 sig_type=std_logic lab=pump_bleed}
+C {lab_pin.sym} 1680 2310 0 0 {name=l123 sig_type=std_logic lab=bleed_i}
+C {lab_pin.sym} 1680 2350 0 0 {name=l124 sig_type=std_logic lab=cp_en_i}
 T {status outputs to the logic} -100 2470 0 0 0.35 0.35 {}
 C {sg13g2_stdcells/sg13g2_buf_2.sym} 0 2570 0 0 {name=Xbuf_fb VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 40 2570 0 1 {name=l85 sig_type=std_logic lab=fb}
@@ -213,3 +224,69 @@ C {lab_pin.sym} 420 3380 0 0 {name=l116 sig_type=std_logic lab=vss}
 C {capa.sym} 840 3350 0 0 {name=Ccw_sign_i value=10f m=1}
 C {lab_pin.sym} 840 3320 0 0 {name=l117 sig_type=std_logic lab=sign_i}
 C {lab_pin.sym} 840 3380 0 0 {name=l118 sig_type=std_logic lab=vss}
+C {capa.sym} 1260 3350 0 0 {name=Ccw_en_i value=10f m=1}
+C {lab_pin.sym} 1260 3320 0 0 {name=l125 sig_type=std_logic lab=en_i}
+C {lab_pin.sym} 1260 3380 0 0 {name=l126 sig_type=std_logic lab=vss}
+C {capa.sym} 1680 3350 0 0 {name=Ccw_fast_i value=10f m=1}
+C {lab_pin.sym} 1680 3320 0 0 {name=l127 sig_type=std_logic lab=fast_i}
+C {lab_pin.sym} 1680 3380 0 0 {name=l128 sig_type=std_logic lab=vss}
+C {capa.sym} 2100 3350 0 0 {name=Ccw_force_i value=10f m=1}
+C {lab_pin.sym} 2100 3320 0 0 {name=l129 sig_type=std_logic lab=force_i}
+C {lab_pin.sym} 2100 3380 0 0 {name=l130 sig_type=std_logic lab=vss}
+C {capa.sym} 0 3610 0 0 {name=Ccw_forceb_i value=10f m=1}
+C {lab_pin.sym} 0 3580 0 0 {name=l131 sig_type=std_logic lab=forceb_i}
+C {lab_pin.sym} 0 3640 0 0 {name=l132 sig_type=std_logic lab=vss}
+C {capa.sym} 420 3610 0 0 {name=Ccw_bleed_i value=10f m=1}
+C {lab_pin.sym} 420 3580 0 0 {name=l133 sig_type=std_logic lab=bleed_i}
+C {lab_pin.sym} 420 3640 0 0 {name=l134 sig_type=std_logic lab=vss}
+C {capa.sym} 840 3610 0 0 {name=Ccw_cp_en_i value=10f m=1}
+C {lab_pin.sym} 840 3580 0 0 {name=l135 sig_type=std_logic lab=cp_en_i}
+C {lab_pin.sym} 840 3640 0 0 {name=l136 sig_type=std_logic lab=vss}
+C {capa.sym} 1260 3610 0 0 {name=Ccw_rstn_i value=10f m=1}
+C {lab_pin.sym} 1260 3580 0 0 {name=l137 sig_type=std_logic lab=rstn_i}
+C {lab_pin.sym} 1260 3640 0 0 {name=l138 sig_type=std_logic lab=vss}
+C {capa.sym} 1680 3610 0 0 {name=Ccw_half_i value=10f m=1}
+C {lab_pin.sym} 1680 3580 0 0 {name=l139 sig_type=std_logic lab=half_i}
+C {lab_pin.sym} 1680 3640 0 0 {name=l140 sig_type=std_logic lab=vss}
+C {capa.sym} 2100 3610 0 0 {name=Ccw_b0_i value=10f m=1}
+C {lab_pin.sym} 2100 3580 0 0 {name=l141 sig_type=std_logic lab=b0_i}
+C {lab_pin.sym} 2100 3640 0 0 {name=l142 sig_type=std_logic lab=vss}
+C {capa.sym} 0 3870 0 0 {name=Ccw_b1_i value=10f m=1}
+C {lab_pin.sym} 0 3840 0 0 {name=l143 sig_type=std_logic lab=b1_i}
+C {lab_pin.sym} 0 3900 0 0 {name=l144 sig_type=std_logic lab=vss}
+C {capa.sym} 420 3870 0 0 {name=Ccw_b2_i value=10f m=1}
+C {lab_pin.sym} 420 3840 0 0 {name=l145 sig_type=std_logic lab=b2_i}
+C {lab_pin.sym} 420 3900 0 0 {name=l146 sig_type=std_logic lab=vss}
+C {capa.sym} 840 3870 0 0 {name=Ccw_t0_i value=10f m=1}
+C {lab_pin.sym} 840 3840 0 0 {name=l147 sig_type=std_logic lab=t0_i}
+C {lab_pin.sym} 840 3900 0 0 {name=l148 sig_type=std_logic lab=vss}
+C {capa.sym} 1260 3870 0 0 {name=Ccw_t1_i value=10f m=1}
+C {lab_pin.sym} 1260 3840 0 0 {name=l149 sig_type=std_logic lab=t1_i}
+C {lab_pin.sym} 1260 3900 0 0 {name=l150 sig_type=std_logic lab=vss}
+C {capa.sym} 1680 3870 0 0 {name=Ccw_t2_i value=10f m=1}
+C {lab_pin.sym} 1680 3840 0 0 {name=l151 sig_type=std_logic lab=t2_i}
+C {lab_pin.sym} 1680 3900 0 0 {name=l152 sig_type=std_logic lab=vss}
+C {capa.sym} 2100 3870 0 0 {name=Ccw_t3_i value=10f m=1}
+C {lab_pin.sym} 2100 3840 0 0 {name=l153 sig_type=std_logic lab=t3_i}
+C {lab_pin.sym} 2100 3900 0 0 {name=l154 sig_type=std_logic lab=vss}
+C {capa.sym} 0 4130 0 0 {name=Ccw_t4_i value=10f m=1}
+C {lab_pin.sym} 0 4100 0 0 {name=l155 sig_type=std_logic lab=t4_i}
+C {lab_pin.sym} 0 4160 0 0 {name=l156 sig_type=std_logic lab=vss}
+C {capa.sym} 420 4130 0 0 {name=Ccw_p0_i value=10f m=1}
+C {lab_pin.sym} 420 4100 0 0 {name=l157 sig_type=std_logic lab=p0_i}
+C {lab_pin.sym} 420 4160 0 0 {name=l158 sig_type=std_logic lab=vss}
+C {capa.sym} 840 4130 0 0 {name=Ccw_p1_i value=10f m=1}
+C {lab_pin.sym} 840 4100 0 0 {name=l159 sig_type=std_logic lab=p1_i}
+C {lab_pin.sym} 840 4160 0 0 {name=l160 sig_type=std_logic lab=vss}
+C {capa.sym} 1260 4130 0 0 {name=Ccw_p2_i value=10f m=1}
+C {lab_pin.sym} 1260 4100 0 0 {name=l161 sig_type=std_logic lab=p2_i}
+C {lab_pin.sym} 1260 4160 0 0 {name=l162 sig_type=std_logic lab=vss}
+C {capa.sym} 1680 4130 0 0 {name=Ccw_p3_i value=10f m=1}
+C {lab_pin.sym} 1680 4100 0 0 {name=l163 sig_type=std_logic lab=p3_i}
+C {lab_pin.sym} 1680 4160 0 0 {name=l164 sig_type=std_logic lab=vss}
+C {capa.sym} 2100 4130 0 0 {name=Ccw_pfd_rstn value=10f m=1}
+C {lab_pin.sym} 2100 4100 0 0 {name=l165 sig_type=std_logic lab=pfd_rstn}
+C {lab_pin.sym} 2100 4160 0 0 {name=l166 sig_type=std_logic lab=vss}
+C {capa.sym} 0 4390 0 0 {name=Ccw_pump_bleed value=10f m=1}
+C {lab_pin.sym} 0 4360 0 0 {name=l167 sig_type=std_logic lab=pump_bleed}
+C {lab_pin.sym} 0 4420 0 0 {name=l168 sig_type=std_logic lab=vss}

@@ -2,6 +2,7 @@
 # test_pump.py  Known-answer tests of the pump spur bench
 # ------------------------------------------------------------------
 
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -151,27 +152,30 @@ def test_lock_point_refuses_short_or_folded_curves():
 # Calibrated trim
 # ------------------------------------------------------------------
 
+GAIN = 160e-6 * 254.3e6               # Icp*Kv, A*Hz/V
+
+
 def ideal_pump(unit=5e-6):
     return {code: unit * charge_pump.trim_law(code) for code in range(32)}
 
 
 @pytest.mark.parametrize("kv, expected", [(254.3e6, 16), (508.6e6, 0), (127.15e6, 31)])
 def test_calibrated_trim_known_codes(kv, expected):
-    assert pump.calibrated_trim(ideal_pump(), kv) == expected
+    assert pump.calibrated_trim(ideal_pump(), kv, GAIN) == expected
 
 
 def test_calibrated_trim_follows_the_unit_current():
     # a unit 10 % high asks for 32 / 1.1 = 29.1 units, code 13
-    assert pump.calibrated_trim(ideal_pump(5.5e-6), 254.3e6) == 13
+    assert pump.calibrated_trim(ideal_pump(5.5e-6), 254.3e6, GAIN) == 13
 
 
 def test_calibrated_trim_refuses_bad_input():
     with pytest.raises(ValueError):
-        pump.calibrated_trim({}, 254.3e6)
+        pump.calibrated_trim({}, 254.3e6, GAIN)
     with pytest.raises(ValueError):
-        pump.calibrated_trim(ideal_pump(), 0.0)
+        pump.calibrated_trim(ideal_pump(), 0.0, GAIN)
     with pytest.raises(ValueError):
-        pump.calibrated_trim({16: -1e-6}, 254.3e6)
+        pump.calibrated_trim({16: -1e-6}, 254.3e6, GAIN)
 
 
 def counted_pump(unit, asked):
@@ -185,7 +189,7 @@ def counted_pump(unit, asked):
                          [(5e-6, 16, 1), (6.6e-6, 8, 2), (3.4e-6, 24, 2), (2e-6, 31, 2)])
 def test_calibrated_code_widens_its_window(unit, expected, calls):
     asked = []
-    code, icp = pump.calibrated_code(counted_pump(unit, asked), 254.3e6)
+    code, icp = pump.calibrated_code(counted_pump(unit, asked), 254.3e6, GAIN)
     assert code == expected
     assert len(asked) == calls
     assert code in icp
@@ -193,16 +197,26 @@ def test_calibrated_code_widens_its_window(unit, expected, calls):
 
 def test_calibrated_code_centres_on_the_measured_unit():
     asked = []
-    code, _ = pump.calibrated_code(counted_pump(6.6e-6, asked), 254.3e6, unit=6.6e-6)
+    code, _ = pump.calibrated_code(counted_pump(6.6e-6, asked), 254.3e6, GAIN, unit=6.6e-6)
     assert code == 8
     assert len(asked) == 1
 
 
 def test_trim_candidates_hold_the_nominal_code():
-    codes = pump.trim_candidates(254.3e6)
+    codes = pump.trim_candidates(254.3e6, GAIN)
     assert 16 in codes
     assert codes[0] > 0 and codes[-1] < 31
-    assert pump.trim_candidates(1e9) == [0]
+    assert pump.trim_candidates(1e9, GAIN) == [0]
+
+
+def test_calibration_loop_gain_is_the_model_target(monkeypatch):
+    gain = pump.calibration_loop_gain()
+    loop = pump.cal_table.tuned_loop()
+    assert gain == pytest.approx(loop.pump[pump.cal_table.TRIM_MID] * loop.kv)
+    assert loop.closed_loop()[0] == pytest.approx(pump.cal_table.BW_TARGET, rel=1e-3)
+    doubled = dataclasses.replace(loop, kv=2 * loop.kv)
+    monkeypatch.setattr(pump.cal_table, "tuned_loop", lambda: doubled)
+    assert pump.calibration_loop_gain() == pytest.approx(2 * gain)
 
 
 # ------------------------------------------------------------------
@@ -400,6 +414,143 @@ def test_lock_deck_starts_later_runs_from_the_first():
     assert "v(vtune)" not in nodeset and "v(cpout)" not in nodeset
     assert nodeset.count("\n+ ") == 1
     assert f" {pump.MAX_STEP}\n" in later
+
+
+# ------------------------------------------------------------------
+# Start after cp_en
+# ------------------------------------------------------------------
+
+def start_waves(rise=1e-9, settled=160e-6, tau=None, level=1.0, vdd=1.14, stop=22e-9):
+    """cp_en rising at rise and a current that starts with it.
+
+    With tau the current approaches settled exponentially, else it steps
+    to level times settled.
+    """
+    time_s = np.linspace(0.0, stop, 2201)
+    enable = np.where(time_s >= rise, vdd, 0.0)
+    after = np.clip(time_s - rise, 0.0, None)
+    if tau is None:
+        current = np.where(time_s >= rise, level * settled, 0.0)
+    else:
+        current = settled * (1.0 - np.exp(-after / tau))
+    return time_s, enable, current
+
+
+def write_start(path, time_s, enable, current):
+    rows = "\n".join(f" {t:.9e} {v:.9e} {i:.9e}" for t, v, i in zip(time_s, enable, current))
+    path.write_text(" time v(cp_en) i(vout)\n" + rows + "\n")
+
+
+def test_start_fraction_of_a_fast_current_passes():
+    tau = 10e-9 / np.log(20.0)              # 95 % at 10 ns
+    time_s, enable, current = start_waves(tau=tau)
+    fraction = pump.start_fraction(time_s, enable, current, 160e-6, 1.14)
+    assert fraction == pytest.approx(1.0 - 0.05 ** 2, rel=1e-3)
+    assert fraction >= 0.9
+
+
+def test_start_fraction_of_a_half_current_fails():
+    time_s, enable, current = start_waves(level=0.5)
+    fraction = pump.start_fraction(time_s, enable, current, 160e-6, 1.14)
+    assert fraction == pytest.approx(0.5)
+    assert fraction < 0.9
+
+
+def test_start_fraction_reads_delay_after_the_rise():
+    time_s, enable, _ = start_waves(rise=1e-9)
+    ramp = time_s * 1e-3
+    assert pump.start_fraction(time_s, enable, ramp, 1e-3, 1.14) == pytest.approx(21e-9, rel=1e-3)
+    assert pump.start_fraction(time_s, enable, ramp, 1e-3, 1.14, delay=10e-9) == pytest.approx(11e-9, rel=1e-3)
+
+
+def test_start_fraction_of_a_sinking_current():
+    time_s, enable, current = start_waves(settled=-170e-6, level=0.95)
+    assert pump.start_fraction(time_s, enable, current, -170e-6, 1.14) == pytest.approx(0.95)
+    assert pump.start_fraction(time_s, enable, -current, -170e-6, 1.14) == pytest.approx(-0.95)
+
+
+def test_start_fraction_needs_a_rising_enable():
+    time_s, enable, current = start_waves()
+    with pytest.raises(ValueError):
+        pump.start_fraction(time_s, enable[::-1], current, 160e-6, 1.14)
+    with pytest.raises(ValueError):
+        pump.start_fraction(time_s, np.zeros_like(enable), current, 160e-6, 1.14)
+
+
+@pytest.mark.parametrize("settled", [0.0, float("nan"), float("inf")])
+def test_start_fraction_refuses_a_bad_settled_current(settled):
+    time_s, enable, current = start_waves()
+    with pytest.raises(ValueError):
+        pump.start_fraction(time_s, enable, current, settled, 1.14)
+
+
+def test_start_fraction_refuses_a_short_run():
+    time_s, enable, current = start_waves(stop=15e-9)
+    with pytest.raises(ValueError):
+        pump.start_fraction(time_s, enable, current, 160e-6, 1.14)
+
+
+def test_start_figures_keep_up_and_down_apart(tmp_path):
+    up_file, dn_file = tmp_path / "up.dat", tmp_path / "dn.dat"
+    write_start(up_file, *start_waves(settled=160e-6, level=0.97))
+    write_start(dn_file, *start_waves(settled=-170e-6, level=0.6))
+    up, dn = pump.start_figures(up_file, dn_file, 160e-6, -170e-6, 1.14)
+    assert up == pytest.approx(0.97)
+    assert dn == pytest.approx(0.6)
+    dn, up = pump.start_figures(dn_file, up_file, -170e-6, 160e-6, 1.14)
+    assert (up, dn) == (pytest.approx(0.97), pytest.approx(0.6))
+
+
+@pytest.mark.parametrize("name", ["pump_start_garbled.dat", "no_such_file.dat"])
+def test_start_figures_refuse_a_garbled_or_missing_file(tmp_path, name):
+    good = tmp_path / "good.dat"
+    write_start(good, *start_waves())
+    with pytest.raises(ValueError):
+        pump.start_figures(CASES / name, good, 160e-6, -160e-6, 1.14)
+    with pytest.raises(ValueError):
+        pump.start_figures(good, CASES / name, 160e-6, -160e-6, 1.14)
+
+
+def test_settled_currents_read_from_the_log():
+    log = "SETTLED up 1.6e-04\nnoise\nSETTLED dn -1.7e-04\n"
+    assert pump.settled_currents(log) == (pytest.approx(160e-6), pytest.approx(-170e-6))
+
+
+@pytest.mark.parametrize("log", ["SETTLED up 1.6e-04\n", "SETTLED up 1.6e-04\nSETTLED dn -1.7e-0x\n", ""])
+def test_settled_currents_refuse_a_short_or_garbled_log(log):
+    with pytest.raises(ValueError):
+        pump.settled_currents(log)
+
+
+def test_start_deck_settles_with_the_switch_on_and_starts_from_off():
+    deck = pump.start_deck(".include cells", 16, 0.6, "up.dat", "dn.dat")
+    assert deck.index("alterparam upward=0") < deck.index("alterparam settled=0") < deck.index("tran ")
+    assert "wrdata dn.dat v(cp_en) i(vout)" in deck and "wrdata up.dat v(cp_en) i(vout)" in deck
+    assert "Xgate_bleed pump_bleed bleed cp_en" in deck
+    assert "icp_u en pump_bleed out cp" in deck
+
+
+def test_start_deck_pulse_covers_the_read():
+    deck = pump.start_deck(".include cells", 16, 0.6, "up.dat", "dn.dat")
+    read = pump.START_RISE + pump.START_READ
+    for source in ("Vup", "Vdn"):
+        line = next(line for line in deck.splitlines() if line.startswith(source + " "))
+        edge = float(line.split()[5])
+        assert read - pump.REF_PERIOD < edge < read - 2e-9
+    assert pump.START_STOP > read
+
+
+def test_pll_core_runs_the_pump_bias_on_en():
+    """cp_en reaches the pump only through the PFD's reset and the bleed gate."""
+    netlist = (Path(__file__).resolve().parents[1] / "blocks" / "pll_core.spice").read_text().lower()
+    lines = {line.split()[0]: line.split() for line in netlist.splitlines()
+             if line and line[0] == "x"}
+    pump_pins = lines["xcp"]
+    assert pump_pins[13] == "en_i"
+    pfd_pins = lines["xpfd"]
+    gates = {pins[1]: pins[2:4] for pins in lines.values() if pins[-1] == "sg13g2_and2_1"}
+    assert sorted(gates[pfd_pins[5]]) == ["cp_en_i", "rstn_i"]
+    assert sorted(gates[pump_pins[14]]) == ["bleed_i", "cp_en_i"]
 
 
 # ------------------------------------------------------------------
