@@ -66,15 +66,22 @@ JUDGE_S            = 2.0e-6
 SETTLED_S          = 20e-12                 # 20 ps of drift over the judged window is 10 ppm
 END_CYCLES         = 30                     # the static offset is the mean of the run's last cycles
 STEP_ADVANCE_S     = 1.0e-9
-RESPONSE_S         = 1.5e-6
+# The largest gap to the linear loop falls near 0.4 us after the step. On the
+# settle record at ss of the blocks of commit 849ea4b, model_error_pct was
+# 9.51 % over 1.5 us and the same over its first 1.0 us.
+RESPONSE_S         = 1.0e-6
 RESPONSE_GRID_S    = 1e-9
 RESPONSE_MARGIN_S  = 10e-9
 ON_TREND           = 0.02                   # phase off its trend at the step, in units of the step
 FIRST_REF_S        = 1.1e-9                 # the logic leaves reset at 1 ns
-PORT_OHM           = 1e3
 
 # fb_divider's d_osc integrates its control over whole steps, so the step
-# stays at 50 ps (edges within 2 ps).
+# stays at 50 ps (edges within 2 ps). Over the first 300 ns of the settle run
+# at tt, 100 and 200 ps took 31 and 42 % fewer time points but only 14 and
+# 20 % less time, and moved FB edges by 19 and 23 ps and Vtune by 1.5 and
+# 3.5 mV while it slewed. A divider phase integrated on a capacitor counts
+# exactly at any step, but a B source edge sets no breakpoint, and at 200 ps
+# its edges fell up to half an oscillator cycle off.
 BEHAVIOURAL_STEP_S = 50e-12
 
 # ngspice cuts trtol to 1 when XSPICE devices are present. xtrtol 7 restores
@@ -92,6 +99,8 @@ SPICE_OPTIONS      = ("set xtrtol=7",)
 CYCLES             = 10
 START_STOP_S       = 40e-9
 STEP_S             = 5e-12                  # 50 steps a 4 GHz cycle on the whole transistor loop
+MIN_CHARGE         = 0.5                    # pump charge a cycle, in units of Icp times the net pulse width
+MIN_NET_PULSE_S    = 0.1e-9                 # below this net pulse width a cycle's charge is not judged
 
 # ------------------------------------------------------------------
 # Calibration trial
@@ -108,13 +117,14 @@ CELLS              = ("bias", "vco", "coil_pi", "div23_cml", "div23_tspc", "pfd"
 LEVELS_ABOVE       = ("divider", "pll_core", "pll")
 BEHAVIOURAL_SAVED  = {"v(ref)": "v(ref)", "v(fb)": "v(fb)", "vtune": "v(vtune_probe)", "port": "v(port)",
                       "fmhz": "v(fmhz)", "v(p3)": "v(p3)", "v(p2)": "v(p2)", "v(p1)": "v(p1)", "v(p0)": "v(p0)",
-                      "up": "v(xcore.up)", "dn": "v(xcore.dn)", "v(cp_en)": "v(cp_en)", "v(lock)": "v(lock)",
-                      "v(trial_valid)": "v(trial_valid)", "v(trial_sign)": "v(trial_sign)",
+                      "up": "v(xcore.up)", "dn": "v(xcore.dn)", "v(cp_en)": "v(cp_en)", "v(bleed)": "v(bleed)",
+                      "v(lock)": "v(lock)", "v(trial_valid)": "v(trial_valid)", "v(trial_sign)": "v(trial_sign)",
                       "v(step_on)": "v(step_on)", "v(sign)": "v(sign)"}
 WHOLE_SAVED        = {"vout": "v(outp)-v(outn)", "v(ref)": "v(ref)", "v(fb)": "v(fb)", "vtune": "v(xpll.vtune)",
                       "v(p3)": "v(p3)", "v(p2)": "v(p2)", "v(p1)": "v(p1)", "v(p0)": "v(p0)",
                       "up": "v(xpll.xcore.up)", "dn": "v(xpll.xcore.dn)", "v(cp_en)": "v(cp_en)",
-                      "pfd_ref": "v(xpll.xcore.ref_i)", "pfd_fb": "v(xpll.fb_i)"}
+                      "pfd_ref": "v(xpll.xcore.ref_i)", "pfd_fb": "v(xpll.fb_i)",
+                      "cpout": "v(xpll.xcore.cpout)", "zero": "v(xpll.xcore.xlf.zero)", "v(bleed)": "v(bleed)"}
 
 
 class BenchFailure(Exception):
@@ -341,6 +351,33 @@ def control_port(header, netlist, folder):
     return pole
 
 
+def port_network(header, pole_hz, folder, vco_netlist=REPO / "blocks" / "vco.spice"):
+    """Varactor port as rl and cl: the vco's bias resistors from vtune, in parallel at this corner, and the
+    capacitance that puts the measured pole on them."""
+    body = re.search(r"^\.subckt\s+vco\b.*?^\.ends", Path(vco_netlist).read_text(), re.M | re.S)
+    if not body:
+        raise BenchFailure(f"{vco_netlist} holds no vco subcircuit")
+    resistors = [line.split() for line in body.group(0).splitlines()
+                 if re.match(r"X\S+\s", line) and " rppd " in f" {line} " and "vtune" in line.split()[1:3]]
+    if not resistors:
+        raise BenchFailure(f"no rppd from vtune in {vco_netlist}")
+    lines = [f"XRport{index} t 0 0 " + " ".join(fields[4:]) for index, fields in enumerate(resistors)]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    loop_model.spice_init(folder)
+    deck = "\n".join(["* varactor port resistors", f".include {header}", "Vt t 0 1", *lines,
+                      ".control", "op", "print -i(vt)", "quit", ".endc", ".end", ""])
+    run_deck(deck, folder, "port_resistors")
+    match = re.search(r"-i\(vt\)\s*=\s*([-+0-9.eE]+)", (folder / "port_resistors.log").read_text())
+    conductance = float(match.group(1)) if match else float("nan")
+    if not np.isfinite(conductance) or conductance <= 0:
+        raise BenchFailure(f"varactor port resistors: no conductance in {folder / 'port_resistors.log'}")
+    pole_hz = float(pole_hz)
+    if not np.isfinite(pole_hz) or pole_hz <= 0:
+        raise BenchFailure(f"control port pole {pole_hz!r} Hz")
+    return {"rl": 1 / conductance, "cl": conductance / (2 * np.pi * pole_hz)}
+
+
 # ------------------------------------------------------------------
 # Pump start from the logic
 # ------------------------------------------------------------------
@@ -521,9 +558,10 @@ quit
 """
 
 
-def behavioural_deck(header, netlist, image, band, curve, port_hz, start_vtune, ref_delay, stop_s, data_file,
+def behavioural_deck(header, netlist, image, band, curve, port, start_vtune, ref_delay, stop_s, data_file,
                      step_at_s=None, calibrate=False):
-    """Transistor core with the oscillator and divider as fb_divider behind the measured port and curve."""
+    """Transistor core with the oscillator and divider as fb_divider behind the measured port and curve.
+    port holds rl and cl, the varactor port as a series R and C from Vtune to ground."""
     law = ", ".join(f"{control:.4f},{frequency / 1e6:.4f}" for control, frequency in curve)
     return f"""* hutch-tone loop with behavioural oscillator and divider, band {band}, start vtune {start_vtune:.4f}
 {common_lines(header, netlist, reference_lines(ref_delay, step_at_s))}
@@ -539,10 +577,11 @@ XMld idiv idiv 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 XMlo iobuf iobuf 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
 * oscillator control port
-* The port belongs to the behavioural oscillator, so a buffer keeps its RC off Vtune.
-Bport port_in 0 v = v(vtune_probe)
-Rport port_in port {PORT_OHM:.0f}
-Cport port 0 {1 / (2 * np.pi * PORT_OHM * port_hz):.6e}
+* The varactor port hangs on Vtune unbuffered, as its measured series R and C at this corner. Its pole
+* is measured by AC at the oscillator's operating point, where the running tank's varactors have about
+* their mean capacitance over a cycle, so it loads Vtune and delays the tuning as the running tank does.
+Rport vtune_probe port {port["rl"]:.6e}
+Cport port 0 {port["cl"]:.6e}
 
 * tuning law of the transistor oscillator at this corner, in MHz
 Bf fmhz 0 v = pwl(v(port), {law})
@@ -808,8 +847,11 @@ def model_match(model, kv, port_hz, times, response):
         icp = float(model["icp_a"])
         if not np.isfinite(icp) or icp <= 0:
             raise loop_model.ModelFailure(f"pump current {icp!r} A")
-        gap = loop_model.model_error_pct(times, response, icp, kv, TARGET_HZ / REF_HZ, model["filter"],
-                                         port_pole_hz=port_hz)
+        if "rl" in model["filter"]:
+            gap = loop_model.model_error_pct(times, response, icp, kv, TARGET_HZ / REF_HZ, model["filter"])
+        else:
+            gap = loop_model.model_error_pct(times, response, icp, kv, TARGET_HZ / REF_HZ, model["filter"],
+                                             port_pole_hz=port_hz)
     except (loop_model.ModelFailure, KeyError, TypeError, ValueError) as problem:
         raise BenchFailure(f"model step response: {problem}") from None
     return gap, icp
@@ -833,11 +875,13 @@ def model_error_figure(settled, model, kv, port_hz):
     return (f"* model_error_pct: settle run, REF advanced by {STEP_ADVANCE_S * 1e9:.1f} ns at "
             f"{step['step_at'] * 1e6:.3f} us, response over {RESPONSE_S * 1e6:.1f} us less the oscillator phase "
             f"trend of the judged window, against the linear loop with Icp {icp * 1e6:.1f} uA (pump DC at trim "
-            f"{PRESET_TRIM}), the lf block's AC fit, Kv and the port pole, all at this corner"), gap
+            f"{PRESET_TRIM}), the lf block's AC fit, Kv and the port "
+            f"{'as its R and C on Vtune' if 'rl' in model['filter'] else 'pole'}, all at this corner"), gap
 
 
-def cycle_figures(time, data, vdd, start_s):
-    """Reference cycles on transistors with a wrong count or a correction of the wrong sign."""
+def cycle_figures(time, data, vdd, start_s, model):
+    """Reference cycles on transistors with a wrong count, a correction of the wrong sign, or a pump charge
+    short of what the pulses ask for. model gives icp_a, bleed_a and the filter at this corner."""
     out_edges = measure.crossing_times(time, data["vout"], 0.0, "rise")
     ref_edges, fb_edges = edges(time, data, vdd)
     fb_edges = fb_edges[fb_edges >= start_s]
@@ -858,7 +902,8 @@ def cycle_figures(time, data, vdd, start_s):
     pfd_ref = measure.crossing_times(time, data["pfd_ref"], vdd / 2, "rise")
     pfd_fb = measure.crossing_times(time, data["pfd_fb"], vdd / 2, "rise")
     pfd_fb = pfd_fb[np.argmin(np.abs(pfd_fb[None, :] - fb_edges[:, None]), axis=1)]
-    for reference, error in phase_errors(pfd_ref, pfd_fb):
+    pairs = phase_errors(pfd_ref, pfd_fb)
+    for reference, error in pairs:
         divider = reference + error
         lead = min(reference, divider) - 0.2e-9
         lag = max(reference, divider) + 1.0e-9
@@ -869,7 +914,75 @@ def cycle_figures(time, data, vdd, start_s):
             wanted = np.sign(divider - reference)
             if np.sign(up_time - dn_time) != wanted:
                 wrong_sign += 1
-    return {"cycle_errors": wrong_count + wrong_sign, "count_errors": wrong_count, "sign_errors": wrong_sign}
+
+    # pump charge of each judged cycle, from half a nanosecond before its first pfd edge for one REF period
+    starts = np.minimum(pairs[:CYCLES, 0], pairs[:CYCLES, 0] + pairs[:CYCLES, 1]) - 0.5e-9
+    windows = np.column_stack([starts, starts + 1 / REF_HZ])
+    widths, charges = pulse_charges(time, data, windows, model["filter"], model["bleed_a"], vdd)
+    wrong_charge, fraction = charge_errors(widths, charges, model["icp_a"])
+    figures = {"cycle_errors": wrong_count + wrong_sign + wrong_charge, "count_errors": wrong_count,
+               "sign_errors": wrong_sign, "charge_errors": wrong_charge}
+    if np.isfinite(fraction):
+        figures["charge_fraction_min"] = fraction
+    return figures
+
+
+def window_integral(time, values, start_s, end_s):
+    """Integral of values over start_s to end_s, linear between samples."""
+    inside = (time > start_s) & (time < end_s)
+    points = np.concatenate([[start_s], time[inside], [end_s]])
+    return float(np.trapezoid(np.interp(points, time, values), points))
+
+
+def pulse_charges(time, data, windows, filt, bleed_a, vdd):
+    """Net pulse width (UP less DN) and the pump's charge less the bleed's in each (start, end) window.
+
+    The pump's charge is read on its output node, cpout: the charge on C2 and the currents through R to
+    the filter's zero and through R3 to Vtune. The bleed counts while bleed and cp_en are both high."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or not np.all(np.diff(time) > 0):
+        raise BenchFailure("the cycles record needs increasing times")
+    try:
+        r, c2, r3 = (float(filt[name]) for name in ("r", "c2", "r3"))
+        signals = {name: np.asarray(data[name], dtype=float)
+                   for name in ("cpout", "zero", "vtune", "up", "dn", "v(bleed)", "v(cp_en)")}
+        bleed_a = float(bleed_a)
+    except (KeyError, TypeError, ValueError) as problem:
+        raise BenchFailure(f"pump charge: missing or garbled input ({problem})") from None
+    if not all(np.isfinite(value) and value > 0 for value in (r, c2, r3)) or not np.isfinite(bleed_a):
+        raise BenchFailure(f"pump charge: filter r {r}, c2 {c2}, r3 {r3} and bleed {bleed_a} must be finite")
+    for name, values in signals.items():
+        if values.shape != time.shape or not np.all(np.isfinite(values)):
+            raise BenchFailure(f"pump charge: {name} is not a finite record matching the times")
+    windows = np.asarray(windows, dtype=float)
+    if windows.size == 0 or windows.min() < time[0] or windows.max() > time[-1]:
+        raise BenchFailure("pump charge: a cycle lies outside the cycles record")
+
+    current = (signals["cpout"] - signals["zero"]) / r + (signals["cpout"] - signals["vtune"]) / r3
+    bleeding = ((signals["v(bleed)"] > vdd / 2) & (signals["v(cp_en)"] > vdd / 2)).astype(float)
+    net = (signals["up"] > vdd / 2).astype(float) - (signals["dn"] > vdd / 2).astype(float)
+    widths, charges = [], []
+    for start, end in windows:
+        stored = c2 * (np.interp(end, time, signals["cpout"]) - np.interp(start, time, signals["cpout"]))
+        delivered = stored + window_integral(time, current, start, end)
+        charges.append(delivered - bleed_a * window_integral(time, bleeding, start, end))
+        widths.append(window_integral(time, net, start, end))
+    return np.array(widths), np.array(charges)
+
+
+def charge_errors(widths, charges, icp_a, fraction=MIN_CHARGE, min_width_s=MIN_NET_PULSE_S):
+    """Cycles whose charge has the other sign than the net pulse, or less than fraction of Icp times its
+    width, and the smallest such ratio over the judged cycles (nan when none is judged)."""
+    widths = np.asarray(widths, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    icp_a = float(icp_a)
+    if widths.shape != charges.shape or widths.ndim != 1 or widths.size == 0:
+        raise BenchFailure("pump charge: widths and charges must be matching, non-empty lists")
+    if not (np.all(np.isfinite(widths)) and np.all(np.isfinite(charges))) or not np.isfinite(icp_a) or icp_a <= 0:
+        raise BenchFailure("pump charge: a width, a charge or Icp is not finite")
+    judged = np.abs(widths) >= min_width_s
+    ratios = charges[judged] / (icp_a * widths[judged])
+    return int(np.count_nonzero(ratios < fraction)), float(ratios.min()) if ratios.size else float("nan")
 
 
 def level_after(time, signal, edge, vdd, delay=50e-12):
@@ -928,7 +1041,7 @@ def settle_run(setup, times, plot=None):
     step_at = float(step_time(ref_delay, judged_to))
     stop = step_at + RESPONSE_S + RESPONSE_MARGIN_S
     deck = behavioural_deck(setup["header"], setup["netlist"], setup["image"], setup["band"], setup["curve"],
-                            setup["port_hz"], VMID_V, ref_delay, stop, "settle.dat", step_at)
+                            setup["port"], VMID_V, ref_delay, stop, "settle.dat", step_at)
     times["settle"] = run_deck(deck, folder, "settle")
     time, data = load(folder / "settle.dat", BEHAVIOURAL_SAVED)
 
@@ -968,11 +1081,12 @@ def cycles_run(setup, times):
                          ref_delay), workdir, "cycles")
     times["cycles"] = clock.monotonic() - began
     time, data = load(workdir / "cycles.dat", WHOLE_SAVED)
-    return cycle_figures(time, data, vdd, start)
+    return {"time": time, "data": data, "start": start}
 
 
 def model_parameters(setup, times):
-    """Pump current at PRESET_TRIM and the filter at this corner, in the bench's own run folder."""
+    """Pump current and bleed at PRESET_TRIM, the filter and the varactor port at this corner, in the bench's
+    own run folder."""
     began = clock.monotonic()
     folder = setup["workdir"] / "model"
     folder.mkdir(exist_ok=True)
@@ -981,18 +1095,31 @@ def model_parameters(setup, times):
         figures = charge_pump.static_figures(setup["header"], setup["netlist"], folder / "pump",
                                              codes=(PRESET_TRIM,))
         icp = float(figures["icp_ua"][PRESET_TRIM]) * 1e-6
+        bleed = float(figures["bleed_ua"][PRESET_TRIM]) * 1e-6
     except (RuntimeError, ValueError, OSError, KeyError, TypeError) as problem:
         raise BenchFailure(f"pump at trim {PRESET_TRIM}: {problem}") from None
     if not np.isfinite(icp) or icp <= 0:
         raise BenchFailure(f"pump current {icp!r} A at trim {PRESET_TRIM}")
+    if not np.isfinite(bleed):
+        raise BenchFailure(f"bleed current {bleed!r} A at trim {PRESET_TRIM}")
     try:
         filter_values = loop_model.measure_filter(setup["header"], setup["netlist"], folder)
     except loop_model.ModelFailure as problem:
         raise BenchFailure(f"filter: {problem}") from None
+
+    # the port comes with the filter once the filter is measured with the oscillator attached
+    if "rl" in filter_values and "cl" in filter_values:
+        port = {"rl": float(filter_values["rl"]), "cl": float(filter_values["cl"])}
+        port_source = "lf block AC with the oscillator attached at this corner (schematic)"
+    else:
+        port = port_network(setup["header"], setup["port_hz"], folder / "port")
+        port_source = "vco bias resistors at this corner and the osc bench's port pole (schematic)"
+    if not all(np.isfinite(value) and value > 0 for value in port.values()):
+        raise BenchFailure(f"varactor port {port}")
     times["model"] = clock.monotonic() - began
-    return {"icp_a": icp, "filter": filter_values,
+    return {"icp_a": icp, "bleed_a": bleed, "filter": filter_values, "port": port,
             "sources": {"pump": f"pump DC at trim {PRESET_TRIM} at this corner (schematic)",
-                        "filter": "lf block AC at this corner (schematic)"}}
+                        "filter": "lf block AC at this corner (schematic)", "port": port_source}}
 
 
 def trial_run(setup, times):
@@ -1004,7 +1131,7 @@ def trial_run(setup, times):
                            ACQUIRE_CYCLES=TRIAL_ACQUIRE)
     ref_delay = reference_delay(TARGET_HZ, edge, LOCK_OFFSET_S)
     deck = behavioural_deck(setup["header"], setup["netlist"], image, setup["band"], setup["curve"],
-                            setup["port_hz"], setup["lock_v"], ref_delay, TRIAL_STOP_S, "trial.dat", calibrate=True)
+                            setup["port"], setup["lock_v"], ref_delay, TRIAL_STOP_S, "trial.dat", calibrate=True)
     times["trial"] = run_deck(deck, setup["folder"], "trial")
     time, data = load(setup["folder"] / "trial.dat", BEHAVIOURAL_SAVED)
     decisions, steps, signs = trial_reads(time, data, setup["vdd"], table["CAL_TZC"], table["CAL_WINDOW"])
@@ -1077,16 +1204,24 @@ def bench(arguments):
         setup["pump_edge"] = logic_pump_edge(setup["workdir"], setup["band"],
                                              float(curve_frequency(setup["curve"], VMID_V)) / RESET_MODULUS)
 
+        # the settle and trial decks carry the varactor port, so the model's parameters come first
         jobs = {}
-        if "settle" in runs:
-            jobs["settle"] = pool.submit(slots.run, 1, settle_run, setup, times, arguments.plot)
-            jobs["model"] = pool.submit(slots.run, 1, model_parameters, setup, times)
         if "cycles" in runs:
             jobs["cycles"] = pool.submit(slots.run, 1, cycles_run, setup, times)
+        model = slots.run(1, model_parameters, setup, times)
+        setup["port"] = model["port"]
+        lines.append(f"* varactor port on Vtune: {model['port']['rl'] / 1e3:.3f} kOhm and "
+                     f"{model['port']['cl'] * 1e12:.3f} pF ({model['sources']['port']})")
+        if "settle" in runs:
+            jobs["settle"] = pool.submit(slots.run, 1, settle_run, setup, times, arguments.plot)
         if "trial" in runs and corner_name == "tt":
             jobs["trial"] = pool.submit(slots.run, 1, trial_run, setup, times)
         results = {name: job.result() for name, job in jobs.items()}
+        results["model"] = model
 
+    if "cycles" in results:
+        record = results["cycles"]
+        results["cycles"] = cycle_figures(record["time"], record["data"], setup["vdd"], record["start"], model)
     counts_wrong = results.get("cycles", {}).get("count_errors", 0)
     if "settle" in results:
         settled = results["settle"]

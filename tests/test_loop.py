@@ -19,6 +19,8 @@ STEP = 2e-12
 WORDS = [26, 27, 27]
 PERIOD = 1 / loop.REF_HZ
 FILTER = {"r": 3.9e3, "c1": 220e-12, "c2": 10.5e-12, "r3": 4.5e3, "c3": 5.0e-12}
+ICP = 170e-6
+BLEED = -17e-6
 
 
 # ----------------------------------------------------------------------
@@ -46,8 +48,24 @@ def word_bits(time, edges, words):
     return bits
 
 
-def divided_run(frequency, cycles, lag, flip_sign_at=None, miss_count_at=None, lags=None):
-    """An oscillator at frequency, a divider whose cycle k+1 lasts word k, REF lag ahead of FB."""
+def filter_nodes(time, up, dn, pump_a, bleed_a, filt=FILTER, start_v=0.6):
+    """cpout, zero and Vtune of the lf network driven by pump_a times (UP - DN) plus the bleed."""
+    r, c1, c2, r3, c3 = (filt[name] for name in ("r", "c1", "c2", "r3", "c3"))
+    drive = pump_a * (up - dn) / VDD + bleed_a
+    nodes = np.full((time.size, 3), start_v)
+    for k in range(1, time.size):
+        step = time[k] - time[k - 1]
+        cpout, zero, vtune = nodes[k - 1]
+        into_zero = (cpout - zero) / r
+        into_tune = (cpout - vtune) / r3
+        nodes[k] = (cpout + step * (drive[k - 1] - into_zero - into_tune) / c2,
+                    zero + step * into_zero / c1, vtune + step * into_tune / c3)
+    return nodes.T
+
+
+def divided_run(frequency, cycles, lag, flip_sign_at=None, miss_count_at=None, lags=None, pump_a=ICP):
+    """An oscillator at frequency, a divider whose cycle k+1 lasts word k, REF lag ahead of FB, and the filter
+    driven by pump_a on the pulses."""
     words = [WORDS[k % len(WORDS)] for k in range(cycles + 2)]
     counts = [WORDS[-1]] + words[:-1]
     if miss_count_at is not None:
@@ -78,6 +96,9 @@ def divided_run(frequency, cycles, lag, flip_sign_at=None, miss_count_at=None, l
     for name, pulses in (("up", up_edges), ("dn", dn_edges)):
         for start, width in pulses:
             data[name][(time >= start) & (time < start + width)] = VDD
+    data["v(bleed)"] = np.full_like(time, VDD)
+    bleeding = BLEED * (data["v(cp_en)"] > VDD / 2)
+    data["cpout"], data["zero"], data["vtune"] = filter_nodes(time, data["up"], data["dn"], pump_a, bleeding)
     return time, data, fb_edges, ref_edges
 
 
@@ -406,10 +427,11 @@ def test_settled_step_response_rejects_a_step_before_its_time():
 
 
 def test_unsettled_trend_bends_the_response():
-    # 0.4 cycles (100 ps) of bend over the judged window runs off its fitted line after the step
+    # 0.4 cycles (100 ps) of bend over the judged window runs off its fitted line after the step, by 9 %
+    # of the step over the response span where a settled record gives 0.03 %
     times, response = settled_response(settle_record(curve=0.1))
     gap, _ = loop.model_match(model_corner(), KV, PORT_HZ, times, response)
-    assert gap > 10
+    assert gap > 8
 
 
 @pytest.mark.parametrize("cut", ["short", "window", "nan", "order", "shape"])
@@ -517,8 +539,17 @@ def test_model_parameters_fail_without_the_trim_code(monkeypatch, tmp_path):
         loop.model_parameters({"header": tmp_path / "h", "netlist": tmp_path / "n", "workdir": tmp_path}, {})
 
 
+def test_model_parameters_fail_without_the_bleed(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop.charge_pump, "static_figures",
+                        lambda *args, **kwargs: {"icp_ua": {16: 170.0}, "bleed_ua": {0: -8.0}})
+    monkeypatch.setattr(loop.loop_model, "measure_filter", lambda *args: dict(FILTER, rl=4e3, cl=1.6e-12))
+    with pytest.raises(loop.BenchFailure):
+        loop.model_parameters({"header": tmp_path / "h", "netlist": tmp_path / "n", "workdir": tmp_path}, {})
+
+
 def test_model_parameters_fail_on_a_failed_filter(monkeypatch, tmp_path):
-    monkeypatch.setattr(loop.charge_pump, "static_figures", lambda *args, **kwargs: {"icp_ua": {16: 170.0}})
+    monkeypatch.setattr(loop.charge_pump, "static_figures",
+                        lambda *args, **kwargs: {"icp_ua": {16: 170.0}, "bleed_ua": {16: -17.0}})
 
     def failed(*args):
         raise loop_model.ModelFailure("filter simulation failed")
@@ -533,43 +564,127 @@ def test_model_parameters_read_the_one_code(monkeypatch, tmp_path):
 
     def figures(header, netlist, workdir, codes):
         asked["codes"] = tuple(codes)
-        return {"icp_ua": {16: 171.5}}
+        return {"icp_ua": {16: 171.5}, "bleed_ua": {0: -8.0, 16: -17.5, 31: -30.0}}
+
+    def port(header, pole_hz, folder):
+        asked["pole"] = pole_hz
+        return {"rl": 4.0e3, "cl": 1.0 / (2 * np.pi * 4.0e3 * pole_hz)}
 
     monkeypatch.setattr(loop.charge_pump, "static_figures", figures)
     monkeypatch.setattr(loop.loop_model, "measure_filter", lambda *args: FILTER)
-    model = loop.model_parameters({"header": tmp_path / "h", "netlist": tmp_path / "n", "workdir": tmp_path}, {})
+    monkeypatch.setattr(loop, "port_network", port)
+    setup = {"header": tmp_path / "h", "netlist": tmp_path / "n", "workdir": tmp_path, "port_hz": 20e6}
+    model = loop.model_parameters(setup, {})
     assert asked["codes"] == (loop.PRESET_TRIM,)
     assert model["icp_a"] == pytest.approx(171.5e-6)
+    assert model["bleed_a"] == pytest.approx(-17.5e-6)
     assert model["filter"] == FILTER
+    assert asked["pole"] == 20e6
+    assert model["port"]["cl"] == pytest.approx(1.99e-12, rel=1e-3)
+
+
+def test_model_parameters_take_the_port_from_the_filter(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop.charge_pump, "static_figures",
+                        lambda *args, **kwargs: {"icp_ua": {16: 170.0}, "bleed_ua": {16: -17.0}})
+    monkeypatch.setattr(loop.loop_model, "measure_filter", lambda *args: dict(FILTER, rl=4.4e3, cl=1.6e-12))
+
+    def port(*args):
+        raise AssertionError("the port is derived although the filter carries it")
+
+    monkeypatch.setattr(loop, "port_network", port)
+    setup = {"header": tmp_path / "h", "netlist": tmp_path / "n", "workdir": tmp_path, "port_hz": 20e6}
+    model = loop.model_parameters(setup, {})
+    assert model["port"] == {"rl": 4.4e3, "cl": 1.6e-12}
+
+
+@pytest.mark.parametrize("case", ["vco_port_none.spice", "no_such_vco.spice"])
+def test_port_network_needs_the_bias_resistors(case, tmp_path):
+    with pytest.raises((loop.BenchFailure, OSError)):
+        loop.port_network(tmp_path / "header.spice", 20e6, tmp_path, CASES / case)
 
 
 # ----------------------------------------------------------------------
 # transistor cycles
 # ----------------------------------------------------------------------
+PUMP = {"icp_a": ICP, "bleed_a": BLEED, "filter": FILTER}
+
+
 def test_cycles_clean_run_has_no_error():
     time, data, fb_edges, _ = divided_run(loop.TARGET_HZ, loop.CYCLES + 3, 0.8e-9)
-    figures = loop.cycle_figures(time, data, VDD, fb_edges[0] - 1e-9)
-    assert figures == {"cycle_errors": 0, "count_errors": 0, "sign_errors": 0}
+    figures = loop.cycle_figures(time, data, VDD, fb_edges[0] - 1e-9, PUMP)
+    assert (figures["cycle_errors"], figures["count_errors"], figures["sign_errors"], figures["charge_errors"]) \
+        == (0, 0, 0, 0)
+    assert figures["charge_fraction_min"] == pytest.approx(1.0, abs=0.05)
+
+
+@pytest.mark.parametrize("pump_a", [0.0, -ICP, 0.45 * ICP])
+def test_cycles_pulses_without_their_charge_fail(pump_a):
+    # right pulses with no pump charge, with the charge of the other sign, and with less than half of it
+    time, data, fb_edges, _ = divided_run(loop.TARGET_HZ, loop.CYCLES + 3, 0.8e-9, pump_a=pump_a)
+    figures = loop.cycle_figures(time, data, VDD, fb_edges[0] - 1e-9, PUMP)
+    assert (figures["count_errors"], figures["sign_errors"]) == (0, 0)
+    assert figures["charge_errors"] == loop.CYCLES
+    assert figures["cycle_errors"] == loop.CYCLES
+    assert figures["charge_fraction_min"] == pytest.approx(pump_a / ICP, abs=0.05)
+
+
+def test_cycles_charge_read_against_the_measured_pump():
+    # the same charge judged against a pump twice as strong is short by half
+    time, data, fb_edges, _ = divided_run(loop.TARGET_HZ, loop.CYCLES + 3, -0.8e-9, pump_a=0.55 * ICP)
+    assert loop.cycle_figures(time, data, VDD, fb_edges[0] - 1e-9, PUMP)["charge_errors"] == 0
+    strong = dict(PUMP, icp_a=2 * ICP)
+    assert loop.cycle_figures(time, data, VDD, fb_edges[0] - 1e-9, strong)["charge_errors"] == loop.CYCLES
+
+
+@pytest.mark.parametrize("ratios, errors", [([0.9, 0.6, 0.4], 1), ([0.4, 0.6, 0.9], 1), ([-0.9, 0.9, 0.9], 1)])
+def test_charge_errors_take_the_worst_in_either_order(ratios, errors):
+    widths = np.array([0.8e-9, -0.7e-9, 0.9e-9])
+    count, worst = loop.charge_errors(widths, np.array(ratios) * ICP * widths, ICP)
+    assert count == errors
+    assert worst == pytest.approx(min(ratios))
+
+
+def test_charge_errors_skip_tiny_pulses():
+    count, worst = loop.charge_errors([0.05e-9, 0.8e-9], [-1e-15, ICP * 0.8e-9], ICP)
+    assert (count, worst) == (0, pytest.approx(1.0))
+
+
+@pytest.mark.parametrize("damage", ["missing", "nan", "short", "filter"])
+def test_cycles_charge_input_damaged_fails(damage):
+    time, data, fb_edges, _ = divided_run(loop.TARGET_HZ, loop.CYCLES + 3, 0.8e-9)
+    pump = PUMP
+    if damage == "missing":
+        del data["zero"]
+    elif damage == "nan":
+        data["cpout"][len(time) // 2] = np.nan
+    elif damage == "short":
+        with pytest.raises(loop.BenchFailure):
+            loop.pulse_charges(time, data, [[time[-1] - 2e-9, time[-1] - 2e-9 + PERIOD]], FILTER, BLEED, VDD)
+        return
+    else:
+        pump = dict(PUMP, filter={"r": 3.9e3, "c1": 220e-12})
+    with pytest.raises(loop.BenchFailure):
+        loop.cycle_figures(time, data, VDD, fb_edges[0] - 1e-9, pump)
 
 
 @pytest.mark.parametrize("lag", [0.8e-9, -0.8e-9])
 def test_cycles_wrong_sign_is_caught(lag):
     time, data, fb_edges, _ = divided_run(loop.TARGET_HZ, loop.CYCLES + 3, lag, flip_sign_at=5)
-    figures = loop.cycle_figures(time, data, VDD, fb_edges[0] - 1e-9)
+    figures = loop.cycle_figures(time, data, VDD, fb_edges[0] - 1e-9, PUMP)
     assert figures["sign_errors"] == 1
     assert figures["count_errors"] == 0
 
 
 def test_cycles_wrong_count_is_caught():
     time, data, fb_edges, _ = divided_run(loop.TARGET_HZ, loop.CYCLES + 3, 0.8e-9, miss_count_at=4)
-    figures = loop.cycle_figures(time, data, VDD, fb_edges[0] - 1e-9)
+    figures = loop.cycle_figures(time, data, VDD, fb_edges[0] - 1e-9, PUMP)
     assert figures["count_errors"] >= 1
 
 
 def test_cycles_rejects_short_run():
     time, data, fb_edges, _ = divided_run(loop.TARGET_HZ, 4, 0.8e-9)
     with pytest.raises(loop.BenchFailure):
-        loop.cycle_figures(time, data, VDD, fb_edges[0] - 1e-9)
+        loop.cycle_figures(time, data, VDD, fb_edges[0] - 1e-9, PUMP)
 
 
 # ----------------------------------------------------------------------
