@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-# cal_table.py  Calibration table, bit-exact search model, draws
+# cal_table.py  Calibration table, search model and its draws
 # ----------------------------------------------------------------------
 """Bandwidth calibration model. Run as a script to print the figures and
 rewrite rtl/bw_cal_table.svh."""

@@ -10,7 +10,8 @@ and 1.95 to 2.05 GHz through its output divide-by-two. An NMOS cross-coupled LC 
 three TSPC 2/3 cells (moduli 16 to 31). A MASH 2-1 modulator clocked by the divider output moves the
 modulus over 23 to 31. A tri-state PFD drives a current-steering pump whose unit current is a low-TC
 voltage across an rppd resistor of the filter's own kind, so Icp R tracks a voltage. The type-II
-third-order passive filter is built of rppd and cap_cmim.
+third-order passive filter is built of rppd and cap_cmim (R 3.9 kΩ, C1 220 pF, C2 5 pF, R3 3 kΩ,
+C3 2 pF), sized with the varactor port's load on Vtune, which acts as about 1.6 pF through 4 kΩ.
 
 The varactor's terminals are biased through 8 kΩ, so Vtune reaches the varactor through a pole above
 20 MHz, more than twenty times the loop crossover. The gate side is biased from a node that carries a
@@ -18,7 +19,8 @@ copy of the filter's output impedance, so the tank's common mode moves both term
 
 The oscillator core and the coil's centre tap run from their own regulator (block `vreg`), about 1.0 V
 from the 1.14 to 1.26 V supply. A one-stage error amplifier drives a 400 µm PMOS pass device and copies
-the bias block's filtered varactor bias, with 10.8 pF on its output. It takes at least 16 dB off supply
+the bias block's filtered varactor bias, with 10.8 pF on its output and 0.1 pF across the upper
+divider resistor, which cancels the pole of the divider tap and the amplifier's input gate. It takes at least 16 dB off supply
 ripple at 10 MHz, which keeps the spur from 10 mV of ripple near -50 dBc although the fast varactor
 port lets the varactor's body effect see the supply.
 
@@ -52,11 +54,11 @@ inside the macro.
 |---|---|---|
 | vdd, vss | supply | 1.2 V and ground |
 | ref | in | 150 MHz reference |
-| en | in | enable of bias, oscillator and buffer |
+| en | in | enable of bias, oscillator, buffer and the pump's bias |
 | fast | in | shorts the bias filters during start-up step 1 |
 | force | in | connects the loop filter to the buffered vmid |
-| bleed | in | enables the pump bleed (about 10 % of Icp, sunk) |
-| cp_en | in | enables the pump |
+| bleed | in | enables the pump bleed (about 10 % of Icp, sunk) while cp_en is high |
+| cp_en | in | releases the PFD and the bleed; low holds the PFD in reset |
 | rstn | in | PFD reset, low active |
 | half | in | selects the divide-by-two output |
 | b0..b2 | in | band code, 0 is the highest frequency |
@@ -76,15 +78,30 @@ The sequencer runs these steps from enable. The cycle counts are reset values of
 | 2 | band search, 3-bit successive approximation then the neighbouring band, each count over 176 REF cycles with the modulator held | 750 REF cycles |
 | 3 | force released, pump and PFD released on the next REF falling edge at the start trim, acquisition | 750 REF cycles |
 | 4 | bandwidth calibration with the bleed off, 3 warm-up pulses and 20 trials of 128 REF cycles | 2944 REF cycles |
-| 5 | bleed on, settle, lock raised after 512 clean cycles | 600 REF cycles or more |
+| 5 | two-sided phase check with the bleed still off, then bleed on, settle, lock raised after 256 clean cycles | 600 REF cycles or more |
 
-Lock needs two conditions. The FB edges must track the REF cycles within one edge, counted from the
-start of calibration, and the sign must never report FB early while the logic's own MASH error
-predicts FB at least 2.2 VCO periods late. These mean 161 ppm on the fast side and about 240 ppm on
-the slow side at the moment lock is raised, and while lock is held every 200 000-cycle span stays
-within 10 ppm. A new frequency word, a loss of lock or a lost reference sends the sequence back to
+Lock is judged by count and by phase. The count takes its base when step 5 starts and again 128
+cycles after the bleed is back on, and from then the FB edges must track the REF cycles exactly. For
+the first 256 cycles of step 5 after a calibration the bleed stays off, and the sign must agree with
+the logic's own MASH prediction wherever that prediction puts FB more than half a VCO period early
+or late; more than four disagreements fail the attempt. Once the bleed is on, the sign must never
+report FB early while the prediction puts FB at least 2.2 VCO periods late. With the calibration
+skipped the two-sided check is left out and the bleed stays on.
+
+The logic bench measures what these rules catch, on its loop model with the pump cut after band
+search. A frequency error of 100 ppm slow or 400 ppm fast never raises lock, while 70 ppm slow and
+200 ppm fast can. Once lock is held, a frequency error e (in ppm) drops it after about 5605/e µs
+slow or 629/e µs fast. The 10 ppm of the lock rows is measured on the loop itself, not by the lock
+flag.
+
+A calibration with more than 155 of its 620 reads in disagreement, a count fault, more than four
+two-sided faults or no lock within the qualify limit is a failed attempt, and the sequence returns to
 step 2. After three failed restarts the sequence stops and raises error bit 5 until a new word or
-enable. A watchdog clocked by FB drops lock and the pump when REF stops.
+enable. The count of failed attempts is cleared only after lock has held for 262 144 reference cycles
+(1.75 ms), so a false lock cannot clear it. Any change of the count's drift while locked (a slipped
+FB edge) sets error bit 6. A new frequency word, a loss of lock or a lost reference also sends the
+sequence back to step 2. A watchdog clocked by FB drops lock and cp_en when REF stops, which holds
+the PFD in reset and stops the pump.
 
 ## 5. Registers
 
@@ -95,9 +112,14 @@ The register port is synchronous to REF (4-bit address, 32-bit data).
 | 0 | FREQ | [19:0] fraction, [24:20] integer (26, or 27 with a fraction of at most 0x55556) |
 | 1 | MODE | [0] enable, [1] half rate, [2] dither, [3] restart on loss of lock |
 | 2 | PRESET | [2:0] band, [7:3] trim, [8] skip band search, [9] skip calibration, [10] release force |
-| 3 | CAL | [5:0] M (reset 24), [13:6] read-window centre after the step (reset 67), [17:14] window (reset 15) |
+| 3 | CAL | [5:0] M (reset 24), [13:6] read-window centre after the step (reset 62), [17:14] window (reset 15) |
 | 4 | STATUS | [0] lock, [3:1] step, [6:4] band, [11:7] trim, [12] calibration done, [20:13] disagreements |
-| 5 | ERROR | [0] trim limit, [1] modulus range, [2] REF lost, [3] loss of lock (sticky), [4] word refused, [5] restart limit; write 1 to clear |
+| 5 | ERROR | [0] trim limit, [1] modulus range, [2] REF lost, [3] loss of lock (sticky), [4] write refused, [5] restart limit, [6] slip in lock (sticky); write 1 to clear |
+
+A CAL write is kept only if M is 24 (the table's), the window is at most 15, the first read falls
+after the step (centre less window above M) and the last read at least four cycles before the trim
+update at cycle 121 (centre plus window at most 117). Otherwise error bit 4 is set and the old value
+stays.
 
 ## 6. Results
 
@@ -111,31 +133,40 @@ The whole transistor loop runs at about 2.3 hours per simulated microsecond on o
 bench uses the runs that the specification allows in its place. The settle run keeps bias, PFD,
 pump, filter and the control buffers on transistors. The oscillator and divider are one behavioural
 oscillator at the divider's rate, with the curve measured on the transistor oscillator at the same
-corner behind the measured control-port pole. It starts with Vtune at vmid in the band that the band
+corner. The oscillator reads its control from the varactor port hung on Vtune as a resistor and
+capacitor to ground, with the values that the lf block's AC with the oscillator attached gives at
+that corner, so the run carries the port's load as well as its pole. It starts with Vtune at vmid in the band that the band
 search picks and with FB at least 1 ns from its lock offset when the pump starts. The frequency error is
 the slope of the oscillator's cycle count over the last 2 µs, which is printed only when the phase error
 has come within 20 ps of its static offset before that window. The settle run lasts 700 reference cycles at typical and fast and 850 at
 slow, where the filter's zero leaves a slower tail. The cycles run puts the whole loop on transistors,
 started from vmid as the logic holds it, and checks ten reference cycles from the pump start for the
-right count and a correction of the right sign. Those cycles fall while the pump's bias is still
-coming up after cp_en, which the pending list records. A run at typical, outside CI, performs the first calibration trials on the settle run's
+right count and a correction of the right sign. Each cycle is judged by the pump's charge into the
+filter less the bleed's, which must have the sign of the net UP and DN pulse and at least half of
+Icp times its width (cycles with a net pulse under 0.1 ns are not judged). The pump's bias runs on the
+macro's enable, so the pump gives at least 0.9 of its current 20 ns after cp_en, which bench pump
+measures at every corner. A run at typical, outside CI, performs the first calibration trials on the settle run's
 circuit, reads at the table's t_zc and prints the logic's first trim decisions.
 
 The model is compared with the transistors on a 1 ns advance of REF at the end of the settle run,
 at a REF-low instant just after its judged window, so the loop is settled when the step comes. The
-measured response is the oscillator's phase over the next 1.5 µs less the straight line fitted to that
+measured response is the oscillator's phase over the next 1.0 µs less the straight line fitted to that
 phase over the judged window, and model_match is its largest gap from the linear loop's unit phase-step
-response over the 1.5 µs, in percent of the step. It is printed only when the settle run's phase error
+response over the 1.0 µs, in percent of the step (the largest gap falls near 0.3 to 0.4 µs). It is printed only when the settle run's phase error
 settled before the judged window, and a phase more than 2 % of the step off its trend at the step
-fails the bench. The linear loop takes the lf block's AC fit, the pump's DC current at the run's trim
-and the control-port pole measured at the corner in the same bench, and Kv at the lock point.
+fails the bench. The linear loop takes the lf block's AC fit with the varactor port as its R and C,
+the pump's DC current at the run's trim, measured at the corner in the same bench, and Kv at the lock
+point.
 
-The model bench measures the oscillator's bands and control port, all 32 pump codes and the filter at
-the corner, then draws 200 calibrations of the bit-exact search over channels (N 26.0 to 27.33), step
-signs and dither seeds on the linear loop with the port. Bandwidth and peaking are the worst of those
-draws and of one behavioural ngspice run of the whole sequence with the RTL, which also gives the lock
-time. The jitter is the noise budget's estimate at the 4.0 GHz channel's band and Vtune with the trim
-of the nearest calibration draw, the pump's measured mismatch and the PFD's reset delay measured at the
+The model bench measures the oscillator's bands and control port, all 32 pump codes and the filter
+with the oscillator attached at the corner, then draws 300 calibrations of the search model on the
+linear loop with the port's load. The draws cover loop gain 0.6 to 1.8 of the design loop gain at mid
+trim, the corner's own passives and R and C 10 % low and high, channels over N 26.0 to 27.33, both
+step signs and a dither seed each. Bandwidth and peaking are the worst of those
+draws, of the search on the corner's own plant at the same channels and seeds, and of one behavioural
+ngspice run of the whole sequence with the RTL, which also gives the lock time. The jitter is the noise
+budget's estimate at the 4.0 GHz channel's band and Vtune, with the trim that the search model picks
+on the corner's own plant, the pump's measured mismatch and the PFD's reset delay measured at the
 corner. It holds the regulator's output noise, turned into frequency noise by the oscillator's pushing
 at its regulated supply.
 

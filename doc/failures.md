@@ -17,6 +17,8 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | 7.5 % of the supply ripple on the varactor's control voltage at 10 MHz with 8 kOhm | The gate bias node and Vtune had unequal impedance, so the tank common mode moved gate and channel by different amounts | The gate bias node (vvarg) carries a copy of the filter's output impedance, 0.1 to 0.6 % left |
 | Ripple spur -38.9 dBc at ss against -40 dBc (bench `push`), -37.8 dBc at ff, 125 °C and 1.14 V (crossings) | With the fast port the varactor nodes follow only about a third of the supply ripple, which exposes the varactor's body effect and the amplitude's dependence on vdd (+10 to +23 MHz/V at Vtune 0.3 V, -14 to -19 MHz/V at 0.9 V) | Oscillator supply regulator (block `vreg`, 16.1 dB or more of rejection at 10 MHz) feeding the vco and the coil's centre tap: bench `push` gives -49.33 dBc at ss and -50.15 dBc at tt (outside CI) |
 | Regulator phase margin 34° at ff, -40 °C | With 21.6 pF on the output, the output pole came close to the pass gate's dominant pole | 10.8 pF, giving 50° at ff and 71° at ss (AC loop break in bench `vreg`) |
+| Regulator phase margin 41.7° at ff, -40 °C by two injections with the vco and coil as load (the loop break at MA1's gate had read 49.6°) | The 12.5 kΩ divider tap and MA1's gate make a pole near the 100 to 160 MHz crossover, and a series source at that gate overstated the margin | 0.1 pF across the divider's upper resistor: 61.4° at ff, -40 °C and 57 to 81° elsewhere (bench `vreg`, two injections at the pass gate, schematic) |
+| Ripple spur -45.93 dBc at ss after the filter change (bench `push`, -49.25 dBc before) | The gate-bias replica in the vco still copied the old C2, R3 and C3, so the tank's common mode no longer moved both varactor terminals alike | Replica of C2, R3 and C3 changed with the filter: -48.22 dBc at ss (bench `push`, schematic) |
 | Osc bench 500 to 1000 ppm above the whole loop's oscillator | Nodes still settle with a time constant near 10 ns after start-up, and the bench's tank was not loaded as in the loop | Tank now loaded by the lf block, divider cell and buffer; the settling is open |
 
 ## 2. Divider (`div23_cml`, `div23_tspc`, `divider`)
@@ -43,6 +45,8 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | Code 0 13 % high, trim ratio compressed | Sink units in weak inversion | Units of 6u/4u. Partly open: the ratio is 3.46 to 3.50 against 3.875, because the reference diode's Vds differs from the output's |
 | 14 to 22 nA of leakage at ss | The gate-switched bleed sink | A series switch on the bleed (0.9 nA) |
 | C1 took about 5 µs to reach vmid through R | Force switches on in and vtune only | A third force switch on the C1 node |
+| Peaking 1.80 to 2.23 dB with the varactor port on Vtune (linear loop at the osc bench's port data, ss and ff) | The port's 1.6 pF through 4 kΩ sits beside C3 of 5 pF, and no model carried it | C2 5 pF, R3 3 kΩ, C3 2 pF with the zero unchanged; highest peaking of 300 draws 1.53 to 1.58 dB at the three corners (bench `model`, schematic blocks) |
+| ref_spur -80.9 dBc at ss became -63.2 dBc with the new filter | C3 of 2 pF filters the pump's ripple less than 5 pF | Kept: -58.2 dBc at ff is the worst, against -45 (bench `pump`, schematic) |
 
 ## 4. Bias and output buffer (`bias`, `obuf`)
 
@@ -76,6 +80,10 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | MASH paths -2.5 ns after synthesis | Multi-operand sums mapped to a rippled final adder, and resource sharing moved the load select ahead of the adders | Carry-save sums with one fast adder, select written as gates after both sums, load registered from the synchroniser |
 | Falling-edge reset recovery -2.9 ns | Falling-edge flops released their reset on the rising edge | Falling-edge synchronisers of their own |
 | Lock asserted at 7800 ppm, a dead loop restarted without end | A count within 2 of 256 qualified lock, and no restart limit | Count tracked within one edge from the start of calibration, sign against the logic's own MASH prediction, 512 clean cycles, three restarts then error bit 5 |
+| Lock rose at 35.8 µs with the pump cut and the oscillator 800 ppm slow, and the restart limit never tripped | The count's base was taken as calibration started, where the calibration's steps cancel a slow drift, the phase rule looked at one side, and lock cleared the failure count | Count base after calibration, two-sided phase check with the bleed off after a calibration, disagreements as a failed attempt, failure count cleared after 1.75 ms of lock: lock never rises and the restart-limit bit sets (bench `logic`, case false_lock) |
+| One dropped FB edge in lock gave no error | The count's drift was not watched once lock was held | Sticky error bit 6 on any change of drift while locked (bench `logic`, case slip) |
+| CAL accepted a read window reaching the trim update and any M | Only zero was refused | Bounds from the table, error bit 4 (bench `logic`, case cal_refuse) |
+| Calibration at three times the nominal loop gain ends on trim 22 without the trim-limit bit (tests/test_rtl.py, stand-in loop with the new filter) | Not traced yet; at 2.0 and 2.4 times the search ends on code 0 with its bit | Open, listed as cal_gain_three; the draws of bench `model` stay inside 0.6 to 1.8 of the design gain |
 
 ## 6. Loop benches and model
 
@@ -116,6 +124,6 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | Phase-noise bench failed with the netlist lacking vreg | Its configuration did not list the regulator once the regulator fed the oscillator | vreg added to its cell lists |
 | One wrong-sign correction at ff in the cycles run, still there with the start run at vmid as the loop runs it | The logic released the PFD's reset just after a REF rising edge, so with FB lagging REF (1.25 ns at ff) the PFD saw FB first and paired it with the next REF edge, giving DN pulses of about 5.6 ns for two cycles. At tt and ss the lag (0.8 ns) was shorter than the 1 ns that d_cosim adds to every logic output by default, so those runs hid it | Pump and PFD are released on REF's falling edge, so the next REF and FB edges reach the PFD in their true order for any phase error under half a period |
 | Whole loop's oscillator 3040 ppm above the osc bench's curve at tt (4.0121 GHz where the curve gives 4.0000 GHz, after 370 ns of the start run) | The osc bench loads each tank node with 10 fF of wiring, which the top level lacked; on a 0.79 pF differential tank that is about 3200 ppm | The top level carries the same tank wiring, and the start run too. At 0.6 V at tt the start run then settles at 4.0223 GHz after 390 ns, 300 ppm above the curve's 4.0211 GHz (about 5 mV of Vtune); the rest comes from the start run's varactor bias, which is still 6 mV low after 400 ns because the run starts from forced tank voltages |
-| UP pulses delivered almost no charge in the whole-loop runs (Vtune falling 0.75 mV a cycle at ff with net UP pulses of 0.87 ns) | The disabled pump shorts its reference icp_u to ground, and after cp_en the mirror gates charge slowly from the bias block's current (icp_u 0.232 V 37 ns after cp_en against 0.385 V at DC), so the UP source stays off for the first tens of nanoseconds while the cycles run is judging | Open: the pump's reference should follow the macro's enable with cp_en gating only the switches, or the cycles run should judge cycles once the pump has settled. In a copy of pll_core with the pump's enable on the macro's enable (outside CI, ff, 70 ns), icp_u stood at 0.37 V when cp_en rose, the UP source's gate at 0.83 V, and Vtune rose 25 mV over the next 31 ns with net UP pulses. |
+| UP pulses delivered almost no charge in the whole-loop runs (Vtune falling 0.75 mV a cycle at ff with net UP pulses of 0.87 ns) | The disabled pump shorts its reference icp_u to ground, and after cp_en the mirror gates charge slowly from the bias block's current (icp_u 0.232 V 37 ns after cp_en against 0.385 V at DC), so the UP source stays off for the first tens of nanoseconds while the cycles run is judging | The pump's bias runs on the macro's enable, and cp_en holds the PFD in reset and gates the bleed in `pll_core`. Bench `pump` gives 0.938 to 0.986 of the settled current 20 ns after cp_en over tt, ss, ff and the mismatch samples (schematic) |
 | Divider misses at the crossings: first two cells 4.5 GHz at ff_hot_low and 4.0 GHz at tt_wcs, TSPC cell not dividing at 150 MHz at ff_hot_low, no operating point for bench div's whole-divider deck at ss_cold (make crossings, commit f775e38) | The CML cells slow down at 125 °C on 1.14 V and with wcs passives (higher load resistance and capacitance); the TSPC cell's dynamic nodes are read from its flag only, leakage over the 3.3 ns half period is the likely cause; the bias block's PNP does not converge in DC at -40 °C in that deck | Open, for the divider's own work: a faster first cell sized for wcs passives, keepers or static latches in the TSPC cell, and a supply-ramp start for the bias in bench div's deck |
 | Oscillator-port fault (200 kOhm varactor bias) not caught by bench model at tt although it printed peaking 21.2 dB | The bench exited 1 whenever a behavioural run did not lock, which the sign-off tool reads as a run with no value, not as a failed row | The bench exits non-zero only when a simulation or a block measurement fails; a run that does not lock leaves lock_us out, so row lock_time fails as not measured while the other figures stand |
