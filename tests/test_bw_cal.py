@@ -44,6 +44,13 @@ def test_nominal_loop_shape(loop):
     assert 150e6 <= loop.kv <= 350e6
 
 
+def test_port_pole_phase(loop):
+    buffered = replace(loop, cl=0.0, rl=0.0, port_pole=15e6)
+    bare = replace(buffered, port_pole=1e12)
+    lost = np.angle(bare.open_loop(1.5e6), deg=True) - np.angle(buffered.open_loop(1.5e6), deg=True)
+    assert lost == pytest.approx(np.degrees(np.arctan(1.5e6 / 15e6)), abs=0.01)
+
+
 def test_port_load_by_nodal_analysis(loop):
     freq = 2e6
     s = 2j * np.pi * freq
@@ -84,7 +91,22 @@ def test_pump_currents_by_code(loop):
     assert abs(ratio) == pytest.approx(310 / 320)
 
 
+@pytest.mark.xfail(reason="listed miss: the filter of the corners repairs gives about 62.4 degrees of margin with "
+                          "the port's load, above the plan's 57 to 60, bought for peaking (M1)", strict=False)
 def test_nominal_loop_margin(loop):
+    margin = loop.closed_loop()[3]
+    assert 55 <= margin <= 61
+
+
+# The plan's crossover leaves out the oscillator's control port.
+@pytest.mark.xfail(reason="listed miss: the filter of the corners repairs crosses over at about 1.04 MHz without "
+                          "the port (0.94 MHz with its load), against the plan's 0.88 MHz", strict=False)
+def test_planned_crossover_without_port_pole():
+    crossover = cal_table.tuned_loop(port_pole=1e12, rl=0.0, cl=0.0).closed_loop()[2]
+    assert crossover == pytest.approx(0.88e6, rel=0.05)
+
+
+def test_nominal_loop_margin_and_peaking_with_the_load(loop):
     bandwidth, peaking, _, margin = loop.closed_loop()
     assert margin >= 57
     assert peaking <= 1.5

@@ -743,6 +743,16 @@ def test_runs_table_rejects_missing_and_garbled(tmp_path):
         model_runs.load_corner(tmp_path, "ff")
 
 
+def test_lock_point_picks_band_nearest_vmid():
+    bands = {band: {"fc": 4.2e9 - 80e6 * band, "kv": 200e6, "kq": 0.0, "kc": 0.0} for band in range(8)}
+    band, vtune = model.lock_point(bands, 4.0e9)
+    assert band in (2, 3)
+    assert vtune == pytest.approx(0.6 + (4.0e9 - bands[band]["fc"]) / 200e6, abs=1e-3)
+    assert abs(vtune - model.VMID_V) <= 0.2 + 1e-3
+    with pytest.raises(model.ModelFailure):
+        model.lock_point(bands, 5.0e9)
+
+
 def test_lock_point_follows_the_band_search_in_both_orders():
     # Band 2 sits 30 MHz below the target at 0.6 V but needs 0.3 V more,
     # band 3 sits 35 MHz above and needs 0.12 V less. The search counts at
