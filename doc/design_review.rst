@@ -200,15 +200,123 @@ The table below lists each finding with its severity and its present cover.
    * - L16
      - The pump bench set its trim from a constant loop gain, not from the calibration.
      - cosmetic
-     - Take the trim from the calibration at the corner.
-     - Not covered yet. The routed-flow work will cover it.
+     - Bench ``pump`` takes its trim at the calibration's target loop gain (the search model's tuned
+       design loop) with the Kv and Icp that it measures at the corner.
+     - ``tests/test_pump.py`` (the target) and row ref_spur at every corner. The target uses the nominal
+       passives, not the corner's.
    * - L17
      - CI took 65 to 75 minutes on 8 cores against the 30-minute aim.
      - slows every landing
      - Sweeps are make targets (``model-runs``, ``crossings``, ``loop-whole-step``), and benches are made faster, never fewer: the phase step closes the settle run instead of two runs of its own, bench ``push`` measures only what it uses on one core, bench ``pump`` finds its static offset by secant steps from an estimate, and bench ``model`` runs its noise budget beside its block runs.
-     - Not covered yet. The settle configuration is the floor: over 0.3 µs at tt on one idle core it took 7623 time points and 31 591 Newton iterations in 195 s, 88 % of it in device evaluation (409 PSP devices, of which the PFD has 190). A 1 ns step limit in place of 50 ps saved only 30 %, because the PFD and pump edges set most time points, and reltol 2e-3 or looser vntol and abstol saved nothing. The check run of commit 5b4a700 on a clean clone took 68.9 minutes on 8 cores (spec phase 56.5 minutes, faults 10.5, pytest 1.8), with bench ``loop`` at 39 to 43 minutes a corner, and the loop items start about 14 minutes into the spec phase because the sign-off tool takes the benches in the order of the specification's rows. With bench ``div`` back in CI (9 to 10 minutes a corner), the check run of commit 74218a7 took 78.0 minutes (spec phase 64.5, faults 11.6, pytest 1.9), over the 75-minute limit, because the div items come before the loop items in that order.
+     - Not covered yet. The settle configuration is the floor: over 0.3 µs at tt on one idle core it took 7623 time points and 31 591 Newton iterations in 195 s, 88 % of it in device evaluation (409 PSP devices, of which the PFD has 190). A 1 ns step limit in place of 50 ps saved only 30 %, because the PFD and pump edges set most time points, and reltol 2e-3 or looser vntol and abstol saved nothing. The check run of commit 5b4a700 on a clean clone took 68.9 minutes on 8 cores (spec phase 56.5 minutes, faults 10.5, pytest 1.8), with bench ``loop`` at 39 to 43 minutes a corner, and the loop items start about 14 minutes into the spec phase because the sign-off tool takes the benches in the order of the specification's rows. With bench ``div`` back in CI (9 to 10 minutes a corner), the check run of commit 74218a7 took 78.0 minutes (spec phase 64.5, faults 11.6, pytest 1.9), over the 75-minute limit, because the div items come before the loop items in that order. In the corners repairs the settle run's response after the closing step went from 1.5 to 1.0 µs, and bench ``pump`` (2 to 3 minutes an item), bench ``model`` (4.6 to 5.0 minutes a corner) and the new filter's shorter settle runs brought the check run of commit 9c0e73c to 45.6 minutes (spec phase 36.7, faults 6.9, pytest 2.0), with bench ``loop`` at 23 to 25 minutes a corner.
+   * - M1
+     - The varactor port loads Vtune (about 1.6 pF through 4 kOhm beside C3 of 5 pF) and no model
+       carried it. With the load the drawn filter gave 1.80 to 2.23 dB of peaking.
+     - blocks peaking
+     - Filter with C2 of 5 pF, R3 of 3 kOhm and C3 of 2 pF (zero unchanged near 185 kHz at tt), and the
+       vco's gate-bias replica changed with it. Bench ``model`` measures the filter's transimpedance to
+       the varactor's control voltage with the oscillator attached (band 4 at 0.3 V, tank at its DC
+       point) and fits R, C1, C2, R3, C3 and the port as RL and CL within 2 %. The linear loop, the
+       calibration table, the behavioural filter, the noise budget and model_match carry RL and CL.
+       The settle run hangs the port on Vtune as that R and C, with no buffer.
+     - Row peaking of bench ``model`` at every corner (1.565 dB at ff, 1.534 at ss and 1.538 at tt, highest of 300 draws each), ``tests/test_loop_model.py`` (a known
+       loaded network recovered, a garbled or short AC file and a fit over tolerance fail) and
+       ``tests/test_bw_cal.py``.
+   * - M2
+     - The calibration draws paired each corner's transistors with that corner's passives only; with R
+       and C 10 % low, gain 0.6 to 1.8 and fresh seeds, 45 of 200 draws exceeded 2 dB.
+     - blocks peaking
+     - 300 draws at every corner over loop gain 0.6 to 1.8 of the design loop gain at mid trim, a third
+       each at the corner's own passives and at R and C 10 % low and high of the drawn filter, N 26.0 to
+       27.33, both step signs and a dither seed each. The bench prints the worst and highest-peaking
+       draws and the counts outside 5 % and 10 %. The gain is counted against the design, as the trim's
+       range is (R2): at ss the plant is about 0.8 of the design, and 0.6 of the ss plant itself needs
+       more current than code 31 gives (one draw of 300 ended there at 1.268 MHz, with its error bit).
+     - Rows bandwidth and peaking of bench ``model`` at every corner, and the review's case with R and C
+       10 % low and the heaviest load in ``tests/test_bw_cal.py`` (no draw of 200 over 2 dB, none over
+       1.7 dB, all inside 10 %).
+   * - M3
+     - With the pump cut and the oscillator 800 ppm slow at N 26.6667, lock rose at 35.8 us with no
+       error bit, because the count's base was taken as calibration started and the phase rule looked
+       at one side.
+     - blocks lock evidence, safety
+     - The count takes its base when step 5 starts and again once the bleed is back. For the first 256
+       cycles of step 5 after a calibration the bleed stays off and the sign must agree with the
+       logic's own MASH prediction on both sides, more than 4 faults being a failed attempt. A
+       calibration with more than 155 of its 620 reads in disagreement is a failed attempt.
+     - Case ``false_lock`` of bench ``logic`` (lock never rises, the restart-limit bit is set at
+       121 us), and the two-sided window measured by the same bench (the dead pump is refused from 100
+       ppm slow and 400 ppm fast, passes at 70 and 200 ppm).
+   * - M4
+     - The failure count was cleared on entering lock, so a false lock cycled through lock and loss
+       and the restart limit never tripped.
+     - degrades safety
+     - The count is cleared only after lock has held 262 144 reference cycles (1.75 ms), longer than a
+       false lock can hold at any error above about 3.3 ppm.
+     - Case ``false_lock`` of bench ``logic`` with only the count rule left (four false locks, then the
+       restart-limit bit at 161 us).
+   * - M5
+     - One dropped FB edge in lock left lock high with no error and the count's drift at -1 for good.
+     - degrades safety
+     - Any change of the count's drift while locked sets sticky error bit 6.
+     - Case ``slip`` of bench ``logic`` (bit 6 set, cleared by writing 1).
+   * - M6
+     - The disabled pump grounded its reference, so it gave almost no charge for 100 to 250 ns after
+       cp_en, and lock_cycles judged pulse widths, not charge.
+     - blocks lock_cycles evidence
+     - The pump's bias runs on the macro's enable. cp_en holds the PFD in reset and gates the bleed in
+       ``pll_core``, so a REF loss still stops the pump. The cycles run judges each of its
+       ten cycles by the pump's charge less the bleed's, against Icp times the net pulse width.
+     - Row pump_start of bench ``pump`` at every corner (0.944 at tt, 0.962 at ss, 0.972 at ff, 0.938 lowest of the mismatch samples), row lock_cycles of bench
+       ``loop``, and ``tests/test_pump.py`` and ``tests/test_loop.py`` (right pulses with no charge and a swapped sign fail).
+   * - M7
+     - The regulator's loop was broken at MA1's gate, where the divider tap is comparable to the gate's
+       impedance at crossover, with an ideal load: 36.4 degrees at ff, -40 °C by two injections.
+     - blocks vreg_phase_margin
+     - 0.1 pF across the divider's upper resistor cancels the pole of the tap and MA1's gate. Bench
+       ``vreg`` measures the loop by Tian's two injections in the wire from the error amplifier into the
+       pass gate, with the vco and coil as load (worst of bands 0, 4 and 7), and runs a 0.2 mA load step.
+     - Row vreg_phase_margin at every corner and both temperature ends (61.3 degrees at ff, -40 °C, up to 80.5 at ss, 125 °C), the load step's
+       ring ratio and settling time printed there, and ``tests/test_vreg.py`` (a loaded one-pole loop
+       with delay whose margin is known, where voltage injection alone misreads it by over 10 degrees).
    * - M8
      - Three gates met in CI had left it for CI time: ripple_spur with bench ``push``, model_match with the step runs, and the oscillator-port fault that moves a model row.
      - breaks a rule
      - The phase step at the end of the settle run against the trend of its judged window (no extra run), bench ``push`` without its second measurement of the corner and on one process, and a faster bench ``model`` for the fault's reruns. All three are back in CI. Bench ``div`` (divider_speed, never met) is back in CI too, with every modulus of a frequency in one P-stepped run.
      - Rows ripple_spur and model_match at every corner and fault ``varactor_bias_200k`` (fails peaking) in ``signoff run``; ``tests/test_loop.py`` (the closing step's response on known records and the gate that withholds it), ``tests/test_push.py`` and ``tests/test_div.py``.
+   * - M9
+     - The divider schematics were unchanged since L6 and the settle runs used an ideal counter; at
+       4.1 GHz at ss with wcs passives modulus 5 miscounted once.
+     - blocks lock at ss
+     - The faster first cell and the drawn cells are the divider work.
+     - Not covered yet. Row divider_speed stays pending.
+   * - M10
+     - No wire loads on the macro's control inputs and on vosc.
+     - breaks a rule
+     - 10 fF on en_i, fast_i, force_i, forceb_i, bleed_i, cp_en_i, rstn_i, half_i, b0_i to b2_i, t0_i to
+       t4_i, p0_i to p3_i and the two new gate outputs in ``pll_core``, and on vosc in ``pll``.
+     - ``tests/test_netlists.py`` (the committed netlists are xschem's output) and every bench that
+       includes ``pll_core``.
+   * - M11
+     - Every REF/FB path cut in the constraints, and reset and FB paths negative without the flow's
+       buffering.
+     - blocks flow_slack
+     - The routed-flow work.
+     - Not covered yet. Rows flow_slack and flow_violations stay pending.
+   * - M12
+     - The CAL register refused only zero, so a read window reaching the trim update or an M other than
+       24 broke the calibration.
+     - degrades safety
+     - A CAL write is kept only with M equal to the table's 24, a window of at most 15, the first read
+       after the step and the last read four cycles before the trim update; otherwise error bit 4 is set
+       and the old value kept.
+     - Case ``cal_refuse`` of bench ``logic`` (nine refusals and an accepted write).
+   * - M13
+     - Pending reasons out of date, "bit-exact" printed beside model_dither_seed, untested bench gates,
+       and the pump bench's trim from a constant loop gain (L16).
+     - breaks a rule
+     - Every pending reason names its run. Bench ``model`` no longer calls its draws bit-exact, and
+       model_dither_seed says what the dither is. The gate that withholds freq_err_ppm has tests of its
+       three cases. Bench ``pump`` takes its trim at the calibration's target loop gain with nominal
+       passives. bench_processes lists the benches that run more than one simulation at once.
+     - ``tests/test_loop.py`` (the gate), ``tests/test_pump.py`` (the target) and ``signoff/pending``.

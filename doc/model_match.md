@@ -1,29 +1,28 @@
 # Model against transistors on a phase step
 
 Bench `loop` closes its settle run with a 1 ns advance of REF at a REF-low instant just after the
-judged 2 µs window, and runs on for 1.5 µs. The oscillator's phase after the step, less the straight
+judged 2 µs window, and runs on for 1.0 µs. The oscillator's phase after the step, less the straight
 line fitted to it over the judged window, is the measured response, and model_error_pct is its largest
-gap from the linear loop's unit phase-step response over the 1.5 µs, in percent of the step (datasheet,
+gap from the linear loop's unit phase-step response over the 1.0 µs, in percent of the step (datasheet,
 section 7). The limit is 20 %. The linear loop takes the pump's DC current at trim 16 and the lf
-block's AC fit, both measured by the same bench at the corner beside the settle run, with Kv at the
-lock point and the control-port pole from the bench's own tune. The comparison costs the settle run
-1.5 µs more and no run of its own, so it runs in CI at every corner.
+block's AC fit with the varactor port as its R and C on Vtune, both measured by the same bench at the
+corner before the settle run, with Kv at the lock point. The settle run's oscillator reads its control
+from the same R and C hung on Vtune. The comparison costs the settle run 1.0 µs more and no run of its
+own, so it runs in CI at every corner.
 
-The table gives the settle runs of the check run of `.ci/run` on a clean clone of commit 5b4a700
+The table gives the settle runs of the check run of `.ci/run` on a clean clone of commit 9c0e73c
 (schematic core, `signoff run` at every corner on 8 shared cores).
 
 | corner | model_error_pct | freq_err_ppm | settling after the pump start | settle run wall time |
 |---|---|---|---|---|
-| tt | 4.48 % | -2.95 ppm | 1.95 µs | 2257 s |
-| ss | 9.49 % | +4.40 ppm | 3.21 µs | 2482 s |
-| ff | 7.99 % | +5.79 ppm | 2.37 µs | 2410 s |
+| tt | 4.11 % | -6.30 ppm | 2.33 µs | 1405 s |
+| ss | 8.31 % | +3.45 ppm | 3.09 µs | 1368 s |
+| ff | 7.31 % | +1.11 ppm | 2.19 µs | 1325 s |
 
-A settle run at ss alone outside the sign-off tool, while other simulations shared the machine, gave the same 9.49 % with Icp
-144.1 µA at trim 16, Kv 217.6 MHz/V and a port pole of 20.48 MHz, in 1858 s for 7.21 µs.
-
-The two runs that the bench used before (a run from the lock point with the step 100 reference cycles
-after the pump start, and an identical run without it) gave 4.80 % at tt, 9.33 % at ss and 7.65 % at ff
-on commit e454e27.
+The response was 1.5 µs long before the corners repairs. On the settle-run record at ss of the check
+run of commit 5b4a700 the figure was 9.51 % over both 1.0 and 1.5 µs, with the largest gap near
+0.4 µs. That check run, with the buffered port pole and the earlier filter, gave 4.48 % at tt, 9.49 %
+at ss and 7.99 % at ff.
 
 ## Whole transistor loop
 
