@@ -23,9 +23,10 @@ and trims the pump current until the signs balance.
 
 ## 1. Results
 
-The figures below come from one check run of `.ci/run` on a clean clone of commit 9c0e73c (45.6
-minutes on 8 cores, `SIGNOFF OPEN`, every fail on the pending list), except where a row names another
-run. All are from the blocks' schematics with their wire loads, and nothing is extracted yet.
+The figures below come from the check runs of `.ci/run` on clean clones of commits 9c0e73c and
+5cb9a64 (45.6 and 45.4 minutes on 8 cores, `SIGNOFF OPEN`, every fail on the pending list, the same
+figures in both), except where a row names another run. Commit 5cb9a64 changed only documents, tests
+and the osc_port_pole row's bound. All are from the blocks' schematics with their wire loads, and nothing is extracted yet.
 "Model" marks a figure of the behavioural loop fitted to the transistor blocks at that corner. The
 worst corner is named, and ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °C.
 
@@ -81,8 +82,8 @@ detector takes its count base after calibration, checks the phase on both sides 
 for the first 256 cycles of step 5, fails a calibration with too many disagreements, holds its
 restart count until lock has lasted 1.75 ms, and sets a sticky bit on a slipped FB edge. With the pump
 cut and the oscillator 800 ppm slow, lock never rises and the restart-limit bit sets (bench `logic`).
-The lock flag is raised 1.4 µs before the loop is within 10 ppm, because the bleed returns only after
-the two-sided check.
+At ss the lock flag rises at 35.76 µs and the loop comes within 10 ppm at 37.16 µs (bench `model`),
+because the bleed returns only after the two-sided check and its offset takes that long to settle.
 
 The oscillator core and the coil's centre tap run from the regulator (`blocks/vreg.sch`, about
 1.0 V), with its reference copied from the bias block's filtered varactor bias. Its loop is measured by
