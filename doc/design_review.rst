@@ -310,12 +310,12 @@ The table below lists each finding with its severity and its present cover.
      - A CAL write is kept only with M equal to the table's 24, a window of at most 15, the first read
        after the step and the last read four cycles before the trim update; otherwise error bit 4 is set
        and the old value kept.
-     - Case ``cal_refuse`` of bench ``logic`` (nine refusals and an accepted write).
+     - Case ``cal_refuse`` of bench ``logic`` (nine cases).
    * - M13
      - Pending reasons out of date, "bit-exact" printed beside model_dither_seed, untested bench gates,
        and the pump bench's trim from a constant loop gain (L16).
      - breaks a rule
-     - Every pending reason names its run. Bench ``model`` no longer calls its draws bit-exact, and
+     - Every pending reason that quotes a figure names its run. Bench ``model`` no longer calls its draws bit-exact, and
        model_dither_seed says what the dither is. The gate that withholds freq_err_ppm has tests of its
        three cases. Bench ``pump`` takes its trim at the calibration's target loop gain with nominal
        passives. bench_processes lists the benches that run more than one simulation at once.
