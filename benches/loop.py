@@ -351,33 +351,6 @@ def control_port(header, netlist, folder):
     return pole
 
 
-def port_network(header, pole_hz, folder, vco_netlist=REPO / "blocks" / "vco.spice"):
-    """Varactor port as rl and cl: the vco's bias resistors from vtune, in parallel at this corner, and the
-    capacitance that puts the measured pole on them."""
-    body = re.search(r"^\.subckt\s+vco\b.*?^\.ends", Path(vco_netlist).read_text(), re.M | re.S)
-    if not body:
-        raise BenchFailure(f"{vco_netlist} holds no vco subcircuit")
-    resistors = [line.split() for line in body.group(0).splitlines()
-                 if re.match(r"X\S+\s", line) and " rppd " in f" {line} " and "vtune" in line.split()[1:3]]
-    if not resistors:
-        raise BenchFailure(f"no rppd from vtune in {vco_netlist}")
-    lines = [f"XRport{index} t 0 0 " + " ".join(fields[4:]) for index, fields in enumerate(resistors)]
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    loop_model.spice_init(folder)
-    deck = "\n".join(["* varactor port resistors", f".include {header}", "Vt t 0 1", *lines,
-                      ".control", "op", "print -i(vt)", "quit", ".endc", ".end", ""])
-    run_deck(deck, folder, "port_resistors")
-    match = re.search(r"-i\(vt\)\s*=\s*([-+0-9.eE]+)", (folder / "port_resistors.log").read_text())
-    conductance = float(match.group(1)) if match else float("nan")
-    if not np.isfinite(conductance) or conductance <= 0:
-        raise BenchFailure(f"varactor port resistors: no conductance in {folder / 'port_resistors.log'}")
-    pole_hz = float(pole_hz)
-    if not np.isfinite(pole_hz) or pole_hz <= 0:
-        raise BenchFailure(f"control port pole {pole_hz!r} Hz")
-    return {"rl": 1 / conductance, "cl": conductance / (2 * np.pi * pole_hz)}
-
-
 # ------------------------------------------------------------------
 # Pump start from the logic
 # ------------------------------------------------------------------
@@ -1107,13 +1080,12 @@ def model_parameters(setup, times):
     except loop_model.ModelFailure as problem:
         raise BenchFailure(f"filter: {problem}") from None
 
-    # the port comes with the filter once the filter is measured with the oscillator attached
-    if "rl" in filter_values and "cl" in filter_values:
+    # the port comes with the filter, measured with the oscillator attached
+    try:
         port = {"rl": float(filter_values["rl"]), "cl": float(filter_values["cl"])}
-        port_source = "lf block AC with the oscillator attached at this corner (schematic)"
-    else:
-        port = port_network(setup["header"], setup["port_hz"], folder / "port")
-        port_source = "vco bias resistors at this corner and the osc bench's port pole (schematic)"
+    except (KeyError, TypeError, ValueError):
+        raise BenchFailure("filter: no varactor port (rl and cl) in the lf block's fit") from None
+    port_source = "lf block AC with the oscillator attached at this corner (schematic)"
     if not all(np.isfinite(value) and value > 0 for value in port.values()):
         raise BenchFailure(f"varactor port {port}")
     times["model"] = clock.monotonic() - began

@@ -619,15 +619,21 @@ quit
 """
 
 
+def load_result(path, label):
+    """Numeric columns of a simulation's result file, or ModelFailure."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelFailure(f"{label} {path} is missing")
+    try:
+        return np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise ModelFailure(f"{label} {path} is garbled: {exc}") from None
+
+
 def read_filter_data(path):
     """Frequency and the three responses of the loaded filter run, checked."""
     path = Path(path)
-    if not path.is_file():
-        raise ModelFailure(f"filter result {path} is missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as exc:
-        raise ModelFailure(f"filter result {path} is garbled: {exc}") from None
+    data = load_result(path, "filter result")
     if data.shape[1] != 9 or data.shape[0] < 8:
         raise ModelFailure(f"filter result {path} has shape {data.shape}, expected 9 columns")
     if not (np.array_equal(data[:, 0], data[:, 3]) and np.array_equal(data[:, 0], data[:, 6])):
@@ -1161,12 +1167,7 @@ RESULT_COLUMNS = ("phase", "vtune", "t4", "t3", "t2", "t1", "t0", "b2", "b1", "b
 
 def read_run(path):
     path = Path(path)
-    if not path.is_file():
-        raise ModelFailure(f"run result {path} is missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as exc:
-        raise ModelFailure(f"run result {path} is garbled: {exc}") from None
+    data = load_result(path, "run result")
     if data.shape[0] < 10 or data.shape[1] != 2 * len(RESULT_COLUMNS):
         raise ModelFailure(f"run result {path} has shape {data.shape}, "
                            f"expected {2 * len(RESULT_COLUMNS)} columns")

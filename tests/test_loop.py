@@ -566,20 +566,13 @@ def test_model_parameters_read_the_one_code(monkeypatch, tmp_path):
         asked["codes"] = tuple(codes)
         return {"icp_ua": {16: 171.5}, "bleed_ua": {0: -8.0, 16: -17.5, 31: -30.0}}
 
-    def port(header, pole_hz, folder):
-        asked["pole"] = pole_hz
-        return {"rl": 4.0e3, "cl": 1.0 / (2 * np.pi * 4.0e3 * pole_hz)}
-
     monkeypatch.setattr(loop.charge_pump, "static_figures", figures)
-    monkeypatch.setattr(loop.loop_model, "measure_filter", lambda *args: FILTER)
-    monkeypatch.setattr(loop, "port_network", port)
+    monkeypatch.setattr(loop.loop_model, "measure_filter", lambda *args: dict(FILTER, rl=4.0e3, cl=1.99e-12))
     setup = {"header": tmp_path / "h", "netlist": tmp_path / "n", "workdir": tmp_path, "port_hz": 20e6}
     model = loop.model_parameters(setup, {})
     assert asked["codes"] == (loop.PRESET_TRIM,)
     assert model["icp_a"] == pytest.approx(171.5e-6)
     assert model["bleed_a"] == pytest.approx(-17.5e-6)
-    assert model["filter"] == FILTER
-    assert asked["pole"] == 20e6
     assert model["port"]["cl"] == pytest.approx(1.99e-12, rel=1e-3)
 
 
@@ -587,20 +580,20 @@ def test_model_parameters_take_the_port_from_the_filter(monkeypatch, tmp_path):
     monkeypatch.setattr(loop.charge_pump, "static_figures",
                         lambda *args, **kwargs: {"icp_ua": {16: 170.0}, "bleed_ua": {16: -17.0}})
     monkeypatch.setattr(loop.loop_model, "measure_filter", lambda *args: dict(FILTER, rl=4.4e3, cl=1.6e-12))
-
-    def port(*args):
-        raise AssertionError("the port is derived although the filter carries it")
-
-    monkeypatch.setattr(loop, "port_network", port)
     setup = {"header": tmp_path / "h", "netlist": tmp_path / "n", "workdir": tmp_path, "port_hz": 20e6}
     model = loop.model_parameters(setup, {})
     assert model["port"] == {"rl": 4.4e3, "cl": 1.6e-12}
 
 
-@pytest.mark.parametrize("case", ["vco_port_none.spice", "no_such_vco.spice"])
-def test_port_network_needs_the_bias_resistors(case, tmp_path):
-    with pytest.raises((loop.BenchFailure, OSError)):
-        loop.port_network(tmp_path / "header.spice", 20e6, tmp_path, CASES / case)
+@pytest.mark.parametrize("port", [{}, {"rl": 4.4e3}, {"rl": 4.4e3, "cl": 0.0}, {"rl": "x", "cl": 1.6e-12}])
+def test_model_parameters_fail_without_the_port(port, monkeypatch, tmp_path):
+    monkeypatch.setattr(loop.charge_pump, "static_figures",
+                        lambda *args, **kwargs: {"icp_ua": {16: 170.0}, "bleed_ua": {16: -17.0}})
+    plain = {key: value for key, value in FILTER.items() if key not in ("rl", "cl")}
+    monkeypatch.setattr(loop.loop_model, "measure_filter", lambda *args: dict(plain, **port))
+    setup = {"header": tmp_path / "h", "netlist": tmp_path / "n", "workdir": tmp_path, "port_hz": 20e6}
+    with pytest.raises(loop.BenchFailure):
+        loop.model_parameters(setup, {})
 
 
 # ----------------------------------------------------------------------
