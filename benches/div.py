@@ -28,6 +28,11 @@ REQUIRED_CELLS = ("div23_cml", "div23_tspc")
 TANK_AMPLITUDE_V = 0.4
 SOURCE_OHM = 50
 STEPS_PER_CYCLE = 50
+# TSPC runs below these clocks step as at them, for their 50 ps clock edges.
+# At ss the slow run with 600 MHz steps gave the counts of 2 GHz steps, with
+# every output edge 2.2 ps later, in 8 s rather than 21.
+TSPC_STEP_HZ = 2e9
+SLOW_STEP_HZ = 600e6
 CHAIN_LOW_HZ = 2e9
 CHAIN_HIGH_HZ = 10e9
 TSPC_LOW_HZ = 1e9
@@ -45,6 +50,21 @@ NGSPICE_ERROR = re.compile(r"\berror\b|timestep too small|aborted", re.IGNORECAS
 DELAY_HZ = 4.0e9
 DELAY_MODULUS = 26
 SWEEP_HZ = 4.1e9
+SWEEP_MODULI = tuple(range(16, 32))
+# The words that pass during the start-up (16 to 17 at ss, 16 to 18 at tt
+# and ff) come round again after 31, so the sweep runs one pass of every
+# modulus and three periods of the longest for the start-up. In the check
+# run of commit 7cf00cb (schematic) the sixteenth modulus was counted by
+# clock period 419, 425 and 424 at ss, tt and ff, and its records cut at
+# 469 periods gave the moduli_ok and moduli_wrong of the 531 run then.
+SWEEP_LEAD = 3
+# The sweep judges counts only. At ss, 40 and 25 steps a cycle gave the
+# counts of 50 at every counted period, the four miscounts among them, with
+# fb edges within 0.2 and 1.2 ps, in 133 and 102 s over 469 periods (191 s
+# over 531 periods at 50). At tt 25 steps gave the same counts with fb edges
+# within 1.7 ps. The delay run keeps 50, since at 40 and 25 its delay moved
+# by 0.2 and 1.1 ps.
+SWEEP_STEPS_PER_CYCLE = 25
 IB_A = 50e-6
 
 
@@ -143,9 +163,9 @@ def simulate(setup, deck, name):
         raise BenchFailure(str(exc)) from None
 
 
-def transient(period, stop, vectors, name):
+def transient(period, stop, vectors, name, steps=STEPS_PER_CYCLE):
     return f""".option method=trap
-.tran {period / STEPS_PER_CYCLE:.4g} {stop:.6g} 0 {period / STEPS_PER_CYCLE:.4g}
+.tran {period / steps:.4g} {stop:.6g} 0 {period / steps:.4g}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -328,11 +348,10 @@ Cw3 mod1 0 2.2f
 # One TSPC cell
 # ------------------------------------------------------------------
 
-def tspc_both_moduli(setup, freq):
+def tspc_both_moduli(setup, freq, name="tspc", step_hz=TSPC_STEP_HZ):
     """One TSPC cell through moduli 2 and 3 in one run, P stepped."""
     period = 1 / freq
     spans = holds(TSPC_MODULI, period)
-    name = "tspc"
     vectors = ["v(fi)", "v(fo)"]
     edge = min(period / 10, 50e-12)
     deck = f"""* one TSPC cell at {freq / 1e9:.3f} GHz, moduli {TSPC_MODULI[0]} and {TSPC_MODULI[-1]}
@@ -349,23 +368,30 @@ X1 vdd 0 fi vdd p fo mod0 div23_tspc
 X2 vdd 0 fo vdd 0 fo2 mod1 div23_tspc
 Cw1 fi 0 3.4f
 Cw2 fo 0 3.4f
-{stepped_transient(min(period, 1 / 2e9), spans[-1][1])}"""
+{stepped_transient(min(period, 1 / step_hz), spans[-1][1])}"""
     return stepped_run(setup, deck, name, vectors, lambda v: v["v(fi)"] - setup.vdd / 2, "v(fo)",
                        TSPC_MODULI, spans)
 
 
 def highest_correct(check, low, high):
-    """Bisection on a fixed number of steps; zero when the low end fails."""
-    if not check(low):
-        return 0.0
-    if check(high):
-        return high
+    """Bisection on a fixed number of steps; zero when the low end fails.
+
+    The bisection takes a pass to hold at every lower frequency, so the ends
+    are run only when the steps leave them in doubt: the low end when every
+    step fails, the high end when every step passes. The result is the grid
+    point that checking both ends first would give, in two runs fewer.
+    """
+    passed = failed = False
     for _ in range(BISECTIONS):
         middle = 0.5 * (low + high)
         if check(middle):
-            low = middle
+            low, passed = middle, True
         else:
-            high = middle
+            high, failed = middle, True
+    if not passed:
+        return low if check(low) else 0.0
+    if not failed and check(high):
+        return high
     return low
 
 
@@ -387,7 +413,7 @@ XA3 c3 p2 p1 p0 vsup 0 sg13g2_and3_1
 XG3 d3 p3 c3 vsup 0 sg13g2_xor2_1"""
 
 
-def divider_deck(setup, freq, stop, name, counter):
+def divider_deck(setup, freq, stop, name, counter, steps=STEPS_PER_CYCLE):
     if counter:
         program = COUNTER.format(vdd=setup.vdd)
     else:
@@ -406,19 +432,28 @@ Vsup vsup 0 {setup.vdd}
 {program}
 Xdiv vdd 0 inp inn p0 p1 p2 p3 ib fb divider
 Cfb  fb 0 20f
-{transient(period, stop, vectors, name)}"""
+{transient(period, stop, vectors, name, steps)}"""
 
 
 def moduli_sweep(setup):
     """Whole divider under a counter: every modulus 16 to 31 once."""
     period = 1 / SWEEP_HZ
-    stop = (sum(range(16, 32)) + 5 * 31) * period
-    time, v = simulate(setup, divider_deck(setup, SWEEP_HZ, stop, "sweep", True), "sweep")
+    stop = (sum(SWEEP_MODULI) + SWEEP_LEAD * max(SWEEP_MODULI)) * period
+    time, v = simulate(setup, divider_deck(setup, SWEEP_HZ, stop, "sweep", True, SWEEP_STEPS_PER_CYCLE), "sweep")
+    right, wrong = sweep_counts(time, v, setup.vdd)
+    missing = set(SWEEP_MODULI) - right - wrong
+    if (right or wrong) and missing:
+        raise BenchFailure(f"the sweep record ends before moduli {sorted(missing)} are counted")
+    return len(right), len(wrong)
+
+
+def sweep_counts(time, v, vdd):
+    """Moduli that the divider counted right in every counted period, and those it miscounted."""
     clock_edges = measure.crossing_times(time, v["v(inp)"] - v["v(inn)"], 0.0, "rise")
-    fb_edges = measure.crossing_times(time, v["v(fb)"], setup.vdd / 2, "rise")
+    fb_edges = measure.crossing_times(time, v["v(fb)"], vdd / 2, "rise")
     fb_edges = fb_edges[fb_edges > START_S][1:]
     if fb_edges.size < 3:
-        return 0, 0
+        return set(), set()
     clock_period = float(np.mean(np.diff(clock_edges)))
     fb_edges = fb_edges[fb_edges <= clock_edges[-1]]
     counts = np.rint(np.diff(fb_edges) / clock_period).astype(int)
@@ -429,9 +464,9 @@ def moduli_sweep(setup):
     # following cycle, so each count is held against the previous word.
     for k in range(1, counts.size):
         sample = np.searchsorted(time, 0.5 * (fb_edges[k - 1] + fb_edges[k]))
-        bits = sum(int(v[f"v(p{b})"][sample] > setup.vdd / 2) << b for b in range(4))
+        bits = sum(int(v[f"v(p{b})"][sample] > vdd / 2) << b for b in range(4))
         (right if counts[k] == 16 + bits else wrong).add(16 + bits)
-    return len(right - wrong), len(wrong)
+    return right - wrong, wrong
 
 
 def delay_and_power(setup):
@@ -476,19 +511,19 @@ def delay_and_power(setup):
 def main():
     setup = Setup()
 
-    # The sweep is the longest run, so it takes the second slot while the
-    # cell searches and the delay run go through the first.
+    # The sweep and the slow TSPC run take the second slot while the cell
+    # searches and the delay run go through the first.
     with ThreadPoolExecutor(max_workers=1) as pool:
         sweep = pool.submit(moduli_sweep, setup)
+        slow = pool.submit(tspc_both_moduli, setup, TSPC_SLOW_HZ, "tspc_slow", SLOW_STEP_HZ)
         fmax = highest_correct(lambda f: chain_all_moduli(setup, f), CHAIN_LOW_HZ, CHAIN_HIGH_HZ)
         print(f"fmax_ghz = {fmax / 1e9:.3f}", flush=True)
         fmax_tspc = highest_correct(lambda f: tspc_both_moduli(setup, f), TSPC_LOW_HZ, TSPC_HIGH_HZ)
         print(f"fmax_tspc_ghz = {fmax_tspc / 1e9:.3f}", flush=True)
-        slow = tspc_both_moduli(setup, TSPC_SLOW_HZ)
-        print(f"tspc_slow_ok = {int(slow)}", flush=True)
         delay, power = delay_and_power(setup)
         print(f"delay_ps = {delay * 1e12:.1f}", flush=True)
         print(f"power_mw = {power * 1e3:.3f}", flush=True)
+        print(f"tspc_slow_ok = {int(slow.result())}", flush=True)
         right, wrong = sweep.result()
     print(f"moduli_ok = {right}", flush=True)
     print(f"moduli_wrong = {wrong}", flush=True)

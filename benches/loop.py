@@ -60,28 +60,43 @@ MIN_START_ERROR_S  = 1.0e-9
 # REF cycles from the pump start to the end of the run. At ss the filter's
 # zero near 185 kHz leaves a phase tail of about 0.8 us, so the phase error
 # reaches its static offset only about 3.1 us after the pump start; 850
-# cycles keep the judged 2 us after that.
+# cycles keep the judged 2 us after that. The tail still bends the judged
+# window: on the settle records of the check run of commit 7cf00cb, ending it
+# 50 cycles sooner took freq_err_ppm from 3.45 to 5.61 at ss and from -6.30
+# to -8.75 at tt.
 SETTLE_CYCLES      = {"tt": 700, "ss": 850, "ff": 700}
 JUDGE_S            = 2.0e-6
 SETTLED_S          = 20e-12                 # 20 ps of drift over the judged window is 10 ppm
 END_CYCLES         = 30                     # the static offset is the mean of the run's last cycles
 STEP_ADVANCE_S     = 1.0e-9
-# The largest gap to the linear loop falls near 0.4 us after the step. On the
-# settle record at ss of the blocks of commit 849ea4b, model_error_pct was
-# 9.51 % over 1.5 us and the same over its first 1.0 us.
-RESPONSE_S         = 1.0e-6
+# The largest gap to the linear loop falls 0.25 to 0.35 us after the step. On
+# the settle records of the check run of commit 7cf00cb (schematic) it peaked
+# at 0.30, 0.33 and 0.25 us at tt, ss and ff (4.11, 8.33 and 7.30 %) and
+# stayed under 1.6, 5.6 and 3.0 % after 0.5 us, so model_error_pct over the
+# first 0.6 us is the one over 1.0 us at every corner.
+RESPONSE_S         = 0.6e-6
 RESPONSE_GRID_S    = 1e-9
 RESPONSE_MARGIN_S  = 10e-9
 ON_TREND           = 0.02                   # phase off its trend at the step, in units of the step
 FIRST_REF_S        = 1.1e-9                 # the logic leaves reset at 1 ns
 
-# fb_divider's d_osc integrates its control over whole steps, so the step
-# stays at 50 ps (edges within 2 ps). Over the first 300 ns of the settle run
-# at tt, 100 and 200 ps took 31 and 42 % fewer time points but only 14 and
-# 20 % less time, and moved FB edges by 19 and 23 ps and Vtune by 1.5 and
-# 3.5 mV while it slewed. A divider phase integrated on a capacitor counts
-# exactly at any step, but a B source edge sets no breakpoint, and at 200 ps
-# its edges fell up to half an oscillator cycle off.
+# fb_divider's d_osc places each FB edge where its phase reaches the edge.
+# Driven alone at 200 ps steps, its edges stayed within 1 ps of those at
+# 50 ps under a 60 MHz swing at 1 MHz with a modulus change about every
+# second cycle, so the step bounds the transistor core's accuracy instead,
+# and an exact-edge divider would not lift it. Settle runs on schematics at
+# 100 and 200 ps with a 0.6 us response span, against those of the check run
+# of commit 7cf00cb at 50 ps with 1.0 us, gave:
+#   corner and step (ps)     ss 50    ss 100   ss 200   tt 50    tt 200
+#   freq_err_ppm             3.451    1.612    2.706   -6.301    2.948
+#   model_error_pct          8.312    7.539    8.235    4.111    4.515
+#   phase_error_end_ns       0.868    0.881    0.874    0.805    0.836
+#   settling_us              3.09     2.86     3.29     2.33     1.93
+#   run time (s)             1382     999      964      1402     804
+# At tt, 200 ps moved FB by 20 to 37 ps over the judged window and
+# freq_err_ppm by 9 ppm, so the step stays at 50 ps. A 25 ps settle run at tt
+# (1285 s) gave -4.896 ppm, 3.956 %, 0.802 ns and 2.33 us, so the 50 ps
+# figures sit within 1.4 ppm and 0.2 % of it.
 BEHAVIOURAL_STEP_S = 50e-12
 
 # ngspice cuts trtol to 1 when XSPICE devices are present. xtrtol 7 restores
@@ -90,7 +105,10 @@ BEHAVIOURAL_STEP_S = 50e-12
 # the same FB edges within 7 ps and the same Vtune within 1 mV (tolerance
 # 10 ps and 1 mV). On the same 300 ns, reltol 2e-3 moved FB edges by 13 ps
 # and Vtune by 1.4 mV, and vntol 1e-5 with abstol 1e-11 saved no time, so
-# both stay at their defaults.
+# both stay at their defaults. With trtol 1, gear took 109 s for the same
+# 300 ns against 87 s with trap. Over 400 ns near lock at ss with 200 ps
+# steps, xtrtol 15 moved FB edges by 150 ps, and xtrtol 3 took as long as
+# 50 ps steps with xtrtol 7.
 SPICE_OPTIONS      = ("set xtrtol=7",)
 
 # ------------------------------------------------------------------
@@ -99,6 +117,9 @@ SPICE_OPTIONS      = ("set xtrtol=7",)
 CYCLES             = 10
 START_STOP_S       = 40e-9
 STEP_S             = 5e-12                  # 50 steps a 4 GHz cycle on the whole transistor loop
+# The cycles deck keeps trtol 1. At ss (schematic) xtrtol 7 took 332 s in
+# place of about 580 s, but it moved the divider edges by about 0.8 ns over
+# the ten cycles (net pump pulses of -430 to -830 ps became -50 to +315 ps).
 MIN_CHARGE         = 0.5                    # pump charge a cycle, in units of Icp times the net pulse width
 MIN_NET_PULSE_S    = 0.1e-9                 # below this net pulse width a cycle's charge is not judged
 
@@ -1162,6 +1183,8 @@ def bench(arguments):
     slots = Slots(arguments.jobs)
 
     with ThreadPoolExecutor(max_workers=8) as pool:
+        # the pump and filter need no band, so they take a slot during the band search
+        model_job = pool.submit(slots.run, 1, model_parameters, setup, times)
         tuned(setup, arguments, slots, pool, times)
         lines.append(f"* band {setup['band']} as the band search picks it from the frequencies at vmid ("
                      + ", ".join(f"band {band} {frequency / 1e9:.4f} GHz"
@@ -1180,7 +1203,7 @@ def bench(arguments):
         jobs = {}
         if "cycles" in runs:
             jobs["cycles"] = pool.submit(slots.run, 1, cycles_run, setup, times)
-        model = slots.run(1, model_parameters, setup, times)
+        model = model_job.result()
         setup["port"] = model["port"]
         lines.append(f"* varactor port on Vtune: {model['port']['rl'] / 1e3:.3f} kOhm and "
                      f"{model['port']['cl'] * 1e12:.3f} pF ({model['sources']['port']})")
@@ -1245,7 +1268,7 @@ def main():
     parser.add_argument("--plot", metavar="PATH", help="draw the settle run to a PNG")
     parser.add_argument("--runs", default="settle,cycles", help="comma-separated runs, of settle, cycles "
                         "and trial")
-    parser.add_argument("--jobs", type=int, default=4, help="simulations at once")
+    parser.add_argument("--jobs", type=int, default=2, help="simulations at once")
     parser.add_argument("--reuse-tune", action="store_true", help="take the tuning of the last run in this folder")
     arguments = parser.parse_args()
     try:

@@ -18,6 +18,42 @@ import osc  # noqa: E402
 
 REPO            = Path(__file__).resolve().parent.parent
 AVERAGE_CYCLES  = 4
+# The start run ends 1.25 divider periods after the earliest time at which a
+# divider edge can follow the pump's REF edge by the lock offset, so it holds
+# one such edge whatever the divider's phase. At tt REF then starts at 5.40 ns
+# rather than 11.86 ns, and the whole loop stops at 62.1 ns rather than
+# 68.5 ns with the same four divider cycles after the pump start.
+START_MARGIN    = 1.25
+SPICE_OPTIONS   = ("set xtrtol=7",)
+
+
+def start_stop(pump_edge, fb_hz):
+    """End of the start run, START_MARGIN divider periods after the earliest time at which an edge can follow
+    REF edge pump_edge by the lock offset. aligned_reference takes the latest usable edge, so a run that ends
+    here places REF a divider period earlier than a longer one would, and the whole loop runs that much less."""
+    earliest = loop.FIRST_REF_S + loop.LOCK_OFFSET_S + pump_edge / loop.REF_HZ
+    return earliest + START_MARGIN / fb_hz
+
+
+def stopped_at(deck, stop_s):
+    """deck with its transient ended at stop_s."""
+    lines = deck.splitlines()
+    found = [index for index, line in enumerate(lines) if line.startswith(".tran ")]
+    if len(found) != 1:
+        raise loop.BenchFailure(f"start deck holds {len(found)} .tran lines")
+    fields = lines[found[0]].split()
+    if len(fields) != 5:
+        raise loop.BenchFailure(f"unexpected start deck line '{lines[found[0]]}'")
+    fields[2] = f"{stop_s:.6e}"
+    lines[found[0]] = " ".join(fields)
+    return "\n".join(lines) + "\n"
+
+
+def with_spice_options(workdir):
+    """SPICE_OPTIONS in the run folder's .spiceinit, once."""
+    init = Path(workdir) / ".spiceinit"
+    lines = init.read_text().splitlines()
+    init.write_text("\n".join(lines + [option for option in SPICE_OPTIONS if option not in lines]) + "\n")
 
 
 def power_deck(header, netlist, image, band, vtune, stop_s, data_file, vdd, ref_delay):
@@ -46,7 +82,7 @@ def main():
     parser = argparse.ArgumentParser(description="supply power of the locked transistor loop")
     parser.add_argument("--corner", help="run outside the sign-off tool at this corner")
     parser.add_argument("--out", help="run folder outside the sign-off tool")
-    parser.add_argument("--jobs", type=int, default=3, help="simulations at once")
+    parser.add_argument("--jobs", type=int, default=2, help="simulations at once while tuning")
     arguments = parser.parse_args()
     began = clock.monotonic()
     times = {}
@@ -60,21 +96,33 @@ def main():
         vdd = osc.supply_voltage(header)
         netlist = loop.with_kit_cells(netlist, workdir)
 
+        # ngspice cuts trtol to 1 for the logic's XSPICE models, and xtrtol 7 restores it. Over the whole
+        # loop's first 26 ns at tt (schematic) this halved the time points (10860 to 5280, 173 to 83 s),
+        # with FB edges within 9 ps and the power of each divider cycle within 0.004 mW. With the shorter
+        # start run as well, total_mw went from 14.1812 (check run of commit 7cf00cb) to 14.1800 mW.
+        with_spice_options(workdir)
+
         # band and lock Vtune
         mark = clock.monotonic()
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            band, curve, _, _ = loop.tune(header, netlist, Path(workdir) / "tune", loop.Slots(arguments.jobs), pool,
-                                          with_port=False)
+            band, curve, at_vmid, _ = loop.tune(header, netlist, Path(workdir) / "tune", loop.Slots(arguments.jobs),
+                                                pool, with_port=False)
         vtune, _ = loop.lock_point(curve)
         times["tune"] = clock.monotonic() - mark
 
-        # whole loop from the logic's pump start
+        # divider start, from which REF is placed
         mark = clock.monotonic()
         image = loop.compile_logic(workdir, "power", INTEGER_PART=loop.INTEGER_PART, FRAC=loop.FRAC_WORD,
                                    ACQUIRE_CYCLES=loop.ACQUIRE_CYCLES)
         pump_edge = loop.logic_pump_edge(workdir, band, loop.TARGET_HZ / loop.RESET_MODULUS)
-        loop.run_deck(loop.start_deck(header, netlist, band, "start.dat", vdd), workdir, "start")
+        start = loop.start_deck(header, netlist, band, "start.dat", vdd)
+        loop.run_deck(stopped_at(start, start_stop(pump_edge, at_vmid[band] / loop.RESET_MODULUS)), workdir,
+                      "start")
         ref_delay = loop.aligned_reference(workdir, vdd, pump_edge)
+        times["start"] = clock.monotonic() - mark
+
+        # whole loop from the logic's pump start
+        mark = clock.monotonic()
         stop = ref_delay + (pump_edge + AVERAGE_CYCLES + 0.5) / loop.REF_HZ
         loop.run_deck(power_deck(header, netlist, image, band, loop.VMID_V, stop, "power.dat", vdd, ref_delay),
                       workdir, "power")

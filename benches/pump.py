@@ -31,6 +31,12 @@ TARGET_HZ      = 4.0e9
 UNIT_NOMINAL   = 5e-6
 TRIM_SPREAD    = 1.1
 
+# The DC run holds UP and DN at the candidate codes and the bleed at these
+# codes, without the output sweep of the pump's own figures. At ss its 11
+# operating points in place of 33 gave trim 21, 185.092 uA and an offset
+# of 653.756 ps as before, in 3.8 s in place of 9.8 s.
+BLEED_CODES    = (0, charge_pump.NOMINAL_CODE, 31)
+
 # ------------------------------------------------------------------
 # Oscillator points
 # ------------------------------------------------------------------
@@ -38,6 +44,13 @@ TRIM_SPREAD    = 1.1
 # A lock point outside those three costs one more point at the estimate.
 TUNE_SPAN      = 0.1
 VTUNE_WINDOW   = (0.25, 0.95)
+
+# Expected change per band code at vmid. It only sets which band is read
+# next, so a wrong value costs runs, never a different band. Bands 1 to 4
+# step by 63 to 79 MHz in the osc bench at ss. At ss the search read bands
+# 3, 1 and 2 where a bisection read 3, 4, 1 and 2, and both kept band 2
+# with Kv 228.25 MHz/V at 0.607091 V.
+BAND_STEP_HZ   = -70e6
 
 # ------------------------------------------------------------------
 # Lock deck
@@ -182,16 +195,22 @@ quit
     return vmid, unit
 
 
-def nearest_band(frequency_of, bands=osc.BANDS, target=TARGET_HZ):
+def nearest_band(frequency_of, bands=osc.BANDS, target=TARGET_HZ, step=BAND_STEP_HZ):
     """Band whose frequency at vmid lies nearest the target, and the frequencies read.
 
     The frequency must be monotonic in the band code, in either direction.
-    Two middle bands give the direction, a bisection on the code brackets
-    the target, and the nearer end of the bracket is kept.
+    The middle band is read first and step, the expected change per code,
+    sets the second. Each later band read is the one that a line through
+    the readings nearest the target puts next to it, until two neighbouring
+    bands bracket the target or an end band lies beyond it. The nearer end
+    of the bracket is kept.
     """
     bands = sorted(bands)
     if len(bands) < 2:
         raise ValueError(f"{len(bands)} band(s), at least 2 needed")
+    if not step:
+        raise ValueError("the expected step per band must not be zero")
+    last = len(bands) - 1
     read = {}
 
     def frequency(index):
@@ -199,25 +218,56 @@ def nearest_band(frequency_of, bands=osc.BANDS, target=TARGET_HZ):
             read[bands[index]] = frequency_of(bands[index])
         return read[bands[index]]
 
-    low, high = 0, len(bands) - 1
-    middle = (low + high) // 2
-    if frequency(middle) == frequency(middle + 1):
-        raise ValueError(f"bands {bands[middle]} and {bands[middle + 1]} give the same frequency")
-    falling = frequency(middle) > frequency(middle + 1)
-    while high - low > 1:
-        middle = (low + high) // 2
-        if (frequency(middle) > target) == falling:
-            low = middle
+    def beyond(index, slope):
+        """Index past which a line of this slope through index crosses the target."""
+        guess = index + (target - frequency(index)) / slope
+        return int(np.ceil(guess)) if guess > index else int(np.floor(guess))
+
+    middle = last // 2
+    known = [middle, min(max(beyond(middle, step), 0), last)]
+    if known[1] == middle:
+        known[1] = middle + 1
+    known.sort()
+    while True:
+        values = [frequency(index) for index in known]
+        steps = np.diff(values)
+        if not (np.all(steps < 0.0) or np.all(steps > 0.0)):
+            raise ValueError(f"band frequencies are not monotonic: {read}")
+
+        # readings on either side of the target, counted along the code
+        rising = values[-1] > values[0]
+        before = [index for index, value in zip(known, values) if (value < target) == rising]
+        after = [index for index, value in zip(known, values) if (value < target) != rising]
+        if before and after:
+            low, high = max(before), min(after)
+            if high - low == 1:
+                break
+            guess = low + (target - frequency(low)) / (frequency(high) - frequency(low)) * (high - low)
+            choice = min(max(int(round(guess)), low + 1), high - 1)
+        elif before:
+            low = max(before)
+            if low == last:
+                low, high = last - 1, last
+                break
+            other = max(index for index in known if index < low)
+            choice = min(max(beyond(low, (frequency(low) - frequency(other)) / (low - other)), low + 1), last)
         else:
-            high = middle
-    ends = (bands[low], bands[high])
+            high = min(after)
+            if high == 0:
+                low, high = 0, 1
+                break
+            other = min(index for index in known if index > high)
+            choice = max(min(beyond(high, (frequency(other) - frequency(high)) / (other - high)), high - 1), 0)
+        known = sorted(set(known) | {choice})
+
     frequency(low)
     frequency(high)
-
-    ordered = [read[band] for band in sorted(read)]
+    known = sorted(set(known) | {low, high})
+    ordered = [read[bands[index]] for index in known]
     steps = np.diff(ordered)
     if not (np.all(steps < 0.0) or np.all(steps > 0.0)):
         raise ValueError(f"band frequencies are not monotonic: {read}")
+    ends = (bands[low], bands[high])
     return min(ends, key=lambda band: abs(read[band] - target)), read
 
 
@@ -316,14 +366,80 @@ def calibrated_code(icp_of, kv, loop_gain, unit=UNIT_NOMINAL):
 
     Codes near the answer for the given unit current are measured first,
     because each costs two operating points. An answer on an edge of that
-    window is sought again among all 32 codes.
+    window is sought again in a window centred on the current per trim unit
+    that was read, and an answer still on an edge, or currents that do not
+    rise with the trim law, among all 32 codes.
     """
     icp = icp_of(trim_candidates(kv, loop_gain, unit))
     code = calibrated_trim(icp, kv, loop_gain)
-    if code not in (0, 31) and code in (min(icp), max(icp)):
-        icp = icp_of(list(range(32)))
+    if code in (0, 31) or code not in (min(icp), max(icp)):
+        return code, icp
+
+    # At tt the first window held codes 16 to 18 and ended on 16. The second
+    # added 14 and 15 in 1.7 s and kept 16, where all 32 codes took 40 s.
+    per_unit = float(np.median([current / charge_pump.trim_law(known) for known, current in icp.items()]))
+    codes = set(trim_candidates(kv, loop_gain, per_unit))
+    codes.add(code + 1 if code == max(icp) else code - 1)
+    extra = sorted(codes - set(icp))
+    if extra:
+        icp = {**icp, **icp_of(extra)}
+    code = calibrated_trim(icp, kv, loop_gain)
+    ordered = [icp[known] for known in sorted(icp, key=charge_pump.trim_law)]
+    if (code not in (0, 31) and code in (min(icp), max(icp))) or not np.all(np.diff(ordered) > 0.0):
+        icp = {**icp, **icp_of(sorted(set(range(32)) - set(icp)))}
         code = calibrated_trim(icp, kv, loop_gain)
     return code, icp
+
+
+def pump_currents(header, netlist, workdir, codes, bleed_codes=(), name="pump_dc"):
+    """Icp of each code and the bleed current of each bleed code, in A, from one DC deck.
+
+    The deck is that of charge_pump.static_figures with only these points,
+    so the bench skips the output sweep it has no use for.
+    """
+    points = []
+    for code in codes:
+        points.append((f"up_{code}", code, 1, 0, 0, 1, charge_pump.OUT_NOMINAL))
+        points.append((f"dn_{code}", code, 0, 1, 0, 1, charge_pump.OUT_NOMINAL))
+    for code in bleed_codes:
+        points.append((f"bleed_{code}", code, 0, 0, 1, 1, charge_pump.OUT_NOMINAL))
+    try:
+        include_lines, with_bias = charge_pump._includes(header, netlist)
+        deck = charge_pump._dc_deck(include_lines, charge_pump._unit_current(with_bias), points,
+                                    charge_pump._supply(header))
+        log = charge_pump._run(Path(workdir), name, deck)
+        return dc_currents(log, codes, bleed_codes)
+    except (RuntimeError, ValueError) as exc:
+        raise BenchFailure(f"{name}: {exc}") from None
+
+
+def dc_currents(log, codes, bleed_codes=()):
+    """Icp (mean of UP and DN) of each code and the bleed current of each bleed code, in A.
+
+    The values come from the RESULT rows of the DC deck's log, the current
+    into the output being positive for UP.
+    """
+    results = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] == ["RESULT"]:
+            try:
+                label, value = fields[1], float(fields[2])
+            except (IndexError, ValueError):
+                raise ValueError(f"result row '{line.strip()}' is not a label and a number") from None
+            if len(fields) != 3 or not math.isfinite(value):
+                raise ValueError(f"result row '{line.strip()}' is not a label and a finite number")
+            results[label] = value
+    labels = [f"{side}_{code}" for code in codes for side in ("up", "dn")]
+    labels += [f"bleed_{code}" for code in bleed_codes]
+    missing = [label for label in labels if label not in results]
+    if missing:
+        raise ValueError(f"no result for {', '.join(missing[:4])}")
+
+    # scaled as in charge_pump.static_figures, so the currents match it to the bit
+    icp = {code: 0.5 * (results[f"up_{code}"] * 1e6 - results[f"dn_{code}"] * 1e6) * 1e-6 for code in codes}
+    bleed = {code: results[f"bleed_{code}"] * 1e6 * 1e-6 for code in bleed_codes}
+    return icp, bleed
 
 
 # ------------------------------------------------------------------
@@ -770,11 +886,14 @@ def bench(header, netlist, workdir, seed):
     band, vtune, kv = oscillator_gain(header, netlist, workdir, vmid)
 
     bleed = {}
+    icp_calls = []
 
     def icp_of(codes):
-        static = charge_pump.static_figures(header, netlist, workdir, codes=codes)
-        bleed.update({code: current * 1e-6 for code, current in static["bleed_ua"].items()})
-        return {code: current * 1e-6 for code, current in static["icp_ua"].items()}
+        icp, read = pump_currents(header, netlist, workdir, codes, () if bleed else BLEED_CODES,
+                                  name=f"pump_dc{len(icp_calls) or ''}")
+        icp_calls.append(codes)
+        bleed.update(read)
+        return icp
 
     loop_gain = calibration_loop_gain()
     code, icp = calibrated_code(icp_of, kv, loop_gain, unit)

@@ -24,10 +24,11 @@ BW_TARGET_HZ   = 1.5e6
 TRIM_CODES     = range(32)
 LOOP_GRID_HZ   = np.logspace(4, 8, 801)
 
-# The scan is fitted per band by the model's own fit, a polynomial in
-# (vtune - FIT_CENTER_V). Its end frequencies are checked against the
-# ripple runs, so a change of centre or form in the model fails here
-# instead of picking a wrong band or Kv.
+# Each scanned band is fitted in the model's form, a polynomial in
+# (vtune - FIT_CENTER_V), and its tests hold it to loop_model.fit_tuning.
+# Its end frequencies are checked against the ripple runs, so a change
+# of centre or form in the model fails here instead of picking a wrong
+# band or Kv.
 FIT_CENTER_V   = 0.6
 FIT_MATCH      = 0.01
 
@@ -40,6 +41,16 @@ SCAN_SETTLE_S = 4e-9
 SCAN_STOP_S   = 7e-9
 KV_VTUNE      = FIT_CENTER_V
 
+# Frequency falls with the band code, so the covering band nearest a
+# target by centre is one of the two adjacent bands whose centres lie
+# either side of it. The search walks to that pair from START_BAND (the
+# band nearest 4.1 GHz at tt) and leaves the other bands unrun. On the
+# schematic it made 12, 10 and 12 runs at ss, tt and ff where the scan of
+# every band made 18, and chose the same bands with the same fits.
+# Centres that do not fall with the code, or a pair that cannot settle
+# the choice, make it run every band.
+START_BAND = 2
+
 # ------------------------------------------------------------------
 # Ripple run
 # ------------------------------------------------------------------
@@ -49,8 +60,16 @@ KV_VTUNE      = FIT_CENTER_V
 # separates that drift from a 10 MHz tone. The swing has settled by
 # 4 ns at ss. On band 1 at 0.3 V at ss (schematic) a fit from 4 ns gave
 # 68.6 kHz of tone against 68.0 kHz from 10 ns.
+#
+# Shorter forms were tried on the schematic. A lone rippled run with
+# its drift fitted by exponentials and polynomials read up to 120 kHz of
+# tone from a clean run at ss, where the real tones are 12 to 76 kHz.
+# Half a period of two runs with the ripple in opposite phase moved band
+# 5 at 0.9 V by 2.2 dB at tt, and a 6 ps step moved band 1 at 0.9 V by
+# 0.4 dB at ss. Runs ending 0.5 ns after the window gave the same
+# figures as runs ending 1 ns after, at ss and tt.
 RIPPLE_SETTLE_S = 4e-9
-RIPPLE_STOP_S   = RIPPLE_SETTLE_S + 1.0 / RIPPLE_HZ + 1e-9
+RIPPLE_STOP_S   = RIPPLE_SETTLE_S + 1.0 / RIPPLE_HZ + 0.5e-9
 MIN_FIT_CYCLES  = 100
 
 
@@ -133,7 +152,7 @@ def band_polynomial(fit, vtune):
 def covering_band(bands, target_hz):
     """Band whose fitted span over VTUNE_ENDS holds target_hz, nearest its centre."""
     best = None
-    for band, fit in bands.items():
+    for band, fit in sorted(bands.items()):
         low, _ = band_polynomial(fit, VTUNE_ENDS[0])
         high, _ = band_polynomial(fit, VTUNE_ENDS[1])
         if not min(low, high) <= target_hz <= max(low, high):
@@ -146,28 +165,90 @@ def covering_band(bands, target_hz):
     return best[0]
 
 
+def band_centre(fit):
+    return 0.5 * sum(band_polynomial(fit, vtune)[0] for vtune in VTUNE_ENDS)
+
+
+def band_fit(points):
+    """Polynomial in (vtune - FIT_CENTER_V) through {vtune: frequency_hz}, of the model's form."""
+    vtunes = np.array(sorted(points), dtype=float)
+    frequencies = np.array([points[vtune] for vtune in sorted(points)], dtype=float)
+    if vtunes.size < 2 or not (np.all(np.isfinite(vtunes)) and np.all(np.isfinite(frequencies))
+                               and np.all(frequencies > 0)):
+        raise PushFailure(f"band scan: garbled tuning points {points!r}")
+    coefficients = np.polyfit(vtunes - FIT_CENTER_V, frequencies, min(3, vtunes.size - 1))[::-1]
+    coefficients = np.concatenate([coefficients, np.zeros(4 - coefficients.size)])
+    return dict(zip(("fc", "kv", "kq", "kc"), (float(value) for value in coefficients)))
+
+
+def bracket(target_hz, start, centre, bands=osc.BANDS):
+    """Adjacent bands whose centres lie either side of target_hz, walked to from start."""
+    band = start
+    if centre(band) >= target_hz:
+        while band + 1 in bands and centre(band + 1) >= target_hz:
+            band += 1
+        pair = (band, band + 1)
+    else:
+        while band - 1 in bands and centre(band - 1) < target_hz:
+            band -= 1
+        pair = (band - 1, band)
+    return [candidate for candidate in pair if candidate in bands]
+
+
+def settles_choice(fits, pair, target_hz, bands=osc.BANDS):
+    """Choice among pair when no unrun band can lie nearer target_hz and cover it, else None."""
+    scanned = sorted(fits)
+    for band, next_band in zip(scanned, scanned[1:]):
+        if next_band == band + 1 and not band_centre(fits[next_band]) < band_centre(fits[band]):
+            return None
+    if len(pair) < 2 and pair[0] not in (bands[0], bands[-1]):
+        return None
+    try:
+        choice = covering_band({band: fits[band] for band in pair}, target_hz)
+    except PushFailure:
+        return None
+    distance = abs(band_centre(fits[choice]) - target_hz)
+    if any(abs(band_centre(fits[band]) - target_hz) < distance for band in pair):
+        return None
+    return choice
+
+
 def scan_point(band, vtune, header, netlist, workdir):
     return osc.run_point(band, vtune, header, netlist, workdir, settle_s=SCAN_SETTLE_S,
                          stop_s=SCAN_STOP_S)["frequency_hz"]
 
 
 def scan_bands(header, netlist, workdir, bands=osc.BANDS):
-    """Band fits from the Vtune ends of every band, with KV_VTUNE added for the covering bands."""
+    """Fits of the bands covering TARGETS_HZ, with KV_VTUNE added, and those bands."""
     header, netlist, workdir = osc.environment(header, netlist, workdir)
-    curve = {(band, vtune): scan_point(band, vtune, header, netlist, workdir)
-             for band in bands for vtune in VTUNE_ENDS}
-    fits = tuning_fits(curve)
-    covering = sorted({covering_band(fits, target) for target in TARGETS_HZ})
-    for band in covering:
-        curve[(band, KV_VTUNE)] = scan_point(band, KV_VTUNE, header, netlist, workdir)
-    return tuning_fits(curve), covering
+    curve = {}
 
+    def fit(band, vtunes=VTUNE_ENDS):
+        for vtune in vtunes:
+            if (band, vtune) not in curve:
+                curve[(band, vtune)] = scan_point(band, vtune, header, netlist, workdir)
+        return band_fit({vtune: curve[(band, vtune)] for vtune in vtunes})
 
-def tuning_fits(curve):
-    try:
-        return loop_model.fit_tuning(curve)
-    except loop_model.ModelFailure as exc:
-        raise PushFailure(f"band scan: {exc}") from None
+    def centre(band):
+        return band_centre(fit(band))
+
+    # highest target first, each later one from the band spacing found
+    covering = []
+    targets = sorted(TARGETS_HZ, reverse=True)
+    start = START_BAND
+    for index, target in enumerate(targets):
+        pair = bracket(target, start, centre, bands)
+        choice = settles_choice({band: fit(band) for band in {key[0] for key in curve}}, pair, target, bands)
+        if choice is None:
+            choice = covering_band({band: fit(band) for band in bands}, target)
+        covering.append(choice)
+        if index + 1 < len(targets):
+            spacing = abs(centre(pair[0]) - centre(pair[-1])) if len(pair) == 2 else 0.0
+            steps = round((centre(choice) - targets[index + 1]) / spacing) if spacing > 0 else 0
+            start = int(min(max(choice + steps, bands[0]), bands[-1]))
+
+    covering = sorted(set(covering))
+    return {band: fit(band, (VTUNE_ENDS[0], KV_VTUNE, VTUNE_ENDS[1])) for band in covering}, covering
 
 
 def loop_blocks(header, netlist, workdir):

@@ -11,10 +11,10 @@
 * The register starts at 10 (modulus 26), the word the logic holds until
 * the pump starts.
 *
-* d_osc integrates its control over whole analog steps, so a modulus
-* change moves the next edge by about 0.03 oscillator cycles for each
-* 200 ps of step. Decks that use it keep the step at 50 ps or less
-* (under 2 ps of error on an edge).
+* d_osc places each edge from the phase integrated up to the last step
+* and the control at the present one. Driven alone by a 60 MHz swing at
+* 1 MHz, with a modulus change about every second cycle, its edges at
+* 200 ps and 500 ps steps stayed within 1 ps and 3.3 ps of those at 50 ps.
 .subckt fb_divider fmhz p0 p1 p2 p3 fb
 
 * modulus register

@@ -297,4 +297,137 @@ def test_highest_correct_finds_the_last_passing_step(threshold, expected):
         return freq <= threshold
 
     assert div.highest_correct(check, 2e9, 10e9) == pytest.approx(expected)
-    assert len(calls) == {0.0: 1, 10.0e9: 2}.get(expected, 2 + div.BISECTIONS)
+    ends = {0.0: 1, 2.0e9: 1, 9.75e9: 1, 10.0e9: 1}.get(expected, 0)
+    assert len(calls) == div.BISECTIONS + ends
+    assert (2e9 in calls) == (expected <= 2e9)
+    assert (10e9 in calls) == (expected >= 9.75e9)
+
+
+def both_ends_first(check, low, high):
+    if not check(low):
+        return 0.0
+    if check(high):
+        return high
+    for _ in range(div.BISECTIONS):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if check(middle) else (low, middle)
+    return low
+
+
+@pytest.mark.parametrize("threshold", [1.9e9, 2.0e9, 2.2e9, 3.0e9, 3.1e9, 6.3e9, 9.8e9, 10.0e9, 11.0e9])
+def test_highest_correct_matches_checking_both_ends_first(threshold):
+    def check(freq):
+        return freq <= threshold
+
+    assert div.highest_correct(check, 2e9, 10e9) == both_ends_first(check, 2e9, 10e9)
+
+
+# ------------------------------------------------------------------
+# Moduli sweep
+# ------------------------------------------------------------------
+
+def sweep_record(moduli, odd=None):
+    """Sine clock, fb and P bits under a counter: period k after the first
+    fb edge spans odd[k] clock cycles, or moduli[k], and the word on P
+    during it is the next period's, as the divider takes P on fb."""
+    odd = odd or {}
+    period = 1 / div.SWEEP_HZ
+    lengths = [odd.get(k, modulus) for k, modulus in enumerate(moduli)]
+    edges = div.START_S + 0.3 * period + period * np.concatenate(([0], np.cumsum(lengths)))
+    time = np.arange(0.0, edges[-1] + 2 * period, period / 50)
+    since = np.searchsorted(edges, time, side="right") - 1
+    v = {"v(inp)": 0.2 * np.sin(2 * np.pi * div.SWEEP_HZ * time),
+         "v(fb)": np.where((since >= 0) & (time - edges[np.maximum(since, 0)] < 1.5 * period), VDD, 0.0)}
+    v["v(inn)"] = -v["v(inp)"]
+    words = np.array([moduli[min(max(k + 1, 0), len(moduli) - 1)] - 16 for k in since])
+    for bit in range(4):
+        v[f"v(p{bit})"] = VDD * ((words >> bit) & 1)
+    return time, v
+
+
+# the first two periods after START_S are never judged
+EVERY_MODULUS = [16, 17] + list(range(18, 32)) + [16, 17, 18]
+
+
+def test_sweep_counts_every_modulus_right():
+    right, wrong = div.sweep_counts(*sweep_record(EVERY_MODULUS), VDD)
+    assert right == set(range(16, 32)) and wrong == set()
+
+
+@pytest.mark.parametrize("index, length", [(5, 22), (5, 20), (16, 15), (18, 19)])
+def test_sweep_counts_a_period_a_cycle_off_as_wrong(index, length):
+    right, wrong = div.sweep_counts(*sweep_record(EVERY_MODULUS, {index: length}), VDD)
+    assert wrong == {EVERY_MODULUS[index]}
+    assert right == set(range(16, 32)) - wrong
+
+
+@pytest.mark.parametrize("first, second", [(None, 19), (19, None)])
+def test_sweep_modulus_wrong_once_of_twice_is_wrong(first, second):
+    odd = {k: length for k, length in ((2, first), (18, second)) if length}
+    right, wrong = div.sweep_counts(*sweep_record(EVERY_MODULUS, odd), VDD)
+    assert wrong == {18} and 18 not in right
+
+
+def test_sweep_that_misses_a_modulus_fails(monkeypatch):
+    record = sweep_record(EVERY_MODULUS[:-3])
+    monkeypatch.setattr(div, "divider_deck", lambda *args: "* deck\n")
+    monkeypatch.setattr(div, "simulate", lambda setup, deck, name: record)
+    with pytest.raises(div.BenchFailure, match=r"\[16, 17\]"):
+        div.moduli_sweep(FakeSetup(Path(".")))
+
+
+def test_sweep_of_every_modulus_gives_its_figures(monkeypatch):
+    record = sweep_record(EVERY_MODULUS, {6: 23})
+    monkeypatch.setattr(div, "divider_deck", lambda *args: "* deck\n")
+    monkeypatch.setattr(div, "simulate", lambda setup, deck, name: record)
+    assert div.moduli_sweep(FakeSetup(Path("."))) == (15, 1)
+
+
+# ------------------------------------------------------------------
+# Time steps
+# ------------------------------------------------------------------
+
+class DeckSetup(FakeSetup):
+    def includes(self, with_divider=False):
+        return "* includes"
+
+    def bias(self):
+        return "* bias"
+
+    def tank(self, freq):
+        return "* tank"
+
+
+def tran_step(deck):
+    line = next(line for line in deck.splitlines() if line.startswith(".tran"))
+    step, maximum = float(line.split()[1]), float(line.split()[4])
+    assert step == maximum
+    return step
+
+
+@pytest.mark.parametrize("freq, step_hz, step", [
+    (4.5e9, div.TSPC_STEP_HZ, 1 / 4.5e9 / 50), (1.5e9, div.TSPC_STEP_HZ, 10e-12),
+    (150e6, div.SLOW_STEP_HZ, 1 / 600e6 / 50), (1.5e9, div.SLOW_STEP_HZ, 1 / 1.5e9 / 50),
+])
+def test_tspc_run_steps_as_at_its_step_clock_at_most(tmp_path, monkeypatch, freq, step_hz, step):
+    decks = []
+    monkeypatch.setattr(div, "stepped_run", lambda setup, deck, *args: decks.append(deck) or True)
+    assert div.tspc_both_moduli(DeckSetup(tmp_path), freq, "tspc", step_hz)
+    assert tran_step(decks[0]) == pytest.approx(step, rel=1e-3)
+
+
+def test_sweep_steps_coarser_than_the_delay_run(tmp_path, monkeypatch):
+    decks = {}
+
+    def simulate(setup, deck, name):
+        decks[name] = deck
+        raise div.BenchFailure("stop here")
+
+    monkeypatch.setattr(div, "simulate", simulate)
+    for run in (div.moduli_sweep, div.delay_and_power):
+        with pytest.raises(div.BenchFailure):
+            run(DeckSetup(tmp_path))
+    assert tran_step(decks["sweep"]) == pytest.approx(1 / div.SWEEP_HZ / div.SWEEP_STEPS_PER_CYCLE, rel=1e-3)
+    assert tran_step(decks["delay"]) == pytest.approx(1 / div.DELAY_HZ / 50, rel=1e-3)
+    assert div.SWEEP_STEPS_PER_CYCLE == 25
+    assert float(decks["sweep"].split(".tran")[1].split()[1]) == pytest.approx(469 / div.SWEEP_HZ, rel=1e-5)

@@ -427,18 +427,18 @@ def test_settled_step_response_rejects_a_step_before_its_time():
 
 
 def test_unsettled_trend_bends_the_response():
-    # 0.4 cycles (100 ps) of bend over the judged window runs off its fitted line after the step, by 9 %
+    # 0.4 cycles (100 ps) of bend over the judged window runs off its fitted line after the step, by 5.6 %
     # of the step over the response span where a settled record gives 0.03 %
     times, response = settled_response(settle_record(curve=0.1))
     gap, _ = loop.model_match(model_corner(), KV, PORT_HZ, times, response)
-    assert gap > 8
+    assert gap > 5
 
 
 @pytest.mark.parametrize("cut", ["short", "window", "nan", "order", "shape"])
 def test_settled_step_response_rejects_a_damaged_record(cut):
     time, cycles = settle_record()
     if cut == "short":
-        keep = time < STEP_AT + 1.0e-6
+        keep = time < STEP_AT + 0.5 * loop.RESPONSE_S
         time, cycles = time[keep], cycles[keep]
     elif cut == "window":
         keep = time > JUDGED[0] + 0.5e-6

@@ -146,11 +146,11 @@ def test_record_without_a_vector_fails(tmp_path):
         loop_whole.read_record(tmp_path / "cut.dat")
 
 
-@pytest.mark.parametrize("ends", [(0.9e-6, 0.7e-6), (0.7e-6, 0.9e-6)])
+@pytest.mark.parametrize("ends", [(0.9, 0.7), (0.7, 0.9)])
 def test_span_is_the_shorter_run(ends):
-    phases = [(np.array([0.0, 0.2e-6 + end]), np.array([0.0, 1.0])) for end in ends]
-    assert loop.RESPONSE_S > 0.9e-6
-    assert loop_whole.span_reached(phases, 0.2e-6) == pytest.approx(0.7e-6)
+    phases = [(np.array([0.0, 0.2e-6 + end * loop.RESPONSE_S]), np.array([0.0, 1.0])) for end in ends]
+    shorter = np.floor(0.7 * loop.RESPONSE_S / loop_whole.GRID_S + 1e-6) * loop_whole.GRID_S
+    assert loop_whole.span_reached(phases, 0.2e-6) == pytest.approx(shorter)
 
 
 def test_span_is_capped_and_floored():

@@ -34,3 +34,40 @@ def test_average_power_needs_enough_edges():
     time = np.linspace(0, 60e-9, 601)
     with pytest.raises(loop.BenchFailure):
         power.average_power(time, np.full_like(time, -20e-3), np.array([6e-9, 12e-9]), VDD)
+
+
+# ----------------------------------------------------------------------
+# Start run
+# ----------------------------------------------------------------------
+def test_start_run_ends_a_margin_past_the_earliest_usable_edge():
+    fb_hz = 4.0e9 / 26
+    earliest = loop.FIRST_REF_S + loop.LOCK_OFFSET_S + 4 / loop.REF_HZ
+    stop = power.start_stop(4, fb_hz)
+    assert stop == pytest.approx(earliest + power.START_MARGIN / fb_hz)
+    assert earliest + 1 / fb_hz < stop < earliest + 2 / fb_hz
+    assert power.start_stop(5, fb_hz) == pytest.approx(stop + 1 / loop.REF_HZ)
+
+
+def test_start_run_is_cut_at_its_stop():
+    deck = loop.start_deck(Path("header.spice"), Path("cells.spice"), 3, "start.dat", VDD)
+    cut = power.stopped_at(deck, 36.5e-9)
+    tran = [line for line in cut.splitlines() if line.startswith(".tran ")]
+    assert tran == [f".tran {loop.STEP_S} 3.650000e-08 0 {loop.STEP_S}"]
+    assert cut.replace(tran[0], "") == deck.replace(f".tran {loop.STEP_S} {loop.START_STOP_S:.6e} 0 {loop.STEP_S}", "")
+
+
+@pytest.mark.parametrize("deck", ["* no transient\n.end\n", ".tran 5e-12 4e-8\n.end\n",
+                                  ".tran 5e-12 4e-8 0 5e-12\n.tran 5e-12 4e-8 0 5e-12\n"])
+def test_start_run_without_one_whole_tran_line_fails(deck):
+    with pytest.raises(loop.BenchFailure):
+        power.stopped_at(deck, 36.5e-9)
+
+
+def test_spice_options_are_added_once(tmp_path):
+    init = tmp_path / ".spiceinit"
+    init.write_text("set num_threads=1\n")
+    power.with_spice_options(tmp_path)
+    power.with_spice_options(tmp_path)
+    lines = init.read_text().splitlines()
+    assert lines[0] == "set num_threads=1"
+    assert lines[1:] == ["set xtrtol=7"]

@@ -88,7 +88,20 @@ def falling_bands(band):
 def test_nearest_band_falling_code():
     band, read = pump.nearest_band(falling_bands, target=4.02e9)
     assert band == 3
-    assert len(read) <= 5
+    assert sorted(read) == [2, 3]
+
+
+@pytest.mark.parametrize("target, expected, bands_read", [(3.96e9, 3, [3, 4]), (3.94e9, 4, [3, 4]),
+                                                         (3.84e9, 5, [3, 4, 5]), (4.16e9, 1, [1, 2, 3])])
+def test_nearest_band_reads_few_bands_with_the_right_step(target, expected, bands_read):
+    band, read = pump.nearest_band(falling_bands, target=target, step=-100e6)
+    assert band == expected
+    assert sorted(read) == bands_read
+
+
+def test_nearest_band_needs_a_step():
+    with pytest.raises(ValueError):
+        pump.nearest_band(falling_bands, step=0.0)
 
 
 def test_nearest_band_rising_code():
@@ -115,7 +128,7 @@ def test_nearest_band_refuses_flat_and_folded_curves():
     with pytest.raises(ValueError):
         pump.nearest_band(lambda code: 4e9)
     with pytest.raises(ValueError):
-        pump.nearest_band(lambda code: 4e9 + 0.1e9 * abs(code - 2), target=4.05e9)
+        pump.nearest_band(lambda code: 4e9 + 0.1e9 * abs(code - 2), target=3.95e9)
 
 
 def test_lock_point_on_a_line():
@@ -195,11 +208,77 @@ def test_calibrated_code_widens_its_window(unit, expected, calls):
     assert code in icp
 
 
+def test_calibrated_code_second_window_is_centred_on_the_current_read():
+    # Icp 10 % above the unit's trim law puts code 16 on the lower edge of the first window
+    asked = []
+    code, icp = pump.calibrated_code(counted_pump(5.5e-6, asked), 254.3e6, GAIN)
+    assert code == pump.calibrated_trim(ideal_pump(5.5e-6), 254.3e6, GAIN) == 13
+    assert len(asked) == 2
+    assert len(asked[1]) < 8 and not set(asked[0]) & set(asked[1])
+
+
+def test_calibrated_code_reads_every_code_when_the_law_folds():
+    def folded(codes):
+        asked.append(list(codes))
+        return {code: 5e-6 * charge_pump.trim_law(code) * (2.0 if code == 12 else 1.0) for code in codes}
+
+    asked = []
+    code, icp = pump.calibrated_code(folded, 254.3e6, GAIN, unit=5.5e-6)
+    assert sorted(icp) == list(range(32))
+    assert code == 16
+    assert len(asked) == 3
+
+
 def test_calibrated_code_centres_on_the_measured_unit():
     asked = []
     code, _ = pump.calibrated_code(counted_pump(6.6e-6, asked), 254.3e6, GAIN, unit=6.6e-6)
     assert code == 8
     assert len(asked) == 1
+
+
+def test_dc_currents_known_answer():
+    log = (CASES / "pump_dc_results.log").read_text()
+    icp, bleed = pump.dc_currents(log, [15, 16], pump.BLEED_CODES)
+    assert icp[16] == pytest.approx(170.598e-6, rel=1e-9)
+    assert icp[15] == pytest.approx(165.629e-6, rel=1e-9)
+    assert bleed == pytest.approx({0: -9.1533e-6, 16: -17.4011e-6, 31: -31.9822e-6}, rel=1e-9)
+    assert pump.dc_currents(log, [16])[1] == {}
+
+
+def test_dc_currents_match_the_pump_bench_scaling(monkeypatch, tmp_path):
+    log = (CASES / "pump_dc_results.log").read_text()
+    monkeypatch.setattr(charge_pump, "_run", lambda workdir, name, deck: log)
+    monkeypatch.setattr(charge_pump, "_includes", lambda header, netlist: ("", True))
+    monkeypatch.setattr(charge_pump, "_supply", lambda header: 1.2)
+    icp, _ = pump.pump_currents("header", "netlist", tmp_path, [15, 16], pump.BLEED_CODES)
+    results = charge_pump._parse(log, "RESULT")
+    for code in (15, 16):
+        up, dn = results[f"up_{code}"] * 1e6, -results[f"dn_{code}"] * 1e6
+        assert icp[code] == 0.5 * (up + dn) * 1e-6
+
+
+@pytest.mark.parametrize("codes, bleed_codes", [([15, 17], ()), ([16], (0, 8))])
+def test_dc_currents_refuse_a_missing_row(codes, bleed_codes):
+    with pytest.raises(ValueError):
+        pump.dc_currents((CASES / "pump_dc_results.log").read_text(), codes, bleed_codes)
+
+
+def test_dc_currents_refuse_a_garbled_row():
+    with pytest.raises(ValueError):
+        pump.dc_currents((CASES / "pump_dc_garbled.log").read_text(), [16])
+    with pytest.raises(ValueError):
+        pump.dc_currents("RESULT up_16\nRESULT dn_16 -1e-4\n", [16])
+
+
+def test_pump_currents_fail_as_the_bench(monkeypatch, tmp_path):
+    def broken(workdir, name, deck):
+        raise RuntimeError(f"ngspice failed on {name}.cir")
+
+    monkeypatch.setattr(charge_pump, "_run", broken)
+    monkeypatch.setattr(charge_pump, "_includes", lambda header, netlist: ("", True))
+    monkeypatch.setattr(charge_pump, "_supply", lambda header: 1.2)
+    with pytest.raises(pump.BenchFailure):
+        pump.pump_currents("header", "netlist", tmp_path, [16])
 
 
 def test_trim_candidates_hold_the_nominal_code():

@@ -183,25 +183,91 @@ def scan_files(tmp_path):
     return header, netlist, tmp_path / "scan"
 
 
-def test_scan_finds_the_covering_bands_and_their_gain(monkeypatch, scan_files):
+def run_scan(monkeypatch, scan_files, curve=scan_curve, start=push.START_BAND):
     runs = []
 
     def fake_scan(band_number, vtune, header, netlist, workdir):
         runs.append((band_number, vtune))
-        return scan_curve(band_number, vtune)
+        return curve(band_number, vtune)
 
     monkeypatch.setattr(push, "scan_point", fake_scan)
+    monkeypatch.setattr(push, "START_BAND", start)
     fits, covering = push.scan_bands(*scan_files)
+    return fits, covering, runs
 
-    # 3.9 GHz lies in bands 6 and 7, and 4.1 GHz in bands 4 and 5
-    assert covering == [4, 7]
-    assert len(runs) == 16 + 2
+
+def every_band_choice(curve):
+    fits = {band_number: push.band_fit({vtune: curve(band_number, vtune) for vtune in push.VTUNE_ENDS})
+            for band_number in range(8)}
+    return sorted({push.covering_band(fits, target) for target in push.TARGETS_HZ})
+
+
+def test_scan_finds_the_covering_bands_and_their_gain(monkeypatch, scan_files):
+    fits, covering, runs = run_scan(monkeypatch, scan_files)
+
+    # 4.1 GHz lies nearest the centre of band 4, and 3.9 GHz of band 7
+    assert covering == [4, 7] == every_band_choice(scan_curve)
+    assert len(runs) == len(set(runs)) == 10 + 2
     assert sorted(key for key in runs if key[1] == push.KV_VTUNE) == [(4, 0.6), (7, 0.6)]
     for band_number in covering:
         for vtune in push.VTUNE_ENDS:
             frequency, gain = push.band_polynomial(fits[band_number], vtune)
             assert frequency == pytest.approx(scan_curve(band_number, vtune), rel=1e-9)
             assert gain == pytest.approx(250e6 - 160e6 * (vtune - 0.6), rel=1e-6)
+
+
+@pytest.mark.parametrize("start", [0, 7])
+def test_scan_walks_to_the_same_bands_from_either_side(monkeypatch, scan_files, start):
+    _, covering, runs = run_scan(monkeypatch, scan_files, start=start)
+    assert covering == [4, 7]
+    assert (start, push.VTUNE_ENDS[0]) in runs
+
+
+def test_scan_picks_the_nearer_centre_of_the_bracketing_pair(monkeypatch, scan_files):
+    def shifted(band_number, vtune):
+        return scan_curve(band_number, vtune) + 40e6
+
+    # centres 4.1528 and 4.0828 GHz lie 53 and 17 MHz from 4.1 GHz
+    _, covering, _ = run_scan(monkeypatch, scan_files, shifted)
+    assert covering == [5, 7] == every_band_choice(shifted)
+
+
+def test_scan_runs_every_band_when_centres_do_not_fall(monkeypatch, scan_files):
+    def crossed(band_number, vtune):
+        swapped = {3: 4, 4: 3}.get(band_number, band_number)
+        return scan_curve(swapped, vtune)
+
+    _, covering, runs = run_scan(monkeypatch, scan_files, crossed)
+    assert covering == every_band_choice(crossed) == [3, 7]
+    assert {key[0] for key in runs} == set(range(8))
+
+
+def test_scan_runs_every_band_when_the_pair_does_not_cover(monkeypatch, scan_files):
+    def narrow(band_number, vtune):
+        # bands 4 and 5 span 6 MHz, and band 3 spans 300 MHz down to 4.03 GHz
+        gain = {3: 500e6, 4: 10e6, 5: 10e6}.get(band_number)
+        if gain:
+            return scan_curve(band_number, 0.6) + gain * (vtune - 0.6)
+        return scan_curve(band_number, vtune)
+
+    _, covering, runs = run_scan(monkeypatch, scan_files, narrow)
+    assert covering == every_band_choice(narrow) == [3, 7]
+    assert {key[0] for key in runs} == set(range(8))
+
+
+@pytest.mark.parametrize("vtunes", [(0.3, 0.9), (0.3, 0.6, 0.9), (0.3, 0.45, 0.6, 0.9)])
+def test_band_fit_is_the_model_fit(vtunes):
+    curve = {(band_number, vtune): scan_curve(band_number, vtune) + 3e6 * band_number * vtune**3
+             for band_number in range(8) for vtune in vtunes}
+    model = loop_model.fit_tuning(curve)
+    for band_number in range(8):
+        points = {vtune: curve[(band_number, vtune)] for vtune in vtunes}
+        assert push.band_fit(points) == pytest.approx(model[band_number], rel=1e-9, abs=1e-3)
+
+
+def test_band_fit_of_one_point_fails():
+    with pytest.raises(push.PushFailure, match="band scan"):
+        push.band_fit({0.3: 3.9e9})
 
 
 def test_scan_with_a_garbled_frequency_fails(monkeypatch, scan_files):
