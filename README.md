@@ -23,10 +23,10 @@ and trims the pump current until the signs balance.
 
 ## 1. Results
 
-The figures below come from the check runs of `.ci/run` on clean clones of commits 9c0e73c and
-5cb9a64 (45.6 and 45.4 minutes on 8 cores, `SIGNOFF OPEN`, every fail on the pending list, the same
-figures in both), except where a row names another run. Commit 5cb9a64 changed only documents, tests
-and the osc_port_pole row's bound. All are from the blocks' schematics with their wire loads, and nothing is extracted yet.
+The figures below come from the check run of `.ci/run` on a clean clone of commit 554b72c (39.5
+minutes on 8 cores, `SIGNOFF OPEN`, every fail on the pending list), which gave the figures of the
+earlier check runs of commits 9c0e73c and 5cb9a64 to their printed digits, except where a row names
+another run. All are from the blocks' schematics with their wire loads, and nothing is extracted yet.
 "Model" marks a figure of the behavioural loop fitted to the transistor blocks at that corner. The
 worst corner is named, and ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °C.
 
@@ -100,7 +100,7 @@ Vtune as its measured R and C. It starts with Vtune at vmid in the band that the
 and FB about 1.5 ns from its lock offset when the pump starts. It runs 700 reference cycles at tt and
 ff and 850 at ss, where the filter's zero near 150 kHz leaves a slow tail and the phase error needs
 3.1 µs to come within 20 ps of its static offset. The settle run closes with a 1 ns advance of REF
-after its judged window, and model_match compares the next 1.0 µs of the oscillator's phase, less
+after its judged window, and model_match compares the next 0.6 µs of the oscillator's phase, less
 the trend of that window, with the linear loop at the corner. The cycles run checks ten reference
 cycles of the whole loop on transistors, started from vmid as the logic holds it, by count, by the
 sign of each correction and by the pump's charge into the filter less the bleed's. A run outside CI
@@ -135,7 +135,11 @@ bash .ci/run
 ```
 
 `.ci/run` installs the Python packages it uses (numpy, scipy, matplotlib, pytest) and then runs
-`make test`. The machine must provide ngspice 45 with XSPICE and `ivlng`, xschem, Icarus Verilog,
+`make test`. On 8 cores it took 39.5 minutes in the check run of commit 554b72c, against the
+specification's aim of 30: builds and pytest 1.8 minutes, the sign-off's benches 30.5 and its faults
+7.1. The three loop items (20 to 22 minutes each, most of it the settle run at its 50 ps step) start
+7 to 10 minutes into the benches, after the items that come before them in the order of the
+specification's rows, and end the run. The machine must provide ngspice 45 with XSPICE and `ivlng`, xschem, Icarus Verilog,
 OpenVAF, Yosys, OpenROAD with its flow scripts, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
 ## 3. Sign-off
