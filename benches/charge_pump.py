@@ -19,6 +19,7 @@ STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs
 NOMINAL_CODE = 16
 OUT_NOMINAL = 0.6
 OUT_SWEEP = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
+BLEED_CODES = (0, NOMINAL_CODE, 31)
 REF_PERIOD = 1.0 / 150e6
 PHASE_STEP = 100e-12
 CYCLES = 6
@@ -158,7 +159,7 @@ def _parse(log, tag):
     return values
 
 
-def static_figures(header, netlist, workdir, codes=range(32)):
+def static_figures(header, netlist, workdir, codes=range(32), sweep=True, name="charge_pump_dc"):
     """Pump currents at the corner of the header.
 
     Returns a dict with icp_ua (code -> mean of up and down, uA), up_ua, dn_ua,
@@ -166,51 +167,59 @@ def static_figures(header, netlist, workdir, codes=range(32)):
     into out with bleed on, uA; negative means the bleed sinks), leak_na (out
     voltage -> current into out with both switches off, nA), off_na (current into
     out with en low and up on, nA) and unit_ua (the unit current fed to the pump).
-    The current into out is positive for up.
+    The current into out is positive for up. With sweep false the output
+    sweep and the off point are left out, and so are mismatch_pct, leak_na
+    and off_na.
     """
     includes, with_bias = _includes(header, netlist)
     points = []
     for code in codes:
         points.append((f"up_{code}", code, 1, 0, 0, 1, OUT_NOMINAL))
         points.append((f"dn_{code}", code, 0, 1, 0, 1, OUT_NOMINAL))
-    for vout in OUT_SWEEP:
+    for vout in OUT_SWEEP if sweep else ():
         tag = f"{vout:.1f}"
         points.append((f"mup_{tag}", NOMINAL_CODE, 1, 0, 0, 1, vout))
         points.append((f"mdn_{tag}", NOMINAL_CODE, 0, 1, 0, 1, vout))
         points.append((f"leak_{tag}", NOMINAL_CODE, 0, 0, 0, 1, vout))
-    for code in (0, NOMINAL_CODE, 31):
+    for code in BLEED_CODES:
         points.append((f"bleed_{code}", code, 0, 0, 1, 1, OUT_NOMINAL))
-    points.append(("off", NOMINAL_CODE, 1, 0, 1, 0, OUT_NOMINAL))
+    if sweep:
+        points.append(("off", NOMINAL_CODE, 1, 0, 1, 0, OUT_NOMINAL))
 
     deck = _dc_deck(includes, _unit_current(with_bias), points, _supply(header))
-    log = _run(Path(workdir), "charge_pump_dc", deck)
+    log = _run(Path(workdir), name, deck)
     results = _parse(log, "RESULT")
     missing = [label for label, *_ in points if label not in results]
     if missing:
-        raise RuntimeError(f"no result for {missing[:4]} (see charge_pump_dc.log)")
+        raise RuntimeError(f"no result for {missing[:4]} (see {name}.log)")
+    garbled = [label for label, *_ in points if not np.isfinite(results[label])]
+    if garbled:
+        raise RuntimeError(f"no finite result for {garbled[:4]} (see {name}.log)")
 
     up = {code: results[f"up_{code}"] * 1e6 for code in codes}
     dn = {code: -results[f"dn_{code}"] * 1e6 for code in codes}
-    mismatch = {}
-    for vout in OUT_SWEEP:
-        tag = f"{vout:.1f}"
-        i_up = results[f"mup_{tag}"]
-        i_dn = -results[f"mdn_{tag}"]
-        mismatch[vout] = (i_up - i_dn) / (0.5 * (i_up + i_dn)) * 100.0
     # Every point reads the same unit source, so any measured point gives it.
     units = _parse(log, "UNIT")
     if not units:
-        raise RuntimeError("no unit current in the DC run (see charge_pump_dc.log)")
-    return {
+        raise RuntimeError(f"no unit current in the DC run (see {name}.log)")
+    figures = {
         "icp_ua": {code: 0.5 * (up[code] + dn[code]) for code in codes},
         "up_ua": up,
         "dn_ua": dn,
-        "mismatch_pct": mismatch,
-        "bleed_ua": {code: results[f"bleed_{code}"] * 1e6 for code in (0, NOMINAL_CODE, 31)},
-        "leak_na": {vout: results[f"leak_{vout:.1f}"] * 1e9 for vout in OUT_SWEEP},
-        "off_na": results["off"] * 1e9,
+        "bleed_ua": {code: results[f"bleed_{code}"] * 1e6 for code in BLEED_CODES},
         "unit_ua": float(np.median(list(units.values()))) * 1e6,
     }
+    if sweep:
+        mismatch = {}
+        for vout in OUT_SWEEP:
+            tag = f"{vout:.1f}"
+            i_up = results[f"mup_{tag}"]
+            i_dn = -results[f"mdn_{tag}"]
+            mismatch[vout] = (i_up - i_dn) / (0.5 * (i_up + i_dn)) * 100.0
+        figures["mismatch_pct"] = mismatch
+        figures["leak_na"] = {vout: results[f"leak_{vout:.1f}"] * 1e9 for vout in OUT_SWEEP}
+        figures["off_na"] = results["off"] * 1e9
+    return figures
 
 
 def icp_model(header, netlist, workdir):

@@ -613,7 +613,7 @@ Cln outn 0 150f
 {control}"""
 
 
-def start_deck(header, netlist, band, data_file, vdd):
+def start_deck(header, netlist, band, data_file, vdd, stop_s=START_STOP_S):
     """Oscillator with its regulator, divider and output buffer from the same start as the whole loop, P held at the
     reset modulus. Vtune sits on the bias block's vmid, where the logic's force holds it until the pump starts."""
     word = RESET_MODULUS - 16
@@ -643,7 +643,7 @@ Clp outp 0 150f
 Cln outn 0 150f
 Cfb fb 0 20f
 .ic v(tankp)={vdd + 0.05:.4f} v(tankn)={vdd - 0.05:.4f}
-.tran {STEP_S} {START_STOP_S:.6e} 0 {STEP_S}
+.tran {STEP_S} {stop_s:.6e} 0 {STEP_S}
 .control
 run
 set wr_singlescale

@@ -401,19 +401,20 @@ def fit_tuning(curve):
     missing = sorted(set(range(8)) - set(bands))
     if missing:
         raise ModelFailure(f"tuning curve lacks bands {missing}")
-    fits = {}
-    for band, points in sorted(bands.items()):
-        points.sort()
-        vtunes = np.array([p[0] for p in points]) - VFIT_V
-        freqs = np.array([p[1] for p in points])
-        if np.unique(vtunes).size < 2:
-            raise ModelFailure(f"band {band} needs two distinct vtune points")
-        degree = min(3, np.unique(vtunes).size - 1)
-        coefficients = np.polyfit(vtunes, freqs, degree)[::-1]
-        coefficients = np.concatenate([coefficients, np.zeros(4 - coefficients.size)])
-        fits[band] = {"fc": coefficients[0], "kv": coefficients[1], "kq": coefficients[2],
-                      "kc": coefficients[3]}
-    return fits
+    return {band: fit_band(points, band) for band, points in sorted(bands.items())}
+
+
+def fit_band(points, band=None):
+    """Cubic in (vtune - VFIT_V) through one band's [(vtune, frequency_hz)], of lower degree for fewer points."""
+    points = sorted(points)
+    vtunes = np.array([p[0] for p in points]) - VFIT_V
+    freqs = np.array([p[1] for p in points])
+    if np.unique(vtunes).size < 2:
+        raise ModelFailure(f"band {band} needs two distinct vtune points")
+    degree = min(3, np.unique(vtunes).size - 1)
+    coefficients = np.polyfit(vtunes, freqs, degree)[::-1]
+    coefficients = np.concatenate([coefficients, np.zeros(4 - coefficients.size)])
+    return {"fc": coefficients[0], "kv": coefficients[1], "kq": coefficients[2], "kc": coefficients[3]}
 
 
 def band_gain(fit, vtune):

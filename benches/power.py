@@ -35,20 +35,6 @@ def start_stop(pump_edge, fb_hz):
     return earliest + START_MARGIN / fb_hz
 
 
-def stopped_at(deck, stop_s):
-    """deck with its transient ended at stop_s."""
-    lines = deck.splitlines()
-    found = [index for index, line in enumerate(lines) if line.startswith(".tran ")]
-    if len(found) != 1:
-        raise loop.BenchFailure(f"start deck holds {len(found)} .tran lines")
-    fields = lines[found[0]].split()
-    if len(fields) != 5:
-        raise loop.BenchFailure(f"unexpected start deck line '{lines[found[0]]}'")
-    fields[2] = f"{stop_s:.6e}"
-    lines[found[0]] = " ".join(fields)
-    return "\n".join(lines) + "\n"
-
-
 def with_spice_options(workdir):
     """SPICE_OPTIONS in the run folder's .spiceinit, once."""
     init = Path(workdir) / ".spiceinit"
@@ -115,9 +101,9 @@ def main():
         image = loop.compile_logic(workdir, "power", INTEGER_PART=loop.INTEGER_PART, FRAC=loop.FRAC_WORD,
                                    ACQUIRE_CYCLES=loop.ACQUIRE_CYCLES)
         pump_edge = loop.logic_pump_edge(workdir, band, loop.TARGET_HZ / loop.RESET_MODULUS)
-        start = loop.start_deck(header, netlist, band, "start.dat", vdd)
-        loop.run_deck(stopped_at(start, start_stop(pump_edge, at_vmid[band] / loop.RESET_MODULUS)), workdir,
-                      "start")
+        start = loop.start_deck(header, netlist, band, "start.dat", vdd,
+                                start_stop(pump_edge, at_vmid[band] / loop.RESET_MODULUS))
+        loop.run_deck(start, workdir, "start")
         ref_delay = loop.aligned_reference(workdir, vdd, pump_edge)
         times["start"] = clock.monotonic() - mark
 

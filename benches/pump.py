@@ -31,12 +31,6 @@ TARGET_HZ      = 4.0e9
 UNIT_NOMINAL   = 5e-6
 TRIM_SPREAD    = 1.1
 
-# The DC run holds UP and DN at the candidate codes and the bleed at these
-# codes, without the output sweep of the pump's own figures. At ss its 11
-# operating points in place of 33 gave trim 21, 185.092 uA and an offset
-# of 653.756 ps as before, in 3.8 s in place of 9.8 s.
-BLEED_CODES    = (0, charge_pump.NOMINAL_CODE, 31)
-
 # ------------------------------------------------------------------
 # Oscillator points
 # ------------------------------------------------------------------
@@ -389,57 +383,6 @@ def calibrated_code(icp_of, kv, loop_gain, unit=UNIT_NOMINAL):
         icp = {**icp, **icp_of(sorted(set(range(32)) - set(icp)))}
         code = calibrated_trim(icp, kv, loop_gain)
     return code, icp
-
-
-def pump_currents(header, netlist, workdir, codes, bleed_codes=(), name="pump_dc"):
-    """Icp of each code and the bleed current of each bleed code, in A, from one DC deck.
-
-    The deck is that of charge_pump.static_figures with only these points,
-    so the bench skips the output sweep it has no use for.
-    """
-    points = []
-    for code in codes:
-        points.append((f"up_{code}", code, 1, 0, 0, 1, charge_pump.OUT_NOMINAL))
-        points.append((f"dn_{code}", code, 0, 1, 0, 1, charge_pump.OUT_NOMINAL))
-    for code in bleed_codes:
-        points.append((f"bleed_{code}", code, 0, 0, 1, 1, charge_pump.OUT_NOMINAL))
-    try:
-        include_lines, with_bias = charge_pump._includes(header, netlist)
-        deck = charge_pump._dc_deck(include_lines, charge_pump._unit_current(with_bias), points,
-                                    charge_pump._supply(header))
-        log = charge_pump._run(Path(workdir), name, deck)
-        return dc_currents(log, codes, bleed_codes)
-    except (RuntimeError, ValueError) as exc:
-        raise BenchFailure(f"{name}: {exc}") from None
-
-
-def dc_currents(log, codes, bleed_codes=()):
-    """Icp (mean of UP and DN) of each code and the bleed current of each bleed code, in A.
-
-    The values come from the RESULT rows of the DC deck's log, the current
-    into the output being positive for UP.
-    """
-    results = {}
-    for line in log.splitlines():
-        fields = line.split()
-        if fields[:1] == ["RESULT"]:
-            try:
-                label, value = fields[1], float(fields[2])
-            except (IndexError, ValueError):
-                raise ValueError(f"result row '{line.strip()}' is not a label and a number") from None
-            if len(fields) != 3 or not math.isfinite(value):
-                raise ValueError(f"result row '{line.strip()}' is not a label and a finite number")
-            results[label] = value
-    labels = [f"{side}_{code}" for code in codes for side in ("up", "dn")]
-    labels += [f"bleed_{code}" for code in bleed_codes]
-    missing = [label for label in labels if label not in results]
-    if missing:
-        raise ValueError(f"no result for {', '.join(missing[:4])}")
-
-    # scaled as in charge_pump.static_figures, so the currents match it to the bit
-    icp = {code: 0.5 * (results[f"up_{code}"] * 1e6 - results[f"dn_{code}"] * 1e6) * 1e-6 for code in codes}
-    bleed = {code: results[f"bleed_{code}"] * 1e6 * 1e-6 for code in bleed_codes}
-    return icp, bleed
 
 
 # ------------------------------------------------------------------
@@ -888,12 +831,15 @@ def bench(header, netlist, workdir, seed):
     bleed = {}
     icp_calls = []
 
+    # The DC runs leave out the output sweep of the pump's own figures. At ss
+    # the first run's 11 operating points in place of 33 gave trim 21,
+    # 185.092 uA and an offset of 653.756 ps as before, in 3.8 s in place of 9.8 s.
     def icp_of(codes):
-        icp, read = pump_currents(header, netlist, workdir, codes, () if bleed else BLEED_CODES,
-                                  name=f"pump_dc{len(icp_calls) or ''}")
+        static = charge_pump.static_figures(header, netlist, workdir, codes=codes, sweep=False,
+                                            name=f"pump_dc{len(icp_calls) or ''}")
         icp_calls.append(codes)
-        bleed.update(read)
-        return icp
+        bleed.update({code: current * 1e-6 for code, current in static["bleed_ua"].items()})
+        return {code: current * 1e-6 for code, current in static["icp_ua"].items()}
 
     loop_gain = calibration_loop_gain()
     code, icp = calibrated_code(icp_of, kv, loop_gain, unit)

@@ -24,11 +24,10 @@ BW_TARGET_HZ   = 1.5e6
 TRIM_CODES     = range(32)
 LOOP_GRID_HZ   = np.logspace(4, 8, 801)
 
-# Each scanned band is fitted in the model's form, a polynomial in
-# (vtune - FIT_CENTER_V), and its tests hold it to loop_model.fit_tuning.
-# Its end frequencies are checked against the ripple runs, so a change
-# of centre or form in the model fails here instead of picking a wrong
-# band or Kv.
+# Each scanned band is fitted by the model's own fit, a polynomial in
+# (vtune - FIT_CENTER_V). Its end frequencies are checked against the
+# ripple runs, so a change of centre or form in the model fails here
+# instead of picking a wrong band or Kv.
 FIT_CENTER_V   = 0.6
 FIT_MATCH      = 0.01
 
@@ -170,15 +169,18 @@ def band_centre(fit):
 
 
 def band_fit(points):
-    """Polynomial in (vtune - FIT_CENTER_V) through {vtune: frequency_hz}, of the model's form."""
-    vtunes = np.array(sorted(points), dtype=float)
-    frequencies = np.array([points[vtune] for vtune in sorted(points)], dtype=float)
-    if vtunes.size < 2 or not (np.all(np.isfinite(vtunes)) and np.all(np.isfinite(frequencies))
-                               and np.all(frequencies > 0)):
+    """The model's fit of one band through {vtune: frequency_hz}."""
+    try:
+        values = [(float(vtune), float(frequency)) for vtune, frequency in points.items()]
+    except (AttributeError, TypeError, ValueError):
+        raise PushFailure(f"band scan: garbled tuning points {points!r}") from None
+    if not all(np.isfinite(vtune) and np.isfinite(frequency) and frequency > 0 for vtune, frequency in values):
         raise PushFailure(f"band scan: garbled tuning points {points!r}")
-    coefficients = np.polyfit(vtunes - FIT_CENTER_V, frequencies, min(3, vtunes.size - 1))[::-1]
-    coefficients = np.concatenate([coefficients, np.zeros(4 - coefficients.size)])
-    return dict(zip(("fc", "kv", "kq", "kc"), (float(value) for value in coefficients)))
+    try:
+        fit = loop_model.fit_band(values)
+    except loop_model.ModelFailure as exc:
+        raise PushFailure(f"band scan: {exc}") from None
+    return {name: float(value) for name, value in fit.items()}
 
 
 def bracket(target_hz, start, centre, bands=osc.BANDS):

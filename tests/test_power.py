@@ -48,19 +48,12 @@ def test_start_run_ends_a_margin_past_the_earliest_usable_edge():
     assert power.start_stop(5, fb_hz) == pytest.approx(stop + 1 / loop.REF_HZ)
 
 
-def test_start_run_is_cut_at_its_stop():
-    deck = loop.start_deck(Path("header.spice"), Path("cells.spice"), 3, "start.dat", VDD)
-    cut = power.stopped_at(deck, 36.5e-9)
-    tran = [line for line in cut.splitlines() if line.startswith(".tran ")]
+def test_start_run_ends_at_its_stop():
+    deck = loop.start_deck(Path("header.spice"), Path("cells.spice"), 3, "start.dat", VDD, 36.5e-9)
+    tran = [line for line in deck.splitlines() if line.startswith(".tran ")]
     assert tran == [f".tran {loop.STEP_S} 3.650000e-08 0 {loop.STEP_S}"]
-    assert cut.replace(tran[0], "") == deck.replace(f".tran {loop.STEP_S} {loop.START_STOP_S:.6e} 0 {loop.STEP_S}", "")
-
-
-@pytest.mark.parametrize("deck", ["* no transient\n.end\n", ".tran 5e-12 4e-8\n.end\n",
-                                  ".tran 5e-12 4e-8 0 5e-12\n.tran 5e-12 4e-8 0 5e-12\n"])
-def test_start_run_without_one_whole_tran_line_fails(deck):
-    with pytest.raises(loop.BenchFailure):
-        power.stopped_at(deck, 36.5e-9)
+    default = loop.start_deck(Path("header.spice"), Path("cells.spice"), 3, "start.dat", VDD)
+    assert deck.replace(tran[0], "") == default.replace(f".tran {loop.STEP_S} {loop.START_STOP_S:.6e} 0 {loop.STEP_S}", "")
 
 
 def test_spice_options_are_added_once(tmp_path):

@@ -236,49 +236,43 @@ def test_calibrated_code_centres_on_the_measured_unit():
     assert len(asked) == 1
 
 
-def test_dc_currents_known_answer():
-    log = (CASES / "pump_dc_results.log").read_text()
-    icp, bleed = pump.dc_currents(log, [15, 16], pump.BLEED_CODES)
-    assert icp[16] == pytest.approx(170.598e-6, rel=1e-9)
-    assert icp[15] == pytest.approx(165.629e-6, rel=1e-9)
-    assert bleed == pytest.approx({0: -9.1533e-6, 16: -17.4011e-6, 31: -31.9822e-6}, rel=1e-9)
-    assert pump.dc_currents(log, [16])[1] == {}
+def dc_subset(monkeypatch, tmp_path, log, codes):
+    """charge_pump.static_figures without its output sweep, on a recorded log."""
+    decks = []
 
+    def recorded(workdir, name, deck):
+        decks.append(deck)
+        return log
 
-def test_dc_currents_match_the_pump_bench_scaling(monkeypatch, tmp_path):
-    log = (CASES / "pump_dc_results.log").read_text()
-    monkeypatch.setattr(charge_pump, "_run", lambda workdir, name, deck: log)
+    monkeypatch.setattr(charge_pump, "_run", recorded)
     monkeypatch.setattr(charge_pump, "_includes", lambda header, netlist: ("", True))
     monkeypatch.setattr(charge_pump, "_supply", lambda header: 1.2)
-    icp, _ = pump.pump_currents("header", "netlist", tmp_path, [15, 16], pump.BLEED_CODES)
-    results = charge_pump._parse(log, "RESULT")
-    for code in (15, 16):
-        up, dn = results[f"up_{code}"] * 1e6, -results[f"dn_{code}"] * 1e6
-        assert icp[code] == 0.5 * (up + dn) * 1e-6
+    return charge_pump.static_figures("header", "netlist", tmp_path, codes=codes, sweep=False, name="pump_dc"), decks
 
 
-@pytest.mark.parametrize("codes, bleed_codes", [([15, 17], ()), ([16], (0, 8))])
-def test_dc_currents_refuse_a_missing_row(codes, bleed_codes):
-    with pytest.raises(ValueError):
-        pump.dc_currents((CASES / "pump_dc_results.log").read_text(), codes, bleed_codes)
+def test_dc_subset_known_answer(monkeypatch, tmp_path):
+    figures, decks = dc_subset(monkeypatch, tmp_path, (CASES / "pump_dc_results.log").read_text(), [15, 16])
+    assert figures["icp_ua"][16] == pytest.approx(170.598, rel=1e-9)
+    assert figures["icp_ua"][15] == pytest.approx(165.629, rel=1e-9)
+    assert figures["bleed_ua"] == pytest.approx({0: -9.1533, 16: -17.4011, 31: -31.9822}, rel=1e-9)
+    assert "mismatch_pct" not in figures and "leak_na" not in figures
+    assert "mup_" not in decks[0] and "leak_" not in decks[0] and "bleed_31" in decks[0]
 
 
-def test_dc_currents_refuse_a_garbled_row():
-    with pytest.raises(ValueError):
-        pump.dc_currents((CASES / "pump_dc_garbled.log").read_text(), [16])
-    with pytest.raises(ValueError):
-        pump.dc_currents("RESULT up_16\nRESULT dn_16 -1e-4\n", [16])
+@pytest.mark.parametrize("codes", [[15, 17], [14]])
+def test_dc_subset_refuses_a_missing_row(monkeypatch, tmp_path, codes):
+    with pytest.raises(RuntimeError):
+        dc_subset(monkeypatch, tmp_path, (CASES / "pump_dc_results.log").read_text(), codes)
 
 
-def test_pump_currents_fail_as_the_bench(monkeypatch, tmp_path):
-    def broken(workdir, name, deck):
-        raise RuntimeError(f"ngspice failed on {name}.cir")
-
-    monkeypatch.setattr(charge_pump, "_run", broken)
-    monkeypatch.setattr(charge_pump, "_includes", lambda header, netlist: ("", True))
-    monkeypatch.setattr(charge_pump, "_supply", lambda header: 1.2)
-    with pytest.raises(pump.BenchFailure):
-        pump.pump_currents("header", "netlist", tmp_path, [16])
+def test_dc_subset_refuses_a_garbled_row(monkeypatch, tmp_path):
+    with pytest.raises((RuntimeError, ValueError)):
+        dc_subset(monkeypatch, tmp_path, (CASES / "pump_dc_garbled.log").read_text(), [16])
+    with pytest.raises((RuntimeError, ValueError)):
+        dc_subset(monkeypatch, tmp_path, "RESULT up_16\nRESULT dn_16 -1e-4\nUNIT up_16 5e-6\n", [16])
+    log = (CASES / "pump_dc_results.log").read_text().replace("0.000170684", "nan")
+    with pytest.raises(RuntimeError):
+        dc_subset(monkeypatch, tmp_path, log, [16])
 
 
 def test_trim_candidates_hold_the_nominal_code():
