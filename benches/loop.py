@@ -86,17 +86,18 @@ FIRST_REF_S        = 1.1e-9                 # the logic leaves reset at 1 ns
 # second cycle, so the step bounds the transistor core's accuracy instead,
 # and an exact-edge divider would not lift it. Settle runs on schematics at
 # 100 and 200 ps with a 0.6 us response span, against those of the check run
-# of commit 7cf00cb at 50 ps with 1.0 us, gave:
+# of commit 7cf00cb at 50 ps with 1.0 us, gave the figures below. The 50 ps
+# times are of runs with 0.6 us made outside CI, as the others were.
 #   corner and step (ps)     ss 50    ss 100   ss 200   tt 50    tt 200
 #   freq_err_ppm             3.451    1.612    2.706   -6.301    2.948
 #   model_error_pct          8.312    7.539    8.235    4.111    4.515
 #   phase_error_end_ns       0.868    0.881    0.874    0.805    0.836
 #   settling_us              3.09     2.86     3.29     2.33     1.93
-#   run time (s)             1382     999      964      1402     804
+#   run time (s)             1059     999      964      935      804
 # At tt, 200 ps moved FB by 20 to 37 ps over the judged window and
 # freq_err_ppm by 9 ppm, so the step stays at 50 ps. A 25 ps settle run at tt
-# (1285 s) gave -4.896 ppm, 3.956 %, 0.802 ns and 2.33 us, so the 50 ps
-# figures sit within 1.4 ppm and 0.2 % of it.
+# (schematic core, 1285 s) gave -4.896 ppm, 3.956 %, 0.802 ns and 2.33 us,
+# so the 50 ps figures sit within 1.4 ppm and 0.2 % of it.
 BEHAVIOURAL_STEP_S = 50e-12
 
 # ngspice cuts trtol to 1 when XSPICE devices are present. xtrtol 7 restores
