@@ -1217,6 +1217,28 @@ def lock_time_s(time_s, phase_cycles, target_hz, start_s=0.0, tolerance_ppm=LOCK
     return float(ends[first] - start_s)
 
 
+def flag_error_ppm(time_s, phase_cycles, target_hz, flag_s, until_s, window_s=LOCK_WINDOW_S):
+    """Frequency error at the lock flag's rise and the largest after it up to until_s, in ppm.
+
+    Both are read on the sliding window of the lock time, keyed to its end,
+    so a flag raised before the loop is within 10 ppm reads above 10 here.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    phase_cycles = np.asarray(phase_cycles, dtype=float)
+    if time_s.shape != phase_cycles.shape or time_s.size < 3:
+        raise ModelFailure("flag error needs matching time and phase arrays")
+    ends, error = frequency_error_ppm(time_s, phase_cycles, target_hz, window_s)
+    if ends.size == 0 or not (np.isfinite(flag_s) and np.isfinite(until_s)):
+        raise ModelFailure("flag error needs a run longer than one window and finite times")
+    if not ends[0] <= flag_s < until_s <= ends[-1]:
+        raise ModelFailure(f"flag at {flag_s * 1e6:.3f} us and end at {until_s * 1e6:.3f} us are not "
+                           f"within the windowed run, {ends[0] * 1e6:.3f} to {ends[-1] * 1e6:.3f} us")
+    after = (ends >= flag_s) & (ends <= until_s)
+    worst = float(np.max(np.abs(error[after]))) if np.any(after) else 0.0
+    at_rise = float(np.interp(flag_s, ends, error))
+    return at_rise, max(worst, abs(at_rise))
+
+
 def step_response(time_s, phase_cycles, step_at_s, step_s, f_vco_hz, fit_s=1e-6):
     """Unit response of the VCO phase to a REF delay of step_s at step_at_s, drift removed."""
     time_s = np.asarray(time_s, dtype=float)
@@ -1279,10 +1301,15 @@ def run_channel(corner, workdir, name, integer=INTEGER_PART, frac=FRAC_WORD, dit
     before = run["time"] <= step_at_s
     lock = lock_time_s(run["time"][before], run["phase"][before], n_value * F_REF_HZ, start_s=RESET_END_S)
     flag = np.nonzero(run["lock"][before] > 0.5)[0]
+    flag_error, flag_worst = None, None
+    if flag.size:
+        flag_error, flag_worst = flag_error_ppm(run["time"], run["phase"], n_value * F_REF_HZ,
+                                                float(run["time"][flag[0]]), step_at_s)
     check = step_check(run, corner, band, trim, n_value, step_at_s, step_s)
     return {"name": name, "integer": integer, "frac": frac, "n": n_value, "dither_seed": dither_seed,
             "trim": trim, "band": band, "lock_s": lock, "cpu_s": run["cpu_s"],
             "flag_s": float(run["time"][flag[0]] - RESET_END_S) if flag.size else None,
+            "flag_error_ppm": flag_error, "flag_worst_ppm": flag_worst,
             **{key: value for key, value in check.items() if key not in ("times", "response")}}
 
 
@@ -1310,6 +1337,11 @@ def behavioural_phase_step(corner, workdir, band, trim, n_integer=26, step_s=200
 # Noise budget
 # ------------------------------------------------------------------
 
+# The budget's transfers are the model's own loop, so their bandwidths
+# differ only by the two bandwidth searches.
+BUDGET_BW_TOLERANCE = 0.02
+
+
 def budget_module():
     sys.path.insert(0, str(BUDGET))
     import noise_budget
@@ -1330,18 +1362,41 @@ def start_noise_budget(pool, slots, header, netlist, workdir, band, vtune):
     return corner, pool.submit(module.lock_point_runs, corner, int(band), float(vtune), N_TARGET)
 
 
-def finish_noise_budget(corner, lock_runs, trim, vtune, mismatch, port_pole_hz, load=None):
-    """Jitter at the calibrated trim, from the lock-point runs and the runs at that trim."""
+def budget_loop(corner, band, vtune, trim, n=N_TARGET):
+    """The calibrated loop at the lock point as the noise budget takes it, with the model's bandwidth."""
+    filt = {key: float(value) for key, value in network(corner["filter"]).items()}
+    icp = pump_current(corner["pump"], trim)
+    kv = float(band_gain(corner["bands"][band], vtune))
+    figures = loop_figures(icp, kv, n, filt, port_pole_hz=loop_port(corner))
+    return {"trim": int(trim), "icp_a": icp, "kv_hz_per_v": kv, "n": float(n), "filter": filt,
+            "port_pole_hz": _positive("port_pole_hz", corner["port_pole_hz"]), "bw_hz": figures["bw_hz"]}
+
+
+def budget_bandwidth_gap(budget_hz, model_hz, tolerance=BUDGET_BW_TOLERANCE):
+    """Relative gap of the budget's bandwidth to the model's, refused beyond the tolerance."""
+    budget_hz = _positive("budget bandwidth", budget_hz)
+    model_hz = _positive("model bandwidth", model_hz)
+    gap = budget_hz / model_hz - 1.0
+    if abs(gap) > tolerance:
+        raise ModelFailure(f"the noise budget's loop has {budget_hz / 1e6:.4f} MHz of bandwidth against the "
+                           f"model's {model_hz / 1e6:.4f} MHz ({gap * 100:+.2f} %, limit {tolerance * 100:g} %)")
+    return gap
+
+
+def finish_noise_budget(budget_corner, lock_runs, loop, mismatch):
+    """Jitter through the calibrated loop, from the lock-point runs and the runs at its trim."""
     module = budget_module()
     try:
-        at_trim = module.trim_runs(corner, int(trim), float(vtune))
-        return module.estimate(corner, lock_runs.result(), at_trim, int(trim), float(mismatch),
-                               float(port_pole_hz), load=load)
+        point = lock_runs.result()
+        at_trim = module.trim_runs(budget_corner, loop["trim"], point["vtune"], loop["icp_a"])
+        result = module.estimate(budget_corner, point, at_trim, loop, float(mismatch))
     except ModelFailure:
         raise
     except Exception as exc:
-        corner.stopped = True
+        budget_corner.stopped = True
         raise ModelFailure(f"noise budget failed: {type(exc).__name__}: {exc}") from None
+    result["bandwidth_gap"] = budget_bandwidth_gap(result["bandwidth_hz"], loop["bw_hz"])
+    return result
 
 
 # ------------------------------------------------------------------
@@ -1399,7 +1454,9 @@ def describe_draws(summary, corner_name):
 
 def describe_run(result, corner_name, draw):
     lock = "none" if result["lock_s"] is None else f"{result['lock_s'] * 1e6:.2f} us"
-    flag = "none" if result["flag_s"] is None else f"{result['flag_s'] * 1e6:.2f} us"
+    flag = "none" if result["flag_s"] is None else (
+        f"{result['flag_s'] * 1e6:.2f} us ({result['flag_error_ppm']:+.2f} ppm there, at most "
+        f"{result['flag_worst_ppm']:.2f} ppm after it)")
     gap = result["trim"] - int(draw["code"])
     print(f"# model, corner {corner_name}, behavioural run {result['name']}: N {result['integer']} + "
           f"0x{result['frac']:05X}/2^20, step sign {draw['step_sign']:+d}, draw seed {draw['dither_seed']} "
@@ -1412,11 +1469,12 @@ def describe_run(result, corner_name, draw):
           f"{result['error_pct']:.1f} % of the step, {result['cpu_s']:.0f} s")
 
 
-def record(path, corner_name, corner, results, draws_used):
+def record(path, corner_name, corner, results, draws_used, budget=None):
     rows = []
     for result, draw in zip(results, draws_used):
         rows.append({key: result[key] for key in ("name", "integer", "frac", "n", "dither_seed", "trim",
-                                                  "band", "lock_s", "flag_s", "vtune", "kv", "icp",
+                                                  "band", "lock_s", "flag_s", "flag_error_ppm",
+                                                  "flag_worst_ppm", "vtune", "kv", "icp",
                                                   "bw_hz", "peaking_db", "margin_deg", "error_pct", "cpu_s")}
                     | {"model_code": int(draw["code"]), "draw_seed": int(draw["dither_seed"]),
                        "step_sign": int(draw["step_sign"])})
@@ -1424,7 +1482,7 @@ def record(path, corner_name, corner, results, draws_used):
                                       "port_pole_hz": corner["port_pole_hz"], "filter": corner["filter"],
                                       **{key: corner[key] for key in ("pfd_reset_s", "pfd_both_on_s",
                                                                       "force_switch_ohm", "force_in_ohm")},
-                                      "runs": rows},
+                                      "runs": rows, **({"budget_loop": budget} if budget else {})},
                                      indent=1, default=lambda value: value.item()))
 
 
@@ -1499,9 +1557,9 @@ def main():
                 runs = [pool.submit(slots.run, RANK_DRAWS, timed, times, f"run{k}", run_channel, corner, workdir,
                                     f"run{k}", *channel)
                         for k, channel in enumerate(channels)]
-                load = {key: corner["filter"][key] for key in LOAD_KEYS}
-                noise = pool.submit(finish_noise_budget, noise_corner, lock_runs, trim, vtune,
-                                    corner["pump"]["mismatch_updn"], corner["port_pole_hz"], load)
+                loop = budget_loop(corner, band, vtune, trim)
+                noise = pool.submit(finish_noise_budget, noise_corner, lock_runs, loop,
+                                    corner["pump"]["mismatch_updn"])
                 results = [job.result() for job in runs]
                 jitter = noise.result()
             except BaseException:
@@ -1512,7 +1570,8 @@ def main():
         times["noise budget"] = jitter["run_time_s"]
         for result, draw in zip(results, chosen):
             describe_run(result, corner_name, draw)
-        record(workdir / "runs.json", corner_name, corner, results, chosen)
+        record(workdir / "runs.json", corner_name, corner, results, chosen,
+               {**loop, "band": band, "vtune": vtune, "budget_bw_hz": jitter["bandwidth_hz"]})
     except ModelFailure as exc:
         print(f"loop model failed: {exc}", file=sys.stderr)
         return 1
@@ -1529,7 +1588,13 @@ def main():
         f"{key[len('jitter_'):-len('_ps')]} {value:.3f}" for key, value in jitter.items()
         if key.startswith("jitter_") and key.endswith("_ps") and key != "jitter_ps"))
     print(f"# noise budget at N {N_TARGET:.6f}: band {band}, Vtune {vtune:.3f} V and trim {trim} from the search "
-          f"model at loop gain 1 at N {nominal['n']:.6f}, bandwidth {jitter['bandwidth_hz'] / 1e6:.3f} MHz, {jitter['run_time_s']:.0f} s")
+          f"model at loop gain 1 at N {nominal['n']:.6f}, {jitter['run_time_s']:.0f} s")
+    print(f"#   its loop is the model's: Icp {loop['icp_a'] * 1e6:.1f} uA, Kv {loop['kv_hz_per_v'] / 1e6:.1f} MHz/V, "
+          f"fitted filter with the port's load; bandwidth {jitter['bandwidth_hz'] / 1e6:.4f} MHz against the "
+          f"model's {loop['bw_hz'] / 1e6:.4f} MHz ({jitter['bandwidth_gap'] * 100:+.2f} %, limit "
+          f"{BUDGET_BW_TOLERANCE * 100:g} %)")
+    print(f"#   its own runs there: Kv {jitter['kv_run_hz_per_v'] / 1e6:.1f} MHz/V, pump .op Icp "
+          f"{jitter['icp_run_a'] * 1e6:.1f} uA")
     print(f"jitter_ps = {jitter['jitter_ps']:.4f}")
     print("# lock_us: enable to 10 ppm, worst of the behavioural runs with band search and calibration (model)")
     locks = [result["lock_s"] for result in results]
@@ -1541,6 +1606,16 @@ def main():
               f"before the phase step at {STEP_AT_S * 1e6:g} us")
     else:
         print(f"lock_us = {max(locks) * 1e6:.3f}")
+    print("# flag_error_ppm: frequency error on the window of lock_us at the lock flag's rise, signed, from the "
+          "run with the largest; flag_worst_ppm: largest from the rise to the phase step (model)")
+    flags = [result for result in results if result["flag_s"] is not None]
+    if len(flags) < len(results):
+        print(f"# no flag figures: {len(results) - len(flags)} run(s) never raised the lock flag "
+              f"before the phase step at {STEP_AT_S * 1e6:g} us")
+    else:
+        print(f"flag_us = {max(result['flag_s'] for result in flags) * 1e6:.3f}")
+        print(f"flag_error_ppm = {max((r['flag_error_ppm'] for r in flags), key=abs):.3f}")
+        print(f"flag_worst_ppm = {max(r['flag_worst_ppm'] for r in flags):.3f}")
     print("# wall time (s): " + ", ".join(f"{label} {seconds:.0f}" for label, seconds in times.items()))
     print(f"# bench run time {time.monotonic() - began:.0f} s")
     return 0

@@ -422,44 +422,6 @@ def subcircuit(text, name):
     raise BudgetFailure(f"subcircuit {name} not found or not closed")
 
 
-def filter_devices(text):
-    """Geometry lines of R, C1, C2, R3 and C3, found by their connections in lf."""
-    body = subcircuit(text, "lf")
-    ports = [port.lower() for port in body[0]]
-    if len(ports) != 7:
-        raise BudgetFailure(f"lf has {len(ports)} ports, 7 expected")
-    vss, node_in, vtune = ports[1], ports[2], ports[3]
-    resistors, capacitors = [], []
-    for tokens in body[1:]:
-        lowered = [token.lower() for token in tokens]
-        if "rppd" in lowered:
-            resistors.append((lowered[1:3], tokens[lowered.index("rppd") + 1:]))
-        elif "cap_cmim" in lowered:
-            capacitors.append((lowered[1:3], tokens[lowered.index("cap_cmim") + 1:]))
-    found = {}
-    for nodes, geometry in resistors:
-        if set(nodes) == {node_in, vtune}:
-            found.setdefault("r3", []).append(geometry)
-        elif node_in in nodes:
-            found.setdefault("r", []).append(geometry)
-            zero = nodes[1] if nodes[0] == node_in else nodes[0]
-            found["zero"] = zero
-    for nodes, geometry in capacitors:
-        if vss not in nodes:
-            continue
-        other = nodes[1] if nodes[0] == vss else nodes[0]
-        key = {found.get("zero"): "c1", node_in: "c2", vtune: "c3"}.get(other)
-        if key:
-            found.setdefault(key, []).append(geometry)
-    devices = {}
-    for key in ("r", "c1", "c2", "r3", "c3"):
-        if len(found.get(key, [])) != 1:
-            raise BudgetFailure(f"lf: expected exactly one {key.upper()} device, "
-                                f"found {len(found.get(key, []))}")
-        devices[key] = " ".join(found[key][0])
-    return devices
-
-
 def coil_elements(text):
     body = subcircuit(text, "coil_pi")
     port_a = body[0][0].lower()
@@ -878,7 +840,7 @@ Hv hv 0 Vvco 1
     return {label: result[0] for (label, _), result in zip(outputs, results)}, results[-1][1]
 
 
-def pump_noise(corner, code, vtune):
+def pump_noise(corner, code, vtune, unit_a):
     """Pump output noise (A^2/Hz) in the off, up and both-on states, with their currents."""
     bits = "\n".join(f"Vt{bit} t{bit} 0 {corner.vdd if (code >> bit) & 1 else 0}" for bit in range(5))
     states = {"pump_off": (0, 0), "pump_up": (1, 0), "pump_both": (1, 1)}
@@ -896,7 +858,7 @@ Vupb upb 0 {level[1 - up]}
 Vdn dn 0 {level[down]}
 Vdnb dnb 0 {level[1 - down]}
 {bits}
-Iu vdd icp_u dc {UNIT_A}
+Iu vdd icp_u dc {unit_a:.6e}
 Xcp vdd 0 up upb dn dnb t0 t1 t2 t3 t4 icp_u en bleed out cp
 Vout out 0 {vtune} ac 1
 Hout hout 0 Vout 1
@@ -908,34 +870,6 @@ Hout hout 0 Vout 1
 
     results = together(*((state, label, *levels) for label, levels in states.items()))
     return dict(zip(states, results))
-
-
-def filter_values(corner, vtune):
-    """R, C1, C2, R3, C3 of the lf devices at the corner, from a small-signal run of each."""
-    devices = filter_devices(corner.text)
-    lines, prints = [], []
-    for key, geometry in devices.items():
-        kind = "rppd" if key.startswith("r") else "cap_cmim"
-        body = " 0" if kind == "rppd" else ""
-        lines.append(f"V{key} n{key} 0 dc {vtune} ac 1")
-        lines.append(f"X{key} n{key} 0{body} {kind} {geometry}")
-        if kind == "rppd":
-            prints.append(f"let val_{key} = 1/abs(real(i(v{key})))")
-        else:
-            prints.append(f"let val_{key} = abs(imag(i(v{key})))/(2*pi*1e3)")
-    deck = f"""* filter devices alone
-{corner.includes()}
-{chr(10).join(lines)}
-.control
-ac lin 1 1e3 1e3
-{chr(10).join(prints)}
-print {' '.join(f'val_{key}' for key in devices)}
-quit
-.endc
-.end
-"""
-    log = corner.run("filter_values", deck)
-    return {key: _printed(log, f"val_{key}") for key in devices}
 
 
 def filter_noise(corner, vtune):
@@ -1036,7 +970,7 @@ def both_on_time(time_s, up, down, threshold, after_s=0.0):
             float(np.mean([fall - rise for rise, fall in down_pulses])))
 
 
-def reset_pulse(corner, code, vtune, lag_s):
+def reset_pulse(corner, code, vtune, lag_s, unit_a):
     """Both-on time of the pfd driving the pump at the trim code, FB lagging REF by lag_s."""
     period = 1.0 / F_REF_HZ
     stop = PFD_START_S + PFD_CYCLES * period
@@ -1072,7 +1006,7 @@ Cw_sign sign 0 10f
 {bits}
 Ven en 0 {corner.vdd}
 Vbl bleed 0 {corner.vdd}
-Iu vdd icp_u dc {UNIT_A}
+Iu vdd icp_u dc {unit_a:.6e}
 Vout out 0 {vtune}
 Xcp vdd 0 up upb dn dnb t0 t1 t2 t3 t4 icp_u en bleed out cp
 
@@ -1115,15 +1049,45 @@ def point_inputs(band, vtune, n_divide):
     return int(band), float(vtune), float(n_divide)
 
 
-def loop_inputs(trim, mismatch, port_pole_hz):
-    """Trim, pump mismatch and control-port pole of the calibrated loop, checked."""
+LOOP_KEYS = ("trim", "icp_a", "kv_hz_per_v", "n", "filter", "port_pole_hz")
+FILTER_KEYS = ("r", "c1", "c2", "r3", "c3")
+
+
+def _finite_positive(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) \
+        and math.isfinite(value) and value > 0
+
+
+def loop_inputs(loop, mismatch):
+    """The calibrated loop as the loop model gives it, and the pump mismatch, checked.
+
+    loop holds the trim code, Icp at that code, Kv at the lock point, N,
+    the fitted filter (r, c1, c2, r3, c3, and the varactor port's rl and cl
+    when it carries them) and the control port's pole.
+    """
+    if not isinstance(loop, dict):
+        raise BudgetFailure(f"the loop must be a dict of {', '.join(LOOP_KEYS)}, got {loop!r}")
+    missing = [key for key in LOOP_KEYS if key not in loop]
+    if missing:
+        raise BudgetFailure(f"the loop lacks {', '.join(missing)}")
+    trim, n, filt = loop["trim"], loop["n"], loop["filter"]
     _checked((
-        ("trim", trim, isinstance(trim, (int, np.integer)) and 0 <= trim <= 31),
+        ("trim", trim, isinstance(trim, (int, np.integer)) and not isinstance(trim, bool) and 0 <= trim <= 31),
+        ("icp_a", loop["icp_a"], _finite_positive(loop["icp_a"])),
+        ("kv_hz_per_v", loop["kv_hz_per_v"], _finite_positive(loop["kv_hz_per_v"])),
+        ("n", n, isinstance(n, (int, float)) and N_RANGE[0] <= n <= N_RANGE[1]),
+        ("port_pole_hz", loop["port_pole_hz"], _finite_positive(loop["port_pole_hz"])),
         ("mismatch", mismatch, isinstance(mismatch, (int, float)) and -1 < mismatch < 1),
-        ("port_pole_hz", port_pole_hz,
-         isinstance(port_pole_hz, (int, float)) and math.isfinite(port_pole_hz) and port_pole_hz > 0),
     ))
-    return int(trim), float(mismatch), float(port_pole_hz)
+    if not isinstance(filt, dict) or any(key not in filt for key in FILTER_KEYS):
+        raise BudgetFailure(f"the loop's filter needs {', '.join(FILTER_KEYS)}, got {filt!r}")
+    if ("rl" in filt) != ("cl" in filt) or set(filt) - set(FILTER_KEYS) - {"rl", "cl"}:
+        raise BudgetFailure(f"the loop's filter takes the port's rl and cl together and nothing else, got {filt!r}")
+    _positive_values(**filt)
+    checked = {"trim": int(trim), "icp_a": float(loop["icp_a"]), "kv_hz_per_v": float(loop["kv_hz_per_v"]),
+               "n": float(n), "port_pole_hz": float(loop["port_pole_hz"]),
+               "filter": {key: float(value) for key, value in filt.items()}}
+    return checked, float(mismatch)
 
 
 def lock_point_runs(corner, band, vtune, n_divide):
@@ -1139,7 +1103,6 @@ def _lock_point_runs(corner, band, vtune, n, started):
         # the supply runs first, because the ISF runs need their frequency
         supply = pool.submit(supply_sensitivity, corner, band, vtune)
         bias = pool.submit(bias_noise, corner)
-        values = pool.submit(filter_values, corner, vtune)
         filter_spectrum = pool.submit(filter_noise, corner, vtune)
         try:
             pushing, quiet = supply.result()
@@ -1163,7 +1126,7 @@ def _lock_point_runs(corner, band, vtune, n, started):
             vvar_ac = pool.submit(vvar_gain, corner, band, vtune, vvar, kv, mean_tank)
             return {"band": band, "vtune": vtune, "n": n, "started": started,
                     "pushing": pushing, "quiet": quiet, "tail_gain": tail.result(), "kv": kv,
-                    "filter": values.result(), "bias": (bias_spectra, vvar),
+                    "bias": (bias_spectra, vvar),
                     "impulse": (phases, isf, points, mean_tank), "tank": tank.result(),
                     "varactor": fm.result(), "vvar_gain": vvar_ac.result(),
                     "filter_noise": filter_spectrum.result(), "regulator": regulator.result()}
@@ -1172,9 +1135,14 @@ def _lock_point_runs(corner, band, vtune, n, started):
             raise
 
 
-def trim_runs(corner, trim, vtune):
-    """Pump noise at the calibrated trim and the pfd reset pulse at the lag that the bleed sets."""
-    pump = pump_noise(corner, trim, vtune)
+def trim_runs(corner, trim, vtune, icp_a):
+    """Pump noise at the calibrated trim and the pfd reset pulse at the lag that the bleed sets.
+
+    The pump's unit current is the one whose nominal trim law gives icp_a,
+    the loop's Icp at that trim, so its noise is taken at the loop's current.
+    """
+    unit = icp_a / trim_current(trim, 1.0)
+    pump = pump_noise(corner, trim, vtune, unit)
     current = {label: value[2] for label, value in pump.items()}
     icp_up = current["pump_up"] - current["pump_off"]
     icp_down = current["pump_up"] - current["pump_both"]
@@ -1186,48 +1154,46 @@ def trim_runs(corner, trim, vtune):
 
     # The loop settles with FB late by the bleed charge, so the reset
     # pulse is measured at that offset rather than at zero phase error.
-    reset = reset_pulse(corner, trim, vtune, bleed_fraction / F_REF_HZ)
-    return {"pump": pump, "icp_up": icp_up, "icp_down": icp_down, "bleed": bleed,
+    reset = reset_pulse(corner, trim, vtune, bleed_fraction / F_REF_HZ, unit)
+    return {"pump": pump, "unit_a": unit, "icp_up": icp_up, "icp_down": icp_down, "bleed": bleed,
             "bleed_fraction": bleed_fraction, "reset": reset}
 
 
-def budget(header, netlist, workdir, band, trim, vtune, mismatch, port_pole_hz,
-           ref_floor_dbc=REF_FLOOR_DBC, n_divide=N_DIVIDE, slot=None, load=None):
-    """Jitter estimate in ps and each source's share, at the calibrated lock point."""
-    band, vtune, n_divide = point_inputs(band, vtune, n_divide)
-    trim, mismatch, port_pole_hz = loop_inputs(trim, mismatch, port_pole_hz)
+def budget(header, netlist, workdir, band, vtune, mismatch, loop, ref_floor_dbc=REF_FLOOR_DBC, slot=None):
+    """Jitter estimate in ps and each source's share, at the calibrated lock point of the loop model."""
+    loop, mismatch = loop_inputs(loop, mismatch)
+    band, vtune, n_divide = point_inputs(band, vtune, loop["n"])
     corner = Corner(header, netlist, workdir, slot)
     point = lock_point_runs(corner, band, vtune, n_divide)
-    return estimate(corner, point, trim_runs(corner, trim, vtune), trim, mismatch, port_pole_hz,
-                    ref_floor_dbc, load=load)
+    at_trim = trim_runs(corner, loop["trim"], vtune, loop["icp_a"])
+    return estimate(corner, point, at_trim, loop, mismatch, ref_floor_dbc)
 
 
-def estimate(corner, point, at_trim, trim, mismatch, port_pole_hz, ref_floor_dbc=REF_FLOOR_DBC, load=None):
-    """Jitter and its shares from the lock-point runs and the runs at the trim.
+def estimate(corner, point, at_trim, loop, mismatch, ref_floor_dbc=REF_FLOOR_DBC):
+    """Jitter and its shares from the lock-point runs, the runs at the trim and the calibrated loop.
 
-    load holds the varactor port's rl and cl as the loaded filter fit gives
-    them. The loop then carries the port as that network on vtune, and
-    port_pole_hz is only reported.
+    Every transfer is that of the loop model's calibrated loop. Its filter
+    carries the varactor port as rl and cl on vtune, or else the port is
+    its pole alone. The budget's own Kv and pump .op only weight device
+    noise and are reported beside the loop's.
     """
-    trim, mismatch, port_pole_hz = loop_inputs(trim, mismatch, port_pole_hz)
+    loop, mismatch = loop_inputs(loop, mismatch)
     band, vtune, n = point["band"], point["vtune"], point["n"]
+    if abs(loop["n"] - n) > 1e-9:
+        raise BudgetFailure(f"the loop's N {loop['n']:.6f} is not the lock point's {n:.6f}")
+    trim, icp, kv, filt, port_pole_hz = (loop[key] for key in ("trim", "icp_a", "kv_hz_per_v", "filter",
+                                                                 "port_pole_hz"))
     f_out = n * F_REF_HZ
     frac = min(int(round((n % 1.0) * 2**20)), 2**20 - 1)
     kelvin = corner.celsius + 273.15
     offsets = offset_grid()
-    pushing, quiet, kv, filt = point["pushing"], point["quiet"], point["kv"], point["filter"]
-    if load is not None:
-        try:
-            filt = {**filt, "rl": float(load["rl"]), "cl": float(load["cl"])}
-        except (KeyError, TypeError, ValueError):
-            raise BudgetFailure(f"the port's load needs rl and cl, got {load!r}") from None
+    pushing, quiet, kv_run = point["pushing"], point["quiet"], point["kv"]
     f_run = quiet["frequency_hz"]
     tail_gain = point["tail_gain"]
 
     # pump states at the calibrated trim
     pump = at_trim["pump"]
     icp_up, icp_down, bleed = at_trim["icp_up"], at_trim["icp_down"], at_trim["bleed"]
-    icp = 0.5 * (icp_up + icp_down)
     bleed_fraction = at_trim["bleed_fraction"]
     both_on, up_width, down_width = at_trim["reset"]
     reset_fraction = both_on * F_REF_HZ
@@ -1241,9 +1207,9 @@ def estimate(corner, point, at_trim, trim, mismatch, port_pole_hz, ref_floor_dbc
         port2 = np.abs(loaded_port(offsets, filt)) ** 2
     else:
         port2 = np.abs(port_response(offsets, port_pole_hz)) ** 2
-    loop = open_loop(offsets, icp, kv, n, filt, port_pole_hz)
-    lp2 = np.abs(low_pass(loop)) ** 2
-    hp2 = np.abs(high_pass(loop)) ** 2
+    loop_gain = open_loop(offsets, icp, kv, n, filt, port_pole_hz)
+    lp2 = np.abs(low_pass(loop_gain)) ** 2
+    hp2 = np.abs(high_pass(loop_gain)) ** 2
     bandwidth = bandwidth_hz(icp, kv, n, filt, port_pole_hz)
     pump_to_phase = (2 * np.pi * n / icp) ** 2 * lp2
 
@@ -1277,7 +1243,7 @@ def estimate(corner, point, at_trim, trim, mismatch, port_pole_hz, ref_floor_dbc
     # Up, down and bleed all mirror icp_u and the loop balances the up
     # charge against the bleed, so unit noise cancels except for the
     # bleed's tracking error, taken equal to the pump mismatch.
-    unit_pump = log_interp(offsets, *bias_spectra["bias_icp"]) * (mismatch * bleed / UNIT_A) ** 2
+    unit_pump = log_interp(offsets, *bias_spectra["bias_icp"]) * (mismatch * bleed / at_trim["unit_a"]) ** 2
     spectra["bias"] = (tail_fm + vvar_fm) / offsets ** 2 * hp2 + unit_pump * pump_to_phase
 
     # regulator noise on vosc, pushed into frequency like the tail
@@ -1309,10 +1275,11 @@ def estimate(corner, point, at_trim, trim, mismatch, port_pole_hz, ref_floor_dbc
         **{f"jitter_{name}_ps": value for name, value in shares.items()},
         "band": band, "trim": trim, "vtune_v": vtune, "mismatch": mismatch, "port_pole_hz": port_pole_hz,
         "n_divide": n, "f_out_hz": f_out,
-        "kv_hz_per_v": kv, "tail_hz_per_a": tail_gain,
+        "kv_hz_per_v": kv, "kv_run_hz_per_v": kv_run, "tail_hz_per_a": tail_gain,
         "pushing_hz_per_v": pushing, "regulator_v_1mhz": regulator_1mhz,
         "regulator_load_a": quiet["current_a"], "vosc_op_v": vosc, "vvco_run_v": quiet["vvco_v"],
-        "icp_a": icp, "pump_mismatch_measured": (icp_up - icp_down) / icp,
+        "icp_a": icp, "icp_run_a": 0.5 * (icp_up + icp_down),
+        "pump_mismatch_measured": 2 * (icp_up - icp_down) / (icp_up + icp_down),
         "bleed_fraction": bleed_fraction, "reset_delay_s": both_on,
         "up_width_s": up_width, "down_width_s": down_width,
         "bandwidth_hz": bandwidth, "filter": filt,
@@ -1375,24 +1342,33 @@ def main():
     parser.add_argument("--netlist", help="block netlist (default $SIGNOFF_NETLIST)")
     parser.add_argument("--workdir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--band", type=int, required=True, help="calibrated oscillator band")
-    parser.add_argument("--trim", type=int, required=True, help="calibrated pump trim code")
     parser.add_argument("--vtune", type=float, required=True, help="lock Vtune in V")
     parser.add_argument("--mismatch", type=float, required=True,
                         help="measured pump mismatch as a fraction, either sign")
-    parser.add_argument("--port-pole", type=float, required=True,
-                        help="oscillator control-port pole in Hz")
+
+    # the calibrated loop, as the loop model gives it at the corner
+    parser.add_argument("--trim", type=int, required=True, help="calibrated pump trim code")
+    parser.add_argument("--icp", type=float, required=True, help="pump current at the trim in A")
+    parser.add_argument("--kv", type=float, required=True, help="oscillator gain at the lock point in Hz/V")
+    parser.add_argument("--n-divide", type=float, required=True, help="divide ratio of the channel")
+    parser.add_argument("--filter", type=float, nargs=5, required=True, metavar=("R", "C1", "C2", "R3", "C3"),
+                        help="fitted loop filter in Ohm and F")
     parser.add_argument("--port-load", type=float, nargs=2, metavar=("RL", "CL"),
                         help="varactor port on vtune as series RL in Ohm and CL in F")
-    parser.add_argument("--n-divide", type=float, default=N_DIVIDE, help="divide ratio of the channel")
+    parser.add_argument("--port-pole", type=float, required=True,
+                        help="oscillator control-port pole in Hz")
     parser.add_argument("--ref-floor", type=float, default=REF_FLOOR_DBC,
                         help="reference-referred white floor in dBc/Hz")
     parser.add_argument("--plot", metavar="PATH", help="draw the phase noise by source to a PNG")
     arguments = parser.parse_args()
+    filt = dict(zip(FILTER_KEYS, arguments.filter))
+    if arguments.port_load:
+        filt.update(zip(("rl", "cl"), arguments.port_load))
+    loop = {"trim": arguments.trim, "icp_a": arguments.icp, "kv_hz_per_v": arguments.kv,
+            "n": arguments.n_divide, "filter": filt, "port_pole_hz": arguments.port_pole}
     try:
-        result = budget(arguments.header, arguments.netlist, arguments.workdir,
-                        arguments.band, arguments.trim, arguments.vtune, arguments.mismatch,
-                        arguments.port_pole, arguments.ref_floor, arguments.n_divide,
-                        load=dict(zip(("rl", "cl"), arguments.port_load)) if arguments.port_load else None)
+        result = budget(arguments.header, arguments.netlist, arguments.workdir, arguments.band,
+                        arguments.vtune, arguments.mismatch, loop, arguments.ref_floor)
     except BudgetFailure as exc:
         print(f"noise budget failed: {exc}", file=sys.stderr)
         return 1
@@ -1403,7 +1379,9 @@ def main():
     print(f"# band {result['band']}, vtune {result['vtune_v']:.3f} V, "
           f"Kv {result['kv_hz_per_v'] / 1e6:.1f} MHz/V, trim {result['trim']}, "
           f"Icp {result['icp_a'] * 1e6:.1f} uA, bandwidth {result['bandwidth_hz'] / 1e6:.3f} MHz, "
-          f"port pole {result['port_pole_hz'] / 1e6:.3f} MHz")
+          f"port pole {result['port_pole_hz'] / 1e6:.3f} MHz (the calibrated loop as given)")
+    print(f"# own runs at the lock point: Kv {result['kv_run_hz_per_v'] / 1e6:.1f} MHz/V, "
+          f"pump .op Icp {result['icp_run_a'] * 1e6:.1f} uA")
     print(f"# R {filt['r']:.4g}, C1 {filt['c1']:.4g}, C2 {filt['c2']:.4g}, "
           f"R3 {filt['r3']:.4g}, C3 {filt['c3']:.4g}, bleed {result['bleed_fraction']:.3f}, "
           f"mismatch {result['mismatch']:.4f} (own .op {result['pump_mismatch_measured']:.4f})")

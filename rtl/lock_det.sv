@@ -26,10 +26,16 @@
 // it lags by about half a REF period, where the sign pairs it with the
 // next REF edge, and otherwise through the count.
 //
-// Neither rule can tell 10 ppm within the lock budget, because the sign
-// resolves about one VCO period and 10 ppm over step 5 is a sixth of one.
-// The offsets that the windows pass and the time a held lock takes to drop
-// are measured by the logic bench (cases lock_ppm and held_ppm).
+// Neither rule can tell 10 ppm, because the sign resolves about one VCO
+// period and 10 ppm over the 2 us window of the lock time is a twelfth of
+// one. Nor can either see the loop settle to the bleed's offset once the
+// bleed returns after the two-sided check, because FB then lags by 2.7
+// periods plus the modulator's error and the sign always reads late. The
+// qualifying run starts with phase_check as the bleed returns, and
+// QUALIFY_CYCLES must cover that settling to 10 ppm on the slowest loop
+// that calibration can leave (pll_ctrl sets it). The offsets that the
+// windows pass and the time a held lock takes to drop are measured by the
+// logic bench (cases lock_ppm and held_ppm).
 
 module lock_det #(
     parameter int                 QUALIFY_CYCLES  = 512,

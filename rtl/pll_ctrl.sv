@@ -17,7 +17,7 @@ module pll_ctrl #(
     parameter int          ACQUIRE_CYCLES     = 750,
     parameter int          BLEED_CYCLES       = 16,
     parameter int          SETTLE_CYCLES      = 600,
-    parameter int          LOCK_WINDOW_CYCLES = 256,
+    parameter int          LOCK_WINDOW_CYCLES = 672,
     parameter int          LOCK_TOLERANCE     = 1,
     parameter int          QUALIFY_LIMIT      = 2048,
     parameter int          RESTART_LIMIT      = 3,
@@ -436,6 +436,12 @@ module pll_ctrl #(
     logic [7:0] both_faults;
     logic       qualified;
 
+    // The qualifying run starts as the bleed returns. Its 672 cycles (4.48 us)
+    // cover the bleed offset's settling to 10 ppm on the lock time's 2 us
+    // window, which took 3.7 us in the behavioural run of bench model at ss
+    // and takes 4.1 us on the slowest loop that calibration can leave there
+    // (linear model, 1.35 MHz, R and C 10 % high). The former 256 cycles
+    // raised lock at -19 ppm in the same run (N4).
     lock_det #(
         .QUALIFY_CYCLES  (LOCK_WINDOW_CYCLES),
         .COUNT_TOLERANCE (LOCK_TOLERANCE),

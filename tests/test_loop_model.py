@@ -243,6 +243,51 @@ def test_lock_time_needs_hold():
     assert model.lock_time_s(time_s, phase, target) is None
 
 
+def stepped_phase(target, steps, stop_s=20e-6, step_s=1e-9):
+    """Time and phase of an oscillator whose error is each (from_s, ppm) of steps in turn."""
+    time_s = np.arange(0, stop_s, step_s)
+    error = np.zeros_like(time_s)
+    for start, ppm in steps:
+        error[time_s >= start] = ppm * 1e-6
+    return time_s, np.cumsum(target * (1 + error)) * step_s
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_flag_error_on_the_lock_window(sign):
+    target = 4e9
+    time_s, phase = stepped_phase(target, [(0.0, sign * 50.0), (8e-6, 0.0)])
+    # half the 2 us window still holds the 50 ppm at 9 us
+    at_rise, worst = model.flag_error_ppm(time_s, phase, target, 9e-6, 18e-6)
+    assert at_rise == pytest.approx(sign * 25.0, abs=0.1)
+    assert worst == pytest.approx(25.0, abs=0.1)
+    at_rise, worst = model.flag_error_ppm(time_s, phase, target, 11e-6, 18e-6)
+    assert abs(at_rise) < 0.1 and worst < 0.1
+
+
+def test_flag_error_keeps_the_worst_after_the_rise():
+    target = 4e9
+    late = [(0.0, 0.0), (12e-6, -40.0), (13e-6, 0.0)]
+    time_s, phase = stepped_phase(target, late)
+    at_rise, worst = model.flag_error_ppm(time_s, phase, target, 9e-6, 18e-6)
+    assert abs(at_rise) < 0.1 and worst == pytest.approx(20.0, abs=0.1)
+    time_s, phase = stepped_phase(target, [(0.0, 30.0), (8e-6, 0.0), *late[1:]])
+    at_rise, worst = model.flag_error_ppm(time_s, phase, target, 8.5e-6, 18e-6)
+    assert at_rise == pytest.approx(22.5, abs=0.1) and worst == pytest.approx(22.5, abs=0.1)
+    # the window ending before the flag does not count
+    at_rise, worst = model.flag_error_ppm(time_s, phase, target, 16e-6, 18e-6)
+    assert worst < 0.1
+
+
+def test_flag_error_rejects_missing_and_garbled():
+    target = 4e9
+    time_s, phase = stepped_phase(target, [(0.0, 0.0)])
+    for flag_s, until_s in ((1e-6, 18e-6), (9e-6, 25e-6), (9e-6, 8e-6), (float("nan"), 18e-6)):
+        with pytest.raises(model.ModelFailure):
+            model.flag_error_ppm(time_s, phase, target, flag_s, until_s)
+    with pytest.raises(model.ModelFailure):
+        model.flag_error_ppm(time_s, phase[:-1], target, 9e-6, 18e-6)
+
+
 def test_read_run_rejects_missing_and_garbled(tmp_path):
     with pytest.raises(model.ModelFailure):
         model.read_run(tmp_path / "absent.txt")
@@ -879,3 +924,116 @@ def test_slots_free_a_failed_job_and_stop():
     with pytest.raises(model.ModelFailure, match="earlier one failed"):
         slots.run(0, lambda: 7)
     assert slots.free == 1 and not slots.queue
+
+
+# ------------------------------------------------------------------
+# Noise budget's loop
+# ------------------------------------------------------------------
+BUDGET_CASES = ["budget_loop_tt.json", "budget_loop_ss.json", "budget_loop_ff.json"]
+
+
+def budget_case(name):
+    return json.loads((CASES / name).read_text())
+
+
+def budget_bandwidth(loop):
+    budget = model.budget_module()
+    checked, _ = budget.loop_inputs({key: loop[key] for key in budget.LOOP_KEYS}, 0.0)
+    return budget.bandwidth_hz(checked["icp_a"], checked["kv_hz_per_v"], checked["n"], checked["filter"],
+                               checked["port_pole_hz"])
+
+
+@pytest.mark.parametrize("name", BUDGET_CASES)
+def test_budget_bandwidth_is_the_models(name):
+    loop = budget_case(name)
+    model_hz = model.loop_figures(loop["icp_a"], loop["kv_hz_per_v"], loop["n"], loop["filter"])["bw_hz"]
+    assert model_hz == pytest.approx(loop["bw_hz"], rel=1e-6)
+    budget_hz = budget_bandwidth(loop)
+    assert budget_hz == pytest.approx(loop["budget_bw_hz"], rel=1e-6)
+    assert abs(model.budget_bandwidth_gap(budget_hz, model_hz)) < 0.002
+
+
+def test_budget_own_loop_is_refused():
+    # the budget's former loop at ss, its pump fed an ideal 5 uA unit (Icp 12.5 % high)
+    own = budget_case("budget_loop_ss_own.json")
+    budget_hz = budget_bandwidth(own)
+    assert budget_hz == pytest.approx(own["budget_bw_hz"], rel=5e-4)
+    with pytest.raises(model.ModelFailure, match="noise budget"):
+        model.budget_bandwidth_gap(budget_hz, budget_case("budget_loop_ss.json")["bw_hz"])
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.019, True), (1 / 1.019, True), (1.021, False), (1 / 1.021, False)])
+def test_budget_bandwidth_gap_in_both_directions(ratio, passes):
+    if passes:
+        assert model.budget_bandwidth_gap(1.5e6 * ratio, 1.5e6) == pytest.approx(ratio - 1)
+    else:
+        with pytest.raises(model.ModelFailure):
+            model.budget_bandwidth_gap(1.5e6 * ratio, 1.5e6)
+
+
+@pytest.mark.parametrize("budget_hz, model_hz", [(None, 1.5e6), (float("nan"), 1.5e6), (1.5e6, 0.0),
+                                                 (1.5e6, -1.5e6), ("fast", 1.5e6)])
+def test_budget_bandwidth_gap_rejects_garbled(budget_hz, model_hz):
+    with pytest.raises(model.ModelFailure):
+        model.budget_bandwidth_gap(budget_hz, model_hz)
+
+
+@pytest.mark.parametrize("key", ["icp_a", "filter", "n"])
+def test_budget_case_missing_a_key_fails(key):
+    loop = budget_case("budget_loop_ss.json")
+    del loop[key]
+    budget = model.budget_module()
+    with pytest.raises(budget.BudgetFailure, match=key):
+        budget.loop_inputs(loop, 0.0)
+
+
+class StubBudget:
+    class BudgetFailure(Exception):
+        pass
+
+    def __init__(self, bandwidth_hz):
+        self.bandwidth_hz = bandwidth_hz
+        self.calls = []
+
+    def trim_runs(self, corner, trim, vtune, icp_a):
+        self.calls.append(("trim_runs", trim, vtune, icp_a))
+        return {}
+
+    def estimate(self, corner, point, at_trim, loop, mismatch):
+        self.calls.append(("estimate", loop["trim"], mismatch))
+        return {"jitter_ps": 0.7, "bandwidth_hz": self.bandwidth_hz}
+
+
+class Done:
+    def result(self):
+        return {"vtune": 0.607}
+
+
+@pytest.mark.parametrize("budget_hz, passes", [(1.4678e6, True), (1.682e6, False), (1.30e6, False)])
+def test_bench_fails_on_a_budget_off_the_model(monkeypatch, budget_hz, passes):
+    loop = budget_case("budget_loop_ss.json")
+    stub = StubBudget(budget_hz)
+    monkeypatch.setattr(model, "budget_module", lambda: stub)
+    corner = type("Corner", (), {"stopped": False})()
+    if passes:
+        result = model.finish_noise_budget(corner, Done(), loop, 0.0058)
+        assert result["bandwidth_gap"] == pytest.approx(budget_hz / loop["bw_hz"] - 1)
+    else:
+        with pytest.raises(model.ModelFailure, match="noise budget's loop"):
+            model.finish_noise_budget(corner, Done(), loop, 0.0058)
+    assert stub.calls == [("trim_runs", 18, 0.607, loop["icp_a"]), ("estimate", 18, 0.0058)]
+
+
+def test_budget_loop_is_the_linear_loop():
+    loop = budget_case("budget_loop_ss.json")
+    fit = {"fc": 4.0e9 - 0.0071 * 226e6, "kv": loop["kv_hz_per_v"], "kq": 0.0, "kc": 0.0}
+    corner = {"filter": loop["filter"], "port_pole_hz": loop["port_pole_hz"], "bands": {2: fit},
+              "pump": {"icp_a": [loop["icp_a"] * (16 + code) / 34 for code in range(32)]}}
+    built = model.budget_loop(corner, 2, 0.6071, 18)
+    assert built["icp_a"] == pytest.approx(loop["icp_a"]) and built["kv_hz_per_v"] == pytest.approx(loop["kv_hz_per_v"])
+    assert built["filter"] == loop["filter"] and built["n"] == pytest.approx(model.N_TARGET)
+    assert built["bw_hz"] == pytest.approx(loop["bw_hz"], rel=1e-6)
+    # a wrong trim moves the bandwidth past the gap that the bench allows
+    other = model.budget_loop(corner, 2, 0.6071, 22)
+    with pytest.raises(model.ModelFailure):
+        model.budget_bandwidth_gap(other["bw_hz"], built["bw_hz"])

@@ -346,22 +346,9 @@ def test_forced_tank_refuses_unknown_input():
 # Inputs
 # ------------------------------------------------------------------
 
-def test_filter_devices_found_by_connection():
-    devices = nb.filter_devices(LF_TEXT)
-    assert devices["r"] == "w=2u l=30u m=1 b=0"
-    assert devices["r3"] == "w=2u l=34.5u m=1 b=0"
-    assert devices["c1"] == "w=70u l=70u m=30"
-    assert devices["c3"] == "w=58u l=58u m=1"
-
-
-def test_filter_without_c1_raises():
-    with pytest.raises(nb.BudgetFailure):
-        nb.filter_devices(LF_TEXT.replace("XC1  zero vss  cap_cmim w=70u l=70u m=30\n", ""))
-    with pytest.raises(nb.BudgetFailure):
-        nb.filter_devices(LF_TEXT.replace(".ends", ""))
-
-
-LOCK = {"band": 3, "trim": 15, "vtune": 0.61, "mismatch": -0.012, "port_pole_hz": 11e6}
+LOOP = {"trim": 15, "icp_a": 150e-6, "kv_hz_per_v": 230e6, "n": 26.5,
+        "filter": {**FILTER, "rl": 4.55e3, "cl": 1.71e-12}, "port_pole_hz": 11e6}
+LOCK = {"band": 3, "vtune": 0.61, "mismatch": -0.012, "loop": LOOP}
 
 
 def test_missing_or_garbled_inputs_raise(tmp_path):
@@ -383,17 +370,49 @@ def test_lock_inputs_have_no_defaults(tmp_path):
         partial = {key: value for key, value in LOCK.items() if key != name}
         with pytest.raises(TypeError):
             nb.budget(tmp_path / "corner.sp", tmp_path / "cells.sp", tmp_path, **partial)
+    for name in LOOP:
+        partial = {key: value for key, value in LOOP.items() if key != name}
+        with pytest.raises(nb.BudgetFailure, match=name):
+            nb.budget(tmp_path / "corner.sp", tmp_path / "cells.sp", tmp_path, **{**LOCK, "loop": partial})
 
 
 @pytest.mark.parametrize("name, value", [
-    ("band", 8), ("band", None), ("band", 2.5), ("trim", 32), ("trim", -1), ("trim", True),
-    ("vtune", 1.3), ("vtune", 0.15), ("vtune", "0.6"), ("mismatch", 1.0), ("mismatch", None),
-    ("port_pole_hz", 0.0), ("port_pole_hz", float("inf")), ("port_pole_hz", None),
-    ("n_divide", 25.9), ("n_divide", 27.5), ("n_divide", None),
+    ("band", 8), ("band", None), ("band", 2.5), ("vtune", 1.3), ("vtune", 0.15), ("vtune", "0.6"),
+    ("mismatch", 1.0), ("mismatch", None),
 ])
 def test_bad_lock_inputs_raise_before_any_run(tmp_path, name, value):
     with pytest.raises(nb.BudgetFailure, match=name):
         nb.budget(tmp_path / "corner.sp", tmp_path / "cells.sp", tmp_path, **{**LOCK, name: value})
+
+
+@pytest.mark.parametrize("name, value", [
+    ("trim", 32), ("trim", -1), ("trim", True), ("icp_a", 0.0), ("icp_a", "150u"), ("icp_a", float("nan")),
+    ("kv_hz_per_v", -230e6), ("kv_hz_per_v", None), ("n", 25.9), ("n", 27.5), ("n", None),
+    ("port_pole_hz", 0.0), ("port_pole_hz", float("inf")), ("port_pole_hz", None),
+])
+def test_bad_loop_inputs_raise_before_any_run(tmp_path, name, value):
+    with pytest.raises(nb.BudgetFailure, match=name):
+        nb.budget(tmp_path / "corner.sp", tmp_path / "cells.sp", tmp_path,
+                  **{**LOCK, "loop": {**LOOP, name: value}})
+
+
+@pytest.mark.parametrize("filt", [
+    {key: value for key, value in FILTER.items() if key != "c1"},
+    {**FILTER, "rl": 4.55e3},
+    {**FILTER, "r": -3.9e3},
+    {**FILTER, "rl": 4.55e3, "cl": 1.71e-12, "lx": 1e-9},
+    "3.9k 220p",
+])
+def test_bad_loop_filter_raises(tmp_path, filt):
+    with pytest.raises(nb.BudgetFailure):
+        nb.loop_inputs({**LOOP, "filter": filt}, 0.0)
+
+
+def test_loop_inputs_keep_the_loop():
+    loop, mismatch = nb.loop_inputs(LOOP, -0.012)
+    assert loop == LOOP and mismatch == -0.012
+    bare, _ = nb.loop_inputs({**LOOP, "filter": FILTER}, 0.0)
+    assert "rl" not in bare["filter"]
 
 
 def test_spice_numbers():
@@ -528,8 +547,9 @@ def test_run_after_a_failure_is_refused(tmp_path):
 
 @pytest.mark.parametrize("stage, arguments, name", [
     (nb.point_inputs, (8, 0.6, 26.5), "band"), (nb.point_inputs, (3, "0.6", 26.5), "vtune"),
-    (nb.point_inputs, (3, 0.6, None), "n_divide"), (nb.loop_inputs, (32, 0.0, 1e7), "trim"),
-    (nb.loop_inputs, (16, None, 1e7), "mismatch"), (nb.loop_inputs, (16, 0.0, float("nan")), "port_pole_hz"),
+    (nb.point_inputs, (3, 0.6, None), "n_divide"), (nb.loop_inputs, ({**LOOP, "trim": 32}, 0.0), "trim"),
+    (nb.loop_inputs, (LOOP, None), "mismatch"),
+    (nb.loop_inputs, ({**LOOP, "port_pole_hz": float("nan")}, 0.0), "port_pole_hz"),
 ])
 def test_stage_inputs_are_checked(stage, arguments, name):
     with pytest.raises(nb.BudgetFailure, match=name):

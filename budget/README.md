@@ -3,32 +3,40 @@
 `noise_budget.py` estimates the integrated rms jitter of the locked output from 10 kHz to 75 MHz
 at one corner. ngspice has no periodic noise analysis and its devices are silent in a
 transient, so every figure is an estimate built from simulated sensitivities and `.noise` of the
-blocks, never from a noisy transient. The loop is the linear type-II third-order model at the
-caller's divide ratio N and 150 MHz, with the oscillator's varactor port on Vtune.
-The phase noise of each source is shaped by its own transfer and integrated as
+blocks, never from a noisy transient. The loop is the one that calibration leaves at the corner, as
+the loop model fits and calibrates it, with the oscillator's varactor port on Vtune. The phase noise
+of each source is shaped by its own transfer through that loop and integrated as
 jitter = sqrt(2 ∫ L(f) df) / (2π f0).
 
-## 1. Lock point
+## 1. Lock point and loop
 
-The budget works at the lock point that calibration reached. The caller supplies it, together with
-the two block figures that the loop model already measures at the corner. None of these five has a
-default.
+The budget works at the lock point that calibration reached, and the caller supplies it. None of
+these inputs has a default.
 
 | input | meaning | source in the loop model |
 |---|---|---|
-| `band` | oscillator band, 0 to 7 | band search of the behavioural run |
-| `trim` | pump trim code, 0 to 31 | bandwidth calibration of the behavioural run |
-| `vtune` | lock Vtune in V, 0.2 to 1.0 | end of the behavioural run |
+| `band` | oscillator band, 0 to 7 | band search model at the channel |
+| `vtune` | lock Vtune in V, 0.2 to 1.0 | oscillator fit at the channel |
 | `mismatch` | pump up/down mismatch as a fraction, either sign | pump bench |
-| `port_pole_hz` | pole of the control port from Vtune to the varactor, in Hz | oscillator bench |
-| `n_divide` | divide ratio of the channel, 26.0 to 27.34, optional (26.6667, the 4.0 GHz channel) | channel of the run |
-| `load` | the varactor port on Vtune as series `rl` and `cl`, optional | filter AC with the oscillator attached |
+| `loop` | the calibrated loop, a dict of the keys below | linear loop at the corner |
 
-Kv is the slope between the oscillator testbench's frequencies 0.1 V either side of Vtune in the
-given band. The oscillator must run within 1 % of N times 150 MHz at Vtune, or the lock inputs are
-refused. The pump currents and bleed come from the `.op` of the pump at the given trim with its
-output at Vtune. R, C1, C2, R3 and C3 are the lf devices, found by their connections and simulated
-alone at the corner.
+The loop's transfers are taken whole from the loop model, so the budget's bandwidth is the model's.
+The model bench fails when the two differ by more than 2 %.
+
+| key | meaning | source in the loop model |
+|---|---|---|
+| `trim` | pump trim code, 0 to 31 | calibration search on the corner's own plant |
+| `icp_a` | pump current at that code in A | pump bench, all 32 codes |
+| `kv_hz_per_v` | oscillator gain at the lock point in Hz/V | oscillator fit of the band |
+| `n` | divide ratio of the channel, 26.0 to 27.34 | channel |
+| `filter` | `r`, `c1`, `c2`, `r3`, `c3` and the varactor port's `rl` and `cl` | lf AC with the oscillator attached |
+| `port_pole_hz` | pole of the control port from Vtune to the varactor, in Hz | oscillator bench |
+
+The budget runs the oscillator 0.1 V either side of Vtune in the given band, and it refuses the lock
+point unless the oscillator runs within 1 % of N times 150 MHz at Vtune. The slope of those two runs
+weights the varactor's own noise only, and is reported beside the loop's Kv. The pump's noise and
+its bleed come from the pump at the given trim with its output at Vtune, fed a unit current that
+gives the loop's Icp by the nominal trim law, so the pump's `.op` current is also reported.
 
 The PFD reset pulse is measured at the corner by a transient of three reference cycles of the pfd
 block driving the pump at the given trim. REF and FB come through 200 Ω and kit buffers, and FB lags
@@ -37,12 +45,13 @@ time is the mean overlap of the up and down pulses after the first reference cyc
 
 ## 2. Sources
 
-Each source is simulated at the corner and reaches the output through the transfer listed below.
-When `load` is given, the port hangs on Vtune as `rl` in series with `cl`, the varactor sees the
-voltage on `cl`, and L is the open loop with the filter so loaded. The filter's own noise at Vtune,
-simulated with the port absent, reaches the varactor through P(f) = 1 / (j ω cl (Z_out + rl) + 1),
-where Z_out is the filter's output impedance at Vtune. Without `load` the port is one real pole,
-P(f) = 1 / (1 + j f / port_pole_hz), and `port_pole_hz` is otherwise only reported.
+Each source is simulated at the corner and reaches the output through the transfer listed below,
+where L is the open loop of the given loop. When the filter carries `rl` and `cl`, the port hangs on
+Vtune as `rl` in series with `cl` and the varactor sees the voltage on `cl`. The filter's own noise
+at Vtune, simulated with the port absent, then reaches the varactor through
+P(f) = 1 / (j ω cl (Z_out + rl) + 1), where Z_out is the fitted filter's output impedance at Vtune,
+and `port_pole_hz` is only reported. Without them the port is one real pole,
+P(f) = 1 / (1 + j f / port_pole_hz). Kv and Icp in the transfers are the loop's.
 
 | share | source | simulation | transfer |
 |---|---|---|---|
@@ -95,65 +104,76 @@ The following simplifications are made, and each can move a share by a few tens 
    current alone, without the core's supply conductance or capacitance.
 10. The vvar noise that reaches the varactor gates and the part that the regulator copies onto vosc are
     added as uncorrelated.
+11. The pump's noise runs take the unit current that gives the loop's Icp by the nominal trim law.
+    The pump departs from that law by up to 10 % (ff), so its noise is taken at a current that far off.
 
 ## 4. Use
 
 The call below returns a dict.
 
 ```
-budget(header, netlist, workdir, band, trim, vtune, mismatch, port_pole_hz,
-       ref_floor_dbc=-150.0, n_divide=26.6667, load=None)
+budget(header, netlist, workdir, band, vtune, mismatch, loop, ref_floor_dbc=-150.0)
 ```
 
-A missing or out-of-range lock input raises `BudgetFailure` before any simulation, and so does every
-failed run or unreadable result. The keys below are the ones that callers use.
+A missing or out-of-range lock or loop input raises `BudgetFailure` before any simulation, and so
+does every failed run or unreadable result. The keys below are the ones that callers use.
 
 | key | unit | meaning |
 |---|---|---|
 | `jitter_ps` | ps rms | total, 10 kHz to 75 MHz |
 | `jitter_vco_ps`, `jitter_cp_ps`, `jitter_filter_ps`, `jitter_bias_ps`, `jitter_regulator_ps`, `jitter_ref_ps`, `jitter_mash_ps` | ps rms | share of each source |
-| `band`, `trim`, `vtune_v`, `mismatch`, `port_pole_hz`, `n_divide` | | the lock inputs as used |
-| `kv_hz_per_v`, `icp_a`, `bleed_fraction` | Hz/V, A | oscillator gain and pump at the lock point |
+| `band`, `trim`, `vtune_v`, `mismatch`, `port_pole_hz`, `n_divide`, `filter` | | the lock point and loop as used |
+| `kv_hz_per_v`, `icp_a` | Hz/V, A | the loop's oscillator gain and pump current |
+| `kv_run_hz_per_v`, `icp_run_a`, `bleed_fraction` | Hz/V, A | the budget's own oscillator slope and pump `.op` at the lock point |
 | `pushing_hz_per_v` | Hz/V | oscillator frequency per volt at vosc |
 | `regulator_v_1mhz` | V/√Hz | vosc noise density at 1 MHz |
 | `reset_delay_s` | s | measured PFD both-on time |
-| `bandwidth_hz` | Hz | closed-loop -3 dB bandwidth with the port (its load, or its pole alone) |
+| `bandwidth_hz` | Hz | closed-loop -3 dB bandwidth of the loop with its port |
 | `offsets_hz`, `spectra` | Hz, rad²/Hz | phase noise by share, for plots |
 | `run_time_s` | s | wall time of the call |
 
 From the command line the script reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` (or
-`--header`, `--netlist` and `--workdir`) and takes `--band`, `--trim`, `--vtune`, `--mismatch`,
-`--port-pole` and optionally `--port-load RL CL` and `--n-divide`. It prints `jitter_ps`, one
+`--header`, `--netlist` and `--workdir`) and takes `--band`, `--vtune` and `--mismatch`, and the loop
+as `--trim`, `--icp`, `--kv`, `--n-divide`, `--filter R C1 C2 R3 C3`, `--port-pole` and optionally
+`--port-load RL CL`. It prints `jitter_ps`, one
 `jitter_<share>_ps` line for each share, `reset_delay_ps`, `pushing_mhz_per_v` and
 `regulator_nv_1mhz`, and `--plot PATH` draws the phase noise by share.
 
 `doc/phase_noise.png` is generated by `signoff sim budget/phase_noise.toml phase_noise --corner tt`,
-whose bench command holds the lock inputs that were used. The plot prints them under the axes.
+whose bench command holds the lock point and loop that were used. The plot prints them under the axes.
 
 ## 5. Results
 
-The estimate below was made at tt by `signoff sim budget/phase_noise.toml phase_noise --corner tt` on
-the block schematics, at the lock point written in that file (band 3, trim 16, Vtune 0.509 V, mismatch
-+0.26 %, port pole 24.84 MHz, N = 26.6667). It is an estimate from device noise, and the same run drew
-`doc/phase_noise.png`. The model bench makes the same call at every corner with its own lock points.
-The run predates the filter of M1 (C2 5 pF, R3 3 kΩ, C3 2 pF) and took the port as its pole alone,
-with the former C2 of 10.5 pF, R3 of 4.5 kΩ and C3 of 5 pF.
+The estimates below come from bench model's own call of the budget (`make all && signoff sim
+signoff/hutch-tone.toml model --corner CORNER`) on the block schematics, at the 4.0 GHz channel
+(N = 26.6667) and the loop that the model's calibration search leaves at each corner. They are
+estimates from device noise. The budget's bandwidth agreed with the model's to better than 0.01 % at
+every corner.
 
-| corner | total | vco | cp | filter | bias | regulator | ref | mash |
-|---|---|---|---|---|---|---|---|---|
-| tt, 27 °C, 1.2 V | 0.628 | 0.259 | 0.443 | 0.168 | 0.296 | 0.003 | 0.068 | 0.102 |
+| corner | band, trim | Icp (µA) | Kv (MHz/V) | bandwidth (MHz) | total | vco | cp | filter | bias | regulator | ref | mash |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 27 °C, 1.2 V | 3, 16 | 170.6 | 244.4 | 1.481 | 0.630 | 0.232 | 0.427 | 0.141 | 0.288 | 0.002 | 0.066 | 0.223 |
+| ss, 125 °C, 1.14 V | 2, 18 | 160.7 | 226.1 | 1.468 | 0.779 | 0.278 | 0.471 | 0.161 | 0.496 | 0.065 | 0.065 | 0.167 |
+| ff, -40 °C, 1.26 V | 5, 16 | 203.8 | 227.9 | 1.455 | 0.597 | 0.194 | 0.384 | 0.115 | 0.299 | 0.017 | 0.064 | 0.260 |
 
-The shares are in ps rms from 10 kHz to 75 MHz. At this lock point Kv is 246.5 MHz/V, Icp is 168 µA,
-the bandwidth with the port pole is 1.540 MHz and the PFD both-on time is 206 ps. Within the vco share
-the varactor bias network gives 0.23 ps and the tank nodes 0.12 ps. Within the bias share the tail
-current gives 0.25 ps and vvar 0.16 ps. The mismatch folding is negligible because the bleed offset
-(0.68 ns, 2.7 VCO periods) exceeds the MASH phase swing (-1.8 to +2.0 periods).
+The shares are in ps rms from 10 kHz to 75 MHz. Before the budget took the model's loop (N3), it fed
+the pump an ideal 5 µA unit current and took R and C from the lf devices alone. Its loop then ran at
+1.459, 1.682 and 1.294 MHz at tt, ss and ff, and it gave 0.628, 0.733 and 0.600 ps in the same
+bench. The ss figure rises most, because there the pump fed by an ideal 5 µA unit gave 12.5 % more
+Icp at code 18 than the pump bench gives with the bias block's own unit current, so the former loop
+was too fast. The budget's own runs at the lock point now agree
+with the loop within 1 % on Kv and within 1.7 % (ss) to 9.8 % (ff) on the pump's `.op` current, which
+departs from the nominal trim law at the fast corner.
+
+`doc/phase_noise.png` was drawn before these changes by the earlier form of `budget/phase_noise.toml`,
+with the former C2 of 10.5 pF, R3 of 4.5 kΩ and C3 of 5 pF and the port as its pole alone, and it gave
+0.628 ps at tt. The file now holds the tt loop of the table above, and the plot has not been redrawn.
 
 At tt the regulator share is small because the pushing at vosc is only 0.55 MHz/V. The vosc noise is
 62 nV/√Hz at 1 MHz, with vosc at 1.0025 V under the oscillator's mean current of 4.16 mA. The model
 bench's call at ss (125 °C, 1.14 V, by `signoff sim signoff/hutch-tone.toml model --corner ss` on the
-schematics) found a pushing of 11.7 MHz/V and 74 nV/√Hz at 1 MHz, with vosc at 0.967 V. The regulator
-share there is 0.071 ps of a total of 0.774 ps. The tank swing changes by less than 0.2 % between the
+schematics, before N3) found a pushing of 11.7 MHz/V and 74 nV/√Hz at 1 MHz, with vosc at 0.967 V,
+and the regulator share at ss is 0.065 ps in the table above. The tank swing changes by less than 0.2 % between the
 two supply runs at either corner, so the pushing does not come through the amplitude. Its path at ss
 has not been traced further.
 
