@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# div.py  Divider speed, delay and power testbench
+# div.py  Divider speed, count, delay and power testbench
 # ------------------------------------------------------------------
 
 import os
@@ -14,31 +14,55 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import osc  # noqa: E402
 
 REPO = Path(__file__).resolve().parent.parent
 DIVIDER_SOURCE = REPO / "blocks" / "divider.spice"
+MODULATOR_SOURCE = REPO / "rtl" / "mash21.sv"
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-REQUIRED_CELLS = ("div23_cml", "div23_tspc")
+REQUIRED_CELLS = ("bias", "div23_cml", "div23_tspc", "vco", "lf", "obuf", "vreg")
+
+# ------------------------------------------------------------------
+# Clock from the oscillator
+# ------------------------------------------------------------------
+# The divider is clocked at the smallest tank swing that the loop can
+# meet. The tank's parallel resistance goes as Q times omega L, and in
+# band 7 every bank switch is on and loads the tank, so the swing is
+# lowest in band 7 at the low end of the tuning range, below every band
+# that the band search tries at vmid and every point of the lock range.
+# At ss this bench's osc point gave 0.869 V differential peak in band 7
+# at 0.3 V, against 0.933 V at 0.9 V and 0.881 to 1.075 V in bands 6, 3
+# and 0 (schematic).
+DRIVE_BAND = 7
+DRIVE_VTUNE = osc.VTUNE_LOW
+# Band 0 has every bank switch off, so at vmid it is the highest
+# frequency that the band search makes the divider count.
+TOP_BAND = 0
+# With the coil's 1 nH a side, each tank side holds about 1.6 pF at
+# 4 GHz, 25 ohm, which is what the cell's switching current sees. The
+# swing and common mode are read with the cell and buffer on the tank,
+# so the drop across 25 ohm can only lower the cell's clock.
+TANK_SOURCE_OHM = 25
+WIRE_F = 10e-15
 
 # ------------------------------------------------------------------
 # Stimulus and search settings
 # ------------------------------------------------------------------
-TANK_AMPLITUDE_V = 0.4
-SOURCE_OHM = 50
 STEPS_PER_CYCLE = 50
 # TSPC runs below these clocks step as at them, for their 50 ps clock edges.
 # At ss the slow run with 600 MHz steps gave the counts of 2 GHz steps, with
 # every output edge 2.2 ps later, in 8 s rather than 21.
 TSPC_STEP_HZ = 2e9
 SLOW_STEP_HZ = 600e6
+# 4.7 GHz is a point of the chain's grid (2 + 16 x 10.8 / 64).
 CHAIN_LOW_HZ = 2e9
-CHAIN_HIGH_HZ = 10e9
+CHAIN_HIGH_HZ = 12.8e9
 TSPC_LOW_HZ = 1e9
 TSPC_HIGH_HZ = 8e9
 TSPC_SLOW_HZ = 150e6
-BISECTIONS = 5
+BISECTIONS = 6
 START_S = 4e-9
 WARM_PERIODS = 2
 COUNTED_PERIODS = 4
@@ -49,23 +73,37 @@ DONE_MARK = "@@div-done"
 NGSPICE_ERROR = re.compile(r"\berror\b|timestep too small|aborted", re.IGNORECASE)
 DELAY_HZ = 4.0e9
 DELAY_MODULUS = 26
-SWEEP_HZ = 4.1e9
-SWEEP_MODULI = tuple(range(16, 32))
-# The words that pass during the start-up (16 to 17 at ss, 16 to 18 at tt
-# and ff) come round again after 31, so the sweep runs one pass of every
-# modulus and three periods of the longest for the start-up. In the check
-# run of commit 7cf00cb (schematic) the sixteenth modulus was counted by
-# clock period 419, 425 and 424 at ss, tt and ff, and its records cut at
-# 469 periods gave the moduli_ok and moduli_wrong of the 531 run then.
-SWEEP_LEAD = 3
-# The sweep judges counts only. At ss, 40 and 25 steps a cycle gave the
-# counts of 50 at every counted period, the four miscounts among them, with
-# fb edges within 0.2 and 1.2 ps, in 133 and 102 s over 469 periods (191 s
-# over 531 periods at 50). At tt 25 steps gave the same counts with fb edges
-# within 1.7 ps. The delay run keeps 50, since at 40 and 25 its delay moved
-# by 0.2 and 1.1 ps.
-SWEEP_STEPS_PER_CYCLE = 25
-IB_A = 50e-6
+
+# ------------------------------------------------------------------
+# Modulator run
+# ------------------------------------------------------------------
+# mash21 is clocked by the divider's fb through d_cosim, as in the loop.
+# The modulus moves by -3 to +4 about the word's integer part, so no
+# single word gives both 23 and 31, and the word is loaded from 26.15 to
+# 27.3333 (3.92 and 4.10 GHz) at fb edge 100. The seed was
+# picked from 200 tried in Icarus, so that every modulus comes at least
+# twice in the 200 judged cycles.
+MASH_HZ = 4.1e9
+MASH_CYCLES = 200
+FIRST_WORD = (26 << 20) + 157286
+SECOND_WORD = (27 << 20) + 349525
+SWITCH_EDGE = 100
+DITHER_SEED = 950281
+MASH_MODULI = tuple(range(23, 32))
+RESET_MODULUS = 26
+LOGIC_DELAY_S = 1e-9
+RELEASE_S = 3e-9
+# P is checked 1.5 ns after the fb edge that changed it and 50 ps before
+# the edge at which the divider takes it.
+WORD_SETTLED_S = 1.5e-9
+WORD_TAKEN_S = 50e-12
+CHUNK_CYCLES = 25
+# d_cosim lowers ngspice's truncation tolerance to 1, so the run sets it
+# back to its default of 7 and keeps accuracy by the step. At ss, 4.1 GHz
+# and a 0.4 V clock, 12 steps a cycle gave the counts of 50 steps over 21
+# divider cycles, 6 of them miscounted, with fb edges within 8.3 ps, in
+# 59 s rather than 171 s (schematic, trtol 7 in both).
+MASH_STEPS_PER_CYCLE = 12
 
 
 class BenchFailure(Exception):
@@ -114,7 +152,7 @@ class Setup:
         missing = [cell for cell in REQUIRED_CELLS if cell not in self.cells]
         if missing:
             raise BenchFailure(f"netlist {self.netlist} lacks {', '.join(missing)}")
-        self.has_bias = "bias" in self.cells
+        self.drive = None
 
     def includes(self, with_divider=False):
         lines = [f".include {self.header}", f".include {self.netlist}"]
@@ -125,24 +163,23 @@ class Setup:
         return "\n".join(lines)
 
     def bias(self):
-        # The bias block is used when the netlist has it, its other outputs
-        # loaded by the diodes they see in the loop.
-        if self.has_bias:
-            return """Xbias vsup 0 vsup 0 icp ivco idiv iobuf vmid vvar bias
+        # other outputs loaded by the diodes they see in the loop
+        return """Xbias vsup 0 vsup 0 icp ivco idiv iobuf vmid vvar bias
 XMcp  icp   icp   0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 XMvco ivco  ivco  0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 XMob  iobuf iobuf 0 0 sg13_lv_nmos w=2u l=0.3u ng=1 m=1
 Vib   idiv  ib    0"""
-        return f"Iib vsup ibs {IB_A}\nVib ibs ib 0"
 
     def tank(self, freq):
-        high = self.vdd
-        return f"""Vtp sp 0 dc {high} sin({high} {TANK_AMPLITUDE_V} {freq} 0 0 0)
-Vtn sn 0 dc {high} sin({high} {TANK_AMPLITUDE_V} {freq} 0 0 180)
-Rtp sp inp {SOURCE_OHM}
-Rtn sn inn {SOURCE_OHM}
-Ctp inp 0 10f
-Ctn inn 0 10f"""
+        if self.drive is None:
+            raise BenchFailure("the tank's swing has not been measured")
+        amplitude, common = self.drive
+        return f"""Vtp sp 0 dc {common:.6g} sin({common:.6g} {amplitude:.6g} {freq} 0 0 0)
+Vtn sn 0 dc {common:.6g} sin({common:.6g} {amplitude:.6g} {freq} 0 0 180)
+Rtp sp inp {TANK_SOURCE_OHM}
+Rtn sn inn {TANK_SOURCE_OHM}
+Ctp inp 0 {WIRE_F:.3g}
+Ctn inn 0 {WIRE_F:.3g}"""
 
 
 def simulate(setup, deck, name):
@@ -380,6 +417,9 @@ def highest_correct(check, low, high):
     are run only when the steps leave them in doubt: the low end when every
     step fails, the high end when every step passes. The result is the grid
     point that checking both ends first would give, in two runs fewer.
+    A band of failures above a passing frequency is found only where a step
+    lands in it. At tt the first two cells miscount modulus 5 at 4.4 and
+    4.7 GHz and pass at 5.5 GHz (schematic, 0.502 V clock).
     """
     passed = failed = False
     for _ in range(BISECTIONS):
@@ -396,33 +436,94 @@ def highest_correct(check, low, high):
 
 
 # ------------------------------------------------------------------
+# Oscillator
+# ------------------------------------------------------------------
+
+def tank_drive(time, tankp, tankn, settle_s):
+    """Amplitude of each tank side and their common mode, after settle_s."""
+    time = np.asarray(time, dtype=float)
+    late = time >= settle_s
+    if np.count_nonzero(late) < 10:
+        raise BenchFailure(f"tank record ends before {settle_s:.3g} s")
+    tankp = np.asarray(tankp, dtype=float)[late]
+    tankn = np.asarray(tankn, dtype=float)[late]
+    differential = tankp - tankn
+    edges = measure.crossing_times(time[late], differential, 0.0, "rise")
+    if edges.size < 5:
+        raise BenchFailure(f"tank gives {edges.size} rising crossings after {settle_s:.3g} s")
+    amplitude = 0.25 * (differential.max() - differential.min())
+    common = float(np.mean(0.5 * (tankp + tankn)))
+    return float(amplitude), common
+
+
+def vmid_deck(setup):
+    return f"""* vtune forced to vmid by the filter
+{setup.includes()}
+Vsup vsup 0 {setup.vdd}
+{setup.bias()}
+Xlf vsup 0 cpout vtune vsup 0 vmid lf
+Cwt vtune 0 {WIRE_F:.3g}
+.control
+op
+print v(vtune)
+quit
+.endc
+.end
+"""
+
+
+def read_vmid(text):
+    match = re.search(r"^\s*v\(vtune\)\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+    if not match:
+        raise BenchFailure("no v(vtune) in the vmid run's output")
+    value = float(match.group(1))
+    if not 0.1 < value < 1.1:
+        raise BenchFailure(f"vmid of {value:.4g} V is outside 0.1 to 1.1 V")
+    return value
+
+
+def vmid_voltage(setup):
+    deck_file = setup.workdir / "vmid.cir"
+    deck_file.write_text(vmid_deck(setup))
+    result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=setup.workdir,
+                            capture_output=True, text=True)
+    (setup.workdir / "vmid.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchFailure(f"ngspice failed on {deck_file} (exit {result.returncode})")
+    return read_vmid(result.stdout)
+
+
+def oscillator_point(setup, band, vtune):
+    try:
+        return osc.run_point(band, vtune, setup.header, setup.netlist, setup.workdir)
+    except osc.BenchFailure as exc:
+        raise BenchFailure(f"oscillator band {band} at {vtune:.3f} V: {exc}") from None
+
+
+def measure_drive(setup):
+    point = oscillator_point(setup, DRIVE_BAND, DRIVE_VTUNE)
+    try:
+        time, v = measure.read_wrdata(point["data_file"], ["v(tankp)", "v(tankn)"])
+    except ValueError as exc:
+        raise BenchFailure(str(exc)) from None
+    return tank_drive(time, v["v(tankp)"], v["v(tankn)"], osc.SETTLE_S)
+
+
+def band_search_top(setup):
+    return oscillator_point(setup, TOP_BAND, vmid_voltage(setup))["frequency_hz"]
+
+
+# ------------------------------------------------------------------
 # Whole divider
 # ------------------------------------------------------------------
 
-COUNTER = """* modulus counter clocked by fb, as the modulator would be
-Vrst rsts 0 pwl(0 0 1n 0 1.05n {vdd})
-Rrst rsts rstb 1k
-XF0 p0 q0n fb q0n rstb vsup 0 sg13g2_dfrbp_1
-XF1 p1 q1n fb d1  rstb vsup 0 sg13g2_dfrbp_1
-XF2 p2 q2n fb d2  rstb vsup 0 sg13g2_dfrbp_1
-XF3 p3 q3n fb d3  rstb vsup 0 sg13g2_dfrbp_1
-XG1 d1 p1 p0 vsup 0 sg13g2_xor2_1
-XA2 c2 p1 p0 vsup 0 sg13g2_and2_1
-XG2 d2 p2 c2 vsup 0 sg13g2_xor2_1
-XA3 c3 p2 p1 p0 vsup 0 sg13g2_and3_1
-XG3 d3 p3 c3 vsup 0 sg13g2_xor2_1"""
-
-
-def divider_deck(setup, freq, stop, name, counter, steps=STEPS_PER_CYCLE):
-    if counter:
-        program = COUNTER.format(vdd=setup.vdd)
-    else:
-        bits = DELAY_MODULUS - 16
-        program = "\n".join(f"Vp{k} p{k}s 0 {setup.vdd * ((bits >> k) & 1)}\nRp{k} p{k}s p{k} 1k"
-                            for k in range(4))
+def divider_deck(setup, freq, stop, name, steps=STEPS_PER_CYCLE):
+    bits = DELAY_MODULUS - 16
+    program = "\n".join(f"Vp{k} p{k}s 0 {setup.vdd * ((bits >> k) & 1)}\nRp{k} p{k}s p{k} 1k"
+                        for k in range(4))
     period = 1 / freq
-    vectors = ["v(inp)", "v(inn)", "v(fb)", "v(p0)", "v(p1)", "v(p2)", "v(p3)",
-               "v(xdiv.fo1)", "v(xdiv.fo2)", "v(xdiv.fo3)", "v(xdiv.mod3)", "i(Vdd)", "i(Vib)"]
+    vectors = ["v(inp)", "v(inn)", "v(fb)", "v(xdiv.fo1)", "v(xdiv.fo2)", "v(xdiv.fo3)",
+               "v(xdiv.mod3)", "i(Vdd)", "i(Vib)"]
     return f"""* whole divider at {freq / 1e9:.3f} GHz
 {setup.includes(with_divider=True)}
 Vdd  vdd  0 {setup.vdd}
@@ -435,44 +536,10 @@ Cfb  fb 0 20f
 {transient(period, stop, vectors, name, steps)}"""
 
 
-def moduli_sweep(setup):
-    """Whole divider under a counter: every modulus 16 to 31 once."""
-    period = 1 / SWEEP_HZ
-    stop = (sum(SWEEP_MODULI) + SWEEP_LEAD * max(SWEEP_MODULI)) * period
-    time, v = simulate(setup, divider_deck(setup, SWEEP_HZ, stop, "sweep", True, SWEEP_STEPS_PER_CYCLE), "sweep")
-    right, wrong = sweep_counts(time, v, setup.vdd)
-    missing = set(SWEEP_MODULI) - right - wrong
-    if (right or wrong) and missing:
-        raise BenchFailure(f"the sweep record ends before moduli {sorted(missing)} are counted")
-    return len(right), len(wrong)
-
-
-def sweep_counts(time, v, vdd):
-    """Moduli that the divider counted right in every counted period, and those it miscounted."""
-    clock_edges = measure.crossing_times(time, v["v(inp)"] - v["v(inn)"], 0.0, "rise")
-    fb_edges = measure.crossing_times(time, v["v(fb)"], vdd / 2, "rise")
-    fb_edges = fb_edges[fb_edges > START_S][1:]
-    if fb_edges.size < 3:
-        return set(), set()
-    clock_period = float(np.mean(np.diff(clock_edges)))
-    fb_edges = fb_edges[fb_edges <= clock_edges[-1]]
-    counts = np.rint(np.diff(fb_edges) / clock_period).astype(int)
-    right = set()
-    wrong = set()
-
-    # The divider takes P on the rising edge of fb and uses it for the
-    # following cycle, so each count is held against the previous word.
-    for k in range(1, counts.size):
-        sample = np.searchsorted(time, 0.5 * (fb_edges[k - 1] + fb_edges[k]))
-        bits = sum(int(v[f"v(p{b})"][sample] > vdd / 2) << b for b in range(4))
-        (right if counts[k] == 16 + bits else wrong).add(16 + bits)
-    return right - wrong, wrong
-
-
 def delay_and_power(setup):
     period = 1 / DELAY_HZ
     stop = (WARM_PERIODS + 4) * DELAY_MODULUS * period
-    time, v = simulate(setup, divider_deck(setup, DELAY_HZ, stop, "delay", False), "delay")
+    time, v = simulate(setup, divider_deck(setup, DELAY_HZ, stop, "delay"), "delay")
     level = setup.vdd / 2
     clock_edges = measure.crossing_times(time, v["v(inp)"] - v["v(inn)"], 0.0, "rise")
     stages = [clock_edges] + [measure.crossing_times(time, v[f"v(xdiv.fo{k})"], level, "rise")
@@ -505,28 +572,281 @@ def delay_and_power(setup):
 
 
 # ------------------------------------------------------------------
+# Modulator
+# ------------------------------------------------------------------
+
+def modulator_source():
+    return f"""`timescale 1ns/1ps
+// div_mash.sv  mash21 clocked by fb, word loaded once
+module div_mash (
+    input  logic [1:0] din,
+    output logic [3:0] dout
+);
+    logic               fb;
+    logic               rstn;
+    logic [7:0]         edges;
+    logic               range_error;
+    logic signed [23:0] mash_err;
+
+    assign {{fb, rstn}} = din;
+
+    always_ff @(posedge fb or negedge rstn)
+        if (!rstn)
+            edges <= '0;
+        else if (edges != 8'hff)
+            edges <= edges + 8'd1;
+
+    mash21 #(
+        .LFSR_SEED  (23'd{DITHER_SEED}),
+        .RESET_WORD (25'd{FIRST_WORD})
+    ) modulator (
+        .clk         (fb),
+        .rst_n       (rstn),
+        .fall_rst_n  (rstn),
+        .word_new    (25'd{SECOND_WORD}),
+        .word_load   (edges == 8'd{SWITCH_EDGE}),
+        .dither_next (1'b1),
+        .hold        (1'b0),
+        .step_on     (1'b0),
+        .step_frac   (21'sd0),
+        .p           (dout),
+        .range_error (range_error),
+        .mash_err    (mash_err)
+    );
+endmodule
+"""
+
+
+def words_source(count):
+    return f"""`timescale 1ns/1ps
+module div_mash_words;
+    logic       fb = 1'b0;
+    logic       rstn = 1'b1;
+    logic [3:0] p;
+
+    div_mash modulator (.din({{fb, rstn}}), .dout(p));
+
+    initial begin
+        #1 rstn = 1'b0;
+        #1 rstn = 1'b1;
+        repeat ({count}) begin
+            #3 fb = 1'b1;
+            #1 $display("word %0d", p);
+            #2 fb = 1'b0;
+        end
+        $finish;
+    end
+endmodule
+"""
+
+
+def compile_verilog(workdir, top, sources, image):
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(image)] + [str(path) for path in sources]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not image.is_file():
+        raise BenchFailure(f"iverilog failed on {top}: {result.stderr.strip()[:2000]}")
+    return image
+
+
+def read_words(text, count):
+    """P after each fb edge, from the Icarus run's 'word N' lines."""
+    words = []
+    for line in text.splitlines():
+        if not line.startswith("word"):
+            continue
+        match = re.fullmatch(r"word (\d+)", line.strip())
+        if not match or int(match.group(1)) > 15:
+            raise BenchFailure(f"unreadable modulator output line '{line.strip()}'")
+        words.append(int(match.group(1)))
+    if len(words) != count:
+        raise BenchFailure(f"modulator gave {len(words)} words, {count} expected")
+    return words
+
+
+def modulator(workdir):
+    """Icarus image of the modulator and its words after each fb edge."""
+    source = workdir / "div_mash.sv"
+    source.write_text(modulator_source())
+    image = compile_verilog(workdir, "div_mash", [source, MODULATOR_SOURCE], workdir / "div_mash.vvp")
+
+    count = MASH_CYCLES + 2
+    bench = workdir / "div_mash_words.sv"
+    bench.write_text(words_source(count))
+    words_image = compile_verilog(workdir, "div_mash_words", [bench, source, MODULATOR_SOURCE],
+                                  workdir / "div_mash_words.vvp")
+    result = subprocess.run(["vvp", "-n", str(words_image)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchFailure(f"vvp failed on {words_image}: {result.stderr.strip()[:2000]}")
+    words = read_words(result.stdout, count)
+    missing = sorted(set(MASH_MODULI) - {16 + word for word in words[:MASH_CYCLES]})
+    if missing:
+        raise BenchFailure(f"the modulator's first {MASH_CYCLES} words miss moduli {missing}")
+    return image, words
+
+
+def mash_deck(setup, freq, image, stop):
+    step = 1 / freq / MASH_STEPS_PER_CYCLE
+    loads = "\n".join(f"Xbp{k} p{k}i p{k} vsup 0 sg13g2_buf_1\nCwp{k} p{k}i 0 {WIRE_F:.3g}"
+                      for k in range(4))
+    return f"""* whole divider under the modulator at {freq / 1e9:.4f} GHz
+{setup.includes(with_divider=True)}
+Vdd  vdd  0 {setup.vdd}
+Vsup vsup 0 {setup.vdd}
+{setup.bias()}
+{setup.tank(freq)}
+Xdiv vdd 0 inp inn p0i p1i p2i p3i ib fbi divider
+
+* fb as the macro carries it: wire, the pfd's flip-flop and the fb buffer
+Cwfb fbi 0 {WIRE_F:.3g}
+Xpfd pfdq pfdqn fbi vsup vsup vsup 0 sg13g2_dfrbp_1
+Xbfb fb fbi vsup 0 sg13g2_buf_2
+
+* modulator
+Vrst rsts 0 pwl(0 0 {RELEASE_S:.4g} 0 {RELEASE_S + 50e-12:.4g} {setup.vdd})
+Rrst rsts rstn 1k
+aadc [fb rstn] [fb_d rstn_d] adc
+.model adc adc_bridge(in_low={setup.vdd / 2} in_high={setup.vdd / 2} rise_delay=1p fall_delay=1p)
+alogic [fb_d rstn_d] [p3_d p2_d p1_d p0_d] logic
+.model logic d_cosim(simulation="ivlng" sim_args=["{image}"] delay={LOGIC_DELAY_S:.4g})
+adac [p3_d p2_d p1_d p0_d] [p3 p2 p1 p0] dac
+.model dac dac_bridge(out_low=0 out_high={setup.vdd} out_undef=0 t_rise=20p t_fall=20p)
+
+* P buffers of the macro
+{loads}
+
+.option method=trap xtrtol=7
+.tran {step:.4g} {stop:.9g} 0 {step:.4g}
+.end
+"""
+
+
+def word_at(time, bits, vdd, at):
+    index = min(int(np.searchsorted(time, at)), len(time) - 1)
+    return sum(int(bits[k][index] > vdd / 2) << k for k in range(4))
+
+
+def modulus_errors(time, clock, fb, bits, vdd, release, words, cycles):
+    """Divider cycles judged and those miscounted, each against the word that set it.
+
+    words[j] is the modulator's P after fb edge j, counted from the first
+    edge after release. It reaches the divider about 1 ns later, is taken
+    at edge j+1 and sets the cycle from edge j+1 to edge j+2. A cycle is
+    wrong when its clock edges or its rounded length differ from 16 plus
+    that word, or when P at the divider was not that word from 1.5 ns
+    after edge j to 50 ps before edge j+1.
+    """
+    time = np.asarray(time, dtype=float)
+    clock_edges = measure.crossing_times(time, clock, 0.0, "rise")
+    fb_edges = measure.crossing_times(time, fb, vdd / 2, "rise")
+    fb_edges = fb_edges[fb_edges > release]
+    if clock_edges.size < 3:
+        return 0, 0
+    clock_period = float(np.mean(np.diff(clock_edges)))
+    judged = errors = 0
+    for j in range(min(cycles, len(words))):
+        if j + 2 >= fb_edges.size or fb_edges[j + 2] > clock_edges[-1]:
+            break
+        start, end = fb_edges[j + 1], fb_edges[j + 2]
+        expected = 16 + words[j]
+        counted = int(measure.cycle_counts(clock_edges, [start, end])[0])
+        rounded = int(np.rint((end - start) / clock_period))
+        settled = word_at(time, bits, vdd, fb_edges[j] + WORD_SETTLED_S)
+        taken = word_at(time, bits, vdd, start - WORD_TAKEN_S)
+        judged += 1
+        if not (counted == rounded == expected and settled == taken == words[j]):
+            errors += 1
+    return judged, errors
+
+
+def mash_stop(freq, words, cycles):
+    """Run length: release, room for the first edge and the reset word's cycle, the judged cycles."""
+    lengths = RESET_MODULUS + 2 * max(MASH_MODULI) + sum(16 + word for word in words[:cycles])
+    return RELEASE_S + (lengths + 4) / freq
+
+
+def mash_run(setup, freq, image, words, name):
+    """Errors and cycles judged at freq, ended at the first error."""
+    stop = mash_stop(freq, words, MASH_CYCLES)
+    chunk = CHUNK_CYCLES * (16 + float(np.mean(words))) / freq
+    stops = list(np.arange(RELEASE_S + chunk, stop, chunk)) + [stop]
+    deck_file = setup.workdir / f"{name}.cir"
+    log_file = setup.workdir / f"{name}.log"
+    data_file = setup.workdir / f"{name}.txt"
+    if data_file.exists():
+        data_file.unlink()
+    deck_file.write_text(mash_deck(setup, freq, image, stop))
+    vectors = ["v(inp)", "v(inn)", "v(fb)", "v(p0i)", "v(p1i)", "v(p2i)", "v(p3i)"]
+    with open(log_file, "w") as log:
+        process = subprocess.Popen(["ngspice", "-p", deck_file.name], cwd=setup.workdir,
+                                   stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+        try:
+            send(process, log, ["set wr_singlescale", "set wr_vecnames"], log_file)
+            for count, end in enumerate(stops, start=1):
+                commands = ["delete all"] if count > 1 else []
+                if count < len(stops):
+                    commands.append(f"stop when time > {end:.9g}")
+                commands.append("resume" if count > 1 else "run")
+                commands.append(f"wrdata {data_file.name} {' '.join(vectors)}")
+                send(process, log, commands, log_file)
+                try:
+                    time, v = measure.read_wrdata(data_file)
+                    if time[-1] < end * (1 - 1e-6):
+                        raise ValueError(f"record ends at {time[-1]:.6g} s, before {end:.6g} s")
+                    judged, errors = modulus_errors(
+                        time, v["v(inp)"] - v["v(inn)"], v["v(fb)"],
+                        [v[f"v(p{k}i)"] for k in range(4)], setup.vdd, RELEASE_S, words,
+                        MASH_CYCLES)
+                except (ValueError, KeyError) as exc:
+                    raise BenchFailure(f"{data_file}: {exc}") from None
+                if errors:
+                    return errors, judged
+            # a missing fb edge leaves its cycles unjudged, and each counts as an error
+            return MASH_CYCLES - judged, judged
+        finally:
+            finish(process)
+
+
+# ------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------
 
 def main():
     setup = Setup()
+    image, words = modulator(setup.workdir)
 
-    # The sweep and the slow TSPC run take the second slot while the cell
-    # searches and the delay run go through the first.
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        sweep = pool.submit(moduli_sweep, setup)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        top = pool.submit(band_search_top, setup)
+        setup.drive = measure_drive(setup)
+        top_hz = top.result()
+        print(f"drive_amplitude_v = {setup.drive[0]:.4f}", flush=True)
+        print(f"drive_common_v = {setup.drive[1]:.4f}", flush=True)
+        print(f"band_search_top_ghz = {top_hz / 1e9:.4f}", flush=True)
+
+        # The modulator runs take both slots first, as the longest, and
+        # the searches follow in whichever frees first.
+        low = pool.submit(mash_run, setup, MASH_HZ, image, words, "mash_4g1")
+        high = pool.submit(mash_run, setup, top_hz, image, words, "mash_top")
+        chain = pool.submit(highest_correct, lambda f: chain_all_moduli(setup, f),
+                            CHAIN_LOW_HZ, CHAIN_HIGH_HZ)
+        tspc = pool.submit(highest_correct, lambda f: tspc_both_moduli(setup, f),
+                           TSPC_LOW_HZ, TSPC_HIGH_HZ)
         slow = pool.submit(tspc_both_moduli, setup, TSPC_SLOW_HZ, "tspc_slow", SLOW_STEP_HZ)
-        fmax = highest_correct(lambda f: chain_all_moduli(setup, f), CHAIN_LOW_HZ, CHAIN_HIGH_HZ)
-        print(f"fmax_ghz = {fmax / 1e9:.3f}", flush=True)
-        fmax_tspc = highest_correct(lambda f: tspc_both_moduli(setup, f), TSPC_LOW_HZ, TSPC_HIGH_HZ)
-        print(f"fmax_tspc_ghz = {fmax_tspc / 1e9:.3f}", flush=True)
-        delay, power = delay_and_power(setup)
-        print(f"delay_ps = {delay * 1e12:.1f}", flush=True)
-        print(f"power_mw = {power * 1e3:.3f}", flush=True)
+        delay = pool.submit(delay_and_power, setup)
+
+        print(f"fmax_ghz = {chain.result() / 1e9:.3f}", flush=True)
+        print(f"fmax_tspc_ghz = {tspc.result() / 1e9:.3f}", flush=True)
         print(f"tspc_slow_ok = {int(slow.result())}", flush=True)
-        right, wrong = sweep.result()
-    print(f"moduli_ok = {right}", flush=True)
-    print(f"moduli_wrong = {wrong}", flush=True)
+        delay_s, power_w = delay.result()
+        print(f"delay_ps = {delay_s * 1e12:.1f}", flush=True)
+        print(f"power_mw = {power_w * 1e3:.3f}", flush=True)
+        errors_low, judged_low = low.result()
+        errors_high, judged_high = high.result()
+    print(f"mash_errors_4g1 = {errors_low}", flush=True)
+    print(f"mash_cycles_4g1 = {judged_low}", flush=True)
+    print(f"mash_errors_top = {errors_high}", flush=True)
+    print(f"mash_cycles_top = {judged_high}", flush=True)
+    print(f"mash_errors = {errors_low + errors_high}", flush=True)
 
 
 if __name__ == "__main__":

@@ -285,8 +285,11 @@ def test_stepped_run_ends_at_the_first_miscount(tmp_path, monkeypatch, odd, stop
 # Bisection
 # ------------------------------------------------------------------
 
+GRID = 8e9 / 2**div.BISECTIONS
+
+
 @pytest.mark.parametrize("threshold, expected", [
-    (3.1e9, 3.0e9), (3.0e9, 3.0e9), (9.9e9, 9.75e9), (2.2e9, 2.0e9),
+    (3.1e9, 3.0e9), (3.0e9, 3.0e9), (9.95e9, 10e9 - GRID), (2.2e9, 2.0e9 + GRID),
     (1.9e9, 0.0), (10.0e9, 10.0e9), (6.3e9, 6.25e9),
 ])
 def test_highest_correct_finds_the_last_passing_step(threshold, expected):
@@ -297,10 +300,10 @@ def test_highest_correct_finds_the_last_passing_step(threshold, expected):
         return freq <= threshold
 
     assert div.highest_correct(check, 2e9, 10e9) == pytest.approx(expected)
-    ends = {0.0: 1, 2.0e9: 1, 9.75e9: 1, 10.0e9: 1}.get(expected, 0)
+    ends = {0.0: 1, 2.0e9: 1, 10e9 - GRID: 1, 10.0e9: 1}.get(expected, 0)
     assert len(calls) == div.BISECTIONS + ends
     assert (2e9 in calls) == (expected <= 2e9)
-    assert (10e9 in calls) == (expected >= 9.75e9)
+    assert (10e9 in calls) == (expected >= 10e9 - GRID)
 
 
 def both_ends_first(check, low, high):
@@ -322,65 +325,285 @@ def test_highest_correct_matches_checking_both_ends_first(threshold):
     assert div.highest_correct(check, 2e9, 10e9) == both_ends_first(check, 2e9, 10e9)
 
 
+def test_chain_grid_holds_the_speed_limit():
+    steps = (div.CHAIN_HIGH_HZ - div.CHAIN_LOW_HZ) / 2**div.BISECTIONS
+    assert (4.7e9 - div.CHAIN_LOW_HZ) / steps == pytest.approx(16)
+    assert steps <= 0.25e9
+
+
 # ------------------------------------------------------------------
-# Moduli sweep
+# Clock from the oscillator
 # ------------------------------------------------------------------
 
-def sweep_record(moduli, odd=None):
-    """Sine clock, fb and P bits under a counter: period k after the first
-    fb edge spans odd[k] clock cycles, or moduli[k], and the word on P
-    during it is the next period's, as the divider takes P on fb."""
+def tank_record(amplitude, common, freq=4e9, stop=10e-9, harmonic=0.0):
+    time = np.arange(0.0, stop, 1 / freq / 50)
+    phase = 2 * np.pi * freq * time
+    even = harmonic * np.cos(2 * phase)
+    return time, common + amplitude * np.sin(phase) + even, common - amplitude * np.sin(phase) + even
+
+
+@pytest.mark.parametrize("amplitude, common", [(0.434, 0.962), (0.2, 1.0), (0.6, 0.9)])
+def test_tank_drive_reads_each_side_and_the_common_mode(amplitude, common):
+    found = div.tank_drive(*tank_record(amplitude, common, harmonic=0.05), settle_s=6e-9)
+    assert found[0] == pytest.approx(amplitude, rel=2e-3)
+    assert found[1] == pytest.approx(common, abs=1e-3)
+
+
+def test_tank_drive_takes_the_differential_swing_only():
+    time, tankp, tankn = tank_record(0.4, 1.0)
+    assert div.tank_drive(time, tankp, tankn, 6e-9)[0] == pytest.approx(0.4, rel=2e-3)
+    assert div.tank_drive(time, tankp, np.full_like(time, 1.0), 6e-9)[0] == pytest.approx(0.2, rel=2e-3)
+
+
+def test_tank_drive_ignores_the_start_up():
+    time, tankp, tankn = tank_record(0.4, 1.0)
+    tankp[time < 5e-9] += 0.5
+    assert div.tank_drive(time, tankp, tankn, 6e-9)[0] == pytest.approx(0.4, rel=2e-3)
+
+
+def test_tank_that_ends_early_or_stops_fails():
+    time, tankp, tankn = tank_record(0.4, 1.0, stop=6.05e-9)
+    with pytest.raises(div.BenchFailure, match="ends before"):
+        div.tank_drive(time, tankp, tankn, 6.1e-9)
+    time, tankp, tankn = tank_record(0.4, 1.0)
+    with pytest.raises(div.BenchFailure, match="rising crossings"):
+        div.tank_drive(time, np.full_like(time, 1.0), np.full_like(time, 1.0), 6e-9)
+
+
+def test_tank_source_needs_a_measured_drive(tmp_path):
+    setup = FakeSetup(tmp_path)
+    setup.drive = None
+    with pytest.raises(div.BenchFailure, match="not been measured"):
+        div.Setup.tank(setup, 4e9)
+    setup.drive = (0.434, 0.962)
+    lines = div.Setup.tank(setup, 4e9).splitlines()
+    assert lines[0].split()[3:7] == ["dc", "0.962", "sin(0.962", "0.434"]
+    assert lines[1].endswith(" 180)") and lines[2].split()[-1] == "25"
+
+
+OP_OUTPUT = """Circuit: * vtune forced to vmid by the filter
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+v(vtune) = 6.006230e-01
+"""
+
+
+def test_vmid_is_read_from_the_operating_point():
+    assert div.read_vmid(OP_OUTPUT) == pytest.approx(0.600623)
+
+
+@pytest.mark.parametrize("text, message", [
+    (OP_OUTPUT.replace("6.006230e-01", "6.00x230e-01"), "no v"),
+    (OP_OUTPUT.splitlines()[0], "no v"),
+    (OP_OUTPUT.replace("6.006230e-01", "1.2e+00"), "outside"),
+    (OP_OUTPUT.replace("6.006230e-01", "0.0e+00"), "outside"),
+])
+def test_garbled_or_missing_vmid_fails(text, message):
+    with pytest.raises(div.BenchFailure, match=message):
+        div.read_vmid(text)
+
+
+# ------------------------------------------------------------------
+# Modulator words
+# ------------------------------------------------------------------
+
+def test_words_are_read_in_order():
+    assert div.read_words("VCD info\nword 10\nword 7\nword 15\n", 3) == [10, 7, 15]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("word 10\nword 7\n", "2 words, 3 expected"),
+    ("word 10\nword 7\nword 16\n", "unreadable"),
+    ("word 10\nword x\nword 7\n", "unreadable"),
+    ("word 10\nword 7\nword 9\nword 9\n", "4 words, 3 expected"),
+])
+def test_truncated_or_garbled_words_fail(text, message):
+    with pytest.raises(div.BenchFailure, match=message):
+        div.read_words(text, 3)
+
+
+@pytest.fixture(scope="module")
+def modulator_words(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    return div.modulator(tmp_path_factory.mktemp("mash"))[1]
+
+
+def test_modulator_words_average_to_both_loaded_words(modulator_words):
+    moduli = 16 + np.array(modulator_words)
+    first = div.FIRST_WORD / 2**20
+    second = div.SECOND_WORD / 2**20
+    assert first == pytest.approx(26.15, abs=1e-5) and second == pytest.approx(27.3333, abs=1e-4)
+
+    # the running sum of modulus less word stays within a few cycles
+    switch = div.SWITCH_EDGE + 2
+    assert abs(np.sum(moduli[:switch]) - switch * first) < 4
+    assert abs(np.sum(moduli[switch:]) - (moduli.size - switch) * second) < 4
+    assert moduli[0] == div.RESET_MODULUS
+
+
+def test_modulator_words_cover_every_modulus(modulator_words):
+    moduli = 16 + np.array(modulator_words[:div.MASH_CYCLES])
+    assert set(moduli) == set(div.MASH_MODULI)
+    assert min(np.count_nonzero(moduli == modulus) for modulus in div.MASH_MODULI) >= 2
+
+
+def test_modulator_words_that_miss_a_modulus_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(div, "SECOND_WORD", div.FIRST_WORD)
+    with pytest.raises(div.BenchFailure, match="miss moduli"):
+        div.modulator(tmp_path)
+
+
+# ------------------------------------------------------------------
+# Modulator run
+# ------------------------------------------------------------------
+
+MASH_FREQ = 4.1e9
+WORDS = [10, 10, 11, 9, 12, 8, 11, 11, 8, 13, 7, 13, 9, 12, 15, 7, 10, 11, 14, 9,
+         10, 8, 12, 11, 13, 7, 9, 10, 12, 11, 10, 10]
+CYCLES = 28
+
+
+def mash_record(words=WORDS, odd=None, late_s=1.1e-9, stop_edges=None, early=False, clock_scale=1.0):
+    """Sine clock, fb and P at the divider. The cycle from fb edge j+1 to
+    j+2 spans 16 + words[j] clock cycles, or odd[j]; early moves every
+    length one cycle ahead, as if P set the cycle it arrives in. P follows
+    each counted fb edge after late_s, and fb stops after edge stop_edges."""
     odd = odd or {}
-    period = 1 / div.SWEEP_HZ
-    lengths = [odd.get(k, modulus) for k, modulus in enumerate(moduli)]
-    edges = div.START_S + 0.3 * period + period * np.concatenate(([0], np.cumsum(lengths)))
-    time = np.arange(0.0, edges[-1] + 2 * period, period / 50)
+    period = 1 / MASH_FREQ
+    lengths = [div.RESET_MODULUS] + [odd.get(j, 16 + word) for j, word in enumerate(words)]
+    if early:
+        lengths = [16 + word for word in words]
+    edges = div.RELEASE_S + 2.3 * period + period * np.concatenate(([0], np.cumsum(lengths)))
+    stop = max(edges[-1], div.mash_stop(MASH_FREQ, words, CYCLES)) + 2 * period
+    if stop_edges is not None:
+        edges = edges[:stop_edges]
+    edges = np.concatenate(([div.RELEASE_S - 1.5e-9], edges))
+    time = np.arange(0.0, stop, period / 40)
     since = np.searchsorted(edges, time, side="right") - 1
-    v = {"v(inp)": 0.2 * np.sin(2 * np.pi * div.SWEEP_HZ * time),
-         "v(fb)": np.where((since >= 0) & (time - edges[np.maximum(since, 0)] < 1.5 * period), VDD, 0.0)}
-    v["v(inn)"] = -v["v(inp)"]
-    words = np.array([moduli[min(max(k + 1, 0), len(moduli) - 1)] - 16 for k in since])
-    for bit in range(4):
-        v[f"v(p{bit})"] = VDD * ((words >> bit) & 1)
-    return time, v
+    fb = np.where((since >= 0) & (time - edges[np.maximum(since, 0)] < 1.5 * period), VDD, 0.0)
+    counted = edges[1:]
+    applied = np.searchsorted(counted + late_s, time, side="right") - 1
+    word = np.where(applied >= 0, np.array(words + [0])[np.clip(applied, 0, len(words))],
+                    div.RESET_MODULUS - 16)
+    bits = [VDD * ((word >> k) & 1) for k in range(4)]
+    clock = 0.2 * np.sin(2 * np.pi * MASH_FREQ * clock_scale * time)
+    return time, clock, fb, bits
 
 
-# the first two periods after START_S are never judged
-EVERY_MODULUS = [16, 17] + list(range(18, 32)) + [16, 17, 18]
+def judge_mash(record, words=WORDS, cycles=CYCLES):
+    time, clock, fb, bits = record
+    return div.modulus_errors(time, clock, fb, bits, VDD, div.RELEASE_S, words, cycles)
 
 
-def test_sweep_counts_every_modulus_right():
-    right, wrong = div.sweep_counts(*sweep_record(EVERY_MODULUS), VDD)
-    assert right == set(range(16, 32)) and wrong == set()
+def test_right_counts_under_the_modulator_pass():
+    assert judge_mash(mash_record()) == (CYCLES, 0)
 
 
-@pytest.mark.parametrize("index, length", [(5, 22), (5, 20), (16, 15), (18, 19)])
-def test_sweep_counts_a_period_a_cycle_off_as_wrong(index, length):
-    right, wrong = div.sweep_counts(*sweep_record(EVERY_MODULUS, {index: length}), VDD)
-    assert wrong == {EVERY_MODULUS[index]}
-    assert right == set(range(16, 32)) - wrong
+@pytest.mark.parametrize("cycle", [0, 7, CYCLES - 1])
+@pytest.mark.parametrize("change", [+1, -1])
+def test_a_cycle_one_off_is_one_error(cycle, change):
+    assert judge_mash(mash_record(odd={cycle: 16 + WORDS[cycle] + change})) == (CYCLES, 1)
 
 
-@pytest.mark.parametrize("first, second", [(None, 19), (19, None)])
-def test_sweep_modulus_wrong_once_of_twice_is_wrong(first, second):
-    odd = {k: length for k, length in ((2, first), (18, second)) if length}
-    right, wrong = div.sweep_counts(*sweep_record(EVERY_MODULUS, odd), VDD)
-    assert wrong == {18} and 18 not in right
+def test_a_slip_of_two_cycles_counts_both():
+    odd = {9: 16 + WORDS[9] + 1, 10: 16 + WORDS[10] - 1}
+    assert judge_mash(mash_record(odd=odd)) == (CYCLES, 2)
 
 
-def test_sweep_that_misses_a_modulus_fails(monkeypatch):
-    record = sweep_record(EVERY_MODULUS[:-3])
-    monkeypatch.setattr(div, "divider_deck", lambda *args: "* deck\n")
-    monkeypatch.setattr(div, "simulate", lambda setup, deck, name: record)
-    with pytest.raises(div.BenchFailure, match=r"\[16, 17\]"):
-        div.moduli_sweep(FakeSetup(Path(".")))
+def test_words_one_cycle_early_fail():
+    changes = sum(1 for before, after in zip(WORDS[:CYCLES], WORDS[1:CYCLES + 1]) if before != after)
+    judged, errors = judge_mash(mash_record(early=True))
+    assert judged == CYCLES and errors >= changes - 1 > 10
 
 
-def test_sweep_of_every_modulus_gives_its_figures(monkeypatch):
-    record = sweep_record(EVERY_MODULUS, {6: 23})
-    monkeypatch.setattr(div, "divider_deck", lambda *args: "* deck\n")
-    monkeypatch.setattr(div, "simulate", lambda setup, deck, name: record)
-    assert div.moduli_sweep(FakeSetup(Path("."))) == (15, 1)
+def test_words_that_arrive_late_fail():
+    assert judge_mash(mash_record(late_s=1.1e-9)) == (CYCLES, 0)
+    judged, errors = judge_mash(mash_record(late_s=2.0e-9))
+    assert judged == CYCLES and errors > 10
+
+
+def test_clock_at_twice_the_rate_fails_every_cycle():
+    assert judge_mash(mash_record(clock_scale=2.0)) == (CYCLES, CYCLES)
+
+
+def test_fb_that_stops_leaves_cycles_unjudged():
+    assert judge_mash(mash_record(stop_edges=12)) == (10, 0)
+
+
+def test_fb_edge_before_release_is_not_counted():
+    time, clock, fb, bits = mash_record()
+    assert fb[np.searchsorted(time, div.RELEASE_S - 1.4e-9)] == VDD
+    assert judge_mash((time, clock, fb, bits)) == (CYCLES, 0)
+
+
+def test_mash_stop_leaves_room_for_every_judged_cycle():
+    period = 1 / MASH_FREQ
+    stop = div.mash_stop(MASH_FREQ, WORDS, CYCLES)
+    last = div.RELEASE_S + period * (2 * 31 + div.RESET_MODULUS + sum(16 + w for w in WORDS[:CYCLES]))
+    assert last < stop < last + 10 * period
+
+
+def write_mash(path, record, stop):
+    time, clock, fb, bits = record
+    rows = np.column_stack([time, VDD + clock, VDD - clock, fb] + bits)
+    rows = rows[:np.searchsorted(time, stop) + 1]
+    names = " time v(inp) v(inn) v(fb) v(p0i) v(p1i) v(p2i) v(p3i)"
+    path.write_text("\n".join([names] + [" ".join(f"{x:.9e}" for x in row) for row in rows]) + "\n")
+
+
+def fake_mash(tmp_path, monkeypatch, record, sent, truncate=None, garble=False):
+    def send(process, log, commands, log_file):
+        sent.append(commands)
+        stop = next((float(c.split()[-1]) for c in commands if c.startswith("stop when")), None)
+        if any(c.startswith("wrdata") for c in commands):
+            end = stop if stop is not None else record[0][-1]
+            write_mash(tmp_path / "mash.txt", record, min(end, truncate or end))
+            if garble:
+                text = (tmp_path / "mash.txt").read_text().splitlines()
+                text[40] = text[40].replace("e", "x", 1)
+                (tmp_path / "mash.txt").write_text("\n".join(text) + "\n")
+
+    monkeypatch.setattr(div.subprocess, "Popen", lambda *args, **kwargs: FakeProcess())
+    monkeypatch.setattr(div, "send", send)
+    monkeypatch.setattr(div, "mash_deck", lambda *args: "* deck\n")
+    monkeypatch.setattr(div, "MASH_CYCLES", CYCLES)
+    monkeypatch.setattr(div, "CHUNK_CYCLES", 8)
+
+
+def mash_run(tmp_path):
+    return div.mash_run(FakeSetup(tmp_path), MASH_FREQ, Path("image.vvp"), WORDS, "mash")
+
+
+def test_mash_run_counts_every_cycle(tmp_path, monkeypatch):
+    sent = []
+    fake_mash(tmp_path, monkeypatch, mash_record(), sent)
+    assert mash_run(tmp_path) == (0, CYCLES)
+    assert sent[1][-2] == "run" and all(commands[-2] == "resume" for commands in sent[2:])
+    assert len(sent) >= 4 and not any(c.startswith("stop when") for c in sent[-1])
+
+
+def test_mash_run_ends_at_the_first_error(tmp_path, monkeypatch):
+    sent = []
+    fake_mash(tmp_path, monkeypatch, mash_record(odd={3: 16 + WORDS[3] + 1}), sent)
+    errors, judged = mash_run(tmp_path)
+    assert errors == 1 and judged < CYCLES
+    assert len(sent) == 2
+
+
+def test_mash_run_counts_missing_fb_edges_as_errors(tmp_path, monkeypatch):
+    sent = []
+    fake_mash(tmp_path, monkeypatch, mash_record(stop_edges=12), sent)
+    assert mash_run(tmp_path) == (CYCLES - 10, 10)
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"truncate": 60e-9}, "record ends"),
+    ({"garble": True}, "non-numeric"),
+])
+def test_mash_run_with_a_bad_record_fails(tmp_path, monkeypatch, options, message):
+    fake_mash(tmp_path, monkeypatch, mash_record(), [], **options)
+    with pytest.raises(div.BenchFailure, match=message):
+        mash_run(tmp_path)
 
 
 # ------------------------------------------------------------------
@@ -416,7 +639,17 @@ def test_tspc_run_steps_as_at_its_step_clock_at_most(tmp_path, monkeypatch, freq
     assert tran_step(decks[0]) == pytest.approx(step, rel=1e-3)
 
 
-def test_sweep_steps_coarser_than_the_delay_run(tmp_path, monkeypatch):
+@pytest.mark.parametrize("freq", [4.1e9, 4.35e9])
+def test_mash_deck_steps_and_delays_as_compared(tmp_path, freq):
+    deck = div.mash_deck(DeckSetup(tmp_path), freq, Path("div_mash.vvp"), 1.2e-6)
+    assert tran_step(deck) == pytest.approx(1 / freq / div.MASH_STEPS_PER_CYCLE, rel=1e-3)
+    assert div.MASH_STEPS_PER_CYCLE == 12
+    assert "xtrtol=7" in deck and "delay=1e-09" in deck
+    assert 'd_cosim(simulation="ivlng" sim_args=["div_mash.vvp"]' in deck
+    assert all(f"Xbp{k} p{k}i p{k} vsup 0 sg13g2_buf_1" in deck for k in range(4))
+
+
+def test_delay_run_steps_at_fifty_a_cycle(tmp_path, monkeypatch):
     decks = {}
 
     def simulate(setup, deck, name):
@@ -424,10 +657,6 @@ def test_sweep_steps_coarser_than_the_delay_run(tmp_path, monkeypatch):
         raise div.BenchFailure("stop here")
 
     monkeypatch.setattr(div, "simulate", simulate)
-    for run in (div.moduli_sweep, div.delay_and_power):
-        with pytest.raises(div.BenchFailure):
-            run(DeckSetup(tmp_path))
-    assert tran_step(decks["sweep"]) == pytest.approx(1 / div.SWEEP_HZ / div.SWEEP_STEPS_PER_CYCLE, rel=1e-3)
+    with pytest.raises(div.BenchFailure):
+        div.delay_and_power(DeckSetup(tmp_path))
     assert tran_step(decks["delay"]) == pytest.approx(1 / div.DELAY_HZ / 50, rel=1e-3)
-    assert div.SWEEP_STEPS_PER_CYCLE == 25
-    assert float(decks["sweep"].split(".tran")[1].split()[1]) == pytest.approx(469 / div.SWEEP_HZ, rel=1e-5)
