@@ -765,7 +765,11 @@ def mash_stop(freq, words, cycles):
 
 
 def mash_run(setup, freq, image, words, name):
-    """Errors and cycles judged at freq, ended at the first error."""
+    """Errors and cycles judged at freq.
+
+    The run is judged every CHUNK_CYCLES cycles and ends after the chunk
+    that holds the first error, so the errors are those of that chunk.
+    """
     stop = mash_stop(freq, words, MASH_CYCLES)
     chunk = CHUNK_CYCLES * (16 + float(np.mean(words))) / freq
     stops = list(np.arange(RELEASE_S + chunk, stop, chunk)) + [stop]
