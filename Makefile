@@ -13,7 +13,7 @@ NETLISTS    := $(patsubst blocks/%.sch,blocks/%.spice,$(SCHEMATICS))
 VA          := $(wildcard model/*.va)
 OSDI        := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
 
-.PHONY: all deps netlists osdi demo test pytest signoff flow clean
+.PHONY: all deps netlists osdi demo test pytest signoff flow layout clean
 
 all: netlists osdi
 
@@ -46,6 +46,29 @@ demo: deps all
 # ----------------------------------------------------------------------
 flow:
 	bash flow/run_flow.sh build/flow
+
+# ----------------------------------------------------------------------
+# drawn cells: every layout/*.tcl through Magic in batch
+# ----------------------------------------------------------------------
+MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE  ?= python3
+LAYOUTS     := $(wildcard layout/*.tcl)
+
+layout:
+	@mkdir -p build/layout
+	@set -e; for script in $(LAYOUTS); do \
+	    cell=$$(basename $$script .tcl); \
+	    rm -f build/layout/$$cell.gds; \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $$script </dev/null \
+	        >build/layout/$$cell.log 2>&1 || true; \
+	    if grep -q '^Error' build/layout/$$cell.log || [ ! -s build/layout/$$cell.gds ]; then \
+	        tail -n 20 build/layout/$$cell.log; echo "layout: $$script failed"; exit 1; \
+	    fi; \
+	    if [ -f layout/$${cell}_fix.py ]; then \
+	        $(PYTHON_EXE) layout/$${cell}_fix.py build/layout/$$cell.gds; \
+	    fi; \
+	    echo "layout: build/layout/$$cell.gds"; \
+	done
 
 # ----------------------------------------------------------------------
 # tests and sign-off
