@@ -8,11 +8,11 @@ set cell div23_tspc
 # ----------------------------------------------------------------------
 set pitch         510
 set left          800
-set rail          480
+set rail          800
 set nmos_tallest  2000
 set pmos_tallest  2000
 set track_count   7
-set nmos_top      [expr {800 + $nmos_tallest}]
+set nmos_top      [expr {$rail + 320 + $nmos_tallest}]
 
 # Stubs end at least 480 nm from their via so that every metal2 and metal4
 # stub meets the 0.144 um2 area rule without a pad.
@@ -434,12 +434,14 @@ foreach x [list 0 [expr {$right - 500}]] {
     rect psd    [expr {$x + 100}] 90 [expr {$x + 400}] $guard_top
     rect psc    [expr {$x + 170}] 160 [expr {$x + 330}] [expr {$guard_top - 70}]
 }
+set vss_tap  [expr {$rail / 2}]
+set vdd_tap  [expr {$vdd_bottom + $rail / 2}]
 rect metal1 0 0 $right $rail
-rect psd    100 90 [expr {$right - 100}] 390
-rect psc    170 160 [expr {$right - 170}] 320
+rect psd    100 [expr {$vss_tap - 150}] [expr {$right - 100}] [expr {$vss_tap + 150}]
+rect psc    170 [expr {$vss_tap - 80}] [expr {$right - 170}] [expr {$vss_tap + 80}]
 rect metal1 0 $vdd_bottom $right [expr {$vdd_bottom + $rail}]
-rect nsd    300 [expr {$vdd_bottom + 90}] [expr {$right - 300}] [expr {$vdd_bottom + 390}]
-rect nsc    370 [expr {$vdd_bottom + 160}] [expr {$right - 370}] [expr {$vdd_bottom + 320}]
+rect nsd    300 [expr {$vdd_tap - 150}] [expr {$right - 300}] [expr {$vdd_tap + 150}]
+rect nsc    370 [expr {$vdd_tap - 80}] [expr {$right - 370}] [expr {$vdd_tap + 80}]
 rect nwell  0 [expr {$pmos_bottom - 310}] $right $top
 
 # ----------------------------------------------------------------------
@@ -467,8 +469,12 @@ jumper    900    M51 1  M51 3
 jumper    900    M35a 1  M35b 0
 
 # ----------------------------------------------------------------------
-# channel tracks
+# channel tracks, 0 lowest
 # ----------------------------------------------------------------------
+# Where a pmos and an nmos gate of two nets share a column, the pmos gate's
+# net takes the higher track. modout needs two tracks because of it: its
+# pmos gate sits over mb in the clocked stacks and its nmos gate under mb
+# in the keeper stacks.
 net modout 0 {spine M57 1} {gate M7 0}
 net modout 2 {spine M57 1} {gate M2 0}
 net mb     1 {gate M57 0} {gate M57 1} {gate M58 0} {spine M53 0} {riser M54 1} \
