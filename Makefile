@@ -67,5 +67,6 @@ clean:
 # sweeps outside CI, with recorded results
 # ----------------------------------------------------------------------
 include model/runs.mk
+include model/channel_sweep.mk
 include benches/crossings.mk
 include benches/loop_whole.mk

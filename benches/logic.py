@@ -6,6 +6,7 @@
 # (tests/rtl/loop_standin.sv). The ngspice loop with d_cosim was not used,
 # because one start-up to lock (about 36 us at 4 GHz) takes far longer than
 # the few minutes a case may take on one core.
+import dataclasses
 import importlib.util
 import math
 import os
@@ -45,7 +46,18 @@ CASES = [
     ("false_lock", 1.0, 0, 0, None, ("+count_only",)),
     ("slip",       1.0, 0, 1, None, ()),
     ("cal_refuse", 1.0, 0, 0, None, ()),
+    ("cal_range",  0.25, 5, 0, None, ()),
+    ("cal_range",  0.4,  5, 0, None, ()),
+    ("cal_range",  2.4,  5, 0, None, ()),
+    ("cal_range",  3.0,  5, 0, None, ()),
+    ("cal_range",  4.0,  5, 0, None, ()),
 ]
+
+# Loop gains at and beyond the trim's range (N2) must end within 10 % of
+# the target bandwidth or with the trim-limit bit, and on the calibration
+# model's code and bit. The RTL's dither LFSR starts from DITHER_SEED.
+RANGE_TOLERANCE = 0.10
+DITHER_SEED     = 0x5A5A5A
 
 # Oscillator offsets in ppm for the two-sided window (pump cut as it starts)
 # and for a held lock (pump cut in lock). The window must refuse the 800 ppm
@@ -121,6 +133,39 @@ def parse_held(output):
     return None if not match else (int(match.group(1)) == 1, float(match.group(2)))
 
 
+def calibration_model(path=GENERATOR):
+    try:
+        spec = importlib.util.spec_from_file_location("cal_table", path)
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+    except Exception as error:
+        fail(f"the calibration model cannot be read from {path}: {error}")
+    return module
+
+
+def parse_range(output):
+    """Gain, divide ratio, word, trim and trim-limit bit of a cal_range case, None without a result."""
+    match = re.search(r"result cal_range gain (\S+) ratio (\S+) word (\d+) trim (\d+) ideal \d+ limit (\d)",
+                      output)
+    if not match:
+        return None
+    return (float(match.group(1)), float(match.group(2)), int(match.group(3)), int(match.group(4)),
+            match.group(5) == "1")
+
+
+def range_checks(model, gain, ratio, word, trim, limit):
+    """Failed checks of one cal_range case: bandwidth or bit, and the model's code and bit."""
+    loop = dataclasses.replace(model.tuned_loop(), n=ratio)
+    error = loop.closed_loop(gain, trim)[0] / model.BW_TARGET - 1
+    run = model.simulate_calibration(gain, DITHER_SEED - 1, frac=word / 2**model.FRAC_BITS, loop=loop)
+    failed = []
+    if not limit and abs(error) > RANGE_TOLERANCE:
+        failed.append(f"bandwidth {100 * error:+.1f} % without the trim-limit bit")
+    if (run["code"], run["at_limit"]) != (trim, limit):
+        failed.append(f"model ends on code {run['code']} bit {int(run['at_limit'])}, RTL on {trim} bit {int(limit)}")
+    return error, run, failed
+
+
 def simulate(image, arguments, folder):
     run = subprocess.run(["vvp", "-n", str(image)] + arguments, capture_output=True, text=True,
                          cwd=folder, timeout=900)
@@ -148,6 +193,7 @@ def main():
     runs += [("held_ppm", 1.0, 0, 1, None, (f"+offset={offset}",)) for offset in HELD_OFFSETS]
     window = []
     held = {}
+    model = calibration_model()
     for name, gain, seed, tolerance, word, extra in runs:
         arguments = [f"+case={name}", f"+gain={gain}", f"+seed={seed}", f"+tolerance={tolerance}",
                      f"+kv={kv}", f"+port={port}"] + loop + list(extra)
@@ -167,6 +213,19 @@ def main():
             fail(f"no summary from case {name}")
         checks += int(summary.group(1))
         failures += int(summary.group(2))
+        if name == "cal_range":
+            result = parse_range(output)
+            checks += 2
+            if result is None:
+                failures += 2
+                print(f"{label}: check FAIL no cal_range result")
+            else:
+                error, run, failed = range_checks(model, *result)
+                print(f"{label}: bandwidth {100 * error:+.1f} %, model code {run['code']} "
+                      f"bit {int(run['at_limit'])}")
+                failures += len(failed)
+                for line in failed:
+                    print(f"{label}: check FAIL {line}")
         # A sweep point without its result is a failed check, and its figure stays unmade.
         if name in ("lock_ppm", "held_ppm"):
             offset = float(extra[0].split("=")[1])

@@ -1031,6 +1031,24 @@ def calibration_draws(corner, count=DRAW_COUNT, seed=DRAW_SEED):
     return draws, summary
 
 
+def channel_subset(corner):
+    """The search model on the fixed channel subset of the corner's plant, and its summary."""
+    sys.path.insert(0, str(MODEL))
+    try:
+        import cal_table
+
+        draws = cal_table.channel_subset(draw_plant(corner))
+        summary = cal_table.draw_summary(draws)
+    except ModelFailure:
+        raise
+    except Exception as exc:
+        raise ModelFailure(f"channel subset failed: {type(exc).__name__}: {exc}") from None
+    for draw in draws:
+        _positive("bw_hz", draw["bw_hz"])
+        _positive("peaking_db", draw["peaking_db"], allow_zero=True)
+    return draws, summary
+
+
 def plant_calibrations(corner, draws):
     """The search model on the corner's own plant (loop gain 1, its passives) at each draw's channel and seed."""
     sys.path.insert(0, str(MODEL))
@@ -1397,6 +1415,15 @@ def describe_draws(summary, corner_name):
           f"highest peaking {summary['max_peaking_db']:.3f} dB")
 
 
+def describe_subset(summary, corner_name):
+    print(f"# model, corner {corner_name}: fixed channel subset, {summary['count']} calibrations of the search on "
+          "this corner's plant (the band near 135/256 of N1 and channels near 0, 1/4, 1/2, 3/4 and 1)")
+    print(f"# subset outside 5 %: {summary['outside_5pct']}, outside 10 %: {summary['outside_10pct']}, "
+          f"ending with the trim-limit bit: {summary['at_limit']}, worst at N {summary['worst_n']:.6f}, "
+          f"loop gain {summary['worst_design_gain']:g} of the design, passives {summary['worst_passives']}, "
+          f"code {summary['worst_code']}, highest peaking {summary['max_peaking_db']:.3f} dB")
+
+
 def describe_run(result, corner_name, draw):
     lock = "none" if result["lock_s"] is None else f"{result['lock_s'] * 1e6:.2f} us"
     flag = "none" if result["flag_s"] is None else f"{result['flag_s'] * 1e6:.2f} us"
@@ -1481,12 +1508,14 @@ def main():
 
                 # draws while the pfd and force runs finish
                 draws, summary = timed(times, "draws", calibration_draws, corner)
+                subset, subset_summary = timed(times, "channel subset", channel_subset, corner)
                 corner.update(**jobs["pfd"].result(), **jobs["force"].result())
                 corner["times_s"] = times
                 corner["sources"] = dict(SOURCES)
                 times["blocks"] = max(jobs["ends"]) - began
                 describe(corner, corner_name)
                 describe_draws(summary, corner_name)
+                describe_subset(subset_summary, corner_name)
                 # The behavioural runs and the noise budget have the corner's own
                 # plant, so their model codes come from the search at loop gain 1
                 # with the corner's passives, at the picked draws' channels.
@@ -1523,6 +1552,9 @@ def main():
     judged = draws + chosen + [nominal] + results
     print(f"bw_mhz = {worst_bandwidth([r['bw_hz'] for r in judged]) / 1e6:.4f}")
     print(f"peaking_db = {max(r['peaking_db'] for r in judged):.3f}")
+    print("# channel_worst_pct: bandwidth error of the fixed channel subset's worst calibration, in percent "
+          "of 1.5 MHz (model)")
+    print(f"channel_worst_pct = {subset_summary['worst_error_pct']:.2f}")
     print("# jitter_ps is the noise budget's estimate from device .noise and simulated "
           "sensitivities at this corner, not from the behavioural runs")
     print("# jitter shares (ps): " + ", ".join(

@@ -51,15 +51,27 @@ PASSIVE_SPREADS = (("corner", None), ("low", 0.9), ("high", 1.1))
 STEP         = 0.125               # fraction added at the modulator input
 M_CYCLES     = 24                  # REF cycles the step is held
 
-# Pulses overlap, so the table holds the periodic steady state with the
-# tails of earlier pulses.
-PERIOD       = 128                 # REF cycles from one pulse to the next
+# Pulses overlap, so the table holds the steady state with the tails of
+# earlier pulses.
+PERIOD       = 128                 # REF cycles of the longest pulse gap
 WINDOW       = 15                  # reads either side of the centre
 
-# The window is centred READ_OFFSET cycles after the zero crossing. There
-# the loop with R and C both 10 % off balances close to the gain that gives
-# BW_TARGET, while the crossing itself balances about 5 % of bandwidth away.
-READ_OFFSET  = 10
+# Each gap is PERIOD less GAPS[pulse] cycles. With one fixed gap, a channel
+# near k/256 (its stepped fraction on the same grid) gives a MASH pattern
+# that repeats every two pulses, so every trial reads the same few
+# quantisation phases. The signs then stop depending on the loop gain over
+# several codes, and the search stops anywhere in that dead band (N1). The
+# shortened gaps move each trial to other phases of any such pattern.
+GAP_BITS     = 3
+GAP_SEED     = 0x5B
+
+# The window is centred READ_OFFSET cycles after the zero crossing. Further
+# out, the late reads see the response of a loop with more than about 1.5
+# times the gain fall below the table, so their evidence turns over, and on
+# channels whose MASH phase barely moves they can hold the search on a high
+# code. Nearer the crossing, R and C 10 % high balance further above
+# BW_TARGET (about +2 % of bandwidth at 6 cycles in the channel sweep).
+READ_OFFSET  = 6
 WARMUP       = 3                   # pulses before the first read
 FRAC_BITS    = 20
 ERR_BITS     = 16                  # fractional bits of mash_err and table
@@ -72,16 +84,33 @@ TRIM_MAX     = 31
 # by one each time the score changes sign, up to SHIFT_MAX, so the search
 # keeps its pace while the scores agree and averages once it hovers. It
 # never falls below SCHEDULE, a floor by trial, so the last trials average
-# even when the scores never alternate.
+# even when the scores never alternate. A score under TURN_MIN in size
+# neither counts as a turn nor sets the sign a turn is judged against,
+# because near k/256 a small score of the wrong sign can come every second
+# trial, and counting those turns slowed the search to a stop far from
+# its code.
 EST_BITS     = 4
 SHIFT_MAX    = 3
-SCHEDULE     = (0,) * 10 + (1,) * 4 + (2,) * 6
+TURN_MIN     = 2
+AVERAGE      = 4
+SCHEDULE     = (0,) * 8 + (1,) * 4 + (2,) * 4 + (3,) * 4
 TRIALS       = len(SCHEDULE)
 
+# After the search one more trial runs PROBE_CODES below the end code (at 0
+# when that is lower) and reads only the first half of the window, whose
+# evidence keeps its sign up to eight times the loop gain. Its score must
+# not say that the loop gain is too high there, or the trim-limit bit is
+# raised. Far above the trim's range the late reads see the response fall
+# below the table, the scores turn over, and the search can end on a
+# false balance (N2).
+PROBE_CODES  = 8
+PULSES       = WARMUP + TRIALS + 1
+
 # Last read plus the four-stage read pipeline of bw_cal must end before the
-# trial's update, which starts UPDATE_LEAD cycles before the period ends.
+# trial's update, which starts UPDATE_LEAD cycles before the period ends,
+# also in the shortest gap.
 PIPELINE     = 4
-UPDATE_LEAD  = 7
+UPDATE_LEAD  = 10
 
 # The plant below moves the edge that closes a step's own REF period and
 # is read at the next edge. The hardware is three REF cycles later: the
@@ -100,8 +129,38 @@ FOLD_PULSES    = 300
 FOLD_SEED      = 11
 
 VTUNE_BUDGET = 0.1                 # V, lock offset 0.2 V inside 0.3 to 0.9 V
-SETTLE_CYCLES = 200                # MASH running before the first pulse
+# MASH cycles from the release of its hold (band search over) until the
+# first pulse enters it two cycles after the start of bw_cal, as counted
+# in Icarus, so a draw sees the dither of the RTL started from its seed.
+SETTLE_CYCLES = 763
 CYCLE_LIMIT  = 20000
+
+# dither LFSR of mash21, x^23 + x^18 + 1
+LFSR_BITS    = 23
+LFSR_TAPS    = (22, 17)
+
+
+def gap_sequence(seed=GAP_SEED, pulses=PULSES, bits=GAP_BITS):
+    """Cycles each gap is shortened by, 1 to 2^bits from a 7-bit LFSR, and 0 for the first pulse."""
+    state = seed
+    gaps = [0]
+    for _ in range(1, pulses):
+        value = 0
+        for _ in range(bits):
+            bit = ((state >> 6) ^ (state >> 5)) & 1
+            state = ((state << 1) | bit) & 0x7F
+            value = (value << 1) | bit
+        gaps.append(value + 1)
+    return tuple(gaps)
+
+
+GAPS    = gap_sequence()
+GAP_MAX = 1 << GAP_BITS
+
+
+def lfsr_seed(seed):
+    """LFSR seed of mash21 for a dither seed, never zero."""
+    return int(seed) % ((1 << LFSR_BITS) - 1) + 1
 
 
 def design_pump(unit=ICP_UNIT):
@@ -266,27 +325,67 @@ class Plant:
         return error
 
 
+class PlantBatch:
+    """Plant of many draws at once, one lane each, with the same steps as Plant."""
+
+    def __init__(self, loops, gains):
+        plants = [Plant(loop, gain) for loop, gain in zip(loops, gains)]
+        if not plants:
+            raise ValueError("no plant to run")
+        self.ad = np.stack([plant.ad for plant in plants])
+        self.state = np.zeros((len(plants), 5))
+        self.divided = np.zeros(len(plants))
+        self.charge = np.array([plant.charge for plant in plants])
+        self.pump = np.array([loop.pump for loop in loops], dtype=float)
+        self.lanes = np.arange(len(plants))
+
+    def phase_error(self):
+        return self.state[:, 4] - self.divided
+
+    def vtune(self):
+        return self.state[:, 2]
+
+    def cycle(self, modulus_offset, code):
+        error = self.state[:, 4] - self.divided
+        self.state[:, 1] -= self.pump[self.lanes, code] * error * self.charge
+        self.state = np.einsum("bij,bj->bi", self.ad, self.state)
+        self.divided += modulus_offset
+        return error
+
+
 class Mash21:
-    """MASH 2-1 with 20-bit words and LSB dither in the first stage."""
+    """MASH 2-1 with 20-bit words and the LSB dither of mash21's LFSR.
+
+    One lane per seed. mash21 holds its LFSR at the seed until the hold is
+    released and takes the seed's bit 0 as the first cycle's dither, then
+    the feedback bit of the register before each shift. With a single
+    seed, next returns a plain int.
+    """
 
     def __init__(self, seed):
-        self.rng = np.random.default_rng(seed)
-        self.full = 1 << FRAC_BITS
-        self.e1 = [0, 0]
-        self.acc2 = 0
-        self.y2 = [0, 0]
+        self.single = np.ndim(seed) == 0
+        seeds = np.atleast_1d(np.asarray(seed, dtype=np.int64))
+        self.lfsr = seeds % ((1 << LFSR_BITS) - 1) + 1
+        self.dither = self.lfsr & 1
+        self.e1 = np.zeros((2, len(seeds)), dtype=np.int64)
+        self.acc2 = np.zeros(len(seeds), dtype=np.int64)
+        self.y2 = np.zeros((2, len(seeds)), dtype=np.int64)
 
     def next(self, word):
-        v = word + int(self.rng.integers(0, 2)) + 2 * self.e1[0] - self.e1[1]
+        high, low = LFSR_TAPS
+        bit = self.dither
+        self.dither = ((self.lfsr >> high) ^ (self.lfsr >> low)) & 1
+        self.lfsr = ((self.lfsr << 1) | self.dither) & ((1 << LFSR_BITS) - 1)
+        v = np.asarray(word, dtype=np.int64) + bit + 2 * self.e1[0] - self.e1[1]
         y1 = v >> FRAC_BITS
         e1 = v - (y1 << FRAC_BITS)
-        self.e1 = [e1, self.e1[0]]
-        self.acc2 += e1
+        self.e1 = np.stack((e1, self.e1[0]))
+        self.acc2 = self.acc2 + e1
         y2 = self.acc2 >> FRAC_BITS
         self.acc2 -= y2 << FRAC_BITS
         y = y1 + y2 - 2 * self.y2[0] + self.y2[1]
-        self.y2 = [y2, self.y2[0]]
-        return y
+        self.y2 = np.stack((y2, self.y2[0]))
+        return int(y[0]) if self.single else y
 
 
 # ----------------------------------------------------------------------
@@ -344,27 +443,28 @@ def folded_levels(loop, first, count):
     """Levels whose predicted sign matches the noisy loop's sign rate.
 
     Channels above half a fraction step down, so their phase error and
-    MASH error are mirrored onto the positive step before pooling.
+    MASH error are mirrored onto the positive step before pooling. The
+    pulses follow the calibration's gaps.
     """
+    words = (FOLD_FRACTIONS * (1 << FRAC_BITS)).astype(np.int64)
+    mirror = np.where(words >> (FRAC_BITS - 1), -1, 1)
+    step = int(STEP * (1 << FRAC_BITS))
+    plant = PlantBatch([loop] * len(words), [1.0] * len(words))
+    mash = Mash21(np.full(len(words), FOLD_SEED))
+    code = np.full(len(words), TRIM_MID)
+    quantisation = np.zeros(len(words), dtype=np.int64)
     errors = [[] for _ in range(count)]
     signs = [[] for _ in range(count)]
-    step = int(STEP * (1 << FRAC_BITS))
-    for fraction in FOLD_FRACTIONS:
-        plant = Plant(loop)
-        mash = Mash21(FOLD_SEED)
-        word = int(fraction * (1 << FRAC_BITS))
-        mirror = -1 if word >> (FRAC_BITS - 1) else 1
-        quantisation = 0.0
-        for pulse in range(FOLD_PULSES):
-            for c in range(PERIOD):
-                stepped = word + (mirror * step if c < M_CYCLES else 0)
-                y = mash.next(stepped)
-                quantisation += y - stepped / (1 << FRAC_BITS)
-                plant.cycle(y - word / (1 << FRAC_BITS))
-                if pulse >= WARMUP and first <= c < first + count:
-                    level = round(quantisation * (1 << ERR_BITS)) / (1 << ERR_BITS)
-                    errors[c - first].append(mirror * level)
-                    signs[c - first].append(mirror * plant.phase_error() > 0)
+    for pulse in range(FOLD_PULSES):
+        for c in range(PERIOD - GAPS[pulse % PULSES]):
+            stepped = words + (mirror * step if c < M_CYCLES else 0)
+            y = mash.next(stepped)
+            quantisation += (y << FRAC_BITS) - stepped
+            plant.cycle(y - words / (1 << FRAC_BITS), code)
+            if pulse >= WARMUP and first <= c < first + count:
+                level = np.rint(quantisation / (1 << (FRAC_BITS - ERR_BITS))) / (1 << ERR_BITS)
+                errors[c - first].extend(mirror * level)
+                signs[c - first].extend(mirror * plant.phase_error() > 0)
     return [float(np.quantile(e, np.mean(s))) for e, s in zip(errors, signs)]
 
 
@@ -432,7 +532,7 @@ def overlap_bias(loop, phase_sorted=None):
 
 def calibration_cycles():
     """REF cycles from the start edge to done."""
-    return PERIOD * (WARMUP + TRIALS)
+    return PERIOD * PULSES - sum(GAPS)
 
 
 def figures(loop):
@@ -488,12 +588,16 @@ def write_table(path, loop=None):
 
     # register widths and read timing in bw_cal
     assert WARMUP <= 3 and 2 <= TRIALS <= 31 and max(SCHEDULE) <= SHIFT_MAX <= EST_BITS
-    assert M_CYCLES <= 63 and WINDOW <= 15 and PERIOD <= 256
+    assert M_CYCLES <= 63 and WINDOW <= 15 and PERIOD <= 256 and PULSES <= 31
     assert centre - WINDOW > M_CYCLES
-    assert centre + WINDOW + PIPELINE < PERIOD - UPDATE_LEAD
+    assert centre + WINDOW + PIPELINE + GAP_MAX < PERIOD - UPDATE_LEAD
     assert all(abs(value) < 1 << 23 for value in entries)
+    assert AVERAGE & (AVERAGE - 1) == 0 and AVERAGE <= TRIALS and 1 <= TURN_MIN < 64
+    assert all(1 <= gap <= GAP_MAX for gap in GAPS[1:]) and PROBE_CODES < TRIM_MID
 
     schedule = "".join(f"{shift:x}" for shift in reversed(SCHEDULE))
+    codes = [0] + [gap - 1 for gap in GAPS[1:]] + [0] * (32 - PULSES)
+    gaps = "".join(f"{code:o}" for code in reversed(codes))
     lines = [
         "// ----------------------------------------------------------------------",
         "// bw_cal_table.svh  Calibration table and search settings (generated)",
@@ -517,9 +621,17 @@ def write_table(path, loop=None):
         f"localparam int CAL_EST_BITS       = {EST_BITS};",
         f"localparam int CAL_SHIFT_MAX      = {SHIFT_MAX};",
         f"localparam int CAL_UPDATE_LEAD    = {UPDATE_LEAD};",
+        f"localparam int CAL_TURN_MIN       = {TURN_MIN};",
+        f"localparam int CAL_AVERAGE        = {AVERAGE};",
+        f"localparam int CAL_PROBE_CODES    = {PROBE_CODES};",
+        f"localparam int CAL_GAP_BITS       = {GAP_BITS};",
+        f"localparam int CAL_GAP_MAX        = {GAP_MAX};",
         "",
         "// lowest shift of the estimate's move, one hex digit a trial, trial 0 lowest",
         f"localparam logic [{4 * TRIALS - 1}:0] CAL_SCHEDULE = {4 * TRIALS}'h{schedule};",
+        "",
+        "// gap of each pulse, CAL_PERIOD - 1 less one octal digit, pulse 0 lowest",
+        f"localparam logic [{3 * 32 - 1}:0] CAL_GAPS = {3 * 32}'o{gaps};",
         "",
         "function automatic logic signed [23:0] cal_predicted(input logic [4:0] offset);",
         "  case (offset)",
@@ -540,71 +652,165 @@ def write_table(path, loop=None):
 # Bit-exact model of bw_cal
 # ----------------------------------------------------------------------
 class BwCalModel:
-    """Cycle-level copy of bw_cal's search, as seen at its ports."""
+    """Cycle-level copy of bw_cal's search, as seen at its ports, one lane per draw.
 
-    def __init__(self, table, tzc):
-        self.table = table
+    Every lane shares the timing, so only the scores and codes are arrays.
+    """
+
+    def __init__(self, table, tzc, negative):
+        self.table = np.asarray(table, dtype=np.int64)
         self.tzc = tzc
         self.window = WINDOW
         self.m_cycles = M_CYCLES
-        self.estimate = TRIM_MID << EST_BITS
-        self.code = TRIM_MID
+        self.negative = np.asarray(negative, dtype=bool)
+        lanes = len(self.negative)
+        self.estimate = np.full(lanes, TRIM_MID << EST_BITS, dtype=np.int64)
+        self.code = np.full(lanes, TRIM_MID, dtype=np.int64)
+        self.score = np.zeros(lanes, dtype=np.int64)
+        self.scores = []
+        self.gain_shift = np.zeros(lanes, dtype=np.int64)
+        self.last_sign = np.zeros(lanes, dtype=np.int64)
+        self.estimate_sum = np.zeros(lanes, dtype=np.int64)
+        self.pulse = 0
         self.trial = -WARMUP
         self.cycle = 0
-        self.score = 0
-        self.scores = []
-        self.gain_shift = 0
-        self.last_sign = 0
+        self.since = 0
+        self.probing = False
+        self.end_code = self.code
+        self.limit = np.zeros(lanes, dtype=bool)
+        self.probe_score = np.zeros(lanes, dtype=np.int64)
         self.done = False
-        self.at_limit = False
+        self.at_limit = np.zeros(lanes, dtype=bool)
 
-    def step_frac(self, frac):
-        if self.done or self.cycle >= self.m_cycles:
-            return 0
+    def step_frac(self):
+        if self.done or self.since >= self.m_cycles:
+            return np.zeros(len(self.negative), dtype=np.int64)
         magnitude = int(STEP * (1 << FRAC_BITS))
-        return -magnitude if frac >> (FRAC_BITS - 1) else magnitude
+        return np.where(self.negative, -magnitude, magnitude)
 
-    def clock(self, sign, mash_err, frac):
-        """One REF edge with the sample that closes period self.cycle."""
+    def clock(self, sign, mash_err):
+        """One REF edge with the sample that closes pulse cycle self.since."""
         if self.done:
             return
-        negative = frac >> (FRAC_BITS - 1)
-        offset = self.cycle - self.tzc + self.window
-        if self.trial >= 0 and 0 <= offset <= 2 * self.window:
-            predicted = -self.table[offset] if negative else self.table[offset]
-            expected = 1 if predicted - mash_err > 0 else 0
-            evidence = sign - expected
-            self.score += -evidence if negative else evidence
+        offset = self.since - self.tzc + self.window
+        last = self.window if self.probing else 2 * self.window
+        if self.trial >= 0 and 0 <= offset <= last:
+            predicted = np.where(self.negative, -self.table[offset], self.table[offset])
+            evidence = np.asarray(sign, dtype=np.int64) - (predicted - mash_err > 0)
+            self.score += np.where(self.negative, -evidence, evidence)
 
         self.cycle += 1
+        self.since += 1
         if self.cycle < PERIOD:
             return
-        self.cycle = 0
-        if self.trial >= 0:
+        self.pulse += 1
+        self.cycle = GAPS[self.pulse] if self.pulse < PULSES else 0
+        self.since = 0
+        if self.probing:
+            self._confirm()
+        elif self.trial >= 0:
             self._update()
         self.trial += 1
-        self.score = 0
+        self.score = np.zeros_like(self.score)
 
     def _update(self):
         # positive score: loop gain too high
         score = self.score
-        if score != 0:
-            if self.last_sign != 0 and (score > 0) != (self.last_sign > 0):
-                self.gain_shift = min(self.gain_shift + 1, SHIFT_MAX)
-            self.last_sign = 1 if score > 0 else -1
-        shift = max(self.gain_shift, SCHEDULE[self.trial])
+        strong = np.abs(score) >= TURN_MIN
+        turned = strong & (self.last_sign != 0) & ((score > 0) != (self.last_sign > 0))
+        self.gain_shift = np.where(turned, np.minimum(self.gain_shift + 1, SHIFT_MAX), self.gain_shift)
+        self.last_sign = np.where(strong, np.sign(score), self.last_sign)
+        shift = np.maximum(self.gain_shift, SCHEDULE[self.trial])
         move = (score << EST_BITS) >> shift
-        self.estimate = min(max(self.estimate - move, 0), TRIM_MAX << EST_BITS)
+        self.estimate = np.clip(self.estimate - move, 0, TRIM_MAX << EST_BITS)
         self.code = (self.estimate + (1 << (EST_BITS - 1))) >> EST_BITS
-        self.scores.append(score)
+        self.scores.append(score.copy())
+        if self.trial >= TRIALS - AVERAGE:
+            self.estimate_sum = self.estimate_sum + self.estimate
         if self.trial == TRIALS - 1:
-            self.done = True
-            self.at_limit = self.code in (0, TRIM_MAX)
+            self.probing = True
+            self.end_code = (self.estimate_sum + (AVERAGE << (EST_BITS - 1))) // (AVERAGE << EST_BITS)
+            self.limit = (self.end_code == 0) | (self.end_code == TRIM_MAX)
+            self.code = np.maximum(self.end_code - PROBE_CODES, 0)
+
+    def _confirm(self):
+        self.probe_score = self.score.copy()
+        confirmed = self.score <= 0
+        self.code = self.end_code
+        self.at_limit = self.limit | ~confirmed
+        self.done = True
+
+
+def simulate_batch(loops, gains, words, seeds, table=None, tzc=None, settle_cycles=SETTLE_CYCLES,
+                   record=False):
+    """Run bw_cal's search on many loops with MASH 2-1 noise, one lane per draw.
+
+    gains multiply Kv of each loop, so at code 16 they multiply Icp*Kv*R/N.
+    words are the 20-bit fractions and seeds the dither seeds. Returns the
+    arrays code, at_limit, probe_score and scores (trial by lane), the
+    cycles used and, with record set, per REF cycle Vtune and the trace that
+    tests replay into the RTL (step, trim, sign, mash_err), lane by lane.
+    """
+    if table is None:
+        tzc, table = design_table()
+    words = np.asarray(words, dtype=np.int64) & ((1 << FRAC_BITS) - 1)
+    plant = PlantBatch(loops, gains)
+    mash = Mash21(np.asarray(seeds, dtype=np.int64))
+    model = BwCalModel(table, tzc, words >> (FRAC_BITS - 1))
+    mean = words / (1 << FRAC_BITS)
+    quantisation = np.zeros(len(words), dtype=np.int64)
+    vtune = []
+    trace = []
+
+    def error_word():
+        return np.rint(quantisation / (1 << (FRAC_BITS - ERR_BITS))).astype(np.int64)
+
+    for _ in range(settle_cycles):
+        y = mash.next(words)
+        quantisation += (y << FRAC_BITS) - words
+        plant.cycle(y - mean, model.code)
+
+    # The plant takes the trim the logic held one cycle earlier and the
+    # step two cycles earlier, the second cycle being the divider's own
+    # register. The logic reads the resulting sign one cycle later.
+    held_step = plant_step = np.zeros(len(words), dtype=np.int64)
+    plant_code = model.code
+    sign = (plant.phase_error() > 0).astype(np.int64)
+    mash_err = error_word()
+    cycles = 0
+    while not model.done and cycles < CYCLE_LIMIT:
+        step = model.step_frac()
+        code = model.code
+        stepped = words + plant_step
+        y = mash.next(stepped)
+        quantisation += (y << FRAC_BITS) - stepped
+        plant.cycle(y - mean, plant_code)
+        model.clock(sign, mash_err)
+        cycles += 1
+        if record:
+            vtune.append(plant.vtune().copy())
+            trace.append((step, code, sign, mash_err))
+        sign = (plant.phase_error() > 0).astype(np.int64)
+        mash_err = error_word()
+        plant_step, held_step, plant_code = held_step, step, code
+    if not model.done:
+        raise RuntimeError(f"calibration did not finish in {CYCLE_LIMIT} cycles")
+    result = {
+        "code": model.code,
+        "at_limit": model.at_limit,
+        "probe_score": model.probe_score,
+        "scores": np.array(model.scores).T,
+        "cycles": cycles,
+    }
+    if record:
+        result["vtune"] = np.array(vtune).T
+        result["trace"] = trace
+    return result
 
 
 def simulate_calibration(gain_error, seed, frac=0.37, loop=None, table=None, tzc=None,
                          settle_cycles=SETTLE_CYCLES, record=False):
-    """Run bw_cal's search on the loop with MASH 2-1 noise.
+    """Run bw_cal's search on one loop with MASH 2-1 noise.
 
     gain_error multiplies Kv of the loop (the nominal tuned loop unless
     given), so at code 16 it multiplies Icp*Kv*R/N. Returns the final code,
@@ -613,61 +819,25 @@ def simulate_calibration(gain_error, seed, frac=0.37, loop=None, table=None, tzc
     replay into the RTL (step, trim, sign, mash_err).
     """
     loop = loop or tuned_loop()
-    if table is None:
-        tzc, table = design_table()
-    plant = Plant(loop, gain_error)
-    mash = Mash21(seed)
     word = int(round(frac * (1 << FRAC_BITS))) & ((1 << FRAC_BITS) - 1)
-    model = BwCalModel(table, tzc)
-    mean = word / (1 << FRAC_BITS)
-    quantisation = 0.0
-    vtune = []
-    trace = []
-
-    for _ in range(settle_cycles):
-        y = mash.next(word)
-        quantisation += y - mean
-        plant.cycle(y - mean, model.code)
-
-    # The plant takes the trim the logic held one cycle earlier and the
-    # step two cycles earlier, the second cycle being the divider's own
-    # register. The logic reads the resulting sign one cycle later.
-    plant_step, held_step, plant_code = 0, 0, model.code
-    sign = 1 if plant.phase_error() > 0 else 0
-    mash_err = int(round(quantisation * (1 << ERR_BITS)))
-    cycles = 0
-    while not model.done and cycles < CYCLE_LIMIT:
-        step = model.step_frac(word)
-        code = model.code
-        stepped = word + plant_step
-        y = mash.next(stepped)
-        quantisation += y - stepped / (1 << FRAC_BITS)
-        plant.cycle(y - mean, plant_code)
-        model.clock(sign, mash_err, word)
-        cycles += 1
-        if record:
-            vtune.append(plant.vtune())
-            trace.append((step, code, sign, mash_err))
-        sign = 1 if plant.phase_error() > 0 else 0
-        mash_err = int(round(quantisation * (1 << ERR_BITS)))
-        plant_step, held_step, plant_code = held_step, step, code
-    if not model.done:
-        raise RuntimeError(f"calibration did not finish in {CYCLE_LIMIT} cycles")
-
-    bandwidth = loop.closed_loop(gain_error, model.code)[0]
+    run = simulate_batch([loop], [gain_error], [word], [seed], table=table, tzc=tzc,
+                         settle_cycles=settle_cycles, record=record)
+    code = int(run["code"][0])
+    bandwidth = loop.closed_loop(gain_error, code)[0]
     ideal = min(range(32), key=lambda c: abs(gain_error * loop.pump[c] / loop.icp - 1))
     result = {
-        "code": model.code,
+        "code": code,
         "ideal": ideal,
-        "at_limit": model.at_limit,
+        "at_limit": bool(run["at_limit"][0]),
+        "probe_score": int(run["probe_score"][0]),
         "bandwidth_mhz": bandwidth / 1e6,
         "bandwidth_error": bandwidth / BW_TARGET - 1,
-        "cycles": cycles,
-        "scores": list(model.scores),
+        "cycles": run["cycles"],
+        "scores": [int(score) for score in run["scores"][0]],
     }
     if record:
-        result["vtune"] = np.array(vtune)
-        result["trace"] = trace
+        result["vtune"] = run["vtune"][0]
+        result["trace"] = [tuple(int(value[0]) for value in row) for row in run["trace"]]
         result["word"] = word
     return result
 
@@ -725,17 +895,19 @@ def _plant_loop(plant, n):
 def spread_plant(plant, spread):
     """The plant with its filter's R and C moved to spread times their design values.
 
-    The corner's plant already carries its own passive corner, so R and C
-    are rescaled from the fitted R and C1 against the drawn filter. The
-    port's rl is rppd like R. Its cl is mostly the cap_cmim coupling in
-    series with the larger varactor, so it moves with C. The pump's unit
-    current is a fixed voltage across rppd, so Icp moves against R.
+    spread is one factor for R and C, or a pair (R, C). The corner's plant
+    already carries its own passive corner, so R and C are rescaled from
+    the fitted R and C1 against the drawn filter. The port's rl is rppd
+    like R. Its cl is mostly the cap_cmim coupling in series with the
+    larger varactor, so it moves with C. The pump's unit current is a fixed
+    voltage across rppd, so Icp moves against R.
     """
     if spread is None:
         return dict(plant)
+    r_spread, c_spread = spread if isinstance(spread, tuple) else (spread, spread)
     design = Loop()
-    r_scale = spread * design.r / float(plant["r"])
-    c_scale = spread * design.c1 / float(plant["c1"])
+    r_scale = r_spread * design.r / float(plant["r"])
+    c_scale = c_spread * design.c1 / float(plant["c1"])
     moved = dict(plant)
     for key in RESISTORS:
         if key in moved:
@@ -771,17 +943,19 @@ def calibration_draws(plant, count, seed, gains=(GAIN_LOW, GAIN_HIGH), spreads=P
         _plant_loop(moved, N_NOMINAL)
     design = tuned_loop()
     rng = np.random.default_rng(seed)
-    draws = []
+    channels = []
+    design_gains = []
     for index in range(count):
         label, _ = spreads[index % len(spreads)]
         gain = float(rng.uniform(low, high))
         n = float(rng.uniform(N_LOW, N_HIGH))
         dither_seed = int(rng.integers(0, 1 << 31))
         word = int((n - math.floor(n)) * (1 << FRAC_BITS))
-        on_plant = gain / plant_gain(plant, n, design)
-        draw = calibrate_at(plants[label], math.floor(n), word, dither_seed, on_plant, label)
+        channels.append((label, math.floor(n), word, dither_seed, gain / plant_gain(plant, n, design)))
+        design_gains.append(gain)
+    draws = batch_draws(plants, channels)
+    for draw, gain in zip(draws, design_gains):
         draw["design_gain"] = gain
-        draws.append(draw)
     return draws
 
 
@@ -792,29 +966,91 @@ def plant_gain(plant, n, design=None):
     return loop.icp * loop.kv * loop.r / (design.icp * design.kv * design.r)
 
 
+def batch_draws(plants, channels, ideal=True):
+    """The search model on many channels at once.
+
+    plants maps a passives label to its plant, and each channel is
+    (label, integer, word, dither_seed, gain). Returns one draw a channel
+    with the bandwidth and peaking of the linear loop at its end code and,
+    with ideal set, the code whose bandwidth lies nearest BW_TARGET.
+    """
+    channels = list(channels)
+    if not channels:
+        raise ValueError("no channel to calibrate")
+    loops = [_plant_loop(plants[label], integer + word / (1 << FRAC_BITS))
+             for label, integer, word, _, _ in channels]
+    tzc, table = design_table()
+    run = simulate_batch(loops, [channel[4] for channel in channels], [channel[2] for channel in channels],
+                         [channel[3] for channel in channels], table=table, tzc=tzc)
+    draws = []
+    for k, (label, integer, word, dither_seed, gain) in enumerate(channels):
+        loop = loops[k]
+        code = int(run["code"][k])
+        bandwidth, peaking, _, _ = loop.closed_loop(gain, code)
+        draw = {
+            "n": integer + word / (1 << FRAC_BITS),
+            "frac": word / (1 << FRAC_BITS),
+            "step_sign": -1 if word >> (FRAC_BITS - 1) else 1,
+            "dither_seed": dither_seed,
+            "gain": gain,
+            "passives": label,
+            "code": code,
+            "at_limit": bool(run["at_limit"][k]),
+            "bw_hz": bandwidth,
+            "peaking_db": peaking,
+            "cycles": run["cycles"],
+        }
+        if ideal:
+            bandwidths = [loop.closed_loop(gain, c)[0] for c in range(32)]
+            draw["ideal_code"] = int(np.argmin(np.abs(np.array(bandwidths) - BW_TARGET)))
+        draws.append(draw)
+    return draws
+
+
 def calibrate_at(plant, integer, word, dither_seed, gain=1.0, passives="corner"):
     """One calibration of the search model on a plant at channel integer + word/2^20."""
-    n = integer + word / (1 << FRAC_BITS)
-    loop = _plant_loop(plant, n)
-    tzc, table = design_table()
-    run = simulate_calibration(gain, dither_seed, frac=word / (1 << FRAC_BITS), loop=loop,
-                               table=table, tzc=tzc)
-    bandwidths = [loop.closed_loop(gain, code)[0] for code in range(32)]
-    bandwidth, peaking, _, _ = loop.closed_loop(gain, run["code"])
-    return {
-        "n": n,
-        "frac": word / (1 << FRAC_BITS),
-        "step_sign": -1 if word >> (FRAC_BITS - 1) else 1,
-        "dither_seed": dither_seed,
-        "gain": gain,
-        "passives": passives,
-        "code": run["code"],
-        "ideal_code": int(np.argmin(np.abs(np.array(bandwidths) - BW_TARGET))),
-        "at_limit": run["at_limit"],
-        "bw_hz": bandwidth,
-        "peaking_db": peaking,
-        "cycles": run["cycles"],
-    }
+    return batch_draws({passives: plant}, [(passives, integer, word, dither_seed, gain)])[0]
+
+
+# ----------------------------------------------------------------------
+# Fixed channel subset for the model bench
+# ----------------------------------------------------------------------
+# The band near 135/256 of N1 at every passive case, its R-high C-low draw,
+# and channels near 0, 1/4, 1/2, 3/4 and 1, where the MASH phase moves
+# least from one trial to the next.
+SUBSET_BAND       = tuple(range(135 * 4096 - 76, 135 * 4096 + 25, 4))
+SUBSET_BAND_GAINS = (1.0, 1.5, 1.8)
+SUBSET_EDGES      = tuple((k * 4096 + offset) % (1 << FRAC_BITS)
+                          for k in (0, 1, 64, 127, 128, 192, 255) for offset in (-64, 0, 64))
+SUBSET_EDGE_GAINS = (0.6, 1.8)
+SUBSET_REVIEW     = (552904, 1.66, ("high_low", (1.1, 0.9)), 4)
+SUBSET_SEED       = 2031
+
+
+def channel_subset(plant):
+    """The search model on the fixed channel subset of a corner's plant.
+
+    The gains count against the design loop gain, as in calibration_draws.
+    """
+    design = tuned_loop()
+    word, review_gain, (review_label, review_spread), review_seeds = SUBSET_REVIEW
+    spreads = PASSIVE_SPREADS + ((review_label, review_spread),)
+    plants = {label: spread_plant(plant, spread) for label, spread in spreads}
+    rng = np.random.default_rng(SUBSET_SEED)
+    cases = [(label, band_word, gain) for gain in SUBSET_BAND_GAINS for label, _ in PASSIVE_SPREADS
+             for band_word in SUBSET_BAND]
+    cases += [(label, edge_word, gain) for gain in SUBSET_EDGE_GAINS for label, _ in PASSIVE_SPREADS
+              for edge_word in SUBSET_EDGES]
+    cases += [(review_label, word, review_gain)] * review_seeds
+    channels = []
+    for label, case_word, gain in cases:
+        n = N_LOW + case_word / (1 << FRAC_BITS)
+        channels.append((label, int(N_LOW), case_word, int(rng.integers(0, 1 << 31)),
+                         gain / plant_gain(plant, n, design)))
+    draws = batch_draws(plants, channels, ideal=False)
+    for draw, (_, _, gain) in zip(draws, cases):
+        draw["design_gain"] = gain
+    return draws
 
 
 def draw_summary(draws):

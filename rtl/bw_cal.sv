@@ -36,8 +36,6 @@ module bw_cal #(
   localparam logic [TRIM_BITS-1:0] CODE_MAX    = '1;
   localparam logic [EST_WIDTH-1:0] EST_MID     = EST_WIDTH'(CODE_MID) << CAL_EST_BITS;
   localparam logic [EST_WIDTH-1:0] EST_MAX     = EST_WIDTH'(CODE_MAX) << CAL_EST_BITS;
-  localparam logic [EST_WIDTH-1:0] EST_TOP     = EST_MAX - EST_WIDTH'(1 << (CAL_EST_BITS - 1));
-  localparam logic [EST_WIDTH-1:0] EST_BOTTOM  = EST_WIDTH'(1 << (CAL_EST_BITS - 1));
 
   localparam logic [7:0] CYCLE_TURN   = 8'(CAL_PERIOD - CAL_UPDATE_LEAD);
   localparam logic [7:0] CYCLE_GAIN   = 8'(CAL_PERIOD - CAL_UPDATE_LEAD + 1);
@@ -45,7 +43,13 @@ module bw_cal #(
   localparam logic [7:0] CYCLE_MOVE   = 8'(CAL_PERIOD - CAL_UPDATE_LEAD + 3);
   localparam logic [7:0] CYCLE_SUM    = 8'(CAL_PERIOD - CAL_UPDATE_LEAD + 4);
   localparam logic [7:0] CYCLE_CLAMP  = 8'(CAL_PERIOD - CAL_UPDATE_LEAD + 5);
+  localparam logic [7:0] CYCLE_TOTAL  = 8'(CAL_PERIOD - CAL_UPDATE_LEAD + 6);
+  localparam logic [7:0] CYCLE_ROUND  = 8'(CAL_PERIOD - CAL_UPDATE_LEAD + 7);
+  localparam logic [7:0] CYCLE_PROBE  = 8'(CAL_PERIOD - CAL_UPDATE_LEAD + 8);
   localparam logic [7:0] CYCLE_LAST   = 8'(CAL_PERIOD - 1);
+
+  localparam int SUM_BITS   = EST_WIDTH + $clog2(CAL_AVERAGE);
+  localparam int ROUND_BITS = CAL_EST_BITS + $clog2(CAL_AVERAGE);
 
   localparam logic signed [20:0] STEP_UP   = 21'(CAL_STEP_FRAC);
   localparam logic signed [20:0] STEP_DOWN = -21'(CAL_STEP_FRAC);
@@ -56,27 +60,36 @@ module bw_cal #(
   logic                  running;
   logic                  negative;
   logic [7:0]            cycle;
+  logic [4:0]            pulse;
   logic [1:0]            warmup;
   logic [4:0]            trial;
   logic                  last_trial;
+  logic                  probing;
   logic                  trial_end;
+  logic [7:0]            gap_start;
 
   // settings latched at start
   logic signed [9:0]     index_start;
   logic signed [9:0]     index_low;
   logic signed [9:0]     index_high;
-  logic [7:0]            step_last;
+  logic signed [9:0]     index_step_last;
   logic                  step_used;
   logic signed [20:0]    step_value;
 
   assign trial_end = running && (cycle == CYCLE_LAST);
+
+  // Each pulse after the first starts its count further on, so its gap is
+  // shorter by the table's pseudo-random 1 to 2^CAL_GAP_BITS cycles. A
+  // fixed gap lets a MASH pattern of twice its period (channels near k/256)
+  // show every trial the same quantisation phases (N1).
+  assign gap_start = 8'(CAL_GAPS[CAL_GAP_BITS * (pulse + 5'd1) +: CAL_GAP_BITS]) + 8'd1;
 
   // ----------------------------------------------------------------------
   // Read pipeline
   // ----------------------------------------------------------------------
   // Each read carries its own table entry down the pipeline, so the reads
   // line up with the table exactly as in one cycle and only the score
-  // arrives four cycles later.
+  // arrives four cycles later. index counts from the start of each pulse.
   logic signed [9:0]     index;
   logic                  in_window;
 
@@ -94,7 +107,9 @@ module bw_cal #(
 
   logic signed [7:0]     score;
 
-  assign in_window = running && (warmup == 2'd0) && (index >= index_low) && (index <= index_high);
+  // The probe trial reads only the first half of the window.
+  assign in_window = running && (warmup == 2'd0) && (index >= index_low)
+                  && (index <= (probing ? 10'(CAL_WINDOW) : index_high));
 
   // A positive step predicts table - mash_err > 0. A negative step predicts
   // -table - mash_err > 0, which is table + mash_err < 0.
@@ -137,6 +152,7 @@ module bw_cal #(
   logic [3:0]                   floor_shift;
   logic [3:0]                   gain_shift;
   logic [3:0]                   shift;
+  logic                         decisive;
   logic                         turned;
   logic                         last_valid;
   logic                         last_positive;
@@ -144,9 +160,28 @@ module bw_cal #(
   logic signed [EST_WIDTH+3:0]  sum;
   logic [EST_WIDTH-1:0]         estimate;
   logic [EST_WIDTH-1:0]         clamped;
+  logic [SUM_BITS-1:0]          estimate_sum;
+  logic [SUM_BITS-1:0]          total;
+  logic [TRIM_BITS-1:0]         end_code;
+  logic [TRIM_BITS-1:0]         probe_code;
+  logic                         averaged;
+  logic                         confirmed;
   logic [TRIM_BITS-1:0]         code;
 
   assign floor_shift = CAL_SCHEDULE[4 * trial +: 4];
+
+  // A score under CAL_TURN_MIN in size is no turn. Near k/256 a small score
+  // of the wrong sign can come every second trial.
+  assign decisive = (score >= $signed(8'(CAL_TURN_MIN))) || (score <= -$signed(8'(CAL_TURN_MIN)));
+
+  // The code reported is the mean of the last CAL_AVERAGE estimates.
+  assign averaged = (trial >= 5'(CAL_TRIALS - CAL_AVERAGE));
+
+  // The probe trial runs CAL_PROBE_CODES below the end code, or at 0. Its
+  // score must not say that the loop gain is too high there, or the end is
+  // reported as a limit. Far above the trim's range the late reads turn
+  // over and the search can settle on a false balance (N2).
+  assign confirmed = score[7] || (score == 8'sd0);
 
   // ----------------------------------------------------------------------
   // Sequence
@@ -159,14 +194,16 @@ module bw_cal #(
       running          <= 1'b0;
       negative         <= 1'b0;
       cycle            <= 8'd0;
+      pulse            <= 5'd0;
       warmup           <= 2'd0;
       trial            <= 5'd0;
       last_trial       <= 1'b0;
+      probing          <= 1'b0;
       index            <= 10'sd0;
       index_start      <= 10'sd0;
       index_low        <= 10'sd0;
       index_high       <= 10'sd0;
-      step_last        <= 8'd0;
+      index_step_last  <= 10'sd0;
       step_used        <= 1'b0;
       step_value       <= 21'sd0;
       score            <= 8'sd0;
@@ -179,6 +216,10 @@ module bw_cal #(
       sum              <= '0;
       estimate         <= EST_MID;
       clamped          <= EST_MID;
+      estimate_sum     <= '0;
+      total            <= '0;
+      end_code         <= CODE_MID;
+      probe_code       <= CODE_MID;
       code             <= CODE_MID;
       done             <= 1'b0;
       at_limit         <= 1'b0;
@@ -196,14 +237,16 @@ module bw_cal #(
           running        <= 1'b1;
           negative       <= frac[19];
           cycle          <= 8'd0;
+          pulse          <= 5'd0;
           warmup         <= 2'(CAL_WARMUP);
           trial          <= 5'd0;
           last_trial     <= 1'b0;
+          probing        <= 1'b0;
           index          <= 10'(CAL_WINDOW) - $signed({2'b00, tzc_cycles});
           index_start    <= 10'(CAL_WINDOW) - $signed({2'b00, tzc_cycles});
           index_low      <= 10'(CAL_WINDOW) - $signed({6'd0, window});
           index_high     <= 10'(CAL_WINDOW) + $signed({6'd0, window});
-          step_last      <= {2'b00, m_cycles} - 8'd1;
+          index_step_last <= 10'(CAL_WINDOW) - $signed({2'b00, tzc_cycles}) + $signed({4'd0, m_cycles}) - 10'sd1;
           step_used      <= (m_cycles != 6'd0);
           step_value     <= frac[19] ? STEP_DOWN : STEP_UP;
           score          <= 8'sd0;
@@ -211,6 +254,7 @@ module bw_cal #(
           gain_shift     <= 4'd0;
           estimate       <= EST_MID;
           clamped        <= EST_MID;
+          estimate_sum   <= '0;
           code           <= CODE_MID;
           done           <= 1'b0;
           at_limit       <= 1'b0;
@@ -220,14 +264,16 @@ module bw_cal #(
         end
       end else begin
         // counters
-        cycle <= trial_end ? 8'd0 : cycle + 8'd1;
+        cycle <= trial_end ? gap_start : cycle + 8'd1;
         index <= trial_end ? index_start : index + 10'sd1;
+        if (trial_end)
+          pulse <= pulse + 5'd1;
 
         // pulse
         if (trial_end) begin
           step_on   <= step_used;
           step_frac <= step_used ? step_value : 21'sd0;
-        end else if (cycle == step_last) begin
+        end else if (index == index_step_last) begin
           step_on   <= 1'b0;
           step_frac <= 21'sd0;
         end
@@ -242,11 +288,11 @@ module bw_cal #(
         // The update takes one operation a cycle in the idle tail of the
         // period, so no path holds more than one adder or comparator.
         if (cycle == CYCLE_TURN)
-          turned <= (score != 8'sd0) && last_valid && (score[7] == last_positive);
+          turned <= decisive && last_valid && (score[7] == last_positive);
         if (cycle == CYCLE_GAIN) begin
           if (turned && gain_shift != 4'(CAL_SHIFT_MAX))
             gain_shift <= gain_shift + 4'd1;
-          if (score != 8'sd0) begin
+          if (decisive) begin
             last_valid    <= 1'b1;
             last_positive <= !score[7];
           end
@@ -266,23 +312,41 @@ module bw_cal #(
             clamped <= sum[EST_WIDTH-1:0];
         end
 
+        // mean of the last estimates, then the probe's code
+        if (!probing) begin
+          if (cycle == CYCLE_TOTAL)
+            total <= estimate_sum + SUM_BITS'(clamped);
+          if (cycle == CYCLE_ROUND)
+            end_code <= TRIM_BITS'((total + SUM_BITS'(CAL_AVERAGE << (CAL_EST_BITS - 1))) >> ROUND_BITS);
+          if (cycle == CYCLE_PROBE)
+            probe_code <= (end_code >= TRIM_BITS'(CAL_PROBE_CODES)) ? end_code - TRIM_BITS'(CAL_PROBE_CODES)
+                                                                   : '0;
+        end
+
         if (trial_end) begin
           score <= 8'sd0;
           if (warmup != 2'd0) begin
             warmup <= warmup - 2'd1;
+          end else if (probing) begin
+            running   <= 1'b0;
+            done      <= 1'b1;
+            code      <= end_code;
+            at_limit  <= (end_code == '0) || (end_code == CODE_MAX) || !confirmed;
+            step_on   <= 1'b0;
+            step_frac <= 21'sd0;
           end else begin
             trial_sign_valid <= 1'b1;
             trial_sign       <= (score > 8'sd0);
             estimate         <= clamped;
-            code             <= clamped[EST_WIDTH-1:CAL_EST_BITS] + TRIM_BITS'(clamped[CAL_EST_BITS-1]);
-            trial            <= trial + 5'd1;
-            last_trial       <= (trial == 5'(CAL_TRIALS - 2));
+            if (averaged)
+              estimate_sum <= total;
             if (last_trial) begin
-              running   <= 1'b0;
-              done      <= 1'b1;
-              at_limit  <= (clamped < EST_BOTTOM) || (clamped >= EST_TOP);
-              step_on   <= 1'b0;
-              step_frac <= 21'sd0;
+              probing <= 1'b1;
+              code    <= probe_code;
+            end else begin
+              code       <= clamped[EST_WIDTH-1:CAL_EST_BITS] + TRIM_BITS'(clamped[CAL_EST_BITS-1]);
+              trial      <= trial + 5'd1;
+              last_trial <= (trial == 5'(CAL_TRIALS - 2));
             end
           end
         end

@@ -5,58 +5,66 @@
 // Sign threshold on mash_err in VCO periods with 16 fractional bits for a
 // positive step (the nominal phase error with the loop's noise folded in),
 // indexed by read offset from -CAL_WINDOW to +CAL_WINDOW around CAL_TZC.
-// CAL_TZC is the window centre, 10 cycles after the zero crossing.
+// CAL_TZC is the window centre, 6 cycles after the zero crossing.
 // Loop of the table: drawn filter, pump law at code 16, Kv 265.2 MHz/V,
 // control-port pole 24.8 MHz, of the varactor port's
 // 4.08 kOhm and 1.57 pF on vtune.
 
 localparam int CAL_STEP_FRAC      = 131072;
 localparam int CAL_M_CYCLES       = 24;
-localparam int CAL_TZC            = 62;
+localparam int CAL_TZC            = 58;
 localparam int CAL_WINDOW         = 15;
 localparam int CAL_PERIOD         = 128;
 localparam int CAL_WARMUP         = 3;
 localparam int CAL_TRIALS         = 20;
 localparam int CAL_EST_BITS       = 4;
 localparam int CAL_SHIFT_MAX      = 3;
-localparam int CAL_UPDATE_LEAD    = 7;
+localparam int CAL_UPDATE_LEAD    = 10;
+localparam int CAL_TURN_MIN       = 2;
+localparam int CAL_AVERAGE        = 4;
+localparam int CAL_PROBE_CODES    = 8;
+localparam int CAL_GAP_BITS       = 3;
+localparam int CAL_GAP_MAX        = 8;
 
 // lowest shift of the estimate's move, one hex digit a trial, trial 0 lowest
-localparam logic [79:0] CAL_SCHEDULE = 80'h22222211110000000000;
+localparam logic [79:0] CAL_SCHEDULE = 80'h33332222111100000000;
+
+// gap of each pulse, CAL_PERIOD - 1 less one octal digit, pulse 0 lowest
+localparam logic [95:0] CAL_GAPS = 96'o00000000705060400775213653151660;
 
 function automatic logic signed [23:0] cal_predicted(input logic [4:0] offset);
   case (offset)
-    5'd0  : cal_predicted = -24'sd17430;
-    5'd1  : cal_predicted = -24'sd13896;
-    5'd2  : cal_predicted = -24'sd10367;
-    5'd3  : cal_predicted = -24'sd7029;
-    5'd4  : cal_predicted = -24'sd3820;
-    5'd5  : cal_predicted = -24'sd816;
-    5'd6  : cal_predicted =  24'sd2251;
-    5'd7  : cal_predicted =  24'sd5031;
-    5'd8  : cal_predicted =  24'sd7760;
-    5'd9  : cal_predicted =  24'sd10129;
-    5'd10 : cal_predicted =  24'sd12732;
-    5'd11 : cal_predicted =  24'sd14872;
-    5'd12 : cal_predicted =  24'sd17064;
-    5'd13 : cal_predicted =  24'sd18863;
-    5'd14 : cal_predicted =  24'sd20929;
-    5'd15 : cal_predicted =  24'sd22515;
-    5'd16 : cal_predicted =  24'sd24547;
-    5'd17 : cal_predicted =  24'sd25816;
-    5'd18 : cal_predicted =  24'sd27349;
-    5'd19 : cal_predicted =  24'sd28902;
-    5'd20 : cal_predicted =  24'sd30074;
-    5'd21 : cal_predicted =  24'sd31322;
-    5'd22 : cal_predicted =  24'sd32257;
-    5'd23 : cal_predicted =  24'sd33209;
-    5'd24 : cal_predicted =  24'sd34312;
-    5'd25 : cal_predicted =  24'sd35671;
-    5'd26 : cal_predicted =  24'sd36343;
-    5'd27 : cal_predicted =  24'sd36990;
-    5'd28 : cal_predicted =  24'sd37830;
-    5'd29 : cal_predicted =  24'sd38280;
-    5'd30 : cal_predicted =  24'sd39168;
+    5'd0  : cal_predicted = -24'sd32295;
+    5'd1  : cal_predicted = -24'sd27898;
+    5'd2  : cal_predicted = -24'sd23865;
+    5'd3  : cal_predicted = -24'sd20096;
+    5'd4  : cal_predicted = -24'sd16342;
+    5'd5  : cal_predicted = -24'sd12508;
+    5'd6  : cal_predicted = -24'sd8734;
+    5'd7  : cal_predicted = -24'sd5811;
+    5'd8  : cal_predicted = -24'sd2279;
+    5'd9  : cal_predicted =  24'sd337;
+    5'd10 : cal_predicted =  24'sd3399;
+    5'd11 : cal_predicted =  24'sd6337;
+    5'd12 : cal_predicted =  24'sd8912;
+    5'd13 : cal_predicted =  24'sd11639;
+    5'd14 : cal_predicted =  24'sd13843;
+    5'd15 : cal_predicted =  24'sd16158;
+    5'd16 : cal_predicted =  24'sd18149;
+    5'd17 : cal_predicted =  24'sd20309;
+    5'd18 : cal_predicted =  24'sd22326;
+    5'd19 : cal_predicted =  24'sd23850;
+    5'd20 : cal_predicted =  24'sd25547;
+    5'd21 : cal_predicted =  24'sd27163;
+    5'd22 : cal_predicted =  24'sd28509;
+    5'd23 : cal_predicted =  24'sd30079;
+    5'd24 : cal_predicted =  24'sd31279;
+    5'd25 : cal_predicted =  24'sd32886;
+    5'd26 : cal_predicted =  24'sd33832;
+    5'd27 : cal_predicted =  24'sd34730;
+    5'd28 : cal_predicted =  24'sd35675;
+    5'd29 : cal_predicted =  24'sd36473;
+    5'd30 : cal_predicted =  24'sd37608;
     default: cal_predicted = 24'sd0;
   endcase
 endfunction

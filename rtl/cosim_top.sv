@@ -10,7 +10,7 @@ module cosim_top #(
     parameter logic [4:0]  INTEGER_PART       = 5'd26,
     parameter logic [19:0] FRAC               = 20'hAAAAB,
     parameter logic [5:0]  M_CYCLES           = 6'd24,
-    parameter logic [7:0]  TZC_CYCLES         = 8'd62,
+    parameter logic [7:0]  TZC_CYCLES         = 8'd58,
     parameter logic [3:0]  WINDOW             = 4'd15,
     parameter int          START_CYCLES       = 300,
     parameter int          BAND_COUNT_CYCLES  = 176,

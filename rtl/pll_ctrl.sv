@@ -7,7 +7,7 @@ module pll_ctrl #(
     parameter logic [4:0]  RESET_INTEGER      = 5'd26,
     parameter logic [19:0] RESET_FRAC         = 20'hAAAAB,
     parameter logic [5:0]  RESET_M            = 6'd24,
-    parameter logic [7:0]  RESET_TZC          = 8'd62,
+    parameter logic [7:0]  RESET_TZC          = 8'd58,
     parameter logic [3:0]  RESET_WINDOW       = 4'd15,
     parameter logic        RESET_HALF         = 1'b0,
     parameter int          START_CYCLES       = 300,

@@ -8,7 +8,7 @@ module regs #(
     parameter logic [19:0] RESET_FRAC    = 20'hAAAAB,
     parameter logic [19:0] FRAC_MAX_27   = 20'h55556,
     parameter logic [5:0]  RESET_M       = 6'd24,
-    parameter logic [7:0]  RESET_TZC     = 8'd62,
+    parameter logic [7:0]  RESET_TZC     = 8'd58,
     parameter logic [3:0]  RESET_WINDOW  = 4'd15,
     parameter logic        RESET_ENABLE  = 1'b1,
     parameter logic        RESET_HALF    = 1'b0
@@ -99,8 +99,8 @@ module regs #(
     // The table holds one step length and CAL_WINDOW reads either side of
     // its centre, all after the step ends. A read's score reaches the
     // estimate four cycles on, so the last read must come four cycles
-    // before the update starts.
-    localparam int READ_LAST = CAL_PERIOD - CAL_UPDATE_LEAD - 4;
+    // before the update starts, also in a pulse shortened by CAL_GAP_MAX.
+    localparam int READ_LAST = CAL_PERIOD - CAL_UPDATE_LEAD - CAL_GAP_MAX - 4;
 
     assign cal_ok      = (new_m == 6'(CAL_M_CYCLES))
                       && ({4'd0, new_window} <= 8'(CAL_WINDOW))

@@ -643,6 +643,15 @@ def test_plant_calibrations_keep_the_channel_at_gain_one():
         model.plant_calibrations(dict(fake_corner(), filter={"r": 3.9e3}), picked)
 
 
+def test_channel_subset_on_the_corner_plant():
+    draws, summary = model.channel_subset(fake_corner())
+    assert summary["count"] == len(draws) == 364
+    assert summary["outside_10pct"] == 0
+    assert {round(draw["frac"] * 2**20) for draw in draws} >= {135 * 4096 - 76, 135 * 4096, 135 * 4096 + 24}
+    with pytest.raises(model.ModelFailure):
+        model.channel_subset(dict(fake_corner(), filter={"r": 3.9e3}))
+
+
 def test_pick_runs_puts_the_worst_first_in_both_orders():
     low = draw(26.2, 1.38, 1.1)
     high = draw(26.9, 1.58, 1.9)

@@ -79,11 +79,7 @@ def test_sequencer(tmp_path):
     sequencer_run(tmp_path, 2.4)
 
 
-# Listed miss: with the filter of the corners repairs, at three times the
-# nominal gain the calibration ends on trim 22 with no trim-limit bit
-# (2.0 and 2.4 times end on code 0 with the bit). The case stays in.
-@pytest.mark.xfail(reason="calibration at three times the nominal loop gain ends on trim 22 without "
-                          "its trim-limit bit (listed in signoff/pending as cal_gain_three)", strict=True)
+# Three times nominal used to end on trim 22 without the bit (N2).
 def test_sequencer_three_times_gain(tmp_path):
     sequencer_run(tmp_path, 3.0)
 
@@ -265,3 +261,97 @@ def test_sta_fails_without_pdk(tmp_path, pdk_root):
                             capture_output=True, text=True, env=environment, timeout=60)
     assert result.returncode != 0
     assert "slack_ns" not in result.stdout
+
+
+# ---------------------------------------------------------------
+# Calibration model against the RTL
+# ---------------------------------------------------------------
+def calibration_model():
+    return logic_bench().calibration_model()
+
+
+def compile_loop(tmp_path, extra=()):
+    require("iverilog")
+    require("vvp")
+    image = tmp_path / "tb_loop.vvp"
+    tops = ["-s", "tb_loop"] + [argument for path in extra for argument in ("-s", path.stem)]
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-I", str(RTL)] + tops + ["-o", str(image), str(BENCHES / "tb_loop.sv"),
+                                                         str(BENCHES / "loop_standin.sv")]
+        + [str(path) for path in extra] + [str(p) for p in logic_sources()],
+        capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    return image
+
+
+def loop_arguments():
+    kv, port = logic_bench().table_loop()
+    return [f"+kv={kv}", f"+port={port}", *logic_bench().table_filter()]
+
+
+# The model's modulus from the release of the hold, its dither from the
+# RTL's seed and its calibration steps after SETTLE_CYCLES, must be the
+# RTL's own, edge for edge, through the first pulses and their gaps.
+def test_model_modulus_matches_rtl(tmp_path):
+    image = compile_loop(tmp_path, [BENCHES / "modulus_probe.sv"])
+    result = subprocess.run(["vvp", "-n", str(image), "+case=nominal", "+tolerance=0", *loop_arguments()],
+                            capture_output=True, text=True, cwd=tmp_path, timeout=300)
+    match = re.search(r"modulus_probe edges = (\d+) word (\d+)", result.stdout)
+    assert match, result.stdout[-2000:]
+    rtl = [int(line) for line in (tmp_path / "modulus.txt").read_text().split()]
+    model_table = calibration_model()
+    word = int(match.group(2))
+    sign = -1 if word >> 19 else 1
+    steps = []
+    for pulse in range(model_table.PULSES):
+        steps += [1] * model_table.M_CYCLES + [0] * (model_table.PERIOD - model_table.GAPS[pulse]
+                                                     - model_table.M_CYCLES)
+    mash = model_table.Mash21(logic_bench().DITHER_SEED - 1)
+    model = [mash.next(word) for _ in range(model_table.SETTLE_CYCLES)]
+    for k in range(len(rtl) - model_table.SETTLE_CYCLES):
+        on = steps[k - 2] if k >= 2 else 0
+        model.append(mash.next(word + sign * on * int(model_table.STEP * 2**model_table.FRAC_BITS)))
+    assert len(rtl) == 1500
+    assert [p - 10 for p in rtl] == model
+
+
+# Gains at and beyond the trim's range (N2), as bench logic runs them: the
+# RTL around the stand-in loop and the model end on the same code and bit.
+@pytest.mark.parametrize("gain", [0.25, 0.4, 2.4, 3.0, 4.0])
+def test_range_cases_match_model(tmp_path, gain):
+    image = compile_loop(tmp_path)
+    result = subprocess.run(["vvp", "-n", str(image), "+case=cal_range", f"+gain={gain}", "+seed=5",
+                             "+tolerance=0", *loop_arguments()],
+                            capture_output=True, text=True, cwd=tmp_path, timeout=300)
+    found = logic_bench().parse_range(result.stdout)
+    assert found, result.stdout[-4000:]
+    assert found[0] == pytest.approx(gain)
+    error, run, failed = logic_bench().range_checks(calibration_model(), *found)
+    print(f"gain {gain}: RTL code {found[3]} bit {int(found[4])}, model {run['code']} bit {int(run['at_limit'])}, "
+          f"bandwidth {100 * error:+.1f} %")
+    assert failed == []
+    assert "tb_loop failures = 0" in result.stdout
+
+
+RANGE_LINE = ("result cal_range gain 3.000 ratio 26.690275 word 723806 trim 22 ideal 0 limit 0 ppm 0.364 "
+              "errors 000000")
+
+
+def test_parse_range_result():
+    assert logic_bench().parse_range(RANGE_LINE) == (3.0, 26.690275, 723806, 22, False)
+    assert logic_bench().parse_range(RANGE_LINE.replace("word 723806 ", "")) is None
+    assert logic_bench().parse_range("") is None
+
+
+# Code 22 at three times the gain without the bit was N2: both checks fail.
+# Code 0 with the bit, the model's own end, passes; code 16 at nominal gain
+# passes on its bandwidth alone and fails only on the model's code.
+def test_range_checks_known_answers():
+    model = calibration_model()
+    bench = logic_bench()
+    error, run, failed = bench.range_checks(model, 3.0, 26.690275, 723806, 22, False)
+    assert error > 1.0 and len(failed) == 2
+    error, run, failed = bench.range_checks(model, 3.0, 26.690275, 723806, 0, True)
+    assert failed == [] and run["code"] == 0
+    error, run, failed = bench.range_checks(model, 1.0, 26.690275, 723806, 30, False)
+    assert abs(error) > 0.1 and len(failed) == 2

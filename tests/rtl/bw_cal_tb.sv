@@ -392,11 +392,12 @@ module bw_cal_replay_tb;
 
   initial begin
     string path;
-    int file, fields, cycles, mismatches, final_code, word;
+    int file, fields, cycles, mismatches, final_code, final_limit, word;
     int step_value, code_value, sign_value, error_value;
     if (!$value$plusargs("trace=%s", path)) path = "bw_cal_replay.txt";
     if (!$value$plusargs("word=%d", word)) word = 0;
     if (!$value$plusargs("final=%d", final_code)) final_code = -1;
+    if (!$value$plusargs("limit=%d", final_limit)) final_limit = -1;
     file = $fopen(path, "r");
     if (file == 0) begin
       $display("bw_cal_replay trace missing: %s", path);
@@ -428,8 +429,9 @@ module bw_cal_replay_tb;
       cycles++;
     end
     $fclose(file);
-    if (!done || trim != final_code) mismatches++;
-    $display("bw_cal_replay cycles = %0d final %0d/%0d", cycles, trim, final_code);
+    if (!done || trim != final_code || int'(at_limit) != final_limit) mismatches++;
+    $display("bw_cal_replay cycles = %0d final %0d/%0d limit %0d/%0d", cycles, trim, final_code,
+             at_limit, final_limit);
     $display("bw_cal_replay mismatches = %0d", mismatches);
     $finish;
   end

@@ -339,8 +339,8 @@ module tb_loop;
         cal_write("window inside the step", cal_word(24, 30, 12), 1'b0);
         cal_write("first read at cycle 24", cal_word(24, 39, 15), 1'b0);
         cal_write("first read at cycle 25", cal_word(24, 40, 15), 1'b1);
-        cal_write("last read at cycle 117", cal_word(24, 102, 15), 1'b1);
-        cal_write("last read at cycle 118", cal_word(24, 103, 15), 1'b0);
+        cal_write("last read at cycle 106", cal_word(24, 91, 15), 1'b1);
+        cal_write("last read at cycle 107", cal_word(24, 92, 15), 1'b0);
         cal_write("table setting",         cal_word(24, dut.CAL_TZC, dut.CAL_WINDOW), 1'b1);
     endtask
 
@@ -521,6 +521,21 @@ module tb_loop;
                       $sformatf("near_band band %0d, nearest %0d", band,
                                 nearest_band(ratio() * 150.0e6)));
                 check(dut.error_bits == 7'd0, "near_band no error bits");
+        end
+
+        // Loop gain at or beyond the trim's range (N2). The calibration must
+        // end on a code whose loop gain is near nominal or raise its bit.
+        else if (name == "cal_range") begin
+                real ppm, early_ppm;
+                int  ideal;
+                frequency_ppm(1500, ppm, early_ppm);
+                ideal = ideal_code(gain * (80.0 / 3.0) / ratio());
+                $display("result cal_range gain %0.3f ratio %0.6f word %0d trim %0d ideal %0d limit %0d ppm %0.3f errors %b",
+                         gain, ratio(), dut.frac, trim, ideal, errors[0], ppm, errors);
+                check(lock === 1'b1, "cal_range lock held");
+                check(errors[0] === 1'b1 || (trim >= ideal - 1 && trim <= ideal + 1 && ideal > 0 && ideal < 31),
+                      $sformatf("cal_range gain %0.3f trim %0d against ideal %0d or the trim-limit bit", gain,
+                                trim, ideal));
         end
 
         // the trim cannot reach the loop gain

@@ -83,12 +83,15 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | Lock rose at 35.8 µs with the pump cut and the oscillator 800 ppm slow, and the restart limit never tripped | The count's base was taken as calibration started, where the calibration's steps cancel a slow drift, the phase rule looked at one side, and lock cleared the failure count | Count base after calibration, two-sided phase check with the bleed off after a calibration, disagreements as a failed attempt, failure count cleared after 1.75 ms of lock: lock never rises and the restart-limit bit sets (bench `logic`, case false_lock) |
 | One dropped FB edge in lock gave no error | The count's drift was not watched once lock was held | Sticky error bit 6 on any change of drift while locked (bench `logic`, case slip) |
 | CAL accepted a read window reaching the trim update and any M | Only zero was refused | Bounds from the table, error bit 4 (bench `logic`, case cal_refuse) |
-| Calibration at three times the nominal loop gain ends on trim 22 without the trim-limit bit (tests/test_rtl.py, stand-in loop with the new filter) | Not traced yet; at 2.0 and 2.4 times the search ends on code 0 with its bit | Open, listed as cal_gain_three; the draws of bench `model` stay inside 0.6 to 1.8 of the design gain |
+| Calibration at three times the nominal loop gain ended on trim 22 without the trim-limit bit (tests/test_rtl.py, stand-in loop with the new filter; N2) | Beyond about 1.5 times the gain the late reads of the window see the response fall below the table, so the scores turn over, and above about 4.4 times (model, window 6 cycles after the crossing) they say the gain is too low; the search could rest on such a false balance | A probe trial 8 codes below the end code (or at 0) reads only the first half of the window, whose evidence keeps its sign up to 8 times the gain; a score saying the gain is still too high there raises the trim-limit bit. 0.25, 0.4, 2.4, 3 and 4 times end on a limit code with the bit in the model and in the RTL around the stand-in loop, code for code (bench `logic`, case cal_range) |
+| Calibration 14 to 45 % high on the channels from 135·4096 - 76 to 135·4096 + 24 at 1.5 times the design gain (model draws; N1) | Every pulse came 128 cycles after the last, and near k/256 the stepped fraction lies on the same grid, so the MASH pattern repeated every two pulses and each trial read the same few quantisation phases. The reads then compared the pulse response with a fixed sparse set of levels, no read disagreed over several codes and the search stopped anywhere in that dead band | Each gap is shortened by a pseudo-random 1 to 8 cycles from a table, so every trial reads other phases. Scores of one no longer count as turns of the search, the last four estimates are averaged and the window moved from 10 to 6 cycles after the crossing, which removed the misses near 0, 1/2 and 1 at high gain. The band is within ±10 % at 1.0, 1.5 and 1.8 times; with fixed gaps it misses again (tests/test_bw_cal.py) |
+| 9 of 54 624 calibrations of the channel sweep end beyond ±10 % (worst +14.7 %, `make channel-sweep`, model) | Two codes off on channels whose MASH phase barely moves from trial to trial (near 2/256 at 1.8 times with R and C low) or whose phase drifts with the table's slope (N 26.4716 at 0.6 times), and at the trim's ends | Open, listed with every miss in `doc/channel_sweep.md` |
 
 ## 6. Loop benches and model
 
 | failure | cause | fix |
 |---|---|---|
+| A calibration draw and the behavioural run of its seed saw different dither | The model took its dither from numpy's generator | The model's MASH takes the dither of mash21's LFSR from the same seed, from the release of the hold, and its modulus matches the RTL's edge for edge over 1500 edges (tests/test_rtl.py) |
 | The whole transistor loop ran at about 2.3 hours per simulated µs, not 4 minutes | 650 PSP devices, 2743 equations and a mean step of 1.5 ps | The settle run with a behavioural oscillator and divider fitted at the corner, plus ten reference cycles of the whole transistor loop |
 | Settle run still slow | A 5 ps maximum step kept from the transistor oscillator | 200 ps maximum step, since no 4 GHz node is analog in that run |
 | First settle run slipped a cycle | REF started half a period from the divider | REF placed from the divider's edges at the cycle where the pump starts |
