@@ -70,7 +70,7 @@ GAP_SEED     = 0x5B
 # times the gain fall below the table, so their evidence turns over, and on
 # channels whose MASH phase barely moves they can hold the search on a high
 # code. Nearer the crossing, R and C 10 % high balance further above
-# BW_TARGET (about +2 % of bandwidth at 6 cycles in the channel sweep).
+# BW_TARGET (a mean of +1.2 to +1.5 % at 6 cycles in make channel-sweep).
 READ_OFFSET  = 6
 WARMUP       = 3                   # pulses before the first read
 FRAC_BITS    = 20
@@ -88,7 +88,7 @@ TRIM_MAX     = 31
 # neither counts as a turn nor sets the sign a turn is judged against,
 # because near k/256 a small score of the wrong sign can come every second
 # trial, and counting those turns slowed the search to a stop far from
-# its code.
+# its code. The end code is the rounded mean of the last AVERAGE estimates.
 EST_BITS     = 4
 SHIFT_MAX    = 3
 TURN_MIN     = 2
@@ -129,9 +129,11 @@ FOLD_PULSES    = 300
 FOLD_SEED      = 11
 
 VTUNE_BUDGET = 0.1                 # V, lock offset 0.2 V inside 0.3 to 0.9 V
+
 # MASH cycles from the release of its hold (band search over) until the
-# first pulse enters it two cycles after the start of bw_cal, as counted
-# in Icarus, so a draw sees the dither of the RTL started from its seed.
+# first pulse enters it, two cycles after the start of bw_cal. With them a
+# draw sees the dither of the RTL started from its seed, edge for edge
+# (test_model_modulus_matches_rtl).
 SETTLE_CYCLES = 763
 CYCLE_LIMIT  = 20000
 

@@ -39,7 +39,6 @@ channel runs at {gains} times the design loop gain and at the three passive case
 filter, R and C 10 % low, R and C 10 % high), each with its own dither seed. The bandwidth and peaking
 are those of the linear loop at the code the search ends on. An error bit is the trim-limit bit, set
 at a limit code or by the closing probe. The run took {seconds:.0f} s on one core.
-
 """
 
 
@@ -88,7 +87,9 @@ def case_rows(draws):
         for label, _ in cal_table.PASSIVE_SPREADS:
             group = [draw for draw in draws if draw["design_gain"] == gain and draw["passives"] == label]
             if group:
-                rows.append((gain, label, cal_table.draw_summary(group)))
+                row = cal_table.draw_summary(group)
+                row["mean_error_pct"] = float(np.mean([error_pct(draw) for draw in group]))
+                rows.append((gain, label, row))
     return rows
 
 
@@ -107,12 +108,13 @@ def record(draws, seconds, path):
         "",
         "The table gives the figures of each gain and passive case.",
         "",
-        "| gain | passives | calibrations | worst error (%) | beyond ±5 % | beyond ±10 % | highest peaking (dB) "
-        "| error bit |",
-        "|---|---|---|---|---|---|---|---|",
+        "| gain | passives | calibrations | mean error (%) | worst error (%) | beyond ±5 % | beyond ±10 % "
+        "| highest peaking (dB) | error bit |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for gain, label, row in case_rows(draws):
-        lines.append(f"| {gain:g} | {label} | {row['count']} | {row['worst_error_pct']:+.1f} | "
+        lines.append(f"| {gain:g} | {label} | {row['count']} | {row['mean_error_pct']:+.2f} | "
+                     f"{row['worst_error_pct']:+.1f} | "
                      f"{row['outside_5pct']} | {row['outside_10pct']} | {row['max_peaking_db']:.3f} | "
                      f"{row['at_limit']} |")
     misses = sorted((draw for draw in draws if abs(error_pct(draw)) > 5), key=lambda draw: -abs(error_pct(draw)))

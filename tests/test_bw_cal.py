@@ -698,7 +698,8 @@ def test_sweep_record_lists_misses(tmp_path):
     assert (summary["outside_5pct"], summary["outside_10pct"]) == (2, 1)
     assert "2 end beyond ±5 % and 1 beyond ±10 %" in text
     assert "and 1 end with the error bit" in text
-    assert "| 1 | low | 1 | -12.0 | 1 | 1 |" in text
+    assert "| 1 | low | 1 | -12.00 | -12.0 | 1 | 1 |" in text
+    assert "| 1.5 | corner | 1 | +1.00 | +1.0 | 0 | 0 |" in text
     assert text.index("-12.0 | 1 |") < text.index("+6.0 | 0 |")
     assert "took 12 s" in text
 

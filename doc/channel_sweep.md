@@ -11,8 +11,7 @@ for k = 0 to 255 with integer 26, and at 200 random channels from N = 26.0 to 27
 channel runs at 0.6, 1, 1.5, 1.8 times the design loop gain and at the three passive cases (the corner's own
 filter, R and C 10 % low, R and C 10 % high), each with its own dither seed. The bandwidth and peaking
 are those of the linear loop at the code the search ends on. An error bit is the trim-limit bit, set
-at a limit code or by the closing probe. The run took 46 s on one core.
-
+at a limit code or by the closing probe. The run took 43 s on one core.
 
 ## 2. Results
 
@@ -20,20 +19,20 @@ Over all 54624 calibrations the worst bandwidth is 1.7206 MHz (+14.7 %), 2271 en
 
 The table gives the figures of each gain and passive case.
 
-| gain | passives | calibrations | worst error (%) | beyond ±5 % | beyond ±10 % | highest peaking (dB) | error bit |
-|---|---|---|---|---|---|---|---|
-| 0.6 | corner | 4552 | -6.9 | 21 | 0 | 1.364 | 0 |
-| 0.6 | low | 4552 | -11.0 | 208 | 1 | 1.594 | 0 |
-| 0.6 | high | 4552 | +8.1 | 162 | 0 | 1.212 | 0 |
-| 1 | corner | 4552 | +7.4 | 24 | 0 | 1.363 | 0 |
-| 1 | low | 4552 | -7.4 | 136 | 0 | 1.555 | 0 |
-| 1 | high | 4552 | +10.4 | 71 | 1 | 1.207 | 0 |
-| 1.5 | corner | 4552 | -6.3 | 50 | 0 | 1.358 | 0 |
-| 1.5 | low | 4552 | -8.5 | 328 | 0 | 1.567 | 0 |
-| 1.5 | high | 4552 | +10.1 | 280 | 1 | 1.215 | 0 |
-| 1.8 | corner | 4552 | +8.2 | 73 | 0 | 1.355 | 0 |
-| 1.8 | low | 4552 | +14.7 | 674 | 5 | 1.597 | 7 |
-| 1.8 | high | 4552 | +10.4 | 244 | 1 | 1.233 | 4 |
+| gain | passives | calibrations | mean error (%) | worst error (%) | beyond ±5 % | beyond ±10 % | highest peaking (dB) | error bit |
+|---|---|---|---|---|---|---|---|---|
+| 0.6 | corner | 4552 | -0.42 | -6.9 | 21 | 0 | 1.364 | 0 |
+| 0.6 | low | 4552 | -1.92 | -11.0 | 208 | 1 | 1.594 | 0 |
+| 0.6 | high | 4552 | +1.53 | +8.1 | 162 | 0 | 1.212 | 0 |
+| 1 | corner | 4552 | -0.52 | +7.4 | 24 | 0 | 1.363 | 0 |
+| 1 | low | 4552 | -2.04 | -7.4 | 136 | 0 | 1.555 | 0 |
+| 1 | high | 4552 | +1.22 | +10.4 | 71 | 1 | 1.207 | 0 |
+| 1.5 | corner | 4552 | -0.53 | -6.3 | 50 | 0 | 1.358 | 0 |
+| 1.5 | low | 4552 | -1.82 | -8.5 | 328 | 0 | 1.567 | 0 |
+| 1.5 | high | 4552 | +1.30 | +10.1 | 280 | 1 | 1.215 | 0 |
+| 1.8 | corner | 4552 | -0.69 | +8.2 | 73 | 0 | 1.355 | 0 |
+| 1.8 | low | 4552 | -2.06 | +14.7 | 674 | 5 | 1.597 | 7 |
+| 1.8 | high | 4552 | +1.20 | +10.4 | 244 | 1 | 1.233 | 4 |
 
 ## 3. Misses
 
