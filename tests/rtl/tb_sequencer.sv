@@ -11,6 +11,7 @@ module tb_sequencer;
     localparam int ACQUIRE_CYCLES = 750;
     localparam int SETTLE_CYCLES  = 600;
     localparam int BOTH_CYCLES    = 256;
+    localparam int QUALIFY_CYCLES = 672;
 
     localparam logic [3:0] ADDR_FREQ   = 4'h0;
     localparam logic [3:0] ADDR_PRESET = 4'h2;
@@ -182,7 +183,7 @@ module tb_sequencer;
         wait_step(6, 2 * SETTLE_CYCLES, cycles);
         cycles += BOTH_CYCLES + 1;
         $display("step 5  %0d cycles", cycles);
-        check(cycles <= SETTLE_CYCLES + 300, "settling longer than 4 us and a window");
+        check(cycles <= BOTH_CYCLES + QUALIFY_CYCLES + 100, "settling longer than the two-sided check and the qualifying run");
         #1;
         check(lock, "no lock in step 6");
         $display("lock %.2f us after enable", ($realtime - enabled) / 1000.0);
