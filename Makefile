@@ -15,7 +15,7 @@ OSDI        := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
 
 .PHONY: all deps netlists osdi demo test pytest signoff flow layout clean
 
-all: netlists osdi
+all: netlists osdi layout
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -78,10 +78,17 @@ test: all pytest signoff
 pytest: all
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# drawn cells first, since their configurations are short
+CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELL_CONFIGS := $(filter-out signoff/hutch-tone.toml,$(CONFIGS))
+
 signoff: all
 	@echo "---- signoff/pending"
 	@grep -v '^#' signoff/pending
-	signoff run signoff/hutch-tone.toml
+	@status=0; for config in $(CELL_CONFIGS) signoff/hutch-tone.toml; do \
+	    echo "---- signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
