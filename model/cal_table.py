@@ -744,8 +744,11 @@ class BwCalModel:
 
 
 def simulate_batch(loops, gains, words, seeds, table=None, tzc=None, settle_cycles=SETTLE_CYCLES,
-                   record=False):
+                   record=False, sign_offset=0.0):
     """Run bw_cal's search on many loops with MASH 2-1 noise, one lane per draw.
+
+    sign_offset is the phase error in VCO periods at which the sign flips,
+    measured from the pump's balance point (positive when FB must lead).
 
     gains multiply Kv of each loop, so at code 16 they multiply Icp*Kv*R/N.
     words are the 20-bit fractions and seeds the dither seeds. Returns the
@@ -777,7 +780,7 @@ def simulate_batch(loops, gains, words, seeds, table=None, tzc=None, settle_cycl
     # register. The logic reads the resulting sign one cycle later.
     held_step = plant_step = np.zeros(len(words), dtype=np.int64)
     plant_code = model.code
-    sign = (plant.phase_error() > 0).astype(np.int64)
+    sign = (plant.phase_error() > sign_offset).astype(np.int64)
     mash_err = error_word()
     cycles = 0
     while not model.done and cycles < CYCLE_LIMIT:
@@ -792,7 +795,7 @@ def simulate_batch(loops, gains, words, seeds, table=None, tzc=None, settle_cycl
         if record:
             vtune.append(plant.vtune().copy())
             trace.append((step, code, sign, mash_err))
-        sign = (plant.phase_error() > 0).astype(np.int64)
+        sign = (plant.phase_error() > sign_offset).astype(np.int64)
         mash_err = error_word()
         plant_step, held_step, plant_code = held_step, step, code
     if not model.done:

@@ -393,6 +393,38 @@ def test_negative_step_converges(table):
 
 
 # ----------------------------------------------------------------------
+# Offset of the sign
+# ----------------------------------------------------------------------
+def offset_codes(loop, table, offset):
+    """Mean end code of positive-step and negative-step channels at gain 1."""
+    tzc, entries = table
+    rng = np.random.default_rng(5)
+    words = rng.integers(0, 1 << cal_table.FRAC_BITS, 32)
+    seeds = rng.integers(0, 1 << 31, 32)
+    run = cal_table.simulate_batch([loop] * 32, [1.0] * 32, words, seeds, table=entries, tzc=tzc,
+                                   sign_offset=offset)
+    negative = words >> (cal_table.FRAC_BITS - 1) == 1
+    return run["code"][~negative].mean(), run["code"][negative].mean()
+
+
+def test_sign_offset_moves_the_code_by_step_sign(loop, table):
+    positive, negative = offset_codes(loop, table, 0.05)
+    assert positive - negative > 2
+    positive, negative = offset_codes(loop, table, -0.05)
+    assert negative - positive > 2
+
+
+# The behavioural PFD's sign flip-flop samples DN, which follows FB by
+# about 6 ps (0.024 VCO periods), and the behavioural runs end above the
+# model after positive steps and below it after negative ones.
+@pytest.mark.xfail(strict=True, reason="a sign offset of 0.024 VCO periods moves the code with the step sign")
+def test_sign_offset_of_the_pfd_leaves_the_code(loop, table):
+    positive, negative = offset_codes(loop, table, 0.024)
+    reference = offset_codes(loop, table, 0.0)
+    assert abs(positive - reference[0]) <= 0.5 and abs(negative - reference[1]) <= 0.5
+
+
+# ----------------------------------------------------------------------
 # Calibration draws
 # ----------------------------------------------------------------------
 def nominal_plant(loop, **changes):

@@ -87,7 +87,7 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | Calibration 14 to 45 % high on the channels from 135·4096 - 76 to 135·4096 + 24 at 1.5 times the design gain (model draws; N1) | Every pulse came 128 cycles after the last, and near k/256 the stepped fraction lies on the same grid, so the MASH pattern repeated every two pulses and each trial read the same few quantisation phases. The reads then compared the pulse response with a fixed sparse set of levels, no read disagreed over several codes and the search stopped anywhere in that dead band | Each gap is shortened by a pseudo-random 1 to 8 cycles from a table, so every trial reads other phases. Scores of one no longer count as turns of the search, the last four estimates are averaged and the window moved from 10 to 6 cycles after the crossing, which removed the misses near 0, 1/2 and 1 at high gain. The band is within ±10 % at 1.0, 1.5 and 1.8 times; with fixed gaps it misses again (tests/test_bw_cal.py) |
 | 9 of 54 624 calibrations of the channel sweep end beyond ±10 % (worst +14.7 %, `make channel-sweep`, model) | Two codes off on channels whose MASH phase barely moves from trial to trial (near 2/256 at 1.8 times with R and C low) or whose phase drifts with the table's slope (N 26.4716 at 0.6 times), and at the trim's ends | Open, listed with every miss in `doc/channel_sweep.md` |
 | Channel subset of bench `model` at ss +10.24 % (N 26.25, 1.8 times the design gain, about 2.2 times the ss plant, code 2 where code 0 is nearest) | The same class: at exactly 1/4 the MASH phase takes four values, and beyond the trim's range the search stops two codes above the floor without its bit; tt -7.06 % and ff +6.9 % | Open, listed as channel_subset |
-| Bench `model` at ff: bandwidth 1.6527 MHz, the behavioural run ending on trim 18 where the calibration model gives 15 | Not traced. The behavioural runs land 0 to 3 codes above the model (ff +3, 0, +2 with two extra runs; tt and ss +1) since the read window moved to 6 cycles after the crossing | Open |
+| Bench `model` at ff: bandwidth 1.6527 MHz, the behavioural run ending on trim 18 where the calibration model gives 15 | The sign is read against a threshold away from the pump's balance point, which the model leaves out (in the behavioural PFD the sign flip-flop samples DN, which follows FB by its clock-to-output delay of about 6 ps, 0.024 VCO periods). Such an offset moves the end code up after a positive step and down after a negative one, about 2 codes for 0.05 VCO periods in the model, and the runs of the earlier behavioural record split the same way by step sign; every run picked since the window moved had a positive step. Pulses of alternating sign cancel it (bench `model` at ff on an uncommitted copy: run0 on the model's code 15), but the tails of the earlier pulses then subtract, R and C 10 % low balance about 5 % below the target on average (model), and that copy gave bandwidth 1.3429 MHz and a channel subset of +35.4 % at ff | Open. tests/test_bw_cal.py keeps the offset's effect as an expected miss |
 
 ## 6. Loop benches and model
 
