@@ -10,7 +10,7 @@ set pitch         510
 set left          800
 set rail          800
 set nmos_tallest  2000
-set pmos_tallest  2000
+set pmos_tallest  2500
 set track_count   7
 set nmos_top      [expr {$rail + 320 + $nmos_tallest}]
 
@@ -303,15 +303,17 @@ set group_x [column 0]
 # placement, left to right
 # ----------------------------------------------------------------------
 # modout = not mb
-place M57  pmos 1500 2 ^
-place M58  nmos 1500 1 ^
+# M58 is drawn as two 1.25 um fingers (one in the schematic) to keep the nmos
+# row 2 um tall, because LVS adds the widths of parallel devices.
+place M57  pmos 2500 2 ^
+place M58  nmos 1250 2 ^
 
 # mb = nand(q2, modin)
 group
-place M53  pmos 1000 1 ^
-place M54  pmos 1000 1 @M53
-place M55  nmos 1000 1 ^
-place M56  nmos 1000 1 @M55
+place M53  pmos 2000 1 ^
+place M54  pmos 2000 1 @M53
+place M55  nmos 2000 1 ^
+place M56  nmos 2000 1 @M55
 
 # P latch, clocked stacks
 group
@@ -394,18 +396,20 @@ place M36b pmos 2000 1 @M36a
 place M35b pmos 2000 1 @M36b
 place M37  nmos 1000 1 ^
 
-# y2, pull-down stripes vss d2 y2
+# y2, pull-down stripes vss d2 y2 d2 vss
 group
-place M38  pmos 1500 1 ^
+place M38  pmos 2000 1 ^1
 place M41  pmos 150  1 +M38
-place M40  nmos 2000 1 ^
-place M39  nmos 2000 1 @M40
+place M40a nmos 1500 1 ^
+place M39a nmos 1500 1 @M40a
+place M39b nmos 1500 1 @M39a
+place M40b nmos 1500 1 @M39b
 
-# q2, pull-down stripes vss e2 q2
+# q2, pull-down stripes vss e2 q2 under pull-up vdd q2 vdd
 group
-place M42  pmos 2000 1 ^
-place M44  nmos 1500 1 ^
-place M43  nmos 1500 1 @M44
+place M42  pmos 1500 2 ^1
+place M44  nmos 2000 1 ^
+place M43  nmos 2000 1 @M44
 
 # q2n = not q2, weak q2 = not q2n
 group
@@ -422,10 +426,10 @@ set right [expr {$group_x + 290}]
 # ----------------------------------------------------------------------
 supply M57 0  M57 2  M53 1  M1 0  M5 0  M9 1  M11 1  M15 0  M17a 1  M18b 1 \
        M24 0  M24 2  M27 1  M28 0  M28 2  M49 0  M51 0  M51 2  M33 0  M33 2 \
-       M31 0  M35a 0  M35b 1  M38 0  M41 1  M42 0  M45 0  M47 0
-supply M58 0  M56 1  M4 0  M8 0  M10 1  M14 0  M16 0  M23 1  M21 0 \
+       M31 0  M35a 0  M35b 1  M38 0  M41 1  M42 0  M42 2  M45 0  M47 0
+supply M58 0  M58 2  M56 1  M4 0  M8 0  M10 1  M14 0  M16 0  M23 1  M21 0 \
        M26a 0  M26b 1  M30a 0  M30b 1  M50 0  M52 0  M52 2  M34 0  M32 0 \
-       M37 0  M40 0  M44 0  M46 0  M48 0
+       M37 0  M40a 0  M40b 1  M44 0  M46 0  M48 0
 
 # ptap under vss and up both sides, ntap under vdd
 set guard_top [expr {$pmos_bottom - 310 - 240 - 70}]
@@ -456,6 +460,8 @@ drop      M15 1  M16 1
 drop      M49 1  M50 1
 drop      M51 1  M52 1
 drop      M33 1  M34 1
+drop      M38 1  M39a 1
+drop      M42 1  M43 1
 drop      M31 1  M32 1
 drop      M45 1  M46 1
 drop      M47 1  M48 1
@@ -467,6 +473,7 @@ jumper    900    M28 1  M28 3
 jumper    900    M30a 1  M30b 0
 jumper    900    M51 1  M51 3
 jumper    900    M35a 1  M35b 0
+jumper    900    M40a 1  M40b 0
 
 # ----------------------------------------------------------------------
 # channel tracks, 0 lowest
@@ -477,7 +484,7 @@ jumper    900    M35a 1  M35b 0
 # in the keeper stacks.
 net modout 0 {spine M57 1} {gate M7 0}
 net modout 2 {spine M57 1} {gate M2 0}
-net mb     1 {gate M57 0} {gate M57 1} {gate M58 0} {spine M53 0} {riser M54 1} \
+net mb     1 {gate M57 0} {gate M57 1} {gate M58 0} {gate M58 1} {spine M53 0} {riser M54 1} \
               {gate M3 0} {gate M6 0}
 net pn     3 {spine M2 1} {spine M6 1} {gate M9 0} {gate M10 0}
 net pl     5 {gate M5 0} {gate M8 0} {spine M9 0} {gate M11 0} {gate M13 0}
@@ -485,11 +492,11 @@ net modin  4 {gate M54 0} {gate M56 0} {gate M12 0} {gate M14 0}
 net sb     0 {riser M12 1} {riser M13 1} {gate M15 0} {gate M16 0}
 net s      1 {spine M15 1} {gate M18a 0} {gate M18b 0} {gate M23 0}
 net q2     6 {gate M53 0} {gate M55 0} {gate M17a 0} {gate M17b 0} {gate M22 0} \
-              {gate M41 0} {riser M42 1} {riser M43 1} {gate M45 0} {gate M46 0} \
+              {gate M41 0} {spine M42 1} {gate M45 0} {gate M46 0} \
               {spine M47 1}
 net fi     1 {gate M20a 0} {gate M20b 0} {gate M24 0} {gate M24 1} {gate M26a 0} \
               {gate M26b 0} {gate M29a 0} {gate M29b 0} {gate M36a 0} {gate M36b 0} \
-              {gate M38 0} {gate M40 0} {gate M43 0}
+              {gate M38 0} {gate M40a 0} {gate M40b 0} {gate M43 0}
 net x1     0 {riser M22 0} {riser M21 1} {riser M20a 1} {gate M25a 0} {gate M25b 0}
 net q1     4 {gate M19a 0} {gate M19b 0} {gate M21 0} {gate M27 0} {riser M28 1} \
               {riser M29a 1} {gate M49 0} {gate M50 0} {gate M33 0} {gate M33 1} \
@@ -498,8 +505,8 @@ net y1     3 {riser M24 1} {riser M27 0} {riser M25a 1} {gate M28 0} {gate M28 1
               {gate M28 2} {gate M30a 0} {gate M30b 0}
 net q1b    0 {spine M49 1} {gate M51 0} {gate M51 1} {gate M51 2} {gate M52 0} {gate M52 1}
 net q1i    3 {spine M33 1} {gate M31 0} {gate M32 0} {gate M35a 0} {gate M35b 0} {gate M37 0}
-net x2     0 {riser M36a 1} {riser M37 1} {gate M39 0}
-net y2     3 {riser M38 1} {riser M41 0} {riser M39 1} {gate M42 0} {gate M44 0}
+net x2     0 {riser M36a 1} {riser M37 1} {gate M39a 0} {gate M39b 0}
+net y2     3 {spine M38 1} {riser M41 0} {gate M42 0} {gate M42 1} {gate M44 0}
 net q2n    0 {spine M45 1} {gate M47 0} {gate M48 0}
 
 # ----------------------------------------------------------------------
