@@ -496,64 +496,3 @@ C {lab_pin.sym} -20 5228 0 0 {name=l300 sig_type=std_logic lab=qc}
 C {lab_pin.sym} 20 5258 0 1 {name=l301 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 5228 0 1 {name=l302 sig_type=std_logic lab=vss}
 T {half the PMOS} -60 5278 0 0 0.18 0.18 {}
-T {wire loads} -100 5448 0 0 0.35 0.35 {}
-C {capa.sym} 0 5548 0 0 {name=Ccw_mi value=1.6f m=1}
-C {lab_pin.sym} 0 5518 0 0 {name=l303 sig_type=std_logic lab=mi}
-C {lab_pin.sym} 0 5578 0 0 {name=l304 sig_type=std_logic lab=vss}
-C {capa.sym} 420 5548 0 0 {name=Ccw_pl value=1.9f m=1}
-C {lab_pin.sym} 420 5518 0 0 {name=l305 sig_type=std_logic lab=pl}
-C {lab_pin.sym} 420 5578 0 0 {name=l306 sig_type=std_logic lab=vss}
-C {capa.sym} 840 5548 0 0 {name=Ccw_pn value=1.6f m=1}
-C {lab_pin.sym} 840 5518 0 0 {name=l307 sig_type=std_logic lab=pn}
-C {lab_pin.sym} 840 5578 0 0 {name=l308 sig_type=std_logic lab=vss}
-C {capa.sym} 1260 5548 0 0 {name=Ccw_ckn value=2.2f m=1}
-C {lab_pin.sym} 1260 5518 0 0 {name=l309 sig_type=std_logic lab=ckn}
-C {lab_pin.sym} 1260 5578 0 0 {name=l310 sig_type=std_logic lab=vss}
-C {capa.sym} 1680 5548 0 0 {name=Ccw_ckp value=2.2f m=1}
-C {lab_pin.sym} 1680 5518 0 0 {name=l311 sig_type=std_logic lab=ckp}
-C {lab_pin.sym} 1680 5578 0 0 {name=l312 sig_type=std_logic lab=vss}
-C {capa.sym} 2100 5548 0 0 {name=Ccw_q1n value=2.2f m=1}
-C {lab_pin.sym} 2100 5518 0 0 {name=l313 sig_type=std_logic lab=q1n}
-C {lab_pin.sym} 2100 5578 0 0 {name=l314 sig_type=std_logic lab=vss}
-C {capa.sym} 0 5808 0 0 {name=Ccw_q1p value=2.2f m=1}
-C {lab_pin.sym} 0 5778 0 0 {name=l315 sig_type=std_logic lab=q1p}
-C {lab_pin.sym} 0 5838 0 0 {name=l316 sig_type=std_logic lab=vss}
-C {capa.sym} 420 5808 0 0 {name=Ccw_m1p value=1.6f m=1}
-C {lab_pin.sym} 420 5778 0 0 {name=l317 sig_type=std_logic lab=m1p}
-C {lab_pin.sym} 420 5838 0 0 {name=l318 sig_type=std_logic lab=vss}
-C {capa.sym} 840 5808 0 0 {name=Ccw_m1n value=1.6f m=1}
-C {lab_pin.sym} 840 5778 0 0 {name=l319 sig_type=std_logic lab=m1n}
-C {lab_pin.sym} 840 5838 0 0 {name=l320 sig_type=std_logic lab=vss}
-C {capa.sym} 1260 5808 0 0 {name=Ccw_q2p value=1.9f m=1}
-C {lab_pin.sym} 1260 5778 0 0 {name=l321 sig_type=std_logic lab=q2p}
-C {lab_pin.sym} 1260 5838 0 0 {name=l322 sig_type=std_logic lab=vss}
-C {capa.sym} 1680 5808 0 0 {name=Ccw_q2n value=1.9f m=1}
-C {lab_pin.sym} 1680 5778 0 0 {name=l323 sig_type=std_logic lab=q2n}
-C {lab_pin.sym} 1680 5838 0 0 {name=l324 sig_type=std_logic lab=vss}
-C {capa.sym} 2100 5808 0 0 {name=Ccw_m2p value=1.6f m=1}
-C {lab_pin.sym} 2100 5778 0 0 {name=l325 sig_type=std_logic lab=m2p}
-C {lab_pin.sym} 2100 5838 0 0 {name=l326 sig_type=std_logic lab=vss}
-C {capa.sym} 0 6068 0 0 {name=Ccw_m2n value=1.6f m=1}
-C {lab_pin.sym} 0 6038 0 0 {name=l327 sig_type=std_logic lab=m2n}
-C {lab_pin.sym} 0 6098 0 0 {name=l328 sig_type=std_logic lab=vss}
-C {capa.sym} 420 6068 0 0 {name=Ccw_ao value=1.6f m=1}
-C {lab_pin.sym} 420 6038 0 0 {name=l329 sig_type=std_logic lab=ao}
-C {lab_pin.sym} 420 6098 0 0 {name=l330 sig_type=std_logic lab=vss}
-C {capa.sym} 840 6068 0 0 {name=Ccw_fa value=1.6f m=1}
-C {lab_pin.sym} 840 6038 0 0 {name=l331 sig_type=std_logic lab=fa}
-C {lab_pin.sym} 840 6098 0 0 {name=l332 sig_type=std_logic lab=vss}
-C {capa.sym} 1260 6068 0 0 {name=Ccw_fb value=1.6f m=1}
-C {lab_pin.sym} 1260 6038 0 0 {name=l333 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 1260 6098 0 0 {name=l334 sig_type=std_logic lab=vss}
-C {capa.sym} 1680 6068 0 0 {name=Ccw_aq value=1.6f m=1}
-C {lab_pin.sym} 1680 6038 0 0 {name=l335 sig_type=std_logic lab=aq}
-C {lab_pin.sym} 1680 6098 0 0 {name=l336 sig_type=std_logic lab=vss}
-C {capa.sym} 2100 6068 0 0 {name=Ccw_qa value=1.6f m=1}
-C {lab_pin.sym} 2100 6038 0 0 {name=l337 sig_type=std_logic lab=qa}
-C {lab_pin.sym} 2100 6098 0 0 {name=l338 sig_type=std_logic lab=vss}
-C {capa.sym} 0 6328 0 0 {name=Ccw_qb value=1.6f m=1}
-C {lab_pin.sym} 0 6298 0 0 {name=l339 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 0 6358 0 0 {name=l340 sig_type=std_logic lab=vss}
-C {capa.sym} 420 6328 0 0 {name=Ccw_qc value=1.6f m=1}
-C {lab_pin.sym} 420 6298 0 0 {name=l341 sig_type=std_logic lab=qc}
-C {lab_pin.sym} 420 6358 0 0 {name=l342 sig_type=std_logic lab=vss}

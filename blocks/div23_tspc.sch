@@ -370,46 +370,3 @@ C {lab_pin.sym} 2080 3168 0 0 {name=l230 sig_type=std_logic lab=mb}
 C {lab_pin.sym} 2120 3198 0 1 {name=l231 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 3168 0 1 {name=l232 sig_type=std_logic lab=vss}
 T {half the PMOS} 2040 3218 0 0 0.18 0.18 {}
-T {wire loads} -100 3388 0 0 0.35 0.35 {}
-C {capa.sym} 0 3488 0 0 {name=Ccw_mb value=2.2f m=1}
-C {lab_pin.sym} 0 3458 0 0 {name=l233 sig_type=std_logic lab=mb}
-C {lab_pin.sym} 0 3518 0 0 {name=l234 sig_type=std_logic lab=vss}
-C {capa.sym} 420 3488 0 0 {name=Ccw_pl value=2.2f m=1}
-C {lab_pin.sym} 420 3458 0 0 {name=l235 sig_type=std_logic lab=pl}
-C {lab_pin.sym} 420 3518 0 0 {name=l236 sig_type=std_logic lab=vss}
-C {capa.sym} 840 3488 0 0 {name=Ccw_pn value=1.6f m=1}
-C {lab_pin.sym} 840 3458 0 0 {name=l237 sig_type=std_logic lab=pn}
-C {lab_pin.sym} 840 3518 0 0 {name=l238 sig_type=std_logic lab=vss}
-C {capa.sym} 1260 3488 0 0 {name=Ccw_sb value=1.6f m=1}
-C {lab_pin.sym} 1260 3458 0 0 {name=l239 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 1260 3518 0 0 {name=l240 sig_type=std_logic lab=vss}
-C {capa.sym} 1680 3488 0 0 {name=Ccw_q2 value=3.1f m=1}
-C {lab_pin.sym} 1680 3458 0 0 {name=l241 sig_type=std_logic lab=q2}
-C {lab_pin.sym} 1680 3518 0 0 {name=l242 sig_type=std_logic lab=vss}
-C {capa.sym} 2100 3488 0 0 {name=Ccw_s value=1.6f m=1}
-C {lab_pin.sym} 2100 3458 0 0 {name=l243 sig_type=std_logic lab=s}
-C {lab_pin.sym} 2100 3518 0 0 {name=l244 sig_type=std_logic lab=vss}
-C {capa.sym} 0 3748 0 0 {name=Ccw_q1 value=3.1f m=1}
-C {lab_pin.sym} 0 3718 0 0 {name=l245 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 0 3778 0 0 {name=l246 sig_type=std_logic lab=vss}
-C {capa.sym} 420 3748 0 0 {name=Ccw_x1 value=1.3f m=1}
-C {lab_pin.sym} 420 3718 0 0 {name=l247 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 420 3778 0 0 {name=l248 sig_type=std_logic lab=vss}
-C {capa.sym} 840 3748 0 0 {name=Ccw_y1 value=1.6f m=1}
-C {lab_pin.sym} 840 3718 0 0 {name=l249 sig_type=std_logic lab=y1}
-C {lab_pin.sym} 840 3778 0 0 {name=l250 sig_type=std_logic lab=vss}
-C {capa.sym} 1260 3748 0 0 {name=Ccw_q1i value=2.2f m=1}
-C {lab_pin.sym} 1260 3718 0 0 {name=l251 sig_type=std_logic lab=q1i}
-C {lab_pin.sym} 1260 3778 0 0 {name=l252 sig_type=std_logic lab=vss}
-C {capa.sym} 1680 3748 0 0 {name=Ccw_x2 value=1.3f m=1}
-C {lab_pin.sym} 1680 3718 0 0 {name=l253 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 1680 3778 0 0 {name=l254 sig_type=std_logic lab=vss}
-C {capa.sym} 2100 3748 0 0 {name=Ccw_y2 value=1.6f m=1}
-C {lab_pin.sym} 2100 3718 0 0 {name=l255 sig_type=std_logic lab=y2}
-C {lab_pin.sym} 2100 3778 0 0 {name=l256 sig_type=std_logic lab=vss}
-C {capa.sym} 0 4008 0 0 {name=Ccw_q2n value=1.6f m=1}
-C {lab_pin.sym} 0 3978 0 0 {name=l257 sig_type=std_logic lab=q2n}
-C {lab_pin.sym} 0 4038 0 0 {name=l258 sig_type=std_logic lab=vss}
-C {capa.sym} 420 4008 0 0 {name=Ccw_q1b value=1.6f m=1}
-C {lab_pin.sym} 420 3978 0 0 {name=l259 sig_type=std_logic lab=q1b}
-C {lab_pin.sym} 420 4038 0 0 {name=l260 sig_type=std_logic lab=vss}
