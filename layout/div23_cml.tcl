@@ -1,0 +1,725 @@
+# ----------------------------------------------------------------------
+# div23_cml.tcl  Magic layout of the CML 2/3 divider cell
+# ----------------------------------------------------------------------
+
+# ----------------------------------------------------------------------
+# Output and grid
+# ----------------------------------------------------------------------
+set root [pwd]
+file mkdir build/layout
+cd build/layout
+set gap   1.1
+set pitch 0.7
+
+proc snap {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc pad {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Via stack between metal levels; pads keep the 0.144 um2 minimum area.
+proc stack {low high x y} {
+    set metals {m1 m2 m3 m4 m5 m6}
+    set cuts {via1 via2 via3 via4 via5}
+    for {set level $low} {$level < $high} {incr level} {
+        if {$level == 5} {
+            pad via5 $x $y 0.31
+        } else {
+            pad [lindex $cuts [expr {$level - 1}]] $x $y 0.1
+        }
+    }
+    for {set level $low} {$level <= $high} {incr level} {
+        set half [expr {$level == 6 ? 0.9 : ($level == 5 ? 0.45 : 0.2)}]
+        pad [lindex $metals [expr {$level - 1}]] $x $y $half
+    }
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    label $name FreeSans 0.3 0 0 0 c $layer
+    port make
+}
+
+# ----------------------------------------------------------------------
+# Transistor unit
+# ----------------------------------------------------------------------
+# Gates contacted on top and strapped in Metal1. Even diffusion columns
+# drop to a Metal1 bar below the device (bottom), odd columns rise in
+# Metal2 over the gate strap to a Metal2 bar above it (top). Rows stack
+# so that one unit's top bar lies under the next unit's bottom bar.
+proc unit {name type wf l nf x ydb} {
+    global units
+    box 0 0 0 0
+    magic::gencell sg13g2::$type $name w $wf l $l nf $nf m 1 guard 0 \
+        topc 1 botc 0 viadrn 0 viasrc 100 viagate 0 doports 0
+    select cell $name
+    set well [expr {$type eq "sg13_lv_pmos" ? 0.31 : 0.0}]
+    set below [expr {$type eq "sg13_lv_pmos" ? 0.31 : 0.18}]
+    move to [snap [expr {$x - $well}]]um [snap [expr {$ydb - $below}]]um
+    set step [expr {$l + 0.38}]
+    set ydt [expr {$ydb + $wf}]
+    set yg [expr {$ydt + 0.22}]
+    set cols {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend cols [expr {$x + 0.15 + $k * $step}]
+    }
+    set first [lindex $cols 0]
+    set last [lindex $cols end]
+    for {set index 0} {$index <= $nf} {incr index} {
+        set column [lindex $cols $index]
+        if {$index % 2 == 0} {
+            rect m1 [expr {$column - 0.13}] [expr {$ydb - 0.46}] [expr {$column + 0.13}] [expr {$ydb + 0.1}]
+        } else {
+            rect m2 [expr {$column - 0.1}] [expr {$ydb + 0.2}] [expr {$column + 0.1}] [expr {$yg + 0.7}]
+        }
+    }
+    rect m1 [expr {$first - 0.13}] [expr {$ydb - 0.46}] [expr {$last + 0.13}] [expr {$ydb - 0.16}]
+    rect m2 [expr {$first - 0.1}] [expr {$yg + 0.4}] [expr {$last + 0.1}] [expr {$yg + 0.7}]
+    rect m1 [expr {$first + $step / 2.0 - 0.2}] [expr {$yg - 0.105}] \
+        [expr {$last - $step / 2.0 + 0.2}] [expr {$yg + 0.105}]
+    dict set units $name [dict create x1 $x x2 [expr {$last + 0.15}] ydb $ydb ydt $ydt yg $yg \
+        cols $cols next [expr {$yg + 0.9}] gate1 [expr {$first + $step / 2.0 - 0.2}] \
+        gate2 [expr {$last - $step / 2.0 + 0.2}]]
+    return [expr {$last + 0.15}]
+}
+
+proc width {l nf} {
+    return [expr {0.3 + $nf * ($l + 0.38)}]
+}
+
+proc get {name key} {
+    global units
+    return [dict get $units $name $key]
+}
+
+# Gate strap carried into the gap beside the unit; returns the pad point.
+proc gate_exit {name side {reach 0}} {
+    global gap
+    if {$reach == 0} {set reach [expr {$gap / 2.0}]}
+    set yg [get $name yg]
+    if {$side eq "left"} {
+        set x [expr {[get $name x1] - $reach}]
+        rect m1 $x [expr {$yg - 0.105}] [get $name gate1] [expr {$yg + 0.105}]
+    } else {
+        set x [expr {[get $name x2] + $reach}]
+        rect m1 [get $name gate2] [expr {$yg - 0.105}] $x [expr {$yg + 0.105}]
+    }
+    return [list $x [expr {$yg - 0.1}]]
+}
+
+# Via1 row where a lower unit's top bar meets an upper unit's bottom bar.
+proc join {lower upper} {
+    set x1 [expr {max([lindex [get $lower cols] 0], [lindex [get $upper cols] 0])}]
+    set x2 [expr {min([lindex [get $lower cols] end], [lindex [get $upper cols] end])}]
+    set y [expr {[get $upper ydb] - 0.33}]
+    rect via1 [expr {$x1 - 0.05}] [expr {$y - 0.1}] [expr {$x2 + 0.05}] [expr {$y + 0.1}]
+}
+
+proc top_bar {name} {
+    set yg [get $name yg]
+    return [expr {$yg + 0.55}]
+}
+
+# Odd column nearest the middle, where a riser leaves the top bar.
+proc drain_x {name} {
+    set cols [get $name cols]
+    set middle [center $name]
+    set best [lindex $cols 1]
+    for {set index 1} {$index < [llength $cols]} {incr index 2} {
+        set column [lindex $cols $index]
+        if {abs($column - $middle) < abs($best - $middle)} {set best $column}
+    }
+    return $best
+}
+
+proc center {name} {
+    return [expr {([get $name x1] + [get $name x2]) / 2.0}]
+}
+
+# Metal2 riser from a pin point up or down to a Metal3 track.
+proc riser {x y track} {
+    vwire m2 $x $y $track 0.3
+    stack 2 3 $x $track
+}
+
+proc via1_row {x1 x2 y} {
+    rect via1 [expr {$x1 - 0.05}] [expr {$y - 0.1}] [expr {$x2 + 0.05}] [expr {$y + 0.1}]
+}
+
+# ----------------------------------------------------------------------
+# Channel tracks
+# ----------------------------------------------------------------------
+set channel 17.4
+set tracks [dict create \
+    m1p 0  m1n 1  m2p 0  m2n 1  q2p 2  q2n 3  q1p 4  q1n 5 \
+    modin 6  fa 6  qa 7  p 8  qc 9]
+set reach [dict create]
+
+proc track_y {net} {
+    global channel pitch tracks
+    return [expr {$channel + [dict get $tracks $net] * $pitch}]
+}
+
+# Riser from a pin to its net's track, remembered for the track's extent.
+proc to_track {net x y} {
+    global reach
+    riser $x $y [track_y $net]
+    dict lappend reach $net $x
+}
+
+proc draw_tracks {} {
+    global reach tracks
+    set spans {}
+    dict for {net xs} $reach {
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        set index [dict get $tracks $net]
+        foreach {other ox1 ox2 oindex} $spans {
+            if {$oindex == $index && $x1 < $ox2 + 1.0 && $ox1 < $x2 + 1.0} {
+                error "tracks of $net and $other overlap"
+            }
+        }
+        lappend spans $net $x1 $x2 $index
+        hwire m3 [track_y $net] $x1 $x2
+    }
+}
+
+# ----------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------
+set row_tail  2.16
+set tail_l    0.3
+
+# ----------------------------------------------------------------------
+# CML latch
+# ----------------------------------------------------------------------
+# Tail halves under the clock pair, clock pair under the data and
+# regeneration pairs. Pairs are split A-B-A about their middle unit.
+# Nets: clock1 is the track (A or B) of the left clock gate, inputs and
+# outputs are {positive negative} net names.
+proc latch {name x0 tail clock pair load clock1 inputs outputs} {
+    global gap row_tail tail_l units clock_xs
+    lassign $tail tail_w tail_nf
+    lassign $clock clock_w clock_nf
+    lassign $pair pair_w pair_nf
+    lassign $inputs in_p in_n
+    lassign $outputs out_p out_n
+    set half [expr {$pair_nf / 2}]
+    set outer [width 0.13 $half]
+    set middle [width 0.13 $pair_nf]
+
+    set x [expr {$x0 + $gap}]
+    set order {}
+    foreach part {d1a d2 d1b r1a r2 r1b} {
+        set size [expr {$part in {d2 r2} ? $pair_nf : $half}]
+        dict set place $part $x
+        dict set fingers $part $size
+        set x [expr {$x + [width 0.13 $size] + $gap}]
+    }
+    set right $x
+    set d_mid [expr {([dict get $place d1a] + [dict get $place d1b] + $outer) / 2.0}]
+    set r_mid [expr {([dict get $place r1a] + [dict get $place r1b] + $outer) / 2.0}]
+    set clock_width [width 0.13 $clock_nf]
+    set tail_width [width $tail_l $tail_nf]
+
+    # tail
+    unit ${name}_tl sg13_lv_nmos $tail_w $tail_l $tail_nf [expr {$d_mid - $tail_width / 2.0}] $row_tail
+    unit ${name}_tr sg13_lv_nmos $tail_w $tail_l $tail_nf [expr {$r_mid - $tail_width / 2.0}] $row_tail
+    set yt [get ${name}_tl yg]
+    rect m2 [lindex [get ${name}_tl cols] end] [expr {$yt + 0.4}] [lindex [get ${name}_tr cols] 0] [expr {$yt + 0.7}]
+    to_ib {*}[gate_exit ${name}_tl left]
+    to_ib {*}[gate_exit ${name}_tr right]
+
+    # clock pair
+    set row_clock [get ${name}_tl next]
+    unit ${name}_c1 sg13_lv_nmos $clock_w 0.13 $clock_nf [expr {$d_mid - $clock_width / 2.0}] $row_clock
+    unit ${name}_c2 sg13_lv_nmos $clock_w 0.13 $clock_nf [expr {$r_mid - $clock_width / 2.0}] $row_clock
+    join ${name}_tl ${name}_c1
+    join ${name}_tr ${name}_c2
+    set yc [get ${name}_c1 yg]
+    set clock_a [expr {$yc - 1.3}]
+    set clock_b [expr {$yc + 1.0}]
+    set clock2 [expr {$clock1 eq "A" ? "B" : "A"}]
+    foreach device [list ${name}_c1 ${name}_c2] side {left right} track [list $clock1 $clock2] {
+        lassign [gate_exit $device $side 0.8] px py
+        stack 1 3 $px $py
+        set ty [expr {$track eq "A" ? $clock_a : $clock_b}]
+        vwire m3 $px $py $ty
+        stack 3 4 $px $ty
+        dict lappend clock_xs $track $px
+    }
+
+    # data and regeneration pairs
+    set row_pair [get ${name}_c1 next]
+    foreach part {d1a d2 d1b r1a r2 r1b} {
+        unit ${name}_$part sg13_lv_nmos $pair_w 0.13 [dict get $fingers $part] [dict get $place $part] $row_pair
+    }
+    set yb [expr {$row_pair - 0.33}]
+    foreach {a b clock} [list d1a d1b c1 r1a r1b c2] {
+        rect m1 [expr {[lindex [get ${name}_$a cols] 0] - 0.13}] [expr {$row_pair - 0.46}] \
+            [expr {[lindex [get ${name}_$b cols] end] + 0.13}] [expr {$row_pair - 0.16}]
+        via1_row [lindex [get ${name}_$clock cols] 0] [lindex [get ${name}_$clock cols] end] $yb
+    }
+    set gates [dict create d1a $in_n d2 $in_p d1b $in_n r1a $out_p r2 $out_n r1b $out_p]
+    set drains [dict create d1a $out_n d2 $out_p d1b $out_n r1a $out_n r2 $out_p r1b $out_n]
+    foreach part {d1a d2 d1b r1a r2 r1b} {
+        lassign [gate_exit ${name}_$part left] px py
+        stack 1 2 $px $py
+        to_track [dict get $gates $part] $px $py
+        to_track [dict get $drains $part] [drain_x ${name}_$part] [top_bar ${name}_$part]
+    }
+
+    # loads, reached from the d2 and r1a drain risers
+    lassign $load load_w load_l
+    resistor ${name}_load $load_w $load_l 2 [expr {($x0 + $right) / 2.0}] 24.6
+    foreach label {R2_0 R2_1} part {d2 r1a} net [list $out_p $out_n] {
+        lassign [terminal ${name}_load $label] xr yr
+        set xd [drain_x ${name}_$part]
+        vwire m2 $xd [track_y $net] $yr
+        hwire m2 $yr $xd $xr
+    }
+    foreach label {R1_0 R1_1} {
+        lassign [terminal ${name}_load $label] xv yv
+        vwire m2 $xv $yv [vdd_rail] 0.4
+    }
+    return $right
+}
+
+# ----------------------------------------------------------------------
+# Passives
+# ----------------------------------------------------------------------
+proc resistor {name w l count xcenter ybottom} {
+    box 0 0 0 0
+    magic::gencell sg13g2::rppd $name w $w l $l m 1 nx $count bar 0
+    select cell $name
+    set bounds [box values]
+    set width [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
+    move to [snap [expr {$xcenter - $width / 2.0}]]um [snap $ybottom]um
+    return [box values]
+}
+
+proc capacitor {name w l x y} {
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w $w l $l m 1
+    select cell $name
+    move to [snap $x]um [snap $y]um
+    return [box values]
+}
+
+proc terminal {name label} {
+    findlabel $name/$label
+    return [lrange [box values] 0 1]
+}
+
+proc vdd_rail {} {
+    global top
+    return [expr {$top - 1.0}]
+}
+
+# ----------------------------------------------------------------------
+# PMOS body: n-well and an n-tap strip over the top bar
+# ----------------------------------------------------------------------
+proc pmos_body {name} {
+    set x1 [get $name x1]
+    set x2 [get $name x2]
+    set yg [get $name yg]
+    set first [lindex [get $name cols] 0]
+    set last [lindex [get $name cols] end]
+    rect nwell [expr {$x1 - 0.6}] [expr {[get $name ydb] - 0.4}] [expr {$x2 + 0.6}] [expr {$yg + 1.75}]
+    rect nsd [expr {$x1}] [expr {$yg + 0.9}] [expr {$x2}] [expr {$yg + 1.44}]
+    rect nsc [expr {$x1 + 0.15}] [expr {$yg + 1.01}] [expr {$x2 - 0.15}] [expr {$yg + 1.33}]
+    rect m1 [expr {$first - 0.1}] [expr {$yg + 0.96}] [expr {$last + 0.1}] [expr {$yg + 1.38}]
+    rect m2 [expr {$first - 0.1}] [expr {$yg + 0.4}] [expr {$last + 0.1}] [expr {$yg + 1.38}]
+    via1_row [expr {$first + 0.1}] [expr {$last - 0.1}] [expr {$yg + 1.17}]
+    vwire m2 [center $name] [expr {$yg + 1.2}] [vdd_rail] 0.4
+}
+
+# ----------------------------------------------------------------------
+# Static CMOS stages on the ground rail
+# ----------------------------------------------------------------------
+# Inputs share a Metal1 column in the left gap, outputs leave on the
+# p-device's bottom bar into the right gap, so stages chain by abutment.
+proc inverter {name x0 wn wp} {
+    global gap row_tail
+    set x [expr {$x0 + $gap}]
+    unit ${name}_n sg13_lv_nmos $wn 0.13 1 $x $row_tail
+    unit ${name}_p sg13_lv_pmos $wp 0.13 1 $x [get ${name}_n next]
+    join ${name}_n ${name}_p
+    pmos_body ${name}_p
+    lassign [gate_exit ${name}_n left] gx gy
+    gate_exit ${name}_p left
+    vwire m1 $gx $gy [get ${name}_p yg]
+    set yo [expr {[get ${name}_p ydb] - 0.31}]
+    set xo [expr {[get ${name}_p x2] + $gap / 2.0}]
+    hwire m1 $yo [lindex [get ${name}_p cols] end] $xo
+    return [list [get ${name}_p x2] $gx $gy $xo $yo]
+}
+
+# ----------------------------------------------------------------------
+# Modulus gate: tail, p switch, modin switch, steering pair
+# ----------------------------------------------------------------------
+proc steering {name x0} {
+    global gap row_tail tail_l
+    set tail_width [width $tail_l 12]
+    set pair_row [expr {2 * [width 0.13 3] + [width 0.13 6] + 2 * $gap}]
+    set total [expr {max($pair_row + 3.7, 2 * $tail_width + 3 * $gap + 0.4)}]
+    set right [expr {$x0 + $total}]
+    set mid [expr {$x0 + $total / 2.0}]
+    set x [expr {$mid - $pair_row / 2.0}]
+    foreach part {w1a w2 w1b} size {3 6 3} {
+        dict set place $part $x
+        dict set fingers $part $size
+        set x [expr {$x + [width 0.13 $size] + $gap}]
+    }
+
+    # tail, in two halves of 12 fingers of 4 um
+    unit ${name}_tl sg13_lv_nmos 4 $tail_l 12 [expr {$mid - $tail_width - $gap / 2.0}] $row_tail
+    unit ${name}_tr sg13_lv_nmos 4 $tail_l 12 [expr {$mid + $gap / 2.0}] $row_tail
+    set yt [get ${name}_tl yg]
+    rect m2 [lindex [get ${name}_tl cols] end] [expr {$yt + 0.4}] [lindex [get ${name}_tr cols] 0] [expr {$yt + 0.7}]
+    foreach device [list ${name}_tl ${name}_tr] side {left right} {
+        to_ib {*}[gate_exit $device $side]
+    }
+
+    # p and modin switches
+    set switch_width [width 0.13 4]
+    unit ${name}_p sg13_lv_nmos 2 0.13 4 [expr {$mid - $switch_width / 2.0}] [get ${name}_tl next]
+    unit ${name}_m sg13_lv_nmos 2 0.13 4 [expr {$mid - $switch_width / 2.0}] [get ${name}_p next]
+    via1_row [expr {$mid - $switch_width / 2.0 + 0.15}] [expr {$mid + $switch_width / 2.0 - 0.15}] \
+        [expr {[get ${name}_p ydb] - 0.33}]
+    join ${name}_p ${name}_m
+    lassign [gate_exit ${name}_p left [expr {[get ${name}_p x1] - $x0 - 1.0}]] px py
+    stack 1 2 $px $py
+    to_track p $px $py
+    lassign [gate_exit ${name}_m right [expr {$right - [get ${name}_m x2] - 0.7}]] px py
+    stack 1 2 $px $py
+    to_track modin $px $py
+
+    # steering pair, Mw1 split about Mw2
+    set row_pair [get ${name}_m next]
+    foreach part {w1a w2 w1b} {
+        unit ${name}_$part sg13_lv_nmos 2 0.13 [dict get $fingers $part] [dict get $place $part] $row_pair
+    }
+    rect m1 [expr {[lindex [get ${name}_w1a cols] 0] - 0.13}] [expr {$row_pair - 0.46}] \
+        [expr {[lindex [get ${name}_w1b cols] end] + 0.13}] [expr {$row_pair - 0.16}]
+    via1_row [lindex [get ${name}_m cols] 0] [lindex [get ${name}_m cols] end] [expr {$row_pair - 0.33}]
+    foreach part {w1a w2 w1b} net {q2p q2n q2p} {
+        lassign [gate_exit ${name}_$part left] px py
+        stack 1 2 $px $py
+        to_track $net $px $py
+    }
+    foreach part {w1a w1b} {
+        to_track m1p [drain_x ${name}_$part] [top_bar ${name}_$part]
+    }
+    vwire m2 [drain_x ${name}_w2] [top_bar ${name}_w2] [vdd_rail] 0.4
+    return $right
+}
+
+# ----------------------------------------------------------------------
+# CML to CMOS converter: tail, input pair, PMOS mirror
+# ----------------------------------------------------------------------
+# Returns the right edge and the output point on the mirror's drain.
+proc converter {name x0 tail_count inputs tail_nf} {
+    global gap row_tail tail_l
+    lassign $inputs in_p in_n
+    set pair_width [width 0.13 2]
+    set tail_width [width $tail_l $tail_nf]
+    set xa [expr {$x0 + $gap + max(0, ($tail_width - $pair_width) / 2.0)}]
+    set xb [expr {$xa + max($pair_width, $tail_width) + $gap}]
+    set right [expr {$xb + $pair_width + 2.0}]
+
+    # tail
+    if {$tail_count == 2} {
+        unit ${name}_tl sg13_lv_nmos 8 $tail_l $tail_nf [expr {$xa + $pair_width / 2.0 - $tail_width / 2.0}] $row_tail
+        unit ${name}_tr sg13_lv_nmos 8 $tail_l $tail_nf [expr {$xb + $pair_width / 2.0 - $tail_width / 2.0}] $row_tail
+        set yt [get ${name}_tl yg]
+        rect m2 [lindex [get ${name}_tl cols] end] [expr {$yt + 0.4}] [lindex [get ${name}_tr cols] 0] [expr {$yt + 0.7}]
+        set tails [list ${name}_tl left ${name}_tr right]
+    } else {
+        set mid [expr {($xa + $xb + $pair_width) / 2.0}]
+        unit ${name}_tl sg13_lv_nmos 8 $tail_l $tail_nf [expr {$mid - $tail_width / 2.0}] $row_tail
+        set tails [list ${name}_tl left]
+    }
+    foreach {device side} $tails {
+        to_ib {*}[gate_exit $device $side]
+    }
+
+    # input pair on one source bar
+    set row_pair [get ${name}_tl next]
+    unit ${name}_a sg13_lv_nmos 2 0.13 2 $xa $row_pair
+    unit ${name}_b sg13_lv_nmos 2 0.13 2 $xb $row_pair
+    rect m1 [expr {[lindex [get ${name}_a cols] 0] - 0.13}] [expr {$row_pair - 0.46}] \
+        [expr {[lindex [get ${name}_b cols] end] + 0.13}] [expr {$row_pair - 0.16}]
+    foreach {device side} $tails {
+        set low [expr {max([lindex [get $device cols] 0], [lindex [get ${name}_a cols] 0])}]
+        set high [expr {min([lindex [get $device cols] end], [lindex [get ${name}_b cols] end])}]
+        via1_row $low $high [expr {$row_pair - 0.33}]
+    }
+    lassign [gate_exit ${name}_a left] px py
+    stack 1 2 $px $py
+    to_track $in_p $px $py
+    lassign [gate_exit ${name}_b right] px py
+    stack 1 2 $px $py
+    to_track $in_n $px $py
+
+    # PMOS mirror, diode on the left
+    set row_load [get ${name}_a next]
+    unit ${name}_c sg13_lv_pmos 2 0.13 2 $xa $row_load
+    unit ${name}_d sg13_lv_pmos 2 0.13 2 $xb $row_load
+    join ${name}_a ${name}_c
+    join ${name}_b ${name}_d
+    pmos_body ${name}_c
+    pmos_body ${name}_d
+    rect nwell [get ${name}_c x2] [expr {$row_load - 0.4}] [get ${name}_d x1] [expr {[get ${name}_c yg] + 1.75}]
+    set middle_reach [expr {([get ${name}_d x1] - [get ${name}_c x2]) / 2.0}]
+    lassign [gate_exit ${name}_c right $middle_reach] gx gy
+    gate_exit ${name}_d left $middle_reach
+    set yb [expr {$row_load - 0.31}]
+    vwire m1 $gx $gy $yb
+    hwire m1 $yb [lindex [get ${name}_c cols] end] $gx
+    set xo [expr {[get ${name}_d x2] + 1.4}]
+    hwire m1 $yb [lindex [get ${name}_d cols] end] $xo
+    return [list $right $xo $yb]
+}
+
+proc to_ib {x y} {
+    global ib_xs
+    stack 1 3 $x $y
+    vwire m3 $x $y [ib_line]
+    lappend ib_xs $x
+}
+
+proc ib_line {} {
+    global row_tail
+    return [expr {$row_tail + 8.0 + 0.22 - 0.1}]
+}
+
+# ----------------------------------------------------------------------
+# NAND of qb and modin: series NMOS, parallel PMOS
+# ----------------------------------------------------------------------
+# qb enters in the left gap, modin in the right gap; qc leaves upward from
+# the gap between the two PMOS devices.
+proc nand {name x0 wn wp} {
+    global gap row_tail
+    set x [expr {$x0 + $gap}]
+    set pmos_width [width 0.13 1]
+    unit ${name}_n2 sg13_lv_nmos $wn 0.13 1 $x $row_tail
+    unit ${name}_n1 sg13_lv_nmos $wn 0.13 1 $x [get ${name}_n2 next]
+    join ${name}_n2 ${name}_n1
+    set row_load [get ${name}_n1 next]
+    set xb [expr {$x + $pmos_width + $gap}]
+    unit ${name}_p1 sg13_lv_pmos $wp 0.13 1 $x $row_load
+    unit ${name}_p2 sg13_lv_pmos $wp 0.13 1 $xb $row_load
+    join ${name}_n1 ${name}_p1
+    pmos_body ${name}_p1
+    pmos_body ${name}_p2
+    rect nwell [get ${name}_p1 x2] [expr {$row_load - 0.4}] [get ${name}_p2 x1] [expr {[get ${name}_p1 yg] + 1.75}]
+    set yb [expr {$row_load - 0.31}]
+    hwire m1 $yb [lindex [get ${name}_p1 cols] end] [lindex [get ${name}_p2 cols] 0]
+
+    lassign [gate_exit ${name}_n1 left] gx gy
+    gate_exit ${name}_p1 left
+    vwire m1 $gx $gy [get ${name}_p1 yg]
+    set qb [list $gx $gy]
+
+    set reach [expr {[get ${name}_p2 x2] - [get ${name}_n2 x2] + $gap / 2.0}]
+    lassign [gate_exit ${name}_n2 right $reach] mx my
+    gate_exit ${name}_p2 right
+    vwire m1 $mx $my [get ${name}_p2 yg]
+    set top [expr {[get ${name}_p2 yg] + 0.1}]
+    stack 1 2 $mx $top
+    to_track modin $mx $top
+
+    set xq [expr {[get ${name}_p1 x2] + $gap / 2.0}]
+    stack 1 2 $xq $yb
+    to_track qc $xq $yb
+    return [list [expr {[get ${name}_p2 x2] + $gap}] {*}$qb]
+}
+
+# Series chain of resistor segments; returns its two end terminals.
+proc chain {name w l count x ybottom} {
+    global units
+    box 0 0 0 0
+    magic::gencell sg13g2::rppd $name w $w l $l m 1 nx $count bar 0
+    select cell $name
+    move to [snap $x]um [snap $ybottom]um
+    set bounds [box values]
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set end [expr {$k % 2 == 0 ? "R2" : "R1"}]
+        lassign [terminal $name ${end}_$k] xa ya
+        lassign [terminal $name ${end}_[expr {$k + 1}]] xb yb
+        hwire m2 $ya $xa $xb
+    }
+    set last [expr {$count - 1}]
+    set end [expr {$last % 2 == 0 ? "R2" : "R1"}]
+    return [list [lindex $bounds 2] [terminal $name R1_0] [terminal $name ${end}_$last]]
+}
+
+# ----------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------
+set top 37.6
+cellname create div23_cml
+load div23_cml
+set units [dict create]
+
+# input bias: Mb mirror diode, vck divider, clock bias resistors
+unit mb sg13_lv_nmos 8 $tail_l 1 1.2 $row_tail
+set ib_xs {}
+to_ib {*}[gate_exit mb right]
+set x [drain_x mb]
+stack 2 3 $x [top_bar mb]
+vwire m3 $x [top_bar mb] [ib_line] 0.4
+lappend ib_xs $x
+
+set res_y 2.8
+lassign [chain ri1 0.5 12.665 3 3.4 $res_y] x vck_a ckp_end
+lassign [chain ri2 0.5 12.665 3 [expr {$x + 0.6}] $res_y] x vck_b ckn_end
+lassign [chain rb1 0.5 12.0 2 [expr {$x + 0.6}] $res_y] x vdd_end vck_c
+lassign [chain rb2 0.5 14.0 5 [expr {$x + 0.6}] $res_y] x vck_d vss_end
+set bias_right $x
+set vck_y 20.3
+set vck_xs {}
+foreach point [list $vck_a $vck_b $vck_c $vck_d] {
+    lassign $point xv yv
+    vwire m2 $xv $yv $vck_y
+    stack 2 3 $xv $vck_y
+    lappend vck_xs $xv
+}
+lassign $vdd_end xv yv
+vwire m2 $xv $yv [vdd_rail] 0.4
+lassign $vss_end xv yv
+vwire m2 $xv $yv 1.0 0.4
+
+# bias filter capacitor over the resistors, vck on its top plate
+set bounds [capacitor cb 20 20 3.0 2.6]
+lassign $bounds cx1 cy1 cx2 cy2
+set strap_x [expr {$cx1 + 2.0}]
+rect m6 [expr {$strap_x - 0.9}] [expr {$cy2 - 2.0}] [expr {$strap_x + 0.9}] [expr {$cy2 + 2.6}]
+stack 3 6 $strap_x [expr {$cy2 + 1.7}]
+vwire m3 $strap_x [expr {$cy2 + 1.7}] $vck_y
+lappend vck_xs $strap_x
+hwire m3 $vck_y [tcl::mathfunc::min {*}$vck_xs] [tcl::mathfunc::max {*}$vck_xs]
+rect m5 [expr {$cx2 - 2.0}] 0.6 [expr {$cx2 - 0.6}] [expr {$cy1 + 1.0}]
+stack 1 5 [expr {$cx2 - 1.3}] 1.0
+
+# input coupling capacitors on the clock lines
+set clock_a 11.66
+set clock_b 13.96
+set x [expr {max($bias_right, $cx2) + 1.5}]
+set ci1 [capacitor ci1 12 12 $x 7.0]
+set ci2 [capacitor ci2 12 12 [expr {[lindex $ci1 2] + 1.5}] 7.0]
+set clock_xs [dict create A {} B {}]
+stack 4 5 [expr {[lindex $ci1 0] + 6.6}] $clock_b
+stack 4 5 [expr {[lindex $ci2 0] + 6.6}] $clock_a
+dict lappend clock_xs B [expr {[lindex $ci1 0] + 6.6}]
+dict lappend clock_xs A [expr {[lindex $ci2 0] + 6.6}]
+foreach point [list $ckp_end $ckn_end] track {B A} {
+    lassign $point xv yv
+    stack 2 4 $xv $yv
+    vwire m4 $xv $yv [expr {$track eq "A" ? $clock_a : $clock_b}]
+    dict lappend clock_xs $track $xv
+}
+set x [expr {[lindex $ci2 2] + 1.0}]
+
+# modulus output chain: converter, inverter, NAND with modin, inverter
+lassign [converter qc $x 1 {q2n q2p} 1] x xo yo
+stack 1 2 $xo $yo
+to_track qa $xo $yo
+lassign [inverter mq1 $x 0.5 1.0] x gx gy xo yo
+set top_gate [expr {[get mq1_p yg] + 0.1}]
+vwire m1 $gx $gy $top_gate
+stack 1 2 $gx $top_gate
+to_track qa $gx $top_gate
+lassign [nand mq2 $x 0.5 0.5] x gx gy
+vwire m1 $xo $yo $gy
+lassign [inverter mq3 $x 0.5 1.0] x gx gy xo yo
+set top_gate [expr {[get mq3_p yg] + 0.1}]
+stack 1 2 $gx $top_gate
+to_track qc $gx $top_gate
+set modout_point [list $xo $yo]
+set x [expr {$x + 1.0}]
+
+# latches and modulus gate
+set x [latch m2 $x {8 2} {1.5 2} {2 2} {1 7.7} A {q1n q1p} {m2p m2n}]
+set x [latch s2 $x {8 2} {1.5 2} {2 2} {1 7.7} B {m2n m2p} {q2p q2n}]
+set x [steering w $x]
+set x [latch m1 $x {8 3} {1.5 4} {1.5 4} {1 5.1} A {q1p q1n} {m1p m1n}]
+set x [latch s1 $x {8 3} {1.5 4} {1.5 4} {1 5.1} B {m1n m1p} {q1p q1n}]
+
+# divided output chain
+lassign [converter oc $x 2 {q1p q1n} 3] x xo yo
+stack 1 2 $xo $yo
+to_track fa $xo $yo
+lassign [inverter mo1 $x 1.0 2.0] x gx gy xo yo
+set top_gate [expr {[get mo1_p yg] + 0.1}]
+stack 1 2 $gx $top_gate
+to_track fa $gx $top_gate
+lassign [inverter mo2 $x 2.0 4.0] x gx gy xo2 yo2
+vwire m1 $xo $yo $gy
+set right [expr {$x + 1.0}]
+
+# ----------------------------------------------------------------------
+# Rails, tracks and lines
+# ----------------------------------------------------------------------
+rect m1 0 0 $right 2.0
+rect m2 0 0 $right 1.6
+foreach layer {m1 m2} {
+    rect $layer 0 [expr {$top - 2.0}] $right $top
+}
+rect via1 0.3 0.3 [expr {$right - 0.3}] 0.6
+rect via1 0.3 [expr {$top - 0.6}] [expr {$right - 0.3}] [expr {$top - 0.3}]
+rect psd 0.2 0.7 [expr {$right - 0.2}] 1.3
+rect psc 0.35 0.85 [expr {$right - 0.35}] 1.15
+
+draw_tracks
+hwire m3 [ib_line] [tcl::mathfunc::min {*}$ib_xs] [tcl::mathfunc::max {*}$ib_xs] 0.5
+hwire m4 $clock_a [tcl::mathfunc::min {*}[dict get $clock_xs A]] [tcl::mathfunc::max {*}[dict get $clock_xs A]]
+hwire m4 $clock_b [tcl::mathfunc::min {*}[dict get $clock_xs B]] [tcl::mathfunc::max {*}[dict get $clock_xs B]]
+
+# ----------------------------------------------------------------------
+# Ports, in the schematic's order
+# ----------------------------------------------------------------------
+pin vdd m2 0 [expr {$top - 2.0}] 2.0 $top
+pin vss m2 0 0 2.0 1.6
+pin inp m6 [expr {[lindex $ci1 0] + 5.7}] [expr {[lindex $ci1 1] + 5.7}] \
+    [expr {[lindex $ci1 0] + 7.5}] [expr {[lindex $ci1 1] + 7.5}]
+pin inn m6 [expr {[lindex $ci2 0] + 5.7}] [expr {[lindex $ci2 1] + 5.7}] \
+    [expr {[lindex $ci2 0] + 7.5}] [expr {[lindex $ci2 1] + 7.5}]
+foreach net {modin p} {
+    set x [tcl::mathfunc::min {*}[dict get $reach $net]]
+    set y [track_y $net]
+    pin $net m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+set x [tcl::mathfunc::min {*}$ib_xs]
+pin ib m3 [expr {$x - 0.15}] [expr {[ib_line] - 0.15}] [expr {$x + 0.15}] [expr {[ib_line] + 0.15}]
+pin fo m1 [expr {$xo2 - 0.15}] [expr {$yo2 - 0.15}] [expr {$xo2 + 0.15}] [expr {$yo2 + 0.15}]
+lassign $modout_point xm ym
+pin modout m1 [expr {$xm - 0.15}] [expr {$ym - 0.15}] [expr {$xm + 0.15}] [expr {$ym + 0.15}]
+
+# ----------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------
+select top cell
+puts "div23_cml bounds [box values]"
+writeall force
+gds write div23_cml.gds
+quit -noprompt
