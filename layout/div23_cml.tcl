@@ -9,7 +9,7 @@ set root [pwd]
 file mkdir build/layout
 cd build/layout
 set gap   1.1
-set pitch 0.7
+set pitch 1.0
 
 proc snap {value} {
     return [expr {round($value / 0.005) * 0.005}]
@@ -156,7 +156,7 @@ proc center {name} {
 
 # Metal2 riser from a pin point up or down to a Metal3 track.
 proc riser {x y track} {
-    vwire m2 $x $y $track 0.3
+    vwire m2 $x $y $track 0.2
     stack 2 3 $x $track
 }
 
@@ -169,7 +169,7 @@ proc via1_row {x1 x2 y} {
 # ----------------------------------------------------------------------
 set channel 17.4
 set tracks [dict create \
-    m1p 0  m1n 1  m2p 0  m2n 1  q2p 2  q2n 3  q1p 4  q1n 5 \
+    m1p 0  m2p 0  q2p 1  q1p 2  m1n 3  m2n 3  q2n 4  q1n 5 \
     modin 6  fa 6  qa 7  p 8  qc 9]
 set reach [dict create]
 
@@ -198,7 +198,7 @@ proc draw_tracks {} {
             }
         }
         lappend spans $net $x1 $x2 $index
-        hwire m3 [track_y $net] $x1 $x2
+        hwire m3 [track_y $net] $x1 $x2 0.2
     }
 }
 
@@ -289,7 +289,7 @@ proc latch {name x0 tail clock pair load clock1 inputs outputs} {
 
     # loads, reached from the d2 and r1a drain risers
     lassign $load load_w load_l
-    resistor ${name}_load $load_w $load_l 2 [expr {($x0 + $right) / 2.0}] 24.6
+    resistor ${name}_load $load_w $load_l 2 [expr {($x0 + $right) / 2.0}] 27.6
     foreach label {R2_0 R2_1} part {d2 r1a} net [list $out_p $out_n] {
         lassign [terminal ${name}_load $label] xr yr
         set xd [drain_x ${name}_$part]
@@ -576,7 +576,7 @@ proc chain {name w l count x ybottom} {
 # ----------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------
-set top 37.6
+set top 41.0
 cellname create div23_cml
 load div23_cml
 set units [dict create]
