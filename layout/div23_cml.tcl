@@ -591,42 +591,39 @@ vwire m3 $x [top_bar mb] [ib_line] 0.4
 lappend ib_xs $x
 
 set res_y 2.8
-lassign [chain ri1 0.5 12.665 3 3.4 $res_y] x vck_a ckp_end
-lassign [chain ri2 0.5 12.665 3 [expr {$x + 0.6}] $res_y] x vck_b ckn_end
-lassign [chain rb1 0.5 12.0 2 [expr {$x + 0.6}] $res_y] x vdd_end vck_c
-lassign [chain rb2 0.5 14.0 5 [expr {$x + 0.6}] $res_y] x vck_d vss_end
-set bias_right $x
+lassign [chain rb1 0.5 12.0 2 3.4 $res_y] x vdd_end vck_a
+lassign [chain rb2 0.5 14.0 5 [expr {$x + 0.6}] $res_y] x vck_b vss_end
+lassign $vdd_end xv yv
+vwire m2 $xv $yv [vdd_rail] 0.4
+lassign $vss_end xv yv
+vwire m2 $xv $yv 1.0 0.4
+
+# bias filter capacitor over the divider, vck on its top plate
+set bounds [capacitor cb 20 20 [expr {max(3.0, $x - 20.8)}] 2.6]
+lassign $bounds cx1 cy1 cx2 cy2
+set strap_x [expr {$cx1 + 2.0}]
+rect m6 [expr {$strap_x - 0.9}] [expr {$cy2 - 2.0}] [expr {$strap_x + 0.9}] [expr {$cy2 + 2.6}]
+stack 3 6 $strap_x [expr {$cy2 + 1.7}]
 set vck_y 20.3
-set vck_xs {}
+vwire m3 $strap_x [expr {$cy2 + 1.7}] $vck_y
+rect m5 [expr {$cx2 - 2.0}] 0.6 [expr {$cx2 - 0.6}] [expr {$cy1 + 1.0}]
+stack 1 5 [expr {$cx2 - 1.3}] 1.0
+
+# input coupling capacitors, each over its clock bias resistor
+set clock_a 11.66
+set clock_b 13.96
+set ci1 [capacitor ci1 12 12 [expr {$cx2 + 1.5}] 7.0]
+lassign [chain ri1 0.5 12.665 3 [expr {[lindex $ci1 0] + 1.0}] $res_y] x vck_c ckp_end
+set ci2 [capacitor ci2 12 12 [expr {[lindex $ci1 2] + 1.5}] 7.0]
+lassign [chain ri2 0.5 12.665 3 [expr {[lindex $ci2 0] + 1.0}] $res_y] x vck_d ckn_end
+set vck_xs [list $strap_x]
 foreach point [list $vck_a $vck_b $vck_c $vck_d] {
     lassign $point xv yv
     vwire m2 $xv $yv $vck_y
     stack 2 3 $xv $vck_y
     lappend vck_xs $xv
 }
-lassign $vdd_end xv yv
-vwire m2 $xv $yv [vdd_rail] 0.4
-lassign $vss_end xv yv
-vwire m2 $xv $yv 1.0 0.4
-
-# bias filter capacitor over the resistors, vck on its top plate
-set bounds [capacitor cb 20 20 3.0 2.6]
-lassign $bounds cx1 cy1 cx2 cy2
-set strap_x [expr {$cx1 + 2.0}]
-rect m6 [expr {$strap_x - 0.9}] [expr {$cy2 - 2.0}] [expr {$strap_x + 0.9}] [expr {$cy2 + 2.6}]
-stack 3 6 $strap_x [expr {$cy2 + 1.7}]
-vwire m3 $strap_x [expr {$cy2 + 1.7}] $vck_y
-lappend vck_xs $strap_x
 hwire m3 $vck_y [tcl::mathfunc::min {*}$vck_xs] [tcl::mathfunc::max {*}$vck_xs]
-rect m5 [expr {$cx2 - 2.0}] 0.6 [expr {$cx2 - 0.6}] [expr {$cy1 + 1.0}]
-stack 1 5 [expr {$cx2 - 1.3}] 1.0
-
-# input coupling capacitors on the clock lines
-set clock_a 11.66
-set clock_b 13.96
-set x [expr {max($bias_right, $cx2) + 1.5}]
-set ci1 [capacitor ci1 12 12 $x 7.0]
-set ci2 [capacitor ci2 12 12 [expr {[lindex $ci1 2] + 1.5}] 7.0]
 set clock_xs [dict create A {} B {}]
 stack 4 5 [expr {[lindex $ci1 0] + 6.6}] $clock_b
 stack 4 5 [expr {[lindex $ci2 0] + 6.6}] $clock_a
