@@ -64,41 +64,60 @@ proc pin {name layer x1 y1 x2 y2} {
 # Gates contacted on top and strapped in Metal1. Even diffusion columns
 # drop to a Metal1 bar below the device (bottom), odd columns rise in
 # Metal2 over the gate strap to a Metal2 bar above it (top). Rows stack
-# so that one unit's top bar lies under the next unit's bottom bar.
-proc unit {name type wf l nf x ydb} {
+# so that one unit's top bar lies under the next unit's bottom bar. The
+# unit is placed by the generator's own labels, since narrow devices
+# grow dogbone contacts and p-devices carry their well.
+proc unit {name type wf l nf x base} {
     global units
     box 0 0 0 0
-    magic::gencell sg13g2::$type $name w $wf l $l nf $nf m 1 guard 0 \
-        topc 1 botc 0 viadrn 0 viasrc 100 viagate 0 doports 0
+    magic::gencell sg13g2::$type $name w [snap $wf] l $l nf $nf m 1 guard 0 \
+        topc 1 botc 0 viadrn 0 viasrc 100 viagate 0 doports 1
+    set labels [expr {$nf == 1 ? {D G S} : {D0 G0 S1}}]
+    lassign [label_point $name/[lindex $labels 0]] dx dy
+    lassign [label_point $name/[lindex $labels 1]] gx gy
+    lassign [label_point $name/[lindex $labels 2]] sx sy
     select cell $name
-    set well [expr {$type eq "sg13_lv_pmos" ? 0.31 : 0.0}]
-    set below [expr {$type eq "sg13_lv_pmos" ? 0.31 : 0.18}]
-    move to [snap [expr {$x - $well}]]um [snap [expr {$ydb - $below}]]um
-    set step [expr {$l + 0.38}]
-    set ydt [expr {$ydb + $wf}]
-    set yg [expr {$ydt + 0.22}]
+    lassign [box values] bx by
+    set middle [expr {$base + max($wf / 2.0, 0.17)}]
+    set shift_x [expr {$x + 0.15 - $dx}]
+    set shift_y [expr {$middle - $dy}]
+    move to [snap [expr {$bx + $shift_x}]]um [snap [expr {$by + $shift_y}]]um
+    set step [expr {$sx - $dx}]
+    set yg [snap [expr {$gy + $shift_y}]]
     set cols {}
     for {set k 0} {$k <= $nf} {incr k} {
-        lappend cols [expr {$x + 0.15 + $k * $step}]
+        lappend cols [snap [expr {$x + 0.15 + $k * $step}]]
     }
     set first [lindex $cols 0]
     set last [lindex $cols end]
     for {set index 0} {$index <= $nf} {incr index} {
         set column [lindex $cols $index]
         if {$index % 2 == 0} {
-            rect m1 [expr {$column - 0.13}] [expr {$ydb - 0.46}] [expr {$column + 0.13}] [expr {$ydb + 0.1}]
+            rect m1 [expr {$column - 0.13}] [expr {$base - 0.46}] [expr {$column + 0.13}] $middle
         } else {
-            rect m2 [expr {$column - 0.1}] [expr {$ydb + 0.2}] [expr {$column + 0.1}] [expr {$yg + 0.7}]
+            rect m2 [expr {$column - 0.1}] $middle [expr {$column + 0.1}] [expr {$yg + 0.7}]
         }
     }
-    rect m1 [expr {$first - 0.13}] [expr {$ydb - 0.46}] [expr {$last + 0.13}] [expr {$ydb - 0.16}]
+    rect m1 [expr {$first - 0.13}] [expr {$base - 0.46}] [expr {$last + 0.13}] [expr {$base - 0.16}]
     rect m2 [expr {$first - 0.1}] [expr {$yg + 0.4}] [expr {$last + 0.1}] [expr {$yg + 0.7}]
     rect m1 [expr {$first + $step / 2.0 - 0.2}] [expr {$yg - 0.105}] \
         [expr {$last - $step / 2.0 + 0.2}] [expr {$yg + 0.105}]
-    dict set units $name [dict create x1 $x x2 [expr {$last + 0.15}] ydb $ydb ydt $ydt yg $yg \
+    dict set units $name [dict create x1 $x x2 [expr {$last + 0.15}] ydb $base yg $yg \
         cols $cols next [expr {$yg + 0.9}] gate1 [expr {$first + $step / 2.0 - 0.2}] \
         gate2 [expr {$last - $step / 2.0 + 0.2}]]
     return [expr {$last + 0.15}]
+}
+
+proc label_point {label} {
+    findlabel $label
+    return [lrange [box values] 0 1]
+}
+
+# Fingers for a schematic device of total width w: an even count for the
+# split pairs, per-finger width on the grid.
+proc fingers {w ng {even 0}} {
+    set count [expr {$even && $ng % 2 ? $ng + 1 : $ng}]
+    return [list [snap [expr {double($w) / $count}]] $count]
 }
 
 proc width {l nf} {
