@@ -236,9 +236,10 @@ set tail_l    0.3
 # outputs are {positive negative} net names.
 proc latch {name x0 tail clock pair load clock1 inputs outputs} {
     global gap row_tail tail_l units clock_xs
-    lassign $tail tail_w tail_nf
-    lassign $clock clock_w clock_nf
-    lassign $pair pair_w pair_nf
+    lassign $tail tail_w tail_m
+    set tail_nf [expr {$tail_m / 2}]
+    lassign [fingers {*}$clock] clock_w clock_nf
+    lassign [fingers {*}$pair 1] pair_w pair_nf
     lassign $inputs in_p in_n
     lassign $outputs out_p out_n
     set half [expr {$pair_nf / 2}]
@@ -246,11 +247,10 @@ proc latch {name x0 tail clock pair load clock1 inputs outputs} {
     set middle [width 0.13 $pair_nf]
 
     set x [expr {$x0 + $gap}]
-    set order {}
     foreach part {d1a d2 d1b r1a r2 r1b} {
         set size [expr {$part in {d2 r2} ? $pair_nf : $half}]
         dict set place $part $x
-        dict set fingers $part $size
+        dict set counts $part $size
         set x [expr {$x + [width 0.13 $size] + $gap}]
     }
     set right $x
@@ -289,7 +289,7 @@ proc latch {name x0 tail clock pair load clock1 inputs outputs} {
     # data and regeneration pairs
     set row_pair [get ${name}_c1 next]
     foreach part {d1a d2 d1b r1a r2 r1b} {
-        unit ${name}_$part sg13_lv_nmos $pair_w 0.13 [dict get $fingers $part] [dict get $place $part] $row_pair
+        unit ${name}_$part sg13_lv_nmos $pair_w 0.13 [dict get $counts $part] [dict get $place $part] $row_pair
     }
     set yb [expr {$row_pair - 0.33}]
     foreach {a b clock} [list d1a d1b c1 r1a r1b c2] {
@@ -376,42 +376,50 @@ proc pmos_body {name} {
 # ----------------------------------------------------------------------
 # Inputs share a Metal1 column in the left gap, outputs leave on the
 # p-device's bottom bar into the right gap, so stages chain by abutment.
-proc inverter {name x0 wn wp} {
+proc inverter {name x0 nmos pmos} {
     global gap row_tail
     set x [expr {$x0 + $gap}]
-    unit ${name}_n sg13_lv_nmos $wn 0.13 1 $x $row_tail
-    unit ${name}_p sg13_lv_pmos $wp 0.13 1 $x [get ${name}_n next]
+    lassign [fingers {*}$nmos] wn nn
+    lassign [fingers {*}$pmos] wp np
+    unit ${name}_n sg13_lv_nmos $wn 0.13 $nn $x $row_tail
+    unit ${name}_p sg13_lv_pmos $wp 0.13 $np $x [get ${name}_n next]
     join ${name}_n ${name}_p
     pmos_body ${name}_p
     lassign [gate_exit ${name}_n left] gx gy
     gate_exit ${name}_p left
     vwire m1 $gx $gy [get ${name}_p yg]
     set yo [expr {[get ${name}_p ydb] - 0.31}]
-    set xo [expr {[get ${name}_p x2] + $gap / 2.0}]
+    set xo [expr {max([get ${name}_n x2], [get ${name}_p x2]) + $gap / 2.0}]
     hwire m1 $yo [lindex [get ${name}_p cols] end] $xo
-    return [list [get ${name}_p x2] $gx $gy $xo $yo]
+    return [list [expr {max([get ${name}_n x2], [get ${name}_p x2])}] $gx $gy $xo $yo]
 }
 
 # ----------------------------------------------------------------------
 # Modulus gate: tail, p switch, modin switch, steering pair
 # ----------------------------------------------------------------------
-proc steering {name x0} {
+proc steering {name x0 tail switch_p switch_m pair p_net} {
     global gap row_tail tail_l
-    set tail_width [width $tail_l 12]
-    set pair_row [expr {2 * [width 0.13 3] + [width 0.13 6] + 2 * $gap}]
+    lassign $tail tail_w tail_m
+    set tail_w [expr {$tail_w / 2.0}]
+    lassign [fingers {*}$switch_p] p_w p_nf
+    lassign [fingers {*}$switch_m] m_w m_nf
+    lassign [fingers {*}$pair 1] pair_w pair_nf
+    set half [expr {$pair_nf / 2}]
+    set tail_width [width $tail_l $tail_m]
+    set pair_row [expr {2 * [width 0.13 $half] + [width 0.13 $pair_nf] + 2 * $gap}]
     set total [expr {max($pair_row + 3.7, 2 * $tail_width + 3 * $gap + 0.4)}]
     set right [expr {$x0 + $total}]
     set mid [expr {$x0 + $total / 2.0}]
     set x [expr {$mid - $pair_row / 2.0}]
-    foreach part {w1a w2 w1b} size {3 6 3} {
+    foreach part {w1a w2 w1b} size [list $half $pair_nf $half] {
         dict set place $part $x
-        dict set fingers $part $size
+        dict set counts $part $size
         set x [expr {$x + [width 0.13 $size] + $gap}]
     }
 
-    # tail, in two halves of 12 fingers of 4 um
-    unit ${name}_tl sg13_lv_nmos 4 $tail_l 12 [expr {$mid - $tail_width - $gap / 2.0}] $row_tail
-    unit ${name}_tr sg13_lv_nmos 4 $tail_l 12 [expr {$mid + $gap / 2.0}] $row_tail
+    # tail, in two halves of half-height fingers to stay under the channel
+    unit ${name}_tl sg13_lv_nmos $tail_w $tail_l $tail_m [expr {$mid - $tail_width - $gap / 2.0}] $row_tail
+    unit ${name}_tr sg13_lv_nmos $tail_w $tail_l $tail_m [expr {$mid + $gap / 2.0}] $row_tail
     set yt [get ${name}_tl yg]
     rect m2 [lindex [get ${name}_tl cols] end] [expr {$yt + 0.4}] [lindex [get ${name}_tr cols] 0] [expr {$yt + 0.7}]
     foreach device [list ${name}_tl ${name}_tr] side {left right} {
@@ -419,15 +427,16 @@ proc steering {name x0} {
     }
 
     # p and modin switches
-    set switch_width [width 0.13 4]
-    unit ${name}_p sg13_lv_nmos 2 0.13 4 [expr {$mid - $switch_width / 2.0}] [get ${name}_tl next]
-    unit ${name}_m sg13_lv_nmos 2 0.13 4 [expr {$mid - $switch_width / 2.0}] [get ${name}_p next]
-    via1_row [expr {$mid - $switch_width / 2.0 + 0.15}] [expr {$mid + $switch_width / 2.0 - 0.15}] \
+    set p_width [width 0.13 $p_nf]
+    set m_width [width 0.13 $m_nf]
+    unit ${name}_p sg13_lv_nmos $p_w 0.13 $p_nf [expr {$mid - $p_width / 2.0}] [get ${name}_tl next]
+    unit ${name}_m sg13_lv_nmos $m_w 0.13 $m_nf [expr {$mid - $m_width / 2.0}] [get ${name}_p next]
+    via1_row [expr {$mid - $p_width / 2.0 + 0.15}] [expr {$mid + $p_width / 2.0 - 0.15}] \
         [expr {[get ${name}_p ydb] - 0.33}]
     join ${name}_p ${name}_m
     lassign [gate_exit ${name}_p left [expr {[get ${name}_p x1] - $x0 - 1.0}]] px py
     stack 1 2 $px $py
-    to_track p $px $py
+    to_track $p_net $px $py
     lassign [gate_exit ${name}_m right [expr {$right - [get ${name}_m x2] - 0.7}]] px py
     stack 1 2 $px $py
     to_track modin $px $py
@@ -435,7 +444,7 @@ proc steering {name x0} {
     # steering pair, Mw1 split about Mw2
     set row_pair [get ${name}_m next]
     foreach part {w1a w2 w1b} {
-        unit ${name}_$part sg13_lv_nmos 2 0.13 [dict get $fingers $part] [dict get $place $part] $row_pair
+        unit ${name}_$part sg13_lv_nmos $pair_w 0.13 [dict get $counts $part] [dict get $place $part] $row_pair
     }
     rect m1 [expr {[lindex [get ${name}_w1a cols] 0] - 0.13}] [expr {$row_pair - 0.46}] \
         [expr {[lindex [get ${name}_w1b cols] end] + 0.13}] [expr {$row_pair - 0.16}]
@@ -456,10 +465,15 @@ proc steering {name x0} {
 # CML to CMOS converter: tail, input pair, PMOS mirror
 # ----------------------------------------------------------------------
 # Returns the right edge and the output point on the mirror's drain.
-proc converter {name x0 tail_count inputs tail_nf} {
+proc converter {name x0 tail pair load inputs} {
     global gap row_tail tail_l
     lassign $inputs in_p in_n
-    set pair_width [width 0.13 2]
+    lassign $tail tail_w tail_m
+    set tail_count [expr {$tail_m % 2 ? 1 : 2}]
+    set tail_nf [expr {$tail_m / $tail_count}]
+    lassign [fingers {*}$pair] pair_w pair_nf
+    lassign [fingers {*}$load] load_w load_nf
+    set pair_width [expr {max([width 0.13 $pair_nf], [width 0.13 $load_nf])}]
     set tail_width [width $tail_l $tail_nf]
     set xa [expr {$x0 + $gap + max(0, ($tail_width - $pair_width) / 2.0)}]
     set xb [expr {$xa + max($pair_width, $tail_width) + $gap}]
@@ -467,14 +481,14 @@ proc converter {name x0 tail_count inputs tail_nf} {
 
     # tail
     if {$tail_count == 2} {
-        unit ${name}_tl sg13_lv_nmos 8 $tail_l $tail_nf [expr {$xa + $pair_width / 2.0 - $tail_width / 2.0}] $row_tail
-        unit ${name}_tr sg13_lv_nmos 8 $tail_l $tail_nf [expr {$xb + $pair_width / 2.0 - $tail_width / 2.0}] $row_tail
+        unit ${name}_tl sg13_lv_nmos $tail_w $tail_l $tail_nf [expr {$xa + $pair_width / 2.0 - $tail_width / 2.0}] $row_tail
+        unit ${name}_tr sg13_lv_nmos $tail_w $tail_l $tail_nf [expr {$xb + $pair_width / 2.0 - $tail_width / 2.0}] $row_tail
         set yt [get ${name}_tl yg]
         rect m2 [lindex [get ${name}_tl cols] end] [expr {$yt + 0.4}] [lindex [get ${name}_tr cols] 0] [expr {$yt + 0.7}]
         set tails [list ${name}_tl left ${name}_tr right]
     } else {
         set mid [expr {($xa + $xb + $pair_width) / 2.0}]
-        unit ${name}_tl sg13_lv_nmos 8 $tail_l $tail_nf [expr {$mid - $tail_width / 2.0}] $row_tail
+        unit ${name}_tl sg13_lv_nmos $tail_w $tail_l $tail_nf [expr {$mid - $tail_width / 2.0}] $row_tail
         set tails [list ${name}_tl left]
     }
     foreach {device side} $tails {
@@ -483,8 +497,8 @@ proc converter {name x0 tail_count inputs tail_nf} {
 
     # input pair on one source bar
     set row_pair [get ${name}_tl next]
-    unit ${name}_a sg13_lv_nmos 2 0.13 2 $xa $row_pair
-    unit ${name}_b sg13_lv_nmos 2 0.13 2 $xb $row_pair
+    unit ${name}_a sg13_lv_nmos $pair_w 0.13 $pair_nf $xa $row_pair
+    unit ${name}_b sg13_lv_nmos $pair_w 0.13 $pair_nf $xb $row_pair
     rect m1 [expr {[lindex [get ${name}_a cols] 0] - 0.13}] [expr {$row_pair - 0.46}] \
         [expr {[lindex [get ${name}_b cols] end] + 0.13}] [expr {$row_pair - 0.16}]
     foreach {device side} $tails {
@@ -501,8 +515,8 @@ proc converter {name x0 tail_count inputs tail_nf} {
 
     # PMOS mirror, diode on the left
     set row_load [get ${name}_a next]
-    unit ${name}_c sg13_lv_pmos 2 0.13 2 $xa $row_load
-    unit ${name}_d sg13_lv_pmos 2 0.13 2 $xb $row_load
+    unit ${name}_c sg13_lv_pmos $load_w 0.13 $load_nf $xa $row_load
+    unit ${name}_d sg13_lv_pmos $load_w 0.13 $load_nf $xb $row_load
     join ${name}_a ${name}_c
     join ${name}_b ${name}_d
     pmos_body ${name}_c
@@ -595,6 +609,8 @@ proc chain {name w l count x ybottom} {
 # ----------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------
+# Sizes are the schematic's: {w m} for tails, {w ng} for the others, w
+# in um as the total of all fingers, and {w l} for the rppd loads.
 set top 41.0
 cellname create div23_cml
 load div23_cml
@@ -657,17 +673,17 @@ foreach point [list $ckp_end $ckn_end] track {B A} {
 set x [expr {[lindex $ci2 2] + 1.0}]
 
 # modulus output chain: converter, inverter, NAND with modin, inverter
-lassign [converter qc $x 1 {q2n q2p} 1] x xo yo
+lassign [converter qc $x {8 1} {4 2} {4 2} {q2n q2p}] x xo yo
 stack 1 2 $xo $yo
 to_track qa $xo $yo
-lassign [inverter mq1 $x 0.5 1.0] x gx gy xo yo
+lassign [inverter mq1 $x {0.5 1} {1 1}] x gx gy xo yo
 set top_gate [expr {[get mq1_p yg] + 0.1}]
 vwire m1 $gx $gy $top_gate
 stack 1 2 $gx $top_gate
 to_track qa $gx $top_gate
 lassign [nand mq2 $x 0.5 0.5] x gx gy
 vwire m1 $xo $yo $gy
-lassign [inverter mq3 $x 0.5 1.0] x gx gy xo yo
+lassign [inverter mq3 $x {0.5 1} {1 1}] x gx gy xo yo
 set top_gate [expr {[get mq3_p yg] + 0.1}]
 stack 1 2 $gx $top_gate
 to_track qc $gx $top_gate
@@ -675,21 +691,21 @@ set modout_point [list $xo $yo]
 set x [expr {$x + 1.0}]
 
 # latches and modulus gate
-set x [latch m2 $x {8 2} {1.5 2} {2 2} {1 7.7} A {q1n q1p} {m2p m2n}]
-set x [latch s2 $x {8 2} {1.5 2} {2 2} {1 7.7} B {m2n m2p} {q2p q2n}]
-set x [steering w $x]
-set x [latch m1 $x {8 3} {1.5 4} {1.5 4} {1 5.1} A {q1p q1n} {m1p m1n}]
-set x [latch s1 $x {8 3} {1.5 4} {1.5 4} {1 5.1} B {m1n m1p} {q1p q1n}]
+set x [latch m2 $x {8 4} {3 2} {4 2} {1 7.7} A {q1n q1p} {m2p m2n}]
+set x [latch s2 $x {8 4} {3 2} {4 2} {1 7.7} B {m2n m2p} {q2p q2n}]
+set x [steering w $x {8 12} {8 4} {8 4} {12 6} p]
+set x [latch m1 $x {8 6} {6 4} {6 4} {1 5.1} A {q1p q1n} {m1p m1n}]
+set x [latch s1 $x {8 6} {6 4} {6 4} {1 5.1} B {m1n m1p} {q1p q1n}]
 
 # divided output chain
-lassign [converter oc $x 2 {q1p q1n} 3] x xo yo
+lassign [converter oc $x {8 6} {4 2} {4 2} {q1p q1n}] x xo yo
 stack 1 2 $xo $yo
 to_track fa $xo $yo
-lassign [inverter mo1 $x 1.0 2.0] x gx gy xo yo
+lassign [inverter mo1 $x {1 1} {2 1}] x gx gy xo yo
 set top_gate [expr {[get mo1_p yg] + 0.1}]
 stack 1 2 $gx $top_gate
 to_track fa $gx $top_gate
-lassign [inverter mo2 $x 2.0 4.0] x gx gy xo2 yo2
+lassign [inverter mo2 $x {2 1} {4 1}] x gx gy xo2 yo2
 vwire m1 $xo $yo $gy
 set right [expr {$x + 1.0}]
 
