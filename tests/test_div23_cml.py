@@ -1,0 +1,58 @@
+# ------------------------------------------------------------------
+# test_div23_cml.py  Tests of the drawn CML cell testbench
+# ------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import div  # noqa: E402
+import div23_cml  # noqa: E402
+
+HEADER = ".param vdd=1.14\n"
+CELL = ".subckt div23_cml vdd vss inp inn modin p ib fo modout\n.ends\n"
+
+
+def environment(tmp_path, monkeypatch, netlist):
+    (tmp_path / "header.spice").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text(netlist)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+
+
+def test_missing_cell_fails(tmp_path, monkeypatch):
+    environment(tmp_path, monkeypatch, ".subckt other a b\n.ends\n")
+    with pytest.raises(div.BenchFailure):
+        div23_cml.CellSetup()
+
+
+def test_missing_header_fails(tmp_path, monkeypatch):
+    environment(tmp_path, monkeypatch, CELL)
+    (tmp_path / "header.spice").unlink()
+    with pytest.raises(div.BenchFailure):
+        div23_cml.CellSetup()
+
+
+def test_deck_steps_p_and_judges_four_then_five(tmp_path, monkeypatch):
+    environment(tmp_path, monkeypatch, CELL)
+    setup = div23_cml.CellSetup()
+    seen = {}
+
+    def capture(setup, deck, name, vectors, clock, output, moduli, spans):
+        seen.update(deck=deck, output=output, moduli=moduli, spans=spans)
+        return True
+
+    monkeypatch.setattr(div, "stepped_run", capture)
+    assert div23_cml.both_moduli(setup, 4.7e9) is True
+    deck = seen["deck"]
+    assert seen["moduli"] == (4, 5) and seen["output"] == "v(fo2)"
+    assert f".include {div23_cml.LOAD_SOURCE}" in deck
+    assert "X1 vdd 0 inp inn mod1 p ib fo1 mod0 div23_cml" in deck
+    end = seen["spans"][0][1]
+    assert f"Vp ps 0 pwl(0 0.0 {end:.6g} 0.0" in deck
+    assert deck.rstrip().endswith(".end")
+    assert "4.700 GHz" in deck
