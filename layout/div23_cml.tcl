@@ -70,8 +70,9 @@ proc pin {name layer x1 y1 x2 y2} {
 proc unit {name type wf l nf x base} {
     global units
     box 0 0 0 0
+    set narrow [expr {$wf < 0.45}]
     magic::gencell sg13g2::$type $name w [snap $wf] l $l nf $nf m 1 guard 0 \
-        topc 1 botc 0 viadrn 0 viasrc 100 viagate 0 doports 1
+        topc 1 botc 0 viadrn 0 viasrc [expr {$narrow ? 0 : 100}] viagate 0 doports 1
     set labels [expr {$nf == 1 ? {D G S} : {D0 G0 S1}}]
     lassign [label_point $name/[lindex $labels 0]] dx dy
     lassign [label_point $name/[lindex $labels 1]] gx gy
@@ -90,12 +91,19 @@ proc unit {name type wf l nf x base} {
     }
     set first [lindex $cols 0]
     set last [lindex $cols end]
+    # On narrow devices the generator's own via leaves Metal1 too small and
+    # too close to the gate contact, so the via is drawn here, lower.
     for {set index 0} {$index <= $nf} {incr index} {
         set column [lindex $cols $index]
         if {$index % 2 == 0} {
             rect m1 [expr {$column - 0.13}] [expr {$base - 0.46}] [expr {$column + 0.13}] $middle
         } else {
             rect m2 [expr {$column - 0.1}] $middle [expr {$column + 0.1}] [expr {$yg + 0.7}]
+            if {$narrow} {
+                rect m1 [expr {$column - 0.2}] [expr {$middle - 0.15}] [expr {$column + 0.2}] [expr {$middle + 0.085}]
+                rect via1 [expr {$column - 0.1}] [expr {$middle - 0.135}] [expr {$column + 0.1}] [expr {$middle + 0.065}]
+                rect m2 [expr {$column - 0.15}] [expr {$middle - 0.14}] [expr {$column + 0.15}] [expr {$middle + 0.07}]
+            }
         }
     }
     rect m1 [expr {$first - 0.13}] [expr {$base - 0.46}] [expr {$last + 0.13}] [expr {$base - 0.16}]
@@ -188,8 +196,8 @@ proc via1_row {x1 x2 y} {
 # ----------------------------------------------------------------------
 set channel 17.4
 set tracks [dict create \
-    m1p 0  m2p 0  q2p 1  q1p 2  m1n 3  m2n 3  q2n 4  q1n 5 \
-    modin 6  fa 6  qa 7  p 8  qc 9]
+    q1p 0  m1n 1  m2n 1  mi 1  q2p 2  q1n 3  m1p 4  m2p 4  pn 4 \
+    q2n 5  fa 6  qa 6  modin 7  p 8  qc 9  pl 9]
 set reach [dict create]
 
 proc track_y {net} {
@@ -509,7 +517,8 @@ proc converter {name x0 tail pair load inputs} {
     lassign [gate_exit ${name}_a left] px py
     stack 1 2 $px $py
     to_track $in_p $px $py
-    lassign [gate_exit ${name}_b right] px py
+    set reach [expr {$xb + $pair_width - [get ${name}_b x2] + $gap / 2.0}]
+    lassign [gate_exit ${name}_b right $reach] px py
     stack 1 2 $px $py
     to_track $in_n $px $py
 
@@ -528,7 +537,7 @@ proc converter {name x0 tail pair load inputs} {
     set yb [expr {$row_load - 0.31}]
     vwire m1 $gx $gy $yb
     hwire m1 $yb [lindex [get ${name}_c cols] end] $gx
-    set xo [expr {[get ${name}_d x2] + 1.4}]
+    set xo [expr {$xb + $pair_width + 1.4}]
     hwire m1 $yb [lindex [get ${name}_d cols] end] $xo
     return [list $right $xo $yb]
 }
@@ -548,8 +557,8 @@ proc ib_line {} {
 # ----------------------------------------------------------------------
 # NAND of qb and modin: series NMOS, parallel PMOS
 # ----------------------------------------------------------------------
-# qb enters in the left gap, modin in the right gap; qc leaves upward from
-# the gap between the two PMOS devices.
+# qb enters in the left gap and modin in the right gap. qc leaves upward
+# from the gap between the two PMOS devices.
 proc nand {name x0 wn wp} {
     global gap row_tail
     set x [expr {$x0 + $gap}]
@@ -585,6 +594,114 @@ proc nand {name x0 wn wp} {
     stack 1 2 $xq $yb
     to_track qc $xq $yb
     return [list [expr {[get ${name}_p2 x2] + $gap}] {*}$qb]
+}
+
+# ----------------------------------------------------------------------
+# Stacked columns of static logic
+# ----------------------------------------------------------------------
+# Rows are {type w ng}, bottom up; p-rows share one n-well and the top
+# p-row carries the n-tap and the supply strap.
+proc column {name x rows} {
+    global row_tail
+    set base $row_tail
+    set names {}
+    set right $x
+    foreach row $rows {
+        lassign $row type w ng
+        lassign [fingers $w $ng] wf nf
+        set unit ${name}[llength $names]
+        set right [expr {max($right, [unit $unit sg13_lv_$type $wf 0.13 $nf $x $base])}]
+        if {[llength $names]} {join [lindex $names end] $unit}
+        lappend names $unit
+        set base [get $unit next]
+    }
+    set pmos [lsearch -all -inline -glob $rows pmos*]
+    if {[llength $pmos]} {
+        set low [lindex $names [expr {[llength $rows] - [llength $pmos]}]]
+        set high [lindex $names end]
+        pmos_body $high
+        rect nwell [expr {$x - 0.6}] [expr {[get $low ydb] - 0.4}] [expr {$right + 0.6}] [expr {[get $high yg] + 1.75}]
+    }
+    return $names
+}
+
+# Gate or junction carried sideways to a lane, then up to its track.
+proc lane_gate {unit lane net} {
+    set yg [get $unit yg]
+    if {$lane < [get $unit x1]} {
+        rect m1 [expr {$lane - 0.2}] [expr {$yg - 0.105}] [get $unit gate1] [expr {$yg + 0.105}]
+    } else {
+        rect m1 [get $unit gate2] [expr {$yg - 0.105}] [expr {$lane + 0.2}] [expr {$yg + 0.105}]
+    }
+    stack 1 2 $lane [expr {$yg - 0.1}]
+    to_track $net $lane [expr {$yg - 0.1}]
+}
+
+proc lane_bar {unit lane net} {
+    set y [expr {[get $unit ydb] - 0.31}]
+    set cols [get $unit cols]
+    hwire m1 $y [expr {$lane < [get $unit x1] ? [lindex $cols 0] : [lindex $cols end]}] $lane
+    stack 1 2 $lane $y
+    to_track $net $lane $y
+}
+
+# ----------------------------------------------------------------------
+# P latch: p taken while modin is low, held while it is high
+# ----------------------------------------------------------------------
+# Columns: modin inverter, clocked inverter of p, clocked inverter of pl,
+# output inverter. Gates and junctions meet their tracks in lanes between
+# the columns. A lane carries one net, and a connection crosses only lanes
+# that have no pad at its height.
+proc platch {name x0 sizes} {
+    set lane 0.7
+    set edge 0.6
+    set columns [list \
+        i [list [list nmos {*}[dict get $sizes Ml2]] [list pmos {*}[dict get $sizes Ml1]]] 2 \
+        a [list [list nmos {*}[dict get $sizes Ml6]] [list nmos {*}[dict get $sizes Ml5]] \
+               [list pmos {*}[dict get $sizes Ml4]] [list pmos {*}[dict get $sizes Ml3]]] 2 \
+        b [list [list nmos {*}[dict get $sizes Ml10]] [list nmos {*}[dict get $sizes Ml9]] \
+               [list pmos {*}[dict get $sizes Ml8]] [list pmos {*}[dict get $sizes Ml7]]] 3 \
+        o [list [list nmos {*}[dict get $sizes Ml12]] [list pmos {*}[dict get $sizes Ml11]]] 1]
+
+    # lanes left of each column, the last set right of the output inverter
+    set x [expr {$x0 + $edge}]
+    set lanes [list $x]
+    set x [expr {$x + $edge}]
+    foreach {column rows count} $columns {
+        set units [column ${name}_$column $x $rows]
+        foreach unit $units {set x [expr {max($x, [get $unit x2])}]}
+        set x [expr {$x + $edge}]
+        for {set k 0} {$k < $count} {incr k} {
+            lappend lanes [expr {$x + $k * $lane}]
+        }
+        set x [expr {$x + ($count - 1) * $lane + $edge}]
+    }
+    lassign $lanes g0 g1_mi g1_p g2_pn g2_modin g3_pl g3_mi g3_pn g4_pl
+
+    # modin inverter: modin in, mi out on its p-device's bottom bar
+    lane_gate ${name}_i0 $g0 modin
+    lane_gate ${name}_i1 $g0 modin
+    lane_bar ${name}_i1 $g1_mi mi
+
+    # clocked inverter of p, pn on the bar between its n and p halves
+    lane_gate ${name}_a0 $g1_p p
+    lane_gate ${name}_a3 $g1_p p
+    lane_gate ${name}_a1 $g1_mi mi
+    lane_gate ${name}_a2 $g2_modin modin
+    lane_bar ${name}_a2 $g2_pn pn
+
+    # clocked feedback inverter of pl
+    lane_gate ${name}_b0 $g3_pl pl
+    lane_gate ${name}_b3 $g3_pl pl
+    lane_gate ${name}_b1 $g2_modin modin
+    lane_gate ${name}_b2 $g3_mi mi
+    lane_bar ${name}_b2 $g2_pn pn
+
+    # output inverter: pn in, pl out
+    lane_gate ${name}_o0 $g3_pn pn
+    lane_gate ${name}_o1 $g3_pn pn
+    lane_bar ${name}_o1 $g4_pl pl
+    return $x
 }
 
 # Series chain of resistor segments; returns its two end terminals.
@@ -673,7 +790,7 @@ foreach point [list $ckp_end $ckn_end] track {B A} {
 set x [expr {[lindex $ci2 2] + 1.0}]
 
 # modulus output chain: converter, inverter, NAND with modin, inverter
-lassign [converter qc $x {8 1} {4 2} {4 2} {q2n q2p}] x xo yo
+lassign [converter qc $x {8 1} {4 3} {4 3} {q2n q2p}] x xo yo
 stack 1 2 $xo $yo
 to_track qa $xo $yo
 lassign [inverter mq1 $x {0.5 1} {1 1}] x gx gy xo yo
@@ -691,23 +808,26 @@ set modout_point [list $xo $yo]
 set x [expr {$x + 1.0}]
 
 # latches and modulus gate
-set x [latch m2 $x {8 4} {3 2} {4 2} {1 7.7} A {q1n q1p} {m2p m2n}]
-set x [latch s2 $x {8 4} {3 2} {4 2} {1 7.7} B {m2n m2p} {q2p q2n}]
-set x [steering w $x {8 12} {8 4} {8 4} {12 6} p]
-set x [latch m1 $x {8 6} {6 4} {6 4} {1 5.1} A {q1p q1n} {m1p m1n}]
-set x [latch s1 $x {8 6} {6 4} {6 4} {1 5.1} B {m1n m1p} {q1p q1n}]
+set x [latch m2 $x {8 4} {3 2} {4 3} {1 7.7} A {q1n q1p} {m2p m2n}]
+set x [latch s2 $x {8 4} {3 2} {4 3} {1 7.7} B {m2n m2p} {q2p q2n}]
+set x [platch pl $x [dict create \
+    Ml1 {0.5 1}  Ml2 {0.3 1}  Ml3 {0.5 1}  Ml4 {0.5 1}  Ml5 {0.3 1}  Ml6 {0.3 1} \
+    Ml7 {0.15 1} Ml8 {0.15 1} Ml9 {0.15 1} Ml10 {0.15 1} Ml11 {1 1} Ml12 {0.5 1}]]
+set x [steering w $x {8 12} {8 5} {8 5} {12 8} pl]
+set x [latch m1 $x {8 10} {5 3} {5 3} {1 4.5} A {q1p q1n} {m1p m1n}]
+set x [latch s1 $x {8 10} {5 3} {5 3} {1 4.5} B {m1n m1p} {q1p q1n}]
 
 # divided output chain
-lassign [converter oc $x {8 6} {4 2} {4 2} {q1p q1n}] x xo yo
+lassign [converter oc $x {8 8} {3 2} {5 3} {q1p q1n}] x xo yo
 stack 1 2 $xo $yo
 to_track fa $xo $yo
-lassign [inverter mo1 $x {1 1} {2 1}] x gx gy xo yo
+lassign [inverter mo1 $x {1.5 1} {3 2}] x gx gy xo yo
 set top_gate [expr {[get mo1_p yg] + 0.1}]
 stack 1 2 $gx $top_gate
 to_track fa $gx $top_gate
-lassign [inverter mo2 $x {2 1} {4 1}] x gx gy xo2 yo2
+lassign [inverter mo2 $x {4 3} {8 5}] x gx gy xo2 yo2
 vwire m1 $xo $yo $gy
-set right [expr {$x + 1.0}]
+set right [expr {$x + 2.0}]
 
 # ----------------------------------------------------------------------
 # Rails, tracks and lines
@@ -719,8 +839,24 @@ foreach layer {m1 m2} {
 }
 rect via1 0.3 0.3 [expr {$right - 0.3}] 0.6
 rect via1 0.3 [expr {$top - 0.6}] [expr {$right - 0.3}] [expr {$top - 0.3}]
-rect psd 0.2 0.7 [expr {$right - 0.2}] 1.3
-rect psc 0.35 0.85 [expr {$right - 0.35}] 1.15
+
+# substrate ring: ground rail strip, both sides, and a strip above the
+# supply rail joined to the sides in Metal3
+foreach {x1 y1 x2 y2} [list 0.2 0.7 [expr {$right - 0.2}] 1.3 \
+        0.2 0.7 0.8 [expr {$top - 2.4}] \
+        [expr {$right - 0.8}] 0.7 [expr {$right - 0.2}] [expr {$top - 2.4}] \
+        0.2 [expr {$top + 0.4}] [expr {$right - 0.2}] [expr {$top + 1.0}]] {
+    rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    rect m1 $x1 [expr {max(0, $y1)}] $x2 $y2
+}
+rect m1 0.2 0 0.8 0.7
+rect m1 [expr {$right - 0.8}] 0 [expr {$right - 0.2}] 0.7
+foreach x [list 0.5 [expr {$right - 0.5}]] {
+    stack 1 3 $x [expr {$top - 2.7}]
+    stack 1 3 $x [expr {$top + 0.7}]
+    vwire m3 $x [expr {$top - 2.7}] [expr {$top + 0.7}] 0.4
+}
 
 draw_tracks
 hwire m3 [ib_line] [tcl::mathfunc::min {*}$ib_xs] [tcl::mathfunc::max {*}$ib_xs] 0.5
