@@ -714,7 +714,9 @@ adac [p3_d p2_d p1_d p0_d] [p3 p2 p1 p0] dac
 * P buffers of the macro
 {loads}
 
-.option method=trap xtrtol=7
+* The sparse solver finds no operating point for this deck at ss with the
+* drawn cells (gmin and source stepping fail); KLU does.
+.option method=trap xtrtol=7 klu
 .tran {step:.4g} {stop:.9g} 0 {step:.4g}
 .end
 """
