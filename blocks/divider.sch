@@ -60,10 +60,10 @@ C {sg13g2_stdcells/sg13g2_buf_4.sym} 420 400 0 0 {name=X6 VDD=vdd VSS=vss prefix
 C {lab_pin.sym} 460 400 0 1 {name=l33 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 380 400 0 0 {name=l34 sig_type=std_logic lab=mark}
 T {modulus retiming} -100 560 0 0 0.35 0.35 {}
-T {P<3:0> set after a rising edge of fb gives the modulus of the cycle that} -100 590 0 0 0.25 0.25 {}
-T {starts at the next rising edge. P may change from 0.4 ns after a rising} -100 612 0 0 0.25 0.25 {}
-T {edge of fb until 1 ns before the next one. p3 bypasses the flip-flops} -100 634 0 0 0.25 0.25 {}
-T {because the last cell decides just before fb rises.} -100 656 0 0 0.25 0.25 {}
+T {P<3:0> set after fb rises gives the modulus of the cycle from the next rise.} -100 590 0 0 0.25 0.25 {}
+T {p0 to p2 are retimed on mark, since their cells decide at that cycle's end.} -100 612 0 0 0.25 0.25 {}
+T {p3 goes to the last cell, whose latch takes it while fb is high, so P must} -100 634 0 0 0.25 0.25 {}
+T {settle before fb falls (0 to 1.5 ns after fb rises at 4.1 GHz, schematic).} -100 656 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 660 0 0 {name=X7 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 90 640 0 1 {name=l35 sig_type=std_logic lab=r0}
 C {lab_pin.sym} 90 660 0 1 {name=l36 sig_type=std_logic lab=rn0}

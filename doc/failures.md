@@ -31,7 +31,15 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | Output converter lost the one-period pulses of divide-by-3 | The mirror converter was too slow, and AC-coupled variants dropped pulses in mixed patterns | DC mirror converter at 300 µA |
 | modin to swallow path over two input periods at ss | A NAND and an inverter in the path | modin and p drive series switches directly |
 | 14 of 16 moduli at ss | FB taken from the last cell's output came too late for P to reach the first cell | FB from the inverted modout of the last cell, P retimed on it, p3 straight to the last cell |
-| Open: 12 of 16 moduli at ss and 4.1 GHz in the whole divider | About 1.1 ns of ripple delay to FB plus the retiming flip-flop leaves p0 late for the first cell's decision in some cycles | A latch per cell that takes its P bit while that cell's modin is low is the planned fix |
+| 12 of 16 moduli at ss and 4.1 GHz in the whole divider | About 1.1 ns of ripple delay to FB plus the retiming flip-flop leaves p0 late for the first cell's decision in some cycles | Each cell holds its P bit in a latch: the CML cell's is transparent while modin is low, a TSPC cell's holds only while its own modout is high, so the last cell (modin tied high) takes p3 while FB is high. The FB-clocked flip-flops on p0 to p2 stay, because those cells decide at the end of the cycle that the earlier word sets |
+| TSPC cell not dividing by two at 150 MHz at ff, 125 °C, 1.14 V | While fi was high, x1 floated up to about 0.3 V (clock coupling and leakage) and discharged the floating y1, so q1 settled near 0.7 V | Weak keepers on y1 and y2 (gated by q1 and q2) and on q1 and q2 (from their inverters): divides at 150 and 30 MHz at ff, 125 °C, 1.14 V and at ss (private stepped run, schematic) |
+| TSPC cell limited to 3.0 GHz at ss (bench `div`) | The inverter feeding the second flop also drove the fo driver, so x2 could not rise within the short fi-low phase | A separate inverter for the second flop and wider evaluation and output stages: 4.3 GHz at ss standalone (private stepped run, schematic) |
+| No operating point for a TSPC variant whose second flop took q1 directly | Both q nodes float while fi is low, so the DC solution had no unique value | Kept the q1i inverter, and every q node has a keeper, which makes it a static latch at DC |
+| First two cells at 3.0 GHz at ss, then at 4.5 GHz with the faster TSPC (fixed P, private run) | With 0.27 V of swing on q1 the converter pair did not switch fully, and its 4 µm driver could not swing the second cell's 24 µm clock load to the rails at 2.6 GHz | First flop at 500 µA per latch with 5 µm devices and 4.5 µm loads, converter at 400 µA with a 5 µm PMOS mirror and an 8 µm driver: 6.0 GHz at ss (bench `div`, schematic) |
+| Converter stuck low with a 2 to 3 µm PMOS mirror at 500 µA | The mirror's diode node sat at 0.17 V, so its output never reached the inverter threshold | Mirror PMOS about 1.7 times the pair's width |
+| 4 of 16 moduli at 4.1 GHz at ss with the new cells (words 17 and 25 counted 16 and 24, the next word one high) | The first cell's modin came about 50 ps after its decision: tank to fo1, the second cell's clock to q2, and its modout gates take more than two input periods, so the swallow fell after FB had risen | Faster q2 driver, second-flop evaluation and modout gates in the TSPC cell: 16 of 16 (bench `div`) and every MASH word at 4.1 GHz at every corner and crossing (private run, schematic) |
+| Open: a band of input frequency where modin reaches the first cell at its decision, which then gives runt pulses | The same path, two input periods long at the first cell. In the whole divider at ss it starts near 4.4 GHz (extra counts), and the first two cells at tt miscount at 5.75 and 6.0 GHz while 5.5, 6.5 and 7.0 GHz count right (bench `div` reports 5.5 GHz at tt) | A drawn layout moves the band down. Planned: register modin in the first cell, and give the modin path more than two input periods |
+| Open: no operating point for bench `div`'s whole-divider deck at ss, -40 °C | The bias block with the whole divider does not converge with ngspice's default sparse solver (the bias alone, the bias with the CML cell, or the divider on an ideal 50 µA source do) | The same deck with `.option klu` finds it and counts every word at 4.1 GHz (private run). The fix belongs in the deck |
 
 ## 3. Phase detector, pump and filter (`pfd`, `cp`, `lf`)
 
