@@ -32,6 +32,7 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | modin to swallow path over two input periods at ss | A NAND and an inverter in the path | modin and p drive series switches directly |
 | 14 of 16 moduli at ss | FB taken from the last cell's output came too late for P to reach the first cell | FB from the inverted modout of the last cell, P retimed on it, p3 straight to the last cell |
 | Open: 12 of 16 moduli at ss and 4.1 GHz in the whole divider | About 1.1 ns of ripple delay to FB plus the retiming flip-flop leaves p0 late for the first cell's decision in some cycles | A latch per cell that takes its P bit while that cell's modin is low is the planned fix |
+| Open: on the drawn cells the whole divider swallows in the next cycle at ss and 4.1 GHz, and the first two cells fail in bands of frequency | modin reaches the first cell 360, 480 and 630 ps after the clock edge that launches q1 at ff, tt and ss (1.5, 2.0 and 2.6 input periods at 4.1 GHz, schematic with the extracted wiring capacitance added). The swallow pair takes modin for a whole half period, and that spread always covers one of its windows | Not fixed. Taking modin into the second flop's master (q2 as q1 and modin) removes the runts but leaves about 0.4 input periods either side, and ss then swallows twice at 4.1 GHz. The converter (120 to 235 ps) and the second cell's modout path (170 to 330 ps) must be made faster first |
 
 ## 3. Phase detector, pump and filter (`pfd`, `cp`, `lf`)
 
