@@ -40,6 +40,7 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | 4 of 16 moduli at 4.1 GHz at ss with the new cells (words 17 and 25 counted 16 and 24, the next word one high) | The first cell's modin came about 50 ps after its decision: tank to fo1, the second cell's clock to q2, and its modout gates take more than two input periods, so the swallow fell after FB had risen | Faster q2 driver, second-flop evaluation and modout gates in the TSPC cell: 16 of 16 (bench `div`) and every MASH word at 4.1 GHz at every corner and crossing (private run, schematic) |
 | Open: a band of input frequency where modin reaches the first cell at its decision, which then gives runt pulses | The same path, two input periods long at the first cell. In the whole divider at ss it starts near 4.4 GHz (extra counts), and the first two cells at tt miscount at 5.75 and 6.0 GHz while 5.5, 6.5 and 7.0 GHz count right (bench `div` reports 5.5 GHz at tt) | A drawn layout moves the band down. Planned: register modin in the first cell, and give the modin path more than two input periods |
 | Open: no operating point for bench `div`'s whole-divider deck at ss, -40 °C | The bias block with the whole divider does not converge with ngspice's default sparse solver (the bias alone, the bias with the CML cell, or the divider on an ideal 50 µA source do) | The same deck with `.option klu` finds it and counts every word at 4.1 GHz (private run). The fix belongs in the deck |
+| Open: on the drawn cells the whole divider swallows in the next cycle at ss and 4.1 GHz, and the first two cells fail in bands of frequency | modin reaches the first cell 360, 480 and 630 ps after the clock edge that launches q1 at ff, tt and ss (1.5, 2.0 and 2.6 input periods at 4.1 GHz, schematic with the extracted wiring capacitance added). The swallow pair takes modin for a whole half period, and that spread always covers one of its windows | Not fixed. Taking modin into the second flop's master (q2 as q1 and modin) removes the runts but leaves about 0.4 input periods either side, and ss then swallows twice at 4.1 GHz. The converter (120 to 235 ps) and the second cell's modout path (170 to 330 ps) must be made faster first |
 
 ## 3. Phase detector, pump and filter (`pfd`, `cp`, `lf`)
 
