@@ -43,12 +43,17 @@ GAIN_LOW     = 0.6
 GAIN_HIGH    = 1.8
 PASSIVE_SPREADS = (("corner", None), ("low", 0.9), ("high", 1.1))
 
-# The pulse area (STEP * M_CYCLES = 3 VCO periods) is set by the Vtune
-# budget, 0.083 V at 150 MHz/V with the train's mean offset included. The
-# evidence a trial gives does not grow with area, only the slope through
-# zero does, so a larger area buys nothing once the window spans the MASH
-# spread.
-STEP         = 0.125               # fraction added at the modulator input
+# The pulse area is STEP * M_CYCLES = 6 VCO periods. The sign is read
+# against a threshold that sits away from the pump's balance point (the
+# sign flip-flop's own offset and the clock-to-output delay of the PFD
+# output it samples), and such an offset moves the end code up after a
+# positive step and down after a negative one, in proportion to the
+# offset over the slope through zero. Half this area moved the end code
+# by about 1.5 codes for 0.05 VCO periods; this area takes it to about
+# 0.75. A longer M would add little more and lengthen the tail that the
+# last pulse leaves in the lock time, while a larger step would take
+# Vtune past its budget at the lowest Kv.
+STEP         = 0.25                # fraction added at the modulator input
 M_CYCLES     = 24                  # REF cycles the step is held
 
 # Pulses overlap, so the table holds the steady state with the tails of
@@ -128,7 +133,7 @@ FOLD_FRACTIONS = np.linspace(0.03, 0.97, 16)
 FOLD_PULSES    = 300
 FOLD_SEED      = 11
 
-VTUNE_BUDGET = 0.1                 # V, lock offset 0.2 V inside 0.3 to 0.9 V
+VTUNE_BUDGET = 0.2                 # V, at most 0.3 V with the lock point's offset
 
 # MASH cycles from the release of its hold (band search over) until the
 # first pulse enters it, two cycles after the start of bw_cal. With them a

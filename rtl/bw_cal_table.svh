@@ -10,7 +10,7 @@
 // control-port pole 24.8 MHz, of the varactor port's
 // 4.08 kOhm and 1.57 pF on vtune.
 
-localparam int CAL_STEP_FRAC      = 131072;
+localparam int CAL_STEP_FRAC      = 262144;
 localparam int CAL_M_CYCLES       = 24;
 localparam int CAL_TZC            = 58;
 localparam int CAL_WINDOW         = 15;
@@ -34,37 +34,37 @@ localparam logic [95:0] CAL_GAPS = 96'o00000000705060400775213653151660;
 
 function automatic logic signed [23:0] cal_predicted(input logic [4:0] offset);
   case (offset)
-    5'd0  : cal_predicted = -24'sd32295;
-    5'd1  : cal_predicted = -24'sd27898;
-    5'd2  : cal_predicted = -24'sd23865;
-    5'd3  : cal_predicted = -24'sd20096;
-    5'd4  : cal_predicted = -24'sd16342;
-    5'd5  : cal_predicted = -24'sd12508;
-    5'd6  : cal_predicted = -24'sd8734;
-    5'd7  : cal_predicted = -24'sd5811;
-    5'd8  : cal_predicted = -24'sd2279;
-    5'd9  : cal_predicted =  24'sd337;
-    5'd10 : cal_predicted =  24'sd3399;
-    5'd11 : cal_predicted =  24'sd6337;
-    5'd12 : cal_predicted =  24'sd8912;
-    5'd13 : cal_predicted =  24'sd11639;
-    5'd14 : cal_predicted =  24'sd13843;
-    5'd15 : cal_predicted =  24'sd16158;
-    5'd16 : cal_predicted =  24'sd18149;
-    5'd17 : cal_predicted =  24'sd20309;
-    5'd18 : cal_predicted =  24'sd22326;
-    5'd19 : cal_predicted =  24'sd23850;
-    5'd20 : cal_predicted =  24'sd25547;
-    5'd21 : cal_predicted =  24'sd27163;
-    5'd22 : cal_predicted =  24'sd28509;
-    5'd23 : cal_predicted =  24'sd30079;
-    5'd24 : cal_predicted =  24'sd31279;
-    5'd25 : cal_predicted =  24'sd32886;
-    5'd26 : cal_predicted =  24'sd33832;
-    5'd27 : cal_predicted =  24'sd34730;
-    5'd28 : cal_predicted =  24'sd35675;
-    5'd29 : cal_predicted =  24'sd36473;
-    5'd30 : cal_predicted =  24'sd37608;
+    5'd0  : cal_predicted = -24'sd64065;
+    5'd1  : cal_predicted = -24'sd56141;
+    5'd2  : cal_predicted = -24'sd47883;
+    5'd3  : cal_predicted = -24'sd39737;
+    5'd4  : cal_predicted = -24'sd32006;
+    5'd5  : cal_predicted = -24'sd24930;
+    5'd6  : cal_predicted = -24'sd17811;
+    5'd7  : cal_predicted = -24'sd11577;
+    5'd8  : cal_predicted = -24'sd4681;
+    5'd9  : cal_predicted =  24'sd1016;
+    5'd10 : cal_predicted =  24'sd7279;
+    5'd11 : cal_predicted =  24'sd12454;
+    5'd12 : cal_predicted =  24'sd18091;
+    5'd13 : cal_predicted =  24'sd23346;
+    5'd14 : cal_predicted =  24'sd27655;
+    5'd15 : cal_predicted =  24'sd31933;
+    5'd16 : cal_predicted =  24'sd36520;
+    5'd17 : cal_predicted =  24'sd40279;
+    5'd18 : cal_predicted =  24'sd44005;
+    5'd19 : cal_predicted =  24'sd47786;
+    5'd20 : cal_predicted =  24'sd51540;
+    5'd21 : cal_predicted =  24'sd54149;
+    5'd22 : cal_predicted =  24'sd57122;
+    5'd23 : cal_predicted =  24'sd59701;
+    5'd24 : cal_predicted =  24'sd62717;
+    5'd25 : cal_predicted =  24'sd64720;
+    5'd26 : cal_predicted =  24'sd66923;
+    5'd27 : cal_predicted =  24'sd69245;
+    5'd28 : cal_predicted =  24'sd71553;
+    5'd29 : cal_predicted =  24'sd73051;
+    5'd30 : cal_predicted =  24'sd74660;
     default: cal_predicted = 24'sd0;
   endcase
 endfunction

@@ -23,7 +23,7 @@ module pll_ctrl #(
     parameter int          RESTART_LIMIT      = 3,
     parameter int          BOTH_CYCLES        = 256,
     parameter int          BOTH_FAULTS        = 4,
-    parameter int          DISAGREE_LIMIT     = 155,
+    parameter int          DISAGREE_LIMIT     = 240,
     parameter int          HELD_CYCLES        = 262144,
     parameter int          WATCHDOG_CYCLES    = 16,
     parameter int          MASH_ERR_DELAY     = 2,

@@ -13,13 +13,6 @@ module bw_cal_tb;
   localparam real F_REF  = 150.0e6;
   localparam real N_DIV  = 80.0 / 3.0;
   localparam real ICP    = 160.0e-6;
-  localparam real R1     = 3.9e3;
-  localparam real C1     = 220.0e-12;
-  localparam real C2     = 10.5e-12;
-  localparam real R3     = 4.5e3;
-  localparam real C3     = 5.0e-12;
-  localparam real POLE   = 15.0e6;
-  localparam real PI     = 3.14159265358979;
   localparam int  TIMEOUT = 4000;
   localparam int  BALANCE_SEEDS = 6;
 
@@ -55,8 +48,15 @@ module bw_cal_tb;
   // ----------------------------------------------------------------------
   // Discrete-time loop
   // ----------------------------------------------------------------------
-  real kv_nominal = 248.2e6;
-  real port_pole = POLE;
+  // drawn filter and the varactor port's load, or +r1 to +cl
+  real kv_nominal = 265.2e6;
+  real r1 = 3.9e3;
+  real c1 = 220.0e-12;
+  real c2 = 5.0e-12;
+  real r3 = 3.0e3;
+  real c3 = 2.0e-12;
+  real rl = 4.08e3;
+  real cl = 1.57e-12;
   real gain = 1.0;
   real ad [0:24];
   real state [0:4];
@@ -80,15 +80,16 @@ module bw_cal_tb;
     real scale;
     int squarings;
     for (int i = 0; i < 25; i++) a[i] = 0.0;
-    a[0]  = -1.0 / (R1 * C1);
-    a[1]  =  1.0 / (R1 * C1);
-    a[5]  =  1.0 / (R1 * C2);
-    a[6]  = -1.0 / (R1 * C2) - 1.0 / (R3 * C2);
-    a[7]  =  1.0 / (R3 * C2);
-    a[11] =  1.0 / (R3 * C3);
-    a[12] = -1.0 / (R3 * C3);
-    a[17] =  2.0 * PI * port_pole;
-    a[18] = -2.0 * PI * port_pole;
+    a[0]  = -1.0 / (r1 * c1);
+    a[1]  =  1.0 / (r1 * c1);
+    a[5]  =  1.0 / (r1 * c2);
+    a[6]  = -1.0 / (r1 * c2) - 1.0 / (r3 * c2);
+    a[7]  =  1.0 / (r3 * c2);
+    a[11] =  1.0 / (r3 * c3);
+    a[12] = -1.0 / (r3 * c3) - 1.0 / (rl * c3);
+    a[13] =  1.0 / (rl * c3);
+    a[17] =  1.0 / (rl * cl);
+    a[18] = -1.0 / (rl * cl);
     a[23] =  kv;
     squarings = 12;
     scale = 1.0 / (F_REF * 4096.0);
@@ -170,7 +171,7 @@ module bw_cal_tb;
     y = mash_next(word);
     quantisation = quantisation + (y <<< 20) - word;
 
-    state[1] = state[1] - ICP * trim_gain(trim_held) * phase_error / (N_DIV * F_REF) / C2;
+    state[1] = state[1] - ICP * trim_gain(trim_held) * phase_error / (N_DIV * F_REF) / c2;
     for (int r = 0; r < 5; r++) begin
       next[r] = 0.0;
       for (int c = 0; c < 5; c++) next[r] += ad[5*r+c] * state[c];
@@ -289,6 +290,13 @@ module bw_cal_tb;
       group = "all";
     if ($value$plusargs("kv=%f", kv_nominal))
       $display("kv_nominal %0.4e", kv_nominal);
+    void'($value$plusargs("r1=%f", r1));
+    void'($value$plusargs("c1=%f", c1));
+    void'($value$plusargs("c2=%f", c2));
+    void'($value$plusargs("r3=%f", r3));
+    void'($value$plusargs("c3=%f", c3));
+    void'($value$plusargs("rl=%f", rl));
+    void'($value$plusargs("cl=%f", cl));
     plant_reset(1);
     make_ad(kv_nominal);
 

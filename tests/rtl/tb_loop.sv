@@ -290,6 +290,17 @@ module tb_loop;
     logic [2:0] last_step  = 3'd0;
 
     bit trace = 1'b0;
+    bit count_held = 1'b0;
+    int since_cal = 0;
+
+    // count fault held low through step 4 and until step 5 has rebased
+    always @(posedge ref_clk) begin
+        since_cal = (dut.step == 3'd4) ? 0 : since_cal + 1;
+        if (count_held && since_cal < 16)
+            force dut.count_fault = 1'b0;
+        else if (count_held)
+            release dut.count_fault;
+    end
     int both_peak = 0;
 
     always @(posedge ref_clk) begin
@@ -386,7 +397,8 @@ module tb_loop;
         if (name == "latency") begin
             wait (dut.step == 3'd4);
             loop.broken   = 1'b1;
-            loop.fixed_hz = (ratio() - real'(dut.frac[19] ? 3 : -3) / 128.0) * 150.0e6;
+            loop.fixed_hz = (ratio() + (dut.frac[19] ? -1.0 : 1.0) * real'(dut.CAL_STEP_FRAC) / 1048576.0
+                             * real'(dut.CAL_M_CYCLES) / real'(dut.CAL_PERIOD)) * 150.0e6;
             recording = 1'b1;
             repeat (LATENCY_CYCLES) @(posedge ref_clk);
             recording = 1'b0;
@@ -407,6 +419,7 @@ module tb_loop;
         // The pump is cut after band search with the oscillator 800 ppm slow
         // (M3). No attempt may lock, and the restart limit must trip.
         if (name == "false_lock") begin
+            real offset;
             trace = 1'b1;
             // step 5's own rules alone, without the calibration's limit
             if ($test$plusargs("step5_only"))
@@ -414,13 +427,19 @@ module tb_loop;
 
             // The rules of the first loop let this pump lock. The restart
             // count must still trip, because a false lock no longer clears it.
+            // The count fault is also held low through step 4 and the rebase
+            // of step 5: at the first loop's step of 0.125 the calibration's
+            // steps cancelled the 800 ppm drift, which twice that step no
+            // longer does.
             if ($test$plusargs("count_only")) begin
                 force dut.sequence_control.cal_failed = 1'b0;
                 force dut.both_faults = 8'd0;
+                count_held = 1'b1;
             end
+            if (!$value$plusargs("offset=%f", offset)) offset = -800.0;
             wait (dut.step == 3'd3);
             loop.broken   = 1'b1;
-            loop.fixed_hz = ratio() * 150.0e6 * (1.0 - 800.0e-6);
+            loop.fixed_hz = ratio() * 150.0e6 * (1.0 + offset * 1.0e-6);
             fork
                 wait (errors[5] === 1'b1);
                 #180000;

@@ -84,10 +84,15 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | One dropped FB edge in lock gave no error | The count's drift was not watched once lock was held | Sticky error bit 6 on any change of drift while locked (bench `logic`, case slip) |
 | CAL accepted a read window reaching the trim update and any M | Only zero was refused | Bounds from the table, error bit 4 (bench `logic`, case cal_refuse) |
 | Calibration at three times the nominal loop gain ended on trim 22 without the trim-limit bit (tests/test_rtl.py, stand-in loop with the new filter; N2) | Beyond about 1.5 times the gain the late reads of the window see the response fall below the table, so the scores turn over, and above about 4.4 times (model, window 6 cycles after the crossing) they say the gain is too low; the search could rest on such a false balance | A probe trial 8 codes below the end code (or at 0) reads only the first half of the window, whose evidence keeps its sign up to 8 times the gain; a score saying the gain is still too high there raises the trim-limit bit. 0.25, 0.4, 2.4, 3 and 4 times end on a limit code with the bit in the model and in the RTL around the stand-in loop, code for code (bench `logic`, case cal_range) |
-| Calibration 14 to 45 % high on the channels from 135·4096 - 76 to 135·4096 + 24 at 1.5 times the design gain (model draws; N1) | Every pulse came 128 cycles after the last, and near k/256 the stepped fraction lies on the same grid, so the MASH pattern repeated every two pulses and each trial read the same few quantisation phases. The reads then compared the pulse response with a fixed sparse set of levels, no read disagreed over several codes and the search stopped anywhere in that dead band | Each gap is shortened by a pseudo-random 1 to 8 cycles from a table, so every trial reads other phases. Scores of one no longer count as turns of the search, the last four estimates are averaged and the window moved from 10 to 6 cycles after the crossing, which removed the misses near 0, 1/2 and 1 at high gain. The band is within ±10 % at 1.0, 1.5 and 1.8 times; with fixed gaps it misses again (tests/test_bw_cal.py) |
-| 9 of 54 624 calibrations of the channel sweep end beyond ±10 % (worst +14.7 %, `make channel-sweep`, model) | Two codes off on channels whose MASH phase barely moves from trial to trial (near 2/256 at 1.8 times with R and C low) or whose phase drifts with the table's slope (N 26.4716 at 0.6 times), and at the trim's ends | Open, listed with every miss in `doc/channel_sweep.md` |
-| Channel subset of bench `model` at ss +10.24 % (N 26.25, 1.8 times the design gain, about 2.2 times the ss plant, code 2 where code 0 is nearest) | The same class: at exactly 1/4 the MASH phase takes four values, and beyond the trim's range the search stops two codes above the floor without its bit; tt -7.06 % and ff +6.9 % | Open, listed as channel_subset |
-| Bench `model` at ff: bandwidth 1.6527 MHz, the behavioural run ending on trim 18 where the calibration model gives 15 | The sign is read against a threshold away from the pump's balance point, which the model leaves out (in the behavioural PFD the sign flip-flop samples DN, which follows FB by its clock-to-output delay of about 6 ps, 0.024 VCO periods). Such an offset moves the end code up after a positive step and down after a negative one, about 2 codes for 0.05 VCO periods in the model, and the runs of the earlier behavioural record split the same way by step sign; every run picked since the window moved had a positive step. Pulses of alternating sign cancel it (bench `model` at ff on an uncommitted copy: run0 on the model's code 15), but the tails of the earlier pulses then subtract, R and C 10 % low balance about 5 % below the target on average (model), and that copy gave bandwidth 1.3429 MHz and a channel subset of +35.4 % at ff | Open. tests/test_bw_cal.py keeps the offset's effect as an expected miss |
+| Calibration 14 to 45 % high on the channels from 135·4096 - 76 to 135·4096 + 24 at 1.5 times the design gain (model draws; N1) | Every pulse came 128 cycles after the last, and near k/256 the stepped fraction lies on the same grid, so the MASH pattern repeated every two pulses and each trial read the same few quantisation phases. The reads then compared the pulse response with a fixed sparse set of levels, no read disagreed over several codes and the search stopped anywhere in that dead band | Each gap is shortened by a pseudo-random 1 to 8 cycles from a table, so every trial reads other phases. Scores of one no longer count as turns of the search, the last four estimates are averaged and the window moved from 10 to 6 cycles after the crossing, which removed the misses near 0, 1/2 and 1 at high gain. The band is within ±10 % at 1.0, 1.5 and 1.8 times; with fixed gaps it missed again at the step of 0.125 (tests/test_bw_cal.py) |
+| 9 of 54 624 calibrations of the channel sweep end beyond ±10 % (worst +14.7 %, `make channel-sweep`, model) | Two codes off on channels whose MASH phase barely moves from trial to trial (near 2/256 at 1.8 times with R and C low) or whose phase drifts with the table's slope (N 26.4716 at 0.6 times), and at the trim's ends | The step of 0.25 below, which doubles the pulse's slope against the MASH noise: none of 54 624 beyond ±10 % (worst +9.98 %, `make channel-sweep`, model) |
+| Channel subset of bench `model` at ss +10.24 % (N 26.25, 1.8 times the design gain, about 2.2 times the ss plant, code 2 where code 0 is nearest) | The same class: at exactly 1/4 the MASH phase takes four values, and beyond the trim's range the search stops two codes above the floor without its bit; tt -7.06 % and ff +6.9 % | The step of 0.25 below: ss +8.79 %, tt +8.7 %, ff -6.18 % (bench `model`, model) |
+| Bench `model` at ff: bandwidth 1.6527 MHz, the behavioural run ending on trim 18 where the calibration model gives 15 | The sign is read against a threshold away from the pump's balance point, which the model leaves out (in the behavioural PFD the sign flip-flop samples DN, which follows FB by its clock-to-output delay of about 6 ps, 0.024 VCO periods). Such an offset moves the end code up after a positive step and down after a negative one, about 2 codes for 0.05 VCO periods in the model, and the runs of the earlier behavioural record split the same way by step sign; every run picked since the window moved had a positive step. Pulses of alternating sign cancel it (bench `model` at ff on an uncommitted copy: run0 on the model's code 15), but the tails of the earlier pulses then subtract, R and C 10 % low balance about 5 % below the target on average (model), and that copy gave bandwidth 1.3429 MHz and a channel subset of +35.4 % at ff | Step fraction 0.25 instead of 0.125 at the same M of 24, a pulse of 6 VCO periods, which doubles the slope through zero. ±0.05 VCO periods now moves the end code by 0.6 to 0.8 codes on average after either step sign (model, tests/test_bw_cal.py), Vtune moves 0.17 V at 150 MHz/V (model) and lock comes within 0.1 µs of before. Bench `model` at ff: bandwidth 1.6037 MHz, run0 on trim 18 against the model's 17 |
+| bw_cal bench (Icarus) ended two codes high at every gain once the step was doubled | Its loop was an earlier filter (C2 10.5 pF, R3 4.5 kOhm, C3 5 pF, a buffered 15 MHz port pole), one code high already at the step of 0.125 | The bench's loop is the drawn filter with the varactor port's load, taken from the generator by plusargs |
+| Logic bench cases cal_range at 0.25 and 4 times the gain restarted until the restart limit instead of ending on their limit code with the bit (N2) | With the step of 0.25 a live loop far beyond the trim's range gives up to about 224 disagreements (model, 96 draws each at 0.25 and 4 times), above the limit of 155. A dead pump gives 390 or more, so the 8-bit count saturates | Limit 240 in pll_ctrl |
+| Logic bench case latency found no step delay that left its record flat (spread about 40 VCO periods) | The oscillator was held at an offset that cancels the mean of a step of 0.125, so with twice the step FB drifted past half a REF period over the record | Offset taken from the table's step, M and period |
+| Logic bench case false_lock with the count rule alone no longer locked, so it could not show the restart limit trip after a false lock (M4) | Twice the step no longer cancels the 800 ppm drift during calibration, so the count rule of the first loop now catches this dead pump in step 4 | The case holds the count fault low through step 4 and the rebase of step 5, where the first loop's steps had cancelled it |
+| Logic bench at tt, 6 failed checks after the step of 0.25: cases cal_limit (0.4 times) and cal_range (0.25 times) never lock within 40 µs, nominal seed 2 ends on trim 15 against 16, and the two-sided window refuses 25 ppm slow where it refused 200 | The residual phase a calibration leaves grows with the pulse area, about 2 VCO periods at the end of the probe trial at 0.25 times the gain against 1 at the step of 0.125 (model), so step 5's two-sided check counts more than four faults on a slow loop at its trim limit. The averaged estimate balances about 0.13 code low at every code (model) | Open |
 
 ## 6. Loop benches and model
 
