@@ -174,7 +174,9 @@ module bw_cal #(
   // of the wrong sign can come every second trial.
   assign decisive = (score >= $signed(8'(CAL_TURN_MIN))) || (score <= -$signed(8'(CAL_TURN_MIN)));
 
-  // The code reported is the mean of the last CAL_AVERAGE estimates.
+  // The code reported is the mean of the last CAL_AVERAGE estimates,
+  // rounded up from 1/16 code below the half (CAL_ROUND_ADD), because the
+  // end codes settle about 0.14 code below the balance otherwise.
   assign averaged = (trial >= 5'(CAL_TRIALS - CAL_AVERAGE));
 
   // The probe trial runs CAL_PROBE_CODES below the end code, or at 0. Its
@@ -317,7 +319,7 @@ module bw_cal #(
           if (cycle == CYCLE_TOTAL)
             total <= estimate_sum + SUM_BITS'(clamped);
           if (cycle == CYCLE_ROUND)
-            end_code <= TRIM_BITS'((total + SUM_BITS'(CAL_AVERAGE << (CAL_EST_BITS - 1))) >> ROUND_BITS);
+            end_code <= TRIM_BITS'((total + SUM_BITS'(CAL_ROUND_ADD)) >> ROUND_BITS);
           if (cycle == CYCLE_PROBE)
             probe_code <= (end_code >= TRIM_BITS'(CAL_PROBE_CODES)) ? end_code - TRIM_BITS'(CAL_PROBE_CODES)
                                                                    : '0;

@@ -22,6 +22,7 @@ localparam int CAL_SHIFT_MAX      = 3;
 localparam int CAL_UPDATE_LEAD    = 10;
 localparam int CAL_TURN_MIN       = 2;
 localparam int CAL_AVERAGE        = 4;
+localparam int CAL_ROUND_ADD      = 36;
 localparam int CAL_PROBE_CODES    = 8;
 localparam int CAL_GAP_BITS       = 3;
 localparam int CAL_GAP_MAX        = 8;

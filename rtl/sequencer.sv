@@ -4,18 +4,19 @@
 `timescale 1ns/1ps
 
 module sequencer #(
-    parameter int START_CYCLES   = 300,
-    parameter int ACQUIRE_CYCLES = 750,
-    parameter int BLEED_CYCLES   = 16,
-    parameter int SETTLE_CYCLES  = 600,
-    parameter int QUALIFY_LIMIT  = 2048,
-    parameter int RESTART_LIMIT  = 3,
-    parameter int BOTH_CYCLES    = 256,
-    parameter int BOTH_WAIT      = 64,
-    parameter int BOTH_FAULTS    = 4,
-    parameter int REBASE_CYCLES  = 128,
-    parameter int DISAGREE_LIMIT = 155,
-    parameter int HELD_CYCLES    = 262144
+    parameter int START_CYCLES    = 300,
+    parameter int ACQUIRE_CYCLES  = 750,
+    parameter int BLEED_CYCLES    = 16,
+    parameter int SETTLE_CYCLES   = 600,
+    parameter int QUALIFY_LIMIT   = 2048,
+    parameter int RESTART_LIMIT   = 3,
+    parameter int BOTH_CYCLES     = 256,
+    parameter int BOTH_WAIT       = 64,
+    parameter int BOTH_WAIT_LIMIT = 224,
+    parameter int BOTH_FAULTS     = 4,
+    parameter int REBASE_CYCLES   = 128,
+    parameter int DISAGREE_LIMIT  = 240,
+    parameter int HELD_CYCLES     = 262144
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -102,6 +103,7 @@ module sequencer #(
     logic                  cal_failed;
     logic                  both_window;
     logic                  calibrated;
+    logic                  cal_limited;
     logic [TRY_BITS-1:0]   failures;
 
     assign settled        = (timer >= TIMER_BITS'(SETTLE_CYCLES - 1));
@@ -114,14 +116,16 @@ module sequencer #(
     // the band search (step 2). So does a failed attempt: a count fault
     // during calibration or settling, a calibration with more than
     // DISAGREE_LIMIT disagreements, more than BOTH_FAULTS two-sided phase
-    // faults in the first BOTH_CYCLES of step 5, or no qualified lock within
+    // faults in the window at the start of step 5, or no qualified lock within
     // QUALIFY_LIMIT cycles after the settle time. After RESTART_LIMIT
     // failed attempts the sequence stops in UNLOCKED with its error bit
     // raised, until a new word or enable starts it again.
     //
-    // DISAGREE_LIMIT is a quarter of the 620 reads of a calibration. On the
-    // stand-in loop a live pump gave at most 127 disagreements (three times
-    // the gain, trim at its limit) and a dead pump 189 to 255.
+    // A calibration reads 620 times in its trials and 16 times in its probe.
+    // In the calibration model a live loop far beyond the trim's range gave
+    // up to about 224 disagreements (96 draws each at 0.25 and 4 times the
+    // gain) and a dead pump 390 or more, where the 8-bit count saturates, so
+    // DISAGREE_LIMIT is 240.
     //
     // The failure count is cleared only once lock has held for HELD_CYCLES
     // (1.75 ms). A held lock on a free-running oscillator drops once FB has
@@ -152,6 +156,7 @@ module sequencer #(
             cal_start           <= 1'b0;
             cal_started         <= 1'b0;
             calibrated          <= 1'b0;
+            cal_limited           <= 1'b0;
             cal_valid           <= 1'b0;
             failures            <= '0;
             trim_limit_event    <= 1'b0;
@@ -250,6 +255,7 @@ module sequencer #(
                         end else if (cal_done && !cal_start) begin
                             state            <= SETTLE;
                             calibrated       <= 1'b1;
+                            cal_limited        <= cal_at_limit;
                             timer            <= '0;
                             trim_q           <= cal_trim;
                             cal_run          <= 1'b0;
@@ -308,14 +314,29 @@ module sequencer #(
     // can cancel over the calibration. The bleed stays off for the two-sided
     // phase check, and the base is taken once more after the bleed has
     // moved FB clear of REF, where the captured count no longer flickers.
-    // The check skips the first BOTH_WAIT cycles, where the last calibration
-    // step still leaves up to a period of phase error. With the calibration
-    // skipped the bleed is already on, so the check is left out rather than
-    // turning the bleed off and on again.
-    assign both_window = (state == SETTLE) && calibrated && (timer < TIMER_BITS'(BOTH_CYCLES));
-    assign both_check  = both_window && (timer >= TIMER_BITS'(BOTH_WAIT));
+    // The check skips the first BOTH_WAIT cycles, where the tail of the last
+    // calibration pulse still holds the phase up to a period off.
+    //
+    // After a calibration that ended with its trim-limit bit the loop gain
+    // can lie far from nominal. At 0.25 times the gain the tail still holds
+    // about 1.9 VCO periods at BOTH_WAIT, and every one of 96 draws of the
+    // calibration model gave more than BOTH_FAULTS there, up to 30. The
+    // window of the same length therefore starts at BOTH_WAIT_LIMIT, where
+    // the model gives at most one fault at 0.25 and at 0.2 times the gain
+    // (96 draws each). Such a loop locks about 1.07 us later. With the calibration skipped the
+    // bleed is already on, so the check is left out rather than turning the
+    // bleed off and on again.
+    localparam int BOTH_LENGTH = BOTH_CYCLES - BOTH_WAIT;
+
+    logic [TIMER_BITS-1:0] both_start;
+    logic [TIMER_BITS-1:0] both_end;
+
+    assign both_start  = cal_limited ? TIMER_BITS'(BOTH_WAIT_LIMIT) : TIMER_BITS'(BOTH_WAIT);
+    assign both_end    = cal_limited ? TIMER_BITS'(BOTH_WAIT_LIMIT + BOTH_LENGTH) : TIMER_BITS'(BOTH_CYCLES);
+    assign both_window = (state == SETTLE) && calibrated && (timer < both_end);
+    assign both_check  = both_window && (timer >= both_start);
     assign lock_watch  = (state == CALIBRATE || state == SETTLE || state == LOCKED);
     assign rebase      = (state == SETTLE)
-                      && (timer == '0 || timer == TIMER_BITS'(BOTH_CYCLES + REBASE_CYCLES));
+                      && (timer == '0 || timer == both_end + TIMER_BITS'(REBASE_CYCLES));
 
 endmodule
