@@ -255,8 +255,15 @@ def test_review_band_holds(gain, loop):
                           "every gap at 128 cycles (worst +4.0 %, model), so this case no longer shows that the "
                           "gaps mend it", strict=False)
 def test_review_band_misses_with_fixed_gaps(loop, monkeypatch):
+    # The folded table is cached, so it is made afresh with the fixed gaps
+    # and dropped again, to keep it out of every other test.
     monkeypatch.setattr(cal_table, "GAPS", (0,) * cal_table.PULSES)
-    errors = band_errors(loop, 1.5)
+    cal_table.folded_levels.cache_clear()
+    try:
+        errors = band_errors(loop, 1.5)
+    finally:
+        cal_table.folded_levels.cache_clear()
+        cal_table.design_table.cache_clear()
     assert np.max(errors) > 0.10
 
 
@@ -304,6 +311,20 @@ def test_end_code_is_the_mean_of_the_last_estimates():
     assert list(model.estimate) == [14 << 4, 10 << 4]
     assert list(model.end_code) == [13, 10]
     assert list(model.code) == [13 - cal_table.PROBE_CODES, 10 - cal_table.PROBE_CODES]
+
+
+# Sums of 796 and 794 sixteenths over four estimates are means of 12.4375
+# and 12.40625 codes. Rounding up from 1/16 code below the half takes only
+# the first to 13.
+def test_end_code_rounds_up_from_a_sixteenth_below_the_half():
+    model = cal_table.BwCalModel([0] * 31, 60, [False, False])
+    model.trial = cal_table.TRIALS - 1
+    model.estimate = np.array([200, 200])
+    model.estimate_sum = np.array([596, 594])
+    model.score = np.array([0, 0])
+    model._update()
+    assert cal_table.ROUND_BIAS == 4
+    assert list(model.end_code) == [13, 12]
 
 
 # ----------------------------------------------------------------------
@@ -356,13 +377,7 @@ def test_search_converges(gain, seed, table):
 # The dither seed barely changes the modulator's pattern at one fraction, so
 # the spread of outcomes is taken over fractions instead of seeds. A regular
 # grid of fractions repeats patterns, so the set is dense and irregular.
-@pytest.mark.parametrize("balance, expected", [
-    (0.25, 20),
-    pytest.param(0.75, 21, marks=pytest.mark.xfail(
-        reason="listed miss: the averaged estimate balances about 0.13 code low at every code with the step "
-               "of 0.25 (model), so a quarter step below code 21 lands on 21 in 16 of 30 fractions",
-        strict=False)),
-])
+@pytest.mark.parametrize("balance, expected", [(0.25, 20), (0.75, 21)])
 def test_balance_between_codes_lands_on_nearer(balance, expected, table):
     tzc, entries = table
     gain = cal_table.balance_gain(20, balance)
@@ -372,11 +387,8 @@ def test_balance_between_codes_lands_on_nearer(balance, expected, table):
     assert sum(abs(code - expected) > 1 for code in codes) <= 1
 
 
-# Listed miss: the averaged estimate balances about 0.13 code low at every
-# code from 6 to 27 (model), and midway between codes 20 and 21 the search
-# lands on 20 in 25 of 30 fractions. The case stays in.
-@pytest.mark.xfail(reason="listed miss: midway between codes 20 and 21 the search lands on 20 in 25 of 30 "
-                          "fractions, the averaged estimate about 0.13 code low", strict=False)
+# Without the rounding bias the search landed on 20 in 25 of 30 fractions
+# here, its end codes about 0.14 code low at every code.
 def test_balance_midway_is_unbiased(table):
     tzc, entries = table
     gain = cal_table.balance_gain(20, 0.5)

@@ -317,12 +317,7 @@ def test_model_modulus_matches_rtl(tmp_path):
 
 # Gains at and beyond the trim's range (N2), as bench logic runs them: the
 # RTL around the stand-in loop and the model end on the same code and bit.
-@pytest.mark.parametrize("gain", [
-    pytest.param(0.25, marks=pytest.mark.xfail(
-        reason="listed miss: code 31 with its bit as in the model, but with the step of 0.25 the calibration "
-               "leaves about 2 VCO periods of phase in this slow loop, step 5's two-sided check counts 5 "
-               "faults against 4 and the case does not lock within 40 us", strict=False)),
-    0.4, 2.4, 3.0, 4.0])
+@pytest.mark.parametrize("gain", [0.25, 0.4, 2.4, 3.0, 4.0])
 def test_range_cases_match_model(tmp_path, gain):
     image = compile_loop(tmp_path)
     result = subprocess.run(["vvp", "-n", str(image), "+case=cal_range", f"+gain={gain}", "+seed=5",

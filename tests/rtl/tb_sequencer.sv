@@ -11,6 +11,7 @@ module tb_sequencer;
     localparam int ACQUIRE_CYCLES = 750;
     localparam int SETTLE_CYCLES  = 600;
     localparam int BOTH_CYCLES    = 256;
+    localparam int BOTH_END_LIMIT = 416;
     localparam int QUALIFY_CYCLES = 672;
 
     localparam logic [3:0] ADDR_FREQ   = 4'h0;
@@ -249,7 +250,17 @@ module tb_sequencer;
         loop.gain_scale = high_gain;
         write_register(ADDR_FREQ, {7'd0, 5'd26, 20'hAAAAB});
         wait_step(2, 4, cycles);
-        wait_step(6, 12000, cycles);
+
+        // After a calibration at its limit the two-sided window starts later
+        // and keeps the bleed off until its end.
+        wait_step(5, 12000, cycles);
+        repeat (BOTH_CYCLES + 1) @(posedge ref_clk);
+        #1;
+        check(!bleed && dut.both_check, "two-sided check with the bleed off 257 cycles into step 5 after a calibration at the limit");
+        repeat (BOTH_END_LIMIT - BOTH_CYCLES) @(posedge ref_clk);
+        #1;
+        check(bleed && !dut.both_check, "bleed off after the later two-sided window");
+        wait_step(6, 8000, cycles);
         $display("gain x%0.1f  trim %0d", high_gain, trim);
         read_register(ADDR_ERROR, value);
         check(value[0], "no trim-limit error when the loop gain is out of range");

@@ -92,7 +92,7 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | Logic bench cases cal_range at 0.25 and 4 times the gain restarted until the restart limit instead of ending on their limit code with the bit (N2) | With the step of 0.25 a live loop far beyond the trim's range gives up to about 224 disagreements (model, 96 draws each at 0.25 and 4 times), above the limit of 155. A dead pump gives 390 or more, so the 8-bit count saturates | Limit 240 in pll_ctrl |
 | Logic bench case latency found no step delay that left its record flat (spread about 40 VCO periods) | The oscillator was held at an offset that cancels the mean of a step of 0.125, so with twice the step FB drifted past half a REF period over the record | Offset taken from the table's step, M and period |
 | Logic bench case false_lock with the count rule alone no longer locked, so it could not show the restart limit trip after a false lock (M4) | Twice the step no longer cancels the 800 ppm drift during calibration, so the count rule of the first loop now catches this dead pump in step 4 | The case holds the count fault low through step 4 and the rebase of step 5, where the first loop's steps had cancelled it |
-| Logic bench at tt, 6 failed checks after the step of 0.25: cases cal_limit (0.4 times) and cal_range (0.25 times) never lock within 40 µs, nominal seed 2 ends on trim 15 against 16, and the two-sided window refuses 25 ppm slow where it refused 200 | The residual phase a calibration leaves grows with the pulse area, about 2 VCO periods at the end of the probe trial at 0.25 times the gain against 1 at the step of 0.125 (model), so step 5's two-sided check counts more than four faults on a slow loop at its trim limit. The averaged estimate balances about 0.13 code low at every code (model) | Open |
+| Logic bench at tt, 6 failed checks after the step of 0.25: cases cal_limit (0.4 times) and cal_range (0.25 times) never lock within 40 µs, nominal seed 2 ends on trim 15 against 16, and the two-sided window refuses 25 ppm slow where it refused 200 | The residual phase a calibration leaves grows with the pulse area, about 2 VCO periods at the end of the probe trial at 0.25 times the gain against 1 at the step of 0.125 (model), so step 5's two-sided check counts more than four faults on a slow loop at its trim limit. The averaged estimate balances about 0.13 code low at every code (model) | After a calibration that ended with its trim-limit bit the window of 192 cycles starts at cycle 224 of step 5 instead of 64 (model: at most one fault at 0.2 and 0.25 times the gain, 96 draws each), so such a loop locks about 1.07 µs later (39.31 to 39.37 µs in bench `logic`). The mean of the last four estimates was already rounded to nearest; the search itself ends 0.14 code below the balance on average (model, 96 draws at each of 32 balances), so the mean is rounded up from 1/16 code below the half, in bw_cal and the model. Bench `logic` at tt: no failed check, the window refuses 25 ppm slow and 400 ppm fast |
 
 ## 6. Loop benches and model
 
