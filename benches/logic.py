@@ -24,8 +24,10 @@ GENERATOR = ROOT / "model" / "cal_table.py"
 
 # The two near_band words put the target 15 MHz above and below the
 # midpoint between bands 4 and 3 (4.0325 and 4.0025 GHz). false_lock is the
-# dead pump of M3: as built, with step 5's rules alone, and with the count
-# rule alone, where it locks and the restart limit must still trip (M4).
+# dead pump of M3: as built, with step 5's rules alone, with the count
+# rule alone, where it locks and the restart limit must still trip (M4),
+# and with the count fault held through step 4 so that step 5's two-sided
+# check must refuse it.
 # case, gain, seed, trim tolerance, frequency word, further arguments
 CASES = [
     ("latency",    1.0, 0, 0, None, ()),
@@ -44,6 +46,7 @@ CASES = [
     ("false_lock", 1.0, 0, 0, None, ()),
     ("false_lock", 1.0, 0, 0, None, ("+step5_only",)),
     ("false_lock", 1.0, 0, 0, None, ("+count_only",)),
+    ("false_lock", 1.0, 0, 0, None, ("+step5_held",)),
     ("slip",       1.0, 0, 1, None, ()),
     ("cal_refuse", 1.0, 0, 0, None, ()),
     ("cal_range",  0.25, 5, 0, None, ()),

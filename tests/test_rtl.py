@@ -95,7 +95,9 @@ def test_reset(tmp_path):
 # false_lock is the dead pump of M3, which used to lock at 35.8 us: it must
 # now end on the restart limit without lock, also with step 5's rules alone.
 # With the count rule alone it locks, and the restart limit must still trip
-# because a false lock no longer clears the failure count (M4).
+# because a false lock no longer clears the failure count (M4). With the
+# count held through step 4 it reaches step 5 after a calibration with its
+# trim-limit bit, and the later two-sided window must refuse it.
 # slip drops one FB edge in lock (M5), cal_refuse writes CAL values that
 # break the table (M12), lock_ppm and held_ppm cut the pump at an offset.
 @pytest.mark.parametrize("case, extra", [
@@ -104,6 +106,7 @@ def test_reset(tmp_path):
     ("false_lock", ()),
     ("false_lock", ("+step5_only",)),
     ("false_lock", ("+count_only",)),
+    ("false_lock", ("+step5_held",)),
     ("slip", ()),
     ("cal_refuse", ()),
     ("lock_ppm", ("+offset=-800",)),

@@ -311,8 +311,9 @@ module tb_loop;
         if (dut.both_faults > both_peak)
             both_peak = dut.both_faults;
         if (trace && dut.step != last_step) begin
-            $display("result step %0d to %0d at %0.3f us, disagreements %0d, two-sided faults %0d",
-                     last_step, dut.step, $realtime / 1000.0, dut.disagree_count, both_peak);
+            $display("result step %0d to %0d at %0.3f us, disagreements %0d, two-sided faults %0d, trim limit %0d",
+                     last_step, dut.step, $realtime / 1000.0, dut.disagree_count, both_peak,
+                     dut.sequence_control.cal_limited);
             both_peak = 0;
         end
         last_step = dut.step;
@@ -434,6 +435,14 @@ module tb_loop;
             if ($test$plusargs("count_only")) begin
                 force dut.sequence_control.cal_failed = 1'b0;
                 force dut.both_faults = 8'd0;
+                count_held = 1'b1;
+            end
+
+            // With the step of 0.25 the count rule catches this pump in step 4,
+            // so step5_only never reaches step 5. Held as in count_only, the
+            // attempt must then fail on the two-sided check.
+            if ($test$plusargs("step5_held")) begin
+                force dut.sequence_control.cal_failed = 1'b0;
                 count_held = 1'b1;
             end
             if (!$value$plusargs("offset=%f", offset)) offset = -800.0;

@@ -93,6 +93,7 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | Logic bench case latency found no step delay that left its record flat (spread about 40 VCO periods) | The oscillator was held at an offset that cancels the mean of a step of 0.125, so with twice the step FB drifted past half a REF period over the record | Offset taken from the table's step, M and period |
 | Logic bench case false_lock with the count rule alone no longer locked, so it could not show the restart limit trip after a false lock (M4) | Twice the step no longer cancels the 800 ppm drift during calibration, so the count rule of the first loop now catches this dead pump in step 4 | The case holds the count fault low through step 4 and the rebase of step 5, where the first loop's steps had cancelled it |
 | Logic bench at tt, 6 failed checks after the step of 0.25: cases cal_limit (0.4 times) and cal_range (0.25 times) never lock within 40 µs, nominal seed 2 ends on trim 15 against 16, and the two-sided window refuses 25 ppm slow where it refused 200 | The residual phase a calibration leaves grows with the pulse area, about 2 VCO periods at the end of the probe trial at 0.25 times the gain against 1 at the step of 0.125 (model), so step 5's two-sided check counts more than four faults on a slow loop at its trim limit. The averaged estimate balances about 0.13 code low at every code (model) | After a calibration that ended with its trim-limit bit the window of 192 cycles starts at cycle 224 of step 5 instead of 64 (model: at most one fault at 0.2 and 0.25 times the gain, 96 draws each), so such a loop locks about 1.07 µs later (39.31 to 39.37 µs in bench `logic`). The mean of the last four estimates was already rounded to nearest; the search itself ends 0.14 code below the balance on average (model, 96 draws at each of 32 balances), so the mean is rounded up from 1/16 code below the half, in bw_cal and the model. Bench `logic` at tt: no failed check, the window refuses 25 ppm slow and 400 ppm fast |
+| With the end code rounded up from 1/16 code below the half, `make channel-sweep` ends 2 of 54 624 calibrations beyond ±10 % (worst +10.41 %, 1.8 times the design gain, R and C 10 % high, code 3), bench `model` gives 1.6396, 1.6436 and 1.6439 MHz at tt, ss and ff against 1.5999, 1.6203 and 1.6037 before, and its ff behavioural run ends on trim 15 against the model's 13 | Unbiased end codes leave the offset of R and C 10 % high alone (mean +2.1 to +2.8 % by gain in the sweep, model), which the search's low bias had partly cancelled. The worst draw at tt and ff (N 27.297841, passives high) ends two codes above its nearest | Open. With ROUND_BIAS at 0 the earlier figures return and the logic bench's nominal seed 2 ends on trim 15 against 16 (its mean 15.44 codes in bw_cal) |
 
 ## 6. Loop benches and model
 
