@@ -43,12 +43,17 @@ GAIN_LOW     = 0.6
 GAIN_HIGH    = 1.8
 PASSIVE_SPREADS = (("corner", None), ("low", 0.9), ("high", 1.1))
 
-# The pulse area (STEP * M_CYCLES = 3 VCO periods) is set by the Vtune
-# budget, 0.083 V at 150 MHz/V with the train's mean offset included. The
-# evidence a trial gives does not grow with area, only the slope through
-# zero does, so a larger area buys nothing once the window spans the MASH
-# spread.
-STEP         = 0.125               # fraction added at the modulator input
+# The pulse area is STEP * M_CYCLES = 6 VCO periods. The sign is read
+# against a threshold that sits away from the pump's balance point (the
+# sign flip-flop's own offset and the clock-to-output delay of the PFD
+# output it samples), and such an offset moves the end code up after a
+# positive step and down after a negative one, in proportion to the
+# offset over the slope through zero. Half this area moved the end code
+# by about 1.5 codes for 0.05 VCO periods; this area takes it to about
+# 0.75. A longer M would add little more and lengthen the tail that the
+# last pulse leaves in the lock time, while a larger step would take
+# Vtune past its budget at the lowest Kv.
+STEP         = 0.25                # fraction added at the modulator input
 M_CYCLES     = 24                  # REF cycles the step is held
 
 # Pulses overlap, so the table holds the steady state with the tails of
@@ -89,10 +94,20 @@ TRIM_MAX     = 31
 # because near k/256 a small score of the wrong sign can come every second
 # trial, and counting those turns slowed the search to a stop far from
 # its code. The end code is the rounded mean of the last AVERAGE estimates.
+#
+# The scores average zero at a balance held on one code (model, 96 draws
+# at codes 10, 16 and 20), yet the end codes of the search sit 0.14 code
+# below the balance on average (model, 96 draws at each of 32 balances
+# from code 6 to 27.75). The mean is therefore rounded up from 1/16 code
+# below the half, which leaves the end codes within 0.01 code of the
+# balance on average and gives the smallest mean distance from it (0.30
+# code). A shift of 1/8 code put them 0.13 code high.
 EST_BITS     = 4
 SHIFT_MAX    = 3
 TURN_MIN     = 2
 AVERAGE      = 4
+ROUND_BIAS   = 4                   # 1/64 code of the mean a unit
+ROUND_ADD    = (AVERAGE << (EST_BITS - 1)) + ROUND_BIAS
 SCHEDULE     = (0,) * 8 + (1,) * 4 + (2,) * 4 + (3,) * 4
 TRIALS       = len(SCHEDULE)
 
@@ -128,7 +143,7 @@ FOLD_FRACTIONS = np.linspace(0.03, 0.97, 16)
 FOLD_PULSES    = 300
 FOLD_SEED      = 11
 
-VTUNE_BUDGET = 0.1                 # V, lock offset 0.2 V inside 0.3 to 0.9 V
+VTUNE_BUDGET = 0.2                 # V, at most 0.3 V with the lock point's offset
 
 # MASH cycles from the release of its hold (band search over) until the
 # first pulse enters it, two cycles after the start of bw_cal. With them a
@@ -595,6 +610,7 @@ def write_table(path, loop=None):
     assert centre + WINDOW + PIPELINE + GAP_MAX < PERIOD - UPDATE_LEAD
     assert all(abs(value) < 1 << 23 for value in entries)
     assert AVERAGE & (AVERAGE - 1) == 0 and AVERAGE <= TRIALS and 1 <= TURN_MIN < 64
+    assert 0 <= ROUND_BIAS < AVERAGE << (EST_BITS - 1)
     assert all(1 <= gap <= GAP_MAX for gap in GAPS[1:]) and PROBE_CODES < TRIM_MID
 
     schedule = "".join(f"{shift:x}" for shift in reversed(SCHEDULE))
@@ -625,6 +641,7 @@ def write_table(path, loop=None):
         f"localparam int CAL_UPDATE_LEAD    = {UPDATE_LEAD};",
         f"localparam int CAL_TURN_MIN       = {TURN_MIN};",
         f"localparam int CAL_AVERAGE        = {AVERAGE};",
+        f"localparam int CAL_ROUND_ADD      = {ROUND_ADD};",
         f"localparam int CAL_PROBE_CODES    = {PROBE_CODES};",
         f"localparam int CAL_GAP_BITS       = {GAP_BITS};",
         f"localparam int CAL_GAP_MAX        = {GAP_MAX};",
@@ -731,7 +748,7 @@ class BwCalModel:
             self.estimate_sum = self.estimate_sum + self.estimate
         if self.trial == TRIALS - 1:
             self.probing = True
-            self.end_code = (self.estimate_sum + (AVERAGE << (EST_BITS - 1))) // (AVERAGE << EST_BITS)
+            self.end_code = (self.estimate_sum + ROUND_ADD) // (AVERAGE << EST_BITS)
             self.limit = (self.end_code == 0) | (self.end_code == TRIM_MAX)
             self.code = np.maximum(self.end_code - PROBE_CODES, 0)
 
