@@ -56,13 +56,7 @@ STEPS_PER_CYCLE = 50
 # every output edge 2.2 ps later, in 8 s rather than 21.
 TSPC_STEP_HZ = 2e9
 SLOW_STEP_HZ = 600e6
-# 4.7 GHz is a point of the chain's grid (2 + 16 x 10.8 / 64).
-CHAIN_LOW_HZ = 2e9
-CHAIN_HIGH_HZ = 12.8e9
-TSPC_LOW_HZ = 1e9
-TSPC_HIGH_HZ = 8e9
 TSPC_SLOW_HZ = 150e6
-BISECTIONS = 6
 START_S = 4e-9
 WARM_PERIODS = 2
 COUNTED_PERIODS = 4
@@ -73,6 +67,19 @@ DONE_MARK = "@@div-done"
 NGSPICE_ERROR = re.compile(r"\berror\b|timestep too small|aborted", re.IGNORECASE)
 DELAY_HZ = 4.0e9
 DELAY_MODULUS = 26
+
+# ------------------------------------------------------------------
+# Speed scans
+# ------------------------------------------------------------------
+# The scans rise from a low start and stop at the first failure, because
+# a cell can fail in a window below frequencies where it passes. The CML
+# cell's own bench on its first extracted layout (0.4 V a side through
+# 50 ohm) missed 3.6 and 3.8 GHz and passed 4.0 to 5.0 at ss, and missed
+# 4.8 and 5.0 and passed 5.5 to 7.0 at tt. Grids are in MHz, with 4.7 and
+# 2.4 GHz among their points.
+CHAIN_GRID_MHZ = (2000, 2500, 3000) + tuple(range(3500, 6001, 100)) + (6500, 7000, 7500, 8000)
+TSPC_GRID_MHZ = (1000, 1500) + tuple(range(2000, 5001, 200)) + (6000, 7000, 8000)
+SCAN_AHEAD = 2
 
 # ------------------------------------------------------------------
 # Modulator run
@@ -201,7 +208,10 @@ def simulate(setup, deck, name):
 
 
 def transient(period, stop, vectors, name, steps=STEPS_PER_CYCLE):
-    return f""".option method=trap
+    # The whole divider with the bias block found no operating point with
+    # the sparse solver at ss_cold (make crossings, commit f775e38) and the
+    # modulator deck none at ss with the drawn cells, so it runs on KLU.
+    return f""".option method=trap klu
 .tran {period / steps:.4g} {stop:.6g} 0 {period / steps:.4g}
 .control
 set wr_singlescale
@@ -354,11 +364,14 @@ def finish(process):
 # First two cells
 # ------------------------------------------------------------------
 
-def chain_all_moduli(setup, freq):
+def scan_name(prefix, freq):
+    return f"{prefix}_{round(freq / 1e6)}m"
+
+
+def chain_all_moduli(setup, freq, name="chain"):
     """First two cells through moduli 4 to 7 in one run, P stepped."""
     period = 1 / freq
     spans = holds(CHAIN_MODULI, period)
-    name = "chain"
     vectors = ["v(inp)", "v(inn)", "v(fo2)"]
     deck = f"""* first two divider cells at {freq / 1e9:.3f} GHz, moduli {CHAIN_MODULI[0]} to {CHAIN_MODULI[-1]}
 {setup.includes()}
@@ -410,29 +423,43 @@ Cw2 fo 0 3.4f
                        TSPC_MODULI, spans)
 
 
-def highest_correct(check, low, high):
-    """Bisection on a fixed number of steps; zero when the low end fails.
+def grid_hz(grid_mhz):
+    return [mhz * 1e6 for mhz in grid_mhz]
 
-    The bisection takes a pass to hold at every lower frequency, so the ends
-    are run only when the steps leave them in doubt: the low end when every
-    step fails, the high end when every step passes. The result is the grid
-    point that checking both ends first would give, in two runs fewer.
-    A band of failures above a passing frequency is found only where a step
-    lands in it. At tt the first two cells miscount modulus 5 at 4.4 and
-    4.7 GHz and pass at 5.5 GHz (schematic, 0.502 V clock).
+
+def highest_correct(check, grid, pool=None, ahead=SCAN_AHEAD):
+    """Last grid point before the first that fails; zero when the first fails.
+
+    With a pool, up to `ahead` points run at once in rising order. Points
+    queued past the first failure are cancelled, and one already running
+    is left to finish and is not read.
     """
-    passed = failed = False
-    for _ in range(BISECTIONS):
-        middle = 0.5 * (low + high)
-        if check(middle):
-            low, passed = middle, True
-        else:
-            high, failed = middle, True
-    if not passed:
-        return low if check(low) else 0.0
-    if not failed and check(high):
-        return high
-    return low
+    grid = list(grid)
+    if not grid or any(later <= earlier for earlier, later in zip(grid, grid[1:])):
+        raise ValueError(f"scan grid {grid} does not rise")
+    if pool is None:
+        best = 0.0
+        for freq in grid:
+            if not check(freq):
+                return best
+            best = freq
+        return best
+
+    pending = {}
+    queued = 0
+    best = 0.0
+    try:
+        for index, freq in enumerate(grid):
+            while queued < len(grid) and queued < index + max(1, ahead):
+                pending[queued] = pool.submit(check, grid[queued])
+                queued += 1
+            if not pending.pop(index).result():
+                return best
+            best = freq
+        return best
+    finally:
+        for future in pending.values():
+            future.cancel()
 
 
 # ------------------------------------------------------------------
@@ -821,7 +848,7 @@ def main():
     setup = Setup()
     image, words = modulator(setup.workdir)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool, ThreadPoolExecutor(max_workers=2) as scans:
         top = pool.submit(band_search_top, setup)
         setup.drive = measure_drive(setup)
         top_hz = top.result()
@@ -829,14 +856,17 @@ def main():
         print(f"drive_common_v = {setup.drive[1]:.4f}", flush=True)
         print(f"band_search_top_ghz = {top_hz / 1e9:.4f}", flush=True)
 
-        # The modulator runs take both slots first, as the longest, and
-        # the searches follow in whichever frees first.
+        # The modulator runs take both slots first, as the longest, and every
+        # other run queues behind them. The scans only queue their points,
+        # so they run outside the pool to keep both of its slots for ngspice.
         low = pool.submit(mash_run, setup, MASH_HZ, image, words, "mash_4g1")
         high = pool.submit(mash_run, setup, top_hz, image, words, "mash_top")
-        chain = pool.submit(highest_correct, lambda f: chain_all_moduli(setup, f),
-                            CHAIN_LOW_HZ, CHAIN_HIGH_HZ)
-        tspc = pool.submit(highest_correct, lambda f: tspc_both_moduli(setup, f),
-                           TSPC_LOW_HZ, TSPC_HIGH_HZ)
+        chain = scans.submit(highest_correct,
+                             lambda freq: chain_all_moduli(setup, freq, scan_name("chain", freq)),
+                             grid_hz(CHAIN_GRID_MHZ), pool)
+        tspc = scans.submit(highest_correct,
+                            lambda freq: tspc_both_moduli(setup, freq, scan_name("tspc", freq)),
+                            grid_hz(TSPC_GRID_MHZ), pool)
         slow = pool.submit(tspc_both_moduli, setup, TSPC_SLOW_HZ, "tspc_slow", SLOW_STEP_HZ)
         delay = pool.submit(delay_and_power, setup)
 

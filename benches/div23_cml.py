@@ -11,12 +11,19 @@ import div  # noqa: E402
 
 CELL = "div23_cml"
 LOAD_SOURCE = div.REPO / "blocks" / "div23_tspc.spice"
+BIAS_SOURCE = div.REPO / "blocks" / "bias.spice"
 SPEED_HZ = 4.7e9
-LOW_HZ = 2e9
-HIGH_HZ = 8e9
 # The cell divides by 2, or by 3 once per output cycle of the TSPC cell
 # that it drives, so that cell's output counts 4 or 5 input periods.
 MODULI = (4, 5)
+
+# Without the oscillator's cells the clock is a conservative fixed drive
+# at every corner, the smallest swing that bench div measured (band 7 at
+# 0.3 V at ss, 0.4342 V a side about 0.9615 V, schematic, commit 662e817)
+# through the tank's 25 ohm. At tt and ff the tank swings more.
+FIXED_AMPLITUDE_V = 0.43
+FIXED_COMMON_V = 0.96
+OSCILLATOR_CELLS = ("bias", "vco", "lf", "obuf", "vreg")
 
 
 class CellSetup(div.Setup):
@@ -28,12 +35,27 @@ class CellSetup(div.Setup):
         self.cells = div.subcircuits(self.netlist)
         if CELL not in self.cells:
             raise div.BenchFailure(f"netlist {self.netlist} lacks {CELL}")
-        if not LOAD_SOURCE.is_file():
-            raise div.BenchFailure(f"load cell source not found: '{LOAD_SOURCE}'")
-        self.has_bias = False
+        for source in (LOAD_SOURCE, BIAS_SOURCE):
+            if not source.is_file():
+                raise div.BenchFailure(f"cell source not found: '{source}'")
+        self.drive = None
+
+    def has_oscillator(self):
+        return all(cell in self.cells for cell in OSCILLATOR_CELLS)
 
     def includes(self, with_divider=False):
-        return f"{super().includes()}\n.include {LOAD_SOURCE}"
+        lines = [super().includes(), f".include {LOAD_SOURCE}"]
+
+        # bias block from its schematic unless the netlist holds it
+        if "bias" not in self.cells:
+            lines.append(f".include {BIAS_SOURCE}")
+        return "\n".join(lines)
+
+
+def clock_drive(setup):
+    if setup.has_oscillator():
+        return div.measure_drive(setup)
+    return FIXED_AMPLITUDE_V, FIXED_COMMON_V
 
 
 def both_moduli(setup, freq, name="cml"):
@@ -62,13 +84,17 @@ Cw3 mod1 0 2.2f
 
 def main():
     setup = CellSetup()
+    setup.drive = clock_drive(setup)
+    print(f"drive_amplitude_v = {setup.drive[0]:.4f}", flush=True)
+    print(f"drive_common_v = {setup.drive[1]:.4f}", flush=True)
 
     # row point
     speed = both_moduli(setup, SPEED_HZ, "cml_speed")
     print(f"counts_ok = {int(speed)}", flush=True)
 
-    # highest input with both moduli right
-    fmax = div.highest_correct(lambda freq: both_moduli(setup, freq), LOW_HZ, HIGH_HZ)
+    # highest input up to which both moduli are right
+    fmax = div.highest_correct(lambda freq: both_moduli(setup, freq, div.scan_name("cml", freq)),
+                               div.grid_hz(div.CHAIN_GRID_MHZ))
     print(f"fmax_ghz = {fmax / 1e9:.3f}", flush=True)
 
 

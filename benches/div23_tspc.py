@@ -22,7 +22,7 @@ class CellSetup(div.Setup):
         self.cells = div.subcircuits(self.netlist)
         if CELL not in self.cells:
             raise div.BenchFailure(f"netlist {self.netlist} lacks {CELL}")
-        self.has_bias = False
+        self.drive = None
 
 
 def main():
@@ -35,9 +35,10 @@ def main():
     print(f"slow_ok = {int(slow)}", flush=True)
     print(f"counts_ok = {int(fast and slow)}", flush=True)
 
-    # highest clock with both moduli right
-    fmax = div.highest_correct(lambda freq: div.tspc_both_moduli(setup, freq),
-                               div.TSPC_LOW_HZ, div.TSPC_HIGH_HZ)
+    # highest clock up to which both moduli are right
+    fmax = div.highest_correct(
+        lambda freq: div.tspc_both_moduli(setup, freq, div.scan_name("tspc", freq)),
+        div.grid_hz(div.TSPC_GRID_MHZ))
     print(f"fmax_ghz = {fmax / 1e9:.3f}", flush=True)
 
 

@@ -5,6 +5,7 @@
 import io
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -282,53 +283,96 @@ def test_stepped_run_ends_at_the_first_miscount(tmp_path, monkeypatch, odd, stop
 
 
 # ------------------------------------------------------------------
-# Bisection
+# Speed scan
 # ------------------------------------------------------------------
 
-GRID = 8e9 / 2**div.BISECTIONS
+CHAIN_GRID = div.grid_hz(div.CHAIN_GRID_MHZ)
 
 
-@pytest.mark.parametrize("threshold, expected", [
-    (3.1e9, 3.0e9), (3.0e9, 3.0e9), (9.95e9, 10e9 - GRID), (2.2e9, 2.0e9 + GRID),
-    (1.9e9, 0.0), (10.0e9, 10.0e9), (6.3e9, 6.25e9),
-])
-def test_highest_correct_finds_the_last_passing_step(threshold, expected):
+def pattern(failing_mhz, top_mhz):
+    """Pass below top_mhz except at the listed points, and record every call."""
     calls = []
 
     def check(freq):
         calls.append(freq)
-        return freq <= threshold
+        mhz = round(freq / 1e6)
+        return mhz <= top_mhz and mhz not in failing_mhz
 
-    assert div.highest_correct(check, 2e9, 10e9) == pytest.approx(expected)
-    ends = {0.0: 1, 2.0e9: 1, 10e9 - GRID: 1, 10.0e9: 1}.get(expected, 0)
-    assert len(calls) == div.BISECTIONS + ends
-    assert (2e9 in calls) == (expected <= 2e9)
-    assert (10e9 in calls) == (expected >= 10e9 - GRID)
+    return check, calls
 
 
-def both_ends_first(check, low, high):
-    if not check(low):
-        return 0.0
-    if check(high):
-        return high
-    for _ in range(div.BISECTIONS):
-        middle = 0.5 * (low + high)
-        low, high = (middle, high) if check(middle) else (low, middle)
-    return low
+@pytest.mark.parametrize("with_pool", [False, True])
+def test_scan_stops_below_a_window_under_a_passing_region(with_pool):
+    # ss pattern of the drawn first cell: misses at 3.6 and 3.8 GHz, passes 4.0 to 5.0
+    check, calls = pattern({3600, 3800}, 5000)
+    pool = ThreadPoolExecutor(max_workers=2) if with_pool else None
+    try:
+        assert div.highest_correct(check, CHAIN_GRID, pool) == pytest.approx(3.5e9)
+    finally:
+        if pool:
+            pool.shutdown()
+    assert 3.6e9 in calls and 4.0e9 not in calls and 4.7e9 not in calls
 
 
-@pytest.mark.parametrize("threshold", [1.9e9, 2.0e9, 2.2e9, 3.0e9, 3.1e9, 6.3e9, 9.8e9, 10.0e9, 11.0e9])
-def test_highest_correct_matches_checking_both_ends_first(threshold):
+def test_scan_of_the_tt_window_reports_below_it():
+    check, _ = pattern({4800, 5000}, 7000)
+    assert div.highest_correct(check, CHAIN_GRID) == pytest.approx(4.7e9)
+
+
+@pytest.mark.parametrize("top_mhz, expected", [
+    (4700, 4.7e9), (4750, 4.7e9), (4650, 4.6e9), (3200, 3.0e9), (6200, 6.0e9), (9000, 8.0e9),
+])
+def test_scan_of_a_monotonic_pattern(top_mhz, expected):
+    check, calls = pattern(set(), top_mhz)
+    assert div.highest_correct(check, CHAIN_GRID) == pytest.approx(expected)
+    assert calls == [freq for freq in CHAIN_GRID if freq <= expected * (1 + 1e-9)] + \
+        [freq for freq in CHAIN_GRID if freq > expected * (1 + 1e-9)][:1]
+
+
+def test_scan_with_a_pool_gives_the_serial_result():
+    for failing, top in (({4800, 5000}, 7000), (set(), 4650), ({2000}, 9000), (set(), 9000)):
+        check, _ = pattern(failing, top)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            pooled = div.highest_correct(check, CHAIN_GRID, pool)
+        check, _ = pattern(failing, top)
+        assert pooled == div.highest_correct(check, CHAIN_GRID)
+
+
+def test_scan_reports_zero_when_the_first_point_fails():
+    check, calls = pattern({2000}, 9000)
+    assert div.highest_correct(check, CHAIN_GRID) == 0.0
+    assert calls == [2e9]
+
+
+def test_scan_fails_on_a_crash_at_a_judged_point():
     def check(freq):
-        return freq <= threshold
+        if freq > 3e9:
+            raise div.BenchFailure("ngspice failed")
+        return True
 
-    assert div.highest_correct(check, 2e9, 10e9) == both_ends_first(check, 2e9, 10e9)
+    with pytest.raises(div.BenchFailure):
+        div.highest_correct(check, CHAIN_GRID)
+    with ThreadPoolExecutor(max_workers=2) as pool, pytest.raises(div.BenchFailure):
+        div.highest_correct(check, CHAIN_GRID, pool)
 
 
-def test_chain_grid_holds_the_speed_limit():
-    steps = (div.CHAIN_HIGH_HZ - div.CHAIN_LOW_HZ) / 2**div.BISECTIONS
-    assert (4.7e9 - div.CHAIN_LOW_HZ) / steps == pytest.approx(16)
-    assert steps <= 0.25e9
+def test_scan_rejects_a_grid_that_does_not_rise():
+    with pytest.raises(ValueError):
+        div.highest_correct(lambda freq: True, [2e9, 3e9, 3e9])
+    with pytest.raises(ValueError):
+        div.highest_correct(lambda freq: True, [])
+
+
+def test_grids_hold_their_row_points_and_fine_steps():
+    assert 4.7e9 in CHAIN_GRID and 2.4e9 in div.grid_hz(div.TSPC_GRID_MHZ)
+    assert CHAIN_GRID[0] == 2e9
+    fine = [freq for freq in CHAIN_GRID if 3.5e9 <= freq <= 6e9]
+    assert max(np.diff(fine)) <= 0.169e9 and fine[0] == 3.5e9
+
+
+def test_scan_names_are_unique_on_the_grid():
+    names = [div.scan_name("chain", freq) for freq in CHAIN_GRID]
+    assert len(set(names)) == len(names) and div.scan_name("chain", 4.7e9) == "chain_4700m"
 
 
 # ------------------------------------------------------------------

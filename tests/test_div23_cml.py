@@ -47,6 +47,7 @@ def test_deck_steps_p_and_judges_four_then_five(tmp_path, monkeypatch):
         return True
 
     monkeypatch.setattr(div, "stepped_run", capture)
+    setup.drive = div23_cml.clock_drive(setup)
     assert div23_cml.both_moduli(setup, 4.7e9) is True
     deck = seen["deck"]
     assert seen["moduli"] == (4, 5) and seen["output"] == "v(fo2)"
@@ -56,3 +57,34 @@ def test_deck_steps_p_and_judges_four_then_five(tmp_path, monkeypatch):
     assert f"Vp ps 0 pwl(0 0.0 {end:.6g} 0.0" in deck
     assert deck.rstrip().endswith(".end")
     assert "4.700 GHz" in deck
+    assert f".include {div23_cml.BIAS_SOURCE}" in deck and "Xbias " in deck
+    assert "sin(0.96 0.43 4700000000.0 0 0 0)" in deck
+    assert "sin(0.96 0.43 4700000000.0 0 0 180)" in deck
+    assert "Rtp sp inp 25" in deck and "Rtn sn inn 25" in deck
+
+
+def test_drive_is_fixed_without_the_oscillator(tmp_path, monkeypatch):
+    environment(tmp_path, monkeypatch, CELL)
+    setup = div23_cml.CellSetup()
+
+    def measured(setup):
+        raise AssertionError("no oscillator to measure")
+
+    monkeypatch.setattr(div, "measure_drive", measured)
+    assert div23_cml.clock_drive(setup) == (0.43, 0.96)
+
+
+def test_drive_is_measured_with_the_oscillator(tmp_path, monkeypatch):
+    cells = CELL + "".join(f".subckt {cell} a\n.ends\n" for cell in div23_cml.OSCILLATOR_CELLS)
+    environment(tmp_path, monkeypatch, cells)
+    setup = div23_cml.CellSetup()
+    monkeypatch.setattr(div, "measure_drive", lambda setup: (0.5021, 0.9974))
+    assert div23_cml.clock_drive(setup) == (0.5021, 0.9974)
+    assert f".include {div23_cml.BIAS_SOURCE}" not in setup.includes()
+
+
+def test_deck_without_a_drive_fails(tmp_path, monkeypatch):
+    environment(tmp_path, monkeypatch, CELL)
+    setup = div23_cml.CellSetup()
+    with pytest.raises(div.BenchFailure):
+        div23_cml.both_moduli(setup, 4.7e9)
