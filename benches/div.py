@@ -77,7 +77,7 @@ DELAY_MODULUS = 26
 # 50 ohm) missed 3.6 and 3.8 GHz and passed 4.0 to 5.0 at ss, and missed
 # 4.8 and 5.0 and passed 5.5 to 7.0 at tt. Grids are in MHz, with 4.7 and
 # 2.4 GHz among their points.
-CHAIN_GRID_MHZ = (2000, 2500, 3000) + tuple(range(3500, 6001, 100)) + (6500, 7000, 7500, 8000)
+CHAIN_GRID_MHZ = (2000, 2500, 3000) + tuple(range(3500, 5501, 100)) + (6000, 7000, 8000)
 TSPC_GRID_MHZ = (1000, 1500) + tuple(range(2000, 5001, 200)) + (6000, 7000, 8000)
 SCAN_AHEAD = 2
 
@@ -109,7 +109,11 @@ CHUNK_CYCLES = 25
 # back to its default of 7 and keeps accuracy by the step. At ss, 4.1 GHz
 # and a 0.4 V clock, 12 steps a cycle gave the counts of 50 steps over 21
 # divider cycles, 6 of them miscounted, with fb edges within 8.3 ps, in
-# 59 s rather than 171 s (schematic, trtol 7 in both).
+# 59 s rather than 171 s (schematic, trtol 7 in both). With the drawn
+# cells at ss, 8 steps gave the counts of 12 over 42 cycles, 14 of them
+# miscounted, in 160 s rather than 195 s, but moved fb edges by up to
+# 11.9 ps against the 50 ps by which P must lead its edge, so 12 are kept
+# (extracted dividers, 0.4342 V clock).
 MASH_STEPS_PER_CYCLE = 12
 
 
@@ -208,10 +212,7 @@ def simulate(setup, deck, name):
 
 
 def transient(period, stop, vectors, name, steps=STEPS_PER_CYCLE):
-    # The whole divider with the bias block found no operating point with
-    # the sparse solver at ss_cold (make crossings, commit f775e38) and the
-    # modulator deck none at ss with the drawn cells, so it runs on KLU.
-    return f""".option method=trap klu
+    return f""".option method=trap
 .tran {period / steps:.4g} {stop:.6g} 0 {period / steps:.4g}
 .control
 set wr_singlescale

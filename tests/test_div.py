@@ -366,7 +366,7 @@ def test_scan_rejects_a_grid_that_does_not_rise():
 def test_grids_hold_their_row_points_and_fine_steps():
     assert 4.7e9 in CHAIN_GRID and 2.4e9 in div.grid_hz(div.TSPC_GRID_MHZ)
     assert CHAIN_GRID[0] == 2e9
-    fine = [freq for freq in CHAIN_GRID if 3.5e9 <= freq <= 6e9]
+    fine = [freq for freq in CHAIN_GRID if 3.5e9 <= freq <= 5.5e9]
     assert max(np.diff(fine)) <= 0.169e9 and fine[0] == 3.5e9
 
 
