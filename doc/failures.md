@@ -39,7 +39,7 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | Converter stuck low with a 2 to 3 µm PMOS mirror at 500 µA | The mirror's diode node sat at 0.17 V, so its output never reached the inverter threshold | Mirror PMOS about 1.7 times the pair's width |
 | 4 of 16 moduli at 4.1 GHz at ss with the new cells (words 17 and 25 counted 16 and 24, the next word one high) | The first cell's modin came about 50 ps after its decision: tank to fo1, the second cell's clock to q2, and its modout gates take more than two input periods, so the swallow fell after FB had risen | Faster q2 driver, second-flop evaluation and modout gates in the TSPC cell: 16 of 16 (bench `div`) and every MASH word at 4.1 GHz at every corner and crossing (private run, schematic) |
 | Open: a band of input frequency where modin reaches the first cell at its decision, which then gives runt pulses | The same path, two input periods long at the first cell. In the whole divider at ss it starts near 4.4 GHz (extra counts), and the first two cells at tt miscount at 5.75 and 6.0 GHz while 5.5, 6.5 and 7.0 GHz count right (bench `div` reports 5.5 GHz at tt) | A drawn layout moves the band down. Planned: register modin in the first cell, and give the modin path more than two input periods |
-| Open: a registered modin in the first cell (the second flop's master takes q1 AND modin) miscounts at ss from 4.4 GHz with two cells at modulus 5 (private run, annotated first cell, extracted TSPC cells) | The decision lies 3 T after the input edge that launched the modin it sees. At ss D reaches 3 T less the setup near 4.3 GHz, and D at ff must stay above T plus the hold at 4.1 GHz, so no fixed phase of the input clock covers 2 to 4.7 GHz at ss. Under the MASH sequence every cycle of word 25 loses the first cell's swallow to the next cycle at ss and ff, because the registered decision comes one fo1 period later, past FB | Not kept, the cell is unchanged. A registered decision needs modin one fo1 period early from the second cell. Divider speed attempts, section 3 |
+| Open: a registered modin in the first cell (the second flop's master takes q1 AND modin) miscounts at ss from 4.4 GHz with two cells at modulus 5 (private run, annotated first cell, extracted TSPC cells) | The decision lies 3 T after the input edge that launched the modin it sees. At ss D reaches 3 T less the setup near 4.3 GHz, and D at ff must stay above T plus the hold at 4.1 GHz, so no fixed phase of the input clock covers 2 to 4.7 GHz at ss. Under the MASH sequence every cycle of word 25 loses the first cell's swallow to the next cycle at ss and ff (the drawn cells do the same at ss), because the registered decision comes one fo1 period later, past FB | Not kept, the cell is unchanged. A registered decision needs modin one fo1 period early from the second cell. Divider speed attempts, section 3 |
 | Open: a stretched swallow enable with the P latch cleared by q2 after each swallow took the word of the cycle before in 9 of 14 whole-divider cycles (p0 toggled) at ss, 4.1 GHz, and gave runt q1 pulses at 4.7 GHz (private runs, annotated) | q2 settles too slowly at ss to leave the first flop's next transparent phase clean. The word error is not traced | Not kept. Divider speed attempts, section 3 |
 | Open: no operating point for bench `div`'s whole-divider deck at ss, -40 °C | The bias block with the whole divider does not converge with ngspice's default sparse solver (the bias alone, the bias with the CML cell, or the divider on an ideal 50 µA source do) | The same deck with `.option klu` finds it and counts every word at 4.1 GHz (private run). The fix belongs in the deck |
 

@@ -107,14 +107,17 @@ The table gives the whole divider with the annotated c8w cell and the extracted 
 | MASH sequence | ss, 4.1 GHz | 6 errors in the first 23 cycles |
 | MASH sequence | ss, 4.32 GHz | 6 errors in the first 23 cycles |
 | MASH sequence | ff, 4.1 GHz | 7 errors in the first 24 cycles |
+| MASH sequence | tt, 4.1 GHz | 10 errors in the first 24 cycles |
+| MASH sequence, drawn cells (extracted) | ss, 4.1 GHz | 7 errors in the first 24 cycles |
 
 The MASH runs use the bench's modulator run (`div.mash_run`, 12 steps a period) and stop after the
-first 25-cycle chunk that holds an error, 82 to 98 s each. Every error is a cycle of word 25 (P = 1001)
-that takes no swallow of the first cell, followed by a cycle that takes two, at every corner and both
-frequencies. For that word the second to fourth cells do not swallow, and the first cell's swallow lies
-one fo1 period before FB (private whole-divider run at a constant word). The registered decision comes
-one fo1 period after the modin that it samples, so in that word it can fall after FB and count in the
-next cycle, depending on the word before.
+first 25-cycle chunk that holds an error, 82 to 103 s each. At ss and ff every error is a cycle of word
+25 (P = 1001) that takes no swallow of the first cell, followed by a cycle that takes two, and the
+drawn cells give the same errors in the same cycles at ss. At tt c8w adds errors in cycles of words 27
+and 29. For word 25 the second to fourth cells do not swallow, and the first cell's swallow lies one
+fo1 period before FB (private whole-divider run at a constant word). The registered decision comes one
+fo1 period after the modin that it samples, so in that word it can fall after FB and count in the next
+cycle, depending on the word before, at every corner rather than only at ss.
 
 ### 3.4 Result
 
