@@ -743,8 +743,9 @@ adac [p3_d p2_d p1_d p0_d] [p3 p2 p1 p0] dac
 {loads}
 
 * The sparse solver finds no operating point for this deck at ss with the
-* drawn cells (gmin and source stepping fail); KLU does.
-.option method=trap xtrtol=7 klu
+* drawn cells (gmin and source stepping fail). KLU with 10 GOhm from every
+* node to ground does, as in the loop decks.
+.option method=trap xtrtol=7 klu rshunt=1e10
 .tran {step:.4g} {stop:.9g} 0 {step:.4g}
 .end
 """
