@@ -51,13 +51,27 @@ WIRE_F = 10e-15
 # Stimulus and search settings
 # ------------------------------------------------------------------
 STEPS_PER_CYCLE = 50
+# The count runs of the chain and of one TSPC cell take 20 steps a clock
+# cycle. Against 50 steps (extracted cells, fixed 0.4342 V drive, 4 ns
+# start, whole runs two at a time) every hold passed or failed alike in
+# the chain at tt 4.7, 4.8 and 5.0 GHz, ss 3.5 and 3.6 GHz and ff 5.5 GHz,
+# and in one TSPC cell at tt 4.0 and 6.0 GHz and ss 2.4 and 3.6 GHz.
+# Output edges before the first miscount were within 7.3 ps in the chain
+# and 1.7 ps in the TSPC cell, and a chain point took 35 to 47 s rather
+# than 66 to 79 s. With 16 steps the chain's edges moved by up to 15.9 ps
+# at ss 3.6 GHz.
+COUNT_STEPS_PER_CYCLE = 20
 # TSPC runs below these clocks step as at them, for their 50 ps clock edges.
-# At ss the slow run with 600 MHz steps gave the counts of 2 GHz steps, with
-# every output edge 2.2 ps later, in 8 s rather than 21.
+# The slow run's 33 ps step is that of 600 MHz at 50 steps, which gave the
+# counts of 2 GHz steps at ss with every output edge 2.2 ps later. An 83 ps
+# step moved its edges by 26 ps (extracted cell).
 TSPC_STEP_HZ = 2e9
-SLOW_STEP_HZ = 600e6
+SLOW_STEP_HZ = 1.5e9
 TSPC_SLOW_HZ = 150e6
-START_S = 4e-9
+# The chain's output counts right from its first edge, 1.4 ns into the run
+# at tt 4.7 GHz, and a 2 ns start gave the hold verdicts of a 4 ns start at
+# tt 4.7 and ss 3.6 GHz (extracted cells).
+START_S = 2e-9
 WARM_PERIODS = 2
 COUNTED_PERIODS = 4
 CHAIN_MODULI = (4, 5, 6, 7)
@@ -75,10 +89,13 @@ DELAY_MODULUS = 26
 # a cell can fail in a window below frequencies where it passes. The CML
 # cell's own bench on its first extracted layout (0.4 V a side through
 # 50 ohm) missed 3.6 and 3.8 GHz and passed 4.0 to 5.0 at ss, and missed
-# 4.8 and 5.0 and passed 5.5 to 7.0 at tt. Grids are in MHz, with 4.7 and
-# 2.4 GHz among their points.
-CHAIN_GRID_MHZ = (2000, 2500, 3000) + tuple(range(3500, 5501, 100)) + (6000, 7000, 8000)
-TSPC_GRID_MHZ = (1000, 1500) + tuple(range(2000, 5001, 200)) + (6000, 7000, 8000)
+# 4.8 and 5.0 and passed 5.5 to 7.0 at tt. Grids are in MHz. The chain
+# grid steps by 0.1 GHz from 3.5 to 5.0 GHz around the 4.7 GHz row and
+# ends at 6.0 GHz, which is reported as the top of the scan. No row
+# judges the TSPC scan, so its grid is coarse, with 2.4 GHz among its
+# points.
+CHAIN_GRID_MHZ = (2000, 3000) + tuple(range(3500, 5001, 100)) + (5250, 5500, 6000)
+TSPC_GRID_MHZ = (1000, 2000, 2400, 2800, 3200, 3600, 4000, 4500, 5000, 6000)
 SCAN_AHEAD = 2
 
 # ------------------------------------------------------------------
@@ -212,7 +229,13 @@ def simulate(setup, deck, name):
 
 
 def transient(period, stop, vectors, name, steps=STEPS_PER_CYCLE):
-    return f""".option method=trap
+    # With the drawn cells the whole divider and bias block find no
+    # operating point at tt on the sparse solver, nor at ss_cold on it or
+    # on KLU. A 1 Gohm shunt at every node lets the sparse solver find one
+    # at tt, ff and ss_cold, and at ss gave the delay and power of the run
+    # without it (990.8 ps, 2.318 mW against 2.317 mW, extracted dividers,
+    # 0.4314 V clock).
+    return f""".option method=trap rshunt=1e9
 .tran {period / steps:.4g} {stop:.6g} 0 {period / steps:.4g}
 .control
 set wr_singlescale
@@ -224,8 +247,8 @@ wrdata {name}.txt {' '.join(vectors)}
 """
 
 
-def stepped_transient(period, stop):
-    step = period / STEPS_PER_CYCLE
+def stepped_transient(period, stop, steps=COUNT_STEPS_PER_CYCLE):
+    step = period / steps
     return f""".option method=trap
 .tran {step:.4g} {stop:.9g} 0 {step:.4g}
 .end
@@ -426,6 +449,15 @@ Cw2 fo 0 3.4f
 
 def grid_hz(grid_mhz):
     return [mhz * 1e6 for mhz in grid_mhz]
+
+
+def scan_lines(figure, best, grid):
+    """The scan's figure, and a note when it passed at the top of its grid."""
+    lines = [f"{figure} = {best / 1e9:.3f}"]
+    if best >= grid[-1]:
+        lines.append(f"{figure} is the top of the scan, {grid[-1] / 1e9:.3f} GHz, "
+                     "and every point up to it passed")
+    return lines
 
 
 def highest_correct(check, grid, pool=None, ahead=SCAN_AHEAD):
@@ -742,9 +774,11 @@ adac [p3_d p2_d p1_d p0_d] [p3 p2 p1 p0] dac
 * P buffers of the macro
 {loads}
 
-* The sparse solver finds no operating point for this deck at ss with the
-* drawn cells (gmin and source stepping fail); KLU does.
-.option method=trap xtrtol=7 klu
+* With the drawn cells the sparse solver finds no operating point for this
+* deck at ss, nor KLU at tt and ff, but KLU does with a 1 Gohm shunt at every
+* node. At ss, 4.1 GHz and 40 cycles the shunt left the 14 miscounts and moved
+* fb edges by 0.08 ps (extracted dividers, 0.4342 V clock).
+.option method=trap xtrtol=7 klu rshunt=1e9
 .tran {step:.4g} {stop:.9g} 0 {step:.4g}
 .end
 """
@@ -871,8 +905,10 @@ def main():
         slow = pool.submit(tspc_both_moduli, setup, TSPC_SLOW_HZ, "tspc_slow", SLOW_STEP_HZ)
         delay = pool.submit(delay_and_power, setup)
 
-        print(f"fmax_ghz = {chain.result() / 1e9:.3f}", flush=True)
-        print(f"fmax_tspc_ghz = {tspc.result() / 1e9:.3f}", flush=True)
+        for line in scan_lines("fmax_ghz", chain.result(), grid_hz(CHAIN_GRID_MHZ)):
+            print(line, flush=True)
+        for line in scan_lines("fmax_tspc_ghz", tspc.result(), grid_hz(TSPC_GRID_MHZ)):
+            print(line, flush=True)
         print(f"tspc_slow_ok = {int(slow.result())}", flush=True)
         delay_s, power_w = delay.result()
         print(f"delay_ps = {delay_s * 1e12:.1f}", flush=True)

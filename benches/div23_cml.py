@@ -92,11 +92,6 @@ def main():
     speed = both_moduli(setup, SPEED_HZ, "cml_speed")
     print(f"counts_ok = {int(speed)}", flush=True)
 
-    # highest input up to which both moduli are right
-    fmax = div.highest_correct(lambda freq: both_moduli(setup, freq, div.scan_name("cml", freq)),
-                               div.grid_hz(div.CHAIN_GRID_MHZ))
-    print(f"fmax_ghz = {fmax / 1e9:.3f}", flush=True)
-
 
 if __name__ == "__main__":
     try:

@@ -35,12 +35,6 @@ def main():
     print(f"slow_ok = {int(slow)}", flush=True)
     print(f"counts_ok = {int(fast and slow)}", flush=True)
 
-    # highest clock up to which both moduli are right
-    fmax = div.highest_correct(
-        lambda freq: div.tspc_both_moduli(setup, freq, div.scan_name("tspc", freq)),
-        div.grid_hz(div.TSPC_GRID_MHZ))
-    print(f"fmax_ghz = {fmax / 1e9:.3f}", flush=True)
-
 
 if __name__ == "__main__":
     try:

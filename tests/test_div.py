@@ -14,6 +14,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import div  # noqa: E402
+import div23_tspc  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 FREQ = 4.0e9
@@ -320,13 +321,31 @@ def test_scan_of_the_tt_window_reports_below_it():
 
 
 @pytest.mark.parametrize("top_mhz, expected", [
-    (4700, 4.7e9), (4750, 4.7e9), (4650, 4.6e9), (3200, 3.0e9), (6200, 6.0e9), (9000, 8.0e9),
+    (4700, 4.7e9), (4750, 4.7e9), (4650, 4.6e9), (3200, 3.0e9), (2900, 2.0e9),
+    (5100, 5.0e9), (5300, 5.25e9), (5900, 5.5e9), (6200, 6.0e9), (9000, 6.0e9),
 ])
 def test_scan_of_a_monotonic_pattern(top_mhz, expected):
     check, calls = pattern(set(), top_mhz)
     assert div.highest_correct(check, CHAIN_GRID) == pytest.approx(expected)
     assert calls == [freq for freq in CHAIN_GRID if freq <= expected * (1 + 1e-9)] + \
         [freq for freq in CHAIN_GRID if freq > expected * (1 + 1e-9)][:1]
+
+
+@pytest.mark.parametrize("failing, expected", [
+    ({3000}, 2.0e9), ({3900}, 3.8e9), ({5250}, 5.0e9), ({5500}, 5.25e9), ({4800, 4900}, 4.7e9),
+])
+@pytest.mark.parametrize("with_pool", [False, True])
+def test_scan_finds_a_window_below_a_passing_region(failing, expected, with_pool):
+    check, calls = pattern(failing, 9000)
+    pool = ThreadPoolExecutor(max_workers=2) if with_pool else None
+    try:
+        assert div.highest_correct(check, CHAIN_GRID, pool) == pytest.approx(expected)
+    finally:
+        if pool:
+            pool.shutdown()
+    assert min(failing) * 1e6 in calls
+    if not with_pool:
+        assert calls[-1] == min(failing) * 1e6
 
 
 def test_scan_with_a_pool_gives_the_serial_result():
@@ -363,16 +382,52 @@ def test_scan_rejects_a_grid_that_does_not_rise():
         div.highest_correct(lambda freq: True, [])
 
 
-def test_grids_hold_their_row_points_and_fine_steps():
-    assert 4.7e9 in CHAIN_GRID and 2.4e9 in div.grid_hz(div.TSPC_GRID_MHZ)
-    assert CHAIN_GRID[0] == 2e9
-    fine = [freq for freq in CHAIN_GRID if 3.5e9 <= freq <= 5.5e9]
-    assert max(np.diff(fine)) <= 0.169e9 and fine[0] == 3.5e9
+def test_chain_grid_is_fine_around_the_row_and_coarse_outside():
+    mhz = [round(freq / 1e6) for freq in CHAIN_GRID]
+    assert 4700 in mhz and mhz[0] == 2000 and mhz[-1] == 6000
+    assert [m for m in mhz if 3500 <= m <= 5000] == list(range(3500, 5001, 100))
+    assert all(later - earlier <= 1000 for earlier, later in zip(mhz, mhz[1:]))
+    assert len(mhz) == 21
+
+
+def test_tspc_grid_holds_its_row_point_and_rises():
+    mhz = [round(freq / 1e6) for freq in div.grid_hz(div.TSPC_GRID_MHZ)]
+    assert 2400 in mhz and mhz[-1] == 6000 and mhz == sorted(set(mhz))
+
+
+@pytest.mark.parametrize("best, note", [(6e9, True), (5.5e9, False), (4.7e9, False), (0.0, False)])
+def test_scan_top_is_printed_as_such(best, note):
+    lines = div.scan_lines("fmax_ghz", best, CHAIN_GRID)
+    assert lines[0] == f"fmax_ghz = {best / 1e9:.3f}"
+    assert len(lines) == 1 + note
+    if note:
+        assert "top of the scan, 6.000 GHz" in lines[1] and "=" not in lines[1]
 
 
 def test_scan_names_are_unique_on_the_grid():
     names = [div.scan_name("chain", freq) for freq in CHAIN_GRID]
     assert len(set(names)) == len(names) and div.scan_name("chain", 4.7e9) == "chain_4700m"
+
+
+@pytest.mark.parametrize("fast, slow", [(True, True), (True, False), (False, True)])
+def test_tspc_cell_bench_runs_its_row_points_alone(tmp_path, monkeypatch, capsys, fast, slow):
+    (tmp_path / "header.spice").write_text(".param vdd=1.2\n")
+    (tmp_path / "cells.spice").write_text(".subckt div23_tspc vdd vss fi modin p fo modout\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    calls = []
+
+    def run(setup, freq, name="tspc", step_hz=div.TSPC_STEP_HZ):
+        calls.append((freq, step_hz))
+        return fast if freq > 1e9 else slow
+
+    monkeypatch.setattr(div, "tspc_both_moduli", run)
+    div23_tspc.main()
+    assert calls == [(2.4e9, div.TSPC_STEP_HZ), (150e6, div.SLOW_STEP_HZ)]
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == [f"fast_ok = {int(fast)}", f"slow_ok = {int(slow)}",
+                     f"counts_ok = {int(fast and slow)}"]
 
 
 # ------------------------------------------------------------------
@@ -673,8 +728,8 @@ def tran_step(deck):
 
 
 @pytest.mark.parametrize("freq, step_hz, step", [
-    (4.5e9, div.TSPC_STEP_HZ, 1 / 4.5e9 / 50), (1.5e9, div.TSPC_STEP_HZ, 10e-12),
-    (150e6, div.SLOW_STEP_HZ, 1 / 600e6 / 50), (1.5e9, div.SLOW_STEP_HZ, 1 / 1.5e9 / 50),
+    (4.5e9, div.TSPC_STEP_HZ, 1 / 4.5e9 / 20), (1.5e9, div.TSPC_STEP_HZ, 25e-12),
+    (150e6, div.SLOW_STEP_HZ, 1 / 1.5e9 / 20), (1.2e9, div.SLOW_STEP_HZ, 1 / 1.5e9 / 20),
 ])
 def test_tspc_run_steps_as_at_its_step_clock_at_most(tmp_path, monkeypatch, freq, step_hz, step):
     decks = []
@@ -683,12 +738,20 @@ def test_tspc_run_steps_as_at_its_step_clock_at_most(tmp_path, monkeypatch, freq
     assert tran_step(decks[0]) == pytest.approx(step, rel=1e-3)
 
 
+@pytest.mark.parametrize("freq", [2e9, 4.7e9, 6e9])
+def test_chain_run_steps_at_twenty_a_cycle(tmp_path, monkeypatch, freq):
+    decks = []
+    monkeypatch.setattr(div, "stepped_run", lambda setup, deck, *args: decks.append(deck) or True)
+    assert div.chain_all_moduli(DeckSetup(tmp_path), freq)
+    assert tran_step(decks[0]) == pytest.approx(1 / freq / 20, rel=1e-3)
+
+
 @pytest.mark.parametrize("freq", [4.1e9, 4.35e9])
 def test_mash_deck_steps_and_delays_as_compared(tmp_path, freq):
     deck = div.mash_deck(DeckSetup(tmp_path), freq, Path("div_mash.vvp"), 1.2e-6)
     assert tran_step(deck) == pytest.approx(1 / freq / div.MASH_STEPS_PER_CYCLE, rel=1e-3)
     assert div.MASH_STEPS_PER_CYCLE == 12
-    assert "xtrtol=7" in deck and "delay=1e-09" in deck
+    assert ".option method=trap xtrtol=7 klu rshunt=1e9" in deck and "delay=1e-09" in deck
     assert 'd_cosim(simulation="ivlng" sim_args=["div_mash.vvp"]' in deck
     assert all(f"Xbp{k} p{k}i p{k} vsup 0 sg13g2_buf_1" in deck for k in range(4))
 
@@ -704,3 +767,4 @@ def test_delay_run_steps_at_fifty_a_cycle(tmp_path, monkeypatch):
     with pytest.raises(div.BenchFailure):
         div.delay_and_power(DeckSetup(tmp_path))
     assert tran_step(decks["delay"]) == pytest.approx(1 / div.DELAY_HZ / 50, rel=1e-3)
+    assert ".option method=trap rshunt=1e9" in decks["delay"]

@@ -88,3 +88,16 @@ def test_deck_without_a_drive_fails(tmp_path, monkeypatch):
     setup = div23_cml.CellSetup()
     with pytest.raises(div.BenchFailure):
         div23_cml.both_moduli(setup, 4.7e9)
+
+
+@pytest.mark.parametrize("passes", [True, False])
+def test_bench_runs_the_row_point_alone(tmp_path, monkeypatch, capsys, passes):
+    environment(tmp_path, monkeypatch, CELL)
+    calls = []
+    monkeypatch.setattr(div23_cml, "both_moduli",
+                        lambda setup, freq, name="cml": calls.append(freq) or passes)
+    div23_cml.main()
+    assert calls == [4.7e9]
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1] == f"counts_ok = {int(passes)}"
+    assert not any("fmax" in line for line in lines)
