@@ -13,9 +13,9 @@ NETLISTS    := $(patsubst blocks/%.sch,blocks/%.spice,$(SCHEMATICS))
 VA          := $(wildcard model/*.va)
 OSDI        := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
 
-.PHONY: all deps netlists osdi demo test pytest signoff flow layout clean
+.PHONY: all deps netlists osdi demo test pytest signoff flow layout simnets clean
 
-all: netlists osdi layout
+all: netlists osdi layout simnets
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
@@ -68,6 +68,18 @@ layout:
 	        $(PYTHON_EXE) layout/$${cell}_fix.py build/layout/$$cell.gds; \
 	    fi; \
 	    echo "layout: build/layout/$$cell.gds"; \
+	done
+
+# the netlists that the benches of signoff/hutch-tone.toml simulate: Magic's
+# extraction of each drawn cell, as signoff extracts it from its own
+# configuration, with each transistor's parallel fingers as one device
+# (layout/merge_fingers.py says why and how)
+DRAWN       := $(patsubst layout/%.tcl,%,$(LAYOUTS))
+
+simnets: layout
+	@set -e; for cell in $(DRAWN); do \
+	    signoff extract signoff/$$cell.toml $$cell; \
+	    $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/layout/$${cell}_sim.spice; \
 	done
 
 # ----------------------------------------------------------------------

@@ -59,12 +59,15 @@ START_ERROR_S      = 1.5e-9                 # FB this much ahead of its lock off
 MIN_START_ERROR_S  = 1.0e-9
 # REF cycles from the pump start to the end of the run. At ss the filter's
 # zero near 185 kHz leaves a phase tail of about 0.8 us, so the phase error
-# reaches its static offset only about 3.1 us after the pump start; 850
-# cycles keep the judged 2 us after that. The tail still bends the judged
+# reaches its static offset only about 3.1 us after the pump start on the
+# schematic cells. With the drawn and extracted divider cells the ss settle
+# run of bench loop (commit d07399b) settled 3.89 us after the pump start,
+# past the 3.67 us at which 850 cycles begin the judged window, so ss runs
+# 950 cycles and the judged 2 us begin at 4.33 us. The tail still bends the judged
 # window: on the settle records of the check run of commit 7cf00cb, ending it
 # 50 cycles sooner took freq_err_ppm from 3.45 to 5.61 at ss and from -6.30
 # to -8.75 at tt.
-SETTLE_CYCLES      = {"tt": 700, "ss": 850, "ff": 700}
+SETTLE_CYCLES      = {"tt": 700, "ss": 950, "ff": 700}
 JUDGE_S            = 2.0e-6
 SETTLED_S          = 20e-12                 # 20 ps of drift over the judged window is 10 ppm
 END_CYCLES         = 30                     # the static offset is the mean of the run's last cycles

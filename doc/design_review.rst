@@ -143,8 +143,13 @@ The table below lists each finding with its severity and its present cover.
      - With the 0.41 V clock that the oscillator gives at ss, the first two cells miscount modulus 5 at
        4.0 GHz and the whole divider gets 4 of 16 moduli wrong at 4.1 GHz.
      - blocks lock at ss and divider_speed
-     - A latch per cell for its P bit, a faster first cell and converter.
-     - Not covered yet. The divider's own work will cover it with bench ``div`` at every corner. At the crossings (``doc/crossings.md``, commit f775e38) the first two cells reach 4.5 GHz at ff_hot_low and 4.0 GHz at tt_wcs, the TSPC cell stops dividing at 150 MHz at ff_hot_low, and the bench's whole-divider deck finds no operating point at ss_cold (the bias block's PNP at -40 °C).
+     - A P latch in every cell, keepers on the TSPC cell's dynamic nodes, a 500 µA first flip-flop and a
+       400 µA converter in the CML cell, both cells drawn in Magic. Three attempts on the cells did not
+       remove the race of the first cell's modin (``doc/attempts/divider_speed.md``).
+     - Rows divider_speed and divider_mash of bench ``div`` on the extracted cells at every corner, both
+       pending; ``tests/test_div.py`` (the scan that finds a failing window below a passing region). The
+       TSPC cell divides at 150 MHz at ff_hot_low on the schematic (private run); the crossings were not
+       run again on the drawn cells.
    * - L7
      - At the slow library the MASH adders to p[3:0] take 8.7 ns against 5.35 ns, with band search,
        the calibration read and cal_start also negative, falling-edge flops released on the rising
@@ -288,8 +293,10 @@ The table below lists each finding with its severity and its present cover.
      - The divider schematics were unchanged since L6 and the settle runs used an ideal counter; at
        4.1 GHz at ss with wcs passives modulus 5 miscounted once.
      - blocks lock at ss
-     - The faster first cell and the drawn cells are the divider work.
-     - Not covered yet. Row divider_speed stays pending.
+     - New cells, drawn and extracted, in every bench. Bench ``div`` drives the divider with the
+       oscillator's own swing and runs mash21 through d_cosim on the whole divider.
+     - Row divider_mash (pending: the drawn cells miscount at ss). The settle run's divider is still
+       behavioural and takes the bench's word latency, not its errors.
    * - M10
      - No wire loads on the macro's control inputs and on vosc.
      - breaks a rule
@@ -320,3 +327,35 @@ The table below lists each finding with its severity and its present cover.
        three cases. Bench ``pump`` takes its trim at the calibration's target loop gain with nominal
        passives. bench_processes lists the benches that run more than one simulation at once.
      - ``tests/test_loop.py`` (the gate), ``tests/test_pump.py`` (the target) and ``signoff/pending``.
+   * - N1
+     - On channels near k/256 (about 135·4096 - 76 to + 24 at 1.5 times the design gain) the
+       calibration ended 14 to 45 % high, because the 1/8 step kept the stepped fraction on the k/256
+       grid and every trial read the same MASH phases.
+     - blocks bandwidth
+     - Gaps after the first pulse shortened by 1 to 8 cycles from a fixed pseudo-random table, a step
+       fraction of 1/4 (so a sign offset of 0.05 VCO periods moves the end code by less than a code),
+       reads 6 cycles after the crossing, and the end code rounded against the search's low bias.
+     - ``make channel-sweep`` (``doc/channel_sweep.md``), row channel_subset of bench ``model`` at every
+       corner, and ``tests/test_bw_cal.py`` (the band with fixed gaps, the sign offset, the rounding).
+   * - N2
+     - At three times the nominal loop gain the search ended on code 22 without its trim-limit bit.
+     - blocks bandwidth evidence, degrades safety
+     - A probe trial 8 codes below the end code, read on the first half of its window, raises the
+       trim-limit bit when the loop is still too fast.
+     - Cases ``cal_range`` of bench ``logic`` at 0.25, 0.4, 2.4, 3 and 4 times (each ends with its bit),
+       ``cal_limit`` at 0.4 times, and ``tests/test_rtl.py`` (RTL and model code for code).
+   * - N3
+     - The noise budget summed the jitter through its own loop, 12 to 15 % off the model's bandwidth.
+     - degrades jitter evidence
+     - The budget takes the calibrated loop from the model (trim, Icp, Kv, N, the fitted filter with the
+       varactor port, the port pole), and bench ``model`` fails if the two bandwidths differ by more
+       than 2 %.
+     - Bench ``model`` at every corner and ``tests/test_noise_budget.py`` (recorded loops, the old loop
+       refused).
+   * - N4
+     - At ss the lock flag rose at 35.76 µs, 1.4 µs before the loop was within 10 ppm.
+     - degrades safety
+     - The qualifying run of the lock detector starts when the bleed returns and lasts 672 reference
+       cycles, so the bleed's offset has settled when the flag rises.
+     - Row lock_flag_error of bench ``model`` at every corner (largest frequency error after the flag's
+       rise) and ``tests/rtl/tb_sequencer.sv``.

@@ -24,14 +24,19 @@ divider resistor, which cancels the pole of the divider tap and the amplifier's 
 ripple at 10 MHz, which keeps the spur from 10 mV of ripple near -50 dBc although the fast varactor
 port lets the varactor's body effect see the supply.
 
-The loop bandwidth is set on chip. The logic applies a fractional step at the modulator input for M
-reference cycles, which is a known phase step, and reads the PFD's sign flip-flop in a window centred
-on the cycle that the t_zc register holds (10 cycles after the zero crossing that the 1.5 MHz target
-predicts, where R and C at ±10 % balance at the target loop gain). Each read is compared with the sign
-predicted from the nominal response plus the logic's own accumulated MASH error. The trim is a
-continuous estimate with four fractional bits, moved after each trial by the trial's score. Its step
-is halved at every change of the score's sign, with a floor that rises with the trial count, and the
-code is the rounded estimate after 20 trials.
+The loop bandwidth is set on chip. The logic applies a fractional step of 1/4 at the modulator input
+for M reference cycles, which is a phase step of 6 VCO periods, and reads the PFD's sign flip-flop in a
+window centred on the cycle that the t_zc register holds (6 cycles after the zero crossing that the
+1.5 MHz target predicts). Each read is compared with the sign predicted from the nominal response plus
+the logic's own accumulated MASH error. The pulses repeat every 128 reference cycles less a gap of 1
+to 8 cycles taken from a fixed pseudo-random table, so that channels near k/256, whose MASH pattern
+would otherwise repeat with the pulses, present fresh quantisation phases to every trial. The trim is
+a continuous estimate with four fractional bits, moved after each trial by the trial's score. Its step
+is halved at every change of the score's sign (scores of ±1 do not count as a change), with a floor
+that rises with the trial count, and the code is the mean of the last four estimates after 20 trials,
+rounded up from 1/16 code below the half against the search's own low bias. A last probe trial 8
+codes below the end code, read on the first half of its window only, raises the trim-limit bit when
+the loop is still too fast, as it is beyond about twice the gain that the lowest code allows.
 
 ## 2. Operating conditions
 
@@ -77,24 +82,35 @@ The sequencer runs these steps from enable. The cycle counts are reset values of
 | 1 | bias and oscillator start, filters shorted (`fast`), Vtune forced to vmid | 300 REF cycles |
 | 2 | band search, 3-bit successive approximation then the neighbouring band, each count over 176 REF cycles with the modulator held | 750 REF cycles |
 | 3 | force released, pump and PFD released on the next REF falling edge at the start trim, acquisition | 750 REF cycles |
-| 4 | bandwidth calibration with the bleed off, 3 warm-up pulses and 20 trials of 128 REF cycles | 2944 REF cycles |
-| 5 | two-sided phase check with the bleed still off, then bleed on, settle, lock raised after 256 clean cycles | 600 REF cycles or more |
+| 4 | bandwidth calibration with the bleed off, 3 warm-up pulses, 20 trials and the probe trial, each 120 to 127 REF cycles | 2969 REF cycles |
+| 5 | two-sided phase check with the bleed still off, then bleed on, lock raised after 672 clean cycles | 956 REF cycles or more |
+
+The pump draws about 0.4 mA during band search while cp_en is low. It is left on because its bias
+runs on the macro's enable, so that it gives at least 0.9 of its current 20 ns after cp_en (row
+pump_start, M6). A current-steering pump keeps its sources on and steers them into the dump node
+between pulses, so its sources draw this current in lock as well, where the power row counts it.
 
 Lock is judged by count and by phase. The count takes its base when step 5 starts and again 128
 cycles after the bleed is back on, and from then the FB edges must track the REF cycles exactly. For
-the first 256 cycles of step 5 after a calibration the bleed stays off, and the sign must agree with
-the logic's own MASH prediction wherever that prediction puts FB more than half a VCO period early
-or late; more than four disagreements fail the attempt. Once the bleed is on, the sign must never
-report FB early while the prediction puts FB at least 2.2 VCO periods late. With the calibration
-skipped the two-sided check is left out and the bleed stays on.
+the first 256 cycles of step 5 after a calibration the bleed stays off, and from cycle 64 the sign
+must agree with the logic's own MASH prediction wherever that prediction puts FB more than half a VCO
+period early or late; more than four disagreements fail the attempt. After a calibration that ended
+with its trim-limit bit the loop is off its nominal gain and the last pulse's phase decays more
+slowly, so that check starts at cycle 224 and the bleed returns 160 cycles later. Once the bleed is
+on, the sign must never report FB early while the prediction puts FB at least 2.2 VCO periods late.
+The lock flag rises after 672 clean cycles counted from the bleed's return, which is the time the
+bleed's phase offset takes to settle within 10 ppm on the slowest calibrated loop. With the
+calibration skipped the two-sided check is left out and the bleed stays on.
 
 The logic bench measures what these rules catch, on its loop model with the pump cut after band
-search. A frequency error of 100 ppm slow or 400 ppm fast never raises lock, while 70 ppm slow and
-200 ppm fast can. Once lock is held, a frequency error e (in ppm) drops it after about 5605/e µs
-slow or 629/e µs fast. The 10 ppm of the lock rows is measured on the loop itself, not by the lock
-flag.
+search. A frequency error of 25 ppm slow or 400 ppm fast never raises lock, while 200 ppm fast can
+(no slow error passed in that run, on a channel with a negative calibration step). Once lock is held,
+a frequency error e (in ppm) drops it after about 5597/e µs slow or 589/e µs fast. The 10 ppm of the
+lock rows is measured on the loop itself, not by the lock flag. The model bench prints the frequency
+error over the 2 µs window that ends at the flag's rise and its largest value after the rise, which
+row lock_flag_error holds within 10 ppm at every corner.
 
-A calibration with more than 155 of its 620 reads in disagreement, a count fault, more than four
+A calibration with more than 240 of its 636 reads in disagreement, a count fault, more than four
 two-sided faults or no lock within the qualify limit is a failed attempt, and the sequence returns to
 step 2. After three failed restarts the sequence stops and raises error bit 5 until a new word or
 enable. The count of failed attempts is cleared only after lock has held for 262 144 reference cycles
@@ -112,13 +128,13 @@ The register port is synchronous to REF (4-bit address, 32-bit data).
 | 0 | FREQ | [19:0] fraction, [24:20] integer (26, or 27 with a fraction of at most 0x55556) |
 | 1 | MODE | [0] enable, [1] half rate, [2] dither, [3] restart on loss of lock |
 | 2 | PRESET | [2:0] band, [7:3] trim, [8] skip band search, [9] skip calibration, [10] release force |
-| 3 | CAL | [5:0] M (reset 24), [13:6] read-window centre after the step (reset 62), [17:14] window (reset 15) |
+| 3 | CAL | [5:0] M (reset 24), [13:6] read-window centre after the step (reset 58), [17:14] window (reset 15) |
 | 4 | STATUS | [0] lock, [3:1] step, [6:4] band, [11:7] trim, [12] calibration done, [20:13] disagreements |
 | 5 | ERROR | [0] trim limit, [1] modulus range, [2] REF lost, [3] loss of lock (sticky), [4] write refused, [5] restart limit, [6] slip in lock (sticky); write 1 to clear |
 
 A CAL write is kept only if M is 24 (the table's), the window is at most 15, the first read falls
 after the step (centre less window above M) and the last read at least four cycles before the trim
-update at cycle 121 (centre plus window at most 117). Otherwise error bit 4 is set and the old value
+update at cycle 118 of the shortest pulse period (centre plus window at most 106). Otherwise error bit 4 is set and the old value
 stays.
 
 ## 6. Results

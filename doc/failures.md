@@ -41,7 +41,7 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | Open: a band of input frequency where modin reaches the first cell at its decision, which then gives runt pulses | The same path, two input periods long at the first cell. In the whole divider at ss it starts near 4.4 GHz (extra counts), and the first two cells at tt miscount at 5.75 and 6.0 GHz while 5.5, 6.5 and 7.0 GHz count right (bench `div` reports 5.5 GHz at tt) | A drawn layout moves the band down. Planned: register modin in the first cell, and give the modin path more than two input periods |
 | Open: a registered modin in the first cell (the second flop's master takes q1 AND modin) miscounts at ss from 4.4 GHz with two cells at modulus 5 (private run, annotated first cell, extracted TSPC cells) | The decision lies 3 T after the input edge that launched the modin it sees. At ss D reaches 3 T less the setup near 4.3 GHz, and D at ff must stay above T plus the hold at 4.1 GHz, so no fixed phase of the input clock covers 2 to 4.7 GHz at ss. Under the MASH sequence every cycle of word 25 loses the first cell's swallow to the next cycle at ss and ff (the drawn cells do the same at ss), because the registered decision comes one fo1 period later, past FB | Not kept, the cell is unchanged. A registered decision needs modin one fo1 period early from the second cell. Divider speed attempts, section 3 |
 | Open: a stretched swallow enable with the P latch cleared by q2 after each swallow took the word of the cycle before in 9 of 14 whole-divider cycles (p0 toggled) at ss, 4.1 GHz, and gave runt q1 pulses at 4.7 GHz (private runs, annotated) | q2 settles too slowly at ss to leave the first flop's next transparent phase clean. The word error is not traced | Not kept. Divider speed attempts, section 3 |
-| Open: no operating point for bench `div`'s whole-divider deck at ss, -40 °C | The bias block with the whole divider does not converge with ngspice's default sparse solver (the bias alone, the bias with the CML cell, or the divider on an ideal 50 µA source do) | The same deck with `.option klu` finds it and counts every word at 4.1 GHz (private run). The fix belongs in the deck |
+| No operating point for bench `div`'s whole-divider deck at ss, -40 °C | The bias block with the whole divider does not converge with ngspice's default sparse solver (the bias alone, the bias with the CML cell, or the divider on an ideal 50 µA source do) | Fixed in the deck: bench div's divider decks run `.option klu` with a 1 GOhm shunt from every node to ground (`rshunt`), and find the operating point at every corner |
 | Open: on the drawn cells the whole divider swallows in the next cycle at ss and 4.1 GHz, and the first two cells fail in bands of frequency | modin reaches the first cell 360, 480 and 630 ps after the clock edge that launches q1 at ff, tt and ss (1.5, 2.0 and 2.6 input periods at 4.1 GHz, schematic with the extracted wiring capacitance added). The swallow pair takes modin for a whole half period, and that spread always covers one of its windows | Not fixed. Taking modin into the second flop's master (q2 as q1 and modin) removes the runts but leaves about 0.4 input periods either side, and ss then swallows twice at 4.1 GHz. The converter (120 to 235 ps) and the second cell's modout path (170 to 330 ps) must be made faster first |
 
 ## 3. Phase detector, pump and filter (`pfd`, `cp`, `lf`)
@@ -149,3 +149,6 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | UP pulses delivered almost no charge in the whole-loop runs (Vtune falling 0.75 mV a cycle at ff with net UP pulses of 0.87 ns) | The disabled pump shorts its reference icp_u to ground, and after cp_en the mirror gates charge slowly from the bias block's current (icp_u 0.232 V 37 ns after cp_en against 0.385 V at DC), so the UP source stays off for the first tens of nanoseconds while the cycles run is judging | The pump's bias runs on the macro's enable, and cp_en holds the PFD in reset and gates the bleed in `pll_core`. Bench `pump` gives 0.938 to 0.986 of the settled current 20 ns after cp_en over tt, ss, ff and the mismatch samples (schematic) |
 | Divider misses at the crossings: first two cells 4.5 GHz at ff_hot_low and 4.0 GHz at tt_wcs, TSPC cell not dividing at 150 MHz at ff_hot_low, no operating point for bench div's whole-divider deck at ss_cold (make crossings, commit f775e38) | The CML cells slow down at 125 °C on 1.14 V and with wcs passives (higher load resistance and capacitance); the TSPC cell's dynamic nodes are read from its flag only, leakage over the 3.3 ns half period is the likely cause; the bias block's PNP does not converge in DC at -40 °C in that deck | Open, for the divider's own work: a faster first cell sized for wcs passives, keepers or static latches in the TSPC cell, and a supply-ramp start for the bias in bench div's deck |
 | Oscillator-port fault (200 kOhm varactor bias) not caught by bench model at tt although it printed peaking 21.2 dB | The bench exited 1 whenever a behavioural run did not lock, which the sign-off tool reads as a run with no value, not as a failed row | The bench exits non-zero only when a simulation or a block measurement fails; a run that does not lock leaves lock_us out, so row lock_time fails as not measured while the other figures stand |
+| No operating point for the loop and power decks once the drawn divider cells replaced their schematics | The DC iteration did not converge with the default sparse solver; the cause inside the extracted cells was not traced | Both decks run `.option method=trap klu rshunt=1e10`, a 10 GOhm shunt from every node to ground |
+| Settle run at ss not settled before its judged window on the drawn cells (settled 3.89 µs after the pump start, window from 3.67 µs; bench loop at ss, commit d07399b), so lock and model_match printed no figure | The drawn divider's first cycles start band 2 5450 ppm low and the filter's zero leaves its tail longer | 950 settle cycles at ss, so the judged 2 µs begin at 4.33 µs |
+| CI took 82 minutes and bench push reached its 30-minute limit at tt | Magic extracts every finger of a transistor as its own instance, so the drawn div23_cml, loaded on the tank in every oscillator run, simulated 225 transistors in place of 63 | The benches simulate the extraction with each transistor's parallel fingers merged into one device (`make simnets`); an oscillator run of bench push took 6.5 s against 11.7 s with the same frequency, swing and current to nine digits |
