@@ -381,6 +381,9 @@ def render(corners, benches, records, state, config_rows, sources, options=()):
     out.append("The rows below are judged by signoff, which gives each value with its status. The "
                "first group holds the specification's own limits. The second holds its stretch limits "
                "and the plan's block budgets, which are printed and gate nothing.")
+    if sources[0] and sources[1]:
+        out[-1] += (" signoff adds 'on the schematic' to a status while any block of the bench has no "
+                    "layout, even where the measured blocks are drawn.")
     out.append("")
     rows = []
     for stretch in (False, True):

@@ -43,6 +43,8 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | Open: a stretched swallow enable with the P latch cleared by q2 after each swallow took the word of the cycle before in 9 of 14 whole-divider cycles (p0 toggled) at ss, 4.1 GHz, and gave runt q1 pulses at 4.7 GHz (private runs, annotated) | q2 settles too slowly at ss to leave the first flop's next transparent phase clean. The word error is not traced | Not kept. Divider speed attempts, section 3 |
 | No operating point for bench `div`'s whole-divider deck at ss, -40 °C | The bias block with the whole divider does not converge with ngspice's default sparse solver (the bias alone, the bias with the CML cell, or the divider on an ideal 50 µA source do) | Fixed in the deck: bench div's divider decks run `.option klu` with a 1 GOhm shunt from every node to ground (`rshunt`), and find the operating point at every corner |
 | Open: on the drawn cells the whole divider swallows in the next cycle at ss and 4.1 GHz, and the first two cells fail in bands of frequency | modin reaches the first cell 360, 480 and 630 ps after the clock edge that launches q1 at ff, tt and ss (1.5, 2.0 and 2.6 input periods at 4.1 GHz, schematic with the extracted wiring capacitance added). The swallow pair takes modin for a whole half period, and that spread always covers one of its windows | Not fixed. Taking modin into the second flop's master (q2 as q1 and modin) removes the runts but leaves about 0.4 input periods either side, and ss then swallows twice at 4.1 GHz. The converter (120 to 235 ps) and the second cell's modout path (170 to 330 ps) must be made faster first |
+| Open: on the drawn cells the first two divider cells reach 3.0 GHz at ss_cold, 4.4 GHz at tt_wcs and 4.6 GHz at tt_bcs against 4.7 GHz, where the schematic cells had 4.0 GHz at tt_wcs and 6.0 GHz at tt_bcs (bench div at the crossings, extracted cells, commit 844d483). ff_hot_low reaches 4.8 GHz | Not traced at the crossings. The likely cause is the modin race of the row above | Open, with divider_speed |
+| Open: on the drawn cells the whole divider miscounts 6 of the first 23 cycles under mash21 at ss_cold and at tt_wcs, at 4.1 GHz and at band 0's vmid frequency (bench div at the crossings, extracted cells, commit 844d483). ff_hot_low and tt_bcs count all 200 cycles at both | In every wrong pair one input cycle moves across an fb edge (27 and 25 counted 28 and 24 at tt_wcs, 25 and 28 counted 24 and 29 at ss_cold) while P at the divider holds the right word, so the swallow falls in the neighbouring cycle, the modin race of the row above | Open, with divider_mash |
 
 ## 3. Phase detector, pump and filter (`pfd`, `cp`, `lf`)
 
