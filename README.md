@@ -98,8 +98,8 @@ bias, PFD, pump, filter and the control buffers on transistors, with the oscilla
 behavioural oscillator at the divider's rate that reads its control from the varactor port hung on
 Vtune as its measured R and C. It starts with Vtune at vmid in the band that the band search picks
 and FB about 1.5 ns from its lock offset when the pump starts. It runs 700 reference cycles at tt and
-ff and 850 at ss, where the filter's zero near 150 kHz leaves a slow tail and the phase error needs
-3.1 µs to come within 20 ps of its static offset. The settle run closes with a 1 ns advance of REF
+ff and 950 at ss, where the filter's zero near 150 kHz leaves a slow tail and the phase error needs
+3.9 µs to come within 20 ps of its static offset. The settle run closes with a 1 ns advance of REF
 after its judged window, and model_match compares the next 0.6 µs of the oscillator's phase, less
 the trend of that window, with the linear loop at the corner. The cycles run checks ten reference
 cycles of the whole loop on transistors, started from vmid as the logic holds it, by count, by the

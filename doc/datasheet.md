@@ -154,8 +154,8 @@ capacitor to ground, with the values that the lf block's AC with the oscillator 
 that corner, so the run carries the port's load as well as its pole. It starts with Vtune at vmid in the band that the band
 search picks and with FB at least 1 ns from its lock offset when the pump starts. The frequency error is
 the slope of the oscillator's cycle count over the last 2 µs, which is printed only when the phase error
-has come within 20 ps of its static offset before that window. The settle run lasts 700 reference cycles at typical and fast and 850 at
-slow, where the filter's zero leaves a slower tail. The cycles run puts the whole loop on transistors,
+has come within 20 ps of its static offset before that window. The settle run lasts 700 reference cycles at typical and fast and 950 at
+slow, where the filter's zero leaves a slower tail. The cycles run uses the drawn divider cells as extracted. The cycles run puts the whole loop on transistors,
 started from vmid as the logic holds it, and checks ten reference cycles from the pump start for the
 right count and a correction of the right sign. Each cycle is judged by the pump's charge into the
 filter less the bleed's, which must have the sign of the net UP and DN pulse and at least half of
