@@ -248,8 +248,11 @@ wrdata {name}.txt {' '.join(vectors)}
 
 
 def stepped_transient(period, stop, steps=COUNT_STEPS_PER_CYCLE):
+    # The count runs take the same 1 Gohm shunt: with the merged fingers of
+    # the drawn cells the lone TSPC cell at 1 GHz found no operating point at
+    # ss without it (CI of commit 9000cc9) and finds it with it.
     step = period / steps
-    return f""".option method=trap
+    return f""".option method=trap rshunt=1e9
 .tran {step:.4g} {stop:.9g} 0 {step:.4g}
 .end
 """

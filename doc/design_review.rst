@@ -147,9 +147,10 @@ The table below lists each finding with its severity and its present cover.
        400 µA converter in the CML cell, both cells drawn in Magic. Three attempts on the cells did not
        remove the race of the first cell's modin (``doc/attempts/divider_speed.md``).
      - Rows divider_speed and divider_mash of bench ``div`` on the extracted cells at every corner, both
-       pending; ``tests/test_div.py`` (the scan that finds a failing window below a passing region). The
-       TSPC cell divides at 150 MHz at ff_hot_low on the schematic (private run); the crossings were not
-       run again on the drawn cells.
+       pending; ``tests/test_div.py`` (the scan that finds a failing window below a passing region).
+       Bench ``div`` at the four crossings on the drawn cells (``make crossings-div``, commit 844d483,
+       ``doc/crossings_div.md``) finds an operating point at ss_cold and the TSPC cell dividing at
+       150 MHz everywhere, and the first two cells reaching 4.7 GHz only at ff_hot_low.
    * - L7
      - At the slow library the MASH adders to p[3:0] take 8.7 ns against 5.35 ns, with band search,
        the calibration read and cal_start also negative, falling-edge flops released on the rising
