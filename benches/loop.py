@@ -524,10 +524,11 @@ def common_lines(header, netlist, reference):
     return f""".include {header}
 .include {netlist}
 {above}
-* 10 GOhm from every node to ground lets the operating point converge with the
+* 1 GOhm from every node to ground lets the operating point converge with the
 * drawn divider cells (the bias PNP stalls gmin and source stepping without it,
-* and 1 TOhm was not enough at tt). It sinks 60 pA at 0.6 V, far below leakage.
-.option method=trap klu rshunt=1e10
+* 1 TOhm was not enough at tt, and 10 GOhm not at ss once their fingers were
+* merged). It sinks 0.6 nA at 0.6 V, below the pump's 10 nA leakage budget.
+.option method=trap klu rshunt=1e9
 
 * supply, enable and straps
 Vdd vdd 0 {{vdd}}
@@ -631,7 +632,7 @@ def start_deck(header, netlist, band, data_file, vdd, stop_s=START_STOP_S):
 .include {header}
 .include {netlist}
 {above}
-.option method=trap klu rshunt=1e10
+.option method=trap klu rshunt=1e9
 Vdd vdd 0 {{vdd}}
 Vtn vtune vmid 0
 {straps}

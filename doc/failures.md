@@ -155,3 +155,4 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | Settle run at ss not settled before its judged window on the drawn cells (settled 3.89 µs after the pump start, window from 3.67 µs; bench loop at ss, commit d07399b), so lock and model_match printed no figure | The drawn divider's first cycles start band 2 5450 ppm low and the filter's zero leaves its tail longer | 950 settle cycles at ss, so the judged 2 µs begin at 4.33 µs |
 | CI took 82 minutes and bench push reached its 30-minute limit at tt | Magic extracts every finger of a transistor as its own instance, so the drawn div23_cml, loaded on the tank in every oscillator run, simulated 225 transistors in place of 63 | The benches simulate the extraction with each transistor's parallel fingers merged into one device (`make simnets`); an oscillator run of bench push took 6.5 s against 11.7 s with the same frequency, swing and current to nine digits |
 | Bench div at ss stopped in CI: the lone TSPC cell at 1 GHz found no operating point (commit 9000cc9, merged fingers) | The count runs were the only divider decks without the 1 GOhm node shunt, and the merged netlist left the sparse solver's gmin and source stepping without a solution at ss | The count runs take `rshunt=1e9` as the other divider decks do; the same deck then finds its operating point by dynamic gmin stepping |
+| Bench loop at ss stopped in CI: the cycles run found no operating point (commit 9000cc9, merged fingers; singular matrix near the first cell's hold pair) | The 10 GOhm node shunt of the loop decks was too weak for the merged netlist at ss | The loop decks take a 1 GOhm shunt, as bench div does; the cycles and start decks then find their operating points at ss, tt and ff (operating-point trials on the CI decks) |
