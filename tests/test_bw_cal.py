@@ -692,10 +692,8 @@ def test_icarus_bench(tmp_path, loop):
     assert run_icarus_bench(tmp_path, loop, "main") == 41
 
 
-@pytest.mark.xfail(reason="listed miss: at fraction 0.37 the bench's LFSR-dithered modulator balances the "
-                          "search about 0.8 % of loop gain high, so a quarter step above code 20 lands on 21 "
-                          "in 3 of 6 seeds; over 30 fractions the nearer code wins in 25 "
-                          "(test_balance_between_codes_lands_on_nearer)", strict=False)
+# Once a listed miss (code 21 in place of 20 at fraction 0.37). It passed in
+# the check run of commit 9000cc9, on the calibration of the channel repairs.
 def test_icarus_bench_balance(tmp_path, loop):
     assert run_icarus_bench(tmp_path, loop, "balance") == 79
 
