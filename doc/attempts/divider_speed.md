@@ -143,3 +143,11 @@ mW at tt and ff.
 | present cell | not run | 2.50 | 3.19 |
 | c4 (second flop at 200 µA) | not run | 2.80 | not run |
 | c8 (second flop at 500 µA) | 2.62 | 3.37 | 4.27 |
+
+## 4. Note on the cell's own row
+
+The drawn div23_cml's own row (cml_counts, 4.7 GHz at ss from a 0.43 V tank sine) missed in the CI run
+of commit 9000cc9 and was met in that of commit 7db8931, where the count runs had only gained a 1 GOhm
+shunt from every node to ground. A result that turns on so small a change shows that the cell alone
+sits on its limit at ss. It is not an attempt on divider_speed, whose scan of the two cells together
+still miscounts from 3.5 GHz at ss.
