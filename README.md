@@ -23,47 +23,83 @@ and trims the pump current until the signs balance.
 
 ## 1. Results
 
-The figures below come from the check run of `.ci/run` on a clean clone of commit 554b72c (39.5
-minutes on 8 cores, `SIGNOFF OPEN`, every fail on the pending list), which gave the figures of the
-earlier check runs of commits 9c0e73c and 5cb9a64 to their printed digits, except where a row names
-another run. All are from the blocks' schematics with their wire loads, and nothing is extracted yet.
-"Model" marks a figure of the behavioural loop fitted to the transistor blocks at that corner. The
-worst corner is named, and ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °C.
+The figures below come from the check run of `.ci/run` on a clean clone of commit 9376745 (50.3 minutes
+on 8 cores, `SIGNOFF OPEN`, every fail on the pending list). The first two divider cells (div23_cml and
+div23_tspc) are drawn, and every bench simulates them as extracted (capacitance only), so every bench that
+carries them is marked "extracted cells"; all other blocks are schematics with their wire loads. The
+loop's settle run uses a behavioural divider, and its cycles run the drawn cells. "Model" marks a figure
+of the behavioural loop fitted to the transistor blocks at that corner. The worst corner is named, and
+ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °C.
 
 | row | limit | result, worst corner | source and run | status |
 |---|---|---|---|---|
-| osc_low | at most 3.9 GHz | 3.816 GHz (ff, 125 °C) | schematic, bench `osc` at every corner and both temperature ends | met |
-| osc_high | at least 4.1 GHz | 4.206 GHz (ss, -40 °C) | schematic, bench `osc` | met |
-| osc_overlap | at least 25 % | 44.6 % (ss, -40 °C) | schematic, bench `osc` | met |
-| osc_port_pole (own) | at least 10.4 MHz | 20.3 MHz (ss, 125 °C) | schematic, bench `osc`, AC from Vtune to the varactor | met |
-| osc_oxide (own) | at most 1.65 V | 1.520 V (ff, -40 °C) | schematic, bench `osc`, settled transient | met |
-| bandwidth | 1.35 to 1.65 MHz | 1.392 MHz (ff); ss 1.606, tt 1.596 | model, bench `model`, worst of 300 calibration draws, the search on the corner's plant and the behavioural run | met |
-| peaking | at most 2 dB | 1.565 dB (ff); ss 1.534, tt 1.538 | model, bench `model`, highest of the same draws, filter with the varactor port's load | met |
-| jitter | at most 1.5 ps | 0.733 ps (ss); ff 0.600 ps | model, bench `model`, estimate from device noise including the regulator | met |
-| lock_time | at most 40 µs | 37.16 µs (ss) | model, bench `model`, behavioural run with the RTL, enable to 10 ppm | met |
-| ref_spur | at most -45 dBc | -58.18 dBc (ff); -60.40 dBc worst of 8 mismatch samples at tt | schematic, bench `pump` | met |
-| ripple_spur | at most -40 dBc | -48.22 dBc (ss); tt -49.24, ff -48.81 | schematic, bench `push` at each corner | met |
-| divider_speed | at least 4.7 GHz | 3.0 GHz (ss); tt 6.0, ff 5.5 | schematic, bench `div` at each corner, every modulus of the first two cells in one P-stepped run a frequency | pending |
-| power | at most 90 mW | 14.18 mW (tt) | schematic, bench `power` at tt, whole loop on transistors, logic not included | met |
-| lock_tt | at most 10 ppm | -6.30 ppm (tt) | schematic core, settle run of bench `loop` at tt, 700 cycles | met |
-| lock | at most 10 ppm | -6.30 ppm (tt); ss +3.45 ppm (850 cycles), ff +1.11 ppm | schematic core, settle runs of bench `loop` | met |
-| lock_cycles | no error | 0 at every corner; charge at least 0.76 of Icp times the net pulse (ss), 0.78 tt, 0.90 ff | schematic, cycles runs of bench `loop`, whole loop on transistors for ten reference cycles from the pump start | met |
-| model_match | at most 20 % | 8.31 % (ss); ff 7.31 %, tt 4.11 % | closing phase step of the settle run of bench `loop` against the linear loop at the corner (`doc/model_match.md`) | met |
-| pump_start (own) | at least 0.9 | 0.944 (tt); ss 0.962, ff 0.972, 0.938 lowest of the mismatch samples | schematic, bench `pump`, UP and DN 20 ns after cp_en over their settled values | met |
-| vreg_phase_margin (own) | at least 45° | 61.3° (ff, -40 °C); 80.5° at ss, 125 °C | schematic, bench `vreg`, two injections at the pass gate with the vco and coil as load | met |
-| vreg_rejection (own) | at least 12 dB | 16.44 dB (ss, 125 °C) | schematic, bench `vreg` | met |
-| vreg_dropout (own) | at least 50 mV | 102.4 mV (ss, -40 °C) | schematic, bench `vreg` | met |
-| logic_bench | no failure | 0 of 162 checks | RTL, bench `logic` (Icarus, loop closed around the model's equations) | met |
+| osc_low | at most 3.9 GHz | 3.800 GHz (ff, -40 °C) | schematic oscillator with the extracted first cell as load, bench `osc` at every corner and both temperature ends | met |
+| osc_high | at least 4.1 GHz | 4.184 GHz (ss, -40 °C) | the same runs | met |
+| osc_overlap | at least 25 % | 44.8 % (ss, -40 °C) | the same runs | met |
+| osc_port_pole (own) | at least 10.4 MHz | 20.3 MHz (ss, 125 °C) | the same runs, AC from Vtune to the varactor | met |
+| osc_oxide (own) | at most 1.65 V | 1.517 V (ff, -40 °C) | the same runs, settled transient | met |
+| bandwidth | 1.35 to 1.65 MHz | 1.6439 MHz (ff); ss 1.6377, tt 1.6396 | model, bench `model`, worst of 300 calibration draws, the search on the corner's plant and the behavioural run | met |
+| peaking | at most 2 dB | 1.544 dB (ff); ss 1.535, tt 1.538 | model, bench `model`, highest of the same draws | met |
+| jitter | at most 1.5 ps | 0.760 ps (ss); tt 0.638, ff 0.603 | model, bench `model`, estimate from device noise including the regulator | met |
+| lock_time | at most 40 µs | 37.23 µs (tt); ss 37.12, ff 37.07 | model, bench `model`, behavioural run with the RTL, enable to 10 ppm | met |
+| ref_spur | at most -45 dBc | -58.23 dBc (ff); -60.40 dBc worst of 8 mismatch samples at tt | schematic pump and filter with the extracted first cell, bench `pump` | met |
+| ripple_spur | at most -40 dBc | -49.30 dBc (ss); tt -53.24, ff -57.34 | extracted cells, bench `push` at each corner | met |
+| divider_speed | at least 4.7 GHz | 3.0 GHz (ss); tt 4.5, ff 6.0 (scan top) | extracted cells, bench `div`, upward scan of the first two cells at every modulus | pending |
+| divider_mash (own) | no error | 14 errors (ss); tt 2, ff 0 | extracted cells, bench `div`, whole divider under mash21 at 4.1 GHz and at the band search's top | pending |
+| power | at most 90 mW | 15.08 mW (tt) | extracted cells, bench `power` at tt, whole loop on transistors, logic not included | met |
+| lock_tt | at most 10 ppm | 6.72 ppm (tt) | settle run of bench `loop` at tt, 700 cycles, behavioural divider | met |
+| lock | at most 10 ppm | 6.72 ppm (tt); ss 3.87 ppm (950 cycles), ff 2.73 ppm | settle runs of bench `loop` | met |
+| lock_cycles | no error | 0 at every corner; charge at least 0.96 of Icp times the net pulse (ff), 0.99 tt, 1.03 ss | extracted cells, cycles runs of bench `loop`, whole loop on transistors for ten reference cycles from the pump start | met |
+| model_match | at most 20 % | 13.95 % (ss); tt 9.85 %, ff 9.82 % | closing phase step of the settle run of bench `loop` against the linear loop at the corner (`doc/model_match.md`) | met |
+| channel_subset (own) | within ±10 % | +8.95 % (ff); ss +8.94, tt +8.84 | model, bench `model`, fixed channel subset with the band near 135/256 | met |
+| lock_flag_error (own) | at most 10 ppm | 2.61 ppm (ss); tt 1.86, ff 1.73 | model, bench `model`, frequency error from the lock flag's rise to the end of the behavioural run | met |
+| pump_start (own) | at least 0.9 | 0.941 (tt); ss 0.972, ff 0.983 | schematic, bench `pump`, UP and DN 20 ns after cp_en over their settled values | met |
+| vreg_phase_margin (own) | at least 45° | 61.3° (ff, -40 °C) | schematic regulator with the extracted first cell on the oscillator, bench `vreg` | met |
+| vreg_rejection (own) | at least 12 dB | 16.44 dB (ss, 125 °C) | the same runs | met |
+| vreg_dropout (own) | at least 50 mV | 102.4 mV (ss, -40 °C) | the same runs | met |
+| logic_bench | no failure | 0 of 191 checks | RTL, bench `logic` (Icarus, loop closed around the model's equations) | met |
 | logic_reset | no unknown output | 0 | RTL, bench `logic` (Icarus reset test) | met |
 | flow_slack | at least 0 ns | -3.38 ns (slow), recorded before the logic was reworked | routed logic, `make flow`, outside CI | pending |
 | flow_violations | none | 0 | routed logic, `make flow`, outside CI | pending |
+| tspc_counts (div23_tspc's own) | counts | divides by 2 and 3 at 2.4 GHz and 150 MHz at every corner | extracted cell, `signoff/div23_tspc.toml` | met |
+| cml_counts (div23_cml's own) | counts | divides by 2 and 3 at 4.7 GHz at every corner, with no margin at ss (see below) | extracted cell, `signoff/div23_cml.toml` | met |
 
 The stretch rows and design targets are printed by the same runs. Jitter meets the 1.2 ps stretch row
 and misses the 0.5 ps target, and the lock time misses the 20 µs target. The bandwidth misses the
-±5 % target at ss and tt (1.606 and 1.596 MHz) and at ff (1.392 MHz), each on the worst of 300 draws.
+±5 % target at every corner (1.6377 to 1.6439 MHz), each on the worst of 300 draws, and keeps only
+0.4 % to the specification's 1.65 MHz at ff. div23_cml's own row missed at ss in the check run of commit
+9000cc9 and was met in this one, where its deck had only gained a 1 GΩ node shunt, so the cell alone
+sits on its limit at ss.
 After synthesis, and before routing, the logic met setup and hold at the slow and fast libraries with
 a 5 % derate (`flow/sta.sh` on commit bdc1785, slow setup +0.486 ns, fast hold +0.091 ns), before the
 lock detector of the corners repairs was added.
+
+The first two divider cells are drawn in Magic by `layout/div23_cml.tcl` and `layout/div23_tspc.tcl`
+(`make layout`; `doc/layout_div23.png`, drawn by `layout/plot.py` with KLayout). In their own
+configurations, `signoff/div23_cml.toml` and `signoff/div23_tspc.toml`, signoff finds no DRC error in the
+kit's deck and an LVS match, and simulates each extracted cell on its own row. div23_cml takes
+8136 µm² and div23_tspc 400 µm². The layout fault (a TSPC pull-up drawn at half width,
+`tests/faults/half_width_pullup.patch`) is caught by LVS. Every bench of the IP simulates Magic's
+extraction of both cells with capacitance only, where each transistor's parallel fingers are merged into
+one device (`make simnets`, `layout/merge_fingers.py`). On an oscillator run of bench `push` that carries
+the first cell as its load, that took 6.5 s against 11.7 s and gave the same frequency, swing and current
+to nine digits. All other blocks are schematics with their wire
+loads. The drawn cells still miss divider_speed, because modin reaches the first cell 1.5 to 2.6 input
+periods after the edge that launched it, so the first cell's swallow can land in the neighbouring cycle.
+Three attempts on it are recorded in `doc/attempts/divider_speed.md`. Bench `div` at the four crossings on
+the drawn cells (`make crossings-div`, commit 844d483, `doc/crossings_div.md`) finds the two cells
+counting to 3.0 GHz at ss_cold, 4.4 GHz at tt_wcs, 4.6 GHz at tt_bcs and 4.8 GHz at ff_hot_low, with the
+TSPC cell dividing at 150 MHz and an operating point at every crossing.
+
+The calibration holds on every channel. `make channel-sweep` (`model/channel_sweep.py`, calibration
+model, 45 s on one core, record `doc/channel_sweep.md` of commit 9f5ace9) runs the search at every
+channel within 128 LSB of each k/256 and at 200 random channels, at 0.6, 1.0, 1.5 and 1.8 times the
+design loop gain and at the three passive cases: of 54 624 calibrations the worst ends at +10.4 %
+(1.6561 MHz), 2586 end beyond ±5 % and 2 beyond ±10 %, and none raises its error bit. Bench `model`
+runs a fixed subset of those channels, including the band near 135/256 where the earlier calibration
+failed, at every corner (row channel_subset). The logic bench runs the search at 0.25, 0.4, 2.4, 3 and
+4 times the design gain, where each case ends within ±10 % or raises the trim-limit bit, and the RTL
+and the model agree code for code.
 
 The loop filter is sized with the varactor port's load on Vtune, which acts as about 1.6 pF through
 4 kΩ (RL 3.70 to 4.55 kΩ and CL 1.46 to 1.70 pF from ff to ss). Bench `model` measures the filter's
@@ -107,16 +143,17 @@ sign of each correction and by the pump's charge into the filter less the bleed'
 (`python3 benches/loop.py --corner tt --runs trial`) performs the first calibration trials on the
 settle run's circuit, reading at the table's t_zc.
 
-The plots are `doc/osc_tuning.png` (bench `osc` with `--plot` at tt, schematic, drawn before the port
+The plots are `doc/layout_div23.png` (both drawn cells, `layout/plot.py`), `doc/osc_tuning.png` (bench `osc` with `--plot` at tt, schematic, drawn before the port
 change), `doc/lock_transient.png` (settle run at tt on commit bdc1785, schematic, drawn with the
 earlier filter by `python3 benches/loop.py --corner tt --runs settle --plot`) and
 `doc/phase_noise.png` (noise budget at tt at band 3, trim 16 and Vtune 0.509 V with the regulator and
 the earlier filter, an estimate from device noise, drawn by `signoff sim budget/phase_noise.toml
 phase_noise --corner tt`). Sweeps that CI leaves out are make targets: `make model-runs` (six more
 behavioural runs a corner, recorded in `doc/model_runs.md` with the earlier filter), `make crossings`
-(each block's shortest bench at the crossings of the specification's ranges, all 28 runs made on
+(each block's shortest bench at the crossings of the specification's ranges on the schematic cells, all 28 runs made on
 commit f775e38 and recorded in `doc/crossings.md`, where the divider misses divider_speed at three of
-the four crossings) and `make loop-whole-step` (the phase step on the whole transistor loop at tt,
+the four crossings), `make crossings-div` (bench `div` alone at the crossings on the drawn cells,
+`doc/crossings_div.md`), `make channel-sweep` (above) and `make loop-whole-step` (the phase step on the whole transistor loop at tt,
 recorded in `doc/model_match.md`).
 
 ## 2. Commands
@@ -135,17 +172,20 @@ bash .ci/run
 ```
 
 `.ci/run` installs the Python packages it uses (numpy, scipy, matplotlib, pytest) and then runs
-`make test`. On 8 cores it took 39.5 minutes in the check run of commit 554b72c, against the
-specification's aim of 30: builds and pytest 1.8 minutes, the sign-off's benches 30.5 and its faults
-7.1. The three loop items (20 to 22 minutes each, most of it the settle run at its 50 ps step) start
-7 to 10 minutes into the benches, after the items that come before them in the order of the
-specification's rows, and end the run. The machine must provide ngspice 45 with XSPICE and `ivlng`, xschem, Icarus Verilog,
+`make test`. On 8 cores it took 50.3 minutes (3017 s) in the check run of commit 9376745, over the
+45-minute limit and the 30-minute aim: builds, layouts, pytest (900 tests) and the two cell
+configurations 3.6 minutes, the IP's benches 38.0 minutes and its faults 8.7 minutes. The three
+loop items (23 to 27 minutes each, most of it the settle run at its 50 ps step) start 8 to 15 minutes
+into the benches, after the items of the rows that come before them, and end the run. Benches `push`
+(19 minutes a corner) and `div` (4 to 21 minutes a corner, most of it the 200-cycle MASH run) hold
+the slots that the loop items wait for.
+The machine must provide ngspice 45 with XSPICE and `ivlng`, xschem, Icarus Verilog,
 OpenVAF, Yosys, OpenROAD with its flow scripts, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 
 ## 3. Sign-off
 
 The project is judged by `signoff`, a tool that this project needs and does not provide. `make signoff`
-runs `signoff run signoff/hutch-tone.toml`, which simulates every bench at the typical, slow and fast
+runs `signoff run` on each drawn cell's configuration (`signoff/div23_cml.toml`, `signoff/div23_tspc.toml`: DRC, LVS, extraction and the cell's own row) and then on `signoff/hutch-tone.toml`, which simulates every bench at the typical, slow and fast
 corners and holds each figure to the specification's locked limits. Its last line is the verdict. Only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is a row of `signoff/pending`,
 the list of what is not met or not built yet, with the reason for each.
@@ -161,6 +201,7 @@ The sources are arranged as follows.
 | `rtl/` | synthesisable SystemVerilog of the control logic, one module a file |
 | `model/` | Verilog-A oscillator and filter, XSPICE parts, the behavioural loop and the calibration table generator |
 | `flow/` | the logic's run through the kit's OpenROAD flow |
+| `layout/` | one Magic script for each drawn cell, the GDS fix-up of div23_cml, the finger merge of the extracted netlists and the layout plot |
 | `doc/` | datasheet, design review table, design failures and plots |
 | `tests/` | pytest tests; `tests/cases/` holds inputs written here |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
