@@ -266,9 +266,9 @@ def saved_records(order, out):
 
 def block_state():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO, capture_output=True, text=True)
-    stat = subprocess.run(["git", "diff", "--stat", "blocks/"], cwd=REPO, capture_output=True, text=True)
+    stat = subprocess.run(["git", "diff", "--stat", "blocks/", "layout/"], cwd=REPO, capture_output=True, text=True)
     if head.returncode != 0 or stat.returncode != 0:
-        raise CrossingFailure("git could not report the state of blocks/")
+        raise CrossingFailure("git could not report the state of blocks/ and layout/")
     return {"commit": head.stdout.strip(), "diff": stat.stdout.rstrip(),
             "time": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())}
 
@@ -355,9 +355,9 @@ def render(corners, benches, records, state, config_rows, sources, options=()):
     out.append("")
 
     out += ["## 2. Block state", ""]
-    diff = state["diff"] or "(no uncommitted change under blocks/)"
+    diff = state["diff"] or "(no uncommitted change under blocks/ or layout/)"
     out.append(f"The runs started at {state['time']} on commit {state['commit']}, with the following "
-               "uncommitted changes under `blocks/` (`git diff --stat blocks/` at the start).")
+               "uncommitted changes under `blocks/` and `layout/` (`git diff --stat blocks/ layout/` at the start).")
     out += ["", "```", diff, "```", ""]
 
     out += ["## 3. Benches", ""]

@@ -31,7 +31,7 @@ def number(text):
 
 def merge(lines):
     """Extracted lines with the parallel fingers of each transistor merged."""
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for line in lines:
         match = MOS.match(line.rstrip("\n"))
         if not match:
@@ -48,7 +48,6 @@ def merge(lines):
         key = (drain, gate, source, bulk, model, tuple(sorted(params.items())))
         if key not in groups:
             groups[key] = {"name": name, "areas": []}
-            order.append(key)
             out.append(key)
         groups[key]["areas"].append(area)
     text = []

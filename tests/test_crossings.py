@@ -4,6 +4,7 @@
 
 import json
 import shutil
+import subprocess
 import sys
 import threading
 import time
@@ -365,3 +366,23 @@ def test_garbled_cell_fails(tmp_path, text):
 def test_zero_jobs_is_refused(tmp_path, monkeypatch):
     with pytest.raises(SystemExit):
         report_only(tmp_path, monkeypatch, "--jobs", "0")
+
+
+def test_block_state_covers_the_layout_scripts(monkeypatch):
+    calls = []
+
+    def fake_run(command, **kwargs):
+        calls.append(command)
+        return subprocess.CompletedProcess(command, 0, stdout=" layout/div23_cml.tcl | 2 +-\n", stderr="")
+
+    monkeypatch.setattr(crossings.subprocess, "run", fake_run)
+    state = crossings.block_state()
+    assert ["git", "diff", "--stat", "blocks/", "layout/"] in calls
+    assert "layout/div23_cml.tcl" in state["diff"]
+
+
+def test_block_state_without_git_fails(monkeypatch):
+    monkeypatch.setattr(crossings.subprocess, "run",
+                        lambda command, **kwargs: subprocess.CompletedProcess(command, 128, stdout="", stderr=""))
+    with pytest.raises(crossings.CrossingFailure, match="layout/"):
+        crossings.block_state()
