@@ -88,6 +88,11 @@ PFD_CYCLES       = 4
 PFD_SOURCE_OHM   = 200
 PFD_TRIAL_S      = 200e-12
 PUMP_UNIT_A      = 5e-6
+SIGN_RAMP_START_S = -60e-12
+SIGN_RAMP_STEP_S  = 1e-12
+SIGN_RAMP_CYCLES  = 124
+SIGN_BASE_S       = 1e-12
+SIGN_TOLERANCE_S  = 1.5e-12
 PUMP_CODE        = 16
 FORCE_TEST_A     = 10e-6
 
@@ -140,6 +145,11 @@ RUN_SETTINGS  = ()
 # both copies of REF are low.
 PHASE_STEP_S = -1e-9
 STEP_AT_S    = 44e-6
+
+# Channels run from enable beside the picked draw: the top word (FREQ
+# 0x1B55555, 4.100 GHz) and 0x1A66666 (3.960 GHz), where a sign read off
+# the pump's balance point failed the two-sided check at ss.
+LOCK_WORDS   = ((27, 0x55555), (26, 0x66666))
 
 # lock is judged on the mean frequency over a sliding window
 LOCK_PPM      = 10.0
@@ -807,6 +817,84 @@ wrdata behav.txt v(upa) v(dna)
     return {"pfd_reset_s": float(treset), "pfd_both_on_s": measured}
 
 
+def behavioural_sign_threshold(folder, tclk=SIGN_BASE_S, tdata=SIGN_BASE_S):
+    """FB phase at which pfd_behav's sign turns, positive when FB is late, over a 1 ps ramp, in s.
+
+    REF and FB come from a d_source table, so their edges fall at exact
+    times; an adc_bridge would move them by up to one time step.
+    """
+    import balance
+
+    period = 1.0 / F_REF_HZ
+    first = 2e-9
+    changes = [(1e-9, 2, 1)]                                   # reset released
+    phases = []
+    for cycle in range(SIGN_RAMP_CYCLES):
+        ref_edge = first + cycle * period
+        phases.append(SIGN_RAMP_START_S + cycle * SIGN_RAMP_STEP_S)
+        for edge, column in ((ref_edge, 0), (ref_edge + phases[-1], 1)):
+            changes += [(edge, column, 1), (edge + period / 2, column, 0)]
+    # d_source wants rising times, so changes at one moment share a row
+    state, rows = [0, 0, 0], {0.0: "0s 0s 0s"}
+    for moment, column, level in sorted(changes):
+        state[column] = level
+        rows[round(moment, 16)] = " ".join(f"{value}s" for value in state)
+    rows = [f"{moment:.15e} {levels}" for moment, levels in sorted(rows.items())]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "edges.txt").write_text("\n".join(rows) + "\n")
+    reads = [first + (cycle + 1) * period - 0.5e-9 for cycle in range(SIGN_RAMP_CYCLES)]
+    stop = first + SIGN_RAMP_CYCLES * period
+    deck = f"""* behavioural sign threshold
+.include {MODEL / 'pfd_div.cir'}
+aedges [ref fb rstn] edges
+.model edges d_source(input_file="edges.txt")
+xpfd    ref fb rstn up dn sign pfd_behav treset=200p tclk={tclk:.6g} tdata={tdata:.6g}
+aana    [sign] [signa] toana
+.model toana dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)
+vdummy  dummy 0 0
+rdummy  dummy 0 1
+.tran 0.1n {stop:.6g}
+.control
+run
+wrdata sign.txt v(signa)
+.endc
+.end
+"""
+    time_s, (sign,) = run_small_deck(folder, "sign", deck, 1)
+    signs = (np.interp(reads, time_s, sign) > 0.5).astype(int)
+    try:
+        return balance.sign_threshold(np.array(phases), signs)
+    except ValueError as exc:
+        raise ModelFailure(f"behavioural sign ramp: {exc}") from None
+
+
+def sign_delays(target_s, base_s):
+    """tclk and tdata of pfd_behav that move its threshold from base_s to target_s."""
+    shift = target_s - base_s
+    return SIGN_BASE_S + max(shift, 0.0), SIGN_BASE_S + max(-shift, 0.0)
+
+
+def measure_balance(header, netlist, workdir):
+    """Sign threshold and pump balance of the pfd and cp blocks at the corner, and pfd_behav's sign delays."""
+    import balance
+
+    folder = workdir / "balance"
+    folder.mkdir(parents=True, exist_ok=True)
+    spice_init(folder)
+    try:
+        centre = balance.centre_point(header, netlist, folder)
+    except balance.BenchFailure as exc:
+        raise ModelFailure(f"balance: {exc}") from None
+    threshold = centre["threshold_s"]
+    tclk, tdata = sign_delays(threshold, behavioural_sign_threshold(folder / "behav_base"))
+    placed = behavioural_sign_threshold(folder / "behav_placed", tclk, tdata)
+    if abs(placed - threshold) > SIGN_TOLERANCE_S:
+        raise ModelFailure(f"pfd_behav's sign turns at {placed * 1e12:.1f} ps where the pfd block's turns "
+                           f"at {threshold * 1e12:.1f} ps")
+    return {"sign_threshold_s": threshold, "balance_s": centre["balance_s"], "sign_clock_s": tclk,
+            "sign_data_s": tdata, "balance_point": (centre["code"], centre["vtune"])}
+
+
 def switch_equivalent_ohm(measured_ohm, r, r3):
     """rsw of lf_behav whose three force switches give measured_ohm from in to vmid."""
     from scipy import optimize
@@ -866,7 +954,9 @@ SOURCES = {"vco": "osc bench at this corner (schematic)",
            "pump": "pump bench, all 32 codes, at this corner (schematic)",
            "filter": "lf block AC with the oscillator on vtune at this corner (schematic)",
            "pfd reset": "pfd block both-on time at this corner (schematic)",
-           "force switch": "lf block DC resistance with force on at this corner (schematic)"}
+           "force switch": "lf block DC resistance with force on at this corner (schematic)",
+           "balance": "pfd and cp blocks, charge and sign over a phase ramp with the bleed off, trim 18 at "
+                      "0.6 V, at this corner (schematic)"}
 
 
 def oscillator_point(header, netlist, workdir, band, vtune):
@@ -905,6 +995,7 @@ def submit_blocks(pool, slots, times, header, netlist, workdir):
                       for band in range(8) for vtune in FIT_VTUNES}
     jobs["port"] = job(RANK_DRAWS, "port", control_port, header, netlist, workdir)
     jobs["filter"] = job(RANK_DRAWS, "filter", measure_filter, header, netlist, workdir)
+    jobs["balance"] = job(RANK_DRAWS, "balance", measure_balance, header, netlist, workdir)
     jobs["pfd"] = job(RANK_RUNS, "pfd reset", measure_pfd_reset, header, netlist, workdir)
 
     # the filter result is awaited before the force run asks for a slot
@@ -935,7 +1026,8 @@ def corner_parameters(header, netlist, workdir):
             jobs = submit_blocks(pool, slots, times, header, netlist, workdir)
             corner = {"bands": fit_tuning(tuning_curve(jobs["points"], times)),
                       "port_pole_hz": jobs["port"].result(), "pump": jobs["pump"].result(),
-                      "filter": jobs["filter"].result(), **jobs["pfd"].result(), **jobs["force"].result()}
+                      "filter": jobs["filter"].result(), **jobs["balance"].result(), **jobs["pfd"].result(),
+                      **jobs["force"].result()}
         except BaseException:
             slots.stop()
             raise
@@ -981,9 +1073,14 @@ def gain_at(bands):
     return kv_hz_v
 
 
+def sign_offset_periods(corner, f_vco_hz=N_TARGET * F_REF_HZ):
+    """Phase in VCO periods by which FB must lead the pump's balance point for the sign to turn."""
+    return (float(corner["balance_s"]) - float(corner["sign_threshold_s"])) * f_vco_hz
+
+
 def draw_plant(corner):
     plant = {**network(corner["filter"]), "icp_a": list(corner["pump"]["icp_a"]),
-             "kv_hz_v": gain_at(corner["bands"])}
+             "kv_hz_v": gain_at(corner["bands"]), "sign_offset": sign_offset_periods(corner)}
     if not has_load(corner["filter"]):
         plant["port_pole_hz"] = corner["port_pole_hz"]
     return plant
@@ -1164,6 +1261,10 @@ def write_deck(folder, corner, image, osdi_folder, result_file, name, preset_ban
         "treset": f"{_positive('pfd_reset_s', corner['pfd_reset_s']):.6g}",
         "rsw": f"{_positive('force_switch_ohm', corner['force_switch_ohm']):.6g}",
         "mismatch": f"{pump['mismatch']:.6g}",
+        "tclk": f"{_positive('sign_clock_s', corner['sign_clock_s']):.6g}",
+        "tdata": f"{_positive('sign_data_s', corner['sign_data_s']):.6g}",
+        "tzero": f"{-float(corner['balance_s']):.6g}",
+        "tboth": f"{_positive('pfd_both_on_s', corner['pfd_both_on_s']):.6g}",
         "pump_table": stepped_source("icp", pump["icp_a"]) + "\n" + stepped_source("ibleed", pump["bleed_a"]),
         "vco_model": model_card("oscillator", "vco_behav", params["vco_behav"]),
         "save_step": f"{SAVE_STEP_S:.6g}", "stop_time": f"{stop_s:.6g}", "max_step": f"{MAX_STEP_S:.6g}",
@@ -1425,6 +1526,10 @@ def describe(corner, corner_name):
     for block, source in corner["sources"].items():
         print(f"# {block}: {source}")
     print(f"# control port pole {corner['port_pole_hz'] / 1e6:.3f} MHz")
+    print(f"# sign turns with FB {corner['sign_threshold_s'] * 1e12:+.1f} ps late and the pump's charge a cycle is zero "
+          f"with FB {corner['balance_s'] * 1e12:+.1f} ps late (bleed off, trim {corner['balance_point'][0]}, "
+          f"{corner['balance_point'][1]:g} V), so the search model reads the sign "
+          f"{sign_offset_periods(corner):+.4f} VCO periods off the balance point")
     print(f"# pfd both-on time {corner['pfd_both_on_s'] * 1e12:.1f} ps, so treset {corner['pfd_reset_s'] * 1e12:.1f} ps; "
           f"force switch {corner['force_in_ohm']:.1f} Ohm at in, so rsw {corner['force_switch_ohm']:.1f} Ohm")
     pump = corner["pump"]
@@ -1508,7 +1613,8 @@ def record(path, corner_name, corner, results, draws_used, budget=None):
     Path(path).write_text(json.dumps({"corner": corner_name, "sources": corner["sources"],
                                       "port_pole_hz": corner["port_pole_hz"], "filter": corner["filter"],
                                       **{key: corner[key] for key in ("pfd_reset_s", "pfd_both_on_s",
-                                                                      "force_switch_ohm", "force_in_ohm")},
+                                                                      "force_switch_ohm", "force_in_ohm",
+                                                                      "sign_threshold_s", "balance_s")},
                                       "runs": rows, **({"budget_loop": budget} if budget else {})},
                                      indent=1, default=lambda value: value.item()))
 
@@ -1562,7 +1668,7 @@ def main():
                 band, vtune = lock_point(bands, N_TARGET * F_REF_HZ)
                 noise_corner, lock_runs = start_noise_budget(pool, slots, header, netlist, workdir, band, vtune)
                 corner = {"bands": bands, "port_pole_hz": jobs["port"].result(), "pump": jobs["pump"].result(),
-                          "filter": jobs["filter"].result()}
+                          "filter": jobs["filter"].result(), **jobs["balance"].result()}
 
                 # draws while the pfd and force runs finish
                 draws, summary = timed(times, "draws", calibration_draws, corner)
@@ -1578,7 +1684,9 @@ def main():
                 # plant, so their model codes come from the search at loop gain 1
                 # with the corner's passives, at the picked draws' channels.
                 chosen = timed(times, "plant draws", plant_calibrations, corner,
-                               pick_runs(draws, 1 + arguments.extra_runs))
+                               pick_runs(draws, 1 + arguments.extra_runs)
+                               + [{"n": integer + word / 2**FRAC_BITS, "frac": word, "dither_seed": DRAW_SEED}
+                                  for integer, word in LOCK_WORDS])
                 channels = [(*channel_of(draw), rtl_seed(draw["dither_seed"])) for draw in chosen]
                 nominal = plant_calibrations(corner, [{"n": N_TARGET, "frac": FRAC_WORD,
                                                        "dither_seed": DRAW_SEED}])[0]

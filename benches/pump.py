@@ -705,8 +705,10 @@ Xup_drv up gupb vdd 0 sg13g2_inv_2
 Xupb_drv upb gup vdd 0 sg13g2_inv_2
 Xdn_in gdnb dn_s vdd 0 sg13g2_inv_1
 Xdn_inv gdn gdnb vdd 0 sg13g2_inv_2
-Xdn_drv dn gdnb vdd 0 sg13g2_inv_2
-Xdnb_drv dnb gdn vdd 0 sg13g2_inv_2
+XPdn_drv dn gdnb vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=2 m=1
+XNdn_drv dn gdnb 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XPdnb_drv dnb gdn vdd vdd sg13_lv_pmos w=2.8u l=0.13u ng=2 m=1
+XNdnb_drv dnb gdn 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
 
 * bias and pump
 Xbias vdd 0 en fast icp_u ivco idiv iobuf vmid vvar bias

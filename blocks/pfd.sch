@@ -76,23 +76,37 @@ C {lab_pin.sym} 1640 660 0 0 {name=l37 sig_type=std_logic lab=gupb}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 2100 660 0 0 {name=Xupb_drv VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2140 660 0 1 {name=l38 sig_type=std_logic lab=upb}
 C {lab_pin.sym} 2060 660 0 0 {name=l39 sig_type=std_logic lab=gup}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 0 920 0 0 {name=Xdn_drv VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 40 920 0 1 {name=l40 sig_type=std_logic lab=dn}
-C {lab_pin.sym} -40 920 0 0 {name=l41 sig_type=std_logic lab=gdnb}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 420 920 0 0 {name=Xdnb_drv VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 460 920 0 1 {name=l42 sig_type=std_logic lab=dnb}
-C {lab_pin.sym} 380 920 0 0 {name=l43 sig_type=std_logic lab=gdn}
+T {The DN drivers pull up hard and down weakly, so dn and dnb cross high and the NMOS switches} -100 800 0 0 0.25 0.25 {}
+T {hand the current over with both on. With inv_2 the source node of the switches dipped at each} -100 822 0 0 0.25 0.25 {}
+T {hand-over and the pump's net charge at zero phase reached 37 ps of Icp at ss (bench balance).} -100 844 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 920 0 0 {name=MPdn_drv w=2.8u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 890 0 1 {name=l40a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 920 0 0 {name=l41a sig_type=std_logic lab=gdnb}
+C {lab_pin.sym} 20 950 0 1 {name=l40 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 20 920 0 1 {name=l41b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MNdn_drv w=0.9u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l40c sig_type=std_logic lab=dn}
+C {lab_pin.sym} -20 1000 0 0 {name=l41 sig_type=std_logic lab=gdnb}
+C {lab_pin.sym} 20 1030 0 1 {name=l41c sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1000 0 1 {name=l41d sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 920 0 0 {name=MPdnb_drv w=2.8u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 890 0 1 {name=l42a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 920 0 0 {name=l43a sig_type=std_logic lab=gdn}
+C {lab_pin.sym} 440 950 0 1 {name=l42 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 440 920 0 1 {name=l43b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1000 0 0 {name=MNdnb_drv w=0.9u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 970 0 1 {name=l42c sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 400 1000 0 0 {name=l43 sig_type=std_logic lab=gdn}
+C {lab_pin.sym} 440 1030 0 1 {name=l43c sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 1000 0 1 {name=l43d sig_type=std_logic lab=vss}
 T {phase error sign} -100 1080 0 0 0.35 0.35 {}
-T {qup clocks qdn into the sign flip-flop, so both carry the same clock-to-Q delay. Two buffers on the} -100 1110 0 0 0.25 0.25 {}
-T {clock cancel the set-up time and put the decision within 25 ps of zero phase error. sign moves} -100 1132 0 0 0.25 0.25 {}
-T {0.4 to 0.8 ns after the REF edge and is steady at the next one, where the logic samples it. qdn} -100 1154 0 0 0.25 0.25 {}
-T {stays high until the reset, which gives the hold margin.} -100 1176 0 0 0.25 0.25 {}
+T {qup clocks qdn into the sign flip-flop, so both carry the same clock-to-Q delay. One buffer on the} -100 1110 0 0 0.25 0.25 {}
+T {clock against the set-up time puts the decision 3 to 10 ps before zero phase, near the pump's balance} -100 1132 0 0 0.25 0.25 {}
+T {point with the bleed off (bench balance); two buffers put it 44 to 77 ps after. sign is steady at} -100 1154 0 0 0.25 0.25 {}
+T {the next REF edge, where the logic samples it. qdn stays high until the reset, the hold margin.} -100 1176 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 0 1180 0 0 {name=Xsclk1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 40 1180 0 1 {name=l44 sig_type=std_logic lab=sclk_1}
+C {lab_pin.sym} 40 1180 0 1 {name=l44 sig_type=std_logic lab=sclk}
 C {lab_pin.sym} -40 1180 0 0 {name=l45 sig_type=std_logic lab=qup}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 420 1180 0 0 {name=Xsclk2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 460 1180 0 1 {name=l46 sig_type=std_logic lab=sclk}
-C {lab_pin.sym} 380 1180 0 0 {name=l47 sig_type=std_logic lab=sclk_1}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 840 1180 0 0 {name=Xff_sign VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 930 1160 0 1 {name=l48 sig_type=std_logic lab=sign}
 C {lab_pin.sym} 930 1180 0 1 {name=l49 sig_type=std_logic lab=signb}
@@ -100,12 +114,9 @@ C {lab_pin.sym} 750 1160 0 0 {name=l50 sig_type=std_logic lab=sclk}
 C {lab_pin.sym} 750 1180 0 0 {name=l51 sig_type=std_logic lab=qdn}
 C {lab_pin.sym} 750 1200 0 0 {name=l52 sig_type=std_logic lab=rstn}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 1260 1180 0 0 {name=Xdclk1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1300 1180 0 1 {name=l53 sig_type=std_logic lab=dclk_1}
+C {lab_pin.sym} 1300 1180 0 1 {name=l53 sig_type=std_logic lab=dclk}
 C {lab_pin.sym} 1220 1180 0 0 {name=l54 sig_type=std_logic lab=qdn}
 T {mirror of the sign path, loads qup and qdn alike} 1200 1230 0 0 0.18 0.18 {}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 1680 1180 0 0 {name=Xdclk2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1720 1180 0 1 {name=l55 sig_type=std_logic lab=dclk}
-C {lab_pin.sym} 1640 1180 0 0 {name=l56 sig_type=std_logic lab=dclk_1}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2100 1180 0 0 {name=Xff_dummy VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2190 1160 0 1 {name=l57 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 2190 1180 0 1 {name=l58 sig_type=std_logic lab=dummyb}
@@ -152,15 +163,9 @@ C {lab_pin.sym} 2100 1730 0 0 {name=l85 sig_type=std_logic lab=vss}
 C {capa.sym} 0 1960 0 0 {name=Ccw_gdn value=1.3f m=1}
 C {lab_pin.sym} 0 1930 0 0 {name=l86 sig_type=std_logic lab=gdn}
 C {lab_pin.sym} 0 1990 0 0 {name=l87 sig_type=std_logic lab=vss}
-C {capa.sym} 420 1960 0 0 {name=Ccw_sclk_1 value=1.3f m=1}
-C {lab_pin.sym} 420 1930 0 0 {name=l88 sig_type=std_logic lab=sclk_1}
-C {lab_pin.sym} 420 1990 0 0 {name=l89 sig_type=std_logic lab=vss}
 C {capa.sym} 840 1960 0 0 {name=Ccw_sclk value=1.3f m=1}
 C {lab_pin.sym} 840 1930 0 0 {name=l90 sig_type=std_logic lab=sclk}
 C {lab_pin.sym} 840 1990 0 0 {name=l91 sig_type=std_logic lab=vss}
-C {capa.sym} 1260 1960 0 0 {name=Ccw_dclk_1 value=1.3f m=1}
-C {lab_pin.sym} 1260 1930 0 0 {name=l92 sig_type=std_logic lab=dclk_1}
-C {lab_pin.sym} 1260 1990 0 0 {name=l93 sig_type=std_logic lab=vss}
 C {capa.sym} 1680 1960 0 0 {name=Ccw_dclk value=1.3f m=1}
 C {lab_pin.sym} 1680 1930 0 0 {name=l94 sig_type=std_logic lab=dclk}
 C {lab_pin.sym} 1680 1990 0 0 {name=l95 sig_type=std_logic lab=vss}

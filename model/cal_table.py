@@ -1002,8 +1002,9 @@ def batch_draws(plants, channels, ideal=True):
     loops = [_plant_loop(plants[label], integer + word / (1 << FRAC_BITS))
              for label, integer, word, _, _ in channels]
     tzc, table = design_table()
+    offsets = np.array([float(plants[label].get("sign_offset", 0.0)) for label, *_ in channels])
     run = simulate_batch(loops, [channel[4] for channel in channels], [channel[2] for channel in channels],
-                         [channel[3] for channel in channels], table=table, tzc=tzc)
+                         [channel[3] for channel in channels], table=table, tzc=tzc, sign_offset=offsets)
     draws = []
     for k, (label, integer, word, dither_seed, gain) in enumerate(channels):
         loop = loops[k]

@@ -61,8 +61,8 @@ rbleed ibleed 0 1g
 * phase. fb_divider counts the same frequency, so the divider edges and
 * the phase in cycles agree.
 xdiv  fmhz p0 p1 p2 p3 fb fb_divider
-xpfd  ref fb pfdrstn up dn sign pfd_behav treset=${treset}
-xcp   upa dna icp ibleed cpena bleeda in cp_behav mismatch=${mismatch}
+xpfd  ref fb pfdrstn up dn sign pfd_behav treset=${treset} tclk=${tclk} tdata=${tdata}
+xcp   upa dna icp ibleed cpena bleeda in cp_behav mismatch=${mismatch} tzero=${tzero} tboth=${tboth}
 nlf   in vtune varactor forcea vmid filter
 nvco  varactor b0a b1a b2a fmhz phase oscillator
 .model filter lf_behav r=${r} c1=${c1} c2=${c2} r3=${r3} c3=${c3} rl=${rl} cl=${cl} rsw=${rsw}

@@ -5,21 +5,27 @@
 * ------------------------------------------------------------------ tri-state PFD
 * UP and DN are D flip-flops with D tied high. Their AND resets both
 * after treset, which stands for the reset path of the transistor PFD.
-* sign samples DN on the REF edge, so it is 1 when FB leads REF.
-.subckt pfd_behav ref fb rstn up dn sign treset=200p
+* sign samples DN on the REF edge, so it is 1 when FB leads REF. tclk
+* delays that edge and tdata delays DN, which places the sign's threshold
+* where the transistor PFD has it.
+.subckt pfd_behav ref fb rstn up dn sign treset=200p tclk=1p tdata=1p
 apfd_one one pfd_high
 aup one ref NULL reset up upb pfd_flop
 adn one fb NULL reset dn dnb pfd_flop
 aboth [up dn] both pfd_reset
 arstb rstn rst pfd_inv
 aany [both rst] reset pfd_or
-asign dn ref NULL rst sign signb pfd_flop
+asclk ref sref pfd_sclk
+asdat dn sdn pfd_sdat
+asign sdn sref NULL rst sign signb pfd_flop
 .model pfd_high  d_pullup(load=0)
 .model pfd_flop  d_dff(clk_delay=5p set_delay=5p reset_delay=5p ic=0
 + rise_delay=1p fall_delay=1p data_load=0 clk_load=0 set_load=0 reset_load=0)
 .model pfd_reset d_and(rise_delay={treset} fall_delay=5p input_load=0)
 .model pfd_inv   d_inverter(rise_delay=1p fall_delay=1p input_load=0)
 .model pfd_or    d_or(rise_delay=1p fall_delay=1p input_load=0)
+.model pfd_sclk  d_buffer(rise_delay={tclk} fall_delay={tclk} input_load=0)
+.model pfd_sdat  d_buffer(rise_delay={tdata} fall_delay={tdata} input_load=0)
 .ends pfd_behav
 
 * ------------------------------------------------------------------ divider 16 + P
@@ -73,7 +79,10 @@ an4 [c0 c1 c2 c3 c4 q0 q1 q2 q3] d4 count4
 * The pump sources v(icp) amperes on up and sinks it on dn while en is
 * high, and sinks v(ibleed) while bleed is high. Both levels come from the
 * pump bench's per-code table in the deck. mismatch is Idn/Iup - 1.
-.subckt cp_behav up dn icp ibleed en bleed out mismatch=0
-bpump 0 out i = v(en)*(v(icp)*(v(up)*(1 - 0.5*{mismatch}) - v(dn)*(1 + 0.5*{mismatch}))
-+ - v(ibleed)*v(bleed))
+* tzero is the net charge of a cycle at zero phase over Icp (positive when
+* the pump sources), delivered while both pulses are on, whose overlap
+* lasts tboth.
+.subckt cp_behav up dn icp ibleed en bleed out mismatch=0 tzero=0 tboth=300p
+bpump 0 out i = v(en)*(v(icp)*(v(up)*(1 - 0.5*{mismatch}) - v(dn)*(1 + 0.5*{mismatch})
++ + {tzero/tboth}*v(up)*v(dn)) - v(ibleed)*v(bleed))
 .ends cp_behav

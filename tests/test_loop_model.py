@@ -673,7 +673,8 @@ def fake_corner():
     bands = {band: {"fc": 4.0e9, "kv": 2.5e8, "kq": 0.0, "kc": 0.0} for band in range(8)}
     pump = {"icp_a": [5e-6 * (16 + (code & 15)) * (1 + (code >> 4)) for code in range(32)]}
     filt = {"r": 3.9e3, "c1": 220e-12, "c2": 5e-12, "r3": 3e3, "c3": 2e-12, "rl": 4.08e3, "cl": 1.57e-12}
-    return {"bands": bands, "pump": pump, "filter": filt, "port_pole_hz": 24.8e6}
+    return {"bands": bands, "pump": pump, "filter": filt, "port_pole_hz": 24.8e6, "balance_s": 0.0,
+            "sign_threshold_s": 0.0}
 
 
 def test_plant_calibrations_keep_the_channel_at_gain_one():
@@ -1046,3 +1047,74 @@ def test_budget_loop_is_the_linear_loop():
     other = model.budget_loop(corner, 2, 0.6071, 22)
     with pytest.raises(model.ModelFailure):
         model.budget_bandwidth_gap(other["bw_hz"], built["bw_hz"])
+
+
+# ------------------------------------------------------------------
+# Sign threshold and charge at zero phase
+# ------------------------------------------------------------------
+
+def test_sign_delays_move_the_threshold_either_way():
+    clock, data = model.sign_delays(20e-12, -5e-12)
+    assert clock - data == pytest.approx(25e-12) and data == model.SIGN_BASE_S
+    clock, data = model.sign_delays(-30e-12, -5e-12)
+    assert data - clock == pytest.approx(25e-12) and clock == model.SIGN_BASE_S
+
+
+@pytest.mark.parametrize("target", [-25e-12, 0.0, 18e-12])
+def test_behavioural_sign_turns_where_placed(tmp_path, target):
+    require("ngspice")
+    base = model.behavioural_sign_threshold(tmp_path / "base")
+    clock, data = model.sign_delays(target, base)
+    placed = model.behavioural_sign_threshold(tmp_path / "placed", clock, data)
+    assert placed == pytest.approx(target, abs=model.SIGN_TOLERANCE_S)
+
+
+def test_sign_offset_of_the_draws():
+    corner = dict(fake_corner(), balance_s=-20e-12, sign_threshold_s=5e-12)
+    # the sign turns 25 ps after the balance point, so FB must lag it: negative offset
+    assert model.sign_offset_periods(corner, 4e9) == pytest.approx(-0.1)
+    assert model.draw_plant(corner)["sign_offset"] == pytest.approx(-25e-12 * model.N_TARGET * model.F_REF_HZ)
+    unmeasured = fake_corner()
+    del unmeasured["balance_s"]
+    with pytest.raises(KeyError):
+        model.draw_plant(unmeasured)
+
+
+@pytest.mark.parametrize("tzero", [30e-12, -20e-12])
+def test_pump_charge_at_zero_phase(tmp_path, tzero):
+    # REF and FB together: the behavioural pump's net charge a cycle is tzero times Icp.
+    require("ngspice")
+    period = 1 / model.F_REF_HZ
+    icp = 100e-6
+    deck = f"""* charge at zero phase
+.include {model.MODEL / 'pfd_div.cir'}
+vref  refa  0 pulse(0 1 1n 20p 20p {period / 2 - 20e-12:.6g} {period:.9g})
+vfb   fba   0 pulse(0 1 1n 20p 20p {period / 2 - 20e-12:.6g} {period:.9g})
+vrstn rstna 0 pwl(0 0 0.5n 0 0.55n 1)
+aclock [refa fba rstna] [ref fb rstn] tobit
+.model tobit adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
+xpfd ref fb rstn up dn sign pfd_behav treset=250p
+aana [up dn] [upa dna] toana
+.model toana dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)
+vicp icp 0 {icp}
+vbl ibleed 0 0
+ven en 0 1
+vbo bleed 0 0
+vout out 0 0.6
+xcp upa dna icp ibleed en bleed out cp_behav tzero={tzero} tboth=265p
+.tran 2p {1e-9 + 6 * period:.6g} 0 2p
+.control
+run
+meas tran both integ i(vout) from={1e-9 + 2 * period - 1e-9:.6g} to={1e-9 + 5 * period - 1e-9:.6g}
+echo charge = $&both
+.endc
+.end
+"""
+    (tmp_path / "zero.cir").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "zero.cir"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    line = [text for text in result.stdout.splitlines() if text.startswith("charge = ")]
+    assert line, result.stdout[-2000:] + result.stderr[-2000:]
+    # i(vout) flows into the source, so a sourcing pump reads positive
+    charge = float(line[0].split("=")[1]) / 3
+    assert charge == pytest.approx(tzero * icp, rel=0.15)
