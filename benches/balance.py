@@ -154,7 +154,8 @@ def run_ramp(include_lines, workdir, name, code, vtune, start, step, cycles, max
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (Path(workdir) / f"{name}.log").write_text(log)
-    if result.returncode != 0 or any(line.lower().startswith("error") for line in log.splitlines()):
+    aborted = "simulation(s) aborted" in log or "timestep too small" in log.lower()
+    if result.returncode != 0 or aborted or any(line.lower().startswith("error") for line in log.splitlines()):
         raise BenchFailure(f"ngspice failed on {deck} (exit {result.returncode}), see {name}.log")
     names = ["v(xcore.ref_i)", "v(fb_i)", "v(sign)", "v(xcore.xlf.zero)", "v(xcore.cpout)", "v(vtune)"]
     try:

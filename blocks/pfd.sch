@@ -76,9 +76,9 @@ C {lab_pin.sym} 1640 660 0 0 {name=l37 sig_type=std_logic lab=gupb}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 2100 660 0 0 {name=Xupb_drv VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2140 660 0 1 {name=l38 sig_type=std_logic lab=upb}
 C {lab_pin.sym} 2060 660 0 0 {name=l39 sig_type=std_logic lab=gup}
-T {The DN drivers pull up hard and down weakly, so dn and dnb cross high and the NMOS switches} -100 800 0 0 0.25 0.25 {}
-T {hand the current over with both on. With inv_2 the source node of the switches dipped at each} -100 822 0 0 0.25 0.25 {}
-T {hand-over and the pump's net charge at zero phase reached 37 ps of Icp at ss (bench balance).} -100 844 0 0 0.25 0.25 {}
+T {The DN drivers pull up hard and down weakly, so dn and dnb cross high and the NMOS switches hand} -100 800 0 0 0.25 0.25 {}
+T {the current over with both on. This keeps the pump's net charge at zero phase within 23 ps of Icp,} -100 822 0 0 0.25 0.25 {}
+T {near the sign flip-flop's threshold, at trim 18 and 0.6 V (bench balance).} -100 844 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 920 0 0 {name=MPdn_drv w=2.8u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 890 0 1 {name=l40a sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 920 0 0 {name=l41a sig_type=std_logic lab=gdnb}
@@ -101,9 +101,9 @@ C {lab_pin.sym} 440 1030 0 1 {name=l43c sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 1000 0 1 {name=l43d sig_type=std_logic lab=vss}
 T {phase error sign} -100 1080 0 0 0.35 0.35 {}
 T {qup clocks qdn into the sign flip-flop, so both carry the same clock-to-Q delay. One buffer on the} -100 1110 0 0 0.25 0.25 {}
-T {clock against the set-up time puts the decision 3 to 10 ps before zero phase, near the pump's balance} -100 1132 0 0 0.25 0.25 {}
-T {point with the bleed off (bench balance); two buffers put it 44 to 77 ps after. sign is steady at} -100 1154 0 0 0.25 0.25 {}
-T {the next REF edge, where the logic samples it. qdn stays high until the reset, the hold margin.} -100 1176 0 0 0.25 0.25 {}
+T {clock against the set-up time puts the decision 7 to 18 ps before zero phase, within 8 ps of the} -100 1132 0 0 0.25 0.25 {}
+T {pump's balance point with the bleed off (bench balance). sign is steady at the next REF edge, where} -100 1154 0 0 0.25 0.25 {}
+T {the logic samples it. qdn stays high until the reset, which gives the hold margin.} -100 1176 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 0 1180 0 0 {name=Xsclk1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 40 1180 0 1 {name=l44 sig_type=std_logic lab=sclk}
 C {lab_pin.sym} -40 1180 0 0 {name=l45 sig_type=std_logic lab=qup}

@@ -180,8 +180,19 @@ with the oscillator attached at the corner, then draws 300 calibrations of the s
 linear loop with the port's load. The draws cover loop gain 0.6 to 1.8 of the design loop gain at mid
 trim, the corner's own passives and R and C 10 % low and high, channels over N 26.0 to 27.33, both
 step signs and a dither seed each. Bandwidth and peaking are the worst of those
-draws, of the search on the corner's own plant at the same channels and seeds, and of one behavioural
-ngspice run of the whole sequence with the RTL, which also gives the lock time. The jitter is the noise
+draws, of the search on the corner's own plant at the same channels and seeds, and of three behavioural
+ngspice runs of the whole sequence with the RTL from enable, which also give the lock time: one at the
+worst draw's channel and two at FREQ 0x1B55555 (4.100 GHz) and 0x1A66666 (3.960 GHz). The draws read
+the sign off the pump's balance point by the offset that the pfd and cp blocks show at the corner, and
+the behavioural PFD and pump carry the same sign threshold and the pump's net charge at zero phase,
+both measured at trim 18 and 0.6 V with the bleed off.
+
+Bench `balance` measures that offset. It drives the pfd, cp and lf blocks inside the macro's core, REF
+through 50 Ω into the REF buffer and FB from the divider's inv_2 and buf_4, with the oscillator's
+tuning port on Vtune and the bleed off. FB's phase steps by a few picoseconds each reference cycle, so
+one run gives the charge of each cycle, read from the filter's mean voltage, and the sign of each
+cycle. The balance point is where a line through the four cycles nearest the charge's zero crosses
+it, and the threshold lies midway between the last read of FB early and the first of FB late. The jitter is the noise
 budget's estimate at the 4.0 GHz channel's band and Vtune, with the trim that the search model picks
 on the corner's own plant, the pump's measured mismatch and the PFD's reset delay measured at the
 corner. It holds the regulator's output noise, turned into frequency noise by the oscillator's pushing

@@ -1,0 +1,91 @@
+# sign_balance attempts
+
+The row asks that the phase at which the PFD's sign flip-flop turns lies within 12 ps of the phase at
+which the pump's net charge a reference cycle is zero with the bleed off. Bench `balance` measures
+both on the schematic pfd, cp and lf with the oscillator's tuning port on Vtune, REF through 50 Ω
+into the macro's REF buffer and FB from the divider's inv_2 and buf_4. The sign threshold and the
+balance come from a fine phase ramp at trim 18 and 0.6 V, and the balance alone from coarse ramps at
+trims 10 and 26 at 0.3 and 0.9 V. Phases are FB's edge after REF's at the pfd pins, so a negative
+balance means the pump sources charge at zero phase.
+
+## 1. What the calibration tolerates
+
+The calibration search model (`model/cal_table.py`, fixed channel subset of 364 calibrations, nominal
+plant, run by hand) gives the worst bandwidth error for a sign read off the balance point:
+
+| sign offset | worst error | outside 10 % |
+|---|---|---|
+| 0 | +6.9 % | 0 |
+| ±0.05 VCO period (12 ps) | +10.1 %, +10.0 % | 1, 0 |
+| ±0.10 VCO period (25 ps) | +14.7 %, +14.4 % | 40, 33 |
+
+The limit of 12 ps is therefore the largest offset that keeps the subset near ±10 %.
+
+## 2. The design before the mend
+
+Two buffers clocked the sign flip-flop and inv_2 cells drove all four pump switches. Bench `balance`
+on that pfd (schematic, the blocks of commit a28eb41 with this bench):
+
+| corner | threshold | balance at trim 18, 0.6 V | outer points | worst gap |
+|---|---|---|---|---|
+| ss | +65.6 ps | -37.5 ps | -59.2 to +47.8 ps | 124.8 ps |
+| tt | +48.8 ps | -22.9 ps | not run | at least 71.7 ps |
+| ff | +35.2 ps | -11.1 ps | -11.9 to +7.4 ps | 47.2 ps |
+
+The tt figures come from the fine ramp alone at a 12 ps time step, because at 10 ps that run stopped
+on a time step too small.
+
+## 3. Attempt 1: stronger switch drivers
+
+The four drivers became inv_8, with one buffer and a 5 fF trim cap on the sign clock. The balance
+looked flat over trim and Vtune (+4 to +22 ps at ss), but the charge line stepped by 12 to 19 fC
+within 6 ps of phase near +40 ps: the NAND2_1 and inv_2 stages ahead of the inv_8 inputs left runt
+pulses on up and upb. With the stages tapered (nand2_2, inv_4, inv_8) the pulses were clean and the
+balance at trim 18 and 0.6 V went to -72 ps (ss), -39 ps (tt) and -19 ps (ff), more charge than
+before, with -46 to +37 ps over Vtune at ss and trim 10. Plain inv_4 drivers gave -65, -38 and
+-18 ps. Rejected. The bench now fits the charge line on the points nearest its zero, so a stepped
+line no longer reads as balanced.
+
+## 4. Attempt 2: dummy switches on the output
+
+Half-size and full-size dummy switches, shorted across the output and driven by the dump-switch
+signals, moved the balance at trim 18 and 0.6 V to -30 and -27 ps at ss, -20 and -14 ps at tt and
+-6 ps at ff, and left its spread over trim and Vtune as it was (-28 to +54 ps at ss, trim 10).
+Rejected: the charge does not come from channel injection alone.
+
+## 5. Attempt 3: driver crossing points and stage order
+
+Drivers with unequal pull-up and pull-down move the point where each switch pair crosses.
+
+| variant | balance at trim 18, 0.6 V, ss / tt / ff | widest outer point |
+|---|---|---|
+| both sides skewed hard | +6 / +11 / +12 ps | +76 ps at tt, trim 10, 0.9 V (runt up pulses) |
+| both sides skewed | -14 / -5 / +2 ps | +102 ps at ss, +50 ps at tt, trim 10, 0.9 V |
+| UP side skewed | -28 / -10 / 0 ps | -43 ps at ss, trim 26, 0.45 V |
+| DN side skewed (kept) | -23 / -11 / -1 ps | +57 ps at ss, trim 10, 0.9 V; -40 ps at ss, trim 26, 0.3 V |
+| DN out switch one stage after its dump switch | +46 / +24 / +25 ps | +72 ps at tt, trim 10, 0.9 V |
+
+The sign clock was also tried through an rppd and cap_cmim low-pass and a buf_2 in place of the
+buffers: its threshold went to +52 ps at ff and +80 ps at tt, and beyond the ramp at ss, because the
+low-pass stretches with wcs passives and slow gates together.
+
+The DN drivers with a 2.8 µm pull-up and a 0.9 µm pull-down and one buf_1 on the sign clock were
+kept. Bench `balance` (schematic, `python3 benches/balance.py --corner CORNER` on the schematic
+blocks, fine ramp at a 10 ps time step):
+
+| corner | threshold | balance at trim 18, 0.6 V | outer points | worst gap |
+|---|---|---|---|---|
+| ss | -18.3 ps | -22.8 ps | -40.2 to +57.0 ps | 75.3 ps |
+| tt | -7.4 ps | -10.7 ps | -11.5 to +18.3 ps | 25.7 ps |
+| ff | -8.9 ps | -1.1 ps | -2.7 to +11.2 ps | 20.1 ps |
+
+## 6. Where this leaves the row
+
+At trim 18 and 0.6 V, where the loops of bench `model` calibrate (trims 16 to 18, Vtune 0.45 to
+0.60 V at ss and ff), the sign turns within 8 ps of the balance at every corner, and bench `model`
+carries that offset into its draws and its behavioural runs. The row still misses at the outer
+points. The balance moves by up to 97 ps over trim 10 to 26 and Vtune 0.3 to 0.9 V at ss, while the
+pump's DC up/down mismatch stays at 0.58 % or less over that Vtune range (static figures of
+`benches/charge_pump.py` at code 16), so the spread is in the switching, and the threshold, fixed by
+gates, cannot follow it. A pump whose hand-over does not depend on the output voltage is needed; the
+row stays pending with the figures above.
