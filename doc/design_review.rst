@@ -364,4 +364,4 @@ The table below lists each finding with its severity and its present cover.
      - With the bleed off the pump balanced 11 to 38 ps early while the sign turned 35 to 66 ps late.
      - blocks bandwidth, lock_time
      - One sign-clock buffer, stronger DN pull-up; the model carries both.
-     - Row sign_balance of bench ``balance`` (pending), bench ``model`` runs at 0x1B55555, 0x1A66666.
+     - Row sign_balance (pending); bench ``model`` at 0x1B55555, 0x1A66666.
