@@ -29,8 +29,7 @@ EDGE_TIME      = 50e-12
 REF_OHMS       = 50                 # reference pin into the macro's REF buffer
 FB_OHMS        = 200                # divider's last cell into its mark inverter
 STEP           = 5e-12
-FINE_MAX_STEP  = 10e-12             # 50 ps moved the sign's turn by up to 6 ps from run to run
-COARSE_MAX_STEP = 50e-12
+MAX_STEP       = 10e-12             # 50 ps moved the sign's turn and the balance by up to 6 ps
 READ_LEAD      = 1e-9               # filter and sign read this long before each REF edge
 WARM_CYCLES    = 2
 FIT_POINTS     = 4                  # points of the line through the charge's zero
@@ -84,13 +83,15 @@ def includes(header, netlist):
                       f".include {CORE}"])
 
 
-def ramp_deck(include_lines, code, vtune, start, step, cycles, data_file, max_step=FINE_MAX_STEP):
+def ramp_deck(include_lines, code, vtune, start, step, cycles, data_file):
     stop = FIRST_EDGE + (cycles + 1) * REF_PERIOD
     high = REF_PERIOD / 2 - EDGE_TIME
     bits = "\n".join(f"Vt{bit} t{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(5))
     return f"""* pump charge and sign over a phase ramp, trim {code}, Vtune {vtune:.3f} V, bleed off
 {include_lines}
-.option method=trap
+* The 1 GOhm node shunt, as in the loop decks, keeps the 10 ps step from
+* stopping on a time step too small near an FB edge (seen at tt).
+.option method=trap rshunt=1e9
 
 * supply and controls as the logic holds them after calibration
 Vdd    vdd    0 {{vdd}}
@@ -135,7 +136,7 @@ Ccw_fb   fb   0 10f
 Ccw_sign sign 0 10f
 
 .ic v(xcore.xlf.zero)={vtune:.4f} v(xcore.cpout)={vtune:.4f} v(vtune)={vtune:.4f}
-.tran {STEP} {stop:.6e} 0 {max_step}
+.tran {STEP} {stop:.6e} 0 {MAX_STEP}
 .control
 run
 set wr_singlescale
@@ -147,10 +148,10 @@ quit
 """
 
 
-def run_ramp(include_lines, workdir, name, code, vtune, start, step, cycles, max_step=FINE_MAX_STEP):
+def run_ramp(include_lines, workdir, name, code, vtune, start, step, cycles):
     """Phase, charge and sign of each reference cycle of one ramp run."""
     deck = Path(workdir) / f"{name}.cir"
-    deck.write_text(ramp_deck(include_lines, code, vtune, start, step, cycles, f"{name}.dat", max_step))
+    deck.write_text(ramp_deck(include_lines, code, vtune, start, step, cycles, f"{name}.dat"))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (Path(workdir) / f"{name}.log").write_text(log)
@@ -299,7 +300,7 @@ def bench(header, netlist, workdir):
         for vtune in OUTER_VTUNES:
             name = f"balance_t{code}_v{round(vtune * 1000):04d}"
             phases, charges, _ = run_ramp(include_lines, workdir, name, code, vtune,
-                                          COARSE_START, COARSE_STEP, COARSE_CYCLES, COARSE_MAX_STEP)
+                                          COARSE_START, COARSE_STEP, COARSE_CYCLES)
             try:
                 balances[(code, vtune)] = balance_phase(phases, charges)[0]
             except ValueError as exc:

@@ -101,7 +101,7 @@ C {lab_pin.sym} 440 1030 0 1 {name=l43c sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 1000 0 1 {name=l43d sig_type=std_logic lab=vss}
 T {phase error sign} -100 1080 0 0 0.35 0.35 {}
 T {qup clocks qdn into the sign flip-flop, so both carry the same clock-to-Q delay. One buffer on the} -100 1110 0 0 0.25 0.25 {}
-T {clock against the set-up time puts the decision 7 to 18 ps before zero phase, within 8 ps of the} -100 1132 0 0 0.25 0.25 {}
+T {clock against the set-up time puts the decision 7 to 18 ps before zero phase, within 9 ps of the} -100 1132 0 0 0.25 0.25 {}
 T {pump's balance point with the bleed off (bench balance). sign is steady at the next REF edge, where} -100 1154 0 0 0.25 0.25 {}
 T {the logic samples it. qdn stays high until the reset, which gives the hold margin.} -100 1176 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 0 1180 0 0 {name=Xsclk1 VDD=vdd VSS=vss prefix=sg13g2_}

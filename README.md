@@ -57,7 +57,7 @@ ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °C.
 | vreg_phase_margin (own) | at least 45° | 61.3° (ff, -40 °C) | schematic regulator with the extracted first cell on the oscillator, bench `vreg` | met |
 | vreg_rejection (own) | at least 12 dB | 16.44 dB (ss, 125 °C) | the same runs | met |
 | vreg_dropout (own) | at least 50 mV | 102.4 mV (ss, -40 °C) | the same runs | met |
-| sign_balance (own) | at most 12 ps | 82.3 ps (ss); tt 26.7, ff 20.1; at trim 18 and 0.6 V 4.5 ps (ss), 3.3 (tt), 7.8 (ff) | schematic, bench `balance`: `signoff sim` at ss and tt and `python3 benches/balance.py --corner ff` on the PFD of this release | pending |
+| sign_balance (own) | at most 12 ps | 76.1 ps (ss); tt 26.4, ff 20.3; at trim 18 and 0.6 V 4.1 ps (ss), 3.0 (tt), 8.1 (ff) | schematic, bench `balance` run as `python3 benches/balance.py --corner CORNER` at each corner on this release's blocks | pending |
 | logic_bench | no failure | 0 of 191 checks | RTL, bench `logic` (Icarus, loop closed around the model's equations) | met |
 | logic_reset | no unknown output | 0 | RTL, bench `logic` (Icarus reset test) | met |
 | flow_slack | at least 0 ns | -3.38 ns (slow), recorded before the logic was reworked | routed logic, `make flow`, outside CI | pending |
@@ -94,14 +94,15 @@ TSPC cell dividing at 150 MHz and an operating point at every crossing.
 
 The PFD's sign clock and its DN drivers changed after the check run of commit 9376745, so the figures
 of the table that depend on the PFD (the loop, model, pump and power rows) come from the earlier PFD,
-except sign_balance and these runs of bench `model` on the new one (`signoff sim`, schematic blocks):
+except sign_balance and these runs of bench `model` on the new one (`signoff sim`, schematic blocks, made
+before bench `balance` took its 1 GΩ node shunt, which moved the balance at ss by 0.5 ps):
 at ss the bandwidth is 1.6158 MHz, peaking 1.542 dB, channel subset +9.01 % and lock 37.63 µs, with
 the top word 0x1B55555 locked at 37.12 µs and 0x1A66666 at 37.15 µs; at ff the bandwidth is 1.6439 MHz
 and all three runs lock by 37.09 µs. With the bleed off the pump's net charge a cycle is zero with FB
-22.8 ps early at ss, 10.7 at tt and 1.1 at ff (trim 18, 0.6 V), and the sign turns with FB 18.3, 7.4 and
+22.3 ps early at ss, 10.4 at tt and 0.8 at ff (trim 18, 0.6 V), and the sign turns with FB 18.3, 7.4 and
 8.9 ps early. Bench `model` measures both at its corner, carries them into its behavioural PFD and pump
 and reads the draws' signs off the balance by their difference. Over trims 10 to 26 and Vtune 0.3 to
-0.9 V the balance spreads from -40.5 to +64.0 ps at ss, so row sign_balance stays pending
+0.9 V the balance spreads from -40.1 to +57.8 ps at ss, so row sign_balance stays pending
 (`doc/attempts/sign_balance.md`).
 
 The calibration holds on every channel. `make channel-sweep` (`model/channel_sweep.py`, calibration

@@ -32,8 +32,8 @@ on that pfd (schematic, the blocks of commit a28eb41 with this bench):
 | tt | +48.8 ps | -22.9 ps | not run | at least 71.7 ps |
 | ff | +35.2 ps | -11.1 ps | -11.9 to +7.4 ps | 47.2 ps |
 
-The tt figures come from the fine ramp alone at a 12 ps time step, because at 10 ps that run stopped
-on a time step too small.
+These runs came before the bench's 1 GΩ node shunt. The tt figures come from the fine ramp alone at a
+12 ps time step, because at 10 ps that run stopped on a time step too small, which the shunt cures.
 
 ## 3. Attempt 1: stronger switch drivers
 
@@ -62,7 +62,7 @@ Drivers with unequal pull-up and pull-down move the point where each switch pair
 | both sides skewed hard | +6 / +11 / +12 ps | +76 ps at tt, trim 10, 0.9 V (runt up pulses) |
 | both sides skewed | -14 / -5 / +2 ps | +102 ps at ss, +50 ps at tt, trim 10, 0.9 V |
 | UP side skewed | -28 / -10 / 0 ps | -43 ps at ss, trim 26, 0.45 V |
-| DN side skewed (kept) | -23 / -11 / -1 ps | +57 ps at ss, trim 10, 0.9 V; -40 ps at ss, trim 26, 0.3 V |
+| DN side skewed (kept) | -22 / -10 / -1 ps | +58 ps at ss, trim 10, 0.9 V; -40 ps at ss, trim 26, 0.3 V |
 | DN out switch one stage after its dump switch | +46 / +24 / +25 ps | +72 ps at tt, trim 10, 0.9 V |
 
 The sign clock was also tried through an rppd and cap_cmim low-pass and a buf_2 in place of the
@@ -70,21 +70,21 @@ buffers: its threshold went to +52 ps at ff and +80 ps at tt, and beyond the ram
 low-pass stretches with wcs passives and slow gates together.
 
 The DN drivers with a 2.8 µm pull-up and a 0.9 µm pull-down and one buf_1 on the sign clock were
-kept. Bench `balance` (schematic, `python3 benches/balance.py --corner CORNER` on the schematic
-blocks, fine ramp at a 10 ps time step):
+kept. Bench `balance` as it stands (schematic, `python3 benches/balance.py --corner CORNER` on the
+schematic blocks):
 
 | corner | threshold | balance at trim 18, 0.6 V | outer points | worst gap |
 |---|---|---|---|---|
-| ss | -18.3 ps | -22.8 ps | -40.2 to +57.0 ps | 75.3 ps |
-| tt | -7.4 ps | -10.7 ps | -11.5 to +18.3 ps | 25.7 ps |
-| ff | -8.9 ps | -1.1 ps | -2.7 to +11.2 ps | 20.1 ps |
+| ss | -18.3 ps | -22.3 ps | -40.1 to +57.8 ps | 76.1 ps |
+| tt | -7.4 ps | -10.4 ps | -11.3 to +19.0 ps | 26.4 ps |
+| ff | -8.9 ps | -0.8 ps | -2.4 to +11.4 ps | 20.3 ps |
 
 ## 6. Where this leaves the row
 
 At trim 18 and 0.6 V, where the loops of bench `model` calibrate (trims 16 to 18, Vtune 0.45 to
-0.60 V at ss and ff), the sign turns within 8 ps of the balance at every corner, and bench `model`
+0.60 V at ss and ff), the sign turns within 9 ps of the balance at every corner, and bench `model`
 carries that offset into its draws and its behavioural runs. The row still misses at the outer
-points. The balance moves by up to 97 ps over trim 10 to 26 and Vtune 0.3 to 0.9 V at ss, while the
+points. The balance moves by up to 98 ps over trim 10 to 26 and Vtune 0.3 to 0.9 V at ss, while the
 pump's DC up/down mismatch stays at 0.58 % or less over that Vtune range (static figures of
 `benches/charge_pump.py` at code 16), so the spread is in the switching, and the threshold, fixed by
 gates, cannot follow it. A pump whose hand-over does not depend on the output voltage is needed; the
