@@ -160,3 +160,4 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | Bench loop at ss stopped in CI: the cycles run found no operating point (commit 9000cc9, merged fingers; singular matrix near the first cell's hold pair) | The 10 GOhm node shunt of the loop decks was too weak for the merged netlist at ss | The loop decks take a 1 GOhm shunt, as bench div does; the cycles and start decks then find their operating points at ss, tt and ff (operating-point trials on the CI decks) |
 | div23_cml's own row cml_counts (4.7 GHz at ss) missed in the CI run of commit 9000cc9 and met in that of commit 7db8931, whose only change to its deck was the 1 GOhm node shunt of the count runs | The drawn cell at ss counts at 4.7 GHz with no margin, so a change far below any physical effect moves its first cycles across a decision | Open: the pending row went, because the row is met, but the cell keeps no margin at ss; divider_speed, which scans the two cells together, stays pending |
 | Bench div at ff reached its 30-minute limit in the check run of commit 9a59c08, so divider_speed and divider_mash gave no figure at ff there (both pending), where the run of commit 9376745 took 21 minutes | The same work ran about 30 % slower on the whole machine in that run (spec phase 2944 s against 2277 s), and the 200-cycle MASH run at ff is the bench's longest | Limit of 45 minutes for bench div; not yet confirmed by a whole CI run |
+| The fault varactor_bias_200k was not caught in the check run of commit a504e11: at tt the faulty model run stopped in its balance measurement on a time step too small near an FB edge, so peaking gave no figure | Bench `balance`'s ramp deck at a 10 ps step had no node shunt, and the same stop met the earlier PFD at tt | The ramp deck takes the 1 GΩ node shunt of the loop decks; the faulty run at tt then completes, and the figures of the new PFD move by 0.5 ps or less |
