@@ -38,7 +38,7 @@ ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °C.
 | osc_overlap | at least 25 % | 44.8 % (ss, -40 °C) | the same runs | met |
 | osc_port_pole (own) | at least 10.4 MHz | 20.3 MHz (ss, 125 °C) | the same runs, AC from Vtune to the varactor | met |
 | osc_oxide (own) | at most 1.65 V | 1.517 V (ff, -40 °C) | the same runs, settled transient | met |
-| bandwidth | 1.35 to 1.65 MHz | 1.6439 MHz (ff); ss 1.6377, tt 1.6396 | model, bench `model`, worst of 300 calibration draws, the search on the corner's plant and the behavioural run | met |
+| bandwidth | 1.35 to 1.65 MHz | 1.6933 MHz (ff); ss 1.6158, tt 1.6066 | model, bench `model`, worst of 300 calibration draws, the search on the corner's plant and the three behavioural runs, check run of commit 0d11f5c with the new PFD | pending |
 | peaking | at most 2 dB | 1.544 dB (ff); ss 1.535, tt 1.538 | model, bench `model`, highest of the same draws | met |
 | jitter | at most 1.5 ps | 0.760 ps (ss); tt 0.638, ff 0.603 | model, bench `model`, estimate from device noise including the regulator | met |
 | lock_time | at most 40 µs | 37.23 µs (tt); ss 37.12, ff 37.07 | model, bench `model`, behavioural run with the RTL, enable to 10 ppm | met |
@@ -57,7 +57,7 @@ ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °C.
 | vreg_phase_margin (own) | at least 45° | 61.3° (ff, -40 °C) | schematic regulator with the extracted first cell on the oscillator, bench `vreg` | met |
 | vreg_rejection (own) | at least 12 dB | 16.44 dB (ss, 125 °C) | the same runs | met |
 | vreg_dropout (own) | at least 50 mV | 102.4 mV (ss, -40 °C) | the same runs | met |
-| sign_balance (own) | at most 12 ps | 76.1 ps (ss); tt 26.4, ff 20.3; at trim 18 and 0.6 V 4.1 ps (ss), 3.0 (tt), 8.1 (ff) | schematic, bench `balance` run as `python3 benches/balance.py --corner CORNER` at each corner on this release's blocks | pending |
+| sign_balance (own) | at most 12 ps | 76.1 ps (ss); tt 26.4, ff 20.3; at trim 18 and 0.6 V 4.1 ps (ss), 3.0 (tt), 8.1 (ff) | schematic, bench `balance`, check run of commit 0d11f5c | pending |
 | logic_bench | no failure | 0 of 191 checks | RTL, bench `logic` (Icarus, loop closed around the model's equations) | met |
 | logic_reset | no unknown output | 0 | RTL, bench `logic` (Icarus reset test) | met |
 | flow_slack | at least 0 ns | -3.38 ns (slow), recorded before the logic was reworked | routed logic, `make flow`, outside CI | pending |
@@ -67,8 +67,8 @@ ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °C.
 
 The stretch rows and design targets are printed by the same runs. Jitter meets the 1.2 ps stretch row
 and misses the 0.5 ps target, and the lock time misses the 20 µs target. The bandwidth misses the
-±5 % target at every corner (1.6377 to 1.6439 MHz), each on the worst of 300 draws, and keeps only
-0.4 % to the specification's 1.65 MHz at ff. div23_cml's own row missed at ss in the check run of commit
+±5 % target at every corner (1.6066 to 1.6933 MHz in the check run of commit 0d11f5c), each on the
+worst of the draws and behavioural runs, and misses the specification's 1.65 MHz at ff. div23_cml's own row missed at ss in the check run of commit
 9000cc9 and was met in this one, where its deck had only gained a 1 GΩ node shunt, so the cell alone
 sits on its limit at ss.
 After synthesis, and before routing, the logic met setup and hold at the slow and fast libraries with
@@ -92,18 +92,19 @@ the drawn cells (`make crossings-div`, commit 844d483, `doc/crossings_div.md`) f
 counting to 3.0 GHz at ss_cold, 4.4 GHz at tt_wcs, 4.6 GHz at tt_bcs and 4.8 GHz at ff_hot_low, with the
 TSPC cell dividing at 150 MHz and an operating point at every crossing.
 
-The PFD's sign clock and its DN drivers changed after the check run of commit 9376745, so the figures
-of the table that depend on the PFD (the loop, model, pump and power rows) come from the earlier PFD,
-except sign_balance and these runs of bench `model` on the new one (`signoff sim`, schematic blocks, made
-before bench `balance` took its 1 GΩ node shunt, which moved the balance at ss by 0.5 ps):
-at ss the bandwidth is 1.6158 MHz, peaking 1.542 dB, channel subset +9.01 % and lock 37.63 µs, with
-the top word 0x1B55555 locked at 37.12 µs and 0x1A66666 at 37.15 µs; at ff the bandwidth is 1.6439 MHz
-and all three runs lock by 37.09 µs. With the bleed off the pump's net charge a cycle is zero with FB
-22.3 ps early at ss, 10.4 at tt and 0.8 at ff (trim 18, 0.6 V), and the sign turns with FB 18.3, 7.4 and
-8.9 ps early. Bench `model` measures both at its corner, carries them into its behavioural PFD and pump
-and reads the draws' signs off the balance by their difference. Over trims 10 to 26 and Vtune 0.3 to
-0.9 V the balance spreads from -40.1 to +57.8 ps at ss, so row sign_balance stays pending
-(`doc/attempts/sign_balance.md`).
+The PFD's sign clock and its DN drivers changed after the check run of commit 9376745. The check run
+of `.ci/run` on commit 0d11f5c simulated the new PFD (schematic blocks, extracted divider cells) and
+gave: bandwidth 1.6066 MHz at tt, 1.6158 at ss and 1.6933 at ff, where the behavioural run at FREQ
+0x1B55555 ended two codes above the search model, so row bandwidth is pending; peaking at most
+1.555 dB; lock 37.38, 37.63 and 37.07 µs, every run at 0x1B55555 and 0x1A66666 included; channel
+subset +8.84, +9.01 and -7.87 %; ref_spur -58.30 dBc at ff; pump_start 0.941 at tt; power 15.08 mW;
+settle runs 2.6 to 5.4 ppm with model_match up to 14.2 %, and no cycle error. The other figures of the
+table are those of the run of commit 9376745. With the bleed off the pump's net charge a cycle is zero
+with FB 22.3 ps early at ss, 10.4 at tt and 0.8 at ff (trim 18, 0.6 V), and the sign turns with FB
+18.3, 7.4 and 8.9 ps early. Bench `model` measures both at its corner, carries them into its
+behavioural PFD and pump and reads the draws' signs off the balance by their difference. Over trims 10
+to 26 and Vtune 0.3 to 0.9 V the balance spreads from -40.1 to +57.8 ps at ss, so row sign_balance
+stays pending (`doc/attempts/sign_balance.md`).
 
 The calibration holds on every channel. `make channel-sweep` (`model/channel_sweep.py`, calibration
 model, 45 s on one core, record `doc/channel_sweep.md` of commit 9f5ace9) runs the search at every
@@ -186,8 +187,10 @@ bash .ci/run
 ```
 
 `.ci/run` installs the Python packages it uses (numpy, scipy, matplotlib, pytest) and then runs
-`make test`. On 8 cores it took 50.3 minutes (3017 s) in the check run of commit 9376745, over the
-45-minute limit and the 30-minute aim: builds, layouts, pytest (900 tests) and the two cell
+`make test`. On 8 cores it took 77.8 minutes in the check run of commit 0d11f5c (spec phase 3249 s,
+faults 1160 s), with bench `balance` (about 7 minutes a corner) and bench `model`'s balance ramp and two
+more behavioural runs added, far over the 45-minute limit and the 30-minute aim. In the check run of
+commit 9376745 it took 50.3 minutes (3017 s): builds, layouts, pytest (900 tests) and the two cell
 configurations 3.6 minutes, the IP's benches 38.0 minutes and its faults 8.7 minutes. The three
 loop items (23 to 27 minutes each, most of it the settle run at its 50 ps step) start 8 to 15 minutes
 into the benches, after the items of the rows that come before them, and end the run. Benches `push`
