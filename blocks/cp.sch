@@ -311,12 +311,13 @@ C {lab_pin.sym} 820 3670 0 0 {name=l212 sig_type=std_logic lab=icp_u}
 C {lab_pin.sym} 860 3700 0 1 {name=l213 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 3670 0 1 {name=l214 sig_type=std_logic lab=vss}
 T {20 uA restores the dump node between pulses} 780 3720 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3670 0 0 {name=A1p3 w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide loads: low Vsg keeps A1n1 saturated at out = 0.9 V, and A1p1 at 0.3 V (ss)} 1240 3580 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3670 0 0 {name=A1p3 w=16u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 3700 0 1 {name=l215 sig_type=std_logic lab=a1n}
 C {lab_pin.sym} 1240 3670 0 0 {name=l216 sig_type=std_logic lab=a1n}
 C {lab_pin.sym} 1280 3640 0 1 {name=l217 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 3670 0 1 {name=l218 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 3670 0 0 {name=A1p4 w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 3670 0 0 {name=A1p4 w=16u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 3700 0 1 {name=l219 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 1660 3670 0 0 {name=l220 sig_type=std_logic lab=a1n}
 C {lab_pin.sym} 1700 3640 0 1 {name=l221 sig_type=std_logic lab=vdd}
@@ -336,12 +337,12 @@ C {lab_pin.sym} 440 3960 0 1 {name=l231 sig_type=std_logic lab=a1tp}
 C {lab_pin.sym} 400 3930 0 0 {name=l232 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 440 3900 0 1 {name=l233 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 3930 0 1 {name=l234 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 3930 0 0 {name=A1n3 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 3930 0 0 {name=A1n3 w=8u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 3900 0 1 {name=l235 sig_type=std_logic lab=a1p}
 C {lab_pin.sym} 820 3930 0 0 {name=l236 sig_type=std_logic lab=a1p}
 C {lab_pin.sym} 860 3960 0 1 {name=l237 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 3930 0 1 {name=l238 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 3930 0 0 {name=A1n4 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 3930 0 0 {name=A1n4 w=8u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 3900 0 1 {name=l239 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 1240 3930 0 0 {name=l240 sig_type=std_logic lab=a1p}
 C {lab_pin.sym} 1280 3960 0 1 {name=l241 sig_type=std_logic lab=vss}
