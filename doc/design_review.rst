@@ -361,7 +361,7 @@ The table below lists each finding with its severity and its present cover.
      - Row lock_flag_error of bench ``model`` at every corner (largest frequency error after the flag's
        rise) and ``tests/rtl/tb_sequencer.sv``.
    * - B1
-     - With the bleed off the pump balanced 11 to 38 ps early while the sign turned 35 to 66 ps late.
+     - Bleed off, pump balanced 11 to 38 ps early; the sign turned 35 to 66 ps late.
      - blocks bandwidth, lock_time
-     - One sign-clock buffer, stronger DN pull-up; the model carries both.
-     - Row sign_balance (pending); bench ``model`` at 0x1B55555, 0x1A66666.
+     - One sign-clock buffer, stronger DN pull-up, wider follower loads; model carries both.
+     - Row sign_balance (pending); ``model`` runs 0x1B55555, 0x1A66666.

@@ -38,11 +38,11 @@ ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °C.
 | osc_overlap | at least 25 % | 44.8 % (ss, -40 °C) | the same runs | met |
 | osc_port_pole (own) | at least 10.4 MHz | 20.3 MHz (ss, 125 °C) | the same runs, AC from Vtune to the varactor | met |
 | osc_oxide (own) | at most 1.65 V | 1.517 V (ff, -40 °C) | the same runs, settled transient | met |
-| bandwidth | 1.35 to 1.65 MHz | 1.6933 MHz (ff); ss 1.6158, tt 1.6066 | model, bench `model`, worst of 300 calibration draws, the search on the corner's plant and the three behavioural runs, check run of commit 0d11f5c with the new PFD | pending |
-| peaking | at most 2 dB | 1.544 dB (ff); ss 1.535, tt 1.538 | model, bench `model`, highest of the same draws | met |
-| jitter | at most 1.5 ps | 0.760 ps (ss); tt 0.638, ff 0.603 | model, bench `model`, estimate from device noise including the regulator | met |
-| lock_time | at most 40 µs | 37.23 µs (tt); ss 37.12, ff 37.07 | model, bench `model`, behavioural run with the RTL, enable to 10 ppm | met |
-| ref_spur | at most -45 dBc | -58.23 dBc (ff); -60.40 dBc worst of 8 mismatch samples at tt | schematic pump and filter with the extracted first cell, bench `pump` | met |
+| bandwidth | 1.35 to 1.65 MHz | 1.6439 MHz (ff); ss 1.6262, tt 1.6066 | model, bench `model`, worst of 300 calibration draws, the search on the corner's plant and the three behavioural runs, standalone runs on commit 6441b11 (see below) | met |
+| peaking | at most 2 dB | 1.555 dB (ff); ss 1.542, tt 1.546 | model, bench `model`, highest of the same draws, the same runs | met |
+| jitter | at most 1.5 ps | 0.765 ps (ss); tt 0.642, ff 0.605 | model, bench `model`, estimate from device noise including the regulator, the same runs | met |
+| lock_time | at most 40 µs | 37.62 µs (ss); tt 37.38, ff 37.09 | model, bench `model`, behavioural runs with the RTL (one draw's channel, FREQ 0x1B55555 and 0x1A66666), enable to 10 ppm, the same runs | met |
+| ref_spur | at most -45 dBc | -58.18 dBc (ff); -57.77 dBc worst of 8 mismatch samples at ff | schematic pump and filter with the extracted first cell, bench `pump`, standalone runs on commit 6441b11 | met |
 | ripple_spur | at most -40 dBc | -49.30 dBc (ss); tt -53.24, ff -57.34 | extracted cells, bench `push` at each corner | met |
 | divider_speed | at least 4.7 GHz | 3.0 GHz (ss); tt 4.5, ff 6.0 (scan top) | extracted cells, bench `div`, upward scan of the first two cells at every modulus | pending |
 | divider_mash (own) | no error | 14 errors (ss); tt 2, ff 0 | extracted cells, bench `div`, whole divider under mash21 at 4.1 GHz and at the band search's top | pending |
@@ -51,13 +51,13 @@ ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °C.
 | lock | at most 10 ppm | 6.72 ppm (tt); ss 3.87 ppm (950 cycles), ff 2.73 ppm | settle runs of bench `loop` | met |
 | lock_cycles | no error | 0 at every corner; charge at least 0.96 of Icp times the net pulse (ff), 0.99 tt, 1.03 ss | extracted cells, cycles runs of bench `loop`, whole loop on transistors for ten reference cycles from the pump start | met |
 | model_match | at most 20 % | 13.95 % (ss); tt 9.85 %, ff 9.82 % | closing phase step of the settle run of bench `loop` against the linear loop at the corner (`doc/model_match.md`) | met |
-| channel_subset (own) | within ±10 % | +8.95 % (ff); ss +8.94, tt +8.84 | model, bench `model`, fixed channel subset with the band near 135/256 | met |
-| lock_flag_error (own) | at most 10 ppm | 2.61 ppm (ss); tt 1.86, ff 1.73 | model, bench `model`, frequency error from the lock flag's rise to the end of the behavioural run | met |
-| pump_start (own) | at least 0.9 | 0.941 (tt); ss 0.972, ff 0.983 | schematic, bench `pump`, UP and DN 20 ns after cp_en over their settled values | met |
+| channel_subset (own) | within ±10 % | +9.09 % (ff); ss +9.01, tt +8.84 | model, bench `model`, fixed channel subset with the band near 135/256, the runs of row bandwidth | met |
+| lock_flag_error (own) | at most 10 ppm | 4.75 ppm (ss); tt 2.28, ff 2.10 | model, bench `model`, frequency error from the lock flag's rise to the end of the behavioural runs, the runs of row bandwidth | met |
+| pump_start (own) | at least 0.9 | 0.942 (tt); ss 0.967, ff 0.983 | schematic, bench `pump`, UP and DN 20 ns after cp_en over their settled values, the runs of row ref_spur | met |
 | vreg_phase_margin (own) | at least 45° | 61.3° (ff, -40 °C) | schematic regulator with the extracted first cell on the oscillator, bench `vreg` | met |
 | vreg_rejection (own) | at least 12 dB | 16.44 dB (ss, 125 °C) | the same runs | met |
 | vreg_dropout (own) | at least 50 mV | 102.4 mV (ss, -40 °C) | the same runs | met |
-| sign_balance (own) | at most 12 ps | 76.1 ps (ss); tt 26.4, ff 20.3; at trim 18 and 0.6 V 4.1 ps (ss), 3.0 (tt), 8.1 (ff) | schematic, bench `balance`, check run of commit 0d11f5c | pending |
+| sign_balance (own) | at most 12 ps | 22.3 ps (ff); ss 19.2, tt 13.1; at trim 18 and 0.6 V 5.1 ps (ss), 3.1 (tt), 8.4 (ff) | schematic, bench `balance`, standalone runs on commit 6441b11 | pending |
 | logic_bench | no failure | 0 of 191 checks | RTL, bench `logic` (Icarus, loop closed around the model's equations) | met |
 | logic_reset | no unknown output | 0 | RTL, bench `logic` (Icarus reset test) | met |
 | flow_slack | at least 0 ns | -3.38 ns (slow), recorded before the logic was reworked | routed logic, `make flow`, outside CI | pending |
@@ -67,8 +67,8 @@ ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °C.
 
 The stretch rows and design targets are printed by the same runs. Jitter meets the 1.2 ps stretch row
 and misses the 0.5 ps target, and the lock time misses the 20 µs target. The bandwidth misses the
-±5 % target at every corner (1.6066 to 1.6933 MHz in the check run of commit 0d11f5c), each on the
-worst of the draws and behavioural runs, and misses the specification's 1.65 MHz at ff. div23_cml's own row missed at ss in the check run of commit
+±5 % target at every corner (1.6066 to 1.6439 MHz in the runs on commit 6441b11), each on the
+worst of the draws and behavioural runs, and meets the specification's 1.65 MHz at ff by 0.4 %. div23_cml's own row missed at ss in the check run of commit
 9000cc9 and was met in this one, where its deck had only gained a 1 GΩ node shunt, so the cell alone
 sits on its limit at ss.
 After synthesis, and before routing, the logic met setup and hold at the slow and fast libraries with
@@ -92,19 +92,22 @@ the drawn cells (`make crossings-div`, commit 844d483, `doc/crossings_div.md`) f
 counting to 3.0 GHz at ss_cold, 4.4 GHz at tt_wcs, 4.6 GHz at tt_bcs and 4.8 GHz at ff_hot_low, with the
 TSPC cell dividing at 150 MHz and an operating point at every crossing.
 
-The PFD's sign clock and its DN drivers changed after the check run of commit 9376745. The check run
-of `.ci/run` on commit 0d11f5c simulated the new PFD (schematic blocks, extracted divider cells) and
-gave: bandwidth 1.6066 MHz at tt, 1.6158 at ss and 1.6933 at ff, where the behavioural run at FREQ
-0x1B55555 ended two codes above the search model, so row bandwidth is pending; peaking at most
-1.555 dB; lock 37.38, 37.63 and 37.07 µs, every run at 0x1B55555 and 0x1A66666 included; channel
-subset +8.84, +9.01 and -7.87 %; ref_spur -58.30 dBc at ff; pump_start 0.941 at tt; power 15.08 mW;
-settle runs 2.6 to 5.4 ppm with model_match up to 14.2 %, and no cycle error. The other figures of the
-table are those of the run of commit 9376745. With the bleed off the pump's net charge a cycle is zero
-with FB 22.3 ps early at ss, 10.4 at tt and 0.8 at ff (trim 18, 0.6 V), and the sign turns with FB
-18.3, 7.4 and 8.9 ps early. Bench `model` measures both at its corner, carries them into its
-behavioural PFD and pump and reads the draws' signs off the balance by their difference. Over trims 10
-to 26 and Vtune 0.3 to 0.9 V the balance spreads from -40.1 to +57.8 ps at ss, so row sign_balance
-stays pending (`doc/attempts/sign_balance.md`).
+The PFD's sign clock and its DN drivers changed after the check run of commit 9376745, and the pump's
+dump follower after the check run of commit 0d11f5c. Standalone runs on the blocks of commit 6441b11
+(schematic blocks, extracted divider cells; `signoff sim signoff/hutch-tone.toml BENCH --corner C`
+for benches `model` and `pump` at every corner and bench `loop` at ss, and
+`python3 benches/balance.py --corner C`) gave: bandwidth 1.6262 MHz at ss, 1.6066 at tt and 1.6439 at
+ff (model), where every behavioural run, at FREQ 0x1B55555 and 0x1A66666 too, ends within one code of
+the search model; lock 37.62, 37.38 and 37.09 µs; ref_spur -58.18 dBc at ff; pump_start 0.942 at
+tt; and at ss a settle run within 4.82 ppm, model_match 12.52 % and no cycle error. The other figures
+of the table are those of the run of commit 9376745, or of the check run of commit 0d11f5c where that
+run changed them (power 15.08 mW; settle runs within 2.6 to 5.4 ppm and model_match up to 14.2 % over
+the corners). With the bleed off the pump's net charge a cycle is zero with FB 23.4 ps early at ss, 10.5 at
+tt and 0.5 at ff (trim 18, 0.6 V), and the sign turns with FB 18.3, 7.4 and 8.9 ps early. Bench
+`model` measures both at its corner, carries them into its behavioural PFD and pump and reads the
+draws' signs off the balance by their difference. Over trims 10 to 26 and Vtune 0.3 to 0.9 V the
+balance spreads from -37.5 to -11.6 ps at ss, so row sign_balance stays pending
+(`doc/attempts/sign_balance.md`).
 
 The calibration holds on every channel. `make channel-sweep` (`model/channel_sweep.py`, calibration
 model, 45 s on one core, record `doc/channel_sweep.md` of commit 9f5ace9) runs the search at every

@@ -89,6 +89,8 @@ The pump draws about 0.4 mA during band search while cp_en is low. It is left on
 runs on the macro's enable, so that it gives at least 0.9 of its current 20 ns after cp_en (row
 pump_start, M6). A current-steering pump keeps its sources on and steers them into the dump node
 between pulses, so its sources draw this current in lock as well, where the power row counts it.
+A follower with inputs of both kinds holds the dump node at the output's voltage over the Vtune
+window, so a source's drain node does not have to recharge when its current moves between them.
 
 Lock is judged by count and by phase. The count takes its base when step 5 starts and again 128
 cycles after the bleed is back on, and from then the FB edges must track the REF cycles exactly. For

@@ -79,13 +79,50 @@ schematic blocks):
 | tt | -7.4 ps | -10.4 ps | -11.3 to +19.0 ps | 26.4 ps |
 | ff | -8.9 ps | -0.8 ps | -2.4 to +11.4 ps | 20.3 ps |
 
-## 6. Where this leaves the row
+## 6. Attempt 4: the dump follower's loads
 
-At trim 18 and 0.6 V, where the loops of bench `model` calibrate (trims 16 to 18, Vtune 0.45 to
-0.60 V at ss and ff), the sign turns within 9 ps of the balance at every corner, and bench `model`
-carries that offset into its draws and its behavioural runs. The row still misses at the outer
-points. The balance moves by up to 98 ps over trim 10 to 26 and Vtune 0.3 to 0.9 V at ss, while the
-pump's DC up/down mismatch stays at 0.58 % or less over that Vtune range (static figures of
-`benches/charge_pump.py` at code 16), so the spread is in the switching, and the threshold, fixed by
-gates, cannot follow it. A pump whose hand-over does not depend on the output voltage is needed; the
-row stays pending with the figures above.
+The spread of attempt 3 came from one point, trim 10 at 0.9 V at ss (+57.8 ps), and from the charge
+falling by 6 to 10 fC at 0.9 V against 0.6 V at every trim. A DC sweep of the cp schematic at ss
+with the pump idle and its output held by a source (a deck written for this study, not a bench) put
+the dump node 61 mV below the output at 0.9 V, 7 mV below at 0.6 V and 10 mV above at 0.3 V. The
+follower's PMOS loads (2 µm by 1 µm) needed so much Vsg that at 0.9 V they pulled its NMOS input
+device's drain to 35 mV above its source, out of saturation, while the PMOS half was off. Every UP
+pulse then had to lift the up source's drain node by that offset from the dump level before charge
+reached the output, and returned it to the dump node at the end. With an ideal follower in the same
+deck the balance at ss stayed within -34 to -7 ps over trims 10, 18 and 26 at 0.3, 0.6 and 0.9 V.
+
+The loads became 16 µm by 1 µm (PMOS) and 8 µm by 1 µm (NMOS). The same DC sweep gives the dump node
+within -8.5 to +6.7 mV of the output from 0.3 to 0.9 V. Bench `balance` on the schematic blocks
+(`python3 benches/balance.py --corner CORNER`, the pfd of attempt 3):
+
+| corner | threshold | balance at trim 18, 0.6 V | outer points | worst gap |
+|---|---|---|---|---|
+| ss | -18.3 ps | -23.4 ps | -37.5 to -11.6 ps | 19.2 ps |
+| tt | -7.4 ps | -10.5 ps | -14.5 to +5.7 ps | 13.1 ps |
+| ff | -8.9 ps | -0.5 ps | -4.6 to +13.4 ps | 22.3 ps |
+
+Kept. Three more changes were tried in the held-output deck at ss and rejected: a sink of twice the
+width at half the length (the balance at 0.6 V moved 8 ps earlier, spread 20 ps), output and dump
+switches of 8 µm (-66 to -9 ps) and of 32 µm (-24 to -1 ps, all points about 19 ps later at ss and
+11 ps later at ff, so the corners drift further apart). Clocking the sign flip-flop from the pump's
+own drive nodes, so that the threshold would follow the drivers, moved the threshold by 90 to 280 ps
+(up as clock: +91, +120, +163 ps at ff, tt, ss; dn as data: -140, -191, -277 ps), far beyond the
+balance at every corner.
+
+## 7. Where this leaves the row
+
+At trim 18 and 0.6 V, where the loops of bench `model` calibrate, the sign turns within 9 ps of the
+balance at every corner, and bench `model` carries that offset into its draws and its behavioural
+runs; with attempt 4 it gives bandwidth 1.6262 MHz at ss, 1.6066 at tt and 1.6439 at ff (standalone
+`signoff sim` of bench `model` at each corner on commit 6441b11, model). The row still misses at the
+outer points: the balance spreads over 25.9 ps at ss, more than the 24 ps that any threshold could
+straddle within 12 ps, and its centre moves about 29 ps from ff to ss while the threshold moves 9 ps.
+
+Driven by ideal complementary pulses with 60 ps edges (held-output study deck, trim 18, 0.6 V), the
+cp block balances within 1.5 ps of the same point at ss, tt and ff, so that drift comes from the
+pfd's drive chain: the PMOS switches' drive has one inverter more than the NMOS switches', and each
+complementary pair is one stage apart. A drive chain matched in stages (an inverter against a
+transmission gate) was tried in the same deck and moved the balance the wrong way (-61, -40 and
+-21 ps at ss, tt and ff, against -32, -18 and -6 ps), and a setup-free threshold would need the sign
+to be taken from a symmetric arbiter rather than a flip-flop's set-up window. Both are redesigns of
+the pfd beyond this row's attempts, so the row stays pending with the figures of attempt 4.
