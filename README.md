@@ -42,15 +42,15 @@ ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °C.
 | peaking | at most 2 dB | 1.555 dB (ff); ss 1.542, tt 1.546 | model, bench `model`, highest of the same draws, the same runs | met |
 | jitter | at most 1.5 ps | 0.765 ps (ss); tt 0.642, ff 0.605 | model, bench `model`, estimate from device noise including the regulator, the same runs | met |
 | lock_time | at most 40 µs | 37.62 µs (ss); tt 37.38, ff 37.09 | model, bench `model`, behavioural runs with the RTL (one draw's channel, FREQ 0x1B55555 and 0x1A66666), enable to 10 ppm, the same runs | met |
-| ref_spur | at most -45 dBc | -58.18 dBc (ff); -57.77 dBc worst of 8 mismatch samples at ff | schematic pump and filter with the extracted first cell, bench `pump`, standalone runs on commit 6441b11 | met |
+| ref_spur | at most -45 dBc | -58.18 dBc (ff); -60.42 dBc worst of 8 mismatch samples at tt | schematic pump and filter with the extracted first cell, bench `pump`, standalone runs on commit 6441b11 | met |
 | ripple_spur | at most -40 dBc | -49.30 dBc (ss); tt -53.24, ff -57.34 | extracted cells, bench `push` at each corner | met |
 | divider_speed | at least 4.7 GHz | 3.0 GHz (ss); tt 4.5, ff 6.0 (scan top) | extracted cells, bench `div`, upward scan of the first two cells at every modulus | pending |
 | divider_mash (own) | no error | 14 errors (ss); tt 2, ff 0 | extracted cells, bench `div`, whole divider under mash21 at 4.1 GHz and at the band search's top | pending |
 | power | at most 90 mW | 15.08 mW (tt) | extracted cells, bench `power` at tt, whole loop on transistors, logic not included | met |
-| lock_tt | at most 10 ppm | 6.72 ppm (tt) | settle run of bench `loop` at tt, 700 cycles, behavioural divider | met |
-| lock | at most 10 ppm | 6.72 ppm (tt); ss 3.87 ppm (950 cycles), ff 2.73 ppm | settle runs of bench `loop` | met |
-| lock_cycles | no error | 0 at every corner; charge at least 0.96 of Icp times the net pulse (ff), 0.99 tt, 1.03 ss | extracted cells, cycles runs of bench `loop`, whole loop on transistors for ten reference cycles from the pump start | met |
-| model_match | at most 20 % | 13.95 % (ss); tt 9.85 %, ff 9.82 % | closing phase step of the settle run of bench `loop` against the linear loop at the corner (`doc/model_match.md`) | met |
+| lock_tt | at most 10 ppm | 4.12 ppm (tt) | settle run of bench `loop` at tt, 700 cycles, behavioural divider, check run of commit 1021bbf | met |
+| lock | at most 10 ppm | 4.82 ppm (ss, 950 cycles); tt 4.12, ff 2.01 | settle runs of bench `loop`, check run of commit 1021bbf | met |
+| lock_cycles | no error | 0 at every corner; charge at least 0.98 of Icp times the net pulse (ff), 1.07 tt, 1.09 ss (check run of commit 1021bbf) | extracted cells, cycles runs of bench `loop`, whole loop on transistors for ten reference cycles from the pump start | met |
+| model_match | at most 20 % | 12.52 % (ss); tt 9.37 %, ff 9.92 % (check run of commit 1021bbf) | closing phase step of the settle run of bench `loop` against the linear loop at the corner (`doc/model_match.md`) | met |
 | channel_subset (own) | within ±10 % | +9.09 % (ff); ss +9.01, tt +8.84 | model, bench `model`, fixed channel subset with the band near 135/256, the runs of row bandwidth | met |
 | lock_flag_error (own) | at most 10 ppm | 4.75 ppm (ss); tt 2.28, ff 2.10 | model, bench `model`, frequency error from the lock flag's rise to the end of the behavioural runs, the runs of row bandwidth | met |
 | pump_start (own) | at least 0.9 | 0.942 (tt); ss 0.967, ff 0.983 | schematic, bench `pump`, UP and DN 20 ns after cp_en over their settled values, the runs of row ref_spur | met |
@@ -96,13 +96,13 @@ The PFD's sign clock and its DN drivers changed after the check run of commit 93
 dump follower after the check run of commit 0d11f5c. Standalone runs on the blocks of commit 6441b11
 (schematic blocks, extracted divider cells; `signoff sim signoff/hutch-tone.toml BENCH --corner C`
 for benches `model` and `pump` at every corner and bench `loop` at ss, and
-`python3 benches/balance.py --corner C`) gave: bandwidth 1.6262 MHz at ss, 1.6066 at tt and 1.6439 at
+`python3 benches/balance.py --corner C`), and the check run of `.ci/run` on commit 1021bbf, which has
+the same blocks and printed each of these figures again to the same digits, gave: bandwidth 1.6262 MHz at ss, 1.6066 at tt and 1.6439 at
 ff (model), where every behavioural run, at FREQ 0x1B55555 and 0x1A66666 too, ends within one code of
 the search model; lock 37.62, 37.38 and 37.09 µs; ref_spur -58.18 dBc at ff; pump_start 0.942 at
-tt; and at ss a settle run within 4.82 ppm, model_match 12.52 % and no cycle error. The other figures
-of the table are those of the run of commit 9376745, or of the check run of commit 0d11f5c where that
-run changed them (power 15.08 mW; settle runs within 2.6 to 5.4 ppm and model_match up to 14.2 % over
-the corners). With the bleed off the pump's net charge a cycle is zero with FB 23.4 ps early at ss, 10.5 at
+tt; settle runs within 4.82 ppm (ss), 4.12 (tt) and 2.01 (ff), model_match at most 12.52 %, no cycle
+error and power 15.08 mW (the check run). The other figures of the table are those of the run of
+commit 9376745; the check run of commit 1021bbf met each of those rows again. With the bleed off the pump's net charge a cycle is zero with FB 23.4 ps early at ss, 10.5 at
 tt and 0.5 at ff (trim 18, 0.6 V), and the sign turns with FB 18.3, 7.4 and 8.9 ps early. Bench
 `model` measures both at its corner, carries them into its behavioural PFD and pump and reads the
 draws' signs off the balance by their difference. Over trims 10 to 26 and Vtune 0.3 to 0.9 V the
@@ -190,9 +190,9 @@ bash .ci/run
 ```
 
 `.ci/run` installs the Python packages it uses (numpy, scipy, matplotlib, pytest) and then runs
-`make test`. On 8 cores it took 77.8 minutes in the check run of commit 0d11f5c (spec phase 3249 s,
-faults 1160 s), with bench `balance` (about 7 minutes a corner) and bench `model`'s balance ramp and two
-more behavioural runs added, far over the 45-minute limit and the 30-minute aim. In the check run of
+`make test`. On 8 cores it took 62.5 minutes in the check run of commit 1021bbf (spec phase 2743 s,
+faults 788 s; bench `balance` 7.8 to 8.7 minutes a corner), over the 45-minute limit and the 30-minute
+aim, and 77.8 minutes in the check run of commit 0d11f5c (spec phase 3249 s, faults 1160 s). In the check run of
 commit 9376745 it took 50.3 minutes (3017 s): builds, layouts, pytest (900 tests) and the two cell
 configurations 3.6 minutes, the IP's benches 38.0 minutes and its faults 8.7 minutes. The three
 loop items (23 to 27 minutes each, most of it the settle run at its 50 ps step) start 8 to 15 minutes

@@ -108,6 +108,9 @@ switches of 8 µm (-66 to -9 ps) and of 32 µm (-24 to -1 ps, all points about 1
 own drive nodes, so that the threshold would follow the drivers, moved the threshold by 90 to 280 ps
 (up as clock: +91, +120, +163 ps at ff, tt, ss; dn as data: -140, -191, -277 ps), far beyond the
 balance at every corner.
+A cap_cmim of 1.5 µm by 1.5 µm on the sign clock (and on the dummy's) moved the threshold by
++12 ps at ff and +24 ps at ss (bench `balance`'s centre ramp): a gate or RC delay in either path
+grows from ff to ss, while the balance needs the threshold later at ff and earlier at ss.
 
 ## 7. Where this leaves the row
 
