@@ -143,6 +143,8 @@ X1 vdd 0 up upb dn dnb t0 t1 t2 t3 t4 icp_u en bleed out cp
         lines.append("op")
         lines.append("let iout = i(vout)")
         lines.append(f'echo "RESULT {label} $&iout"')
+        lines.append("let vdump = v(x1.dump) - v(out)")
+        lines.append(f'echo "DUMP {label} $&vdump"')
         if "vsense" in unit_source.lower():
             lines.append("let iunit = i(vsense)")
             lines.append(f'echo "UNIT {label} $&iunit"')
@@ -166,10 +168,11 @@ def static_figures(header, netlist, workdir, codes=range(32), sweep=True, name="
     mismatch_pct (out voltage -> (up - down) / mean, %), bleed_ua (code -> current
     into out with bleed on, uA; negative means the bleed sinks), leak_na (out
     voltage -> current into out with both switches off, nA), off_na (current into
-    out with en low and up on, nA) and unit_ua (the unit current fed to the pump).
+    out with en low and up on, nA), dump_mv (out voltage -> dump node less out with
+    both switches off, mV) and unit_ua (the unit current fed to the pump).
     The current into out is positive for up. With sweep false the output
-    sweep and the off point are left out, and so are mismatch_pct, leak_na
-    and off_na.
+    sweep and the off point are left out, and so are mismatch_pct, leak_na,
+    dump_mv and off_na.
     """
     includes, with_bias = _includes(header, netlist)
     points = []
@@ -218,6 +221,11 @@ def static_figures(header, netlist, workdir, codes=range(32), sweep=True, name="
             mismatch[vout] = (i_up - i_dn) / (0.5 * (i_up + i_dn)) * 100.0
         figures["mismatch_pct"] = mismatch
         figures["leak_na"] = {vout: results[f"leak_{vout:.1f}"] * 1e9 for vout in OUT_SWEEP}
+        dump = _parse(log, "DUMP")
+        lacking = [vout for vout in OUT_SWEEP if not np.isfinite(dump.get(f"leak_{vout:.1f}", np.nan))]
+        if lacking:
+            raise RuntimeError(f"no dump node reading at out = {lacking} (see {name}.log)")
+        figures["dump_mv"] = {vout: dump[f"leak_{vout:.1f}"] * 1e3 for vout in OUT_SWEEP}
         figures["off_na"] = results["off"] * 1e9
     return figures
 
@@ -383,6 +391,7 @@ def main():
     print(f"bleed_code0_ua = {static['bleed_ua'][0]:.3f}")
     print(f"bleed_code31_ua = {static['bleed_ua'][31]:.3f}")
     print(f"leak_na = {leak:.4f}")
+    print(f"dump_mv = {max(static['dump_mv'].values(), key=abs):.3f}")
     print(f"off_na = {static['off_na']:.4f}")
     print(f"reset_delay_ps = {min(timing['up_width_ps'], timing['dn_width_ps']):.1f}")
     print(f"up_width_ps = {timing['up_width_ps']:.1f}")

@@ -651,3 +651,14 @@ def test_missing_environment_fails(tmp_path, monkeypatch, capsys):
     assert pump.main() == 1
     assert "pump bench failed" in capsys.readouterr().err
 
+
+
+def test_dc_deck_reads_the_dump_node_at_every_point():
+    """The static deck echoes the dump node less out after each .op, beside the current."""
+    points = [("leak_0.3", 16, 0, 0, 0, 1, 0.3), ("leak_0.9", 16, 0, 0, 0, 1, 0.9)]
+    deck = charge_pump._dc_deck("* includes", "Iunit vdd icp_u 5u", points, 1.2)
+    for label, *_ in points:
+        assert f'echo "RESULT {label} $&iout"' in deck
+        assert f'echo "DUMP {label} $&vdump"' in deck
+    assert deck.count("let vdump = v(x1.dump) - v(out)") == len(points)
+    assert charge_pump._parse("DUMP leak_0.9 -0.0667\nRESULT leak_0.9 1e-10\n", "DUMP") == {"leak_0.9": -0.0667}

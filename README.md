@@ -97,14 +97,14 @@ dump follower after the check run of commit 0d11f5c. Standalone runs on the bloc
 (schematic blocks, extracted divider cells; `signoff sim signoff/hutch-tone.toml BENCH --corner C`
 for benches `model` and `pump` at every corner and bench `loop` at ss, and
 `python3 benches/balance.py --corner C`), and the check run of `.ci/run` on commit 1021bbf, which has
-the same blocks and printed each of these figures again to the same digits, gave: bandwidth 1.6262 MHz at ss, 1.6066 at tt and 1.6439 at
-ff (model), where every behavioural run, at FREQ 0x1B55555 and 0x1A66666 too, ends within one code of
+the same blocks and printed each of these figures again to the same digits, gave: bandwidth
+1.6262 MHz at ss, 1.6066 at tt and 1.6439 at ff (model), where every behavioural run, at FREQ 0x1B55555 and 0x1A66666 too, ends within one code of
 the search model; lock 37.62, 37.38 and 37.09 µs; ref_spur -58.18 dBc at ff; pump_start 0.942 at
 tt; settle runs within 4.82 ppm (ss), 4.12 (tt) and 2.01 (ff), model_match at most 12.52 %, no cycle
 error and power 15.08 mW (the check run). The other figures of the table are those of the run of
-commit 9376745; the check run of commit 1021bbf met each of those rows again. With the bleed off the pump's net charge a cycle is zero with FB 23.4 ps early at ss, 10.5 at
-tt and 0.5 at ff (trim 18, 0.6 V), and the sign turns with FB 18.3, 7.4 and 8.9 ps early. Bench
-`model` measures both at its corner, carries them into its behavioural PFD and pump and reads the
+commit 9376745; the check run of commit 1021bbf met each of those rows again. With the bleed off
+the pump's net charge a cycle is zero with FB 23.4 ps early at ss, 10.5 at tt and 0.5 at ff
+(trim 18, 0.6 V), and the sign turns with FB 18.3, 7.4 and 8.9 ps early. Bench `model` measures both at its corner, carries them into its behavioural PFD and pump and reads the
 draws' signs off the balance by their difference. Over trims 10 to 26 and Vtune 0.3 to 0.9 V the
 balance spreads from -37.5 to -11.6 ps at ss, so row sign_balance stays pending
 (`doc/attempts/sign_balance.md`).

@@ -62,7 +62,7 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | ref_spur -80.9 dBc at ss became -63.2 dBc with the new filter | C3 of 2 pF filters the pump's ripple less than 5 pF | Kept: -58.2 dBc at ff is the worst, against -45 (bench `pump`, schematic) |
 | The sign turned with FB 35 to 66 ps late while, with the bleed off, the pump's net charge a cycle was zero with FB 11 to 38 ps early (ss and ff, trim 18, 0.6 V; bench `balance`, schematic), so the calibration and the two-sided check read their signs 0.2 to 0.4 VCO periods off the loop's balance point. The behavioural model and the calibration draws left both out | Two buffers on the sign clock outweighed the flip-flop's set-up time, and the DN drivers (inv_2) handed the current over between the NMOS switches with both partly off, so the pump sourced 3 to 5 fC at zero phase | One buffer on the sign clock and DN drivers with a 2.8 µm pull-up and a 0.9 µm pull-down: the sign turns within 9 ps of the balance at trim 18 and 0.6 V at every corner (bench `balance`). The behavioural PFD and pump carry the measured threshold and charge, the draws the offset, and bench `model` runs FREQ 0x1B55555 and 0x1A66666 from enable. Open: over trims 10 to 26 and Vtune 0.3 to 0.9 V the balance spreads by up to 97 ps at ss (row sign_balance, `doc/attempts/sign_balance.md`) |
 | inv_8 pump drivers seemed to balance the pump within 4 to 22 ps over trim and Vtune | NAND2_1 and inv_2 stages ahead of the inv_8 inputs left runt pulses on up and upb, and a straight line through the whole phase ramp hid the step they put in the charge | Rejected. Bench `balance` fits the charge line on the four points nearest its zero |
-| With the bleed off the pump balanced at +57.8 ps at trim 10 and 0.9 V but at -40.1 ps at trim 26 and 0.3 V (ss, bench `balance`, schematic), a worst gap of 76.1 ps to the sign threshold | The dump follower's PMOS loads of 2 µm by 1 µm needed so much Vsg that at out = 0.9 V its NMOS input device lost saturation, so the dump node sat 61 mV below the output (held-output DC sweep at ss), and each UP pulse first lifted the up source's drain node by that much | Loads of 16 µm (PMOS) and 8 µm (NMOS) by 1 µm: the dump node within 9 mV of the output from 0.3 to 0.9 V, and the worst gap 19.2 ps at ss, 13.1 at tt and 22.3 at ff (bench `balance`, schematic); bench `model` at ff gives bandwidth 1.6439 MHz again (1.6933 before, model). Open: row sign_balance (`doc/attempts/sign_balance.md`) |
+| With the bleed off the pump balanced at +57.8 ps at trim 10 and 0.9 V but at -40.1 ps at trim 26 and 0.3 V (ss, bench `balance`, schematic), a worst gap of 76.1 ps to the sign threshold | The dump follower's PMOS loads of 2 µm by 1 µm needed so much Vsg that at out = 0.9 V its NMOS input device lost saturation, so the dump node sat 67 mV below the idle output (dump_mv of `benches/charge_pump.py`'s static sweep, code 16, ss, schematic), and each UP pulse first lifted the up source's drain node by that much | Loads of 16 µm (PMOS) and 8 µm (NMOS) by 1 µm: the dump node within 9 mV of the output from 0.3 to 0.9 V at every corner (the same sweep), and the worst gap 19.2 ps at ss, 13.1 at tt and 22.3 at ff (bench `balance`, schematic); bench `model` at ff gives bandwidth 1.6439 MHz again (1.6933 before, model). Open: row sign_balance (`doc/attempts/sign_balance.md`) |
 
 ## 4. Bias and output buffer (`bias`, `obuf`)
 

@@ -82,17 +82,18 @@ schematic blocks):
 ## 6. Attempt 4: the dump follower's loads
 
 The spread of attempt 3 came from one point, trim 10 at 0.9 V at ss (+57.8 ps), and from the charge
-falling by 6 to 10 fC at 0.9 V against 0.6 V at every trim. A DC sweep of the cp schematic at ss
-with the pump idle and its output held by a source (a deck written for this study, not a bench) put
-the dump node 61 mV below the output at 0.9 V, 7 mV below at 0.6 V and 10 mV above at 0.3 V. The
-follower's PMOS loads (2 µm by 1 µm) needed so much Vsg that at 0.9 V they pulled its NMOS input
-device's drain to 35 mV above its source, out of saturation, while the PMOS half was off. Every UP
+falling by 6 to 10 fC at 0.9 V against 0.6 V at every trim. The static sweep of `benches/charge_pump.py`
+(cp schematic, code 16, pump idle, output held by a source; its figure dump_mv) put the dump node
+67 mV below the output at 0.9 V at ss, 7 mV below at 0.6 V and 10 mV above at 0.3 V (33 mV below at
+0.9 V at tt, 13 mV at ff). The follower's PMOS loads (2 µm by 1 µm) needed so much Vsg that at 0.9 V
+they pulled its NMOS input device's drain almost down to its source, out of saturation, while the
+PMOS half was off. Every UP
 pulse then had to lift the up source's drain node by that offset from the dump level before charge
-reached the output, and returned it to the dump node at the end. With an ideal follower in the same
-deck the balance at ss stayed within -34 to -7 ps over trims 10, 18 and 26 at 0.3, 0.6 and 0.9 V.
+reached the output, and returned it to the dump node at the end. With an ideal follower in a held-output
+phase-ramp deck written for this study (not a bench), the balance at ss stayed within -34 to -7 ps over trims 10, 18 and 26 at 0.3, 0.6 and 0.9 V.
 
-The loads became 16 µm by 1 µm (PMOS) and 8 µm by 1 µm (NMOS). The same DC sweep gives the dump node
-within -8.5 to +6.7 mV of the output from 0.3 to 0.9 V. Bench `balance` on the schematic blocks
+The loads became 16 µm by 1 µm (PMOS) and 8 µm by 1 µm (NMOS). The same static sweep gives the dump node
+within -8.9 to +6.9 mV of the output from 0.3 to 0.9 V at ss, and within 7 mV at tt and ff. Bench `balance` on the schematic blocks
 (`python3 benches/balance.py --corner CORNER`, the pfd of attempt 3):
 
 | corner | threshold | balance at trim 18, 0.6 V | outer points | worst gap |
