@@ -42,16 +42,27 @@ C1, C2, C3     = 220e-12, 5e-12, 2e-12
 # ------------------------------------------------------------------
 # Sweep
 # ------------------------------------------------------------------
-# FB runs at the REF period plus RAMP_STEP, so its phase moves by that much
-# each cycle. The fine ramp at the centre point reads the sign flip and the
-# balance together; the outer points only need the charge line.
+# FB runs at the REF period plus the step, so its phase moves by the step
+# each cycle. The fine ramp at the centre point reads the balance and the
+# sign's turn from early; a second fine ramp, falling, reads its turn from
+# late. The outer points only need the charge line.
 CENTRE         = (18, 0.6)
-FINE_START     = -140e-12           # at the source; the FB path adds about 50 ps
+FINE_START     = -140e-12           # at the source; the FB path adds 35 (tt) to 48 ps (ss)
 FINE_STEP      = 4e-12
-FINE_CYCLES    = 44
+FINE_CYCLES    = 36
 COARSE_START   = -190e-12
 COARSE_STEP    = 30e-12
 COARSE_CYCLES  = 10
+
+# The sign leaves reset at 0, as FB late reads it, so the rising ramp must
+# start early of the late-to-early threshold for its first judged read to
+# be 1. The falling ramp starts LATE_LEAD late of the rising ramp's turn,
+# where the sign reads 0 from either side, and runs BAND_REACH early of it:
+# the flop held its sign over bands of 17 to 33 ps on the schematic blocks
+# and up to about 45 ps with extracted cells.
+LATE_LEAD      = 8e-12
+BAND_REACH     = 56e-12
+LATE_CYCLES    = WARM_CYCLES + round((LATE_LEAD + BAND_REACH) / FINE_STEP) + 1
 
 # Trim codes that the calibration ends on over the corners (10 at ff to 26
 # at ss in the behavioural runs) and the Vtune window.
@@ -84,7 +95,9 @@ def includes(header, netlist):
 
 
 def ramp_deck(include_lines, code, vtune, start, step, cycles, data_file):
-    stop = FIRST_EDGE + (cycles + 1) * REF_PERIOD
+    # stop half the read lead before the next REF edge, so no pump pulse is
+    # simulated past the last read
+    stop = FIRST_EDGE + cycles * REF_PERIOD - READ_LEAD / 2
     high = REF_PERIOD / 2 - EDGE_TIME
     bits = "\n".join(f"Vt{bit} t{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(5))
     return f"""* pump charge and sign over a phase ramp, trim {code}, Vtune {vtune:.3f} V, bleed off
@@ -184,7 +197,7 @@ def cycle_signs(time_s, ref, fb, sign, warm=WARM_CYCLES):
         raise ValueError("ref never rises")
     ref_edges = measure.crossing_times(time_s, ref, level, "rise")
     fb_edges = measure.crossing_times(time_s, fb, level, "rise")
-    usable = ref_edges[(ref_edges - READ_LEAD > time_s[0]) & (ref_edges + REF_PERIOD <= time_s[-1])]
+    usable = ref_edges[(ref_edges - READ_LEAD > time_s[0]) & (ref_edges + REF_PERIOD - READ_LEAD <= time_s[-1])]
     if usable.size < warm + 3:
         raise ValueError(f"{usable.size} whole reference cycles, at least {warm + 3} needed")
     if fb_edges.size == 0:
@@ -246,29 +259,57 @@ def balance_phase(phases, charges, points=FIT_POINTS):
     return float(zero), float(slope)
 
 
-def sign_threshold(phases, signs):
-    """FB phase at which the sign turns from FB early (1) to FB late (0), mid-way between the two reads."""
+def sign_threshold(phases, signs, falling=False):
+    """FB phase at which the sign turns, mid-way between the two reads.
+
+    A rising ramp (FB early to late) must turn the sign once from 1 to 0, a
+    falling ramp (FB late to early) once from 0 to 1.
+    """
     phases = np.asarray(phases, dtype=float)
     signs = np.asarray(signs)
-    if phases.shape != signs.shape or phases.size < 2:
+    if phases.shape != signs.shape or phases.ndim != 1 or phases.size < 2:
         raise ValueError("the sign threshold needs matching phases and signs")
-    if np.any(np.diff(phases) <= 0):
-        raise ValueError("the ramp's phases must rise cycle by cycle")
+    if not np.all(np.isfinite(phases)):
+        raise ValueError("a phase is not finite")
+    direction, before, after = ("fall", 0, 1) if falling else ("rise", 1, 0)
+    steps = np.diff(phases)
+    if np.any(steps >= 0 if falling else steps <= 0):
+        raise ValueError(f"the ramp's phases must {direction} cycle by cycle")
     if not set(np.unique(signs)) <= {0, 1}:
         raise ValueError("a sign read is neither 0 nor 1")
     flips = np.nonzero(np.diff(signs) != 0)[0]
-    if flips.size != 1 or signs[0] != 1:
-        raise ValueError(f"the sign does not turn once from 1 to 0 over the ramp (reads {''.join(map(str, signs))})")
+    if flips.size != 1 or signs[0] != before:
+        raise ValueError(f"the sign does not turn once from {before} to {after} over the ramp "
+                         f"{phases[0] * 1e12:+.1f} to {phases[-1] * 1e12:+.1f} ps "
+                         f"(reads {''.join(str(int(value)) for value in signs)})")
     k = int(flips[0])
     return float(0.5 * (phases[k] + phases[k + 1]))
 
 
-def worst_gap(balances, threshold):
-    """Largest distance of a balance phase from the sign threshold, and its signed value."""
+def path_delay(phases, start, step, warm=WARM_CYCLES):
+    """Judged phases at the pfd less the phases set at the source (s): the FB path's lag behind REF's."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size < 2 or not np.all(np.isfinite(phases)):
+        raise ValueError("the path delay needs at least two finite phases")
+    lags = phases - (start + (warm + np.arange(phases.size)) * step)
+    if np.ptp(lags) > abs(step) / 2:
+        raise ValueError(f"the phases do not follow the source's {step * 1e12:+.1f} ps a cycle "
+                         f"(lag {lags.min() * 1e12:.1f} to {lags.max() * 1e12:.1f} ps)")
+    return float(np.mean(lags))
+
+
+def late_start(threshold, delay):
+    """Source phase of the falling ramp whose first judged read falls LATE_LEAD late of threshold."""
+    return threshold + LATE_LEAD - delay + WARM_CYCLES * FINE_STEP
+
+
+def worst_gap(balances, thresholds):
+    """Largest distance of a balance phase from either sign threshold, and its signed value (balance less threshold)."""
     balances = [float(value) for value in balances]
-    if not balances or not all(np.isfinite(balances)) or not np.isfinite(threshold):
-        raise ValueError("worst gap needs finite balance phases and a finite threshold")
-    gaps = [value - threshold for value in balances]
+    thresholds = [float(value) for value in thresholds]
+    if not balances or not thresholds or not all(np.isfinite(balances + thresholds)):
+        raise ValueError("worst gap needs finite balance phases and finite thresholds")
+    gaps = [value - threshold for value in balances for threshold in thresholds]
     worst = max(gaps, key=abs)
     return abs(worst), worst
 
@@ -278,17 +319,33 @@ def worst_gap(balances, threshold):
 # ------------------------------------------------------------------
 
 def centre_point(header, netlist, workdir):
-    """Sign threshold and balance phase at the centre point, with the charge slope (fine ramp)."""
+    """Sign thresholds from both sides and balance phase at the centre point, with the charge slope.
+
+    The balance comes from the rising ramp alone.
+    """
     include_lines = includes(header, netlist)
     code, vtune = CENTRE
+
+    # early to late
     phases, charges, signs = run_ramp(include_lines, workdir, "balance_centre", code, vtune,
                                       FINE_START, FINE_STEP, FINE_CYCLES)
     try:
         balance, slope = balance_phase(phases, charges)
         threshold = sign_threshold(phases, signs)
+        delay = path_delay(phases, FINE_START, FINE_STEP)
     except ValueError as exc:
         raise BenchFailure(f"centre ramp: {exc}") from None
-    return {"threshold_s": threshold, "balance_s": balance, "slope_a": slope, "code": code, "vtune": vtune}
+
+    # late to early
+    phases, _, signs = run_ramp(include_lines, workdir, "balance_centre_late", code, vtune,
+                                late_start(threshold, delay), -FINE_STEP, LATE_CYCLES)
+    try:
+        threshold_late = sign_threshold(phases, signs, falling=True)
+    except ValueError as exc:
+        raise BenchFailure(f"late-to-early centre ramp: {exc}") from None
+
+    return {"threshold_s": threshold, "threshold_late_s": threshold_late, "balance_s": balance,
+            "slope_a": slope, "code": code, "vtune": vtune}
 
 
 def bench(header, netlist, workdir):
@@ -305,20 +362,28 @@ def bench(header, netlist, workdir):
                 balances[(code, vtune)] = balance_phase(phases, charges)[0]
             except ValueError as exc:
                 raise BenchFailure(f"{name}: {exc}") from None
-    gap, signed = worst_gap(balances.values(), centre["threshold_s"])
+    thresholds = (centre["threshold_s"], centre["threshold_late_s"])
+    gap, signed = worst_gap(balances.values(), thresholds)
+
     lines = [f"# balance_ps: FB phase at the pfd pins (positive late) at which the pump's net charge a "
-             f"cycle is zero with the bleed off; threshold_ps: phase at which the sign turns (schematic)"]
+             f"cycle is zero with the bleed off",
+             f"# sign at trim {CENTRE[0]}, Vtune {CENTRE[1]:.1f} V: turns 1 -> 0 at "
+             f"{centre['threshold_s'] * 1e12:+.1f} ps with FB coming from early (threshold_ps), 0 -> 1 at "
+             f"{centre['threshold_late_s'] * 1e12:+.1f} ps coming from late (threshold_late_ps); "
+             f"gap_ps is the worst distance of a balance from either"]
     for (code, vtune), value in balances.items():
         lines.append(f"#   trim {code:2d}, Vtune {vtune:.1f} V: balance {value * 1e12:+.1f} ps")
     figures = {
-        "gap_ps":          gap * 1e12,
-        "gap_signed_ps":   signed * 1e12,
-        "threshold_ps":    centre["threshold_s"] * 1e12,
-        "balance_ps":      centre["balance_s"] * 1e12,
-        "balance_min_ps":  min(balances.values()) * 1e12,
-        "balance_max_ps":  max(balances.values()) * 1e12,
-        "zero_charge_fc":  -centre["balance_s"] * centre["slope_a"] * 1e15,
-        "run_minutes":     (time.monotonic() - started) / 60.0,
+        "gap_ps":             gap * 1e12,
+        "gap_signed_ps":      signed * 1e12,
+        "threshold_ps":       centre["threshold_s"] * 1e12,
+        "threshold_late_ps":  centre["threshold_late_s"] * 1e12,
+        "sign_band_ps":       (centre["threshold_s"] - centre["threshold_late_s"]) * 1e12,
+        "balance_ps":         centre["balance_s"] * 1e12,
+        "balance_min_ps":     min(balances.values()) * 1e12,
+        "balance_max_ps":     max(balances.values()) * 1e12,
+        "zero_charge_fc":     -centre["balance_s"] * centre["slope_a"] * 1e15,
+        "run_minutes":        (time.monotonic() - started) / 60.0,
     }
     return lines, figures
 

@@ -81,20 +81,23 @@ HOLD_LINE       = "Rtn vtunes in 1meg"
 # is set to give the lf block's DC resistance at in. The switch on the C1
 # node is larger than the other two, so the model settles C1 more slowly
 # than the block does while Vtune is forced.
-PFD_STEP_S       = 10e-12
-PFD_EDGE_S       = 60e-12
-PFD_START_S      = 2e-9
-PFD_CYCLES       = 4
-PFD_SOURCE_OHM   = 200
-PFD_TRIAL_S      = 200e-12
-PUMP_UNIT_A      = 5e-6
-SIGN_RAMP_START_S = -60e-12
-SIGN_RAMP_STEP_S  = 1e-12
-SIGN_RAMP_CYCLES  = 124
-SIGN_BASE_S       = 1e-12
-SIGN_TOLERANCE_S  = 1.5e-12
-PUMP_CODE        = 16
-FORCE_TEST_A     = 10e-6
+PFD_STEP_S         = 10e-12
+PFD_EDGE_S         = 60e-12
+PFD_START_S        = 2e-9
+PFD_CYCLES         = 4
+PFD_SOURCE_OHM     = 200
+PFD_TRIAL_S        = 200e-12
+PUMP_UNIT_A        = 5e-6
+PUMP_CODE          = 16
+FORCE_TEST_A       = 10e-6
+
+# pfd_behav's sign is ramped early to late and back at 1 ps a cycle, from
+# SIGN_RAMP_MARGIN_S beyond the earlier of zero and the thresholds to as
+# far beyond the later, so the sign leaves reset and turns once each way.
+SIGN_RAMP_STEP_S   = 1e-12
+SIGN_RAMP_MARGIN_S = 20e-12
+SIGN_BASE_S        = 1e-12
+SIGN_TOLERANCE_S   = 1.5e-12
 
 # ------------------------------------------------------------------
 # Simulation slots
@@ -102,11 +105,15 @@ FORCE_TEST_A     = 10e-6
 # Two ngspice processes at once for the whole bench. The blocks that the
 # calibration draws need go first, then the pfd and force-switch runs
 # that only the behavioural runs need, then the noise budget, which
-# fills the second slot while the behavioural run holds the first.
+# fills the second slot while the balance ramps hold the first. The last
+# behavioural run asks for its slot behind the budget's runs at the trim,
+# so it takes the slot that stood idle while the third run ended (80 s in
+# a standalone run at ss with three runs).
 SIMULATIONS   = 2
 RANK_DRAWS    = 0
 RANK_RUNS     = 1
 RANK_BUDGET   = 2
+RANK_LAST     = 3
 BLOCK_THREADS = 40
 
 # ------------------------------------------------------------------
@@ -147,9 +154,11 @@ PHASE_STEP_S = -1e-9
 STEP_AT_S    = 44e-6
 
 # Channels run from enable beside the picked draw: the top word (FREQ
-# 0x1B55555, 4.100 GHz) and 0x1A66666 (3.960 GHz), where a sign read off
-# the pump's balance point failed the two-sided check at ss.
-LOCK_WORDS   = ((27, 0x55555), (26, 0x66666))
+# 0x1B55555, 4.100 GHz), 0x1A66666 (3.960 GHz), where a sign read off the
+# pump's balance point failed the two-sided check at ss, and the reset
+# word 0x1AAAAAB (4.000 GHz). New words go at the end, so each run keeps
+# its name.
+LOCK_WORDS   = ((27, 0x55555), (26, 0x66666), (26, 0xAAAAB))
 
 # lock is judged on the mean frequency over a sliding window
 LOCK_PPM      = 10.0
@@ -383,11 +392,22 @@ def model_error_pct(times_s, measured, icp, kv, n, filt, port_pole_hz=None):
     return float(100.0 * np.max(np.abs(measured - modelled)))
 
 
-def worst_bandwidth(values_hz, target_hz=BW_TARGET_HZ):
-    values = [float(v) for v in values_hz]
+def worst_source(labelled, key, score):
+    """Label and value of the record whose key scores highest, from (label, record) pairs, the first on a tie."""
+    labels, values = [], []
+    for label, entry in labelled:
+        try:
+            value = float(entry[key])
+        except (KeyError, TypeError, ValueError):
+            raise ModelFailure(f"{label} has no usable {key}") from None
+        if not np.isfinite(value):
+            raise ModelFailure(f"{label} has a non-finite {key}")
+        labels.append(label)
+        values.append(value)
     if not values:
-        raise ModelFailure("no bandwidth to choose from")
-    return max(values, key=lambda v: abs(v - target_hz))
+        raise ModelFailure(f"no {key} to choose from")
+    best = max(range(len(values)), key=lambda k: score(values[k]))
+    return labels[best], values[best]
 
 
 # ------------------------------------------------------------------
@@ -817,23 +837,35 @@ wrdata behav.txt v(upa) v(dna)
     return {"pfd_reset_s": float(treset), "pfd_both_on_s": measured}
 
 
-def behavioural_sign_threshold(folder, tclk=SIGN_BASE_S, tdata=SIGN_BASE_S):
-    """FB phase at which pfd_behav's sign turns, positive when FB is late, over a 1 ps ramp, in s.
+def sign_ramp(thresholds, margin_s=SIGN_RAMP_MARGIN_S, step_s=SIGN_RAMP_STEP_S):
+    """FB phases of the rising ramp and of the falling ramp back, spanning the thresholds and zero."""
+    values = [float(value) for value in thresholds]
+    if not values or not all(np.isfinite(values)):
+        raise ModelFailure(f"the sign ramp needs finite thresholds, got {thresholds!r}")
+    low = min(values + [0.0]) - margin_s
+    high = max(values + [0.0]) + margin_s
+    cycles = int(np.ceil((high - low) / step_s))
+    rising = low + step_s * np.arange(cycles + 1)
+    return rising, rising[-2::-1]
+
+
+def behavioural_signs(folder, phases, tclk=SIGN_BASE_S, tdata=SIGN_BASE_S, tlate=SIGN_BASE_S):
+    """pfd_behav's sign read before each next REF edge, with FB at the given phases (s, positive late).
 
     REF and FB come from a d_source table, so their edges fall at exact
     times; an adc_bridge would move them by up to one time step.
     """
-    import balance
-
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size == 0 or not np.all(np.isfinite(phases)):
+        raise ModelFailure("the sign run needs a finite list of FB phases")
     period = 1.0 / F_REF_HZ
     first = 2e-9
     changes = [(1e-9, 2, 1)]                                   # reset released
-    phases = []
-    for cycle in range(SIGN_RAMP_CYCLES):
+    for cycle, phase in enumerate(phases):
         ref_edge = first + cycle * period
-        phases.append(SIGN_RAMP_START_S + cycle * SIGN_RAMP_STEP_S)
-        for edge, column in ((ref_edge, 0), (ref_edge + phases[-1], 1)):
+        for edge, column in ((ref_edge, 0), (ref_edge + phase, 1)):
             changes += [(edge, column, 1), (edge + period / 2, column, 0)]
+
     # d_source wants rising times, so changes at one moment share a row
     state, rows = [0, 0, 0], {0.0: "0s 0s 0s"}
     for moment, column, level in sorted(changes):
@@ -842,13 +874,13 @@ def behavioural_sign_threshold(folder, tclk=SIGN_BASE_S, tdata=SIGN_BASE_S):
     rows = [f"{moment:.15e} {levels}" for moment, levels in sorted(rows.items())]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "edges.txt").write_text("\n".join(rows) + "\n")
-    reads = [first + (cycle + 1) * period - 0.5e-9 for cycle in range(SIGN_RAMP_CYCLES)]
-    stop = first + SIGN_RAMP_CYCLES * period
-    deck = f"""* behavioural sign threshold
+    reads = [first + (cycle + 1) * period - 0.5e-9 for cycle in range(phases.size)]
+    stop = first + phases.size * period
+    deck = f"""* behavioural sign over set FB phases
 .include {MODEL / 'pfd_div.cir'}
 aedges [ref fb rstn] edges
 .model edges d_source(input_file="edges.txt")
-xpfd    ref fb rstn up dn sign pfd_behav treset=200p tclk={tclk:.6g} tdata={tdata:.6g}
+xpfd    ref fb rstn up dn sign pfd_behav treset=200p tclk={tclk:.6g} tdata={tdata:.6g} tlate={tlate:.6g}
 aana    [sign] [signa] toana
 .model toana dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)
 vdummy  dummy 0 0
@@ -861,21 +893,50 @@ wrdata sign.txt v(signa)
 .end
 """
     time_s, (sign,) = run_small_deck(folder, "sign", deck, 1)
-    signs = (np.interp(reads, time_s, sign) > 0.5).astype(int)
+    return (np.interp(reads, time_s, sign) > 0.5).astype(int)
+
+
+def behavioural_sign_thresholds(folder, span, tclk=SIGN_BASE_S, tdata=SIGN_BASE_S, tlate=SIGN_BASE_S):
+    """FB phases at which pfd_behav's sign turns, positive when FB is late, in s.
+
+    One run ramps FB early to late, where the sign held at 1 turns at the
+    early-to-late threshold, and back, where the sign held at 0 turns at
+    the late-to-early one. The ramps reach past span, the thresholds
+    sought, at 1 ps a cycle. Returns (early-to-late, late-to-early).
+    """
+    import balance
+
+    rising, falling = sign_ramp(span)
+    signs = behavioural_signs(folder, np.concatenate([rising, falling]), tclk, tdata, tlate)
     try:
-        return balance.sign_threshold(np.array(phases), signs)
+        early = balance.sign_threshold(rising, signs[:rising.size])
     except ValueError as exc:
-        raise ModelFailure(f"behavioural sign ramp: {exc}") from None
+        raise ModelFailure(f"behavioural sign ramp, early to late: {exc}") from None
+    try:
+        late = balance.sign_threshold(falling, signs[rising.size:], falling=True)
+    except ValueError as exc:
+        raise ModelFailure(f"behavioural sign ramp, late to early: {exc}") from None
+    return early, late
 
 
-def sign_delays(target_s, base_s):
-    """tclk and tdata of pfd_behav that move its threshold from base_s to target_s."""
-    shift = target_s - base_s
-    return SIGN_BASE_S + max(shift, 0.0), SIGN_BASE_S + max(-shift, 0.0)
+def sign_delays(targets, bases):
+    """tclk, tdata and tlate of pfd_behav that move its thresholds from bases to targets.
+
+    Both pairs are (early-to-late, late-to-early). The clock is common, so
+    it takes the larger shift towards late and each data delay the rest.
+    """
+    try:
+        shifts = [float(target) - float(base) for target, base in zip(targets, bases, strict=True)]
+    except (TypeError, ValueError):
+        raise ModelFailure(f"sign delays need two targets and two bases, got {targets!r} and {bases!r}") from None
+    if len(shifts) != 2 or not all(np.isfinite(shifts)):
+        raise ModelFailure(f"sign delays need two finite targets and bases, got {targets!r} and {bases!r}")
+    clock = SIGN_BASE_S + max(shifts + [0.0])
+    return clock, clock - shifts[0], clock - shifts[1]
 
 
 def measure_balance(header, netlist, workdir):
-    """Sign threshold and pump balance of the pfd and cp blocks at the corner, and pfd_behav's sign delays."""
+    """Sign thresholds and pump balance of the pfd and cp blocks at the corner, and pfd_behav's sign delays."""
     import balance
 
     folder = workdir / "balance"
@@ -885,14 +946,28 @@ def measure_balance(header, netlist, workdir):
         centre = balance.centre_point(header, netlist, folder)
     except balance.BenchFailure as exc:
         raise ModelFailure(f"balance: {exc}") from None
-    threshold = centre["threshold_s"]
-    tclk, tdata = sign_delays(threshold, behavioural_sign_threshold(folder / "behav_base"))
-    placed = behavioural_sign_threshold(folder / "behav_placed", tclk, tdata)
-    if abs(placed - threshold) > SIGN_TOLERANCE_S:
-        raise ModelFailure(f"pfd_behav's sign turns at {placed * 1e12:.1f} ps where the pfd block's turns "
-                           f"at {threshold * 1e12:.1f} ps")
-    return {"sign_threshold_s": threshold, "balance_s": centre["balance_s"], "sign_clock_s": tclk,
-            "sign_data_s": tdata, "balance_point": (centre["code"], centre["vtune"])}
+    try:
+        targets = (float(centre["threshold_s"]), float(centre["threshold_late_s"]))
+        balance_s = float(centre["balance_s"])
+    except (KeyError, TypeError, ValueError) as exc:
+        raise ModelFailure(f"balance gave no usable thresholds and balance: {type(exc).__name__}: {exc}") from None
+    if not all(np.isfinite(targets + (balance_s,))):
+        raise ModelFailure(f"balance gave thresholds {targets} and balance {balance_s}, not all finite")
+    if targets[1] > targets[0]:
+        raise ModelFailure(f"the pfd block's sign turns 0 to 1 at {targets[1] * 1e12:+.1f} ps, later than it "
+                           f"turns 1 to 0 ({targets[0] * 1e12:+.1f} ps): no flop holds its sign that way")
+
+    # place both thresholds, then check them on a second run
+    bases = behavioural_sign_thresholds(folder / "behav_base", targets)
+    tclk, tdata, tlate = sign_delays(targets, bases)
+    placed = behavioural_sign_thresholds(folder / "behav_placed", targets, tclk, tdata, tlate)
+    for label, found, target in zip(("1 to 0 (early to late)", "0 to 1 (late to early)"), placed, targets):
+        if abs(found - target) > SIGN_TOLERANCE_S:
+            raise ModelFailure(f"pfd_behav's sign turns {label} at {found * 1e12:+.1f} ps where the pfd block's "
+                               f"turns at {target * 1e12:+.1f} ps")
+    return {"sign_threshold_s": targets[0], "sign_threshold_late_s": targets[1], "balance_s": balance_s,
+            "sign_clock_s": tclk, "sign_data_s": tdata, "sign_data_late_s": tlate,
+            "balance_point": (centre["code"], centre["vtune"])}
 
 
 def switch_equivalent_ohm(measured_ohm, r, r3):
@@ -955,8 +1030,8 @@ SOURCES = {"vco": "osc bench at this corner (schematic)",
            "filter": "lf block AC with the oscillator on vtune at this corner (schematic)",
            "pfd reset": "pfd block both-on time at this corner (schematic)",
            "force switch": "lf block DC resistance with force on at this corner (schematic)",
-           "balance": "pfd and cp blocks, charge and sign over a phase ramp with the bleed off, trim 18 at "
-                      "0.6 V, at this corner (schematic)"}
+           "balance": "pfd and cp blocks, charge and sign over a rising phase ramp and sign over a falling one "
+                      "with the bleed off, trim 18 at 0.6 V, at this corner (schematic)"}
 
 
 def oscillator_point(header, netlist, workdir, band, vtune):
@@ -1073,14 +1148,30 @@ def gain_at(bands):
     return kv_hz_v
 
 
-def sign_offset_periods(corner, f_vco_hz=N_TARGET * F_REF_HZ):
-    """Phase in VCO periods by which FB must lead the pump's balance point for the sign to turn."""
-    return (float(corner["balance_s"]) - float(corner["sign_threshold_s"])) * f_vco_hz
+SIGN_THRESHOLD_KEYS = {1: "sign_threshold_s", 0: "sign_threshold_late_s"}
+
+
+def sign_offset_periods(corner, held, f_vco_hz=N_TARGET * F_REF_HZ):
+    """Phase in VCO periods by which FB must lead the pump's balance point for the sign to turn.
+
+    With sign 1 held the sign turns at the early-to-late threshold, with
+    sign 0 held at the late-to-early one.
+    """
+    if held not in SIGN_THRESHOLD_KEYS or isinstance(held, bool):
+        raise ModelFailure(f"the held sign is 0 or 1, got {held!r}")
+    try:
+        offset = (float(corner["balance_s"]) - float(corner[SIGN_THRESHOLD_KEYS[held]])) * float(f_vco_hz)
+    except (TypeError, ValueError) as exc:
+        raise ModelFailure(f"garbled sign threshold or balance: {exc}") from None
+    if not np.isfinite(offset):
+        raise ModelFailure(f"sign offset with sign {held} held is not finite")
+    return offset
 
 
 def draw_plant(corner):
     plant = {**network(corner["filter"]), "icp_a": list(corner["pump"]["icp_a"]),
-             "kv_hz_v": gain_at(corner["bands"]), "sign_offset": sign_offset_periods(corner)}
+             "kv_hz_v": gain_at(corner["bands"]), "sign_offset": sign_offset_periods(corner, 1),
+             "sign_offset_late": sign_offset_periods(corner, 0)}
     if not has_load(corner["filter"]):
         plant["port_pole_hz"] = corner["port_pole_hz"]
     return plant
@@ -1263,6 +1354,7 @@ def write_deck(folder, corner, image, osdi_folder, result_file, name, preset_ban
         "mismatch": f"{pump['mismatch']:.6g}",
         "tclk": f"{_positive('sign_clock_s', corner['sign_clock_s']):.6g}",
         "tdata": f"{_positive('sign_data_s', corner['sign_data_s']):.6g}",
+        "tlate": f"{_positive('sign_data_late_s', corner['sign_data_late_s']):.6g}",
         "tzero": f"{-float(corner['balance_s']):.6g}",
         "tboth": f"{_positive('pfd_both_on_s', corner['pfd_both_on_s']):.6g}",
         "pump_table": stepped_source("icp", pump["icp_a"]) + "\n" + stepped_source("ibleed", pump["bleed_a"]),
@@ -1526,10 +1618,14 @@ def describe(corner, corner_name):
     for block, source in corner["sources"].items():
         print(f"# {block}: {source}")
     print(f"# control port pole {corner['port_pole_hz'] / 1e6:.3f} MHz")
-    print(f"# sign turns with FB {corner['sign_threshold_s'] * 1e12:+.1f} ps late and the pump's charge a cycle is zero "
-          f"with FB {corner['balance_s'] * 1e12:+.1f} ps late (bleed off, trim {corner['balance_point'][0]}, "
-          f"{corner['balance_point'][1]:g} V), so the search model reads the sign "
-          f"{sign_offset_periods(corner):+.4f} VCO periods off the balance point")
+    print(f"# sign turns 1 to 0 with FB {corner['sign_threshold_s'] * 1e12:+.1f} ps late and 0 to 1 with FB "
+          f"{corner['sign_threshold_late_s'] * 1e12:+.1f} ps late; the pump's charge a cycle is zero with FB "
+          f"{corner['balance_s'] * 1e12:+.1f} ps late (bleed off, trim {corner['balance_point'][0]}, "
+          f"{corner['balance_point'][1]:g} V)")
+    print(f"#   so the search model reads the sign {sign_offset_periods(corner, 1):+.4f} VCO periods off the balance "
+          f"point with sign 1 held and {sign_offset_periods(corner, 0):+.4f} with sign 0 held; pfd_behav takes "
+          f"tclk {corner['sign_clock_s'] * 1e12:.1f} ps, tdata {corner['sign_data_s'] * 1e12:.1f} ps and tlate "
+          f"{corner['sign_data_late_s'] * 1e12:.1f} ps")
     print(f"# pfd both-on time {corner['pfd_both_on_s'] * 1e12:.1f} ps, so treset {corner['pfd_reset_s'] * 1e12:.1f} ps; "
           f"force switch {corner['force_in_ohm']:.1f} Ohm at in, so rsw {corner['force_switch_ohm']:.1f} Ohm")
     pump = corner["pump"]
@@ -1584,13 +1680,34 @@ def describe_subset(summary, corner_name):
           f"code {summary['worst_code']}, highest peaking {summary['max_peaking_db']:.3f} dB")
 
 
+def freq_word(integer, frac):
+    """FREQ register word of a channel, as the logic holds it."""
+    return f"0x{(int(integer) << FRAC_BITS) | int(frac):07X}"
+
+
+def run_label(result):
+    return f"{result['name']} (FREQ {freq_word(result['integer'], result['frac'])})"
+
+
+def judged_sources(draws, chosen, nominal, results):
+    """(label, record) of every calibration that the bandwidth and peaking figures judge."""
+    labelled = [(f"calibration draw {k} (N {draw['n']:.6f}, dither seed {draw['dither_seed']})", draw)
+                for k, draw in enumerate(draws)]
+    labelled += [(f"search on the corner's plant at the channel of {run_label(result)}", draw)
+                 for draw, result in zip(chosen, results)]
+    labelled.append((f"search on the corner's plant at N {nominal['n']:.6f} (noise budget)", nominal))
+    labelled += [(f"linear loop of {run_label(result)} at its trim {result['trim']}", result) for result in results]
+    return labelled
+
+
 def describe_run(result, corner_name, draw):
     lock = "none" if result["lock_s"] is None else f"{result['lock_s'] * 1e6:.2f} us"
     flag = "none" if result["flag_s"] is None else (
         f"{result['flag_s'] * 1e6:.2f} us ({result['flag_error_ppm']:+.2f} ppm there, at most "
         f"{result['flag_worst_ppm']:.2f} ppm after it)")
     gap = result["trim"] - int(draw["code"])
-    print(f"# model, corner {corner_name}, behavioural run {result['name']}: N {result['integer']} + "
+    print(f"# model, corner {corner_name}, behavioural run {result['name']}: FREQ "
+          f"{freq_word(result['integer'], result['frac'])}, N {result['integer']} + "
           f"0x{result['frac']:05X}/2^20, step sign {draw['step_sign']:+d}, draw seed {draw['dither_seed']} "
           f"(LFSR seed {result['dither_seed']})")
     print(f"#   band {result['band']}, trim {result['trim']} against the model's {draw['code']} ({gap:+d}), "
@@ -1614,7 +1731,8 @@ def record(path, corner_name, corner, results, draws_used, budget=None):
                                       "port_pole_hz": corner["port_pole_hz"], "filter": corner["filter"],
                                       **{key: corner[key] for key in ("pfd_reset_s", "pfd_both_on_s",
                                                                       "force_switch_ohm", "force_in_ohm",
-                                                                      "sign_threshold_s", "balance_s")},
+                                                                      "sign_threshold_s", "sign_threshold_late_s",
+                                                                      "balance_s")},
                                       "runs": rows, **({"budget_loop": budget} if budget else {})},
                                      indent=1, default=lambda value: value.item()))
 
@@ -1691,9 +1809,10 @@ def main():
                 nominal = plant_calibrations(corner, [{"n": N_TARGET, "frac": FRAC_WORD,
                                                        "dither_seed": DRAW_SEED}])[0]
                 trim = int(nominal["code"])
-                runs = [pool.submit(slots.run, RANK_DRAWS, timed, times, f"run{k}", run_channel, corner, workdir,
+                ranks = [RANK_DRAWS] * (len(channels) - 1) + [RANK_LAST]
+                runs = [pool.submit(slots.run, rank, timed, times, f"run{k}", run_channel, corner, workdir,
                                     f"run{k}", *channel)
-                        for k, channel in enumerate(channels)]
+                        for k, (rank, channel) in enumerate(zip(ranks, channels))]
                 loop = budget_loop(corner, band, vtune, trim)
                 noise = pool.submit(finish_noise_budget, noise_corner, lock_runs, loop,
                                     corner["pump"]["mismatch_updn"])
@@ -1716,11 +1835,15 @@ def main():
     print("# bw_mhz and peaking_db: worst of the calibration draws, the search on the corner's own plant "
           "and the behavioural runs' linear loop at their calibrated codes (model fitted to schematic blocks "
           "at this corner)")
-    judged = draws + chosen + [nominal] + results
-    print(f"bw_mhz = {worst_bandwidth([r['bw_hz'] for r in judged]) / 1e6:.4f}")
-    print(f"peaking_db = {max(r['peaking_db'] for r in judged):.3f}")
+    judged = judged_sources(draws, chosen, nominal, results)
+    source, value = worst_source(judged, "bw_hz", lambda hz: abs(hz - BW_TARGET_HZ))
+    print(f"# bw_mhz from the {source}")
+    print(f"bw_mhz = {value / 1e6:.4f}")
+    source, value = worst_source(judged, "peaking_db", lambda db: db)
+    print(f"# peaking_db from the {source}")
+    print(f"peaking_db = {value:.3f}")
     print("# channel_worst_pct: bandwidth error of the fixed channel subset's worst calibration, in percent "
-          "of 1.5 MHz (model)")
+          f"of 1.5 MHz (model), at N {subset_summary['worst_n']:.6f}")
     print(f"channel_worst_pct = {subset_summary['worst_error_pct']:.2f}")
     print("# jitter_ps is the noise budget's estimate from device .noise and simulated "
           "sensitivities at this corner, not from the behavioural runs")
@@ -1737,25 +1860,30 @@ def main():
           f"{jitter['icp_run_a'] * 1e6:.1f} uA")
     print(f"jitter_ps = {jitter['jitter_ps']:.4f}")
     print("# lock_us: enable to 10 ppm, worst of the behavioural runs with band search and calibration (model)")
-    locks = [result["lock_s"] for result in results]
-    failed = any(lock is None for lock in locks)
+    unlocked = [result for result in results if result["lock_s"] is None]
     # A loop that never locks is a result, not a failed simulation: lock_us is left out, so
     # row lock_time reads it as not measured, and the other figures still stand.
-    if failed:
-        print(f"# no lock_us: a run did not hold {LOCK_PPM:g} ppm for {LOCK_HOLD_S * 1e6:g} us "
-              f"before the phase step at {STEP_AT_S * 1e6:g} us")
+    if unlocked:
+        print(f"# no lock_us: {', '.join(run_label(result) for result in unlocked)} did not hold {LOCK_PPM:g} ppm "
+              f"for {LOCK_HOLD_S * 1e6:g} us before the phase step at {STEP_AT_S * 1e6:g} us")
     else:
-        print(f"lock_us = {max(locks) * 1e6:.3f}")
+        source, value = worst_source([(run_label(r), r) for r in results], "lock_s", lambda seconds: seconds)
+        print(f"# lock_us from {source}")
+        print(f"lock_us = {value * 1e6:.3f}")
     print("# flag_error_ppm: frequency error on the window of lock_us at the lock flag's rise, signed, from the "
           "run with the largest; flag_worst_ppm: largest from the rise to the phase step (model)")
-    flags = [result for result in results if result["flag_s"] is not None]
-    if len(flags) < len(results):
-        print(f"# no flag figures: {len(results) - len(flags)} run(s) never raised the lock flag "
-              f"before the phase step at {STEP_AT_S * 1e6:g} us")
+    unflagged = [result for result in results if result["flag_s"] is None]
+    if unflagged:
+        print(f"# no flag figures: {', '.join(run_label(result) for result in unflagged)} never raised the lock "
+              f"flag before the phase step at {STEP_AT_S * 1e6:g} us")
     else:
-        print(f"flag_us = {max(result['flag_s'] for result in flags) * 1e6:.3f}")
-        print(f"flag_error_ppm = {max((r['flag_error_ppm'] for r in flags), key=abs):.3f}")
-        print(f"flag_worst_ppm = {max(r['flag_worst_ppm'] for r in flags):.3f}")
+        labelled = [(run_label(result), result) for result in results]
+        for name, key, scale, score in (("flag_us",        "flag_s",         1e6, lambda value: value),
+                                        ("flag_error_ppm", "flag_error_ppm", 1.0, abs),
+                                        ("flag_worst_ppm", "flag_worst_ppm", 1.0, lambda value: value)):
+            source, value = worst_source(labelled, key, score)
+            print(f"# {name} from {source}")
+            print(f"{name} = {value * scale:.3f}")
     print("# wall time (s): " + ", ".join(f"{label} {seconds:.0f}" for label, seconds in times.items()))
     print(f"# bench run time {time.monotonic() - began:.0f} s")
     return 0

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pfd.sch  tri-state phase detector with sign flip-flop} -400 -420 0 0 0.5 0.5 {}
+T {pfd.sch  tri-state phase detector with sign arbiter} -400 -420 0 0 0.5 0.5 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=ref}
@@ -100,29 +100,39 @@ C {lab_pin.sym} 400 1000 0 0 {name=l43 sig_type=std_logic lab=gdn}
 C {lab_pin.sym} 440 1030 0 1 {name=l43c sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 1000 0 1 {name=l43d sig_type=std_logic lab=vss}
 T {phase error sign} -100 1080 0 0 0.35 0.35 {}
-T {qup clocks qdn into the sign flip-flop, so both carry the same clock-to-Q delay. One buffer on the} -100 1110 0 0 0.25 0.25 {}
-T {clock against the set-up time puts the decision 7 to 18 ps before zero phase, within 9 ps of the} -100 1132 0 0 0.25 0.25 {}
-T {pump's balance point with the bleed off (bench balance). sign is steady at the next REF edge, where} -100 1154 0 0 0.25 0.25 {}
-T {the logic samples it. qdn stays high until the reset, which gives the hold margin.} -100 1176 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 0 1180 0 0 {name=Xsclk1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 40 1180 0 1 {name=l44 sig_type=std_logic lab=sclk}
-C {lab_pin.sym} -40 1180 0 0 {name=l45 sig_type=std_logic lab=qup}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 840 1180 0 0 {name=Xff_sign VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 930 1160 0 1 {name=l48 sig_type=std_logic lab=sign}
-C {lab_pin.sym} 930 1180 0 1 {name=l49 sig_type=std_logic lab=signb}
-C {lab_pin.sym} 750 1160 0 0 {name=l50 sig_type=std_logic lab=sclk}
-C {lab_pin.sym} 750 1180 0 0 {name=l51 sig_type=std_logic lab=qdn}
-C {lab_pin.sym} 750 1200 0 0 {name=l52 sig_type=std_logic lab=rstn}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 1260 1180 0 0 {name=Xdclk1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1300 1180 0 1 {name=l53 sig_type=std_logic lab=dclk}
-C {lab_pin.sym} 1220 1180 0 0 {name=l54 sig_type=std_logic lab=qdn}
-T {mirror of the sign path, loads qup and qdn alike} 1200 1230 0 0 0.18 0.18 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2100 1180 0 0 {name=Xff_dummy VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2190 1160 0 1 {name=l57 sig_type=std_logic lab=dummy}
-C {lab_pin.sym} 2190 1180 0 1 {name=l58 sig_type=std_logic lab=dummyb}
-C {lab_pin.sym} 2010 1160 0 0 {name=l59 sig_type=std_logic lab=dclk}
-C {lab_pin.sym} 2010 1180 0 0 {name=l60 sig_type=std_logic lab=qup}
-C {lab_pin.sym} 2010 1200 0 0 {name=l61 sig_type=std_logic lab=rstn}
+T {A NAND arbiter decides each cycle whether the UP or the DN switch drive rose first. It starts every} -100 1110 0 0 0.25 0.25 {}
+T {cycle with both outputs high, so the sign carries no memory of the last cycle. A latch holds the} -100 1132 0 0 0.25 0.25 {}
+T {decision and the sign flip-flop retimes it as the reset ends. gup against dn follows the drive} -100 1154 0 0 0.25 0.25 {}
+T {chain's skew over the corners, and the resistor on gup moves the decision onto the pump's balance.} -100 1176 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 1240 0 0 {name=Rarb w=0.5u l=6.5u m=1 b=0 model=rppd body=vss spiceprefix=X}
+C {lab_pin.sym} 0 1210 0 0 {name=l44 sig_type=std_logic lab=gup}
+C {lab_pin.sym} 0 1270 0 0 {name=l45 sig_type=std_logic lab=gup_r}
+T {3.4 kOhm, about 20 ps at tt} -60 1290 0 0 0.18 0.18 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 420 1240 0 0 {name=Xarb_a VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 480 1240 0 1 {name=l46 sig_type=std_logic lab=arb_a}
+C {lab_pin.sym} 360 1220 0 0 {name=l47 sig_type=std_logic lab=gup_r}
+C {lab_pin.sym} 360 1260 0 0 {name=l48 sig_type=std_logic lab=arb_b}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 840 1240 0 0 {name=Xarb_b VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 900 1240 0 1 {name=l49 sig_type=std_logic lab=arb_b}
+C {lab_pin.sym} 780 1220 0 0 {name=l50 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 780 1260 0 0 {name=l51 sig_type=std_logic lab=arb_a}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1260 1240 0 0 {name=Xhold_s VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1320 1240 0 1 {name=l52 sig_type=std_logic lab=held}
+C {lab_pin.sym} 1200 1220 0 0 {name=l53 sig_type=std_logic lab=arb_b}
+C {lab_pin.sym} 1200 1260 0 0 {name=l54 sig_type=std_logic lab=heldb}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1680 1240 0 0 {name=Xhold_r VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1740 1240 0 1 {name=l55 sig_type=std_logic lab=heldb}
+C {lab_pin.sym} 1620 1220 0 0 {name=l56 sig_type=std_logic lab=arb_a}
+C {lab_pin.sym} 1620 1260 0 0 {name=l57 sig_type=std_logic lab=held}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 2100 1240 0 0 {name=Xsclk1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2060 1240 0 0 {name=l58 sig_type=std_logic lab=bothb}
+C {lab_pin.sym} 2140 1240 0 1 {name=l59 sig_type=std_logic lab=sclk}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2520 1240 0 0 {name=Xff_sign VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2610 1220 0 1 {name=l60 sig_type=std_logic lab=sign}
+C {lab_pin.sym} 2610 1240 0 1 {name=l61 sig_type=std_logic lab=signb}
+C {lab_pin.sym} 2430 1220 0 0 {name=l102 sig_type=std_logic lab=sclk}
+C {lab_pin.sym} 2430 1240 0 0 {name=l103 sig_type=std_logic lab=held}
+C {lab_pin.sym} 2430 1260 0 0 {name=l104 sig_type=std_logic lab=rstn}
 T {wire loads} -100 1340 0 0 0.35 0.35 {}
 C {capa.sym} 0 1440 0 0 {name=Ccw_one value=1.6f m=1}
 C {lab_pin.sym} 0 1410 0 0 {name=l62 sig_type=std_logic lab=one}
@@ -166,15 +176,21 @@ C {lab_pin.sym} 0 1990 0 0 {name=l87 sig_type=std_logic lab=vss}
 C {capa.sym} 840 1960 0 0 {name=Ccw_sclk value=1.3f m=1}
 C {lab_pin.sym} 840 1930 0 0 {name=l90 sig_type=std_logic lab=sclk}
 C {lab_pin.sym} 840 1990 0 0 {name=l91 sig_type=std_logic lab=vss}
-C {capa.sym} 1680 1960 0 0 {name=Ccw_dclk value=1.3f m=1}
-C {lab_pin.sym} 1680 1930 0 0 {name=l94 sig_type=std_logic lab=dclk}
-C {lab_pin.sym} 1680 1990 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {capa.sym} 2100 1960 0 0 {name=Ccw_signb value=1f m=1}
 C {lab_pin.sym} 2100 1930 0 0 {name=l96 sig_type=std_logic lab=signb}
 C {lab_pin.sym} 2100 1990 0 0 {name=l97 sig_type=std_logic lab=vss}
-C {capa.sym} 0 2220 0 0 {name=Ccw_dummy value=1f m=1}
-C {lab_pin.sym} 0 2190 0 0 {name=l98 sig_type=std_logic lab=dummy}
-C {lab_pin.sym} 0 2250 0 0 {name=l99 sig_type=std_logic lab=vss}
-C {capa.sym} 420 2220 0 0 {name=Ccw_dummyb value=1f m=1}
-C {lab_pin.sym} 420 2190 0 0 {name=l100 sig_type=std_logic lab=dummyb}
-C {lab_pin.sym} 420 2250 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {capa.sym} 0 2480 0 0 {name=Ccw_gup_r value=1f m=1}
+C {lab_pin.sym} 0 2450 0 0 {name=l110 sig_type=std_logic lab=gup_r}
+C {lab_pin.sym} 0 2510 0 0 {name=l111 sig_type=std_logic lab=vss}
+C {capa.sym} 420 2480 0 0 {name=Ccw_arb_a value=1f m=1}
+C {lab_pin.sym} 420 2450 0 0 {name=l113 sig_type=std_logic lab=arb_a}
+C {lab_pin.sym} 420 2510 0 0 {name=l114 sig_type=std_logic lab=vss}
+C {capa.sym} 840 2480 0 0 {name=Ccw_arb_b value=1f m=1}
+C {lab_pin.sym} 840 2450 0 0 {name=l116 sig_type=std_logic lab=arb_b}
+C {lab_pin.sym} 840 2510 0 0 {name=l117 sig_type=std_logic lab=vss}
+C {capa.sym} 1260 2480 0 0 {name=Ccw_held value=1f m=1}
+C {lab_pin.sym} 1260 2450 0 0 {name=l119 sig_type=std_logic lab=held}
+C {lab_pin.sym} 1260 2510 0 0 {name=l120 sig_type=std_logic lab=vss}
+C {capa.sym} 1680 2480 0 0 {name=Ccw_heldb value=1f m=1}
+C {lab_pin.sym} 1680 2450 0 0 {name=l122 sig_type=std_logic lab=heldb}
+C {lab_pin.sym} 1680 2510 0 0 {name=l123 sig_type=std_logic lab=vss}

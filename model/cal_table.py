@@ -760,12 +760,38 @@ class BwCalModel:
         self.done = True
 
 
+def sign_reader(sign_offset, sign_offset_late=None):
+    """The pfd's sign flop as the search model reads it, one read a REF cycle.
+
+    Offsets are phase errors in VCO periods from the pump's balance point,
+    positive when FB leads. A held 1 stays 1 while the error lies above
+    sign_offset (the early-to-late threshold); a held 0 turns to 1 once it
+    lies above sign_offset_late (the late-to-early threshold, sign_offset
+    when not given). The flop leaves reset at 0.
+    """
+    turn_down = np.asarray(sign_offset, dtype=float)
+    turn_up = turn_down if sign_offset_late is None else np.asarray(sign_offset_late, dtype=float)
+    if not (np.all(np.isfinite(turn_down)) and np.all(np.isfinite(turn_up))):
+        raise ValueError("sign offsets must be finite")
+    held = np.zeros(np.broadcast(turn_down, turn_up).shape, dtype=np.int64)
+
+    def read(error):
+        nonlocal held
+        held = np.where(held == 1, error > turn_down, error > turn_up).astype(np.int64)
+        return held
+
+    return read
+
+
 def simulate_batch(loops, gains, words, seeds, table=None, tzc=None, settle_cycles=SETTLE_CYCLES,
-                   record=False, sign_offset=0.0):
+                   record=False, sign_offset=0.0, sign_offset_late=None):
     """Run bw_cal's search on many loops with MASH 2-1 noise, one lane per draw.
 
-    sign_offset is the phase error in VCO periods at which the sign flips,
-    measured from the pump's balance point (positive when FB must lead).
+    sign_offset and sign_offset_late place the sign flop's two thresholds
+    (sign_reader); each is one value or one a lane. The flop is read every
+    REF cycle from the start of the settling cycles, as the pfd's flop is
+    clocked by every REF edge, so it enters the search with the sign that
+    the settling left in it.
 
     gains multiply Kv of each loop, so at code 16 they multiply Icp*Kv*R/N.
     words are the 20-bit fractions and seeds the dither seeds. Returns the
@@ -787,7 +813,9 @@ def simulate_batch(loops, gains, words, seeds, table=None, tzc=None, settle_cycl
     def error_word():
         return np.rint(quantisation / (1 << (FRAC_BITS - ERR_BITS))).astype(np.int64)
 
+    read_sign = sign_reader(sign_offset, sign_offset_late)
     for _ in range(settle_cycles):
+        read_sign(plant.phase_error())
         y = mash.next(words)
         quantisation += (y << FRAC_BITS) - words
         plant.cycle(y - mean, model.code)
@@ -797,7 +825,7 @@ def simulate_batch(loops, gains, words, seeds, table=None, tzc=None, settle_cycl
     # register. The logic reads the resulting sign one cycle later.
     held_step = plant_step = np.zeros(len(words), dtype=np.int64)
     plant_code = model.code
-    sign = (plant.phase_error() > sign_offset).astype(np.int64)
+    sign = read_sign(plant.phase_error())
     mash_err = error_word()
     cycles = 0
     while not model.done and cycles < CYCLE_LIMIT:
@@ -812,7 +840,7 @@ def simulate_batch(loops, gains, words, seeds, table=None, tzc=None, settle_cycl
         if record:
             vtune.append(plant.vtune().copy())
             trace.append((step, code, sign, mash_err))
-        sign = (plant.phase_error() > sign_offset).astype(np.int64)
+        sign = read_sign(plant.phase_error())
         mash_err = error_word()
         plant_step, held_step, plant_code = held_step, step, code
     if not model.done:
@@ -988,6 +1016,19 @@ def plant_gain(plant, n, design=None):
     return loop.icp * loop.kv * loop.r / (design.icp * design.kv * design.r)
 
 
+def plant_sign_offsets(plant):
+    """The plant's sign offsets with sign 1 and with sign 0 held, both 0 for a plant that carries neither."""
+    given = [key in plant for key in ("sign_offset", "sign_offset_late")]
+    if not any(given):
+        return 0.0, 0.0
+    if not all(given):
+        raise KeyError("plant carries one sign offset; it needs sign_offset and sign_offset_late")
+    offsets = (float(plant["sign_offset"]), float(plant["sign_offset_late"]))
+    if not all(math.isfinite(value) for value in offsets):
+        raise ValueError(f"plant sign offsets must be finite, got {offsets!r}")
+    return offsets
+
+
 def batch_draws(plants, channels, ideal=True):
     """The search model on many channels at once.
 
@@ -1002,9 +1043,10 @@ def batch_draws(plants, channels, ideal=True):
     loops = [_plant_loop(plants[label], integer + word / (1 << FRAC_BITS))
              for label, integer, word, _, _ in channels]
     tzc, table = design_table()
-    offsets = np.array([float(plants[label].get("sign_offset", 0.0)) for label, *_ in channels])
+    offsets = np.array([plant_sign_offsets(plants[label]) for label, *_ in channels]).reshape(-1, 2)
     run = simulate_batch(loops, [channel[4] for channel in channels], [channel[2] for channel in channels],
-                         [channel[3] for channel in channels], table=table, tzc=tzc, sign_offset=offsets)
+                         [channel[3] for channel in channels], table=table, tzc=tzc, sign_offset=offsets[:, 0],
+                         sign_offset_late=offsets[:, 1])
     draws = []
     for k, (label, integer, word, dither_seed, gain) in enumerate(channels):
         loop = loops[k]

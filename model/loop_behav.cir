@@ -62,6 +62,7 @@ rbleed ibleed 0 1g
 * the phase in cycles agree.
 xdiv  fmhz p0 p1 p2 p3 fb fb_divider
 xpfd  ref fb pfdrstn up dn sign pfd_behav treset=${treset} tclk=${tclk} tdata=${tdata}
++     tlate=${tlate}
 xcp   upa dna icp ibleed cpena bleeda in cp_behav mismatch=${mismatch} tzero=${tzero} tboth=${tboth}
 nlf   in vtune varactor forcea vmid filter
 nvco  varactor b0a b1a b2a fmhz phase oscillator

@@ -6,18 +6,26 @@
 * UP and DN are D flip-flops with D tied high. Their AND resets both
 * after treset, which stands for the reset path of the transistor PFD.
 * sign samples DN on the REF edge, so it is 1 when FB leads REF. tclk
-* delays that edge and tdata delays DN, which places the sign's threshold
-* where the transistor PFD has it.
-.subckt pfd_behav ref fb rstn up dn sign treset=200p tclk=1p tdata=1p
+* delays that edge and DN reaches the flop through tdata while sign holds
+* 1 and through tlate while it holds 0, which places the two thresholds
+* of the transistor PFD's sign: early-to-late and the earlier late-to-early.
+* Only the data delay follows the held sign, because a clock delay chosen
+* by it would clock the flop a second time when sign turns.
+.subckt pfd_behav ref fb rstn up dn sign treset=200p tclk=1p tdata=1p tlate=1p
 apfd_one one pfd_high
 aup one ref NULL reset up upb pfd_flop
 adn one fb NULL reset dn dnb pfd_flop
 aboth [up dn] both pfd_reset
 arstb rstn rst pfd_inv
 aany [both rst] reset pfd_or
+
+* sign
 asclk ref sref pfd_sclk
 asdat dn sdn pfd_sdat
-asign sdn sref NULL rst sign signb pfd_flop
+aslat dn sdl pfd_slat
+apick [sdl sdn sign] spick pfd_pick
+asign spick sref NULL rst sign signb pfd_flop
+
 .model pfd_high  d_pullup(load=0)
 .model pfd_flop  d_dff(clk_delay=5p set_delay=5p reset_delay=5p ic=0
 + rise_delay=1p fall_delay=1p data_load=0 clk_load=0 set_load=0 reset_load=0)
@@ -26,6 +34,9 @@ asign sdn sref NULL rst sign signb pfd_flop
 .model pfd_or    d_or(rise_delay=1p fall_delay=1p input_load=0)
 .model pfd_sclk  d_buffer(rise_delay={tclk} fall_delay={tclk} input_load=0)
 .model pfd_sdat  d_buffer(rise_delay={tdata} fall_delay={tdata} input_load=0)
+.model pfd_slat  d_buffer(rise_delay={tlate} fall_delay={tlate} input_load=0)
+* sdl with sign 0, sdn with sign 1 (first input is the low bit)
+.model pfd_pick  d_lut(table_values="01010011" rise_delay=1p fall_delay=1p input_load=0)
 .ends pfd_behav
 
 * ------------------------------------------------------------------ divider 16 + P

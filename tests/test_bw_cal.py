@@ -492,6 +492,85 @@ def test_sign_offset_moves_the_code_further_with_half_the_step(loop, monkeypatch
 
 
 # ----------------------------------------------------------------------
+# Sign held by the flop
+# ----------------------------------------------------------------------
+# Early-to-late offset -0.1, late-to-early +0.2 VCO periods: inside the
+# band the sign keeps what it held, and it leaves reset at 0.
+HELD_ERRORS = (0.0, 0.3, 0.0, -0.2, 0.1, 0.25, -0.05, -0.15)
+HELD_SIGNS  = (0, 1, 1, 0, 0, 1, 1, 0)
+
+
+def read_all(reader, errors):
+    return [reader(np.asarray(error)).tolist() for error in errors]
+
+
+def test_sign_reader_keeps_the_held_sign_inside_the_band():
+    assert read_all(cal_table.sign_reader(-0.1, 0.2), HELD_ERRORS) == list(HELD_SIGNS)
+    # swapped offsets read otherwise
+    assert read_all(cal_table.sign_reader(0.2, -0.1), HELD_ERRORS) != list(HELD_SIGNS)
+    # one offset is a sign without memory
+    assert read_all(cal_table.sign_reader(0.05), HELD_ERRORS) == [int(error > 0.05) for error in HELD_ERRORS]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sign_reader_keeps_each_lane_to_its_offsets(order):
+    down, up = np.array([-0.1, 0.05])[::order], np.array([0.2, 0.05])[::order]
+    reader = cal_table.sign_reader(down, up)
+    lanes = np.array(read_all(reader, [np.full(2, error) for error in HELD_ERRORS])).T.tolist()
+    expected = [list(HELD_SIGNS), [int(error > 0.05) for error in HELD_ERRORS]][::order]
+    assert lanes == expected
+
+
+def test_sign_reader_rejects_non_finite_offsets():
+    with pytest.raises(ValueError):
+        cal_table.sign_reader(float("nan"))
+    with pytest.raises(ValueError):
+        cal_table.sign_reader(0.0, [0.1, float("inf")])
+
+
+def test_equal_offsets_read_as_one(loop):
+    words = [0x66666, 0xAAAAB, 0x55555, 552904]
+    loops = [loop] * len(words)
+    gains = [0.7, 1.0, 1.3, 1.7]
+    seeds = [3, 5, 7, 11]
+    one = cal_table.simulate_batch(loops, gains, words, seeds, sign_offset=0.03)
+    both = cal_table.simulate_batch(loops, gains, words, seeds, sign_offset=0.03, sign_offset_late=0.03)
+    assert one["code"].tolist() == both["code"].tolist()
+    assert np.array_equal(one["scores"], both["scores"])
+
+
+def test_plant_sign_offsets_need_both_or_neither(loop):
+    assert cal_table.plant_sign_offsets(nominal_plant(loop)) == (0.0, 0.0)
+    assert cal_table.plant_sign_offsets(nominal_plant(loop, sign_offset=-0.07, sign_offset_late=0.06)) == (-0.07, 0.06)
+    with pytest.raises(KeyError):
+        cal_table.plant_sign_offsets(nominal_plant(loop, sign_offset=-0.07))
+    with pytest.raises(KeyError):
+        cal_table.plant_sign_offsets(nominal_plant(loop, sign_offset_late=0.06))
+    with pytest.raises(ValueError):
+        cal_table.plant_sign_offsets(nominal_plant(loop, sign_offset=-0.07, sign_offset_late="late"))
+    with pytest.raises(ValueError):
+        cal_table.plant_sign_offsets(nominal_plant(loop, sign_offset=float("nan"), sign_offset_late=0.06))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_draws_carry_each_plant_offsets_by_held_sign(loop, monkeypatch, order):
+    passed = {}
+    simulate = cal_table.simulate_batch
+
+    def recorded(*args, **kwargs):
+        passed.update(kwargs)
+        return simulate(*args, **kwargs)
+
+    monkeypatch.setattr(cal_table, "simulate_batch", recorded)
+    plants = {"plain": nominal_plant(loop),
+              "band": nominal_plant(loop, sign_offset=-0.067, sign_offset_late=0.067)}
+    channels = [("plain", 26, 0xAAAAB, 2024, 1.0), ("band", 26, 0x66666, 2024, 1.0)][::order]
+    cal_table.batch_draws(plants, channels, ideal=False)
+    assert passed["sign_offset"].tolist() == [0.0, -0.067][::order]
+    assert passed["sign_offset_late"].tolist() == [0.0, 0.067][::order]
+
+
+# ----------------------------------------------------------------------
 # Calibration draws
 # ----------------------------------------------------------------------
 def nominal_plant(loop, **changes):

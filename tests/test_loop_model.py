@@ -209,11 +209,31 @@ def test_pump_table_rejects_missing_and_garbled():
         model.pump_current({"iu": 5e-6, "base": 16, "gain4": 2}, 3)
 
 
-def test_worst_bandwidth_in_both_orders():
-    assert model.worst_bandwidth([1.40e6, 1.55e6]) == 1.40e6
-    assert model.worst_bandwidth([1.55e6, 1.40e6]) == 1.40e6
-    assert model.worst_bandwidth([1.62e6, 1.45e6]) == 1.62e6
-    assert model.worst_bandwidth([1.45e6, 1.62e6]) == 1.62e6
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_source_names_its_record_in_both_orders(order):
+    labelled = [("run0", {"bw_hz": 1.40e6, "lock_s": 37.1e-6}), ("run3", {"bw_hz": 1.24e6, "lock_s": 41.0e-6}),
+                ("run1", {"bw_hz": 1.60e6, "lock_s": 36.9e-6})][::order]
+    assert model.worst_source(labelled, "bw_hz", lambda hz: abs(hz - model.BW_TARGET_HZ)) == ("run3", 1.24e6)
+    # above and below the target, the one further off
+    pair = [("high", {"bw_hz": 1.62e6}), ("low", {"bw_hz": 1.45e6})][::order]
+    assert model.worst_source(pair, "bw_hz", lambda hz: abs(hz - model.BW_TARGET_HZ)) == ("high", 1.62e6)
+    pair = [("high", {"bw_hz": 1.55e6}), ("low", {"bw_hz": 1.40e6})][::order]
+    assert model.worst_source(pair, "bw_hz", lambda hz: abs(hz - model.BW_TARGET_HZ)) == ("low", 1.40e6)
+    assert model.worst_source(labelled, "lock_s", lambda seconds: seconds) == ("run3", 41.0e-6)
+    assert model.worst_source(labelled, "lock_s", lambda seconds: -seconds) == ("run1", 36.9e-6)
+
+
+def test_worst_source_rejects_missing_and_garbled():
+    for labelled in ([], [("run0", {})], [("run0", {"bw_hz": None})], [("run0", {"bw_hz": "fast"})],
+                     [("run0", {"bw_hz": 1.5e6}), ("run1", {"bw_hz": float("nan")})]):
+        with pytest.raises(model.ModelFailure):
+            model.worst_source(labelled, "bw_hz", abs)
+
+
+def test_freq_words_of_the_lock_channels():
+    assert [model.freq_word(*word) for word in model.LOCK_WORDS] == ["0x1B55555", "0x1A66666", "0x1AAAAAB"]
+    # the reset word is the bench's nominal channel
+    assert model.LOCK_WORDS[-1] == (model.INTEGER_PART, model.FRAC_WORD)
 
 
 # ------------------------------------------------------------------
@@ -674,7 +694,7 @@ def fake_corner():
     pump = {"icp_a": [5e-6 * (16 + (code & 15)) * (1 + (code >> 4)) for code in range(32)]}
     filt = {"r": 3.9e3, "c1": 220e-12, "c2": 5e-12, "r3": 3e3, "c3": 2e-12, "rl": 4.08e3, "cl": 1.57e-12}
     return {"bands": bands, "pump": pump, "filter": filt, "port_pole_hz": 24.8e6, "balance_s": 0.0,
-            "sign_threshold_s": 0.0}
+            "sign_threshold_s": 0.0, "sign_threshold_late_s": 0.0}
 
 
 def test_plant_calibrations_keep_the_channel_at_gain_one():
@@ -920,6 +940,13 @@ def test_slots_start_lowest_rank_first(ranks):
     assert most == 1
 
 
+@pytest.mark.parametrize("ranks", [(model.RANK_LAST, model.RANK_BUDGET, model.RANK_DRAWS),
+                                   (model.RANK_BUDGET, model.RANK_LAST, model.RANK_DRAWS)])
+def test_last_run_waits_behind_the_budget(ranks):
+    started, _ = crowd(model.Slots(1), ranks)
+    assert started == [model.RANK_DRAWS, model.RANK_BUDGET, model.RANK_LAST]
+
+
 def test_slots_keep_to_their_count():
     _, most = crowd(model.Slots(2), (0, 0, 0, 0, 1, 1))
     assert most == 2
@@ -1053,31 +1080,129 @@ def test_budget_loop_is_the_linear_loop():
 # Sign threshold and charge at zero phase
 # ------------------------------------------------------------------
 
-def test_sign_delays_move_the_threshold_either_way():
-    clock, data = model.sign_delays(20e-12, -5e-12)
-    assert clock - data == pytest.approx(25e-12) and data == model.SIGN_BASE_S
-    clock, data = model.sign_delays(-30e-12, -5e-12)
-    assert data - clock == pytest.approx(25e-12) and clock == model.SIGN_BASE_S
+def test_sign_delays_move_both_thresholds_either_way():
+    clock, data, late = model.sign_delays((20e-12, -40e-12), (-5e-12, -5e-12))
+    assert (clock, data, late) == pytest.approx((26e-12, 1e-12, 61e-12))
+    clock, data, late = model.sign_delays((-30e-12, -50e-12), (-5e-12, -6e-12))
+    assert (clock, data, late) == pytest.approx((1e-12, 26e-12, 45e-12))
+    # a late-to-early threshold later than the base takes the clock
+    clock, data, late = model.sign_delays((-10e-12, 4e-12), (-5e-12, -5e-12))
+    assert (clock, data, late) == pytest.approx((10e-12, 15e-12, 1e-12))
 
 
-@pytest.mark.parametrize("target", [-25e-12, 0.0, 18e-12])
-def test_behavioural_sign_turns_where_placed(tmp_path, target):
+@pytest.mark.parametrize("targets, bases", [((-20e-12,), (-5e-12,)), ((-20e-12, -50e-12), (-5e-12,)),
+                                            ((-20e-12, None), (-5e-12, -5e-12)),
+                                            ((-20e-12, float("nan")), (-5e-12, -5e-12)), (None, (-5e-12, -5e-12))])
+def test_sign_delays_reject_missing_and_garbled(targets, bases):
+    with pytest.raises(model.ModelFailure):
+        model.sign_delays(targets, bases)
+
+
+def test_sign_ramp_reaches_past_both_thresholds():
+    rising, falling = model.sign_ramp((-23.3e-12, -56.7e-12))
+    assert rising[0] == pytest.approx(-76.7e-12) and rising[-1] >= 20e-12 - 1e-15
+    assert np.allclose(np.diff(rising), model.SIGN_RAMP_STEP_S)
+    assert falling[0] == pytest.approx(rising[-2]) and falling[-1] == pytest.approx(rising[0])
+    with pytest.raises(model.ModelFailure):
+        model.sign_ramp(())
+    with pytest.raises(model.ModelFailure):
+        model.sign_ramp((-20e-12, float("inf")))
+
+
+def test_behavioural_sign_holds_its_last_value_inside_the_band(tmp_path):
+    # thresholds about 20 and 50 ps early of the equal-delay base: inside the
+    # band the sign keeps what it held, coming from early or from late
     require("ngspice")
-    base = model.behavioural_sign_threshold(tmp_path / "base")
-    clock, data = model.sign_delays(target, base)
-    placed = model.behavioural_sign_threshold(tmp_path / "placed", clock, data)
-    assert placed == pytest.approx(target, abs=model.SIGN_TOLERANCE_S)
+    base, _ = model.behavioural_sign_thresholds(tmp_path / "base", (0.0,))
+    phases = [-80e-12, -40e-12, -40e-12, 0.0, -40e-12, -40e-12, -80e-12]
+    expected = [1, 1, 1, 0, 0, 0, 1]
+    signs = model.behavioural_signs(tmp_path / "band", [base + phase for phase in phases], 1e-12, 21e-12, 51e-12)
+    assert list(signs) == expected
+    # with the data delays swapped the held sign picks the wrong threshold
+    swapped = model.behavioural_signs(tmp_path / "swapped", [base + phase for phase in phases], 1e-12, 51e-12, 21e-12)
+    assert list(swapped) != expected
 
 
-def test_sign_offset_of_the_draws():
-    corner = dict(fake_corner(), balance_s=-20e-12, sign_threshold_s=5e-12)
-    # the sign turns 25 ps after the balance point, so FB must lag it: negative offset
-    assert model.sign_offset_periods(corner, 4e9) == pytest.approx(-0.1)
-    assert model.draw_plant(corner)["sign_offset"] == pytest.approx(-25e-12 * model.N_TARGET * model.F_REF_HZ)
-    unmeasured = fake_corner()
-    del unmeasured["balance_s"]
+def test_behavioural_sign_thresholds_follow_the_delays(tmp_path):
+    require("ngspice")
+    base = model.behavioural_sign_thresholds(tmp_path / "base", (-60e-12, 0.0))
+    assert base[0] == pytest.approx(base[1], abs=model.SIGN_RAMP_STEP_S)
+    early, late = model.behavioural_sign_thresholds(tmp_path / "moved", (-60e-12, 0.0), 1e-12, 21e-12, 51e-12)
+    assert early == pytest.approx(base[0] - 20e-12, abs=model.SIGN_TOLERANCE_S)
+    assert late == pytest.approx(base[1] - 50e-12, abs=model.SIGN_TOLERANCE_S)
+
+
+@pytest.mark.parametrize("targets", [(-23.3e-12, -56.7e-12), (-11.3e-12, -28.7e-12), (18e-12, -5e-12), (0.0, 0.0)])
+def test_behavioural_signs_turn_where_placed(tmp_path, targets):
+    require("ngspice")
+    bases = model.behavioural_sign_thresholds(tmp_path / "base", targets)
+    delays = model.sign_delays(targets, bases)
+    placed = model.behavioural_sign_thresholds(tmp_path / "placed", targets, *delays)
+    assert placed == pytest.approx(targets, abs=model.SIGN_TOLERANCE_S)
+
+
+def fake_centre(**changes):
+    centre = {"threshold_s": -23.3e-12, "threshold_late_s": -56.7e-12, "balance_s": -40.0e-12, "slope_a": 1e-4,
+              "code": 18, "vtune": 0.6}
+    centre.update(changes)
+    return {key: value for key, value in centre.items() if value is not None}
+
+
+def test_balance_fits_both_thresholds(tmp_path, monkeypatch):
+    require("ngspice")
+    import balance
+
+    monkeypatch.setattr(balance, "centre_point", lambda header, netlist, folder: fake_centre())
+    found = model.measure_balance("header", "netlist", tmp_path)
+    assert found["sign_threshold_s"] == -23.3e-12 and found["sign_threshold_late_s"] == -56.7e-12
+    assert found["balance_s"] == -40.0e-12 and found["balance_point"] == (18, 0.6)
+    placed = model.behavioural_sign_thresholds(tmp_path / "check", (-23.3e-12, -56.7e-12), found["sign_clock_s"],
+                                               found["sign_data_s"], found["sign_data_late_s"])
+    assert placed == pytest.approx((-23.3e-12, -56.7e-12), abs=model.SIGN_TOLERANCE_S)
+
+
+@pytest.mark.parametrize("changes", [{"threshold_late_s": None}, {"threshold_late_s": "early"},
+                                     {"threshold_s": float("nan")}, {"balance_s": None},
+                                     {"threshold_s": -56.7e-12, "threshold_late_s": -23.3e-12}])
+def test_balance_rejects_missing_garbled_and_swapped_thresholds(tmp_path, monkeypatch, changes):
+    import balance
+
+    monkeypatch.setattr(balance, "centre_point", lambda header, netlist, folder: fake_centre(**changes))
+    with pytest.raises(model.ModelFailure):
+        model.measure_balance("header", "netlist", tmp_path)
+
+
+def test_sign_offsets_of_the_draws_follow_the_held_sign():
+    corner = dict(fake_corner(), balance_s=-20e-12, sign_threshold_s=5e-12, sign_threshold_late_s=-30e-12)
+    # with sign 1 held the sign turns 25 ps after the balance point, so FB must lag it: negative offset
+    assert model.sign_offset_periods(corner, 1, 4e9) == pytest.approx(-0.1)
+    assert model.sign_offset_periods(corner, 0, 4e9) == pytest.approx(0.04)
+    plant = model.draw_plant(corner)
+    f_vco = model.N_TARGET * model.F_REF_HZ
+    assert plant["sign_offset"] == pytest.approx(-25e-12 * f_vco)
+    assert plant["sign_offset_late"] == pytest.approx(10e-12 * f_vco)
+    for held in (2, -1, True, None, "1"):
+        with pytest.raises(model.ModelFailure):
+            model.sign_offset_periods(corner, held)
+    with pytest.raises(model.ModelFailure):
+        model.sign_offset_periods(dict(corner, sign_threshold_late_s="late"), 0)
+    for key in ("balance_s", "sign_threshold_late_s"):
+        unmeasured = dict(corner)
+        del unmeasured[key]
+        with pytest.raises(KeyError):
+            model.draw_plant(unmeasured)
+
+
+def test_deck_carries_both_data_delays(tmp_path):
+    corner = dict(fake_corner(), pfd_reset_s=180e-12, force_switch_ohm=96.0, pfd_both_on_s=265e-12,
+                  sign_clock_s=1e-12, sign_data_s=17.1e-12, sign_data_late_s=50.5e-12,
+                  pump={"icp_a": fake_corner()["pump"]["icp_a"], "bleed_a": [1e-6] * 32, "mismatch": 0.0})
+    deck = model.write_deck(tmp_path, corner, tmp_path / "cosim_top.vvp", tmp_path, "run.txt", "run")
+    text = deck.read_text()
+    assert "tclk=1e-12 tdata=1.71e-11" in text and "tlate=5.05e-11" in text
+    del corner["sign_data_late_s"]
     with pytest.raises(KeyError):
-        model.draw_plant(unmeasured)
+        model.write_deck(tmp_path, corner, tmp_path / "cosim_top.vvp", tmp_path, "run.txt", "run")
 
 
 @pytest.mark.parametrize("tzero", [30e-12, -20e-12])
