@@ -8,6 +8,7 @@ import heapq
 import itertools
 import json
 import os
+import re
 import subprocess
 import sys
 import threading
@@ -155,10 +156,11 @@ STEP_AT_S    = 44e-6
 
 # Channels run from enable beside the picked draw: the top word (FREQ
 # 0x1B55555, 4.100 GHz), 0x1A66666 (3.960 GHz), where a sign read off the
-# pump's balance point failed the two-sided check at ss, and the reset
-# word 0x1AAAAAB (4.000 GHz). New words go at the end, so each run keeps
-# its name.
-LOCK_WORDS   = ((27, 0x55555), (26, 0x66666), (26, 0xAAAAB))
+# pump's balance point failed the two-sided check at ss, the reset word
+# 0x1AAAAAB (4.000 GHz), and 0x1A81047, 0x1A4B671 and 0x1A57644 (3.9756,
+# 3.9442 and 3.9512 GHz), where the tail of the calibration's last pulse
+# failed it at ss. New words go at the end, so each run keeps its name.
+LOCK_WORDS   = ((27, 0x55555), (26, 0x66666), (26, 0xAAAAB), (26, 0x81047), (26, 0x4B671), (26, 0x57644))
 
 # lock is judged on the mean frequency over a sliding window
 LOCK_PPM      = 10.0
@@ -1479,7 +1481,24 @@ def simulate(folder, corner, image, osdi_folder, name, **deck_options):
         raise ModelFailure(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
     run = read_run(folder / result_file)
     run["cpu_s"] = time.monotonic() - began
+    run["windows"] = two_sided_windows(result.stdout)
     return run
+
+
+TWO_SIDED = re.compile(r"^cosim: two-sided count (\d+) limit (\d+) restart ([01]) at ([0-9.]+) us$")
+
+
+def two_sided_windows(log):
+    """(count, limit, restart, time in us) of every step 5 window the logic printed, in order."""
+    windows = []
+    for line in log.splitlines():
+        if line.startswith("cosim: two-sided"):
+            match = TWO_SIDED.match(line.strip())
+            if not match:
+                raise ModelFailure(f"unparsed line of the logic: {line!r}")
+            windows.append((int(match.group(1)), int(match.group(2)), match.group(3) == "1",
+                            float(match.group(4))))
+    return windows
 
 
 def step_check(run, corner, band, trim, n_value, step_at_s, step_s):
@@ -1517,8 +1536,10 @@ def run_channel(corner, workdir, name, integer=INTEGER_PART, frac=FRAC_WORD, dit
         flag_error, flag_worst = flag_error_ppm(run["time"], run["phase"], n_value * F_REF_HZ,
                                                 float(run["time"][flag[0]]), step_at_s)
     check = step_check(run, corner, band, trim, n_value, step_at_s, step_s)
+    if not run["windows"]:
+        raise ModelFailure(f"run {name} printed no two-sided window of step 5")
     return {"name": name, "integer": integer, "frac": frac, "n": n_value, "dither_seed": dither_seed,
-            "trim": trim, "band": band, "lock_s": lock, "cpu_s": run["cpu_s"],
+            "trim": trim, "band": band, "lock_s": lock, "cpu_s": run["cpu_s"], "windows": run["windows"],
             "flag_s": float(run["time"][flag[0]] - RESET_END_S) if flag.size else None,
             "flag_error_ppm": flag_error, "flag_worst_ppm": flag_worst,
             **{key: value for key, value in check.items() if key not in ("times", "response")}}
@@ -1669,6 +1690,14 @@ def describe_draws(summary, corner_name):
               f"{summary[f'{prefix}_ideal_code']}")
     print(f"#   worst bandwidth {summary['worst_bw_hz'] / 1e6:.4f} MHz ({summary['worst_error_pct']:+.1f} %), "
           f"highest peaking {summary['max_peaking_db']:.3f} dB")
+    describe_step5(summary, "draws")
+
+
+def describe_step5(summary, label):
+    if "both_max" in summary:
+        print(f"# {label} within their limits: step 5's two-sided count at most {summary['both_max']} (N "
+              f"{summary['both_max_n']:.6f}), {summary['both_over']} over its limit, loop phase at the window's "
+              f"start at most {summary['both_phase_max']:.2f} VCO periods off the modulator's prediction")
 
 
 def describe_subset(summary, corner_name):
@@ -1678,6 +1707,7 @@ def describe_subset(summary, corner_name):
           f"ending with the trim-limit bit: {summary['at_limit']}, worst at N {summary['worst_n']:.6f}, "
           f"loop gain {summary['worst_design_gain']:g} of the design, passives {summary['worst_passives']}, "
           f"code {summary['worst_code']}, highest peaking {summary['max_peaking_db']:.3f} dB")
+    describe_step5(summary, "subset calibrations")
 
 
 def freq_word(integer, frac):
@@ -1716,6 +1746,9 @@ def describe_run(result, corner_name, draw):
           f"{result['peaking_db']:.2f} dB, margin {result['margin_deg']:.1f} deg")
     print(f"#   10 ppm at {lock}, lock flag at {flag}, phase step against the linear loop "
           f"{result['error_pct']:.1f} % of the step, {result['cpu_s']:.0f} s")
+    print("#   step 5's two-sided count (limit " + str(result["windows"][0][1]) + "): " + "; ".join(
+        f"{count}{' (attempt failed, restart)' if restart else ''} at {at_us:.2f} us"
+        for count, _, restart, at_us in result["windows"]))
 
 
 def record(path, corner_name, corner, results, draws_used, budget=None):
@@ -1724,7 +1757,8 @@ def record(path, corner_name, corner, results, draws_used, budget=None):
         rows.append({key: result[key] for key in ("name", "integer", "frac", "n", "dither_seed", "trim",
                                                   "band", "lock_s", "flag_s", "flag_error_ppm",
                                                   "flag_worst_ppm", "vtune", "kv", "icp",
-                                                  "bw_hz", "peaking_db", "margin_deg", "error_pct", "cpu_s")}
+                                                  "bw_hz", "peaking_db", "margin_deg", "error_pct", "cpu_s",
+                                                  "windows")}
                     | {"model_code": int(draw["code"]), "draw_seed": int(draw["dither_seed"]),
                        "step_sign": int(draw["step_sign"])})
     Path(path).write_text(json.dumps({"corner": corner_name, "sources": corner["sources"],
@@ -1870,6 +1904,25 @@ def main():
         source, value = worst_source([(run_label(r), r) for r in results], "lock_s", lambda seconds: seconds)
         print(f"# lock_us from {source}")
         print(f"lock_us = {value * 1e6:.3f}")
+    print("# two_sided_max: highest count of step 5's two-sided check (more than "
+          f"{results[0]['windows'][0][1]} fails the attempt), over the behavioural runs' logic (every window, "
+          "the RTL) and the search model's calibrations that end within their limits (draws, subset and the "
+          "corner's plant at the runs' channels)")
+    labelled = [(f"behavioural run {run_label(result)}", {"both": max(window[0] for window in result["windows"])})
+                for result in results]
+    for label, group in (("calibration draws", summary), ("channel subset", subset_summary)):
+        if "both_max" not in group:
+            print(f"loop model failed: the {label} hold no calibration within its limits to judge step 5 on",
+                  file=sys.stderr)
+            return 1
+        labelled.append((f"{label}, {group['both_over']} over the limit, highest at N {group['both_max_n']:.6f}, "
+                         f"phase at the window's start at most {group['both_phase_max']:.2f} VCO periods",
+                         {"both": group["both_max"]}))
+    labelled += [(f"search on the corner's plant at the channel of {run_label(result)}", {"both": draw["both_faults"]})
+                 for draw, result in zip(chosen, results) if not draw["at_limit"]]
+    source, value = worst_source(labelled, "both", lambda count: count)
+    print(f"# two_sided_max from the {source}")
+    print(f"two_sided_max = {int(value)}")
     print("# flag_error_ppm: frequency error on the window of lock_us at the lock flag's rise, signed, from the "
           "run with the largest; flag_worst_ppm: largest from the rise to the phase step (model)")
     unflagged = [result for result in results if result["flag_s"] is None]

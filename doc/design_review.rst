@@ -365,3 +365,8 @@ The table below lists each finding with its severity and its present cover.
      - blocks bandwidth, lock_time
      - One sign-clock buffer, stronger DN pull-up, wider follower loads; model carries both.
      - Row sign_balance (pending); ``model`` runs 0x1B55555, 0x1A66666.
+   * - B2
+     - At ss the probe pulse's tail held phase 0.8 periods off at cycle 64; step 5 failed.
+     - blocks lock_time
+     - Two-sided window opens at cycle 128, still ends at 256.
+     - Row two_sided_check; ``model`` runs 0x1A81047, 0x1A4B671, 0x1A57644.

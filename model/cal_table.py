@@ -783,8 +783,47 @@ def sign_reader(sign_offset, sign_offset_late=None):
     return read
 
 
+# Step 5's two-sided phase check (sequencer and lock_det): with the bleed
+# off, a read counts as a fault where mash_err predicts FB late or early by
+# more than half a period and the sign disagrees. The window opens
+# BOTH_WAIT cycles after calibration and closes at BOTH_CYCLES; more than
+# BOTH_FAULTS faults fail the attempt.
+BOTH_WAIT    = 128
+BOTH_CYCLES  = 256
+BOTH_FAULTS  = 4
+BOTH_LIMIT   = 1 << (ERR_BITS - 1)
+
+
+def settle_check(plant, mash, words, mean, quantisation, read_sign, code, plant_code, held_step, plant_step,
+                 wait=BOTH_WAIT, cycles=BOTH_CYCLES):
+    """Step 5's two-sided count after the calibration, lane by lane.
+
+    Continues the loop of simulate_batch from the edge on which the
+    calibration ends, at its end code and without the step or the bleed.
+    The read after continuation cycle j is the one the logic samples at
+    edge j + 1, which its window counts for j from wait to cycles - 1.
+    Returns the counts and the loop's own phase, in VCO periods with FB
+    early positive and the modulator's error taken out, at the first read.
+    """
+    faults = np.zeros(len(words), dtype=np.int64)
+    phase = np.zeros(len(words))
+    for j in range(cycles):
+        stepped = words + plant_step
+        y = mash.next(stepped)
+        quantisation += (y << FRAC_BITS) - stepped
+        plant.cycle(y - mean, plant_code)
+        sign = read_sign(plant.phase_error())
+        mash_err = np.rint(quantisation / (1 << (FRAC_BITS - ERR_BITS))).astype(np.int64)
+        if j == wait:
+            phase = plant.phase_error() + quantisation / (1 << FRAC_BITS)
+        if j >= wait:
+            faults += ((sign == 1) & (mash_err > BOTH_LIMIT)) | ((sign == 0) & (mash_err < -BOTH_LIMIT))
+        plant_step, held_step, plant_code = held_step, np.zeros_like(held_step), code
+    return faults, phase
+
+
 def simulate_batch(loops, gains, words, seeds, table=None, tzc=None, settle_cycles=SETTLE_CYCLES,
-                   record=False, sign_offset=0.0, sign_offset_late=None):
+                   record=False, sign_offset=0.0, sign_offset_late=None, both=None):
     """Run bw_cal's search on many loops with MASH 2-1 noise, one lane per draw.
 
     sign_offset and sign_offset_late place the sign flop's two thresholds
@@ -845,6 +884,9 @@ def simulate_batch(loops, gains, words, seeds, table=None, tzc=None, settle_cycl
         plant_step, held_step, plant_code = held_step, step, code
     if not model.done:
         raise RuntimeError(f"calibration did not finish in {CYCLE_LIMIT} cycles")
+    if both is not None:
+        both_faults, both_error = settle_check(plant, mash, words, mean, quantisation, read_sign, model.code,
+                                               plant_code, held_step, plant_step, *both)
     result = {
         "code": model.code,
         "at_limit": model.at_limit,
@@ -855,6 +897,9 @@ def simulate_batch(loops, gains, words, seeds, table=None, tzc=None, settle_cycl
     if record:
         result["vtune"] = np.array(vtune).T
         result["trace"] = trace
+    if both is not None:
+        result["both_faults"] = both_faults
+        result["both_error"] = both_error
     return result
 
 
@@ -1029,7 +1074,7 @@ def plant_sign_offsets(plant):
     return offsets
 
 
-def batch_draws(plants, channels, ideal=True):
+def batch_draws(plants, channels, ideal=True, both=(BOTH_WAIT, BOTH_CYCLES)):
     """The search model on many channels at once.
 
     plants maps a passives label to its plant, and each channel is
@@ -1046,7 +1091,7 @@ def batch_draws(plants, channels, ideal=True):
     offsets = np.array([plant_sign_offsets(plants[label]) for label, *_ in channels]).reshape(-1, 2)
     run = simulate_batch(loops, [channel[4] for channel in channels], [channel[2] for channel in channels],
                          [channel[3] for channel in channels], table=table, tzc=tzc, sign_offset=offsets[:, 0],
-                         sign_offset_late=offsets[:, 1])
+                         sign_offset_late=offsets[:, 1], both=both)
     draws = []
     for k, (label, integer, word, dither_seed, gain) in enumerate(channels):
         loop = loops[k]
@@ -1064,6 +1109,8 @@ def batch_draws(plants, channels, ideal=True):
             "bw_hz": bandwidth,
             "peaking_db": peaking,
             "cycles": run["cycles"],
+            "both_faults": int(run["both_faults"][k]),
+            "both_phase": float(run["both_error"][k]),
         }
         if ideal:
             bandwidths = [loop.closed_loop(gain, c)[0] for c in range(32)]
@@ -1142,6 +1189,14 @@ def draw_summary(draws):
         "outside_10pct": sum(abs(e) > 0.10 for e in errors),
         "at_limit": sum(bool(draw.get("at_limit")) for draw in draws),
     }
+    # step 5's two-sided count after the calibrations that end within their limits
+    within = [draw for draw in draws if "both_faults" in draw and not draw.get("at_limit")]
+    if within:
+        most = max(within, key=lambda draw: draw["both_faults"])
+        summary["both_max"] = most["both_faults"]
+        summary["both_max_n"] = most["n"]
+        summary["both_over"] = sum(draw["both_faults"] > BOTH_FAULTS for draw in within)
+        summary["both_phase_max"] = max(abs(draw["both_phase"]) for draw in within)
     gains = [draw["gain"] for draw in draws if "gain" in draw]
     if gains:
         summary["plant_gain_low"], summary["plant_gain_high"] = min(gains), max(gains)

@@ -38,7 +38,10 @@ for k = 0 to 255 with integer {integer}, and at {random} random channels from N 
 channel runs at {gains} times the design loop gain and at the three passive cases (the corner's own
 filter, R and C 10 % low, R and C 10 % high), each with its own dither seed. The bandwidth and peaking
 are those of the linear loop at the code the search ends on. An error bit is the trim-limit bit, set
-at a limit code or by the closing probe. The run took {seconds:.0f} s on one core.
+at a limit code or by the closing probe. After each calibration the loop runs on at its end code
+through step 5's two-sided phase check (window from {both_wait} to {both_cycles} REF cycles after the
+calibration, more than {both_faults} faults fail the attempt), counted for the calibrations that end
+without the error bit. The run took {seconds:.0f} s on one core.
 """
 
 
@@ -97,26 +100,31 @@ def record(draws, seconds, path):
     summary = cal_table.draw_summary(draws)
     flagged = sum(draw["at_limit"] for draw in draws)
     lines = [HEADER.format(span=SPAN, stride=STRIDE, integer=INTEGER, random=RANDOM_WORDS,
-                           gains=", ".join(f"{gain:g}" for gain in GAINS), seconds=seconds)]
+                           gains=", ".join(f"{gain:g}" for gain in GAINS), seconds=seconds,
+                           both_wait=cal_table.BOTH_WAIT, both_cycles=cal_table.BOTH_CYCLES,
+                           both_faults=cal_table.BOTH_FAULTS)]
     lines += [
         "## 2. Results",
         "",
         f"Over all {summary['count']} calibrations the worst bandwidth is "
         f"{summary['worst_bw_hz'] / 1e6:.4f} MHz ({summary['worst_error_pct']:+.1f} %), "
         f"{summary['outside_5pct']} end beyond ±5 % and {summary['outside_10pct']} beyond ±10 %, the highest "
-        f"peaking is {summary['max_peaking_db']:.3f} dB, and {flagged} end with the error bit.",
+        f"peaking is {summary['max_peaking_db']:.3f} dB, and {flagged} end with the error bit. Step 5's "
+        f"two-sided count reaches {summary['both_max']} at most (at N {summary['both_max_n']:.6f}), "
+        f"{summary['both_over']} calibrations pass its limit, and the loop's phase at the window's start is "
+        f"at most {summary['both_phase_max']:.2f} VCO periods from the modulator's prediction.",
         "",
         "The table gives the figures of each gain and passive case.",
         "",
         "| gain | passives | calibrations | mean error (%) | worst error (%) | beyond ±5 % | beyond ±10 % "
-        "| highest peaking (dB) | error bit |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| highest peaking (dB) | error bit | highest two-sided count |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for gain, label, row in case_rows(draws):
         lines.append(f"| {gain:g} | {label} | {row['count']} | {row['mean_error_pct']:+.2f} | "
                      f"{row['worst_error_pct']:+.1f} | "
                      f"{row['outside_5pct']} | {row['outside_10pct']} | {row['max_peaking_db']:.3f} | "
-                     f"{row['at_limit']} |")
+                     f"{row['at_limit']} | {row.get('both_max', 'none')} |")
     misses = sorted((draw for draw in draws if abs(error_pct(draw)) > 5), key=lambda draw: -abs(error_pct(draw)))
     lines += ["", "## 3. Misses", ""]
     if not misses:
@@ -151,6 +159,8 @@ def main():
     print(f"outside_10pct = {summary['outside_10pct']}")
     print(f"max_peaking_db = {summary['max_peaking_db']:.3f}")
     print(f"error_bits = {sum(draw['at_limit'] for draw in draws)}")
+    print(f"two_sided_max = {summary['both_max']}")
+    print(f"two_sided_over = {summary['both_over']}")
     print(f"run_s = {seconds:.0f}")
     return 0
 

@@ -128,6 +128,31 @@ module cosim_top #(
         .trial_sign       (trial_sign)
     );
 
+`ifdef __ICARUS__
+    // ---------------------------------------------------------------
+    // Step 5's two-sided count, printed for bench model (Icarus only)
+    // ---------------------------------------------------------------
+    // As the window closes, or the attempt fails inside it, the log gets
+    // the highest count the window reached, its limit and whether the
+    // sequence went back to the band search.
+    logic       window_last;
+    logic [7:0] window_peak;
+
+    always @(posedge ref_clk) begin
+        window_last <= control.sequence_control.both_window;
+        if (control.sequence_control.both_window) begin
+            if (!window_last)
+                window_peak <= control.both_faults;
+            else if (control.both_faults > window_peak)
+                window_peak <= control.both_faults;
+        end
+        if (window_last && !control.sequence_control.both_window)
+            $display("cosim: two-sided count %0d limit %0d restart %0d at %0.3f us",
+                     window_peak, control.sequence_control.BOTH_FAULTS,
+                     control.sequence_control.state == 3'd2, $realtime / 1000.0);
+    end
+`endif
+
     // ---------------------------------------------------------------
     // Output vector
     // ---------------------------------------------------------------

@@ -11,7 +11,7 @@ module sequencer #(
     parameter int QUALIFY_LIMIT   = 2048,
     parameter int RESTART_LIMIT   = 3,
     parameter int BOTH_CYCLES     = 256,
-    parameter int BOTH_WAIT       = 64,
+    parameter int BOTH_WAIT       = 128,
     parameter int BOTH_WAIT_LIMIT = 224,
     parameter int BOTH_FAULTS     = 4,
     parameter int REBASE_CYCLES   = 128,
@@ -314,18 +314,26 @@ module sequencer #(
     // can cancel over the calibration. The bleed stays off for the two-sided
     // phase check, and the base is taken once more after the bleed has
     // moved FB clear of REF, where the captured count no longer flickers.
-    // The check skips the first BOTH_WAIT cycles, where the tail of the last
-    // calibration pulse still holds the phase up to a period off.
+    // The check skips the first BOTH_WAIT cycles, where the tail of the
+    // calibration's last pulse (the probe, 6 VCO periods at a trim 8 codes
+    // below the end) still holds the phase off. The tail decays with the
+    // filter's zero, about 120 cycles at ss. In the search model on the ss
+    // plant it is still up to 0.8 VCO periods at 64 cycles and 0.47 at 128.
+    // Over bench model's 300 calibration draws, windows from 64 passed
+    // BOTH_FAULTS in 33 of 299 at ss, 5 at tt and 6 at ff, and windows from
+    // 128 gave no fault at any corner; at 64 the RTL failed the check at ss
+    // on FREQ 0x1A57644 in the behavioural run. The window still ends at
+    // BOTH_CYCLES, so the lock time did not move.
     //
     // After a calibration that ended with its trim-limit bit the loop gain
-    // can lie far from nominal. At 0.25 times the gain the tail still holds
-    // about 1.9 VCO periods at BOTH_WAIT, and every one of 96 draws of the
-    // calibration model gave more than BOTH_FAULTS there, up to 30. The
+    // can lie far from nominal. At 0.25 times the gain of the design loop
+    // the tail still holds 1.1 VCO periods at 128 cycles, and 91 of 96
+    // draws of the search model gave more than BOTH_FAULTS there. The
     // window of the same length therefore starts at BOTH_WAIT_LIMIT, where
-    // the model gives at most one fault at 0.25 and at 0.2 times the gain
-    // (96 draws each). Such a loop locks about 1.07 us later. With the calibration skipped the
-    // bleed is already on, so the check is left out rather than turning the
-    // bleed off and on again.
+    // the model gives no fault at 0.25 and at most two at 0.2 times the
+    // gain (96 draws each). Such a loop locks 96 cycles (0.64 us) later.
+    // With the calibration skipped the bleed is already on, so the check
+    // is left out rather than turning the bleed off and on again.
     localparam int BOTH_LENGTH = BOTH_CYCLES - BOTH_WAIT;
 
     logic [TIMER_BITS-1:0] both_start;

@@ -858,22 +858,25 @@ def test_sweep_channels_leave_no_band_uncovered():
     assert all(26.0 <= integer + word / 2**20 <= 27 + 1 / 3 for integer, word in channels[256 * 17:])
 
 
-def sweep_draw(error_pct, gain, passives, limit=False, n=26.5):
+def sweep_draw(error_pct, gain, passives, limit=False, n=26.5, both=0):
     return {"n": n, "frac": n % 1, "step_sign": 1, "dither_seed": 1, "code": 5, "design_gain": gain,
             "passives": passives, "bw_hz": 1.5e6 * (1 + error_pct / 100), "peaking_db": 1.2 + error_pct / 100,
-            "at_limit": limit}
+            "at_limit": limit, "both_faults": both, "both_phase": -0.1 * both}
 
 
 def test_sweep_record_lists_misses(tmp_path):
-    draws = [sweep_draw(2.0, 1.0, "corner"), sweep_draw(-12.0, 1.0, "low", True),
-             sweep_draw(6.0, 1.5, "high"), sweep_draw(1.0, 1.5, "corner")]
+    draws = [sweep_draw(2.0, 1.0, "corner", both=5), sweep_draw(-12.0, 1.0, "low", True, both=9),
+             sweep_draw(6.0, 1.5, "high", n=26.25, both=1), sweep_draw(1.0, 1.5, "corner")]
     summary = channel_sweep.record(draws, 12.0, tmp_path / "sweep.md")
     text = (tmp_path / "sweep.md").read_text()
     assert summary["worst_error_pct"] == pytest.approx(-12.0)
     assert (summary["outside_5pct"], summary["outside_10pct"]) == (2, 1)
     assert "2 end beyond ±5 % and 1 beyond ±10 %" in text
     assert "and 1 end with the error bit" in text
+    # the count of a calibration with the error bit is not judged
+    assert "two-sided count reaches 5 at most (at N 26.500000), 1 calibrations pass its limit" in text
     assert "| 1 | low | 1 | -12.00 | -12.0 | 1 | 1 |" in text
+    assert text.count("| none |") == 1
     assert "| 1.5 | corner | 1 | +1.00 | +1.0 | 0 | 0 |" in text
     assert text.index("-12.0 | 1 |") < text.index("+6.0 | 0 |")
     assert "took 12 s" in text
@@ -907,3 +910,39 @@ def test_channel_subset_holds_the_band(loop):
 def test_channel_subset_rejects_garbled_plant(loop):
     with pytest.raises((ValueError, TypeError, KeyError)):
         cal_table.channel_subset(nominal_plant(loop, r=float("nan")))
+
+
+# ----------------------------------------------------------------------
+# Step 5's two-sided check after the calibration
+# ----------------------------------------------------------------------
+def test_step5_constants_match_the_sequencer():
+    text = (ROOT / "rtl" / "sequencer.sv").read_text()
+    for name in ("BOTH_WAIT", "BOTH_CYCLES", "BOTH_FAULTS"):
+        match = re.search(rf"parameter int {name}\s*=\s*(\d+)", text)
+        assert match, name
+        assert int(match.group(1)) == getattr(cal_table, name), name
+
+
+def test_step5_window_clears_the_probe_tail():
+    # Design loop at 1.8 times the gain, 48 channels: a window from cycle 64
+    # still meets the probe's tail, one from BOTH_WAIT does not.
+    rng = np.random.default_rng(5)
+    loop = cal_table.tuned_loop()
+    words = [int(word) for word in rng.integers(0, 1 << 20, 48)]
+    seeds = [int(seed) for seed in rng.integers(1, 1 << 22, 48)]
+    early = cal_table.simulate_batch([loop] * 48, [1.8] * 48, words, seeds, both=(64, cal_table.BOTH_CYCLES))
+    late = cal_table.simulate_batch([loop] * 48, [1.8] * 48, words, seeds,
+                                    both=(cal_table.BOTH_WAIT, cal_table.BOTH_CYCLES))
+    assert np.array_equal(early["code"], late["code"])
+    assert np.abs(early["both_error"]).max() > 0.6
+    assert early["both_faults"].max() >= 3
+    assert late["both_faults"].max() == 0
+    assert np.abs(late["both_error"]).max() < 0.45
+
+
+def test_step5_counts_a_loop_off_in_phase():
+    # a sign reader offset by a whole VCO period stands for a loop one period off
+    loop = cal_table.tuned_loop()
+    run = cal_table.simulate_batch([loop] * 4, [1.0] * 4, [0x2AAAA, 0x55555, 0x9999A, 0xC0000], [1, 2, 3, 4],
+                                   sign_offset=1.0, both=(cal_table.BOTH_WAIT, cal_table.BOTH_CYCLES))
+    assert run["both_faults"].min() > cal_table.BOTH_FAULTS

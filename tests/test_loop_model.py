@@ -231,9 +231,19 @@ def test_worst_source_rejects_missing_and_garbled():
 
 
 def test_freq_words_of_the_lock_channels():
-    assert [model.freq_word(*word) for word in model.LOCK_WORDS] == ["0x1B55555", "0x1A66666", "0x1AAAAAB"]
+    assert [model.freq_word(*word) for word in model.LOCK_WORDS] == ["0x1B55555", "0x1A66666", "0x1AAAAAB",
+                                                                     "0x1A81047", "0x1A4B671", "0x1A57644"]
     # the reset word is the bench's nominal channel
-    assert model.LOCK_WORDS[-1] == (model.INTEGER_PART, model.FRAC_WORD)
+    assert (model.INTEGER_PART, model.FRAC_WORD) in model.LOCK_WORDS
+
+
+def test_two_sided_windows_are_read_from_the_log():
+    log = ("noise\ncosim: two-sided count 5 limit 4 restart 1 at 32.480 us\n"
+           "cosim: two-sided count 2 limit 4 restart 0 at 38.001 us\n")
+    assert model.two_sided_windows(log) == [(5, 4, True, 32.48), (2, 4, False, 38.001)]
+    assert model.two_sided_windows("no window here\n") == []
+    with pytest.raises(model.ModelFailure):
+        model.two_sided_windows("cosim: two-sided count x limit 4 restart 0 at 1.0 us\n")
 
 
 # ------------------------------------------------------------------

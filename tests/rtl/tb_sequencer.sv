@@ -11,7 +11,7 @@ module tb_sequencer;
     localparam int ACQUIRE_CYCLES = 750;
     localparam int SETTLE_CYCLES  = 600;
     localparam int BOTH_CYCLES    = 256;
-    localparam int BOTH_END_LIMIT = 416;
+    localparam int BOTH_END_LIMIT = 352;
     localparam int QUALIFY_CYCLES = 672;
 
     localparam logic [3:0] ADDR_FREQ   = 4'h0;

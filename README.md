@@ -41,7 +41,7 @@ ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °C.
 | bandwidth | 1.35 to 1.65 MHz | 1.6439 MHz (ff); ss 1.6262, tt 1.6066 | model, bench `model`, worst of 300 calibration draws, the search on the corner's plant and the three behavioural runs, standalone runs on commit 6441b11 (see below) | met |
 | peaking | at most 2 dB | 1.555 dB (ff); ss 1.542, tt 1.546 | model, bench `model`, highest of the same draws, the same runs | met |
 | jitter | at most 1.5 ps | 0.765 ps (ss); tt 0.642, ff 0.605 | model, bench `model`, estimate from device noise including the regulator, the same runs | met |
-| lock_time | at most 40 µs | 37.62 µs (ss); tt 37.38, ff 37.09 | model, bench `model`, behavioural runs with the RTL (one draw's channel, FREQ 0x1B55555 and 0x1A66666), enable to 10 ppm, the same runs | met |
+| lock_time | at most 40 µs | 37.635 µs (ss); tt 37.388, ff 37.203 | model, bench `model`, behavioural runs with the RTL (one draw's channel, FREQ 0x1B55555, 0x1A66666, 0x1AAAAAB, 0x1A81047, 0x1A4B671 and 0x1A57644), enable to 10 ppm, standalone runs on the blocks and logic of the commit that opened step 5's window at cycle 128 | met |
 | ref_spur | at most -45 dBc | -58.18 dBc (ff); -60.42 dBc worst of 8 mismatch samples at tt | schematic pump and filter with the extracted first cell, bench `pump`, standalone runs on commit 6441b11 | met |
 | ripple_spur | at most -40 dBc | -49.30 dBc (ss); tt -53.24, ff -57.34 | extracted cells, bench `push` at each corner | met |
 | divider_speed | at least 4.7 GHz | 3.0 GHz (ss); tt 4.5, ff 6.0 (scan top) | extracted cells, bench `div`, upward scan of the first two cells at every modulus | pending |
@@ -53,6 +53,7 @@ ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °C.
 | model_match | at most 20 % | 12.52 % (ss); tt 9.37 %, ff 9.92 % (check run of commit 1021bbf) | closing phase step of the settle run of bench `loop` against the linear loop at the corner (`doc/model_match.md`) | met |
 | channel_subset (own) | within ±10 % | +9.09 % (ff); ss +9.01, tt +8.84 | model, bench `model`, fixed channel subset with the band near 135/256, the runs of row bandwidth | met |
 | lock_flag_error (own) | at most 10 ppm | 4.75 ppm (ss); tt 2.28, ff 2.10 | model, bench `model`, frequency error from the lock flag's rise to the end of the behavioural runs, the runs of row bandwidth | met |
+| two_sided_check (own) | at most 4 faults | 0 at every corner | model, bench `model`, step 5's two-sided count in the RTL of every behavioural run and in the search model after every calibration within its limits (draws, subset), the runs of row lock_time | met |
 | pump_start (own) | at least 0.9 | 0.942 (tt); ss 0.967, ff 0.983 | schematic, bench `pump`, UP and DN 20 ns after cp_en over their settled values, the runs of row ref_spur | met |
 | vreg_phase_margin (own) | at least 45° | 61.3° (ff, -40 °C) | schematic regulator with the extracted first cell on the oscillator, bench `vreg` | met |
 | vreg_rejection (own) | at least 12 dB | 16.44 dB (ss, 125 °C) | the same runs | met |
@@ -110,10 +111,11 @@ balance spreads from -37.5 to -11.6 ps at ss, so row sign_balance stays pending
 (`doc/attempts/sign_balance.md`).
 
 The calibration holds on every channel. `make channel-sweep` (`model/channel_sweep.py`, calibration
-model, 45 s on one core, record `doc/channel_sweep.md` of commit 9f5ace9) runs the search at every
+model, 83 s on one core, record `doc/channel_sweep.md`) runs the search at every
 channel within 128 LSB of each k/256 and at 200 random channels, at 0.6, 1.0, 1.5 and 1.8 times the
 design loop gain and at the three passive cases: of 54 624 calibrations the worst ends at +10.4 %
-(1.6561 MHz), 2586 end beyond ±5 % and 2 beyond ±10 %, and none raises its error bit. Bench `model`
+(1.6561 MHz), 2586 end beyond ±5 % and 2 beyond ±10 %, and none raises its error bit. After each one
+the model runs on through step 5's two-sided check, which counts no fault on any of them. Bench `model`
 runs a fixed subset of those channels, including the band near 135/256 where the earlier calibration
 failed, at every corner (row channel_subset). The logic bench runs the search at 0.25, 0.4, 2.4, 3 and
 4 times the design gain, where each case ends within ±10 % or raises the trim-limit bit, and the RTL
@@ -133,11 +135,13 @@ gives, where the search ends on its limit and raises its error bit.
 The pump's bias runs on the macro's enable, and cp_en holds the PFD in reset and gates the bleed, so
 the pump gives at least 0.94 of its current 20 ns after cp_en and a lost REF still stops it. The lock
 detector takes its count base after calibration, checks the phase on both sides with the bleed off
-for the first 256 cycles of step 5, fails a calibration with too many disagreements, holds its
+from cycle 128 to 256 of step 5, once the tail of the calibration's last pulse has decayed, fails a
+calibration with too many disagreements, holds its
 restart count until lock has lasted 1.75 ms, and sets a sticky bit on a slipped FB edge. With the pump
 cut and the oscillator 800 ppm slow, lock never rises and the restart-limit bit sets (bench `logic`).
-At ss the lock flag rises at 35.76 µs and the loop comes within 10 ppm at 37.16 µs (bench `model`),
-because the bleed returns only after the two-sided check and its offset takes that long to settle.
+At ss the loop comes within 10 ppm at 37.09 to 37.63 µs and the lock flag rises at 38.25 to
+38.33 µs, at most 4.53 ppm off (bench `model`, the runs of row lock_time): the bleed returns only
+after the two-sided check, and the flag waits until its offset has settled.
 
 The oscillator core and the coil's centre tap run from the regulator (`blocks/vreg.sch`, about
 1.0 V), with its reference copied from the bias block's filtered varactor bias. Its loop is measured by

@@ -11,28 +11,31 @@ for k = 0 to 255 with integer 26, and at 200 random channels from N = 26.0 to 27
 channel runs at 0.6, 1, 1.5, 1.8 times the design loop gain and at the three passive cases (the corner's own
 filter, R and C 10 % low, R and C 10 % high), each with its own dither seed. The bandwidth and peaking
 are those of the linear loop at the code the search ends on. An error bit is the trim-limit bit, set
-at a limit code or by the closing probe. The run took 45 s on one core.
+at a limit code or by the closing probe. After each calibration the loop runs on at its end code
+through step 5's two-sided phase check (window from 128 to 256 REF cycles after the
+calibration, more than 4 faults fail the attempt), counted for the calibrations that end
+without the error bit. The run took 83 s on one core.
 
 ## 2. Results
 
-Over all 54624 calibrations the worst bandwidth is 1.6561 MHz (+10.4 %), 2586 end beyond ±5 % and 2 beyond ±10 %, the highest peaking is 1.557 dB, and 0 end with the error bit.
+Over all 54624 calibrations the worst bandwidth is 1.6561 MHz (+10.4 %), 2586 end beyond ±5 % and 2 beyond ±10 %, the highest peaking is 1.557 dB, and 0 end with the error bit. Step 5's two-sided count reaches 0 at most (at N 26.999878), 0 calibrations pass its limit, and the loop's phase at the window's start is at most 0.46 VCO periods from the modulator's prediction.
 
 The table gives the figures of each gain and passive case.
 
-| gain | passives | calibrations | mean error (%) | worst error (%) | beyond ±5 % | beyond ±10 % | highest peaking (dB) | error bit |
-|---|---|---|---|---|---|---|---|---|
-| 0.6 | corner | 4552 | -0.09 | -6.6 | 4 | 0 | 1.361 | 0 |
-| 0.6 | low | 4552 | -1.70 | -7.1 | 78 | 0 | 1.552 | 0 |
-| 0.6 | high | 4552 | +2.37 | +7.9 | 304 | 0 | 1.207 | 0 |
-| 1 | corner | 4552 | -0.23 | +7.3 | 63 | 0 | 1.354 | 0 |
-| 1 | low | 4552 | -1.90 | -7.5 | 56 | 0 | 1.556 | 0 |
-| 1 | high | 4552 | +2.11 | +10.0 | 265 | 0 | 1.199 | 0 |
-| 1.5 | corner | 4552 | -0.07 | -7.0 | 10 | 0 | 1.364 | 0 |
-| 1.5 | low | 4552 | -1.61 | -7.6 | 131 | 0 | 1.557 | 0 |
-| 1.5 | high | 4552 | +2.48 | +9.2 | 655 | 0 | 1.204 | 0 |
-| 1.8 | corner | 4552 | +0.37 | +6.3 | 23 | 0 | 1.355 | 0 |
-| 1.8 | low | 4552 | -1.34 | -7.0 | 370 | 0 | 1.551 | 0 |
-| 1.8 | high | 4552 | +2.77 | +10.4 | 627 | 2 | 1.204 | 0 |
+| gain | passives | calibrations | mean error (%) | worst error (%) | beyond ±5 % | beyond ±10 % | highest peaking (dB) | error bit | highest two-sided count |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.6 | corner | 4552 | -0.09 | -6.6 | 4 | 0 | 1.361 | 0 | 0 |
+| 0.6 | low | 4552 | -1.70 | -7.1 | 78 | 0 | 1.552 | 0 | 0 |
+| 0.6 | high | 4552 | +2.37 | +7.9 | 304 | 0 | 1.207 | 0 | 0 |
+| 1 | corner | 4552 | -0.23 | +7.3 | 63 | 0 | 1.354 | 0 | 0 |
+| 1 | low | 4552 | -1.90 | -7.5 | 56 | 0 | 1.556 | 0 | 0 |
+| 1 | high | 4552 | +2.11 | +10.0 | 265 | 0 | 1.199 | 0 | 0 |
+| 1.5 | corner | 4552 | -0.07 | -7.0 | 10 | 0 | 1.364 | 0 | 0 |
+| 1.5 | low | 4552 | -1.61 | -7.6 | 131 | 0 | 1.557 | 0 | 0 |
+| 1.5 | high | 4552 | +2.48 | +9.2 | 655 | 0 | 1.204 | 0 | 0 |
+| 1.8 | corner | 4552 | +0.37 | +6.3 | 23 | 0 | 1.355 | 0 | 0 |
+| 1.8 | low | 4552 | -1.34 | -7.0 | 370 | 0 | 1.551 | 0 | 0 |
+| 1.8 | high | 4552 | +2.77 | +10.4 | 627 | 2 | 1.204 | 0 | 0 |
 
 ## 3. Misses
 

@@ -94,19 +94,23 @@ window, so a source's drain node does not have to recharge when its current move
 
 Lock is judged by count and by phase. The count takes its base when step 5 starts and again 128
 cycles after the bleed is back on, and from then the FB edges must track the REF cycles exactly. For
-the first 256 cycles of step 5 after a calibration the bleed stays off, and from cycle 64 the sign
+the first 256 cycles of step 5 after a calibration the bleed stays off, and from cycle 128 the sign
 must agree with the logic's own MASH prediction wherever that prediction puts FB more than half a VCO
-period early or late; more than four disagreements fail the attempt. After a calibration that ended
-with its trim-limit bit the loop is off its nominal gain and the last pulse's phase decays more
-slowly, so that check starts at cycle 224 and the bleed returns 160 cycles later. Once the bleed is
+period early or late; more than four disagreements fail the attempt. The first 128 cycles let the
+tail of the calibration's last pulse decay: in the search model on the ss plant it still holds the
+loop up to 0.8 VCO periods off the prediction at cycle 64 and at most 0.47 at cycle 128 (bench
+`model`'s draws). After a calibration that ended with its trim-limit bit the loop is off its
+nominal gain and the last pulse's phase decays more slowly, so that check runs from cycle 224 to
+352 and the bleed returns 96 cycles later. Once the bleed is
 on, the sign must never report FB early while the prediction puts FB at least 2.2 VCO periods late.
 The lock flag rises after 672 clean cycles counted from the bleed's return, which is the time the
 bleed's phase offset takes to settle within 10 ppm on the slowest calibrated loop. With the
 calibration skipped the two-sided check is left out and the bleed stays on.
 
-The logic bench measures what these rules catch, on its loop model with the pump cut after band
-search. A frequency error of 25 ppm slow or 400 ppm fast never raises lock, while 200 ppm fast can
-(no slow error passed in that run, on a channel with a negative calibration step). Once lock is held,
+The logic bench measures what these rules catch, on its loop model with the pump cut and the
+oscillator set off its target as the two-sided check starts. The check refuses 400 ppm slow and
+800 ppm fast and passes 200 ppm slow and 400 ppm fast, and in none of these runs does lock rise on
+the dead pump (bench `logic`, RTL with the window from cycle 128). Once lock is held,
 a frequency error e (in ppm) drops it after about 5597/e µs slow or 589/e µs fast. The 10 ppm of the
 lock rows is measured on the loop itself, not by the lock flag. The model bench prints the frequency
 error over the 2 µs window that ends at the flag's rise and its largest value after the rise, which
