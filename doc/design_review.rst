@@ -363,8 +363,9 @@ The table below lists each finding with its severity and its present cover.
    * - B1
      - Bleed off, pump balanced 11 to 38 ps early; the sign turned 35 to 66 ps late.
      - blocks bandwidth, lock_time
-     - One sign-clock buffer, stronger DN pull-up, wider follower loads; model carries both.
-     - Row sign_balance (pending); ``model`` runs 0x1B55555, 0x1A66666.
+     - Sign from a latched arbiter on the switch drives, wider follower loads; model carries both
+       thresholds.
+     - Row sign_balance (pending); ``balance`` ramps from both sides.
    * - B2
      - At ss the probe pulse's tail held phase 0.8 periods off at cycle 64; step 5 failed.
      - blocks lock_time

@@ -38,11 +38,11 @@ ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °C.
 | osc_overlap | at least 25 % | 44.8 % (ss, -40 °C) | the same runs | met |
 | osc_port_pole (own) | at least 10.4 MHz | 20.3 MHz (ss, 125 °C) | the same runs, AC from Vtune to the varactor | met |
 | osc_oxide (own) | at most 1.65 V | 1.517 V (ff, -40 °C) | the same runs, settled transient | met |
-| bandwidth | 1.35 to 1.65 MHz | 1.6439 MHz (ff); ss 1.6262, tt 1.6066 | model, bench `model`, worst of 300 calibration draws, the search on the corner's plant and the three behavioural runs, standalone runs on commit 6441b11 (see below) | met |
-| peaking | at most 2 dB | 1.555 dB (ff); ss 1.542, tt 1.546 | model, bench `model`, highest of the same draws, the same runs | met |
-| jitter | at most 1.5 ps | 0.765 ps (ss); tt 0.642, ff 0.605 | model, bench `model`, estimate from device noise including the regulator, the same runs | met |
+| bandwidth | 1.35 to 1.65 MHz | 1.716 MHz (ff); ss 1.662, tt 1.6396 | model, bench `model`, worst of 300 calibration draws, the search on the corner's plant and the seven behavioural runs, the runs of row lock_time (see below) | pending |
+| peaking | at most 2 dB | 1.569 dB (ff); ss 1.568, tt 1.549 | model, bench `model`, highest of the same draws, the runs of row lock_time | met |
+| jitter | at most 1.5 ps | 0.7685 ps (ss); tt 0.645, ff 0.6071 | model, bench `model`, estimate from device noise including the regulator, the runs of row lock_time | met |
 | lock_time | at most 40 µs | 37.635 µs (ss); tt 37.388, ff 37.203 | model, bench `model`, behavioural runs with the RTL (one draw's channel, FREQ 0x1B55555, 0x1A66666, 0x1AAAAAB, 0x1A81047, 0x1A4B671 and 0x1A57644), enable to 10 ppm, standalone runs on the blocks and logic of the commit that opened step 5's window at cycle 128 | met |
-| ref_spur | at most -45 dBc | -58.18 dBc (ff); -60.42 dBc worst of 8 mismatch samples at tt | schematic pump and filter with the extracted first cell, bench `pump`, standalone runs on commit 6441b11 | met |
+| ref_spur | at most -45 dBc | -58.18 dBc (ff); ss -63.25, tt -60.77; -60.42 dBc worst of 8 mismatch samples at tt (blocks of commit 6441b11) | schematic pump and filter with the extracted first cell, bench `pump`, standalone runs on the blocks of commit ddceee3 | met |
 | ripple_spur | at most -40 dBc | -49.30 dBc (ss); tt -53.24, ff -57.34 | extracted cells, bench `push` at each corner | met |
 | divider_speed | at least 4.7 GHz | 3.0 GHz (ss); tt 4.5, ff 6.0 (scan top) | extracted cells, bench `div`, upward scan of the first two cells at every modulus | pending |
 | divider_mash (own) | no error | 14 errors (ss); tt 2, ff 0 | extracted cells, bench `div`, whole divider under mash21 at 4.1 GHz and at the band search's top | pending |
@@ -51,14 +51,14 @@ ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °C.
 | lock | at most 10 ppm | 4.82 ppm (ss, 950 cycles); tt 4.12, ff 2.01 | settle runs of bench `loop`, check run of commit 1021bbf | met |
 | lock_cycles | no error | 0 at every corner; charge at least 0.98 of Icp times the net pulse (ff), 1.07 tt, 1.09 ss (check run of commit 1021bbf) | extracted cells, cycles runs of bench `loop`, whole loop on transistors for ten reference cycles from the pump start | met |
 | model_match | at most 20 % | 12.52 % (ss); tt 9.37 %, ff 9.92 % (check run of commit 1021bbf) | closing phase step of the settle run of bench `loop` against the linear loop at the corner (`doc/model_match.md`) | met |
-| channel_subset (own) | within ±10 % | +9.09 % (ff); ss +9.01, tt +8.84 | model, bench `model`, fixed channel subset with the band near 135/256, the runs of row bandwidth | met |
-| lock_flag_error (own) | at most 10 ppm | 4.75 ppm (ss); tt 2.28, ff 2.10 | model, bench `model`, frequency error from the lock flag's rise to the end of the behavioural runs, the runs of row bandwidth | met |
+| channel_subset (own) | within ±10 % | +9.57 % (ss); tt -6.42, ff -7.87 | model, bench `model`, fixed channel subset with the band near 135/256, the runs of row lock_time | met |
+| lock_flag_error (own) | at most 10 ppm | 4.53 ppm (ss); tt 2.304, ff 2.098 | model, bench `model`, frequency error from the lock flag's rise to the end of the behavioural runs, the runs of row lock_time | met |
 | two_sided_check (own) | at most 4 faults | 0 at every corner | model, bench `model`, step 5's two-sided count in the RTL of every behavioural run and in the search model after every calibration within its limits (draws, subset), the runs of row lock_time | met |
 | pump_start (own) | at least 0.9 | 0.942 (tt); ss 0.967, ff 0.983 | schematic, bench `pump`, UP and DN 20 ns after cp_en over their settled values, the runs of row ref_spur | met |
 | vreg_phase_margin (own) | at least 45° | 61.3° (ff, -40 °C) | schematic regulator with the extracted first cell on the oscillator, bench `vreg` | met |
 | vreg_rejection (own) | at least 12 dB | 16.44 dB (ss, 125 °C) | the same runs | met |
 | vreg_dropout (own) | at least 50 mV | 102.4 mV (ss, -40 °C) | the same runs | met |
-| sign_balance (own) | at most 12 ps | 22.3 ps (ff); ss 19.2, tt 13.1; at trim 18 and 0.6 V 5.1 ps (ss), 3.1 (tt), 8.4 (ff) | schematic, bench `balance`, standalone runs on commit 6441b11 | pending |
+| sign_balance (own) | at most 12 ps | 22.6 ps (tt); ss 20.6, ff 20.1 | schematic, bench `balance` (`python3 benches/balance.py --corner C`), standalone runs on the blocks of commit ddceee3, gap of the balance over trims and Vtune to either of the sign's two thresholds | pending |
 | logic_bench | no failure | 0 of 191 checks | RTL, bench `logic` (Icarus, loop closed around the model's equations) | met |
 | logic_reset | no unknown output | 0 | RTL, bench `logic` (Icarus reset test) | met |
 | flow_slack | at least 0 ns | -3.38 ns (slow), recorded before the logic was reworked | routed logic, `make flow`, outside CI | pending |
@@ -68,8 +68,9 @@ ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °C.
 
 The stretch rows and design targets are printed by the same runs. Jitter meets the 1.2 ps stretch row
 and misses the 0.5 ps target, and the lock time misses the 20 µs target. The bandwidth misses the
-±5 % target at every corner (1.6066 to 1.6439 MHz in the runs on commit 6441b11), each on the
-worst of the draws and behavioural runs, and meets the specification's 1.65 MHz at ff by 0.4 %. div23_cml's own row missed at ss in the check run of commit
+specification's 1.65 MHz at ss (1.662 MHz, the search on the corner's plant at a draw's channel) and at
+ff (1.716 MHz, the behavioural run at FREQ 0x1A66666 on trim 18 against the search model's 16), and
+the ±5 % target at every corner, so row bandwidth stands in `signoff/pending`. div23_cml's own row missed at ss in the check run of commit
 9000cc9 and was met in this one, where its deck had only gained a 1 GΩ node shunt, so the cell alone
 sits on its limit at ss.
 After synthesis, and before routing, the logic met setup and hold at the slow and fast libraries with
@@ -93,22 +94,25 @@ the drawn cells (`make crossings-div`, commit 844d483, `doc/crossings_div.md`) f
 counting to 3.0 GHz at ss_cold, 4.4 GHz at tt_wcs, 4.6 GHz at tt_bcs and 4.8 GHz at ff_hot_low, with the
 TSPC cell dividing at 150 MHz and an operating point at every crossing.
 
-The PFD's sign clock and its DN drivers changed after the check run of commit 9376745, and the pump's
-dump follower after the check run of commit 0d11f5c. Standalone runs on the blocks of commit 6441b11
-(schematic blocks, extracted divider cells; `signoff sim signoff/hutch-tone.toml BENCH --corner C`
-for benches `model` and `pump` at every corner and bench `loop` at ss, and
-`python3 benches/balance.py --corner C`), and the check run of `.ci/run` on commit 1021bbf, which has
-the same blocks and printed each of these figures again to the same digits, gave: bandwidth
-1.6262 MHz at ss, 1.6066 at tt and 1.6439 at ff (model), where every behavioural run, at FREQ 0x1B55555 and 0x1A66666 too, ends within one code of
-the search model; lock 37.62, 37.38 and 37.09 µs; ref_spur -58.18 dBc at ff; pump_start 0.942 at
-tt; settle runs within 4.82 ppm (ss), 4.12 (tt) and 2.01 (ff), model_match at most 12.52 %, no cycle
-error and power 15.08 mW (the check run). The other figures of the table are those of the run of
-commit 9376745; the check run of commit 1021bbf met each of those rows again. With the bleed off
-the pump's net charge a cycle is zero with FB 23.4 ps early at ss, 10.5 at tt and 0.5 at ff
-(trim 18, 0.6 V), and the sign turns with FB 18.3, 7.4 and 8.9 ps early. Bench `model` measures both at its corner, carries them into its behavioural PFD and pump and reads the
-draws' signs off the balance by their difference. Over trims 10 to 26 and Vtune 0.3 to 0.9 V the
-balance spreads from -37.5 to -11.6 ps at ss, so row sign_balance stays pending
-(`doc/attempts/sign_balance.md`).
+The PFD's sign path and the pump's dump follower changed after the check run of commit 9376745, and
+the sequencer's two-sided window after the check run of commit 1021bbf. The rows of benches `model` and
+`balance` above come from standalone runs on the present blocks and logic (schematic blocks, extracted
+divider cells; `signoff sim signoff/hutch-tone.toml model --corner C` at every corner, and
+`python3 benches/balance.py --corner C`). Bench `pump` on the same blocks gave ref_spur -58.18 dBc
+at ff and pump_start 0.942 at tt, and bench `loop` at ss settled within 4.36 ppm with model_match
+12.39 % and no sign or cycle error; the settle, cycles and power rows are those of the check run of
+commit 1021bbf, and the other figures of the table those of the run of commit 9376745. The PFD's sign
+comes from an arbiter between the UP and DN switch drives, held in a latch and retimed by the sign
+flip-flop as the reset ends. It turns at two phases, one for each side that the phase comes from: FB
+22.3 ps early coming from early and 32.4 ps early coming from late at ss, 15.4 and 21.3 ps at tt and
+8.9 and 10.9 ps at ff, where the pump's net charge a cycle is zero with the bleed off with FB 33.2,
+14.1 and 1.4 ps early (trim 18, 0.6 V). Bench `balance` reads both thresholds, and bench `model`
+measures both at its corner, carries them into its behavioural PFD, chosen by the held sign, and reads
+the draws' signs with the same memory. Over trims 10 to 26 and Vtune 0.3 to 0.9 V the balance spreads
+from -42.9 to -17.2 ps at ss, -17.7 to +1.3 ps at tt and -7.3 to +9.2 ps at ff, so row sign_balance
+stays pending (`doc/attempts/sign_balance.md`). With both thresholds in the model, the behavioural
+runs at the reset word 0x1AAAAAB end 6 codes (ss) and 5 codes (ff) below the search model on the
+corner's plant, which is not traced yet.
 
 The calibration holds on every channel. `make channel-sweep` (`model/channel_sweep.py`, calibration
 model, 83 s on one core, record `doc/channel_sweep.md`) runs the search at every

@@ -60,7 +60,8 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | C1 took about 5 µs to reach vmid through R | Force switches on in and vtune only | A third force switch on the C1 node |
 | Peaking 1.80 to 2.23 dB with the varactor port on Vtune (linear loop at the osc bench's port data, ss and ff) | The port's 1.6 pF through 4 kΩ sits beside C3 of 5 pF, and no model carried it | C2 5 pF, R3 3 kΩ, C3 2 pF with the zero unchanged; highest peaking of 300 draws 1.53 to 1.58 dB at the three corners (bench `model`, schematic blocks) |
 | ref_spur -80.9 dBc at ss became -63.2 dBc with the new filter | C3 of 2 pF filters the pump's ripple less than 5 pF | Kept: -58.2 dBc at ff is the worst, against -45 (bench `pump`, schematic) |
-| The sign turned with FB 35 to 66 ps late while, with the bleed off, the pump's net charge a cycle was zero with FB 11 to 38 ps early (ss and ff, trim 18, 0.6 V; bench `balance`, schematic), so the calibration and the two-sided check read their signs 0.2 to 0.4 VCO periods off the loop's balance point. The behavioural model and the calibration draws left both out | Two buffers on the sign clock outweighed the flip-flop's set-up time, and the DN drivers (inv_2) handed the current over between the NMOS switches with both partly off, so the pump sourced 3 to 5 fC at zero phase | One buffer on the sign clock and DN drivers with a 2.8 µm pull-up and a 0.9 µm pull-down: the sign turns within 9 ps of the balance at trim 18 and 0.6 V at every corner (bench `balance`). The behavioural PFD and pump carry the measured threshold and charge, the draws the offset, and bench `model` runs FREQ 0x1B55555 and 0x1A66666 from enable. Open: over trims 10 to 26 and Vtune 0.3 to 0.9 V the balance spreads by up to 97 ps at ss (row sign_balance, `doc/attempts/sign_balance.md`) |
+| The sign turned with FB 35 to 66 ps late while, with the bleed off, the pump's net charge a cycle was zero with FB 11 to 38 ps early (ss and ff, trim 18, 0.6 V; bench `balance`, schematic), so the calibration and the two-sided check read their signs 0.2 to 0.4 VCO periods off the loop's balance point. The behavioural model and the calibration draws left both out | Two buffers on the sign clock outweighed the flip-flop's set-up time, and the DN drivers (inv_2) handed the current over between the NMOS switches with both partly off, so the pump sourced 3 to 5 fC at zero phase | One buffer on the sign clock and DN drivers with a 2.8 µm pull-up and a 0.9 µm pull-down: ramped from FB early to late, that flip-flop's sign turned within 9 ps of the balance at trim 18 and 0.6 V at every corner (bench `balance`, read from that side only; the next row gives the other side). The behavioural PFD and pump carry the measured threshold and charge, the draws the offset, and bench `model` runs FREQ 0x1B55555 and 0x1A66666 from enable. Open: over trims 10 to 26 and Vtune 0.3 to 0.9 V the balance spreads by up to 97 ps at ss (row sign_balance, `doc/attempts/sign_balance.md`) |
+| Ramped from FB late to early, the sign flip-flop turned at -48.3 ps at ss and -29.5 ps at tt, against -18.3 and -7.4 ps from early: it held its last sign over a band of 30 ps at ss, the worst gap of row sign_balance to either threshold was 36.7 ps at ss and 35.2 ps at tt (bench `balance` with its second ramp, schematic), and with both thresholds in bench `model` the reset channel 0x1AAAAAB at ss calibrated to 1.2177 MHz and did not lock | The flip-flop sampled DN within a set-up window whose edge depends on the side the phase comes from, and every bench had read the threshold from the early side only | The sign comes from a NAND arbiter between the UP drive (through 3.4 kΩ) and the DN drive, held in a NAND latch and retimed by the flip-flop as the reset ends; a flip-flop clocked from the reset's RC node could not sample the arbiter (about 150 ps of set-up at ss, study deck). The band is 10.0 ps at ss, 5.9 at tt and 2.0 at ff, and benches `balance` and `model` read and carry both thresholds; bench `model` locks on every channel it runs. Open: the worst gap is 20.6 ps at ss, 22.6 at tt and 20.1 at ff (row sign_balance, pending), and with both thresholds the bandwidth ends at 1.662 MHz at ss and 1.716 MHz at ff (row bandwidth, pending) |
 | inv_8 pump drivers seemed to balance the pump within 4 to 22 ps over trim and Vtune | NAND2_1 and inv_2 stages ahead of the inv_8 inputs left runt pulses on up and upb, and a straight line through the whole phase ramp hid the step they put in the charge | Rejected. Bench `balance` fits the charge line on the four points nearest its zero |
 | With the bleed off the pump balanced at +57.8 ps at trim 10 and 0.9 V but at -40.1 ps at trim 26 and 0.3 V (ss, bench `balance`, schematic), a worst gap of 76.1 ps to the sign threshold | The dump follower's PMOS loads of 2 µm by 1 µm needed so much Vsg that at out = 0.9 V its NMOS input device lost saturation, so the dump node sat 67 mV below the idle output (dump_mv of `benches/charge_pump.py`'s static sweep, code 16, ss, schematic), and each UP pulse first lifted the up source's drain node by that much | Loads of 16 µm (PMOS) and 8 µm (NMOS) by 1 µm: the dump node within 9 mV of the output from 0.3 to 0.9 V at every corner (the same sweep), and the worst gap 19.2 ps at ss, 13.1 at tt and 22.3 at ff (bench `balance`, schematic); bench `model` at ff gives bandwidth 1.6439 MHz again (1.6933 before, model). Open: row sign_balance (`doc/attempts/sign_balance.md`) |
 

@@ -1,10 +1,11 @@
 # sign_balance attempts
 
-The row asks that the phase at which the PFD's sign flip-flop turns lies within 12 ps of the phase at
+The row asks that the phases at which the PFD's sign turns lie within 12 ps of the phase at
 which the pump's net charge a reference cycle is zero with the bleed off. Bench `balance` measures
 both on the schematic pfd, cp and lf with the oscillator's tuning port on Vtune, REF through 50 Ω
-into the macro's REF buffer and FB from the divider's inv_2 and buf_4. The sign threshold and the
-balance come from a fine phase ramp at trim 18 and 0.6 V, and the balance alone from coarse ramps at
+into the macro's REF buffer and FB from the divider's inv_2 and buf_4. The balance and the sign's
+threshold come from a fine phase ramp at trim 18 and 0.6 V (since attempt 5 a second ramp from late
+to early gives the threshold from that side), and the balance alone from coarse ramps at
 trims 10 and 26 at 0.3 and 0.9 V. Phases are FB's edge after REF's at the pfd pins, so a negative
 balance means the pump sources charge at zero phase.
 
@@ -113,20 +114,45 @@ A cap_cmim of 1.5 µm by 1.5 µm on the sign clock (and on the dummy's) moved th
 +12 ps at ff and +24 ps at ss (bench `balance`'s centre ramp): a gate or RC delay in either path
 grows from ff to ss, while the balance needs the threshold later at ff and earlier at ss.
 
-## 7. Where this leaves the row
+## 7. Attempt 5: the sign from an arbiter
 
-At trim 18 and 0.6 V, where the loops of bench `model` calibrate, the sign turns within 9 ps of the
-balance at every corner, and bench `model` carries that offset into its draws and its behavioural
-runs; with attempt 4 it gives bandwidth 1.6262 MHz at ss, 1.6066 at tt and 1.6439 at ff (standalone
-`signoff sim` of bench `model` at each corner on commit 6441b11, model). The row still misses at the
-outer points: the balance spreads over 25.9 ps at ss, more than the 24 ps that any threshold could
-straddle within 12 ps, and its centre moves about 29 ps from ff to ss while the threshold moves 9 ps.
+Bench `balance` first read the threshold of attempt 4's flip-flop from one side only. Ramped from
+late to early as well, the flip-flop turned at -18.3 ps from early but at -48.3 ps from late at ss
+(-7.4 and -29.5 ps at tt): it held its last sign over a band of 30 ps at ss, so the worst gap to
+either threshold was 36.7 ps at ss and 35.2 ps at tt. In bench `model`, with both thresholds carried,
+the reset channel 0x1AAAAAB at ss calibrated to 1.2177 MHz and did not lock.
+
+The sign now comes from two cross-coupled NAND gates deciding between the UP switch drive, through
+3.4 kΩ of rppd, and the DN drive. A NAND latch holds the decision through the reset, and the sign
+flip-flop, clocked as the reset ends, retimes it. A flip-flop clocked from the reset's RC node
+could not sample the arbiter (about 150 ps of set-up at ss in a study deck), hence the latch. Bench
+`balance` on the schematic blocks of commit ddceee3 (`python3 benches/balance.py --corner CORNER`):
+
+| corner | threshold from early | threshold from late | balance at trim 18, 0.6 V | outer points | worst gap |
+|---|---|---|---|---|---|
+| ss | -22.3 ps | -32.4 ps | -33.2 ps | -42.9 to -17.2 ps | 20.6 ps |
+| tt | -15.4 ps | -21.3 ps | -14.1 ps | -17.7 to +1.3 ps | 22.6 ps |
+| ff | -8.9 ps | -10.9 ps | -1.4 ps | -7.3 to +9.2 ps | 20.1 ps |
+
+Kept: the band that holds the last sign shrinks to 10.0, 5.9 and 2.0 ps, and bench `model` locks on
+every channel it runs (lock 37.635, 37.388 and 37.203 µs at ss, tt and ff). The row still misses.
+
+## 8. Where this leaves the row
+
+At trim 18 and 0.6 V, where the loops of bench `model` calibrate, both thresholds lie within 11 ps of
+the balance at every corner, and bench `model` carries both into its draws and its behavioural runs;
+it gives bandwidth 1.662 MHz at ss, 1.6396 at tt and 1.716 at ff (standalone `signoff sim` of bench
+`model` at each corner, model), so row bandwidth is pending too. The row misses at the outer points:
+over trims 10 to 26 and Vtune 0.3 to 0.9 V the balance spreads over 25.7 ps at ss, more than the
+24 ps that one threshold could straddle within 12 ps, and the worst gap is 20.6 ps at ss, 22.6 at
+tt and 20.1 at ff.
 
 Driven by ideal complementary pulses with 60 ps edges (held-output study deck, trim 18, 0.6 V), the
-cp block balances within 1.5 ps of the same point at ss, tt and ff, so that drift comes from the
-pfd's drive chain: the PMOS switches' drive has one inverter more than the NMOS switches', and each
-complementary pair is one stage apart. A drive chain matched in stages (an inverter against a
-transmission gate) was tried in the same deck and moved the balance the wrong way (-61, -40 and
--21 ps at ss, tt and ff, against -32, -18 and -6 ps), and a setup-free threshold would need the sign
-to be taken from a symmetric arbiter rather than a flip-flop's set-up window. Both are redesigns of
-the pfd beyond this row's attempts, so the row stays pending with the figures of attempt 4.
+cp block balances within 1.5 ps of the same point at ss, tt and ff, so the drift across corners comes
+from the pfd's drive chain: the PMOS switches' drive has one inverter more than the NMOS switches',
+and each complementary pair is one stage apart. A drive chain matched in stages (an inverter against
+a transmission gate) was tried in the same deck and moved the balance the wrong way (-61, -40 and
+-21 ps at ss, tt and ff, against -32, -18 and -6 ps). The spread over trims and Vtune is not traced
+yet. The pump's DC up/down mismatch integrated over the reset pulse, about 330 ps wide at ss, is the
+first candidate, not yet tested; a shorter reset pulse or complementary drives matched in time would
+be the next attempts, both redesigns of the pfd.
