@@ -1536,8 +1536,6 @@ def run_channel(corner, workdir, name, integer=INTEGER_PART, frac=FRAC_WORD, dit
         flag_error, flag_worst = flag_error_ppm(run["time"], run["phase"], n_value * F_REF_HZ,
                                                 float(run["time"][flag[0]]), step_at_s)
     check = step_check(run, corner, band, trim, n_value, step_at_s, step_s)
-    if not run["windows"]:
-        raise ModelFailure(f"run {name} printed no two-sided window of step 5")
     return {"name": name, "integer": integer, "frac": frac, "n": n_value, "dither_seed": dither_seed,
             "trim": trim, "band": band, "lock_s": lock, "cpu_s": run["cpu_s"], "windows": run["windows"],
             "flag_s": float(run["time"][flag[0]] - RESET_END_S) if flag.size else None,
@@ -1746,9 +1744,12 @@ def describe_run(result, corner_name, draw):
           f"{result['peaking_db']:.2f} dB, margin {result['margin_deg']:.1f} deg")
     print(f"#   10 ppm at {lock}, lock flag at {flag}, phase step against the linear loop "
           f"{result['error_pct']:.1f} % of the step, {result['cpu_s']:.0f} s")
-    print("#   step 5's two-sided count (limit " + str(result["windows"][0][1]) + "): " + "; ".join(
-        f"{count}{' (attempt failed, restart)' if restart else ''} at {at_us:.2f} us"
-        for count, _, restart, at_us in result["windows"]))
+    if not result["windows"]:
+        print("#   step 5's two-sided window never opened in this run")
+    else:
+        print("#   step 5's two-sided count (limit " + str(result["windows"][0][1]) + "): " + "; ".join(
+            f"{count}{' (attempt failed, restart)' if restart else ''} at {at_us:.2f} us"
+            for count, _, restart, at_us in result["windows"]))
 
 
 def record(path, corner_name, corner, results, draws_used, budget=None):
@@ -1904,12 +1905,15 @@ def main():
         source, value = worst_source([(run_label(r), r) for r in results], "lock_s", lambda seconds: seconds)
         print(f"# lock_us from {source}")
         print(f"lock_us = {value * 1e6:.3f}")
-    print("# two_sided_max: highest count of step 5's two-sided check (more than "
-          f"{results[0]['windows'][0][1]} fails the attempt), over the behavioural runs' logic (every window, "
-          "the RTL) and the search model's calibrations that end within their limits (draws, subset and the "
-          "corner's plant at the runs' channels)")
+    print("# two_sided_max: highest count of step 5's two-sided check (more than the sequencer's BOTH_FAULTS fails the attempt), over "
+          "the behavioural runs' logic (every window, the RTL) and the search model's calibrations that end "
+          "within their limits (draws, subset and the corner's plant at the runs' channels)")
+    # A run whose window never opened has no count; it never locks, which row lock_time reads.
+    closed = [result for result in results if not result["windows"]]
+    if closed:
+        print(f"# no two-sided window opened in {', '.join(run_label(result) for result in closed)}")
     labelled = [(f"behavioural run {run_label(result)}", {"both": max(window[0] for window in result["windows"])})
-                for result in results]
+                for result in results if result["windows"]]
     for label, group in (("calibration draws", summary), ("channel subset", subset_summary)):
         if "both_max" not in group:
             print(f"loop model failed: the {label} hold no calibration within its limits to judge step 5 on",

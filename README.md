@@ -206,7 +206,7 @@ configurations 3.6 minutes, the IP's benches 38.0 minutes and its faults 8.7 min
 loop items (23 to 27 minutes each, most of it the settle run at its 50 ps step) start 8 to 15 minutes
 into the benches, after the items of the rows that come before them, and end the run. Benches `push`
 (19 minutes a corner) and `div` (4 to 21 minutes a corner, most of it the 200-cycle MASH run) hold
-the slots that the loop items wait for.
+the slots that the loop items wait for. The check run of commit c5bc6a1 on this machine took 121 minutes (7245 s; spec phase 4863 s, faults 1885 s), with every bench at about twice its standalone time, and failed on the time-outs of benches `push` and `balance` and on a bench `model` error in a fault run; both are mended in the commit that follows it (`doc/failures.md`), which no whole check run has confirmed yet.
 The machine must provide ngspice 45 with XSPICE and `ivlng`, xschem, Icarus Verilog,
 OpenVAF, Yosys, OpenROAD with its flow scripts, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 

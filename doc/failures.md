@@ -164,3 +164,4 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | Bench div at ff reached its 30-minute limit in the check run of commit 9a59c08, so divider_speed and divider_mash gave no figure at ff there (both pending), where the run of commit 9376745 took 21 minutes | The same work ran about 30 % slower on the whole machine in that run (spec phase 2944 s against 2277 s), and the 200-cycle MASH run at ff is the bench's longest | Limit of 45 minutes for bench div; not yet confirmed by a whole CI run |
 | The fault varactor_bias_200k was not caught in the check run of commit a504e11: at tt the faulty model run stopped in its balance measurement on a time step too small near an FB edge, so peaking gave no figure | Bench `balance`'s ramp deck at a 10 ps step had no node shunt, and the same stop met the earlier PFD at tt | The ramp deck takes the 1 GΩ node shunt of the loop decks; the faulty run at tt then completes, and the figures of the new PFD move by 0.5 ps or less |
 | At ss, step 5's two-sided check failed right after calibration: on FREQ 0x1A57644 it counted 5 against its limit of 4, the sequence restarted and the loop had not locked by 44 µs, and 0x1A4B671 counted 4 (behavioural runs of bench `model`'s loop fitted at ss, RTL with the window from cycle 64). Over bench `model`'s 300 calibration draws the search model passed the limit in 33 windows at ss, 5 at tt and 6 at ff | The tail of the calibration's last pulse (the probe, 6 VCO periods at a trim 8 codes below the end) decays with the filter's zero, about 120 REF cycles at ss, and still held the loop up to 0.8 VCO periods off the modulator's prediction at cycle 64. The window had been placed on the design loop's tail, and no bench ran step 5 on a corner's plant over many channels: the search model stopped at the calibration's end, and the behavioural runs used three channels that passed | The window opens at cycle 128 and still closes at 256, so the lock time did not move; after a calibration with its trim-limit bit it runs from 224 to 352. The search model runs step 5 after every calibration, and bench `model` runs the three channels from enable and prints the highest count (row two_sided_check): 0 at every corner, lock 37.63 µs at ss (standalone runs); `make channel-sweep` counts 0 over 54 624 calibrations; bench `logic` passes every check |
+| The check run of commit c5bc6a1 (`.ci/run` on a clean clone, 7245 s) failed. The fault varactor_bias_200k went uncaught: bench `model` stopped at tt and ss on its run0 with 'printed no two-sided window of step 5', so peaking gave no figure there. Benches `push` at tt (30 minutes) and `balance` (15 minutes) ran past their time-outs | The bench treated a run whose step 5 window never opened as a failed simulation, but on a loop broken as the fault breaks it the sequence never reaches that window. In that run every bench took about twice its standalone time (bench `loop` 44 to 49 minutes against 23 to 27 in the check run of commit 9376745) | A run without a window is a result: it has no count, is named in the output, and row lock_time reads its missing lock. The time-outs are now 45 minutes for `push`, 25 for `balance` and 60 for `div`. Bench `model` with the fault at tt, standalone: peaking 15.088 dB (caught), two runs without a window named and without lock, two_sided_max 34 |
