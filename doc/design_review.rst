@@ -247,12 +247,12 @@ The table below lists each finding with its severity and its present cover.
        at one side.
      - blocks lock evidence, safety
      - The count takes its base when step 5 starts and again once the bleed is back. For the first 256
-       cycles of step 5 after a calibration the bleed stays off and the sign must agree with the
-       logic's own MASH prediction on both sides, more than 4 faults being a failed attempt. A
-       calibration with more than 155 of its 620 reads in disagreement is a failed attempt.
-     - Case ``false_lock`` of bench ``logic`` (lock never rises, the restart-limit bit is set at
-       121 us), and the two-sided window measured by the same bench (the dead pump is refused from 100
-       ppm slow and 400 ppm fast, passes at 70 and 200 ppm).
+       cycles of step 5 after a calibration the bleed stays off, and from cycle 128 the sign must agree
+       with the logic's own MASH prediction on both sides, more than 4 faults being a failed attempt. A
+       calibration with more than 240 of its 636 reads in disagreement is a failed attempt.
+     - Case ``false_lock`` of bench ``logic`` (lock never rises, the restart-limit bit sets), and the
+       two-sided window measured by the same bench (with the pump cut as the window opens it refuses
+       400 ppm slow and 800 ppm fast and passes 200 ppm slow and 400 ppm fast; lock never rises).
    * - M4
      - The failure count was cleared on entering lock, so a false lock cycled through lock and loss
        and the restart limit never tripped.

@@ -794,8 +794,8 @@ BOTH_FAULTS  = 4
 BOTH_LIMIT   = 1 << (ERR_BITS - 1)
 
 
-def settle_check(plant, mash, words, mean, quantisation, read_sign, code, plant_code, held_step, plant_step,
-                 wait=BOTH_WAIT, cycles=BOTH_CYCLES):
+def settle_check(plant, mash, words, mean, quantisation, error_word, read_sign, code, plant_code, held_step,
+                 plant_step, wait=BOTH_WAIT, cycles=BOTH_CYCLES):
     """Step 5's two-sided count after the calibration, lane by lane.
 
     Continues the loop of simulate_batch from the edge on which the
@@ -813,7 +813,7 @@ def settle_check(plant, mash, words, mean, quantisation, read_sign, code, plant_
         quantisation += (y << FRAC_BITS) - stepped
         plant.cycle(y - mean, plant_code)
         sign = read_sign(plant.phase_error())
-        mash_err = np.rint(quantisation / (1 << (FRAC_BITS - ERR_BITS))).astype(np.int64)
+        mash_err = error_word()
         if j == wait:
             phase = plant.phase_error() + quantisation / (1 << FRAC_BITS)
         if j >= wait:
@@ -885,8 +885,8 @@ def simulate_batch(loops, gains, words, seeds, table=None, tzc=None, settle_cycl
     if not model.done:
         raise RuntimeError(f"calibration did not finish in {CYCLE_LIMIT} cycles")
     if both is not None:
-        both_faults, both_error = settle_check(plant, mash, words, mean, quantisation, read_sign, model.code,
-                                               plant_code, held_step, plant_step, *both)
+        both_faults, both_phase = settle_check(plant, mash, words, mean, quantisation, error_word, read_sign,
+                                               model.code, plant_code, held_step, plant_step, *both)
     result = {
         "code": model.code,
         "at_limit": model.at_limit,
@@ -899,7 +899,7 @@ def simulate_batch(loops, gains, words, seeds, table=None, tzc=None, settle_cycl
         result["trace"] = trace
     if both is not None:
         result["both_faults"] = both_faults
-        result["both_error"] = both_error
+        result["both_phase"] = both_phase
     return result
 
 
@@ -1110,7 +1110,7 @@ def batch_draws(plants, channels, ideal=True, both=(BOTH_WAIT, BOTH_CYCLES)):
             "peaking_db": peaking,
             "cycles": run["cycles"],
             "both_faults": int(run["both_faults"][k]),
-            "both_phase": float(run["both_error"][k]),
+            "both_phase": float(run["both_phase"][k]),
         }
         if ideal:
             bandwidths = [loop.closed_loop(gain, c)[0] for c in range(32)]

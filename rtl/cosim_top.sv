@@ -132,9 +132,9 @@ module cosim_top #(
     // ---------------------------------------------------------------
     // Step 5's two-sided count, printed for bench model (Icarus only)
     // ---------------------------------------------------------------
-    // As the window closes, or the attempt fails inside it, the log gets
+    // As the window closes, or the attempt ends inside it, the log gets
     // the highest count the window reached, its limit and whether the
-    // sequence went back to the band search.
+    // sequence left step 5 (state 5, SETTLE) as the window ended.
     logic       window_last;
     logic [7:0] window_peak;
 
@@ -149,7 +149,7 @@ module cosim_top #(
         if (window_last && !control.sequence_control.both_window)
             $display("cosim: two-sided count %0d limit %0d restart %0d at %0.3f us",
                      window_peak, control.sequence_control.BOTH_FAULTS,
-                     control.sequence_control.state == 3'd2, $realtime / 1000.0);
+                     control.sequence_control.state != 3'd5, $realtime / 1000.0);
     end
 `endif
 

@@ -934,10 +934,10 @@ def test_step5_window_clears_the_probe_tail():
     late = cal_table.simulate_batch([loop] * 48, [1.8] * 48, words, seeds,
                                     both=(cal_table.BOTH_WAIT, cal_table.BOTH_CYCLES))
     assert np.array_equal(early["code"], late["code"])
-    assert np.abs(early["both_error"]).max() > 0.6
+    assert np.abs(early["both_phase"]).max() > 0.6
     assert early["both_faults"].max() >= 3
     assert late["both_faults"].max() == 0
-    assert np.abs(late["both_error"]).max() < 0.45
+    assert np.abs(late["both_phase"]).max() < 0.45
 
 
 def test_step5_counts_a_loop_off_in_phase():

@@ -115,7 +115,7 @@ runs at the reset word 0x1AAAAAB end 6 codes (ss) and 5 codes (ff) below the sea
 corner's plant, which is not traced yet.
 
 The calibration holds on every channel. `make channel-sweep` (`model/channel_sweep.py`, calibration
-model, 83 s on one core, record `doc/channel_sweep.md`) runs the search at every
+model, 84 s on one core, record `doc/channel_sweep.md`) runs the search at every
 channel within 128 LSB of each k/256 and at 200 random channels, at 0.6, 1.0, 1.5 and 1.8 times the
 design loop gain and at the three passive cases: of 54 624 calibrations the worst ends at +10.4 %
 (1.6561 MHz), 2586 end beyond ±5 % and 2 beyond ±10 %, and none raises its error bit. After each one

@@ -14,7 +14,7 @@ are those of the linear loop at the code the search ends on. An error bit is the
 at a limit code or by the closing probe. After each calibration the loop runs on at its end code
 through step 5's two-sided phase check (window from 128 to 256 REF cycles after the
 calibration, more than 4 faults fail the attempt), counted for the calibrations that end
-without the error bit. The run took 83 s on one core.
+without the error bit. The run took 84 s on one core.
 
 ## 2. Results
 
