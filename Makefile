@@ -85,7 +85,15 @@ simnets: layout
 # ----------------------------------------------------------------------
 # tests and sign-off
 # ----------------------------------------------------------------------
-test: all pytest signoff
+# pytest runs beside the sign-off run, on one of its cores, and its log is
+# printed when both have ended
+test: all
+	@mkdir -p build
+	@$(PYTHON) -m pytest -q -p no:cacheprovider tests >build/pytest.log 2>&1 & tests=$$!; \
+	    $(MAKE) --no-print-directory signoff; judged=$$?; \
+	    wait $$tests; tested=$$?; \
+	    echo "---- pytest"; cat build/pytest.log; \
+	    [ $$judged -eq 0 ] && [ $$tested -eq 0 ]
 
 pytest: all
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

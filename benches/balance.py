@@ -29,10 +29,24 @@ EDGE_TIME      = 50e-12
 REF_OHMS       = 50                 # reference pin into the macro's REF buffer
 FB_OHMS        = 200                # divider's last cell into its mark inverter
 STEP           = 5e-12
-MAX_STEP       = 10e-12             # 50 ps moved the sign's turn and the balance by up to 6 ps
+MAX_STEP       = 250e-12            # between the guarded windows
 READ_LEAD      = 1e-9               # filter and sign read this long before each REF edge
 WARM_CYCLES    = 2
 FIT_POINTS     = 4                  # points of the line through the charge's zero
+
+# Step guard. A 50 ps step moved the sign's turn and the balance by up to
+# 6 ps and a 40 ps step by 2 ps, but only through the edges, the pump pulse
+# and the sign's decision. A phantom charge ringing at GUARD_FREQ in a window
+# around each REF edge holds the step there to about 7 ps (10 ps at most);
+# between windows the pump is idle and the step may reach MAX_STEP. Bench
+# balance at ss (schematic), against a 10 ps step throughout: balance -33.31
+# against -33.16 ps, thresholds -22.39 and -32.37 against -22.33 and -32.37 ps,
+# outer balances 0.28 to 0.32 ps earlier, gap 20.82 against 20.57 ps, in 21975
+# time points against 67336. A window closing at 1.0 ns moved late cycles'
+# charges by up to 0.7 fC.
+GUARD_FREQ     = 20e9
+GUARD_OPEN     = -0.8e-9            # from each REF edge at the source
+GUARD_CLOSE    = 1.2e-9
 
 # Drawn filter capacitors. Only their ratios enter the mean voltage, so a
 # common shift of cap_cmim scales every charge alike and leaves the zero
@@ -94,6 +108,21 @@ def includes(header, netlist):
                       f".include {CORE}"])
 
 
+def guard_source():
+    """Phantom source and capacitor that hold the time step short in each guarded window.
+
+    At MAX_STEP the ringing aliases to nothing, so the guard takes hold at
+    the first source edge inside the window, where ngspice cuts the step.
+    Every pump pulse starts at such an edge.
+    """
+    centre = FIRST_EDGE + (GUARD_OPEN + GUARD_CLOSE) / 2
+    floor = np.cos(np.pi * (GUARD_CLOSE - GUARD_OPEN) / REF_PERIOD)
+    # cubed so that the window opens and closes without a kink
+    window = f"uramp(cos(2*pi*(time-{centre:.6e})/{REF_PERIOD:.9e})-{floor:.6f})"
+    return (f"Bguard guard 0 V = {window}*{window}*{window}*sin(2*pi*{GUARD_FREQ:.6e}*time)\n"
+            f"Cguard guard 0 1p")
+
+
 def ramp_deck(include_lines, code, vtune, start, step, cycles, data_file):
     # stop half the read lead before the next REF edge, so no pump pulse is
     # simulated past the last read
@@ -102,8 +131,8 @@ def ramp_deck(include_lines, code, vtune, start, step, cycles, data_file):
     bits = "\n".join(f"Vt{bit} t{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(5))
     return f"""* pump charge and sign over a phase ramp, trim {code}, Vtune {vtune:.3f} V, bleed off
 {include_lines}
-* The 1 GOhm node shunt, as in the loop decks, keeps the 10 ps step from
-* stopping on a time step too small near an FB edge (seen at tt).
+* The 1 GOhm node shunt, as in the loop decks, keeps the short guarded step
+* from stopping on a time step too small near an FB edge (seen at tt).
 .option method=trap rshunt=1e9
 
 * supply and controls as the logic holds them after calibration
@@ -147,6 +176,9 @@ XDobuf iobuf iobuf 0 0 sg13_lv_nmos w=10u l=1u ng=2 m=2
 Ccw_mark mark 0 2.5f
 Ccw_fb   fb   0 10f
 Ccw_sign sign 0 10f
+
+* step guard, tied to nothing else
+{guard_source()}
 
 .ic v(xcore.xlf.zero)={vtune:.4f} v(xcore.cpout)={vtune:.4f} v(vtune)={vtune:.4f}
 .tran {STEP} {stop:.6e} 0 {MAX_STEP}

@@ -74,6 +74,17 @@ TSPC_SLOW_HZ = 150e6
 START_S = 2e-9
 WARM_PERIODS = 2
 COUNTED_PERIODS = 4
+# The chain's holds skip one output period and count two, 4.5 output
+# periods a modulus against 7.5. Judged so, every chain run of the CI check
+# of commit c5bc6a1 (extracted cells, ss, tt and ff, 2.0 to 6.0 GHz) kept
+# its verdict, each miss showing in the two periods counted. With the short
+# holds the chain passed tt 2.0 to 4.5 GHz and ff 2.0 to 6.0 GHz and missed
+# tt 4.6 and 4.7 GHz, as before, in 2,239 time points at ff 4.7 GHz against
+# 3,556. The TSPC runs keep the long holds: the cell's P took two output
+# periods to act at tt 5.0 GHz, and its miss at tt 6.0 GHz came in the
+# fourth period.
+CHAIN_WARM_PERIODS = 1
+CHAIN_COUNTED_PERIODS = 2
 CHAIN_MODULI = (4, 5, 6, 7)
 TSPC_MODULI = (2, 3)
 P_EDGE_S = 20e-12
@@ -258,7 +269,7 @@ def stepped_transient(period, stop, steps=COUNT_STEPS_PER_CYCLE):
 """
 
 
-def holds(moduli, period):
+def holds(moduli, period, warm=None, counted=None):
     """(start, end) of each modulus in a stepped run, in run order.
 
     The first hold also covers the start-up time. Each hold has room for the
@@ -268,11 +279,13 @@ def holds(moduli, period):
     """
     if any(later <= earlier for earlier, later in zip(moduli, moduli[1:])):
         raise ValueError(f"moduli {moduli} do not rise from hold to hold")
+    warm = WARM_PERIODS if warm is None else warm
+    counted = COUNTED_PERIODS if counted is None else counted
     spans = []
     start = 0.0
     for index, modulus in enumerate(moduli):
         after = START_S if index == 0 else start
-        end = after + (WARM_PERIODS + COUNTED_PERIODS + 1.5) * modulus * period
+        end = after + (warm + counted + 1.5) * modulus * period
         spans.append((after, end))
         start = end
     return spans
@@ -287,16 +300,17 @@ def stepped_source(name, node, moduli, base, bit, spans, vdd):
     return f"{name} {node} 0 pwl({' '.join(points)})"
 
 
-def stepped_counts_correct(time, clock, output, level, moduli, spans, periods):
+def stepped_counts_correct(time, clock, output, level, moduli, spans, periods, warm=None):
     """Every counted output period of every hold spans exactly its modulus.
 
     Output edges up to each hold's start are left out, as are the first
-    WARM_PERIODS edges after it, so the period in which P changed and the
+    warm edges after it, so the period in which P changed and the
     periods that settle the new modulus are never counted. Periods are
     rounded rather than edges counted between output edges, so a
     pattern-dependent output delay near a clock edge is not taken for a
     miscount. The clock edges in each span must add up as well.
     """
+    warm = WARM_PERIODS if warm is None else warm
     time = np.asarray(time, dtype=float)
     if time.size < 2 or time[-1] < spans[-1][1] * (1 - 1e-6):
         last = time[-1] if time.size else float("nan")
@@ -310,7 +324,7 @@ def stepped_counts_correct(time, clock, output, level, moduli, spans, periods):
 
     for modulus, (start, end) in zip(moduli, spans):
         edges = output_edges[(output_edges > start) & (output_edges <= end)]
-        edges = edges[WARM_PERIODS:]
+        edges = edges[warm:]
         edges = edges[edges <= clock_edges[-1]]
         if edges.size < periods + 1 or clock_edges[0] > edges[0]:
             return False
@@ -321,12 +335,14 @@ def stepped_counts_correct(time, clock, output, level, moduli, spans, periods):
     return True
 
 
-def stepped_run(setup, deck, name, vectors, clock, output, moduli, spans):
+def stepped_run(setup, deck, name, vectors, clock, output, moduli, spans,
+                warm=None, counted=None):
     """Counts of a P-stepped transient, judged at the end of every hold.
 
     ngspice runs in pipe mode and stops at each hold's end, so a run that has
     miscounted is ended there rather than simulated to its last modulus.
     """
+    counted = COUNTED_PERIODS if counted is None else counted
     deck_file = setup.workdir / f"{name}.cir"
     log_file = setup.workdir / f"{name}.log"
     data_file = setup.workdir / f"{name}.txt"
@@ -350,7 +366,7 @@ def stepped_run(setup, deck, name, vectors, clock, output, moduli, spans):
                     time, v = measure.read_wrdata(data_file)
                     correct = stepped_counts_correct(time, clock(v), v[output], setup.vdd / 2,
                                                      moduli[:count], spans[:count],
-                                                     COUNTED_PERIODS)
+                                                     counted, warm)
                 except (ValueError, KeyError) as exc:
                     raise BenchFailure(f"{data_file}: {exc}") from None
                 if not correct:
@@ -398,7 +414,7 @@ def scan_name(prefix, freq):
 def chain_all_moduli(setup, freq, name="chain"):
     """First two cells through moduli 4 to 7 in one run, P stepped."""
     period = 1 / freq
-    spans = holds(CHAIN_MODULI, period)
+    spans = holds(CHAIN_MODULI, period, CHAIN_WARM_PERIODS, CHAIN_COUNTED_PERIODS)
     vectors = ["v(inp)", "v(inn)", "v(fo2)"]
     deck = f"""* first two divider cells at {freq / 1e9:.3f} GHz, moduli {CHAIN_MODULI[0]} to {CHAIN_MODULI[-1]}
 {setup.includes()}
@@ -418,7 +434,7 @@ Cw2 fo2  0 3.4f
 Cw3 mod1 0 2.2f
 {stepped_transient(period, spans[-1][1])}"""
     return stepped_run(setup, deck, name, vectors, lambda v: v["v(inp)"] - v["v(inn)"], "v(fo2)",
-                       CHAIN_MODULI, spans)
+                       CHAIN_MODULI, spans, CHAIN_WARM_PERIODS, CHAIN_COUNTED_PERIODS)
 
 
 # ------------------------------------------------------------------

@@ -76,8 +76,11 @@ STEP_ADVANCE_S     = 1.0e-9
 # the settle records of the check run of commit 7cf00cb (schematic) it peaked
 # at 0.30, 0.33 and 0.25 us at tt, ss and ff (4.11, 8.33 and 7.30 %) and
 # stayed under 1.6, 5.6 and 3.0 % after 0.5 us, so model_error_pct over the
-# first 0.6 us is the one over 1.0 us at every corner.
-RESPONSE_S         = 0.6e-6
+# first 0.6 us is the one over 1.0 us at every corner. On the 0.6 us records of
+# the check run of commit c5bc6a1 it peaked at 0.27, 0.31 and 0.24 us (9.47,
+# 12.41 and 9.86 %) and stayed under 4.7, 9.8 and 4.1 % after 0.45 us, so the
+# span ends there with the same figure at every corner.
+RESPONSE_S         = 0.45e-6
 RESPONSE_GRID_S    = 1e-9
 RESPONSE_MARGIN_S  = 10e-9
 ON_TREND           = 0.02                   # phase off its trend at the step, in units of the step
@@ -119,7 +122,13 @@ SPICE_OPTIONS      = ("set xtrtol=7",)
 # Transistor runs
 # ------------------------------------------------------------------
 CYCLES             = 10
-START_STOP_S       = 40e-9
+# REF aligns on the first divider edge of the start run that leaves FIRST_REF_S
+# before REF's first edge, and the start run ends this many divider periods
+# after the earliest such time. On the start records of the check run of
+# commit c5bc6a1 that edge came 1.6, 0.1 and 4.0 ns after it at tt, ss and ff,
+# and taking it in place of the last edge before 40 ns starts the whole loop
+# one divider period (6.5 ns) sooner.
+START_PERIODS      = 1.25
 STEP_S             = 5e-12                  # 50 steps a 4 GHz cycle on the whole transistor loop
 # The cycles deck keeps trtol 1. At ss (schematic) xtrtol 7 took 332 s in
 # place of about 580 s, but it moved the divider edges by about 0.8 ns over
@@ -140,6 +149,16 @@ CORNERS            = {
 }
 CELLS              = ("bias", "vco", "coil_pi", "div23_cml", "div23_tspc", "pfd", "cp", "lf", "obuf", "vreg")
 LEVELS_ABOVE       = ("divider", "pll_core", "pll")
+# Core buffers that the settle deck leaves out. The band and half buffers drive
+# oscillator and divider pins, which are behavioural there, and the enable,
+# trim and word buffers pass levels that hold for cycles (the behavioural
+# divider takes the word on the FB edge after it settles), so they become
+# shorts. Without them the settle run at tt (extracted, on the tuning of the
+# check run of commit c5bc6a1) gave freq_err_ppm 5.09 in place of 4.82,
+# model_error_pct 9.51 in place of 9.47, phase_error_end_ns and vtune_end_v
+# within 5 fs and 5 uV, and settling_us 2.37 in place of 2.36.
+OPEN_BUFFERS       = ("b0", "b1", "b2", "half")
+SHORTED_BUFFERS    = ("en", "t0", "t1", "t2", "t3", "t4", "p0", "p1", "p2", "p3")
 BEHAVIOURAL_SAVED  = {"v(ref)": "v(ref)", "v(fb)": "v(fb)", "vtune": "v(vtune_probe)", "port": "v(port)",
                       "fmhz": "v(fmhz)", "v(p3)": "v(p3)", "v(p2)": "v(p2)", "v(p1)": "v(p1)", "v(p0)": "v(p0)",
                       "up": "v(xcore.up)", "dn": "v(xcore.dn)", "v(cp_en)": "v(cp_en)", "v(bleed)": "v(bleed)",
@@ -560,18 +579,41 @@ quit
 """
 
 
+def settle_core(folder):
+    """pll_core as pll_core_settle, without OPEN_BUFFERS and with SHORTED_BUFFERS as zero-volt sources."""
+    source = REPO / "blocks" / "pll_core.spice"
+    lines, found = [], set()
+    for line in source.read_text().splitlines():
+        match = re.fullmatch(r"Xbuf_(\w+) (\S+) (\S+) vdd vss sg13g2_buf_1", line.strip())
+        if match and match.group(1) in OPEN_BUFFERS + SHORTED_BUFFERS:
+            name, output, driven = match.groups()
+            found.add(name)
+            if name in SHORTED_BUFFERS:
+                lines.append(f"Vbuf_{name} {output} {driven} 0")
+            continue
+        lines.append(re.sub(r"^(\.subckt|\.ends)\s+pll_core\b", r"\1 pll_core_settle", line))
+    missing = set(OPEN_BUFFERS + SHORTED_BUFFERS) - found
+    if missing or not any(line.startswith(".subckt pll_core_settle ") for line in lines):
+        raise BenchFailure(f"{source} has no buffer {', '.join(sorted(missing))} or no pll_core")
+    path = Path(folder) / "pll_core_settle.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def behavioural_deck(header, netlist, image, band, curve, port, start_vtune, ref_delay, stop_s, data_file,
-                     step_at_s=None, calibrate=False):
+                     step_at_s=None, calibrate=False, core=None):
     """Transistor core with the oscillator and divider as fb_divider behind the measured port and curve.
-    port holds rl and cl, the varactor port as a series R and C from Vtune to ground."""
+    port holds rl and cl, the varactor port as a series R and C from Vtune to ground; core is a netlist
+    of pll_core_settle to take in place of pll_core."""
     law = ", ".join(f"{control:.4f},{frequency / 1e6:.4f}" for control, frequency in curve)
+    core_lines, core_name = (f".include {core}\n", "pll_core_settle") if core else ("", "pll_core")
     return f"""* hutch-tone loop with behavioural oscillator and divider, band {band}, start vtune {start_vtune:.4f}
 {common_lines(header, netlist, reference_lines(ref_delay, step_at_s))}
 .include {REPO / 'model' / 'osc_fb.cir'}
-
+{core_lines}
 * bias, phase detector, pump, filter and control buffers on transistors
 Xcore vdd 0 ref en fast force bleed cp_en rstn half b0 b1 b2 t0 t1 t2 t3 t4 p0 p1 p2 p3 fb sign
-+ en_i half_i b0_i b1_i b2_i p0_i p1_i p2_i p3_i fb_i ivco idiv iobuf vvar vtune_probe pll_core
++ en_i half_i b0_i b1_i b2_i p0_i p1_i p2_i p3_i fb_i ivco idiv iobuf vvar vtune_probe {core_name}
 
 * mirror inputs of the oscillator, divider and output buffer
 XMlv ivco ivco 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
@@ -621,7 +663,7 @@ Cln outn 0 150f
 {control}"""
 
 
-def start_deck(header, netlist, band, data_file, vdd, stop_s=START_STOP_S):
+def start_deck(header, netlist, band, data_file, vdd, stop_s):
     """Oscillator with its regulator, divider and output buffer from the same start as the whole loop, P held at the
     reset modulus. Vtune sits on the bias block's vmid, where the logic's force holds it until the pump starts."""
     word = RESET_MODULUS - 16
@@ -663,8 +705,15 @@ quit
 """
 
 
+def start_stop(pump_edge, fb_hz):
+    """End of the start run, START_PERIODS divider periods after the earliest time at which a divider edge can
+    follow REF edge pump_edge by the lock offset."""
+    return FIRST_REF_S + LOCK_OFFSET_S + pump_edge / REF_HZ + START_PERIODS / fb_hz
+
+
 def aligned_reference(workdir, vdd, pump_edge):
-    """First reference edge, placed so that REF edge pump_edge leads a divider edge by the lock offset.
+    """First reference edge, placed so that REF edge pump_edge leads the earliest divider edge it can
+    by the lock offset.
 
     The modulator holds the reset modulus until the pump starts, so the divider edges of the
     start run hold for the whole loop up to that point."""
@@ -673,7 +722,7 @@ def aligned_reference(workdir, vdd, pump_edge):
     except ValueError as problem:
         raise BenchFailure(str(problem)) from None
     fb_edges = measure.crossing_times(time, data["v(fb)"], vdd / 2, "rise")
-    for edge in fb_edges[::-1]:
+    for edge in fb_edges:
         delay = edge - LOCK_OFFSET_S - pump_edge / REF_HZ
         if delay >= FIRST_REF_S:
             return delay
@@ -875,7 +924,7 @@ def model_error_figure(settled, model, kv, port_hz):
     step = settled["step"]
     gap, icp = model_match(model, kv, port_hz, step["times"], step["response"])
     return (f"* model_error_pct: settle run, REF advanced by {STEP_ADVANCE_S * 1e9:.1f} ns at "
-            f"{step['step_at'] * 1e6:.3f} us, response over {RESPONSE_S * 1e6:.1f} us less the oscillator phase "
+            f"{step['step_at'] * 1e6:.3f} us, response over {RESPONSE_S * 1e6:.2f} us less the oscillator phase "
             f"trend of the judged window, against the linear loop with Icp {icp * 1e6:.1f} uA (pump DC at trim "
             f"{PRESET_TRIM}), the lf block's AC fit, Kv and the port "
             f"{'as its R and C on Vtune' if 'rl' in model['filter'] else 'pole'}, all at this corner"), gap
@@ -1043,7 +1092,7 @@ def settle_run(setup, times, plot=None):
     step_at = float(step_time(ref_delay, judged_to))
     stop = step_at + RESPONSE_S + RESPONSE_MARGIN_S
     deck = behavioural_deck(setup["header"], setup["netlist"], setup["image"], setup["band"], setup["curve"],
-                            setup["port"], VMID_V, ref_delay, stop, "settle.dat", step_at)
+                            setup["port"], VMID_V, ref_delay, stop, "settle.dat", step_at, core=settle_core(folder))
     times["settle"] = run_deck(deck, folder, "settle")
     time, data = load(folder / "settle.dat", BEHAVIOURAL_SAVED)
 
@@ -1075,7 +1124,11 @@ def cycles_run(setup, times):
     """Start run of the transistor oscillator and divider, then ten transistor cycles."""
     header, netlist, workdir, vdd = setup["header"], setup["netlist"], setup["workdir"], setup["vdd"]
     began = clock.monotonic()
-    run_deck(start_deck(header, netlist, setup["band"], "start.dat", vdd), workdir, "start")
+
+    # start run to just past the first divider edge that can align REF
+    fb_hz = float(curve_frequency(setup["curve"], VMID_V)) / RESET_MODULUS
+    run_deck(start_deck(header, netlist, setup["band"], "start.dat", vdd, start_stop(setup["pump_edge"], fb_hz)),
+             workdir, "start")
     ref_delay = aligned_reference(workdir, vdd, setup["pump_edge"])
     start = ref_delay + (setup["pump_edge"] - 0.5) / REF_HZ
     stop = ref_delay + (setup["pump_edge"] + CYCLES + 1.5) / REF_HZ

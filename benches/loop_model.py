@@ -103,10 +103,13 @@ SIGN_TOLERANCE_S   = 1.5e-12
 # ------------------------------------------------------------------
 # Simulation slots
 # ------------------------------------------------------------------
-# Two ngspice processes at once for the whole bench. The blocks that the
-# calibration draws need go first, then the pfd and force-switch runs
-# that only the behavioural runs need, then the noise budget, which
-# fills the second slot while the balance ramps hold the first. The last
+# Two ngspice processes at once for the whole bench. The balance ramps
+# start first and hold one slot, because the draws and every behavioural
+# run wait on them and they are the longest block (524 s of a 1152 s
+# standalone run at ss, where they started 225 s in behind the other
+# blocks). The other blocks share the second slot, then the pfd and
+# force-switch runs that only the behavioural runs need, then the noise
+# budget's runs at the lock point. The last
 # behavioural run asks for its slot behind the budget's runs at the trim,
 # so it takes the slot that stood idle while the third run ended (80 s in
 # a standalone run at ss with three runs).
@@ -139,13 +142,16 @@ DRAW_SEED  = 2024
 # both. xtrtol leaves the step count unchanged here and is not set.
 MAX_STEP_S    = 50e-12
 SAVE_STEP_S   = 1e-9
-STOP_S        = 50e-6
+STOP_S        = 46e-6
 RESET_END_S   = 21e-9
 RUN_TIMEOUT_S = 1200
 RUN_SETTINGS  = ()
 
 # The reference moves by PHASE_STEP_S at STEP_AT_S, after the lock window
-# closes, so one run gives both the lock time and the phase step. REF is
+# closes, so one run gives both the lock time and the phase step. The run
+# stops 2 us after the step: the largest gap to the linear loop lies 0.07
+# to 0.24 us after it, and the seven runs of the standalone run at ss cut
+# at 46 us give the gaps of the 50 us runs to 0.001 % of the step. REF is
 # advanced, not delayed, so FB only falls further behind and the lock
 # detector's phase rule never sees FB early. The step is four VCO periods,
 # so the MASH noise and the loop's last settling stay small beside it.
@@ -1066,13 +1072,13 @@ def submit_blocks(pool, slots, times, header, netlist, workdir):
     for band in range(8):
         (workdir / f"osc_band{band}").mkdir(exist_ok=True)
         osc.spice_init(workdir / f"osc_band{band}")
-    jobs = {"pump": job(RANK_DRAWS, "pump", measure_pump, header, netlist, workdir)}
+    jobs = {"balance": job(RANK_DRAWS, "balance", measure_balance, header, netlist, workdir)}
+    jobs["pump"] = job(RANK_DRAWS, "pump", measure_pump, header, netlist, workdir)
     jobs["points"] = {(band, vtune): job(RANK_DRAWS, f"osc band {band} at {vtune:.2f} V", oscillator_point,
                                          header, netlist, workdir, band, vtune)
                       for band in range(8) for vtune in FIT_VTUNES}
     jobs["port"] = job(RANK_DRAWS, "port", control_port, header, netlist, workdir)
     jobs["filter"] = job(RANK_DRAWS, "filter", measure_filter, header, netlist, workdir)
-    jobs["balance"] = job(RANK_DRAWS, "balance", measure_balance, header, netlist, workdir)
     jobs["pfd"] = job(RANK_RUNS, "pfd reset", measure_pfd_reset, header, netlist, workdir)
 
     # the filter result is awaited before the force run asks for a slot
@@ -1579,8 +1585,14 @@ def budget_module():
     return noise_budget
 
 
-def start_noise_budget(pool, slots, header, netlist, workdir, band, vtune):
-    """The budget's runs at the lock point, started before the trim is known, in its own folder."""
+def start_noise_budget(pool, slots, header, netlist, workdir, band, vtune, kv_hz_per_v=None):
+    """The budget's runs at the lock point, started before the trim is known, in its own folder.
+
+    Given the band fit's Kv at the lock point, the budget takes it in place
+    of its own two Kv runs. At ss that moved jitter_ps from 0.7685 to 0.7677 ps
+    (Kv 208.6 against 210.3 MHz/V, schematic, the budget's runs of the
+    standalone bench reused).
+    """
     module = budget_module()
     folder = Path(workdir) / "noise"
     folder.mkdir(parents=True, exist_ok=True)
@@ -1589,7 +1601,7 @@ def start_noise_budget(pool, slots, header, netlist, workdir, band, vtune):
         corner = module.Corner(str(header), str(netlist), str(folder), slot=lambda: slots.held(RANK_BUDGET))
     except module.BudgetFailure as exc:
         raise ModelFailure(f"noise budget failed: {exc}") from None
-    return corner, pool.submit(module.lock_point_runs, corner, int(band), float(vtune), N_TARGET)
+    return corner, pool.submit(module.lock_point_runs, corner, int(band), float(vtune), N_TARGET, kv_hz_per_v)
 
 
 def budget_loop(corner, band, vtune, trim, n=N_TARGET):
@@ -1819,7 +1831,8 @@ def main():
                 jobs = submit_blocks(pool, slots, times, header, netlist, workdir)
                 bands = fit_tuning(tuning_curve(jobs["points"], times))
                 band, vtune = lock_point(bands, N_TARGET * F_REF_HZ)
-                noise_corner, lock_runs = start_noise_budget(pool, slots, header, netlist, workdir, band, vtune)
+                noise_corner, lock_runs = start_noise_budget(pool, slots, header, netlist, workdir, band, vtune,
+                                                             float(band_gain(bands[band], vtune)))
                 corner = {"bands": bands, "port_pole_hz": jobs["port"].result(), "pump": jobs["pump"].result(),
                           "filter": jobs["filter"].result(), **jobs["balance"].result()}
 
@@ -1891,8 +1904,8 @@ def main():
           f"fitted filter with the port's load; bandwidth {jitter['bandwidth_hz'] / 1e6:.4f} MHz against the "
           f"model's {loop['bw_hz'] / 1e6:.4f} MHz ({jitter['bandwidth_gap'] * 100:+.2f} %, limit "
           f"{BUDGET_BW_TOLERANCE * 100:g} %)")
-    print(f"#   its own runs there: Kv {jitter['kv_run_hz_per_v'] / 1e6:.1f} MHz/V, pump .op Icp "
-          f"{jitter['icp_run_a'] * 1e6:.1f} uA")
+    print(f"#   its own runs there: pump .op Icp {jitter['icp_run_a'] * 1e6:.1f} uA; the varactor noise is weighted "
+          f"by the band fit's Kv {jitter['kv_run_hz_per_v'] / 1e6:.1f} MHz/V")
     print(f"jitter_ps = {jitter['jitter_ps']:.4f}")
     print("# lock_us: enable to 10 ppm, worst of the behavioural runs with band search and calibration (model)")
     unlocked = [result for result in results if result["lock_s"] is None]

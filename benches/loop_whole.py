@@ -369,8 +369,9 @@ def simulate(arguments, runs):
     pump_edge = loop.logic_pump_edge(workdir, setup["band"],
                                      float(loop.curve_frequency(setup["curve"], loop.VMID_V)) / loop.RESET_MODULUS)
     setup["pump_edge"] = pump_edge
+    fb_hz = float(loop.curve_frequency(setup["curve"], loop.VMID_V)) / loop.RESET_MODULUS
     times["start"] = loop.run_deck(loop.start_deck(setup["header"], setup["netlist"], setup["band"], "start.dat",
-                                                   setup["vdd"]), workdir, "start")
+                                                   setup["vdd"], loop.start_stop(pump_edge, fb_hz)), workdir, "start")
     ref_delay = loop.aligned_reference(workdir, setup["vdd"], pump_edge)
     step_at = float(loop.step_time(ref_delay, ref_delay + (pump_edge + STEP_AFTER_PUMP) / loop.REF_HZ))
     if arguments.stop_us is not None and not arguments.stop_us > 0:

@@ -29,8 +29,8 @@ SPICE_OPTIONS   = ("set xtrtol=7",)
 
 def start_stop(pump_edge, fb_hz):
     """End of the start run, START_MARGIN divider periods after the earliest time at which an edge can follow
-    REF edge pump_edge by the lock offset. aligned_reference takes the latest usable edge, so a run that ends
-    here places REF a divider period earlier than a longer one would, and the whole loop runs that much less."""
+    REF edge pump_edge by the lock offset. A run that ends here holds the earliest usable edge, on which
+    aligned_reference places REF, so the whole loop runs no longer than it must."""
     earliest = loop.FIRST_REF_S + loop.LOCK_OFFSET_S + pump_edge / loop.REF_HZ
     return earliest + START_MARGIN / fb_hz
 

@@ -39,6 +39,25 @@ TRIM_SPREAD    = 1.1
 TUNE_SPAN      = 0.1
 VTUNE_WINDOW   = (0.25, 0.95)
 
+OSC_SETTLE     = 7e-9
+OSC_STOP       = 9e-9
+BRACKET_SETTLE = 2.5e-9
+BRACKET_STOP   = 4.5e-9
+BRACKET_GUARD  = 10e6
+
+# The osc bench takes edges from 6 to 10 ns. The frequency is still
+# settling there, so a shorter window keeps its middle at 8 ns. At tt,
+# divider extracted, edges from 7 to 9 ns gave Kv 234.362 against
+# 234.195 MHz/V and the lock point 0.589812 against 0.589735 V; edges
+# from 6 to 8 ns in the check run's decks of commit c5bc6a1 gave
+# 233.32 MHz/V and 0.58831 V.
+
+# Bands after the first only bracket the target, so they are read with
+# edges from 2.5 to 4.5 ns. In all 47 oscillator decks of that check run
+# (divider extracted, every corner and sample) such edges read 0.2 to
+# 3.0 MHz above those from 6 to 10 ns. A band read short that comes
+# within BRACKET_GUARD of the chosen band's distance is read again in full.
+
 # Expected change per band code at vmid. It only sets which band is read
 # next, so a wrong value costs runs, never a different band. Bands 1 to 4
 # step by 63 to 79 MHz in the osc bench at ss. At ss the search read bands
@@ -76,8 +95,16 @@ OFFSET_HIGH    = 2.4e-9
 SEARCH_RUNS    = 7
 REFINE_DRIFT   = 0.02e-3            # V per cycle, aim of the short runs
 DRIFT_LIMIT    = 0.1e-3             # V per cycle, lock condition
-SPUR_CYCLES    = 26
-TONE_PERIODS   = 10
+SPUR_CYCLES    = 16
+TONE_PERIODS   = 8
+LOCK_FIRST     = 6                  # first cycle of the long run's drift fit
+
+# The long run took 26 cycles, the tone over the last 10 and the drift
+# from cycle 2. At tt (schematic) 16 cycles and the last 8 gave a ripple
+# of 1172.25 against 1172.98 uV; the check run's lock waveform at ss, cut
+# to 16 cycles, gave 979.00 against 978.14 uV. The drift per cycle settles
+# over the first five cycles, so its fit starts at cycle 6: -4.73 against
+# -4.61 uV at tt, and -13.33 against -13.34 uV at ss in the cut waveform.
 
 # ------------------------------------------------------------------
 # Start after cp_en
@@ -291,20 +318,36 @@ def lock_point(points, target=TARGET_HZ):
     return float(vtune), slope
 
 
+def tuning_point(band, vtune, header, netlist, workdir, settle=OSC_SETTLE, stop=OSC_STOP):
+    point = osc.run_point(band, vtune, header, netlist, workdir, settle_s=settle, stop_s=stop)
+    return point["frequency_hz"]
+
+
 def oscillator_gain(header, netlist, workdir, vmid):
     vmid = round(vmid, 3)
+    full = {}
 
     def at_vmid(band):
-        return osc.measure_tuning([vmid], (band,), header, netlist, workdir)[(band, vmid)]
+        if full:
+            return tuning_point(band, vmid, header, netlist, workdir, BRACKET_SETTLE, BRACKET_STOP)
+        full[band] = tuning_point(band, vmid, header, netlist, workdir)
+        return full[band]
 
     try:
         band, read = nearest_band(at_vmid)
     except ValueError as exc:
         raise BenchFailure(f"band search: {exc}") from None
-    points = {vmid: read[band]}
+
+    # bracket reads near the choice, again in full
+    reach = abs(read[band] - TARGET_HZ) + BRACKET_GUARD
+    for other in sorted(read):
+        if other not in full and abs(read[other] - TARGET_HZ) < reach:
+            full[other] = tuning_point(other, vmid, header, netlist, workdir)
+    band = min(full, key=lambda known: abs(full[known] - TARGET_HZ))
+    points = {vmid: full[band]}
     sides = [round(vmid - TUNE_SPAN, 3), round(vmid + TUNE_SPAN, 3)]
-    for (_, vtune), freq in osc.measure_tuning(sides, (band,), header, netlist, workdir).items():
-        points[vtune] = freq
+    for vtune in sides:
+        points[vtune] = tuning_point(band, vtune, header, netlist, workdir)
 
     vtune, kv = lock_point(points)
     if not min(points) <= vtune <= max(points):
@@ -312,7 +355,7 @@ def oscillator_gain(header, netlist, workdir, vmid):
         if not VTUNE_WINDOW[0] <= extra <= VTUNE_WINDOW[1]:
             raise BenchFailure(f"band {band} reaches {TARGET_HZ / 1e9:.3f} GHz only at "
                                f"Vtune {vtune:.3f} V")
-        points[extra] = osc.measure_tuning([extra], (band,), header, netlist, workdir)[(band, extra)]
+        points[extra] = tuning_point(band, extra, header, netlist, workdir)
         vtune, kv = lock_point(points)
     if kv <= 0.0:
         raise BenchFailure(f"band {band}: gain {kv / 1e6:.1f} MHz/V at Vtune {vtune:.3f} V")
@@ -525,7 +568,7 @@ def initial_solution(log):
     return voltages
 
 
-def run_lock(include_lines, workdir, name, code, band, vtune, offset, cycles, start_point):
+def run_lock(include_lines, workdir, name, code, band, vtune, offset, cycles, start_point, first=2):
     """Time, Vtune and drift of one lock run.
 
     Every run starts in the same state, as both edges come after the first
@@ -541,7 +584,7 @@ def run_lock(include_lines, workdir, name, code, band, vtune, offset, cycles, st
             start_point.update(initial_solution(log))
         time_s, waves = measure.read_wrdata(Path(workdir) / data_file,
                                             ["v(xlf.zero)", "v(cpout)", "v(vtune)"])
-        drift = cycle_drift(time_s, waves["v(xlf.zero)"], waves["v(cpout)"], waves["v(vtune)"])
+        drift = cycle_drift(time_s, waves["v(xlf.zero)"], waves["v(cpout)"], waves["v(vtune)"], first)
     except ValueError as exc:
         raise BenchFailure(f"{name}: {exc}") from None
     return time_s, waves["v(vtune)"], drift
@@ -864,7 +907,7 @@ def bench(header, netlist, workdir, seed):
         raise BenchFailure(f"offset search: {exc}") from None
 
     time_s, vtune_wave, drift = run_lock(include_lines, workdir, "pump_lock", code, band, vtune,
-                                         offset, SPUR_CYCLES, start_point)
+                                         offset, SPUR_CYCLES, start_point, LOCK_FIRST)
     if abs(drift) >= DRIFT_LIMIT:
         raise BenchFailure(f"no lock: Vtune drifts {drift * 1e3:.3f} mV a cycle with FB "
                            f"{offset * 1e12:.1f} ps after REF after {runs} search runs")

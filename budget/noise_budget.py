@@ -55,16 +55,22 @@ VTUNE_RANGE = (0.2, 1.0)
 N_RANGE = (26.0, 27.34)
 LOCK_TOLERANCE = 0.01
 
-# Kicks of 10 fC (about 1 % of the tank charge) on tankp, 5.55 cycles
-# apart so the amplitude disturbance has mostly decayed (tau near three
-# cycles at Q = 10) before the next one. The odd half cycle and the
-# 1/20 step place the 20 kicks on 20 distinct phases.
+# Kicks of 10 fC (about 1 % of the tank charge) on tankp, 5.5 cycles and
+# a sixteenth apart so the amplitude disturbance has mostly decayed (tau
+# near three cycles at Q = 10) before the next one, and the 16 kicks fall
+# on 16 distinct phases.
+#
+# 16 kicks at 4.5 ps take 6790 time points a run against 11961 for 20
+# kicks at 3 ps. At ss (band 2, 0.700 V, schematic, the other runs of the
+# standalone bench model reused) the vco share went from 0.2604 to
+# 0.2555 ps and jitter_ps from 0.7685 to 0.7669 ps; 12 kicks gave 0.2503
+# and 0.7651 ps. The first kick needs three edges after SETTLE_S.
 KICK_C = 10e-15
 KICK_WIDTH_S = 10e-12
-KICK_COUNT = 20
+KICK_COUNT = 16
 KICK_SPACING = 5.5
 KICK_START_S = 7e-9
-ISF_STEP_S = 3e-12
+ISF_STEP_S = 4.5e-12
 TAIL_STEP_A = 10e-6
 SUPPLY_STEP_V = 10e-3
 SHORT_STOP_S = 10e-9
@@ -495,6 +501,8 @@ class Corner:
         self.runs = []
         self.slot = slot or (lambda: ALONE)
         self.stopped = False
+        self.started = set()
+        self.started_changed = threading.Condition()
 
     def includes(self):
         lines = [f".include {self.header}"]
@@ -512,6 +520,9 @@ class Corner:
             # Runs still queued after another run failed are dropped.
             if self.stopped:
                 raise BudgetFailure(f"{name} not run, an earlier run failed")
+            with self.started_changed:
+                self.started.add(name)
+                self.started_changed.notify_all()
             start = time.time()
             result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=self.workdir,
                                     capture_output=True, text=True)
@@ -521,6 +532,12 @@ class Corner:
         if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
             raise BudgetFailure(f"ngspice failed on {deck_file}, see {log_file}")
         return log
+
+    def wait_started(self, names, job):
+        """Return once every named run holds its slot, or job has ended."""
+        with self.started_changed:
+            while not self.started_changed.wait_for(lambda: job.done() or set(names) <= self.started, 0.5):
+                pass
 
 
 def _printed(log, name):
@@ -1090,14 +1107,22 @@ def loop_inputs(loop, mismatch):
     return checked, float(mismatch)
 
 
-def lock_point_runs(corner, band, vtune, n_divide):
-    """Every simulation that needs only the band and Vtune, so it can run before the trim is known."""
+def lock_point_runs(corner, band, vtune, n_divide, kv_hz_per_v=None):
+    """Every simulation that needs only the band and Vtune, so it can run before the trim is known.
+
+    Given kv_hz_per_v, the oscillator's slope at the lock point from the
+    caller's own oscillator points, the budget takes it and skips its two
+    Kv runs.
+    """
     started = time.time()
     band, vtune, n = point_inputs(band, vtune, n_divide)
-    return _lock_point_runs(corner, band, vtune, n, started)
+    if kv_hz_per_v is not None and not _finite_positive(kv_hz_per_v):
+        raise BudgetFailure(f"Kv at band {band}, Vtune {vtune} V is {kv_hz_per_v!r} Hz/V, "
+                            "the loop needs it positive")
+    return _lock_point_runs(corner, band, vtune, n, started, kv_hz_per_v)
 
 
-def _lock_point_runs(corner, band, vtune, n, started):
+def _lock_point_runs(corner, band, vtune, n, started, kv_hz_per_v=None):
     f_out = n * F_REF_HZ
     with ThreadPoolExecutor(max_workers=8) as pool:
         # the supply runs first, because the ISF runs need their frequency
@@ -1110,12 +1135,17 @@ def _lock_point_runs(corner, band, vtune, n, started):
             if abs(f_run / f_out - 1) > LOCK_TOLERANCE:
                 raise BudgetFailure(f"band {band} at Vtune {vtune} V runs at {f_run / 1e9:.4f} GHz, "
                                     f"not within {LOCK_TOLERANCE:.0%} of {f_out / 1e9:.4f} GHz")
-            impulse = pool.submit(impulse_sensitivity, corner, band, vtune, 1.0 / f_run)
-            tail = pool.submit(tail_sensitivity, corner, band, vtune, f_run)
-            gain = pool.submit(oscillator_gain, corner, band, vtune)
-            regulator = pool.submit(regulator_noise, corner, quiet["current_a"])
 
-            kv = gain.result()
+            # The ISF pair is the longest and asks for its slots before the
+            # shorter runs, so no slot idles while the last ISF run ends.
+            impulse = pool.submit(impulse_sensitivity, corner, band, vtune, 1.0 / f_run)
+            corner.wait_started(("isf_quiet", "isf_kicked"), impulse)
+            tail = pool.submit(tail_sensitivity, corner, band, vtune, f_run)
+            regulator = pool.submit(regulator_noise, corner, quiet["current_a"])
+            if kv_hz_per_v is None:
+                kv = pool.submit(oscillator_gain, corner, band, vtune).result()
+            else:
+                kv = float(kv_hz_per_v)
             if kv <= 0:
                 raise BudgetFailure(f"Kv at band {band}, Vtune {vtune} V is {kv:.4g} Hz/V, "
                                     "the loop needs it positive")

@@ -427,11 +427,11 @@ def test_settled_step_response_rejects_a_step_before_its_time():
 
 
 def test_unsettled_trend_bends_the_response():
-    # 0.4 cycles (100 ps) of bend over the judged window runs off its fitted line after the step, by 5.6 %
-    # of the step over the response span where a settled record gives 0.03 %
+    # 0.4 cycles (100 ps) of bend over the judged window runs off its fitted line after the step, by 4.5 %
+    # of the step over the 0.45 us response span where a settled record gives 0.03 %
     times, response = settled_response(settle_record(curve=0.1))
     gap, _ = loop.model_match(model_corner(), KV, PORT_HZ, times, response)
-    assert gap > 5
+    assert gap > 4
 
 
 @pytest.mark.parametrize("cut", ["short", "window", "nan", "order", "shape"])
@@ -732,7 +732,7 @@ def instance(text, name):
 
 def test_start_run_supplies_the_oscillator_as_the_loop_does():
     whole = (ROOT / "blocks" / "pll.spice").read_text()
-    start = loop.start_deck(Path("header.spice"), Path("cells.spice"), 3, "start.dat", 1.2)
+    start = loop.start_deck(Path("header.spice"), Path("cells.spice"), 3, "start.dat", 1.2, 40e-9)
     for text in (whole, start):
         regulator = instance(text, "Xvreg")
         assert regulator[-1] == "vreg"
@@ -743,14 +743,14 @@ def test_start_run_supplies_the_oscillator_as_the_loop_does():
 def test_start_run_holds_vtune_where_the_logic_forces_it():
     """Until the pump starts the logic's force holds Vtune on the bias block's vmid, so the start run that places
     REF runs the oscillator there, and the cycles run starts there too."""
-    start = loop.start_deck(Path("header.spice"), Path("cells.spice"), 3, "start.dat", 1.2)
+    start = loop.start_deck(Path("header.spice"), Path("cells.spice"), 3, "start.dat", 1.2, 40e-9)
     assert instance(start, "Vtn")[1:4] == ["vtune", "vmid", "0"]
     assert "vmid" in instance(start, "Xbias")[1:-1]
 
 
 def test_start_run_loads_the_tank_as_the_loop_does():
     whole = (ROOT / "blocks" / "pll.spice").read_text()
-    start = loop.start_deck(Path("header.spice"), Path("cells.spice"), 3, "start.dat", 1.2)
+    start = loop.start_deck(Path("header.spice"), Path("cells.spice"), 3, "start.dat", 1.2, 40e-9)
     for name in ("Ccw_tankp", "Ccw_tankn"):
         assert instance(whole, name)[1:2] == instance(start, name)[1:2]
         assert instance(whole, name)[3] == instance(start, name)[3]

@@ -52,8 +52,8 @@ def test_start_run_ends_at_its_stop():
     deck = loop.start_deck(Path("header.spice"), Path("cells.spice"), 3, "start.dat", VDD, 36.5e-9)
     tran = [line for line in deck.splitlines() if line.startswith(".tran ")]
     assert tran == [f".tran {loop.STEP_S} 3.650000e-08 0 {loop.STEP_S}"]
-    default = loop.start_deck(Path("header.spice"), Path("cells.spice"), 3, "start.dat", VDD)
-    assert deck.replace(tran[0], "") == default.replace(f".tran {loop.STEP_S} {loop.START_STOP_S:.6e} 0 {loop.STEP_S}", "")
+    other = loop.start_deck(Path("header.spice"), Path("cells.spice"), 3, "start.dat", VDD, 40e-9)
+    assert deck.replace(tran[0], "") == other.replace(f".tran {loop.STEP_S} 4.000000e-08 0 {loop.STEP_S}", "")
 
 
 def test_spice_options_are_added_once(tmp_path):

@@ -55,7 +55,7 @@ P(f) = 1 / (1 + j f / port_pole_hz). Kv and Icp in the transfers are the loop's.
 
 | share | source | simulation | transfer |
 |---|---|---|---|
-| vco | tank nodes | ISF from 20 charge kicks of 10 fC on tankp, `.noise` of the forced-tank current at the 20 kick phases, coil loss from its pi model | 1/(1+L) |
+| vco | tank nodes | ISF from 16 charge kicks of 10 fC on tankp, `.noise` of the forced-tank current at the 16 kick phases, coil loss from its pi model | 1/(1+L) |
 | vco | varactor bias resistors | `.noise` of the four varactor control voltages, weighted by Kv/2 each | 1/(1+L) |
 | cp | pump devices | `.noise` of the output current in the off, up and both-on states | N·2π/Icp · L/(1+L) |
 | filter | R and R3 | `.noise` of Vtune with the pump input open | P · Kv/f · 1/(1+L) |
@@ -124,7 +124,7 @@ does every failed run or unreadable result. The keys below are the ones that cal
 | `jitter_vco_ps`, `jitter_cp_ps`, `jitter_filter_ps`, `jitter_bias_ps`, `jitter_regulator_ps`, `jitter_ref_ps`, `jitter_mash_ps` | ps rms | share of each source |
 | `band`, `trim`, `vtune_v`, `mismatch`, `port_pole_hz`, `n_divide`, `filter` | | the lock point and loop as used |
 | `kv_hz_per_v`, `icp_a` | Hz/V, A | the loop's oscillator gain and pump current |
-| `kv_run_hz_per_v`, `icp_run_a`, `bleed_fraction` | Hz/V, A | the budget's own oscillator slope and pump `.op` at the lock point |
+| `kv_run_hz_per_v`, `icp_run_a`, `bleed_fraction` | Hz/V, A | the oscillator slope at the lock point (the budget's own two runs, or the caller's band fit where bench `model` gives it) and the pump `.op` there |
 | `pushing_hz_per_v` | Hz/V | oscillator frequency per volt at vosc |
 | `regulator_v_1mhz` | V/√Hz | vosc noise density at 1 MHz |
 | `reset_delay_s` | s | measured PFD both-on time |

@@ -172,10 +172,10 @@ circuit, reads at the table's t_zc and prints the logic's first trim decisions.
 
 The model is compared with the transistors on a 1 ns advance of REF at the end of the settle run,
 at a REF-low instant just after its judged window, so the loop is settled when the step comes. The
-measured response is the oscillator's phase over the next 0.6 µs less the straight line fitted to that
+measured response is the oscillator's phase over the next 0.45 µs less the straight line fitted to that
 phase over the judged window, and model_match is its largest gap from the linear loop's unit phase-step
-response over the 0.6 µs, in percent of the step. The largest gap falls 0.25 to 0.35 µs after the step, and
-over 1.0 µs the check run of commit 7cf00cb gave the same figure at every corner. It is printed only when the settle run's phase error
+response over the 0.45 µs, in percent of the step. The largest gap falls 0.24 to 0.35 µs after the step, and
+over 1.0 µs the check run of commit 7cf00cb and over 0.6 µs that of commit c5bc6a1 gave the same figure at every corner. It is printed only when the settle run's phase error
 settled before the judged window, and a phase more than 2 % of the step off its trend at the step
 fails the bench. The linear loop takes the lf block's AC fit with the varactor port as its R and C,
 the pump's DC current at the run's trim, measured at the corner in the same bench, and Kv at the lock

@@ -1,13 +1,13 @@
 # Model against transistors on a phase step
 
 Bench `loop` closes its settle run with a 1 ns advance of REF at a REF-low instant just after the
-judged 2 µs window, and runs on for 0.6 µs. The oscillator's phase after the step, less the straight
+judged 2 µs window, and runs on for 0.45 µs. The oscillator's phase after the step, less the straight
 line fitted to it over the judged window, is the measured response, and model_error_pct is its largest
-gap from the linear loop's unit phase-step response over the 0.6 µs, in percent of the step (datasheet,
+gap from the linear loop's unit phase-step response over the 0.45 µs, in percent of the step (datasheet,
 section 7). The limit is 20 %. The linear loop takes the pump's DC current at trim 16 and the lf
 block's AC fit with the varactor port as its R and C on Vtune, both measured by the same bench at the
 corner before the settle run, with Kv at the lock point. The settle run's oscillator reads its control
-from the same R and C hung on Vtune. The comparison costs the settle run 0.6 µs more and no run of its
+from the same R and C hung on Vtune. The comparison costs the settle run 0.45 µs more and no run of its
 own, so it runs in CI at every corner.
 
 The table gives the settle runs of the check run of `.ci/run` on a clean clone of commit 554b72c
@@ -23,6 +23,9 @@ run of commit 9c0e73c, read over 1.0 µs then.
 The response was 1.0 µs long until commit 554b72c. On the settle records of the check run of commit
 7cf00cb the largest gap fell 0.30, 0.33 and 0.25 µs after the step at tt, ss and ff and stayed under
 1.6, 5.6 and 3.0 % after 0.5 µs, so the figure over 0.6 µs is the one over 1.0 µs at every corner.
+On the 0.6 µs records of the check run of commit c5bc6a1 it peaked 0.27, 0.31 and 0.24 µs after the
+step (9.47, 12.41 and 9.86 %) and stayed under 4.7, 9.8 and 4.1 % after 0.45 µs, so the response
+is now 0.45 µs long.
 It was 1.5 µs long before the corners repairs. On the settle-run record at ss of the check
 run of commit 5b4a700 the figure was 9.51 % over both 1.0 and 1.5 µs, with the largest gap near
 0.4 µs. That check run, with the buffered port pole and the earlier filter, gave 4.48 % at tt, 9.49 %
