@@ -66,21 +66,9 @@ START_BAND = 2
 # Half a period of two runs with the ripple in opposite phase moved band
 # 5 at 0.9 V by 2.2 dB at tt, and a 6 ps step moved band 1 at 0.9 V by
 # 0.4 dB at ss. Runs ending 0.5 ns after the window gave the same
-# figures as runs ending 1 ns after, at ss and tt. At ss with the
-# extracted divider, three or four exponentials fitted to the clean runs
-# of band 0 still read 72 to 231 kHz of tone.
-#
-# Both runs of a point step at 6.75 ps, not the oscillator bench's
-# 4.5 ps, and solve with KLU, which took a run from 23246 to 15521 time
-# points and from 172 to 119 s of CPU time. At ss with the extracted
-# divider the worst spur went from -49.30 to -49.40 dBc (band 3 at
-# 0.9 V, -6.70 to -6.63 MHz/V) and the other three points moved by
-# -0.14 to +0.42 dB, band 0 at 0.9 V the most. Both runs read about
-# 5 MHz low alike, far inside FIT_MATCH. KLU gave the crossings of the
-# default solver to within 1 fs on band 3 at 0.3 V at ss.
+# figures as runs ending 1 ns after, at ss and tt.
 RIPPLE_SETTLE_S = 4e-9
 RIPPLE_STOP_S   = RIPPLE_SETTLE_S + 1.0 / RIPPLE_HZ + 0.5e-9
-RIPPLE_STEP_S   = 6.75e-12
 MIN_FIT_CYCLES  = 100
 
 
@@ -135,42 +123,13 @@ def ripple_tone(rippled, reference, start_s=RIPPLE_SETTLE_S, ripple_hz=RIPPLE_HZ
     return float(np.mean(frequencies[window])), math.copysign(math.hypot(in_phase, quadrature), in_phase)
 
 
-def ripple_deck(band, vtune, header, netlist, data_file, ripple_v):
-    ripple = f"sin({{vsupply}} {ripple_v} {RIPPLE_HZ})" if ripple_v else ""
-    circuit = osc.oscillator_circuit(band, vtune, header, netlist, {"offset": 0.0, "ripple": ripple})
-    return f"""* ripple run band {band} vtune {vtune}
-{circuit}
-* start-up kick
-Ikick 0 tankp pulse(0 {osc.KICK_A} 0 20p 20p 200p 1)
-
-.option klu
-.tran {RIPPLE_STEP_S} {RIPPLE_STOP_S} 0 {RIPPLE_STEP_S}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {data_file} {' '.join(osc.PROBES)}
-quit
-.endc
-.end
-"""
-
-
-def ripple_run(band, vtune, ripple_v, header, netlist, workdir):
-    name = f"osc_b{band}_v{int(round(vtune * 1000)):04d}"
-    if ripple_v:
-        name += f"_ripple{ripple_v * 1e3:.0f}m"
-    data_file = Path(workdir) / f"{name}.dat"
-    osc.simulate(ripple_deck(band, vtune, header, netlist, data_file.name, ripple_v), workdir, name)
-
-    # swing, crossings and oxide as in the oscillator bench
-    osc.oscillation(data_file, osc.supply_voltage(header), RIPPLE_SETTLE_S)
-    return cycle_frequency(data_file)
-
-
 def ripple_point(band, vtune, header, netlist, workdir):
     header, netlist, workdir = osc.environment(header, netlist, workdir)
-    runs = {ripple: ripple_run(band, vtune, ripple, header, netlist, workdir) for ripple in (0.0, RIPPLE_V)}
+    runs = {}
+    for ripple in (0.0, RIPPLE_V):
+        point = osc.run_point(band, vtune, header, netlist, workdir, settle_s=RIPPLE_SETTLE_S,
+                              ripple_v=ripple, ripple_hz=RIPPLE_HZ, stop_s=RIPPLE_STOP_S)
+        runs[ripple] = cycle_frequency(point["data_file"])
     mean_hz, tone_hz = ripple_tone(runs[RIPPLE_V], runs[0.0])
     return {"frequency_hz": mean_hz, "pushing_hz_per_v": tone_hz / RIPPLE_V}
 

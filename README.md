@@ -40,25 +40,25 @@ ss and ff mean 1.14 V at 125 °C and 1.26 V at -40 °C.
 | osc_oxide (own) | at most 1.65 V | 1.517 V (ff, -40 °C) | the same runs, settled transient | met |
 | bandwidth | 1.35 to 1.65 MHz | 1.716 MHz (ff); ss 1.662, tt 1.6396 | model, bench `model`, worst of 300 calibration draws, the search on the corner's plant and the seven behavioural runs, the runs of row lock_time (see below) | pending |
 | peaking | at most 2 dB | 1.569 dB (ff); ss 1.568, tt 1.549 | model, bench `model`, highest of the same draws, the runs of row lock_time | met |
-| jitter | at most 1.5 ps | 0.7685 ps (ss); tt 0.645, ff 0.6071 | model, bench `model`, estimate from device noise including the regulator, the runs of row lock_time | met |
-| lock_time | at most 40 µs | 37.635 µs (ss); tt 37.388, ff 37.203 | model, bench `model`, behavioural runs with the RTL (one draw's channel, FREQ 0x1B55555, 0x1A66666, 0x1AAAAAB, 0x1A81047, 0x1A4B671 and 0x1A57644), enable to 10 ppm, standalone runs on the blocks and logic of the commit that opened step 5's window at cycle 128 | met |
-| ref_spur | at most -45 dBc | -58.18 dBc (ff); ss -63.25, tt -60.77; -60.42 dBc worst of 8 mismatch samples at tt (blocks of commit 6441b11) | schematic pump and filter with the extracted first cell, bench `pump`, standalone runs on the blocks of commit ddceee3 | met |
+| jitter | at most 1.5 ps | 0.7661 ps (ss); tt 0.6431, ff 0.6068 | model, bench `model`, estimate from device noise including the regulator, check run of commit e8d6816 | met |
+| lock_time | at most 40 µs | 37.636 µs (ss); tt 37.429, ff 37.203 | model, bench `model`, behavioural runs with the RTL (one draw's channel, FREQ 0x1B55555, 0x1A66666, 0x1AAAAAB, 0x1A81047, 0x1A4B671 and 0x1A57644), enable to 10 ppm, check run of commit e8d6816 | met |
+| ref_spur | at most -45 dBc | -58.18 dBc (ff); ss -63.23, tt -60.76; -60.51 dBc worst of 8 mismatch samples at tt | schematic pump and filter with the extracted first cell, bench `pump`, check run of commit e8d6816 | met |
 | ripple_spur | at most -40 dBc | -49.30 dBc (ss); tt -53.24, ff -57.34 | extracted cells, bench `push` at each corner | met |
 | divider_speed | at least 4.7 GHz | 3.0 GHz (ss); tt 4.5, ff 6.0 (scan top) | extracted cells, bench `div`, upward scan of the first two cells at every modulus | pending |
 | divider_mash (own) | no error | 14 errors (ss); tt 2, ff 0 | extracted cells, bench `div`, whole divider under mash21 at 4.1 GHz and at the band search's top | pending |
-| power | at most 90 mW | 15.08 mW (tt) | extracted cells, bench `power` at tt, whole loop on transistors, logic not included | met |
-| lock_tt | at most 10 ppm | 4.12 ppm (tt) | settle run of bench `loop` at tt, 700 cycles, behavioural divider, check run of commit 1021bbf | met |
-| lock | at most 10 ppm | 4.82 ppm (ss, 950 cycles); tt 4.12, ff 2.01 | settle runs of bench `loop`, check run of commit 1021bbf | met |
-| lock_cycles | no error | 0 at every corner; charge at least 0.98 of Icp times the net pulse (ff), 1.07 tt, 1.09 ss (check run of commit 1021bbf) | extracted cells, cycles runs of bench `loop`, whole loop on transistors for ten reference cycles from the pump start | met |
-| model_match | at most 20 % | 12.52 % (ss); tt 9.37 %, ff 9.92 % (check run of commit 1021bbf) | closing phase step of the settle run of bench `loop` against the linear loop at the corner (`doc/model_match.md`) | met |
+| power | at most 90 mW | 15.07 mW (tt) | extracted cells, bench `power` at tt, whole loop on transistors, logic not included, check run of commit e8d6816 | met |
+| lock_tt | at most 10 ppm | 5.09 ppm (tt) | settle run of bench `loop` at tt, 700 cycles, behavioural divider, check run of commit e8d6816 | met |
+| lock | at most 10 ppm | 5.09 ppm (tt); ss 4.53 (950 cycles), ff 1.79 | settle runs of bench `loop`, check run of commit e8d6816 | met |
+| lock_cycles | no error | 0 at every corner; charge at least 0.99 of Icp times the net pulse (ff), 1.05 tt, 1.12 ss (check run of commit e8d6816) | extracted cells, cycles runs of bench `loop`, whole loop on transistors for ten reference cycles from the pump start | met |
+| model_match | at most 20 % | 12.40 % (ss); tt 9.51 %, ff 9.84 % (check run of commit e8d6816) | closing phase step of the settle run of bench `loop` against the linear loop at the corner (`doc/model_match.md`) | met |
 | channel_subset (own) | within ±10 % | +9.57 % (ss); tt -6.42, ff -7.87 | model, bench `model`, fixed channel subset with the band near 135/256, the runs of row lock_time | met |
-| lock_flag_error (own) | at most 10 ppm | 4.53 ppm (ss); tt 2.304, ff 2.098 | model, bench `model`, frequency error from the lock flag's rise to the end of the behavioural runs, the runs of row lock_time | met |
+| lock_flag_error (own) | at most 10 ppm | 4.527 ppm (ss); tt 2.454, ff 2.098 | model, bench `model`, frequency error from the lock flag's rise to the end of the behavioural runs, the runs of row lock_time | met |
 | two_sided_check (own) | at most 4 faults | 0 at every corner | model, bench `model`, step 5's two-sided count in the RTL of every behavioural run and in the search model after every calibration within its limits (draws, subset), the runs of row lock_time | met |
 | pump_start (own) | at least 0.9 | 0.942 (tt); ss 0.967, ff 0.983 | schematic, bench `pump`, UP and DN 20 ns after cp_en over their settled values, the runs of row ref_spur | met |
 | vreg_phase_margin (own) | at least 45° | 61.3° (ff, -40 °C) | schematic regulator with the extracted first cell on the oscillator, bench `vreg` | met |
 | vreg_rejection (own) | at least 12 dB | 16.44 dB (ss, 125 °C) | the same runs | met |
 | vreg_dropout (own) | at least 50 mV | 102.4 mV (ss, -40 °C) | the same runs | met |
-| sign_balance (own) | at most 12 ps | 22.6 ps (tt); ss 20.6, ff 20.1 | schematic, bench `balance` (`python3 benches/balance.py --corner C`), standalone runs on the blocks of commit ddceee3, gap of the balance over trims and Vtune to either of the sign's two thresholds | pending |
+| sign_balance (own) | at most 12 ps | 22.6 ps (tt); ss 20.8, ff 19.5 | schematic, bench `balance`, check run of commit e8d6816, gap of the balance over trims and Vtune to either of the sign's two thresholds | pending |
 | logic_bench | no failure | 0 of 191 checks | RTL, bench `logic` (Icarus, loop closed around the model's equations) | met |
 | logic_reset | no unknown output | 0 | RTL, bench `logic` (Icarus reset test) | met |
 | flow_slack | at least 0 ns | -3.38 ns (slow), recorded before the logic was reworked | routed logic, `make flow`, outside CI | pending |
@@ -94,25 +94,19 @@ the drawn cells (`make crossings-div`, commit 844d483, `doc/crossings_div.md`) f
 counting to 3.0 GHz at ss_cold, 4.4 GHz at tt_wcs, 4.6 GHz at tt_bcs and 4.8 GHz at ff_hot_low, with the
 TSPC cell dividing at 150 MHz and an operating point at every crossing.
 
-The PFD's sign path and the pump's dump follower changed after the check run of commit 9376745, and
-the sequencer's two-sided window after the check run of commit 1021bbf. The rows of benches `model` and
-`balance` above come from standalone runs on the present blocks and logic (schematic blocks, extracted
-divider cells; `signoff sim signoff/hutch-tone.toml model --corner C` at every corner, and
-`python3 benches/balance.py --corner C`). Bench `pump` on the same blocks gave ref_spur -58.18 dBc
-at ff and pump_start 0.942 at tt, and bench `loop` at ss settled within 4.36 ppm with model_match
-12.39 % and no sign or cycle error; the settle, cycles and power rows are those of the check run of
-commit 1021bbf, and the other figures of the table those of the run of commit 9376745. The PFD's sign
-comes from an arbiter between the UP and DN switch drives, held in a latch and retimed by the sign
-flip-flop as the reset ends. It turns at two phases, one for each side that the phase comes from: FB
-22.3 ps early coming from early and 32.4 ps early coming from late at ss, 15.4 and 21.3 ps at tt and
-8.9 and 10.9 ps at ff, where the pump's net charge a cycle is zero with the bleed off with FB 33.2,
-14.1 and 1.4 ps early (trim 18, 0.6 V). Bench `balance` reads both thresholds, and bench `model`
-measures both at its corner, carries them into its behavioural PFD, chosen by the held sign, and reads
-the draws' signs with the same memory. Over trims 10 to 26 and Vtune 0.3 to 0.9 V the balance spreads
-from -42.9 to -17.2 ps at ss, -17.7 to +1.3 ps at tt and -7.3 to +9.2 ps at ff, so row sign_balance
-stays pending (`doc/attempts/sign_balance.md`). With both thresholds in the model, the behavioural
-runs at the reset word 0x1AAAAAB end 6 codes (ss) and 5 codes (ff) below the search model on the
-corner's plant, which is not traced yet.
+The rows of benches `model`, `balance`, `pump`, `loop` and `power` above come from the check run of
+commit e8d6816 on the present blocks and logic (schematic blocks, extracted divider cells), and the
+other figures of the table those of the run of commit 9376745. The PFD's sign comes from an arbiter between the UP and DN switch drives, held in a latch and
+retimed by the sign flip-flop as the reset ends. It turns at two phases, one for each side that the
+phase comes from: FB 22.4 ps early coming from early and 32.4 ps early coming from late at ss, 15.3
+and 21.3 ps at tt and 8.9 and 10.8 ps at ff, where the pump's net charge a cycle is zero with the
+bleed off with FB 33.3, 14.0 and 1.4 ps early (trim 18, 0.6 V). Bench `balance` reads both
+thresholds, and bench `model` measures both at its corner, carries them into its behavioural PFD,
+chosen by the held sign, and reads the draws' signs with the same memory. Over trims 10 to 26 and
+Vtune 0.3 to 0.9 V the balance spreads from -43.2 to -17.5 ps at ss, -17.7 to +1.2 ps at tt and -7.5
+to +8.7 ps at ff, so row sign_balance stays pending (`doc/attempts/sign_balance.md`). With both
+thresholds in the model, the behavioural runs at the reset word 0x1AAAAAB end 6 codes (ss) and 5
+codes (ff) below the search model on the corner's plant, which is not traced yet.
 
 The calibration holds on every channel. `make channel-sweep` (`model/channel_sweep.py`, calibration
 model, 84 s on one core, record `doc/channel_sweep.md`) runs the search at every
@@ -198,15 +192,15 @@ bash .ci/run
 ```
 
 `.ci/run` installs the Python packages it uses (numpy, scipy, matplotlib, pytest) and then runs
-`make test`. On 8 cores it took 62.5 minutes in the check run of commit 1021bbf (spec phase 2743 s,
-faults 788 s; bench `balance` 7.8 to 8.7 minutes a corner), over the 45-minute limit and the 30-minute
-aim, and 77.8 minutes in the check run of commit 0d11f5c (spec phase 3249 s, faults 1160 s). In the check run of
-commit 9376745 it took 50.3 minutes (3017 s): builds, layouts, pytest (900 tests) and the two cell
-configurations 3.6 minutes, the IP's benches 38.0 minutes and its faults 8.7 minutes. The three
-loop items (23 to 27 minutes each, most of it the settle run at its 50 ps step) start 8 to 15 minutes
-into the benches, after the items of the rows that come before them, and end the run. Benches `push`
-(19 minutes a corner) and `div` (4 to 21 minutes a corner, most of it the 200-cycle MASH run) hold
-the slots that the loop items wait for. The check run of commit c5bc6a1 on this machine took 121 minutes (7245 s; spec phase 4863 s, faults 1885 s), with every bench at about twice its standalone time, and failed on the time-outs of benches `push` and `balance` and on a bench `model` error in a fault run; both are mended in the commit that follows it (`doc/failures.md`), which no whole check run has confirmed yet.
+`make test`, which runs pytest beside the sign-off run. The CI limit is 45 minutes on 8 cores, with
+30 as the aim, and CI does not yet meet it. On this machine the check run of commit e8d6816 took 107
+minutes (6412 s), with 4782 s in the IP's spec phase and 1493 s in its faults, against 4863 s and
+1885 s in that of commit c5bc6a1 (121 minutes), and CI did not finish commit 098b76c within 120 minutes
+(`doc/failures.md`). Eight sign-off items run at once and most benches run two ngspice processes, so
+each bench takes about twice its standalone time there. The three loop items start 29 to 33 minutes
+into the spec phase, after the items of the rows that come before them, and their settle and cycles
+runs (33 to 44 minutes each) end it; the fault run of bench `model`, at three corners on two cores,
+ends the faults. The check run of commit 9376745, with lighter benches, took 50.3 minutes.
 The machine must provide ngspice 45 with XSPICE and `ivlng`, xschem, Icarus Verilog,
 OpenVAF, Yosys, OpenROAD with its flow scripts, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
 

@@ -192,10 +192,9 @@ ngspice runs of the whole sequence with the RTL from enable, which also give the
 (3.960 GHz), the reset word 0x1AAAAAB (4.000 GHz), 0x1A81047, 0x1A4B671 and 0x1A57644 (3.9756, 3.9442
 and 3.9512 GHz). The PFD's sign comes from an arbiter between the UP and DN switch drives, held in a
 latch and retimed by the sign flip-flop as the reset ends, so it turns at two phases, one for each side
-that the phase comes from: with FB 22.3 ps early coming from early and 32.4 ps early coming from late
-at ss, 15.4 and 21.3 ps at tt and 8.9 and 10.9 ps at ff, against a pump balance of FB 33.2, 14.1 and
-1.4 ps early (bench `balance`, trim 18, 0.6 V, bleed off, standalone runs on the blocks of commit
-ddceee3). The draws read the sign with memory of its last value, each threshold at its own offset from
+that the phase comes from: with FB 22.4 ps early coming from early and 32.4 ps early coming from late
+at ss, 15.3 and 21.3 ps at tt and 8.9 and 10.8 ps at ff, against a pump balance of FB 33.3, 14.0 and
+1.4 ps early (bench `balance`, trim 18, 0.6 V, bleed off, schematic, check run of commit e8d6816). The draws read the sign with memory of its last value, each threshold at its own offset from
 the balance, and the behavioural PFD carries both thresholds, chosen by the held sign, and the pump's
 net charge at zero phase, all measured by the bench at its corner.
 
@@ -204,11 +203,14 @@ the macro's core, REF through 50 Ω into the REF buffer and FB from the divider'
 the oscillator's tuning port on Vtune and the bleed off. FB's phase steps by a few picoseconds each
 reference cycle, so one run gives the charge of each cycle, read from the filter's mean voltage, and
 the sign of each cycle. The balance point is where a line through the four cycles nearest the
-charge's zero crosses it. At the centre point one ramp moves FB from early to late and a second from
+charge's zero crosses it. The time step is held near 7 ps in a window from 0.8 ns before to 1.2 ns
+after each REF edge, which holds FB's edge and the pump pulse, and may grow to 250 ps between windows,
+where the pump is idle. Against a 10 ps step throughout, the figures at ss moved by 0.35 ps or less
+with a third of the time points. At the centre point one ramp moves FB from early to late and a second from
 late to early, and each threshold lies midway between the last read of the old sign and the first of
 the new one. The bench's gap is the largest distance of a balance, over trims 10 to 26 and Vtune 0.3
-to 0.9 V, from either threshold: 20.6 ps at ss, 22.6 at tt and 20.1 at ff, against the 12 ps of row
-sign_balance, which stays pending. The jitter is the noise
+to 0.9 V, from either threshold: 20.8 ps at ss, 22.6 at tt and 19.5 at ff (check run of commit
+e8d6816), against the 12 ps of row sign_balance, which stays pending. The jitter is the noise
 budget's estimate at the 4.0 GHz channel's band and Vtune, with the trim that the search model picks
 on the corner's own plant, the pump's measured mismatch and the PFD's reset delay measured at the
 corner. It holds the regulator's output noise, turned into frequency noise by the oscillator's pushing

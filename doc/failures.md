@@ -61,7 +61,7 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | Peaking 1.80 to 2.23 dB with the varactor port on Vtune (linear loop at the osc bench's port data, ss and ff) | The port's 1.6 pF through 4 kΩ sits beside C3 of 5 pF, and no model carried it | C2 5 pF, R3 3 kΩ, C3 2 pF with the zero unchanged; highest peaking of 300 draws 1.53 to 1.58 dB at the three corners (bench `model`, schematic blocks) |
 | ref_spur -80.9 dBc at ss became -63.2 dBc with the new filter | C3 of 2 pF filters the pump's ripple less than 5 pF | Kept: -58.2 dBc at ff is the worst, against -45 (bench `pump`, schematic) |
 | The sign turned with FB 35 to 66 ps late while, with the bleed off, the pump's net charge a cycle was zero with FB 11 to 38 ps early (ss and ff, trim 18, 0.6 V; bench `balance`, schematic), so the calibration and the two-sided check read their signs 0.2 to 0.4 VCO periods off the loop's balance point. The behavioural model and the calibration draws left both out | Two buffers on the sign clock outweighed the flip-flop's set-up time, and the DN drivers (inv_2) handed the current over between the NMOS switches with both partly off, so the pump sourced 3 to 5 fC at zero phase | One buffer on the sign clock and DN drivers with a 2.8 µm pull-up and a 0.9 µm pull-down: ramped from FB early to late, that flip-flop's sign turned within 9 ps of the balance at trim 18 and 0.6 V at every corner (bench `balance`, read from that side only; the next row gives the other side). The behavioural PFD and pump carry the measured threshold and charge, the draws the offset, and bench `model` runs FREQ 0x1B55555 and 0x1A66666 from enable. Open: over trims 10 to 26 and Vtune 0.3 to 0.9 V the balance spreads by up to 97 ps at ss (row sign_balance, `doc/attempts/sign_balance.md`) |
-| Ramped from FB late to early, the sign flip-flop turned at -48.3 ps at ss and -29.5 ps at tt, against -18.3 and -7.4 ps from early: it held its last sign over a band of 30 ps at ss, the worst gap of row sign_balance to either threshold was 36.7 ps at ss and 35.2 ps at tt (bench `balance` with its second ramp, schematic), and with both thresholds in bench `model` the reset channel 0x1AAAAAB at ss calibrated to 1.2177 MHz and did not lock | The flip-flop sampled DN within a set-up window whose edge depends on the side the phase comes from, and every bench had read the threshold from the early side only | The sign comes from a NAND arbiter between the UP drive (through 3.4 kΩ) and the DN drive, held in a NAND latch and retimed by the flip-flop as the reset ends; a flip-flop clocked from the reset's RC node could not sample the arbiter (about 150 ps of set-up at ss, study deck). The band is 10.0 ps at ss, 5.9 at tt and 2.0 at ff, and benches `balance` and `model` read and carry both thresholds; bench `model` locks on every channel it runs. Open: the worst gap is 20.6 ps at ss, 22.6 at tt and 20.1 at ff (row sign_balance, pending), and with both thresholds the bandwidth ends at 1.662 MHz at ss and 1.716 MHz at ff (row bandwidth, pending) |
+| Ramped from FB late to early, the sign flip-flop turned at -48.3 ps at ss and -29.5 ps at tt, against -18.3 and -7.4 ps from early: it held its last sign over a band of 30 ps at ss, the worst gap of row sign_balance to either threshold was 36.7 ps at ss and 35.2 ps at tt (bench `balance` with its second ramp, schematic), and with both thresholds in bench `model` the reset channel 0x1AAAAAB at ss calibrated to 1.2177 MHz and did not lock | The flip-flop sampled DN within a set-up window whose edge depends on the side the phase comes from, and every bench had read the threshold from the early side only | The sign comes from a NAND arbiter between the UP drive (through 3.4 kΩ) and the DN drive, held in a NAND latch and retimed by the flip-flop as the reset ends; a flip-flop clocked from the reset's RC node could not sample the arbiter (about 150 ps of set-up at ss, study deck). The band is 10.0 ps at ss, 5.9 at tt and 2.0 at ff, and benches `balance` and `model` read and carry both thresholds; bench `model` locks on every channel it runs. Open: the worst gap is 20.8 ps at ss, 22.6 at tt and 19.5 at ff (row sign_balance, pending, check run of commit e8d6816), and with both thresholds the bandwidth ends at 1.662 MHz at ss and 1.716 MHz at ff (row bandwidth, pending) |
 | inv_8 pump drivers seemed to balance the pump within 4 to 22 ps over trim and Vtune | NAND2_1 and inv_2 stages ahead of the inv_8 inputs left runt pulses on up and upb, and a straight line through the whole phase ramp hid the step they put in the charge | Rejected. Bench `balance` fits the charge line on the four points nearest its zero |
 | With the bleed off the pump balanced at +57.8 ps at trim 10 and 0.9 V but at -40.1 ps at trim 26 and 0.3 V (ss, bench `balance`, schematic), a worst gap of 76.1 ps to the sign threshold | The dump follower's PMOS loads of 2 µm by 1 µm needed so much Vsg that at out = 0.9 V its NMOS input device lost saturation, so the dump node sat 67 mV below the idle output (dump_mv of `benches/charge_pump.py`'s static sweep, code 16, ss, schematic), and each UP pulse first lifted the up source's drain node by that much | Loads of 16 µm (PMOS) and 8 µm (NMOS) by 1 µm: the dump node within 9 mV of the output from 0.3 to 0.9 V at every corner (the same sweep), and the worst gap 19.2 ps at ss, 13.1 at tt and 22.3 at ff (bench `balance`, schematic); bench `model` at ff gives bandwidth 1.6439 MHz again (1.6933 before, model). Open: row sign_balance (`doc/attempts/sign_balance.md`) |
 
@@ -165,3 +165,5 @@ stand in `signoff/pending` or in the datasheet's list of open items.
 | The fault varactor_bias_200k was not caught in the check run of commit a504e11: at tt the faulty model run stopped in its balance measurement on a time step too small near an FB edge, so peaking gave no figure | Bench `balance`'s ramp deck at a 10 ps step had no node shunt, and the same stop met the earlier PFD at tt | The ramp deck takes the 1 GΩ node shunt of the loop decks; the faulty run at tt then completes, and the figures of the new PFD move by 0.5 ps or less |
 | At ss, step 5's two-sided check failed right after calibration: on FREQ 0x1A57644 it counted 5 against its limit of 4, the sequence restarted and the loop had not locked by 44 µs, and 0x1A4B671 counted 4 (behavioural runs of bench `model`'s loop fitted at ss, RTL with the window from cycle 64). Over bench `model`'s 300 calibration draws the search model passed the limit in 33 windows at ss, 5 at tt and 6 at ff | The tail of the calibration's last pulse (the probe, 6 VCO periods at a trim 8 codes below the end) decays with the filter's zero, about 120 REF cycles at ss, and still held the loop up to 0.8 VCO periods off the modulator's prediction at cycle 64. The window had been placed on the design loop's tail, and no bench ran step 5 on a corner's plant over many channels: the search model stopped at the calibration's end, and the behavioural runs used three channels that passed | The window opens at cycle 128 and still closes at 256, so the lock time did not move; after a calibration with its trim-limit bit it runs from 224 to 352. The search model runs step 5 after every calibration, and bench `model` runs the three channels from enable and prints the highest count (row two_sided_check): 0 at every corner, lock 37.63 µs at ss (standalone runs); `make channel-sweep` counts 0 over 54 624 calibrations; bench `logic` passes every check |
 | The check run of commit c5bc6a1 (`.ci/run` on a clean clone, 7245 s) failed. The fault varactor_bias_200k went uncaught: bench `model` stopped at tt and ss on its run0 with 'printed no two-sided window of step 5', so peaking gave no figure there. Benches `push` at tt (30 minutes) and `balance` (15 minutes) ran past their time-outs | The bench treated a run whose step 5 window never opened as a failed simulation, but on a loop broken as the fault breaks it the sequence never reaches that window. In that run every bench took about twice its standalone time (bench `loop` 44 to 49 minutes against 23 to 27 in the check run of commit 9376745) | A run without a window is a result: it has no count, is named in the output, and row lock_time reads its missing lock. The time-outs are now 45 minutes for `push`, 25 for `balance` and 60 for `div`. Bench `model` with the fault at tt, standalone: peaking 15.088 dB (caught), two runs without a window named and without lock, two_sided_max 34 |
+| CI did not finish commit 098b76c within its 120 minutes, so that commit did not land | Eight sign-off items run at once and most benches run two ngspice processes, so on this machine every bench took about twice its standalone time. The three loop items start after the 27 items of the rows before them, 29 to 33 minutes into the spec phase, and their settle and cycles runs (33 to 44 minutes each beside the other items) end it. Pytest (410 s) ran before the sign-off run | Fewer time points in benches `balance` (a guarded step, a third of the points), `model` (balance first, shorter behavioural runs, a lighter noise budget), `loop` (a lighter settle core, a shorter response and start run), `pump` and `div`, and pytest beside the sign-off run. The check run of commit e8d6816 took 107 minutes (6412 s): 4782 s in its spec phase against 4863 s, because the loop items still end it, and 1493 s in its faults against 1885 s, where the fault run of bench `model` took 737 to 758 s a corner against 855 to 1025 s. Open: CI stays far over the 45-minute limit |
+| Bench `push` gave no ripple_spur at ff in the check run of commit e8d6816: band 3 at 0.9 V stopped on 'timestep too small' at the tank's cross-coupled pair in both of its runs, and the bench read the short record as 'a run ends before one whole ripple period' | That commit's ripple runs stepped at 6.75 ps with KLU, tried at ss alone | The ripple runs are back on the oscillator bench's deck at 4.5 ps. Open: a run that ngspice aborts is reported only through its short record |
