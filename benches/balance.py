@@ -118,7 +118,7 @@ def guard_source():
     centre = FIRST_EDGE + (GUARD_OPEN + GUARD_CLOSE) / 2
     floor = np.cos(np.pi * (GUARD_CLOSE - GUARD_OPEN) / REF_PERIOD)
     # cubed so that the window opens and closes without a kink
-    window = f"uramp(cos(2*pi*(time-{centre:.6e})/{REF_PERIOD:.9e})-{floor:.6f})"
+    window = f"uramp(cos(2*pi*(time-{centre:.6e})/{REF_PERIOD:.9e}){-floor:+.6f})"
     return (f"Bguard guard 0 V = {window}*{window}*{window}*sin(2*pi*{GUARD_FREQ:.6e}*time)\n"
             f"Cguard guard 0 1p")
 
