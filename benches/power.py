@@ -18,21 +18,7 @@ import osc  # noqa: E402
 
 REPO            = Path(__file__).resolve().parent.parent
 AVERAGE_CYCLES  = 4
-# The start run ends 1.25 divider periods after the earliest time at which a
-# divider edge can follow the pump's REF edge by the lock offset, so it holds
-# one such edge whatever the divider's phase. At tt REF then starts at 5.40 ns
-# rather than 11.86 ns, and the whole loop stops at 62.1 ns rather than
-# 68.5 ns with the same four divider cycles after the pump start.
-START_MARGIN    = 1.25
 SPICE_OPTIONS   = ("set xtrtol=7",)
-
-
-def start_stop(pump_edge, fb_hz):
-    """End of the start run, START_MARGIN divider periods after the earliest time at which an edge can follow
-    REF edge pump_edge by the lock offset. A run that ends here holds the earliest usable edge, on which
-    aligned_reference places REF, so the whole loop runs no longer than it must."""
-    earliest = loop.FIRST_REF_S + loop.LOCK_OFFSET_S + pump_edge / loop.REF_HZ
-    return earliest + START_MARGIN / fb_hz
 
 
 def with_spice_options(workdir):
@@ -101,8 +87,13 @@ def main():
         image = loop.compile_logic(workdir, "power", INTEGER_PART=loop.INTEGER_PART, FRAC=loop.FRAC_WORD,
                                    ACQUIRE_CYCLES=loop.ACQUIRE_CYCLES)
         pump_edge = loop.logic_pump_edge(workdir, band, loop.TARGET_HZ / loop.RESET_MODULUS)
+        # The start run ends as bench loop's does, just past the earliest divider
+        # edge that can follow the pump's REF edge by the lock offset. At tt REF
+        # then starts at 5.40 ns rather than 11.86 ns, and the whole loop stops at
+        # 62.1 ns rather than 68.5 ns with the same four divider cycles after the
+        # pump start.
         start = loop.start_deck(header, netlist, band, "start.dat", vdd,
-                                start_stop(pump_edge, at_vmid[band] / loop.RESET_MODULUS))
+                                loop.start_stop(pump_edge, at_vmid[band] / loop.RESET_MODULUS))
         loop.run_deck(start, workdir, "start")
         ref_delay = loop.aligned_reference(workdir, vdd, pump_edge)
         times["start"] = clock.monotonic() - mark

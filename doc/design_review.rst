@@ -214,7 +214,7 @@ The table below lists each finding with its severity and its present cover.
      - CI took 65 to 75 minutes on 8 cores against the 30-minute aim.
      - slows every landing
      - Sweeps are make targets (``model-runs``, ``crossings``, ``loop-whole-step``), and benches are made faster, never fewer: the phase step closes the settle run instead of two runs of its own, bench ``push`` measures only what it uses on one core, bench ``pump`` finds its static offset by secant steps from an estimate, and bench ``model`` runs its noise budget beside its block runs.
-     - Not covered yet: the check run of commit 9376745 took 50.3 minutes, with the drawn divider cells (their parallel fingers merged, which brought the previous 82 minutes down) and the divider's MASH runs at every corner. The settle configuration is the floor: over 0.3 µs at tt on one idle core it took 7623 time points and 31 591 Newton iterations in 195 s, 88 % of it in device evaluation (409 PSP devices, of which the PFD has 190). A 1 ns step limit in place of 50 ps saved only 30 %, because the PFD and pump edges set most time points, and reltol 2e-3 or looser vntol and abstol saved nothing. The check run of commit 5b4a700 on a clean clone took 68.9 minutes on 8 cores (spec phase 56.5 minutes, faults 10.5, pytest 1.8), with bench ``loop`` at 39 to 43 minutes a corner, and the loop items start about 14 minutes into the spec phase because the sign-off tool takes the benches in the order of the specification's rows. With bench ``div`` back in CI (9 to 10 minutes a corner), the check run of commit 74218a7 took 78.0 minutes (spec phase 64.5, faults 11.6, pytest 1.9), over the 75-minute limit, because the div items come before the loop items in that order. In the corners repairs the settle run's response after the closing step went from 1.5 to 1.0 µs, and bench ``pump`` (2 to 3 minutes an item), bench ``model`` (4.6 to 5.0 minutes a corner) and the new filter's shorter settle runs brought the check run of commit 9c0e73c to 45.6 minutes (spec phase 36.7, faults 6.9, pytest 2.0), with bench ``loop`` at 23 to 25 minutes a corner. A round on CI time alone (commit 554b72c) took fewer runs and device-steps for the same figures: bench ``pump`` reads only the bands and DC points it uses (86 to 130 s an item), bench ``div`` drops the bisection's end runs and sweeps at 25 steps a cycle over one pass of the moduli (179 to 217 s), bench ``power`` restores xtrtol 7 and starts its whole loop sooner (397 s), bench ``push`` scans 10 to 12 oscillator runs in place of 18 (809 to 839 s), and bench ``loop`` reads model_match over 0.6 µs in place of 1.0 µs (the largest gap falls 0.25 to 0.35 µs after the step) and runs two simulations at once in place of four. Every figure of the check run of commit 7cf00cb came back to its printed digits. That check run took 39.5 minutes (benches 30.5, faults 7.1, builds and pytest 1.8). The settle run (19 to 21 minutes under CI's load) is the floor: at tt outside CI a 200 ps step took 804 s in place of 935 s at 50 ps but moved freq_err_ppm by 9 ppm, while a 25 ps settle run at tt outside CI (schematic core, blocks of commit 554b72c) gave -4.90 ppm against -6.30 at 50 ps, so the step stays at 50 ps; xtrtol 7 on the ten-cycle run at ss (schematic) halved its time but moved its divider edges by 0.8 ns. The 30-minute aim is not met.
+     - Not covered yet: the check run of commit 9376745 took 50.3 minutes, with the drawn divider cells (their parallel fingers merged, which brought the previous 82 minutes down) and the divider's MASH runs at every corner. The settle configuration is the floor: over 0.3 µs at tt on one idle core it took 7623 time points and 31 591 Newton iterations in 195 s, 88 % of it in device evaluation (409 PSP devices, of which the PFD has 190). A 1 ns step limit in place of 50 ps saved only 30 %, because the PFD and pump edges set most time points, and reltol 2e-3 or looser vntol and abstol saved nothing. The check run of commit 5b4a700 on a clean clone took 68.9 minutes on 8 cores (spec phase 56.5 minutes, faults 10.5, pytest 1.8), with bench ``loop`` at 39 to 43 minutes a corner, and the loop items start about 14 minutes into the spec phase because the sign-off tool takes the benches in the order of the specification's rows. With bench ``div`` back in CI (9 to 10 minutes a corner), the check run of commit 74218a7 took 78.0 minutes (spec phase 64.5, faults 11.6, pytest 1.9), over the 75-minute limit, because the div items come before the loop items in that order. In the corners repairs the settle run's response after the closing step went from 1.5 to 1.0 µs, and bench ``pump`` (2 to 3 minutes an item), bench ``model`` (4.6 to 5.0 minutes a corner) and the new filter's shorter settle runs brought the check run of commit 9c0e73c to 45.6 minutes (spec phase 36.7, faults 6.9, pytest 2.0), with bench ``loop`` at 23 to 25 minutes a corner. A round on CI time alone (commit 554b72c) took fewer runs and device-steps for the same figures: bench ``pump`` reads only the bands and DC points it uses (86 to 130 s an item), bench ``div`` drops the bisection's end runs and sweeps at 25 steps a cycle over one pass of the moduli (179 to 217 s), bench ``power`` restores xtrtol 7 and starts its whole loop sooner (397 s), bench ``push`` scans 10 to 12 oscillator runs in place of 18 (809 to 839 s), and bench ``loop`` reads model_match over 0.6 µs in place of 1.0 µs (the largest gap falls 0.25 to 0.35 µs after the step) and runs two simulations at once in place of four. Every figure of the check run of commit 7cf00cb came back to its printed digits. That check run took 39.5 minutes (benches 30.5, faults 7.1, builds and pytest 1.8). The settle run (19 to 21 minutes under CI's load) is the floor: at tt outside CI a 200 ps step took 804 s in place of 935 s at 50 ps but moved freq_err_ppm by 9 ppm, while a 25 ps settle run at tt outside CI (schematic core, blocks of commit 554b72c) gave -4.90 ppm against -6.30 at 50 ps, so the step stays at 50 ps; xtrtol 7 on the ten-cycle run at ss (schematic) halved its time but moved its divider edges by 0.8 ns. The 30-minute aim is not met. On the machine of the later check runs, with heavier benches, the check run of commit e8d6816 took 107 minutes (spec phase 4782 s, faults 1493 s) after a round of fewer time points in benches ``balance``, ``model``, ``loop``, ``pump`` and ``div``, and the loop items still end its spec phase, so the 45-minute limit is not met either.
    * - M1
      - The varactor port loads Vtune (about 1.6 pF through 4 kOhm beside C3 of 5 pF) and no model
        carried it. With the load the drawn filter gave 1.80 to 2.23 dB of peaking.

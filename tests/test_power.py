@@ -42,10 +42,10 @@ def test_average_power_needs_enough_edges():
 def test_start_run_ends_a_margin_past_the_earliest_usable_edge():
     fb_hz = 4.0e9 / 26
     earliest = loop.FIRST_REF_S + loop.LOCK_OFFSET_S + 4 / loop.REF_HZ
-    stop = power.start_stop(4, fb_hz)
-    assert stop == pytest.approx(earliest + power.START_MARGIN / fb_hz)
+    stop = loop.start_stop(4, fb_hz)
+    assert stop == pytest.approx(earliest + loop.START_PERIODS / fb_hz)
     assert earliest + 1 / fb_hz < stop < earliest + 2 / fb_hz
-    assert power.start_stop(5, fb_hz) == pytest.approx(stop + 1 / loop.REF_HZ)
+    assert loop.start_stop(5, fb_hz) == pytest.approx(stop + 1 / loop.REF_HZ)
 
 
 def test_start_run_ends_at_its_stop():

@@ -23,7 +23,7 @@ run of commit 9c0e73c, read over 1.0 µs then.
 The response was 1.0 µs long until commit 554b72c. On the settle records of the check run of commit
 7cf00cb the largest gap fell 0.30, 0.33 and 0.25 µs after the step at tt, ss and ff and stayed under
 1.6, 5.6 and 3.0 % after 0.5 µs, so the figure over 0.6 µs is the one over 1.0 µs at every corner.
-On the 0.6 µs records of the check run of commit c5bc6a1 it peaked 0.27, 0.31 and 0.24 µs after the
+On the 0.6 µs records of the check run of commit c5bc6a1 (schematic core) it peaked 0.27, 0.31 and 0.24 µs after the
 step (9.47, 12.41 and 9.86 %) and stayed under 4.7, 9.8 and 4.1 % after 0.45 µs, so the response
 is now 0.45 µs long.
 It was 1.5 µs long before the corners repairs. On the settle-run record at ss of the check
